@@ -1,0 +1,35 @@
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: run test unit signoff rtl dco tdc blocks clean
+
+run:
+	$(PYTHON) -m benches.loop --plot doc/plots/lock_transient.png
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/adpll.toml | tee build/signoff.log
+	tail -n 1 build/signoff.log | grep -E '^SIGNOFF (PASS|OPEN)'
+
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/ctrl.vvp rtl/*.sv
+
+dco:
+	$(PYTHON) -m benches.dco
+
+tdc:
+	$(PYTHON) -m benches.tdc
+
+blocks:
+	$(PYTHON) -m benches.div
+	$(PYTHON) -m benches.retime
+	$(PYTHON) -m benches.fcnt
+	$(PYTHON) -m benches.buffers
+
+clean:
+	rm -rf build

@@ -1,0 +1,254 @@
+import argparse
+import math
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from measure import ngspice as ng
+from measure.edges import crossings
+from measure.divider import counts as divider_counts
+from measure.settling import lock_cycle
+from measure.spur import reference_spur_dbc
+from measure.power import supply_power
+from benches.loopdeck import Parts, Setup, REFERENCE_PERIOD, deck
+
+ROOT = ng.ROOT
+N = 24
+TARGET = 6.0e9
+INITIAL_ERROR = 20e-12
+WAIT_CYCLES = 4
+TRACKING_CYCLES = 45
+GAIN_P = 299
+GAIN_I = 100
+ACQUISITION_CYCLES = 64
+ROWS = ["v(ref)", "v(q1)", "v(ck)", "v(out)", "i(Vvdd)", "i(Vdco)", "v(vdd)", "v(vdd_dco)"]
+
+
+def compile_ctrl(folder, setup, s_value, kf_khz):
+    parameters = {
+        "P_ENABLE": 1, "P_PRESET": 1, "P_N": setup.n, "P_GAIN_P": GAIN_P, "P_GAIN_I": GAIN_I,
+        "P_ACQ": ACQUISITION_CYCLES, "P_COARSE": setup.coarse, "P_FINE": setup.fine,
+        "P_NORM_S": s_value, "P_NORM_KF": kf_khz, "P_TRIM": 4,
+    }
+    command = ["iverilog", "-g2012", "-o", str(folder / "loop_ctrl.vvp"), "-s", "loop_ctrl"]
+    command += [f"-Ploop_ctrl.{name}={value}" for name, value in parameters.items()]
+    command += [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))] + [str(ROOT / "benches" / "loop_ctrl.sv")]
+    subprocess.run(command, check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "behavioural.vvp"), "-s", "behavioural",
+                    f"-Pbehavioural.STEP_PS={setup.step_ps}", f"-Pbehavioural.SLOW_PS={setup.slow_ps}",
+                    str(ROOT / "benches" / "behavioural.sv")], check=True)
+    return parameters
+
+
+def block_figures(folder, parts):
+    """Preset codes, S and K_f from the bench's own dco and tdc runs at the deck's step (design review R9)."""
+    from benches import dco, tdc
+    if parts.dco == "transistors":
+        coarse, fine, f_preset, kf, coarse_step = dco.preset(TARGET, folder / "dco", max_step=1.5e-12)
+    else:
+        coarse, fine, f_preset, kf, coarse_step = 32, 128, TARGET, 1.5e6, 60e6
+    if parts.tdc == "transistors":
+        slow, fast, step = tdc.step(folder / "tdc", 1.5e-12)
+    else:
+        slow, step = 120e-12, 4.5e-12
+    return coarse, fine, f_preset, kf, coarse_step, slow, step
+
+
+def reference_edges(first, count, shift_after=None, shift=0.0):
+    return [first + k * REFERENCE_PERIOD + (shift if shift_after is not None and k > shift_after else 0.0)
+            for k in range(count)]
+
+
+def simulate(folder, setup, parts, name):
+    text = deck(setup, parts, ng.header(), ng.netlist(), ROWS)
+    started = time.process_time()
+    started_wall = time.time()
+    process = ng.run(text, folder, name, minutes=80)
+    rows = ng.read_table(folder / "rows.txt", ROWS)
+    (folder / "rows.txt").rename(folder / f"{name}.rows.txt")
+    seconds = _child_seconds()
+    return rows, seconds, time.time() - started_wall
+
+
+_last_child = [0.0]
+
+
+def _child_seconds():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = usage.ru_utime + usage.ru_stime
+    spent = total - _last_child[0]
+    _last_child[0] = total
+    return spent
+
+
+def analyse(rows, setup, first_tracking, vdd):
+    ref = crossings(rows["time"], rows["v(ref)"], vdd / 2)
+    q1 = crossings(rows["time"], rows["v(q1)"], vdd / 2)
+    ck = crossings(rows["time"], rows["v(ck)"], vdd / 2)
+    tracking = ref[ref >= first_tracking - 1e-12]
+    return ref, q1, ck, tracking
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--dco", default="transistors")
+    parser.add_argument("--divider", default="transistors")
+    parser.add_argument("--tdc", default="transistors")
+    parser.add_argument("--cycles", type=int, default=TRACKING_CYCLES)
+    parser.add_argument("--plot")
+    args = parser.parse_args(argv)
+    parts = Parts(args.dco, args.divider, args.tdc)
+    folder = ng.workdir("loop")
+    vdd = ng.vdd()
+    _child_seconds()
+
+    coarse, fine, f_preset, kf, coarse_step, slow, step = block_figures(folder, parts)
+    s_value = round(REFERENCE_PERIOD / step)
+    kf_khz = round(kf / 1e3)
+    print(f"preset: coarse {coarse} fine {fine} at {f_preset / 1e9:.4f} GHz, K_f {kf / 1e6:.3f} MHz, "
+          f"step {step * 1e12:.3f} ps, T1 {slow * 1e12:.1f} ps, S {s_value}", file=sys.stderr)
+    block_seconds = _child_seconds()
+
+    setup = Setup(n=N, coarse=coarse, fine=fine, step_ps=step * 1e12, slow_ps=slow * 1e12, kf_hz=kf,
+                  coarse_step_hz=coarse_step, f_preset=f_preset)
+    compile_ctrl(folder, setup, s_value, kf_khz)
+    first_edge = 1.0e-9
+    total_edges = 3 + WAIT_CYCLES + args.cycles + 2
+
+    # pre-run to the first divider edges after the dco starts
+    setup.reference_edges = reference_edges(first_edge, total_edges)
+    enable_edge = 3
+    setup.stop = first_edge + (enable_edge + WAIT_CYCLES) * REFERENCE_PERIOD
+    rows, pre_seconds, _ = simulate(folder, setup, parts, "prerun")
+    q1 = crossings(rows["time"], rows["v(q1)"], vdd / 2)
+    if len(q1) < 2:
+        raise ng.SimulationError("the divider made fewer than two edges in the pre-run")
+    tracking_index = enable_edge + WAIT_CYCLES
+    divider_period = q1[-1] - q1[-2]
+    nominal = setup.reference_edges[tracking_index]
+    predicted = q1[-1] + divider_period * math.ceil((nominal - q1[-1]) / divider_period)
+    shift = (predicted - INITIAL_ERROR - nominal) % REFERENCE_PERIOD
+    setup.reference_edges = reference_edges(first_edge, total_edges, shift_after=enable_edge + 1, shift=shift)
+    first_tracking = setup.reference_edges[tracking_index]
+    setup.stop = setup.reference_edges[-1] + REFERENCE_PERIOD / 4
+
+    rows, loop_seconds, wall = simulate(folder, setup, parts, "loop")
+    transistors = all(kind == "transistors" for kind in vars(parts).values())
+    figures = judge(rows, setup, first_tracking, vdd, folder, args.cycles, transistors)
+    figures["devices"] = sum(1 for line in ng.netlist().splitlines() if line[:1] in "Nn")
+    figures["cpu_s"] = loop_seconds
+    figures["prerun_cpu_s"] = pre_seconds
+    figures["block_cpu_s"] = block_seconds
+    if args.plot:
+        plot(rows, figures, first_tracking, args.plot, folder)
+    ng.report(**{name: value for name, value in figures.items() if not name.startswith("_")})
+    print(f"{parts.label()}: tracking cycles {args.cycles}, loop run {loop_seconds:.0f} s CPU, {wall:.0f} s wall", file=sys.stderr)
+    return 0
+
+
+def judge(rows, setup, first_tracking, vdd, folder, cycles, transistors):
+    """Per reference cycle of tracking: the conversion the logic sampled, the divider count and the true error."""
+    time_axis = rows["time"]
+    ref = crossings(time_axis, rows["v(ref)"], vdd / 2)
+    q1 = crossings(time_axis, rows["v(q1)"], vdd / 2)
+    ck = crossings(time_axis, rows["v(ck)"], vdd / 2)
+    out = crossings(time_axis, rows["v(out)"], vdd / 2)
+    tracking = ref[ref >= first_tracking - 1e-12][:cycles + 1]
+    if len(tracking) < cycles + 1:
+        raise ng.SimulationError(f"only {len(tracking)} reference edges after tracking began")
+
+    log = np.loadtxt(folder / "ctrl_cycles.txt", ndmin=2)
+    sampled = {}
+    for row in log:
+        sampled[row[0] * 1e-12] = row[1:]
+    times = np.array(sorted(sampled))
+    errors, laps, signs, dones = [], [], [], []
+    for edge in tracking[1:]:
+        index = np.argmin(np.abs(times - edge))
+        if abs(times[index] - edge) > 200e-12:
+            raise ng.SimulationError(f"the logic logged no cycle near {edge * 1e9:.3f} ns")
+        lap, sign, done, error = sampled[times[index]][:4]
+        laps.append(int(lap))
+        signs.append(int(sign))
+        dones.append(int(done))
+        errors.append(int(error))
+    laps = np.array(laps)
+    dones = np.array(dones)
+    signed = np.where(np.array(signs) == 1, laps, -laps)
+    effective = np.where(dones == 1, laps, 127)
+
+    nearest_q1 = np.array([q1[np.argmin(np.abs(q1 - edge))] for edge in tracking[:cycles]])
+    true_error = nearest_q1 - tracking[:cycles]
+    cycle_counts = divider_counts(ck, np.append(nearest_q1, q1[q1 > nearest_q1[-1]][:1]))[:cycles]
+    if len(cycle_counts) < cycles:
+        raise ng.SimulationError("the divider stopped before the end of the run")
+
+    settled = lock_cycle(effective, cycle_counts, setup.n, limit=2)
+    locked = slice(settled, cycles) if settled < cycles else slice(0, cycles)
+    count_errors = int(np.sum(cycle_counts[locked] != setup.n))
+    step = setup.step_ps * 1e-12
+    clear = np.abs(true_error[locked]) > step / 2
+    wrong = np.sign(np.array(errors)[locked]) != np.sign(true_error[locked])
+    sign_errors = int(np.sum(clear & wrong))
+
+    window_start = tracking[min(settled, cycles - 8)]
+    window_stop = tracking[cycles]
+    power = 0.0
+    for current, supply in (("i(Vvdd)", "vdd"), ("i(Vdco)", "vdd_dco")):
+        power += supply_power(time_axis, np.full_like(time_axis, vdd), rows[current], window_start, window_stop)
+    lock_edges = out[(out >= window_start) & (out <= window_stop)]
+    spur = reference_spur_dbc(lock_edges, 1 / REFERENCE_PERIOD)
+
+    prefix = "" if transistors else "stand_in_"
+    figures = {
+        f"{prefix}lock_cycles": settled,
+        f"{prefix}count_errors": count_errors,
+        f"{prefix}sign_errors": sign_errors,
+        f"{prefix}power_mw": power * 1e3,
+        f"{prefix}spur_dbc": spur,
+        "initial_error_ps": true_error[0] * 1e12,
+        "final_error_ps": float(np.mean(true_error[-8:])) * 1e12,
+        "settled_error_rms_ps": float(np.std(true_error[locked])) * 1e12,
+        "step_ps": setup.step_ps,
+        "s_laps": round(REFERENCE_PERIOD / step),
+        "preset_coarse": setup.coarse,
+        "preset_fine": setup.fine,
+        "kf_mhz": setup.kf_hz / 1e6,
+        "cycles": cycles,
+    }
+    if transistors:
+        figures["lock_cycles_transistors"] = settled
+    figures["_signed"] = signed
+    figures["_true_error"] = true_error
+    figures["_tracking"] = tracking
+    figures["_fine"] = np.array([sampled[times[np.argmin(np.abs(times - edge))]][4] for edge in tracking[1:]])
+    return figures
+
+
+def plot(rows, figures, first_tracking, path, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    cycles = np.arange(len(figures["_true_error"]))
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    upper.plot(cycles, figures["_true_error"] * 1e12, "o-", markersize=3, label="divider edge minus reference edge")
+    upper.step(cycles, figures["_signed"] * figures["step_ps"], where="post", label="TDC code times step")
+    upper.axhspan(-2 * figures["step_ps"], 2 * figures["step_ps"], color="0.9")
+    upper.set_ylabel("phase error (ps)")
+    upper.legend(fontsize=7)
+    lower.step(cycles, figures["_fine"], where="post")
+    lower.set_ylabel("fine code")
+    lower.set_xlabel("reference cycle after tracking starts")
+    lower.axvline(figures.get("lock_cycles", figures.get("stand_in_lock_cycles", 0)), color="k", linestyle=":")
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

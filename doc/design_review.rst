@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each finding
+below was shown with a failing case, and the plan was changed. A second reading of the plan and the specification
+added the cases S1 to S5. No limit was eased for any of them.
+
+The last column names the run or test that covers the case. A finding whose part is not built yet names that part
+and stays on the pending list of the sign-off configuration.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - In calibration at N = 20 an arm between q1 and q2 lets the b latch take q2 and the a latch the next q1, so
+       (N - 1) DCO periods are measured, the conversion never ends and calibration fails on about half of cold starts.
+     - serious
+     - In calibration mode the b start latch is enabled only by the a latch.
+     - tdc bench, calibration conversion armed between cal_a and cal_b (``cal_armed_between_laps``)
+   * - R2
+     - Output latches transparent while the reference is high pass the re-armed outputs to the logic at the edge
+       that samples them, so every sample reads a saturated error.
+     - serious
+     - Flip-flops capture the outputs on the reference's falling edge and hold them for a whole period.
+     - tdc bench ``held_across_ref``; loop bench lock rows
+   * - R3
+     - The laps per DCO period K, measured once at the start frequency, is wrong by N_old/N_new after a change of N, so
+       the bandwidth reaches 9.6 MHz.
+     - serious
+     - The logic stores S, the laps per reference period, and uses K = S/N, recomputed whenever N changes.
+     - logic unit test of the gain normalisation; the model bench bandwidth rows over every N (not built yet)
+   * - R4
+     - The 7-bit lap counter wraps when the step collapses, so a 1.1 ps step reads as a plausible 6.9 ps.
+     - serious
+     - The counter's carry sets a sticky overflow that reads as done = 0.
+     - tdc bench, a 200 ps conversion (``overflow_done``); logic bench collapsed-step cases (not built yet)
+   * - R5
+     - In hold the phase walks past the loss-of-lock threshold, band search runs on frozen codes and the gain
+       scaling overflows on release.
+     - serious
+     - Hold is a sequencer state with the lock and loss-of-lock detectors gated off, and release returns to fine lock.
+     - logic bench hold case (not built yet)
+   * - R6
+     - Band search ending on one side of the target leaves up to a whole coarse step for the fine code, which rails.
+     - serious
+     - The search ends on the band nearest N*M, and drift tracking runs from the start of fine lock.
+     - logic bench cold starts, cold_start row (not built yet)
+   * - R7
+     - A tracker window exactly R wide, with the true R larger than assumed, ping-pongs and loses lock in the ramp.
+     - serious
+     - R is measured and corrected after each move, and the thresholds are wider than R by 32 LSBs.
+     - dco bench ``coarse_step_lsb``; model ramp rows (not built yet)
+   * - R8
+     - A never-zero TDC code and an integer fine code limit-cycle, with tones near -27 dBc.
+     - serious
+     - A first-order sigma-delta modulator with LFSR dither drives the fine code from 6 fractional bits.
+     - loop bench: fine code sequence and spur in lock (``doc/plots/lock_transient.png``)
+   * - R9
+     - Preset codes from a 0.5 ps DCO bench start a 1.5 ps loop deck tens of fine LSBs off frequency.
+     - serious
+     - The loop bench takes its preset codes, S and K_f from its own DCO and TDC runs at its own step and loads.
+     - loop bench, ``lock_typical`` row
+   * - R10
+     - At 47% reference duty with T1/delta = 30, errors above 58 ps convert after the capture edge.
+     - minor
+     - T1/delta is at most 27 at every corner.
+     - tdc bench ``t1_over_step`` and ``conversion_max_ns``
+   * - R11
+     - The two-run method saves little while the counter stays transistors in its settling run.
+     - minor
+     - The settling run may use a behavioural counter as well.
+     - CPU time of the loop run, recorded in the README
+   * - R12
+     - The DCO thermal noise and the TDC quantisation lines of the jitter budget were low.
+     - minor
+     - The budget was recomputed (1.5 ps at tt, 1.9 ps at ss_hot).
+     - model bench jitter row (not built yet)

@@ -1,0 +1,131 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+DONE = "deck finished"
+FAILURES = re.compile(r"(?i)(^error|\berror:|timestep too small|aborted|simulation interrupted|no such file|unknown (device|model|subckt))", re.M)
+
+CORNERS = {
+    "tt": dict(process="TT", vdd=0.70, temp=25, scale=1.0),
+    "ss_hot": dict(process="SS", vdd=0.665, temp=125, scale=1.2),
+    "ff_cold": dict(process="FF", vdd=0.735, temp=-40, scale=0.8),
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def vdd():
+    return float(os.environ.get("SIGNOFF_VDD", CORNERS[corner()]["vdd"]))
+
+
+def workdir(name):
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / corner()))
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def header():
+    """The corner's models and parameters: signoff's header, or one written here for runs outside it."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return Path(given).read_text()
+    settings = CORNERS[corner()]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return "\n".join([
+        f"* {corner()}",
+        f".include {pdk}/asap7/models/ngspice/7nm_{settings['process']}.pm",
+        f".temp {settings['temp']}",
+        f".param vdd={settings['vdd']}",
+        f".param rscale={settings['scale']}",
+        f".param cscale={settings['scale']}",
+    ]) + "\n"
+
+
+def netlist(cells=None):
+    """The blocks' subcircuits: signoff's netlist, or the project's own files."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given).read_text()
+    files = sorted(CIRCUITS.glob("*.sp"))
+    if cells is not None:
+        files = [CIRCUITS / f"{cell}.sp" for cell in cells]
+    return "\n".join(file.read_text() for file in files)
+
+
+def _environment():
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        init = ROOT / "build" / "spice"
+        init.mkdir(parents=True, exist_ok=True)
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        (init / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+        environment["SPICE_USERINIT_DIR"] = str(init)
+    environment["OMP_NUM_THREADS"] = "1"
+    return environment
+
+
+def run(deck, folder, name, minutes=60):
+    """Run one deck in batch mode and return its log. The deck must end its control block with
+    `echo deck finished`, because ngspice can exit 0 after an aborted run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=_environment(),
+                                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path} ran past {minutes} minutes") from None
+    log.write_bytes(result.stdout)
+    text = result.stdout.decode(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited {result.returncode}; see {log}")
+    if DONE not in text:
+        raise SimulationError(f"{path}: the run did not reach its end; see {log}")
+    if match := FAILURES.search(text):
+        raise SimulationError(f"{path}: '{match.group(0)}' in {log}")
+    return text
+
+
+def read_table(path, names):
+    """Columns written by `wrdata`: ngspice repeats the time column before every vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path} has {data.shape[1]} columns for {len(names)} vectors")
+    table = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        table[name] = data[:, 2 * index + 1]
+    return table
+
+
+def measures(text, names):
+    """Values of .meas results by name; a measure that failed or is missing raises."""
+    values = {}
+    for name in names:
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M | re.I)
+        if not match:
+            raise SimulationError(f"measure {name} is missing or failed")
+        values[name] = float(match.group(1))
+    return values
+
+
+def report(**figures):
+    """Print figures as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)

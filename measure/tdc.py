@@ -1,0 +1,69 @@
+import numpy as np
+
+
+def signed_codes(laps, sign):
+    """TDC codes sign * laps, with the sign bit 1 (b late, DCO to speed up) read as +1 and 0 as -1."""
+    laps = np.asarray(laps, dtype=float)
+    sign = np.asarray(sign, dtype=float)
+    if laps.ndim != 1 or laps.size == 0:
+        raise ValueError("laps must be a non-empty one-dimensional array")
+    if sign.shape != laps.shape:
+        raise ValueError(f"{sign.size} sign bits for {laps.size} lap counts")
+    if not np.all(np.isfinite(laps)) or np.any(laps < 0) or np.any(laps != np.round(laps)):
+        raise ValueError("laps must be non-negative whole numbers")
+    if not np.all(np.isin(sign, (0, 1))):
+        raise ValueError("sign bits must be 0 or 1")
+    return ((2 * sign - 1) * laps).astype(int)
+
+
+def vernier_step(errors, codes):
+    """Vernier step from a least-squares fit of signed codes against known time errors, in the
+    units of errors. The slope is 1/step. Each sign of code gets its own intercept when both occur,
+    because a code that is never zero jumps from -1 to +1 across zero error and would steepen one
+    common line."""
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if errors.ndim != 1 or codes.ndim != 1:
+        raise ValueError("errors and codes must be one-dimensional")
+    if errors.size != codes.size:
+        raise ValueError(f"{errors.size} errors for {codes.size} codes")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
+        raise ValueError("errors or codes contain NaN or infinity")
+
+    positive = codes > 0
+    columns = [errors]
+    if positive.all() or (~positive).all():
+        columns.append(np.ones_like(errors))
+    else:
+        columns += [positive.astype(float), (~positive).astype(float)]
+    design = np.column_stack(columns)
+    if errors.size <= design.shape[1] or np.linalg.matrix_rank(design) < design.shape[1]:
+        raise ValueError("too few distinct errors for a fit")
+
+    slope = np.linalg.lstsq(design, codes, rcond=None)[0][0]
+    if abs(slope) * np.ptp(errors) < 0.5:
+        raise ValueError("codes move by less than half a code over the errors given")
+    return 1 / slope
+
+
+def conversion_time(start_edges, done_edges):
+    """Time from each start edge to the first done edge after it. A conversion whose done edge
+    does not arrive before the next start (or at all) raises."""
+    start_edges = np.asarray(start_edges, dtype=float)
+    done_edges = np.asarray(done_edges, dtype=float)
+    if start_edges.ndim != 1 or done_edges.ndim != 1:
+        raise ValueError("edges must be one-dimensional")
+    if start_edges.size == 0:
+        raise ValueError("no start edges")
+    if not (np.all(np.isfinite(start_edges)) and np.all(np.isfinite(done_edges))):
+        raise ValueError("edges contain NaN or infinity")
+    if np.any(np.diff(start_edges) <= 0) or np.any(np.diff(done_edges) <= 0):
+        raise ValueError("edge times must increase")
+
+    index = np.searchsorted(done_edges, start_edges, side="right")
+    if np.any(index >= done_edges.size):
+        raise ValueError("a conversion has no done edge")
+    finish = done_edges[index]
+    if np.any(finish[:-1] >= start_edges[1:]):
+        raise ValueError("a conversion was still running at the next start")
+    return finish - start_edges

@@ -1,0 +1,84 @@
+import numpy as np
+import pytest
+
+from measure.tdc import conversion_time, signed_codes, vernier_step
+
+
+def quantise(errors, step):
+    """An ideal Vernier TDC: the lap on which the fast edge passes, never zero."""
+    errors = np.asarray(errors)
+    return np.sign(errors) * np.ceil(np.abs(errors) / step)
+
+
+def test_step_of_an_ideal_converter_over_both_signs():
+    errors = np.linspace(-60e-12, 60e-12, 41)
+    errors = errors[errors != 0]
+    assert vernier_step(errors, quantise(errors, 4.5e-12)) == pytest.approx(4.5e-12, rel=0.03)
+    assert vernier_step(errors, quantise(errors, 9e-12)) == pytest.approx(9e-12, rel=0.03)
+
+
+def test_step_from_one_sign_only():
+    errors = np.linspace(3e-12, 60e-12, 30)
+    assert vernier_step(errors, quantise(errors, 3e-12)) == pytest.approx(3e-12, rel=0.03)
+
+
+def test_swapped_sign_gives_a_negative_step():
+    errors = np.linspace(-50e-12, 50e-12, 20)
+    assert vernier_step(errors, -quantise(errors, 5e-12)) == pytest.approx(-5e-12, rel=0.03)
+
+
+def test_exact_line():
+    assert vernier_step([1.0, 2.0, 3.0, 5.0], [2.0, 4.0, 6.0, 10.0]) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("errors, codes", [
+    ([], []),
+    ([1.0, 2.0], [1.0, 2.0]),
+    ([1.0, 2.0, 3.0], [1.0, 2.0]),
+    ([1.0, np.nan, 3.0], [1.0, 2.0, 3.0]),
+    ([2.0, 2.0, 2.0], [1.0, 2.0, 3.0]),
+    ([1.0, 2.0, 3.0], [4.0, 4.0, 4.0]),
+])
+def test_garbled_fits_raise(errors, codes):
+    with pytest.raises(ValueError):
+        vernier_step(errors, codes)
+
+
+def test_signed_codes():
+    assert list(signed_codes([3, 5, 1, 0], [1, 0, 0, 1])) == [3, -5, -1, 0]
+
+
+@pytest.mark.parametrize("laps, sign", [
+    ([], []),
+    ([1, 2], [1]),
+    ([1, -2], [1, 1]),
+    ([1, 2.5], [1, 1]),
+    ([1, 2], [1, 2]),
+    ([1, np.nan], [1, 0]),
+])
+def test_garbled_codes_raise(laps, sign):
+    with pytest.raises(ValueError):
+        signed_codes(laps, sign)
+
+
+def test_conversion_times():
+    start = np.array([0.0, 4e-9, 8e-9])
+    done = np.array([1.2e-9, 5.9e-9, 8.3e-9])
+    assert conversion_time(start, done) == pytest.approx([1.2e-9, 1.9e-9, 0.3e-9])
+
+
+def test_done_edge_before_start_is_ignored():
+    assert conversion_time([1e-9], [0.5e-9, 2.5e-9]) == pytest.approx([1.5e-9])
+
+
+@pytest.mark.parametrize("start, done", [
+    ([], [1e-9]),
+    ([0.0], []),
+    ([0.0, 4e-9], [1e-9]),
+    ([0.0, 4e-9], [5e-9, 6e-9]),
+    ([0.0, np.nan], [1e-9, 5e-9]),
+    ([4e-9, 0.0], [1e-9, 5e-9]),
+])
+def test_unfinished_or_garbled_conversions_raise(start, done):
+    with pytest.raises(ValueError):
+        conversion_time(start, done)
