@@ -1,4 +1,4 @@
-`timescale 1fs/1fs
+`timescale 1ps/1fs
 
 // stand-ins for the divider, retiming flops and TDC, used to close the loop
 // before their transistors are in the deck
@@ -21,7 +21,7 @@ module behavioural #(
     logic q1 = 1'b0;
     always @(posedge ck) begin
         count = (count + 1 >= n) ? 0 : count + 1;
-        q1 <= #(CLOCK_TO_Q_PS * 1000) (count < n / 2);
+        q1 <= #(CLOCK_TO_Q_PS) (count < n / 2);
     end
 
     // tdc
@@ -42,11 +42,11 @@ module behavioural #(
 
     always @(negedge reference) begin
         if (reference_seen && divider_seen) begin
-            error_ps = (divider_time - reference_time) / 1000.0;
+            error_ps = divider_time - reference_time;
             conversion_ps = (error_ps < 0 ? -error_ps : error_ps) * SLOW_PS / STEP_PS;
             sign_held = error_ps > 0;
             laps = $rtoi((error_ps < 0 ? -error_ps : error_ps) / STEP_PS) + 1;
-            done_held = conversion_ps < ($realtime - (sign_held ? divider_time : reference_time)) / 1000.0
+            done_held = conversion_ps < $realtime - (sign_held ? divider_time : reference_time)
                         && (error_ps < 0 ? -error_ps : error_ps) / STEP_PS < 127.0;
             laps_held = done_held ? laps : 7'd127;
         end else begin

@@ -14,6 +14,7 @@ from measure.divider import counts as divider_counts
 from measure.settling import lock_cycle
 from measure.spur import reference_spur_dbc
 from measure.power import supply_power
+from measure.netlist import device_count
 from benches.loopdeck import Parts, Setup, REFERENCE_PERIOD, deck
 
 ROOT = ng.ROOT
@@ -25,37 +26,52 @@ TRACKING_CYCLES = 45
 GAIN_P = 299
 GAIN_I = 100
 ACQUISITION_CYCLES = 64
-ROWS = ["v(ref)", "v(q1)", "v(ck)", "v(out)", "i(Vvdd)", "i(Vdco)", "v(vdd)", "v(vdd_dco)"]
+ROWS = ["v(ref)", "v(q1)", "v(ck)", "v(out)", "v(dco_en)", "i(Vvdd)", "i(Vdco)"]
 
 
 def compile_ctrl(folder, setup, s_value, kf_khz):
     parameters = {
-        "P_ENABLE": 1, "P_PRESET": 1, "P_N": setup.n, "P_GAIN_P": GAIN_P, "P_GAIN_I": GAIN_I,
-        "P_ACQ": ACQUISITION_CYCLES, "P_COARSE": setup.coarse, "P_FINE": setup.fine,
-        "P_NORM_S": s_value, "P_NORM_KF": kf_khz, "P_TRIM": 4,
+        "INIT_ENABLE": 1, "INIT_PRESET": 1, "INIT_N": setup.n, "INIT_GAIN_P": GAIN_P, "INIT_GAIN_I": GAIN_I,
+        "INIT_ACQ": ACQUISITION_CYCLES, "INIT_COARSE": setup.coarse, "INIT_FINE": setup.fine,
+        "INIT_S": s_value, "INIT_KF": kf_khz, "INIT_TRIM": 4,
     }
-    command = ["iverilog", "-g2012", "-o", str(folder / "loop_ctrl.vvp"), "-s", "loop_ctrl"]
-    command += [f"-Ploop_ctrl.{name}={value}" for name, value in parameters.items()]
-    command += [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))] + [str(ROOT / "benches" / "loop_ctrl.sv")]
+    command = ["iverilog", "-g2012", "-o", str(folder / "loop_ctrl.vvp"), "-s", "loop_top"]
+    command += [f"-Ploop_top.{name}={value}" for name, value in parameters.items()]
+    command += [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    command += [str(ROOT / "benches" / name) for name in ("loop_ctrl.sv", "loop_log.sv")]
     subprocess.run(command, check=True)
-    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "behavioural.vvp"), "-s", "behavioural",
-                    f"-Pbehavioural.STEP_PS={setup.step_ps}", f"-Pbehavioural.SLOW_PS={setup.slow_ps}",
-                    str(ROOT / "benches" / "behavioural.sv")], check=True)
+    command = ["iverilog", "-g2012", "-o", str(folder / "loop_stand_in.vvp"), "-s", "loop_stand_in_top"]
+    command += [f"-Ploop_stand_in_top.{name}={value}" for name, value in parameters.items()]
+    command += [f"-Ploop_stand_in_top.STEP_PS={setup.step_ps}", f"-Ploop_stand_in_top.SLOW_PS={setup.slow_ps}"]
+    command += [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    command += [str(ROOT / "benches" / name) for name in ("loop_ctrl.sv", "loop_log.sv", "behavioural.sv")]
+    subprocess.run(command, check=True)
     return parameters
 
 
 def block_figures(folder, parts):
     """Preset codes, S and K_f from the bench's own dco and tdc runs at the deck's step (design review R9)."""
-    from benches import dco, tdc
     if parts.dco == "transistors":
+        from benches import dco
         coarse, fine, f_preset, kf, coarse_step = dco.preset(TARGET, folder / "dco", max_step=1.5e-12)
     else:
         coarse, fine, f_preset, kf, coarse_step = 32, 128, TARGET, 1.5e6, 60e6
     if parts.tdc == "transistors":
+        from benches import tdc
         slow, fast, step = tdc.step(folder / "tdc", 1.5e-12)
     else:
         slow, step = 120e-12, 4.5e-12
     return coarse, fine, f_preset, kf, coarse_step, slow, step
+
+
+def deck_devices(parts):
+    netlist = ng.netlist()
+    cells = ["refbuf"]
+    cells += ["dco", "fcnt", "outbuf"] if parts.dco == "transistors" else []
+    cells += ["div", "retime"] if parts.divider == "transistors" else []
+    cells += ["tdc"] if parts.tdc == "transistors" else []
+    load = 2 if parts.dco == "transistors" else 0
+    return sum(device_count(netlist, cell) for cell in cells) + load
 
 
 def reference_edges(first, count, shift_after=None, shift=0.0):
@@ -64,11 +80,12 @@ def reference_edges(first, count, shift_after=None, shift=0.0):
 
 
 def simulate(folder, setup, parts, name):
-    text = deck(setup, parts, ng.header(), ng.netlist(), ROWS)
+    rows_wanted = ROWS if parts.dco == "transistors" else [row for row in ROWS if row != "v(out)"]
+    text = deck(setup, parts, ng.header(), ng.netlist(), rows_wanted)
     started = time.process_time()
     started_wall = time.time()
     process = ng.run(text, folder, name, minutes=80)
-    rows = ng.read_table(folder / "rows.txt", ROWS)
+    rows = ng.read_table(folder / "rows.txt", rows_wanted)
     (folder / "rows.txt").rename(folder / f"{name}.rows.txt")
     seconds = _child_seconds()
     return rows, seconds, time.time() - started_wall
@@ -117,30 +134,42 @@ def main(argv=None):
     setup = Setup(n=N, coarse=coarse, fine=fine, step_ps=step * 1e12, slow_ps=slow * 1e12, kf_hz=kf,
                   coarse_step_hz=coarse_step, f_preset=f_preset)
     compile_ctrl(folder, setup, s_value, kf_khz)
-    first_edge = 1.0e-9
-    total_edges = 3 + WAIT_CYCLES + args.cycles + 2
+    first_edge = 0.5e-9
+    setup.reset_release = first_edge + 1.1 * REFERENCE_PERIOD
 
     # pre-run to the first divider edges after the dco starts
-    setup.reference_edges = reference_edges(first_edge, total_edges)
-    enable_edge = 3
-    setup.stop = first_edge + (enable_edge + WAIT_CYCLES) * REFERENCE_PERIOD
+    setup.reference_edges = reference_edges(first_edge, 64)
+    setup.stop = setup.reference_edges[9]
     rows, pre_seconds, _ = simulate(folder, setup, parts, "prerun")
+    enable = crossings(rows["time"], rows["v(dco_en)"], vdd / 2)
+    if len(enable) == 0:
+        raise ng.SimulationError("the logic never enabled the DCO in the pre-run")
+    enable_index = int(np.argmin(np.abs(np.array(setup.reference_edges) - enable[0])))
+    if setup.reference_edges[enable_index] > enable[0]:
+        enable_index -= 1
+    tracking_index = enable_index + WAIT_CYCLES
     q1 = crossings(rows["time"], rows["v(q1)"], vdd / 2)
+    q1 = q1[q1 > enable[0]]
     if len(q1) < 2:
-        raise ng.SimulationError("the divider made fewer than two edges in the pre-run")
-    tracking_index = enable_edge + WAIT_CYCLES
+        raise ng.SimulationError("the divider made fewer than two edges after the DCO started")
     divider_period = q1[-1] - q1[-2]
     nominal = setup.reference_edges[tracking_index]
     predicted = q1[-1] + divider_period * math.ceil((nominal - q1[-1]) / divider_period)
-    shift = (predicted - INITIAL_ERROR - nominal) % REFERENCE_PERIOD
-    setup.reference_edges = reference_edges(first_edge, total_edges, shift_after=enable_edge + 1, shift=shift)
+    ref = crossings(rows["time"], rows["v(ref)"], vdd / 2)
+    buffer_delay = float(np.median(ref[1:6] - np.array(setup.reference_edges[1:6])))
+    shift = (predicted - INITIAL_ERROR - buffer_delay - nominal) % REFERENCE_PERIOD
+    print(f"dco enabled at {enable[0] * 1e9:.3f} ns, divider period {divider_period * 1e9:.4f} ns, "
+          f"reference delayed by {shift * 1e12:.1f} ps after edge {enable_index + 1}", file=sys.stderr)
+
+    total_edges = tracking_index + args.cycles + 2
+    setup.reference_edges = reference_edges(first_edge, total_edges, shift_after=enable_index + 1, shift=shift)
     first_tracking = setup.reference_edges[tracking_index]
     setup.stop = setup.reference_edges[-1] + REFERENCE_PERIOD / 4
 
     rows, loop_seconds, wall = simulate(folder, setup, parts, "loop")
     transistors = all(kind == "transistors" for kind in vars(parts).values())
     figures = judge(rows, setup, first_tracking, vdd, folder, args.cycles, transistors)
-    figures["devices"] = sum(1 for line in ng.netlist().splitlines() if line[:1] in "Nn")
+    figures["devices"] = deck_devices(parts)
     figures["cpu_s"] = loop_seconds
     figures["prerun_cpu_s"] = pre_seconds
     figures["block_cpu_s"] = block_seconds
@@ -157,7 +186,7 @@ def judge(rows, setup, first_tracking, vdd, folder, cycles, transistors):
     ref = crossings(time_axis, rows["v(ref)"], vdd / 2)
     q1 = crossings(time_axis, rows["v(q1)"], vdd / 2)
     ck = crossings(time_axis, rows["v(ck)"], vdd / 2)
-    out = crossings(time_axis, rows["v(out)"], vdd / 2)
+    out = crossings(time_axis, rows["v(out)"] if "v(out)" in rows else rows["v(ck)"], vdd / 2)
     tracking = ref[ref >= first_tracking - 1e-12][:cycles + 1]
     if len(tracking) < cycles + 1:
         raise ng.SimulationError(f"only {len(tracking)} reference edges after tracking began")

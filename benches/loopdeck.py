@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 REFERENCE_PERIOD = 4e-9
 REFERENCE_EDGE = 50e-12
-CTRL_INPUTS = ["ref", "rst_n"] + [f"l{bit}" for bit in range(7)] + ["sign", "done"] + [f"q{bit}" for bit in range(11)]
+CTRL_INPUTS = ["ref", "rst_n"] + [f"l{bit}" for bit in range(7)] + ["sign", "done"] + [f"cnt{bit}" for bit in range(11)]
 CTRL_OUTPUTS = (["dco_en"] + [f"c{bit}" for bit in range(6)] + [f"f{bit}" for bit in range(8)] + [f"n{bit}" for bit in range(5)]
                 + ["cal", "clr", "t0", "t1", "t2", "fcnt_en", "fcnt_clr", "cal_fail", "lock"] + [f"e{bit}" for bit in range(9)])
 
@@ -62,7 +62,7 @@ def deck(setup, parts, header, netlist, rows):
     n_bits = " ".join(f"n{bit}" for bit in range(5))
     codes = " ".join([f"c{bit}" for bit in range(6)] + [f"f{bit}" for bit in range(8)])
     laps = " ".join(f"l{bit}" for bit in range(7))
-    count = " ".join(f"q{bit}" for bit in range(11))
+    count = " ".join(f"cnt{bit}" for bit in range(11))
     lines = [f"* closed loop, {parts.label()}", header, netlist, f"""
 .option method=trap
 .param vdd_ref={{vdd}}
@@ -98,33 +98,35 @@ xoutbuf ck out vdd 0 outbuf
 Nload_p load out vdd vdd pmos_rvt l=20n nfin=16
 Nload_n load out 0 0 nmos_rvt l=20n nfin=16
 Cload out 0 {{20f*cscale}}
-""" if parts.divider == "transistors" else "")
+""" if parts.dco == "transistors" else "")
+    stand_in = parts.divider != "transistors" or parts.tdc != "transistors"
+    # ngspice lists each port of the Icarus module from its most significant bit, port by port
+    inputs = CTRL_INPUTS[::-1]
+    outputs = CTRL_OUTPUTS[:29][::-1] + CTRL_OUTPUTS[29:][::-1]
+    if stand_in:
+        inputs += (["ck", "ref", "q1"] + n_bits.split())[::-1]
+        outputs += (["s_q1"] + [f"s_l{bit}" for bit in range(7)] + ["s_sign", "s_done"])[::-1]
+    top = "loop_stand_in.vvp" if stand_in else "loop_ctrl.vvp"
     lines.append(f"""
 * control logic in d_cosim
 .model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12)
 .model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=20e-12 t_fall=20e-12)
-.model ctrl_model d_cosim simulation="ivlng" sim_args=["loop_ctrl.vvp"]
-Actrl_in [{" ".join(CTRL_INPUTS)}] [{" ".join("d_" + name for name in CTRL_INPUTS)}] to_logic
-Actrl [{" ".join("d_" + name for name in CTRL_INPUTS)}] [{" ".join("d_" + name for name in CTRL_OUTPUTS)}] ctrl_model
-Actrl_out [{" ".join("d_" + name for name in CTRL_OUTPUTS)}] [{" ".join("a_" + name for name in CTRL_OUTPUTS)}] to_analog
+.model ctrl_model d_cosim simulation="ivlng" sim_args=["{top}"]
+Actrl_in [{" ".join(inputs)}] [{" ".join(f"d_in{index}" for index in range(len(inputs)))}] to_logic
+Actrl [{" ".join(f"d_in{index}" for index in range(len(inputs)))}] [{" ".join(f"d_out{index}" for index in range(len(outputs)))}] ctrl_model
+Actrl_out [{" ".join(f"d_out{index}" for index in range(len(outputs)))}] [{" ".join("a_" + name for name in outputs)}] to_analog
 """)
-    lines += [f"R{name} a_{name} {name} {{1k*rscale}}" for name in CTRL_OUTPUTS]
-    if parts.divider != "transistors" or parts.tdc != "transistors":
-        lines.append(f"""
-* divider, retiming and tdc stand-ins
-.model stand_in d_cosim simulation="ivlng" sim_args=["behavioural.vvp"]
-Astand_in_in [ck ref q1 {n_bits}] [b_ck b_ref b_q1_in {" ".join("b_" + n for n in n_bits.split())}] to_logic
-Astand_in [b_ck b_ref b_q1_in {" ".join("b_" + n for n in n_bits.split())}] [b_q1 b_laps0 b_laps1 b_laps2 b_laps3 b_laps4 b_laps5 b_laps6 b_sign b_done] stand_in
-""")
+    driven = list(CTRL_OUTPUTS)
+    if stand_in:
         if parts.divider != "transistors":
-            lines.append("Aq1 [b_q1] [a_q1] to_analog\nRq1 a_q1 q1 {1k*rscale}\nCq1 q1 0 {1f*cscale}")
-        if parts.tdc != "transistors":
-            names = [f"l{bit}" for bit in range(7)] + ["sign", "done"]
-            sources = [f"b_laps{bit}" for bit in range(7)] + ["b_sign", "b_done"]
-            lines.append(f"Atdc [{' '.join(sources)}] [{' '.join('a_' + name for name in names)}] to_analog")
-            lines += [f"R{name} a_{name} {name} {{1k*rscale}}" for name in names]
-    if parts.divider != "transistors":
-        lines.append("Cck ck 0 {5f*cscale}")
+            lines.append("Rs_q1 a_s_q1 q1 {1k*rscale}\nCq1 q1 0 {1f*cscale}")
+        else:
+            lines.append("Rs_q1 a_s_q1 0 {1k*rscale}")
+        tdc_names = [f"l{bit}" for bit in range(7)] + ["sign", "done"]
+        for name in tdc_names:
+            target = name if parts.tdc != "transistors" else "0"
+            lines.append(f"Rs_{name} a_s_{name} {target} {{1k*rscale}}")
+    lines += [f"R{name} a_{name} {name} {{1k*rscale}}" for name in driven]
     lines.append(f"""
 .control
 tran 0.5p {setup.stop:.6e} 0 {setup.max_step:.3e} uic

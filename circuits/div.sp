@@ -108,6 +108,8 @@ Cw_hold_b hold_b vss {0.15f*cscale}
 
 .subckt div ck n0 n1 n2 n3 n4 div vdd vss
 
+* n4 is left open because every ratio from 20 to 30 has it set, and the four cells give 16 + n[3:0]
+
 * code bits, reloaded once a cycle while mod3 is high
 xcode0 mod3 n0 p0 p0_b vdd vss div_code
 xcode1 mod3 n1 p1 p1_b vdd vss div_code
@@ -151,6 +153,7 @@ xmod3 state2 state3_b mod3 vdd vss div_flop
 Cw_mod3 mod3 vss {0.15f*cscale}
 
 * output latch, open while ck is low
+* div then moves just after ck falls and is steady across the rising edge that retime samples on
 Nmp5 latch_top ck vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins, on the ck path
 Nmp6 latch_x mod0_b latch_top vdd pmos_rvt l=20n nfin=2 ; 2 fins, on the ck path
 Nmn5 latch_x mod0_b vss vss nmos_rvt l=20n nfin=2 ; 2 fins, on the ck path

@@ -54,12 +54,14 @@ module ctrl_norm (
 
     for (genvar i = 0; i < STEPS_PER_CYCLE; i++) begin : division_step
         logic [32:0] trial;
+        logic [33:0] difference;
         logic        fits;
 
-        assign trial = {remainder_chain[i], dividend_chain[i][20]};
-        assign fits  = trial >= {1'b0, denominator};
+        assign trial      = {remainder_chain[i], dividend_chain[i][20]};
+        assign difference = {1'b0, trial} - {2'b0, denominator};
+        assign fits       = !difference[33];
 
-        assign remainder_chain[i+1] = fits ? 32'(trial - {1'b0, denominator}) : trial[31:0];
+        assign remainder_chain[i+1] = fits ? difference[31:0] : trial[31:0];
         assign dividend_chain[i+1]  = {dividend_chain[i][19:0], 1'b0};
         assign quotient_chain[i+1]  = {quotient_chain[i][19:0], fits};
     end

@@ -1,0 +1,159 @@
+import re
+
+from measure import ngspice as ng
+
+STANDIN_FF = 5.0
+LOAD_CELLS = ("div", "retime", "fcnt", "outbuf")
+DIVIDE = 24
+TARGET = 6.0e9
+START = 200
+SETTLE = 0.7e-9
+STOP = 1.5e-9
+
+# A transition's capacitance step depends only on the bits it toggles, and df/dC grows with
+# frequency, so the least overlap of every carry depth is in its lowest band. Only those are run.
+OVERLAP_BANDS = (0, 1, 3, 7, 15, 31)
+
+
+def _supply(text):
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)
+    if not match:
+        raise ng.SimulationError("the corner header sets no vdd")
+    return float(match.group(1))
+
+
+def _loads(netlist, vdd, with_loads):
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.M | re.I)}
+    if not with_loads or not all(cell in defined for cell in LOAD_CELLS):
+        return [f"Cstandin ck 0 {{{STANDIN_FF}f*cscale}}"], False
+    bits = " ".join(f"n{k}" for k in range(5))
+    lines = [
+        "Vblocks blocks_source 0 {vdd}",
+        "Rblocks blocks_source vdd {0.5*rscale}",
+        "Cblocks vdd 0 {100p*cscale}",
+    ]
+    for k in range(5):
+        level = vdd if (DIVIDE >> k) & 1 else 0
+        lines += [f"Vn{k} n{k}_source 0 {level}", f"Rn{k} n{k}_source n{k} {{1k*rscale}}"]
+    lines += [
+        "Vfcnt_en fcnt_en 0 0",
+        "Vfcnt_clr fcnt_clr 0 0",
+        f"Xdiv ck {bits} div vdd 0 div",
+        "Xretime ck div q1 q2 vdd 0 retime",
+        "Xfcnt ck fcnt_en fcnt_clr " + " ".join(f"q{k}" for k in range(11)) + " vdd 0 fcnt",
+        "Xoutbuf ck out vdd 0 outbuf",
+        "Nnext_p next out vdd vdd pmos_rvt l=20n nfin=16",
+        "Nnext_n next out 0 0 nmos_rvt l=20n nfin=16",
+        "Cnext next 0 {20f*cscale}",
+    ]
+    return lines, True
+
+
+def _deck(codes, max_step, with_loads):
+    header = ng.header()
+    vdd = _supply(header)
+    netlist = ng.netlist(None if with_loads else ["dco"])
+    loads, real = _loads(netlist, vdd, with_loads)
+    coarse = " ".join(f"c{k}" for k in range(6))
+    fine = " ".join(f"f{k}" for k in range(8))
+    lines = [header, netlist, f".param vdd_level={vdd}"]
+    lines += [
+        "Vdco dco_source 0 {vdd_level}",
+        "Rdco dco_source vdd_dco {0.5*rscale}",
+        "Cdco vdd_dco 0 {100p*cscale}",
+        f"Ven en_source 0 pwl(0 0 {START}p 0 {START + 20}p {vdd})",
+        "Ren en_source en {1k*rscale}",
+    ]
+    for k in range(6):
+        lines += [f"Vc{k} c{k}_source 0 0", f"Rc{k} c{k}_source c{k} {{1k*rscale}}"]
+    for k in range(8):
+        lines += [f"Vf{k} f{k}_source 0 0", f"Rf{k} f{k}_source f{k} {{1k*rscale}}"]
+    lines.append(f"Xdco en {coarse} {fine} ck vdd_dco 0 dco")
+    lines += loads
+
+    lines += [".option method=trap", ".control"]
+
+    half = vdd / 2
+    for index, (coarse_code, fine_code) in enumerate(codes):
+        for k in range(6):
+            lines.append(f"alter vc{k} dc={vdd if (coarse_code >> k) & 1 else 0}")
+        for k in range(8):
+            lines.append(f"alter vf{k} dc={vdd if (fine_code >> k) & 1 else 0}")
+        lines += [
+            f"tran {max_step} {STOP} uic",
+            f"meas tran first when v(ck)={half} rise=1 from={SETTLE}",
+            f"meas tran second when v(ck)={half} rise=2 from={SETTLE}",
+            f"let edges = floor(({STOP} - first)/(second - first) - 0.2) + 1",
+            f"meas tran last when v(ck)={half} rise=$&edges from={SETTLE}",
+            "meas tran current avg i(vdco) from=$&first to=$&last",
+            f"echo point {index} $&first $&last $&edges $&current",
+            "destroy all",
+        ]
+    lines += ["echo deck finished", ".endc", ".end", ""]
+    return "\n".join(lines), vdd, real
+
+
+def simulate(codes, folder, max_step=0.5e-12, with_loads=True, name="dco"):
+    deck, vdd, _ = _deck(codes, max_step, with_loads)
+    text = ng.run(deck, folder, name)
+    points = {}
+    for match in re.finditer(r"^point (\d+) (\S+) (\S+) (\S+) (\S+)", text, re.M):
+        first, last, edges, current = (float(value) for value in match.groups()[1:])
+        if edges < 3 or last <= first:
+            raise ng.SimulationError(f"point {match.group(1)} has too few edges")
+        points[int(match.group(1))] = ((edges - 1) / (last - first), -current * vdd)
+    if len(points) != len(codes):
+        raise ng.SimulationError(f"{len(points)} of {len(codes)} points measured in {folder}")
+    return [points[index] for index in range(len(codes))]
+
+
+def frequency(codes, folder, max_step=0.5e-12, with_loads=True):
+    return [hertz for hertz, _ in simulate(codes, folder, max_step, with_loads)]
+
+
+def main():
+    folder = ng.workdir("dco")
+    measured = {}
+
+    def run(codes, with_loads=True):
+        missing = [code for code in codes if (code, with_loads) not in measured]
+        if missing:
+            for code, point in zip(missing, simulate(missing, folder, with_loads=with_loads)):
+                measured[code, with_loads] = point
+        return [measured[code, with_loads][0] for code in codes]
+
+    # range ends, then a first guess of the 6 GHz band with the period linear in the code
+    fmin, fmax = run([(0, 0), (63, 255)])
+    guess = (1 / fmin - 1 / TARGET) / (1 / fmin - 1 / fmax) * 63
+    band = min(max(round(guess), 1), 62)
+
+    # band nearest 6 GHz and its neighbours at mid-scale
+    while True:
+        neighbours = [(band - 1, 128), (band, 128), (band + 1, 128)]
+        below, middle, above = run(neighbours)
+        nearest = min(zip((abs(value - TARGET) for value in (below, middle, above)), neighbours))[1][0]
+        if nearest == band or not 1 <= nearest <= 62:
+            break
+        band = nearest
+
+    # fine gain and coarse step
+    low, high = run([(band, 32), (band, 224)])
+    kf = (high - low) / 192
+    step = (above - below) / 2 / kf
+
+    # The ck load shifts both ends of a transition alike, so overlaps are taken with the stand-in.
+    overlaps = []
+    for coarse in OVERLAP_BANDS:
+        top, bottom = run([(coarse, 255), (coarse + 1, 0)], with_loads=False)
+        overlaps.append(top - bottom)
+
+    # Ring power moves by about 1% over the whole range, so the mid-scale point of the band
+    # nearest 6 GHz stands for 6 GHz.
+    power = measured[(band, 128), True][1]
+
+    ng.report(fmin_ghz=fmin / 1e9, fmax_ghz=fmax / 1e9, overlap_min_mhz=min(overlaps) / 1e6,
+              kf_mhz=kf / 1e6, coarse_step_lsb=step, power_mw=power * 1e3)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,116 @@
+import sys
+
+import numpy as np
+
+from measure import ngspice as ng
+from measure.edges import crossings, transition_times
+from measure.power import supply_power
+
+ROWS = ["v(ck)", "v(d)", "v(q1)", "v(q2)", "v(retime_supply)", "i(Vretime_supply)"]
+N = 20
+PULSES = 6
+MAX_STEP = 0.5e-12
+DIVIDER_DELAY = 21e-12
+
+
+def data_source(period, stop):
+    """d high for one ck period every N cycles. Most pulses rise where the divider puts them, just after
+    a ck falling edge. Two rise 25 ps before the sampling edge and one 15 ps after the edge before it,
+    so the q1 delay is seen not to depend on where d moves inside the period."""
+    first = 100e-12 + 4 * period
+    offsets = [period / 2 - DIVIDER_DELAY] * PULSES
+    offsets[2] = 25e-12
+    offsets[3] = period - 15e-12
+    offsets[4] = 25e-12
+    points = [(0.0, 0.0)]
+    for index, offset in enumerate(offsets):
+        sample = first + index * N * period
+        rise = sample - offset
+        points += [(rise, 0.0), (rise + 20e-12, 1.0), (rise + period, 1.0), (rise + period + 20e-12, 0.0)]
+    points.append((stop, 0.0))
+    return " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points), first
+
+
+def deck(header, netlist, frequency, name):
+    period = 1 / frequency
+    stop = 100e-12 + (4 + PULSES * N) * period
+    source, first = data_source(period, stop)
+    return "\n".join([f"* retime flops at {frequency / 1e9:g} GHz", header, netlist, f"""
+.option method=trap
+
+* supplies, the flops on their own
+Vretime_supply retime_supply 0 {{vdd}}
+Rretime_supply retime_supply vdd_retime {{0.5*rscale}}
+Cretime_supply vdd_retime 0 {{100p*cscale}}
+Vbench_supply bench_supply 0 {{vdd}}
+Rbench_supply bench_supply vdd_bench {{0.5*rscale}}
+Cbench_supply vdd_bench 0 {{100p*cscale}}
+
+* dco tap stand-in, 20 ps edges through an inverter pair sized as the tap buffer
+Vck_source ck_source 0 pulse(0 {{vdd}} 100p 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})
+Nmp_drive1 ck_drive ck_source vdd_bench vdd_bench pmos_rvt l=20n nfin=6
+Nmn_drive1 ck_drive ck_source 0 0 nmos_rvt l=20n nfin=6
+Nmp_drive2 ck ck_drive vdd_bench vdd_bench pmos_rvt l=20n nfin=16
+Nmn_drive2 ck ck_drive 0 0 nmos_rvt l=20n nfin=16
+Cck ck 0 {{2f*cscale}}
+
+* divider output stand-in, an inverter pair like the divider driver
+Vd_source d_source 0 PWL({source})
+Nmp_data1 d_drive d_source vdd_bench vdd_bench pmos_rvt l=20n nfin=2
+Nmn_data1 d_drive d_source 0 0 nmos_rvt l=20n nfin=2
+Nmp_data2 d d_drive vdd_bench vdd_bench pmos_rvt l=20n nfin=3
+Nmn_data2 d d_drive 0 0 nmos_rvt l=20n nfin=3
+
+xretime ck d q1 q2 vdd_retime 0 retime
+
+* tdc inputs, b and cal_a on q1, cal_b on q2
+Cq1 q1 0 {{2f*cscale}}
+Cq2 q2 0 {{1f*cscale}}
+
+.control
+tran 0.25p {stop:.6e} 0 {MAX_STEP:.1e} uic
+wrdata {name}.txt {" ".join(ROWS)}
+echo deck finished
+.endc
+.end
+"""]), first
+
+
+def measure(table, period, first):
+    time = table["time"]
+    level = ng.vdd() / 2
+    ck = crossings(time, table["v(ck)"], level)
+    # edges before the first d pulse come from the start-up with every node at 0 V
+    q1 = crossings(time, table["v(q1)"], level)
+    q1 = q1[q1 > first - 2 * period]
+    q2 = crossings(time, table["v(q2)"], level)
+    q2 = q2[q2 > first - 2 * period]
+    samples = first + np.arange(PULSES) * N * period
+    edges = np.array([ck[np.argmin(np.abs(ck - sample))] for sample in samples])
+    if q1.size != PULSES or q2.size != PULSES:
+        raise ng.SimulationError(f"{q1.size} q1 and {q2.size} q2 pulses for {PULSES} d pulses")
+    delay = q1 - edges
+    if np.any(delay < 0) or np.any(delay > period / 2):
+        raise ng.SimulationError("a q1 edge does not follow its sampling edge")
+    follow = q2 - q1
+    rise = transition_times(time, table["v(q1)"], 0.2 * ng.vdd(), 0.8 * ng.vdd())
+    power = supply_power(time, table["v(retime_supply)"], table["i(Vretime_supply)"], edges[0], edges[-1])
+    return dict(q1_delay_ps=1e12 * delay.mean(), q1_delay_spread_ps=1e12 * np.ptp(delay),
+                q1_rise_ps=1e12 * rise.mean(), q2_minus_q1_error_ps=1e12 * np.max(np.abs(follow - period)),
+                q2_delay_ps=1e12 * (q2 - edges - period).mean(), power_mw=1e3 * power)
+
+
+def main():
+    folder = ng.workdir("retime")
+    figures = {}
+    for frequency, label in [(6e9, ""), (9e9, "_9ghz")]:
+        name = f"retime{label}"
+        text, first = deck(ng.header(), ng.netlist(["retime"]), frequency, name)
+        ng.run(text, folder, name)
+        result = measure(ng.read_table(folder / f"{name}.txt", ROWS), 1 / frequency, first)
+        figures.update({f"{key}{label}": value for key, value in result.items()})
+    ng.report(**figures)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

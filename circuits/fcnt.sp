@@ -1,0 +1,64 @@
+.subckt fcnt_stage clk q clr vdd vss fins=1
+* q toggles on clk rising
+Nmp1 top clk vdd vdd pmos_rvt l=20n nfin={fins} ; fins set per stage
+Nmp2 x q top vdd pmos_rvt l=20n nfin={fins} ; fins set per stage
+Nmn1 x q vss vss nmos_rvt l=20n nfin={fins} ; fins set per stage
+Cw_x x vss {0.15f*cscale}
+
+Nmp3 y clk vdd vdd pmos_rvt l=20n nfin={fins} ; fins set per stage
+Nmn2 y x low vss nmos_rvt l=20n nfin={fins} ; fins set per stage
+Nmn3 low clk vss vss nmos_rvt l=20n nfin={fins} ; fins set per stage
+Cw_y y vss {0.15f*cscale}
+
+Nmp4 q y vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin, so the clear device wins
+Nmn4 q y out vss nmos_rvt l=20n nfin={fins} ; fins set per stage
+Nmn5 out clk vss vss nmos_rvt l=20n nfin={fins} ; fins set per stage
+
+* clear, q pulled low
+Nmn6 q clr vss vss nmos_rvt l=20n nfin=2 ; 2 fins, overrides the 1-fin pull-up
+.ends fcnt_stage
+
+.subckt fcnt ck en clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 vdd vss
+
+* enable taken on ck falling
+Nmp1 ck_b ck vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins, light load on the dco tap
+Nmn1 ck_b ck vss vss nmos_rvt l=20n nfin=2 ; 2 fins, light load on the dco tap
+Cw_ck_b ck_b vss {0.15f*cscale}
+
+Nmp2 sync_top ck_b vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin, en settles a period ahead
+Nmp3 sync_x en sync_top vdd pmos_rvt l=20n nfin=1 ; 1 fin, en settles a period ahead
+Nmn2 sync_x en vss vss nmos_rvt l=20n nfin=1 ; 1 fin, en settles a period ahead
+Cw_sync_x sync_x vss {0.15f*cscale}
+Nmp4 sync_y ck_b vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin, settles within half a period
+Nmn3 sync_y sync_x sync_low vss nmos_rvt l=20n nfin=1 ; 1 fin, settles within half a period
+Nmn4 sync_low ck_b vss vss nmos_rvt l=20n nfin=1 ; 1 fin, settles within half a period
+Cw_sync_y sync_y vss {0.15f*cscale}
+Nmp5 en_b sync_y vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin, settles within half a period
+Nmn5 en_b sync_y sync_out vss nmos_rvt l=20n nfin=1 ; 1 fin, settles within half a period
+Nmn6 sync_out ck_b vss vss nmos_rvt l=20n nfin=1 ; 1 fin, settles within half a period
+Cw_en_b en_b vss {0.15f*cscale}
+
+* clock gate
+* en_b moves only while ck is low, so the gated clock carries whole pulses
+Nmp6 gate_mid ck_b vdd vdd pmos_rvt l=20n nfin=4 ; 4 fins, stacked pair drives the first stage
+Nmp7 count_ck en_b gate_mid vdd pmos_rvt l=20n nfin=4 ; 4 fins, stacked pair drives the first stage
+Nmn7 count_ck ck_b vss vss nmos_rvt l=20n nfin=2 ; 2 fins, matches the stacked pull-up
+Nmn8 count_ck en_b vss vss nmos_rvt l=20n nfin=2 ; 2 fins, holds the gated clock low when idle
+Cw_count_ck count_ck vss {0.15f*cscale}
+
+* ripple chain
+* each stage toggles when the one before rises, so the count runs down from zero and a window of M cycles
+* reads (2048 - M) mod 2048. Holding clr high while idle keeps every count node driven.
+xstage0 count_ck q0 clr vdd vss fcnt_stage fins=2
+xstage1 q0 q1 clr vdd vss fcnt_stage fins=1
+xstage2 q1 q2 clr vdd vss fcnt_stage fins=1
+xstage3 q2 q3 clr vdd vss fcnt_stage fins=1
+xstage4 q3 q4 clr vdd vss fcnt_stage fins=1
+xstage5 q4 q5 clr vdd vss fcnt_stage fins=1
+xstage6 q5 q6 clr vdd vss fcnt_stage fins=1
+xstage7 q6 q7 clr vdd vss fcnt_stage fins=1
+xstage8 q7 q8 clr vdd vss fcnt_stage fins=1
+xstage9 q8 q9 clr vdd vss fcnt_stage fins=1
+xstage10 q9 q10 clr vdd vss fcnt_stage fins=1
+
+.ends fcnt
