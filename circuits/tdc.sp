@@ -137,7 +137,7 @@ Nmn_l0 lap0 lap_n0 vss vss nmos_rvt l=20n nfin=1              ; minimum
 * sense-amplifier flip-flop, fast ring samples the slow ring
 Nmn_tail sense_tail fast1 vss vss nmos_rvt l=20n nfin=2       ; 2 fins, fast decision
 Nmn_inp sense_p slow1 sense_tail vss nmos_rvt l=20n nfin=2    ; 2 fins, input pair
-Nmn_inm sense_m slow0 sense_tail vss nmos_rvt l=20n nfin=2    ; 2 fins, input pair
+Nmn_inm sense_m slow2 sense_tail vss nmos_rvt l=20n nfin=2    ; 2 fins, input pair
 Nmn_ccp after_n before_n sense_p vss nmos_rvt l=20n nfin=2    ; 2 fins, fast regeneration
 Nmn_ccm before_n after_n sense_m vss nmos_rvt l=20n nfin=2    ; 2 fins, fast regeneration
 Nmp_ccp after_n before_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, fast regeneration

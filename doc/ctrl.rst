@@ -48,7 +48,7 @@ address name    bits       access parameter     meaning
 0x2     GAIN_P  [15:0]     rw     INIT_GAIN_P   proportional gain G_P in units of 2^-12 (299 is 0.073)
 0x3     PRESET  [7:0]      rw     INIT_FINE     fine start code (128)
                 [13:8]     rw     INIT_COARSE   coarse start code (32)
-0x4     TRIM    [2:0]      rw     INIT_TRIM=0   TDC trim
+0x4     TRIM    [2:0]      rw     INIT_TRIM=4   TDC trim, 4 is the centre
 0x5     STATUS  [0]        r      \-            lock
                 [1]        r/w1c  \-            loss of lock, sticky
                 [2]        r      \-            cal_fail

@@ -6,7 +6,7 @@ module ctrl #(
     parameter logic [15:0] INIT_GAIN_P = 16'd299,
     parameter logic [7:0]  INIT_FINE   = 8'd128,
     parameter logic [5:0]  INIT_COARSE = 6'd32,
-    parameter logic [2:0]  INIT_TRIM   = 3'd0,
+    parameter logic [2:0]  INIT_TRIM   = 3'd4,
     parameter logic [15:0] INIT_S      = 16'd890,
     parameter logic [15:0] INIT_KF     = 16'd1500,
     parameter logic [15:0] INIT_R      = 16'd160,
