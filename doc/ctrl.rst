@@ -8,8 +8,8 @@ submodule has a file of its own.
 
 This version builds the register block, the TDC error, the gain normalisation, the PI filter, the sigma-delta
 modulator, the lock detectors and a sequencer for a preset start. TDC normalisation, band search, gain
-calibration and drift tracking are not built. ``tdc_cal``, ``tdc_clr``, ``fcnt_en``, ``fcnt_clr`` and
-``cal_fail`` are held at 0 and ``fcnt`` is not used.
+calibration and drift tracking are not built. ``tdc_cal``, ``tdc_clr``, ``fcnt_en`` and ``cal_fail`` are
+held at 0, ``fcnt_clr`` is held at 1 so that the idle counter stays cleared, and ``fcnt`` is not used.
 
 Ports
 -----

@@ -205,7 +205,8 @@ module ctrl #(
     assign tdc_cal  = 1'b0;
     assign tdc_clr  = 1'b0;
     assign fcnt_en  = 1'b0;
-    assign fcnt_clr = 1'b0;
+    // the idle counter is held cleared, because its count nodes are otherwise held only by charge
+    assign fcnt_clr = 1'b1;
     assign cal_fail = 1'b0;
 
 endmodule
