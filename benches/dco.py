@@ -6,62 +6,70 @@ STANDIN_FF = 5.0
 LOAD_CELLS = ("div", "retime", "fcnt", "outbuf")
 DIVIDE = 24
 TARGET = 6.0e9
-START = 200
-SETTLE = 0.7e-9
-STOP = 1.5e-9
+START_PS = 300
+SETTLE = 0.8e-9
+STOP = 1.6e-9
 
 # A transition's capacitance step depends only on the bits it toggles, and df/dC grows with
 # frequency, so the least overlap of every carry depth is in its lowest band. Only those are run.
 OVERLAP_BANDS = (0, 1, 3, 7, 15, 31)
 
 
-def _supply(text):
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)
+def _supply(header):
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.M | re.I)
     if not match:
         raise ng.SimulationError("the corner header sets no vdd")
     return float(match.group(1))
 
 
+def _netlist(with_loads):
+    cells = ["dco"]
+    if with_loads:
+        cells += [cell for cell in LOAD_CELLS if (ng.CIRCUITS / f"{cell}.sp").exists()]
+    return ng.netlist(cells)
+
+
 def _loads(netlist, vdd, with_loads):
     defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.M | re.I)}
     if not with_loads or not all(cell in defined for cell in LOAD_CELLS):
-        return [f"Cstandin ck 0 {{{STANDIN_FF}f*cscale}}"], False
-    bits = " ".join(f"n{k}" for k in range(5))
+        return [f"Cstandin ck 0 {{{STANDIN_FF}f*cscale}}"]
+
     lines = [
-        "Vblocks blocks_source 0 {vdd}",
-        "Rblocks blocks_source vdd {0.5*rscale}",
-        "Cblocks vdd 0 {100p*cscale}",
+        "Vvdd vdd_source 0 {vdd}",
+        "Rvdd vdd_source vdd {0.5*rscale}",
+        "Cvdd vdd 0 {100p*cscale}",
+        "Vfcnt_en fcnt_en 0 0",
+        "Vfcnt_clr fcnt_clr 0 0",
     ]
     for k in range(5):
         level = vdd if (DIVIDE >> k) & 1 else 0
         lines += [f"Vn{k} n{k}_source 0 {level}", f"Rn{k} n{k}_source n{k} {{1k*rscale}}"]
+    counts = " ".join(f"count{k}" for k in range(11))
     lines += [
-        "Vfcnt_en fcnt_en 0 0",
-        "Vfcnt_clr fcnt_clr 0 0",
-        f"Xdiv ck {bits} div vdd 0 div",
+        "Xdiv ck n0 n1 n2 n3 n4 div vdd 0 div",
         "Xretime ck div q1 q2 vdd 0 retime",
-        "Xfcnt ck fcnt_en fcnt_clr " + " ".join(f"q{k}" for k in range(11)) + " vdd 0 fcnt",
+        f"Xfcnt ck fcnt_en fcnt_clr {counts} vdd 0 fcnt",
         "Xoutbuf ck out vdd 0 outbuf",
         "Nnext_p next out vdd vdd pmos_rvt l=20n nfin=16",
         "Nnext_n next out 0 0 nmos_rvt l=20n nfin=16",
         "Cnext next 0 {20f*cscale}",
     ]
-    return lines, True
+    return lines
 
 
 def _deck(codes, max_step, with_loads):
     header = ng.header()
     vdd = _supply(header)
-    netlist = ng.netlist(None if with_loads else ["dco"])
-    loads, real = _loads(netlist, vdd, with_loads)
+    netlist = _netlist(with_loads)
     coarse = " ".join(f"c{k}" for k in range(6))
     fine = " ".join(f"f{k}" for k in range(8))
-    lines = [header, netlist, f".param vdd_level={vdd}"]
+
+    lines = [header, netlist]
     lines += [
-        "Vdco dco_source 0 {vdd_level}",
+        "Vdco dco_source 0 {vdd}",
         "Rdco dco_source vdd_dco {0.5*rscale}",
         "Cdco vdd_dco 0 {100p*cscale}",
-        f"Ven en_source 0 pwl(0 0 {START}p 0 {START + 20}p {vdd})",
+        f"Ven en_source 0 pwl(0 0 {START_PS}p 0 {START_PS + 20}p {vdd})",
         "Ren en_source en {1k*rscale}",
     ]
     for k in range(6):
@@ -69,10 +77,11 @@ def _deck(codes, max_step, with_loads):
     for k in range(8):
         lines += [f"Vf{k} f{k}_source 0 0", f"Rf{k} f{k}_source f{k} {{1k*rscale}}"]
     lines.append(f"Xdco en {coarse} {fine} ck vdd_dco 0 dco")
-    lines += loads
-
+    lines += _loads(netlist, vdd, with_loads)
     lines += [".option method=trap", ".control"]
 
+    # Every run starts from 0 V with uic, because the divider's dynamic nodes and the varactors
+    # leave the operating point singular. The ring is at rest well before en rises.
     half = vdd / 2
     for index, (coarse_code, fine_code) in enumerate(codes):
         for k in range(6):
@@ -90,12 +99,13 @@ def _deck(codes, max_step, with_loads):
             "destroy all",
         ]
     lines += ["echo deck finished", ".endc", ".end", ""]
-    return "\n".join(lines), vdd, real
+    return "\n".join(lines), vdd
 
 
-def simulate(codes, folder, max_step=0.5e-12, with_loads=True, name="dco"):
-    deck, vdd, _ = _deck(codes, max_step, with_loads)
-    text = ng.run(deck, folder, name)
+def simulate(codes, folder, max_step=0.5e-12, with_loads=True):
+    """Frequency in Hz and vdd_dco power in W for each (coarse, fine) pair, all in one deck."""
+    deck, vdd = _deck(codes, max_step, with_loads)
+    text = ng.run(deck, folder, "dco")
     points = {}
     for match in re.finditer(r"^point (\d+) (\S+) (\S+) (\S+) (\S+)", text, re.M):
         first, last, edges, current = (float(value) for value in match.groups()[1:])
@@ -111,45 +121,74 @@ def frequency(codes, folder, max_step=0.5e-12, with_loads=True):
     return [hertz for hertz, _ in simulate(codes, folder, max_step, with_loads)]
 
 
-def main():
-    folder = ng.workdir("dco")
-    measured = {}
+class Points:
+    """Runs each code once per load setting and keeps the result."""
 
-    def run(codes, with_loads=True):
-        missing = [code for code in codes if (code, with_loads) not in measured]
+    def __init__(self, folder, max_step=0.5e-12):
+        self.folder = folder
+        self.max_step = max_step
+        self.results = {}
+
+    def __call__(self, codes, with_loads=True):
+        missing = [code for code in codes if (code, with_loads) not in self.results]
         if missing:
-            for code, point in zip(missing, simulate(missing, folder, with_loads=with_loads)):
-                measured[code, with_loads] = point
-        return [measured[code, with_loads][0] for code in codes]
+            for code, point in zip(missing, simulate(missing, self.folder, self.max_step, with_loads)):
+                self.results[code, with_loads] = point
+        return [self.results[code, with_loads][0] for code in codes]
 
-    # range ends, then a first guess of the 6 GHz band with the period linear in the code
-    fmin, fmax = run([(0, 0), (63, 255)])
-    guess = (1 / fmin - 1 / TARGET) / (1 / fmin - 1 / fmax) * 63
+    def power(self, code, with_loads=True):
+        return self.results[code, with_loads][1]
+
+
+def nearest_band(points, target, search_loads):
+    """Band whose mid-scale frequency is nearest the target, starting from a guess with the period
+    linear in the code."""
+    fmin, fmax = points([(0, 0), (63, 255)])
+    guess = (1 / fmin - 1 / target) / (1 / fmin - 1 / fmax) * 63
     band = min(max(round(guess), 1), 62)
-
-    # band nearest 6 GHz and its neighbours at mid-scale
     while True:
         neighbours = [(band - 1, 128), (band, 128), (band + 1, 128)]
-        below, middle, above = run(neighbours)
-        nearest = min(zip((abs(value - TARGET) for value in (below, middle, above)), neighbours))[1][0]
+        values = points(neighbours, search_loads)
+        nearest = min(zip((abs(value - target) for value in values), neighbours))[1][0]
         if nearest == band or not 1 <= nearest <= 62:
-            break
+            return band
         band = nearest
 
-    # fine gain and coarse step
-    low, high = run([(band, 32), (band, 224)])
+
+def preset(target, folder, max_step=0.5e-12, with_loads=True):
+    """Codes nearest the target, with the frequency they give, K_f in Hz per LSB and the coarse
+    step in Hz, all at the caller's step and loads."""
+    points = Points(folder, max_step)
+    band = nearest_band(points, target, with_loads)
+    below, middle, above, low, high = points([(band - 1, 128), (band, 128), (band + 1, 128),
+                                             (band, 32), (band, 224)], with_loads)
+    kf = (high - low) / 192
+    fine = min(max(round(128 + (target - middle) / kf), 0), 255)
+    reached, = points([(band, fine)], with_loads)
+    return band, fine, reached, kf, (above - below) / 2
+
+
+def main():
+    points = Points(ng.workdir("dco"))
+
+    # The ck load moves the ring by well under a fine step, so the band is found with the stand-in.
+    band = nearest_band(points, TARGET, search_loads=False)
+    fmin, fmax = points([(0, 0), (63, 255)])
+
+    below, _, above, low, high = points([(band - 1, 128), (band, 128), (band + 1, 128),
+                                        (band, 32), (band, 224)])
     kf = (high - low) / 192
     step = (above - below) / 2 / kf
 
     # The ck load shifts both ends of a transition alike, so overlaps are taken with the stand-in.
     overlaps = []
     for coarse in OVERLAP_BANDS:
-        top, bottom = run([(coarse, 255), (coarse + 1, 0)], with_loads=False)
+        top, bottom = points([(coarse, 255), (coarse + 1, 0)], with_loads=False)
         overlaps.append(top - bottom)
 
     # Ring power moves by about 1% over the whole range, so the mid-scale point of the band
     # nearest 6 GHz stands for 6 GHz.
-    power = measured[(band, 128), True][1]
+    power = points.power((band, 128))
 
     ng.report(fmin_ghz=fmin / 1e9, fmax_ghz=fmax / 1e9, overlap_min_mhz=min(overlaps) / 1e6,
               kf_mhz=kf / 1e6, coarse_step_lsb=step, power_mw=power * 1e3)

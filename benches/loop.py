@@ -135,11 +135,11 @@ def main(argv=None):
                   coarse_step_hz=coarse_step, f_preset=f_preset)
     compile_ctrl(folder, setup, s_value, kf_khz)
     first_edge = 0.5e-9
-    setup.reset_release = first_edge + 1.1 * REFERENCE_PERIOD
+    setup.reset_release = 0.3e-9
 
     # pre-run to the first divider edges after the dco starts
     setup.reference_edges = reference_edges(first_edge, 64)
-    setup.stop = setup.reference_edges[9]
+    setup.stop = setup.reference_edges[5]
     rows, pre_seconds, _ = simulate(folder, setup, parts, "prerun")
     enable = crossings(rows["time"], rows["v(dco_en)"], vdd / 2)
     if len(enable) == 0:

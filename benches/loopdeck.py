@@ -40,7 +40,7 @@ def reference_source(edges, stop):
     for edge in edges:
         points += [(edge - REFERENCE_EDGE / 2, 0.0), (edge + REFERENCE_EDGE / 2, 1.0),
                    (edge + half - REFERENCE_EDGE / 2, 1.0), (edge + half + REFERENCE_EDGE / 2, 0.0)]
-    points.append((stop, 0.0))
+    points = [point for point in points if point[0] < stop] + [(stop, points[-1][1] if points[-1][0] < stop else 0.0)]
     return " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
 
 
@@ -79,7 +79,8 @@ Cdco vdd_dco 0 {{100p*cscale}}
 Vref ref_source 0 PWL({reference_source(setup.reference_edges, setup.stop)})
 Rref ref_source ref_in {{50*rscale}}
 xrefbuf ref_in ref vdd 0 refbuf
-Vreset rst_source 0 PWL(0 0 {setup.reset_release:.4e} 0 {setup.reset_release + 20e-12:.4e} {{vdd}})
+* reset: a low pulse after power-up, so the logic sees a falling edge
+Vreset rst_source 0 PWL(0 0 20p {{vdd}} 100p {{vdd}} 120p 0 {setup.reset_release:.4e} 0 {setup.reset_release + 20e-12:.4e} {{vdd}})
 Rreset rst_source rst_n {{1k*rscale}}
 """]
     if parts.dco == "transistors":

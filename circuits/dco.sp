@@ -1,7 +1,7 @@
 .subckt dco en c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 ck vdd_dco vss
 
 * ring
-Nnand_en_p ring1 en vdd_dco vdd_dco pmos_rvt l=20n nfin=4 ; holds ring1 high while en is low, off in operation
+Nnand_en_p ring1 en vdd_dco vdd_dco pmos_rvt l=20n nfin=64 ; pulls ring1 up within about 0.2 ns of en falling
 Nnand_p ring1 ring3 vdd_dco vdd_dco pmos_rvt l=20n nfin=256 ; sets about 3 mw of ring current, for phase noise
 Nnand_n ring1 ring3 stack vss nmos_rvt l=20n nfin=512 ; twice 256 for the two-high stack
 Nnand_en_n stack en vss vss nmos_rvt l=20n nfin=512 ; twice 256 for the two-high stack

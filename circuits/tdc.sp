@@ -120,13 +120,13 @@ Cf2 fast2 vss {cf2*cscale}
 
 * slow lap parity, clocked late so it never moves during a decision
 Nmp_pa1 parity_pull parity vdd vdd pmos_rvt l=20n nfin=1      ; minimum
-Nmp_pa2 parity_sample slow2 parity_pull vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmp_pa2 parity_sample slow0 parity_pull vdd pmos_rvt l=20n nfin=1 ; minimum
 Nmn_pa1 parity_sample parity vss vss nmos_rvt l=20n nfin=1    ; minimum
-Nmp_pa3 parity_hold slow2 vdd vdd pmos_rvt l=20n nfin=1       ; minimum precharge
+Nmp_pa3 parity_hold slow0 vdd vdd pmos_rvt l=20n nfin=1       ; minimum precharge
 Nmn_pa2 parity_hold parity_sample parity_s2 vss nmos_rvt l=20n nfin=1 ; minimum
-Nmn_pa3 parity_s2 slow2 vss vss nmos_rvt l=20n nfin=1         ; minimum
+Nmn_pa3 parity_s2 slow0 vss vss nmos_rvt l=20n nfin=1         ; minimum
 Nmp_pa4 parity parity_hold vdd vdd pmos_rvt l=20n nfin=1      ; minimum
-Nmn_pa4 parity slow2 parity_s3 vss nmos_rvt l=20n nfin=1      ; minimum
+Nmn_pa4 parity slow0 parity_s3 vss nmos_rvt l=20n nfin=1      ; minimum
 Nmn_pa5 parity_s3 parity_hold vss vss nmos_rvt l=20n nfin=1   ; minimum
 Nmn_pa6 parity_hold reset vss vss nmos_rvt l=20n nfin=2       ; 2 fins, as the counter
 Nmp_pn parity_n parity vdd vdd pmos_rvt l=20n nfin=1          ; minimum
@@ -142,30 +142,36 @@ Nmn_ccp after_n before_n sense_p vss nmos_rvt l=20n nfin=2    ; 2 fins, fast reg
 Nmn_ccm before_n after_n sense_m vss nmos_rvt l=20n nfin=2    ; 2 fins, fast regeneration
 Nmp_ccp after_n before_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, fast regeneration
 Nmp_ccm before_n after_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, fast regeneration
+Nmn_short sense_p vdd sense_m vss nmos_rvt l=20n nfin=1      ; minimum, finishes a decision after the slow node moves
 Nmp_prp after_n fast1 vdd vdd pmos_rvt l=20n nfin=1           ; minimum
 Nmp_prm before_n fast1 vdd vdd pmos_rvt l=20n nfin=1          ; minimum
 
+* lap parity match, settled well before a decision
+* the slow parity moves about 60 ps after a slow edge and the count parity at mid-lap
+Nmp_mm1 match_pull1 parity_n vdd vdd pmos_rvt l=20n nfin=1    ; minimum
+Nmp_mm2 match_pull1 lap0 vdd vdd pmos_rvt l=20n nfin=1        ; minimum
+Nmp_mm3 mismatch parity match_pull1 vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmp_mm4 mismatch lap_n0 match_pull1 vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmn_mm1 mismatch parity_n match_s1 vss nmos_rvt l=20n nfin=1  ; minimum
+Nmn_mm2 match_s1 lap0 vss vss nmos_rvt l=20n nfin=1           ; minimum
+Nmn_mm3 mismatch parity match_s2 vss nmos_rvt l=20n nfin=1    ; minimum
+Nmn_mm4 match_s2 lap_n0 vss vss nmos_rvt l=20n nfin=1         ; minimum
+
 * sr latch, behind = fast edge still after its slow edge
-* a pass of the slow edge clears it only when the slow parity equals the count parity;
-* otherwise the fast ring has passed a slow edge of an earlier lap
+* a pass of the slow edge clears it only on a parity match; on a mismatch the fast ring
+* has passed a slow edge of an earlier lap
 Nmp_bh1 behind after_n vdd vdd pmos_rvt l=20n nfin=1          ; minimum
 Nmp_bh2 behind behind_n vdd vdd pmos_rvt l=20n nfin=1         ; minimum
-Nmn_bh1 behind after_n stack_bh vss nmos_rvt l=20n nfin=2     ; 2 fins, stop must beat mid-lap
+Nmn_bh1 behind after_n stack_bh vss nmos_rvt l=20n nfin=2     ; 2 fins, stop must beat the count edge
 Nmn_bh2 stack_bh behind_n vss vss nmos_rvt l=20n nfin=2       ; 2 fins, as above
 Nmp_bn1 behind_n behind vdd vdd pmos_rvt l=20n nfin=1         ; minimum
 Nmp_bn2 behind_n reset_n vdd vdd pmos_rvt l=20n nfin=1        ; minimum
-Nmp_bn3 clear_pull before_n vdd vdd pmos_rvt l=20n nfin=2     ; 2 fins, series clear
-Nmp_bn4 clear_even parity clear_pull vdd pmos_rvt l=20n nfin=2  ; 2 fins, as above
-Nmp_bn5 behind_n lap0 clear_even vdd pmos_rvt l=20n nfin=2    ; 2 fins, as above
-Nmp_bn6 clear_odd parity_n clear_pull vdd pmos_rvt l=20n nfin=2 ; 2 fins, as above
-Nmp_bn7 behind_n lap_n0 clear_odd vdd pmos_rvt l=20n nfin=2   ; 2 fins, as above
-Nmn_bn1 behind_n before_n stack_bn1 vss nmos_rvt l=20n nfin=2 ; 2 fins, stop must beat mid-lap
-Nmn_bn2 behind_n parity hold_odd vss nmos_rvt l=20n nfin=1    ; minimum
-Nmn_bn3 hold_odd lap_n0 stack_bn1 vss nmos_rvt l=20n nfin=1   ; minimum
-Nmn_bn4 behind_n parity_n hold_even vss nmos_rvt l=20n nfin=1 ; minimum
-Nmn_bn5 hold_even lap0 stack_bn1 vss nmos_rvt l=20n nfin=1    ; minimum
-Nmn_bn6 stack_bn1 behind stack_bn2 vss nmos_rvt l=20n nfin=2  ; 2 fins, stop must beat mid-lap
-Nmn_bn7 stack_bn2 reset_n vss vss nmos_rvt l=20n nfin=2       ; 2 fins, as above
+Nmp_bn3 clear_pull before_n vdd vdd pmos_rvt l=20n nfin=3     ; 3 fins, series clear
+Nmp_bn4 behind_n mismatch clear_pull vdd pmos_rvt l=20n nfin=3 ; 3 fins, as above
+Nmn_bn1 behind_n before_n stack_bn1 vss nmos_rvt l=20n nfin=2 ; 2 fins, as the pull-up
+Nmn_bn2 behind_n mismatch stack_bn1 vss nmos_rvt l=20n nfin=1 ; minimum, static
+Nmn_bn3 stack_bn1 behind stack_bn2 vss nmos_rvt l=20n nfin=2  ; 2 fins, as the pull-up
+Nmn_bn4 stack_bn2 reset_n vss vss nmos_rvt l=20n nfin=2       ; 2 fins, as the pull-up
 
 * stop, set when behind falls after it has been high once
 Nmp_sth stop_hold reset_n vdd vdd pmos_rvt l=20n nfin=1       ; minimum
@@ -179,6 +185,7 @@ Nmp_cc1 count_pull fast1 vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, series p
 Nmp_cc2 count_clock stop count_pull vdd pmos_rvt l=20n nfin=2 ; 2 fins, series pull-up
 Nmn_cc1 count_clock fast1 vss vss nmos_rvt l=20n nfin=1       ; minimum
 Nmn_cc2 count_clock stop vss vss nmos_rvt l=20n nfin=1        ; minimum
+Ccount count_clock vss {0.5f*cscale}
 
 * lap counter
 Xbit0 count_clock lap_n0 reset vdd vss tdc_count
@@ -280,10 +287,10 @@ Cw_parity_n parity_n vss {0.15f*cscale}
 Cw_after_n after_n vss {0.15f*cscale}
 Cw_before_n before_n vss {0.15f*cscale}
 Cw_clear_pull clear_pull vss {0.15f*cscale}
-Cw_clear_even clear_even vss {0.15f*cscale}
-Cw_clear_odd clear_odd vss {0.15f*cscale}
-Cw_hold_odd hold_odd vss {0.15f*cscale}
-Cw_hold_even hold_even vss {0.15f*cscale}
+Cw_match_pull1 match_pull1 vss {0.15f*cscale}
+Cw_mismatch mismatch vss {0.15f*cscale}
+Cw_match_s1 match_s1 vss {0.15f*cscale}
+Cw_match_s2 match_s2 vss {0.15f*cscale}
 Cw_behind behind vss {0.15f*cscale}
 Cw_behind_n behind_n vss {0.15f*cscale}
 Cw_stack_bh stack_bh vss {0.15f*cscale}
