@@ -11,7 +11,8 @@ SETTLE = 0.8e-9
 STOP = 1.6e-9
 
 # A transition's capacitance step depends only on the bits it toggles, and df/dC grows with
-# frequency, so the least overlap of every carry depth is in its lowest band. Only those are run.
+# frequency, so while overlaps are positive the least one of every carry depth is in its lowest
+# band. Only those bands are run.
 OVERLAP_BANDS = (0, 1, 3, 7, 15, 31)
 
 

@@ -105,7 +105,9 @@ Cload out 0 {{20f*cscale}}
     inputs = CTRL_INPUTS[::-1]
     outputs = CTRL_OUTPUTS[:29][::-1] + CTRL_OUTPUTS[29:][::-1]
     if stand_in:
-        inputs += (["ck", "ref", "q1"] + n_bits.split())[::-1]
+        # the stand-in divider counts ck only when it replaces the transistors, to avoid an event every DCO edge
+        clock = "ck" if parts.divider != "transistors" else "0"
+        inputs += ([clock, "ref", "q1"] + n_bits.split())[::-1]
         outputs += (["s_q1"] + [f"s_l{bit}" for bit in range(7)] + ["s_sign", "s_done"])[::-1]
     top = "loop_stand_in.vvp" if stand_in else "loop_ctrl.vvp"
     lines.append(f"""

@@ -1,7 +1,7 @@
 .subckt dco en c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 ck vdd_dco vss
 
 * ring
-Nnand_en_p ring1 en vdd_dco vdd_dco pmos_rvt l=20n nfin=64 ; pulls ring1 up within about 0.2 ns of en falling
+Nnand_en_p ring1 en vdd_dco vdd_dco pmos_rvt l=20n nfin=64 ; brings ring1 to rest within 0.3 ns of en falling
 Nnand_p ring1 ring3 vdd_dco vdd_dco pmos_rvt l=20n nfin=256 ; sets about 3 mw of ring current, for phase noise
 Nnand_n ring1 ring3 stack vss nmos_rvt l=20n nfin=512 ; twice 256 for the two-high stack
 Nnand_en_n stack en vss vss nmos_rvt l=20n nfin=512 ; twice 256 for the two-high stack
@@ -9,9 +9,9 @@ Ninv2_p ring2 ring1 vdd_dco vdd_dco pmos_rvt l=20n nfin=256 ; matches the nand p
 Ninv2_n ring2 ring1 vss vss nmos_rvt l=20n nfin=256 ; matches the stack
 Ninv3_p ring3 ring2 vdd_dco vdd_dco pmos_rvt l=20n nfin=256 ; as inv2
 Ninv3_n ring3 ring2 vss vss nmos_rvt l=20n nfin=256 ; as inv2
-Cfix1 ring1 vss {192f*cscale}
-Cfix2 ring2 vss {192f*cscale}
-Cfix3 ring3 vss {192f*cscale}
+Cfix1 ring1 vss {192f*cscale} ; sets fmax near 8.7 ghz
+Cfix2 ring2 vss {192f*cscale} ; as cfix1
+Cfix3 ring3 vss {192f*cscale} ; as cfix1
 Cw_ring1 ring1 vss {0.15f*cscale}
 Cw_ring2 ring2 vss {0.15f*cscale}
 Cw_ring3 ring3 vss {0.15f*cscale}
@@ -20,8 +20,8 @@ Cw_stack stack vss {0.15f*cscale}
 * tap buffer
 Ntap1_p tap ring2 vdd_dco vdd_dco pmos_rvt l=20n nfin=6 ; small against the ring node
 Ntap1_n tap ring2 vss vss nmos_rvt l=20n nfin=6 ; small against the ring node
-Ntap2_p ck tap vdd_dco vdd_dco pmos_rvt l=20n nfin=16 ; about 10 ps edges into 6 ff
-Ntap2_n ck tap vss vss nmos_rvt l=20n nfin=16 ; about 10 ps edges into 6 ff
+Ntap2_p ck tap vdd_dco vdd_dco pmos_rvt l=20n nfin=16 ; about 7 ps edges into 5 ff of ck load
+Ntap2_n ck tap vss vss nmos_rvt l=20n nfin=16 ; about 7 ps edges into 5 ff of ck load
 Cw_tap tap vss {0.15f*cscale}
 
 * coarse code buffers
@@ -45,102 +45,102 @@ Cw_coarse_in4 coarse_in4 vss {0.15f*cscale}
 Cw_coarse_in5 coarse_in5 vss {0.15f*cscale}
 
 * coarse bank, one binary set on each ring node
-* The inner net of an open cell is held at vdd_dco/2 by a divider scaled with the cell. Left floating,
+* the inner net of an open cell is held at vdd_dco/2 by a divider scaled with the cell. left floating,
 * it swings below vss, the switch clamps it, and the frequency drifts for several ns after every start.
-Cc0_1 ring1 cell0_1 {4f*cscale}
+Cc0_1 ring1 cell0_1 {4f*cscale} ; 1 lsb is about 1.1% at 6 ghz
 Nsw0_1 cell0_1 coarse_in0 vss vss nmos_rvt l=20n nfin=8 ; 2 fins per ff, the same rc in every bit
-Rup0_1 cell0_1 vdd_dco {1.28meg*rscale}
-Rdn0_1 cell0_1 vss {1.28meg*rscale}
+Rup0_1 cell0_1 vdd_dco {1.28meg*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn0_1 cell0_1 vss {1.28meg*rscale} ; as rup
 Cw_cell0_1 cell0_1 vss {0.15f*cscale}
-Cc0_2 ring2 cell0_2 {4f*cscale}
+Cc0_2 ring2 cell0_2 {4f*cscale} ; 1 lsb is about 1.1% at 6 ghz
 Nsw0_2 cell0_2 coarse_in0 vss vss nmos_rvt l=20n nfin=8 ; 2 fins per ff, the same rc in every bit
-Rup0_2 cell0_2 vdd_dco {1.28meg*rscale}
-Rdn0_2 cell0_2 vss {1.28meg*rscale}
+Rup0_2 cell0_2 vdd_dco {1.28meg*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn0_2 cell0_2 vss {1.28meg*rscale} ; as rup
 Cw_cell0_2 cell0_2 vss {0.15f*cscale}
-Cc0_3 ring3 cell0_3 {4f*cscale}
+Cc0_3 ring3 cell0_3 {4f*cscale} ; 1 lsb is about 1.1% at 6 ghz
 Nsw0_3 cell0_3 coarse_in0 vss vss nmos_rvt l=20n nfin=8 ; 2 fins per ff, the same rc in every bit
-Rup0_3 cell0_3 vdd_dco {1.28meg*rscale}
-Rdn0_3 cell0_3 vss {1.28meg*rscale}
+Rup0_3 cell0_3 vdd_dco {1.28meg*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn0_3 cell0_3 vss {1.28meg*rscale} ; as rup
 Cw_cell0_3 cell0_3 vss {0.15f*cscale}
-Cc1_1 ring1 cell1_1 {8f*cscale}
+Cc1_1 ring1 cell1_1 {8f*cscale} ; 2 lsb
 Nsw1_1 cell1_1 coarse_in1 vss vss nmos_rvt l=20n nfin=16 ; 2 fins per ff, the same rc in every bit
-Rup1_1 cell1_1 vdd_dco {640k*rscale}
-Rdn1_1 cell1_1 vss {640k*rscale}
+Rup1_1 cell1_1 vdd_dco {640k*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn1_1 cell1_1 vss {640k*rscale} ; as rup
 Cw_cell1_1 cell1_1 vss {0.15f*cscale}
-Cc1_2 ring2 cell1_2 {8f*cscale}
+Cc1_2 ring2 cell1_2 {8f*cscale} ; 2 lsb
 Nsw1_2 cell1_2 coarse_in1 vss vss nmos_rvt l=20n nfin=16 ; 2 fins per ff, the same rc in every bit
-Rup1_2 cell1_2 vdd_dco {640k*rscale}
-Rdn1_2 cell1_2 vss {640k*rscale}
+Rup1_2 cell1_2 vdd_dco {640k*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn1_2 cell1_2 vss {640k*rscale} ; as rup
 Cw_cell1_2 cell1_2 vss {0.15f*cscale}
-Cc1_3 ring3 cell1_3 {8f*cscale}
+Cc1_3 ring3 cell1_3 {8f*cscale} ; 2 lsb
 Nsw1_3 cell1_3 coarse_in1 vss vss nmos_rvt l=20n nfin=16 ; 2 fins per ff, the same rc in every bit
-Rup1_3 cell1_3 vdd_dco {640k*rscale}
-Rdn1_3 cell1_3 vss {640k*rscale}
+Rup1_3 cell1_3 vdd_dco {640k*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn1_3 cell1_3 vss {640k*rscale} ; as rup
 Cw_cell1_3 cell1_3 vss {0.15f*cscale}
-Cc2_1 ring1 cell2_1 {16f*cscale}
+Cc2_1 ring1 cell2_1 {16f*cscale} ; 4 lsb
 Nsw2_1 cell2_1 coarse_in2 vss vss nmos_rvt l=20n nfin=32 ; 2 fins per ff, the same rc in every bit
-Rup2_1 cell2_1 vdd_dco {320k*rscale}
-Rdn2_1 cell2_1 vss {320k*rscale}
+Rup2_1 cell2_1 vdd_dco {320k*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn2_1 cell2_1 vss {320k*rscale} ; as rup
 Cw_cell2_1 cell2_1 vss {0.15f*cscale}
-Cc2_2 ring2 cell2_2 {16f*cscale}
+Cc2_2 ring2 cell2_2 {16f*cscale} ; 4 lsb
 Nsw2_2 cell2_2 coarse_in2 vss vss nmos_rvt l=20n nfin=32 ; 2 fins per ff, the same rc in every bit
-Rup2_2 cell2_2 vdd_dco {320k*rscale}
-Rdn2_2 cell2_2 vss {320k*rscale}
+Rup2_2 cell2_2 vdd_dco {320k*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn2_2 cell2_2 vss {320k*rscale} ; as rup
 Cw_cell2_2 cell2_2 vss {0.15f*cscale}
-Cc2_3 ring3 cell2_3 {16f*cscale}
+Cc2_3 ring3 cell2_3 {16f*cscale} ; 4 lsb
 Nsw2_3 cell2_3 coarse_in2 vss vss nmos_rvt l=20n nfin=32 ; 2 fins per ff, the same rc in every bit
-Rup2_3 cell2_3 vdd_dco {320k*rscale}
-Rdn2_3 cell2_3 vss {320k*rscale}
+Rup2_3 cell2_3 vdd_dco {320k*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn2_3 cell2_3 vss {320k*rscale} ; as rup
 Cw_cell2_3 cell2_3 vss {0.15f*cscale}
-Cc3_1 ring1 cell3_1 {32f*cscale}
+Cc3_1 ring1 cell3_1 {32f*cscale} ; 8 lsb
 Nsw3_1 cell3_1 coarse_in3 vss vss nmos_rvt l=20n nfin=64 ; 2 fins per ff, the same rc in every bit
-Rup3_1 cell3_1 vdd_dco {160k*rscale}
-Rdn3_1 cell3_1 vss {160k*rscale}
+Rup3_1 cell3_1 vdd_dco {160k*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn3_1 cell3_1 vss {160k*rscale} ; as rup
 Cw_cell3_1 cell3_1 vss {0.15f*cscale}
-Cc3_2 ring2 cell3_2 {32f*cscale}
+Cc3_2 ring2 cell3_2 {32f*cscale} ; 8 lsb
 Nsw3_2 cell3_2 coarse_in3 vss vss nmos_rvt l=20n nfin=64 ; 2 fins per ff, the same rc in every bit
-Rup3_2 cell3_2 vdd_dco {160k*rscale}
-Rdn3_2 cell3_2 vss {160k*rscale}
+Rup3_2 cell3_2 vdd_dco {160k*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn3_2 cell3_2 vss {160k*rscale} ; as rup
 Cw_cell3_2 cell3_2 vss {0.15f*cscale}
-Cc3_3 ring3 cell3_3 {32f*cscale}
+Cc3_3 ring3 cell3_3 {32f*cscale} ; 8 lsb
 Nsw3_3 cell3_3 coarse_in3 vss vss nmos_rvt l=20n nfin=64 ; 2 fins per ff, the same rc in every bit
-Rup3_3 cell3_3 vdd_dco {160k*rscale}
-Rdn3_3 cell3_3 vss {160k*rscale}
+Rup3_3 cell3_3 vdd_dco {160k*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn3_3 cell3_3 vss {160k*rscale} ; as rup
 Cw_cell3_3 cell3_3 vss {0.15f*cscale}
-Cc4_1 ring1 cell4_1 {64f*cscale}
+Cc4_1 ring1 cell4_1 {64f*cscale} ; 16 lsb
 Nsw4_1 cell4_1 coarse_in4 vss vss nmos_rvt l=20n nfin=128 ; 2 fins per ff, the same rc in every bit
-Rup4_1 cell4_1 vdd_dco {80k*rscale}
-Rdn4_1 cell4_1 vss {80k*rscale}
+Rup4_1 cell4_1 vdd_dco {80k*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn4_1 cell4_1 vss {80k*rscale} ; as rup
 Cw_cell4_1 cell4_1 vss {0.15f*cscale}
-Cc4_2 ring2 cell4_2 {64f*cscale}
+Cc4_2 ring2 cell4_2 {64f*cscale} ; 16 lsb
 Nsw4_2 cell4_2 coarse_in4 vss vss nmos_rvt l=20n nfin=128 ; 2 fins per ff, the same rc in every bit
-Rup4_2 cell4_2 vdd_dco {80k*rscale}
-Rdn4_2 cell4_2 vss {80k*rscale}
+Rup4_2 cell4_2 vdd_dco {80k*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn4_2 cell4_2 vss {80k*rscale} ; as rup
 Cw_cell4_2 cell4_2 vss {0.15f*cscale}
-Cc4_3 ring3 cell4_3 {64f*cscale}
+Cc4_3 ring3 cell4_3 {64f*cscale} ; 16 lsb
 Nsw4_3 cell4_3 coarse_in4 vss vss nmos_rvt l=20n nfin=128 ; 2 fins per ff, the same rc in every bit
-Rup4_3 cell4_3 vdd_dco {80k*rscale}
-Rdn4_3 cell4_3 vss {80k*rscale}
+Rup4_3 cell4_3 vdd_dco {80k*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn4_3 cell4_3 vss {80k*rscale} ; as rup
 Cw_cell4_3 cell4_3 vss {0.15f*cscale}
-Cc5_1 ring1 cell5_1 {128f*cscale}
+Cc5_1 ring1 cell5_1 {128f*cscale} ; 32 lsb
 Nsw5_1 cell5_1 coarse_in5 vss vss nmos_rvt l=20n nfin=256 ; 2 fins per ff, the same rc in every bit
-Rup5_1 cell5_1 vdd_dco {40k*rscale}
-Rdn5_1 cell5_1 vss {40k*rscale}
+Rup5_1 cell5_1 vdd_dco {40k*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn5_1 cell5_1 vss {40k*rscale} ; as rup
 Cw_cell5_1 cell5_1 vss {0.15f*cscale}
-Cc5_2 ring2 cell5_2 {128f*cscale}
+Cc5_2 ring2 cell5_2 {128f*cscale} ; 32 lsb
 Nsw5_2 cell5_2 coarse_in5 vss vss nmos_rvt l=20n nfin=256 ; 2 fins per ff, the same rc in every bit
-Rup5_2 cell5_2 vdd_dco {40k*rscale}
-Rdn5_2 cell5_2 vss {40k*rscale}
+Rup5_2 cell5_2 vdd_dco {40k*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn5_2 cell5_2 vss {40k*rscale} ; as rup
 Cw_cell5_2 cell5_2 vss {0.15f*cscale}
-Cc5_3 ring3 cell5_3 {128f*cscale}
+Cc5_3 ring3 cell5_3 {128f*cscale} ; 32 lsb
 Nsw5_3 cell5_3 coarse_in5 vss vss nmos_rvt l=20n nfin=256 ; 2 fins per ff, the same rc in every bit
-Rup5_3 cell5_3 vdd_dco {40k*rscale}
-Rdn5_3 cell5_3 vss {40k*rscale}
+Rup5_3 cell5_3 vdd_dco {40k*rscale} ; about 3 ns with the cell, 10 times the open cell reactance
+Rdn5_3 cell5_3 vss {40k*rscale} ; as rup
 Cw_cell5_3 cell5_3 vss {0.15f*cscale}
 
 * fine code buffers
-Nfbuf0_p fine_in0 f0 vdd_dco vdd_dco pmos_rvt l=20n nfin=3 ; about half the varactor fins
-Nfbuf0_n fine_in0 f0 vss vss nmos_rvt l=20n nfin=3 ; about half the varactor fins
+Nfbuf0_p fine_in0 f0 vdd_dco vdd_dco pmos_rvt l=20n nfin=3 ; nearest half of 5
+Nfbuf0_n fine_in0 f0 vss vss nmos_rvt l=20n nfin=3 ; nearest half of 5
 Nfbuf1_p fine_in1 f1 vdd_dco vdd_dco pmos_rvt l=20n nfin=5 ; half the varactor fins, so every line settles alike
 Nfbuf1_n fine_in1 f1 vss vss nmos_rvt l=20n nfin=5 ; half the varactor fins, so every line settles alike
 Nfbuf2_p fine_in2 f2 vdd_dco vdd_dco pmos_rvt l=20n nfin=10 ; half the varactor fins, so every line settles alike
@@ -165,8 +165,8 @@ Cw_fine_in6 fine_in6 vss {0.15f*cscale}
 Cw_fine_in7 fine_in7 vss {0.15f*cscale}
 
 * fine bank on ring1
-* PMOS gate varactors with source and drain on the buffered line. A high line inverts the channel while
-* ring1 is low, and a low line never does, so the bank has no floating net and no wire load to scale.
+* pmos gate varactors with source and drain on the buffered line. a high line inverts the channel while
+* ring1 is low and a low line never does. there is no inner net, so the bank scales exactly with fins.
 Nvar0 fine_in0 ring1 fine_in0 vdd_dco pmos_rvt l=20n nfin=5 ; 5 fins a fine lsb, about 0.6 mhz at 6 ghz
 Nvar1 fine_in1 ring1 fine_in1 vdd_dco pmos_rvt l=20n nfin=10 ; 2 lsb
 Nvar2 fine_in2 ring1 fine_in2 vdd_dco pmos_rvt l=20n nfin=20 ; 4 lsb

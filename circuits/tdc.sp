@@ -71,8 +71,8 @@ Nmn_arbb1 first_b set_b_n vss vss nmos_rvt l=20n nfin=1       ; minimum
 Nmn_arbb2 first_b first_a vss vss nmos_rvt l=20n nfin=1       ; minimum
 
 * ring release, first latch starts the slow ring and the second the fast ring
-Nmp_ens1 slow_en set_a_n vdd vdd pmos_rvt l=20n nfin=1        ; minimum
-Nmp_ens2 slow_en set_b_n vdd vdd pmos_rvt l=20n nfin=1        ; minimum
+Nmp_ens1 slow_en set_a_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, one alone starts the ring fast
+Nmp_ens2 slow_en set_b_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, as above
 Nmn_ens1 slow_en set_a_n stack_slow vss nmos_rvt l=20n nfin=1 ; minimum
 Nmn_ens2 stack_slow set_b_n vss vss nmos_rvt l=20n nfin=1     ; minimum
 Nmp_enf1 stack_fast set_a_n vdd vdd pmos_rvt l=20n nfin=2     ; 2 fins, series pull-up
@@ -90,9 +90,9 @@ Nmp_s1 slow1 slow0 vdd vdd pmos_rvt l=20n nfin=2              ; 2 fins, ring sta
 Nmn_s1 slow1 slow0 vss vss nmos_rvt l=20n nfin=2              ; 2 fins, ring stage
 Nmp_s2 slow2 slow1 vdd vdd pmos_rvt l=20n nfin=2              ; 2 fins, ring stage
 Nmn_s2 slow2 slow1 vss vss nmos_rvt l=20n nfin=2              ; 2 fins, ring stage
-Cs0 slow0 vss {cs0*cscale}
-Cs1 slow1 vss {cs1*cscale}
-Cs2 slow2 vss {cs2*cscale}
+Cs0 slow0 vss {1.2f*cscale}
+Cs1 slow1 vss {1.10f*cscale}
+Cs2 slow2 vss {1.2f*cscale}
 
 * trim, a bit at one adds a varactor to the slow ring
 Nmp_t0 trim_n0 t0 vdd vdd pmos_rvt l=20n nfin=1               ; minimum
@@ -114,9 +114,9 @@ Nmp_f1 fast1 fast0 vdd vdd pmos_rvt l=20n nfin=2              ; 2 fins, ring sta
 Nmn_f1 fast1 fast0 vss vss nmos_rvt l=20n nfin=2              ; 2 fins, ring stage
 Nmp_f2 fast2 fast1 vdd vdd pmos_rvt l=20n nfin=2              ; 2 fins, ring stage
 Nmn_f2 fast2 fast1 vss vss nmos_rvt l=20n nfin=2              ; 2 fins, ring stage
-Cf0 fast0 vss {cf0*cscale}
-Cf1 fast1 vss {cf1*cscale}
-Cf2 fast2 vss {cf2*cscale}
+Cf0 fast0 vss {1.2f*cscale}
+Cf1 fast1 vss {1.2f*cscale}
+Cf2 fast2 vss {1.1f*cscale}
 
 * slow lap parity, clocked late so it never moves during a decision
 Nmp_pa1 parity_pull parity vdd vdd pmos_rvt l=20n nfin=1      ; minimum

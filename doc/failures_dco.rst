@@ -7,12 +7,13 @@ codes driven through 1 kohm and a maximum step of 0.5 ps.
 Fine bank from the scaled cell
 ------------------------------
 
-A fine bank built from the coarse cell could not be both fine and monotonic. An open cell of capacitance C
-still loads the ring node with C in series with its 0.15 fF inner wire, so switching it changes the node by
-C*C/(C + 0.15 fF). Near 1 pF of ring capacitance a 0.6 MHz step needs about 0.1 fF of change, which takes a
-0.18 fF cell, and the binary cells above it then grow by 2.5 times per bit instead of 2. Cells well above
-0.15 fF would need a ring of several pF. The fine bank is now made of PMOS gate varactors with source and
-drain on the buffered code line, which scale exactly with fins and have no inner net.
+A fine bank built from the coarse cell could not meet the 2 MHz step. An open cell of capacitance C still
+loads the ring node with C in series with its 0.15 fF inner wire, so switching it changes the node by
+C*C/(C + 0.15 fF). With about 1.1 pF of ring capacitance a 0.6 MHz step needs 0.11 fF of change, which
+takes a 0.2 fF cell. The binary cells above it then change the node by more than their share, and the step
+from code 127 to 128 comes to about 8 LSBs (5 MHz). Cells well above 0.15 fF would need a ring of several
+pF. The fine bank is now made of PMOS gate varactors with source and drain on the buffered code line, which
+scale exactly with fins and have no inner net.
 
 Drift from the open coarse cells
 --------------------------------
