@@ -7,7 +7,8 @@
 module behavioural #(
     parameter real STEP_PS = 4.5,
     parameter real SLOW_PS = 120.0,
-    parameter real CLOCK_TO_Q_PS = 15.0
+    parameter real CLOCK_TO_Q_PS = 15.0,
+    parameter real OFFSET_PS = 0.0
 ) (
     input  logic [7:0] in,
     output logic [9:0] out
@@ -45,7 +46,7 @@ module behavioural #(
             error_ps = divider_time - reference_time;
             conversion_ps = (error_ps < 0 ? -error_ps : error_ps) * SLOW_PS / STEP_PS;
             sign_held = error_ps > 0;
-            laps = $rtoi((error_ps < 0 ? -error_ps : error_ps) / STEP_PS) + 1;
+            laps = $rtoi(((error_ps < 0 ? -error_ps : error_ps) + OFFSET_PS) / STEP_PS) + 1;
             done_held = conversion_ps < $realtime - (sign_held ? divider_time : reference_time)
                         && (error_ps < 0 ? -error_ps : error_ps) / STEP_PS < 127.0;
             laps_held = done_held ? laps : 7'd127;

@@ -1,4 +1,7 @@
 import re
+import sys
+
+import numpy as np
 
 from measure import ngspice as ng
 
@@ -193,6 +196,29 @@ def main():
 
     ng.report(fmin_ghz=fmin / 1e9, fmax_ghz=fmax / 1e9, overlap_min_mhz=min(overlaps) / 1e6,
               kf_mhz=kf / 1e6, coarse_step_lsb=step, power_mw=power * 1e3)
+    if len(sys.argv) > 2 and sys.argv[1] == "--plot":
+        plot(points, band, sys.argv[2])
+
+
+def plot(points, band, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    bands = sorted({*OVERLAP_BANDS, *(coarse + 1 for coarse in OVERLAP_BANDS), 0, 63})
+    lowest = points([(coarse, 0) for coarse in bands], with_loads=False)
+    highest = points([(coarse, 255) for coarse in bands], with_loads=False)
+    fines = [0, 32, 128, 224, 255]
+    tuned = points([(band, fine) for fine in fines], with_loads=False)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.2))
+    left.vlines(bands, np.array(lowest) / 1e9, np.array(highest) / 1e9, color="C0", linewidth=3)
+    left.set_xlabel("coarse code")
+    left.set_ylabel("frequency (GHz), fine 0 to 255")
+    left.axhspan(5.0, 7.5, color="0.92")
+    right.plot(fines, np.array(tuned) / 1e9, "o-")
+    right.set_xlabel(f"fine code, band {band}")
+    right.set_ylabel("frequency (GHz)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import argparse
+import os
 import math
 import shutil
 import subprocess
@@ -21,11 +22,12 @@ ROOT = ng.ROOT
 N = 24
 TARGET = 6.0e9
 INITIAL_ERROR = 20e-12
+STAND_IN_OFFSET_PS = float(os.environ.get("STAND_IN_OFFSET_PS", 0.0))
 WAIT_CYCLES = 4
 TRACKING_CYCLES = 45
 GAIN_P = 299
 GAIN_I = 100
-ACQUISITION_CYCLES = 64
+ACQUISITION_CYCLES = int(os.environ.get("ACQUISITION_CYCLES", 64))
 ROWS = ["v(ref)", "v(q1)", "v(ck)", "v(out)", "v(dco_en)", "i(Vvdd)", "i(Vdco)"]
 
 
@@ -42,7 +44,8 @@ def compile_ctrl(folder, setup, s_value, kf_khz):
     subprocess.run(command, check=True)
     command = ["iverilog", "-g2012", "-o", str(folder / "loop_stand_in.vvp"), "-s", "loop_stand_in_top"]
     command += [f"-Ploop_stand_in_top.{name}={value}" for name, value in parameters.items()]
-    command += [f"-Ploop_stand_in_top.STEP_PS={setup.step_ps}", f"-Ploop_stand_in_top.SLOW_PS={setup.slow_ps}"]
+    command += [f"-Ploop_stand_in_top.STEP_PS={setup.step_ps}", f"-Ploop_stand_in_top.SLOW_PS={setup.slow_ps}",
+                f"-Ploop_stand_in_top.OFFSET_PS={STAND_IN_OFFSET_PS}"]
     command += [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
     command += [str(ROOT / "benches" / name) for name in ("loop_ctrl.sv", "loop_log.sv", "behavioural.sv")]
     subprocess.run(command, check=True)
@@ -55,12 +58,12 @@ def block_figures(folder, parts):
         from benches import dco
         coarse, fine, f_preset, kf, coarse_step = dco.preset(TARGET, folder / "dco", max_step=1.5e-12)
     else:
-        coarse, fine, f_preset, kf, coarse_step = 32, 128, TARGET, 1.5e6, 60e6
+        coarse, fine, f_preset, kf, coarse_step = 32, 128, TARGET, float(os.environ.get("STAND_IN_KF", 1.5e6)), 60e6
     if parts.tdc == "transistors":
         from benches import tdc
         slow, fast, step = tdc.step(folder / "tdc", 1.5e-12)
     else:
-        slow, step = 120e-12, 4.5e-12
+        slow, step = 120e-12, float(os.environ.get("STAND_IN_STEP", 4.5e-12))
     return coarse, fine, f_preset, kf, coarse_step, slow, step
 
 
@@ -125,6 +128,9 @@ def main(argv=None):
     _child_seconds()
 
     coarse, fine, f_preset, kf, coarse_step, slow, step = block_figures(folder, parts)
+    if abs(f_preset - TARGET) > 8 * kf:
+        raise ng.SimulationError(f"the DCO does not reach {TARGET / 1e9:.1f} GHz at this corner: the nearest codes "
+                                 f"({coarse}, {fine}) give {f_preset / 1e9:.4f} GHz")
     s_value = round(REFERENCE_PERIOD / step)
     kf_khz = round(kf / 1e3)
     print(f"preset: coarse {coarse} fine {fine} at {f_preset / 1e9:.4f} GHz, K_f {kf / 1e6:.3f} MHz, "
@@ -156,7 +162,8 @@ def main(argv=None):
     nominal = setup.reference_edges[tracking_index]
     predicted = q1[-1] + divider_period * math.ceil((nominal - q1[-1]) / divider_period)
     ref = crossings(rows["time"], rows["v(ref)"], vdd / 2)
-    buffer_delay = float(np.median(ref[1:6] - np.array(setup.reference_edges[1:6])))
+    sources = [edge for edge in setup.reference_edges[1:] if edge < ref[-1]]
+    buffer_delay = float(np.median([ref[np.argmin(np.abs(ref - edge))] - edge for edge in sources]))
     shift = (predicted - INITIAL_ERROR - buffer_delay - nominal) % REFERENCE_PERIOD
     print(f"dco enabled at {enable[0] * 1e9:.3f} ns, divider period {divider_period * 1e9:.4f} ns, "
           f"reference delayed by {shift * 1e12:.1f} ps after edge {enable_index + 1}", file=sys.stderr)
@@ -173,8 +180,7 @@ def main(argv=None):
     figures["cpu_s"] = loop_seconds
     figures["prerun_cpu_s"] = pre_seconds
     figures["block_cpu_s"] = block_seconds
-    if args.plot:
-        plot(rows, figures, first_tracking, args.plot, folder)
+    plot(rows, figures, first_tracking, args.plot or folder / "lock_transient.png", folder)
     ng.report(**{name: value for name, value in figures.items() if not name.startswith("_")})
     print(f"{parts.label()}: tracking cycles {args.cycles}, loop run {loop_seconds:.0f} s CPU, {wall:.0f} s wall", file=sys.stderr)
     return 0

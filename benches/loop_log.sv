@@ -66,7 +66,8 @@ module loop_stand_in_top #(
     parameter logic [15:0] INIT_GAIN_I = 16'd100,
     parameter logic [7:0]  INIT_ACQ    = 8'd64,
     parameter real STEP_PS = 4.5,
-    parameter real SLOW_PS = 120.0
+    parameter real SLOW_PS = 120.0,
+    parameter real OFFSET_PS = 0.0
 ) (
     input  logic [21:0] inputs,
     input  logic [7:0]  stand_in_inputs,
@@ -75,5 +76,5 @@ module loop_stand_in_top #(
     output logic [9:0]  stand_in_outputs
 );
     loop_top #(.INIT_ENABLE (INIT_ENABLE), .INIT_PRESET (INIT_PRESET), .INIT_N (INIT_N), .INIT_GAIN_P (INIT_GAIN_P), .INIT_FINE (INIT_FINE), .INIT_COARSE (INIT_COARSE), .INIT_TRIM (INIT_TRIM), .INIT_S (INIT_S), .INIT_KF (INIT_KF), .INIT_R (INIT_R), .INIT_GAIN_I (INIT_GAIN_I), .INIT_ACQ (INIT_ACQ)) control (.inputs (inputs), .controls (controls), .error_half (error_half));
-    behavioural #(.STEP_PS (STEP_PS), .SLOW_PS (SLOW_PS)) stand_in (.in (stand_in_inputs), .out (stand_in_outputs));
+    behavioural #(.STEP_PS (STEP_PS), .SLOW_PS (SLOW_PS), .OFFSET_PS (OFFSET_PS)) stand_in (.in (stand_in_inputs), .out (stand_in_outputs));
 endmodule

@@ -1,3 +1,4 @@
+import re
 import sys
 import time
 
@@ -10,7 +11,7 @@ EDGE = 20e-12
 ERRORS = (60e-12, -60e-12, 20e-12, -20e-12, 5e-12, -5e-12)
 PINS = ("a", "b", "cal_a", "cal_b", "cal", "clr", "t0", "t1", "t2")
 OUTPUTS = ("l0", "l1", "l2", "l3", "l4", "l5", "l6", "sign", "done")
-PROBES = ("xtdc.slow1", "xtdc.fast1", "xtdc.done_n")
+PROBES = ("xtdc.slow1", "xtdc.fast1", "xtdc.done_n", "xtdc.stop", "xtdc.overflow_n")
 
 DRIVER = """.subckt bench_driver in out vdd vss
 Nmp1 mid in vdd vdd pmos_rvt l=20n nfin=2
@@ -20,6 +21,12 @@ Nmn2 out mid vss vss nmos_rvt l=20n nfin=4
 Cw_mid mid vss {0.15f*cscale}
 .ends
 """
+
+
+def scale():
+    """The corner's capacitor scale, read from the header so that an altered capacitor keeps it."""
+    match = re.search(r"cscale\s*=\s*([0-9.eE+-]+)", ng.header())
+    return float(match.group(1)) if match else 1.0
 
 
 def wave(toggles, start=0):
@@ -33,9 +40,10 @@ def wave(toggles, start=0):
     return " ".join(f"{moment:.5e} {value:.4f}" for moment, value in points)
 
 
-def deck(waves, stop, max_step=0.5e-12, trim=4):
-    """Testbench around one TDC: every pin is driven through an inverter pair and every output carries 1 fF."""
-    levels = dict(cal=0, clr=0, cal_a=0, cal_b=0, t0=trim & 1, t1=(trim >> 1) & 1, t2=(trim >> 2) & 1)
+def deck(waves, stop, max_step=0.5e-12, trim=4, alter="", cal=0):
+    """Testbench around one TDC. A pin that moves is driven through an inverter pair, a static pin through 1 kohm,
+    and every output carries 1 fF."""
+    levels = dict(a=0, b=0, cal=cal, clr=0, cal_a=0, cal_b=0, t0=trim & 1, t1=(trim >> 1) & 1, t2=(trim >> 2) & 1)
     lines = [
         "* tdc testbench",
         ng.header(),
@@ -46,10 +54,13 @@ def deck(waves, stop, max_step=0.5e-12, trim=4):
         "Cdecouple vdd 0 {100p*cscale}",
     ]
     for pin in PINS:
-        shape = waves.get(pin, wave([], levels.get(pin, 0)))
-        lines += [f"Vsrc_{pin} src_{pin} 0 pwl({shape})",
-                  f"Xfirst_{pin} src_{pin} mid_{pin} vdd 0 bench_driver",
-                  f"Xsecond_{pin} mid_{pin} {pin} vdd 0 bench_driver"]
+        if pin in waves:
+            lines += [f"Vsrc_{pin} src_{pin} 0 pwl({waves[pin]})",
+                      f"Xfirst_{pin} src_{pin} mid_{pin} vdd 0 bench_driver",
+                      f"Xsecond_{pin} mid_{pin} {pin} vdd 0 bench_driver"]
+        else:
+            lines += [f"Vsrc_{pin} src_{pin} 0 {ng.vdd() * levels[pin]:.4f}",
+                      f"Rsrc_{pin} src_{pin} {pin} {{1k*rscale}}"]
     lines.append("Xtdc " + " ".join(PINS) + " l0 l1 l2 l3 l4 l5 l6 sign done vdd 0 tdc")
     lines += [f"Cload_{name} {name} 0 {{1f*cscale}}" for name in OUTPUTS]
     vectors = " ".join(f"v({name})" for name in ("a", "b", "cal_a", "cal_b", "clr") + OUTPUTS + PROBES)
@@ -59,6 +70,7 @@ def deck(waves, stop, max_step=0.5e-12, trim=4):
         ".option method=trap",
         f".tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e} uic",
         ".control",
+        alter,
         "run",
         f"wrdata tdc.txt {vectors}",
         "echo deck finished",
@@ -92,13 +104,15 @@ def first(table, name, rising, start, end):
 
 
 def outputs(table, moment):
-    """laps, sign and done at one moment, after checking that every output sits at a logic level."""
+    """laps, sign and done at one moment. Sign and done must sit at logic levels, and so must the laps when done
+    is high; laps captured from a counter that was still running are not checked."""
     index = np.searchsorted(table["time"], moment)
     values = {name: table[name][index] for name in OUTPUTS}
-    for name, value in values.items():
-        if 0.2 * ng.vdd() < value < 0.8 * ng.vdd():
-            raise ng.SimulationError(f"{name} at {value:.3f} V at {moment:.3e} s")
     bits = {name: int(value > ng.vdd() / 2) for name, value in values.items()}
+    checked = OUTPUTS if bits["done"] else ("sign", "done")
+    for name in checked:
+        if 0.2 * ng.vdd() < values[name] < 0.8 * ng.vdd():
+            raise ng.SimulationError(f"{name} at {values[name]:.3f} V at {moment:.3e} s")
     laps = sum(bits[f"l{bit}"] << bit for bit in range(7))
     return laps, bits["sign"], bits["done"]
 
@@ -155,21 +169,25 @@ def calibration(folder):
     cal_b = [moment for _, start, width in pairs for moment in (start, start + width)]
     a = [1.2e-9, 3.2e-9, 5.2e-9, 7.2e-9, 9.2e-9]
     clr = [0.1e-9, 0.3e-9, 5.6e-9, between[1]]
-    waves = dict(a=wave(a, 1), cal=wave([], 1), cal_a=wave(cal_a), cal_b=wave(cal_b), clr=wave(clr))
-    table = simulate(deck(waves, 9.6e-9), folder, "calibration")
+    waves = dict(a=wave(a, 1), cal_a=wave(cal_a), cal_b=wave(cal_b), clr=wave(clr))
+    table = simulate(deck(waves, 9.6e-9, cal=1), folder, "calibration")
     first_pair = outputs(table, 5.5e-9)
     after_arm = outputs(table, 9.5e-9)
     return first_pair, after_arm
 
 
 def overflow(folder):
-    """Calibration mode at trim 0 with a 200 ps pair, long enough for the lap counter to wrap."""
-    a = [1.2e-9 + index * PERIOD / 2 for index in range(9)]
-    waves = dict(a=wave(a, 1), cal=wave([], 1), cal_a=wave([0.5e-9]), cal_b=wave([0.7e-9]), clr=wave([0.1e-9, 0.3e-9]))
-    table = simulate(deck(waves, a[-1] + 0.4e-9, trim=0), folder, "overflow")
+    """Calibration mode with a 200 ps pair and the step collapsed to about 1.5 ps by extra load on the fast ring,
+    so the lap counter wraps before the fast edge catches up."""
+    a = [1.9e-9 + index * PERIOD / 2 for index in range(9)]
+    waves = dict(a=wave(a, 1), cal_a=wave([0.5e-9]), cal_b=wave([0.7e-9]), clr=wave([0.1e-9, 0.3e-9]))
+    table = simulate(deck(waves, a[-1] + 0.4e-9, cal=1, alter=f"alter c.xtdc.cf1 = {1.351e-15 * scale():.4e}"),
+                     folder, "overflow")
     captures = [outputs(table, moment + 0.3e-9) for moment in a[::2]]
-    finished = crossings(table, "xtdc.done_n", False, 0.7e-9)
-    return captures, finished
+    wrapped = crossings(table, "xtdc.overflow_n", False, 0.7e-9)
+    stopped = crossings(table, "xtdc.stop", True, 0.7e-9)
+    slow, fast = periods(table, 0.5e-9, a[-1])
+    return captures, wrapped, stopped, slow - fast
 
 
 def main():
@@ -181,9 +199,8 @@ def main():
     fast = np.mean([result["fast"] for result in results])
     errors = np.array([abs(result["error"]) for result in results])
     laps = np.array([result["code"][0] for result in results])
-    slope = np.polyfit(laps, errors, 1)[0]
-    figures = dict(step_ps=(slow - fast) * 1e12, step_fit_ps=slope * 1e12, t1_ps=slow * 1e12, t2_ps=fast * 1e12,
-                   t1_over_step=slow / (slow - fast))
+    figures = dict(step_ps=(slow - fast) * 1e12, step_fit_ps=np.polyfit(laps, errors, 1)[0] * 1e12,
+                   t1_ps=slow * 1e12, t2_ps=fast * 1e12, t1_over_step=slow / (slow - fast))
     for result in results:
         laps, sign, done = result["code"]
         if not done:
@@ -194,6 +211,21 @@ def main():
         figures[f"code_{label}"] = laps if sign else -laps
     figures["conversion_max_ns"] = max(result["conversion"] for result in results) * 1e9
     figures["held_across_ref"] = int(all(result["held"] for result in results))
+
+    first_pair, after_arm = calibration(folder)
+    figures["cal_laps_167"] = first_pair[0]
+    figures["cal_done_167"] = first_pair[2]
+    figures["cal_armed_between_laps"] = after_arm[0]
+    figures["cal_armed_between_sign"] = after_arm[1]
+    figures["cal_armed_between_done"] = after_arm[2]
+
+    for trim in (0, 7):
+        figures[f"step_trim{trim}_ps"] = step(folder, 0.5e-12, trim)[2] * 1e12
+    captures, wrapped, stopped, collapsed = overflow(folder)
+    figures["overflow_step_ps"] = collapsed * 1e12
+    figures["overflow_done"] = max(done for _, _, done in captures)
+    figures["overflow_wrapped"] = int(len(wrapped) > 0)
+    figures["overflow_stopped"] = int(len(stopped) > 0)
     figures["run_s"] = time.time() - began
     ng.report(**figures)
 

@@ -1,18 +1,16 @@
-* vernier ring tdc
-
 * lap counter bit, tspc toggle
 * reset pulls the precharged node low while the clock is high, so the bit clears to zero
 .subckt tdc_count clock out_n reset vdd vss
-Nmp1 pull1 out_n vdd vdd pmos_rvt l=20n nfin=1      ; minimum, toggle feedback
-Nmp2 sample clock pull1 vdd pmos_rvt l=20n nfin=1         ; minimum
-Nmn1 sample out_n vss vss nmos_rvt l=20n nfin=1     ; minimum
-Nmp3 hold clock vdd vdd pmos_rvt l=20n nfin=1       ; minimum precharge
-Nmn2 hold sample stack2 vss nmos_rvt l=20n nfin=1   ; minimum
-Nmn3 stack2 clock vss vss nmos_rvt l=20n nfin=1     ; minimum
-Nmp4 out_n hold vdd vdd pmos_rvt l=20n nfin=1       ; minimum, drives the next bit clock
-Nmn4 out_n clock stack3 vss nmos_rvt l=20n nfin=1   ; minimum
-Nmn5 stack3 hold vss vss nmos_rvt l=20n nfin=1      ; minimum
-Nmn6 hold reset vss vss nmos_rvt l=20n nfin=2       ; 2 fins, outpulls a late precharge
+Nmp1 pull1 out_n vdd vdd pmos_rvt l=20n nfin=1                ; minimum, toggle feedback
+Nmp2 sample clock pull1 vdd pmos_rvt l=20n nfin=1             ; minimum
+Nmn1 sample out_n vss vss nmos_rvt l=20n nfin=1               ; minimum
+Nmp3 hold clock vdd vdd pmos_rvt l=20n nfin=1                 ; minimum precharge
+Nmn2 hold sample stack2 vss nmos_rvt l=20n nfin=1             ; minimum
+Nmn3 stack2 clock vss vss nmos_rvt l=20n nfin=1               ; minimum
+Nmp4 out_n hold vdd vdd pmos_rvt l=20n nfin=1                 ; minimum, drives the next bit clock
+Nmn4 out_n clock stack3 vss nmos_rvt l=20n nfin=1             ; minimum
+Nmn5 stack3 hold vss vss nmos_rvt l=20n nfin=1                ; minimum
+Nmn6 hold reset vss vss nmos_rvt l=20n nfin=2                 ; 2 fins, outpulls a late precharge
 Cw_pull1 pull1 vss {0.15f*cscale}
 Cw_sample sample vss {0.15f*cscale}
 Cw_hold hold vss {0.15f*cscale}
@@ -22,11 +20,12 @@ Cw_stack3 stack3 vss {0.15f*cscale}
 
 * output capture, clocked inverter
 * the pin holds the value between captures, so out is the complement of d
+* a bit that moves inside the window keeps whatever level it reached, so laps are valid only with done high
 .subckt tdc_capture d out capture capture_n vdd vss
-Nmp1 upper d vdd vdd pmos_rvt l=20n nfin=1          ; minimum, 1 ff load
-Nmp2 out capture_n upper vdd pmos_rvt l=20n nfin=1  ; minimum
-Nmn1 out capture lower vss nmos_rvt l=20n nfin=1    ; minimum
-Nmn2 lower d vss vss nmos_rvt l=20n nfin=1          ; minimum
+Nmp1 upper d vdd vdd pmos_rvt l=20n nfin=1                    ; minimum, 1 fF load
+Nmp2 out capture_n upper vdd pmos_rvt l=20n nfin=1            ; minimum
+Nmn1 out capture lower vss nmos_rvt l=20n nfin=1              ; minimum
+Nmn2 lower d vss vss nmos_rvt l=20n nfin=1                    ; minimum
 Cw_upper upper vss {0.15f*cscale}
 Cw_lower lower vss {0.15f*cscale}
 .ends
@@ -34,16 +33,16 @@ Cw_lower lower vss {0.15f*cscale}
 .subckt tdc a b cal_a cal_b cal clr t0 t1 t2 l0 l1 l2 l3 l4 l5 l6 sign done vdd vss
 
 * input select
-Nmp_cal cal_n cal vdd vdd pmos_rvt l=20n nfin=1         ; minimum
-Nmn_cal cal_n cal vss vss nmos_rvt l=20n nfin=1         ; minimum
-Nmn_sela a cal_n edge_a vss nmos_rvt l=20n nfin=2       ; 2 fins, keeps the start edge sharp
-Nmp_sela a cal edge_a vdd pmos_rvt l=20n nfin=2         ; 2 fins, as above
-Nmn_selca cal_a cal edge_a vss nmos_rvt l=20n nfin=2    ; 2 fins, as above
-Nmp_selca cal_a cal_n edge_a vdd pmos_rvt l=20n nfin=2  ; 2 fins, as above
-Nmn_selb b cal_n edge_b vss nmos_rvt l=20n nfin=2       ; 2 fins, as above
-Nmp_selb b cal edge_b vdd pmos_rvt l=20n nfin=2         ; 2 fins, as above
-Nmn_selcb cal_b cal edge_b vss nmos_rvt l=20n nfin=2    ; 2 fins, as above
-Nmp_selcb cal_b cal_n edge_b vdd pmos_rvt l=20n nfin=2  ; 2 fins, as above
+Nmp_cal cal_n cal vdd vdd pmos_rvt l=20n nfin=1               ; minimum
+Nmn_cal cal_n cal vss vss nmos_rvt l=20n nfin=1               ; minimum
+Nmn_sela a cal_n edge_a vss nmos_rvt l=20n nfin=2             ; 2 fins, keeps the start edge sharp
+Nmp_sela a cal edge_a vdd pmos_rvt l=20n nfin=2               ; 2 fins, as above
+Nmn_selca cal_a cal edge_a vss nmos_rvt l=20n nfin=2          ; 2 fins, as above
+Nmp_selca cal_a cal_n edge_a vdd pmos_rvt l=20n nfin=2        ; 2 fins, as above
+Nmn_selb b cal_n edge_b vss nmos_rvt l=20n nfin=2             ; 2 fins, as above
+Nmp_selb b cal edge_b vdd pmos_rvt l=20n nfin=2               ; 2 fins, as above
+Nmn_selcb cal_b cal edge_b vss nmos_rvt l=20n nfin=2          ; 2 fins, as above
+Nmp_selcb cal_b cal_n edge_b vdd pmos_rvt l=20n nfin=2        ; 2 fins, as above
 
 * start latches
 * the evaluate side matches between a and b; only the precharge side differs
@@ -71,15 +70,18 @@ Nmn_arbb1 first_b set_b_n vss vss nmos_rvt l=20n nfin=1       ; minimum
 Nmn_arbb2 first_b first_a vss vss nmos_rvt l=20n nfin=1       ; minimum
 
 * ring release, first latch starts the slow ring and the second the fast ring
-Nmp_ens1 slow_en set_a_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, one alone starts the ring fast
-Nmp_ens2 slow_en set_b_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, as above
+Nmp_ens1 slow_en set_a_n vdd vdd pmos_rvt l=20n nfin=4        ; 4 fins, one or both inputs start the ring alike
+Nmp_ens2 slow_en set_b_n vdd vdd pmos_rvt l=20n nfin=4        ; 4 fins, as above
 Nmn_ens1 slow_en set_a_n stack_slow vss nmos_rvt l=20n nfin=1 ; minimum
 Nmn_ens2 stack_slow set_b_n vss vss nmos_rvt l=20n nfin=1     ; minimum
-Nmp_enf1 stack_fast set_a_n vdd vdd pmos_rvt l=20n nfin=2     ; 2 fins, series pull-up
-Nmp_enf2 fast_en set_b_n stack_fast vdd pmos_rvt l=20n nfin=2 ; 2 fins, series pull-up
+Nmp_enf1 stack_fast set_a_n vdd vdd pmos_rvt l=20n nfin=4     ; 4 fins, series pull-up, same reason
+Nmp_enf2 fast_en set_b_n stack_fast vdd pmos_rvt l=20n nfin=4 ; 4 fins, as above
 Nmn_enf1 fast_en set_a_n vss vss nmos_rvt l=20n nfin=1        ; minimum
 Nmn_enf2 fast_en set_b_n vss vss nmos_rvt l=20n nfin=1        ; minimum
-Cen fast_en vss {cen*cscale}
+
+* the fast ring's series pull-up releases it later than the slow ring's parallel one, so the slow release
+* carries a matching load and an error near zero reads one lap
+Cslow_delay slow_en vss {1.5f*cscale}
 
 * slow ring
 Nmp_s0a slow0 slow_en vdd vdd pmos_rvt l=20n nfin=2           ; 2 fins, ring stage
@@ -142,12 +144,12 @@ Nmn_ccp after_n before_n sense_p vss nmos_rvt l=20n nfin=2    ; 2 fins, fast reg
 Nmn_ccm before_n after_n sense_m vss nmos_rvt l=20n nfin=2    ; 2 fins, fast regeneration
 Nmp_ccp after_n before_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, fast regeneration
 Nmp_ccm before_n after_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, fast regeneration
-Nmn_short sense_p vdd sense_m vss nmos_rvt l=20n nfin=1      ; minimum, finishes a decision after the slow node moves
+Nmn_short sense_p vdd sense_m vss nmos_rvt l=20n nfin=1       ; minimum, finishes a decision after the slow node moves
 Nmp_prp after_n fast1 vdd vdd pmos_rvt l=20n nfin=1           ; minimum
 Nmp_prm before_n fast1 vdd vdd pmos_rvt l=20n nfin=1          ; minimum
 
 * lap parity match, settled well before a decision
-* the slow parity moves about 60 ps after a slow edge and the count parity at mid-lap
+* the slow parity moves about 60 ps after a slow edge and the count parity shortly after mid-lap
 Nmp_mm1 match_pull1 parity_n vdd vdd pmos_rvt l=20n nfin=1    ; minimum
 Nmp_mm2 match_pull1 lap0 vdd vdd pmos_rvt l=20n nfin=1        ; minimum
 Nmp_mm3 mismatch parity match_pull1 vdd pmos_rvt l=20n nfin=1 ; minimum
@@ -157,27 +159,23 @@ Nmn_mm2 match_s1 lap0 vss vss nmos_rvt l=20n nfin=1           ; minimum
 Nmn_mm3 mismatch parity match_s2 vss nmos_rvt l=20n nfin=1    ; minimum
 Nmn_mm4 match_s2 lap_n0 vss vss nmos_rvt l=20n nfin=1         ; minimum
 
-* sr latch, behind = fast edge still after its slow edge
-* a pass of the slow edge clears it only on a parity match; on a mismatch the fast ring
-* has passed a slow edge of an earlier lap
-Nmp_bh1 behind after_n vdd vdd pmos_rvt l=20n nfin=1          ; minimum
-Nmp_bh2 behind behind_n vdd vdd pmos_rvt l=20n nfin=1         ; minimum
-Nmn_bh1 behind after_n stack_bh vss nmos_rvt l=20n nfin=2     ; 2 fins, stop must beat the count edge
-Nmn_bh2 stack_bh behind_n vss vss nmos_rvt l=20n nfin=2       ; 2 fins, as above
-Nmp_bn1 behind_n behind vdd vdd pmos_rvt l=20n nfin=1         ; minimum
-Nmp_bn2 behind_n reset_n vdd vdd pmos_rvt l=20n nfin=1        ; minimum
-Nmp_bn3 clear_pull before_n vdd vdd pmos_rvt l=20n nfin=3     ; 3 fins, series clear
-Nmp_bn4 behind_n mismatch clear_pull vdd pmos_rvt l=20n nfin=3 ; 3 fins, as above
-Nmn_bn1 behind_n before_n stack_bn1 vss nmos_rvt l=20n nfin=2 ; 2 fins, as the pull-up
-Nmn_bn2 behind_n mismatch stack_bn1 vss nmos_rvt l=20n nfin=1 ; minimum, static
-Nmn_bn3 stack_bn1 behind stack_bn2 vss nmos_rvt l=20n nfin=2  ; 2 fins, as the pull-up
-Nmn_bn4 stack_bn2 reset_n vss vss nmos_rvt l=20n nfin=2       ; 2 fins, as the pull-up
+* seen latch, set by the first decision that finds the fast edge after the slow edge
+Nmp_sn1 seen after_n vdd vdd pmos_rvt l=20n nfin=2            ; 2 fins, a set must finish within a short decision
+Nmp_sn2 seen seen_n vdd vdd pmos_rvt l=20n nfin=1             ; minimum
+Nmn_sn1 seen after_n stack_seen vss nmos_rvt l=20n nfin=1     ; minimum
+Nmn_sn2 stack_seen seen_n vss vss nmos_rvt l=20n nfin=1       ; minimum
+Nmp_snn1 seen_n seen vdd vdd pmos_rvt l=20n nfin=1            ; minimum
+Nmp_snn2 seen_n reset_n vdd vdd pmos_rvt l=20n nfin=1         ; minimum
+Nmn_snn1 seen_n seen stack_seen_n vss nmos_rvt l=20n nfin=2   ; 2 fins, holds a set made late in a decision
+Nmn_snn2 stack_seen_n reset_n vss vss nmos_rvt l=20n nfin=2   ; 2 fins, as above
 
-* stop, set when behind falls after it has been high once
+* stop, set by a decision that finds the fast edge ahead of the slow edge on a parity match, once armed
+* on a mismatch the fast ring has passed a slow edge of an earlier lap
 Nmp_sth stop_hold reset_n vdd vdd pmos_rvt l=20n nfin=1       ; minimum
-Nmn_sth stop_hold behind vss vss nmos_rvt l=20n nfin=2        ; 2 fins, stop must beat mid-lap
-Nmp_st1 stop_pull stop_hold vdd vdd pmos_rvt l=20n nfin=2     ; 2 fins, stop must beat mid-lap
-Nmp_st2 stop behind stop_pull vdd pmos_rvt l=20n nfin=2       ; 2 fins, stop must beat mid-lap
+Nmn_sth stop_hold seen vss vss nmos_rvt l=20n nfin=1          ; minimum
+Nmp_st1 stop_pull1 stop_hold vdd vdd pmos_rvt l=20n nfin=2    ; 2 fins, stop must beat the count edge
+Nmp_st2 stop_pull2 mismatch stop_pull1 vdd pmos_rvt l=20n nfin=2 ; 2 fins, as above
+Nmp_st3 stop before_n stop_pull2 vdd pmos_rvt l=20n nfin=2    ; 2 fins, as above
 Nmn_st stop stop_hold vss vss nmos_rvt l=20n nfin=1           ; minimum
 
 * count clock, rises at mid-lap until stop
@@ -185,7 +183,7 @@ Nmp_cc1 count_pull fast1 vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, series p
 Nmp_cc2 count_clock stop count_pull vdd pmos_rvt l=20n nfin=2 ; 2 fins, series pull-up
 Nmn_cc1 count_clock fast1 vss vss nmos_rvt l=20n nfin=1       ; minimum
 Nmn_cc2 count_clock stop vss vss nmos_rvt l=20n nfin=1        ; minimum
-Ccount count_clock vss {0.5f*cscale}
+Ccount count_clock vss {1f*cscale}
 
 * lap counter
 Xbit0 count_clock lap_n0 reset vdd vss tdc_count
@@ -208,22 +206,22 @@ Nmn_dn1 done_n stop stack_dn vss nmos_rvt l=20n nfin=1        ; minimum
 Nmn_dn2 stack_dn overflow_n vss vss nmos_rvt l=20n nfin=1     ; minimum
 
 * capture window and re-arm from the falling edge of a
-* capture is open for the first 40 ps of the low phase and the re-arm follows it
+* capture is open for about 75 ps after the edge and the re-arm pulse follows, ending about 240 ps after it
 Nmp_r1 ref_late_n a vdd vdd pmos_rvt l=20n nfin=1             ; minimum, delay
 Nmn_r1 ref_late_n a vss vss nmos_rvt l=20n nfin=1             ; minimum, delay
 Nmp_r2 ref_later ref_late_n vdd vdd pmos_rvt l=20n nfin=1     ; minimum, delay
 Nmn_r2 ref_later ref_late_n vss vss nmos_rvt l=20n nfin=1     ; minimum, delay
 Cr1 ref_late_n vss {3.5f*cscale}
 Cr2 ref_later vss {8.0f*cscale}
-Nmp_cw1 capture_pull a vdd vdd pmos_rvt l=20n nfin=3          ; 2 fins, series pull-up
-Nmp_cw2 capture ref_late_n capture_pull vdd pmos_rvt l=20n nfin=3 ; 2 fins, series pull-up
+Nmp_cw1 capture_pull a vdd vdd pmos_rvt l=20n nfin=3          ; 3 fins, series pull-up, nine captures
+Nmp_cw2 capture ref_late_n capture_pull vdd pmos_rvt l=20n nfin=3 ; 3 fins, as above
 Nmn_cw1 capture a vss vss nmos_rvt l=20n nfin=1               ; minimum
 Nmn_cw2 capture ref_late_n vss vss nmos_rvt l=20n nfin=1      ; minimum
 Nmp_cwn capture_n capture vdd vdd pmos_rvt l=20n nfin=2       ; 2 fins, nine captures
 Nmn_cwn capture_n capture vss vss nmos_rvt l=20n nfin=2       ; 2 fins, nine captures
 Nmp_rs1 rearm_pull clr vdd vdd pmos_rvt l=20n nfin=2          ; 2 fins, series pull-up
 Nmp_rs2 reset_n ref_late_n rearm_pull vdd pmos_rvt l=20n nfin=2 ; 2 fins, as above
-Nmp_rs3 reset_n ref_later rearm_pull vdd pmos_rvt l=20n nfin=2  ; 2 fins, as above
+Nmp_rs3 reset_n ref_later rearm_pull vdd pmos_rvt l=20n nfin=2 ; 2 fins, as above
 Nmp_rs4 reset_n cal_n rearm_pull vdd pmos_rvt l=20n nfin=2    ; 2 fins, as above
 Nmn_rs1 reset_n clr vss vss nmos_rvt l=20n nfin=1             ; minimum
 Nmn_rs2 reset_n ref_late_n rearm_s1 vss nmos_rvt l=20n nfin=2 ; 2 fins, three in series
@@ -286,19 +284,18 @@ Cw_lap0 lap0 vss {0.15f*cscale}
 Cw_parity_n parity_n vss {0.15f*cscale}
 Cw_after_n after_n vss {0.15f*cscale}
 Cw_before_n before_n vss {0.15f*cscale}
-Cw_clear_pull clear_pull vss {0.15f*cscale}
 Cw_match_pull1 match_pull1 vss {0.15f*cscale}
 Cw_mismatch mismatch vss {0.15f*cscale}
 Cw_match_s1 match_s1 vss {0.15f*cscale}
 Cw_match_s2 match_s2 vss {0.15f*cscale}
-Cw_behind behind vss {0.15f*cscale}
-Cw_behind_n behind_n vss {0.15f*cscale}
-Cw_stack_bh stack_bh vss {0.15f*cscale}
-Cw_stack_bn1 stack_bn1 vss {0.15f*cscale}
-Cw_stack_bn2 stack_bn2 vss {0.15f*cscale}
+Cw_seen seen vss {0.15f*cscale}
+Cw_seen_n seen_n vss {0.15f*cscale}
+Cw_stack_seen stack_seen vss {0.15f*cscale}
 Cw_stop_hold stop_hold vss {0.15f*cscale}
-Cw_stop_pull stop_pull vss {0.15f*cscale}
 Cw_stop stop vss {0.15f*cscale}
+Cw_stop_pull1 stop_pull1 vss {0.15f*cscale}
+Cw_stop_pull2 stop_pull2 vss {0.15f*cscale}
+Cw_stack_seen_n stack_seen_n vss {0.15f*cscale}
 Cw_count_pull count_pull vss {0.15f*cscale}
 Cw_count_clock count_clock vss {0.15f*cscale}
 Cw_lap_n0 lap_n0 vss {0.15f*cscale}

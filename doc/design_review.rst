@@ -84,3 +84,56 @@ Findings of the first review
      - minor
      - The budget was recomputed (1.5 ps at tt, 1.9 ps at ss_hot).
      - model bench jitter row (not built yet)
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - In calibration with T1 = 120 ps and q1 to q2 = 167 ps, the slow ring passes one lap before the fast ring
+       starts, so the SAFF can flag the earlier slow edge after about 10 laps instead of 37. S then reads about
+       250, below 571, and a good part sets cal_fail.
+     - serious
+     - The lap counter must ignore the slow-ring coincidences that come before the fast ring starts, so that the
+       catch is the slow edge that the fast edge started behind. The calibration conversion of 167 ps is not yet
+       shown right on transistors.
+     - tdc bench calibration conversion of 167 ps (still open, listed as pending); transistor conversions of q1 to
+       q2 at every corner (not built yet)
+   * - S2
+     - A never-zero code sign*laps jumps by two steps at zero error, so with 1.5 ps of jitter and a 4.5 ps step
+       the small-signal TDC gain is about 2.4 times the linear 1/delta and the bandwidth passes 8 MHz.
+     - serious
+     - The logic takes e = sign*(laps - 1/2), the centre of the TDC bin, which halves the jump at zero. The
+       bandwidth and phase margin rows must use the quantiser's average gain at the simulated jitter.
+     - logic unit tests ``tb_loop_ctrl`` (five laps read as 9 half-laps with the arbiter's sign) and ``tb_filter`` (sign of the
+       correction); the model bench rows (not built yet, listed as pending)
+   * - S3
+     - With sigma(delta) = 1.2 ps, about 16% of parts convert 60 ps too slowly and about 4% leave the allowed S
+       range and set cal_fail, though trim could restore them.
+     - serious
+     - Normalisation must search the trim codes for the S nearest nominal and set cal_fail only when no code
+       works, with the +-60 ps conversion checked after trim on the mismatch seeds.
+     - not built yet (calibration states and the tdc_seeds bench), listed as pending
+   * - S4
+     - R comes from half the difference of two counts, each a sum of four windows with up to one count of error
+       in each, so R can be wrong by 5.9 MHz and the first coarse move gives up to 39 ps of phase error.
+     - serious
+     - Each count must be one continuous 128-cycle window with the counter allowed to wrap, the first move must
+       use the acquisition gains, and the ramp must run with worst-case count errors, N = 20 included.
+     - not built yet (band search, drift tracking and the model ramp), listed as pending
+   * - S5
+     - After a 10 us hold with 0.3 MHz of drift the divider edge is 500 ps off. On release four unfinished
+       conversions count as loss of lock, and band search swings the output across bands.
+     - serious
+     - Loss of lock is armed only once lock has been declared again, and lock is cleared on entering hold or fine
+       lock. A timeout from fine lock to band search waits for band search.
+     - logic unit test ``tb_hold`` (release after 40 cycles of hold with unfinished conversions); releases across
+       the whole +-2 ns range in the logic bench (not built yet, listed as pending)

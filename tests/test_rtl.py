@@ -15,6 +15,7 @@ BENCHES = {
     "tb_sdm": [],
     "tb_norm": [],
     "tb_loop_ctrl": [WRAPPER],
+    "tb_hold": [],
 }
 
 
