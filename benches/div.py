@@ -3,6 +3,7 @@ import sys
 import numpy as np
 
 from measure import ngspice as ng
+from benches.stimulus import supplies, tap_clock
 from measure.divider import counts
 from measure.edges import crossings
 from measure.power import supply_power
@@ -34,22 +35,8 @@ def deck(header, netlist, frequency, changes, stop, start_state, name):
     return "\n".join([f"* divider at {frequency / 1e9:g} GHz", header, netlist, f"""
 .option method=trap
 
-* supplies, the divider on its own
-Vdiv_supply div_supply 0 {{vdd}}
-Rdiv_supply div_supply vdd_div {{0.5*rscale}}
-Cdiv_supply vdd_div 0 {{100p*cscale}}
-Vbench_supply bench_supply 0 {{vdd}}
-Rbench_supply bench_supply vdd_bench {{0.5*rscale}}
-Cbench_supply vdd_bench 0 {{100p*cscale}}
-
-* dco tap stand-in, 20 ps edges through an inverter pair sized as the tap buffer
-Vck_source ck_source 0 pulse(0 {{vdd}} 100p 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})
-Nmp_drive1 ck_drive ck_source vdd_bench vdd_bench pmos_rvt l=20n nfin=6
-Nmn_drive1 ck_drive ck_source 0 0 nmos_rvt l=20n nfin=6
-Nmp_drive2 ck ck_drive vdd_bench vdd_bench pmos_rvt l=20n nfin=16
-Nmn_drive2 ck ck_drive 0 0 nmos_rvt l=20n nfin=16
-Cck ck 0 {{2f*cscale}}
-
+{supplies('div')}
+{tap_clock(period)}
 {code_sources(changes, stop)}
 xdiv ck n0 n1 n2 n3 n4 div vdd_div 0 div
 

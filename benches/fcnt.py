@@ -3,6 +3,7 @@ import sys
 import numpy as np
 
 from measure import ngspice as ng
+from benches.stimulus import supplies, tap_clock
 from measure.edges import crossings
 from measure.power import supply_power
 
@@ -37,22 +38,8 @@ def deck(header, netlist, window_stop, stop):
     return "\n".join(["* frequency counter", header, netlist, f"""
 .option method=trap
 
-* supplies, the counter on its own
-Vfcnt_supply fcnt_supply 0 {{vdd}}
-Rfcnt_supply fcnt_supply vdd_fcnt {{0.5*rscale}}
-Cfcnt_supply vdd_fcnt 0 {{100p*cscale}}
-Vbench_supply bench_supply 0 {{vdd}}
-Rbench_supply bench_supply vdd_bench {{0.5*rscale}}
-Cbench_supply vdd_bench 0 {{100p*cscale}}
-
-* dco tap stand-in, 20 ps edges through an inverter pair sized as the tap buffer
-Vck_source ck_source 0 pulse(0 {{vdd}} 100p 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})
-Nmp_drive1 ck_drive ck_source vdd_bench vdd_bench pmos_rvt l=20n nfin=6
-Nmn_drive1 ck_drive ck_source 0 0 nmos_rvt l=20n nfin=6
-Nmp_drive2 ck ck_drive vdd_bench vdd_bench pmos_rvt l=20n nfin=16
-Nmn_drive2 ck ck_drive 0 0 nmos_rvt l=20n nfin=16
-Cck ck 0 {{2f*cscale}}
-
+{supplies('fcnt')}
+{tap_clock(period)}
 * window and clear from the control logic through its 1 kohm outputs
 Ven_source en_source 0 PWL({pwl([WINDOW_START * 1e-9, window_stop], stop)})
 Ren en_source en {{1k*rscale}}

@@ -218,11 +218,12 @@ then started from 20.4 ps.
 Whole deck hunting at three laps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first deck with every block as transistors (tt, 45 tracking cycles, preset codes from its own DCO and TDC
-runs) started from 20 ps and pulled in within about 12 cycles, but then hunted between -3 and +3 laps and did
-not hold within two steps. The TDC read two laps at zero error, because the fast ring's release through a series
-pull-up came 7 to 10 ps after the slow ring's, so the code jumped from -2 to +2 across zero and the relay gain
-was three times that of a TDC reading one lap. A stand-in TDC with the same 8.5 ps offset reproduced the hunting
-(lock after 43 cycles), and one with an offset below a step locked in 5. The slow ring's release now carries
+The first deck with every block as transistors (tt, preset codes from its own DCO and TDC runs) started from
+20 ps and pulled in within about 9 cycles, but then hunted between -3 and +3 laps, with the last reading of 3
+laps 21 cycles after tracking began. The run was stopped after 33 of its 45 cycles, so its settling figure was
+not taken. The TDC read two laps at zero error, because the fast ring's release through a series pull-up came 7
+to 10 ps after the slow ring's, so the code jumped from -2 to +2 across zero and the relay gain was three times
+that of a TDC reading one lap. A stand-in TDC with the same 8.5 ps offset reproduced the hunting (lock after 43
+cycles), and one with an offset below a step locked in 5. The slow ring's release now carries
 1.5 fF, so that errors of 0, 2, 4 and 8 ps of either sign read one lap and 20 ps reads 3 and 4 laps (TDC at a
 1.5 ps step, tt).

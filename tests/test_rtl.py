@@ -22,7 +22,7 @@ BENCHES = {
 def compile_and_run(top, extra, tmp_path):
     image = tmp_path / f"{top}.vvp"
     source = str(ROOT / "tests" / "rtl" / f"{top}.sv")
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", top, source, *extra, *RTL],
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests" / "rtl"), "-o", str(image), "-s", top, source, *extra, *RTL],
                    check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
     return result.returncode, result.stdout

@@ -33,14 +33,7 @@ module tb_hold;
 
     always #2 clk = ~clk;
 
-    task automatic check(input string name, input logic ok, input string seen);
-        if (ok)
-            $display("PASS %s", name);
-        else begin
-            $display("FAIL %s: %s", name, seen);
-            failures++;
-        end
-    endtask
+    `include "check.svh"
 
     task automatic write(input logic [3:0] address, input logic [15:0] data);
         @(negedge clk);

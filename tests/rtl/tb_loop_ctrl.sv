@@ -10,14 +10,7 @@ module tb_loop_ctrl;
         .inputs(inputs), .outputs(outputs)
     );
 
-    task automatic check(input string name, input logic ok, input string seen);
-        if (ok)
-            $display("PASS %s", name);
-        else begin
-            $display("FAIL %s: %s", name, seen);
-            failures++;
-        end
-    endtask
+    `include "check.svh"
 
     task automatic clock;
         #2000 inputs[0] = 1'b1;

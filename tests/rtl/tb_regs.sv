@@ -45,14 +45,7 @@ module tb_regs;
         #1 data = prdata;
     endtask
 
-    task automatic check(input string name, input logic ok, input string seen);
-        if (ok)
-            $display("PASS %s", name);
-        else begin
-            $display("FAIL %s: %s", name, seen);
-            failures++;
-        end
-    endtask
+    `include "check.svh"
 
     initial begin
         repeat (3) @(negedge clk);

@@ -36,14 +36,7 @@ module tb_start;
 
     always #2 clk = ~clk;
 
-    task automatic check(input string name, input logic ok, input string seen);
-        if (ok)
-            $display("PASS %s", name);
-        else begin
-            $display("FAIL %s: %s", name, seen);
-            failures++;
-        end
-    endtask
+    `include "check.svh"
 
     // every output, every cycle after reset
     always @(negedge clk) begin

@@ -1,0 +1,22 @@
+def supplies(block):
+    """The block's own supply and the bench's, each through 0.5 ohm with 100 pF, so the block's power is its own."""
+    return f"""* supplies, the {block} on its own
+V{block}_supply {block}_supply 0 {{vdd}}
+R{block}_supply {block}_supply vdd_{block} {{0.5*rscale}}
+C{block}_supply vdd_{block} 0 {{100p*cscale}}
+Vbench_supply bench_supply 0 {{vdd}}
+Rbench_supply bench_supply vdd_bench {{0.5*rscale}}
+Cbench_supply vdd_bench 0 {{100p*cscale}}
+"""
+
+
+def tap_clock(period):
+    """ck from a stand-in for the DCO tap: 20 ps edges through an inverter pair sized as the tap buffer."""
+    return f"""* dco tap stand-in, 20 ps edges through an inverter pair sized as the tap buffer
+Vck_source ck_source 0 pulse(0 {{vdd}} 100p 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})
+Nmp_drive1 ck_drive ck_source vdd_bench vdd_bench pmos_rvt l=20n nfin=6
+Nmn_drive1 ck_drive ck_source 0 0 nmos_rvt l=20n nfin=6
+Nmp_drive2 ck ck_drive vdd_bench vdd_bench pmos_rvt l=20n nfin=16
+Nmn_drive2 ck ck_drive 0 0 nmos_rvt l=20n nfin=16
+Cck ck 0 {{2f*cscale}}
+"""
