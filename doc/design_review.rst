@@ -25,7 +25,8 @@ Findings of the first review
        (N - 1) DCO periods are measured, the conversion never ends and calibration fails on about half of cold starts.
      - serious
      - In calibration mode the b start latch is enabled only by the a latch.
-     - tdc bench, calibration conversion armed between cal_a and cal_b (``cal_armed_between_laps``)
+     - tdc bench, calibration conversion armed between cal_a and cal_b (``cal_armed_between_laps``, one pair
+       measured)
    * - R2
      - Output latches transparent while the reference is high pass the re-armed outputs to the logic at the edge
        that samples them, so every sample reads a saturated error.
@@ -42,7 +43,8 @@ Findings of the first review
      - The 7-bit lap counter wraps when the step collapses, so a 1.1 ps step reads as a plausible 6.9 ps.
      - serious
      - The counter's carry sets a sticky overflow that reads as done = 0.
-     - tdc bench, a 200 ps conversion (``overflow_done``); logic bench collapsed-step cases (not built yet)
+     - tdc bench, a 200 ps conversion with a collapsed step (``overflow_done``), which still ends with done = 1
+       and is listed as pending; logic bench collapsed-step cases (not built yet)
    * - R5
      - In hold the phase walks past the loss-of-lock threshold, band search runs on frozen codes and the gain
        scaling overflows on release.

@@ -110,6 +110,37 @@ Laps captured at mid-rail
 
 With a conversion still running at a falling edge of a, lap bit 0 was held at 0.36 V. The capture is a clocked inverter that holds the pin charge without regeneration, so a bit that moves inside the window keeps an intermediate level. This is not fixed in this cut. Done and sign are always clean, the laps are defined only with done high, and the testbench checks the laps only then.
 
+False stop at 60 ps
+~~~~~~~~~~~~~~~~~~~
+
+A half-set seen latch fell back after a near-metastable decision, and the stop flop took the fall as the
+catch, so a 60 ps error stopped early. Stop is now set by a "before" decision qualified by a lap parity match,
+once the converter is armed.
+
+Calibration and overflow read a wrap as the catch (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 167 ps calibration conversion reads 12 laps instead of about 37, and the 200 ps conversion with a collapsed
+step ends with done = 1 instead of an overflow. The count parity settles only about 12 ps before the next
+sample and the mismatch gate is evaluated through the whole decision, so a wrap of the slow ring is taken as
+the catch. Holding the match at the sample and moving the count parity earlier is the next step. Both cases are
+on the pending list.
+
+Captured laps at mid-rail (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The capture has no regeneration, so a lap bit that moves inside the capture window keeps an intermediate level.
+Laps are valid only with done = 1, and the bench checks them only then. The case is on the pending list.
+
+Offset near zero error
+~~~~~~~~~~~~~~~~~~~~~~
+
+The release of the fast ring through its series pull-up came 7 to 10 ps after the slow ring's, so an error
+near zero read two laps. A 1.5 fF load on the slow ring's release balances the two, and errors of 0, 2, 4 and
+8 ps of either sign then read one lap (conversions at a 1.5 ps step, tt). The margin of this load against a
+fast ring that samples before the first slow edge is not yet checked over every error. The closed-loop entry
+below gives the effect on the loop.
+
 Divider, retiming flops and counter
 -----------------------------------
 
