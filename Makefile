@@ -12,6 +12,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	mkdir -p build
 	signoff run signoff/adpll.toml | tee build/signoff.log
 	tail -n 1 build/signoff.log | grep -E '^SIGNOFF (PASS|OPEN)'
 
