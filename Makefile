@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: run test unit signoff rtl dco tdc blocks clean
+.PHONY: run test unit signoff rtl dco tdc blocks plots clean
 
 run:
 	$(PYTHON) -m benches.loop --plot doc/plots/lock_transient.png
@@ -25,6 +25,9 @@ dco:
 
 tdc:
 	$(PYTHON) -m benches.tdc
+
+plots:
+	$(PYTHON) -m benches.dco --plot doc/plots/dco_tuning.png
 
 blocks:
 	$(PYTHON) -m benches.div

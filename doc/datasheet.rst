@@ -29,13 +29,29 @@ Blocks
 ========= ======= ===================================================================================
 block     devices function
 ========= ======= ===================================================================================
-BLOCK_TABLE
+REFBUF    4       squares the 250 MHz reference from a 50 ohm source with 50 ps edges
+DCO       66      three-stage ring on its own supply, a 6-bit switched-capacitor coarse bank on every ring node
+                  and an 8-bit fine bank of binary PMOS gate varactors on one node, code inputs buffered
+DIV       130     four TSPC divide-by-2/3 cells, N = 16 + n[3:0], code latches loaded once a cycle
+RETIME    24      two TSPC flops on ck giving q1 and q2 one DCO period apart, q2 loaded like q1
+TDC       248     Vernier TDC with edge-triggered start latches, arbiter, two three-stage NAND-gated rings,
+                  sense-amplifier flip-flop, 7-bit TSPC lap counter with sticky overflow, capture on the
+                  falling reference edge and self re-arm, calibration inputs and a 3-bit trim
+FCNT      125     11-bit ripple counter of DCO cycles with a glitch-free clock gate, counting down from zero
+OUTBUF    8       four-stage buffer driving a 16-fin inverter and 20 fF of wire
 ========= ======= ===================================================================================
 
 Results
 -------
 
-RESULT_TABLE
+The measured figures, each with the run that made it, are in the results table of the README. The closed loop
+at tt settles from preset codes and a 20 ps phase error in 4 reference cycles with every block as transistors,
+and draws 3.38 mW from all supplies in lock at 6.0 GHz.
+
+The fine bank differs from the plan's scaled switched-capacitor cell. A switched capacitor with a 0.15 fF wire
+load on its inner net changes the ring node by C*C/(C + 0.15 fF), so cells small enough for a step of a few
+hundred kHz are not binary. The gate varactors have no inner net, scale exactly with fins, and give 0.59 MHz per
+LSB with a coarse step R of 104 fine LSBs near 6.0 GHz.
 
 Figures not yet produced
 ------------------------
@@ -53,3 +69,5 @@ Plots
 divider edge against the reference edge, the TDC code, and the fine code, cycle by cycle.
 ``plots/dco_tuning.png`` shows the simulated band ends over the coarse codes and the fine tuning of the band
 nearest 6.0 GHz, from the DCO bench at tt.
+Both files are generated. ``make run`` writes the lock transient (the committed copy comes from the loop bench
+of the sign-off run), and ``make plots`` writes the tuning curves.
