@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each finding
+The plan was reviewed before design work from the requirements and the plan alone. Each finding
 below was shown with a failing case, and the plan was changed. A second reading of the plan and the specification
 added the cases S1 to S5. No limit was eased for any of them.
 
