@@ -1,7 +1,5 @@
 import sys
 
-import numpy as np
-
 from measure import ngspice as ng
 from measure.edges import crossings, delays, duty_cycle, transition_times
 from measure.power import supply_power

@@ -1,7 +1,6 @@
 import argparse
 import os
 import math
-import shutil
 import subprocess
 import sys
 import time
@@ -85,9 +84,8 @@ def reference_edges(first, count, shift_after=None, shift=0.0):
 def simulate(folder, setup, parts, name):
     rows_wanted = ROWS if parts.dco == "transistors" else [row for row in ROWS if row != "v(out)"]
     text = deck(setup, parts, ng.header(), ng.netlist(), rows_wanted)
-    started = time.process_time()
     started_wall = time.time()
-    process = ng.run(text, folder, name, minutes=80)
+    ng.run(text, folder, name, minutes=105)
     rows = ng.read_table(folder / "rows.txt", rows_wanted)
     (folder / "rows.txt").rename(folder / f"{name}.rows.txt")
     seconds = _child_seconds()
@@ -104,14 +102,6 @@ def _child_seconds():
     spent = total - _last_child[0]
     _last_child[0] = total
     return spent
-
-
-def analyse(rows, setup, first_tracking, vdd):
-    ref = crossings(rows["time"], rows["v(ref)"], vdd / 2)
-    q1 = crossings(rows["time"], rows["v(q1)"], vdd / 2)
-    ck = crossings(rows["time"], rows["v(ck)"], vdd / 2)
-    tracking = ref[ref >= first_tracking - 1e-12]
-    return ref, q1, ck, tracking
 
 
 def main(argv=None):

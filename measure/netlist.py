@@ -1,6 +1,3 @@
-import re
-
-
 def subcircuits(text):
     """Each .subckt's device count and the subcircuits it instantiates."""
     blocks, current = {}, None
