@@ -66,12 +66,12 @@ A fresh clone needs the tools below on the PATH, then two commands.
 | ngspice 45 with OSDI and the Icarus co-simulation library | every bench and the closed loop |
 | Icarus Verilog 13 | the control logic in the loop deck and its unit tests |
 | Yosys with `read_slang` | the synthesis check of the control logic |
-| Python 3 with numpy, scipy, matplotlib and pytest | measurements, benches and tests |
+| Python 3 with numpy, matplotlib and pytest | measurements, benches and tests |
 | `signoff` | the project's sign-off (see below) |
 | the ASAP7 PDK under `$PDK_ROOT` | device models |
 
 ```
-make run     # the typical-corner closed loop: prints its figures and writes doc/plots/lock_transient.png
+make run     # the typical-corner closed loop (about 75 CPU minutes): prints its figures and writes doc/plots/lock_transient.png
 make test    # all that CI runs: the unit tests, then signoff run signoff/adpll.toml
 ```
 
