@@ -25,14 +25,16 @@ Findings of the first review
        (N - 1) DCO periods are measured, the conversion never ends and calibration fails on about half of cold starts.
      - serious
      - In calibration mode the b start latch is enabled only by the a latch.
-     - tdc bench, calibration conversion armed between cal_a and cal_b (``cal_armed_between_laps``, one pair
-       measured)
+     - tdc bench, calibration conversion armed between cal_a and cal_b (``cal_armed_between_laps``). One pair was
+       measured on an earlier revision of the TDC, but the bench stops before this case on the present one,
+       which is listed as pending
    * - R2
      - Output latches transparent while the reference is high pass the re-armed outputs to the logic at the edge
        that samples them, so every sample reads a saturated error.
      - serious
      - Flip-flops capture the outputs on the reference's falling edge and hold them for a whole period.
-     - tdc bench ``held_across_ref``; loop bench lock rows
+     - tdc bench ``held_across_ref`` (the bench stops before it on the present TDC, listed as pending); loop
+       bench lock rows, where the logic took a finished conversion in every tracking cycle
    * - R3
      - The laps per DCO period K, measured once at the start frequency, is wrong by N_old/N_new after a change of N, so
        the bandwidth reaches 9.6 MHz.
@@ -75,7 +77,8 @@ Findings of the first review
      - At 47% reference duty with T1/delta = 30, errors above 58 ps convert after the capture edge.
      - minor
      - T1/delta is at most 27 at every corner.
-     - tdc bench ``t1_over_step`` and ``conversion_max_ns``
+     - tdc bench ``t1_over_step`` and ``conversion_max_ns`` (the bench stops before them on the present TDC,
+       listed as pending); the loop bench's own TDC run gives T1 = 118.3 ps and a 5.52 ps step, a ratio of 21.4
    * - R11
      - The two-run method saves little while the counter stays transistors in its settling run.
      - minor
