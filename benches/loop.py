@@ -30,25 +30,22 @@ ACQUISITION_CYCLES = int(os.environ.get("ACQUISITION_CYCLES", 64))
 ROWS = ["v(ref)", "v(q1)", "v(ck)", "v(out)", "v(dco_en)", "i(Vvdd)", "i(Vdco)"]
 
 
-def compile_ctrl(folder, setup, s_value, kf_khz):
+def compile_ctrl(folder, setup, parts, s_value, kf_khz):
     parameters = {
         "INIT_ENABLE": 1, "INIT_PRESET": 1, "INIT_N": setup.n, "INIT_GAIN_P": GAIN_P, "INIT_GAIN_I": GAIN_I,
         "INIT_ACQ": ACQUISITION_CYCLES, "INIT_COARSE": setup.coarse, "INIT_FINE": setup.fine,
         "INIT_S": s_value, "INIT_KF": kf_khz, "INIT_TRIM": 4,
     }
-    command = ["iverilog", "-g2012", "-o", str(folder / "loop_ctrl.vvp"), "-s", "loop_top"]
-    command += [f"-Ploop_top.{name}={value}" for name, value in parameters.items()]
+    top = "loop_stand_in_top" if parts.stand_in() else "loop_top"
+    sources = ["loop_ctrl.sv", "loop_log.sv"]
+    if parts.stand_in():
+        parameters |= {"STEP_PS": setup.step_ps, "SLOW_PS": setup.slow_ps, "OFFSET_PS": STAND_IN_OFFSET_PS}
+        sources.append("behavioural.sv")
+    command = ["iverilog", "-g2012", "-o", str(folder / parts.logic_image()), "-s", top]
+    command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
     command += [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
-    command += [str(ROOT / "benches" / name) for name in ("loop_ctrl.sv", "loop_log.sv")]
+    command += [str(ROOT / "benches" / name) for name in sources]
     subprocess.run(command, check=True)
-    command = ["iverilog", "-g2012", "-o", str(folder / "loop_stand_in.vvp"), "-s", "loop_stand_in_top"]
-    command += [f"-Ploop_stand_in_top.{name}={value}" for name, value in parameters.items()]
-    command += [f"-Ploop_stand_in_top.STEP_PS={setup.step_ps}", f"-Ploop_stand_in_top.SLOW_PS={setup.slow_ps}",
-                f"-Ploop_stand_in_top.OFFSET_PS={STAND_IN_OFFSET_PS}"]
-    command += [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
-    command += [str(ROOT / "benches" / name) for name in ("loop_ctrl.sv", "loop_log.sv", "behavioural.sv")]
-    subprocess.run(command, check=True)
-    return parameters
 
 
 def block_figures(folder, parts):
@@ -129,9 +126,8 @@ def main(argv=None):
 
     setup = Setup(n=N, coarse=coarse, fine=fine, step_ps=step * 1e12, slow_ps=slow * 1e12, kf_hz=kf,
                   coarse_step_hz=coarse_step, f_preset=f_preset)
-    compile_ctrl(folder, setup, s_value, kf_khz)
+    compile_ctrl(folder, setup, parts, s_value, kf_khz)
     first_edge = 0.5e-9
-    setup.reset_release = 0.3e-9
 
     # pre-run to the first divider edges after the dco starts
     setup.reference_edges = reference_edges(first_edge, 64)
@@ -192,12 +188,13 @@ def judge(rows, setup, first_tracking, vdd, folder, cycles, transistors):
     for row in log:
         sampled[row[0] * 1e-12] = row[1:]
     times = np.array(sorted(sampled))
-    errors, laps, signs, dones = [], [], [], []
+    errors, laps, signs, dones, fine = [], [], [], [], []
     for edge in tracking[1:]:
         index = np.argmin(np.abs(times - edge))
         if abs(times[index] - edge) > 200e-12:
             raise ng.SimulationError(f"the logic logged no cycle near {edge * 1e9:.3f} ns")
-        lap, sign, done, error = sampled[times[index]][:4]
+        lap, sign, done, error, code = sampled[times[index]][:5]
+        fine.append(int(code))
         laps.append(int(lap))
         signs.append(int(sign))
         dones.append(int(done))
@@ -224,7 +221,7 @@ def judge(rows, setup, first_tracking, vdd, folder, cycles, transistors):
     window_start = tracking[min(settled, cycles - 8)]
     window_stop = tracking[cycles]
     power = 0.0
-    for current, supply in (("i(Vvdd)", "vdd"), ("i(Vdco)", "vdd_dco")):
+    for current in ("i(Vvdd)", "i(Vdco)"):
         power += supply_power(time_axis, np.full_like(time_axis, vdd), rows[current], window_start, window_stop)
     lock_edges = out[(out >= window_start) & (out <= window_stop)]
     spur = reference_spur_dbc(lock_edges, 1 / REFERENCE_PERIOD)
@@ -250,8 +247,7 @@ def judge(rows, setup, first_tracking, vdd, folder, cycles, transistors):
         figures["lock_cycles_transistors"] = settled
     figures["_signed"] = signed
     figures["_true_error"] = true_error
-    figures["_tracking"] = tracking
-    figures["_fine"] = np.array([sampled[times[np.argmin(np.abs(times - edge))]][4] for edge in tracking[1:]])
+    figures["_fine"] = np.array(fine)
     return figures
 
 

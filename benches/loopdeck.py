@@ -16,6 +16,13 @@ class Parts:
     def label(self):
         return ", ".join(f"{name} {kind}" for name, kind in vars(self).items())
 
+    def stand_in(self):
+        """Whether the divider or the TDC is replaced by its stand-in in the logic's co-simulation."""
+        return self.divider != "transistors" or self.tdc != "transistors"
+
+    def logic_image(self):
+        return "loop_stand_in.vvp" if self.stand_in() else "loop_ctrl.vvp"
+
 
 @dataclass
 class Setup:
@@ -28,7 +35,7 @@ class Setup:
     coarse_step_hz: float
     f_preset: float
     reference_edges: list = field(default_factory=list)
-    reset_release: float = 1.5e-9
+    reset_release: float = 0.3e-9
     stop: float = 200e-9
     max_step: float = 1.5e-12
 
@@ -100,7 +107,7 @@ Nload_p load out vdd vdd pmos_rvt l=20n nfin=16
 Nload_n load out 0 0 nmos_rvt l=20n nfin=16
 Cload out 0 {{20f*cscale}}
 """ if parts.dco == "transistors" else "")
-    stand_in = parts.divider != "transistors" or parts.tdc != "transistors"
+    stand_in = parts.stand_in()
     # ngspice lists each port of the Icarus module from its most significant bit, port by port
     inputs = CTRL_INPUTS[::-1]
     outputs = CTRL_OUTPUTS[:29][::-1] + CTRL_OUTPUTS[29:][::-1]
@@ -109,12 +116,11 @@ Cload out 0 {{20f*cscale}}
         clock = "ck" if parts.divider != "transistors" else "0"
         inputs += ([clock, "ref", "q1"] + n_bits.split())[::-1]
         outputs += (["s_q1"] + [f"s_l{bit}" for bit in range(7)] + ["s_sign", "s_done"])[::-1]
-    top = "loop_stand_in.vvp" if stand_in else "loop_ctrl.vvp"
     lines.append(f"""
 * control logic in d_cosim
 .model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12)
 .model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=20e-12 t_fall=20e-12)
-.model ctrl_model d_cosim simulation="ivlng" sim_args=["{top}"]
+.model ctrl_model d_cosim simulation="ivlng" sim_args=["{parts.logic_image()}"]
 Actrl_in [{" ".join(inputs)}] [{" ".join(f"d_in{index}" for index in range(len(inputs)))}] to_logic
 Actrl [{" ".join(f"d_in{index}" for index in range(len(inputs)))}] [{" ".join(f"d_out{index}" for index in range(len(outputs)))}] ctrl_model
 Actrl_out [{" ".join(f"d_out{index}" for index in range(len(outputs)))}] [{" ".join("a_" + name for name in outputs)}] to_analog
