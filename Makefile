@@ -1,10 +1,10 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: run test unit signoff rtl dco tdc blocks plots clean
+.PHONY: run test unit signoff rtl dco tdc tdc_seeds model logic reset blocks plots clean
 
 run:
-	$(PYTHON) -m benches.loop --plot doc/plots/lock_transient.png
+	$(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png
 
 test: unit signoff
 
@@ -26,8 +26,24 @@ dco:
 tdc:
 	$(PYTHON) -m benches.tdc
 
+tdc_seeds:
+	$(PYTHON) -m benches.tdc_seeds
+
+model:
+	$(PYTHON) -m benches.model
+
+logic:
+	$(PYTHON) -m benches.logic
+
+reset:
+	$(PYTHON) -m benches.reset
+
 plots:
 	$(PYTHON) -m benches.dco --plot doc/plots/dco_tuning.png
+	SIGNOFF_CORNER=tt $(PYTHON) -m benches.tdc --plot doc/plots/tdc_transfer.png
+	SIGNOFF_CORNER=tt $(PYTHON) -m benches.model --plots doc/plots
+	SIGNOFF_CORNER=ss_hot $(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png
+	SIGNOFF_CORNER=ff_cold $(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png
 
 blocks:
 	$(PYTHON) -m benches.div

@@ -3,16 +3,17 @@ import sys
 import numpy as np
 
 from measure import ngspice as ng
-from benches.stimulus import supplies, tap_clock
-from measure.divider import counts
+from benches.stimulus import POWER_HZ, cpu_seconds, required_frequency, supplies, tap_clock
+from measure.divider import counts, high_widths, runts, schedule_errors
 from measure.edges import crossings
 from measure.power import supply_power
 
 ROWS = ["v(ck)", "v(div)", "v(q1)", "v(div_supply)", "i(Vdiv_supply)"]
-SCHEDULE = [20, 24, 30, 20]
-INTERVALS = 3
-SETTLE = 1
-MAX_STEP = 1e-12
+SWEEP = list(range(20, 31)) + [20]
+POWER_RATIO = 24
+STEPS_PER_CYCLE = 80
+MAX_STEP = 1.25e-12
+FLOPS = ["state0_b", "mod0_b", "state1", "mod1", "state2_b", "mod2_b", "state3", "mod3"]
 
 
 def code_sources(changes, stop):
@@ -30,8 +31,11 @@ def code_sources(changes, stop):
     return "\n".join(lines)
 
 
-def deck(header, netlist, frequency, changes, stop, start_state, name):
+def deck(header, netlist, frequency, changes, stop, name):
     period = 1 / frequency
+    # start powered with every flop output high, not from every node at 0 V
+    nodes = ["vdd_div", "vdd_bench"] + [f"xdiv.{flop}" for flop in FLOPS]
+    start = " ".join(f"v({node})={ng.vdd():.4g}" for node in nodes)
     return "\n".join([f"* divider at {frequency / 1e9:g} GHz", header, netlist, f"""
 .option method=trap
 
@@ -44,9 +48,9 @@ xdiv ck n0 n1 n2 n3 n4 div vdd_div 0 div
 xretime ck div q1 q2 vdd_bench 0 retime
 Cq1 q1 0 {{2f*cscale}}
 Cq2 q2 0 {{1f*cscale}}
-{start_state}
+.ic {start}
 .control
-tran 0.5p {stop:.6e} 0 {MAX_STEP:.1e} uic
+tran 0.5p {stop:.6e} 0 {min(period / STEPS_PER_CYCLE, MAX_STEP):.3e} uic
 wrdata {name}.txt {" ".join(ROWS)}
 echo deck finished
 .endc
@@ -54,14 +58,19 @@ echo deck finished
 """])
 
 
-def schedule(frequency):
-    """Times at which n steps through the schedule, a few whole intervals apart and off the ck grid."""
+def schedule(frequency, ratios):
+    """Times at which n steps through ratios. A ratio that arrives just after the code window has closed
+    waits for the next window, so each one is held for the rest of an old interval, one more old interval
+    and one new one, then for part of an interval that moves by the golden ratio from change to change,
+    so the changes fall at spread phases of the divider cycle."""
     period = 1 / frequency
-    changes, time = [], 0.0
-    for index, n in enumerate(SCHEDULE):
+    changes, time = [(0.0, ratios[0])], 2.5 * ratios[0] * period
+    if len(ratios) == 1:
+        return changes, 3.4 * ratios[0] * period
+    for index, n in enumerate(ratios[1:]):
         changes.append((time, n))
-        whole = INTERVALS + (SETTLE if index == 0 else 0)
-        time += (whole * n + 7.3) * period
+        spread = (0.618034 * (index + 1)) % 1.0
+        time += (2 * ratios[index] + n + 2 + 0.5 * spread * n) * period
     return changes, time
 
 
@@ -69,84 +78,69 @@ def check(time, table, frequency, changes):
     period = 1 / frequency
     level = ng.vdd() / 2
     ck_rising = crossings(time, table["v(ck)"], level)
-    ck_falling = crossings(time, table["v(ck)"], level, rising=False)
     div_rising = crossings(time, table["v(div)"], level)
-    div_rising = div_rising[(div_rising > ck_rising[0]) & (div_rising < ck_rising[-1])]
     div_falling = crossings(time, table["v(div)"], level, rising=False)
-    if div_rising.size < 2:
-        raise ng.SimulationError("the divider made fewer than two edges")
-    cycles = counts(ck_rising, div_rising)
+    div_rising = div_rising[(div_rising > ck_rising[0]) & (div_rising < ck_rising[-1])]
+    if div_rising.size < 3:
+        raise ng.SimulationError("the divider made fewer than three edges")
 
-    # n in force at each interval, a change counting from the next cycle boundary at the latest
-    change_times = np.array([moment for moment, _ in changes])
-    values = [n for _, n in changes]
-    errors, checked, per_n = 0, 0, {}
-
-    # the first interval is the start-up and is reported apart
-    for start, count in zip(div_rising[1:-1], cycles[1:]):
-        before = values[np.searchsorted(change_times, start, side="right") - 1]
-        previous = values[max(np.searchsorted(change_times, start - 32 * period, side="right") - 1, 0)]
-        allowed = {before, previous}
-        checked += 1
-        if count not in allowed:
-            errors += 1
-        if before == previous:
-            per_n.setdefault(before, []).append(int(count))
-
-    # a runt is a high pulse shorter or longer than one ck period or a spacing below 16 periods
+    # the first interval is the start-up from the initial state and is not judged
     settled = div_rising[1:]
-    falling = div_falling[div_falling > settled[0]]
-    widths = falling[: settled.size] - settled[: falling.size]
-    runts = int(np.count_nonzero((widths < 0.5 * period) | (widths > 1.5 * period)))
-    runts += int(np.count_nonzero(np.diff(settled) < 16 * period))
+    cycles = counts(ck_rising, settled)
+    errors = schedule_errors(ck_rising, settled, [moment for moment, _ in changes], [n for _, n in changes])
+
+    widths = high_widths(settled, div_falling)
+    wide = int(np.count_nonzero((widths < 0.5 * period) | (widths > 1.5 * period)))
+    after = time > settled[0] - 0.5 * period
+    partial = runts(time[after], table["v(div)"][after], 0.2 * ng.vdd(), 0.8 * ng.vdd())
+    partial_q1 = runts(time[after], table["v(q1)"][after], 0.2 * ng.vdd(), 0.8 * ng.vdd())
 
     # div moves on ck falling, so its edge is timed from the last falling edge
-    delays = div_rising - ck_falling[np.searchsorted(ck_falling, div_rising) - 1]
-    return dict(errors=errors, checked=checked, per_n=per_n, runts=runts, width=widths.min(),
-                delay=delays[1:].mean(), first=int(cycles[0]), rising=div_rising, cycles=cycles)
+    ck_falling = crossings(time, table["v(ck)"], level, rising=False)
+    delays = settled - ck_falling[np.searchsorted(ck_falling, settled) - 1]
+    return dict(errors=errors, intervals=int(cycles.size), seen={int(count) for count in cycles},
+                runts=wide + partial + partial_q1, width=float(widths.min()), delay=float(delays.mean()),
+                settled=settled, cycles=cycles)
+
+
+def simulate(frequency, ratios, label):
+    changes, stop = schedule(frequency, ratios)
+    folder = ng.workdir("div")
+    name = f"div_{label}"
+    ng.run(deck(ng.header(), ng.netlist(["div", "retime"]), frequency, changes, stop, name), folder, name)
+    table = ng.read_table(folder / f"{name}.txt", ROWS)
+    return table, changes, check(table["time"], table, frequency, changes)
 
 
 def main():
-    figures = {}
-    for frequency, label in [(6e9, "6ghz"), (9e9, "9ghz")]:
-        changes, stop = schedule(frequency)
-        # the 9 GHz run starts powered with every flop output high instead of every node at 0 V
-        start_state = ""
-        if frequency > 8e9:
-            nodes = ["vdd_div", "vdd_bench", "xdiv.state0_b", "xdiv.mod0_b", "xdiv.state1", "xdiv.mod1",
-                     "xdiv.state2_b", "xdiv.mod2_b", "xdiv.state3", "xdiv.mod3"]
-            start_state = ".ic " + " ".join(f"v({node})={ng.vdd():.4g}" for node in nodes)
-        folder = ng.workdir("div")
-        name = f"div_{label}"
-        ng.run(deck(ng.header(), ng.netlist(["div", "retime"]), frequency, changes, stop, start_state, name), folder,
-               name)
-        table = ng.read_table(folder / f"div_{label}.txt", ROWS)
-        time = table["time"]
-        result = check(time, table, frequency, changes)
-        for n in (20, 24, 30):
-            if len(result["per_n"].get(n, [])) < 2:
-                raise ng.SimulationError(f"fewer than two whole intervals at N = {n}, {label}")
-        figures[f"count_errors_{label}"] = result["errors"]
-        figures[f"intervals_{label}"] = result["checked"]
-        figures[f"runt_pulses_{label}"] = result["runts"]
-        figures[f"high_min_ps_{label}"] = 1e12 * result["width"]
-        figures[f"delay_after_fall_ps_{label}"] = 1e12 * result["delay"]
-        figures[f"first_count_{label}"] = result["first"]
+    required = required_frequency()
+    figures = dict(required_ghz=required / 1e9)
 
-        if frequency == 6e9:
-            period = 1 / frequency
-            rising = result["rising"][1:]
-            window = [edge for edge, count in zip(rising[:-1], result["cycles"][1:])
-                      if count == 24 and edge > changes[1][0] + 32 * period]
-            if len(window) < 2:
-                raise ng.SimulationError("no whole intervals at N = 24 for the power")
-            power = supply_power(time, table["v(div_supply)"], table["i(Vdiv_supply)"], window[0], window[-1])
-            figures["power_mw"] = 1e3 * power
+    # every ratio at the corner's highest frequency
+    table, changes, fast = simulate(required, SWEEP, "fast")
+    missing = sorted(set(SWEEP) - fast["seen"])
+    fast_passed = not (fast["errors"] or fast["runts"] or missing)
+    figures.update(count_errors_fast=fast["errors"], runt_pulses_fast=fast["runts"], intervals_fast=fast["intervals"],
+                   ratios_checked=len(set(SWEEP) & fast["seen"]), ratios_missing=len(missing),
+                   high_min_ps_fast=1e12 * fast["width"], delay_after_fall_ps_fast=1e12 * fast["delay"])
 
-    figures["count_errors"] = figures["count_errors_6ghz"] + figures["count_errors_9ghz"]
-    figures["runt_pulses"] = figures["runt_pulses_6ghz"] + figures["runt_pulses_9ghz"]
+    # power at 6 GHz over whole intervals after the start-up
+    table, changes, slow = simulate(POWER_HZ, [POWER_RATIO], "6ghz")
+    window = slow["settled"]
+    if window.size < 2:
+        raise ng.SimulationError("no whole interval at 6 GHz for the power")
+    power = supply_power(table["time"], table["v(div_supply)"], table["i(Vdiv_supply)"], window[0], window[-1])
+    slow_passed = not (slow["errors"] or slow["runts"])
+    figures.update(count_errors_6ghz=slow["errors"], runt_pulses_6ghz=slow["runts"], intervals_6ghz=slow["intervals"],
+                   delay_after_fall_ps_6ghz=1e12 * slow["delay"], power_mw=1e3 * power)
+
+    checked = [frequency for frequency, passed in [(required, fast_passed), (POWER_HZ, slow_passed)] if passed]
+    figures["fmax_checked_ghz"] = max(checked) / 1e9 if checked else 0.0
+    figures["count_errors"] = fast["errors"] + slow["errors"]
+    figures["runt_pulses"] = fast["runts"] + slow["runts"]
+    figures["cpu_s"] = cpu_seconds()
     ng.report(**figures)
-    return 1 if figures["count_errors"] or figures["runt_pulses"] else 0
+    return 0 if fast_passed and slow_passed else 1
 
 
 if __name__ == "__main__":

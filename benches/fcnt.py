@@ -3,22 +3,24 @@ import sys
 import numpy as np
 
 from measure import ngspice as ng
-from benches.stimulus import supplies, tap_clock
+from benches.stimulus import POWER_HZ, cpu_seconds, required_frequency, supplies, tap_clock
+from measure.divider import runts
 from measure.edges import crossings
 from measure.power import supply_power
 
-FREQUENCY = 6e9
-WINDOW_CYCLES = 128
 MAX_STEP = 1e-12
 BITS = [f"q{bit}" for bit in range(11)]
-ROWS = ["v(ck)", "v(en)", "v(clr)", "v(fcnt_supply)", "i(Vfcnt_supply)"] + [f"v({bit})" for bit in BITS]
+GATED = "v(xfcnt.count_ck)"
+ROWS = ["v(ck)", "v(en)", "v(clr)", "v(fcnt_supply)", "i(Vfcnt_supply)", GATED] + [f"v({bit})" for bit in BITS]
 
-# control events in ns: clear, window, two reads while held, clear again, idle with clr low and high
-CLEAR_START, CLEAR_STOP = 0.3, 1.3
-WINDOW_START = 2.013
-HOLD_READS = (4.0, 8.0)
-SECOND_CLEAR = 9.0
-IDLE = (10.0, 13.0, 14.0, 17.0)
+# windows at the fast frequency: length in cycles and where en moves inside a ck period. The last two
+# move en within a few ps of the ck falling edge that the enable flop samples on.
+WINDOWS = [(128, 0.05), (37, 0.42), (23, 0.81), (19, 0.61), (17, 0.65)]
+POWER_WINDOW = 32
+CLEAR = (0.3e-9, 0.8e-9)
+GAP = 1.0e-9
+HOLD_READ = 4.5e-9
+IDLE = 1.0e-9
 
 
 def pwl(events, stop):
@@ -31,19 +33,37 @@ def pwl(events, stop):
     return " ".join(f"{time:.6e} {{{value}*vdd}}" for time, value in points)
 
 
-def deck(header, netlist, window_stop, stop):
-    period = 1 / FREQUENCY
-    clear_events = [CLEAR_START * 1e-9, CLEAR_STOP * 1e-9, window_stop + SECOND_CLEAR * 1e-9,
-                    window_stop + (SECOND_CLEAR + 1) * 1e-9, window_stop + IDLE[2] * 1e-9]
-    return "\n".join(["* frequency counter", header, netlist, f"""
+def plan(frequency, windows):
+    """en and clr edges for a run of windows, each read after GAP and cleared before the next. The last
+    window is also read after HOLD_READ, as the logic reads it one reference cycle after it closes, and
+    is then cleared and left idle with clr high."""
+    period = 1 / frequency
+    en, clr, reads = [], list(CLEAR), []
+    time = CLEAR[1] + 0.5e-9
+    for index, (cycles, phase) in enumerate(windows):
+        start = 100e-12 + (np.ceil((time - 100e-12) / period) + phase) * period
+        stop = start + cycles * period
+        en += [start, stop]
+        reads.append(stop + GAP)
+        time = stop + GAP + 0.1e-9
+        if index < len(windows) - 1:
+            clr += [time, time + 0.3e-9]
+            time += 0.8e-9
+    reads.append(en[-1] + HOLD_READ)
+    clr.append(reads[-1] + 0.1e-9)
+    return en, clr, reads, clr[-1] + 0.2e-9 + IDLE
+
+
+def deck(header, netlist, frequency, en, clr, stop, name):
+    return "\n".join([f"* frequency counter at {frequency / 1e9:g} GHz", header, netlist, f"""
 .option method=trap
 
 {supplies('fcnt')}
-{tap_clock(period)}
+{tap_clock(1 / frequency)}
 * window and clear from the control logic through its 1 kohm outputs
-Ven_source en_source 0 PWL({pwl([WINDOW_START * 1e-9, window_stop], stop)})
+Ven_source en_source 0 PWL({pwl(en, stop)})
 Ren en_source en {{1k*rscale}}
-Vclr_source clr_source 0 PWL({pwl(clear_events, stop)})
+Vclr_source clr_source 0 PWL({pwl(clr, stop)})
 Rclr clr_source clr {{1k*rscale}}
 
 xfcnt ck en clr {" ".join(BITS)} vdd_fcnt 0 fcnt
@@ -51,7 +71,7 @@ xfcnt ck en clr {" ".join(BITS)} vdd_fcnt 0 fcnt
 
 .control
 tran 0.5p {stop:.6e} 0 {MAX_STEP:.1e} uic
-wrdata fcnt.txt {" ".join(ROWS)}
+wrdata {name}.txt {" ".join(ROWS)}
 echo deck finished
 .endc
 .end
@@ -61,48 +81,79 @@ echo deck finished
 def read_count(table, moment):
     """The window length in cycles from the bits at one moment. The chain counts down from zero."""
     index = np.searchsorted(table["time"], moment)
+    if index >= table["time"].size:
+        raise ng.SimulationError(f"no sample at {moment * 1e9:.2f} ns")
     level = ng.vdd() / 2
-    value = sum((1 << bit) for bit, name in enumerate(BITS) if table[f"v({name})"][index] > level)
-    for name in BITS:
+    value = 0
+    for bit, name in enumerate(BITS):
         voltage = table[f"v({name})"][index]
         if 0.2 * ng.vdd() < voltage < 0.8 * ng.vdd():
             raise ng.SimulationError(f"{name} sits at {voltage:.3f} V at {moment * 1e9:.2f} ns")
-    return (-value) % 2048, value
+        value += (1 << bit) if voltage > level else 0
+    return (-value) % 2048
+
+
+def windows_in(table):
+    """ck rising edges between each pair of en edges at half swing."""
+    time, level = table["time"], ng.vdd() / 2
+    ck = crossings(time, table["v(ck)"], level)
+    rising = crossings(time, table["v(en)"], level)
+    falling = crossings(time, table["v(en)"], level, rising=False)
+    if rising.size != falling.size or np.any(falling <= rising):
+        raise ng.SimulationError("en edges do not pair up")
+    return [int(np.count_nonzero((ck > start) & (ck < stop))) for start, stop in zip(rising, falling)]
+
+
+def simulate(frequency, windows, label):
+    en, clr, reads, stop = plan(frequency, windows)
+    folder = ng.workdir("fcnt")
+    name = f"fcnt_{label}"
+    ng.run(deck(ng.header(), ng.netlist(["fcnt"]), frequency, en, clr, stop, name), folder, name)
+    table = ng.read_table(folder / f"{name}.txt", ROWS)
+    expected = windows_in(table)
+    if len(expected) != len(windows):
+        raise ng.SimulationError(f"{len(expected)} en windows for {len(windows)} planned")
+    counted = [read_count(table, moment) for moment in reads]
+    errors = [count - cycles for count, cycles in zip(counted, expected)]
+    errors.append(counted[-1] - expected[-1])
+    cleared = [read_count(table, moment) for moment in (CLEAR[1] + 0.3e-9, clr[-1] + 0.2e-9)]
+    # the supplies ramp from 0 V at the start, so the bits are judged from the end of the first clear
+    after = table["time"] > CLEAR[1]
+    partial = sum(runts(table["time"][after], table[node][after], 0.2 * ng.vdd(), 0.8 * ng.vdd())
+                  for node in [GATED] + [f"v({bit})" for bit in BITS])
+    return table, en, clr, dict(expected=expected, counted=counted, errors=errors, hold=counted[-1] - counted[-2],
+                                cleared=max(cleared), runts=partial)
 
 
 def main():
-    period = 1 / FREQUENCY
-    window_stop = WINDOW_START * 1e-9 + WINDOW_CYCLES * period
-    stop = window_stop + IDLE[3] * 1e-9
-    folder = ng.workdir("fcnt")
-    ng.run(deck(ng.header(), ng.netlist(["fcnt"]), window_stop, stop), folder, "fcnt")
-    table = ng.read_table(folder / "fcnt.txt", ROWS)
-    time = table["time"]
+    required = required_frequency()
+    figures = dict(required_ghz=required / 1e9)
 
-    # cycles in the window, counted as ck rising edges between the en edges at half swing
-    level = ng.vdd() / 2
-    ck = crossings(time, table["v(ck)"], level)
-    en_rise = crossings(time, table["v(en)"], level)[0]
-    en_fall = crossings(time, table["v(en)"], level, rising=False)[0]
-    expected = int(np.count_nonzero((ck > en_rise) & (ck < en_fall)))
+    table, en, clr, fast = simulate(required, WINDOWS, "fast")
+    fast_passed = (max(abs(error) for error in fast["errors"]) <= 1 and fast["hold"] == 0 and fast["cleared"] == 0
+                   and fast["runts"] == 0)
+    figures.update({f"count_{cycles}_fast": count for (cycles, _), count in zip(WINDOWS, fast["counted"])})
+    figures.update(count_error_max_fast=max(fast["errors"], key=abs), hold_changes_fast=abs(fast["hold"]),
+                   count_after_clear_fast=fast["cleared"], runt_pulses_fast=fast["runts"])
 
-    cleared, _ = read_count(table, CLEAR_STOP * 1e-9)
-    first, raw = read_count(table, window_stop + HOLD_READS[0] * 1e-9)
-    second, _ = read_count(table, window_stop + HOLD_READS[1] * 1e-9)
-    after_clear, _ = read_count(table, window_stop + (SECOND_CLEAR + 1.5) * 1e-9)
+    # power at 6 GHz while counting, then idle with clr low and with clr high
+    table, en, clr, slow = simulate(POWER_HZ, [(POWER_WINDOW, 0.3)], "6ghz")
+    time, supply, current = table["time"], table["v(fcnt_supply)"], table["i(Vfcnt_supply)"]
+    counting = supply_power(time, supply, current, en[0] + 0.2e-9, en[1] - 0.2e-9)
+    idle_low = supply_power(time, supply, current, en[1] + 0.2e-9, en[1] + 0.2e-9 + IDLE)
+    idle_high = supply_power(time, supply, current, clr[-1] + 0.2e-9, time[-1])
+    slow_passed = (max(abs(error) for error in slow["errors"]) <= 1 and slow["hold"] == 0 and slow["cleared"] == 0
+                   and slow["runts"] == 0)
+    figures.update(count_error_max_6ghz=max(slow["errors"], key=abs), runt_pulses_6ghz=slow["runts"],
+                   power_mw=1e3 * counting,
+                   idle_power_uw=1e6 * idle_low, idle_cleared_power_uw=1e6 * idle_high)
 
-    idle_low = supply_power(time, table["v(fcnt_supply)"], table["i(Vfcnt_supply)"],
-                            window_stop + IDLE[0] * 1e-9, window_stop + IDLE[1] * 1e-9)
-    idle_high = supply_power(time, table["v(fcnt_supply)"], table["i(Vfcnt_supply)"],
-                             window_stop + IDLE[2] * 1e-9 + 0.5e-9, stop - 0.1e-9)
-    counting = supply_power(time, table["v(fcnt_supply)"], table["i(Vfcnt_supply)"],
-                            WINDOW_START * 1e-9 + 1e-9, window_stop - 1e-9)
-    ng.report(window_cycles=expected, count=first, count_raw=raw, count_error=first - expected,
-              count_after_hold=second, hold_changes=int(second != first), count_after_clear=after_clear,
-              count_at_start=cleared, counting_power_mw=1e3 * counting, idle_power_uw=1e6 * idle_low,
-              idle_cleared_power_uw=1e6 * idle_high)
-    failed = abs(first - expected) > 1 or second != first or after_clear != 0 or cleared != 0
-    return 1 if failed else 0
+    checked = [frequency for frequency, passed in [(required, fast_passed), (POWER_HZ, slow_passed)] if passed]
+    figures["fmax_checked_ghz"] = max(checked) / 1e9 if checked else 0.0
+    figures["count_error_max"] = max(fast["errors"] + slow["errors"], key=abs)
+    figures["cpu_s"] = cpu_seconds()
+    ng.report(**figures)
+    return 0 if fast_passed and slow_passed else 1
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 import argparse
 import os
-import math
+import re
+import resource
 import subprocess
 import sys
 import time
@@ -11,265 +12,507 @@ import numpy as np
 from measure import ngspice as ng
 from measure.edges import crossings
 from measure.divider import counts as divider_counts
-from measure.settling import lock_cycle
+from measure.settling import lock_cycle, quarter_time
 from measure.spur import reference_spur_dbc
 from measure.power import supply_power
 from measure.netlist import device_count
-from benches.loopdeck import Parts, Setup, REFERENCE_PERIOD, deck
+from benches.loopdeck import REFERENCE_PERIOD, Setup, deck, dco_coarse_bits, frequency_expression
 
 ROOT = ng.ROOT
 N = 24
 TARGET = 6.0e9
 INITIAL_ERROR = 20e-12
-STAND_IN_OFFSET_PS = float(os.environ.get("STAND_IN_OFFSET_PS", 0.0))
-WAIT_CYCLES = 4
-TRACKING_CYCLES = 45
+# 2.5 ps stops with "timestep too small" at the DCO ring at tt, and at 2 ps the TDC step is within 0.1% of
+# its value at 1.5 ps, while the deck runs a quarter faster
+MAX_STEP = 2.0e-12
 GAIN_P = 299
 GAIN_I = 100
-ACQUISITION_CYCLES = int(os.environ.get("ACQUISITION_CYCLES", 64))
-ROWS = ["v(ref)", "v(q1)", "v(ck)", "v(out)", "v(dco_en)", "i(Vvdd)", "i(Vdco)"]
+ACQUISITION_CYCLES = 64
+SETTLING_CYCLES = 40
+LOCKED_CYCLES = 10
+LATENCY = 2
+RTL = ROOT / "rtl"
+DCO_SETTLE = 6.0e-9
+DCO_STOP = 8.0e-9
+DECK_CELLS = ("refbuf", "dco", "div", "retime", "tdc", "fcnt", "outbuf")
+WHOLE_RUN = "whole transistor deck (schematic, CTRL in d_cosim)"
+SETTLING_RUN = "settling run (behavioural DCO and divider fitted at this corner, TDC and REFBUF schematic)"
+LOCKED_RUN = "run in lock (every block schematic, started from the settling run's codes and phase)"
+PAUSE = re.compile(r"^(doAnalyses: pause requested|tran simulation interrupted|simulation interrupted)\s*$", re.M)
 
 
-def compile_ctrl(folder, setup, parts, s_value, kf_khz):
-    parameters = {
-        "INIT_ENABLE": 1, "INIT_PRESET": 1, "INIT_N": setup.n, "INIT_GAIN_P": GAIN_P, "INIT_GAIN_I": GAIN_I,
-        "INIT_ACQ": ACQUISITION_CYCLES, "INIT_COARSE": setup.coarse, "INIT_FINE": setup.fine,
-        "INIT_S": s_value, "INIT_KF": kf_khz, "INIT_TRIM": 4,
-    }
-    top = "loop_stand_in_top" if parts.stand_in() else "loop_top"
-    sources = ["loop_ctrl.sv", "loop_log.sv"]
-    if parts.stand_in():
-        parameters |= {"STEP_PS": setup.step_ps, "SLOW_PS": setup.slow_ps, "OFFSET_PS": STAND_IN_OFFSET_PS}
-        sources.append("behavioural.sv")
-    command = ["iverilog", "-g2012", "-o", str(folder / parts.logic_image()), "-s", top]
+class CpuClock:
+    """CPU seconds of this process and its finished children, read in slices."""
+
+    def __init__(self):
+        self.last = self.total()
+
+    @staticmethod
+    def total():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def lap(self):
+        now = self.total()
+        spent, self.last = now - self.last, now
+        return spent
+
+
+def compile_logic(folder, top, parameters):
+    image = folder / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", top]
+    if "START_COARSE" in (RTL / "ctrl.sv").read_text():
+        command.append("-DCTRL_START_COARSE")
     command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
-    command += [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
-    command += [str(ROOT / "benches" / name) for name in sources]
-    subprocess.run(command, check=True)
+    command += [str(path) for path in sorted(RTL.glob("*.sv"))]
+    command += [str(ROOT / "benches" / name) for name in ("loop_ctrl.sv", "loop_log.sv", "behavioural.sv")]
+    subprocess.run(command, check=True, cwd=folder)
+    return image
 
 
-def block_figures(folder, parts):
-    """Preset codes, S and K_f from the bench's own dco and tdc runs at the deck's step (design review R9)."""
-    if parts.dco == "transistors":
-        from benches import dco
-        coarse, fine, f_preset, kf, coarse_step = dco.preset(TARGET, folder / "dco", max_step=1.5e-12)
-    else:
-        coarse, fine, f_preset, kf, coarse_step = 32, 128, TARGET, float(os.environ.get("STAND_IN_KF", 1.5e6)), 60e6
-    if parts.tdc == "transistors":
-        from benches import tdc
-        slow, fast, step = tdc.step(folder / "tdc", 1.5e-12)
-    else:
-        slow, step = 120e-12, float(os.environ.get("STAND_IN_STEP", 4.5e-12))
-    return coarse, fine, f_preset, kf, coarse_step, slow, step
+def tracking_edge(folder, parameters):
+    """The edge that enables the DCO, and the first edge whose conversion the filter uses, both counted
+    from the first reference edge. The fine code first moves LATENCY edges after the one it used."""
+    names = ("INIT_N", "INIT_FINE", "INIT_COARSE", "START_COARSE", "INIT_S", "INIT_KF", "INIT_ACQ")
+    image = compile_logic(folder, "loop_probe", {name: parameters[name] for name in names})
+    result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True, timeout=60)
+    edges = re.findall(r"^edge (\d+) dco_en (\d) fine (\d+)", result.stdout, re.M)
+    enabled = [int(edge) for edge, flag, _ in edges if flag == "1"]
+    fines = [int(fine) if fine.isdigit() else -1 for _, _, fine in edges]
+    moved = [index for index in range(1, len(fines))
+             if fines[index - 1] == parameters["INIT_FINE"] and fines[index] != fines[index - 1]
+             and enabled and index > enabled[0]]
+    if result.returncode != 0 or not moved or not enabled:
+        raise ng.SimulationError(f"the logic alone never moved the fine code:\n{result.stdout}{result.stderr}")
+    return enabled[0], moved[0] - LATENCY
 
 
-def deck_devices(parts):
-    netlist = ng.netlist()
-    cells = ["refbuf"]
-    cells += ["dco", "fcnt", "outbuf"] if parts.dco == "transistors" else []
-    cells += ["div", "retime"] if parts.divider == "transistors" else []
-    cells += ["tdc"] if parts.tdc == "transistors" else []
-    load = 2 if parts.dco == "transistors" else 0
-    return sum(device_count(netlist, cell) for cell in cells) + load
+def run_deck(text, folder, name, pauses):
+    """ngspice in batch mode. The deck pauses itself to place the reference, so exactly `pauses` pause
+    notices are expected and everything else is checked as measure.ngspice.run checks it."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=ng._environment(),
+                                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                timeout=110 * 60)
+    except subprocess.TimeoutExpired:
+        raise ng.SimulationError(f"{path} ran past 110 minutes") from None
+    log.write_bytes(result.stdout)
+    output = result.stdout.decode(errors="replace")
+    if result.returncode != 0:
+        raise ng.SimulationError(f"{path}: ngspice exited {result.returncode}; see {log}")
+    if ng.DONE not in output:
+        raise ng.SimulationError(f"{path}: the run did not reach its end; see {log}")
+    notices = len(re.findall(r"^doAnalyses: pause requested", output, re.M))
+    if notices != pauses:
+        raise ng.SimulationError(f"{path}: {notices} pauses where {pauses} were set; see {log}")
+    if match := ng.FAILURES.search(PAUSE.sub("", output)):
+        raise ng.SimulationError(f"{path}: '{match.group(0)}' in {log}")
+    placement = re.search(r"^placement (\S+) (\S+) (\S+) (\S+) (\S+)", output, re.M)
+    if not placement:
+        raise ng.SimulationError(f"{path}: the reference was not placed; see {log}")
+    return [float(value) for value in placement.groups()]
 
 
-def reference_edges(first, count, shift_after=None, shift=0.0):
-    return [first + k * REFERENCE_PERIOD + (shift if shift_after is not None and k > shift_after else 0.0)
-            for k in range(count)]
+def logic_parameters(coarse, fine, s_value, kf_hz, acquisition=ACQUISITION_CYCLES):
+    return {
+        "INIT_ENABLE": 1, "INIT_PRESET": 1, "INIT_N": N, "INIT_GAIN_P": GAIN_P, "INIT_GAIN_I": GAIN_I,
+        "INIT_ACQ": acquisition, "INIT_COARSE": coarse, "START_COARSE": coarse, "INIT_FINE": fine,
+        "INIT_S": s_value, "INIT_KF": round(kf_hz / 1e3), "INIT_TRIM": 4,
+    }
 
 
-def simulate(folder, setup, parts, name):
-    rows_wanted = ROWS if parts.dco == "transistors" else [row for row in ROWS if row != "v(out)"]
-    text = deck(setup, parts, ng.header(), ng.netlist(), rows_wanted)
-    started_wall = time.time()
-    ng.run(text, folder, name, minutes=105)
-    rows = ng.read_table(folder / "rows.txt", rows_wanted)
+def closed_loop(folder, name, setup, parameters, cycles, vdd):
+    """One closed-loop deck from preset codes: `cycles` reference cycles are judged from the first
+    conversion in tracking, and the run stops just after the divider edge that closes the last one."""
+    folder.mkdir(parents=True, exist_ok=True)
+    setup.enable_edge, setup.tracking_edge = tracking_edge(folder, parameters)
+    if setup.tracking_edge - setup.enable_edge < 3:
+        raise ng.SimulationError("tracking starts too soon after the DCO is enabled to place the reference")
+    top = "loop_top" if setup.dco == "transistors" else "loop_settling_top"
+    image = compile_logic(folder, top, parameters)
+    setup.cycles = cycles
+    text = deck(setup, ng.header(), ng.netlist(), vdd, image.name)
+    clock = CpuClock()
+    started = time.time()
+    placement = run_deck(text, folder, name, pauses=2)
+    seconds = clock.lap()
+    rows = ng.read_table(folder / "rows.txt", setup.rows)
     (folder / "rows.txt").rename(folder / f"{name}.rows.txt")
-    seconds = _child_seconds()
-    return rows, seconds, time.time() - started_wall
+    log = np.loadtxt(folder / "ctrl_cycles.txt", ndmin=2)
+    (folder / "ctrl_cycles.txt").rename(folder / f"{name}.cycles.txt")
+    run = Run(name, setup, rows, log, vdd, cycles)
+    run.cpu_s = seconds
+    run.wall_s = time.time() - started
+    run.simulated_ns = rows["time"][-1] * 1e9
+    run.placement = placement
+    run.dco_period = placement[2]
+    run.parameters = parameters
+    return run
 
 
-_last_child = [0.0]
+class Run:
+    """The cycles of one closed-loop run: the true error at each reference edge from the analog edges, and
+    the conversion the logic sampled for it on the next edge."""
+
+    def __init__(self, name, setup, rows, log, vdd, cycles):
+        self.name = name
+        self.setup = setup
+        self.rows = rows
+        self.vdd = vdd
+        time_axis = rows["time"]
+        self.ref = crossings(time_axis, rows["v(ref)"], vdd / 2)
+        self.q1 = crossings(time_axis, rows["v(q1)"], vdd / 2)
+        check = setup.edge(setup.tracking_edge - 2) + REFERENCE_PERIOD / 2
+        edges = self.ref[self.ref > check][1:cycles + 2]
+        if len(edges) < cycles + 1:
+            raise ng.SimulationError(f"{name}: {len(edges)} reference edges after tracking began, {cycles + 1} needed")
+        self.edges = edges
+
+        stamps = log[:, 0] * 1e-12
+        sampled = []
+        for edge in edges[1:]:
+            index = int(np.argmin(np.abs(stamps - edge)))
+            if abs(stamps[index] - edge) > 100e-12:
+                raise ng.SimulationError(f"{name}: the logic logged no cycle near {edge * 1e9:.3f} ns")
+            sampled.append(log[index])
+        sampled = np.array(sampled)
+        self.laps = sampled[:, 1].astype(int)
+        self.signs = sampled[:, 2].astype(int)
+        self.dones = sampled[:, 3].astype(int)
+        self.error_half = sampled[:, 4].astype(int)
+        self.fine = sampled[:, 5].astype(int)
+        self.coarse = sampled[:, 6].astype(int)
+        self.signed = np.where(self.signs == 1, self.laps, -self.laps)
+        self.effective = np.where(self.dones == 1, self.laps, 127)
+
+        nearest = np.array([self.q1[np.argmin(np.abs(self.q1 - edge))] for edge in edges[:cycles]])
+        if np.any(np.abs(nearest - edges[:cycles]) > REFERENCE_PERIOD / 4):
+            raise ng.SimulationError(f"{name}: a divider edge is more than a quarter period from its reference edge")
+        self.true_error = nearest - edges[:cycles]
+        self.divider_edges = np.append(nearest, self.q1[self.q1 > nearest[-1]][:1])
+        if len(self.divider_edges) < cycles + 1:
+            raise ng.SimulationError(f"{name}: the run ends before the divider edge that closes the last cycle")
+
+    def counts(self):
+        ck = crossings(self.rows["time"], self.rows["v(ck)"], self.vdd / 2)
+        return divider_counts(ck, self.divider_edges)
+
+    def sign_errors(self, window, step):
+        clear = np.abs(self.true_error[window]) > step / 2
+        wrong = np.sign(self.error_half[window]) != np.sign(self.true_error[window])
+        return int(np.sum(clear & wrong))
+
+    def spur_and_power(self, first):
+        """Reference spur at the output and the power of every supply, from edge `first` to the last edge."""
+        start, stop = self.edges[first], self.edges[-1]
+        out = crossings(self.rows["time"], self.rows["v(out)"], self.vdd / 2)
+        spur = reference_spur_dbc(out[(out >= start) & (out <= stop)], 1 / REFERENCE_PERIOD)
+        power = 0.0
+        for current in ("i(vvdd)", "i(vdco)"):
+            rail = np.full_like(self.rows["time"], self.vdd)
+            power += supply_power(self.rows["time"], rail, self.rows[current], start, stop)
+        return spur, power
 
 
-def _child_seconds():
-    import resource
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    total = usage.ru_utime + usage.ru_stime
-    spent = total - _last_child[0]
-    _last_child[0] = total
-    return spent
+def block_versions():
+    """A short hash of each block's netlist as the deck reads it, so that a run names the blocks it used."""
+    import hashlib
+    return {cell: hashlib.sha1((ng.CIRCUITS / f"{cell}.sp").read_bytes()).hexdigest()[:10] for cell in DECK_CELLS}
+
+
+def rows_for(dco):
+    if dco == "transistors":
+        return ["v(ref)", "v(q1)", "v(ck)", "v(out)", "i(vvdd)", "i(vdco)"]
+    return ["v(ref)", "v(q1)"]
+
+
+def deck_frequencies(folder, codes, vdd):
+    """DCO frequency at each (coarse, fine) with the deck's loads and step, measured once the coarse cell
+    nets have settled. They start at their bias, but the running ring pumps them, and at tt the period
+    still falls by about 0.06% between 2 and 6 ns after the enable, which is 7 fine LSBs."""
+    from benches.dco import cell_nets
+    netlist = ng.netlist()
+    bits = dco_coarse_bits(netlist)
+    count = " ".join(f"cnt{bit}" for bit in range(11))
+    lines = [ng.header(), netlist, f"""
+.option method=trap
+.options klu
+Vvdd vdd_source 0 {{vdd}}
+Rvdd vdd_source vdd {{0.5*rscale}}
+Cvdd vdd 0 {{100p*cscale}}
+Vdco vdd_dco_source 0 {{vdd}}
+Rdco vdd_dco_source vdd_dco {{0.5*rscale}}
+Cdco vdd_dco 0 {{100p*cscale}}
+Ven en_source 0 PWL(0 0 0.3n 0 0.32n {{vdd}})
+Ren en_source en {{1k*rscale}}
+Vfcnt_en fcnt_en 0 0
+Vfcnt_clr fcnt_clr 0 {{vdd}}
+xdco en {" ".join(f"c{bit}" for bit in range(bits))} {" ".join(f"f{bit}" for bit in range(8))} ck vdd_dco 0 dco
+xdiv ck n0 n1 n2 n3 n4 div vdd 0 div
+xretime ck div q1 q2 vdd 0 retime
+xfcnt ck fcnt_en fcnt_clr {count} vdd 0 fcnt
+xoutbuf ck out vdd 0 outbuf
+Nload_p load out vdd vdd pmos_rvt l=20n nfin=16
+Nload_n load out 0 0 nmos_rvt l=20n nfin=16
+Cload out 0 {{20f*cscale}}
+"""]
+    for bit in range(5):
+        lines.append(f"Vn{bit} n{bit}_source 0 {vdd if (N >> bit) & 1 else 0}\nRn{bit} n{bit}_source n{bit} {{1k*rscale}}")
+    for bit in range(bits):
+        lines.append(f"Vc{bit} c{bit}_source 0 0\nRc{bit} c{bit}_source c{bit} {{1k*rscale}}")
+    for bit in range(8):
+        lines.append(f"Vf{bit} f{bit}_source 0 0\nRf{bit} f{bit}_source f{bit} {{1k*rscale}}")
+    start = [f"v(vdd)={vdd:g}", f"v(vdd_dco)={vdd:g}"] + [f"v(xdco.{node})={vdd / 2:g}" for node in cell_nets(netlist)]
+    lines += [".ic " + " ".join(start), ".control"]
+    for index, (coarse, fine) in enumerate(codes):
+        lines += [f"alter vc{bit} dc={vdd if (coarse >> bit) & 1 else 0}" for bit in range(bits)]
+        lines += [f"alter vf{bit} dc={vdd if (fine >> bit) & 1 else 0}" for bit in range(8)]
+        lines += [f"tran 0.5p {DCO_STOP:.4g} 0 {MAX_STEP:.3e} uic", f"wrdata point{index}.txt v(ck)", "destroy all"]
+    lines += ["echo deck finished", ".endc", ".end", ""]
+    ng.run("\n".join(lines), folder, "dco_deck")
+    values = []
+    for index in range(len(codes)):
+        table = ng.read_table(folder / f"point{index}.txt", ["v(ck)"])
+        edges = crossings(table["time"], table["v(ck)"], vdd / 2)
+        edges = edges[edges > DCO_SETTLE]
+        if len(edges) < 8:
+            raise ng.SimulationError(f"codes {codes[index]} gave {len(edges)} DCO edges after {DCO_SETTLE * 1e9:g} ns")
+        values.append((len(edges) - 1) / (edges[-1] - edges[0]))
+    return values
+
+
+def transistor_figures(folder, vdd, band=None, guess=128):
+    """Preset codes, S and K_f from the bench's own DCO and TDC runs at the deck's loads and step. The band
+    is the DCO's start code at tt, or the given band, and the fine code is interpolated between two runs
+    64 LSBs apart, with a third run when the target lies well outside them."""
+    from benches import dco, tdc
+    band = dco.START_COARSE if band is None else band
+    low, high = max(guess - 32, 0), min(guess + 32, 255)
+    points = dict(zip([low, high], deck_frequencies(folder / "dco_deck", [(band, low), (band, high)], vdd)))
+    for _ in range(2):
+        (low, below), (high, above) = sorted(points.items(), key=lambda item: abs(item[1] - TARGET))[:2]
+        kf = (above - below) / (high - low)
+        if not kf > 0:
+            raise ng.SimulationError(f"band {band} tunes the wrong way between fine {low} and {high}")
+        fine = min(max(round(low + (TARGET - below) / kf), 0), 255)
+        if min(abs(fine - code) for code in points) <= 40 or fine in points:
+            break
+        points[fine], = deck_frequencies(folder / "dco_deck", [(band, fine)], vdd)
+    reached = below + kf * (fine - low)
+    if abs(reached - TARGET) > 8 * kf:
+        raise ng.SimulationError(f"the DCO does not reach {TARGET / 1e9:.1f} GHz in band {band}: fine {fine} "
+                                 f"gives {reached / 1e9:.4f} GHz")
+    slow, fast, step = tdc.step(folder / "tdc", MAX_STEP)
+    return dict(coarse=band, fine=fine, dco_hz=reached, kf_hz=kf, slow_s=slow, step_s=step,
+                dco_points={str(code): hertz for code, hertz in sorted(points.items())})
+
+
+def fitted_dco(tuning, blocks):
+    """The behavioural DCO: the corner's tuning law from benches.dco.tuning, scaled and offset so that it
+    passes through the transistor DCO's frequency and K_f at the preset codes with the deck's loads and
+    step. One polynomial in the fine code is fitted for each coarse code near the preset."""
+    from benches import dco
+    coarse, fine = blocks["coarse"], blocks["fine"]
+    slope = (tuning.frequency(coarse, fine + 8) - tuning.frequency(coarse, fine - 8)) / 16
+    scale = blocks["kf_hz"] / slope
+    offset = blocks["dco_hz"] - scale * tuning.frequency(coarse, fine)
+    codes = list(range(max(coarse - 2, 0), min(coarse + 2, 127) + 1))
+    grid = np.arange(256)
+    polynomials = {}
+    for code in codes:
+        values = offset + scale * np.array([tuning.frequency(code, value) for value in grid], dtype=float)
+        coefficients = np.polynomial.polynomial.polyfit(grid / 256, values, 4)
+        worst = np.max(np.abs(np.polynomial.polynomial.polyval(grid / 256, coefficients) - values))
+        if worst > 0.05 * blocks["kf_hz"]:
+            raise ng.SimulationError(f"the behavioural DCO misses the scaled fit by {worst / 1e3:.0f} kHz at coarse {code}")
+        polynomials[code] = coefficients
+    return dict(codes=codes, polynomials=polynomials, scale=scale, offset=offset,
+                fit_error=getattr(tuning, "fit_error", float("nan")))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--dco", default="transistors")
-    parser.add_argument("--divider", default="transistors")
-    parser.add_argument("--tdc", default="transistors")
-    parser.add_argument("--cycles", type=int, default=TRACKING_CYCLES)
-    parser.add_argument("--plot")
+    parser.add_argument("--method", choices=("whole", "two-run"),
+                        help="whole transistor deck, or a settling run and a run in lock (default by corner)")
+    parser.add_argument("--cycles", type=int, default=SETTLING_CYCLES,
+                        help="reference cycles judged after the first correction")
+    parser.add_argument("--plot", help="lock transient plot; {corner} is replaced by the corner's name")
+    parser.add_argument("--replot", help="only draw --plot again from the cycles a run saved (transient_<corner>.npz)")
     args = parser.parse_args(argv)
-    parts = Parts(args.dco, args.divider, args.tdc)
+    if args.replot:
+        data = np.load(args.replot)
+        plot(args.replot, args.plot.replace("{corner}", ng.corner()), plot_title(ng.corner(), str(data["method"])))
+        return 0
+    corner = ng.corner()
+    method = args.method or ("whole" if corner == "tt" else "two-run")
     folder = ng.workdir("loop")
     vdd = ng.vdd()
-    _child_seconds()
+    clock = CpuClock()
+    if not os.environ.get("SIGNOFF_NETLIST"):
+        print("blocks: " + ", ".join(f"{cell} {digest}" for cell, digest in block_versions().items()), file=sys.stderr)
+    figures = {}
 
-    coarse, fine, f_preset, kf, coarse_step, slow, step = block_figures(folder, parts)
-    if abs(f_preset - TARGET) > 8 * kf:
-        raise ng.SimulationError(f"the DCO does not reach {TARGET / 1e9:.1f} GHz at this corner: the nearest codes "
-                                 f"({coarse}, {fine}) give {f_preset / 1e9:.4f} GHz")
-    s_value = round(REFERENCE_PERIOD / step)
-    kf_khz = round(kf / 1e3)
-    print(f"preset: coarse {coarse} fine {fine} at {f_preset / 1e9:.4f} GHz, K_f {kf / 1e6:.3f} MHz, "
-          f"step {step * 1e12:.3f} ps, T1 {slow * 1e12:.1f} ps, S {s_value}", file=sys.stderr)
-    block_seconds = _child_seconds()
+    if method == "whole":
+        blocks = transistor_figures(folder, vdd)
+        figures["block_cpu_s"] = clock.lap()
+        setup = Setup(n=N, coarse=blocks["coarse"], fine=blocks["fine"], dco_hz=blocks["dco_hz"],
+                      error=INITIAL_ERROR, rows=rows_for("transistors"))
+        parameters = logic_parameters(blocks["coarse"], blocks["fine"], round(REFERENCE_PERIOD / blocks["step_s"]),
+                                      blocks["kf_hz"])
+        settling = closed_loop(folder / "whole", "whole", setup, parameters, args.cycles + LATENCY, vdd)
+        locked = settling
+        figures |= settling_figures(settling, blocks, "whole")
+        figures["lock_cycles_transistors"] = figures["lock_cycles"]
+        first = max(0, min(figures["lock_cycles"], args.cycles + LATENCY - 8))
+    else:
+        from benches import dco
+        tuning = dco.tuning(folder / "dco_tuning", max_step=MAX_STEP)
+        band = min(range(128), key=lambda code: abs(tuning.frequency(code, 128) - TARGET))
+        guess = min(range(32, 224), key=lambda code: abs(tuning.frequency(band, code) - TARGET))
+        blocks = transistor_figures(folder, vdd, band, guess)
+        fit = fitted_dco(tuning, blocks)
+        figures["block_cpu_s"] = clock.lap()
+        figures["behavioural_scale"] = fit["scale"]
+        setup = Setup(n=N, coarse=blocks["coarse"], fine=blocks["fine"], dco="behavioural",
+                      frequency=frequency_expression(fit["polynomials"], fit["codes"]), dco_hz=blocks["dco_hz"],
+                      error=INITIAL_ERROR, rows=rows_for("behavioural"))
+        parameters = logic_parameters(blocks["coarse"], blocks["fine"], round(REFERENCE_PERIOD / blocks["step_s"]),
+                                      blocks["kf_hz"])
+        settling = closed_loop(folder / "settling", "settling", setup, parameters, args.cycles + LATENCY, vdd)
+        figures |= settling_figures(settling, blocks, "settling")
 
-    setup = Setup(n=N, coarse=coarse, fine=fine, step_ps=step * 1e12, slow_ps=slow * 1e12, kf_hz=kf,
-                  coarse_step_hz=coarse_step, f_preset=f_preset)
-    compile_ctrl(folder, setup, parts, s_value, kf_khz)
-    first_edge = 0.5e-9
+        # the run in lock starts from the settled codes and phase, without the acquisition gear
+        final_coarse = int(settling.coarse[-1])
+        final_fine = int(round(np.mean(settling.fine[-16:])))
+        phase = float(np.mean(settling.true_error[-8:]))
+        polynomial = fit["polynomials"][final_coarse]
+        final_hz = float(np.polynomial.polynomial.polyval(final_fine / 256, polynomial))
+        setup = Setup(n=N, coarse=final_coarse, fine=final_fine, dco_hz=final_hz, error=phase,
+                      rows=rows_for("transistors"))
+        parameters = logic_parameters(final_coarse, final_fine, round(REFERENCE_PERIOD / blocks["step_s"]),
+                                      blocks["kf_hz"], acquisition=0)
+        locked = closed_loop(folder / "locked", "locked", setup, parameters, LOCKED_CYCLES, vdd)
+        figures["locked_coarse"] = final_coarse
+        figures["locked_fine"] = final_fine
+        figures["locked_initial_error_ps"] = locked.true_error[0] * 1e12
+        figures["locked_cpu_s"] = locked.cpu_s
+        figures["locked_simulated_ns"] = locked.simulated_ns
+        first = 0
 
-    # pre-run to the first divider edges after the dco starts
-    setup.reference_edges = reference_edges(first_edge, 64)
-    setup.stop = setup.reference_edges[5]
-    rows, pre_seconds, _ = simulate(folder, setup, parts, "prerun")
-    enable = crossings(rows["time"], rows["v(dco_en)"], vdd / 2)
-    if len(enable) == 0:
-        raise ng.SimulationError("the logic never enabled the DCO in the pre-run")
-    enable_index = int(np.argmin(np.abs(np.array(setup.reference_edges) - enable[0])))
-    if setup.reference_edges[enable_index] > enable[0]:
-        enable_index -= 1
-    tracking_index = enable_index + WAIT_CYCLES
-    q1 = crossings(rows["time"], rows["v(q1)"], vdd / 2)
-    q1 = q1[q1 > enable[0]]
-    if len(q1) < 2:
-        raise ng.SimulationError("the divider made fewer than two edges after the DCO started")
-    divider_period = q1[-1] - q1[-2]
-    nominal = setup.reference_edges[tracking_index]
-    predicted = q1[-1] + divider_period * math.ceil((nominal - q1[-1]) / divider_period)
-    ref = crossings(rows["time"], rows["v(ref)"], vdd / 2)
-    sources = [edge for edge in setup.reference_edges[1:] if edge < ref[-1]]
-    buffer_delay = float(np.median([ref[np.argmin(np.abs(ref - edge))] - edge for edge in sources]))
-    shift = (predicted - INITIAL_ERROR - buffer_delay - nominal) % REFERENCE_PERIOD
-    print(f"dco enabled at {enable[0] * 1e9:.3f} ns, divider period {divider_period * 1e9:.4f} ns, "
-          f"reference delayed by {shift * 1e12:.1f} ps after edge {enable_index + 1}", file=sys.stderr)
+    # count, sign, spur and power on transistors in lock
+    window = slice(first, len(locked.true_error))
+    counts = locked.counts()
+    figures["count_errors"] = int(np.sum(counts[window] != N))
+    figures["sign_errors"] = locked.sign_errors(window, blocks["step_s"])
+    spur, power = locked.spur_and_power(first)
+    figures["spur_dbc"] = spur
+    figures["power_mw"] = power * 1e3
+    figures["devices"] = sum(device_count(ng.netlist(), cell) for cell in DECK_CELLS) + 2
 
-    total_edges = tracking_index + args.cycles + 2
-    setup.reference_edges = reference_edges(first_edge, total_edges, shift_after=enable_index + 1, shift=shift)
-    first_tracking = setup.reference_edges[tracking_index]
-    setup.stop = setup.reference_edges[-1] + REFERENCE_PERIOD / 4
+    figures["total_cpu_s"] = figures["block_cpu_s"] + settling.cpu_s + (locked.cpu_s if locked is not settling else 0)
+    failure = None
+    try:
+        quarter = quarter_time(settling.true_error)
+        model = model_quarter_time(settling, blocks, settling.parameters)
+        figures["quarter_cycles"] = quarter
+        figures["model_quarter_cycles"] = model
+        figures["agreement_pct"] = abs(model - quarter) / quarter * 100
+    except (ValueError, ImportError, ng.SimulationError) as error:
+        failure = f"model agreement not measured: {error}"
 
-    rows, loop_seconds, wall = simulate(folder, setup, parts, "loop")
-    transistors = all(kind == "transistors" for kind in vars(parts).values())
-    figures = judge(rows, setup, first_tracking, vdd, folder, args.cycles, transistors)
-    figures["devices"] = deck_devices(parts)
-    figures["cpu_s"] = loop_seconds
-    figures["prerun_cpu_s"] = pre_seconds
-    figures["block_cpu_s"] = block_seconds
-    plot(rows, figures, first_tracking, args.plot or folder / "lock_transient.png", folder)
-    ng.report(**{name: value for name, value in figures.items() if not name.startswith("_")})
-    print(f"{parts.label()}: tracking cycles {args.cycles}, loop run {loop_seconds:.0f} s CPU, {wall:.0f} s wall", file=sys.stderr)
+    if method == "whole":
+        runs = {name: WHOLE_RUN for name in figures}
+    else:
+        runs = {name: SETTLING_RUN for name in ("lock_cycles", "quarter_cycles", "model_quarter_cycles", "agreement_pct")}
+        runs |= {name: LOCKED_RUN for name in ("count_errors", "sign_errors", "spur_dbc", "power_mw")}
+    for name in ("lock_cycles", "lock_cycles_transistors", "count_errors", "sign_errors", "spur_dbc", "power_mw",
+                 "agreement_pct"):
+        if name in figures:
+            print(f"{name} from the {runs[name]}", file=sys.stderr)
+
+    saved = folder / f"transient_{corner}.npz"
+    np.savez(saved, true_error=settling.true_error, signed=settling.signed, fine=settling.fine,
+             step_ps=blocks["step_s"] * 1e12, lock_cycles=figures["lock_cycles"], method=method)
+    if args.plot:
+        plot(saved, args.plot.replace("{corner}", corner), plot_title(corner, method))
+    ng.report(**figures)
+    if failure:
+        raise ng.SimulationError(failure)
+    print(f"{corner}: {method}, settling run {settling.name} {settling.cpu_s:.0f} s CPU for {settling.simulated_ns:.1f} ns, "
+          f"run in lock {locked.name} {locked.cpu_s:.0f} s CPU for {locked.simulated_ns:.1f} ns", file=sys.stderr)
     return 0
 
 
-def judge(rows, setup, first_tracking, vdd, folder, cycles, transistors):
-    """Per reference cycle of tracking: the conversion the logic sampled, the divider count and the true error."""
-    time_axis = rows["time"]
-    ref = crossings(time_axis, rows["v(ref)"], vdd / 2)
-    q1 = crossings(time_axis, rows["v(q1)"], vdd / 2)
-    ck = crossings(time_axis, rows["v(ck)"], vdd / 2)
-    out = crossings(time_axis, rows["v(out)"] if "v(out)" in rows else rows["v(ck)"], vdd / 2)
-    tracking = ref[ref >= first_tracking - 1e-12][:cycles + 1]
-    if len(tracking) < cycles + 1:
-        raise ng.SimulationError(f"only {len(tracking)} reference edges after tracking began")
+def plot_title(corner, method):
+    kind = "whole transistor deck" if method == "whole" else "settling run, behavioural DCO and divider"
+    return f"{corner}, {kind}"
 
-    log = np.loadtxt(folder / "ctrl_cycles.txt", ndmin=2)
-    sampled = {}
-    for row in log:
-        sampled[row[0] * 1e-12] = row[1:]
-    times = np.array(sorted(sampled))
-    errors, laps, signs, dones, fine = [], [], [], [], []
-    for edge in tracking[1:]:
-        index = np.argmin(np.abs(times - edge))
-        if abs(times[index] - edge) > 200e-12:
-            raise ng.SimulationError(f"the logic logged no cycle near {edge * 1e9:.3f} ns")
-        lap, sign, done, error, code = sampled[times[index]][:5]
-        fine.append(int(code))
-        laps.append(int(lap))
-        signs.append(int(sign))
-        dones.append(int(done))
-        errors.append(int(error))
-    laps = np.array(laps)
-    dones = np.array(dones)
-    signed = np.where(np.array(signs) == 1, laps, -laps)
-    effective = np.where(dones == 1, laps, 127)
 
-    nearest_q1 = np.array([q1[np.argmin(np.abs(q1 - edge))] for edge in tracking[:cycles]])
-    true_error = nearest_q1 - tracking[:cycles]
-    cycle_counts = divider_counts(ck, np.append(nearest_q1, q1[q1 > nearest_q1[-1]][:1]))[:cycles]
-    if len(cycle_counts) < cycles:
-        raise ng.SimulationError("the divider stopped before the end of the run")
-
-    settled = lock_cycle(effective, cycle_counts, setup.n, limit=2)
-    locked = slice(settled, cycles) if settled < cycles else slice(0, cycles)
-    count_errors = int(np.sum(cycle_counts[locked] != setup.n))
-    step = setup.step_ps * 1e-12
-    clear = np.abs(true_error[locked]) > step / 2
-    wrong = np.sign(np.array(errors)[locked]) != np.sign(true_error[locked])
-    sign_errors = int(np.sum(clear & wrong))
-
-    window_start = tracking[min(settled, cycles - 8)]
-    window_stop = tracking[cycles]
-    power = 0.0
-    for current in ("i(Vvdd)", "i(Vdco)"):
-        power += supply_power(time_axis, np.full_like(time_axis, vdd), rows[current], window_start, window_stop)
-    lock_edges = out[(out >= window_start) & (out <= window_stop)]
-    spur = reference_spur_dbc(lock_edges, 1 / REFERENCE_PERIOD)
-
-    prefix = "" if transistors else "stand_in_"
-    figures = {
-        f"{prefix}lock_cycles": settled,
-        f"{prefix}count_errors": count_errors,
-        f"{prefix}sign_errors": sign_errors,
-        f"{prefix}power_mw": power * 1e3,
-        f"{prefix}spur_dbc": spur,
-        "initial_error_ps": true_error[0] * 1e12,
-        "final_error_ps": float(np.mean(true_error[-8:])) * 1e12,
-        "settled_error_rms_ps": float(np.std(true_error[locked])) * 1e12,
-        "step_ps": setup.step_ps,
-        "s_laps": round(REFERENCE_PERIOD / step),
-        "preset_coarse": setup.coarse,
-        "preset_fine": setup.fine,
-        "kf_mhz": setup.kf_hz / 1e6,
-        "cycles": cycles,
+def settling_figures(run, blocks, label):
+    settled = lock_cycle(run.effective, np.full(len(run.effective), N) if run.setup.dco != "transistors"
+                         else run.counts()[:len(run.effective)], N, limit=2)
+    locked = slice(min(settled, len(run.true_error) - 8), len(run.true_error))
+    return {
+        "lock_cycles": settled,
+        "initial_error_ps": run.true_error[0] * 1e12,
+        "settled_error_rms_ps": float(np.sqrt(np.mean(run.true_error[locked] ** 2))) * 1e12,
+        "step_ps": blocks["step_s"] * 1e12,
+        "s_laps": round(REFERENCE_PERIOD / blocks["step_s"]),
+        "kf_mhz": blocks["kf_hz"] / 1e6,
+        "preset_coarse": blocks["coarse"],
+        "preset_fine": blocks["fine"],
+        "preset_offset_mhz": (1 / run.dco_period - TARGET) / 1e6,
+        f"{label}_cycles": len(run.true_error),
+        f"{label}_cpu_s": run.cpu_s,
+        f"{label}_simulated_ns": run.simulated_ns,
+        f"{label}_cpu_s_per_ns": run.cpu_s / run.simulated_ns,
     }
-    if transistors:
-        figures["lock_cycles_transistors"] = settled
-    figures["_signed"] = signed
-    figures["_true_error"] = true_error
-    figures["_fine"] = np.array(fine)
-    return figures
 
 
-def plot(rows, figures, first_tracking, path, folder):
+def model_quarter_time(run, blocks, parameters):
+    """The model's quarter time for the same step, from this corner's measured step, T1 and K_f, the
+    values the logic stored, and the frequency the DCO really ran at before the first correction."""
+    from model.loop import LoopParameters, quarter_time as model_quarter
+    loop = LoopParameters(n=N, kf_hz=blocks["kf_hz"], step_s=blocks["step_s"], t1_s=blocks["slow_s"],
+                          kf_stored_hz=parameters["INIT_KF"] * 1e3, s_stored=parameters["INIT_S"],
+                          gain_p=GAIN_P, gain_i=GAIN_I, acquisition_cycles=parameters["INIT_ACQ"],
+                          transfer=blocks.get("transfer"))
+    offset = 1 / run.dco_period - N / REFERENCE_PERIOD
+    return float(model_quarter(loop, run.true_error[0], frequency_error_hz=offset,
+                               preset_fine=parameters["INIT_FINE"]))
+
+
+def plot(saved, path, title):
+    """Lock transient from a run's saved cycles: true phase error, TDC code times its step, fine code."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    cycles = np.arange(len(figures["_true_error"]))
+    data = np.load(saved)
+    step_ps = float(data["step_ps"])
+    cycles = np.arange(len(data["true_error"]))
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    upper.plot(cycles, figures["_true_error"] * 1e12, "o-", markersize=3, label="divider edge minus reference edge")
-    upper.step(cycles, figures["_signed"] * figures["step_ps"], where="post", label="TDC code times step")
-    upper.axhspan(-2 * figures["step_ps"], 2 * figures["step_ps"], color="0.9")
+    upper.set_title(title, fontsize=9)
+    upper.plot(cycles, data["true_error"] * 1e12, "o-", markersize=3, label="divider edge minus reference edge")
+    upper.step(cycles, data["signed"] * step_ps, where="post", label="TDC code times step")
+    upper.axhspan(-2 * step_ps, 2 * step_ps, color="0.9")
     upper.set_ylabel("phase error (ps)")
     upper.legend(fontsize=7)
-    lower.step(cycles, figures["_fine"], where="post")
+    lower.step(cycles, data["fine"], where="post")
     lower.set_ylabel("fine code")
     lower.set_xlabel("reference cycle after tracking starts")
-    lower.axvline(figures.get("lock_cycles", figures.get("stand_in_lock_cycles", 0)), color="k", linestyle=":")
+    lower.axvline(int(data["lock_cycles"]), color="k", linestyle=":")
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=90)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except ng.SimulationError as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

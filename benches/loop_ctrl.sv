@@ -4,9 +4,9 @@
 //   iverilog -g2012 -o loop_ctrl.vvp -s loop_ctrl benches/loop_ctrl.sv rtl/*.sv
 //
 // inputs   [0] clk  [1] rst_n  [8:2] tdc_laps  [9] tdc_sign  [10] tdc_done  [21:11] fcnt
-// outputs  [0] dco_en  [6:1] coarse  [14:7] fine  [19:15] n  [20] tdc_cal  [21] tdc_clr
-//          [24:22] tdc_trim  [25] fcnt_en  [26] fcnt_clr  [27] cal_fail  [28] lock
-//          [37:29] error_half, the signed error in half-laps that the filter took at the last clk rise
+// outputs  [0] dco_en  [7:1] coarse  [15:8] fine  [20:16] n  [21] tdc_cal  [22] tdc_clr
+//          [25:23] tdc_trim  [26] fcnt_en  [27] fcnt_clr  [28] cal_fail  [29] lock
+//          [38:30] error_half, the signed error in half-laps of the conversion sampled at the last clk rise
 //
 // The d_cosim node lists run from the most significant bit. The Icarus shim of ngspice 45 reads only
 // the low 32 bits of a port and hangs on a wider one, so the module given to d_cosim as its top must
@@ -18,7 +18,8 @@ module loop_ctrl #(
     parameter logic [4:0]  INIT_N      = 5'd24,
     parameter logic [15:0] INIT_GAIN_P = 16'd299,
     parameter logic [7:0]  INIT_FINE   = 8'd128,
-    parameter logic [5:0]  INIT_COARSE = 6'd32,
+    parameter logic [6:0]  INIT_COARSE = 7'd64,
+    parameter logic [6:0]  START_COARSE = 7'd64,
     parameter logic [2:0]  INIT_TRIM   = 3'd4,
     parameter logic [15:0] INIT_S      = 16'd890,
     parameter logic [15:0] INIT_KF     = 16'd1500,
@@ -27,7 +28,7 @@ module loop_ctrl #(
     parameter logic [7:0]  INIT_ACQ    = 8'd64
 ) (
     input  logic [21:0] inputs,
-    output logic [37:0] outputs
+    output logic [38:0] outputs
 );
 
     logic        clk;
@@ -38,7 +39,7 @@ module loop_ctrl #(
     logic [10:0] fcnt;
 
     logic        dco_en;
-    logic [5:0]  coarse;
+    logic [6:0]  coarse;
     logic [7:0]  fine;
     logic [4:0]  n;
     logic        tdc_cal;
@@ -72,6 +73,9 @@ module loop_ctrl #(
         .INIT_R      (INIT_R),
         .INIT_GAIN_I (INIT_GAIN_I),
         .INIT_ACQ    (INIT_ACQ)
+`ifdef CTRL_START_COARSE
+        , .START_COARSE (START_COARSE)
+`endif
     ) dut (
         .clk      (clk),
         .rst_n    (rst_n),

@@ -1,78 +1,177 @@
+import re
 from dataclasses import dataclass, field
+
+import numpy as np
+
+from benches.dco import cell_nets
 
 REFERENCE_PERIOD = 4e-9
 REFERENCE_EDGE = 50e-12
+RESET_PERIOD = 1e-9
+FINE_BITS = 8
+CTRL_COARSE_BITS = 7
 CTRL_INPUTS = ["ref", "rst_n"] + [f"l{bit}" for bit in range(7)] + ["sign", "done"] + [f"cnt{bit}" for bit in range(11)]
-CTRL_OUTPUTS = (["dco_en"] + [f"c{bit}" for bit in range(6)] + [f"f{bit}" for bit in range(8)] + [f"n{bit}" for bit in range(5)]
-                + ["cal", "clr", "t0", "t1", "t2", "fcnt_en", "fcnt_clr", "cal_fail", "lock"] + [f"e{bit}" for bit in range(9)])
+CTRL_CONTROLS = (["dco_en"] + [f"c{bit}" for bit in range(CTRL_COARSE_BITS)] + [f"f{bit}" for bit in range(FINE_BITS)]
+                 + [f"n{bit}" for bit in range(5)] + ["cal", "clr", "t0", "t1", "t2", "fcnt_en", "fcnt_clr", "cal_fail", "lock"])
+CTRL_ERROR = [f"e{bit}" for bit in range(9)]
 
 
-@dataclass
-class Parts:
-    dco: str = "transistors"
-    divider: str = "transistors"
-    tdc: str = "transistors"
-
-    def label(self):
-        return ", ".join(f"{name} {kind}" for name, kind in vars(self).items())
-
-    def stand_in(self):
-        """Whether the divider or the TDC is replaced by its stand-in in the logic's co-simulation."""
-        return self.divider != "transistors" or self.tdc != "transistors"
-
-    def logic_image(self):
-        return "loop_stand_in.vvp" if self.stand_in() else "loop_ctrl.vvp"
+def dco_coarse_bits(netlist):
+    """Width of the DCO's coarse code, from the ports of its subcircuit."""
+    match = re.search(r"^\s*\.subckt\s+dco\s+(.*)$", netlist, re.M | re.I)
+    if not match:
+        raise ValueError("the netlist holds no dco subcircuit")
+    bits = len(re.findall(r"\bc\d+\b", match.group(1), re.I))
+    if bits == 0:
+        raise ValueError("the dco subcircuit has no coarse code port")
+    return bits
 
 
 @dataclass
 class Setup:
+    """One closed-loop deck: the codes the logic starts from and how its reference is placed."""
     n: int
     coarse: int
     fine: int
-    step_ps: float
-    slow_ps: float
-    kf_hz: float
-    coarse_step_hz: float
-    f_preset: float
-    reference_edges: list = field(default_factory=list)
-    reset_release: float = 0.3e-9
-    stop: float = 200e-9
+    dco: str = "transistors"
+    frequency: str = ""
+    dco_hz: float = 6e9
+    clock_to_q: float = 15e-12
+    first_edge: float = 0.1e-9
+    enable_edge: int = 2
+    tracking_edge: int = 5
+    cycles: int = 42
+    error: float = 20e-12
     max_step: float = 1.5e-12
+    reset_release: float = 0.05e-9
+    rows: list = field(default_factory=list)
+
+    def edge(self, index):
+        """Nominal time of a reference edge. Edges up to the one that enables the DCO come every
+        nanosecond, because only the logic's reset synchroniser and sequencer count them."""
+        fast = min(index, self.enable_edge)
+        return self.first_edge + fast * RESET_PERIOD + (index - fast) * REFERENCE_PERIOD
+
+    def early_reference(self, vdd):
+        """PWL of the regular edges before the placed train: rising edges 0 to t-2, each high half its
+        period."""
+        points = [(0.0, 0.0)]
+        for index in range(self.tracking_edge - 1):
+            rise = self.edge(index)
+            high = (RESET_PERIOD if index < self.enable_edge else REFERENCE_PERIOD) / 2
+            points += [(rise - REFERENCE_EDGE / 2, 0.0), (rise + REFERENCE_EDGE / 2, vdd),
+                       (rise + high - REFERENCE_EDGE / 2, vdd), (rise + high + REFERENCE_EDGE / 2, 0.0)]
+        return " ".join(f"{moment:.6e} {level:.4g}" for moment, level in points)
 
 
-def reference_source(edges, stop):
-    """PWL of the 250 MHz reference through its 50 ohm source: rising edges at the given times."""
-    points = [(0.0, 0.0)]
-    half = REFERENCE_PERIOD / 2
-    for edge in edges:
-        points += [(edge - REFERENCE_EDGE / 2, 0.0), (edge + REFERENCE_EDGE / 2, 1.0),
-                   (edge + half - REFERENCE_EDGE / 2, 1.0), (edge + half + REFERENCE_EDGE / 2, 0.0)]
-    points = [point for point in points if point[0] < stop] + [(stop, points[-1][1] if points[-1][0] < stop else 0.0)]
-    return " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
+def _pulse(start_mid, amplitude):
+    width = REFERENCE_PERIOD / 2 - REFERENCE_EDGE
+    values = [0, amplitude, start_mid - REFERENCE_EDGE / 2, REFERENCE_EDGE, REFERENCE_EDGE, width, REFERENCE_PERIOD]
+    return " ".join(f"{value:.6g}" for value in values)
 
 
-def behavioural_dco(setup):
-    fine = "+".join(f"{2 ** bit}*v(f{bit})" for bit in range(8))
-    coarse = "+".join(f"{2 ** bit}*v(c{bit})" for bit in range(6))
+def behavioural_dco(setup, coarse_bits):
+    """Phase integrator for the DCO and the divider: the phase node counts DCO cycles, ck is gated by the
+    counter's window because only the counter looks at it, and q1, q2 rise where phase/N passes a whole
+    number, one DCO period apart, clock-to-q after the DCO edge."""
+    fine = "+".join(f"{2 ** bit}*v(f{bit})" for bit in range(FINE_BITS))
+    coarse = "+".join(f"{2 ** bit}*v(c{bit})" for bit in range(coarse_bits))
+    lag = setup.clock_to_q * setup.dco_hz
+    sharpness = 1.386 / (2 * np.pi * 15e-12 * setup.dco_hz / setup.n)
     return f"""
-* dco stand-in: phase integrator fitted to the dco bench
+* behavioural dco and divider, fitted to this corner's dco runs
 Bfine fine_value 0 V = ({fine})/vdd
 Bcoarse coarse_value 0 V = ({coarse})/vdd
-Bfrequency frequency 0 V = {setup.f_preset / 1e9:.9g} + {setup.kf_hz / 1e9:.9g}*(v(fine_value)-{setup.fine}) + {setup.coarse_step_hz / 1e9:.9g}*(v(coarse_value)-{setup.coarse})
+Bfrequency frequency 0 V = {setup.frequency}
 Bphase 0 phase I = {{cscale}}*1e9*v(frequency)*(v(dco_en) > vdd/2 ? 1 : 0)
 Cphase phase 0 {{1*cscale}}
-Bck ck 0 V = vdd*0.5*(1 + tanh(12*sin(6.283185307*v(phase))))
+Bck ck 0 V = vdd*0.5*(1 + tanh(12*sin(6.283185307*v(phase))))*(v(fcnt_en) > vdd/2 ? 1 : 0)
+Bq1 q1_drive 0 V = vdd*0.5*(1 + tanh({sharpness:.6g}*sin(6.283185307*(v(phase) - {lag:.6g})/{setup.n})))
+Bq2 q2_drive 0 V = vdd*0.5*(1 + tanh({sharpness:.6g}*sin(6.283185307*(v(phase) - {lag + 1:.6g})/{setup.n})))
+Rq1 q1_drive q1 {{1k*rscale}}
+Rq2 q2_drive q2 {{1k*rscale}}
 """
 
 
-def deck(setup, parts, header, netlist, rows):
+def frequency_expression(polynomials, coarse_codes):
+    """GHz as a function of the code nodes: one polynomial in fine/256 for each coarse code, chosen by the
+    nearest coarse value."""
+    terms = []
+    for code in coarse_codes:
+        coefficients = polynomials[code]
+        x = "(v(fine_value)/256)"
+        polynomial = "+".join(f"{value / 1e9:.12g}*pow({x},{power})" if power else f"{value / 1e9:.12g}"
+                              for power, value in enumerate(coefficients))
+        terms.append((code, polynomial))
+    expression = terms[-1][1]
+    for code, polynomial in reversed(terms[:-1]):
+        expression = f"(v(coarse_value) < {code + 0.5} ? ({polynomial}) : ({expression}))"
+    return expression
+
+
+def control(setup, vdd, measured_period):
+    """Control block. The run pauses just after the fall of reference edge t-2, places edges t-1 on as a
+    regular train whose edge t comes `error` before a predicted divider edge, and pauses for good once the
+    divider edge that closes the last judged cycle has passed. Edge t-1 is placed too, because the TDC
+    re-arms on the fall before the edge it measures and would otherwise take a divider edge that falls in
+    a long gap. The DCO period is measured from ck over its last 20 periods when the DCO is transistors,
+    and taken from the behavioural model otherwise. Edge t moves by -1.7 to +2.3 ns from its nominal
+    time."""
+    half = vdd / 2
+    before = setup.edge(setup.tracking_edge - 2)
+    check = before + REFERENCE_PERIOD / 2 + 0.05e-9
+    earliest = before + REFERENCE_PERIOD / 2 + 0.3e-9 + REFERENCE_PERIOD
+    stop = setup.edge(setup.tracking_edge) + 3e-9 + setup.cycles * REFERENCE_PERIOD
+    nominal = 1 / setup.dco_hz
+    lines = [
+        "save " + " ".join(setup.rows),
+        f"stop when time > {check:.6e}",
+        f"tran 0.5p {stop:.6e} 0 {setup.max_step:.3e} uic",
+        f"meas tran q1_last when v(q1)={half} rise=LAST",
+        f"meas tran ref_last when v(ref)={half} rise=LAST",
+    ]
+    if measured_period:
+        lines += [
+            f"meas tran ck_last when v(ck)={half} rise=LAST",
+            f"let ck_from = ck_last - {20.5 * nominal:.6e}",
+            f"meas tran ck_first when v(ck)={half} rise=1 from=$&ck_from",
+            f"let cycles = floor((ck_last - ck_first)/{nominal:.6e} + 0.5)",
+            "let dco_period = (ck_last - ck_first)/cycles",
+        ]
+    else:
+        lines.append(f"let dco_period = {nominal:.9e}")
+    lines += [
+        f"let buffer_delay = ref_last - {before:.6e}",
+        f"let divider_period = {setup.n}*dco_period",
+        f"let lowest = {earliest:.6e} + buffer_delay + {setup.error:.6e}",
+        "let ahead = ceil((lowest - q1_last)/divider_period)",
+        "let predicted = q1_last + ahead*divider_period",
+        f"let start = predicted - {setup.error + REFERENCE_PERIOD:.6e} - buffer_delay - {REFERENCE_EDGE / 2:.6e}",
+        f"let finish = predicted + {setup.cycles * REFERENCE_PERIOD + 0.25e-9:.6e}",
+        "echo placement $&q1_last $&ref_last $&dco_period $&predicted $&start",
+        f"alter @vrefb[pulse] = [ 0 {vdd:.6g} $&start {REFERENCE_EDGE:.6g} {REFERENCE_EDGE:.6g} "
+        f"{REFERENCE_PERIOD / 2 - REFERENCE_EDGE:.6g} {REFERENCE_PERIOD:.6g} ]",
+        "delete all",
+        "stop when time > $&finish",
+        "resume",
+        "wrdata rows.txt " + " ".join(setup.rows),
+        "echo deck finished",
+    ]
+    return lines
+
+
+def deck(setup, header, netlist, vdd, image):
+    coarse_bits = dco_coarse_bits(netlist)
     n_bits = " ".join(f"n{bit}" for bit in range(5))
-    codes = " ".join([f"c{bit}" for bit in range(6)] + [f"f{bit}" for bit in range(8)])
+    codes = " ".join([f"c{bit}" for bit in range(coarse_bits)] + [f"f{bit}" for bit in range(FINE_BITS)])
     laps = " ".join(f"l{bit}" for bit in range(7))
     count = " ".join(f"cnt{bit}" for bit in range(11))
-    lines = [f"* closed loop, {parts.label()}", header, netlist, f"""
+    transistors = setup.dco == "transistors"
+    regular = setup.tracking_edge
+
+    lines = [f"* closed loop, dco and divider {setup.dco}", header, netlist, f"""
 .option method=trap
-.param vdd_ref={{vdd}}
+.options klu
 
 * supplies
 Vvdd vdd_source 0 {{vdd}}
@@ -82,66 +181,49 @@ Vdco vdd_dco_source 0 {{vdd}}
 Rdco vdd_dco_source vdd_dco {{0.5*rscale}}
 Cdco vdd_dco 0 {{100p*cscale}}
 
-* reference through 50 ohm
-Vref ref_source 0 PWL({reference_source(setup.reference_edges, setup.stop)})
+* reference through 50 ohm: regular edges, then edges placed by the control block
+Vrefa ref_source ref_late PWL({setup.early_reference(vdd)})
+Vrefb ref_late 0 PULSE({_pulse(setup.edge(regular - 1), 0)})
 Rref ref_source ref_in {{50*rscale}}
 xrefbuf ref_in ref vdd 0 refbuf
+
 * reset: a low pulse after power-up, so the logic sees a falling edge
-Vreset rst_source 0 PWL(0 0 20p {{vdd}} 100p {{vdd}} 120p 0 {setup.reset_release:.4e} 0 {setup.reset_release + 20e-12:.4e} {{vdd}})
+Vreset rst_source 0 PWL(0 0 5p {{vdd}} 15p {{vdd}} 20p 0 {setup.reset_release:.4e} 0 {setup.reset_release + 10e-12:.4e} {{vdd}})
 Rreset rst_source rst_n {{1k*rscale}}
 """]
-    if parts.dco == "transistors":
-        lines.append(f"xdco dco_en {codes} ck vdd_dco 0 dco")
-    else:
-        lines.append(behavioural_dco(setup))
-    if parts.divider == "transistors":
-        lines.append(f"xdiv ck {n_bits} div vdd 0 div")
-        lines.append("xretime ck div q1 q2 vdd 0 retime")
-    if parts.tdc == "transistors":
-        lines.append(f"xtdc ref q1 q1 q2 cal clr t0 t1 t2 {laps} sign done vdd 0 tdc")
-    lines.append(f"""
-* counter and output with its next stage
+    if transistors:
+        # the coarse cell nets start at their bias, as in the DCO bench, or the frequency drifts while
+        # the megohm dividers charge them
+        start = [f"v(vdd)={vdd:g}", f"v(vdd_dco)={vdd:g}"] + [f"v(xdco.{node})={vdd / 2:g}" for node in cell_nets(netlist)]
+        lines.append(".ic " + " ".join(start))
+        lines.append(f"""* oscillator, divider, retiming, counter and output with its next stage
+xdco dco_en {codes} ck vdd_dco 0 dco
+xdiv ck {n_bits} div vdd 0 div
+xretime ck div q1 q2 vdd 0 retime
 xfcnt ck fcnt_en fcnt_clr {count} vdd 0 fcnt
 xoutbuf ck out vdd 0 outbuf
 Nload_p load out vdd vdd pmos_rvt l=20n nfin=16
 Nload_n load out 0 0 nmos_rvt l=20n nfin=16
 Cload out 0 {{20f*cscale}}
-""" if parts.dco == "transistors" else "")
-    stand_in = parts.stand_in()
+""")
+    else:
+        lines.append(behavioural_dco(setup, coarse_bits))
+    lines.append(f"xtdc ref q1 q1 q2 cal clr t0 t1 t2 {laps} sign done vdd 0 tdc")
+
     # ngspice lists each port of the Icarus module from its most significant bit, port by port
-    inputs = CTRL_INPUTS[::-1]
-    outputs = CTRL_OUTPUTS[:29][::-1] + CTRL_OUTPUTS[29:][::-1]
-    if stand_in:
-        # the stand-in divider counts ck only when it replaces the transistors, to avoid an event every DCO edge
-        clock = "ck" if parts.divider != "transistors" else "0"
-        inputs += ([clock, "ref", "q1"] + n_bits.split())[::-1]
-        outputs += (["s_q1"] + [f"s_l{bit}" for bit in range(7)] + ["s_sign", "s_done"])[::-1]
+    inputs = CTRL_INPUTS[::-1] if transistors else (["ck"] + CTRL_INPUTS[:11][::-1])
+    outputs = CTRL_CONTROLS[::-1] + CTRL_ERROR[::-1]
     lines.append(f"""
 * control logic in d_cosim
 .model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12)
 .model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=20e-12 t_fall=20e-12)
-.model ctrl_model d_cosim simulation="ivlng" sim_args=["{parts.logic_image()}"]
+.model ctrl_model d_cosim simulation="ivlng" sim_args=["{image}"]
 Actrl_in [{" ".join(inputs)}] [{" ".join(f"d_in{index}" for index in range(len(inputs)))}] to_logic
 Actrl [{" ".join(f"d_in{index}" for index in range(len(inputs)))}] [{" ".join(f"d_out{index}" for index in range(len(outputs)))}] ctrl_model
 Actrl_out [{" ".join(f"d_out{index}" for index in range(len(outputs)))}] [{" ".join("a_" + name for name in outputs)}] to_analog
 """)
-    driven = list(CTRL_OUTPUTS)
-    if stand_in:
-        if parts.divider != "transistors":
-            lines.append("Rs_q1 a_s_q1 q1 {1k*rscale}\nCq1 q1 0 {1f*cscale}")
-        else:
-            lines.append("Rs_q1 a_s_q1 0 {1k*rscale}")
-        tdc_names = [f"l{bit}" for bit in range(7)] + ["sign", "done"]
-        for name in tdc_names:
-            target = name if parts.tdc != "transistors" else "0"
-            lines.append(f"Rs_{name} a_s_{name} {target} {{1k*rscale}}")
-    lines += [f"R{name} a_{name} {name} {{1k*rscale}}" for name in driven]
-    lines.append(f"""
-.control
-tran 0.5p {setup.stop:.6e} 0 {setup.max_step:.3e} uic
-wrdata rows.txt {" ".join(rows)}
-echo deck finished
-.endc
-.end
-""")
+    for name in CTRL_CONTROLS + CTRL_ERROR:
+        unused = name.startswith("e") or (name.startswith("c") and name[1:].isdigit() and int(name[1:]) >= coarse_bits)
+        lines.append(f"R{name} a_{name} {'0' if unused else name} {{1k*rscale}}")
+    lines += [".control"] + control(setup, vdd, transistors) + [".endc", ".end", ""]
     return "\n".join(lines)

@@ -3,7 +3,8 @@ import sys
 import numpy as np
 
 from measure import ngspice as ng
-from benches.stimulus import supplies, tap_clock
+from benches.stimulus import POWER_HZ, cpu_seconds, required_frequency, supplies, tap_clock
+from measure.divider import runts
 from measure.edges import crossings, transition_times
 from measure.power import supply_power
 
@@ -12,6 +13,8 @@ N = 20
 PULSES = 6
 MAX_STEP = 0.5e-12
 DIVIDER_DELAY = 21e-12
+# q2 - q1 against one ck period, well inside a tdc step at every corner
+FOLLOW_LIMIT = 1e-12
 
 
 def data_source(period, stop):
@@ -80,6 +83,10 @@ def measure(table, period, first):
     if np.any(delay < 0) or np.any(delay > period / 2):
         raise ng.SimulationError("a q1 edge does not follow its sampling edge")
     follow = q2 - q1
+    after = time > first - 2 * period
+    for node in ("v(q1)", "v(q2)"):
+        if runts(time[after], table[node][after], 0.2 * ng.vdd(), 0.8 * ng.vdd()):
+            raise ng.SimulationError(f"{node} has a runt pulse")
     rise = transition_times(time, table["v(q1)"], 0.2 * ng.vdd(), 0.8 * ng.vdd())
     power = supply_power(time, table["v(retime_supply)"], table["i(Vretime_supply)"], edges[0], edges[-1])
     return dict(q1_delay_ps=1e12 * delay.mean(), q1_delay_spread_ps=1e12 * np.ptp(delay),
@@ -89,14 +96,25 @@ def measure(table, period, first):
 
 def main():
     folder = ng.workdir("retime")
-    figures = {}
-    for frequency, label in [(6e9, ""), (9e9, "_9ghz")]:
+    required = required_frequency()
+    figures, worked = dict(required_ghz=required / 1e9), []
+    for frequency, label in [(POWER_HZ, "_6ghz"), (required, "_fast")]:
         name = f"retime{label}"
         text, first = deck(ng.header(), ng.netlist(["retime"]), frequency, name)
         ng.run(text, folder, name)
         result = measure(ng.read_table(folder / f"{name}.txt", ROWS), 1 / frequency, first)
+        power = result.pop("power_mw")
+        if frequency == POWER_HZ:
+            figures["power_mw"] = power
         figures.update({f"{key}{label}": value for key, value in result.items()})
+        if result["q2_minus_q1_error_ps"] <= 1e12 * FOLLOW_LIMIT:
+            worked.append(frequency)
+
+    figures["fmax_checked_ghz"] = max(worked) / 1e9 if worked else 0.0
+    figures["q2_minus_q1_error_ps"] = max(figures["q2_minus_q1_error_ps_6ghz"], figures["q2_minus_q1_error_ps_fast"])
+    figures["cpu_s"] = cpu_seconds()
     ng.report(**figures)
+    return 0 if len(worked) == 2 else 1
 
 
 if __name__ == "__main__":

@@ -1,3 +1,29 @@
+import resource
+
+from measure import ngspice as ng
+
+# Highest ck frequency that DIV, RETIME and FCNT must run at each corner, about 10% above the fastest band
+# that start-up visits there. At ff_cold that is band 96 of the binary band search (about 11 GHz) or the
+# start code (9.9 GHz), at tt band 112 (about 9 GHz) and at ss_hot band 124 (about 8.2 GHz), where the
+# divider's own figure of 9 GHz is kept.
+REQUIRED_HZ = {"ff_cold": 12.0e9, "ss_hot": 9.0e9, "tt": 10.0e9}
+POWER_HZ = 6.0e9
+
+
+def required_frequency():
+    corner = ng.corner()
+    if corner not in REQUIRED_HZ:
+        raise ng.SimulationError(f"no required ck frequency for corner {corner}")
+    return REQUIRED_HZ[corner]
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has run."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def supplies(block):
     """The block's own supply and the bench's, each through 0.5 ohm with 100 pF, so the block's power is its own."""
     return f"""* supplies, the {block} on its own

@@ -1,17 +1,22 @@
+import argparse
 import re
+import resource
 import sys
-import time
 
 import numpy as np
 
 from measure import ngspice as ng
+from measure import tdc as measure
 
-PERIOD = 4e-9
 EDGE = 20e-12
-ERRORS = (60e-12, -60e-12, 20e-12, -20e-12, 5e-12, -5e-12)
+REARM = 0.3e-9
+CONVERSION_STEP = 1e-12
 PINS = ("a", "b", "cal_a", "cal_b", "cal", "clr", "t0", "t1", "t2")
 OUTPUTS = ("l0", "l1", "l2", "l3", "l4", "l5", "l6", "sign", "done")
-PROBES = ("xtdc.slow1", "xtdc.fast1", "xtdc.done_n", "xtdc.stop", "xtdc.overflow_n")
+PROBES = ("xtdc.slow1", "xtdc.fast1", "xtdc.finished", "xtdc.before", "xtdc.counting", "xtdc.lap_overflow")
+COLLAPSE = 0.26e-15
+# DCO period at the start code and fine 128 at each corner, from the dco bench
+START_PERIODS = {"ff_cold": 1 / 9.938e9, "tt": 1 / 5.967e9, "ss_hot": 1 / 3.572e9}
 
 DRIVER = """.subckt bench_driver in out vdd vss
 Nmp1 mid in vdd vdd pmos_rvt l=20n nfin=2
@@ -26,7 +31,9 @@ Cw_mid mid vss {0.15f*cscale}
 def scale():
     """The corner's capacitor scale, read from the header so that an altered capacitor keeps it."""
     match = re.search(r"cscale\s*=\s*([0-9.eE+-]+)", ng.header())
-    return float(match.group(1)) if match else 1.0
+    if not match:
+        raise ng.SimulationError("the header sets no cscale")
+    return float(match.group(1))
 
 
 def wave(toggles, start=0):
@@ -37,17 +44,17 @@ def wave(toggles, start=0):
         points.append((moment, level))
         level = ng.vdd() - level
         points.append((moment + EDGE, level))
-    return " ".join(f"{moment:.5e} {value:.4f}" for moment, value in points)
+    return " ".join(f"{moment:.6e} {value:.4f}" for moment, value in points)
 
 
-def deck(waves, stop, max_step=0.5e-12, trim=4, alter="", cal=0):
+def deck(waves, stop, max_step=0.5e-12, trim=4, alter="", cal=0, netlist=None):
     """Testbench around one TDC. A pin that moves is driven through an inverter pair, a static pin through 1 kohm,
     and every output carries 1 fF."""
     levels = dict(a=0, b=0, cal=cal, clr=0, cal_a=0, cal_b=0, t0=trim & 1, t1=(trim >> 1) & 1, t2=(trim >> 2) & 1)
     lines = [
         "* tdc testbench",
         ng.header(),
-        ng.netlist(["tdc"]),
+        netlist or ng.netlist(["tdc"]),
         DRIVER,
         "Vsupply supply 0 {vdd}",
         "Rsupply supply vdd {0.5*rscale}",
@@ -104,17 +111,15 @@ def first(table, name, rising, start, end):
 
 
 def outputs(table, moment):
-    """laps, sign and done at one moment. Sign and done must sit at logic levels, and so must the laps when done
-    is high; laps captured from a counter that was still running are not checked."""
+    """laps, sign, done and the worst distance of any output from its rail, at one moment."""
     index = np.searchsorted(table["time"], moment)
-    values = {name: table[name][index] for name in OUTPUTS}
-    bits = {name: int(value > ng.vdd() / 2) for name, value in values.items()}
-    checked = OUTPUTS if bits["done"] else ("sign", "done")
-    for name in checked:
-        if 0.2 * ng.vdd() < values[name] < 0.8 * ng.vdd():
-            raise ng.SimulationError(f"{name} at {values[name]:.3f} V at {moment:.3e} s")
-    laps = sum(bits[f"l{bit}"] << bit for bit in range(7))
-    return laps, bits["sign"], bits["done"]
+    if index >= len(table["time"]):
+        raise ng.SimulationError(f"no output sample at {moment:.3e} s")
+    values = np.array([table[name][index] for name in OUTPUTS])
+    bits = (values > ng.vdd() / 2).astype(int)
+    rail = float(np.max(np.minimum(np.abs(values), np.abs(ng.vdd() - values))))
+    laps = int(sum(bits[bit] << bit for bit in range(7)))
+    return laps, int(bits[7]), int(bits[8]), rail
 
 
 def periods(table, start, end):
@@ -128,111 +133,223 @@ def periods(table, start, end):
     return result
 
 
-def normal(folder):
-    """Conversions at 250 MHz, one error a reference cycle, each read after the capture at the next falling edge."""
-    rise = [2.2e-9 + index * PERIOD for index in range(len(ERRORS))]
-    a = [0.2e-9] + [moment for start in rise for moment in (start, start + PERIOD / 2)]
-    b = [moment for start, error in zip(rise, ERRORS) for moment in (start + error, start + error + 1.9e-9)]
-    table = simulate(deck(dict(a=wave(a, 1), b=wave(b)), rise[-1] + PERIOD / 2 + 0.4e-9), folder, "normal")
-
-    results = []
-    for index, start in enumerate(rise):
-        edge_a = first(table, "a", True, start - 0.1e-9, start + 0.1e-9)
-        edge_b = first(table, "b", True, start - 0.1e-9, start + 0.2e-9)
-        fall = first(table, "a", False, start + 1e-9, start + 3e-9)
-        finished = crossings(table, "xtdc.done_n", False, max(edge_a, edge_b), fall)
-        captured = outputs(table, fall + 0.3e-9)
-        held = captured
-        if index + 1 < len(rise):
-            held = outputs(table, first(table, "a", True, fall + 1e-9, fall + 3e-9) + 50e-12)
-        slow, fast = periods(table, start, fall)
-        results.append(dict(nominal=ERRORS[index], error=edge_b - edge_a, code=captured, held=held == captured,
-                            conversion=finished[0] - max(edge_a, edge_b) if len(finished) else np.inf,
-                            slow=slow, fast=fast))
-    return results
-
-
-def step(folder, max_step, trim=4):
+def step(folder, max_step, trim=4, netlist=None, window=1.6e-9):
     """Slow and fast ring periods and their difference, with both rings released together."""
     start = 0.5e-9
-    table = simulate(deck(dict(a=wave([0.1e-9, start], 1), b=wave([start])), start + 1.6e-9, max_step, trim),
-                     folder, f"step{trim}")
-    slow, fast = periods(table, start, start + 1.6e-9)
+    text = deck(dict(a=wave([0.1e-9, start], 1), b=wave([start])), start + window, max_step, trim, netlist=netlist)
+    table = simulate(text, folder, f"step{trim}")
+    slow, fast = periods(table, start, start + window)
     return slow, fast, slow - fast
 
 
-def calibration(folder):
-    """Calibration mode: a 167 ps pair, then a re-arm that ends between cal_a and cal_b of a 60 ps pair."""
-    between = (5.80e-9, 5.85e-9, 5.86e-9)
-    pairs = [(0.5e-9, 0.667e-9, 2.0e-9), (between[0], between[2], 0.3e-9), (6.6e-9, 6.66e-9, 0.3e-9)]
-    cal_a = [moment for start, _, width in pairs for moment in (start, start + width)]
-    cal_b = [moment for _, start, width in pairs for moment in (start, start + width)]
-    a = [1.2e-9, 3.2e-9, 5.2e-9, 7.2e-9, 9.2e-9]
-    clr = [0.1e-9, 0.3e-9, 5.6e-9, between[1]]
-    waves = dict(a=wave(a, 1), cal_a=wave(cal_a), cal_b=wave(cal_b), clr=wave(clr))
-    table = simulate(deck(waves, 9.6e-9, cal=1), folder, "calibration")
-    first_pair = outputs(table, 5.5e-9)
-    after_arm = outputs(table, 9.5e-9)
-    return first_pair, after_arm
+def normal(folder, errors, highs, max_step=0.5e-12, name="normal"):
+    """Normal-mode conversions, one error a reference cycle. The reference is high for the given time, the outputs are
+    read after the capture at its falling edge and again just after the next rising edge."""
+    rise, moment = [], 0.6e-9
+    for high in highs:
+        rise.append(moment)
+        moment += high + REARM + 0.1e-9
+    a = [0.2e-9] + [edge for start, high in zip(rise, highs) for edge in (start, start + high)]
+    b = [edge for start, error in zip(rise, errors) for edge in (start + error, start + error + 0.25e-9)]
+    stop = rise[-1] + highs[-1] + 0.35e-9
+    table = simulate(deck(dict(a=wave(a, 1), b=wave(b)), stop, max_step), folder, name)
+
+    results = []
+    for index, (start, high) in enumerate(zip(rise, highs)):
+        edge_a = first(table, "a", True, start - 0.1e-9, start + 0.1e-9)
+        edge_b = first(table, "b", True, start - 0.2e-9, start + 0.2e-9)
+        fall = first(table, "a", False, start + high - 0.1e-9, start + high + 0.1e-9)
+        finished = crossings(table, "xtdc.finished", True, max(edge_a, edge_b), fall)
+        captured = outputs(table, fall + 0.3e-9)
+        held = True
+        if index + 1 < len(rise):
+            later = outputs(table, first(table, "a", True, fall + 0.2e-9, fall + 1e-9) + 50e-12)
+            held = later[:3] == captured[:3]
+        results.append(dict(error=edge_b - edge_a, code=captured[:3], rail=captured[3], held=held,
+                            conversion=finished[0] - min(edge_a, edge_b) if len(finished) else np.inf))
+    return results
 
 
-def overflow(folder):
-    """Calibration mode with a 200 ps pair and the step collapsed to about 1.5 ps by extra load on the fast ring,
-    so the lap counter wraps before the fast edge catches up."""
-    a = [1.9e-9 + index * PERIOD / 2 for index in range(9)]
-    waves = dict(a=wave(a, 1), cal_a=wave([0.5e-9]), cal_b=wave([0.7e-9]), clr=wave([0.1e-9, 0.3e-9]))
-    table = simulate(deck(waves, a[-1] + 0.4e-9, cal=1, alter=f"alter c.xtdc.cf1 = {1.351e-15 * scale():.4e}"),
-                     folder, "overflow")
-    captures = [outputs(table, moment + 0.3e-9) for moment in a[::2]]
-    wrapped = crossings(table, "xtdc.overflow_n", False, 0.7e-9)
-    stopped = crossings(table, "xtdc.stop", True, 0.7e-9)
-    slow, fast = periods(table, 0.5e-9, a[-1])
-    return captures, wrapped, stopped, slow - fast
+def calibration(folder, intervals, step_s, fast_s, max_step=0.5e-12, collapse=None, name="calibration"):
+    """Calibration-mode conversions of cal_a to cal_b intervals, each armed by clr and read from the outputs, which
+    follow the counter, just before the next clr. An interval given as (interval, arm) first gets a pair whose clr
+    ends `arm` after its cal_a edge, and the pair after it is the one measured. Returns the table, the start of each
+    measured pair and its outputs."""
+    cal_a, cal_b, clr, reads, starts = [], [], [0.1e-9, 0.3e-9], [], []
+    moment = 0.7e-9
+    for item in intervals:
+        interval, arm = item if isinstance(item, tuple) else (item, None)
+        laps = interval / step_s if collapse is None else 172
+        length = (laps + 6) * fast_s * (1.3 if collapse is not None else 1.0) + 0.3e-9
+        if arm is not None:
+            clr += [moment - 0.2e-9, moment + arm]
+            cal_a += [moment, moment + 0.2e-9]
+            cal_b += [moment + interval, moment + interval + 0.2e-9]
+            moment += 0.6e-9
+        else:
+            clr += [moment - 0.35e-9, moment - 0.2e-9]
+        cal_a += [moment, moment + 0.2e-9]
+        cal_b += [moment + interval, moment + interval + 0.2e-9]
+        starts.append(moment)
+        reads.append(moment + interval + length)
+        moment += interval + length + 0.4e-9
+    reference = [0.2e-9] + list(np.arange(0.6e-9, moment, 2e-9))
+    waves = dict(a=wave(reference, 1), cal_a=wave(cal_a), cal_b=wave(cal_b), clr=wave(clr))
+    alter = "" if collapse is None else f"alter c.xtdc.cf1 = {collapse * scale():.4e}"
+    table = simulate(deck(waves, moment, max_step, alter=alter, cal=1), folder, name)
+    return table, starts, [outputs(table, read) for read in reads]
 
 
-def main():
-    began = time.time()
-    folder = ng.workdir("tdc")
-    results = normal(folder)
+def catches(table, start, end):
+    """Fast laps between the first two catches after the first decision of a conversion."""
+    counting = first(table, "xtdc.counting", True, start, end)
+    rises = crossings(table, "xtdc.before", True, counting, end)
+    if len(rises) < 2:
+        raise ng.SimulationError("fewer than two catches in the calibration conversion")
+    laps = crossings(table, "xtdc.fast1", True, rises[0], rises[1])
+    return len(laps)
 
-    slow = np.mean([result["slow"] for result in results])
-    fast = np.mean([result["fast"] for result in results])
-    errors = np.array([abs(result["error"]) for result in results])
-    laps = np.array([result["code"][0] for result in results])
-    figures = dict(step_ps=(slow - fast) * 1e12, step_fit_ps=np.polyfit(laps, errors, 1)[0] * 1e12,
-                   t1_ps=slow * 1e12, t2_ps=fast * 1e12, t1_over_step=slow / (slow - fast))
+
+def t1_over_step(folder):
+    """Laps between the two catches of a calibration conversion with one slow edge passed before the fast release."""
+    slow, fast, step_s = step(folder, 0.5e-12)
+    table, starts, _ = calibration(folder, [slow + step_s / 2], step_s, fast, name="t1")
+    return catches(table, starts[0], table["time"][-1])
+
+
+def transfer(folder, max_step=0.5e-12):
+    """Signed codes from -5 to +5 steps in quarter steps, against the measured time errors."""
+    slow, fast, step_s = step(folder, max_step)
+    errors = np.arange(-20, 21) * step_s / 4
+    results = normal(folder, errors, [0.35e-9 + 9 * fast] * len(errors), max_step, "transfer")
+    codes = []
     for result in results:
         laps, sign, done = result["code"]
         if not done:
-            raise ng.SimulationError(f"conversion of {result['error'] * 1e12:.1f} ps did not finish")
-        if sign != (result["error"] > 0):
-            raise ng.SimulationError(f"conversion of {result['error'] * 1e12:.1f} ps has sign {sign}")
-        label = ("p" if result["nominal"] > 0 else "m") + f"{abs(result['nominal']) * 1e12:.0f}"
-        figures[f"code_{label}"] = laps if sign else -laps
-    figures["conversion_max_ns"] = max(result["conversion"] for result in results) * 1e9
+            raise ng.SimulationError(f"conversion of {result['error'] * 1e12:.2f} ps did not finish")
+        codes.append(laps if sign else -laps)
+    return np.array([result["error"] for result in results]), np.array(codes)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def plot(path, errors, codes, step_s):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    ideal = np.linspace(errors.min(), errors.max(), 801)
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    axes.step(ideal / step_s, np.sign(ideal) * np.ceil(np.abs(ideal) / step_s), where="mid", color="0.7",
+              label="ideal, one step a code")
+    axes.plot(errors / step_s, codes, "o", markersize=3.5, label="schematic, quarter steps")
+    axes.set_xlabel(f"time error in steps of {step_s * 1e12:.2f} ps")
+    axes.set_ylabel("signed code (laps)")
+    axes.set_title(f"TDC transfer near zero, {ng.corner()}")
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main(plot_path=None):
+    folder = ng.workdir("tdc")
+    figures = {}
+    slow, fast, step_ring = step(folder, 0.5e-12)
+    figures["t1_ps"] = slow * 1e12
+    figures["t2_ps"] = fast * 1e12
+    figures["step_ring_ps"] = step_ring * 1e12
+    failures = []
+
+    # transfer curve near zero
+    errors = np.arange(-20, 21) * step_ring / 4
+    near = normal(folder, errors, [0.2e-9 + 8 * fast] * len(errors), CONVERSION_STEP, "transfer")
+
+    # fit points out to 16 codes a side, and the 60 ps conversions
+    far = [sign * (codes + 0.5) * step_ring for codes in (8, 12, 16) for sign in (1, -1)] + [60e-12, -60e-12]
+    highs = [0.35e-9 + (abs(error) / step_ring + 4) * fast for error in far]
+    highs[-2:] = [max(2.0e-9, highs[-2]), max(2.0e-9, highs[-1])]
+    wide = normal(folder, far, highs, CONVERSION_STEP, "fit")
+
+    results = near + wide
+    for result in results:
+        if not result["code"][2]:
+            failures.append(f"conversion of {result['error'] * 1e12:.2f} ps did not finish")
+    measured = np.array([result["error"] for result in results])
+    signed = np.array([result["code"][0] * (1 if result["code"][1] else -1) for result in results])
+    figures["step_ps"] = measure.vernier_step(measured, signed) * 1e12
+    figures["fit_codes_a_side"] = min(signed.max(), -signed.min())
+    widths = measure.bin_widths(measured[:len(near)], signed[:len(near)], step_ring / 4)
+    figures["bin_error_max_steps"] = measure.worst_bin_error(widths, step_ring)
+    for code in (-1, 1):
+        figures[f"bin_{'p' if code > 0 else 'm'}1_steps"] = widths.get(code, 0.0) / step_ring
+    figures["conversion_max_ns"] = max(result["conversion"] for result in wide[-2:]) * 1e9
+    figures["code_p60"] = signed[-2]
+    figures["code_m60"] = signed[-1]
+    sign_errors = sum(1 for error, code in zip(measured, signed) if abs(error) > 0.5e-12 and np.sign(error) != np.sign(code))
+    figures["sign_errors"] = sign_errors
+    figures["rail_distance_max_mv"] = max(result["rail"] for result in results) * 1e3
+    if plot_path:
+        plot(plot_path, measured[:len(near)], signed[:len(near)], step_ring)
     figures["held_across_ref"] = int(all(result["held"] for result in results))
 
-    first_pair, after_arm = calibration(folder)
-    figures["cal_laps_167"] = first_pair[0]
-    figures["cal_done_167"] = first_pair[2]
-    figures["cal_armed_between_laps"] = after_arm[0]
-    figures["cal_armed_between_sign"] = after_arm[1]
-    figures["cal_armed_between_done"] = after_arm[2]
+    # calibration: one DCO period at 6 GHz and at the corner's start code, T1 +- step/2, arm between q1 and q2
+    intervals = [1 / 6.0e9, START_PERIODS[ng.corner()], slow - step_ring / 2, slow + step_ring / 2, (1 / 6.0e9, 0.08e-9)]
+    table, starts, reads = calibration(folder, intervals, step_ring, fast, CONVERSION_STEP)
+    names = ["cal_6ghz", "cal_start", "cal_t1_minus", "cal_t1_plus", "cal_armed_between"]
+    for name, item, (laps, sign, done, rail) in zip(names, intervals, reads):
+        expected = (item[0] if isinstance(item, tuple) else item) / step_ring
+        figures[f"{name}_laps"] = laps
+        figures[f"{name}_expected"] = expected
+        figures[f"{name}_done"] = done
+        if not done or abs(laps - expected) > 2:
+            failures.append(f"{name}: {laps} laps with done {done}, expected {expected:.1f}")
+        figures["rail_distance_max_mv"] = max(figures["rail_distance_max_mv"], rail * 1e3)
+    figures["t1_over_step"] = catches(table, starts[3], starts[4])
 
-    for trim in (0, 7):
-        figures[f"step_trim{trim}_ps"] = step(folder, 0.5e-12, trim)[2] * 1e12
-    captures, wrapped, stopped, collapsed = overflow(folder)
-    figures["overflow_step_ps"] = collapsed * 1e12
-    figures["overflow_done"] = max(done for _, _, done in captures)
-    figures["overflow_wrapped"] = int(len(wrapped) > 0)
-    figures["overflow_stopped"] = int(len(stopped) > 0)
-    figures["run_s"] = time.time() - began
+    # collapsed step: extra load on fast1 brings the step near 1.2 ps, so 200 ps needs more than 160 laps
+    loaded = float(re.search(r"Cf1 fast1 vss \{([0-9.]+)f\*cscale\}", ng.netlist(["tdc"])).group(1)) * 1e-15
+    table, starts, reads = calibration(folder, [200e-12], step_ring, fast, CONVERSION_STEP, loaded + COLLAPSE,
+                                      "overflow")
+    slow_collapsed, fast_collapsed = periods(table, starts[0], table["time"][-1])
+    figures["overflow_step_ps"] = (slow_collapsed - fast_collapsed) * 1e12
+    figures["overflow_laps_needed"] = 200e-12 / (slow_collapsed - fast_collapsed)
+    figures["overflow_done"] = reads[0][2]
+    figures["overflow_flag"] = int(len(crossings(table, "xtdc.lap_overflow", True, starts[0])) > 0)
+    if figures["overflow_laps_needed"] < 160 or reads[0][2] or not figures["overflow_flag"]:
+        failures.append("the collapsed-step conversion did not end in an overflow")
+
+    for name, low, high in (("step_ps", 2.0, 7.0), ("conversion_max_ns", 0, 2.0)):
+        if not low <= figures[name] <= high:
+            failures.append(f"{name} = {figures[name]:.3g}")
+    if figures["fit_codes_a_side"] < 15:
+        failures.append("the step fit spans fewer than 15 codes a side")
+    if figures["bin_error_max_steps"] > 0.5:
+        failures.append("a bin within 5 steps of zero is off by more than half a step")
+    if figures["rail_distance_max_mv"] > 0.1 * ng.vdd() * 1e3:
+        failures.append("a captured output sits more than 10% of the supply from its rail")
+    if not figures["held_across_ref"]:
+        failures.append("an output moved across the rising reference edge")
+    if sign_errors:
+        failures.append(f"{sign_errors} codes of the wrong sign")
+    if not 18 <= figures["t1_over_step"] <= 27:
+        failures.append(f"T1 over the step is {figures['t1_over_step']}")
+
+    figures["cpu_minutes"] = cpu_seconds() / 60
     ng.report(**figures)
+    if failures:
+        raise ng.SimulationError("; ".join(failures))
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plot", help="write the transfer curve near zero to this PNG")
     try:
-        main()
-    except ng.SimulationError as error:
+        main(parser.parse_args().plot)
+    except (ng.SimulationError, ValueError) as error:
         print(f"tdc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

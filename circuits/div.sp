@@ -95,9 +95,12 @@ Nmn6 q y out vss nmos_rvt l=20n nfin=1 ; 1 fin, slowest cell
 Nmn7 out clk vss vss nmos_rvt l=20n nfin=1 ; 1 fin, slowest cell
 .ends div_flop
 
-.subckt div_code load code hold hold_b vdd vss
+.subckt div_code load load_b code hold hold_b vdd vss
 * a code bit is loaded while load is high and held by a weak keeper otherwise
-Nmn1 hold load code vss nmos_lvt l=20n nfin=2 ; lvt, 2 fins, overdrives the keeper when passing a one
+* a full transmission gate passes both levels in a few ps. an nmos alone was slow to pass a one against
+* the keeper, so a change near the end of the window could load the zeros of the new ratio and not the ones.
+Nmn1 hold load code vss nmos_lvt l=20n nfin=2 ; lvt, 2 fins, overdrives the keeper
+Nmp0 hold load_b code vdd pmos_lvt l=20n nfin=2 ; lvt, 2 fins, overdrives the keeper
 Nmp1 hold_b hold vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin, drives two gates
 Nmn2 hold_b hold vss vss nmos_rvt l=20n nfin=1 ; 1 fin, drives two gates
 Nmp2 hold hold_b vdd vdd pmos_rvt l=60n nfin=1 ; long channel, weak keeper
@@ -110,11 +113,14 @@ Cw_hold_b hold_b vss {0.15f*cscale}
 
 * n4 is left open because every ratio from 20 to 30 has it set, and the four cells give 16 + n[3:0]
 
-* code bits, reloaded once a cycle while mod3 is high
-xcode0 mod3 n0 p0 p0_b vdd vss div_code
-xcode1 mod3 n1 p1 p1_b vdd vss div_code
-xcode2 mod3 n2 p2 p2_b vdd vss div_code
-xcode3 mod3 n3 p3 p3_b vdd vss div_code
+* code bits, reloaded once a cycle while state3 is high
+* every cell reads its bit within a few ck cycles of the div edge, outside that window, so the four bits
+* move together between two reads and a new ratio never mixes with the old one. mod3 was the first
+* choice, but it is high while cells 2 and 3 read their bits.
+xcode0 state3 state3_b n0 p0 p0_b vdd vss div_code
+xcode1 state3 state3_b n1 p1 p1_b vdd vss div_code
+xcode2 state3 state3_b n2 p2 p2_b vdd vss div_code
+xcode3 state3 state3_b n3 p3 p3_b vdd vss div_code
 
 * cell 0 on ck
 xstate0 ck state0_b mod0_b p0_b state0_b vdd vss div_flop_oai fins=2
@@ -145,8 +151,8 @@ Cw_mod2_b mod2_b vss {0.15f*cscale}
 
 * cell 3, last in the chain, so its modulus input is always high
 xstate3 state2 state3 mod3 p3 state3 vdd vss div_flop_aoi fins=1
-Nmp4 state3_b state3 vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin, one flop input
-Nmn4 state3_b state3 vss vss nmos_rvt l=20n nfin=1 ; 1 fin, one flop input
+Nmp4 state3_b state3 vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin, a flop input and the code gates, not timed
+Nmn4 state3_b state3 vss vss nmos_rvt l=20n nfin=1 ; 1 fin, a flop input and the code gates, not timed
 Cw_state3 state3 vss {0.15f*cscale}
 Cw_state3_b state3_b vss {0.15f*cscale}
 xmod3 state2 state3_b mod3 vdd vss div_flop

@@ -14,8 +14,10 @@ def lock_cycle(laps, counts, n, limit=2):
         raise ValueError(f"{laps.size} lap values for {counts.size} counts")
     if not (np.all(np.isfinite(laps)) and np.all(np.isfinite(counts))):
         raise ValueError("laps or counts contain NaN or infinity")
-    if limit < 0:
-        raise ValueError("limit must not be negative")
+    if not np.isfinite(limit) or limit < 0:
+        raise ValueError(f"limit {limit} must be finite and not negative")
+    if not np.isfinite(n) or n != int(n) or n < 1:
+        raise ValueError(f"divide ratio {n} is not a positive integer")
 
     good = (counts == n) & (np.abs(laps) <= limit)
     bad = np.flatnonzero(~good)
@@ -24,3 +26,26 @@ def lock_cycle(laps, counts, n, limit=2):
     if bad[-1] == laps.size - 1:
         return laps.size + 1
     return int(bad[-1] + 1)
+
+
+def quarter_time(errors):
+    """Reference cycles, not a whole number, until the true phase error first falls within a quarter of
+    its initial value. errors[k] is the error at the k-th reference edge after the step. The error moves
+    linearly between edges, because the frequency is held for a whole period, so the crossing is
+    interpolated on the signed values and a swing through zero counts."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2:
+        raise ValueError("errors must be one-dimensional with at least two cycles")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("errors contain NaN or infinity")
+    threshold = abs(errors[0]) / 4
+    if threshold == 0:
+        raise ValueError("the initial error is zero")
+
+    for k in range(errors.size - 1):
+        before, after = errors[k], errors[k + 1]
+        if before >= threshold > after:
+            return float(k + (before - threshold) / (before - after))
+        if before <= -threshold < after:
+            return float(k + (-threshold - before) / (after - before))
+    raise ValueError("the error never falls within a quarter of its initial value")

@@ -67,3 +67,33 @@ def conversion_time(start_edges, done_edges):
     if np.any(finish[:-1] >= start_edges[1:]):
         raise ValueError("a conversion was still running at the next start")
     return finish - start_edges
+
+
+def bin_widths(errors, codes, spacing):
+    """Width of each code's bin, from codes taken at evenly spaced time errors. The first and last codes of the
+    sweep are cut by its ends and are left out. Codes must not fall as the error rises."""
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if errors.ndim != 1 or codes.shape != errors.shape:
+        raise ValueError("errors and codes must be one-dimensional and of one length")
+    if errors.size < 3 or not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
+        raise ValueError("too few points, or NaN or infinity in the sweep")
+    if not np.isfinite(spacing) or spacing <= 0:
+        raise ValueError("the spacing must be positive")
+    if np.any(np.abs(np.diff(errors) - spacing) > 0.25 * spacing):
+        raise ValueError("errors are not evenly spaced at the given spacing")
+    if np.any(codes != np.round(codes)):
+        raise ValueError("codes must be whole numbers")
+    if np.any(np.diff(codes) < 0):
+        raise ValueError("the codes fall as the error rises")
+    inner = [code for code in np.unique(codes) if code not in (codes[0], codes[-1])]
+    return {int(code): float(np.count_nonzero(codes == code) * spacing) for code in inner}
+
+
+def worst_bin_error(widths, step):
+    """Largest departure of a bin width from the step, in steps."""
+    if not widths:
+        raise ValueError("no bins")
+    if not np.isfinite(step) or step <= 0:
+        raise ValueError("the step must be positive")
+    return max(abs(width - step) / step for width in widths.values())

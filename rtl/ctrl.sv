@@ -1,17 +1,19 @@
 module ctrl #(
-    parameter logic        INIT_ENABLE = 1'b1,
-    parameter logic        INIT_HOLD   = 1'b0,
-    parameter logic        INIT_PRESET = 1'b1,
-    parameter logic [4:0]  INIT_N      = 5'd24,
-    parameter logic [15:0] INIT_GAIN_P = 16'd299,
-    parameter logic [7:0]  INIT_FINE   = 8'd128,
-    parameter logic [5:0]  INIT_COARSE = 6'd32,
-    parameter logic [2:0]  INIT_TRIM   = 3'd4,
-    parameter logic [15:0] INIT_S      = 16'd890,
-    parameter logic [15:0] INIT_KF     = 16'd1500,
-    parameter logic [15:0] INIT_R      = 16'd160,
-    parameter logic [15:0] INIT_GAIN_I = 16'd100,
-    parameter logic [7:0]  INIT_ACQ    = 8'd64
+    parameter logic        INIT_ENABLE  = 1'b1,
+    parameter logic        INIT_HOLD    = 1'b0,
+    parameter logic        INIT_PRESET  = 1'b1,
+    parameter logic [4:0]  INIT_N       = 5'd24,
+    parameter logic [15:0] INIT_GAIN_P  = 16'd299,
+    parameter logic [7:0]  INIT_FINE    = 8'd128,
+    parameter logic [6:0]  INIT_COARSE  = 7'd64,
+    parameter logic [2:0]  INIT_TRIM    = 3'd4,
+    parameter logic [15:0] INIT_S       = 16'd890,
+    parameter logic [15:0] INIT_KF      = 16'd1500,
+    parameter logic [15:0] INIT_R       = 16'd160,
+    parameter logic [15:0] INIT_GAIN_I  = 16'd100,
+    parameter logic [7:0]  INIT_ACQ     = 8'd64,
+    parameter logic [6:0]  START_COARSE = 7'd90,
+    parameter logic [6:0]  TRIM_LAPS    = 7'd44
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -29,7 +31,7 @@ module ctrl #(
     input  logic [10:0] fcnt,
 
     output logic        dco_en,
-    output logic [5:0]  coarse,
+    output logic [6:0]  coarse,
     output logic [7:0]  fine,
     output logic [4:0]  n,
     output logic        tdc_cal,
@@ -50,26 +52,59 @@ module ctrl #(
     logic [15:0] gain_p;
     logic [15:0] gain_i;
     logic [7:0]  preset_fine;
-    logic [5:0]  preset_coarse;
+    logic [6:0]  preset_coarse;
+    logic [2:0]  trim;
     logic [15:0] norm_s;
     logic [15:0] norm_kf;
     logic [15:0] norm_r;
     logic [7:0]  acq_length;
 
-    logic [3:0]  state;
-    logic        follow_preset;
-    logic        tracking;
-    logic        acquire;
-    logic        lock_lost;
+    logic [6:0]  laps;
+    logic        done;
 
-    logic [20:0] scale;
+    logic [3:0]  state;
+    logic        lock_lost;
+    logic        run;
+    logic        load;
+    logic [7:0]  load_code;
+    logic signed [9:0] offset;
+    logic        acquire;
+
+    logic        request_s;
+    logic [10:0] laps_sum;
+    logic [13:0] cycles_sum;
+    logic [7:0]  windows_sum;
+    logic        request_kf;
+    logic        request_r;
+    logic [10:0] fine_counts;
+    logic [10:0] band_counts;
+    logic        band_span;
+    logic [10:0] start_counts;
+    logic        norm_write_fine;
+    logic        write_trim;
+    logic [2:0]  trim_value;
+    logic        seq_write_r;
+    logic [15:0] seq_r_value;
+
+    logic        norm_write_s;
+    logic        norm_write_kf;
+    logic        norm_write_r;
+    logic [15:0] norm_result;
     logic        norm_ready;
+    logic [20:0] scale;
     logic [31:0] kp;
     logic [31:0] ki;
 
+    logic signed [8:0] error_now;
     logic signed [8:0] error_half;
+    logic        negative;
+    logic [7:0]  magnitude;
+    logic [7:0]  magnitude_kick;
+    logic [7:0]  kick;
     logic [13:0] fine_value;
     logic [31:0] integral;
+    logic        at_bottom;
+    logic        at_top;
     logic [7:0]  sdm_code;
 
     ctrl_reset_sync reset_sync (
@@ -77,6 +112,32 @@ module ctrl #(
         .rst_n      (rst_n),
         .rst_sync_n (rst_sync_n)
     );
+
+    // the tdc holds its result from ref fall, so it is taken here on the rise and used a cycle later
+    ctrl_tdc_error tdc_error (
+        .laps       (tdc_laps),
+        .sign       (tdc_sign),
+        .done       (tdc_done),
+        .error_half (error_now)
+    );
+
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            laps       <= 7'd1;
+            done       <= 1'b0;
+            error_half <= -9'sd253;
+            negative   <= 1'b1;
+            magnitude  <= 8'd253;
+            magnitude_kick <= 8'd253;
+        end else begin
+            laps       <= tdc_laps;
+            done       <= tdc_done;
+            error_half <= error_now;
+            negative   <= error_now[8];
+            magnitude  <= !tdc_done ? 8'd253 : (tdc_laps == 7'd0) ? 8'd1 : {tdc_laps - 7'd1, 1'b1};
+            magnitude_kick <= !tdc_done ? kick : (tdc_laps == 7'd0) ? 8'd1 : {tdc_laps - 7'd1, 1'b1};
+        end
+    end
 
     ctrl_regs #(
         .INIT_ENABLE (INIT_ENABLE),
@@ -107,6 +168,12 @@ module ctrl #(
         .state         (state),
         .coarse        (coarse),
         .fine          (fine),
+        .write_s       (norm_write_s),
+        .write_kf      (norm_write_kf),
+        .write_r       (norm_write_r || seq_write_r),
+        .norm_value    (seq_write_r ? seq_r_value : norm_result),
+        .write_trim    (write_trim),
+        .trim_value    (trim_value),
         .enable        (enable),
         .hold          (hold),
         .relock        (relock),
@@ -115,7 +182,7 @@ module ctrl #(
         .gain_p        (gain_p),
         .preset_fine   (preset_fine),
         .preset_coarse (preset_coarse),
-        .trim          (tdc_trim),
+        .trim          (trim),
         .norm_s        (norm_s),
         .norm_kf       (norm_kf),
         .norm_r        (norm_r),
@@ -123,90 +190,127 @@ module ctrl #(
         .acq_length    (acq_length)
     );
 
-    ctrl_seq seq (
+    ctrl_seq #(
+        .START_COARSE (START_COARSE),
+        .TRIM_LAPS    (TRIM_LAPS)
+    ) seq (
         .clk           (clk),
         .rst_n         (rst_sync_n),
         .enable        (enable),
         .hold          (hold),
         .relock        (relock),
         .preset_start  (preset_start),
-        .norm_ready    (norm_ready),
+        .n             (n),
+        .preset_coarse (preset_coarse),
+        .preset_fine   (preset_fine),
+        .trim          (trim),
+        .norm_r        (norm_r),
         .acq_length    (acq_length),
-        .tdc_laps      (tdc_laps),
-        .tdc_done      (tdc_done),
-        .fine          (fine),
+        .laps          (laps),
+        .done          (done),
+        .fcnt          (fcnt),
+        .norm_ready    (norm_ready),
+        .norm_write_s  (norm_write_s),
+        .norm_write_fine (norm_write_fine),
+        .norm_result   (norm_result),
+        .integral      (integral),
+        .at_bottom     (at_bottom),
+        .at_top        (at_top),
+        .sdm_code      (sdm_code),
         .state         (state),
         .dco_en        (dco_en),
-        .follow_preset (follow_preset),
-        .tracking      (tracking),
-        .acquire       (acquire),
+        .coarse        (coarse),
+        .fine          (fine),
+        .tdc_cal       (tdc_cal),
+        .tdc_clr       (tdc_clr),
+        .tdc_trim      (tdc_trim),
+        .fcnt_en       (fcnt_en),
+        .fcnt_clr      (fcnt_clr),
         .lock          (lock),
-        .lock_lost     (lock_lost)
+        .lock_lost     (lock_lost),
+        .cal_fail      (cal_fail),
+        .run           (run),
+        .load          (load),
+        .load_code     (load_code),
+        .offset        (offset),
+        .acquire       (acquire),
+        .request_s     (request_s),
+        .laps_sum      (laps_sum),
+        .cycles_sum    (cycles_sum),
+        .windows_sum   (windows_sum),
+        .request_kf    (request_kf),
+        .request_r     (request_r),
+        .fine_counts   (fine_counts),
+        .band_counts   (band_counts),
+        .band_span     (band_span),
+        .start_counts  (start_counts),
+        .write_trim    (write_trim),
+        .trim_value    (trim_value),
+        .write_r       (seq_write_r),
+        .r_value       (seq_r_value)
     );
 
-    ctrl_norm norm (
-        .clk     (clk),
-        .rst_n   (rst_sync_n),
-        .n       (n),
-        .norm_s  (norm_s),
-        .norm_kf (norm_kf),
-        .gain_p  (gain_p),
-        .gain_i  (gain_i),
-        .scale   (scale),
-        .ready   (norm_ready),
-        .kp      (kp),
-        .ki      (ki)
-    );
-
-    // the tdc outputs change at ref fall, so this path to the code flops has half a period
-    ctrl_tdc_error tdc_error (
-        .laps       (tdc_laps),
-        .sign       (tdc_sign),
-        .done       (tdc_done),
-        .error_half (error_half)
+    ctrl_norm #(
+        .INIT_N      (INIT_N),
+        .INIT_S      (INIT_S),
+        .INIT_KF     (INIT_KF),
+        .INIT_GAIN_P (INIT_GAIN_P),
+        .INIT_GAIN_I (INIT_GAIN_I)
+    ) norm (
+        .clk         (clk),
+        .rst_n       (rst_sync_n),
+        .n           (n),
+        .norm_s      (norm_s),
+        .norm_kf     (norm_kf),
+        .gain_p      (gain_p),
+        .gain_i      (gain_i),
+        .request_s   (request_s),
+        .laps_sum    (laps_sum),
+        .cycles_sum  (cycles_sum),
+        .windows_sum (windows_sum),
+        .request_kf  (request_kf),
+        .request_r   (request_r),
+        .fine_counts (fine_counts),
+        .band_counts (band_counts),
+        .band_span   (band_span),
+        .start_counts (start_counts),
+        .write_s     (norm_write_s),
+        .write_kf    (norm_write_kf),
+        .write_r     (norm_write_r),
+        .write_fine  (norm_write_fine),
+        .result      (norm_result),
+        .ready       (norm_ready),
+        .scale       (scale),
+        .kp          (kp),
+        .ki          (ki),
+        .kick        (kick)
     );
 
     ctrl_pi pi (
         .clk        (clk),
         .rst_n      (rst_sync_n),
-        .run        (tracking),
-        .load       (follow_preset),
+        .run        (run),
+        .load       (load),
         .acquire    (acquire),
-        .load_code  (preset_fine),
+        .load_code  (load_code),
+        .offset     (offset),
         .kp         (kp),
         .ki         (ki),
-        .error_half (error_half),
+        .negative   (negative),
+        .magnitude  (magnitude),
+        .magnitude_kick (magnitude_kick),
         .value      (fine_value),
-        .integral   (integral)
+        .integral   (integral),
+        .at_bottom  (at_bottom),
+        .at_top     (at_top)
     );
 
     ctrl_sdm sdm (
         .clk   (clk),
         .rst_n (rst_sync_n),
-        .step  (tracking),
+        .step  (run),
         .value (fine_value),
         .code  (sdm_code)
     );
-
-    // dco codes
-    always_ff @(posedge clk or negedge rst_sync_n) begin
-        if (!rst_sync_n) begin
-            coarse <= INIT_COARSE;
-            fine   <= INIT_FINE;
-        end else if (follow_preset) begin
-            coarse <= preset_coarse;
-            fine   <= preset_fine;
-        end else if (tracking) begin
-            fine   <= sdm_code;
-        end
-    end
-
-    // calibration, band search and the frequency counter are not built yet
-    assign tdc_cal  = 1'b0;
-    assign tdc_clr  = 1'b0;
-    assign fcnt_en  = 1'b0;
-    // the idle counter is held cleared, because its count nodes are otherwise held only by charge
-    assign fcnt_clr = 1'b1;
-    assign cal_fail = 1'b0;
 
 endmodule

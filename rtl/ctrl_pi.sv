@@ -5,51 +5,52 @@ module ctrl_pi (
     input  logic               load,
     input  logic               acquire,
     input  logic [7:0]         load_code,
+    input  logic signed [9:0]  offset,
     input  logic [31:0]        kp,
     input  logic [31:0]        ki,
-    input  logic signed [8:0]  error_half,
+    input  logic               negative,
+    input  logic [7:0]         magnitude,
+    input  logic [7:0]         magnitude_kick,
     output logic [13:0]        value,
-    output logic [31:0]        integral
+    output logic [31:0]        integral,
+    output logic               at_bottom,
+    output logic               at_top
 );
 
     localparam int WIDTH = 46;
     localparam logic signed [WIDTH-1:0] INTEGRAL_MAX = WIDTH'(255) <<< 24;
     localparam logic signed [WIDTH-1:0] VALUE_MAX    = (WIDTH'(256) <<< 24) - 1;
 
-    logic                    negative;
-    logic [7:0]              magnitude;
-    logic [39:0]             kp_product;
-    logic [39:0]             ki_product;
+    logic [32:0]             kp_gear;
+    logic [33:0]             ki_gear;
+    logic [40:0]             kp_product;
+    logic [41:0]             ki_product;
+    logic [WIDTH-1:0]        flip;
     logic signed [WIDTH-1:0] proportional;
     logic signed [WIDTH-1:0] increment;
     logic signed [WIDTH-1:0] integral_sum;
     logic signed [WIDTH-1:0] integral_next;
     logic signed [WIDTH-1:0] value_sum;
     logic signed [WIDTH-1:0] value_full;
+    logic signed [WIDTH-1:0] move;
 
-    // unsigned products on the magnitude keep the multipliers narrow
-    assign negative   = error_half[8];
-    assign magnitude  = negative ? 8'(-error_half) : error_half[7:0];
-    assign kp_product = kp * magnitude;
-    assign ki_product = ki * magnitude;
+    // the gear is chosen ahead of the products, and the sign goes into the adders as an inversion and a
+    // carry, to keep the path from the registered error to the code short
+    assign kp_gear    = acquire ? {kp, 1'b0} : {1'b0, kp};
+    assign ki_gear    = acquire ? {ki, 2'b00} : {2'b00, ki};
+    assign kp_product = kp_gear * magnitude_kick;
+    assign ki_product = ki_gear * magnitude;
+    assign flip       = {WIDTH{negative}};
 
-    // doubled and quadrupled in the acquisition gear
-    always_comb begin
-        proportional = $signed(WIDTH'(kp_product));
-        increment    = $signed(WIDTH'(ki_product));
-        if (acquire) begin
-            proportional = proportional <<< 1;
-            increment    = increment <<< 2;
-        end
-        if (negative) begin
-            proportional = -proportional;
-            increment    = -increment;
-        end
-    end
+    assign proportional = $signed(WIDTH'(kp_product) ^ flip);
+    assign increment    = $signed(WIDTH'(ki_product) ^ flip);
+
+    // a coarse move's offset in whole LSBs
+    assign move = $signed({{(WIDTH-34){offset[9]}}, offset, 24'd0});
 
     // integrator and fine value, both saturating
     always_comb begin
-        integral_sum = $signed({14'd0, integral}) + increment;
+        integral_sum = $signed({14'd0, integral}) + increment + move + $signed(WIDTH'(negative));
         if (integral_sum < 0)
             integral_next = '0;
         else if (integral_sum > INTEGRAL_MAX)
@@ -57,7 +58,9 @@ module ctrl_pi (
         else
             integral_next = integral_sum;
 
-        value_sum = integral_next + proportional;
+        // the fine value is taken from the unsaturated sum, so it differs from the saturated integrator plus
+        // the proportional term only while the integrator is clipped at 0 or 255
+        value_sum = $signed({14'd0, integral}) + increment + proportional + move + $signed(WIDTH'({negative, 1'b0}));
         if (value_sum < 0)
             value_full = '0;
         else if (value_sum > VALUE_MAX)
@@ -66,7 +69,9 @@ module ctrl_pi (
             value_full = value_sum;
     end
 
-    assign value = value_full[31:18];
+    assign value     = value_full[31:18];
+    assign at_bottom = integral == 32'd0;
+    assign at_top    = integral == 32'(INTEGRAL_MAX);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)

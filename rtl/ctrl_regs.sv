@@ -5,7 +5,7 @@ module ctrl_regs #(
     parameter logic [4:0]  INIT_N      = 5'd24,
     parameter logic [15:0] INIT_GAIN_P = 16'd299,
     parameter logic [7:0]  INIT_FINE   = 8'd128,
-    parameter logic [5:0]  INIT_COARSE = 6'd32,
+    parameter logic [6:0]  INIT_COARSE = 7'd64,
     parameter logic [2:0]  INIT_TRIM   = 3'd4,
     parameter logic [15:0] INIT_S      = 16'd890,
     parameter logic [15:0] INIT_KF     = 16'd1500,
@@ -27,8 +27,14 @@ module ctrl_regs #(
     input  logic        lock_lost,
     input  logic        cal_fail,
     input  logic [3:0]  state,
-    input  logic [5:0]  coarse,
+    input  logic [6:0]  coarse,
     input  logic [7:0]  fine,
+    input  logic        write_s,
+    input  logic        write_kf,
+    input  logic        write_r,
+    input  logic [15:0] norm_value,
+    input  logic        write_trim,
+    input  logic [2:0]  trim_value,
 
     output logic        enable,
     output logic        hold,
@@ -37,7 +43,7 @@ module ctrl_regs #(
     output logic [4:0]  n,
     output logic [15:0] gain_p,
     output logic [7:0]  preset_fine,
-    output logic [5:0]  preset_coarse,
+    output logic [6:0]  preset_coarse,
     output logic [2:0]  trim,
     output logic [15:0] norm_s,
     output logic [15:0] norm_kf,
@@ -98,7 +104,7 @@ module ctrl_regs #(
                     ADDR_GAIN_P:  gain_p <= pwdata;
                     ADDR_PRESET: begin
                         preset_fine   <= pwdata[7:0];
-                        preset_coarse <= pwdata[13:8];
+                        preset_coarse <= pwdata[14:8];
                     end
                     ADDR_TRIM:    trim <= pwdata[2:0];
                     ADDR_NORM_S:  norm_s <= pwdata;
@@ -109,6 +115,16 @@ module ctrl_regs #(
                     default: ;
                 endcase
             end
+
+            // results of calibration win over a bus write in the same cycle
+            if (write_s)
+                norm_s <= norm_value;
+            if (write_kf)
+                norm_kf <= norm_value;
+            if (write_r)
+                norm_r <= norm_value;
+            if (write_trim)
+                trim <= trim_value;
         end
     end
 
@@ -136,10 +152,10 @@ module ctrl_regs #(
             ADDR_CTRL:    prdata = {12'd0, preset_start, relock, hold, enable};
             ADDR_DIVN:    prdata = {11'd0, n};
             ADDR_GAIN_P:  prdata = gain_p;
-            ADDR_PRESET:  prdata = {2'd0, preset_coarse, preset_fine};
+            ADDR_PRESET:  prdata = {1'b0, preset_coarse, preset_fine};
             ADDR_TRIM:    prdata = {13'd0, trim};
             ADDR_STATUS:  prdata = {8'd0, state, error_flag, cal_fail, lock_lost_flag, lock};
-            ADDR_CODE:    prdata = {2'd0, coarse, fine};
+            ADDR_CODE:    prdata = {1'b0, coarse, fine};
             ADDR_NORM_S:  prdata = norm_s;
             ADDR_NORM_KF: prdata = norm_kf;
             ADDR_NORM_R:  prdata = norm_r;

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.settling import lock_cycle
+from measure.settling import lock_cycle, quarter_time
 
 
 def test_settles_after_the_last_bad_cycle():
@@ -49,3 +49,55 @@ def test_locked_from_the_start_and_never_locked():
 def test_garbled_inputs_raise(laps, counts):
     with pytest.raises(ValueError):
         lock_cycle(laps, counts, 24)
+
+
+@pytest.mark.parametrize("limit", [np.nan, np.inf, -1])
+def test_limit_that_is_not_a_number_raises(limit):
+    with pytest.raises(ValueError):
+        lock_cycle([1, 1], [24, 24], 24, limit=limit)
+
+
+@pytest.mark.parametrize("n", [np.nan, 24.5, 0])
+def test_divide_ratio_that_is_not_a_whole_number_raises(n):
+    with pytest.raises(ValueError):
+        lock_cycle([1, 1], [24, 24], n)
+
+
+def test_quarter_time_of_a_geometric_decay():
+    errors = 20e-12 * 0.5 ** np.arange(8)
+    # 20 ps halves each cycle, so 5 ps is reached at cycle 2 exactly and the crossing is interpolated
+    assert quarter_time(errors) == pytest.approx(2.0, abs=1e-9)
+    errors = 20e-12 * 0.8 ** np.arange(12)
+    expected = 6 + (0.8 ** 6 - 0.25) / (0.8 ** 6 - 0.8 ** 7)
+    assert quarter_time(errors) == pytest.approx(expected, abs=1e-9)
+
+
+def test_quarter_time_of_a_swing_through_zero_in_both_signs():
+    # 6 ps to -3 ps passes 5 ps a ninth of the way along
+    errors = np.array([20, 12, 6, -3, 1, 0.5]) * 1e-12
+    assert quarter_time(errors) == pytest.approx(2 + 1 / 9, abs=1e-9)
+    assert quarter_time(-errors) == pytest.approx(2 + 1 / 9, abs=1e-9)
+
+
+def test_quarter_time_of_an_overshoot_beyond_the_band():
+    # 8 ps to -12 ps passes through the band within the cycle
+    errors = np.array([20, 8, -12, 1]) * 1e-12
+    assert quarter_time(errors) == pytest.approx(1 + 3 / 20, abs=1e-9)
+
+
+def test_quarter_time_of_a_slow_and_a_fast_decay_in_both_orders():
+    slow = 20e-12 * 0.9 ** np.arange(30)
+    fast = 20e-12 * 0.5 ** np.arange(30)
+    assert quarter_time(slow) > 3 * quarter_time(fast)
+    assert quarter_time(fast) < quarter_time(slow) / 3
+
+
+@pytest.mark.parametrize("errors", [
+    [20e-12],
+    [0.0, 1e-12, 0.0],
+    [20e-12, np.nan, 1e-12],
+    [20e-12, 18e-12, 16e-12, 15e-12],
+])
+def test_quarter_time_refuses_garbled_or_unsettled_runs(errors):
+    with pytest.raises(ValueError):
+        quarter_time(errors)

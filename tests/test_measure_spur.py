@@ -29,8 +29,34 @@ def test_window_of_a_fractional_number_of_reference_periods():
     assert reference_spur_dbc(clock(437, 1e-12, phase=0.4), F_REF) == pytest.approx(expected, abs=0.1)
 
 
+def tie_amplitude(dbc):
+    return 2 * 10 ** (dbc / 20) / (2 * np.pi * F_CARRIER)
+
+
+def test_half_reference_tone_does_not_leak_over_an_odd_window():
+    # a -60 dBc spur beside a -45 dBc tone at 125 MHz, over 7.3 reference periods
+    ideal = np.arange(int(7.3 * 24)) / F_CARRIER
+    edges = (ideal + tie_amplitude(-60) * np.sin(2 * np.pi * F_REF * ideal + 0.3)
+             + tie_amplitude(-45) * np.sin(2 * np.pi * F_REF / 2 * ideal + 1.1))
+    assert reference_spur_dbc(edges, F_REF) == pytest.approx(-60, abs=0.1)
+
+
+def test_spur_level_in_both_orders_of_tone_size():
+    ideal = np.arange(10 * 24 + 5) / F_CARRIER
+    for spur, tone in ((-60, -45), (-45, -60)):
+        edges = (ideal + tie_amplitude(spur) * np.sin(2 * np.pi * F_REF * ideal)
+                 + tie_amplitude(tone) * np.cos(2 * np.pi * F_REF / 2 * ideal))
+        assert reference_spur_dbc(edges, F_REF) == pytest.approx(spur, abs=0.1)
+
+
+def test_window_under_two_reference_periods_raises():
+    with pytest.raises(ValueError):
+        reference_spur_dbc(clock(int(1.8 * 24), 1e-12), F_REF)
+
+
 def test_modulation_at_another_frequency_is_not_the_reference_spur():
-    ideal = np.arange(480) / F_CARRIER
+    # 20 whole reference periods, 8 periods of the tone
+    ideal = np.arange(481) / F_CARRIER
     edges = ideal + 1e-12 * np.sin(2 * np.pi * 100e6 * ideal)
     assert reference_spur_dbc(edges, F_REF) < -70
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.tdc import conversion_time, signed_codes, vernier_step
+from measure.tdc import bin_widths, conversion_time, signed_codes, vernier_step, worst_bin_error
 
 
 def quantise(errors, step):
@@ -82,3 +82,47 @@ def test_done_edge_before_start_is_ignored():
 def test_unfinished_or_garbled_conversions_raise(start, done):
     with pytest.raises(ValueError):
         conversion_time(start, done)
+
+
+def test_bins_of_an_ideal_converter_are_one_step_wide():
+    step = 4e-12
+    errors = (np.arange(-20, 21) + 0.5) * step / 4
+    widths = bin_widths(errors, quantise(errors, step), step / 4)
+    assert sorted(widths) == [-4, -3, -2, -1, 1, 2, 3, 4, 5]
+    assert all(width == pytest.approx(step) for width in widths.values())
+    assert worst_bin_error(widths, step) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_doubled_bins_around_zero_read_one_step_off():
+    step = 4e-12
+    errors = (np.arange(-20, 21) + 0.5) * step / 4
+    codes = np.sign(errors) * np.maximum(1, np.ceil(np.abs(errors) / step) - 1)
+    widths = bin_widths(errors, codes, step / 4)
+    assert widths[1] == pytest.approx(2 * step)
+    assert widths[-1] == pytest.approx(2 * step)
+    assert worst_bin_error(widths, step) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_bin_in_either_order(order):
+    widths = dict(zip([1, 2, 3][::order], [1.3, 0.4, 1.1][::order]))
+    assert worst_bin_error(widths, 1.0) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("errors, codes, spacing", [
+    ([0.0, 1.0, 2.0], [1, 2, 3], 0.0),
+    ([0.0, 1.0], [1, 2], 1.0),
+    ([0.0, 1.0, 2.0], [1, 2], 1.0),
+    ([0.0, 1.0, 2.0, 3.0], [1, 3, 2, 4], 1.0),
+    ([0.0, 1.0, 3.0, 4.0], [1, 2, 3, 4], 1.0),
+    ([0.0, 1.0, 2.0, 3.0], [1, 2.5, 3, 4], 1.0),
+    ([0.0, np.nan, 2.0, 3.0], [1, 2, 3, 4], 1.0),
+])
+def test_garbled_sweeps_raise(errors, codes, spacing):
+    with pytest.raises(ValueError):
+        bin_widths(errors, codes, spacing)
+
+
+def test_no_bins_raise():
+    with pytest.raises(ValueError):
+        worst_bin_error({}, 1.0)

@@ -4,9 +4,12 @@ from pathlib import Path
 
 import pytest
 
+from benches import reset
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 WRAPPER = str(ROOT / "benches" / "loop_ctrl.sv")
+PLANT = str(ROOT / "tests" / "rtl" / "plant.sv")
 
 BENCHES = {
     "tb_regs": [],
@@ -16,6 +19,11 @@ BENCHES = {
     "tb_norm": [],
     "tb_loop_ctrl": [WRAPPER],
     "tb_hold": [],
+    "tb_modes": [],
+    "tb_cold": [PLANT],
+    "tb_fail": [PLANT],
+    "tb_track": [PLANT],
+    "tb_retune": [PLANT],
 }
 
 
@@ -52,3 +60,61 @@ def test_synthesis_has_no_latches(tmp_path):
     result = subprocess.run(["yosys", "-q", "-p", script, "-l", str(tmp_path / "yosys.log")],
                             capture_output=True, text=True, timeout=600, env=environment)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.fixture(scope="module")
+def reset_image(tmp_path_factory):
+    return reset.compile_bench(tmp_path_factory.mktemp("reset"))
+
+
+def test_reset_bench_every_state(reset_image):
+    figures = reset.parse(reset.simulate(reset_image))
+    assert figures["cases"] == 17
+    assert figures["unknown_outputs"] == 0
+    assert figures["known_after_cycles"] == 1
+    assert {f"unknown_state{state}_skew{skew}" for state in range(8) for skew in range(2)} < set(figures)
+
+
+def test_reset_bench_sees_an_unknown(reset_image):
+    figures = reset.parse(reset.simulate(reset_image, ["+inject"]))
+    assert figures["unknown_outputs"] == 2
+    assert figures["unknown_state0_skew0"] == 2
+
+
+LOG = """case power_up unknown 0 samples 606 reached 1
+case state3_skew0 unknown 3 samples 606 reached 1
+cases 2 known_after_cycles 1
+tests/rtl/tb_reset.sv:139: $finish called at 5782000 (1ps)
+"""
+
+
+def test_reset_parse_known_answer():
+    swapped = "\n".join([LOG.splitlines()[1], LOG.splitlines()[0], *LOG.splitlines()[2:]])
+    for text in (LOG, swapped):
+        figures = reset.parse(text)
+        assert figures["unknown_outputs"] == 3
+        assert figures["cases"] == 2
+        assert figures["unknown_state3_skew0"] == 3
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    LOG.replace("cases 2", "cases 3"),
+    LOG.replace("cases 2 known_after_cycles 1\n", ""),
+    LOG.replace("reached 1\ncases", "reached 0\ncases"),
+    LOG.replace("samples 606 reached 1\ncases", "samples 0 reached 1\ncases"),
+    LOG + "case power_up unknown 0 samples 606 reached 1\n",
+    LOG.replace("unknown 3", "unknown x"),
+    LOG + "garbled\n",
+])
+def test_reset_parse_refuses(text):
+    with pytest.raises(reset.ResetError):
+        reset.parse(text)
+
+
+def test_reset_compile_failure_raises(tmp_path, monkeypatch):
+    broken = tmp_path / "tb_reset.sv"
+    broken.write_text("module tb_reset; initial begin undefined_task(); end endmodule\n")
+    monkeypatch.setattr(reset, "TESTBENCH", broken)
+    with pytest.raises(reset.ResetError):
+        reset.compile_bench(tmp_path)

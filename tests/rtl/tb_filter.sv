@@ -35,7 +35,7 @@ module tb_filter;
 
     initial begin
         #5 rst_n = 1'b1;
-        while (status_up[7:4] != 4'd3)
+        while (status_up[7:4] != 4'd5)
             @(negedge clk);
 
         // first update is the proportional step alone

@@ -11,13 +11,13 @@ module tb_hold;
     logic [6:0]  tdc_laps = 7'd1;
     logic        tdc_sign = 1'b0;
     logic        tdc_done = 1'b1;
-    logic [5:0]  coarse;
+    logic [6:0]  coarse;
     logic [7:0]  fine;
     logic [4:0]  n;
     logic [2:0]  tdc_trim;
     logic        dco_en, tdc_cal, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
     logic [7:0]  held_fine;
-    logic [5:0]  held_coarse;
+    logic [6:0]  held_coarse;
     int          failures = 0;
     int          cycles;
 
@@ -66,7 +66,7 @@ module tb_hold;
         // hold through conversions that never finish
         write(4'd0, 16'b1011);
         repeat (2) @(negedge clk);
-        check("state_hold_entered", prdata[7:4] == 4'd4, $sformatf("STATUS %h two cycles after the write", prdata));
+        check("state_hold_entered", prdata[7:4] == 4'd6, $sformatf("STATUS %h two cycles after the write", prdata));
         held_fine = fine;
         held_coarse = coarse;
         tdc_done = 1'b0;
@@ -80,12 +80,12 @@ module tb_hold;
             end
         end
         check("no_loss_of_lock_in_hold", prdata[1] == 1'b0, $sformatf("STATUS %h", prdata));
-        check("state_hold", prdata[7:4] == 4'd4, $sformatf("STATUS %h", prdata));
+        check("state_hold", prdata[7:4] == 4'd6, $sformatf("STATUS %h", prdata));
 
         // release at an arbitrary phase: far errors while fine lock pulls in
         write(4'd0, 16'b1001);
         repeat (8) @(negedge clk);
-        check("no_loss_of_lock_after_release", prdata[1] == 1'b0 && prdata[7:4] == 4'd3,
+        check("no_loss_of_lock_after_release", prdata[1] == 1'b0 && prdata[7:4] == 4'd5,
               $sformatf("STATUS %h after 8 unfinished conversions", prdata));
 
         // lock again once the errors are small
@@ -97,7 +97,8 @@ module tb_hold;
             @(negedge clk);
             cycles++;
         end
-        check("lock_again", lock && cycles == 32, $sformatf("lock %b after %0d cycles", lock, cycles));
+        // one cycle more than 32, because the tdc inputs are registered
+        check("lock_again", lock && cycles == 33, $sformatf("lock %b after %0d cycles", lock, cycles));
 
         if (failures == 0)
             $display("PASS tb_hold");

@@ -3,10 +3,10 @@
 module tb_loop_ctrl;
 
     logic [21:0] inputs = '0;
-    logic [37:0] outputs;
+    logic [38:0] outputs;
     int          failures = 0;
 
-    loop_ctrl #(.INIT_FINE(8'd200), .INIT_COARSE(6'd9), .INIT_N(5'd27), .INIT_TRIM(3'd6)) dut (
+    loop_ctrl #(.INIT_FINE(8'd200), .INIT_COARSE(7'd9), .INIT_N(5'd27), .INIT_TRIM(3'd6)) dut (
         .inputs(inputs), .outputs(outputs)
     );
 
@@ -25,15 +25,15 @@ module tb_loop_ctrl;
         inputs[8:2] = 7'd5;
         repeat (4) clock();
         check("dco_en_bit", outputs[0] == 1'b1, $sformatf("outputs %b", outputs));
-        check("coarse_bits", outputs[6:1] == 6'd9, $sformatf("coarse %0d", outputs[6:1]));
-        check("fine_bits", outputs[14:7] == 8'd200, $sformatf("fine %0d", outputs[14:7]));
-        check("n_bits", outputs[19:15] == 5'd27, $sformatf("n %0d", outputs[19:15]));
-        check("trim_bits", outputs[24:22] == 3'd6, $sformatf("trim %0d", outputs[24:22]));
-        check("error_half", $signed(outputs[37:29]) == -9, $sformatf("error_half %0d", $signed(outputs[37:29])));
+        check("coarse_bits", outputs[7:1] == 7'd9, $sformatf("coarse %0d", outputs[7:1]));
+        check("fine_bits", outputs[15:8] == 8'd200, $sformatf("fine %0d", outputs[15:8]));
+        check("n_bits", outputs[20:16] == 5'd27, $sformatf("n %0d", outputs[20:16]));
+        check("trim_bits", outputs[25:23] == 3'd6, $sformatf("trim %0d", outputs[25:23]));
+        check("error_half", $signed(outputs[38:30]) == -9, $sformatf("error_half %0d", $signed(outputs[38:30])));
         inputs[10] = 1'b0;
         inputs[9] = 1'b1;
         clock();
-        check("error_half_saturated", $signed(outputs[37:29]) == 253, $sformatf("error_half %0d", $signed(outputs[37:29])));
+        check("error_half_saturated", $signed(outputs[38:30]) == 253, $sformatf("error_half %0d", $signed(outputs[38:30])));
 
         if (failures == 0)
             $display("PASS tb_loop_ctrl");

@@ -11,7 +11,7 @@ module tb_regs;
     logic [15:0] pwdata = 16'd0;
     logic [15:0] prdata;
     logic [15:0] value;
-    logic [5:0]  coarse;
+    logic [6:0]  coarse;
     logic [7:0]  fine;
     logic [4:0]  n;
     logic [2:0]  tdc_trim;
@@ -75,7 +75,7 @@ module tb_regs;
         write_register(4'h3, 16'h2A5C);
         read_register(4'h3, value);
         check("preset_readback", value == 16'h2A5C, $sformatf("PRESET %h", value));
-        check("idle_codes_follow_preset", coarse == 6'h2A && fine == 8'h5C && !dco_en,
+        check("idle_codes_follow_preset", coarse == 7'h2A && fine == 8'h5C && !dco_en,
               $sformatf("coarse %0d fine %0d dco_en %b", coarse, fine, dco_en));
 
         write_register(4'h0, 16'h0005);

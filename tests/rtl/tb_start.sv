@@ -3,7 +3,7 @@
 module tb_start;
 
     localparam logic [7:0] PRESET_FINE   = 8'd77;
-    localparam logic [5:0] PRESET_COARSE = 6'd21;
+    localparam logic [6:0] PRESET_COARSE = 7'd21;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -12,7 +12,7 @@ module tb_start;
     logic [6:0]  tdc_laps = 7'd1;
     logic        tdc_sign = 1'b0;
     logic        tdc_done = 1'b1;
-    logic [5:0]  coarse;
+    logic [6:0]  coarse;
     logic [7:0]  fine;
     logic [4:0]  n;
     logic [2:0]  tdc_trim;
@@ -73,7 +73,7 @@ module tb_start;
               $sformatf("coarse %0d fine %0d", coarse, fine));
         check("n_and_trim", n == 5'd24 && tdc_trim == 3'd5, $sformatf("n %0d trim %0d", n, tdc_trim));
 
-        while (prdata[7:4] != 4'd3 && cycle < dco_cycle + 20) begin
+        while (prdata[7:4] != 4'd5 && cycle < dco_cycle + 20) begin
             check("codes_held_in_start", coarse == PRESET_COARSE && fine == PRESET_FINE,
                   $sformatf("coarse %0d fine %0d at cycle %0d", coarse, fine, cycle));
             @(negedge clk);
@@ -94,12 +94,12 @@ module tb_start;
               $sformatf("lock %b after %0d cycles of fine lock", lock, lock_cycle - fine_cycle));
         check("status_lock", prdata[0] == 1'b1 && prdata[1] == 1'b0, $sformatf("STATUS %h", prdata));
 
-        // three errors of 17 laps keep lock, the fourth loses it
+        // three errors of 17 laps keep lock, the fourth loses it a cycle later because the inputs are registered
         tdc_laps = 7'd17;
-        repeat (3) @(negedge clk);
+        repeat (4) @(negedge clk);
         check("lock_kept_3_far", lock, "lock dropped after 3 errors of 17 laps");
         @(negedge clk);
-        check("lock_lost_4_far", !lock && prdata[1] == 1'b1 && prdata[7:4] == 4'd1,
+        check("lock_lost_4_far", !lock && prdata[1] == 1'b1 && prdata[7:4] == 4'd3,
               $sformatf("lock %b STATUS %h", lock, prdata));
 
         repeat (200) begin

@@ -1,0 +1,279 @@
+import argparse
+import math
+import pickle
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from measure import ngspice as ng
+from model import dco_noise, loop, noise
+
+DIVIDES = range(20, 31)
+JITTER_DIVIDE = 24
+RAMP_DIVIDES = (20, 30)
+COLD_START_DIVIDES = (20, 24, 30)
+TRACK_LOW, TRACK_HIGH = 24, 231
+KF_CODES = (32, 224)
+KF_WINDOW = 128
+CAL_CONVERSIONS = 16
+FINE_CODES = 256
+TRANSFER_STEP = 1.5e-12
+
+# Bounds, not simulated: the reference buffer, divider and retiming edges (about 15 ps into about 1 fF,
+# kT/C over the slew, four stages) and the TDC's own rings over the one or two laps of a conversion near
+# zero error. Both are stated with the figures.
+REFERENCE_PATH_S = 0.1e-12
+TDC_DEVICE_S = 0.1e-12
+
+
+@dataclass
+class Blocks:
+    tuning: object
+    errors_s: np.ndarray
+    codes: np.ndarray
+    slow_s: float
+    step_s: float
+    trim_step_s: float
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def measure_blocks(folder):
+    from benches import dco, tdc
+    tuning = dco.tuning(folder / "dco")
+    # the 41 conversions of the transfer curve take tens of CPU minutes at 0.5 ps, so the curve is taken at
+    # the loop deck's 1.5 ps, while the step, T1 and their trim change come from 0.5 ps runs
+    errors, codes = tdc.transfer(folder / "tdc", max_step=TRANSFER_STEP)
+    slow, _, step = tdc.step(folder / "tdc", 0.5e-12)
+    trimmed = tdc.step(folder / "tdc", 0.5e-12, trim=5)[2]
+    return Blocks(tuning, np.asarray(errors, dtype=float), np.asarray(codes, dtype=int), slow, step, trimmed - step)
+
+
+def coarse_codes(tuning):
+    codes = sorted({point[0] for point in tuning.points})
+    return range(0, 2 ** math.ceil(math.log2(max(codes) + 1)))
+
+
+def bands_used(tuning, target):
+    """Bands whose drift-tracking window of fine codes holds the target: band search picks one of them,
+    and drift tracking may move to any of them."""
+    return [coarse for coarse in coarse_codes(tuning)
+            if tuning.frequency(coarse, TRACK_LOW) <= target <= tuning.frequency(coarse, TRACK_HIGH)]
+
+
+def lock_point(tuning, coarse, target):
+    """Fine code at which the band reaches the target, and the local K_f there (Hz per LSB)."""
+    low, high = 0, FINE_CODES - 1
+    if not tuning.frequency(coarse, low) <= target <= tuning.frequency(coarse, high):
+        raise ValueError(f"band {coarse} does not reach {target / 1e9:.3f} GHz")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if tuning.frequency(coarse, middle) <= target:
+            low = middle
+        else:
+            high = middle
+    slope = tuning.frequency(coarse, high) - tuning.frequency(coarse, low)
+    if slope <= 0:
+        raise ValueError(f"band {coarse} does not rise with the fine code at {low}")
+    return low + (target - tuning.frequency(coarse, low)) / slope, slope
+
+
+def stored_kf(tuning, coarse, reference_hz):
+    """K_f as calibration stores it, floor(15625 dC / 1536) kHz from two windows of 128 reference cycles
+    at fine 32 and 224, with the counts off by one in opposite directions, both ways round."""
+    counts = [tuning.frequency(coarse, code) * KF_WINDOW / reference_hz for code in KF_CODES]
+    span = counts[1] - counts[0]
+    per_count_khz = reference_hz / 1e3 / KF_WINDOW / (KF_CODES[1] - KF_CODES[0])
+    return [math.floor(count * per_count_khz) * 1e3 for count in (math.floor(span) - 1, math.ceil(span) + 1)]
+
+
+def stored_s(step_s, start_hz, reference_hz):
+    """S as calibration finds it: 16 conversions of one DCO period, each within half a lap after the
+    half-lap correction, and the DCO cycles of each window counted within one."""
+    laps = 1 / (start_hz * step_s)
+    cycles = start_hz / reference_hz
+    spread = 0.5 / laps + 1 / cycles
+    exact = 1 / (reference_hz * step_s)
+    return [round(exact * (1 - spread)), round(exact * (1 + spread))]
+
+
+def dco_sources(folder, tuning, target):
+    """Impulse sensitivity and device noise of the DCO at the band nearest the target."""
+    coarse = min(coarse_codes(tuning), key=lambda code: abs(tuning.frequency(code, 128) - target))
+    fine, _ = lock_point(tuning, coarse, target)
+    fine = int(round(fine))
+    isf = dco_noise.sensitivity(folder / "isf", coarse, fine, max_step=1e-12)
+    device = dco_noise.device_noise(folder / "isf", coarse, fine, isf.bias)
+    thermal, flicker = dco_noise.coefficients(isf, device)
+    return noise.Sources(
+        dco_thermal_s=thermal, dco_flicker_hz_s=flicker, reference_s=REFERENCE_PATH_S, tdc_s=TDC_DEVICE_S,
+        origin=dict(dco=f"impulse sensitivity and .noise at coarse {coarse}, fine {fine}, "
+                        f"{1 / isf.period / 1e9:.3f} GHz", reference="bound", tdc="bound"))
+
+
+def loop_cases(blocks, reference_hz=loop.REFERENCE_HZ):
+    """Every divide ratio and band used, each with the stored K_f and S at both ends of their count errors."""
+    tuning = blocks.tuning
+    start_hz = tuning.frequency(tuning.start_coarse, 128)
+    s_values = stored_s(blocks.step_s, start_hz, reference_hz)
+    for n in DIVIDES:
+        target = n * reference_hz
+        bands = bands_used(tuning, target)
+        if not bands:
+            raise ValueError(f"no band reaches {target / 1e9:.2f} GHz within the tracking window")
+        for coarse in bands:
+            _, kf = lock_point(tuning, coarse, target)
+            for kf_value in stored_kf(tuning, coarse, reference_hz):
+                for s_value in s_values:
+                    yield (n, coarse), loop.LoopParameters(
+                        n=n, kf_hz=kf, step_s=blocks.step_s, t1_s=blocks.slow_s, kf_stored_hz=kf_value,
+                        s_stored=s_value, transfer=(blocks.errors_s, blocks.codes))
+
+
+def loop_figures(blocks, sources):
+    """Least and greatest bandwidth and least phase margin over every case, each at the jitter the
+    noise sources put in front of the TDC in that case."""
+    bandwidths, margins = [], []
+    for label, parameters in loop_cases(blocks):
+        jitter, _, _ = noise.tdc_operating_point(parameters, sources)
+        bandwidths.append((loop.bandwidth(parameters, jitter), label))
+        margins.append((loop.phase_margin(parameters, jitter), label))
+    return min(bandwidths), max(bandwidths), min(margins)
+
+
+def nominal_parameters(blocks, n, reference_hz=loop.REFERENCE_HZ):
+    """The loop at N on its band nearest the target, calibrated without count errors."""
+    tuning = blocks.tuning
+    target = n * reference_hz
+    coarse = min(bands_used(tuning, target), key=lambda code: abs(tuning.frequency(code, 128) - target))
+    _, kf = lock_point(tuning, coarse, target)
+    counted = tuning.frequency(coarse, KF_CODES[1]) - tuning.frequency(coarse, KF_CODES[0])
+    return loop.LoopParameters(n=n, kf_hz=kf, step_s=blocks.step_s, t1_s=blocks.slow_s,
+                               kf_stored_hz=counted / (KF_CODES[1] - KF_CODES[0]),
+                               transfer=(blocks.errors_s, blocks.codes))
+
+
+def jitter_figures(blocks, sources):
+    results = {n: noise.jitter(nominal_parameters(blocks, n), sources) for n in DIVIDES}
+    worst = max(results, key=lambda n: results[n]["total"])
+    return worst, results
+
+
+def plant_parameters(blocks, sources, corner, temperature):
+    """The cycle-level plant at the corner, with the DCO's thermal noise as a random walk of phase."""
+    from model import plant
+    tuning = blocks.tuning
+    period = 1 / loop.REFERENCE_HZ
+    return plant.PlantParameters(
+        corner=corner,
+        temperature_c=temperature,
+        frequency_table=plant.table_from(tuning.frequency, len(coarse_codes(tuning))),
+        coarse_codes=len(coarse_codes(tuning)),
+        slope_per_kelvin=tuning.slope_per_kelvin,
+        coarse_step_lsb=tuning.r(tuning.start_coarse),
+        step_s=blocks.step_s,
+        slow_period_s=blocks.slow_s,
+        trim_step_s=blocks.trim_step_s,
+        jitter_s=math.sqrt(sources.dco_thermal_s * period / 2),
+        transfer_errors_s=tuple(blocks.errors_s),
+        transfer_codes=tuple(int(code) for code in blocks.codes),
+        source=dict(frequency_table="dco bench tuning fit", slope_per_kelvin="dco bench tuning fit",
+                    coarse_step_lsb="dco bench tuning fit at the start code", step_s="tdc bench step",
+                    slow_period_s="tdc bench step", trim_step_s="tdc bench step at trims 4 and 5",
+                    jitter_s="dco impulse sensitivity and device noise",
+                    transfer_errors_s="tdc bench transfer", transfer_codes="tdc bench transfer"),
+    )
+
+
+def cosim_figures(parameters):
+    from model import cosim
+    cold = max(cosim.cold_start(parameters, n) for n in COLD_START_DIVIDES)
+    flags, peak = 0, 0.0
+    for n in RAMP_DIVIDES:
+        lol, phase = cosim.ramp(parameters, n)
+        flags += int(lol)
+        peak = max(peak, float(phase))
+    return cold, flags, peak
+
+
+def corner_temperature(header):
+    import re
+    match = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)", header, re.M | re.I)
+    if not match:
+        raise ng.SimulationError("the corner header sets no temperature")
+    return float(match.group(1))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plots", help="folder for the jitter-by-source and jitter-transfer plots")
+    args = parser.parse_args(argv)
+    folder = ng.workdir("model")
+
+    blocks = measure_blocks(folder)
+    block_cpu = cpu_seconds()
+    sources = dco_sources(folder, blocks.tuning, JITTER_DIVIDE * loop.REFERENCE_HZ)
+    noise_cpu = cpu_seconds() - block_cpu
+    # the model's inputs, kept with the run's logs
+    with open(folder / "inputs.pickle", "wb") as record:
+        pickle.dump((blocks, sources), record)
+
+    (bw_min, low_case), (bw_max, high_case), (pm_min, margin_case) = loop_figures(blocks, sources)
+    worst, jitters = jitter_figures(blocks, sources)
+    nominal = nominal_parameters(blocks, JITTER_DIVIDE)
+    deterministic_rms, tone_dbc, tone_hz = noise.deterministic(nominal)
+    worst_parts = jitters[worst]
+    nominal_jitter = jitters[JITTER_DIVIDE]["tdc_input"]
+    pn = noise.phase_noise_dbc(sum(noise.dco_free(sources, np.array([1e6]))), nominal.frequency)[0]
+
+    figures = dict(
+        bw_min_mhz=bw_min / 1e6, bw_min_n=low_case[0], bw_min_band=low_case[1],
+        bw_max_mhz=bw_max / 1e6, bw_max_n=high_case[0], bw_max_band=high_case[1],
+        pm_min_deg=pm_min, pm_min_n=margin_case[0], pm_min_band=margin_case[1],
+        bw_6ghz_mhz=loop.bandwidth(nominal, nominal_jitter) / 1e6,
+        pm_6ghz_deg=loop.phase_margin(nominal, nominal_jitter),
+        jitter_ps=worst_parts["total"] * 1e12, jitter_worst_n=worst,
+        jitter_6ghz_ps=jitters[JITTER_DIVIDE]["total"] * 1e12,
+        jitter_tdc_ps=worst_parts["tdc_quantisation"] * 1e12,
+        jitter_dco_thermal_ps=worst_parts["dco_thermal"] * 1e12,
+        jitter_dco_flicker_ps=worst_parts["dco_flicker"] * 1e12,
+        jitter_fine_ps=worst_parts["fine_quantisation"] * 1e12,
+        jitter_reference_ps=worst_parts["reference_path"] * 1e12,
+        tdc_input_jitter_ps=worst_parts["tdc_input"] * 1e12, tdc_average_gain=worst_parts["tdc_gain"],
+        dco_pn_1mhz_dbc=pn, deterministic_jitter_ps=deterministic_rms * 1e12, tone_dbc=tone_dbc,
+        tone_mhz=tone_hz / 1e6, step_ps=blocks.step_s * 1e12, t1_ps=blocks.slow_s * 1e12,
+        latency_cycles=nominal.latency_cycles, block_cpu_s=block_cpu, noise_cpu_s=noise_cpu,
+    )
+    ng.report(**figures)
+    print(f"jitter_ps is an estimate from the DCO's simulated impulse sensitivity and device noise ({sources.origin['dco']}); "
+          f"the reference path and the TDC's own noise are bounds of {REFERENCE_PATH_S * 1e12:.1f} ps each", file=sys.stderr)
+    if args.plots:
+        from model import plots
+        plots.jitter_by_source(nominal, sources, Path(args.plots) / "jitter_by_source.png")
+        plots.jitter_transfer(nominal, nominal_jitter, Path(args.plots) / "jitter_transfer.png")
+
+    before = cpu_seconds()
+    try:
+        cold, flags, peak = cosim_figures(plant_parameters(blocks, sources, ng.corner(), corner_temperature(ng.header())))
+    except Exception as error:
+        ng.report(model_cpu_s=before, cpu_s=cpu_seconds())
+        print(f"model bench: cold start and ramp not run: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    ng.report(cold_start_us=cold, ramp_lol_flags=flags, ramp_peak_phase_ps=peak,
+              cosim_cpu_s=cpu_seconds() - before, cpu_s=cpu_seconds())
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ng.SimulationError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,8 @@
+import cocotb
+
+from model.cosim import execute
+
+
+@cocotb.test()
+async def job(dut):
+    await execute(dut)

@@ -1,0 +1,36 @@
+# Plant figures for the logic bench at ff_cold. Each value names the run it came from in [source].
+# The DCO law is linear in period over the codes, so fmin, fmax and R fix it. It puts band 90 at
+# fine 128 within 3.5% of the dco bench's band map, and K_f at 6.0 GHz within 4.5% of the bench's.
+
+[plant]
+corner = "ff_cold"
+temperature_c = -40.0
+reference_duty = 0.5
+fmin_hz = 4.656e9
+fmax_hz = 17.90e9
+coarse_step_lsb = 70.8
+coarse_codes = 128
+slope_per_kelvin = -2274e-6
+start_delay_s = 12e-12
+retime_delay_s = 8.8e-12
+step_s = 2.44e-12
+slow_period_s = 54.16e-12
+trim_step_s = 0.24e-12
+conversion_overhead_s = 70e-12
+rearm_delay_s = 140e-12
+
+[source]
+temperature_c = "corner definition"
+reference_duty = "refbuf block bench at tt, first cut, schematic (50.0%)"
+fmin_hz = "dco bench at ff_cold, 7-bit DCO, schematic, stand-in 5 fF on ck, codes 0"
+fmax_hz = "dco bench at ff_cold, 7-bit DCO, schematic, stand-in 5 fF on ck, full-scale codes"
+coarse_step_lsb = "dco bench at ff_cold, 7-bit DCO, schematic, stand-in 5 fF on ck, R near 6.0 GHz"
+coarse_codes = "dco bench at ff_cold, 7-bit DCO, schematic, stand-in 5 fF on ck, 7-bit coarse bank"
+slope_per_kelvin = "dco bench at ff_cold, 7-bit DCO, schematic, stand-in 5 fF on ck, temperature slope at the code nearest 6 GHz"
+start_delay_s = "estimate, no run"
+retime_delay_s = "retime block bench at tt, first cut, scaled by the DCO's ff_cold to tt speed ratio of 1.74"
+step_s = "tdc bench step() at tt, trim 4, 0.5 ps maximum step, new TDC, schematic, scaled by the DCO's band-90 frequency ratio of 1.665 against tt (dco bench)"
+slow_period_s = "tdc bench step() at tt, trim 4, 0.5 ps maximum step, new TDC, schematic, scaled by the DCO's band-90 frequency ratio of 1.665 against tt (dco bench)"
+trim_step_s = "estimate, no run"
+conversion_overhead_s = "estimate, no run"
+rearm_delay_s = "first-cut TDC netlist at tt, scaled by 1/1.74"

@@ -1,0 +1,110 @@
+`timescale 1ns/1ps
+
+module tb_cold;
+
+    // N = 20 to 30 on a typical plant, and three N each on plants scaled as the slow and fast corners move
+    // the rings and the DCO together (0.58 and 1.75 of typical speed, the step by the inverse)
+    localparam int CASES = 17;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    int   failures = 0;
+    int   cycle = 0;
+
+    always #2 clk = ~clk;
+    always @(posedge clk) cycle++;
+
+    `include "check.svh"
+
+    function automatic int divide_of(input int i);
+        return i < 11 ? 20 + i : i < 14 ? 20 + 5 * (i - 11) - (i == 13 ? 1 : 0) : 20 + 5 * (i - 14);
+    endfunction
+
+    function automatic real speed_of(input int i);
+        return i < 11 ? 1.0 : i < 14 ? 0.58 : 1.75;
+    endfunction
+
+    for (genvar i = 0; i < CASES; i++) begin : loop
+        localparam real SPEED = speed_of(i);
+
+        logic [15:0] prdata;
+        logic [6:0]  tdc_laps, coarse;
+        logic        tdc_sign, tdc_done;
+        logic [10:0] fcnt;
+        logic [7:0]  fine;
+        logic [4:0]  n;
+        logic [2:0]  tdc_trim;
+        logic        dco_en, tdc_cal, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
+        int          lock_cycle = -1;
+
+        ctrl #(.INIT_PRESET(1'b0), .INIT_N(5'(divide_of(i)))) dut (
+            .clk(clk), .rst_n(rst_n),
+            .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(4'h7), .pwdata(16'd0), .prdata(prdata),
+            .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(fcnt),
+            .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
+            .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
+            .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr), .lock(lock), .cal_fail(cal_fail)
+        );
+
+        plant #(.F_LOW_HZ(2.47e9 * SPEED), .STEP_PS(3.8 / SPEED), .T1_PS(90.0 / SPEED), .THETA_START(0.37 * i)) dco (
+            .clk(clk), .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
+            .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim), .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr),
+            .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(fcnt)
+        );
+
+        always @(posedge clk) if (lock && lock_cycle < 0) lock_cycle = cycle;
+
+        // the specification's 6 us is 1500 reference cycles
+        task automatic report;
+            real step, s_true, kf_true, f_hz;
+            int  divide;
+            divide = divide_of(i);
+            step = 3.8 / SPEED * (1.0 + 0.06 * (dut.trim - 4.0));
+            s_true = 4000.0 / step;
+            // period-linear plant: df/dfine = f^2 times the period step of one fine LSB
+            kf_true = (divide * 250.0e6) ** 2 * (1.0 - 1.0 / 5.38) / (2.47e9 * SPEED) / 127.0 / 160.0 / 1000.0;
+            f_hz = dco.frequency;
+            check($sformatf("cold_lock_%0d_n%0d", i, divide), lock_cycle > 0 && lock_cycle <= 1500 && !cal_fail,
+                  $sformatf("lock at cycle %0d, state %0d, cal_fail %b", lock_cycle, dut.state, cal_fail));
+            check($sformatf("cold_s_%0d", i), dut.norm_s > 0.97 * s_true && dut.norm_s < 1.03 * s_true,
+                  $sformatf("S %0d, true %f at trim %0d", dut.norm_s, s_true, dut.trim));
+            check($sformatf("cold_kf_%0d", i), dut.norm_kf > 0.9 * kf_true && dut.norm_kf < 1.1 * kf_true,
+                  $sformatf("K_f %0d kHz, about %f expected", dut.norm_kf, kf_true));
+            check($sformatf("cold_r_%0d", i), dut.norm_r >= 150 && dut.norm_r <= 170, $sformatf("R %0d", dut.norm_r));
+            check($sformatf("cold_frequency_%0d", i), f_hz > divide * 250.0e6 * 0.999 && f_hz < divide * 250.0e6 * 1.001,
+                  $sformatf("%f GHz", f_hz * 1.0e-9));
+            $display("cold start %0d: speed %0.2f N %0d lock at cycle %0d, S %0d, K_f %0d kHz, R %0d, trim %0d",
+                     i, SPEED, divide, lock_cycle, dut.norm_s, dut.norm_kf, dut.norm_r, dut.trim);
+        endtask
+    end
+
+    initial begin
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (1600) @(negedge clk);
+        loop[0].report();
+        loop[1].report();
+        loop[2].report();
+        loop[3].report();
+        loop[4].report();
+        loop[5].report();
+        loop[6].report();
+        loop[7].report();
+        loop[8].report();
+        loop[9].report();
+        loop[10].report();
+        loop[11].report();
+        loop[12].report();
+        loop[13].report();
+        loop[14].report();
+        loop[15].report();
+        loop[16].report();
+
+        if (failures == 0)
+            $display("PASS tb_cold");
+        else
+            $display("FAIL tb_cold: %0d failures", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,103 @@
+`timescale 1ns/1ps
+
+module tb_fail;
+
+    localparam int CASES = 6;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    int   failures = 0;
+    int   cycle = 0;
+
+    always #2 clk = ~clk;
+    always @(posedge clk) cycle++;
+
+    `include "check.svh"
+
+    // done low from reset, steps collapsed to 1.1 and 0.3 ps, S above and below range, and a good 3.0 ps step
+    for (genvar i = 0; i < CASES; i++) begin : loop
+        localparam real STEP = i == 1 ? 1.1 : i == 2 ? 0.3 : i == 3 ? 1.5 : i == 4 ? 10.0 : i == 5 ? 3.0 : 3.8;
+
+        logic [15:0] prdata;
+        logic [6:0]  tdc_laps, coarse;
+        logic        tdc_sign, tdc_done;
+        logic [10:0] fcnt;
+        logic [7:0]  fine;
+        logic [4:0]  n;
+        logic [2:0]  tdc_trim;
+        logic        dco_en, tdc_cal, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
+        int          fail_cycle = -1;
+        bit          locked = 1'b0;
+
+        ctrl #(.INIT_PRESET(1'b0)) dut (
+            .clk(clk), .rst_n(rst_n),
+            .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(4'h5), .pwdata(16'd0), .prdata(prdata),
+            .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(fcnt),
+            .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
+            .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
+            .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr), .lock(lock), .cal_fail(cal_fail)
+        );
+
+        plant #(.STEP_PS(STEP), .DONE_LOW(i == 0)) dco (
+            .clk(clk), .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
+            .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim), .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr),
+            .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(fcnt)
+        );
+
+        always @(posedge clk) begin
+            if (cal_fail && fail_cycle < 0)
+                fail_cycle = cycle;
+            if (lock)
+                locked = 1'b1;
+        end
+    end
+
+    // the bisection the logic must make, from the plant's own laps
+    function automatic int trim_for(input real step_ps);
+        real period;
+        int  code, laps;
+        period = 1.0e12 / (2.8e9 * (4.5 ** (64.0 / 127.0)));
+        code = 0;
+        for (int bit_index = 2; bit_index >= 0; bit_index--) begin
+            code = code | (1 << bit_index);
+            laps = $rtoi(period / (step_ps * (1.0 + 0.06 * (code - 4.0)))) + 1;
+            if (laps <= 44)
+                code = code & ~(1 << bit_index);
+        end
+        return code;
+    endfunction
+
+    initial begin
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (1500) @(negedge clk);
+
+        check("done_low_cal_fail", loop[0].cal_fail && loop[0].fail_cycle > 0 && loop[0].fail_cycle <= 30
+              && !loop[0].locked && loop[0].prdata[7:4] == 4'd7 && loop[0].prdata[2],
+              $sformatf("cal_fail %b at cycle %0d, locked %b, STATUS %h", loop[0].cal_fail, loop[0].fail_cycle,
+                        loop[0].locked, loop[0].prdata));
+        check("step_1p1_cal_fail", loop[1].cal_fail && !loop[1].locked,
+              $sformatf("cal_fail %b locked %b", loop[1].cal_fail, loop[1].locked));
+        check("step_0p3_cal_fail", loop[2].cal_fail && !loop[2].locked,
+              $sformatf("cal_fail %b locked %b", loop[2].cal_fail, loop[2].locked));
+        check("s_above_range_cal_fail", loop[3].cal_fail && !loop[3].locked && loop[3].dut.norm_s > 2000,
+              $sformatf("cal_fail %b locked %b S %0d", loop[3].cal_fail, loop[3].locked, loop[3].dut.norm_s));
+        check("s_below_range_cal_fail", loop[4].cal_fail && !loop[4].locked && loop[4].dut.norm_s < 571,
+              $sformatf("cal_fail %b locked %b S %0d", loop[4].cal_fail, loop[4].locked, loop[4].dut.norm_s));
+        check("good_step_locks", !loop[5].cal_fail && loop[5].locked,
+              $sformatf("cal_fail %b locked %b", loop[5].cal_fail, loop[5].locked));
+        check("trim_bisection_3p0", loop[5].dut.trim == 3'(trim_for(3.0)),
+              $sformatf("trim %0d, expected %0d", loop[5].dut.trim, trim_for(3.0)));
+        check("trim_bisection_1p5", loop[3].dut.trim == 3'(trim_for(1.5)),
+              $sformatf("trim %0d, expected %0d", loop[3].dut.trim, trim_for(1.5)));
+        check("trim_bisection_10", loop[4].dut.trim == 3'(trim_for(10.0)),
+              $sformatf("trim %0d, expected %0d", loop[4].dut.trim, trim_for(10.0)));
+
+        if (failures == 0)
+            $display("PASS tb_fail");
+        else
+            $display("FAIL tb_fail: %0d failures", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,100 @@
+import numpy as np
+import pytest
+
+from benches import model as bench
+from model import loop, noise
+
+REFERENCE = 250e6
+
+
+class Tuning:
+    """A DCO whose period is linear in the switched capacitance: 2.8 to 12.6 GHz, R = 150 fine LSBs."""
+
+    def __init__(self, fmin=2.8e9, fmax=12.6e9, r=150.0):
+        self.fmin, self.fmax, self.step = fmin, fmax, r
+        self.tau = (1 / fmin - 1 / fmax) / (127 * r + 255)
+        self.start_coarse = 64
+        self.slope_per_kelvin = -0.0009
+        self.points = [(coarse, fine, self.frequency(coarse, fine)) for coarse in (0, 64, 127) for fine in (0, 255)]
+
+    def frequency(self, coarse, fine):
+        return 1 / (1 / self.fmax + ((127 - coarse) * self.step + 255 - fine) * self.tau)
+
+    def kf(self, coarse):
+        return self.frequency(coarse, 129) - self.frequency(coarse, 128)
+
+    def r(self, coarse):
+        return self.step
+
+
+def blocks(**changes):
+    values = dict(tuning=Tuning(), errors_s=(np.arange(-20, 20) + 0.5) * 1e-12, slow_s=96e-12, step_s=4e-12,
+                  trim_step_s=0.4e-12)
+    values["codes"] = np.where(values["errors_s"] >= 0, 1, -1) * np.maximum(np.ceil(np.abs(values["errors_s"]) / 4e-12), 1)
+    values.update(changes)
+    return bench.Blocks(**values)
+
+
+def sources():
+    return noise.Sources(dco_thermal_s=5e-18, dco_flicker_hz_s=1e-12, reference_s=0.1e-12, tdc_s=0.1e-12)
+
+
+def test_bands_used_hold_the_target_in_their_tracking_window():
+    tuning = Tuning()
+    bands = bench.bands_used(tuning, 6e9)
+    assert len(bands) >= 1
+    for coarse in bands:
+        assert tuning.frequency(coarse, 24) <= 6e9 <= tuning.frequency(coarse, 231)
+    assert tuning.frequency(min(bands) - 1, 231) < 6e9 < tuning.frequency(max(bands) + 1, 24)
+    assert list(bench.coarse_codes(tuning)) == list(range(128))
+
+
+def test_lock_point_reaches_the_target_with_the_local_slope():
+    tuning = Tuning()
+    coarse = bench.bands_used(tuning, 6e9)[0]
+    fine, slope = bench.lock_point(tuning, coarse, 6e9)
+    low = int(fine)
+    assert tuning.frequency(coarse, low) <= 6e9 <= tuning.frequency(coarse, low + 1)
+    assert slope == pytest.approx(tuning.frequency(coarse, low + 1) - tuning.frequency(coarse, low))
+    with pytest.raises(ValueError):
+        bench.lock_point(tuning, 0, 6e9)
+
+
+def test_stored_kf_brackets_the_counted_gain_by_two_counts():
+    tuning = Tuning()
+    coarse = bench.bands_used(tuning, 6e9)[0]
+    low, high = bench.stored_kf(tuning, coarse, REFERENCE)
+    average = (tuning.frequency(coarse, 224) - tuning.frequency(coarse, 32)) / 192
+    per_count = REFERENCE / 128 / 192
+    # floor(span) - 1 and ceil(span) + 1 counts, stored in whole kHz
+    assert low < average < high
+    assert high - low == pytest.approx(3 * per_count, abs=1e3)
+    assert average - low < 2 * per_count + 1e3 and high - average < 2 * per_count + 1e3
+
+
+def test_stored_s_brackets_the_exact_value():
+    low, high = bench.stored_s(4e-12, 6e9, REFERENCE)
+    assert low < 1000 < high
+    # half a lap of 41.7 and one count of 24 DCO cycles
+    assert high - 1000 == pytest.approx(1000 * (0.5 / 41.67 + 1 / 24), abs=1)
+
+
+def test_loop_figures_pick_the_worst_case_in_either_order(monkeypatch):
+    cases = list(bench.loop_cases(blocks()))
+    assert {label[0] for label, _ in cases} == set(range(20, 31))
+    forward = bench.loop_figures(blocks(), sources())
+    monkeypatch.setattr(bench, "loop_cases", lambda chosen: iter(cases[::-1]))
+    backward = bench.loop_figures(blocks(), sources())
+    assert forward == backward
+    (low, _), (high, _), (margin, _) = forward
+    assert low < high
+    widest = max(cases, key=lambda case: case[1].kf_hz / case[1].stored_kf / case[1].stored_s)
+    jitter = noise.tdc_operating_point(widest[1], sources())[0]
+    assert high == pytest.approx(loop.bandwidth(widest[1], jitter), rel=0.05)
+    assert 20 < margin < 90
+
+
+def test_a_target_no_band_reaches_is_refused():
+    narrow = blocks(tuning=Tuning(fmin=5.5e9, fmax=6.5e9))
+    with pytest.raises(ValueError):
+        list(bench.loop_cases(narrow))

@@ -1,0 +1,76 @@
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+from model.tdc import Quantiser, SATURATED_HALF_LAPS
+
+STEP = 4e-12
+
+
+def ideal_curve(step=STEP, offset=0.0):
+    errors = np.arange(-20, 21) * step / 4
+    laps = np.maximum(np.ceil(np.abs(errors - offset) / step - 1e-9), 1)
+    return errors, np.where(errors - offset >= 0, laps, -laps).astype(int)
+
+
+def test_ideal_vernier_has_unit_gain_and_uniform_noise():
+    quantiser = Quantiser(STEP)
+    assert quantiser.relative_gain(2 * STEP) == pytest.approx(1.0, abs=1e-3)
+    assert quantiser.noise_variance(2 * STEP) == pytest.approx(STEP ** 2 / 12, rel=1e-2)
+
+
+def test_small_jitter_gives_relay_gain():
+    # only the jump of two half laps at zero is seen: gain 2 phi(0) / sigma half laps per second
+    quantiser = Quantiser(STEP)
+    jitter = STEP / 10
+    expected = 2 * norm.pdf(0) / jitter * STEP / 2
+    assert quantiser.relative_gain(jitter) == pytest.approx(expected, rel=1e-3)
+    assert quantiser.relative_gain(jitter) == pytest.approx(3.99, abs=0.01)
+
+
+def test_wide_first_bins_lower_the_gain():
+    # codes +-1 reach two steps, as in the first cut's transfer curve
+    errors = np.arange(-20, 21) * STEP / 4
+    laps = np.maximum(np.ceil(np.abs(errors) / STEP - 1e-9) - 1, 1)
+    laps[np.abs(errors) <= 2 * STEP] = 1
+    codes = np.where(errors >= 0, laps, -laps).astype(int)
+    quantiser = Quantiser(STEP, errors, codes)
+    jitter = STEP
+    # jumps: 2 at zero, 2 at +-2, +-3, +-4, +-5 steps (breakpoints midway between quarter-step samples)
+    points = np.array([0, 2, 3, 4, 5]) * STEP - STEP / 8
+    expected = 2 * norm.pdf(points[0] / jitter)
+    expected += sum(2 * norm.pdf(point / jitter) + 2 * norm.pdf((point + STEP / 4) / jitter) for point in points[1:])
+    gain = quantiser.relative_gain(jitter)
+    assert gain < Quantiser(STEP).relative_gain(jitter) - 0.2
+    assert gain == pytest.approx(expected / jitter * STEP / 2, rel=0.1)
+
+
+def test_offset_curve_moves_the_operating_point_with_its_sign():
+    later = Quantiser(STEP, *ideal_curve(offset=STEP / 2))
+    earlier = Quantiser(STEP, *ideal_curve(offset=-STEP / 2))
+    assert later.operating_point(STEP / 3) == pytest.approx(STEP / 2 - STEP / 8, abs=STEP / 8)
+    assert earlier.operating_point(STEP / 3) == pytest.approx(-STEP / 2 - STEP / 8, abs=STEP / 8)
+    assert later.operating_point(STEP / 3) > 0 > earlier.operating_point(STEP / 3)
+
+
+def test_half_lap_codes_and_saturation():
+    quantiser = Quantiser(STEP, limit_s=60e-12)
+    codes = quantiser.half_laps([-1e-9, -50e-12, -0.1e-12, 0.1e-12, 3.9e-12, 4.1e-12, 1e-9])
+    assert list(codes) == [-SATURATED_HALF_LAPS, -25, -1, 1, 1, 3, SATURATED_HALF_LAPS]
+
+
+@pytest.mark.parametrize("errors, codes", [
+    (np.arange(-4, 4) * 1e-12, np.array([-4, -3, -2, -1, 0, 1, 2, 3])),
+    (np.arange(-4, 4) * 1e-12, np.array([4, 3, 2, 1, -1, -2, -3, -4])),
+    (np.arange(-4, 4) * 1e-12, np.array([-4, -3, -2, -1, 1, 2, 3])),
+    (np.array([0, 1, 2, np.nan]) * 1e-12, np.array([1, 1, 2, 2])),
+    (np.array([0, 1, 1, 2]) * 1e-12, np.array([1, 1, 2, 2])),
+])
+def test_garbled_curves_are_refused(errors, codes):
+    with pytest.raises(ValueError):
+        Quantiser(STEP, errors, codes)
+
+
+def test_missing_jitter_is_refused():
+    with pytest.raises(ValueError):
+        Quantiser(STEP).average_gain(0.0)
