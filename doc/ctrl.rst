@@ -1,15 +1,16 @@
 CTRL control logic
 ==================
 
-CTRL is synthesisable SystemVerilog on one clock, ``clk``, which is the buffered reference ``ref``. The
-asynchronous active-low reset ``rst_n`` is released through a two-flop synchroniser, so ``rst_n`` must be held
-low over at least two rising edges of ``clk``. The top module is ``ctrl`` in ``rtl/ctrl.sv`` and each
-submodule has a file of its own.
+CTRL is synthesisable SystemVerilog on one clock, ``clk``, which is the buffered reference ``ref``. It starts
+the DCO, normalises the TDC step to the DCO period, searches the coarse bands, measures the fine gain and the
+coarse step, and then runs the PI filter, drift tracking and the lock detectors. The asynchronous active-low
+reset ``rst_n`` is released through a two-flop synchroniser, so ``rst_n`` must be held low over at least two
+rising edges of ``clk``. Every output is a flop output except ``prdata``, which is decoded from ``paddr``.
 
-This version builds the register block, the TDC error, the gain normalisation, the PI filter, the sigma-delta
-modulator, the lock detectors and a sequencer for a preset start. TDC normalisation, band search, gain
-calibration and drift tracking are not built. ``tdc_cal``, ``tdc_clr``, ``fcnt_en`` and ``cal_fail`` are
-held at 0, ``fcnt_clr`` is held at 1 so that the idle counter stays cleared, and ``fcnt`` is not used.
+The top module is ``ctrl`` in ``rtl/ctrl.sv``. The submodules are the register block (``ctrl_regs``), the
+sequencer with its counters and detectors (``ctrl_seq``), the normalisation jobs (``ctrl_norm``) with the shared
+sequential multiplier and divider (``ctrl_arith``), the TDC error (``ctrl_tdc_error``), the PI filter
+(``ctrl_pi``), the sigma-delta modulator (``ctrl_sdm``) and the reset synchroniser (``ctrl_reset_sync``).
 
 Ports
 -----
@@ -21,77 +22,238 @@ clk, rst_n                                in    1        reference clock, asynch
 psel, penable, pwrite, paddr, pwdata      in    1,1,1,   register bus, written when ``psel``, ``penable``
                                                 4,16     and ``pwrite`` are high at a rising edge
 prdata                                    out   16       read data, combinational from ``paddr``
-tdc_laps, tdc_sign, tdc_done              in    7,1,1    TDC result, taken at the rising edge of ``clk``
-fcnt                                      in    11       frequency count (not used in this version)
-dco_en, coarse, fine                      out   1,6,8    DCO controls
+tdc_laps, tdc_sign, tdc_done              in    7,1,1    TDC result, registered at the rising edge of ``clk``
+fcnt                                      in    11       FCNT count, read one cycle after the window closes
+dco_en, coarse, fine                      out   1,7,8    DCO controls
 n                                         out   5        divide ratio, equal to DIVN
-tdc_cal, tdc_clr, tdc_trim                out   1,1,3    TDC mode, re-arm and trim (trim equals TRIM)
+tdc_cal, tdc_clr, tdc_trim                out   1,1,3    TDC calibration mode, re-arm and trim
 fcnt_en, fcnt_clr                         out   1,1      counter window and clear
 lock, cal_fail                            out   1,1      status
 ========================================= ===== ======== ====================================================
 
+Parameters
+----------
+
+The power-on value of every writable register field is a parameter, so the SoC sets its boot configuration at
+elaboration and the loop bench starts from preset codes without bus cycles. The power-on gains are worked out at
+elaboration from INIT_N, INIT_S, INIT_KF, INIT_GAIN_P and INIT_GAIN_I with the formula below, so a preset start
+needs no arithmetic after reset.
+
+============= ======= ==================================================================================
+parameter     default meaning
+============= ======= ==================================================================================
+INIT_ENABLE   1       CTRL.enable
+INIT_HOLD     0       CTRL.hold
+INIT_PRESET   1       CTRL.preset
+INIT_N        24      DIVN
+INIT_GAIN_P   299     GAIN_P
+INIT_FINE     128     PRESET fine code
+INIT_COARSE   64      PRESET coarse code (7 bits)
+INIT_TRIM     4       TRIM
+INIT_S        890     NORM_S
+INIT_KF       1500    NORM_KF in kHz per fine LSB
+INIT_R        160     NORM_R in fine LSBs
+INIT_GAIN_I   100     GAIN_I
+INIT_ACQ      64      ACQ
+START_COARSE  64      coarse code of the DCO start, the band nearest 6 GHz at tt with fine 128
+TRIM_LAPS     44      target of the trim bisection, mean laps of one DCO period at the start code
+============= ======= ==================================================================================
+
+CTRL cannot see T1/Δ, the laps between the two catches of a calibration conversion. At the start code the DCO
+period and the slow ring's period T1 scale together over the corners, so the laps of one DCO period there are a
+fixed multiple of T1/Δ. TRIM_LAPS is that multiple times the design value of T1/Δ (24), and must follow the
+DCO's start code and the TDC's measured T1.
+
 Registers
 ---------
 
-Every register is 16 bits wide. Unused bits read as 0 and unused addresses read as 0. The power-on value of
-every writable field is a parameter of ``ctrl``, so the SoC sets its boot configuration at elaboration and the
-loop bench starts from preset codes without bus cycles.
+Every register is 16 bits wide. Unused bits and unused addresses read as 0.
 
-======= ======= ========== ====== ============= ==========================================================
-address name    bits       access parameter     meaning
-======= ======= ========== ====== ============= ==========================================================
-0x0     CTRL    [0]        rw     INIT_ENABLE=1 enable
-                [1]        rw     INIT_HOLD=0   hold
-                [2]        w      0             relock, cleared one cycle after the write
-                [3]        rw     INIT_PRESET=1 preset, start in fine lock from the PRESET codes
-0x1     DIVN    [4:0]      rw     INIT_N=24     N, 20 to 30. Another value is refused, N is kept and ERR set
-0x2     GAIN_P  [15:0]     rw     INIT_GAIN_P   proportional gain G_P in units of 2^-12 (299 is 0.073)
-0x3     PRESET  [7:0]      rw     INIT_FINE     fine start code (128)
-                [13:8]     rw     INIT_COARSE   coarse start code (32)
-0x4     TRIM    [2:0]      rw     INIT_TRIM=4   TDC trim, 4 is the centre
-0x5     STATUS  [0]        r      \-            lock
-                [1]        r/w1c  \-            loss of lock, sticky
-                [2]        r      \-            cal_fail
-                [3]        r/w1c  \-            ERR, sticky
-                [7:4]      r      \-            sequencer state
-0x6     CODE    [7:0]      r      \-            present fine code
-                [13:8]     r      \-            present coarse code
-0x7     NORM_S  [15:0]     rw     INIT_S=890    S, laps in one reference period
-0x8     NORM_KF [15:0]     rw     INIT_KF=1500  K_f in kHz per fine LSB
-0x9     NORM_R  [15:0]     rw     INIT_R=160    coarse step R in fine LSBs (not used in this version)
-0xA     GAIN_I  [15:0]     rw     INIT_GAIN_I   integral gain G_I in units of 2^-16 (100 is 0.00152)
-0xB     ACQ     [7:0]      rw     INIT_ACQ=64   acquisition gear length in reference cycles
-======= ======= ========== ====== ============= ==========================================================
+======= ======= ========== ====== ==========================================================================
+address name    bits       access meaning
+======= ======= ========== ====== ==========================================================================
+0x0     CTRL    [0]        rw     enable
+                [1]        rw     hold
+                [2]        w      relock, cleared one cycle after the write
+                [3]        rw     preset, start in fine lock from the PRESET codes and the stored S and K_f
+0x1     DIVN    [4:0]      rw     N, 20 to 30. Another value is refused, N is kept and ERR set
+0x2     GAIN_P  [15:0]     rw     proportional gain G_P in units of 2^-12 (299 is 0.073)
+0x3     PRESET  [7:0]      rw     fine start code of a preset start
+                [14:8]     rw     coarse start code of a preset start
+0x4     TRIM    [2:0]      rw     TDC trim, written by calibration with the chosen code
+0x5     STATUS  [0]        r      lock
+                [1]        r/w1c  loss of lock, sticky
+                [2]        r      cal_fail
+                [3]        r/w1c  ERR, sticky
+                [7:4]      r      sequencer state
+0x6     CODE    [7:0]      r      present fine code
+                [14:8]     r      present coarse code
+0x7     NORM_S  [15:0]     rw     S, laps in one reference period, written by calibration
+0x8     NORM_KF [15:0]     rw     K_f in kHz per fine LSB, written by the gain counts
+0x9     NORM_R  [15:0]     rw     coarse step R in fine LSBs, written by the gain counts and drift tracking
+0xA     GAIN_I  [15:0]     rw     integral gain G_I in units of 2^-16 (100 is 0.00153)
+0xB     ACQ     [7:0]      rw     acquisition gear length in reference cycles
+======= ======= ========== ====== ==========================================================================
 
-A sticky flag is cleared by writing 1 to its bit, and a new event in the same cycle wins over the clear.
+A sticky flag is cleared by writing 1 to its bit, and a new event in the same cycle wins over the clear. A
+result of calibration wins over a bus write of the same register in the same cycle.
 
 Sequencer
 ---------
 
-======= ===== ==============================================================================================
-state   code  behaviour
-======= ===== ==============================================================================================
-IDLE    0     ``dco_en`` low, codes and integrator follow PRESET
-START   1     ``dco_en`` high, codes and integrator follow PRESET, waits 4 cycles and the normalisation
-PARK    2     ``dco_en`` high at the PRESET codes, entered after START when preset is 0
-FINE    3     PI filter and modulator drive ``fine``, coarse is held
-HOLD    4     both codes and the integrator are frozen, detectors are off
-======= ===== ==============================================================================================
+===== ======= ==========================================================================================
+code  state   behaviour
+===== ======= ==========================================================================================
+0     IDLE    ``dco_en`` low, codes follow PRESET
+1     START   ``dco_en`` high, waits 8 cycles at START_COARSE and fine 128, or for a preset start 4 cycles
+              at the PRESET codes and until the gains are ready
+2     CAL     TDC normalisation in calibration mode: trim bisection, then S
+3     BAND    binary search of the coarse code at fine 128
+4     GAIN    counts for K_f and R of the chosen band
+5     FINE    PI filter, drift tracking and lock detectors, from fine lock through lock
+6     HOLD    both codes and the integrator frozen, detectors off
+7     FAIL    calibration failed, ``cal_fail`` high, DCO at the start code
+===== ======= ==========================================================================================
 
-With enable and preset set, the sequencer leaves IDLE on the first cycle after reset, raises ``dco_en`` and
-enters FINE 4 cycles later, so the first filter update comes at the fifth rising edge after ``dco_en``. The
-filter then runs in the acquisition gear for ACQ cycles and in the tracking gear after that. With preset
-cleared the DCO runs at the PRESET codes in PARK, and the codes follow every write of PRESET. Setting preset
-in PARK enters FINE. Calibration and band search are not built in this version, so a start without preset
-goes no further than PARK.
+A cold start (preset 0) runs START, CAL, BAND, GAIN and FINE. A preset start (preset 1) goes from START to
+FINE, at the PRESET codes with the integrator at the PRESET fine code and the gains of the stored S and K_f.
+After reset the sequencer leaves IDLE on the first cycle, so ``dco_en`` rises at the third rising edge after
+``rst_n`` is released. A preset start enters FINE 4 cycles later and the first code update comes at the fifth
+rising edge after ``dco_en``.
 
-Lock is declared after 32 consecutive cycles with ``tdc_done`` high and ``tdc_laps`` of 2 or less. Once lock
-is declared, loss of lock is an unfinished conversion or more than 16 laps in 4 consecutive cycles, or a fine
-code of 0 or 255. Loss of lock sets the sticky STATUS bit and returns the sequencer to START, which restarts
-from the PRESET codes because band search is not built. ``hold`` enters HOLD from FINE. Releasing it returns
-to FINE in the acquisition gear. Lock is deasserted in HOLD and on every entry to FINE, and loss of lock is
-armed only by a new lock. A relock write restarts from START in any enabled state. Clearing enable returns to
-IDLE at once.
+A cold start on the testbench plant (``tests/rtl/plant.sv``, a model and not a circuit) takes the reference
+cycles below, counted from the release of ``rst_n``. The fine lock spread comes from the phase of the divider
+when FINE is entered.
+
+=================== ===================== ===========================================================
+phase               cycles                note
+=================== ===================== ===========================================================
+reset release       3                     synchroniser and IDLE
+START               8
+CAL                 172 to 222            28 windows of 3 to 6 cycles and the S job, longer when the
+                                          DCO is slow at the start code
+BAND                126                   7 windows of 18 cycles
+GAIN                550                   4 windows of 130 cycles and the R job
+FINE to lock        32 to 207             over N = 20 to 30, 9 divider phases and three plant speeds
+total               about 910 to 1090
+=================== ===================== ===========================================================
+
+Counting windows
+~~~~~~~~~~~~~~~~
+
+CAL, BAND and GAIN measure in windows of three phases. In the arm cycle ``fcnt_clr`` is high and, in CAL,
+``tdc_clr`` re-arms the TDC. Codes change at the start of the arm cycle, so the DCO has one reference period to
+settle. ``fcnt_en`` is then high for the window, and in the read cycle after it both ``fcnt_en`` and
+``fcnt_clr`` are low and the count is taken at the end of that cycle. FCNT counts down from zero, so a window of
+k DCO cycles reads (2048 - k) mod 2048 and CTRL takes the count as the 11-bit negation of ``fcnt``. Outside
+these windows ``fcnt_clr`` is held high, because the idle counter's nodes are otherwise held only by charge.
+
+Normalisation
+~~~~~~~~~~~~~
+
+In CAL ``tdc_cal`` is high. Each window ends at the first cycle that sees ``tdc_done`` high, with a limit of 8
+cycles. A window that reaches 8 cycles without done, which includes an overflowed lap counter and a TDC that
+reports done = 0 from reset, ends calibration in FAIL.
+
+The trim is bisected over three codes with 4 conversions each, starting at code 4. Each trial keeps its bit
+set when the 4 conversions sum to more than 4 TRIM_LAPS, because a larger trim gives a larger step and fewer
+laps. The chosen code is written to TRIM and 16 conversions follow at that code. Over these 16 windows the logic
+sums the laps L, the DCO cycles C counted by FCNT and the window lengths W in reference cycles. The mean of
+laps - 1/2 is T_dco/Δ and C/W is f_dco/f_ref, so
+
+.. math::
+
+   S = \left\lfloor \frac{(L - 8)\,C}{16\,W} \right\rfloor
+
+which is saturated at 4095. An S outside 571 to 2000 ends calibration in FAIL. Otherwise the sequencer goes to
+BAND.
+
+Band search and gain counts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+BAND is a 7-step binary search of the coarse code with fine at 128 and windows of M = 16 cycles. A count at or
+above 16 N clears the trial bit. The band whose count lay nearest 16 N among the codes tried is kept, which
+includes both neighbours of the crossing.
+
+GAIN then counts four windows of M = 128 cycles each: the chosen band at fine 32 and 224, and the bands below and
+above at fine 128 (the band itself stands in for a missing neighbour at code 0 or 127). The 11-bit counter may
+wrap, and differences are taken modulo 2048. With ΔC_f the count at 224 less the count at 32, and ΔC_b the
+count of the upper band less the lower,
+
+.. math::
+
+   K_f = \left\lfloor \frac{15625\,\Delta C_f}{1536} \right\rfloor\ \mathrm{kHz}, \qquad
+   R = \left\lfloor \frac{192\,\Delta C_b}{s\,\Delta C_f} \right\rfloor
+
+where s is the number of bands between the two counts (2, or 1 at either end), and R is saturated at 511. The
+fine code that fine lock starts from lies on the line through the two fine counts at the count 128 N, limited
+to 0 to 255. FINE is entered once the gains of the new K_f are ready.
+
+Fine lock, tracking and lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+FINE starts in the acquisition gear, which lasts for ACQ finished conversions. An unfinished conversion is
+always filtered at the tracking gains and does not count down the gear, because a doubled kick of a saturated
+error crosses the whole ±70 ps conversion range within the two cycles of latency (see the loop filter).
+
+Lock is declared after 32 consecutive cycles with a finished conversion of 2 laps or less. Fine lock that has
+not declared lock within 512 cycles goes to BAND.
+
+Drift tracking is active from the start of FINE and looks at the integrator, never at the dithered code. When
+the integrator is below 24 and the coarse code above 0, the coarse code steps down and R is added to the
+integrator in the same cycle. Above 231 with the coarse code below 127 the coarse code steps up and R is
+subtracted. The first move after entering FINE reloads the acquisition gear. A move made while locked starts an
+R correction, and 256 cycles later, unless another move came first, R is replaced by the integrator's settled
+jump (the integer part after the move less the integer part before it, with the sign of the move).
+
+Loss of lock is armed only while ``lock`` is high. It is 4 consecutive cycles of an unfinished conversion or
+more than 16 laps, or the integrator at 0 with coarse code 0, or at 255 with coarse code 127, while the TDC reads
+outside the lock window (more than 2 laps or an unfinished conversion). A target within the last fine code of an
+end band parks the integrator on its rail while the phase holds, so the rail alone is not loss of lock. Loss of
+lock sets the sticky STATUS bit and goes to BAND with S kept.
+
+Mode changes
+~~~~~~~~~~~~
+
+=============================== ===========================================================================
+event                           response
+=============================== ===========================================================================
+hold set in FINE                HOLD, codes and integrator frozen, lock cleared (set earlier, it takes
+                                effect when FINE is reached)
+hold cleared in HOLD            FINE from the held codes in the acquisition gear, with a new 512-cycle timeout
+DIVN written in BAND, GAIN,     BAND with the new N, and the gains are recomputed with K = S/N
+FINE or HOLD
+DIVN written with N outside     refused, N kept, ERR set, no change of state
+20 to 30
+relock written                  START, then a full cold start (or a preset start when preset is set)
+enable cleared                  IDLE at once, ``dco_en`` low
+=============================== ===========================================================================
+
+Lock is cleared on entering HOLD, FINE and BAND. A state reached through these rules always starts its windows
+from the arm phase.
+
+Gain normalisation
+------------------
+
+The filter works in fine LSBs per half-lap of TDC error. One lap is T_dco/K of a DCO period with K = S/N, and a
+phase error of one DCO period per reference cycle needs f_ref/K_f fine LSBs, so at unit gain
+
+.. math::
+
+   \mathrm{scale} = \left\lfloor \frac{250000\,N\,2^{16}}{2\,S\,K_f} \right\rfloor, \qquad
+   k_p = \left\lfloor \frac{G_P\,\mathrm{scale}}{2^4} \right\rfloor, \qquad
+   k_i = \left\lfloor \frac{G_I\,\mathrm{scale}}{2^8} \right\rfloor
+
+with K_f in kHz. ``scale`` has 16 fraction bits and is all ones (just below 32) when the quotient overflows or
+S K_f is 0. kp and ki have 24 fraction bits in fine LSBs per half-lap, and kp saturates at 2^32 - 1. The loop
+gain per reference cycle is G_P 2^-12 (0.073 for 299), which puts the crossover near 2.9 MHz, and the integral
+to proportional ratio is G_I 2^-4 / G_P (0.021 for the defaults), which puts the zero a factor of 3.5 below it.
+
+S, K_f, R, the fine start code, the gains and e_kick come from one sequential unit, a shift-and-add multiplier
+and a restoring divider that share one 49-bit adder and give one bit a cycle. A product of b bits takes about
+b + 3 cycles and a quotient of q bits about q + 4. The gains are recomputed whenever N, S, K_f, G_P or G_I
+differ from the values they were made from, and kp, ki and e_kick change together at the end of the job, about
+120 cycles after the change. Calibration jobs (S, K_f with the fine start code, R) go first.
 
 Loop filter
 -----------
@@ -103,32 +265,34 @@ The TDC error in half-laps is the centre of the TDC bin.
    e = \pm(2\,\mathrm{laps} - 1)
 
 The sign is positive when ``tdc_sign`` is 1 (the divider edge is late and the DCO must speed up). A conversion
-with ``tdc_done`` low reads as 253 with the arbiter's sign. The error is taken straight from the TDC inputs at
-the rising edge of ``clk``, so the loop has one reference cycle of latency.
-
-The normalisation gives the fine LSBs per half-lap at unit gain.
+with ``tdc_done`` low reads as 127 laps (253 half-laps) with the arbiter's sign. The integrator takes it at
+that value, so a frequency residual of 50 MHz or more is pulled in. Its proportional kick is limited to 2.9 DCO
+periods, which is 127 laps at the typical K of 44.
 
 .. math::
 
-   \mathrm{scale} = \frac{f_\mathrm{ref} N}{2 S K_f}, \qquad f_\mathrm{ref} = 250000\ \mathrm{kHz}
+   e_\mathrm{kick} = \pm\min\left(253, \left\lfloor \frac{29\,S}{5\,N} \right\rfloor\right)
 
-It is recomputed after reset and whenever N, S or K_f change, by a restoring divider that takes the operands
-on the first edge and gives 7 quotient bits on each of the next three, so the scale is ready 4 cycles after
-the change. The gains follow one cycle later, which is before the filter first uses them. The gains are
-kp = G_P scale and ki = G_I scale, and in the acquisition gear kp is doubled and ki multiplied by 4.
+At a slow corner's K (21 at S = 612 and N = 29) 127 laps is 6 periods, the kick moves the phase by about
+0.44 of a period a cycle even in the tracking gear, and with two cycles of latency it jumps across the whole
+±70 ps conversion range. In a plant scaled to that corner one cold start in 33 then held a limit cycle of
+±100 ps and never locked, which the limit removed.
 
-Each update adds ki e to the integrator I, which saturates at 0 and 255. The fine value is the updated I plus
-kp e, saturated to 0 to 255 plus 63/64. The modulator adds the 6 fractional bits of the fine value and one
-dither bit from a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1) one place below them to a 7-bit
-accumulator. The fine code is the integer part plus the carry, saturated at 255. The dither bit raises the
-mean code by 1/256 LSB, which the integrator removes.
+Each update adds ki e to the integrator I, which saturates at 0 and 255. The fine value is I plus ki e plus
+kp e (kp e_kick for an unfinished conversion), saturated to 0 to 255 plus 63/64, which is the updated integrator
+plus the proportional term except while the integrator is clipped. In the acquisition gear a finished conversion takes 2 kp and 4 ki,
+which doubles the bandwidth and keeps the zero in the same ratio. The modulator adds the 6 fractional bits of the
+fine value and one dither bit from a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1) one place below
+them to a 7-bit accumulator. The fine code is the integer part plus the carry, saturated at 255. The dither bit
+raises the mean code by 1/256 LSB, which the integrator removes.
 
 =================== ======== ===================== ==========================================================
 quantity            width    format                range
 =================== ======== ===================== ==========================================================
 e                   9        signed integer        -253 to 253 half-laps
-scale               21       unsigned, 16 fraction 0 to 32, all ones when the quotient overflows or S K_f is 0
-kp, ki              32       unsigned, 24 fraction fine LSBs per half-lap, kp saturates at all ones
+e_kick              8        unsigned integer      0 to 253 half-laps, worked out with the gains
+scale               21       unsigned, 16 fraction 0 to 32
+kp, ki              32       unsigned, 24 fraction fine LSBs per half-lap
 integrator          32       unsigned, 24 fraction 0 to 255 fine LSBs
 fine value          14       unsigned, 6 fraction  0 to 255 + 63/64, input to the modulator
 =================== ======== ===================== ==========================================================
@@ -136,35 +300,65 @@ fine value          14       unsigned, 6 fraction  0 to 255 + 63/64, input to th
 Timing
 ------
 
-The TDC outputs are captured on the falling edge of ``ref``. The path from ``tdc_laps``, ``tdc_sign`` and
-``tdc_done`` through the error, the two gain products, the integrator and the modulator to the code flops must
-therefore meet half a reference period (about 1.9 ns), and the flow's input delay for these ports must be set
-to match. Every other path has the full period.
+The TDC holds its result from the falling edge of ``ref``. CTRL registers ``tdc_laps``, ``tdc_sign`` and
+``tdc_done`` at the next rising edge and computes the error, the filter and the modulator from the registered
+values in the following cycle, so a code update at rising edge k uses the edges measured at rising edge k - 2.
+The error's magnitude and sign are decoded ahead of the input flops. Every path, including the TDC inputs, has
+one full reference period. From the registered error to the code there are two 8-bit by 34-bit products side
+by side (kp and ki of the selected gear), one sum of four terms with the integrator and the move, the limit to
+0 to 255 and the modulator. No divider or chained multiplier is in a single cycle.
 
 Loop bench wrapper
 ------------------
 
-``benches/loop_ctrl.sv`` wraps ``ctrl`` for ngspice's ``d_cosim`` with Icarus, with one 22-bit input vector
-and one 38-bit output vector. Its bit order and the command that builds it are given at the top of the file.
-The node lists of a ``d_cosim`` instance run from the most significant bit. The Icarus shim of ngspice 45
-reads only the low 32 bits of a port and hangs at time 0 when a wider port changes, so the module that
-``d_cosim`` loads as its top must split the 38 output bits into ports of 32 bits or less.
+``benches/loop_ctrl.sv`` wraps ``ctrl`` for ngspice's ``d_cosim`` with Icarus, with one 22-bit input vector and
+one output vector whose bit order is given at the top of that file. The Icarus shim of ngspice 45 reads only the
+low 32 bits of a port and hangs at time 0 when a wider port changes, so the module that ``d_cosim`` loads as its
+top must split the outputs into ports of 32 bits or less.
 
 Verification
 ------------
 
-``tests/test_rtl.py`` runs the Icarus testbenches in ``tests/rtl`` and a Yosys synthesis that must give no
-latch.
+``tests/test_rtl.py`` runs the Icarus testbenches in ``tests/rtl``, the reset test's own checks and a Yosys
+synthesis that must give no latch. The testbenches marked plant close the loop around ``tests/rtl/plant.sv``, a
+cycle-level DCO (2.8 GHz at code 0, 4.5:1 over 127 bands, R = 160, fine 128 at mid-band), divider, TDC (3.8 ps
+step, T1 = 90 ps, capture limit 1.88 ns) and FCNT.
 
-=================== =========================================================================================
+=================== ========================================================================================
 testbench           checks
-=================== =========================================================================================
+=================== ========================================================================================
 tb_regs             N of 31 and 19 refused with ERR set, ERR cleared by a write of 1, relock self-clears
 tb_start            preset codes and ``dco_en`` after reset, FINE 4 cycles after ``dco_en``, lock after
-                    32 cycles, loss of lock on the fourth error of 17 laps, no x or z output after reset
+                    32 cycles, loss of lock on the fourth error of 17 laps, no unknown output after reset
 tb_filter           a positive error raises the fine value and code, a negative one lowers them
 tb_sdm              mean code over 1024 cycles within 1/64 of the input, no wrap at code 255
-tb_norm             scale, kp and ki within 1% of the formula (N = 24, S = 890, K_f = 1500 kHz and two
-                    extremes), ready within 4 cycles, saturation when K_f is 0
-tb_loop_ctrl        bit positions of the wrapper, including ``error_half``
-=================== =========================================================================================
+tb_norm             exact scale, kp, ki and e_kick for three sets of N, S and K_f, the job length, S, K_f and R from
+                    known counts, saturation when K_f is 0, recomputation after a new N
+tb_hold             codes frozen and no loss of lock in HOLD, release to FINE, lock again
+tb_modes            exact gear values (4 ki and 2 kp, then ki and kp, and ki and kp for an unfinished conversion
+                    in the gear, which counts finished conversions only), done = 0 as 253 half-laps of either sign,
+                    3 and 4 unfinished conversions, 16 laps kept in lock, a new N while locked, a refused N,
+                    relock and enable from FINE, the 512-cycle timeout, the rail at both ends with no coarse code
+                    left, a move instead of loss of lock with one left, dithered code 255 kept in lock
+tb_cold (plant)     cold start to lock within 1500 cycles at N = 20 to 30 on the typical plant and at three N on
+                    plants scaled to the slow and fast corners (0.58 and 1.75 of typical speed), with S, K_f, R
+                    and the final frequency
+tb_fail (plant)     ``cal_fail`` for done = 0 from reset (within 30 cycles), steps of 1.1 and 0.3 ps, S above
+                    2000 and below 571, the trim bisection against the plant's own laps
+tb_track (plant)    two coarse moves down through a 144 MHz drift with R started 10 LSBs short, R corrected,
+                    lock kept, peak phase error below 30 ps, 10 µs of hold and lock again after release
+tb_retune (plant)   N from 30 to 20 while locked: band search at once, S kept, lock again at 5 GHz, gains for
+                    the new N and K_f
+tb_loop_ctrl        bit positions of the loop bench wrapper, including ``error_half``
+=================== ========================================================================================
+
+Reset test
+----------
+
+``python3 -m benches.reset`` compiles ``tests/rtl/tb_reset.sv`` with the plant and runs it in Icarus. It
+asserts ``rst_n`` at power-up and in each of the 8 sequencer states, each at 0.1 ns and 2.7 ns after a rising
+edge, and checks every output on both clock edges from one rising edge after the assertion until 300 cycles
+after the release. An output is unknown when the reduction XOR of the outputs is x, because ``$isunknown`` on a
+concatenation is wrong in Icarus 13. It prints ``unknown_outputs``, ``cases`` (17), ``known_after_cycles`` (1)
+and the unknown samples of each case, and exits with 1 when it cannot compile, run or reach a state, or when
+its log has a line it does not know.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a design failure met while building the first cut, with its cause and its fix. Entries come
+Each entry is a design failure met while building the design, with its cause and its fix. Entries come
 from schematic runs at tt (TT models, 0.70 V, 25 C) unless they say otherwise.
 
 DCO
@@ -51,6 +51,41 @@ Period count off by one
 The first frequencies came out 17% low because the last edge was counted from the first measured edge, and
 ngspice does not count a crossing that falls exactly at the ``from`` time. Both edges are now counted from
 the same start time.
+
+Range too high without fixed capacitors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second DCO drops the three fixed 192 fF node capacitors so that the bank alone sets the range. With the bank
+open and the first cut's 20 nm ring devices it ran at 31 GHz at tt, because open cells add little load. Every ring
+device is now at l = 64 nm, which gives 13.3 GHz at tt and 9.65 GHz at ss_hot with the bank open (dco bench).
+
+Fine step over 2 MHz at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the first cut's 6-fin varactor LSB, K_f near 7.6 GHz at ss_hot was 2.8 MHz and R only 84. A 3-fin LSB at
+l = 23 nm gives 1.84 MHz and R = 140 there.
+
+Carries larger than one coarse LSB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With exactly binary coupling capacitors R at ss_hot was 170 at the carry from band 111 to 112, against 135 to 147
+in the neighbouring bands, because the fixed 0.15 fF and the switch load on every inner net make a small cell
+switch less than its share. Every coupling capacitor now carries 0.25 fF more than its binary weight, and R at
+ss_hot lies between 139 and 150 in every band from 5.0 to 7.5 GHz.
+
+DCO bench over its time budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With one deck per band at a 0.5 ps step the bench took over 6 CPU minutes at tt. Each band now runs at the longer
+of the caller's step and a 200th of its period, the codes of one stage share a deck, and each code runs 2 periods
+to settle and 3 to measure. The bench takes about 4 CPU minutes a corner and the frequencies moved by at most
+1.3e-4.
+
+Tuning fit off at the top of the range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A fit cubic in the coarse code missed the ss_hot points by 2.7% near the top of the range. The fit is now of
+degree 6 in the coarse code and 3 in the fine slope, within 0.45% of every simulated point at every corner.
 
 TDC
 ---
@@ -117,20 +152,21 @@ A half-set seen latch fell back after a near-metastable decision, and the stop f
 catch, so a 60 ps error stopped early. Stop is now set by a "before" decision qualified by a lap parity match,
 once the converter is armed.
 
-Calibration and overflow read a wrap as the catch (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Calibration and overflow read a wrap as the catch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The 167 ps calibration conversion reads 12 laps instead of about 37, and the 200 ps conversion with a collapsed
 step ends with done = 1 instead of an overflow. The count parity settles only about 12 ps before the next
 sample and the mismatch gate is evaluated through the whole decision, so a wrap of the slow ring is taken as
-the catch. Holding the match at the sample and moving the count parity earlier is the next step. Both cases are
-on the pending list.
+the catch. The second TDC below replaces the lap parity with a count of the slow edges that pass before the
+fast release.
 
-Captured laps at mid-rail (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Captured laps at mid-rail
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The capture has no regeneration, so a lap bit that moves inside the capture window keeps an intermediate level.
-Laps are valid only with done = 1, and the bench checks them only then. The case is on the pending list.
+Laps are valid only with done = 1, and the bench checks them only then. The second TDC captures into
+regenerative latches.
 
 Offset near zero error
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -140,6 +176,70 @@ near zero read two laps. A 1.5 fF load on the slow ring's release balances the t
 8 ps of either sign then read one lap (conversions at a 1.5 ps step, tt). The margin of this load against a
 fast ring that samples before the first slow edge is not yet checked over every error. The closed-loop entry
 below gives the effect on the loop.
+
+Second TDC
+~~~~~~~~~~
+
+The entries below come from schematic runs of the second TDC at tt unless they say otherwise. It counts the slow
+edges that pass before the fast release, stops on the catch after the last of them through a static,
+set-dominant latch, and counts laps in static flops. Several of its faults are still open and on the pending
+list.
+
+Lap flop would not toggle
+  Keepers of 40 nm and then 100 nm length still held the master node at 0.2 to 0.37 V against a 1-fin pass
+  gate, so the lap bit never moved. The keepers are now clocked inverters, which do not fight the write.
+
+Sense amplifier too slow for its loads
+  Driving the phase latch and the decision latch directly, its output fell only to 0.3 V within the 40 ps
+  evaluation and no decision registered. Its outputs are now buffered by inverters and its tail has 4 fins.
+
+Count pulse at the fast release
+  The count clock was taken from fast0 low, and fast0 falls first when the fast ring starts, so every
+  conversion stopped at one lap. The count clock is now gated by a latch that sets after the first decision.
+
+Catch counter cancelled its own stop
+  A catch counter that incremented on the final catch removed its own match before the stop window opened, and
+  conversions ran to the capture. The catch count now starts at zero and stop sets a lap after the last catch.
+
+Catch enable too late
+  Enabling catches from the count gate lost the catch on the lap after the first decision. Catches are now
+  enabled directly by an "after" decision, one gate after the phase latch moves.
+
+Edge tracker reopened, then closed too early
+  Closing the tracker of slow edges with fast1 or the decision latch left a gap in which a slow edge set the
+  latch back. Closing it with fast_en through two plain inverters closed it about 30 ps before the effective
+  sample, so a 40 ps error read one lap. It is closed by fast_en through two inverters loaded with 1.3 fF.
+
+No decision with both inputs low
+  Comparing slow1 with slow2 left the input pair off for a stage after slow1 fell, and decisions near the
+  half-lap boundary stayed open for several laps. The amplifier now compares slow1 with its own complement.
+
+Step spread over mismatch seeds
+  With one 2-fin device for each ring device, 20 seeds at tt gave steps from -1.80 to 11.1 ps (3.3 ps rms), and
+  the ring devices alone moved one seed from 4 to -1.5 ps. Each ring device is now four 1-fin instances, which
+  gave 2.52 to 5.76 ps (0.90 ps rms) at tt (tdc_seeds bench).
+
+Bins near zero (open)
+  The release offset depends on the error near zero. With 0.6 fF on the slow release errors of 2 to 12 ps all
+  read 3 laps, with 1.6 fF errors of 1 to 8 ps read 1 lap and -8 ps read 2. The final 1.1 fF lies between and
+  was not swept. The model bench's transfer run at tt reads -2 laps from -4.7 to 0 ps and +2 from 0 to 5.6 ps.
+
+Step that moves with the corners (open)
+  The step comes from explicit capacitance added to the slow ring, which scales with cscale while the device
+  capacitance does not. The step is 8.15 ps at ss_hot and 1.70 ps at ff_cold against 3.92 ps at tt. The
+  difference should come from device loads, with equal explicit capacitors on both rings.
+
+Late conversions in the b-first order (open)
+  At tt a -61 ps error ran past its expected 16 laps and read done = 0, while +59 ps read 15 laps in 1.59 ns,
+  so one slow edge is counted twice or a catch is missed in that order. Not traced yet.
+
+No conversion at ss_hot (open)
+  In a short check at ss_hot every conversion read done = 0 and the slow ring was already running before the
+  first start edge, so the testbench's first re-arm did not clear the start latches. Not traced yet.
+
+Bench cost (open)
+  At 615 devices ngspice takes about 28 ms a time point, so the tdc bench as written (about 80 ns of conversions
+  at 1 ps) needs an estimated 35 to 60 CPU minutes a corner against 5, and was never run to its end.
 
 Divider, retiming flops and counter
 -----------------------------------
@@ -170,6 +270,27 @@ Retimed edges one period apart
 With equal output inverters, q2 - q1 came out 3.8 ps short of one ck period at 6 GHz, because q1 also drives
 the second flop and the TDC b input. q2 now carries a copy of that load (a gate pair as large as the second
 flop input and 1 fF for the b input), which leaves an error of 0.12 ps.
+
+Code window overlapping the cells' reads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The code latches loaded while mod3 was high, but cells 2 and 3 read their bits inside that window and cells 0
+and 1 just after the div edge. At tt and 6 GHz a change from 23 to 24 counted 21 (1.2 ck cycles after the div
+edge) and 20 (2.2 cycles before it). The code is now loaded while state3 is high, between the reads of one cycle
+and the next, and twelve changes between 23 and 24 at 9 GHz then counted only 23 or 24.
+
+Code bit slow to pass a one
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the state3 window and an NMOS pass device, ff_cold at 12 GHz counted 28 once, on a change from 29 to 30 near
+the end of the window, because the NMOS passes a one slowly against the keeper. Each code bit now passes through
+a full transmission gate, and the same schedule passed at ff_cold.
+
+Runt check on the supply ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The RETIME and FCNT benches flagged runts in the first 0.1 ns, while the supplies charge from 0 V. The check now
+starts after the first clear (FCNT) and two periods before the first data pulse (RETIME).
 
 Buffers
 -------
@@ -207,6 +328,112 @@ Saturated error ends lock at once
 ``$isunknown`` in Icarus 13
    ``$isunknown`` on a concatenation of outputs reported unknown values that none of the printed signals showed. The start-up
    unit test uses a reduction XOR compared with ``1'bx`` instead.
+
+Integrator windup during phase acquisition
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first cold starts closed around the unit-test plant, saturated errors at a random divider phase drove
+the integrator past 231 within 6 cycles, so the coarse code moved back and forth over 2 to 4 bands and fine lock
+took up to 312 cycles. Fine lock now starts at the fine code interpolated to 128·N between the counts at fine 32
+and 224, and the acquisition gear counts finished conversions only. Fine lock then took at most 206 cycles.
+
+Limit cycle at a small K
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With K = 21 (S = 612, N = 29) the proportional kick of a full 127-lap error moved the phase across the whole
+conversion range within the two cycles of latency, and 1 of 33 slow-plant cold starts held a limit cycle of
+about ±100 ps until the fine-lock timeout. Dropping unfinished conversions from the integrator stopped pull-in of
+50 MHz and more, and clamping the kick to 15 or 31 half-laps stopped phase acquisition. The proportional path
+now limits an unfinished conversion to ±min(253, floor(29·S/(5·N))) half-laps, about 2.9 DCO periods, while the
+integrator still takes 127 laps. Every reachable case then locked with the same pull-in.
+
+R corrected from moves made during pull-in
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Coarse moves made before lock corrected R to 112 and 136 against the plant's 160, because the integrator had not
+settled. Only a move made while locked now starts a correction, 256 cycles after the move.
+
+Loss-of-lock flag a cycle late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sticky loss-of-lock bit of STATUS was set one cycle after the sequencer entered band search. It is now set at
+the same edge.
+
+Simulator crash on a formatted string
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Icarus 13 crashed on a ``$sformatf`` inside a conditional expression in an initial block of a generate loop. The
+reset testbench uses an if/else statement instead.
+
+Unit-test plant after the DCO redesign
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The unit-test plant spread its bands geometrically, with code 64 near 6 GHz. With the start code moved to 90
+for the 7-bit DCO, its cold starts began at 14 GHz on the fast plant and failed calibration. The plant's bands
+now fall linearly in period from 2.47 to 13.3 GHz, as a bank of equal capacitor steps gives, and the expected
+K_f of the cold-start test follows the same law.
+
+False loss of lock at the end of the fine range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the logic bench a target 0.4 fine LSB into band 0, with the preset one code on the far side, locked within
+2 laps and then declared loss of lock, because the integrator reached code 0 with no coarse code left while the
+phase was still settling. The case failed at every corner's plant. The rail now counts as loss of lock only while
+the TDC reads outside the lock window, and the unit test of the rail holds the error at 5 laps, inside the far
+limit, so that only the rail detector can end lock there.
+
+Model and logic bench
+---------------------
+
+TDC read as a relay
+~~~~~~~~~~~~~~~~~~~
+
+The model bench at tt found no code of ±1 in the second TDC's transfer curve: errors from -4.7 to 0 ps read -2
+laps and from 0 to +5.6 ps read +2, so the code jumps by 6 half-laps at zero. With 0.87 ps of jitter in front of
+it the TDC's average gain is 5.6 times the linear gain, and the loop's bandwidth is 35.9 MHz with 24.9 degrees of
+margin. Even centred bins act as a relay here, because the DCO is quiet (-92 dBc/Hz at 1 MHz) and the jitter in
+front of the TDC is 0.4 to 1 ps against a 2 to 7 ps step. The filter gains must be set for the TDC's average gain
+at its own jitter, and the TDC must read ±1 near zero. Both are open, and the rows are on the pending list.
+
+Clustered charge kicks
+~~~~~~~~~~~~~~~~~~~~~~
+
+The first impulse-sensitivity deck spaced its kicks by a guessed period. With the true period 1% off, each
+node's 16 kicks fell into 4 clusters and the flicker coefficient came out 9 times too high. A short run now
+measures the period first, and the kicks are placed at exact phases.
+
+DCO drift after a start from rest
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A DCO started with ``uic`` drifts for about 2 ns while its coarse cells' bias nets charge. The kick deck sets
+those nets to vdd_dco/2 with ``.ic`` and reads each kick as the difference between a kicked and a quiet copy on
+one time grid.
+
+Shared state of simulator runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+cocotb's runner keeps the state of its last test, so two simulations started from threads shared one log and
+one job file. The co-simulation now starts the simulator directly with the cocotb environment.
+
+Register write lost after reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A register write on the second edge after reset release was lost in CTRL's reset synchroniser. The harness waits
+3 cycles after release.
+
+Hold case missing its targets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The frozen fine code is up to one LSB from the integrator, which alone moves the divider edge by up to 1 ns in
+10 us, so the first hold case missed its release phases by 0.6 ns. The drift is now set from the frozen code's
+own frequency, and the release phase is checked within 50 ps.
+
+Gain check that could not see R3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first measure of the loop gain after a change of N (the integrated error after a 30 ps step) moved only 14%
+for a gain 1.5 times too high. The share of the step removed in the 5 cycles after the first response moves 1.52
+times for a 1.5 times gain, and is checked within 20%.
 
 Closed loop
 -----------
