@@ -51,10 +51,11 @@ def deck(waves, stop, max_step=0.5e-12, trim=4, alter="", cal=0, netlist=None):
     """Testbench around one TDC. A pin that moves is driven through an inverter pair, a static pin through 1 kohm,
     and every output carries 1 fF."""
     levels = dict(a=0, b=0, cal=cal, clr=0, cal_a=0, cal_b=0, t0=trim & 1, t1=(trim >> 1) & 1, t2=(trim >> 2) & 1)
+    netlist = netlist or ng.netlist(["tdc"])
     lines = [
         "* tdc testbench",
         ng.header(),
-        netlist or ng.netlist(["tdc"]),
+        netlist,
         DRIVER,
         "Vsupply supply 0 {vdd}",
         "Rsupply supply vdd {0.5*rscale}",
@@ -70,7 +71,7 @@ def deck(waves, stop, max_step=0.5e-12, trim=4, alter="", cal=0, netlist=None):
                       f"Rsrc_{pin} src_{pin} {pin} {{1k*rscale}}"]
     lines.append("Xtdc " + " ".join(PINS) + " l0 l1 l2 l3 l4 l5 l6 sign done vdd 0 tdc")
     lines += [f"Cload_{name} {name} 0 {{1f*cscale}}" for name in OUTPUTS]
-    vectors = " ".join(f"v({name})" for name in ("a", "b", "cal_a", "cal_b", "clr") + OUTPUTS + PROBES)
+    vectors = " ".join(f"v({name})" for name in ("a", "b", "cal_a", "cal_b", "clr") + OUTPUTS + probes(netlist))
     lines += [
         # the rings have no stable operating point, so the run starts from zero and the first re-arm clears it
         ".ic v(vdd)={vdd}",
@@ -87,9 +88,22 @@ def deck(waves, stop, max_step=0.5e-12, trim=4, alter="", cal=0, netlist=None):
     return "\n".join(lines) + "\n"
 
 
+def probes(netlist):
+    """The inner nets of PROBES that the TDC subcircuit in the netlist has."""
+    match = re.search(r"^\s*\.subckt\s+tdc\s.*?^\s*\.ends", netlist, re.M | re.S | re.I)
+    if not match:
+        raise ng.SimulationError("the netlist has no tdc subcircuit")
+    body = re.sub(r";.*$|^\s*\*.*$", "", match.group(0).lower(), flags=re.M)
+    nets = set(re.findall(r"[\w.]+", body))
+    return tuple(name for name in PROBES if name.split(".", 1)[1] in nets)
+
+
 def simulate(text, folder, name):
     ng.run(text, folder, name)
-    names = ("a", "b", "cal_a", "cal_b", "clr") + OUTPUTS + PROBES
+    saved = re.search(r"^wrdata tdc\.txt (.*)$", text, re.M)
+    if not saved:
+        raise ng.SimulationError(f"{name} saves no vectors")
+    names = tuple(vector[2:-1] for vector in saved.group(1).split())
     return ng.read_table(folder / "tdc.txt", names)
 
 
@@ -159,14 +173,16 @@ def normal(folder, errors, highs, max_step=0.5e-12, name="normal"):
         edge_a = first(table, "a", True, start - 0.1e-9, start + 0.1e-9)
         edge_b = first(table, "b", True, start - 0.2e-9, start + 0.2e-9)
         fall = first(table, "a", False, start + high - 0.1e-9, start + high + 0.1e-9)
-        finished = crossings(table, "xtdc.finished", True, max(edge_a, edge_b), fall)
+        # a tdc without the finished net gives no conversion time, and its conversion rows then fail
+        finished = crossings(table, "xtdc.finished", True, max(edge_a, edge_b), fall) if "xtdc.finished" in table else []
         captured = outputs(table, fall + 0.3e-9)
         held = True
         if index + 1 < len(rise):
             later = outputs(table, first(table, "a", True, fall + 0.2e-9, fall + 1e-9) + 50e-12)
             held = later[:3] == captured[:3]
         results.append(dict(error=edge_b - edge_a, code=captured[:3], rail=captured[3], held=held,
-                            conversion=finished[0] - min(edge_a, edge_b) if len(finished) else np.inf))
+                            conversion=finished[0] - min(edge_a, edge_b) if len(finished) else np.inf,
+                            timed="xtdc.finished" in table))
     return results
 
 

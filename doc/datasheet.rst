@@ -30,44 +30,79 @@ Blocks
 block     devices function
 ========= ======= ===================================================================================
 REFBUF    4       squares the 250 MHz reference from a 50 ohm source with 50 ps edges
-DCO       66      three-stage ring on its own supply, a 6-bit switched-capacitor coarse bank on every ring node
-                  and an 8-bit fine bank of binary PMOS gate varactors on one node, code inputs buffered
-DIV       130     four TSPC divide-by-2/3 cells, N = 16 + n[3:0], code latches loaded once a cycle
+DCO       71      three-stage ring of 64 nm devices on its own supply, a 7-bit binary switched-capacitor
+                  coarse bank on every ring node and an 8-bit fine bank of binary PMOS gate varactors on one
+                  node, code inputs buffered; no fixed capacitor
+DIV       134     four TSPC divide-by-2/3 cells, N = 16 + n[3:0], code loaded through transmission gates
+                  while state3 is high, once a cycle
 RETIME    24      two TSPC flops on ck giving q1 and q2 one DCO period apart, q2 loaded like q1
-TDC       248     Vernier TDC with edge-triggered start latches, arbiter, two three-stage NAND-gated rings,
-                  sense-amplifier flip-flop, 7-bit TSPC lap counter with sticky overflow, capture on the
+TDC       248     first-cut Vernier TDC with edge-triggered start latches, arbiter, two three-stage NAND-gated
+                  rings, sense-amplifier flip-flop, 7-bit TSPC lap counter with sticky overflow, capture on the
                   falling reference edge and self re-arm, calibration inputs and a 3-bit trim
 FCNT      125     11-bit ripple counter of DCO cycles with a glitch-free clock gate, counting down from zero
 OUTBUF    8       four-stage buffer driving a 16-fin inverter and 20 fF of wire
+CTRL      logic   registers, sequencer (start, calibration, band search, gain calibration, fine lock, hold,
+                  failure), shared sequential multiplier and divider, PI filter, sigma-delta modulator, lock
+                  and loss-of-lock detectors; 9,183 generic cells and 942 flip-flops after Yosys synthesis
 ========= ======= ===================================================================================
+
+The sequencer, its registers and its timing are described in ``ctrl.rst``.
+
+DCO
+---
+
+The ring's devices are 64 nm long, which sets the top of the range with every capacitor switched out and no fixed
+capacitor. Each coarse cell is a coupling capacitor of 3 fF times its binary weight plus 0.25 fF, switched to
+ground by an NMOS of 2 fins for every fF, with its inner net held at vdd_dco/2 by a resistive divider. The 0.25 fF
+offsets the 0.15 fF wire load and switch capacitance of the inner net, so that a carry steps like one coarse
+LSB. The fine bank is PMOS gate varactors of 3 fins at 23 nm for the LSB, binary up to 384 fins. A higher code
+gives a higher frequency. The start code is coarse 90, fine 128.
+
+The figures below are schematic, from the dco bench (``python3 -m benches.dco``) at each corner with a 5 fF
+stand-in on ck, and from its ``--bands`` option for R in every band used.
+
+================================ ============ ============ ============ ==========================
+figure                           tt           ss_hot       ff_cold      limit
+================================ ============ ============ ============ ==========================
+lowest frequency                 2.471 GHz    1.360 GHz    4.656 GHz    at most 5.0 GHz
+highest frequency                13.29 GHz    9.650 GHz    17.90 GHz    at least 7.5 GHz
+least overlap of adjacent bands  20.2 MHz     6.10 MHz     71.7 MHz     at least 0
+band for 6.0 GHz, K_f, R         90, 0.835    113, 1.179   37, 0.643    K_f at most 2 MHz,
+                                 MHz, 114     MHz, 145     MHz, 71      R at most 176
+K_f and R near 7.5 GHz           1.281 MHz,   1.844 MHz,   0.985 MHz,
+                                 105          140          60
+R in every band from 5 to 7.5    99 to 114    139 to 150   60 to 74
+GHz
+start code at fine 128           5.967 GHz    3.572 GHz    9.938 GHz
+temperature slope at 6 GHz       -1478 ppm/K  -565 ppm/K   -2274 ppm/K
+power with tap buffer, 6 GHz     1.78 mW      1.02 mW      3.22 mW      5 mW budget
+bench CPU time                   244 s        236 s        241 s        6 minutes
+================================ ============ ============ ============ ==========================
+
+DIV, RETIME and FCNT were run at the highest DCO frequency that calibration and band search can visit: 12 GHz
+at ff_cold, 10 GHz at tt and 9 GHz at ss_hot (``python3 -m benches.div``, ``retime`` and ``fcnt``, schematic). The
+divider counted every N from 20 to 30 with changes at spread phases and no runt pulse, q2 followed q1 by one
+period within 0.25 ps, and the counter read windows of 128, 37 and 23 cycles exactly and windows whose enable
+edge falls within 5 ps of its sampling edge within one count.
 
 Results
 -------
 
-The measured figures, each with the run that made it, are in the results table of the README. The closed loop
-at tt settles from preset codes and a 20 ps phase error in 4 reference cycles with every block as transistors,
-and draws 3.38 mW from all supplies in lock at 6.0 GHz.
-
-The fine bank differs from the plan's scaled switched-capacitor cell. A switched capacitor with a 0.15 fF wire
-load on its inner net changes the ring node by C*C/(C + 0.15 fF), so cells small enough for a step of a few
-hundred kHz are not binary. The gate varactors have no inner net, scale exactly with fins, and give 0.59 MHz per
-LSB with a coarse step R of 104 fine LSBs near 6.0 GHz.
-
-Figures not yet produced
-------------------------
-
-The phase-domain model is not built, so bandwidth, phase margin, jitter, the temperature ramp and cold start
-have no figure yet. The slow and fast corners are run by the sign-off but the blocks are not yet designed for
-them. Phase noise and supply pushing of the DCO are not simulated. The added jitter of the reference buffer
-cannot come from a noiseless transient and is not estimated. All of these stand on the pending list of the
-sign-off configuration.
+The results table with every row of the specification at every corner, and the run and kind of each figure, is
+in the README. The model's figures and the loop's figures come from the sign-off run named there.
 
 Plots
 -----
 
-``plots/lock_transient.png`` shows the closed loop at tt from the preset codes and a 20 ps phase error: the
-divider edge against the reference edge, the TDC code, and the fine code, cycle by cycle.
-``plots/dco_tuning.png`` shows the simulated band ends over the coarse codes and the fine tuning of the band
-nearest 6.0 GHz, from the DCO bench at tt.
-Both files are generated. ``make run`` writes the lock transient (the committed copy comes from the loop bench
-of the sign-off run), and ``make plots`` writes the tuning curves.
+Every plot is generated, by ``make plots`` unless it says otherwise.
+
+``plots/dco_tuning.png`` shows the band ends over the coarse code at the three corners and the fine tuning of the
+band nearest 6.0 GHz at each, from the DCO bench's own runs.
+
+``plots/jitter_by_source.png`` shows the output phase noise by source at tt and 6 GHz, and
+``plots/jitter_transfer.png`` the jitter transfer, both from the model fed by the model bench's block runs at tt
+with the second TDC's transfer curve (the bench of an earlier tree). They are estimates from simulated
+sensitivities and device noise.
+
+The TDC transfer curve and the lock transients of the landed design are not plotted yet, because the benches that
+write them were not run to their end on the landed TDC.

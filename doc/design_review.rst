@@ -6,7 +6,9 @@ below was shown with a failing case, and the plan was changed. A second reading 
 added the cases S1 to S5, and two later reviews of the first transistor cut and of the changed plan added
 R13 to R30. No limit was eased for any of them.
 
-The last column names the run or test that covers the case. A finding whose part is not built yet names that part
+The product keeps the first-cut TDC. A second TDC with the fixes of R15, R16 and R28 was built and run in short
+checks, but it does not yet hold the loop at tt, and its faults are in the failure notes. The last column names
+the run or test that covers the case. A finding whose part is not built yet names that part
 and stays on the pending list of the sign-off configuration.
 
 Findings of the first review
@@ -81,7 +83,8 @@ Findings of the first review
      - Preset codes from a 0.5 ps DCO bench start a 1.5 ps loop deck tens of fine LSBs off frequency.
      - serious
      - The loop bench takes its preset codes, S and K_f from its own DCO and TDC runs at its own step and loads.
-     - loop bench, ``lock_typical`` row
+     - loop bench: preset codes from its own DCO points with the deck's loads and step, measured 6 to 8 ns after
+       the enable with the coarse cell nets started at their bias, and S from its own TDC step run; ``lock_typical``
    * - R10
      - At 47% reference duty with T1/delta = 30, errors above 58 ps convert after the capture edge.
      - minor
@@ -92,7 +95,8 @@ Findings of the first review
      - The two-run method saves little while the counter stays transistors in its settling run.
      - minor
      - The settling run may use a behavioural counter as well.
-     - CPU time of the loop run, recorded in the README
+     - the settling run at ss_hot and ff_cold has a behavioural DCO, divider and counter, with the TDC and the
+       reference buffer as transistors (12.5 CPU s a simulated ns at ss_hot against 25 for the whole deck)
    * - R12
      - The DCO thermal noise and the TDC quantisation lines of the jitter budget were low.
      - minor
@@ -155,3 +159,145 @@ Cases of the second reading
        lock. A timeout from fine lock to band search waits for band search.
      - logic unit tests ``tb_hold`` and ``tb_modes`` (fine-lock timeout of 512 cycles); logic bench releases at
        phases from -1.95 to +1.95 ns after 10 us of hold
+
+Findings on the first transistor cut
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - The first DCO covered 4.40 to 8.75 GHz at tt, 7.80 to 14.9 GHz at ff_cold and 2.56 to 5.22 GHz at ss_hot,
+       so neither extreme corner reached 5.0 to 7.5 GHz. Three fixed 192 fF node capacitors set its top.
+     - serious
+     - No fixed capacitor, a 7-bit coarse bank covering about 2.8 to 12.6 GHz at tt.
+     - dco bench rows ``fmin_ghz``, ``fmax_ghz`` and ``overlap_min_mhz`` and the band map at every corner, met:
+       2.47 to 13.3 GHz at tt, 1.36 to 9.65 at ss_hot, 4.66 to 17.9 at ff_cold
+   * - R14
+     - The dco bench counted edges in a fixed window, so a band below 2.75 GHz stopped the bench at ss_hot.
+     - serious
+     - The bench times a fixed number of periods for every code.
+     - dco bench at ss_hot, band 0 measured at 1.36 GHz
+   * - R15
+     - The 167 ps calibration conversion read 11 laps instead of about 37, because a stale lap parity was taken
+       as the catch.
+     - serious
+     - A count of the slow edges that pass before the fast release, a stop on the (m + 1)-th catch, and a
+       static, set-dominant stop latch that sets only while the count clock is low.
+     - tdc bench calibration conversions at 6 GHz and at the start-code period, every corner, written for the
+       second TDC but not yet run to its end (pending)
+   * - R16
+     - A 200 ps conversion with a collapsed step ended with done = 1, the parked count walked, and a captured
+       bit sat at 0.16 V.
+     - serious
+     - Static counter bits, static regenerative capture flops, a sticky overflow.
+     - tdc bench rail distance of the captured outputs (0.0 to 0.2 mV in short checks at tt and ff_cold) and the
+       160-lap overflow case (not yet run to its end, pending)
+   * - R17
+     - S, K and the gain scaling were one-cycle chains of 439 gate levels, and the TDC inputs reached the code
+       flops through 159 levels in half a period.
+     - serious
+     - One sequential arithmetic unit over several cycles, and the TDC inputs registered on the rising
+       reference edge, with two cycles of loop latency in the model.
+     - logic unit test ``tb_norm`` (exact results, at most 130 cycles a job); the model's filter matches CTRL's
+       fine codes only with two cycles of latency; the flow's slack rows (flow not built yet, pending)
+   * - R18
+     - The rail detector looked at the dithered fine code and flagged loss of lock 14 times in 600 cycles.
+     - serious
+     - The detector looks at the integrator, and only with no coarse code left.
+     - logic unit test ``tb_modes``; logic bench, lock held at both ends of the fine range at every plant
+       corner, which found a false loss of lock at the bottom end and now passes
+   * - R19
+     - A write of N while locked went straight to the divider, and the loop never relocked.
+     - serious
+     - A new N sends the sequencer to band search with K recomputed.
+     - logic unit tests ``tb_modes`` and ``tb_retune``; logic bench ``n_30_to_20_locked``
+   * - R20
+     - A TDC reporting done = 0 from reset raised no flag.
+     - serious
+     - Normalisation has a cycle limit and sets cal_fail.
+     - logic unit test ``tb_fail`` and logic bench ``done_low_from_reset``
+   * - R21
+     - The tdc bench took 15 CPU minutes at tt.
+     - minor
+     - At most 5 CPU minutes a corner.
+     - CPU time printed by the tdc bench at every corner; an estimated 35 to 60 CPU minutes a corner with the
+       second TDC's 615 devices, not met (pending)
+   * - R22
+     - The whole transistor loop at tt took 66 CPU minutes and a 7-minute pre-run.
+     - serious
+     - At most 190 ns simulated at tt, pre-runs included, and the two-run method at ss_hot and ff_cold.
+     - loop bench: no pre-run (the reference edge is placed at a pause inside the one run), about 182 ns simulated
+       for 42 cycles at tt; its CPU time is recorded in the README, and it exceeds 50 minutes (pending)
+   * - R23
+     - A spur fit over an odd number of reference periods picks up a half-rate tone, a 6-code Vernier fit reads
+       3% high, and ``lock_cycle`` accepted a NaN limit.
+     - minor
+     - An even number of reference periods, at least 15 codes a side, NaN refused.
+     - measurement unit tests of the spur fit (even number of periods, half-rate tone fitted apart), the
+       Vernier fit over at least 15 codes a side, and ``lock_cycle`` (NaN or infinite limit and N refused)
+   * - R24
+     - Four wrong variants of the logic passed its unit tests.
+     - minor
+     - Unit checks of the gear values and every detector.
+     - logic unit tests, which catch each of 11 variants planted in copies of the logic, the review's four among
+       them; the logic bench catches three of the four (the doubled acquisition integral gain passes it)
+
+Findings on the changed plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R25
+     - At the start code at ss_hot a calibration conversion lasts 7.8 ns and the next q1 comes up to 8.6 ns
+       later, so a fixed 4-cycle window failed calibration at every N.
+     - serious
+     - Each calibration window ends on done, with a limit of 8 reference cycles.
+     - logic bench cold starts with the ss_hot plant (start code near 3.5 GHz), locked in 3.8 to 4.2 us; tdc
+       bench calibration conversion at the ss_hot start-code period (not yet run to its end)
+   * - R26
+     - A trim chosen for the S nearest nominal raised T1/delta to 39 at ss_hot, so errors above 43 ps read
+       done = 0.
+     - serious
+     - The trim is chosen for T1/delta, designed near 24.
+     - ring periods of the second TDC give T1/delta 23.0 at tt, 18.2 at ss_hot and 32.0 at ff_cold (pending);
+       tdc bench ``t1_over_step`` and ``conversion_max_ns`` not yet run to their end
+   * - R27
+     - Eight trim codes of 16 conversions made cold start 5.2 to 7.1 us.
+     - serious
+     - The trim is bisected over 3 codes with 4 conversions each.
+     - logic bench cold starts (3.8 to 4.2 us at every plant corner and N); model bench ``cold_start_us``
+       (4.00 us at tt; at ff_cold no lock at N = 20 with that corner's measured TDC step, pending)
+   * - R28
+     - At ff_cold T1 is inside the 60 ps range, and the edge counter and the SAFF could judge a slow edge at
+       the fast release differently.
+     - serious
+     - The SAFF's decision at the fast release sets the last count of m.
+     - tdc bench conversions at T1 +- delta/2, every corner, not yet run to their end (pending)
+   * - R29
+     - The 190 ns loop deck left no room for pre-runs, and its cost was measured with about 600 devices.
+     - minor
+     - At most 50 CPU minutes for the loop bench at tt with its block runs and pre-runs, the rate measured again.
+     - the loop bench prints its rate (``whole_cpu_s_per_ns``): 17.6 CPU s a simulated ns with the first-cut TDC
+       (616 devices) and 25 to 30 with the second (935), so the 50-minute budget is missed (pending)
+   * - R30
+     - The first TDC read one lap from 0 to about +-10 ps, so its +-1 bins were about twice the step and the
+       loop parked 10 to 14 ps from zero.
+     - serious
+     - Release delays of both rings matched for both input orders.
+     - tdc bench transfer curve with its largest bin error, not yet run to its end; the model bench's transfer
+       run at tt reads no ±1 code on the second TDC, and the first cut's ±1 bins are about twice the step, so the
+       finding is open (pending)

@@ -485,3 +485,44 @@ that of a TDC reading one lap. A stand-in TDC with the same 8.5 ps offset reprod
 cycles), and one with an offset below a step locked in 5. The slow ring's release now carries
 1.5 fF, so that errors of 0, 2, 4 and 8 ps of either sign read one lap and 20 ps reads 3 and 4 laps (TDC at a
 1.5 ps step, tt).
+
+Divider edge taken in a long reference gap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the pre-run gone, only the tracking edge of the reference was placed at first, so the reference period
+before it was 6.8 ns. The TDC re-arms on the falling edge before the edge it measures and took a stale divider
+edge, the first conversion in tracking read done = 0, and the acquisition gear drove the fine code to 0. The deck
+now places the edge before the tracking edge as well.
+
+Preset 12 fine LSBs off in the loop deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DCO bench's preset gave 6.0005 GHz and the loop deck ran at 6.0102 GHz, which read as a phase ramp of 2 laps a
+cycle. The deck started the coarse cell nets at 0 V instead of their bias, and the DCO bench measured periods 2 to
+6 ns after the enable while those nets still settled. The deck now sets the cell nets with ``.ic``, and the loop
+bench runs its own DCO points with the deck's loads and step and measures them 6 to 8 ns after the enable.
+
+Logic probe with every output unknown
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic-alone probe held rst_n low from time 0, so the asynchronous reset saw no falling edge and every register
+stayed unknown. The probe, like the deck, pulses rst_n low after time 0.
+
+Pauses read as failures
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A deck that pauses with ``stop when`` prints "simulation interrupted", which the project's run check treats as a
+failure, and the stop stays armed after ``resume``. The loop bench counts exactly the pauses it set, removes only
+those notices before the usual checks, and deletes each stop before resuming.
+
+Whole deck with the second TDC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the second TDC (567 transistors in that run) the whole deck had 935 transistors and ran at 25 to 30 CPU s a
+simulated ns, against 17.6 with the first-cut TDC, so 42 cycles at tt need about 85 CPU minutes. A 2 ps maximum
+step took as long as 1.5 ps, because the step is set by the truncation error in the TDC rings, and 2.5 ps stopped
+with "timestep too small" at the DCO ring. A 20-cycle run at tt (2 ps step) had not locked by its last cycle: the
+acquisition gear overshot, and the error sat at -9 to -12 ps for about 10 cycles while the TDC read -3 laps. The
+first-cut TDC with the same DCO and logic locked in 7 cycles, so the product keeps the first-cut TDC until the
+second holds the loop.
+

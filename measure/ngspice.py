@@ -70,9 +70,12 @@ def _environment():
         init = ROOT / "build" / "spice"
         init.mkdir(parents=True, exist_ok=True)
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        (init / ".spiceinit").write_text(
+        # written aside and renamed, because a run started alongside may read the file while it is rewritten
+        staged = init / f".spiceinit.{os.getpid()}"
+        staged.write_text(
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
             f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+        os.replace(staged, init / ".spiceinit")
         environment["SPICE_USERINIT_DIR"] = str(init)
     environment["OMP_NUM_THREADS"] = "1"
     return environment

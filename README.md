@@ -13,7 +13,8 @@ ASAP7 FinFET models, the control logic is SystemVerilog, and the measurements an
          ├─► FCNT (DCO cycles in a window) ─► count[10:0]
          └─► OUTBUF ─► clk_out ─► next stage
  CTRL (SystemVerilog on ref): registers, sequencer, PI filter, sigma-delta modulator,
-      lock detector ─► coarse[5:0], fine[7:0], n[4:0], dco_en, TDC and counter controls
+      calibration, band search, drift tracking, lock detector ─► coarse[6:0], fine[7:0], n[4:0], dco_en,
+      TDC and counter controls
 ```
 
 ## Results
@@ -64,14 +65,15 @@ A fresh clone needs the tools below on the PATH, then two commands.
 | tool | use |
 |---|---|
 | ngspice 45 with OSDI and the Icarus co-simulation library | every bench and the closed loop |
-| Icarus Verilog 13 | the control logic in the loop deck and its unit tests |
+| Icarus Verilog 13 | the control logic in the loop deck, its unit tests and the reset test |
+| Verilator 5.036 or later, with g++ and make | the control logic in the model's co-simulation and the logic bench |
 | Yosys with `read_slang` | the synthesis check of the control logic |
-| Python 3 with numpy, matplotlib and pytest | measurements, benches and tests |
+| Python 3 with numpy, scipy, control (python-control), matplotlib, cocotb and pytest | model, measurements, benches and tests |
 | `signoff` | the project's sign-off (see below) |
 | the ASAP7 PDK under `$PDK_ROOT` | device models |
 
 ```
-make run     # the typical-corner closed loop (about 75 CPU minutes): prints its figures and writes doc/plots/lock_transient.png
+make run     # the typical-corner closed loop (about an hour of CPU): prints its figures and writes doc/plots/lock_transient_tt.png
 make test    # all that CI runs: the unit tests, then signoff run signoff/adpll.toml
 ```
 
@@ -92,6 +94,7 @@ pending list, `signoff/pending`, which CI prints with the reason for each row.
 | `rtl/` | the control logic |
 | `benches/` | benches of the blocks and the closed loop, and the co-simulation wrappers |
 | `measure/` | measurement functions shared by the benches |
-| `tests/` | unit tests of the measurements and the logic |
+| `model/` | the phase-domain model, its noise sources, the cycle-level plant and the co-simulation with the logic |
+| `tests/` | unit tests of the measurements, the model and the logic, and the case files of the logic bench |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `doc/` | datasheet, control logic, design review, failure notes and plots |
