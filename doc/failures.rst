@@ -241,6 +241,13 @@ Bench cost (open)
   At 615 devices ngspice takes about 28 ms a time point, so the tdc bench as written (about 80 ns of conversions
   at 1 ps) needs an estimated 35 to 60 CPU minutes a corner against 5, and was never run to its end.
 
+Benches of the second TDC on the first-cut TDC (open)
+  With the first-cut TDC restored, the tdc bench's deck first asked for inner nets that only the second TDC
+  has, and every bench that calls the TDC's step run stopped. The deck now saves only the probes that the TDC
+  subcircuit has, and the step run works on both TDCs (5.52 ps at tt). In the sign-off run the tdc bench still
+  stops on the first-cut TDC (its fit at tt finds the codes falling as the error rises), and the transfer run
+  that the model bench takes does not finish a 0.20 ps conversion at tt or a -33.98 ps conversion at ss_hot.
+
 Divider, retiming flops and counter
 -----------------------------------
 

@@ -19,44 +19,88 @@ ASAP7 FinFET models, the control logic is SystemVerilog, and the measurements an
 
 ## Results
 
-All figures are from the schematic (transistors, ideal passives, 0.15 fF on every local net, no layout) at the
-typical corner (TT models, 0.70 V, 25 °C) unless a row says otherwise. The loop, DCO and TDC rows come from the
-sign-off run of this version (`signoff run signoff/adpll.toml`, benches `loop`, `dco` and `tdc`). The block rows
-marked *block bench* come from `make blocks` runs at tt while designing. No figure comes from the model yet,
-because the model is not built.
+Every figure below is from the schematic (transistors, ideal passives, 0.15 fF on every local net, no layout) or
+from the model, as its row says, and names the run that made it. *Sign-off run* is `.ci/run` on a clean clone of
+this version (`signoff run signoff/adpll.toml`, whole), whose report lies in `build/signoff/adpll/`. *Design
+run* is a bench run alone at one corner while designing (`SIGNOFF_CORNER=<corner> python3 -m benches.<bench>`),
+with the same circuits unless the row says otherwise.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| settling from preset codes and a 20 ps error, every block as transistors | 4 reference cycles | at most 40 | loop bench |
-| initial phase error of that run, divider edge after reference edge | 20.0 ps | 20 ps | loop bench |
-| divider count errors in lock (41 cycles) | 0 | 0 | loop bench |
-| corrections of the wrong sign in lock | 0 | 0 | loop bench |
-| reference spur at the output in lock | −66.2 dBc | at most −35 (stretch −40) | loop bench, noiseless transient |
-| supply power in lock at 6.0 GHz, all supplies | 3.38 mW | at most 32 | loop bench |
-| DCO range, fine and coarse from 0 to full scale | 4.40 to 8.75 GHz | 5.0 to 7.5 GHz at every corner | dco bench |
-| DCO range at ff_cold | 7.80 to 14.9 GHz, misses the limit | 5.0 to 7.5 GHz | dco bench, ff_cold |
-| DCO at ss_hot | bench stops: code 0 gives too few edges in its window | | dco bench, ss_hot |
-| least overlap of adjacent bands | 50.4 MHz | at least 0 | dco bench |
-| fine step K_f near 6.0 GHz | 0.59 MHz per LSB | at most 2 MHz | dco bench |
-| coarse step R near 6.0 GHz | 104 fine LSBs | at most 176 | dco bench |
-| DCO power with its tap buffer | 3.25 mW | 5 mW budget | dco bench |
-| Vernier step and slow ring period at the loop's 1.5 ps time step | 5.52 ps, 118.3 ps | 2 to 7 ps | loop bench, its own TDC run |
-| TDC bench | stops: a captured lap bit sits at 0.16 V | | tdc bench, run at tt while designing |
-| divider counts for N = 20, 24 and 30 at 6 and 9 GHz | no error, no runt pulse | | block bench |
-| retimed edge q1 after ck, and q2 − q1 less one period | 15.3 ps, 0.11 ps | | block bench |
-| counter over a 128-cycle window at 6 GHz | 128, no error | ±1 | block bench |
-| reference buffer delay and duty | 16.9 ps, 50.0% | 30 ps, 50 ± 3% | block bench |
-| output buffer 20 to 80% edge and duty at 6 GHz | 15.2 ps, 50.1% | 20 ps, 50 ± 5% | block bench |
+The product keeps the first-cut TDC. A second TDC, which counts the slow edges that pass before the fast release
+and stops through a static latch, was built and checked in short runs, but it has 615 transistors and its one
+finished whole-deck run at tt had not locked after 22 cycles. It is kept in the project's history, and its faults
+are in `doc/failures.rst`.
 
-The whole loop deck has 607 transistors (REFBUF 4, DCO 66, DIV 130, RETIME 24, TDC 248, FCNT 125, OUTBUF 8 and
-its 2-device load). Its run of 45 tracking cycles after a pre-run took 3936 s of CPU time, the pre-run 446 s and
-the bench's own DCO and TDC runs 236 s, all on one core. The whole of `.ci/run` took about 80 minutes on an
-8-core machine, set by the loop bench at tt.
+### Rows of the specification
 
-Bandwidth, phase margin, jitter, the temperature ramp and cold start wait for the model. The slow and fast
-corners run in the sign-off but the blocks are not yet designed for them. Every such row stands on the pending
-list with its reason. `doc/datasheet.rst` has the blocks and the plots, `doc/design_review.rst` the review
-findings, and `doc/failures.rst` the failures met on the way.
+| row | tt | ss_hot | ff_cold | limit | run, kind |
+|---|---|---|---|---|---|
+| dco_fmin: lowest frequency | 2.471 GHz | 1.360 GHz | 4.656 GHz | at most 5.0 GHz | dco bench, sign-off run, schematic |
+| dco_fmax: highest frequency | 13.29 GHz | 9.650 GHz | 17.90 GHz | at least 7.5 GHz | dco bench, sign-off run, schematic |
+| dco_band_overlap: least overlap of adjacent bands | 20.2 MHz | 6.10 MHz | 71.7 MHz | at least 0 | dco bench, sign-off run, schematic |
+| tdc_step: Vernier step | no figure | no figure | no figure | 2 to 7 ps | tdc bench, sign-off run: stops on the first-cut TDC (pending) |
+| tdc_conversion: ±60 ps converted | no figure | no figure | no figure | at most 2 ns | tdc bench, sign-off run: stops (pending) |
+| tdc_step_mismatch: least step over 20 seeds | −1.46 ps | −4.63 ps | 0.25 ps | above 0 | tdc_seeds bench, sign-off run, schematic (pending) |
+| tdc_seed_count | 20 | 20 | 20 | at least 20 | tdc_seeds bench, sign-off run |
+| lock_typical: settling, every block as transistors | 24 cycles | | | at most 40 cycles | loop bench, sign-off run, schematic, whole deck |
+| lock_corners: settling | 24 cycles | 0 cycles | no figure | at most 40 cycles | loop bench, sign-off run: tt whole deck; ss_hot settling run (behavioural DCO, divider and counter); ff_cold stops (pending) |
+| lock_count: count errors in lock | 0 | 0 | no figure | 0 | loop bench, sign-off run, schematic: tt whole deck, ss_hot 10 cycles in lock on transistors |
+| lock_sign: corrections of the wrong sign | 0 | 0 | no figure | 0 | as lock_count |
+| model_agreement: settling, model against run | 25.8% | 56.9% | no figure | at most 20% | loop bench, sign-off run, model against schematic (pending) |
+| reference_spur | −63.8 dBc | −64.1 dBc | no figure | at most −35 dBc (stretch −40) | loop bench, sign-off run, schematic, noiseless transient |
+| power: supply power in lock at 6.0 GHz | 1.92 mW | | | at most 32 mW | loop bench, sign-off run, schematic, whole deck |
+| bandwidth_low, bandwidth_high, phase_margin, jitter, ramp_lock, ramp_phase, cold_start | no figure | no figure | no figure | 2 to 8 MHz, 50°, 5.0 ps, 0, 30 ps, 6 µs | model bench, sign-off run: stops (pending) |
+| logic_bench: failures | 0 | | | 0 | logic bench, sign-off run, Verilator with the model's plant |
+| logic_cases | 40 | | | at least 6 | logic bench, sign-off run |
+| logic_reset: outputs unknown after reset | 0 (17 cases) | | | 0 | reset bench, sign-off run, Icarus |
+| flow rows | not built | | | | pending |
+
+The tt whole deck started from a 20.9 ps error with the preset codes 90 and 157 (2.8 MHz off 6.0 GHz), and its
+settled error over the locked cycles was 11.5 ps rms in a noiseless transient (616 transistors, 42 cycles, 182.3 ns
+simulated). The ss_hot settling run started from 20.0 ps. The spur figures come from noiseless transients, and
+the loop rows at ff_cold have no figure, because the loop bench's own DCO run there stops with "timestep too
+small" at the deck's 2 ps maximum step.
+
+The model has no figure in this version, because the TDC's transfer run that it takes stops on the first-cut
+TDC. With the second TDC, in a design run of the previous commit's tree at tt, the model gave a bandwidth of 34.9
+to 35.9 MHz with 24.9 degrees of margin, 0.84 ps of integrated jitter (an estimate from simulated impulse
+sensitivity and device noise: TDC 0.61, DCO thermal 0.51, DCO flicker 0.06, fine code 0.23, reference path bound
+0.09 ps), −92.4 dBc/Hz at 1 MHz for the free-running DCO, cold start in 4.00 µs, and through the temperature ramp
+no loss-of-lock flag and an 8.2 ps peak phase error. The bandwidth and margin miss, because the TDC reads as a
+relay near zero at this DCO's small jitter.
+
+### Blocks
+
+| figure | tt | ss_hot | ff_cold | run, kind |
+|---|---|---|---|---|
+| DCO band for 6.0 GHz, K_f, R | 90, 0.835 MHz, 114 | 113, 1.179 MHz, 145 | 37, 0.643 MHz, 71 | dco bench, design run, schematic |
+| DCO K_f and R near 7.5 GHz | 1.281 MHz, 105 | 1.844 MHz, 140 | 0.985 MHz, 60 | dco bench, design run, schematic |
+| DCO R in every band from 5.0 to 7.5 GHz (limit 176) | 99 to 114 | 139 to 150 | 60 to 74 | `benches.dco --bands`, design run, schematic |
+| DCO start code 90 at fine 128 | 5.967 GHz | 3.572 GHz | 9.938 GHz | dco bench, design run, schematic |
+| DCO temperature slope at 6 GHz | −1478 ppm/K | −565 ppm/K | −2274 ppm/K | dco bench, design run, schematic |
+| DCO power with tap buffer at 6 GHz (budget 5 mW) | 1.78 mW | 1.02 mW | 3.22 mW | dco bench, design run, schematic |
+| DIV, RETIME, FCNT checked up to | 10 GHz | 9 GHz | 12 GHz | div, retime and fcnt benches, design runs, schematic |
+| divider counts for N = 20 to 30 with changes at spread phases | no error, no runt | no error, no runt | no error, no runt | div bench, design runs, schematic |
+| q2 − q1 less one ck period | 0.11 ps | 0.25 ps | 0.13 ps | retime bench, design runs, schematic |
+| TDC step and slow-ring period at a 1.5 ps maximum step (first-cut TDC) | 5.52 ps, 118.3 ps | | | `benches.tdc.step()`, design run, schematic |
+| TDC step over 20 mismatch seeds, least, sigma (first-cut TDC) | −1.46 ps, 4.1 ps | −4.63 ps, 7.0 ps | 0.25 ps, 2.1 ps | tdc_seeds bench, sign-off run, schematic |
+| control logic after Yosys synthesis | 9,183 generic cells, 942 flip-flops | | | `yosys synth -top ctrl`, design run |
+
+The logic bench closes CTRL (Verilator through cocotb) around the model's cycle-level plant, whose figures are
+typed into `tests/cases/` with the run that made each. Its 40 cases cover cold start at N = 20, 24 and 30 at
+every plant corner (3.8 to 4.2 µs to lock), collapsed Vernier steps of 1.1 and 0.3 ps and done = 0 from reset
+(cal_fail, never lock), refused writes of N, N from 30 to 20 while locked, 10 µs of hold released at phases
+from −1.95 to +1.95 ns, relock, loss of lock and recovery, the −40 to 125 °C ramp with worst-case count errors,
+a calibration arm swept over 80 phases of q1, and lock at both ends of the fine range.
+
+### Run time
+
+The sign-off run above (`.ci/run` on a clean clone, empty HOME, 8 cores) took 47 minutes 22 seconds of wall time
+and 164 CPU minutes (9,809 s user and 53 s system, the unit tests included), against 60 minutes and 240 CPU minutes.
+Its longest bench was the loop at tt: 2,548 CPU s, of which 2,447 s for the whole deck (13.4 CPU s a simulated ns)
+and 101 s for its own DCO and TDC runs. The loop at ss_hot took 1,632 CPU s (810 s settling run, 671 s in lock),
+the dco bench 175 to 192 s a corner, the tdc_seeds bench 3.1 to 3.8 CPU minutes a corner, and the model bench at
+ff_cold 730 s before its co-simulation stopped. The tdc and model benches stopped early at the other corners and
+print no CPU figure.
 
 ## Set-up and use
 
