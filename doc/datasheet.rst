@@ -104,5 +104,11 @@ band nearest 6.0 GHz at each, from the DCO bench's own runs.
 with the second TDC's transfer curve (the bench of an earlier tree). They are estimates from simulated
 sensitivities and device noise.
 
-The TDC transfer curve and the lock transients of the landed design are not plotted yet, because the benches that
-write them were not run to their end on the landed TDC.
+``plots/lock_transient_tt.png`` and ``plots/lock_transient_ss_hot.png`` show the divider edge against the
+reference edge, the TDC code and the fine code cycle by cycle, at tt from the whole transistor deck and at ss_hot
+from the settling run of the two-run method. They were drawn by ``python3 -m benches.loop --replot`` from the
+cycles that the loop bench saved in the sign-off run named in the README. At tt the loop settles near -11 ps,
+where the first-cut TDC reads -2 laps, because its bins near zero are about twice the step. No plot exists at
+ff_cold, where the loop bench's own DCO run stops.
+
+The TDC transfer curve is not plotted, because the tdc bench does not run to its end on the first-cut TDC.
