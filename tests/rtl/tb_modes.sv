@@ -60,20 +60,7 @@ module tb_modes;
         tdc_laps = 7'd5;
     endtask
 
-    task automatic write(input logic [3:0] address, input logic [15:0] data);
-        @(negedge clk);
-        psel = 1'b1;
-        pwrite = 1'b1;
-        paddr = address;
-        pwdata = data;
-        @(negedge clk);
-        penable = 1'b1;
-        @(negedge clk);
-        psel = 1'b0;
-        penable = 1'b0;
-        pwrite = 1'b0;
-        paddr = ADDR_STATUS;
-    endtask
+    `include "bus.svh"
 
     task automatic wait_lock(input string name);
         tdc_done = 1'b1;

@@ -39,20 +39,7 @@ module tb_retune;
 
     `include "check.svh"
 
-    task automatic write(input logic [3:0] address, input logic [15:0] data);
-        @(negedge clk);
-        psel = 1'b1;
-        pwrite = 1'b1;
-        paddr = address;
-        pwdata = data;
-        @(negedge clk);
-        penable = 1'b1;
-        @(negedge clk);
-        psel = 1'b0;
-        penable = 1'b0;
-        pwrite = 1'b0;
-        paddr = 4'h5;
-    endtask
+    `include "bus.svh"
 
     // N from 30 to 20 while locked: band search with S kept, new K_f and R, gains for K = S / 20
     initial begin
