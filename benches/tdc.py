@@ -181,8 +181,7 @@ def normal(folder, errors, highs, max_step=0.5e-12, name="normal"):
             later = outputs(table, first(table, "a", True, fall + 0.2e-9, fall + 1e-9) + 50e-12)
             held = later[:3] == captured[:3]
         results.append(dict(error=edge_b - edge_a, code=captured[:3], rail=captured[3], held=held,
-                            conversion=finished[0] - min(edge_a, edge_b) if len(finished) else np.inf,
-                            timed="xtdc.finished" in table))
+                            conversion=finished[0] - min(edge_a, edge_b) if len(finished) else np.inf))
     return results
 
 
