@@ -18,6 +18,9 @@ COLD_START_DIVIDES = (20, 24, 30)
 TRACK_LOW, TRACK_HIGH = 24, 231
 KF_CODES = (32, 224)
 KF_WINDOW = 128
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+# plant figures that no block run of this bench measures, taken from the corner's case file
+CASE_FIGURES = ("reference_duty", "start_delay_s", "retime_delay_s", "conversion_overhead_s", "rearm_delay_s")
 CAL_CONVERSIONS = 16
 FINE_CODES = 256
 TRANSFER_STEP = 1.5e-12
@@ -171,6 +174,7 @@ def plant_parameters(blocks, sources, corner, temperature):
     from model import plant
     tuning = blocks.tuning
     period = 1 / loop.REFERENCE_HZ
+    case = plant.load(CASES / f"plant_{corner}.toml")
     return plant.PlantParameters(
         corner=corner,
         temperature_c=temperature,
@@ -184,11 +188,13 @@ def plant_parameters(blocks, sources, corner, temperature):
         jitter_s=math.sqrt(sources.dco_thermal_s * period / 2),
         transfer_errors_s=tuple(blocks.errors_s),
         transfer_codes=tuple(int(code) for code in blocks.codes),
+        **{name: getattr(case, name) for name in CASE_FIGURES},
         source=dict(frequency_table="dco bench tuning fit", slope_per_kelvin="dco bench tuning fit",
                     coarse_step_lsb="dco bench tuning fit at the start code", step_s="tdc bench step",
                     slow_period_s="tdc bench step", trim_step_s="tdc bench step at trims 4 and 5",
                     jitter_s="dco impulse sensitivity and device noise",
-                    transfer_errors_s="tdc bench transfer", transfer_codes="tdc bench transfer"),
+                    transfer_errors_s="tdc bench transfer", transfer_codes="tdc bench transfer",
+                    **{name: f"plant_{corner}.toml: {case.source[name]}" for name in CASE_FIGURES}),
     )
 
 

@@ -55,14 +55,21 @@ INIT_KF       1500    NORM_KF in kHz per fine LSB
 INIT_R        160     NORM_R in fine LSBs
 INIT_GAIN_I   100     GAIN_I
 INIT_ACQ      64      ACQ
-START_COARSE  64      coarse code of the DCO start, the band nearest 6 GHz at tt with fine 128
-TRIM_LAPS     44      target of the trim bisection, mean laps of one DCO period at the start code
+START_COARSE  90      coarse code of the DCO start, the band nearest 6 GHz at tt with fine 128
+TRIM_LAPS     44      first target of the trim bisection, mean laps of one DCO period at the start code
+TRIM_S        1053    second target of the trim bisection, laps of one reference period (S)
 ============= ======= ==================================================================================
 
-CTRL cannot see T1/Δ, the laps between the two catches of a calibration conversion. At the start code the DCO
-period and the slow ring's period T1 scale together over the corners, so the laps of one DCO period there are a
-fixed multiple of T1/Δ. TRIM_LAPS is that multiple times the design value of T1/Δ (24), and must follow the
-DCO's start code and the TDC's measured T1.
+CTRL cannot see T1/Δ, the laps between the two catches of a calibration conversion, so the trim is set from two
+figures that it can count. The laps of one DCO period at the start code are T1/Δ times T_dco/T1, and S is T1/Δ
+times T_ref/T1. Neither factor is constant over the corners. The DCO's switched capacitors carry the ±20%
+capacitor spread and the TDC's rings do not, so at ff_cold the start code runs 1.67 times as fast as at tt
+while the rings run about 1.3 times as fast. The laps of a DCO period therefore read T1/Δ low at fast corners
+and high at slow ones, and S reads it the other way. A trial raises the step when either figure is above its
+target, so the bisection settles on the larger of the steps T_dco/TRIM_LAPS and T_ref/TRIM_S, and T1/Δ stays
+at or below its design value of 24 at every corner. Both targets are the tt figures at that design value (T1 =
+91 ps and Δ = 3.8 ps, with the start code at 5.967 GHz), and must follow the DCO's start code and the TDC's
+measured T1.
 
 Registers
 ---------
@@ -155,9 +162,11 @@ In CAL ``tdc_cal`` is high. Each window ends at the first cycle that sees ``tdc_
 cycles. A window that reaches 8 cycles without done, which includes an overflowed lap counter and a TDC that
 reports done = 0 from reset, ends calibration in FAIL.
 
-The trim is bisected over three codes with 4 conversions each, starting at code 4. Each trial keeps its bit
-set when the 4 conversions sum to more than 4 TRIM_LAPS, because a larger trim gives a larger step and fewer
-laps. The chosen code is written to TRIM and 16 conversions follow at that code. Over these 16 windows the logic
+The trim is bisected over three codes with 4 conversions each, starting at code 4. A larger trim gives a larger
+step and fewer laps. Each trial keeps its bit set when the step reads too fine, which is when the laps L of its 4
+conversions sum to more than 4 TRIM_LAPS, or when its own S, (L - 2) C / (4 W) with its DCO cycles C and window
+lengths W, is above TRIM_S. The second test is one 9 by 14 bit product, taken in the read cycle of the fourth
+window. The chosen code is written to TRIM and 16 conversions follow at that code. Over these 16 windows the logic
 sums the laps L, the DCO cycles C counted by FCNT and the window lengths W in reference cycles. The mean of
 laps - 1/2 is T_dco/Δ and C/W is f_dco/f_ref, so
 
@@ -202,7 +211,8 @@ not declared lock within 512 cycles goes to BAND.
 Drift tracking is active from the start of FINE and looks at the integrator, never at the dithered code. When
 the integrator is below 24 and the coarse code above 0, the coarse code steps down and R is added to the
 integrator in the same cycle. Above 231 with the coarse code below 127 the coarse code steps up and R is
-subtracted. The first move after entering FINE reloads the acquisition gear. A move made while locked starts an
+subtracted. Every move of the pull-in and the first move made in lock reload the acquisition gear, so the first
+move in lock, which carries the error of the counted R, is always taken in the gear. A move made while locked starts an
 R correction, and 256 cycles later, unless another move came first, R is replaced by the integrator's settled
 jump (the integer part after the move less the integer part before it, with the sign of the move).
 
@@ -321,8 +331,8 @@ Verification
 
 ``tests/test_rtl.py`` runs the Icarus testbenches in ``tests/rtl``, the reset test's own checks and a Yosys
 synthesis that must give no latch. The testbenches marked plant close the loop around ``tests/rtl/plant.sv``, a
-cycle-level DCO (2.8 GHz at code 0, 4.5:1 over 127 bands, R = 160, fine 128 at mid-band), divider, TDC (3.8 ps
-step, T1 = 90 ps, capture limit 1.88 ns) and FCNT.
+cycle-level DCO (2.47 GHz at code 0, 5.38:1 over 127 bands, R = 160, fine 128 at mid-band), divider, TDC (3.8 ps
+step, 6% of the step a trim code, T1 = 90 ps, capture limit 1.88 ns) and FCNT.
 
 =================== ========================================================================================
 testbench           checks
@@ -339,10 +349,13 @@ tb_modes            exact gear values (4 ki and 2 kp, then ki and kp, and ki and
                     in the gear, which counts finished conversions only), done = 0 as 253 half-laps of either sign,
                     3 and 4 unfinished conversions, 16 laps kept in lock, a new N while locked, a refused N,
                     relock and enable from FINE, the 512-cycle timeout, the rail at both ends with no coarse code
-                    left, a move instead of loss of lock with one left, dithered code 255 kept in lock
+                    left, a move instead of loss of lock with one left, dithered code 255 kept in lock, the gear
+                    reloaded by the first move in lock after a move of the pull-in
 tb_cold (plant)     cold start to lock within 1500 cycles at N = 20 to 30 on the typical plant and at three N on
                     plants scaled to the slow and fast corners (0.58 and 1.75 of typical speed), with S, K_f, R
-                    and the final frequency
+                    and the final frequency, and at N = 20 with the DCO 1.665 times as fast as typical over rings
+                    1.31 and 1.08 times as fast (trim step 10.8%), each with 60 ps converted before the capture
+                    edge at the chosen trim
 tb_fail (plant)     ``cal_fail`` for done = 0 from reset (within 30 cycles), steps of 1.1 and 0.3 ps, S above
                     2000 and below 571, the trim bisection against the plant's own laps
 tb_track (plant)    two coarse moves down through a 144 MHz drift with R started 10 LSBs short, R corrected,

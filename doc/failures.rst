@@ -389,6 +389,31 @@ phase was still settling. The case failed at every corner's plant. The rail now 
 the TDC reads outside the lock window, and the unit test of the rail holds the error at 5 laps, inside the far
 limit, so that only the rail detector can end lock there.
 
+Trim bisection run to its end at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench at ff_cold in the sign-off run ended its co-simulated cold start at N = 20 in ``cal_fail``. The
+first-cut TDC read 29 laps of the 100.6 ps start period at trim 4 against the target of 44, so the bisection ran
+to trim 0, where the measured 0.38 ps a code left a 2.0 ps step, and S came out at 2007, above the limit of
+2000. The same start failed at N = 24 and 30. The logic bench's ff_cold plant passed only because its trim step
+was an estimate of 0.24 ps. The laps of a DCO period follow the DCO's capacitor spread, which the TDC's rings do
+not share, so the target of 44 laps asks for a 2.3 ps step at ff_cold and a 6.4 ps step at ss_hot whatever the
+TDC. A trial now also raises the step when its own S is above TRIM_S (1053, the S of a 3.8 ps step), which the
+rings' device speed moves the other way. With the sign-off run's block figures the cold starts at N = 20, 24 and
+30 kept trim 4 and locked within 4.14 µs (co-simulation, design run). Two tb_cold plants with the DCO faster than
+the rings hold the case, and on them the old rule chose trims 2 and 0 and left 60 ps converting in 2.0 and 2.7
+ns.
+
+Acquisition gear spent on a move of the pull-in
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tb_track started at other divider phases (4.7 to 7.9 DCO cycles) gave a peak phase error of 41 ps through the
+drift instead of 25 ps, against the 30 ps limit. A coarse move during pull-in had taken the one reload of the
+acquisition gear that the first move after entering FINE was given, so the first move in lock, which carries
+the 10 LSB error of R, was taken at the tracking gains. Moves of the pull-in now leave the reload to the first
+move made in lock, and 11 start phases gave 24.6 to 26.5 ps. tb_modes checks the gear on the first move in lock
+after a move of the pull-in.
+
 Model and logic bench
 ---------------------
 
@@ -441,6 +466,15 @@ Gain check that could not see R3
 The first measure of the loop gain after a change of N (the integrated error after a 30 ps step) moved only 14%
 for a gain 1.5 times too high. The share of the step removed in the 5 cycles after the first response moves 1.52
 times for a 1.5 times gain, and is checked within 20%.
+
+Model bench plant with the typical delays
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench's plant took the step, T1 and trim step from its own TDC runs but left the reference duty, the
+DCO start delay, the retiming delay, the conversion overhead and the re-arm delay at the plant's defaults, which
+are typical-corner values (150 ps of conversion overhead and 240 ps of re-arm delay at ff_cold, against 70 and 140
+ps in the corner's case file). These figures now come from the corner's case file, as in the logic bench. They
+did not cause the ``cal_fail`` at ff_cold.
 
 Closed loop
 -----------

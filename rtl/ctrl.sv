@@ -13,7 +13,8 @@ module ctrl #(
     parameter logic [15:0] INIT_GAIN_I  = 16'd100,
     parameter logic [7:0]  INIT_ACQ     = 8'd64,
     parameter logic [6:0]  START_COARSE = 7'd90,
-    parameter logic [6:0]  TRIM_LAPS    = 7'd44
+    parameter logic [6:0]  TRIM_LAPS    = 7'd44,
+    parameter logic [15:0] TRIM_S       = 16'd1053
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -192,7 +193,8 @@ module ctrl #(
 
     ctrl_seq #(
         .START_COARSE (START_COARSE),
-        .TRIM_LAPS    (TRIM_LAPS)
+        .TRIM_LAPS    (TRIM_LAPS),
+        .TRIM_S       (TRIM_S)
     ) seq (
         .clk           (clk),
         .rst_n         (rst_sync_n),

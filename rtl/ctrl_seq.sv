@@ -1,6 +1,7 @@
 module ctrl_seq #(
     parameter logic [6:0] START_COARSE = 7'd90,
     parameter logic [6:0] TRIM_LAPS    = 7'd44,
+    parameter logic [15:0] TRIM_S      = 16'd1053,
     parameter logic       TRIM_RAISES_STEP = 1'b1
 ) (
     input  logic        clk,
@@ -107,7 +108,7 @@ module ctrl_seq #(
     logic        window_end;
     logic        window_last;
     logic        windowed;
-    logic        first_move;
+    logic        moved_in_lock;
     logic [7:0]  cycles;
     logic [4:0]  n_used;
     logic        n_changed;
@@ -306,15 +307,27 @@ module ctrl_seq #(
                 tdc_trim    <= 3'd4;
             end else if (state == CAL && phase == READ) begin
                 logic [10:0] laps_total;
+                logic [13:0] cycles_total;
+                logic [7:0]  windows_total;
+                logic [8:0]  laps_net;
+                logic        too_fine;
                 logic        raise;
-                laps_total  = laps_sum + 11'(laps);
+                laps_total    = laps_sum + 11'(laps);
+                cycles_total  = cycles_sum + 14'(count);
+                windows_total = windows_sum + cycles;
+                laps_net      = (laps_total > 11'd2) ? 9'(laps_total - 11'd2) : 9'd0;
                 conversions <= conversions + 4'd1;
                 laps_sum    <= laps_total;
-                cycles_sum  <= cycles_sum + 14'(count);
-                windows_sum <= windows_sum + cycles;
+                cycles_sum  <= cycles_total;
+                windows_sum <= windows_total;
                 if (trial != 2'd3 && conversions == 4'd3) begin
-                    // more laps than the target means too small a step
-                    raise = (laps_total > {2'd0, TRIM_LAPS, 2'd0}) == TRIM_RAISES_STEP;
+                    // the step is too fine when the laps of a dco period pass TRIM_LAPS or the laps of a
+                    // reference period, (L - 2) C / (4 W), pass TRIM_S. The first follows the dco's capacitor
+                    // spread and the second the rings' device speed, which move them opposite ways over the
+                    // corners. Nine bits of L - 2 hold four conversions.
+                    too_fine = laps_total > {2'd0, TRIM_LAPS, 2'd0}
+                         || 26'(laps_net) * 26'(cycles_total) > 26'(windows_total) * (26'(TRIM_S) << 2);
+                    raise = too_fine == TRIM_RAISES_STEP;
                     conversions <= '0;
                     laps_sum    <= '0;
                     cycles_sum  <= '0;
@@ -493,7 +506,9 @@ module ctrl_seq #(
                 loss_count <= '0;
                 lock       <= 1'b0;
             end else if (state == FINE && next_state == FINE) begin
-                if (moved && !first_move)
+                // moves of the pull-in leave the gear for the first move in lock, which carries the error of
+                // the counted R
+                if (moved && !moved_in_lock)
                     acq_count <= acq_length;
                 else if (acq_count != 8'd0 && done)
                     acq_count <= acq_count - 8'd1;
@@ -527,7 +542,7 @@ module ctrl_seq #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            first_move   <= 1'b0;
+            moved_in_lock <= 1'b0;
             correcting   <= 1'b0;
             moved_up     <= 1'b0;
             level_before <= '0;
@@ -537,13 +552,13 @@ module ctrl_seq #(
         end else begin
             write_r <= 1'b0;
             if (next_state == FINE && begin_state) begin
-                first_move <= 1'b0;
+                moved_in_lock <= 1'b0;
                 correcting <= 1'b0;
             end else if (state != FINE || next_state != FINE) begin
                 correcting <= 1'b0;
             end else if (moved) begin
                 // only a move from a settled loop gives a jump worth measuring
-                first_move   <= 1'b1;
+                moved_in_lock <= moved_in_lock || lock;
                 correcting   <= lock;
                 moved_up     <= move_up;
                 level_before <= level;

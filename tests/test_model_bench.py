@@ -98,3 +98,16 @@ def test_a_target_no_band_reaches_is_refused():
     narrow = blocks(tuning=Tuning(fmin=5.5e9, fmax=6.5e9))
     with pytest.raises(ValueError):
         list(bench.loop_cases(narrow))
+
+
+def test_plant_takes_what_no_block_run_measures_from_the_corner_case():
+    from model import plant
+    fast = bench.plant_parameters(blocks(), sources(), "ff_cold", -40.0)
+    typical = bench.plant_parameters(blocks(), sources(), "tt", 25.0)
+    case = plant.load(bench.CASES / "plant_ff_cold.toml")
+    for name in bench.CASE_FIGURES:
+        assert getattr(fast, name) == getattr(case, name)
+        assert "plant_ff_cold.toml" in fast.source[name]
+    assert fast.rearm_delay_s < typical.rearm_delay_s
+    assert fast.step_s == typical.step_s == 4e-12
+    assert fast.trim_step_s == 0.4e-12

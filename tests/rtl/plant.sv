@@ -7,6 +7,7 @@ module plant #(
     parameter real R_LSB       = 160.0,
     parameter real STEP_PS     = 3.8,
     parameter real T1_PS       = 90.0,
+    parameter real TRIM        = 0.06,
     parameter real OFFSET_HZ   = 0.0,
     parameter real THETA_START = 0.0,
     parameter bit  DONE_LOW    = 1'b0
@@ -64,7 +65,7 @@ module plant #(
 
     always @(posedge clk) begin
         frequency = dco_en ? hz(coarse, fine) : 0.0;
-        step_ps   = STEP_PS * (1.0 + 0.06 * (tdc_trim - 4.0));
+        step_ps   = STEP_PS * (1.0 + TRIM * (tdc_trim - 4.0));
         now_ps    = $realtime * 1000.0;
         period_ps = frequency > 0.0 ? 1.0e12 / frequency : 1.0e9;
 

@@ -2,9 +2,11 @@
 
 module tb_cold;
 
-    // N = 20 to 30 on a typical plant, and three N each on plants scaled as the slow and fast corners move
-    // the rings and the DCO together (0.58 and 1.75 of typical speed, the step by the inverse)
-    localparam int CASES = 17;
+    // N = 20 to 30 on a typical plant, three N each on plants scaled as the slow and fast corners move
+    // the rings and the DCO together (0.58 and 1.75 of typical speed, the step by the inverse), and N = 20
+    // with the DCO 1.665 times as fast as typical over rings 1.31 and 1.08 times as fast (a 2.90 ps and
+    // the first-cut TDC's 3.52 ps step at ff_cold)
+    localparam int CASES = 19;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -17,15 +19,26 @@ module tb_cold;
     `include "check.svh"
 
     function automatic int divide_of(input int i);
-        return i < 11 ? 20 + i : i < 14 ? 20 + 5 * (i - 11) - (i == 13 ? 1 : 0) : 20 + 5 * (i - 14);
+        return i < 11 ? 20 + i : i < 14 ? 20 + 5 * (i - 11) - (i == 13 ? 1 : 0) : i < 17 ? 20 + 5 * (i - 14)
+             : 20;
     endfunction
 
     function automatic real speed_of(input int i);
-        return i < 11 ? 1.0 : i < 14 ? 0.58 : 1.75;
+        return i < 11 ? 1.0 : i < 14 ? 0.58 : i < 17 ? 1.75 : 1.665;
+    endfunction
+
+    function automatic real ring_speed_of(input int i);
+        return i < 17 ? speed_of(i) : i == 17 ? 1.31 : 1.08;
+    endfunction
+
+    // relative step change a trim code, 0.108 as the tdc bench measured at ff_cold (0.379 ps on 3.52 ps)
+    function automatic real trim_of(input int i);
+        return i < 17 ? 0.06 : 0.108;
     endfunction
 
     for (genvar i = 0; i < CASES; i++) begin : loop
         localparam real SPEED = speed_of(i);
+        localparam real RINGS = ring_speed_of(i);
 
         logic [15:0] prdata;
         logic [6:0]  tdc_laps, coarse;
@@ -46,7 +59,8 @@ module tb_cold;
             .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr), .lock(lock), .cal_fail(cal_fail)
         );
 
-        plant #(.F_LOW_HZ(2.47e9 * SPEED), .STEP_PS(3.8 / SPEED), .T1_PS(90.0 / SPEED), .THETA_START(0.37 * i)) dco (
+        plant #(.F_LOW_HZ(2.47e9 * SPEED), .STEP_PS(3.8 / RINGS), .T1_PS(90.0 / RINGS), .TRIM(trim_of(i)),
+                .THETA_START(0.37 * i)) dco (
             .clk(clk), .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
             .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim), .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr),
             .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(fcnt)
@@ -56,11 +70,13 @@ module tb_cold;
 
         // the specification's 6 us is 1500 reference cycles
         task automatic report;
-            real step, s_true, kf_true, f_hz;
+            real step, s_true, kf_true, f_hz, reach_ps;
             int  divide;
             divide = divide_of(i);
-            step = 3.8 / SPEED * (1.0 + 0.06 * (dut.trim - 4.0));
+            step = 3.8 / RINGS * (1.0 + trim_of(i) * (dut.trim - 4.0));
             s_true = 4000.0 / step;
+            // the trim loads the slow ring, so T1 moves with the step, and 60 ps must convert before the capture
+            reach_ps = 60.0 * (90.0 / RINGS + step - 3.8 / RINGS) / step + 200.0;
             // period-linear plant: df/dfine = f^2 times the period step of one fine LSB
             kf_true = (divide * 250.0e6) ** 2 * (1.0 - 1.0 / 5.38) / (2.47e9 * SPEED) / 127.0 / 160.0 / 1000.0;
             f_hz = dco.frequency;
@@ -68,6 +84,8 @@ module tb_cold;
                   $sformatf("lock at cycle %0d, state %0d, cal_fail %b", lock_cycle, dut.state, cal_fail));
             check($sformatf("cold_s_%0d", i), dut.norm_s > 0.97 * s_true && dut.norm_s < 1.03 * s_true,
                   $sformatf("S %0d, true %f at trim %0d", dut.norm_s, s_true, dut.trim));
+            check($sformatf("cold_reach_%0d", i), reach_ps <= 1880.0,
+                  $sformatf("60 ps converts in %0.0f ps at trim %0d", reach_ps, dut.trim));
             check($sformatf("cold_kf_%0d", i), dut.norm_kf > 0.9 * kf_true && dut.norm_kf < 1.1 * kf_true,
                   $sformatf("K_f %0d kHz, about %f expected", dut.norm_kf, kf_true));
             check($sformatf("cold_r_%0d", i), dut.norm_r >= 150 && dut.norm_r <= 170, $sformatf("R %0d", dut.norm_r));
@@ -99,6 +117,8 @@ module tb_cold;
         loop[14].report();
         loop[15].report();
         loop[16].report();
+        loop[17].report();
+        loop[18].report();
 
         if (failures == 0)
             $display("PASS tb_cold");

@@ -244,6 +244,25 @@ module tb_modes;
         check("move_down_not_loss", coarse == 7'd9 && state == FINE && !prdata[1],
               $sformatf("coarse %0d state %0d STATUS %h", coarse, state, prdata));
 
+        // a move during pull-in leaves the acquisition gear for the first move made in lock
+        restart_preset(7'd10, 8'd30);
+        steady_sign(1'b0);
+        cycles = 0;
+        while (coarse == 7'd10 && cycles < 100) begin
+            @(negedge clk);
+            cycles++;
+        end
+        check("move_before_lock", coarse == 7'd9 && !lock, $sformatf("coarse %0d lock %b", coarse, lock));
+        wait_lock("lock_after_pull_in_move");
+        steady_sign(1'b0);
+        cycles = 0;
+        while (coarse == 7'd9 && cycles < 300) begin
+            @(negedge clk);
+            cycles++;
+        end
+        check("gear_on_first_move_in_lock", coarse == 7'd8 && lock && dut.seq.acq_count == dut.acq_length,
+              $sformatf("coarse %0d lock %b gear count %0d", coarse, lock, dut.seq.acq_count));
+
         // and at the bottom of band 0 it is loss of lock
         restart_preset(7'd0, 8'd30);
         wait_lock("lock_at_bottom");

@@ -83,11 +83,11 @@ relay near zero at this DCO's small jitter.
 | q2 − q1 less one ck period | 0.11 ps | 0.25 ps | 0.13 ps | retime bench, design runs, schematic |
 | TDC step and slow-ring period at a 1.5 ps maximum step (first-cut TDC) | 5.52 ps, 118.3 ps | | | `benches.tdc.step()`, design run, schematic |
 | TDC step over 20 mismatch seeds, least, sigma (first-cut TDC) | −1.46 ps, 4.1 ps | −4.63 ps, 7.0 ps | 0.25 ps, 2.1 ps | tdc_seeds bench, sign-off run, schematic |
-| control logic after Yosys synthesis | 9,183 generic cells, 942 flip-flops | | | `yosys synth -top ctrl`, design run |
+| control logic after Yosys synthesis | 10,111 generic cells, 942 flip-flops | | | `yosys synth -top ctrl`, design run |
 
 The logic bench closes CTRL (Verilator through cocotb) around the model's cycle-level plant, whose figures are
 typed into `tests/cases/` with the run that made each. Its 40 cases cover cold start at N = 20, 24 and 30 at
-every plant corner (3.8 to 4.2 µs to lock), collapsed Vernier steps of 1.1 and 0.3 ps and done = 0 from reset
+every plant corner (3.7 to 4.2 µs to lock), collapsed Vernier steps of 1.1 and 0.3 ps and done = 0 from reset
 (cal_fail, never lock), refused writes of N, N from 30 to 20 while locked, 10 µs of hold released at phases
 from −1.95 to +1.95 ns, relock, loss of lock and recovery, the −40 to 125 °C ramp with worst-case count errors,
 a calibration arm swept over 80 phases of q1, and lock at both ends of the fine range.
