@@ -248,6 +248,52 @@ Benches of the second TDC on the first-cut TDC (open)
   stops on the first-cut TDC (its fit at tt finds the codes falling as the error rises), and the transfer run
   that the model bench takes does not finish a 0.20 ps conversion at tt or a -33.98 ps conversion at ss_hot.
 
+Third TDC draft
+~~~~~~~~~~~~~~~
+
+The third draft takes its step from device loads alone and replaces the slow-edge counter with two four-state
+lap codes, one on each ring, compared at every decision. It stops at decision j when the fast edge is ahead
+of the slow edge and both codes read j, and the slow code moves about 0.4 T1 after its edge, so it is steady
+through the decision that catches that edge. It has 416 devices and is kept on the branch ``tdc-third-cut``,
+not in the product. The entries below come from short conversion runs around the draft at a 1 ps step, not
+from the tdc bench.
+
+Step from device loads
+  Plain rings of 2-fin inverters with 0.15 fF wire loads ran 1.48 times slower at ss_hot and 0.69 times
+  faster at ff_cold than at tt for every stage count and length tried (3 to 9 stages, 20 to 64 nm), so a
+  step set by device length alone moves from 3.8 ps at tt to about 5.6 and 2.6 ps. Seven stages of 26 nm
+  (slow) and 25 nm (fast) devices gave T1 = 90.6 ps and a step of 4.47 ps at trim 4 at tt. With one device
+  at a time given 10 mV, the period spread (root sum of squares) was 0.77% for nine 20 nm stages, 0.99% for
+  five 40 nm stages and 1.25% for three 64 nm stages at tt, which at T1/step = 24 gives a step spread of 0.91,
+  1.16 and 1.46 ps.
+
+Start latches that leak at ss_hot
+  The armed and set nodes of the start latches were dynamic for up to a reference period, which an off device
+  at 125 C discharges in far less. Both nodes now carry weak long-channel keepers.
+
+Count pulse too small
+  A count clock from a three-high PMOS stack reached 0.6 V in its 25 ps window and the lap bits missed
+  counts. The count clock is now a three-input NAND of fast0, fast5 and the stop latch with a 3-fin inverter.
+
+Stop latch not set within the decision
+  A four-high stack of decision, two code matches and the counting latch pulled the stop node only to 0.2 V
+  before the decision ended. The match is now gated ahead of the decision and a two-input gate fires the latch.
+
+Lap code too late at ss_hot
+  The low lap bits of the ripple counter settled 45 ps after the next decision at ss_hot. Both rings now
+  keep a four-state twisted-ring code that moves within one flop delay.
+
+Capture and re-arm
+  A 40 ps capture window with a 1-fin pass gate did not write the held outputs at tt, and the re-arm pulse
+  peaked at 0.48 V at ff_cold. The pass gates have 2 fins and the window and re-arm capacitors were raised.
+
+Open faults
+  Codes near zero read about two steps high, because the release offset moves from +3.7 ps at an error of
+  1 ps to -8.8 ps at 40 ps (the slow release switches one device or two and the fast release a series pair
+  that may be precharged). At tt the held done bit still read 0 after a stop, and at ss_hot the first
+  conversion after power-up failed. At about 13.6 CPU s a simulated ns the tdc bench's contents (about 80 ns
+  a corner) would take about 18 CPU minutes a corner, against its budget of 5.
+
 Divider, retiming flops and counter
 -----------------------------------
 
