@@ -25,6 +25,9 @@ INITIAL_ERROR = 20e-12
 # 2.5 ps stops with "timestep too small" at the DCO ring at tt, and at 2 ps the TDC step is within 0.1% of
 # its value at 1.5 ps, while the deck runs a quarter faster
 MAX_STEP = 2.0e-12
+# ff_cold stops with "timestep too small" at 1.75 and 2 ps once ck drives its loads, so the block runs there
+# take the closed-loop deck's own step
+BLOCK_STEPS = {"ff_cold": Setup.max_step}
 GAIN_P = 299
 GAIN_I = 100
 ACQUISITION_CYCLES = 64
@@ -57,6 +60,10 @@ class CpuClock:
         now = self.total()
         spent, self.last = now - self.last, now
         return spent
+
+
+def block_step():
+    return BLOCK_STEPS.get(ng.corner(), MAX_STEP)
 
 
 def compile_logic(folder, top, parameters):
@@ -271,7 +278,7 @@ Cload out 0 {{20f*cscale}}
     for index, (coarse, fine) in enumerate(codes):
         lines += [f"alter vc{bit} dc={vdd if (coarse >> bit) & 1 else 0}" for bit in range(bits)]
         lines += [f"alter vf{bit} dc={vdd if (fine >> bit) & 1 else 0}" for bit in range(8)]
-        lines += [f"tran 0.5p {DCO_STOP:.4g} 0 {MAX_STEP:.3e} uic", f"wrdata point{index}.txt v(ck)", "destroy all"]
+        lines += [f"tran 0.5p {DCO_STOP:.4g} 0 {block_step():.3e} uic", f"wrdata point{index}.txt v(ck)", "destroy all"]
     lines += ["echo deck finished", ".endc", ".end", ""]
     ng.run("\n".join(lines), folder, "dco_deck")
     values = []
@@ -306,7 +313,7 @@ def transistor_figures(folder, vdd, band=None, guess=128):
     if abs(reached - TARGET) > 8 * kf:
         raise ng.SimulationError(f"the DCO does not reach {TARGET / 1e9:.1f} GHz in band {band}: fine {fine} "
                                  f"gives {reached / 1e9:.4f} GHz")
-    slow, fast, step = tdc.step(folder / "tdc", MAX_STEP)
+    slow, fast, step = tdc.step(folder / "tdc", block_step())
     return dict(coarse=band, fine=fine, dco_hz=reached, kf_hz=kf, slow_s=slow, step_s=step,
                 dco_points={str(code): hertz for code, hertz in sorted(points.items())})
 
@@ -370,7 +377,7 @@ def main(argv=None):
         first = max(0, min(figures["lock_cycles"], args.cycles + LATENCY - 8))
     else:
         from benches import dco
-        tuning = dco.tuning(folder / "dco_tuning", max_step=MAX_STEP)
+        tuning = dco.tuning(folder / "dco_tuning", max_step=block_step())
         band = min(range(128), key=lambda code: abs(tuning.frequency(code, 128) - TARGET))
         guess = min(range(32, 224), key=lambda code: abs(tuning.frequency(band, code) - TARGET))
         blocks = transistor_figures(folder, vdd, band, guess)

@@ -613,3 +613,19 @@ acquisition gear overshot, and the error sat at -9 to -12 ps for about 10 cycles
 first-cut TDC with the same DCO and logic locked in 7 cycles, so the product keeps the first-cut TDC until the
 second holds the loop.
 
+Block runs stopping at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_cold (FF models, 0.735 V, -40 C) the loop bench's own DCO run, with the deck's loads on ck and a 2 ps
+maximum step, stopped with "timestep too small" at node vdd within 0.7 ns of the enable, so neither run of the
+two-run method was made. The stops examined came on a rising edge of ck, which takes about two 2 ps steps at this
+corner, and the singular-matrix warnings before them named nodes all over the deck, most often the inner nodes of
+the fine varactors and of the load copy on q2. The DCO ran with no loads and stopped with any one of the divider,
+retiming flops, counter or output buffer on ck. An ideal supply, a larger gmin, rshunt, a tighter reltol,
+trapezoidal damping and Gear all stopped as well. The same deck ran at 25 C, and at -40 C it stopped at 1.75 ps
+and ran at 1.5 ps (two fine codes for 30 ns each, within 0.01% of their frequencies at 1.25 ps).
+
+The closed-loop decks run at 1.5 ps at every corner, but the bench's block runs used 2 ps. At ff_cold the block
+runs (tuning law, DCO points and TDC step) now take the deck's 1.5 ps, while tt and ss_hot keep 2 ps. The ff_cold
+loop bench then ran to its end in 1,968 CPU s (design run, two-run method). The settling run locked in 7 cycles
+and the model agreed with it within 7.7%, and the run in lock gave no count or sign errors and a -66.5 dBc spur.
