@@ -140,14 +140,14 @@ def loop_cases(blocks, reference_hz=loop.REFERENCE_HZ):
                         s_stored=s_value, transfer=(blocks.errors_s, blocks.codes))
 
 
-def loop_figures(blocks, sources):
-    """Least and greatest bandwidth and least phase margin over every case, each at the jitter the
-    noise sources put in front of the TDC in that case."""
+def loop_figures(blocks, sources, cycles=noise.LOCKED_CYCLES):
+    """Least and greatest bandwidth and least phase margin over every case, each with the TDC's average gain
+    at the spread of the error in front of it in that case's locked loop."""
     bandwidths, margins = [], []
     for label, parameters in loop_cases(blocks):
-        jitter, _, _ = noise.tdc_operating_point(parameters, sources)
-        bandwidths.append((loop.bandwidth(parameters, jitter), label))
-        margins.append((loop.phase_margin(parameters, jitter), label))
+        point = noise.tdc_operating_point(parameters, sources, cycles)
+        bandwidths.append((loop.bandwidth(parameters, point), label))
+        margins.append((loop.phase_margin(parameters, point), label))
     return min(bandwidths), max(bandwidths), min(margins)
 
 
@@ -236,15 +236,15 @@ def main(argv=None):
     nominal = nominal_parameters(blocks, JITTER_DIVIDE)
     deterministic_rms, tone_dbc, tone_hz = noise.deterministic(nominal)
     worst_parts = jitters[worst]
-    nominal_jitter = jitters[JITTER_DIVIDE]["tdc_input"]
+    nominal_point = noise.tdc_operating_point(nominal, sources)
     pn = noise.phase_noise_dbc(sum(noise.dco_free(sources, np.array([1e6]))), nominal.frequency)[0]
 
     figures = dict(
         bw_min_mhz=bw_min / 1e6, bw_min_n=low_case[0], bw_min_band=low_case[1],
         bw_max_mhz=bw_max / 1e6, bw_max_n=high_case[0], bw_max_band=high_case[1],
         pm_min_deg=pm_min, pm_min_n=margin_case[0], pm_min_band=margin_case[1],
-        bw_6ghz_mhz=loop.bandwidth(nominal, nominal_jitter) / 1e6,
-        pm_6ghz_deg=loop.phase_margin(nominal, nominal_jitter),
+        bw_6ghz_mhz=loop.bandwidth(nominal, nominal_point) / 1e6,
+        pm_6ghz_deg=loop.phase_margin(nominal, nominal_point),
         jitter_ps=worst_parts["total"] * 1e12, jitter_worst_n=worst,
         jitter_6ghz_ps=jitters[JITTER_DIVIDE]["total"] * 1e12,
         jitter_tdc_ps=worst_parts["tdc_quantisation"] * 1e12,
@@ -263,7 +263,7 @@ def main(argv=None):
     if args.plots:
         from model import plots
         plots.jitter_by_source(nominal, sources, Path(args.plots) / "jitter_by_source.png")
-        plots.jitter_transfer(nominal, nominal_jitter, Path(args.plots) / "jitter_transfer.png")
+        plots.jitter_transfer(nominal, nominal_point, Path(args.plots) / "jitter_transfer.png")
 
     before = cpu_seconds()
     try:

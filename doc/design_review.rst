@@ -132,8 +132,8 @@ Cases of the second reading
      - The logic takes e = sign*(laps - 1/2), the centre of the TDC bin, which halves the jump at zero. The
        bandwidth and phase margin rows must use the quantiser's average gain at the simulated jitter.
      - logic unit tests ``tb_loop_ctrl`` and ``tb_filter``; the model's TDC takes the measured curve and its
-       average gain at the jitter found with the loop (tests of the model). It shows the bandwidth rows missed,
-       because the second TDC reads no ±1 code near zero (pending)
+       average gain at the spread of the error in the locked cycle-level loop (tests of the model). It shows the
+       bandwidth rows missed, because the second TDC reads no ±1 code near zero (pending)
    * - S3
      - With sigma(delta) = 1.2 ps, about 16% of parts convert 60 ps too slowly and about 4% leave the allowed S
        range and set cal_fail, though trim could restore them.

@@ -473,6 +473,40 @@ margin. Even centred bins act as a relay here, because the DCO is quiet (-92 dBc
 front of the TDC is 0.4 to 1 ps against a 2 to 7 ps step. The filter gains must be set for the TDC's average gain
 at its own jitter, and the TDC must read ±1 near zero. Both are open, and the rows are on the pending list.
 
+Filter gains for a TDC of one-step bins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model took the TDC's average gain at a Gaussian jitter found with the linearised loop. It now reads the gain
+from the cycle-level loop in lock with the gains under study and the corner's random noise, as the regression of
+the code on the error in front of the TDC, so the loop's own quantisation and the modulator's wander are in the
+spread. Against the jitter transfer measured on the same loop with a 0.2 ps reference modulation, this gain read
+at most 10% high. The design runs below take an ideal TDC with one-step bins (3.8, 5.0 and 2.9 ps at tt, ss_hot
+and ff_cold, T1 of 24 steps) and the dco bench's tuning and DCO noise at each corner, over every N, band and count
+error of the model bench.
+
+=================== ================= ================= ================= ===============================
+G_P, G_I            tt                ss_hot            ff_cold           settling at tt, 20 ps steps
+=================== ================= ================= ================= ===============================
+299, 100 (in rtl)   13.8 to 19.9 MHz, 9.8 to 16.9 MHz,  16.6 to 22.8 MHz, 6 cycles on target, 13 to 31 with
+                    54.1 deg          56.7 deg          51.2 deg          the DCO 2.8 MHz off
+150, 50             3.9 to 5.4 MHz,   3.1 to 4.6 MHz,   4.9 to 6.9 MHz,   10 to 12 cycles on target, 39 at
+                    63.2 deg          61.1 deg          63.8 deg          0.4 MHz off, not within 42 in one
+                                                                          direction from 0.7 MHz off
+150, 38             3.8 to 5.3 MHz,   2.9 to 4.4 MHz,   4.7 to 6.8 MHz,   10 to 12 cycles on target, not
+                    67.2 deg          65.7 deg          66.3 deg          within 42 in one direction from
+                                                                          0.4 MHz off
+=================== ================= ================= ================= ===============================
+
+The settling is the co-simulation of CTRL with the plant at tt and N = 24, from preset codes with the acquisition
+gear and a divider edge 20 ps early or late, counted as the loop bench counts it, with the DCO on target at the
+preset codes or off by the given amount. The TDC's gain near zero is about twice its linear gain in lock (1.5 to
+2.9), so the gains that keep the bandwidth within 2 to 8 MHz give half the present gain to the large errors of
+acquisition. A preset a fine LSB off then leaves a phase offset that the slow integral removes only after the
+42-cycle window, and the last whole deck at tt started 2.8 MHz off. An acquisition gear of 4 kp and 8 ki with
+G_P = 150 and G_I = 50 acquires as the present gains do, and it settled in 6 to 32 cycles for offsets up to
+2.8 MHz of either sign, with the logic bench passing its 40 cases (design runs on a copy of the logic). The logic
+keeps 299, 100 and the gear of 2 kp and 4 ki until a whole-deck run can check lock_typical with new figures.
+
 Clustered charge kicks
 ~~~~~~~~~~~~~~~~~~~~~~
 

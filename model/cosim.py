@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
+
 from model.plant import Controls, Plant
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +22,8 @@ CTRL, DIVN, GAIN_P, PRESET, TRIM, STATUS, CODE, NORM_S, NORM_KF, NORM_R, GAIN_I,
 ENABLE, HOLD, RELOCK, PRESET_START = 1, 2, 4, 8
 
 COLD_START_LIMIT = 5000
+FINE_STATE = 5
+PHASE_STEP_CYCLES = 42
 RAMP_FROM_C = -40.0
 RAMP_TO_C = 125.0
 RAMP_SECONDS = 1e-3
@@ -48,6 +52,7 @@ class Loop:
         self.period_ps = round(1e12 / parameters.reference_hz)
         self.falling = FallingEdge(dut.clk)
         self.controls = Controls()
+        self.outputs = (0, 1, 0, 0)
         self.lock = 0
         self.cal_fail = 0
         self.status = 0
@@ -105,7 +110,7 @@ class Loop:
 
         self._bus(dut)
 
-        laps, sign, done, fcnt = self.plant.step(controls)
+        laps, sign, done, fcnt = self.outputs = self.plant.step(controls)
         dut.plant.value = laps | sign << 7 | done << 8 | fcnt << 9
         error = self.plant.error
         # a cycle whose divider edge the TDC cannot see counts as half a reference period
@@ -219,6 +224,49 @@ async def ramp_scenario(loop, n, start_c=RAMP_FROM_C, stop_c=RAMP_TO_C, seconds=
         if loop.status & 2:
             await loop.clear_lock_lost()
     return loop.lock_lost_events, loop.peak_error * 1e12
+
+
+async def phase_step_scenario(loop, n, gains, step_s=20e-12, offset_hz=0.0, cycles=PHASE_STEP_CYCLES):
+    """Preset start at the codes nearest N times the reference, with the register gains (G_P, G_I), the divider
+    edge step_s late and the DCO offset_hz off at the preset codes. Returns the true error, the TDC laps (127
+    for an unfinished conversion) and the fine code from entering FINE."""
+    parameters = loop.parameters
+    plant = loop.plant
+    table = parameters.table()
+    target = n * parameters.reference_hz
+    coarse = int(np.argmin(np.abs(table[:, 128] - target)))
+    fine = int(np.argmin(np.abs(table[coarse] - target)))
+    kf_khz = round((table[coarse, 224] - table[coarse, 32]) / 192 / 1e3)
+    s_laps = round(1 / parameters.reference_hz / parameters.step_at(4))
+
+    await loop.start()
+    for address, value in ((DIVN, n), (PRESET, coarse << 8 | fine), (NORM_S, s_laps), (NORM_KF, kf_khz),
+                           (NORM_R, round(parameters.coarse_step_lsb)), (GAIN_P, gains[0]), (GAIN_I, gains[1])):
+        await loop.write(address, value)
+
+    # the preset codes run at exactly N times the reference until FINE, so the phase holds while the step is
+    # placed, and the offset is switched in on entering FINE
+    plant.offset = target / table[coarse, fine] - 1
+    await loop.write(CTRL, ENABLE | PRESET_START)
+    fine_at = None
+    errors, laps, fines = [], [], []
+    for _ in range(COLD_START_LIMIT):
+        await loop.cycle()
+        if not math.isnan(plant.error):
+            errors.append(plant.error)
+            laps.append((loop.outputs[0] if loop.outputs[2] else 127) * (1 if loop.outputs[1] else -1))
+            fines.append(loop.controls.fine)
+            if fine_at is None:
+                # held at the step against the DCO's random walk until the filter runs
+                plant.shift(step_s - plant.error)
+        if fine_at is None and loop.state == FINE_STATE:
+            fine_at = len(errors)
+            plant.offset = (target + offset_hz) / table[coarse, fine] - 1
+        if fine_at is not None and len(errors) >= fine_at + cycles + 8:
+            break
+    else:
+        raise CosimError(f"preset start at N = {n}, {parameters.corner}: no FINE (state {loop.state})")
+    return dict(errors=errors, laps=laps, fines=fines, preset_fine=fine, fine_at=fine_at)
 
 
 async def execute(dut):
@@ -349,6 +397,28 @@ def ramp(parameters, n):
             for mode in ("alternate", "alternate_low")}
     results = run_parallel(jobs)
     return worst_ramp([_value(results[name][0]) for name in jobs])
+
+
+def phase_step(parameters, n, gains, steps=(20e-12, -20e-12), offsets=(0.0,), cycles=PHASE_STEP_CYCLES):
+    """Settling after a phase step from preset codes, as the loop bench's whole deck counts it, for each step
+    and DCO offset: {(step, offset): (cycles, error at the first edge the filter used)}."""
+    from measure.settling import lock_cycle
+    from model import rtl
+
+    cases = [(step, offset) for step in steps for offset in offsets]
+    scenarios = [("model.cosim:phase_step_scenario", parameters,
+                  {"n": n, "gains": tuple(gains), "step_s": step, "offset_hz": offset, "cycles": cycles})
+                 for step, offset in cases]
+    results = run(scenarios, name=f"phase_step_{n}_{gains[0]}_{gains[1]}")
+    settled = {}
+    for case, result in zip(cases, results):
+        value = _value(result)
+        fines = value["fines"]
+        moved = next(index for index in range(value["fine_at"], len(fines)) if fines[index] != value["preset_fine"])
+        first = moved - rtl.latency()
+        laps = np.abs(value["laps"][first:first + cycles])
+        settled[case] = (lock_cycle(laps, np.full(laps.size, n), n), value["errors"][first])
+    return settled
 
 
 def worst_ramp(values):

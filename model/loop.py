@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from model import rtl
-from model.tdc import Quantiser
+from model.tdc import OperatingPoint, Quantiser
 
 REFERENCE_HZ = rtl.REFERENCE_HZ
 CAPTURE_S = 1.88e-9
@@ -91,11 +91,19 @@ class LoopParameters:
         return rtl.filter_coefficients(self.n, self.stored_s, self.stored_kf, self.gain_p, self.gain_i)
 
 
-def loop_gains(parameters, jitter_s, acquire=False):
+def tdc_gain(parameters, tdc):
+    """The TDC's average gain in half laps per second: that of an operating point found in the locked loop, or
+    for a number, that of the quantiser with Gaussian jitter of this rms in front of it."""
+    if isinstance(tdc, OperatingPoint):
+        return tdc.gain
+    return parameters.quantiser().average_gain(tdc)
+
+
+def loop_gains(parameters, tdc, acquire=False):
     """Proportional and integral gains per reference cycle, phase error in to phase correction out, with
-    the TDC's average gain at the given jitter in front of it."""
+    the TDC's average gain at its operating point."""
     kp, ki = parameters.coefficients()
-    half_laps_per_second = parameters.quantiser().average_gain(jitter_s)
+    half_laps_per_second = tdc_gain(parameters, tdc)
     seconds_per_lsb = parameters.kf_hz * parameters.period / parameters.frequency
     scale = half_laps_per_second * seconds_per_lsb / 2 ** rtl.FRACTION_BITS
     proportional, integral = kp * scale, ki * scale
@@ -104,10 +112,10 @@ def loop_gains(parameters, jitter_s, acquire=False):
     return proportional, integral
 
 
-def open_loop(parameters, jitter_s, acquire=False):
+def open_loop(parameters, tdc, acquire=False):
     """L(z) = (Kp + Ki z/(z-1)) z^-latency / (z-1): the filter, the pipeline and the DCO, which
     integrates a frequency held for one reference period into the phase of the next edge."""
-    proportional, integral = loop_gains(parameters, jitter_s, acquire)
+    proportional, integral = loop_gains(parameters, tdc, acquire)
     z = control.tf([1, 0], [1], parameters.period)
     return (proportional + integral * z / (z - 1)) * z ** -parameters.latency_cycles / (z - 1)
 
@@ -118,16 +126,16 @@ def _response(system, frequencies, period):
     return np.polyval(numerator, z) / np.polyval(denominator, z)
 
 
-def responses(parameters, jitter_s, frequencies):
+def responses(parameters, tdc, frequencies):
     """Open-loop gain, jitter transfer (reference to output) and the error transfer 1/(1 + L)."""
-    loop = open_loop(parameters, jitter_s)
+    loop = open_loop(parameters, tdc)
     values = _response(loop, frequencies, parameters.period)
     return values, values / (1 + values), 1 / (1 + values)
 
 
-def bandwidth(parameters, jitter_s):
+def bandwidth(parameters, tdc):
     """-3 dB frequency of the jitter transfer, in Hz."""
-    loop = open_loop(parameters, jitter_s)
+    loop = open_loop(parameters, tdc)
     transfer = lambda f: abs(_response(loop, f, parameters.period) / (1 + _response(loop, f, parameters.period)))
     grid = np.logspace(4, np.log10(0.49 * parameters.reference_hz), 600)
     below = np.flatnonzero(transfer(grid) < 1 / np.sqrt(2))
@@ -137,8 +145,8 @@ def bandwidth(parameters, jitter_s):
     return brentq(lambda f: transfer(f) - 1 / np.sqrt(2), grid[index - 1], grid[index], xtol=1.0)
 
 
-def crossover(parameters, jitter_s):
-    loop = open_loop(parameters, jitter_s)
+def crossover(parameters, tdc):
+    loop = open_loop(parameters, tdc)
     magnitude = lambda f: abs(_response(loop, f, parameters.period))
     grid = np.logspace(3, np.log10(0.49 * parameters.reference_hz), 600)
     below = np.flatnonzero(magnitude(grid) < 1)
@@ -148,16 +156,16 @@ def crossover(parameters, jitter_s):
     return brentq(lambda f: magnitude(f) - 1, grid[index - 1], grid[index], xtol=1.0)
 
 
-def phase_margin(parameters, jitter_s):
+def phase_margin(parameters, tdc):
     """Phase margin in degrees at the unity-gain crossing."""
-    loop = open_loop(parameters, jitter_s)
-    value = _response(loop, crossover(parameters, jitter_s), parameters.period)
+    loop = open_loop(parameters, tdc)
+    value = _response(loop, crossover(parameters, tdc), parameters.period)
     return 180.0 + np.degrees(np.angle(value))
 
 
-def peaking_db(parameters, jitter_s):
+def peaking_db(parameters, tdc):
     grid = np.logspace(4, np.log10(0.49 * parameters.reference_hz), 800)
-    _, transfer, _ = responses(parameters, jitter_s, grid)
+    _, transfer, _ = responses(parameters, tdc, grid)
     return float(20 * np.log10(np.max(np.abs(transfer))))
 
 

@@ -4,8 +4,11 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 from model import loop
+from model.tdc import OperatingPoint, regression_point
 
 BAND = (10e3, 100e6)
+LOCKED_CYCLES = 65536
+SETTLE_CYCLES = 1024
 SOURCES = ("tdc_quantisation", "dco_thermal", "dco_flicker", "fine_quantisation", "reference_path")
 
 
@@ -47,47 +50,58 @@ def fine_quantisation(parameters, frequencies):
     return frequency_psd / parameters.frequency ** 2 / (2 * np.pi * frequencies) ** 2
 
 
-def _sampled_error_variance(parameters, sources, jitter_s, quantisation_variance):
-    """Variance of the error the TDC sees, from every source, as a sampled sequence."""
-    period = parameters.period
-    grid = np.linspace(1e3, parameters.reference_hz / 2, 4000)
-    loop_gain, transfer, error = loop.responses(parameters, jitter_s, grid)
-    z_term = np.abs(1 - np.exp(-2j * np.pi * grid * period)) ** 2
-    # a sampled Wiener process has white increments of variance A T / 2
-    thermal = sources.dco_thermal_s * period ** 2 / z_term
-    flicker = dco_free(sources, grid)[1]
-    white = 2 * period * sources.reference_s ** 2
-    fine = fine_quantisation(parameters, grid)
-    quantisation = 2 * period * (quantisation_variance + sources.tdc_s ** 2)
-    total = (thermal + flicker + fine + white) * np.abs(error) ** 2 + quantisation * np.abs(transfer) ** 2
-    return trapezoid(total, grid)
+def locked_run(parameters, sources, cycles, settle=SETTLE_CYCLES, seed=1, reference_s=None):
+    """The cycle-level loop in lock with the corner's random noise: the DCO's thermal noise as a random walk of
+    its phase and the reference path and the TDC as white noise on each edge. reference_s, if given, is a phase
+    modulation of the reference edges, one value a cycle. Returns the run and the white noise it drew."""
+    generator = np.random.default_rng(seed)
+    total = cycles + settle
+    walk = generator.normal(0.0, np.sqrt(sources.dco_thermal_s * parameters.period / 2), total)
+    white = generator.normal(0.0, np.hypot(sources.reference_s, sources.tdc_s), total)
+    seen = white if reference_s is None else white - np.asarray(reference_s, dtype=float)
+    run = loop.simulate(parameters, 0.0, total, noise_s=seen, walk_s=walk, acquire=False)
+    return run, white
 
 
-def tdc_operating_point(parameters, sources, iterations=200):
-    """Jitter in front of the TDC, found together with the average gain it gives and the quantisation
-    noise that this jitter leaves, by damped fixed-point iteration."""
-    quantiser = parameters.quantiser()
-    jitter = parameters.step_s / 2
-    for count in range(iterations):
-        variance = quantiser.noise_variance(jitter)
-        updated = np.sqrt(_sampled_error_variance(parameters, sources, jitter, variance))
-        if abs(updated - jitter) < 1e-4 * jitter:
-            jitter = updated
-            break
-        damping = 0.5 if count < 50 else 0.2
-        jitter = (1 - damping) * jitter + damping * updated
+def tdc_operating_point(parameters, sources, cycles=LOCKED_CYCLES, settle=SETTLE_CYCLES, seed=1):
+    """The TDC's average gain at the spread of the error in front of it in closed loop.
+
+    The spread is not assumed. The cycle-level loop runs in lock with the filter gains under study, CTRL's
+    fixed-point filter and modulator, the TDC's quantiser and the corner's random noise, so the settled error
+    carries the random jitter, the loop's own quantisation and the modulator's wander together. The gain is the
+    regression of the TDC code on that error, as a logged code stream against the measured edge error would
+    give it. Against the gain fitted to the jitter transfer of the same loop (jitter_transfer_run) at tt,
+    ss_hot and ff_cold, with gains from 100 to 299, it read at most 10% high, and the bandwidth 12% high. The
+    DCO's flicker noise is left out, because the loop removes it far below the reference rate."""
+    run, white = locked_run(parameters, sources, cycles, settle, seed)
+    return regression_point(run.error_s[settle:] + white[settle:], run.half_laps[settle:])
+
+
+def jitter_transfer_run(parameters, sources, frequency_hz, amplitude_s=0.2e-12, cycles=LOCKED_CYCLES,
+                        settle=SETTLE_CYCLES, seed=1):
+    """Jitter transfer at one frequency measured on the cycle-level loop, as on the bench: a sinusoidal phase
+    modulation of the reference, read at the divider edge. The same run without the modulation is taken away,
+    so the random noise cancels and a modulation below the spread can be used."""
+    k = np.arange(cycles + settle)
+    reference = amplitude_s * np.sin(2 * np.pi * frequency_hz * parameters.period * k)
+    quiet, _ = locked_run(parameters, sources, cycles, settle, seed)
+    driven, _ = locked_run(parameters, sources, cycles, settle, seed, reference)
+    tone = np.exp(-2j * np.pi * frequency_hz * parameters.period * k[settle:])
+    response = (driven.error_s - quiet.error_s)[settle:]
+    return complex(np.mean(response * tone) / np.mean(reference[settle:] * tone))
+
+
+def output_spectra(parameters, sources, frequencies, tdc=None):
+    """One-sided PSD of the output time deviation for each source, s^2/Hz, with the TDC at its operating point
+    (found in closed loop when not given, or a Gaussian jitter rms)."""
+    if tdc is None:
+        tdc = tdc_operating_point(parameters, sources)
+    if isinstance(tdc, OperatingPoint):
+        variance = tdc.noise_variance
     else:
-        raise ValueError("the jitter in front of the TDC did not settle")
-    return jitter, quantiser.relative_gain(jitter), quantiser.noise_variance(jitter)
-
-
-def output_spectra(parameters, sources, frequencies, jitter_s=None):
-    """One-sided PSD of the output time deviation for each source, s^2/Hz."""
-    if jitter_s is None:
-        jitter_s = tdc_operating_point(parameters, sources)[0]
-    variance = parameters.quantiser().noise_variance(jitter_s)
+        variance = parameters.quantiser().noise_variance(tdc)
     period = parameters.period
-    _, transfer, error = loop.responses(parameters, jitter_s, frequencies)
+    _, transfer, error = loop.responses(parameters, tdc, frequencies)
     # an input sampled at the reference edges reaches the continuous output through the held frequency
     hold = _sinc(frequencies, period) ** 4
     thermal, flicker = dco_free(sources, frequencies)
@@ -102,14 +116,14 @@ def output_spectra(parameters, sources, frequencies, jitter_s=None):
 
 def jitter(parameters, sources, band=BAND, points=2000):
     """Integrated rms jitter over the band for each source and in total (root sum of squares), in
-    seconds, with the jitter in front of the TDC and the TDC's average gain there."""
+    seconds, with the spread in front of the TDC and the TDC's average gain there against 2/step."""
     frequencies = np.logspace(np.log10(band[0]), np.log10(band[1]), points)
-    tdc_jitter, relative_gain, _ = tdc_operating_point(parameters, sources)
-    spectra = output_spectra(parameters, sources, frequencies, tdc_jitter)
+    point = tdc_operating_point(parameters, sources)
+    spectra = output_spectra(parameters, sources, frequencies, point)
     parts = {name: float(np.sqrt(trapezoid(spectra[name], frequencies))) for name in SOURCES}
     parts["total"] = float(np.sqrt(sum(value ** 2 for name, value in parts.items())))
-    parts["tdc_input"] = tdc_jitter
-    parts["tdc_gain"] = relative_gain
+    parts["tdc_input"] = point.spread_s
+    parts["tdc_gain"] = point.relative_gain(parameters.step_s)
     return parts
 
 

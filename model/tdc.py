@@ -1,9 +1,44 @@
+from dataclasses import dataclass
+
 import numpy as np
 from scipy.optimize import brentq
 from scipy.stats import norm
 
 LAPS_MAX = 127
 SATURATED_HALF_LAPS = 253
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    """The TDC as the locked loop sees it: the rms spread of the error in front of it, its average gain there
+    in half laps per second, and the variance of what the gain leaves of its code, referred to its input in
+    seconds squared."""
+    spread_s: float
+    gain: float
+    noise_variance: float
+
+    def relative_gain(self, step_s):
+        return self.gain * step_s / 2
+
+
+def regression_point(errors_s, half_laps):
+    """Operating point from a logged run: the gain is the regression of the code on the error in front of the
+    TDC, cov(code, error) / var(error), and the noise is what that line leaves."""
+    errors = np.asarray(errors_s, dtype=float)
+    codes = np.asarray(half_laps, dtype=float)
+    if errors.ndim != 1 or errors.shape != codes.shape or errors.size < 16:
+        raise ValueError("the run needs matching error and code sequences of 16 cycles or more")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
+        raise ValueError("the run contains NaN or infinity")
+    spread = float(np.std(errors))
+    if not spread > 0:
+        raise ValueError("the error in front of the TDC does not move, so it has no gain")
+    covariance = float(np.mean((errors - errors.mean()) * (codes - codes.mean())))
+    gain = covariance / spread ** 2
+    if not gain > 0:
+        raise ValueError("the code falls with the error, so its sign is swapped")
+    noise = max(float(np.var(codes)) / gain ** 2 - spread ** 2, 0.0)
+    return OperatingPoint(spread, gain, noise)
 
 
 class Quantiser:

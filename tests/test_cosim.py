@@ -43,3 +43,12 @@ def test_scenario_error_is_reported(folder):
 def test_missing_job_module_fails(folder):
     results = cosim.run([("model.nothing:here", PlantParameters(), {})], folder, name="missing")
     assert results[0][0] == "error"
+
+
+def test_phase_step_starts_from_the_step_and_settles(folder, monkeypatch):
+    monkeypatch.setattr(cosim, "_folder", lambda: folder)
+    settled = cosim.phase_step(PlantParameters(), 24, (299, 100))
+    assert set(settled) == {(20e-12, 0.0), (-20e-12, 0.0)}
+    for (step, _), (cycles, first) in settled.items():
+        assert first == pytest.approx(step, abs=0.1e-12)
+        assert 2 <= cycles <= 12

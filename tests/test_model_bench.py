@@ -82,15 +82,15 @@ def test_stored_s_brackets_the_exact_value():
 def test_loop_figures_pick_the_worst_case_in_either_order(monkeypatch):
     cases = list(bench.loop_cases(blocks()))
     assert {label[0] for label, _ in cases} == set(range(20, 31))
-    forward = bench.loop_figures(blocks(), sources())
+    forward = bench.loop_figures(blocks(), sources(), cycles=2048)
     monkeypatch.setattr(bench, "loop_cases", lambda chosen: iter(cases[::-1]))
-    backward = bench.loop_figures(blocks(), sources())
+    backward = bench.loop_figures(blocks(), sources(), cycles=2048)
     assert forward == backward
     (low, _), (high, _), (margin, _) = forward
     assert low < high
     widest = max(cases, key=lambda case: case[1].kf_hz / case[1].stored_kf / case[1].stored_s)
-    jitter = noise.tdc_operating_point(widest[1], sources())[0]
-    assert high == pytest.approx(loop.bandwidth(widest[1], jitter), rel=0.05)
+    point = noise.tdc_operating_point(widest[1], sources(), cycles=2048)
+    assert high == pytest.approx(loop.bandwidth(widest[1], point), rel=0.05)
     assert 20 < margin < 90
 
 

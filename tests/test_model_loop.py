@@ -3,6 +3,7 @@ import numpy as np
 import pytest
 
 from model import loop, rtl
+from model.tdc import OperatingPoint
 
 STEP = 4e-12
 
@@ -26,9 +27,16 @@ def test_filter_coefficients_follow_the_rtl_scaling():
 
 
 def test_gains_per_cycle_when_calibration_is_exact():
-    proportional, integral = loop.loop_gains(parameters(), jitter_s=3 * STEP)
+    proportional, integral = loop.loop_gains(parameters(), tdc=3 * STEP)
     assert proportional == pytest.approx(299 / 4096, rel=2e-3)
     assert integral == pytest.approx(100 / 65536, rel=2e-3)
+
+
+def test_an_operating_point_sets_the_tdc_gain():
+    point = OperatingPoint(spread_s=1e-12, gain=1.5 * 2 / STEP, noise_variance=0.0)
+    assert loop.tdc_gain(parameters(), point) == point.gain
+    assert loop.loop_gains(parameters(), point)[0] == pytest.approx(1.5 * 299 / 4096, rel=2e-3)
+    assert loop.bandwidth(parameters(), point) > loop.bandwidth(parameters(), 3 * STEP)
 
 
 def test_gain_errors_scale_the_loop():

@@ -123,7 +123,7 @@ def test_each_source_adds_its_own_jitter():
 def test_loop_removes_dco_noise_inside_its_bandwidth():
     chosen = parameters()
     frequencies = np.array([1e5, 1e8])
-    spectra = noise.output_spectra(chosen, sources(), frequencies, jitter_s=4e-12)
+    spectra = noise.output_spectra(chosen, sources(), frequencies, tdc=4e-12)
     free, _ = noise.dco_free(sources(), frequencies)
     assert spectra["dco_thermal"][0] < 1e-3 * free[0]
     assert spectra["dco_thermal"][1] == pytest.approx(free[1], rel=0.05)
@@ -136,12 +136,23 @@ def test_quiet_loop_limit_cycles_are_reported_as_deterministic():
     assert 0 < frequency <= 125e6
 
 
-@pytest.mark.parametrize("thermal, gain_p, gain_i", [(2.6e-17, 299, 100), (2.6e-16, 150, 50)])
-def test_jitter_in_front_of_the_tdc_agrees_with_the_cycle_level_run(thermal, gain_p, gain_i):
-    # the describing function against the quantised loop driven by the same DCO random walk
+def test_operating_point_is_read_from_the_locked_run():
+    chosen = parameters(gain_p=150, gain_i=50)
+    quiet = sources(dco_thermal_s=2.6e-17, reference_s=0.1e-12, tdc_s=0.1e-12)
+    point = noise.tdc_operating_point(chosen, quiet, cycles=8192)
+    run, white = noise.locked_run(chosen, quiet, 8192)
+    seen = run.error_s[noise.SETTLE_CYCLES:] + white[noise.SETTLE_CYCLES:]
+    assert point.spread_s == pytest.approx(np.std(seen))
+    assert 0.3e-12 < point.spread_s < 2e-12
+    # faster than the linear gain near zero, and far slower than a relay at the white noise alone (11 times)
+    assert 1.2 < point.relative_gain(chosen.step_s) < 4
+
+
+@pytest.mark.parametrize("gain_p, gain_i", [(150, 50), (100, 33)])
+def test_bandwidth_at_the_operating_point_matches_the_measured_transfer(gain_p, gain_i):
     chosen = parameters(gain_p=gain_p, gain_i=gain_i)
-    quiet = sources(dco_thermal_s=thermal)
-    jitter, _, _ = noise.tdc_operating_point(chosen, quiet)
-    walk = np.random.default_rng(1).normal(0, np.sqrt(thermal * chosen.period / 2), 12000)
-    run = loop.simulate(chosen, 0.0, walk.size, walk_s=walk, acquire=False)
-    assert np.std(run.error_s[1000:]) == pytest.approx(jitter, rel=0.15)
+    quiet = sources(dco_thermal_s=2.6e-17, reference_s=0.1e-12, tdc_s=0.1e-12)
+    point = noise.tdc_operating_point(chosen, quiet)
+    corner = loop.bandwidth(chosen, point)
+    measured = abs(noise.jitter_transfer_run(chosen, quiet, corner, cycles=32768))
+    assert measured == pytest.approx(1 / np.sqrt(2), abs=0.08)

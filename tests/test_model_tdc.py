@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy.stats import norm
 
-from model.tdc import Quantiser, SATURATED_HALF_LAPS
+from model.tdc import Quantiser, SATURATED_HALF_LAPS, regression_point
 
 STEP = 4e-12
 
@@ -74,3 +74,38 @@ def test_garbled_curves_are_refused(errors, codes):
 def test_missing_jitter_is_refused():
     with pytest.raises(ValueError):
         Quantiser(STEP).average_gain(0.0)
+
+
+def test_regression_point_of_a_linear_code():
+    errors = np.linspace(-3, 3, 101) * STEP
+    point = regression_point(errors, 2 * errors / STEP)
+    assert point.gain == pytest.approx(2 / STEP)
+    assert point.relative_gain(STEP) == pytest.approx(1.0)
+    assert point.noise_variance == pytest.approx(0.0, abs=1e-30)
+    assert point.spread_s == pytest.approx(np.std(errors))
+
+
+def test_regression_point_of_a_quantiser_under_wide_jitter():
+    errors = np.random.default_rng(4).normal(0.0, 3 * STEP, 200000)
+    point = regression_point(errors, Quantiser(STEP).half_laps(errors))
+    assert point.relative_gain(STEP) == pytest.approx(1.0, abs=0.01)
+    assert point.noise_variance == pytest.approx(STEP ** 2 / 12, rel=0.05)
+
+
+def test_regression_point_of_a_relay_matches_the_gaussian_slope():
+    # for a Gaussian error the regression and the slope of the expected code agree
+    errors = np.random.default_rng(5).normal(0.0, STEP / 10, 200000)
+    point = regression_point(errors, Quantiser(STEP).half_laps(errors))
+    assert point.relative_gain(STEP) == pytest.approx(Quantiser(STEP).relative_gain(STEP / 10), rel=0.02)
+
+
+@pytest.mark.parametrize("errors, codes", [
+    (np.arange(32) * 1e-13, np.arange(31)),
+    (np.full(32, 1e-12), np.ones(32)),
+    (np.arange(32) * 1e-13, -np.arange(32)),
+    (np.append(np.arange(31) * 1e-13, np.nan), np.arange(32)),
+    (np.arange(8) * 1e-13, np.arange(8)),
+])
+def test_garbled_runs_are_refused(errors, codes):
+    with pytest.raises(ValueError):
+        regression_point(errors, codes)

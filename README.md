@@ -66,7 +66,11 @@ to 35.9 MHz with 24.9 degrees of margin, 0.84 ps of integrated jitter (an estima
 sensitivity and device noise: TDC 0.61, DCO thermal 0.51, DCO flicker 0.06, fine code 0.23, reference path bound
 0.09 ps), −92.4 dBc/Hz at 1 MHz for the free-running DCO, cold start in 4.00 µs, and through the temperature ramp
 no loss-of-lock flag and an 8.2 ps peak phase error. The bandwidth and margin miss, because the TDC reads as a
-relay near zero at this DCO's small jitter.
+relay near zero at this DCO's small jitter. With an ideal TDC of one-step bins in place of the measured curve,
+design runs of the model with the TDC's gain read from the locked cycle-level loop give 9.8 to 22.8 MHz and at
+least 51.2 degrees over the three corners at the present gains, and 3.1 to 6.9 MHz and at least 61.1 degrees with
+G_P = 150 and G_I = 50. The failure notes (model and logic bench, filter gains for a TDC of one-step bins) give
+the settling that these gains leave at tt.
 
 ### Blocks
 
