@@ -17,6 +17,7 @@ from measure.spur import reference_spur_dbc
 from measure.power import supply_power
 from measure.netlist import device_count
 from benches.loopdeck import REFERENCE_PERIOD, Setup, deck, dco_coarse_bits, frequency_expression
+from model import rtl
 
 ROOT = ng.ROOT
 N = 24
@@ -28,8 +29,7 @@ MAX_STEP = 2.0e-12
 # ff_cold stops with "timestep too small" at 1.75 and 2 ps once ck drives its loads, so the block runs there
 # take the closed-loop deck's own step
 BLOCK_STEPS = {"ff_cold": Setup.max_step}
-GAIN_P = 299
-GAIN_I = 100
+GAIN_P, GAIN_I = rtl.gains()[:2]
 ACQUISITION_CYCLES = 64
 SETTLING_CYCLES = 40
 LOCKED_CYCLES = 10

@@ -5,7 +5,7 @@ module loop_top #(
     parameter logic        INIT_ENABLE  = 1'b1,
     parameter logic        INIT_PRESET  = 1'b1,
     parameter logic [4:0]  INIT_N       = 5'd24,
-    parameter logic [15:0] INIT_GAIN_P  = 16'd299,
+    parameter logic [15:0] INIT_GAIN_P  = 16'd150,
     parameter logic [7:0]  INIT_FINE    = 8'd128,
     parameter logic [6:0]  INIT_COARSE  = 7'd64,
     parameter logic [6:0]  START_COARSE = 7'd64,
@@ -13,7 +13,7 @@ module loop_top #(
     parameter logic [15:0] INIT_S       = 16'd890,
     parameter logic [15:0] INIT_KF      = 16'd1500,
     parameter logic [15:0] INIT_R       = 16'd160,
-    parameter logic [15:0] INIT_GAIN_I  = 16'd100,
+    parameter logic [15:0] INIT_GAIN_I  = 16'd50,
     parameter logic [7:0]  INIT_ACQ     = 8'd64
 ) (
     input  logic [21:0] inputs,
@@ -56,7 +56,7 @@ module loop_settling_top #(
     parameter logic        INIT_ENABLE  = 1'b1,
     parameter logic        INIT_PRESET  = 1'b1,
     parameter logic [4:0]  INIT_N       = 5'd24,
-    parameter logic [15:0] INIT_GAIN_P  = 16'd299,
+    parameter logic [15:0] INIT_GAIN_P  = 16'd150,
     parameter logic [7:0]  INIT_FINE    = 8'd128,
     parameter logic [6:0]  INIT_COARSE  = 7'd64,
     parameter logic [6:0]  START_COARSE = 7'd64,
@@ -64,7 +64,7 @@ module loop_settling_top #(
     parameter logic [15:0] INIT_S       = 16'd890,
     parameter logic [15:0] INIT_KF      = 16'd1500,
     parameter logic [15:0] INIT_R       = 16'd160,
-    parameter logic [15:0] INIT_GAIN_I  = 16'd100,
+    parameter logic [15:0] INIT_GAIN_I  = 16'd50,
     parameter logic [7:0]  INIT_ACQ     = 8'd64
 ) (
     input  logic [11:0] inputs,

@@ -46,14 +46,14 @@ INIT_ENABLE   1       CTRL.enable
 INIT_HOLD     0       CTRL.hold
 INIT_PRESET   1       CTRL.preset
 INIT_N        24      DIVN
-INIT_GAIN_P   299     GAIN_P
+INIT_GAIN_P   150     GAIN_P
 INIT_FINE     128     PRESET fine code
 INIT_COARSE   64      PRESET coarse code (7 bits)
 INIT_TRIM     4       TRIM
 INIT_S        890     NORM_S
 INIT_KF       1500    NORM_KF in kHz per fine LSB
 INIT_R        160     NORM_R in fine LSBs
-INIT_GAIN_I   100     GAIN_I
+INIT_GAIN_I   50      GAIN_I
 INIT_ACQ      64      ACQ
 START_COARSE  90      coarse code of the DCO start, the band nearest 6 GHz at tt with fine 128
 TRIM_LAPS     44      first target of the trim bisection, mean laps of one DCO period at the start code
@@ -84,7 +84,7 @@ address name    bits       access meaning
                 [2]        w      relock, cleared one cycle after the write
                 [3]        rw     preset, start in fine lock from the PRESET codes and the stored S and K_f
 0x1     DIVN    [4:0]      rw     N, 20 to 30. Another value is refused, N is kept and ERR set
-0x2     GAIN_P  [15:0]     rw     proportional gain G_P in units of 2^-12 (299 is 0.073)
+0x2     GAIN_P  [15:0]     rw     proportional gain G_P in units of 2^-12 (150 is 0.037)
 0x3     PRESET  [7:0]      rw     fine start code of a preset start
                 [14:8]     rw     coarse start code of a preset start
 0x4     TRIM    [2:0]      rw     TDC trim, written by calibration with the chosen code
@@ -98,7 +98,7 @@ address name    bits       access meaning
 0x7     NORM_S  [15:0]     rw     S, laps in one reference period, written by calibration
 0x8     NORM_KF [15:0]     rw     K_f in kHz per fine LSB, written by the gain counts
 0x9     NORM_R  [15:0]     rw     coarse step R in fine LSBs, written by the gain counts and drift tracking
-0xA     GAIN_I  [15:0]     rw     integral gain G_I in units of 2^-16 (100 is 0.00153)
+0xA     GAIN_I  [15:0]     rw     integral gain G_I in units of 2^-16 (50 is 0.00076)
 0xB     ACQ     [7:0]      rw     acquisition gear length in reference cycles
 ======= ======= ========== ====== ==========================================================================
 
@@ -141,8 +141,8 @@ CAL                 172 to 222            28 windows of 3 to 6 cycles and the S 
                                           DCO is slow at the start code
 BAND                126                   7 windows of 18 cycles
 GAIN                550                   4 windows of 130 cycles and the R job
-FINE to lock        32 to 207             over N = 20 to 30, 9 divider phases and three plant speeds
-total               about 910 to 1090
+FINE to lock        36 to 246             over N = 20 to 30, 9 divider phases and three plant speeds
+total               about 910 to 1120
 =================== ===================== ===========================================================
 
 Counting windows
@@ -202,8 +202,8 @@ Fine lock, tracking and lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 FINE starts in the acquisition gear, which lasts for ACQ finished conversions. An unfinished conversion is
-always filtered at the tracking gains and does not count down the gear, because a doubled kick of a saturated
-error crosses the whole ±70 ps conversion range within the two cycles of latency (see the loop filter).
+always filtered at the tracking gains and does not count down the gear, because the kick of a saturated error at
+the gear's gain crosses the whole ±70 ps conversion range within the two cycles of latency (see the loop filter).
 
 Lock is declared after 32 consecutive cycles with a finished conversion of 2 laps or less. Fine lock that has
 not declared lock within 512 cycles goes to BAND.
@@ -255,9 +255,12 @@ phase error of one DCO period per reference cycle needs f_ref/K_f fine LSBs, so 
    k_i = \left\lfloor \frac{G_I\,\mathrm{scale}}{2^8} \right\rfloor
 
 with K_f in kHz. ``scale`` has 16 fraction bits and is all ones (just below 32) when the quotient overflows or
-S K_f is 0. kp and ki have 24 fraction bits in fine LSBs per half-lap, and kp saturates at 2^32 - 1. The loop
-gain per reference cycle is G_P 2^-12 (0.073 for 299), which puts the crossover near 2.9 MHz, and the integral
-to proportional ratio is G_I 2^-4 / G_P (0.021 for the defaults), which puts the zero a factor of 3.5 below it.
+S K_f is 0. kp and ki have 24 fraction bits in fine LSBs per half-lap, and kp saturates at 2^32 - 1. At the TDC's
+linear gain the loop gain per reference cycle is G_P 2^-12 (0.037 for 150), which puts the crossover near 1.5 MHz.
+The integral to proportional ratio is G_I 2^-4 / G_P (0.021 for the defaults), which puts the zero near 0.83 MHz.
+In lock the TDC reads small errors at 1.5 to 2.9 times its linear gain (model), which moves the crossover to 2.2
+to 4.2 MHz. The defaults are set for that gain, and the failure notes (model and logic bench, filter gains for a
+TDC of one-step bins) give their bandwidth and margin in the model.
 
 S, K_f, R, the fine start code, the gains and e_kick come from one sequential unit, a shift-and-add multiplier
 and a restoring divider that share one 49-bit adder and give one bit a cycle. A product of b bits takes about
@@ -283,18 +286,20 @@ periods, which is 127 laps at the typical K of 44.
 
    e_\mathrm{kick} = \pm\min\left(253, \left\lfloor \frac{29\,S}{5\,N} \right\rfloor\right)
 
-At a slow corner's K (21 at S = 612 and N = 29) 127 laps is 6 periods, the kick moves the phase by about
-0.44 of a period a cycle even in the tracking gear, and with two cycles of latency it jumps across the whole
-±70 ps conversion range. In a plant scaled to that corner one cold start in 33 then held a limit cycle of
+At a slow corner's K (21 at S = 612 and N = 29) 127 laps is 6 periods. At G_P = 299 the kick moved the phase
+by about 0.44 of a period a cycle even in the tracking gear, and with two cycles of latency it jumped across the
+whole ±70 ps conversion range. In a plant scaled to that corner one cold start in 33 then held a limit cycle of
 ±100 ps and never locked, which the limit removed.
 
 Each update adds ki e to the integrator I, which saturates at 0 and 255. The fine value is I plus ki e plus
 kp e (kp e_kick for an unfinished conversion), saturated to 0 to 255 plus 63/64, which is the updated integrator
-plus the proportional term except while the integrator is clipped. In the acquisition gear a finished conversion takes 2 kp and 4 ki,
-which doubles the bandwidth and keeps the zero in the same ratio. The modulator adds the 6 fractional bits of the
-fine value and one dither bit from a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1) one place below
-them to a 7-bit accumulator. The fine code is the integer part plus the carry, saturated at 255. The dither bit
-raises the mean code by 1/256 LSB, which the integrator removes.
+plus the proportional term except while the integrator is clipped. In the acquisition gear a finished
+conversion takes 4 kp and 8 ki, which raises the crossover four times and the zero twice. With the default gains
+the gear gives the acquisition gains of G_P = 299 and G_I = 100 in a gear of 2 kp and 4 ki.
+
+The modulator adds the 6 fractional bits of the fine value and one dither bit from a 16-bit LFSR (x^16 + x^14 +
+x^13 + x^11 + 1, seed 0xACE1) one place below them to a 7-bit accumulator. The fine code is the integer part plus
+the carry, saturated at 255. The dither bit raises the mean code by 1/256 LSB, which the integrator removes.
 
 =================== ======== ===================== ==========================================================
 quantity            width    format                range
@@ -312,11 +317,11 @@ Timing
 
 The TDC holds its result from the falling edge of ``ref``. CTRL registers ``tdc_laps``, ``tdc_sign`` and
 ``tdc_done`` at the next rising edge and computes the error, the filter and the modulator from the registered
-values in the following cycle, so a code update at rising edge k uses the edges measured at rising edge k - 2.
-The error's magnitude and sign are decoded ahead of the input flops. Every path, including the TDC inputs, has
-one full reference period. From the registered error to the code there are two 8-bit by 34-bit products side
-by side (kp and ki of the selected gear), one sum of four terms with the integrator and the move, the limit to
-0 to 255 and the modulator. No divider or chained multiplier is in a single cycle.
+values in the following cycle, so a code update at rising edge k uses the edges measured at rising edge k - 2. The
+error's magnitude and sign are decoded ahead of the input flops. Every path, including the TDC inputs, has one full
+reference period. From the registered error to the code there are two products side by side (8 bits by 34 for kp
+and 8 bits by 35 for ki, both of the selected gear), one sum of four terms with the integrator and the move, the
+limit to 0 to 255 and the modulator. No divider or chained multiplier is in a single cycle.
 
 Loop bench wrapper
 ------------------
@@ -345,7 +350,7 @@ tb_sdm              mean code over 1024 cycles within 1/64 of the input, no wrap
 tb_norm             exact scale, kp, ki and e_kick for three sets of N, S and K_f, the job length, S, K_f and R from
                     known counts, saturation when K_f is 0, recomputation after a new N
 tb_hold             codes frozen and no loss of lock in HOLD, release to FINE, lock again
-tb_modes            exact gear values (4 ki and 2 kp, then ki and kp, and ki and kp for an unfinished conversion
+tb_modes            exact gear values (8 ki and 4 kp, then ki and kp, and ki and kp for an unfinished conversion
                     in the gear, which counts finished conversions only), done = 0 as 253 half-laps of either sign,
                     3 and 4 unfinished conversions, 16 laps kept in lock, a new N while locked, a refused N,
                     relock and enable from FINE, the 512-cycle timeout, the rail at both ends with no coarse code

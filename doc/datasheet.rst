@@ -43,7 +43,7 @@ FCNT      125     11-bit ripple counter of DCO cycles with a glitch-free clock g
 OUTBUF    8       four-stage buffer driving a 16-fin inverter and 20 fF of wire
 CTRL      logic   registers, sequencer (start, calibration, band search, gain calibration, fine lock, hold,
                   failure), shared sequential multiplier and divider, PI filter, sigma-delta modulator, lock
-                  and loss-of-lock detectors; 10,111 generic cells and 942 flip-flops after Yosys synthesis
+                  and loss-of-lock detectors; 10,222 generic cells and 942 flip-flops after Yosys synthesis
 ========= ======= ===================================================================================
 
 The sequencer, its registers and its timing are described in ``ctrl.rst``.

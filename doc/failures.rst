@@ -487,7 +487,7 @@ error of the model bench.
 =================== ================= ================= ================= ===============================
 G_P, G_I            tt                ss_hot            ff_cold           settling at tt, 20 ps steps
 =================== ================= ================= ================= ===============================
-299, 100 (in rtl)   13.8 to 19.9 MHz, 9.8 to 16.9 MHz,  16.6 to 22.8 MHz, 6 cycles on target, 13 to 31 with
+299, 100 (former)   13.8 to 19.9 MHz, 9.8 to 16.9 MHz,  16.6 to 22.8 MHz, 6 cycles on target, 13 to 31 with
                     54.1 deg          56.7 deg          51.2 deg          the DCO 2.8 MHz off
 150, 50             3.9 to 5.4 MHz,   3.1 to 4.6 MHz,   4.9 to 6.9 MHz,   10 to 12 cycles on target, 39 at
                     63.2 deg          61.1 deg          63.8 deg          0.4 MHz off, not within 42 in one
@@ -498,14 +498,28 @@ G_P, G_I            tt                ss_hot            ff_cold           settli
 =================== ================= ================= ================= ===============================
 
 The settling is the co-simulation of CTRL with the plant at tt and N = 24, from preset codes with the acquisition
-gear and a divider edge 20 ps early or late, counted as the loop bench counts it, with the DCO on target at the
-preset codes or off by the given amount. The TDC's gain near zero is about twice its linear gain in lock (1.5 to
-2.9), so the gains that keep the bandwidth within 2 to 8 MHz give half the present gain to the large errors of
-acquisition. A preset a fine LSB off then leaves a phase offset that the slow integral removes only after the
-42-cycle window, and the last whole deck at tt started 2.8 MHz off. An acquisition gear of 4 kp and 8 ki with
-G_P = 150 and G_I = 50 acquires as the present gains do, and it settled in 6 to 32 cycles for offsets up to
+gear of 2 kp and 4 ki and a divider edge 20 ps early or late, counted as the loop bench counts it, with the DCO on
+target at the preset codes or off by the given amount. The TDC's gain near zero is about twice its linear gain in
+lock (1.5 to 2.9), so the gains that keep the bandwidth within 2 to 8 MHz give half the former gain to the large
+errors of acquisition. A preset a fine LSB off then leaves a phase offset that the slow integral removes only
+after the 42-cycle window, and the last whole deck at tt started 2.8 MHz off. An acquisition gear of 4 kp and 8 ki
+with G_P = 150 and G_I = 50 acquires as the former gains did, and it settled in 6 to 32 cycles for offsets up to
 2.8 MHz of either sign, with the logic bench passing its 40 cases (design runs on a copy of the logic). The logic
-keeps 299, 100 and the gear of 2 kp and 4 ki until a whole-deck run can check lock_typical with new figures.
+now takes these gains and this gear (next entry).
+
+Loop bandwidth above 8 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+G_P = 299 and G_I = 100 were chosen for the TDC's linear gain, which put the crossover near 2.9 MHz. In lock the
+TDC reads small errors at 1.5 to 2.9 times that gain, and the design runs of the model with one-step bins
+(previous entry) put the bandwidth at 9.8 to 22.8 MHz over the three corners, above the 8 MHz limit at every
+corner. The power-on gains are now G_P = 150 and G_I = 50, which gave 3.1 to 6.9 MHz and at least 61.1 degrees in
+the same runs, and the acquisition gear is now 4 kp and 8 ki, which keeps the acquisition gains of the former
+defaults. On the logic bench's tt plant (first-cut TDC figures) the co-simulation at N = 24 settled 20 ps steps of
+either sign in 5 to 24 cycles with the DCO up to 2.8 MHz off at the preset codes, as the former gains and gear did
+on the same plant (design runs of the product logic). The logic bench passed its 40 cases, and tb_modes checks the
+gear at 4 kp and 8 ki. The loop bench has not been run with the new gains, so its figures for lock_typical,
+lock_corners and model_agreement still come from the former ones.
 
 Clustered charge kicks
 ~~~~~~~~~~~~~~~~~~~~~~

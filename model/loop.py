@@ -36,7 +36,7 @@ class LoopParameters:
     kf_stored_hz   K_f that calibration stored in CTRL (counted over 128 reference cycles); kf_hz if None
     s_stored       S that calibration stored, laps per reference period; T_ref/step if None
     gain_p, gain_i proportional and integral register values; CTRL's reset values if not given
-    acquisition_cycles   length of the acquisition gear (gains doubled and quadrupled)
+    acquisition_cycles   length of the acquisition gear, whose factors on kp and ki are CTRL's
     latency_cycles reference cycles from the edges measured to the fine code acting on them
     transfer       measured TDC transfer curve (errors_s, signed_codes), or None for an ideal Vernier
     """
@@ -108,7 +108,8 @@ def loop_gains(parameters, tdc, acquire=False):
     scale = half_laps_per_second * seconds_per_lsb / 2 ** rtl.FRACTION_BITS
     proportional, integral = kp * scale, ki * scale
     if acquire:
-        proportional, integral = 2 * proportional, 4 * integral
+        gear_p, gear_i = rtl.acquisition_gear()
+        proportional, integral = gear_p * proportional, gear_i * integral
     return proportional, integral
 
 
@@ -190,6 +191,7 @@ class Filter:
         self.accumulator = 0
         self.lfsr = 0xACE1
         self.acquisition = parameters.acquisition_cycles if acquire else 0
+        self.gear = rtl.acquisition_gear()
 
     def update(self, half_laps):
         """The fine code that the code register takes for one e_half."""
@@ -197,7 +199,7 @@ class Filter:
         proportional = self.kp * magnitude
         increment = self.ki * magnitude
         if self.acquisition > 0:
-            proportional, increment = 2 * proportional, 4 * increment
+            proportional, increment = self.gear[0] * proportional, self.gear[1] * increment
             self.acquisition -= 1
         if half_laps < 0:
             proportional, increment = -proportional, -increment

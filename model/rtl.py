@@ -4,6 +4,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CTRL = ROOT / "rtl" / "ctrl.sv"
 NORM = ROOT / "rtl" / "ctrl_norm.sv"
+PI = ROOT / "rtl" / "ctrl_pi.sv"
 
 REFERENCE_HZ = 250e6
 FRACTION_BITS = 24
@@ -36,6 +37,18 @@ def gains():
     """Proportional and integral register values and the acquisition gear length that CTRL starts with."""
     values = parameters()
     return values["INIT_GAIN_P"], values["INIT_GAIN_I"], values["INIT_ACQ"]
+
+
+def acquisition_gear(path=PI):
+    """Factors on kp and ki in the acquisition gear."""
+    text = Path(path).read_text()
+    factors = []
+    for name in ("ACQ_P_SHIFT", "ACQ_I_SHIFT"):
+        match = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if not match:
+            raise ValueError(f"no {name} in {path}")
+        factors.append(1 << int(match.group(1)))
+    return tuple(factors)
 
 
 def latency():

@@ -18,13 +18,15 @@ module ctrl_pi (
 );
 
     localparam int WIDTH = 46;
+    localparam int ACQ_P_SHIFT = 2;
+    localparam int ACQ_I_SHIFT = 3;
     localparam logic signed [WIDTH-1:0] INTEGRAL_MAX = WIDTH'(255) <<< 24;
     localparam logic signed [WIDTH-1:0] VALUE_MAX    = (WIDTH'(256) <<< 24) - 1;
 
-    logic [32:0]             kp_gear;
-    logic [33:0]             ki_gear;
-    logic [40:0]             kp_product;
-    logic [41:0]             ki_product;
+    logic [31+ACQ_P_SHIFT:0] kp_gear;
+    logic [31+ACQ_I_SHIFT:0] ki_gear;
+    logic [39+ACQ_P_SHIFT:0] kp_product;
+    logic [39+ACQ_I_SHIFT:0] ki_product;
     logic [WIDTH-1:0]        flip;
     logic signed [WIDTH-1:0] proportional;
     logic signed [WIDTH-1:0] increment;
@@ -36,8 +38,8 @@ module ctrl_pi (
 
     // the gear is chosen ahead of the products, and the sign goes into the adders as an inversion and a
     // carry, to keep the path from the registered error to the code short
-    assign kp_gear    = acquire ? {kp, 1'b0} : {1'b0, kp};
-    assign ki_gear    = acquire ? {ki, 2'b00} : {2'b00, ki};
+    assign kp_gear    = acquire ? {kp, {ACQ_P_SHIFT{1'b0}}} : {{ACQ_P_SHIFT{1'b0}}, kp};
+    assign ki_gear    = acquire ? {ki, {ACQ_I_SHIFT{1'b0}}} : {{ACQ_I_SHIFT{1'b0}}, ki};
     assign kp_product = kp_gear * magnitude_kick;
     assign ki_product = ki_gear * magnitude;
     assign flip       = {WIDTH{negative}};

@@ -186,7 +186,7 @@ module ctrl_seq #(
                        move_up   ? -$signed({1'b0, norm_r[8:0]}) : 10'sd0;
 
     // an unfinished conversion is taken at the tracking gains, and only finished ones count down the gear,
-    // because a doubled kick of 127 laps crosses the whole conversion range within the loop's latency
+    // because a kick of 127 laps in the gear crosses the whole conversion range within the loop's latency
     assign acquire   = (state == FINE) && (acq_count != 8'd0) && done;
     assign load      = (state == IDLE) || (state == START) || (state == GAIN && next_state == FINE);
     assign load_code = (state == GAIN) ? fine_start : preset_fine;

@@ -1,6 +1,6 @@
 import pytest
 
-from model import cosim
+from model import cosim, rtl
 from model.plant import PlantParameters
 
 
@@ -47,7 +47,7 @@ def test_missing_job_module_fails(folder):
 
 def test_phase_step_starts_from_the_step_and_settles(folder, monkeypatch):
     monkeypatch.setattr(cosim, "_folder", lambda: folder)
-    settled = cosim.phase_step(PlantParameters(), 24, (299, 100))
+    settled = cosim.phase_step(PlantParameters(), 24, rtl.gains()[:2])
     assert set(settled) == {(20e-12, 0.0), (-20e-12, 0.0)}
     for (step, _), (cycles, first) in settled.items():
         assert first == pytest.approx(step, abs=0.1e-12)

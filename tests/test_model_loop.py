@@ -43,8 +43,9 @@ def test_gain_errors_scale_the_loop():
     exact = loop.loop_gains(parameters(), 3 * STEP)[0]
     assert loop.loop_gains(parameters(kf_hz=2e6, kf_stored_hz=1e6), 3 * STEP)[0] == pytest.approx(2 * exact, rel=1e-3)
     assert loop.loop_gains(parameters(s_stored=2000), 3 * STEP)[0] == pytest.approx(exact / 2, rel=1e-3)
-    assert loop.loop_gains(parameters(), 3 * STEP, acquire=True)[1] == pytest.approx(
-        4 * loop.loop_gains(parameters(), 3 * STEP)[1])
+    tracking = np.array(loop.loop_gains(parameters(), 3 * STEP))
+    acquiring = np.array(loop.loop_gains(parameters(), 3 * STEP, acquire=True))
+    assert acquiring == pytest.approx(np.array(rtl.acquisition_gear()) * tracking)
 
 
 @pytest.mark.parametrize("latency", [1, 2, 3])

@@ -61,7 +61,8 @@ def test_a_wrong_gain_does_not_match(logged, monkeypatch):
 
 
 def test_reads_ctrl_parameters():
-    assert rtl.gains() == (299, 100, 64)
+    assert rtl.gains() == (150, 50, 64)
+    assert rtl.acquisition_gear() == (4, 8)
     assert rtl.parameters()["INIT_COARSE"] == 64
 
 
@@ -73,3 +74,5 @@ def test_unreadable_parameters_are_refused(tmp_path):
     path.write_text("module empty ();\nendmodule\n")
     with pytest.raises(ValueError):
         rtl.parameters(path)
+    with pytest.raises(ValueError):
+        rtl.acquisition_gear(path)

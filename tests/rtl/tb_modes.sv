@@ -116,11 +116,11 @@ module tb_modes;
         rst_n = 1'b1;
         while (state != FINE) @(negedge clk);
 
-        // acquisition gear of twice the bandwidth, then the tracking gear
+        // acquisition gear of four times the bandwidth, then the tracking gear
         steady_sign(1'b1);
         tdc_laps = 7'd3;
         repeat (2) @(negedge clk);
-        check_gear("acquisition_gear", 4, 2);
+        check_gear("acquisition_gear", 8, 4);
         repeat (70) @(negedge clk);
         check_gear("tracking_gear", 1, 1);
         tdc_sign = 1'b0;
@@ -136,7 +136,7 @@ module tb_modes;
         check_gear("unfinished_in_acquisition", 1, 1);
         tdc_done = 1'b1;
         repeat (2) @(negedge clk);
-        check_gear("finished_after_unfinished", 4, 2);
+        check_gear("finished_after_unfinished", 8, 4);
         repeat (70) @(negedge clk);
         check_gear("gear_counts_finished", 1, 1);
 
@@ -276,7 +276,7 @@ module tb_modes;
         write(ADDR_STATUS, 16'h0002);
 
         // a dithered code at 255 is no loss of lock while the integrator is below the top
-        write(ADDR_GAIN_I, 16'd100);
+        write(ADDR_GAIN_I, 16'd50);
         restart_preset(7'd127, 8'd254);
         wait_lock("lock_dithered_top");
         cycles = 0;

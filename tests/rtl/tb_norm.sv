@@ -7,8 +7,8 @@ module tb_norm;
     logic [4:0]  n = 5'd24;
     logic [15:0] norm_s = 16'd890;
     logic [15:0] norm_kf = 16'd1500;
-    logic [15:0] gain_p = 16'd299;
-    logic [15:0] gain_i = 16'd100;
+    logic [15:0] gain_p = 16'd150;
+    logic [15:0] gain_i = 16'd50;
     logic        request_s = 1'b0;
     logic [10:0] laps_sum = '0;
     logic [13:0] cycles_sum = '0;
@@ -74,10 +74,10 @@ module tb_norm;
         want = scale_of(divide, laps, kf_khz);
         check($sformatf("scale_n%0d_s%0d_kf%0d", divide, laps, kf_khz), scale == want,
               $sformatf("scale %0d, expected %0d", scale, want));
-        check($sformatf("kp_n%0d_s%0d", divide, laps), kp == 32'((want * 299) >> 4),
-              $sformatf("kp %0d, expected %0d", kp, (want * 299) >> 4));
-        check($sformatf("ki_n%0d_s%0d", divide, laps), ki == 32'((want * 100) >> 8),
-              $sformatf("ki %0d, expected %0d", ki, (want * 100) >> 8));
+        check($sformatf("kp_n%0d_s%0d", divide, laps), kp == 32'((want * gain_p) >> 4),
+              $sformatf("kp %0d, expected %0d", kp, (want * gain_p) >> 4));
+        check($sformatf("ki_n%0d_s%0d", divide, laps), ki == 32'((want * gain_i) >> 8),
+              $sformatf("ki %0d, expected %0d", ki, (want * gain_i) >> 8));
         check($sformatf("kick_n%0d_s%0d", divide, laps), kick == 8'((29 * laps) / (5 * divide) > 253 ? 253
                                                                     : (29 * laps) / (5 * divide)),
               $sformatf("kick %0d, expected %0d", kick, (29 * laps) / (5 * divide)));

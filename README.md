@@ -68,9 +68,11 @@ sensitivity and device noise: TDC 0.61, DCO thermal 0.51, DCO flicker 0.06, fine
 no loss-of-lock flag and an 8.2 ps peak phase error. The bandwidth and margin miss, because the TDC reads as a
 relay near zero at this DCO's small jitter. With an ideal TDC of one-step bins in place of the measured curve,
 design runs of the model with the TDC's gain read from the locked cycle-level loop give 9.8 to 22.8 MHz and at
-least 51.2 degrees over the three corners at the present gains, and 3.1 to 6.9 MHz and at least 61.1 degrees with
-G_P = 150 and G_I = 50. The failure notes (model and logic bench, filter gains for a TDC of one-step bins) give
-the settling that these gains leave at tt.
+least 51.2 degrees over the three corners at the former gains (G_P = 299, G_I = 100), and 3.1 to 6.9 MHz and at
+least 61.1 degrees with G_P = 150 and G_I = 50, which the logic now starts with. Its acquisition gear was raised
+from 2 kp and 4 ki to 4 kp and 8 ki with them. The loop rows above come from the sign-off run of the former gains
+and gear, and the loop bench has not been run since. The failure notes (model and logic bench, filter gains for
+a TDC of one-step bins, and loop bandwidth above 8 MHz) give the settling at tt.
 
 ### Blocks
 
@@ -87,14 +89,14 @@ the settling that these gains leave at tt.
 | q2 − q1 less one ck period | 0.11 ps | 0.25 ps | 0.13 ps | retime bench, design runs, schematic |
 | TDC step and slow-ring period at a 1.5 ps maximum step (first-cut TDC) | 5.52 ps, 118.3 ps | | | `benches.tdc.step()`, design run, schematic |
 | TDC step over 20 mismatch seeds, least, sigma (first-cut TDC) | −1.46 ps, 4.1 ps | −4.63 ps, 7.0 ps | 0.25 ps, 2.1 ps | tdc_seeds bench, sign-off run, schematic |
-| control logic after Yosys synthesis | 10,111 generic cells, 942 flip-flops | | | `yosys synth -top ctrl`, design run |
+| control logic after Yosys synthesis | 10,222 generic cells, 942 flip-flops | | | `yosys synth -top ctrl`, design run |
 
 The logic bench closes CTRL (Verilator through cocotb) around the model's cycle-level plant, whose figures are
-typed into `tests/cases/` with the run that made each. Its 40 cases cover cold start at N = 20, 24 and 30 at
-every plant corner (3.7 to 4.2 µs to lock), collapsed Vernier steps of 1.1 and 0.3 ps and done = 0 from reset
-(cal_fail, never lock), refused writes of N, N from 30 to 20 while locked, 10 µs of hold released at phases
-from −1.95 to +1.95 ns, relock, loss of lock and recovery, the −40 to 125 °C ramp with worst-case count errors,
-a calibration arm swept over 80 phases of q1, and lock at both ends of the fine range.
+typed into `tests/cases/` with the run that made each. Its 40 cases cover cold start at N = 20, 24 and 30 at every
+plant corner (3.8 to 4.4 µs to lock in a design run with the present gains), collapsed Vernier steps of 1.1 and
+0.3 ps and done = 0 from reset (cal_fail, never lock), refused writes of N, N from 30 to 20 while locked, 10 µs of
+hold released at phases from −1.95 to +1.95 ns, relock, loss of lock and recovery, the −40 to 125 °C ramp with
+worst-case count errors, a calibration arm swept over 80 phases of q1, and lock at both ends of the fine range.
 
 ### Run time
 
