@@ -23,8 +23,8 @@ ROOT = ng.ROOT
 N = 24
 TARGET = 6.0e9
 INITIAL_ERROR = 20e-12
-# 2.5 ps stops with "timestep too small" at the DCO ring at tt, and at 2 ps the TDC step is within 0.1% of
-# its value at 1.5 ps, while the deck runs a quarter faster
+# 2.5 ps stops with "timestep too small" at the DCO ring at tt, and the whole deck at tt runs a quarter
+# faster at 2 ps than at 1.5 ps
 MAX_STEP = 2.0e-12
 # ff_cold stops with "timestep too small" at 1.75 and 2 ps once ck drives its loads, so the block runs there
 # take the closed-loop deck's own step
@@ -366,8 +366,9 @@ def main(argv=None):
     if method == "whole":
         blocks = transistor_figures(folder, vdd)
         figures["block_cpu_s"] = clock.lap()
+        # the whole deck takes the block runs' own step, so its preset codes and S match it
         setup = Setup(n=N, coarse=blocks["coarse"], fine=blocks["fine"], dco_hz=blocks["dco_hz"],
-                      error=INITIAL_ERROR, rows=rows_for("transistors"))
+                      error=INITIAL_ERROR, rows=rows_for("transistors"), max_step=block_step())
         parameters = logic_parameters(blocks["coarse"], blocks["fine"], round(REFERENCE_PERIOD / blocks["step_s"]),
                                       blocks["kf_hz"])
         settling = closed_loop(folder / "whole", "whole", setup, parameters, args.cycles + LATENCY, vdd)

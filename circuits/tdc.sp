@@ -1,13 +1,36 @@
-* lap counter bit, tspc toggle
-* reset pulls the precharged node low while the clock is high, so the bit clears to zero
-.subckt tdc_count clock out_n reset vdd vss
+* lap counter bit, tspc toggle on the rising clock edge, out is the bit and out_n its complement
+* the count clock parks low after a stop, which leaves out_n undriven, so a weak keeper holds it
+.subckt tdc_count clock out_n out reset vdd vss
 Nmp1 pull1 out_n vdd vdd pmos_rvt l=20n nfin=1                ; minimum, toggle feedback
 Nmp2 sample clock pull1 vdd pmos_rvt l=20n nfin=1             ; minimum
 Nmn1 sample out_n vss vss nmos_rvt l=20n nfin=1               ; minimum
 Nmp3 hold clock vdd vdd pmos_rvt l=20n nfin=1                 ; minimum precharge
 Nmn2 hold sample stack2 vss nmos_rvt l=20n nfin=1             ; minimum
 Nmn3 stack2 clock vss vss nmos_rvt l=20n nfin=1               ; minimum
-Nmp4 out_n hold vdd vdd pmos_rvt l=20n nfin=1                 ; minimum, drives the next bit clock
+Nmp4 out_n hold vdd vdd pmos_rvt l=20n nfin=2                 ; 2 fins, beats the keeper
+Nmn4 out_n clock stack3 vss nmos_rvt l=20n nfin=2             ; 2 fins, beats the keeper
+Nmn5 stack3 hold vss vss nmos_rvt l=20n nfin=2                ; 2 fins, as above
+Nmn6 hold reset vss vss nmos_rvt l=20n nfin=2                 ; 2 fins, outpulls a late precharge
+Nmp_out out out_n vdd vdd pmos_rvt l=20n nfin=2               ; 2 fins, drives the hold
+Nmn_out out out_n vss vss nmos_rvt l=20n nfin=2               ; 2 fins, as above
+Nmp_keep out_n out vdd vdd pmos_rvt l=80n nfin=1              ; weak keeper, long channel
+Nmn_keep out_n out vss vss nmos_rvt l=80n nfin=1              ; weak keeper, long channel
+Cw_pull1 pull1 vss {0.15f*cscale}
+Cw_sample sample vss {0.15f*cscale}
+Cw_hold hold vss {0.15f*cscale}
+Cw_stack2 stack2 vss {0.15f*cscale}
+Cw_stack3 stack3 vss {0.15f*cscale}
+.ends
+
+* wrap bit of the slow code, the same toggle without a keeper, because it is read only before the first count pulse
+.subckt tdc_slow_count clock out_n reset vdd vss
+Nmp1 pull1 out_n vdd vdd pmos_rvt l=20n nfin=1                ; minimum
+Nmp2 sample clock pull1 vdd pmos_rvt l=20n nfin=1             ; minimum
+Nmn1 sample out_n vss vss nmos_rvt l=20n nfin=1               ; minimum
+Nmp3 hold clock vdd vdd pmos_rvt l=20n nfin=1                 ; minimum precharge
+Nmn2 hold sample stack2 vss nmos_rvt l=20n nfin=1             ; minimum
+Nmn3 stack2 clock vss vss nmos_rvt l=20n nfin=1               ; minimum
+Nmp4 out_n hold vdd vdd pmos_rvt l=20n nfin=1                 ; minimum
 Nmn4 out_n clock stack3 vss nmos_rvt l=20n nfin=1             ; minimum
 Nmn5 stack3 hold vss vss nmos_rvt l=20n nfin=1                ; minimum
 Nmn6 hold reset vss vss nmos_rvt l=20n nfin=2                 ; 2 fins, outpulls a late precharge
@@ -18,16 +41,50 @@ Cw_stack2 stack2 vss {0.15f*cscale}
 Cw_stack3 stack3 vss {0.15f*cscale}
 .ends
 
-* output capture, clocked inverter
-* the pin holds the value between captures, so out is the complement of d
-* a bit that moves inside the window keeps whatever level it reached, so laps are valid only with done high
-.subckt tdc_capture d out capture capture_n vdd vss
-Nmp1 upper d vdd vdd pmos_rvt l=20n nfin=1                    ; minimum, 1 fF load
-Nmp2 out capture_n upper vdd pmos_rvt l=20n nfin=1            ; minimum
-Nmn1 out capture lower vss nmos_rvt l=20n nfin=1              ; minimum
-Nmn2 lower d vss vss nmos_rvt l=20n nfin=1                    ; minimum
-Cw_upper upper vss {0.15f*cscale}
-Cw_lower lower vss {0.15f*cscale}
+* tspc d flop for the mod-4 lap codes, q_n is the complement of d after a rising clock edge
+* these codes move every lap, so their nodes never hold for long and need no keeper
+.subckt tdc_phase clock d q_n reset vdd vss
+Nmp1 pull1 d vdd vdd pmos_rvt l=20n nfin=1                    ; minimum
+Nmp2 sample clock pull1 vdd pmos_rvt l=20n nfin=1             ; minimum
+Nmn1 sample d vss vss nmos_rvt l=20n nfin=1                   ; minimum
+Nmp3 hold clock vdd vdd pmos_rvt l=20n nfin=1                 ; minimum precharge
+Nmn2 hold sample stack2 vss nmos_rvt l=20n nfin=1             ; minimum
+Nmn3 stack2 clock vss vss nmos_rvt l=20n nfin=1               ; minimum
+Nmp4 q_n hold vdd vdd pmos_rvt l=20n nfin=1                   ; minimum
+Nmn4 q_n clock stack3 vss nmos_rvt l=20n nfin=1               ; minimum
+Nmn5 stack3 hold vss vss nmos_rvt l=20n nfin=1                ; minimum
+Nmn6 hold reset vss vss nmos_rvt l=20n nfin=2                 ; 2 fins, outpulls a late precharge
+Cw_pull1 pull1 vss {0.15f*cscale}
+Cw_sample sample vss {0.15f*cscale}
+Cw_hold hold vss {0.15f*cscale}
+Cw_stack2 stack2 vss {0.15f*cscale}
+Cw_stack3 stack3 vss {0.15f*cscale}
+.ends
+
+* output hold, transparent while capture is high, out is the complement of d
+* the weak feedback inverter closes the loop, so a level caught mid-swing regenerates to a rail
+.subckt tdc_hold d out capture capture_n vdd vss
+Nmn_pass d capture stored vss nmos_rvt l=20n nfin=2           ; 2 fins, overwrites the feedback within the window
+Nmp_pass d capture_n stored vdd pmos_rvt l=20n nfin=2         ; 2 fins, as above
+Nmp_out out stored vdd vdd pmos_rvt l=20n nfin=2              ; 2 fins, drives the pin
+Nmn_out out stored vss vss nmos_rvt l=20n nfin=2              ; 2 fins, drives the pin
+Nmp_keep stored out vdd vdd pmos_rvt l=80n nfin=1             ; weak feedback, long channel
+Nmn_keep stored out vss vss nmos_rvt l=80n nfin=1             ; weak feedback, long channel
+Cw_stored stored vss {0.15f*cscale}
+.ends
+
+* lap hold, transparent while capture is high, out follows d
+.subckt tdc_hold_lap d out capture capture_n vdd vss
+Nmn_pass d capture stored vss nmos_rvt l=20n nfin=2           ; 2 fins, overwrites the feedback within the window
+Nmp_pass d capture_n stored vdd pmos_rvt l=20n nfin=2         ; 2 fins, as above
+Nmp_mid stored_n stored vdd vdd pmos_rvt l=20n nfin=1         ; minimum
+Nmn_mid stored_n stored vss vss nmos_rvt l=20n nfin=1         ; minimum
+Nmp_keep stored stored_n vdd vdd pmos_rvt l=80n nfin=1        ; weak feedback, long channel
+Nmn_keep stored stored_n vss vss nmos_rvt l=80n nfin=1        ; weak feedback, long channel
+Nmp_out out stored_n vdd vdd pmos_rvt l=20n nfin=2            ; 2 fins, drives the pin
+Nmn_out out stored_n vss vss nmos_rvt l=20n nfin=2            ; 2 fins, drives the pin
+Cw_stored stored vss {0.15f*cscale}
+Cw_stored_n stored_n vss {0.15f*cscale}
 .ends
 
 .subckt tdc a b cal_a cal_b cal clr t0 t1 t2 l0 l1 l2 l3 l4 l5 l6 sign done vdd vss
@@ -44,57 +101,96 @@ Nmp_selb b cal edge_b vdd pmos_rvt l=20n nfin=2               ; 2 fins, as above
 Nmn_selcb cal_b cal edge_b vss nmos_rvt l=20n nfin=2          ; 2 fins, as above
 Nmp_selcb cal_b cal_n edge_b vdd pmos_rvt l=20n nfin=2        ; 2 fins, as above
 
-* start latches
-* the evaluate side matches between a and b; only the precharge side differs
-Nmp_prea hold_a edge_a vdd vdd pmos_rvt l=20n nfin=1          ; minimum precharge
-Nmn_rsta hold_a reset vss vss nmos_rvt l=20n nfin=2           ; 2 fins, wins over the precharge
-Nmp_seta set_a_n hold_a vdd vdd pmos_rvt l=20n nfin=1         ; minimum
+* start latch a, set by the first rising edge after the re-arm
+* armed_a is set while edge_a is low and cleared by reset, and both nodes carry weak keepers, so no state leaks
+Nmp_arma armed_a edge_a vdd vdd pmos_rvt l=20n nfin=1         ; minimum, beats the keeper
+Nmn_rsta armed_a reset vss vss nmos_rvt l=20n nfin=2          ; 2 fins, beats the arming path
+Nmp_arma_i armed_n_a armed_a vdd vdd pmos_rvt l=20n nfin=1    ; minimum
+Nmn_arma_i armed_n_a armed_a vss vss nmos_rvt l=20n nfin=1    ; minimum
+Nmp_arma_k armed_a armed_n_a vdd vdd pmos_rvt l=80n nfin=1              ; weak keeper
+Nmn_arma_k armed_a armed_n_a vss vss nmos_rvt l=80n nfin=1              ; weak keeper
 Nmn_clka set_a_n edge_a stack_a vss nmos_rvt l=20n nfin=2     ; 2 fins, start delay and its match
-Nmn_holda stack_a hold_a vss vss nmos_rvt l=20n nfin=2        ; 2 fins, as above
-Nmp_calb enable_b cal vdd vdd pmos_rvt l=20n nfin=1           ; minimum, b free in normal mode
-Nmp_armb enable_b set_a_n vdd vdd pmos_rvt l=20n nfin=1       ; minimum, b waits for a in calibration
-Nmp_preb hold_b edge_b enable_b vdd pmos_rvt l=20n nfin=1     ; minimum precharge
-Nmn_rstb hold_b reset vss vss nmos_rvt l=20n nfin=2           ; 2 fins, wins over the precharge
-Nmp_setb set_b_n hold_b vdd vdd pmos_rvt l=20n nfin=1         ; minimum
+Nmn_holda stack_a armed_a vss vss nmos_rvt l=20n nfin=2       ; 2 fins, as above
+Nmp_clra set_a_n reset_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, beats the keeper
+Nmp_ia set_a set_a_n vdd vdd pmos_rvt l=20n nfin=2            ; 2 fins, drives both release gates
+Nmn_ia set_a set_a_n vss vss nmos_rvt l=20n nfin=2            ; 2 fins, as above
+Nmp_ka set_a_n set_a vdd vdd pmos_rvt l=80n nfin=1              ; weak keeper
+Nmn_ka set_a_n set_a vss vss nmos_rvt l=80n nfin=1              ; weak keeper
+
+* start latch b, a copy of a
+* in calibration it arms only once a has set, so an arm between q1 and q2 waits for the next pair
+Nmp_calb enable_b cal vdd vdd pmos_rvt l=20n nfin=2           ; 2 fins, b free in normal mode
+Nmp_enb enable_b set_a_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, b waits for a in calibration
+Nmp_dummy_b vdd set_b_n vdd vdd pmos_rvt l=20n nfin=2         ; 2 fins, gives set_b_n the load of set_a_n
+Nmp_armb armed_b edge_b enable_b vdd pmos_rvt l=20n nfin=2    ; 2 fins, two in series match a
+Nmn_rstb armed_b reset vss vss nmos_rvt l=20n nfin=2          ; 2 fins, beats the arming path
+Nmp_armb_i armed_n_b armed_b vdd vdd pmos_rvt l=20n nfin=1    ; minimum
+Nmn_armb_i armed_n_b armed_b vss vss nmos_rvt l=20n nfin=1    ; minimum
+Nmp_armb_k armed_b armed_n_b vdd vdd pmos_rvt l=80n nfin=1              ; weak keeper
+Nmn_armb_k armed_b armed_n_b vss vss nmos_rvt l=80n nfin=1              ; weak keeper
 Nmn_clkb set_b_n edge_b stack_b vss nmos_rvt l=20n nfin=2     ; 2 fins, matches a
-Nmn_holdb stack_b hold_b vss vss nmos_rvt l=20n nfin=2        ; 2 fins, matches a
+Nmn_holdb stack_b armed_b vss vss nmos_rvt l=20n nfin=2       ; 2 fins, matches a
+Nmp_clrb set_b_n reset_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, matches a
+Nmp_ib set_b set_b_n vdd vdd pmos_rvt l=20n nfin=2            ; 2 fins, drives both release gates
+Nmn_ib set_b set_b_n vss vss nmos_rvt l=20n nfin=2            ; 2 fins, as above
+Nmp_kb set_b_n set_b vdd vdd pmos_rvt l=80n nfin=1              ; weak keeper
+Nmn_kb set_b_n set_b vss vss nmos_rvt l=80n nfin=1              ; weak keeper
 
-* arbiter
-Nmp_arba1 arbiter_a set_a_n vdd vdd pmos_rvt l=20n nfin=1     ; minimum
-Nmp_arba2 first_a first_b arbiter_a vdd pmos_rvt l=20n nfin=1 ; minimum
-Nmn_arba1 first_a set_a_n vss vss nmos_rvt l=20n nfin=1       ; minimum
-Nmn_arba2 first_a first_b vss vss nmos_rvt l=20n nfin=1       ; minimum
-Nmp_arbb1 arbiter_b set_b_n vdd vdd pmos_rvt l=20n nfin=1     ; minimum
-Nmp_arbb2 first_b first_a arbiter_b vdd pmos_rvt l=20n nfin=1 ; minimum
-Nmn_arbb1 first_b set_b_n vss vss nmos_rvt l=20n nfin=1       ; minimum
-Nmn_arbb2 first_b first_a vss vss nmos_rvt l=20n nfin=1       ; minimum
+* arbiter, first_b high when b set first
+Nmp_arba1 arbiter_a set_a_n vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins
+Nmp_arba2 first_a first_b arbiter_a vdd pmos_rvt l=20n nfin=2 ; 2 fins
+Nmn_arba1 first_a set_a_n vss vss nmos_rvt l=20n nfin=2 ; 2 fins
+Nmn_arba2 first_a first_b vss vss nmos_rvt l=20n nfin=2 ; 2 fins
+Nmp_arbb1 arbiter_b set_b_n vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins
+Nmp_arbb2 first_b first_a arbiter_b vdd pmos_rvt l=20n nfin=2 ; 2 fins
+Nmn_arbb1 first_b set_b_n vss vss nmos_rvt l=20n nfin=2 ; 2 fins
+Nmn_arbb2 first_b first_a vss vss nmos_rvt l=20n nfin=2 ; 2 fins
 
-* ring release, first latch starts the slow ring and the second the fast ring
-Nmp_ens1 slow_en set_a_n vdd vdd pmos_rvt l=20n nfin=4        ; 4 fins, one or both inputs start the ring alike
-Nmp_ens2 slow_en set_b_n vdd vdd pmos_rvt l=20n nfin=4        ; 4 fins, as above
-Nmn_ens1 slow_en set_a_n stack_slow vss nmos_rvt l=20n nfin=1 ; minimum
-Nmn_ens2 stack_slow set_b_n vss vss nmos_rvt l=20n nfin=1     ; minimum
-Nmp_enf1 stack_fast set_a_n vdd vdd pmos_rvt l=20n nfin=4     ; 4 fins, series pull-up, same reason
-Nmp_enf2 fast_en set_b_n stack_fast vdd pmos_rvt l=20n nfin=4 ; 4 fins, as above
-Nmn_enf1 fast_en set_a_n vss vss nmos_rvt l=20n nfin=1        ; minimum
-Nmn_enf2 fast_en set_b_n vss vss nmos_rvt l=20n nfin=1        ; minimum
+* sign, buffered because the arbiter cannot write the hold, with an equal load on first_b
+Nmp_sg first_a_n first_a vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, drives the sign hold
+Nmn_sg first_a_n first_a vss vss nmos_rvt l=20n nfin=2        ; 2 fins
+Nmp_sgd vdd first_b vdd vdd pmos_rvt l=20n nfin=2             ; 2 fins, dummy
+Nmn_sgd vss first_b vss vss nmos_rvt l=20n nfin=2             ; 2 fins, dummy
 
-* the fast ring's series pull-up releases it later than the slow ring's parallel one, so the slow release
-* carries a matching load and an error near zero reads one lap
-Cslow_delay slow_en vss {1.5f*cscale}
+* ring release, the first latch to set starts the slow ring and the second the fast ring
+* each gate pulls down through one minimum foot, so the first and second sets are formed with nearly equal
+* currents whatever the order and spacing of the sets, and two equal inverters drive the rings
+Nmp_or1 first_pull1 set_a vdd vdd pmos_rvt l=20n nfin=1       ; minimum, a above b
+Nmp_or2 first_n set_b first_pull1 vdd pmos_rvt l=20n nfin=1   ; minimum
+Nmp_or3 first_pull2 set_b vdd vdd pmos_rvt l=20n nfin=1       ; minimum, b above a
+Nmp_or4 first_n set_a first_pull2 vdd pmos_rvt l=20n nfin=1   ; minimum
+Nmn_or1 first_n set_a first_foot vss nmos_rvt l=20n nfin=4    ; 4 fins, the foot sets the current
+Nmn_or2 first_n set_b first_foot vss nmos_rvt l=20n nfin=4    ; 4 fins, as above
+Nmn_orf first_foot vdd vss vss nmos_rvt l=20n nfin=1          ; minimum foot, equal to the second gate's
+Nmp_and1 second_n set_a vdd vdd pmos_rvt l=20n nfin=1         ; minimum
+Nmp_and2 second_n set_b vdd vdd pmos_rvt l=20n nfin=1         ; minimum
+Nmn_and1 second_n set_a stack_and1 vss nmos_rvt l=20n nfin=4  ; 4 fins, a above b
+Nmn_and2 stack_and1 set_b second_foot vss nmos_rvt l=20n nfin=4 ; 4 fins
+Nmn_and3 second_n set_b stack_and2 vss nmos_rvt l=20n nfin=4  ; 4 fins, b above a
+Nmn_and4 stack_and2 set_a second_foot vss nmos_rvt l=20n nfin=4 ; 4 fins
+Nmn_andf second_foot vdd vss vss nmos_rvt l=20n nfin=1        ; minimum foot
+Nmp_ens slow_en first_n vdd vdd pmos_rvt l=20n nfin=2         ; 2 fins, equal to the fast driver
+Nmn_ens slow_en first_n vss vss nmos_rvt l=20n nfin=2         ; 2 fins
+Nmp_enf fast_en second_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins
+Nmn_enf fast_en second_n vss vss nmos_rvt l=20n nfin=2        ; 2 fins
 
-* slow ring
-Nmp_s0a slow0 slow_en vdd vdd pmos_rvt l=20n nfin=2           ; 2 fins, ring stage
-Nmp_s0b slow0 slow2 vdd vdd pmos_rvt l=20n nfin=2             ; 2 fins, ring stage
-Nmn_s0a slow0 slow2 stack_s0 vss nmos_rvt l=20n nfin=2        ; 2 fins, ring stage
-Nmn_s0b stack_s0 slow_en vss vss nmos_rvt l=20n nfin=2        ; 2 fins, ring stage
-Nmp_s1 slow1 slow0 vdd vdd pmos_rvt l=20n nfin=2              ; 2 fins, ring stage
-Nmn_s1 slow1 slow0 vss vss nmos_rvt l=20n nfin=2              ; 2 fins, ring stage
-Nmp_s2 slow2 slow1 vdd vdd pmos_rvt l=20n nfin=2              ; 2 fins, ring stage
-Nmn_s2 slow2 slow1 vss vss nmos_rvt l=20n nfin=2              ; 2 fins, ring stage
-Cs0 slow0 vss {1.2f*cscale}
-Cs1 slow1 vss {1.10f*cscale}
-Cs2 slow2 vss {1.2f*cscale}
+* slow ring, seven stages, odd nodes rise first after the release
+Nmp_s0a slow0 slow_en vdd vdd pmos_rvt l=26n nfin=2           ; ring stage, length sets T1
+Nmp_s0b slow0 slow6 vdd vdd pmos_rvt l=26n nfin=2             ; ring stage
+Nmn_s0a slow0 slow6 stack_s0 vss nmos_rvt l=26n nfin=2        ; ring stage
+Nmn_s0b stack_s0 slow_en vss vss nmos_rvt l=26n nfin=2        ; ring stage
+Nmp_s1 slow1 slow0 vdd vdd pmos_rvt l=26n nfin=2              ; ring stage
+Nmn_s1 slow1 slow0 vss vss nmos_rvt l=26n nfin=2              ; ring stage
+Nmp_s2 slow2 slow1 vdd vdd pmos_rvt l=26n nfin=2              ; ring stage
+Nmn_s2 slow2 slow1 vss vss nmos_rvt l=26n nfin=2              ; ring stage
+Nmp_s3 slow3 slow2 vdd vdd pmos_rvt l=26n nfin=2              ; ring stage
+Nmn_s3 slow3 slow2 vss vss nmos_rvt l=26n nfin=2              ; ring stage
+Nmp_s4 slow4 slow3 vdd vdd pmos_rvt l=26n nfin=2              ; ring stage
+Nmn_s4 slow4 slow3 vss vss nmos_rvt l=26n nfin=2              ; ring stage
+Nmp_s5 slow5 slow4 vdd vdd pmos_rvt l=26n nfin=2              ; ring stage
+Nmn_s5 slow5 slow4 vss vss nmos_rvt l=26n nfin=2              ; ring stage
+Nmp_s6 slow6 slow5 vdd vdd pmos_rvt l=26n nfin=2              ; ring stage
+Nmn_s6 slow6 slow5 vss vss nmos_rvt l=26n nfin=2              ; ring stage
 
 * trim, a bit at one adds a varactor to the slow ring
 Nmp_t0 trim_n0 t0 vdd vdd pmos_rvt l=20n nfin=1               ; minimum
@@ -103,152 +199,218 @@ Nmp_t1 trim_n1 t1 vdd vdd pmos_rvt l=20n nfin=1               ; minimum
 Nmn_t1 trim_n1 t1 vss vss nmos_rvt l=20n nfin=1               ; minimum
 Nmp_t2 trim_n2 t2 vdd vdd pmos_rvt l=20n nfin=1               ; minimum
 Nmn_t2 trim_n2 t2 vss vss nmos_rvt l=20n nfin=1               ; minimum
-Nmv_t0 trim_n0 slow2 trim_n0 vss nmos_rvt l=20n nfin=1        ; 1 fin, one trim step
-Nmv_t1 trim_n1 slow2 trim_n1 vss nmos_rvt l=20n nfin=2        ; 2 fins, two steps
-Nmv_t2 trim_n2 slow2 trim_n2 vss nmos_rvt l=20n nfin=4        ; 4 fins, four steps
+Nmv_t0 trim_n0 slow3 trim_n0 vss nmos_rvt l=20n nfin=1        ; 1 fin, one trim step
+Nmv_t1 trim_n1 slow3 trim_n1 vss nmos_rvt l=20n nfin=2        ; 2 fins, two steps
+Nmv_t2 trim_n2 slow4 trim_n2 vss nmos_rvt l=20n nfin=4        ; 4 fins, four steps
 
-* fast ring, a copy of the slow ring with less load
-Nmp_f0a fast0 fast_en vdd vdd pmos_rvt l=20n nfin=2           ; 2 fins, ring stage
-Nmp_f0b fast0 fast2 vdd vdd pmos_rvt l=20n nfin=2             ; 2 fins, ring stage
-Nmn_f0a fast0 fast2 stack_f0 vss nmos_rvt l=20n nfin=2        ; 2 fins, ring stage
-Nmn_f0b stack_f0 fast_en vss vss nmos_rvt l=20n nfin=2        ; 2 fins, ring stage
-Nmp_f1 fast1 fast0 vdd vdd pmos_rvt l=20n nfin=2              ; 2 fins, ring stage
-Nmn_f1 fast1 fast0 vss vss nmos_rvt l=20n nfin=2              ; 2 fins, ring stage
-Nmp_f2 fast2 fast1 vdd vdd pmos_rvt l=20n nfin=2              ; 2 fins, ring stage
-Nmn_f2 fast2 fast1 vss vss nmos_rvt l=20n nfin=2              ; 2 fins, ring stage
-Cf0 fast0 vss {1.2f*cscale}
-Cf1 fast1 vss {1.2f*cscale}
-Cf2 fast2 vss {1.1f*cscale}
+* fast ring, the slow ring with 1.4 nm shorter devices
+Nmp_f0a fast0 fast_en vdd vdd pmos_rvt l=24.6n nfin=2           ; ring stage, shorter than the slow ring
+Nmp_f0b fast0 fast6 vdd vdd pmos_rvt l=24.6n nfin=2             ; ring stage
+Nmn_f0a fast0 fast6 stack_f0 vss nmos_rvt l=24.6n nfin=2        ; ring stage
+Nmn_f0b stack_f0 fast_en vss vss nmos_rvt l=25n nfin=2        ; ring stage
+Nmp_f1 fast1 fast0 vdd vdd pmos_rvt l=24.6n nfin=2              ; ring stage
+Nmn_f1 fast1 fast0 vss vss nmos_rvt l=24.6n nfin=2              ; ring stage
+Nmp_f2 fast2 fast1 vdd vdd pmos_rvt l=24.6n nfin=2              ; ring stage
+Nmn_f2 fast2 fast1 vss vss nmos_rvt l=24.6n nfin=2              ; ring stage
+Nmp_f3 fast3 fast2 vdd vdd pmos_rvt l=24.6n nfin=2              ; ring stage
+Nmn_f3 fast3 fast2 vss vss nmos_rvt l=24.6n nfin=2              ; ring stage
+Nmp_f4 fast4 fast3 vdd vdd pmos_rvt l=24.6n nfin=2              ; ring stage
+Nmn_f4 fast4 fast3 vss vss nmos_rvt l=24.6n nfin=2              ; ring stage
+Nmp_f5 fast5 fast4 vdd vdd pmos_rvt l=24.6n nfin=2              ; ring stage
+Nmn_f5 fast5 fast4 vss vss nmos_rvt l=24.6n nfin=2              ; ring stage
+Nmp_f6 fast6 fast5 vdd vdd pmos_rvt l=24.6n nfin=2              ; ring stage
+Nmn_f6 fast6 fast5 vss vss nmos_rvt l=24.6n nfin=2              ; ring stage
 
-* slow lap parity, clocked late so it never moves during a decision
-Nmp_pa1 parity_pull parity vdd vdd pmos_rvt l=20n nfin=1      ; minimum
-Nmp_pa2 parity_sample slow0 parity_pull vdd pmos_rvt l=20n nfin=1 ; minimum
-Nmn_pa1 parity_sample parity vss vss nmos_rvt l=20n nfin=1    ; minimum
-Nmp_pa3 parity_hold slow0 vdd vdd pmos_rvt l=20n nfin=1       ; minimum precharge
-Nmn_pa2 parity_hold parity_sample parity_s2 vss nmos_rvt l=20n nfin=1 ; minimum
-Nmn_pa3 parity_s2 slow0 vss vss nmos_rvt l=20n nfin=1         ; minimum
-Nmp_pa4 parity parity_hold vdd vdd pmos_rvt l=20n nfin=1      ; minimum
-Nmn_pa4 parity slow0 parity_s3 vss nmos_rvt l=20n nfin=1      ; minimum
-Nmn_pa5 parity_s3 parity_hold vss vss nmos_rvt l=20n nfin=1   ; minimum
-Nmn_pa6 parity_hold reset vss vss nmos_rvt l=20n nfin=2       ; 2 fins, as the counter
-Nmp_pn parity_n parity vdd vdd pmos_rvt l=20n nfin=1          ; minimum
-Nmn_pn parity_n parity vss vss nmos_rvt l=20n nfin=1          ; minimum
-Nmp_l0 lap0 lap_n0 vdd vdd pmos_rvt l=20n nfin=1              ; minimum
-Nmn_l0 lap0 lap_n0 vss vss nmos_rvt l=20n nfin=1              ; minimum
+* arbiter between the rings, before_n falls when fast1 rises ahead of slow1 and after_n when it rises behind
+* both ring nodes reach it through two small inverters, because its decision kicked back into the rings and
+* pulled them together by up to a third of the step
+* it resets once both nodes are low, and a stray decision after slow1 falls is blocked at the stop latch
+Nmp_ts1 slow1_n slow1 vdd vdd pmos_rvt l=20n nfin=1            ; minimum, light ring load
+Nmn_ts1 slow1_n slow1 vss vss nmos_rvt l=20n nfin=1            ; minimum
+Nmp_ts2 slow_tap slow1_n vdd vdd pmos_rvt l=20n nfin=2         ; 2 fins
+Nmn_ts2 slow_tap slow1_n vss vss nmos_rvt l=20n nfin=2         ; 2 fins
+Nmp_tf1 fast1_n fast1 vdd vdd pmos_rvt l=20n nfin=1            ; minimum, equal to the slow tap
+Nmn_tf1 fast1_n fast1 vss vss nmos_rvt l=20n nfin=1            ; minimum
+Nmp_tf2 fast_tap fast1_n vdd vdd pmos_rvt l=20n nfin=2         ; 2 fins
+Nmn_tf2 fast_tap fast1_n vss vss nmos_rvt l=20n nfin=2         ; 2 fins
+Nmp_ps1 after_n slow_tap vdd vdd pmos_rvt l=20n nfin=2         ; 2 fins, fast decision
+Nmp_ps2 after_n before_n vdd vdd pmos_rvt l=20n nfin=2         ; 2 fins
+Nmn_ps1 after_n slow_tap stack_ps vss nmos_rvt l=20n nfin=2    ; 2 fins, tap at the top of each stack
+Nmn_ps2 stack_ps before_n vss vss nmos_rvt l=20n nfin=2        ; 2 fins
+Nmp_pf1 before_n fast_tap vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, equal to the slow side
+Nmp_pf2 before_n after_n vdd vdd pmos_rvt l=20n nfin=2         ; 2 fins
+Nmn_pf1 before_n fast_tap stack_pf vss nmos_rvt l=20n nfin=2   ; 2 fins
+Nmn_pf2 stack_pf after_n vss vss nmos_rvt l=20n nfin=2         ; 2 fins
+Nmp_af after after_n vdd vdd pmos_rvt l=20n nfin=2             ; 2 fins, balances the decision nodes
+Nmn_af after after_n vss vss nmos_rvt l=20n nfin=1             ; minimum
 
-* sense-amplifier flip-flop, fast ring samples the slow ring
-Nmn_tail sense_tail fast1 vss vss nmos_rvt l=20n nfin=2       ; 2 fins, fast decision
-Nmn_inp sense_p slow1 sense_tail vss nmos_rvt l=20n nfin=2    ; 2 fins, input pair
-Nmn_inm sense_m slow2 sense_tail vss nmos_rvt l=20n nfin=2    ; 2 fins, input pair
-Nmn_ccp after_n before_n sense_p vss nmos_rvt l=20n nfin=2    ; 2 fins, fast regeneration
-Nmn_ccm before_n after_n sense_m vss nmos_rvt l=20n nfin=2    ; 2 fins, fast regeneration
-Nmp_ccp after_n before_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, fast regeneration
-Nmp_ccm before_n after_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, fast regeneration
-Nmn_short sense_p vdd sense_m vss nmos_rvt l=20n nfin=1       ; minimum, finishes a decision after the slow node moves
-Nmp_prp after_n fast1 vdd vdd pmos_rvt l=20n nfin=1           ; minimum
-Nmp_prm before_n fast1 vdd vdd pmos_rvt l=20n nfin=1          ; minimum
+* slow edges passed, counted modulo 4 on slow5, which rises four stages after slow1
+* the code moves about 0.4 T1 after a slow edge, so it is steady through the decision that catches that edge
+* a four-state twisted-ring code needs no carry, so it settles within one flop delay
+Xslow_phase0 slow5 slow_phase_n1 slow_phase0 reset vdd vss tdc_phase
+Xslow_phase1 slow5 slow_phase0 slow_phase1 reset vdd vss tdc_phase
+Nmp_sp0 slow_phase_n0 slow_phase0 vdd vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmn_sp0 slow_phase_n0 slow_phase0 vss vss nmos_rvt l=20n nfin=1 ; minimum
+Nmp_sp1 slow_phase_n1 slow_phase1 vdd vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmn_sp1 slow_phase_n1 slow_phase1 vss vss nmos_rvt l=20n nfin=1 ; minimum
+Xslow_wrap slow_phase_n0 slow_wrap_n reset vdd vss tdc_slow_count
+Nmp_sw slow_wrap slow_wrap_n vdd vdd pmos_rvt l=20n nfin=1      ; minimum
+Nmn_sw slow_wrap slow_wrap_n vss vss nmos_rvt l=20n nfin=1      ; minimum
 
-* lap parity match, settled well before a decision
-* the slow parity moves about 60 ps after a slow edge and the count parity shortly after mid-lap
-Nmp_mm1 match_pull1 parity_n vdd vdd pmos_rvt l=20n nfin=1    ; minimum
-Nmp_mm2 match_pull1 lap0 vdd vdd pmos_rvt l=20n nfin=1        ; minimum
-Nmp_mm3 mismatch parity match_pull1 vdd pmos_rvt l=20n nfin=1 ; minimum
-Nmp_mm4 mismatch lap_n0 match_pull1 vdd pmos_rvt l=20n nfin=1 ; minimum
-Nmn_mm1 mismatch parity_n match_s1 vss nmos_rvt l=20n nfin=1  ; minimum
-Nmn_mm2 match_s1 lap0 vss vss nmos_rvt l=20n nfin=1           ; minimum
-Nmn_mm3 mismatch parity match_s2 vss nmos_rvt l=20n nfin=1    ; minimum
-Nmn_mm4 match_s2 lap_n0 vss vss nmos_rvt l=20n nfin=1         ; minimum
+* fast laps, the same code on fast2, which rises just after each fast1 decision ends
+Xfast_phase0 fast2 fast_phase_n1 fast_phase0 reset vdd vss tdc_phase
+Xfast_phase1 fast2 fast_phase0 fast_phase1 reset vdd vss tdc_phase
+Nmp_fp0 fast_phase_n0 fast_phase0 vdd vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmn_fp0 fast_phase_n0 fast_phase0 vss vss nmos_rvt l=20n nfin=1 ; minimum
+Nmp_fp1 fast_phase_n1 fast_phase1 vdd vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmn_fp1 fast_phase_n1 fast_phase1 vss vss nmos_rvt l=20n nfin=1 ; minimum
 
-* seen latch, set by the first decision that finds the fast edge after the slow edge
-Nmp_sn1 seen after_n vdd vdd pmos_rvt l=20n nfin=2            ; 2 fins, a set must finish within a short decision
-Nmp_sn2 seen seen_n vdd vdd pmos_rvt l=20n nfin=1             ; minimum
-Nmn_sn1 seen after_n stack_seen vss nmos_rvt l=20n nfin=1     ; minimum
-Nmn_sn2 stack_seen seen_n vss vss nmos_rvt l=20n nfin=1       ; minimum
-Nmp_snn1 seen_n seen vdd vdd pmos_rvt l=20n nfin=1            ; minimum
-Nmp_snn2 seen_n reset_n vdd vdd pmos_rvt l=20n nfin=1         ; minimum
-Nmn_snn1 seen_n seen stack_seen_n vss nmos_rvt l=20n nfin=2   ; 2 fins, holds a set made late in a decision
-Nmn_snn2 stack_seen_n reset_n vss vss nmos_rvt l=20n nfin=2   ; 2 fins, as above
+* slow and fast codes equal
+Nmn_eq0a fast_phase0 slow_phase0 equal0 vss nmos_rvt l=20n nfin=1 ; minimum
+Nmp_eq0a fast_phase0 slow_phase_n0 equal0 vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmn_eq0b fast_phase_n0 slow_phase_n0 equal0 vss nmos_rvt l=20n nfin=1 ; minimum
+Nmp_eq0b fast_phase_n0 slow_phase0 equal0 vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmn_eq1a fast_phase1 slow_phase1 equal1 vss nmos_rvt l=20n nfin=1 ; minimum
+Nmp_eq1a fast_phase1 slow_phase_n1 equal1 vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmn_eq1b fast_phase_n1 slow_phase_n1 equal1 vss nmos_rvt l=20n nfin=1 ; minimum
+Nmp_eq1b fast_phase_n1 slow_phase1 equal1 vdd pmos_rvt l=20n nfin=1 ; minimum
 
-* stop, set by a decision that finds the fast edge ahead of the slow edge on a parity match, once armed
-* on a mismatch the fast ring has passed a slow edge of an earlier lap
-Nmp_sth stop_hold reset_n vdd vdd pmos_rvt l=20n nfin=1       ; minimum
-Nmn_sth stop_hold seen vss vss nmos_rvt l=20n nfin=1          ; minimum
-Nmp_st1 stop_pull1 stop_hold vdd vdd pmos_rvt l=20n nfin=2    ; 2 fins, stop must beat the count edge
-Nmp_st2 stop_pull2 mismatch stop_pull1 vdd pmos_rvt l=20n nfin=2 ; 2 fins, as above
-Nmp_st3 stop before_n stop_pull2 vdd pmos_rvt l=20n nfin=2    ; 2 fins, as above
-Nmn_st stop stop_hold vss vss nmos_rvt l=20n nfin=1           ; minimum
+* stop, set by a decision that finds the fast edge ahead of slow edge j on fast lap j, from the second decision on
+* a decision comes while fast1 is high, when the count clock is low, so a stop never cuts a count pulse
+Nmp_ma1 match_n equal0 vdd vdd pmos_rvt l=20n nfin=1          ; minimum
+Nmp_ma2 match_n equal1 vdd vdd pmos_rvt l=20n nfin=1          ; minimum
+Nmp_ma3 match_n counting vdd vdd pmos_rvt l=20n nfin=1        ; minimum
+Nmn_ma1 match_n equal0 stack_ma1 vss nmos_rvt l=20n nfin=1    ; minimum
+Nmn_ma2 stack_ma1 equal1 stack_ma2 vss nmos_rvt l=20n nfin=1  ; minimum
+Nmn_ma3 stack_ma2 counting vss vss nmos_rvt l=20n nfin=1      ; minimum
+Nmp_mai match match_n vdd vdd pmos_rvt l=20n nfin=2           ; 2 fins
+Nmn_mai match match_n vss vss nmos_rvt l=20n nfin=2           ; 2 fins
+Nmp_bfi before before_n vdd vdd pmos_rvt l=20n nfin=2         ; 2 fins, equal to the after inverter
+Nmn_bfi before before_n vss vss nmos_rvt l=20n nfin=1         ; minimum
+* slow_tap is high from just after slow1 rises until just after it falls, which blocks the stray decision that
+* the arbiter makes when slow1 falls while fast1 is still high
+Nmn_st1 stop_n before stack_st1 vss nmos_rvt l=20n nfin=3     ; 3 fins, three in series flip the latch
+Nmn_st2 stack_st1 match stack_st2 vss nmos_rvt l=20n nfin=3   ; 3 fins, as above
+Nmn_st3 stack_st2 slow_tap vss vss nmos_rvt l=20n nfin=3      ; 3 fins, as above
+Nmp_str stop_n reset_n vdd vdd pmos_rvt l=20n nfin=2          ; 2 fins, clears on re-arm
+Nmp_stk stop_n stop vdd vdd pmos_rvt l=80n nfin=1              ; weak keeper
+Nmn_stk stop_n stop vss vss nmos_rvt l=80n nfin=1              ; weak keeper
+Nmp_sti stop stop_n vdd vdd pmos_rvt l=20n nfin=1             ; minimum
+Nmn_sti stop stop_n vss vss nmos_rvt l=20n nfin=1             ; minimum
 
-* count clock, rises at mid-lap until stop
-Nmp_cc1 count_pull fast1 vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins, series pull-up
-Nmp_cc2 count_clock stop count_pull vdd pmos_rvt l=20n nfin=2 ; 2 fins, series pull-up
-Nmn_cc1 count_clock fast1 vss vss nmos_rvt l=20n nfin=1       ; minimum
-Nmn_cc2 count_clock stop vss vss nmos_rvt l=20n nfin=1        ; minimum
-Ccount count_clock vss {1f*cscale}
+* count clock, high while fast0 and fast5 are both high, from half a lap after each decision
+* the ring nodes reach the gate through small buffers, because the gate's swing while counting kicked back
+* into the fast ring and lengthened its lap by about 2 ps against a stopped count
+Nmp_tc1 fast0_n fast0 vdd vdd pmos_rvt l=20n nfin=1            ; minimum, light ring load
+Nmn_tc1 fast0_n fast0 vss vss nmos_rvt l=20n nfin=1            ; minimum
+Nmp_tc2 fast0_tap fast0_n vdd vdd pmos_rvt l=20n nfin=1        ; minimum
+Nmn_tc2 fast0_tap fast0_n vss vss nmos_rvt l=20n nfin=1        ; minimum
+Nmp_tc3 fast5_n fast5 vdd vdd pmos_rvt l=20n nfin=1            ; minimum, light ring load
+Nmn_tc3 fast5_n fast5 vss vss nmos_rvt l=20n nfin=1            ; minimum
+Nmp_tc4 fast5_tap fast5_n vdd vdd pmos_rvt l=20n nfin=1        ; minimum
+Nmn_tc4 fast5_tap fast5_n vss vss nmos_rvt l=20n nfin=1        ; minimum
+Nmp_cc1 count_clock_n fast0_tap vdd vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmp_cc2 count_clock_n fast5_tap vdd vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmp_cc3 count_clock_n stop_n vdd vdd pmos_rvt l=20n nfin=1    ; minimum
+Nmn_cc1 count_clock_n fast0_tap count_s1 vss nmos_rvt l=20n nfin=2 ; 2 fins, three in series
+Nmn_cc2 count_s1 fast5_tap count_s2 vss nmos_rvt l=20n nfin=2 ; 2 fins, as above
+Nmn_cc3 count_s2 stop_n vss vss nmos_rvt l=20n nfin=2         ; 2 fins, as above
+Nmp_cci count_clock count_clock_n vdd vdd pmos_rvt l=20n nfin=3 ; 3 fins, a full pulse into the counter in a few stages
+Nmn_cci count_clock count_clock_n vss vss nmos_rvt l=20n nfin=2 ; 2 fins
 
-* lap counter
-Xbit0 count_clock lap_n0 reset vdd vss tdc_count
-Xbit1 lap_n0 lap_n1 reset vdd vss tdc_count
-Xbit2 lap_n1 lap_n2 reset vdd vss tdc_count
-Xbit3 lap_n2 lap_n3 reset vdd vss tdc_count
-Xbit4 lap_n3 lap_n4 reset vdd vss tdc_count
-Xbit5 lap_n4 lap_n5 reset vdd vss tdc_count
-Xbit6 lap_n5 lap_n6 reset vdd vss tdc_count
+* counting, set by the first count pulse, so the first decision can never stop
+Nmn_cnt counting_n count_clock vss vss nmos_rvt l=20n nfin=2  ; 2 fins, a short pulse must flip it
+Nmp_cntr counting_n reset_n vdd vdd pmos_rvt l=20n nfin=2     ; 2 fins, clears on re-arm
+Nmp_cntk counting_n counting vdd vdd pmos_rvt l=80n nfin=1              ; weak keeper
+Nmn_cntk counting_n counting vss vss nmos_rvt l=80n nfin=1              ; weak keeper
+Nmp_cnti counting counting_n vdd vdd pmos_rvt l=20n nfin=1    ; minimum
+Nmn_cnti counting counting_n vss vss nmos_rvt l=20n nfin=1    ; minimum
 
-* sticky overflow on the carry out of bit 6
-Nmp_ovh overflow_hold lap_n6 vdd vdd pmos_rvt l=20n nfin=1    ; minimum precharge
-Nmn_ovr overflow_hold reset vss vss nmos_rvt l=20n nfin=2     ; 2 fins, as the counter
-Nmp_ov overflow_n overflow_hold vdd vdd pmos_rvt l=20n nfin=1 ; minimum
-Nmn_ov1 overflow_n lap_n6 stack_ov vss nmos_rvt l=20n nfin=1  ; minimum
-Nmn_ov2 stack_ov overflow_hold vss vss nmos_rvt l=20n nfin=1  ; minimum
-Nmp_dn1 done_n stop vdd vdd pmos_rvt l=20n nfin=1             ; minimum
-Nmp_dn2 done_n overflow_n vdd vdd pmos_rvt l=20n nfin=1       ; minimum
-Nmn_dn1 done_n stop stack_dn vss nmos_rvt l=20n nfin=1        ; minimum
-Nmn_dn2 stack_dn overflow_n vss vss nmos_rvt l=20n nfin=1     ; minimum
+* four or more slow edges before the first count pulse is out of range, read as done = 0
+Nmn_far1 far_n slow_wrap stack_far vss nmos_rvt l=20n nfin=1  ; minimum
+Nmn_far2 stack_far counting_n vss vss nmos_rvt l=20n nfin=1   ; minimum
+Nmp_farr far_n reset_n vdd vdd pmos_rvt l=20n nfin=2          ; 2 fins, clears on re-arm
+Nmp_fark far_n far vdd vdd pmos_rvt l=80n nfin=1              ; weak keeper
+Nmn_fark far_n far vss vss nmos_rvt l=80n nfin=1              ; weak keeper
+Nmp_fari far far_n vdd vdd pmos_rvt l=20n nfin=1              ; minimum
+Nmn_fari far far_n vss vss nmos_rvt l=20n nfin=1              ; minimum
+
+* lap counter, and an eighth bit as the sticky overflow
+Xlap0 count_clock lap_n0 lap0 reset vdd vss tdc_count
+Xlap1 lap_n0 lap_n1 lap1 reset vdd vss tdc_count
+Xlap2 lap_n1 lap_n2 lap2 reset vdd vss tdc_count
+Xlap3 lap_n2 lap_n3 lap3 reset vdd vss tdc_count
+Xlap4 lap_n3 lap_n4 lap4 reset vdd vss tdc_count
+Xlap5 lap_n4 lap_n5 lap5 reset vdd vss tdc_count
+Xlap6 lap_n5 lap_n6 lap6 reset vdd vss tdc_count
+Xlap7 lap_n6 overflow_n overflow reset vdd vss tdc_count
+
+* finished with a stop, no overflow and no far start
+Nmp_fn1 finished_n stop vdd vdd pmos_rvt l=20n nfin=1         ; minimum
+Nmp_fn2 finished_n overflow_n vdd vdd pmos_rvt l=20n nfin=1     ; minimum
+Nmp_fn3 finished_n far_n vdd vdd pmos_rvt l=20n nfin=1          ; minimum
+Nmn_fn1 finished_n stop stack_fn1 vss nmos_rvt l=20n nfin=2 ; 2 fins, drives the done hold
+Nmn_fn2 stack_fn1 overflow_n stack_fn2 vss nmos_rvt l=20n nfin=2 ; 2 fins, drives the done hold
+Nmn_fn3 stack_fn2 far_n vss vss nmos_rvt l=20n nfin=2 ; 2 fins, drives the done hold
 
 * capture window and re-arm from the falling edge of a
-* capture is open for about 75 ps after the edge and the re-arm pulse follows, ending about 240 ps after it
+* the window is open for about 70 ps after the edge, and the re-arm pulse follows it after a gap
+* in calibration the window stays open and only clr re-arms
 Nmp_r1 ref_late_n a vdd vdd pmos_rvt l=20n nfin=1             ; minimum, delay
 Nmn_r1 ref_late_n a vss vss nmos_rvt l=20n nfin=1             ; minimum, delay
 Nmp_r2 ref_later ref_late_n vdd vdd pmos_rvt l=20n nfin=1     ; minimum, delay
 Nmn_r2 ref_later ref_late_n vss vss nmos_rvt l=20n nfin=1     ; minimum, delay
-Cr1 ref_late_n vss {3.5f*cscale}
-Cr2 ref_later vss {8.0f*cscale}
-Nmp_cw1 capture_pull a vdd vdd pmos_rvt l=20n nfin=3          ; 3 fins, series pull-up, nine captures
-Nmp_cw2 capture ref_late_n capture_pull vdd pmos_rvt l=20n nfin=3 ; 3 fins, as above
-Nmn_cw1 capture a vss vss nmos_rvt l=20n nfin=1               ; minimum
-Nmn_cw2 capture ref_late_n vss vss nmos_rvt l=20n nfin=1      ; minimum
-Nmp_cwn capture_n capture vdd vdd pmos_rvt l=20n nfin=2       ; 2 fins, nine captures
-Nmn_cwn capture_n capture vss vss nmos_rvt l=20n nfin=2       ; 2 fins, nine captures
-Nmp_rs1 rearm_pull clr vdd vdd pmos_rvt l=20n nfin=2          ; 2 fins, series pull-up
-Nmp_rs2 reset_n ref_late_n rearm_pull vdd pmos_rvt l=20n nfin=2 ; 2 fins, as above
-Nmp_rs3 reset_n ref_later rearm_pull vdd pmos_rvt l=20n nfin=2 ; 2 fins, as above
-Nmp_rs4 reset_n cal_n rearm_pull vdd pmos_rvt l=20n nfin=2    ; 2 fins, as above
+Nmp_r3 ref_latest ref_later vdd vdd pmos_rvt l=20n nfin=1     ; minimum, delay
+Nmn_r3 ref_latest ref_later vss vss nmos_rvt l=20n nfin=1     ; minimum, delay
+Cr1 ref_late_n vss {3.0f*cscale}
+Cr2 ref_later vss {1.5f*cscale}
+Cr3 ref_latest vss {5.0f*cscale}
+Nmp_w1 window_pull a vdd vdd pmos_rvt l=20n nfin=2            ; 2 fins, series pull-up
+Nmp_w2 window ref_late_n window_pull vdd pmos_rvt l=20n nfin=2 ; 2 fins, as above
+Nmn_w1 window a vss vss nmos_rvt l=20n nfin=1                 ; minimum
+Nmn_w2 window ref_late_n vss vss nmos_rvt l=20n nfin=1        ; minimum
+Nmp_cw1 capture_pull window vdd vdd pmos_rvt l=20n nfin=2     ; 2 fins, series pull-up
+Nmp_cw2 capture_n cal capture_pull vdd pmos_rvt l=20n nfin=2  ; 2 fins, as above
+Nmn_cw1 capture_n window vss vss nmos_rvt l=20n nfin=1        ; minimum
+Nmn_cw2 capture_n cal vss vss nmos_rvt l=20n nfin=1           ; minimum
+Nmp_cwn capture capture_n vdd vdd pmos_rvt l=20n nfin=2       ; 2 fins, nine pass gates
+Nmn_cwn capture capture_n vss vss nmos_rvt l=20n nfin=2       ; 2 fins, nine pass gates
+Nmp_rp1 rearm_pull ref_later vdd vdd pmos_rvt l=20n nfin=2    ; 2 fins, series pull-up
+Nmp_rp2 rearm ref_latest rearm_pull vdd pmos_rvt l=20n nfin=2 ; 2 fins, as above
+Nmn_rp1 rearm ref_later vss vss nmos_rvt l=20n nfin=1         ; minimum
+Nmn_rp2 rearm ref_latest vss vss nmos_rvt l=20n nfin=1        ; minimum
+Nmp_rs1 reset_pull clr vdd vdd pmos_rvt l=20n nfin=2          ; 2 fins, series pull-up
+Nmp_rs2 reset_n rearm reset_pull vdd pmos_rvt l=20n nfin=2    ; 2 fins, as above
+Nmp_rs3 reset_n cal_n reset_pull vdd pmos_rvt l=20n nfin=2    ; 2 fins, as above
 Nmn_rs1 reset_n clr vss vss nmos_rvt l=20n nfin=1             ; minimum
-Nmn_rs2 reset_n ref_late_n rearm_s1 vss nmos_rvt l=20n nfin=2 ; 2 fins, three in series
-Nmn_rs3 rearm_s1 ref_later rearm_s2 vss nmos_rvt l=20n nfin=2 ; 2 fins, as above
-Nmn_rs4 rearm_s2 cal_n vss vss nmos_rvt l=20n nfin=2          ; 2 fins, as above
-Nmp_rst reset reset_n vdd vdd pmos_rvt l=20n nfin=3           ; 3 fins, eleven reset gates
-Nmn_rst reset reset_n vss vss nmos_rvt l=20n nfin=3           ; 3 fins, as above
+Nmn_rs2 reset_n rearm stack_rs vss nmos_rvt l=20n nfin=1      ; minimum
+Nmn_rs3 stack_rs cal_n vss vss nmos_rvt l=20n nfin=1          ; minimum
+Nmp_rst reset reset_n vdd vdd pmos_rvt l=20n nfin=4           ; 4 fins, about twenty reset gates
+Nmn_rst reset reset_n vss vss nmos_rvt l=20n nfin=4           ; 4 fins, as above
 
 * held outputs
-Xcap0 lap_n0 l0 capture capture_n vdd vss tdc_capture
-Xcap1 lap_n1 l1 capture capture_n vdd vss tdc_capture
-Xcap2 lap_n2 l2 capture capture_n vdd vss tdc_capture
-Xcap3 lap_n3 l3 capture capture_n vdd vss tdc_capture
-Xcap4 lap_n4 l4 capture capture_n vdd vss tdc_capture
-Xcap5 lap_n5 l5 capture capture_n vdd vss tdc_capture
-Xcap6 lap_n6 l6 capture capture_n vdd vss tdc_capture
-Xcaps first_b sign capture capture_n vdd vss tdc_capture
-Xcapd done_n done capture capture_n vdd vss tdc_capture
+Xhold0 lap0 l0 capture capture_n vdd vss tdc_hold_lap
+Xhold1 lap1 l1 capture capture_n vdd vss tdc_hold_lap
+Xhold2 lap2 l2 capture capture_n vdd vss tdc_hold_lap
+Xhold3 lap3 l3 capture capture_n vdd vss tdc_hold_lap
+Xhold4 lap4 l4 capture capture_n vdd vss tdc_hold_lap
+Xhold5 lap5 l5 capture capture_n vdd vss tdc_hold_lap
+Xhold6 lap6 l6 capture capture_n vdd vss tdc_hold_lap
+Xholds first_a_n sign capture capture_n vdd vss tdc_hold
+Xholdd finished_n done capture capture_n vdd vss tdc_hold
 
 * wire load
 Cw_cal_n cal_n vss {0.15f*cscale}
 Cw_edge_a edge_a vss {0.15f*cscale}
 Cw_edge_b edge_b vss {0.15f*cscale}
-Cw_hold_a hold_a vss {0.15f*cscale}
-Cw_hold_b hold_b vss {0.15f*cscale}
+Cw_armed_a armed_a vss {0.15f*cscale}
+Cw_armed_b armed_b vss {0.15f*cscale}
+Cw_armed_n_a armed_n_a vss {0.15f*cscale}
+Cw_armed_n_b armed_n_b vss {0.15f*cscale}
 Cw_set_a_n set_a_n vss {0.15f*cscale}
 Cw_set_b_n set_b_n vss {0.15f*cscale}
+Cw_set_a set_a vss {0.15f*cscale}
+Cw_set_b set_b vss {0.15f*cscale}
 Cw_stack_a stack_a vss {0.15f*cscale}
 Cw_stack_b stack_b vss {0.15f*cscale}
 Cw_enable_b enable_b vss {0.15f*cscale}
@@ -256,48 +418,79 @@ Cw_arbiter_a arbiter_a vss {0.15f*cscale}
 Cw_arbiter_b arbiter_b vss {0.15f*cscale}
 Cw_first_a first_a vss {0.15f*cscale}
 Cw_first_b first_b vss {0.15f*cscale}
+Cw_first_a_n first_a_n vss {0.15f*cscale}
 Cw_slow_en slow_en vss {0.15f*cscale}
 Cw_fast_en fast_en vss {0.15f*cscale}
-Cw_stack_slow stack_slow vss {0.15f*cscale}
-Cw_stack_fast stack_fast vss {0.15f*cscale}
+Cw_first_pull1 first_pull1 vss {0.15f*cscale}
+Cw_first_pull2 first_pull2 vss {0.15f*cscale}
+Cw_first_n first_n vss {0.15f*cscale}
+Cw_second_n second_n vss {0.15f*cscale}
+Cw_stack_and1 stack_and1 vss {0.15f*cscale}
+Cw_stack_and2 stack_and2 vss {0.15f*cscale}
+Cw_first_foot first_foot vss {0.15f*cscale}
+Cw_second_foot second_foot vss {0.15f*cscale}
 Cw_slow0 slow0 vss {0.15f*cscale}
 Cw_slow1 slow1 vss {0.15f*cscale}
 Cw_slow2 slow2 vss {0.15f*cscale}
+Cw_slow3 slow3 vss {0.15f*cscale}
+Cw_slow4 slow4 vss {0.15f*cscale}
+Cw_slow5 slow5 vss {0.15f*cscale}
+Cw_slow6 slow6 vss {0.15f*cscale}
 Cw_stack_s0 stack_s0 vss {0.15f*cscale}
 Cw_fast0 fast0 vss {0.15f*cscale}
 Cw_fast1 fast1 vss {0.15f*cscale}
 Cw_fast2 fast2 vss {0.15f*cscale}
+Cw_fast3 fast3 vss {0.15f*cscale}
+Cw_fast4 fast4 vss {0.15f*cscale}
+Cw_fast5 fast5 vss {0.15f*cscale}
+Cw_fast6 fast6 vss {0.15f*cscale}
 Cw_stack_f0 stack_f0 vss {0.15f*cscale}
 Cw_trim_n0 trim_n0 vss {0.15f*cscale}
 Cw_trim_n1 trim_n1 vss {0.15f*cscale}
 Cw_trim_n2 trim_n2 vss {0.15f*cscale}
-Cw_parity parity vss {0.15f*cscale}
-Cw_parity_pull parity_pull vss {0.15f*cscale}
-Cw_parity_sample parity_sample vss {0.15f*cscale}
-Cw_parity_hold parity_hold vss {0.15f*cscale}
-Cw_parity_s2 parity_s2 vss {0.15f*cscale}
-Cw_parity_s3 parity_s3 vss {0.15f*cscale}
-Cw_sense_tail sense_tail vss {0.15f*cscale}
-Cw_sense_p sense_p vss {0.15f*cscale}
-Cw_sense_m sense_m vss {0.15f*cscale}
-Cw_lap0 lap0 vss {0.15f*cscale}
-Cw_parity_n parity_n vss {0.15f*cscale}
 Cw_after_n after_n vss {0.15f*cscale}
+Cw_stack_ps stack_ps vss {0.15f*cscale}
+Cw_slow1_n slow1_n vss {0.15f*cscale}
+Cw_slow_tap slow_tap vss {0.15f*cscale}
+Cw_fast1_n fast1_n vss {0.15f*cscale}
+Cw_fast_tap fast_tap vss {0.15f*cscale}
+Cw_stack_pf stack_pf vss {0.15f*cscale}
 Cw_before_n before_n vss {0.15f*cscale}
-Cw_match_pull1 match_pull1 vss {0.15f*cscale}
-Cw_mismatch mismatch vss {0.15f*cscale}
-Cw_match_s1 match_s1 vss {0.15f*cscale}
-Cw_match_s2 match_s2 vss {0.15f*cscale}
-Cw_seen seen vss {0.15f*cscale}
-Cw_seen_n seen_n vss {0.15f*cscale}
-Cw_stack_seen stack_seen vss {0.15f*cscale}
-Cw_stop_hold stop_hold vss {0.15f*cscale}
+Cw_after after vss {0.15f*cscale}
+Cw_slow_phase0 slow_phase0 vss {0.15f*cscale}
+Cw_slow_phase1 slow_phase1 vss {0.15f*cscale}
+Cw_slow_phase_n0 slow_phase_n0 vss {0.15f*cscale}
+Cw_slow_phase_n1 slow_phase_n1 vss {0.15f*cscale}
+Cw_slow_wrap_n slow_wrap_n vss {0.15f*cscale}
+Cw_slow_wrap slow_wrap vss {0.15f*cscale}
+Cw_fast_phase0 fast_phase0 vss {0.15f*cscale}
+Cw_fast_phase1 fast_phase1 vss {0.15f*cscale}
+Cw_fast_phase_n0 fast_phase_n0 vss {0.15f*cscale}
+Cw_fast_phase_n1 fast_phase_n1 vss {0.15f*cscale}
+Cw_equal0 equal0 vss {0.15f*cscale}
+Cw_equal1 equal1 vss {0.15f*cscale}
+Cw_stop_n stop_n vss {0.15f*cscale}
 Cw_stop stop vss {0.15f*cscale}
-Cw_stop_pull1 stop_pull1 vss {0.15f*cscale}
-Cw_stop_pull2 stop_pull2 vss {0.15f*cscale}
-Cw_stack_seen_n stack_seen_n vss {0.15f*cscale}
-Cw_count_pull count_pull vss {0.15f*cscale}
+Cw_match_n match_n vss {0.15f*cscale}
+Cw_stack_ma1 stack_ma1 vss {0.15f*cscale}
+Cw_stack_ma2 stack_ma2 vss {0.15f*cscale}
+Cw_match match vss {0.15f*cscale}
+Cw_before before vss {0.15f*cscale}
+Cw_stack_st1 stack_st1 vss {0.15f*cscale}
+Cw_stack_st2 stack_st2 vss {0.15f*cscale}
+Cw_count_s1 count_s1 vss {0.15f*cscale}
+Cw_fast0_n fast0_n vss {0.15f*cscale}
+Cw_fast0_tap fast0_tap vss {0.15f*cscale}
+Cw_fast5_n fast5_n vss {0.15f*cscale}
+Cw_fast5_tap fast5_tap vss {0.15f*cscale}
+Cw_count_s2 count_s2 vss {0.15f*cscale}
+Cw_count_clock_n count_clock_n vss {0.15f*cscale}
 Cw_count_clock count_clock vss {0.15f*cscale}
+Cw_counting_n counting_n vss {0.15f*cscale}
+Cw_counting counting vss {0.15f*cscale}
+Cw_far_n far_n vss {0.15f*cscale}
+Cw_far far vss {0.15f*cscale}
+Cw_stack_far stack_far vss {0.15f*cscale}
 Cw_lap_n0 lap_n0 vss {0.15f*cscale}
 Cw_lap_n1 lap_n1 vss {0.15f*cscale}
 Cw_lap_n2 lap_n2 vss {0.15f*cscale}
@@ -305,19 +498,30 @@ Cw_lap_n3 lap_n3 vss {0.15f*cscale}
 Cw_lap_n4 lap_n4 vss {0.15f*cscale}
 Cw_lap_n5 lap_n5 vss {0.15f*cscale}
 Cw_lap_n6 lap_n6 vss {0.15f*cscale}
-Cw_overflow_hold overflow_hold vss {0.15f*cscale}
+Cw_lap0 lap0 vss {0.15f*cscale}
+Cw_lap1 lap1 vss {0.15f*cscale}
+Cw_lap2 lap2 vss {0.15f*cscale}
+Cw_lap3 lap3 vss {0.15f*cscale}
+Cw_lap4 lap4 vss {0.15f*cscale}
+Cw_lap5 lap5 vss {0.15f*cscale}
+Cw_lap6 lap6 vss {0.15f*cscale}
 Cw_overflow_n overflow_n vss {0.15f*cscale}
-Cw_stack_ov stack_ov vss {0.15f*cscale}
-Cw_done_n done_n vss {0.15f*cscale}
-Cw_stack_dn stack_dn vss {0.15f*cscale}
+Cw_overflow overflow vss {0.15f*cscale}
+Cw_finished_n finished_n vss {0.15f*cscale}
+Cw_stack_fn1 stack_fn1 vss {0.15f*cscale}
+Cw_stack_fn2 stack_fn2 vss {0.15f*cscale}
 Cw_ref_late_n ref_late_n vss {0.15f*cscale}
 Cw_ref_later ref_later vss {0.15f*cscale}
+Cw_ref_latest ref_latest vss {0.15f*cscale}
+Cw_window_pull window_pull vss {0.15f*cscale}
+Cw_window window vss {0.15f*cscale}
 Cw_capture_pull capture_pull vss {0.15f*cscale}
-Cw_capture capture vss {0.15f*cscale}
 Cw_capture_n capture_n vss {0.15f*cscale}
+Cw_capture capture vss {0.15f*cscale}
 Cw_rearm_pull rearm_pull vss {0.15f*cscale}
-Cw_rearm_s1 rearm_s1 vss {0.15f*cscale}
-Cw_rearm_s2 rearm_s2 vss {0.15f*cscale}
+Cw_rearm rearm vss {0.15f*cscale}
+Cw_reset_pull reset_pull vss {0.15f*cscale}
+Cw_stack_rs stack_rs vss {0.15f*cscale}
 Cw_reset_n reset_n vss {0.15f*cscale}
 Cw_reset reset vss {0.15f*cscale}
 .ends

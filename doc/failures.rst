@@ -248,51 +248,69 @@ Benches of the second TDC on the first-cut TDC (open)
   stops on the first-cut TDC (its fit at tt finds the codes falling as the error rises), and the transfer run
   that the model bench takes does not finish a 0.20 ps conversion at tt or a -33.98 ps conversion at ss_hot.
 
-Third TDC draft
-~~~~~~~~~~~~~~~
+Third TDC
+~~~~~~~~~
 
-The third draft takes its step from device loads alone and replaces the slow-edge counter with two four-state
-lap codes, one on each ring, compared at every decision. It stops at decision j when the fast edge is ahead
-of the slow edge and both codes read j, and the slow code moves about 0.4 T1 after its edge, so it is steady
-through the decision that catches that edge. It has 416 devices and is kept on the branch ``tdc-third-cut``,
-not in the product. The entries below come from short conversion runs around the draft at a 1 ps step, not
-from the tdc bench.
+The product TDC takes its step from device lengths alone and stops on a lap-code match instead of a
+slow-edge counter. Each ring keeps a four-state twisted-ring code of its own laps, and the stop is taken at
+the first decision that finds the fast edge ahead of the slow edge while both codes agree, so the count m of
+slow edges passed before the fast release is held as the difference of the two codes and every near-edge
+judgement is made by the arbiter alone. The slow code moves about 0.4 T1 after its edge, so it is steady
+through the decision that catches that edge. The entries below come from short conversion runs around the
+TDC at a 1 ps step unless they say otherwise. A draft with the first of these fixes is kept on the branch
+``tdc-third-cut``.
 
 Step from device loads
   Plain rings of 2-fin inverters with 0.15 fF wire loads ran 1.48 times slower at ss_hot and 0.69 times
-  faster at ff_cold than at tt for every stage count and length tried (3 to 9 stages, 20 to 64 nm), so a
-  step set by device length alone moves from 3.8 ps at tt to about 5.6 and 2.6 ps. Seven stages of 26 nm
-  (slow) and 25 nm (fast) devices gave T1 = 90.6 ps and a step of 4.47 ps at trim 4 at tt. With one device
-  at a time given 10 mV, the period spread (root sum of squares) was 0.77% for nine 20 nm stages, 0.99% for
-  five 40 nm stages and 1.25% for three 64 nm stages at tt, which at T1/step = 24 gives a step spread of 0.91,
-  1.16 and 1.46 ps.
+  faster at ff_cold than at tt for every stage count and length tried (3 to 9 stages, 20 to 64 nm). With one
+  device at a time given 10 mV, the period spread (root sum of squares) was 0.77% for nine 20 nm stages,
+  0.99% for five 40 nm stages and 1.25% for three 64 nm stages at tt, which at T1/step = 24 gives a step
+  spread of 0.91, 1.16 and 1.46 ps. The rings have seven stages of 26 nm (slow) and 24.6 nm (fast) devices
+  and no explicit capacitors, and the step came out at 3.70, 5.69 and 2.44 ps at tt, ss_hot and ff_cold
+  (step runs, trim 4), with T1/step 25.1, 24.1 and 26.8.
 
 Start latches that leak at ss_hot
   The armed and set nodes of the start latches were dynamic for up to a reference period, which an off device
   at 125 C discharges in far less. Both nodes now carry weak long-channel keepers.
 
-Count pulse too small
-  A count clock from a three-high PMOS stack reached 0.6 V in its 25 ps window and the lap bits missed
-  counts. The count clock is now a three-input NAND of fast0, fast5 and the stop latch with a 3-fin inverter.
+Sense amplifier too slow for a moving input
+  At a catch the slow edge arrives within a few ps of the fast edge, and the sense amplifier's decision
+  followed the slow node as it kept rising, so the fast edge had to lead by about 10 ps to read as ahead. It
+  was replaced by an arbiter of two cross-coupled NAND gates, which keeps whichever rising edge came first.
 
-Stop latch not set within the decision
-  A four-high stack of decision, two code matches and the counting latch pulled the stop node only to 0.2 V
-  before the decision ended. The match is now gated ahead of the decision and a two-input gate fires the latch.
+Rings pulled together
+  With the arbiter and the count-clock gate on the ring nodes, a conversion of 37 ps closed at about 2.2 ps a
+  lap against 4.4 ps for the free rings, and codes near zero read one to three laps high. The decisions of
+  both gates kicked back into the rings. Both now reach the ring nodes through minimum inverters, and the
+  conversions close at the free step.
 
-Lap code too late at ss_hot
-  The low lap bits of the ripple counter settled 45 ps after the next decision at ss_hot. Both rings now
-  keep a four-state twisted-ring code that moves within one flop delay.
+Stray decision when slow1 falls
+  The arbiter flips to "fast first" when slow1 falls while fast1 is still high, and a stop fired on that flip
+  if the slow code had not yet moved. The stop stack now takes the buffered slow1, which is low by then.
 
-Capture and re-arm
-  A 40 ps capture window with a 1-fin pass gate did not write the held outputs at tt, and the re-arm pulse
-  peaked at 0.48 V at ff_cold. The pass gates have 2 fins and the window and re-arm capacitors were raised.
+Release offset that depends on the error
+  With the first set formed by a parallel pull-up and the second by a series one, the release offset moved
+  from +3.7 ps at an error of 1 ps to -8.8 ps at 40 ps. The first and second sets are now formed by small
+  gates that each pull down through one minimum foot, with a symmetric pull-up, and two equal inverters drive
+  the rings. The offset then stayed within -2.5 to +1.7 ps over errors of 2 to 31 ps at tt.
 
-Open faults
-  Codes near zero read about two steps high, because the release offset moves from +3.7 ps at an error of
-  1 ps to -8.8 ps at 40 ps (the slow release switches one device or two and the fast release a series pair
-  that may be precharged). At tt the held done bit still read 0 after a stop, and at ss_hot the first
-  conversion after power-up failed. At about 13.6 CPU s a simulated ns the tdc bench's contents (about 80 ns
-  a corner) would take about 18 CPU minutes a corner, against its budget of 5.
+Count pulse too small, stop latch too slow, late lap code
+  A count clock from a three-high PMOS stack reached 0.6 V and the lap bits missed counts, so it is a NAND with
+  a 3-fin inverter. A four-high stop stack did not flip the latch within the decision, so the match is gated
+  ahead of it. The ripple lap bits settled after the next decision at ss_hot, so both codes are twisted rings.
+
+Holds that did not write
+  The lap nodes are held only by weak keepers once the count clock parks, and the arbiter and the done gate
+  could not overwrite a held output either. The lap holds now take the keepers' inverters and do not invert,
+  and the sign and done holds take buffered or 2-fin signals.
+
+Re-arm pulse at ff_cold
+  The re-arm pulse peaked at 0.48 V at ff_cold with its first capacitors. They were raised, and the pulse now
+  ends 231, 398 and 129 ps after the capture edge at tt, ss_hot and ff_cold.
+
+Cost
+  The TDC has 457 devices and simulates at about 13 to 14 CPU s a ns at a 1 ps step, so the tdc bench cannot
+  meet its 5-minute budget (figures under the tdc bench in the README).
 
 Divider, retiming flops and counter
 -----------------------------------
