@@ -23,7 +23,6 @@ CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 CASE_FIGURES = ("reference_duty", "start_delay_s", "retime_delay_s", "conversion_overhead_s", "rearm_delay_s")
 CAL_CONVERSIONS = 16
 FINE_CODES = 256
-TRANSFER_STEP = 1.5e-12
 
 # Bounds, not simulated: the reference buffer, divider and retiming edges (about 15 ps into about 1 fF,
 # kT/C over the slew, four stages) and the TDC's own rings over the one or two laps of a conversion near
@@ -51,11 +50,11 @@ def cpu_seconds():
 def measure_blocks(folder):
     from benches import dco, tdc
     tuning = dco.tuning(folder / "dco")
-    # the 41 conversions of the transfer curve take tens of CPU minutes at 0.5 ps, so the curve is taken at
-    # the loop deck's 1.5 ps, while the step, T1 and their trim change come from 0.5 ps runs
-    errors, codes = tdc.transfer(folder / "tdc", max_step=TRANSFER_STEP)
-    slow, _, step = tdc.step(folder / "tdc", 0.5e-12)
-    trimmed = tdc.step(folder / "tdc", 0.5e-12, trim=5)[2]
+    # the transfer curve is taken in half steps, because a conversion costs about 10 CPU s, while the step, T1
+    # and their trim change come from 1 ps runs
+    errors, codes = tdc.transfer(folder / "tdc", parts=2)
+    slow, _, step = tdc.step(folder / "tdc", 1e-12)
+    trimmed = tdc.step(folder / "tdc", 1e-12, trim=5)[2]
     return Blocks(tuning, np.asarray(errors, dtype=float), np.asarray(codes, dtype=int), slow, step, trimmed - step)
 
 

@@ -253,7 +253,7 @@ Nmp_sp0 slow_phase_n0 slow_phase0 vdd vdd pmos_rvt l=20n nfin=1 ; minimum
 Nmn_sp0 slow_phase_n0 slow_phase0 vss vss nmos_rvt l=20n nfin=1 ; minimum
 Nmp_sp1 slow_phase_n1 slow_phase1 vdd vdd pmos_rvt l=20n nfin=1 ; minimum
 Nmn_sp1 slow_phase_n1 slow_phase1 vss vss nmos_rvt l=20n nfin=1 ; minimum
-Xslow_wrap slow_phase_n0 slow_wrap_n reset vdd vss tdc_slow_count
+Xslow_wrap slow_phase0 slow_wrap_n reset vdd vss tdc_slow_count
 Nmp_sw slow_wrap slow_wrap_n vdd vdd pmos_rvt l=20n nfin=1      ; minimum
 Nmn_sw slow_wrap slow_wrap_n vss vss nmos_rvt l=20n nfin=1      ; minimum
 

@@ -36,9 +36,11 @@ DCO       71      three-stage ring of 64 nm devices on its own supply, a 7-bit b
 DIV       134     four TSPC divide-by-2/3 cells, N = 16 + n[3:0], code loaded through transmission gates
                   while state3 is high, once a cycle
 RETIME    24      two TSPC flops on ck giving q1 and q2 one DCO period apart, q2 loaded like q1
-TDC       248     first-cut Vernier TDC with edge-triggered start latches, arbiter, two three-stage NAND-gated
-                  rings, sense-amplifier flip-flop, 7-bit TSPC lap counter with sticky overflow, capture on the
-                  falling reference edge and self re-arm, calibration inputs and a 3-bit trim
+TDC       457     Vernier TDC with static start latches and arbiter, first and second sets through footed
+                  gates, two seven-stage NAND-gated rings of 26 and 24.6 nm devices, a buffered ring arbiter,
+                  four-state lap codes on both rings compared at each decision, static stop latch, 7-bit lap
+                  counter with keepers and a sticky eighth bit, holds that capture on the falling reference edge,
+                  self re-arm, calibration inputs and a 3-bit trim
 FCNT      125     11-bit ripple counter of DCO cycles with a glitch-free clock gate, counting down from zero
 OUTBUF    8       four-stage buffer driving a 16-fin inverter and 20 fF of wire
 CTRL      logic   registers, sequencer (start, calibration, band search, gain calibration, fine lock, hold,
@@ -107,8 +109,7 @@ sensitivities and device noise.
 ``plots/lock_transient_tt.png`` and ``plots/lock_transient_ss_hot.png`` show the divider edge against the
 reference edge, the TDC code and the fine code cycle by cycle, at tt from the whole transistor deck and at ss_hot
 from the settling run of the two-run method. They were drawn by ``python3 -m benches.loop --replot`` from the
-cycles that the loop bench saved in the sign-off run named in the README. At tt the loop settles near -11 ps,
-where the first-cut TDC reads -2 laps, because its bins near zero are about twice the step. No plot exists at
-ff_cold, where the loop bench's own DCO run stops.
+cycles that the loop bench saved in the previous version's sign-off run, with the first-cut TDC, and have not been
+redrawn for the third TDC. No plot exists at ff_cold.
 
-The TDC transfer curve is not plotted, because the tdc bench does not run to its end on the first-cut TDC.
+The TDC transfer curve is not plotted yet. The tdc bench draws it with ``--plot``, and it has not been run so.

@@ -6,8 +6,9 @@ below was shown with a failing case, and the plan was changed. A second reading 
 added the cases S1 to S5, and two later reviews of the first transistor cut and of the changed plan added
 R13 to R30. No limit was eased for any of them.
 
-The product keeps the first-cut TDC. A second TDC with the fixes of R15, R16 and R28 was built and run in short
-checks, but it does not yet hold the loop at tt, and its faults are in the failure notes. The last column names
+The product has the third TDC, which takes the fixes of R15, R16, R26 and R28 and is described in the failure
+notes with the faults met on the way. Figures in the last column are from design runs of the tdc bench at each
+corner unless they say otherwise. The last column names
 the run or test that covers the case. A finding whose part is not built yet names that part
 and stays on the pending list of the sign-off configuration.
 
@@ -28,17 +29,17 @@ Findings of the first review
        (N - 1) DCO periods are measured, the conversion never ends and calibration fails on about half of cold starts.
      - serious
      - In calibration mode the b start latch is enabled only by the a latch.
-     - tdc bench, a calibration arm between q1 and q2 (``cal_armed_between_*``), written for the second TDC but
-       not yet run to its end (pending); logic bench ``cal_arm_sweep_n20``, 80 arm phases around the plant's q1,
-       S right at every phase, and 4 of 4 arms between q1 and q2 wrong without the rule
+     - tdc bench, a calibration arm between q1 and q2 (``cal_armed_between_laps``): 45 laps against 45.3 at tt and
+       30 against 29.0 at ss_hot, while at ff_cold the 6 GHz period has two slow edges before the fast release and
+       reads 42 laps against 68.3 (listed miss, pending); logic bench ``cal_arm_sweep_n20``, 80 arm phases around
+       the plant's q1, S right at every phase, and 4 of 4 arms between q1 and q2 wrong without the rule
    * - R2
      - Output latches transparent while the reference is high pass the re-armed outputs to the logic at the edge
        that samples them, so every sample reads a saturated error.
      - serious
      - Flip-flops capture the outputs on the reference's falling edge and hold them for a whole period.
-     - short checks of the second TDC at every corner (outputs compared after the capture and 50 ps after the
-       next reference edge, held); tdc bench ``held_across_ref`` not yet run to its end (pending); loop bench
-       lock rows
+     - tdc bench ``held_across_ref`` = 1 at every corner (outputs read after the capture and 50 ps after the next
+       reference edge); loop bench lock rows
    * - R3
      - The laps per DCO period K, measured once at the start frequency, is wrong by N_old/N_new after a change of N, so
        the bandwidth reaches 9.6 MHz.
@@ -89,8 +90,8 @@ Findings of the first review
      - At 47% reference duty with T1/delta = 30, errors above 58 ps convert after the capture edge.
      - minor
      - T1/delta is at most 27 at every corner.
-     - ring periods of the second TDC: T1/delta 23.0 at tt, 18.2 at ss_hot and 32.0 at ff_cold, which misses at
-       ff_cold (pending); tdc bench ``t1_over_step`` not yet run to its end
+     - tdc bench ``t1_over_step``: 25.3 at tt, 23.9 at ss_hot and 26.8 at ff_cold at trim 4, with the 60 ps
+       conversions done in 1.70 ns at tt and 1.73 ns at ff_cold
    * - R11
      - The two-run method saves little while the counter stays transistors in its settling run.
      - minor
@@ -190,15 +191,17 @@ Findings on the first transistor cut
      - serious
      - A count of the slow edges that pass before the fast release, a stop on the (m + 1)-th catch, and a
        static, set-dominant stop latch that sets only while the count clock is low.
-     - tdc bench calibration conversions at 6 GHz and at the start-code period, every corner, written for the
-       second TDC but not yet run to its end (pending)
+     - tdc bench calibration conversions of one DCO period: 45 laps against 45.3 at 6 GHz and 46 against 45.5 at
+       the start code at tt, 29 against 29.0 at 6 GHz at ss_hot, 42 against 41.2 at the start code at ff_cold; the
+       product compares two lap codes in place of the slow-edge counter (failure notes, third TDC)
    * - R16
      - A 200 ps conversion with a collapsed step ended with done = 1, the parked count walked, and a captured
        bit sat at 0.16 V.
      - serious
      - Static counter bits, static regenerative capture flops, a sticky overflow.
-     - tdc bench rail distance of the captured outputs (0.0 to 0.2 mV in short checks at tt and ff_cold) and the
-       160-lap overflow case (not yet run to its end, pending)
+     - tdc bench: captured outputs within 0.16 mV of a rail at every corner, and the collapsed-step conversion
+       (0.62, 0.24 and 0.79 ps steps, 254 to 843 laps needed) ends with done = 0 and the overflow bit set at every
+       corner
    * - R17
      - S, K and the gain scaling were one-cycle chains of 439 gate levels, and the TDC inputs reached the code
        flops through 159 levels in half a period.
@@ -227,8 +230,8 @@ Findings on the first transistor cut
      - The tdc bench took 15 CPU minutes at tt.
      - minor
      - At most 5 CPU minutes a corner.
-     - CPU time printed by the tdc bench at every corner; an estimated 35 to 60 CPU minutes a corner with the
-       second TDC's 615 devices, not met (pending)
+     - CPU time printed by the tdc bench at every corner: 24 CPU minutes at tt in the design run, so the 5-minute
+       budget is missed (listed miss, pending)
    * - R22
      - The whole transistor loop at tt took 66 CPU minutes and a 7-minute pre-run.
      - serious
@@ -273,8 +276,8 @@ Findings on the changed plan
        done = 0.
      - serious
      - The trim is chosen for T1/delta, designed near 24.
-     - ring periods of the second TDC give T1/delta 23.0 at tt, 18.2 at ss_hot and 32.0 at ff_cold (pending);
-       tdc bench ``t1_over_step`` and ``conversion_max_ns`` not yet run to their end
+     - tdc bench ``t1_over_step`` 25.3, 23.9 and 26.8 at tt, ss_hot and ff_cold at trim 4; logic bench and model
+       bench cold starts choose the trim by bisection
    * - R27
      - Eight trim codes of 16 conversions made cold start 5.2 to 7.1 us.
      - serious
@@ -286,7 +289,9 @@ Findings on the changed plan
        the fast release differently.
      - serious
      - The SAFF's decision at the fast release sets the last count of m.
-     - tdc bench conversions at T1 +- delta/2, every corner, not yet run to their end (pending)
+     - tdc bench conversions at T1 - delta/2 and T1 + delta/2: 25 and 26 laps against 24.8 and 25.8 at tt, 24 and
+       25 against 23.4 and 24.4 at ss_hot, 26 and 27 against 26.3 and 27.3 at ff_cold; the arbiter alone judges a
+       slow edge near a decision (failure notes, third TDC)
    * - R29
      - The 190 ns loop deck left no room for pre-runs, and its cost was measured with about 600 devices.
      - minor
@@ -298,6 +303,7 @@ Findings on the changed plan
        loop parked 10 to 14 ps from zero.
      - serious
      - Release delays of both rings matched for both input orders.
-     - tdc bench transfer curve with its largest bin error, not yet run to its end; the model bench's transfer
-       run at tt reads no ±1 code on the second TDC, and the first cut's ±1 bins are about twice the step, so the
-       finding is open (pending)
+     - tdc bench transfer curve in quarter steps: the -1 and +1 bins are 1.75 steps wide at tt, so the largest bin
+       error is 0.75 step against 0.5 (listed miss, pending); the release gates were matched in both orders and
+       the rings decoupled from the arbiter (failure notes, third TDC)
+

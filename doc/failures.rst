@@ -308,6 +308,23 @@ Re-arm pulse at ff_cold
   The re-arm pulse peaked at 0.48 V at ff_cold with its first capacitors. They were raised, and the pulse now
   ends 231, 398 and 129 ps after the capture edge at tt, ss_hot and ff_cold.
 
+Codes near zero at ff_cold (open)
+  At ff_cold the codes within 5 steps of zero fall as the error rises, 7 codes beyond half a step have the
+  wrong sign and a code of 0 occurs, at a 2 ps step and still at 1.05 ps (60 points a fast lap), while the
+  conversions beyond 5 steps fit a 2.61 ps step. The loop's settling run there took 41 cycles. Not traced yet.
+
+Two slow edges before the fast release at ff_cold (open)
+  At ff_cold a calibration conversion of 166.7 ps (two slow edges before the fast release) stopped at the
+  catch of the second edge and read 42 laps against 63.9, while the start-code period with one slow edge read
+  right. The slow lap code moves about 29 ps after its edge there, close to the 20 ps that a stop takes, and
+  its flops glitch on the bit that stays, which is the likely cause of a match one catch early (not shown).
+  Not mended yet.
+
+Wrap bit clocked on the wrong edge
+  The bit that marks four slow edges before the first count pulse was clocked by a code bit that falls after
+  two edges, so every calibration conversion read done = 0 at tt and ss_hot in the first sign-off run. It is
+  now clocked by the code bit that rises after four.
+
 Cost
   The TDC has 457 devices and simulates at about 13 to 14 CPU s a ns at a 1 ps step, so the tdc bench cannot
   meet its 5-minute budget (figures under the tdc bench in the README).

@@ -21,58 +21,50 @@ ASAP7 FinFET models, the control logic is SystemVerilog, and the measurements an
 
 Every figure below is from the schematic (transistors, ideal passives, 0.15 fF on every local net, no layout) or
 from the model, as its row says, and names the run that made it. *Sign-off run* is `.ci/run` on a clean clone of
-this version (`signoff run signoff/adpll.toml`, whole), whose report lies in `build/signoff/adpll/`. *Design
-run* is a bench run alone at one corner while designing (`SIGNOFF_CORNER=<corner> python3 -m benches.<bench>`),
-with the same circuits unless the row says otherwise.
+this version (`signoff run signoff/adpll.toml`, whole), whose report lies in `build/signoff/adpll/`. *Sign-off
+design run* is the same on a clean clone of commit a85439e, which had the same circuits and logic except that the
+TDC's wrap bit was clocked on the wrong edge (every calibration conversion then read done = 0) and the tdc and model
+benches timed their conversions differently. *Design run* is a bench run alone at one corner while designing
+(`SIGNOFF_CORNER=<corner> python3 -m benches.<bench>`).
 
-The product keeps the first-cut TDC. A second TDC, which counts the slow edges that pass before the fast release
-and stops through a static latch, was built and checked in short runs, but it has 615 transistors and its one
-finished whole-deck run at tt had not locked after 22 cycles. It is kept in the project's history, and its faults
-are in `doc/failures.rst`.
+The product has the third TDC. Its step comes from device lengths alone, it stops where the lap codes of the two
+rings agree at a decision of an arbiter, and its start latches, stop latch and holds are static. The second TDC and
+a draft of the third are kept in the project's history and on the branch `tdc-third-cut`, and the faults met on the
+way are in `doc/failures.rst`.
 
 ### Rows of the specification
 
 | row | tt | ss_hot | ff_cold | limit | run, kind |
 |---|---|---|---|---|---|
-| dco_fmin: lowest frequency | 2.471 GHz | 1.360 GHz | 4.656 GHz | at most 5.0 GHz | dco bench, sign-off run, schematic |
-| dco_fmax: highest frequency | 13.29 GHz | 9.650 GHz | 17.90 GHz | at least 7.5 GHz | dco bench, sign-off run, schematic |
-| dco_band_overlap: least overlap of adjacent bands | 20.2 MHz | 6.10 MHz | 71.7 MHz | at least 0 | dco bench, sign-off run, schematic |
-| tdc_step: Vernier step | no figure | no figure | no figure | 2 to 7 ps | tdc bench, sign-off run: stops on the first-cut TDC (pending) |
-| tdc_conversion: ±60 ps converted | no figure | no figure | no figure | at most 2 ns | tdc bench, sign-off run: stops (pending) |
-| tdc_step_mismatch: least step over 20 seeds | −1.46 ps | −4.63 ps | 0.25 ps | above 0 | tdc_seeds bench, sign-off run, schematic (pending) |
-| tdc_seed_count | 20 | 20 | 20 | at least 20 | tdc_seeds bench, sign-off run |
-| lock_typical: settling, every block as transistors | 24 cycles | | | at most 40 cycles | loop bench, sign-off run, schematic, whole deck |
-| lock_corners: settling | 24 cycles | 0 cycles | no figure | at most 40 cycles | loop bench, sign-off run: tt whole deck; ss_hot settling run (behavioural DCO, divider and counter); ff_cold stops (pending) |
-| lock_count: count errors in lock | 0 | 0 | no figure | 0 | loop bench, sign-off run, schematic: tt whole deck, ss_hot 10 cycles in lock on transistors |
-| lock_sign: corrections of the wrong sign | 0 | 0 | no figure | 0 | as lock_count |
-| model_agreement: settling, model against run | 25.8% | 56.9% | no figure | at most 20% | loop bench, sign-off run, model against schematic (pending) |
-| reference_spur | −63.8 dBc | −64.1 dBc | no figure | at most −35 dBc (stretch −40) | loop bench, sign-off run, schematic, noiseless transient |
-| power: supply power in lock at 6.0 GHz | 1.92 mW | | | at most 32 mW | loop bench, sign-off run, schematic, whole deck |
-| bandwidth_low, bandwidth_high, phase_margin, jitter, ramp_lock, ramp_phase, cold_start | no figure | no figure | no figure | 2 to 8 MHz, 50°, 5.0 ps, 0, 30 ps, 6 µs | model bench, sign-off run: stops (pending) |
-| logic_bench: failures | 0 | | | 0 | logic bench, sign-off run, Verilator with the model's plant |
-| logic_cases | 40 | | | at least 6 | logic bench, sign-off run |
-| logic_reset: outputs unknown after reset | 0 (17 cases) | | | 0 | reset bench, sign-off run, Icarus |
+| dco_fmin: lowest frequency | 2.471 GHz | 1.360 GHz | 4.656 GHz | at most 5.0 GHz | dco bench, sign-off design run, schematic |
+| dco_fmax: highest frequency | 13.29 GHz | 9.650 GHz | 17.90 GHz | at least 7.5 GHz | dco bench, sign-off design run, schematic |
+| dco_band_overlap: least overlap of adjacent bands | 20.2 MHz | 6.10 MHz | 71.7 MHz | at least 0 | dco bench, sign-off design run, schematic |
+| tdc_step: Vernier step, fit over 15 or more codes a side | 3.68 ps | 5.71 ps | no figure (2.61 ps fit, bench fails near zero) | 2 to 7 ps | tdc bench, design runs, schematic (pending) |
+| tdc_conversion: ±60 ps converted | 1.70 ns | 1.68 ns | no figure (1.72 ns) | at most 2 ns | tdc bench, design runs, schematic (pending) |
+| tdc_step_mismatch: least step over 20 seeds | 1.88 ps | 2.76 ps | 1.33 ps | above 0 | tdc_seeds bench, sign-off design run, schematic |
+| tdc_seed_count | 20 | 20 | 20 | at least 20 | tdc_seeds bench, sign-off design run |
+| lock_typical: settling, every block as transistors | 6 cycles | | | at most 40 cycles | loop bench, sign-off design run, schematic, whole deck |
+| lock_corners: settling | 6 cycles | 6 cycles | 41 cycles | at most 40 cycles | loop bench, sign-off design run: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO, divider and counter) (pending) |
+| lock_count: count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign-off design run, schematic: tt whole deck, ss_hot and ff_cold 10 cycles in lock on transistors |
+| lock_sign: corrections of the wrong sign | 0 | 0 | 0 | 0 | as lock_count |
+| model_agreement: settling, model against run | 20.1% | 3.9% | 24.0% | at most 20% | loop bench, sign-off design run, model against schematic (pending) |
+| reference_spur | −61.5 dBc | −62.3 dBc | −70.5 dBc | at most −35 dBc (stretch −40) | loop bench, sign-off design run, schematic, noiseless transient |
+| power: supply power in lock at 6.0 GHz | 1.94 mW | | | at most 32 mW | loop bench, sign-off design run, schematic, whole deck |
+| bandwidth_low, bandwidth_high | 3.82, 5.34 MHz | 3.66, 5.81 MHz | no figure | 2 to 8 MHz | model bench: tt sign-off design run, ss_hot design run; ff_cold fails in the TDC's transfer run (pending) |
+| phase_margin | 63.0° | 62.7° | no figure | at least 50° | as bandwidth (pending) |
+| jitter, 10 kHz to 100 MHz | 0.75 ps | 1.13 ps | no figure | at most 5.0 ps (stretch 3.5) | as bandwidth, an estimate from simulated sensitivities and device noise (pending) |
+| cold_start, ramp_lock, ramp_phase | 4.32 µs, 0 flags, 17.2 ps | see below | no figure | 6 µs, 0, 30 ps | model bench, sign-off design run at tt, RTL in Verilator (pending) |
+| logic_bench: failures | 0 | | | 0 | logic bench, sign-off design run, Verilator with the model's plant |
+| logic_cases | 40 | | | at least 6 | logic bench, sign-off design run |
+| logic_reset: outputs unknown after reset | 0 (17 cases) | | | 0 | reset bench, sign-off design run, Icarus |
 | flow rows | not built | | | | pending |
 
-The tt whole deck started from a 20.9 ps error with the preset codes 90 and 157 (2.8 MHz off 6.0 GHz), and its
-settled error over the locked cycles was 11.5 ps rms in a noiseless transient (616 transistors, 42 cycles, 182.3 ns
-simulated). The ss_hot settling run started from 20.0 ps. The spur figures come from noiseless transients, and
-the loop rows at ff_cold have no figure, because the loop bench's own DCO run there stops with "timestep too
-small" at the deck's 2 ps maximum step.
-
-The model has no figure in this version, because the TDC's transfer run that it takes stops on the first-cut
-TDC. With the second TDC, in a design run of the previous commit's tree at tt, the model gave a bandwidth of 34.9
-to 35.9 MHz with 24.9 degrees of margin, 0.84 ps of integrated jitter (an estimate from simulated impulse
-sensitivity and device noise: TDC 0.61, DCO thermal 0.51, DCO flicker 0.06, fine code 0.23, reference path bound
-0.09 ps), −92.4 dBc/Hz at 1 MHz for the free-running DCO, cold start in 4.00 µs, and through the temperature ramp
-no loss-of-lock flag and an 8.2 ps peak phase error. The bandwidth and margin miss, because the TDC reads as a
-relay near zero at this DCO's small jitter. With an ideal TDC of one-step bins in place of the measured curve,
-design runs of the model with the TDC's gain read from the locked cycle-level loop give 9.8 to 22.8 MHz and at
-least 51.2 degrees over the three corners at the former gains (G_P = 299, G_I = 100), and 3.1 to 6.9 MHz and at
-least 61.1 degrees with G_P = 150 and G_I = 50, which the logic now starts with. Its acquisition gear was raised
-from 2 kp and 4 ki to 4 kp and 8 ki with them. The loop rows above come from the sign-off run of the former gains
-and gear, and the loop bench has not been run since. The failure notes (model and logic bench, filter gains for
-a TDC of one-step bins, and loop bandwidth above 8 MHz) give the settling at tt.
+The tt whole deck started from a 20.9 ps error with the preset codes 90 and 157 (1.8 MHz off 6.0 GHz) and settled
+to a 9.3 ps rms error over the locked cycles (825 transistors, 42 cycles, 182.3 ns at a 2 ps step, noiseless). The
+ss_hot and ff_cold settling runs started from 20.0 ps and settled to 6.8 and 14.5 ps rms. The ±1 bins of the TDC are
+1.75 steps wide, so the loop parks within about a step of zero. At ff_cold the TDC's codes near zero are faulty,
+which the tdc and model benches show and which the 41-cycle settling there follows. The ss_hot model bench's
+co-simulated cold start and ramp were still running when this was written.
 
 ### Blocks
 
@@ -87,8 +79,11 @@ a TDC of one-step bins, and loop bandwidth above 8 MHz) give the settling at tt.
 | DIV, RETIME, FCNT checked up to | 10 GHz | 9 GHz | 12 GHz | div, retime and fcnt benches, design runs, schematic |
 | divider counts for N = 20 to 30 with changes at spread phases | no error, no runt | no error, no runt | no error, no runt | div bench, design runs, schematic |
 | q2 − q1 less one ck period | 0.11 ps | 0.25 ps | 0.13 ps | retime bench, design runs, schematic |
-| TDC step and slow-ring period at a 1.5 ps maximum step (first-cut TDC) | 5.52 ps, 118.3 ps | | | `benches.tdc.step()`, design run, schematic |
-| TDC step over 20 mismatch seeds, least, sigma (first-cut TDC) | −1.46 ps, 4.1 ps | −4.63 ps, 7.0 ps | 0.25 ps, 2.1 ps | tdc_seeds bench, sign-off run, schematic |
+| TDC step and slow-ring period at trim 4, 1 ps maximum step | 3.70 ps, 93.1 ps | 5.69 ps, 137.1 ps | 2.44 ps, 65.4 ps | `benches.tdc.step()`, design runs, schematic |
+| TDC step at trim 5 (one trim code) | 4.12 ps | 6.19 ps | 2.82 ps | `benches.tdc.step()`, design runs, schematic |
+| TDC T1 over the step, calibration of one start-code period | 25.3, 46 laps (45.5 expected) | 24.0, 50 laps (49.0) | 25.1, 42 laps (41.2 from the ring step) | tdc bench, design runs, schematic |
+| TDC collapsed step (0.13 fF on fast3), laps needed for 200 ps, result | 0.62 ps, 323, overflow | 0.24 ps, 843, overflow | 0.79 ps, 254, overflow | tdc bench, design runs, schematic |
+| TDC step over 20 mismatch seeds, least, sigma | 1.88 ps, 1.35 ps | 2.76 ps, 2.17 ps | 1.33 ps, 0.83 ps | tdc_seeds bench, sign-off design run, schematic |
 | control logic after Yosys synthesis | 10,222 generic cells, 942 flip-flops | | | `yosys synth -top ctrl`, design run |
 
 The logic bench closes CTRL (Verilator through cocotb) around the model's cycle-level plant, whose figures are
@@ -100,13 +95,14 @@ worst-case count errors, a calibration arm swept over 80 phases of q1, and lock 
 
 ### Run time
 
-The sign-off run above (`.ci/run` on a clean clone, empty HOME, 8 cores) took 47 minutes 22 seconds of wall time
-and 164 CPU minutes (9,809 s user and 53 s system, the unit tests included), against 60 minutes and 240 CPU minutes.
-Its longest bench was the loop at tt: 2,548 CPU s, of which 2,447 s for the whole deck (13.4 CPU s a simulated ns)
-and 101 s for its own DCO and TDC runs. The loop at ss_hot took 1,632 CPU s (810 s settling run, 671 s in lock),
-the dco bench 175 to 192 s a corner, the tdc_seeds bench 3.1 to 3.8 CPU minutes a corner, and the model bench at
-ff_cold 730 s before its co-simulation stopped. The tdc and model benches stopped early at the other corners and
-print no CPU figure.
+The sign-off design run (`.ci/run` on a clean clone of a85439e, empty HOME, 8 cores) took 66 minutes 47 seconds of
+wall time, against 60 minutes, and about 315 CPU minutes summed from the benches' own CPU figures, against 240. Both
+budgets are missed and stand on the pending list. The loop benches took 3,266 CPU s at tt (whole deck 3,111 s for
+182.3 ns, 17.1 CPU s a simulated ns with 825 devices at a 2 ps step), 3,070 s at ss_hot and 3,355 s at ff_cold, the
+tdc bench 24, 28 and 21 CPU minutes, the tdc_seeds bench 9.0, 9.0 and 9.6, the dco bench 221, 216 and 231 s, and
+the model bench 1,371 s at tt. The tdc and model benches now take their conversions at 60 points a fast lap and
+the model bench's transfer curve in half steps; in design runs the tdc bench then took 19.6 CPU minutes at ss_hot
+and 22.5 at ff_cold.
 
 ## Set-up and use
 
