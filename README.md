@@ -21,11 +21,9 @@ ASAP7 FinFET models, the control logic is SystemVerilog, and the measurements an
 
 Every figure below is from the schematic (transistors, ideal passives, 0.15 fF on every local net, no layout) or
 from the model, as its row says, and names the run that made it. *Sign-off run* is `.ci/run` on a clean clone of
-this version (`signoff run signoff/adpll.toml`, whole), whose report lies in `build/signoff/adpll/`. *Sign-off
-design run* is the same on a clean clone of commit a85439e, which had the same circuits and logic except that the
-TDC's wrap bit was clocked on the wrong edge (every calibration conversion then read done = 0) and the tdc and model
-benches timed their conversions differently. *Design run* is a bench run alone at one corner while designing
-(`SIGNOFF_CORNER=<corner> python3 -m benches.<bench>`).
+commit 445bb75 (`signoff run signoff/adpll.toml`, whole), whose report lies in `build/signoff/adpll/`; the commit
+after it changed only this file and the reasons on the pending list. *Design run* is a bench run alone at one
+corner while designing (`SIGNOFF_CORNER=<corner> python3 -m benches.<bench>`).
 
 The product has the third TDC. Its step comes from device lengths alone, it stops where the lap codes of the two
 rings agree at a decision of an arbiter, and its start latches, stop latch and holds are static. The second TDC and
@@ -36,35 +34,34 @@ way are in `doc/failures.rst`.
 
 | row | tt | ss_hot | ff_cold | limit | run, kind |
 |---|---|---|---|---|---|
-| dco_fmin: lowest frequency | 2.471 GHz | 1.360 GHz | 4.656 GHz | at most 5.0 GHz | dco bench, sign-off design run, schematic |
-| dco_fmax: highest frequency | 13.29 GHz | 9.650 GHz | 17.90 GHz | at least 7.5 GHz | dco bench, sign-off design run, schematic |
-| dco_band_overlap: least overlap of adjacent bands | 20.2 MHz | 6.10 MHz | 71.7 MHz | at least 0 | dco bench, sign-off design run, schematic |
-| tdc_step: Vernier step, fit over 15 or more codes a side | 3.68 ps | 5.71 ps | no figure (2.61 ps fit, bench fails near zero) | 2 to 7 ps | tdc bench, design runs, schematic (pending) |
-| tdc_conversion: ±60 ps converted | 1.70 ns | 1.68 ns | no figure (1.72 ns) | at most 2 ns | tdc bench, design runs, schematic (pending) |
-| tdc_step_mismatch: least step over 20 seeds | 1.88 ps | 2.76 ps | 1.33 ps | above 0 | tdc_seeds bench, sign-off design run, schematic |
-| tdc_seed_count | 20 | 20 | 20 | at least 20 | tdc_seeds bench, sign-off design run |
-| lock_typical: settling, every block as transistors | 6 cycles | | | at most 40 cycles | loop bench, sign-off design run, schematic, whole deck |
-| lock_corners: settling | 6 cycles | 6 cycles | 41 cycles | at most 40 cycles | loop bench, sign-off design run: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO, divider and counter) (pending) |
-| lock_count: count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign-off design run, schematic: tt whole deck, ss_hot and ff_cold 10 cycles in lock on transistors |
+| dco_fmin: lowest frequency | 2.471 GHz | 1.360 GHz | 4.656 GHz | at most 5.0 GHz | dco bench, sign-off run, schematic |
+| dco_fmax: highest frequency | 13.29 GHz | 9.650 GHz | 17.90 GHz | at least 7.5 GHz | dco bench, sign-off run, schematic |
+| dco_band_overlap: least overlap of adjacent bands | 20.2 MHz | 6.10 MHz | 71.7 MHz | at least 0 | dco bench, sign-off run, schematic |
+| tdc_step: Vernier step, fit over 15 or more codes a side | 3.67 ps | 5.71 ps | no figure (2.61 ps fit, bench fails near zero) | 2 to 7 ps | tdc bench, sign-off run, schematic (pending) |
+| tdc_conversion: ±60 ps converted | 1.70 ns | 1.68 ns | no figure (1.72 ns) | at most 2 ns | tdc bench, sign-off run, schematic (pending) |
+| tdc_step_mismatch: least step over 20 seeds | 1.86 ps | 2.74 ps | 1.32 ps | above 0 | tdc_seeds bench, sign-off run, schematic |
+| tdc_seed_count | 20 | 20 | 20 | at least 20 | tdc_seeds bench, sign-off run |
+| lock_typical: settling, every block as transistors | 6 cycles | | | at most 40 cycles | loop bench, sign-off run, schematic, whole deck |
+| lock_corners: settling | 6 cycles | 6 cycles | 41 cycles | at most 40 cycles | loop bench, sign-off run: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO, divider and counter) (pending) |
+| lock_count: count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign-off run, schematic: tt whole deck, ss_hot and ff_cold 10 cycles in lock on transistors |
 | lock_sign: corrections of the wrong sign | 0 | 0 | 0 | 0 | as lock_count |
-| model_agreement: settling, model against run | 20.1% | 3.9% | 24.0% | at most 20% | loop bench, sign-off design run, model against schematic (pending) |
-| reference_spur | −61.5 dBc | −62.3 dBc | −70.5 dBc | at most −35 dBc (stretch −40) | loop bench, sign-off design run, schematic, noiseless transient |
-| power: supply power in lock at 6.0 GHz | 1.94 mW | | | at most 32 mW | loop bench, sign-off design run, schematic, whole deck |
-| bandwidth_low, bandwidth_high | 3.82, 5.34 MHz | 3.66, 5.81 MHz | no figure | 2 to 8 MHz | model bench: tt sign-off design run, ss_hot design run; ff_cold fails in the TDC's transfer run (pending) |
+| model_agreement: settling, model against run | 20.1% | 3.9% | 24.0% | at most 20% | loop bench, sign-off run, model against schematic (pending) |
+| reference_spur | −61.5 dBc | −62.4 dBc | −70.2 dBc | at most −35 dBc (stretch −40) | loop bench, sign-off run, schematic, noiseless transient |
+| power: supply power in lock at 6.0 GHz | 1.94 mW | | | at most 32 mW | loop bench, sign-off run, schematic, whole deck |
+| bandwidth_low, bandwidth_high | 3.80, 5.28 MHz | 3.66, 5.81 MHz | no figure | 2 to 8 MHz | model bench, sign-off run, model; ff_cold stops in the TDC's transfer run (pending) |
 | phase_margin | 63.0° | 62.7° | no figure | at least 50° | as bandwidth (pending) |
 | jitter, 10 kHz to 100 MHz | 0.75 ps | 1.13 ps | no figure | at most 5.0 ps (stretch 3.5) | as bandwidth, an estimate from simulated sensitivities and device noise (pending) |
-| cold_start, ramp_lock, ramp_phase | 4.32 µs, 0 flags, 17.2 ps | see below | no figure | 6 µs, 0, 30 ps | model bench, sign-off design run at tt, RTL in Verilator (pending) |
-| logic_bench: failures | 0 | | | 0 | logic bench, sign-off design run, Verilator with the model's plant |
-| logic_cases | 40 | | | at least 6 | logic bench, sign-off design run |
-| logic_reset: outputs unknown after reset | 0 (17 cases) | | | 0 | reset bench, sign-off design run, Icarus |
+| cold_start, ramp_lock, ramp_phase | 4.32 µs, 0 flags, 17.6 ps | 4.31 µs, 0 flags, 24.6 ps | no figure | 6 µs, 0, 30 ps | model bench, sign-off run, RTL in Verilator around the plant (pending) |
+| logic_bench: failures | 0 | | | 0 | logic bench, sign-off run, Verilator with the model's plant |
+| logic_cases | 40 | | | at least 6 | logic bench, sign-off run |
+| logic_reset: outputs unknown after reset | 0 (17 cases) | | | 0 | reset bench, sign-off run, Icarus |
 | flow rows | not built | | | | pending |
 
 The tt whole deck started from a 20.9 ps error with the preset codes 90 and 157 (1.8 MHz off 6.0 GHz) and settled
-to a 9.3 ps rms error over the locked cycles (825 transistors, 42 cycles, 182.3 ns at a 2 ps step, noiseless). The
-ss_hot and ff_cold settling runs started from 20.0 ps and settled to 6.8 and 14.5 ps rms. The ±1 bins of the TDC are
+to a 9.2 ps rms error over the locked cycles (825 transistors, 42 cycles, 182.3 ns at a 2 ps step, noiseless). The
+ss_hot and ff_cold settling runs started from 20.0 ps and settled to 7.5 and 14.9 ps rms. The ±1 bins of the TDC are
 1.75 steps wide, so the loop parks within about a step of zero. At ff_cold the TDC's codes near zero are faulty,
-which the tdc and model benches show and which the 41-cycle settling there follows. The ss_hot model bench's
-co-simulated cold start and ramp were still running when this was written.
+which the tdc and model benches show and which the 41-cycle settling there follows.
 
 ### Blocks
 
@@ -83,7 +80,7 @@ co-simulated cold start and ramp were still running when this was written.
 | TDC step at trim 5 (one trim code) | 4.12 ps | 6.19 ps | 2.82 ps | `benches.tdc.step()`, design runs, schematic |
 | TDC T1 over the step, calibration of one start-code period | 25.3, 46 laps (45.5 expected) | 24.0, 50 laps (49.0) | 25.1, 42 laps (41.2 from the ring step) | tdc bench, design runs, schematic |
 | TDC collapsed step (0.13 fF on fast3), laps needed for 200 ps, result | 0.62 ps, 323, overflow | 0.24 ps, 843, overflow | 0.79 ps, 254, overflow | tdc bench, design runs, schematic |
-| TDC step over 20 mismatch seeds, least, sigma | 1.88 ps, 1.35 ps | 2.76 ps, 2.17 ps | 1.33 ps, 0.83 ps | tdc_seeds bench, sign-off design run, schematic |
+| TDC step over 20 mismatch seeds, least | 1.86 ps | 2.74 ps | 1.32 ps | tdc_seeds bench, sign-off run, schematic |
 | control logic after Yosys synthesis | 10,222 generic cells, 942 flip-flops | | | `yosys synth -top ctrl`, design run |
 
 The logic bench closes CTRL (Verilator through cocotb) around the model's cycle-level plant, whose figures are
@@ -95,14 +92,12 @@ worst-case count errors, a calibration arm swept over 80 phases of q1, and lock 
 
 ### Run time
 
-The sign-off design run (`.ci/run` on a clean clone of a85439e, empty HOME, 8 cores) took 66 minutes 47 seconds of
-wall time, against 60 minutes, and about 315 CPU minutes summed from the benches' own CPU figures, against 240. Both
-budgets are missed and stand on the pending list. The loop benches took 3,266 CPU s at tt (whole deck 3,111 s for
-182.3 ns, 17.1 CPU s a simulated ns with 825 devices at a 2 ps step), 3,070 s at ss_hot and 3,355 s at ff_cold, the
-tdc bench 24, 28 and 21 CPU minutes, the tdc_seeds bench 9.0, 9.0 and 9.6, the dco bench 221, 216 and 231 s, and
-the model bench 1,371 s at tt. The tdc and model benches now take their conversions at 60 points a fast lap and
-the model bench's transfer curve in half steps; in design runs the tdc bench then took 19.6 CPU minutes at ss_hot
-and 22.5 at ff_cold.
+The sign-off run (`.ci/run` on a clean clone of 445bb75, empty HOME, 8 cores) took 67 minutes 14 seconds of wall
+time and 319 CPU minutes (19,073 s user and 95 s system, the unit tests included), against 60 minutes and 240 CPU
+minutes. Both budgets are missed and stand on the pending list. The loop benches took 3,267 CPU s at tt (whole
+deck 182.3 ns with 825 devices at a 2 ps step, about 17 CPU s a simulated ns), 3,128 s at ss_hot and 3,400 s at
+ff_cold, the tdc bench 23.9, 22.1 and 26.0 CPU minutes, the tdc_seeds bench 8.4, 8.2 and 7.9, and the model bench
+929 s at tt and 940 s at ss_hot.
 
 ## Set-up and use
 
