@@ -103,12 +103,10 @@ def probes(netlist):
 
 def collapsed(netlist, capacitance):
     """The netlist with an extra capacitor on fast3 inside the TDC, for the overflow case."""
-    match = re.search(r"^\s*\.ends\b.*$", netlist[re.search(r"^\s*\.subckt\s+tdc\s", netlist, re.M | re.I).start():],
-                      re.M | re.I)
-    if not match or "fast3" not in netlist:
+    match = re.search(r"^\s*\.subckt\s+tdc\s.*?^(?=\s*\.ends\b)", netlist, re.M | re.S | re.I)
+    if not match or not re.search(r"\bfast3\b", match.group(0)):
         raise ng.SimulationError("the tdc subcircuit has no fast3 to load")
-    start = re.search(r"^\s*\.subckt\s+tdc\s", netlist, re.M | re.I).start()
-    cut = start + match.start()
+    cut = match.end()
     return netlist[:cut] + f"Ccollapse fast3 vss {{{capacitance:.4e}*cscale}}\n" + netlist[cut:]
 
 
@@ -316,8 +314,7 @@ def main(plot_path=None):
     figures["conversion_max_ns"] = max(result["conversion"] for result in wide[-2:]) * 1e9
     figures["code_p60"] = codes[-2]
     figures["code_m60"] = codes[-1]
-    sign_errors = sum(1 for error, code in zip(measured, codes)
-                      if abs(error) > step_ring / 2 and np.sign(error) != np.sign(code))
+    sign_errors = sum(1 for error, code in zip(measured, codes) if abs(error) > 0.5e-12 and np.sign(error) != np.sign(code))
     figures["sign_errors"] = sign_errors
     figures["rail_distance_max_mv"] = max(result["rail"] for result in results) * 1e3
     figures["held_across_ref"] = int(all(result["held"] for result in results))
@@ -364,7 +361,7 @@ def main(plot_path=None):
         failures.append("an output moved across the rising reference edge")
     if sign_errors:
         failures.append(f"{sign_errors} codes of the wrong sign")
-    if not 18 <= figures["t1_over_step"] <= 30:
+    if not 18 <= figures["t1_over_step"] <= 27:
         failures.append(f"T1 over the step is {figures['t1_over_step']:.1f}")
 
     figures["cpu_minutes"] = cpu_seconds() / 60
