@@ -28,6 +28,9 @@ STEP_PS = 40.0
 STEP_CYCLES = 40
 GAIN_TOLERANCE = 0.2
 LOSS_LAPS = 16
+RANGE_STATE = 8
+RANGE_FLAG = 0x100
+PARK_CYCLES = 1000
 
 
 def plant_parameters(corner):
@@ -378,6 +381,49 @@ async def beyond_range_case(loop, n, end, excess_lsb=3.0, move_cycles=2000, limi
     return f"flagged {index} cycles into the move, phase error at most {worst * 1e12:.1f} ps"
 
 
+async def out_of_range_case(loop, n, retry_n):
+    """A cold start at an N that the plant's DCO cannot reach must end in RANGE with the flag in STATUS, stay
+    there without lock, and leave it for a new N that the DCO reaches."""
+    parameters = loop.parameters
+    inside, span = reachable(parameters, n)
+    check(not inside, f"N x 250 MHz lies inside the plant's DCO range, {span}")
+    await loop.start()
+    await loop.write(DIVN, n)
+    await loop.write(CTRL, ENABLE)
+    start = loop.plant.time
+    locked = False
+    for _ in range(LOCK_LIMIT):
+        await loop.cycle()
+        locked |= bool(loop.lock)
+        if loop.state == RANGE_STATE or loop.cal_fail:
+            break
+    check(not loop.cal_fail, f"cal_fail set (state {loop.state})")
+    check(loop.state == RANGE_STATE, f"no RANGE within {LOCK_LIMIT} cycles (state {loop.state})")
+    flagged = (loop.plant.time - start) * 1e6
+    await loop.run(2)
+    codes = (loop.controls.coarse, loop.controls.fine)
+    end = (len(parameters.table()) - 1, 255) if n * parameters.reference_hz > parameters.table().max() else (0, 0)
+    check(codes == end, f"parked at coarse {codes[0]} and fine {codes[1]} rather than {end}")
+    for _ in range(PARK_CYCLES):
+        await loop.cycle()
+        locked |= bool(loop.lock)
+        check(loop.state == RANGE_STATE, f"left RANGE for state {loop.state} with N unchanged")
+        check((loop.controls.coarse, loop.controls.fine) == codes, "codes moved in RANGE")
+    check(not locked, "lock was reported")
+    status = await loop.read(STATUS)
+    check(status & RANGE_FLAG and not status & 5, f"STATUS reads {status:#06x}")
+
+    await loop.write(DIVN, retry_n)
+    start = loop.plant.time
+    await wait_lock(loop)
+    relocked = (loop.plant.time - start) * 1e6
+    worst = await watch(loop, 200)
+    check(not (await loop.read(STATUS)) & RANGE_FLAG, "the range flag stayed set in lock")
+    return (f"RANGE {flagged:.2f} us after enable at coarse {codes[0]}, fine {codes[1]}, no lock in "
+            f"{PARK_CYCLES} cycles parked; N = {retry_n} then locked {relocked:.2f} us after the write, "
+            f"error {worst * 1e12:.1f} ps")
+
+
 async def run_case(loop, name, function, arguments):
     """A case's outcome: passed, detail and CPU seconds of the simulator process."""
     began = time.process_time()
@@ -416,7 +462,18 @@ def cases(mode="cold"):
         Case("done_low_in_lock", "tt", "done_low_in_lock_case", {"mode": mode}),
         Case("beyond_top_flagged", "tt", "beyond_range_case", {"n": 30, "end": "top"}),
         Case("beyond_bottom_flagged", "tt", "beyond_range_case", {"n": 20, "end": "bottom"}),
+        Case("n30_above_dco_range_flagged", "tt", "out_of_range_case", {"n": 30, "retry_n": 24}, {"fmax_hz": 7.4e9}),
+        Case("n20_below_dco_range_flagged", "tt", "out_of_range_case", {"n": 20, "retry_n": 24}, {"fmin_hz": 5.1e9}),
     ]
+    # at ff_cold the move of the tt cases gives a tracking error of about 45 ps, past the 16 laps of a 2.43 ps
+    # step while the target is still inside the range, so the slow and fast corners move at half the rate
+    for corner in CORNERS[1:]:
+        listed += [
+            Case("beyond_top_half_rate_flagged", corner, "beyond_range_case",
+                 {"n": 30, "end": "top", "move_cycles": 4000, "limit": 8000}),
+            Case("beyond_bottom_half_rate_flagged", corner, "beyond_range_case",
+                 {"n": 20, "end": "bottom", "move_cycles": 4000, "limit": 8000}),
+        ]
     for target in HOLD_TARGETS_NS:
         listed.append(Case(f"hold_release_{target:+.2f}ns", "tt", "hold_case", {"target_ns": target, "mode": mode},
                            job="hold"))

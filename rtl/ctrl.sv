@@ -65,6 +65,7 @@ module ctrl #(
 
     logic [3:0]  state;
     logic        lock_lost;
+    logic        out_of_range;
     logic        run;
     logic        load;
     logic [7:0]  load_code;
@@ -82,6 +83,7 @@ module ctrl #(
     logic        band_span;
     logic [10:0] start_counts;
     logic        norm_write_fine;
+    logic [8:0]  norm_fine_excess;
     logic        write_trim;
     logic [2:0]  trim_value;
     logic        seq_write_r;
@@ -104,8 +106,8 @@ module ctrl #(
     logic [7:0]  kick;
     logic [13:0] fine_value;
     logic [31:0] integral;
-    logic        at_bottom;
-    logic        at_top;
+    logic        near_bottom;
+    logic        near_top;
     logic [7:0]  sdm_code;
 
     ctrl_reset_sync reset_sync (
@@ -166,6 +168,7 @@ module ctrl #(
         .lock          (lock),
         .lock_lost     (lock_lost),
         .cal_fail      (cal_fail),
+        .out_of_range  (out_of_range),
         .state         (state),
         .coarse        (coarse),
         .fine          (fine),
@@ -210,14 +213,17 @@ module ctrl #(
         .acq_length    (acq_length),
         .laps          (laps),
         .done          (done),
+        .negative      (negative),
         .fcnt          (fcnt),
         .norm_ready    (norm_ready),
         .norm_write_s  (norm_write_s),
         .norm_write_fine (norm_write_fine),
+        .norm_fine_excess (norm_fine_excess),
+        .norm_write_r  (norm_write_r),
         .norm_result   (norm_result),
         .integral      (integral),
-        .at_bottom     (at_bottom),
-        .at_top        (at_top),
+        .near_bottom   (near_bottom),
+        .near_top      (near_top),
         .sdm_code      (sdm_code),
         .state         (state),
         .dco_en        (dco_en),
@@ -231,6 +237,7 @@ module ctrl #(
         .lock          (lock),
         .lock_lost     (lock_lost),
         .cal_fail      (cal_fail),
+        .out_of_range  (out_of_range),
         .run           (run),
         .load          (load),
         .load_code     (load_code),
@@ -280,6 +287,7 @@ module ctrl #(
         .write_kf    (norm_write_kf),
         .write_r     (norm_write_r),
         .write_fine  (norm_write_fine),
+        .fine_excess (norm_fine_excess),
         .result      (norm_result),
         .ready       (norm_ready),
         .scale       (scale),
@@ -303,8 +311,8 @@ module ctrl #(
         .magnitude_kick (magnitude_kick),
         .value      (fine_value),
         .integral   (integral),
-        .at_bottom  (at_bottom),
-        .at_top     (at_top)
+        .near_bottom (near_bottom),
+        .near_top    (near_top)
     );
 
     ctrl_sdm sdm (

@@ -29,6 +29,7 @@ module ctrl_norm #(
     output logic        write_kf,
     output logic        write_r,
     output logic        write_fine,
+    output logic [8:0]  fine_excess,
     output logic [15:0] result,
     output logic        ready,
     output logic [20:0] scale,
@@ -279,6 +280,7 @@ module ctrl_norm #(
             write_r     <= 1'b0;
             write_fine  <= 1'b0;
             pending_fine <= 1'b0;
+            fine_excess <= '0;
             result      <= '0;
         end else begin
             write_s  <= 1'b0;
@@ -334,10 +336,14 @@ module ctrl_norm #(
                     end
                     FINE_PRODUCT: step <= FINE_QUOTIENT;
                     FINE_QUOTIENT: begin
-                        if (start_counts[10])
-                            result <= fine_below[9] ? 16'd0 : 16'(fine_below);
-                        else
-                            result <= fine_above > 10'd255 ? 16'd255 : 16'(fine_above);
+                        // the LSBs by which the crossing lies past either end tell an unreachable target
+                        if (start_counts[10]) begin
+                            result      <= fine_below[9] ? 16'd0 : 16'(fine_below);
+                            fine_excess <= fine_below[9] ? value[8:0] - 9'd32 : 9'd0;
+                        end else begin
+                            result      <= fine_above > 10'd255 ? 16'd255 : 16'(fine_above);
+                            fine_excess <= fine_above > 10'd255 ? 9'(fine_above - 10'd255) : 9'd0;
+                        end
                         write_fine <= 1'b1;
                         step       <= IDLE;
                     end

@@ -13,8 +13,8 @@ module ctrl_pi (
     input  logic [7:0]         magnitude_kick,
     output logic [13:0]        value,
     output logic [31:0]        integral,
-    output logic               at_bottom,
-    output logic               at_top
+    output logic               near_bottom,
+    output logic               near_top
 );
 
     localparam int WIDTH = 46;
@@ -72,8 +72,9 @@ module ctrl_pi (
     end
 
     assign value     = value_full[31:18];
-    assign at_bottom = integral == 32'd0;
-    assign at_top    = integral == 32'(INTEGRAL_MAX);
+    // integrator within one LSB of either end
+    assign near_bottom = integral[31:24] == 8'd0;
+    assign near_top    = integral[31:25] == 7'h7f;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)

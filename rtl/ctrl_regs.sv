@@ -26,6 +26,7 @@ module ctrl_regs #(
     input  logic        lock,
     input  logic        lock_lost,
     input  logic        cal_fail,
+    input  logic        out_of_range,
     input  logic [3:0]  state,
     input  logic [6:0]  coarse,
     input  logic [7:0]  fine,
@@ -154,7 +155,7 @@ module ctrl_regs #(
             ADDR_GAIN_P:  prdata = gain_p;
             ADDR_PRESET:  prdata = {1'b0, preset_coarse, preset_fine};
             ADDR_TRIM:    prdata = {13'd0, trim};
-            ADDR_STATUS:  prdata = {8'd0, state, error_flag, cal_fail, lock_lost_flag, lock};
+            ADDR_STATUS:  prdata = {7'd0, out_of_range, state, error_flag, cal_fail, lock_lost_flag, lock};
             ADDR_CODE:    prdata = {1'b0, coarse, fine};
             ADDR_NORM_S:  prdata = norm_s;
             ADDR_NORM_KF: prdata = norm_kf;

@@ -20,16 +20,19 @@ module ctrl_seq #(
 
     input  logic [6:0]  laps,
     input  logic        done,
+    input  logic        negative,
     input  logic [10:0] fcnt,
 
     input  logic        norm_ready,
     input  logic        norm_write_s,
     input  logic        norm_write_fine,
+    input  logic [8:0]  norm_fine_excess,
+    input  logic        norm_write_r,
     input  logic [15:0] norm_result,
 
     input  logic [31:0] integral,
-    input  logic        at_bottom,
-    input  logic        at_top,
+    input  logic        near_bottom,
+    input  logic        near_top,
     input  logic [7:0]  sdm_code,
 
     output logic [3:0]  state,
@@ -44,6 +47,7 @@ module ctrl_seq #(
     output logic        lock,
     output logic        lock_lost,
     output logic        cal_fail,
+    output logic        out_of_range,
 
     output logic        run,
     output logic        load,
@@ -76,6 +80,7 @@ module ctrl_seq #(
     localparam logic [3:0] FINE  = 4'd5;
     localparam logic [3:0] HOLD  = 4'd6;
     localparam logic [3:0] FAIL  = 4'd7;
+    localparam logic [3:0] RANGE = 4'd8;
 
     localparam logic [1:0] ARM   = 2'd0;
     localparam logic [1:0] COUNT = 2'd1;
@@ -101,6 +106,8 @@ module ctrl_seq #(
     localparam logic [6:0]  LOSS_LAPS     = 7'd16;
     localparam logic [8:0]  FINE_TIMEOUT  = 9'd511;
     localparam logic [7:0]  SETTLE_CYCLES = 8'd255;
+    localparam logic [9:0]  EXCESS_LSB    = 10'd16;
+    localparam logic [2:0]  RANGE_TIMEOUTS = 3'd4;
 
     logic [3:0]  next_state;
     logic [1:0]  phase;
@@ -133,6 +140,10 @@ module ctrl_seq #(
     logic [6:0]  band_below;
     logic [6:0]  band_above;
     logic [7:0]  fine_start;
+    logic [8:0]  start_excess;
+    logic [8:0]  band_r;
+    logic [9:0]  reach_below;
+    logic        beyond_end;
 
     // fine lock and tracking
     logic [7:0]  acq_count;
@@ -141,7 +152,10 @@ module ctrl_seq #(
     logic [2:0]  loss_count;
     logic        near;
     logic        far;
+    logic        end_code;
     logic        rail;
+    logic        railed;
+    logic [1:0]  railed_timeouts;
     logic        loss;
     logic        timed_out;
     logic [7:0]  level;
@@ -161,17 +175,27 @@ module ctrl_seq #(
     assign band_below = (band_code == 7'd0) ? 7'd0 : band_code - 7'd1;
     assign band_above = (band_code == COARSE_TOP) ? COARSE_TOP : band_code + 7'd1;
 
-    assign n_changed = (state == BAND || state == GAIN || state == FINE || state == HOLD) && (n != n_used);
+    // the fine counts put the target well past the end of the last band. The search never measures band 0, so
+    // a target below it ends the search in band 1, whose crossing must then lie R past the end as well. R is
+    // taken from the job's result, because gain calibration can end in the cycle that writes it.
+    assign band_r      = norm_write_r ? norm_result[8:0] : norm_r[8:0];
+    assign reach_below = (band_code == 7'd1) ? {1'b0, band_r} + EXCESS_LSB : EXCESS_LSB;
+    assign beyond_end  = (band_code == COARSE_TOP && fine_start == 8'd255 && {1'b0, start_excess} > EXCESS_LSB)
+                      || (band_code <= 7'd1 && fine_start == 8'd0 && {1'b0, start_excess} > reach_below);
+
+    assign n_changed = (state == BAND || state == GAIN || state == FINE || state == HOLD || state == RANGE)
+                    && (n != n_used);
 
     assign start_done = cycles == (preset_start ? PRESET_CYCLES : START_CYCLES) - 8'd1;
 
     // detectors on the registered conversion
     assign near      = done && (laps <= LOCK_LAPS);
     assign far       = !done || (laps > LOSS_LAPS);
-    assign rail      = (coarse == 7'd0 && at_bottom) || (coarse == COARSE_TOP && at_top);
-    // a rail counts only while the tdc reads outside the lock window, because a target within the last
-    // fine code of the end band parks the integrator on the rail while the phase still holds
-    assign loss      = (state == FINE) && lock && ((far && loss_count == LOSS_CYCLES - 3'd1) || (rail && !near));
+    assign end_code  = (coarse == 7'd0 && near_bottom) || (coarse == COARSE_TOP && near_top);
+    // the integrator lags the code by the proportional term, so the rail is its last code with the error
+    // outside the lock window and pushing outwards, not its saturation, which a moving target reaches late
+    assign rail      = end_code && ((coarse == 7'd0) ? negative : !negative) && !near;
+    assign loss      = (state == FINE) && lock && ((far && loss_count == LOSS_CYCLES - 3'd1) || rail);
     assign lock_lost = loss;
     assign timed_out = (state == FINE) && !lock && (timeout == FINE_TIMEOUT);
 
@@ -204,14 +228,16 @@ module ctrl_seq #(
             BAND:  if (phase == READ && search_bit == 3'd0)
                        next_state = GAIN;
             GAIN:  if (phase == WAIT && norm_ready)
-                       next_state = FINE;
-            FINE:  if (loss || timed_out)
+                       next_state = beyond_end ? RANGE : FINE;
+            FINE:  if (loss)
                        next_state = BAND;
+                   else if (timed_out)
+                       next_state = (railed && railed_timeouts == 2'(RANGE_TIMEOUTS - 3'd1)) ? RANGE : BAND;
                    else if (hold)
                        next_state = HOLD;
             HOLD:  if (!hold)
                        next_state = FINE;
-            FAIL:  ;
+            FAIL, RANGE: ;
             default: next_state = IDLE;
         endcase
         if (n_changed)
@@ -256,12 +282,14 @@ module ctrl_seq #(
             fcnt_en  <= 1'b0;
             fcnt_clr <= 1'b1;
             cal_fail <= 1'b0;
+            out_of_range <= 1'b0;
         end else begin
             state    <= next_state;
             phase    <= next_phase;
             dco_en   <= next_state != IDLE;
             tdc_cal  <= next_state == CAL;
             cal_fail <= next_state == FAIL;
+            out_of_range <= next_state == RANGE;
 
             // the window opens on the cycle after the clear and the count is read one cycle after it closes
             tdc_clr  <= windowed && next_state == CAL && next_phase == ARM;
@@ -273,7 +301,7 @@ module ctrl_seq #(
             else if ((state == START && !start_done) || phase == COUNT)
                 cycles <= cycles + 8'd1;
 
-            if (state == BAND || state == GAIN || state == FINE || state == HOLD) begin
+            if (state == BAND || state == GAIN || state == FINE || state == HOLD || state == RANGE) begin
                 if (next_state == BAND && begin_state)
                     n_used <= n;
             end else
@@ -370,13 +398,16 @@ module ctrl_seq #(
             band_span     <= 1'b0;
             start_counts  <= '0;
             fine_start    <= FINE_MID;
+            start_excess  <= '0;
             request_kf    <= 1'b0;
             request_r     <= 1'b0;
         end else begin
             request_kf <= 1'b0;
             request_r  <= 1'b0;
-            if (norm_write_fine)
-                fine_start <= norm_result[7:0];
+            if (norm_write_fine) begin
+                fine_start   <= norm_result[7:0];
+                start_excess <= norm_fine_excess;
+            end
             if (next_state == BAND && begin_state) begin
                 search_bit    <= 3'd6;
                 trial_code    <= 7'b1000000;
@@ -485,12 +516,19 @@ module ctrl_seq #(
                         fine   <= preset_fine;
                     end
                 end
+                RANGE: begin
+                    coarse <= (fine_start == 8'd0) ? 7'd0 : COARSE_TOP;
+                    fine   <= (fine_start == 8'd0) ? 8'd0 : 8'd255;
+                end
                 default: ;
             endcase
         end
     end
 
-    // acquisition gear, lock, loss of lock and the fine-lock timeout
+    // acquisition gear, lock, loss of lock and the fine-lock timeout. Four timeouts in a row, each with the
+    // integrator in the last code of an end band since the last move, are taken to mean that N times the
+    // reference lies beyond the dco. One is not enough, because the rail also slows the pull-in of a target
+    // just inside the end.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             acq_count  <= '0;
@@ -498,14 +536,27 @@ module ctrl_seq #(
             lock_count <= '0;
             loss_count <= '0;
             lock       <= 1'b0;
+            railed     <= 1'b0;
+            railed_timeouts <= '0;
         end else begin
+            if ((next_state == START && begin_state) || n_changed || lock || (timed_out && !railed))
+                railed_timeouts <= '0;
+            else if (timed_out)
+                railed_timeouts <= railed_timeouts + 2'd1;
+
             if (next_state == FINE && begin_state) begin
                 acq_count  <= acq_length;
                 timeout    <= '0;
                 lock_count <= '0;
                 loss_count <= '0;
                 lock       <= 1'b0;
+                railed     <= 1'b0;
             end else if (state == FINE && next_state == FINE) begin
+                if (moved)
+                    railed <= 1'b0;
+                else if (end_code)
+                    railed <= 1'b1;
+
                 // moves of the pull-in leave the gear for the first move in lock, which carries the error of
                 // the counted R
                 if (moved && !moved_in_lock)

@@ -69,10 +69,10 @@ def reset_image(tmp_path_factory):
 
 def test_reset_bench_every_state(reset_image):
     figures = reset.parse(reset.simulate(reset_image))
-    assert figures["cases"] == 17
+    assert figures["cases"] == 19
     assert figures["unknown_outputs"] == 0
     assert figures["known_after_cycles"] == 1
-    assert {f"unknown_state{state}_skew{skew}" for state in range(8) for skew in range(2)} < set(figures)
+    assert {f"unknown_state{state}_skew{skew}" for state in range(9) for skew in range(2)} < set(figures)
 
 
 def test_reset_bench_sees_an_unknown(reset_image):

@@ -13,11 +13,11 @@ coarse_codes = 128
 slope_per_kelvin = -2274e-6
 start_delay_s = 12e-12
 retime_delay_s = 8.8e-12
-step_s = 3.32e-12
-slow_period_s = 71.05e-12
-trim_step_s = 0.24e-12
+step_s = 2.43e-12
+slow_period_s = 65.40e-12
+trim_step_s = 0.28e-12
 conversion_overhead_s = 70e-12
-rearm_delay_s = 140e-12
+rearm_delay_s = 129e-12
 
 [source]
 temperature_c = "corner definition"
@@ -29,8 +29,8 @@ coarse_codes = "dco bench at ff_cold, 7-bit DCO, schematic, stand-in 5 fF on ck,
 slope_per_kelvin = "dco bench at ff_cold, 7-bit DCO, schematic, stand-in 5 fF on ck, temperature slope at the code nearest 6 GHz"
 start_delay_s = "estimate, no run"
 retime_delay_s = "retime block bench at tt, first cut, scaled by the DCO's ff_cold to tt speed ratio of 1.74"
-step_s = "tdc bench step() at tt, trim 4, 1.5 ps maximum step, first-cut TDC, schematic (5.52 ps, 118.3 ps), scaled by the DCO's band-90 frequency ratio of 1.665 against tt (dco bench)"
-slow_period_s = "tdc bench step() at tt, trim 4, 1.5 ps maximum step, first-cut TDC, schematic (5.52 ps, 118.3 ps), scaled by the DCO's band-90 frequency ratio of 1.665 against tt (dco bench)"
-trim_step_s = "estimate, no run"
+step_s = "tdc bench step() at ff_cold, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (2.43 ps, 65.4 ps)"
+slow_period_s = "tdc bench step() at ff_cold, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (2.43 ps, 65.4 ps)"
+trim_step_s = "estimate, no run (0.42 ps a code at tt times the ring step ratio of 0.66 against tt)"
 conversion_overhead_s = "estimate, no run"
-rearm_delay_s = "first-cut TDC netlist at tt, scaled by 1/1.74"
+rearm_delay_s = "third-TDC netlist, design run at ff_cold, re-arm ends 129 ps after the capture edge"

@@ -13,11 +13,11 @@ coarse_codes = 128
 slope_per_kelvin = -565e-6
 start_delay_s = 35e-12
 retime_delay_s = 26e-12
-step_s = 9.22e-12
-slow_period_s = 197.50e-12
-trim_step_s = 0.67e-12
+step_s = 5.69e-12
+slow_period_s = 137.10e-12
+trim_step_s = 0.65e-12
 conversion_overhead_s = 200e-12
-rearm_delay_s = 400e-12
+rearm_delay_s = 398e-12
 
 [source]
 temperature_c = "corner definition"
@@ -29,8 +29,8 @@ coarse_codes = "dco bench at ss_hot, 7-bit DCO, schematic, stand-in 5 fF on ck, 
 slope_per_kelvin = "dco bench at ss_hot, 7-bit DCO, schematic, stand-in 5 fF on ck, temperature slope at the code nearest 6 GHz"
 start_delay_s = "estimate, no run"
 retime_delay_s = "retime block bench at tt, first cut, scaled by the DCO's ss_hot to tt speed ratio of 0.59"
-step_s = "tdc bench step() at tt, trim 4, 1.5 ps maximum step, first-cut TDC, schematic (5.52 ps, 118.3 ps), scaled by the DCO's band-90 frequency ratio of 0.599 against tt (dco bench)"
-slow_period_s = "tdc bench step() at tt, trim 4, 1.5 ps maximum step, first-cut TDC, schematic (5.52 ps, 118.3 ps), scaled by the DCO's band-90 frequency ratio of 0.599 against tt (dco bench)"
-trim_step_s = "estimate, no run"
+step_s = "tdc bench step() at ss_hot, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (5.69 ps, 137.1 ps)"
+slow_period_s = "tdc bench step() at ss_hot, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (5.69 ps, 137.1 ps)"
+trim_step_s = "estimate, no run (0.42 ps a code at tt times the ring step ratio of 1.54 against tt)"
 conversion_overhead_s = "estimate, no run"
-rearm_delay_s = "first-cut TDC netlist at tt, scaled by 0.59"
+rearm_delay_s = "third-TDC netlist, design run at ss_hot, re-arm ends 398 ps after the capture edge"

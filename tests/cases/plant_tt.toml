@@ -13,11 +13,11 @@ coarse_codes = 128
 slope_per_kelvin = -1478e-6
 start_delay_s = 20e-12
 retime_delay_s = 15.3e-12
-step_s = 5.52e-12
-slow_period_s = 118.30e-12
-trim_step_s = 0.4e-12
+step_s = 3.70e-12
+slow_period_s = 93.10e-12
+trim_step_s = 0.42e-12
 conversion_overhead_s = 120e-12
-rearm_delay_s = 240e-12
+rearm_delay_s = 231e-12
 
 [source]
 temperature_c = "corner definition"
@@ -29,8 +29,8 @@ coarse_codes = "dco bench at tt, 7-bit DCO, schematic, stand-in 5 fF on ck, 7-bi
 slope_per_kelvin = "dco bench at tt, 7-bit DCO, schematic, stand-in 5 fF on ck, temperature slope at the code nearest 6 GHz"
 start_delay_s = "estimate, no run"
 retime_delay_s = "retime block bench at tt, first cut, schematic (q1 after ck)"
-step_s = "tdc bench step() at tt, trim 4, 1.5 ps maximum step, first-cut TDC, schematic (5.52 ps, 118.3 ps)"
-slow_period_s = "tdc bench step() at tt, trim 4, 1.5 ps maximum step, first-cut TDC, schematic (5.52 ps, 118.3 ps)"
-trim_step_s = "estimate, no run"
+step_s = "tdc bench step() at tt, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (3.70 ps, 93.1 ps)"
+slow_period_s = "tdc bench step() at tt, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (3.70 ps, 93.1 ps)"
+trim_step_s = "trim varactors of the third TDC, runs at tt with a 1 ps maximum step, schematic (about 0.42 ps a code)"
 conversion_overhead_s = "estimate, no run"
-rearm_delay_s = "first-cut TDC netlist, re-arm pulse ends about 240 ps after the capture edge"
+rearm_delay_s = "third-TDC netlist, design run at tt, re-arm ends 231 ps after the capture edge"

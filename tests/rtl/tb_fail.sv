@@ -2,7 +2,7 @@
 
 module tb_fail;
 
-    localparam int CASES = 6;
+    localparam int CASES = 8;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -14,9 +14,12 @@ module tb_fail;
 
     `include "check.svh"
 
-    // done low from reset, steps collapsed to 1.1 and 0.3 ps, S above and below range, and a good 3.0 ps step
+    // done low from reset, steps collapsed to 1.1 and 0.3 ps, S above and below range, a good 3.0 ps step, and
+    // dcos that stop short of 6 GHz at the top and start above it at the bottom
     for (genvar i = 0; i < CASES; i++) begin : loop
         localparam real STEP = i == 1 ? 1.1 : i == 2 ? 0.3 : i == 3 ? 1.5 : i == 4 ? 10.0 : i == 5 ? 3.0 : 3.8;
+        localparam real F_LOW = i == 7 ? 6.3e9 : 2.47e9;
+        localparam real SPAN = i == 6 ? 2.3 : i == 7 ? 2.0 : 5.38;
 
         logic [15:0] prdata;
         logic [6:0]  tdc_laps, coarse;
@@ -38,7 +41,7 @@ module tb_fail;
             .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr), .lock(lock), .cal_fail(cal_fail)
         );
 
-        plant #(.STEP_PS(STEP), .DONE_LOW(i == 0)) dco (
+        plant #(.STEP_PS(STEP), .F_LOW_HZ(F_LOW), .RANGE(SPAN), .DONE_LOW(i == 0)) dco (
             .clk(clk), .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
             .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim), .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr),
             .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(fcnt)
@@ -92,6 +95,14 @@ module tb_fail;
               $sformatf("trim %0d, expected %0d", loop[3].dut.trim, trim_for(1.5)));
         check("trim_bisection_10", loop[4].dut.trim == 3'(trim_for(10.0)),
               $sformatf("trim %0d, expected %0d", loop[4].dut.trim, trim_for(10.0)));
+        check("above_dco_range", loop[6].prdata[8] && loop[6].prdata[7:4] == 4'd8 && !loop[6].locked
+              && !loop[6].cal_fail && loop[6].coarse == 7'd127 && loop[6].fine == 8'd255,
+              $sformatf("STATUS %h locked %b coarse %0d fine %0d", loop[6].prdata, loop[6].locked, loop[6].coarse,
+                        loop[6].fine));
+        check("below_dco_range", loop[7].prdata[8] && loop[7].prdata[7:4] == 4'd8 && !loop[7].locked
+              && !loop[7].cal_fail && loop[7].coarse == 7'd0 && loop[7].fine == 8'd0,
+              $sformatf("STATUS %h locked %b coarse %0d fine %0d", loop[7].prdata, loop[7].locked, loop[7].coarse,
+                        loop[7].fine));
 
         if (failures == 0)
             $display("PASS tb_fail");

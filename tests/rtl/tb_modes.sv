@@ -288,6 +288,30 @@ module tb_modes;
         check("dither_at_255_keeps_lock", lock && state == FINE && !prdata[1] && cycles > 0,
               $sformatf("lock %b state %0d STATUS %h, code 255 in %0d cycles", lock, state, prdata, cycles));
 
+        // in the last code an error pushing inwards keeps lock, and one pushing outwards is loss of lock
+        restart_preset(7'd127, 8'd255);
+        wait_lock("lock_in_top_code");
+        alternate = 1'b0;
+        tdc_sign = 1'b1;
+        cycles = 0;
+        while (!dut.pi.near_top && cycles < 3000) begin
+            @(negedge clk);
+            cycles++;
+        end
+        steady_sign(1'b0);
+        repeat (4) @(negedge clk);
+        check("top_code_inward_keeps_lock", lock && state == FINE && !prdata[1] && dut.pi.near_top,
+              $sformatf("lock %b state %0d STATUS %h integrator %h", lock, state, prdata, dut.pi.integral));
+        tdc_sign = 1'b1;
+        cycles = 0;
+        while (state == FINE && cycles < 4) begin
+            @(negedge clk);
+            cycles++;
+        end
+        check("top_code_outward_loss", state == BAND && prdata[1] && cycles <= 3,
+              $sformatf("state %0d STATUS %h after %0d cycles", state, prdata, cycles));
+        write(ADDR_STATUS, 16'h0002);
+
         if (failures == 0)
             $display("PASS tb_modes");
         else

@@ -2,8 +2,8 @@
 
 module tb_reset;
 
-    // reset is asserted in each sequencer state (0 to 7) at two points of the clock cycle, and once at power-up
-    localparam int STATES = 8;
+    // reset is asserted in each sequencer state (0 to 8) at two points of the clock cycle, and once at power-up
+    localparam int STATES = 9;
     localparam int CASES = 2 * STATES + 1;
     localparam int KNOWN_AFTER = 1;
     localparam int RESET_CYCLES = 3;
@@ -49,8 +49,8 @@ module tb_reset;
             .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr), .lock(lock), .cal_fail(cal_fail)
         );
 
-        // the failed state needs a tdc that never finishes
-        plant #(.DONE_LOW(TARGET == 7)) dco (
+        // the failed state needs a tdc that never finishes, and the range state a dco that stops short of 6 GHz
+        plant #(.DONE_LOW(TARGET == 7), .RANGE(TARGET == 8 ? 2.3 : 5.38)) dco (
             .clk(clk), .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
             .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim), .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr),
             .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(fcnt)
