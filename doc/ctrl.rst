@@ -93,6 +93,7 @@ address name    bits       access meaning
                 [2]        r      cal_fail
                 [3]        r/w1c  ERR, sticky
                 [7:4]      r      sequencer state
+                [8]        r      range, N times the reference lies beyond the DCO (state RANGE)
 0x6     CODE    [7:0]      r      present fine code
                 [14:8]     r      present coarse code
 0x7     NORM_S  [15:0]     rw     S, laps in one reference period, written by calibration
@@ -120,6 +121,8 @@ code  state   behaviour
 5     FINE    PI filter, drift tracking and lock detectors, from fine lock through lock
 6     HOLD    both codes and the integrator frozen, detectors off
 7     FAIL    calibration failed, ``cal_fail`` high, DCO at the start code
+8     RANGE   N times the reference lies beyond the DCO, STATUS range high, ``lock`` low, DCO parked at
+              the end band and end fine code that it could not pass
 ===== ======= ==========================================================================================
 
 A cold start (preset 0) runs START, CAL, BAND, GAIN and FINE. A preset start (preset 1) goes from START to
@@ -196,7 +199,10 @@ count of the upper band less the lower,
 
 where s is the number of bands between the two counts (2, or 1 at either end), and R is saturated at 511. The
 fine code that fine lock starts from lies on the line through the two fine counts at the count 128 N, limited
-to 0 to 255. FINE is entered once the gains of the new K_f are ready.
+to 0 to 255. FINE is entered once the gains of the new K_f are ready, unless that line crosses 128 N more than
+16 LSBs past fine 255 of band 127 or past fine 0 of band 0, in which case the sequencer goes to RANGE. The
+search never measures band 0, so a target below it ends the search in band 1, where the crossing must lie R + 16
+LSBs below fine 0.
 
 Fine lock, tracking and lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -217,10 +223,18 @@ R correction, and 256 cycles later, unless another move came first, R is replace
 jump (the integer part after the move less the integer part before it, with the sign of the move).
 
 Loss of lock is armed only while ``lock`` is high. It is 4 consecutive cycles of an unfinished conversion or
-more than 16 laps, or the integrator at 0 with coarse code 0, or at 255 with coarse code 127, while the TDC reads
-outside the lock window (more than 2 laps or an unfinished conversion). A target within the last fine code of an
-end band parks the integrator on its rail while the phase holds, so the rail alone is not loss of lock. Loss of
-lock sets the sticky STATUS bit and goes to BAND with S kept.
+more than 16 laps, or the rail. The rail is the integrator below 1 with coarse code 0 and a negative error, or at
+254 or above with coarse code 127 and a positive error, while the TDC reads outside the lock window (more than 2
+laps or an unfinished conversion). A target within the last fine code of an end band keeps the integrator there
+while the phase holds, so the integrator's position alone is not loss of lock. The rail takes the last code rather
+than the integrator's limit because the integrator trails the code by the proportional term, so a target that
+moves past the end would otherwise run the phase past 16 laps first. Loss of lock sets the sticky STATUS bit and
+goes to BAND with S kept.
+
+A fine-lock timeout after the integrator has been in the last code of an end band, with no coarse move since,
+counts towards RANGE. The fourth such timeout in a row goes to RANGE instead of BAND, and lock, a timeout without
+the rail, START and a new N clear the count. One timeout is not taken as proof, because the rail also slows the
+pull-in of a target just inside the end. RANGE is left on a new N (to BAND), relock or enable.
 
 Mode changes
 ~~~~~~~~~~~~
@@ -232,7 +246,7 @@ hold set in FINE                HOLD, codes and integrator frozen, lock cleared 
                                 effect when FINE is reached)
 hold cleared in HOLD            FINE from the held codes in the acquisition gear, with a new 512-cycle timeout
 DIVN written in BAND, GAIN,     BAND with the new N, and the gains are recomputed with K = S/N
-FINE or HOLD
+FINE, HOLD or RANGE
 DIVN written with N outside     refused, N kept, ERR set, no change of state
 20 to 30
 relock written                  START, then a full cold start (or a preset start when preset is set)
@@ -354,15 +368,18 @@ tb_modes            exact gear values (8 ki and 4 kp, then ki and kp, and ki and
                     in the gear, which counts finished conversions only), done = 0 as 253 half-laps of either sign,
                     3 and 4 unfinished conversions, 16 laps kept in lock, a new N while locked, a refused N,
                     relock and enable from FINE, the 512-cycle timeout, the rail at both ends with no coarse code
-                    left, a move instead of loss of lock with one left, dithered code 255 kept in lock, the gear
-                    reloaded by the first move in lock after a move of the pull-in
+                    left, a move instead of loss of lock with one left, dithered code 255 kept in lock, in the top
+                    code an error of 5 laps pushing inwards kept in lock and one pushing outwards lost within 3
+                    cycles, the gear reloaded by the first move in lock after a move of the pull-in
 tb_cold (plant)     cold start to lock within 1500 cycles at N = 20 to 30 on the typical plant and at three N on
                     plants scaled to the slow and fast corners (0.58 and 1.75 of typical speed), with S, K_f, R
                     and the final frequency, and at N = 20 with the DCO 1.665 times as fast as typical over rings
                     1.31 and 1.08 times as fast (trim step 10.8%), each with 60 ps converted before the capture
                     edge at the chosen trim
 tb_fail (plant)     ``cal_fail`` for done = 0 from reset (within 30 cycles), steps of 1.1 and 0.3 ps, S above
-                    2000 and below 571, the trim bisection against the plant's own laps
+                    2000 and below 571, the trim bisection against the plant's own laps, RANGE parked at band
+                    127 and fine 255 for a DCO that stops at 5.7 GHz and at band 0 and fine 0 for one that
+                    starts at 6.3 GHz (N = 24)
 tb_track (plant)    two coarse moves down through a 144 MHz drift with R started 10 LSBs short, R corrected,
                     lock kept, peak phase error below 30 ps, 10 µs of hold and lock again after release
 tb_retune (plant)   N from 30 to 20 while locked: band search at once, S kept, lock again at 5 GHz, gains for
@@ -374,9 +391,9 @@ Reset test
 ----------
 
 ``python3 -m benches.reset`` compiles ``tests/rtl/tb_reset.sv`` with the plant and runs it in Icarus. It
-asserts ``rst_n`` at power-up and in each of the 8 sequencer states, each at 0.1 ns and 2.7 ns after a rising
+asserts ``rst_n`` at power-up and in each of the 9 sequencer states, each at 0.1 ns and 2.7 ns after a rising
 edge, and checks every output on both clock edges from one rising edge after the assertion until 300 cycles
 after the release. An output is unknown when the reduction XOR of the outputs is x, because ``$isunknown`` on a
-concatenation is wrong in Icarus 13. It prints ``unknown_outputs``, ``cases`` (17), ``known_after_cycles`` (1)
+concatenation is wrong in Icarus 13. It prints ``unknown_outputs``, ``cases`` (19), ``known_after_cycles`` (1)
 and the unknown samples of each case, and exits with 1 when it cannot compile, run or reach a state, or when
 its log has a line it does not know.

@@ -44,11 +44,14 @@ TDC       457     Vernier TDC with static start latches and arbiter, first and s
 FCNT      125     11-bit ripple counter of DCO cycles with a glitch-free clock gate, counting down from zero
 OUTBUF    8       four-stage buffer driving a 16-fin inverter and 20 fF of wire
 CTRL      logic   registers, sequencer (start, calibration, band search, gain calibration, fine lock, hold,
-                  failure), shared sequential multiplier and divider, PI filter, sigma-delta modulator, lock
-                  and loss-of-lock detectors; 10,222 generic cells and 942 flip-flops after Yosys synthesis
+                  failure, out of range), shared sequential multiplier and divider, PI filter, sigma-delta
+                  modulator, lock and loss-of-lock detectors; 10,395 generic cells and 964 flip-flops after
+                  Yosys synthesis
 ========= ======= ===================================================================================
 
-The sequencer, its registers and its timing are described in ``ctrl.rst``.
+The sequencer, its registers and its timing are described in ``ctrl.rst``. STATUS (0x5) bit 8, range, is high
+when N times the reference lies beyond the DCO's range. Lock is then never asserted, and the DCO stays at the end
+band and end fine code that it could not pass until N is written again, relock is set or enable is cleared.
 
 DCO
 ---

@@ -215,7 +215,8 @@ Findings on the first transistor cut
      - serious
      - The detector looks at the integrator, and only with no coarse code left.
      - logic unit test ``tb_modes``; logic bench, lock held at both ends of the fine range at every plant
-       corner, which found a false loss of lock at the bottom end and now passes
+       corner, which found a false loss of lock at the bottom end and now passes, and a target moved past
+       either end flagged inside the far-error window at every plant corner (``beyond_*`` cases)
    * - R19
      - A write of N while locked went straight to the divider, and the loop never relocked.
      - serious

@@ -495,6 +495,36 @@ the 10 LSB error of R, was taken at the tracking gains. Moves of the pull-in now
 move made in lock, and 11 start phases gave 24.6 to 26.5 ps. tb_modes checks the gear on the first move in lock
 after a move of the pull-in.
 
+Rail flagged late with a finer step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the third TDC's figures in the plant files (3.70 ps at tt), the logic bench's beyond_top_flagged case failed
+in a design run. The target moving past fine 255 of band 127 was flagged at 64.4 ps (17.4 laps) through the
+far-error path, past the window of 16 laps (59.2 ps). While the target moves, the integrator trails
+the code by the proportional term, about 1.3 LSB at the 45 ps tracking error of the case, so the code sat at 255
+for about 45 cycles before the integrator saturated. With the first-cut step the window was 88 ps and the
+saturation came first, at 73.4 ps. The rail is now the integrator within its last LSB of an end band, with a TDC
+reading outside the lock window and pushing outwards, and the case is flagged at 49.0 ps. A target inside the
+last code holds the phase within the lock window, so fine_top_end and fine_bottom_end still hold at every corner,
+and tb_modes checks that an error pushing inwards keeps lock there. At ff_cold the case's own move gives a
+tracking error of about 45 ps, past the 16 laps of a 2.43 ps step while the target is still inside the range, so
+the bench moves the target at half the rate at ss_hot and ff_cold (flagged at 28.6 and 25.7 ps against windows of
+91 and 39 ps).
+
+No outcome for an N beyond the DCO
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With N = 30 on the logic bench's tt plant cut to a 7.3 GHz top, a co-simulated cold start (design run, 8000
+cycles) went from band search to fine lock at fine 255 of band 127, timed out after 512 cycles and went back to band
+search every 1188 cycles, with no flag and no lock. The logic bench's cases n30_above_dco_range_flagged (top at
+7.4 GHz) and n20_below_dco_range_flagged (bottom at 5.1 GHz) failed on that logic with no RANGE within 5000
+cycles. The sequencer now has a RANGE state, shown by STATUS bit 8. It is entered from the gain counts when the
+fine start code's crossing lies more than 16 LSB past the end of the last band (R more for the bottom, because the
+search never measures band 0 and ends in band 1), and from fine lock after four timeouts in a row that each saw the
+integrator in the last code of an end band. RANGE parks the DCO at the end it could not pass, holds lock low and is
+left on a new N, relock or enable. Both cases now reach RANGE 3.4 to 3.5 µs after enable and lock once N = 24 is
+written.
+
 Model and logic bench
 ---------------------
 

@@ -15,7 +15,7 @@ start_delay_s = 12e-12
 retime_delay_s = 8.8e-12
 step_s = 2.43e-12
 slow_period_s = 65.40e-12
-trim_step_s = 0.28e-12
+trim_step_s = 0.38e-12
 conversion_overhead_s = 70e-12
 rearm_delay_s = 129e-12
 
@@ -31,6 +31,6 @@ start_delay_s = "estimate, no run"
 retime_delay_s = "retime block bench at tt, first cut, scaled by the DCO's ff_cold to tt speed ratio of 1.74"
 step_s = "tdc bench step() at ff_cold, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (2.43 ps, 65.4 ps)"
 slow_period_s = "tdc bench step() at ff_cold, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (2.43 ps, 65.4 ps)"
-trim_step_s = "estimate, no run (0.42 ps a code at tt times the ring step ratio of 0.66 against tt)"
+trim_step_s = "tdc bench step() at ff_cold at trims 4 and 5, 1 ps maximum step, third TDC, schematic, design runs of 445bb75 (2.44 and 2.82 ps)"
 conversion_overhead_s = "estimate, no run"
 rearm_delay_s = "third-TDC netlist, design run at ff_cold, re-arm ends 129 ps after the capture edge"

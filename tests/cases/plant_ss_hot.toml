@@ -15,7 +15,7 @@ start_delay_s = 35e-12
 retime_delay_s = 26e-12
 step_s = 5.69e-12
 slow_period_s = 137.10e-12
-trim_step_s = 0.65e-12
+trim_step_s = 0.50e-12
 conversion_overhead_s = 200e-12
 rearm_delay_s = 398e-12
 
@@ -31,6 +31,6 @@ start_delay_s = "estimate, no run"
 retime_delay_s = "retime block bench at tt, first cut, scaled by the DCO's ss_hot to tt speed ratio of 0.59"
 step_s = "tdc bench step() at ss_hot, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (5.69 ps, 137.1 ps)"
 slow_period_s = "tdc bench step() at ss_hot, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (5.69 ps, 137.1 ps)"
-trim_step_s = "estimate, no run (0.42 ps a code at tt times the ring step ratio of 1.54 against tt)"
+trim_step_s = "tdc bench step() at ss_hot at trims 4 and 5, 1 ps maximum step, third TDC, schematic, design runs of 445bb75 (5.69 and 6.19 ps)"
 conversion_overhead_s = "estimate, no run"
 rearm_delay_s = "third-TDC netlist, design run at ss_hot, re-arm ends 398 ps after the capture edge"

@@ -31,6 +31,6 @@ start_delay_s = "estimate, no run"
 retime_delay_s = "retime block bench at tt, first cut, schematic (q1 after ck)"
 step_s = "tdc bench step() at tt, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (3.70 ps, 93.1 ps)"
 slow_period_s = "tdc bench step() at tt, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (3.70 ps, 93.1 ps)"
-trim_step_s = "trim varactors of the third TDC, runs at tt with a 1 ps maximum step, schematic (about 0.42 ps a code)"
+trim_step_s = "tdc bench step() at tt at trims 4 and 5, 1 ps maximum step, third TDC, schematic, design runs of 445bb75 (3.70 and 4.12 ps)"
 conversion_overhead_s = "estimate, no run"
 rearm_delay_s = "third-TDC netlist, design run at tt, re-arm ends 231 ps after the capture edge"

@@ -81,14 +81,15 @@ which the tdc and model benches show and which the 41-cycle settling there follo
 | TDC T1 over the step, calibration of one start-code period | 25.3, 46 laps (45.5 expected) | 24.0, 50 laps (49.0) | 25.1, 42 laps (41.2 from the ring step) | tdc bench, design runs, schematic |
 | TDC collapsed step (0.13 fF on fast3), laps needed for 200 ps, result | 0.62 ps, 323, overflow | 0.24 ps, 843, overflow | 0.79 ps, 254, overflow | tdc bench, design runs, schematic |
 | TDC step over 20 mismatch seeds, least | 1.86 ps | 2.74 ps | 1.32 ps | tdc_seeds bench, sign-off run, schematic |
-| control logic after Yosys synthesis | 10,222 generic cells, 942 flip-flops | | | `yosys synth -top ctrl`, design run |
+| control logic after Yosys synthesis | 10,395 generic cells, 964 flip-flops | | | `yosys synth -top ctrl`, design run |
 
 The logic bench closes CTRL (Verilator through cocotb) around the model's cycle-level plant, whose figures are
-typed into `tests/cases/` with the run that made each. Its 40 cases cover cold start at N = 20, 24 and 30 at every
+typed into `tests/cases/` with the run that made each. Its 46 cases cover cold start at N = 20, 24 and 30 at every
 plant corner (3.8 to 4.4 µs to lock in a design run with the present gains), collapsed Vernier steps of 1.1 and
 0.3 ps and done = 0 from reset (cal_fail, never lock), refused writes of N, N from 30 to 20 while locked, 10 µs of
 hold released at phases from −1.95 to +1.95 ns, relock, loss of lock and recovery, the −40 to 125 °C ramp with
-worst-case count errors, a calibration arm swept over 80 phases of q1, and lock at both ends of the fine range.
+worst-case count errors, a calibration arm swept over 80 phases of q1, lock at both ends of the fine range, a
+target moved past either end at every plant corner, and an N above or below the DCO's range (RANGE, never lock).
 
 ### Run time
 
