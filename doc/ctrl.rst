@@ -212,7 +212,7 @@ always filtered at the tracking gains and does not count down the gear, because 
 the gear's gain crosses the whole ±70 ps conversion range within the two cycles of latency (see the loop filter).
 
 Lock is declared after 32 consecutive cycles with a finished conversion of 2 laps or less. Fine lock that has
-not declared lock within 512 cycles goes to BAND.
+not declared lock within 512 cycles goes to BAND, or to RANGE as described below.
 
 Drift tracking is active from the start of FINE and looks at the integrator, never at the dithered code. When
 the integrator is below 24 and the coarse code above 0, the coarse code steps down and R is added to the
@@ -232,9 +232,10 @@ moves past the end would otherwise run the phase past 16 laps first. Loss of loc
 goes to BAND with S kept.
 
 A fine-lock timeout after the integrator has been in the last code of an end band, with no coarse move since,
-counts towards RANGE. The fourth such timeout in a row goes to RANGE instead of BAND, and lock, a timeout without
-the rail, START and a new N clear the count. One timeout is not taken as proof, because the rail also slows the
-pull-in of a target just inside the end. RANGE is left on a new N (to BAND), relock or enable.
+counts towards RANGE. The fourth such timeout in a row goes to RANGE instead of BAND, and lock, any other
+timeout, START and a new N clear the count. One timeout is not taken as proof, because the rail also slows the
+pull-in of a target just inside the end. RANGE is left for BAND on a new N, for START on relock and for IDLE when
+enable is cleared.
 
 Mode changes
 ~~~~~~~~~~~~

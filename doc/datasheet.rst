@@ -51,7 +51,7 @@ CTRL      logic   registers, sequencer (start, calibration, band search, gain ca
 
 The sequencer, its registers and its timing are described in ``ctrl.rst``. STATUS (0x5) bit 8, range, is high
 when N times the reference lies beyond the DCO's range. Lock is then never asserted, and the DCO stays at the end
-band and end fine code that it could not pass until N is written again, relock is set or enable is cleared.
+band and end fine code that it could not pass until another N is written, relock is set or enable is cleared.
 
 DCO
 ---
