@@ -42,8 +42,10 @@ plots:
 	$(PYTHON) -m benches.dco --plot doc/plots/dco_tuning.png
 	SIGNOFF_CORNER=tt $(PYTHON) -m benches.tdc --plot doc/plots/tdc_transfer.png
 	SIGNOFF_CORNER=tt $(PYTHON) -m benches.model --plots doc/plots
-	SIGNOFF_CORNER=ss_hot $(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png
-	SIGNOFF_CORNER=ff_cold $(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png
+	for corner in tt ss_hot ff_cold; do \
+	  SIGNOFF_CORNER=$$corner $(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png \
+	    --replot build/signoff/adpll/spec/loop/$$corner/loop/transient_$$corner.npz || exit 1; \
+	done
 
 blocks:
 	$(PYTHON) -m benches.div

@@ -366,7 +366,7 @@ def main(argv=None):
     if method == "whole":
         blocks = transistor_figures(folder, vdd)
         figures["block_cpu_s"] = clock.lap()
-        # the whole deck takes the block runs' own step, so its preset codes and S match it
+        # every deck takes the block runs' own step, so its preset codes and S match it
         setup = Setup(n=N, coarse=blocks["coarse"], fine=blocks["fine"], dco_hz=blocks["dco_hz"],
                       error=INITIAL_ERROR, rows=rows_for("transistors"), max_step=block_step())
         parameters = logic_parameters(blocks["coarse"], blocks["fine"], round(REFERENCE_PERIOD / blocks["step_s"]),
@@ -387,7 +387,7 @@ def main(argv=None):
         figures["behavioural_scale"] = fit["scale"]
         setup = Setup(n=N, coarse=blocks["coarse"], fine=blocks["fine"], dco="behavioural",
                       frequency=frequency_expression(fit["polynomials"], fit["codes"]), dco_hz=blocks["dco_hz"],
-                      error=INITIAL_ERROR, rows=rows_for("behavioural"))
+                      error=INITIAL_ERROR, rows=rows_for("behavioural"), max_step=block_step())
         parameters = logic_parameters(blocks["coarse"], blocks["fine"], round(REFERENCE_PERIOD / blocks["step_s"]),
                                       blocks["kf_hz"])
         settling = closed_loop(folder / "settling", "settling", setup, parameters, args.cycles + LATENCY, vdd)
@@ -400,7 +400,7 @@ def main(argv=None):
         polynomial = fit["polynomials"][final_coarse]
         final_hz = float(np.polynomial.polynomial.polyval(final_fine / 256, polynomial))
         setup = Setup(n=N, coarse=final_coarse, fine=final_fine, dco_hz=final_hz, error=phase,
-                      rows=rows_for("transistors"))
+                      rows=rows_for("transistors"), max_step=block_step())
         parameters = logic_parameters(final_coarse, final_fine, round(REFERENCE_PERIOD / blocks["step_s"]),
                                       blocks["kf_hz"], acquisition=0)
         locked = closed_loop(folder / "locked", "locked", setup, parameters, LOCKED_CYCLES, vdd)
