@@ -174,6 +174,15 @@ Nmn_ens slow_en first_n vss vss nmos_rvt l=20n nfin=2         ; 2 fins
 Nmp_enf fast_en second_n vdd vdd pmos_rvt l=20n nfin=2        ; 2 fins
 Nmn_enf fast_en second_n vss vss nmos_rvt l=20n nfin=2        ; 2 fins
 
+* lap state clears, held while a ring is parked
+* the re-arm pulse ends before the rings park, and at ff_cold the parking rings clocked the codes and the counter
+* once more and left counting set for the next conversion, so each ring's state is held clear by its own enable
+Nmp_sc slow_clear slow_en vdd vdd pmos_rvt l=20n nfin=2       ; 2 fins, three flops
+Nmn_sc slow_clear slow_en vss vss nmos_rvt l=20n nfin=2       ; 2 fins, equal to the fast side
+Nmp_scd vdd slow_en vdd vdd pmos_rvt l=20n nfin=1             ; minimum, dummy for the second fast pull-up
+Nmp_fc fast_clear fast_en vdd vdd pmos_rvt l=20n nfin=2       ; 2 fins, ten flops
+Nmn_fc fast_clear fast_en vss vss nmos_rvt l=20n nfin=2       ; 2 fins
+
 * slow ring, seven stages, odd nodes rise first after the release
 Nmp_s0a slow0 slow_en vdd vdd pmos_rvt l=26n nfin=2           ; ring stage, length sets T1
 Nmp_s0b slow0 slow6 vdd vdd pmos_rvt l=26n nfin=2             ; ring stage
@@ -203,23 +212,24 @@ Nmv_t0 trim_n0 slow3 trim_n0 vss nmos_rvt l=20n nfin=1        ; 1 fin, one trim 
 Nmv_t1 trim_n1 slow3 trim_n1 vss nmos_rvt l=20n nfin=2        ; 2 fins, two steps
 Nmv_t2 trim_n2 slow4 trim_n2 vss nmos_rvt l=20n nfin=4        ; 4 fins, four steps
 
-* fast ring, the slow ring with 1.4 nm shorter devices
-Nmp_f0a fast0 fast_en vdd vdd pmos_rvt l=24.6n nfin=2           ; ring stage, shorter than the slow ring
-Nmp_f0b fast0 fast6 vdd vdd pmos_rvt l=24.6n nfin=2             ; ring stage
-Nmn_f0a fast0 fast6 stack_f0 vss nmos_rvt l=24.6n nfin=2        ; ring stage
+* fast ring, the slow ring with 1.65 nm shorter devices, because at ff_cold the step shrinks faster than T1
+* and T1/step must stay below 27 there
+Nmp_f0a fast0 fast_en vdd vdd pmos_rvt l=24.35n nfin=2           ; ring stage, shorter than the slow ring
+Nmp_f0b fast0 fast6 vdd vdd pmos_rvt l=24.35n nfin=2             ; ring stage
+Nmn_f0a fast0 fast6 stack_f0 vss nmos_rvt l=24.35n nfin=2        ; ring stage
 Nmn_f0b stack_f0 fast_en vss vss nmos_rvt l=25n nfin=2        ; ring stage
-Nmp_f1 fast1 fast0 vdd vdd pmos_rvt l=24.6n nfin=2              ; ring stage
-Nmn_f1 fast1 fast0 vss vss nmos_rvt l=24.6n nfin=2              ; ring stage
-Nmp_f2 fast2 fast1 vdd vdd pmos_rvt l=24.6n nfin=2              ; ring stage
-Nmn_f2 fast2 fast1 vss vss nmos_rvt l=24.6n nfin=2              ; ring stage
-Nmp_f3 fast3 fast2 vdd vdd pmos_rvt l=24.6n nfin=2              ; ring stage
-Nmn_f3 fast3 fast2 vss vss nmos_rvt l=24.6n nfin=2              ; ring stage
-Nmp_f4 fast4 fast3 vdd vdd pmos_rvt l=24.6n nfin=2              ; ring stage
-Nmn_f4 fast4 fast3 vss vss nmos_rvt l=24.6n nfin=2              ; ring stage
-Nmp_f5 fast5 fast4 vdd vdd pmos_rvt l=24.6n nfin=2              ; ring stage
-Nmn_f5 fast5 fast4 vss vss nmos_rvt l=24.6n nfin=2              ; ring stage
-Nmp_f6 fast6 fast5 vdd vdd pmos_rvt l=24.6n nfin=2              ; ring stage
-Nmn_f6 fast6 fast5 vss vss nmos_rvt l=24.6n nfin=2              ; ring stage
+Nmp_f1 fast1 fast0 vdd vdd pmos_rvt l=24.35n nfin=2              ; ring stage
+Nmn_f1 fast1 fast0 vss vss nmos_rvt l=24.35n nfin=2              ; ring stage
+Nmp_f2 fast2 fast1 vdd vdd pmos_rvt l=24.35n nfin=2              ; ring stage
+Nmn_f2 fast2 fast1 vss vss nmos_rvt l=24.35n nfin=2              ; ring stage
+Nmp_f3 fast3 fast2 vdd vdd pmos_rvt l=24.35n nfin=2              ; ring stage
+Nmn_f3 fast3 fast2 vss vss nmos_rvt l=24.35n nfin=2              ; ring stage
+Nmp_f4 fast4 fast3 vdd vdd pmos_rvt l=24.35n nfin=2              ; ring stage
+Nmn_f4 fast4 fast3 vss vss nmos_rvt l=24.35n nfin=2              ; ring stage
+Nmp_f5 fast5 fast4 vdd vdd pmos_rvt l=24.35n nfin=2              ; ring stage
+Nmn_f5 fast5 fast4 vss vss nmos_rvt l=24.35n nfin=2              ; ring stage
+Nmp_f6 fast6 fast5 vdd vdd pmos_rvt l=24.35n nfin=2              ; ring stage
+Nmn_f6 fast6 fast5 vss vss nmos_rvt l=24.35n nfin=2              ; ring stage
 
 * arbiter between the rings, before_n falls when fast1 rises ahead of slow1 and after_n when it rises behind
 * both ring nodes reach it through two small inverters, because its decision kicked back into the rings and
@@ -244,34 +254,43 @@ Nmn_pf2 stack_pf after_n vss vss nmos_rvt l=20n nfin=2         ; 2 fins
 Nmp_af after after_n vdd vdd pmos_rvt l=20n nfin=2             ; 2 fins, balances the decision nodes
 Nmn_af after after_n vss vss nmos_rvt l=20n nfin=1             ; minimum
 
-* slow edges passed, counted modulo 4 on slow5, which rises four stages after slow1
-* the code moves about 0.4 T1 after a slow edge, so it is steady through the decision that catches that edge
+* slow edges passed, counted modulo 4 on slow4, which rises three stages after slow1 falls
+* the code moves once slow_tap is low and settles before the next slow edge, so it is steady through every stop
+* window, and the flop glitch on the bit that stays cannot reach the stop latch
 * a four-state twisted-ring code needs no carry, so it settles within one flop delay
-Xslow_phase0 slow5 slow_phase_n1 slow_phase0 reset vdd vss tdc_phase
-Xslow_phase1 slow5 slow_phase0 slow_phase1 reset vdd vss tdc_phase
+Xslow_phase0 slow4 slow_phase_n1 slow_phase0 slow_clear vdd vss tdc_phase
+Xslow_phase1 slow4 slow_phase0 slow_phase1 slow_clear vdd vss tdc_phase
 Nmp_sp0 slow_phase_n0 slow_phase0 vdd vdd pmos_rvt l=20n nfin=1 ; minimum
 Nmn_sp0 slow_phase_n0 slow_phase0 vss vss nmos_rvt l=20n nfin=1 ; minimum
 Nmp_sp1 slow_phase_n1 slow_phase1 vdd vdd pmos_rvt l=20n nfin=1 ; minimum
 Nmn_sp1 slow_phase_n1 slow_phase1 vss vss nmos_rvt l=20n nfin=1 ; minimum
-Xslow_wrap slow_phase0 slow_wrap_n reset vdd vss tdc_slow_count
+Xslow_wrap slow_phase0 slow_wrap_n slow_clear vdd vss tdc_slow_count
 Nmp_sw slow_wrap slow_wrap_n vdd vdd pmos_rvt l=20n nfin=1      ; minimum
 Nmn_sw slow_wrap slow_wrap_n vss vss nmos_rvt l=20n nfin=1      ; minimum
 
-* fast laps, the same code on fast2, which rises just after each fast1 decision ends
-Xfast_phase0 fast2 fast_phase_n1 fast_phase0 reset vdd vss tdc_phase
-Xfast_phase1 fast2 fast_phase0 fast_phase1 reset vdd vss tdc_phase
+* fast laps, the same code on fast4, which rises three stages after fast1 falls
+* on fast2 the code moved within a few ps of the fall of before, close enough for a false match to stop on the
+* catch of the next slow edge
+Xfast_phase0 fast4 fast_phase_n1 fast_phase0 fast_clear vdd vss tdc_phase
+Xfast_phase1 fast4 fast_phase0 fast_phase1 fast_clear vdd vss tdc_phase
 Nmp_fp0 fast_phase_n0 fast_phase0 vdd vdd pmos_rvt l=20n nfin=1 ; minimum
 Nmn_fp0 fast_phase_n0 fast_phase0 vss vss nmos_rvt l=20n nfin=1 ; minimum
 Nmp_fp1 fast_phase_n1 fast_phase1 vdd vdd pmos_rvt l=20n nfin=1 ; minimum
 Nmn_fp1 fast_phase_n1 fast_phase1 vss vss nmos_rvt l=20n nfin=1 ; minimum
+* the flop outputs float while fast4 is low, and the comparison's pass gates shared their charge when the slow
+* code moved, so the comparison takes a second inverter's copy
+Nmp_fb0 fast_code0 fast_phase_n0 vdd vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmn_fb0 fast_code0 fast_phase_n0 vss vss nmos_rvt l=20n nfin=1 ; minimum
+Nmp_fb1 fast_code1 fast_phase_n1 vdd vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmn_fb1 fast_code1 fast_phase_n1 vss vss nmos_rvt l=20n nfin=1 ; minimum
 
 * slow and fast codes equal
-Nmn_eq0a fast_phase0 slow_phase0 equal0 vss nmos_rvt l=20n nfin=1 ; minimum
-Nmp_eq0a fast_phase0 slow_phase_n0 equal0 vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmn_eq0a fast_code0 slow_phase0 equal0 vss nmos_rvt l=20n nfin=1 ; minimum
+Nmp_eq0a fast_code0 slow_phase_n0 equal0 vdd pmos_rvt l=20n nfin=1 ; minimum
 Nmn_eq0b fast_phase_n0 slow_phase_n0 equal0 vss nmos_rvt l=20n nfin=1 ; minimum
 Nmp_eq0b fast_phase_n0 slow_phase0 equal0 vdd pmos_rvt l=20n nfin=1 ; minimum
-Nmn_eq1a fast_phase1 slow_phase1 equal1 vss nmos_rvt l=20n nfin=1 ; minimum
-Nmp_eq1a fast_phase1 slow_phase_n1 equal1 vdd pmos_rvt l=20n nfin=1 ; minimum
+Nmn_eq1a fast_code1 slow_phase1 equal1 vss nmos_rvt l=20n nfin=1 ; minimum
+Nmp_eq1a fast_code1 slow_phase_n1 equal1 vdd pmos_rvt l=20n nfin=1 ; minimum
 Nmn_eq1b fast_phase_n1 slow_phase_n1 equal1 vss nmos_rvt l=20n nfin=1 ; minimum
 Nmp_eq1b fast_phase_n1 slow_phase1 equal1 vdd pmos_rvt l=20n nfin=1 ; minimum
 
@@ -292,7 +311,7 @@ Nmn_bfi before before_n vss vss nmos_rvt l=20n nfin=1         ; minimum
 Nmn_st1 stop_n before stack_st1 vss nmos_rvt l=20n nfin=3     ; 3 fins, three in series flip the latch
 Nmn_st2 stack_st1 match stack_st2 vss nmos_rvt l=20n nfin=3   ; 3 fins, as above
 Nmn_st3 stack_st2 slow_tap vss vss nmos_rvt l=20n nfin=3      ; 3 fins, as above
-Nmp_str stop_n reset_n vdd vdd pmos_rvt l=20n nfin=2          ; 2 fins, clears on re-arm
+Nmp_str stop_n fast_en vdd vdd pmos_rvt l=20n nfin=1          ; minimum, clears while the fast ring is parked
 Nmp_stk stop_n stop vdd vdd pmos_rvt l=80n nfin=1              ; weak keeper
 Nmn_stk stop_n stop vss vss nmos_rvt l=80n nfin=1              ; weak keeper
 Nmp_sti stop stop_n vdd vdd pmos_rvt l=20n nfin=1             ; minimum
@@ -320,7 +339,7 @@ Nmn_cci count_clock count_clock_n vss vss nmos_rvt l=20n nfin=2 ; 2 fins
 
 * counting, set by the first count pulse, so the first decision can never stop
 Nmn_cnt counting_n count_clock vss vss nmos_rvt l=20n nfin=2  ; 2 fins, a short pulse must flip it
-Nmp_cntr counting_n reset_n vdd vdd pmos_rvt l=20n nfin=2     ; 2 fins, clears on re-arm
+Nmp_cntr counting_n fast_en vdd vdd pmos_rvt l=20n nfin=1     ; minimum, as the stop
 Nmp_cntk counting_n counting vdd vdd pmos_rvt l=80n nfin=1              ; weak keeper
 Nmn_cntk counting_n counting vss vss nmos_rvt l=80n nfin=1              ; weak keeper
 Nmp_cnti counting counting_n vdd vdd pmos_rvt l=20n nfin=1    ; minimum
@@ -329,21 +348,21 @@ Nmn_cnti counting counting_n vss vss nmos_rvt l=20n nfin=1    ; minimum
 * four or more slow edges before the first count pulse is out of range, read as done = 0
 Nmn_far1 far_n slow_wrap stack_far vss nmos_rvt l=20n nfin=1  ; minimum
 Nmn_far2 stack_far counting_n vss vss nmos_rvt l=20n nfin=1   ; minimum
-Nmp_farr far_n reset_n vdd vdd pmos_rvt l=20n nfin=2          ; 2 fins, clears on re-arm
+Nmp_farr far_n slow_en vdd vdd pmos_rvt l=20n nfin=1          ; minimum, clears while the slow ring is parked
 Nmp_fark far_n far vdd vdd pmos_rvt l=80n nfin=1              ; weak keeper
 Nmn_fark far_n far vss vss nmos_rvt l=80n nfin=1              ; weak keeper
 Nmp_fari far far_n vdd vdd pmos_rvt l=20n nfin=1              ; minimum
 Nmn_fari far far_n vss vss nmos_rvt l=20n nfin=1              ; minimum
 
 * lap counter, and an eighth bit as the sticky overflow
-Xlap0 count_clock lap_n0 lap0 reset vdd vss tdc_count
-Xlap1 lap_n0 lap_n1 lap1 reset vdd vss tdc_count
-Xlap2 lap_n1 lap_n2 lap2 reset vdd vss tdc_count
-Xlap3 lap_n2 lap_n3 lap3 reset vdd vss tdc_count
-Xlap4 lap_n3 lap_n4 lap4 reset vdd vss tdc_count
-Xlap5 lap_n4 lap_n5 lap5 reset vdd vss tdc_count
-Xlap6 lap_n5 lap_n6 lap6 reset vdd vss tdc_count
-Xlap7 lap_n6 overflow_n overflow reset vdd vss tdc_count
+Xlap0 count_clock lap_n0 lap0 fast_clear vdd vss tdc_count
+Xlap1 lap_n0 lap_n1 lap1 fast_clear vdd vss tdc_count
+Xlap2 lap_n1 lap_n2 lap2 fast_clear vdd vss tdc_count
+Xlap3 lap_n2 lap_n3 lap3 fast_clear vdd vss tdc_count
+Xlap4 lap_n3 lap_n4 lap4 fast_clear vdd vss tdc_count
+Xlap5 lap_n4 lap_n5 lap5 fast_clear vdd vss tdc_count
+Xlap6 lap_n5 lap_n6 lap6 fast_clear vdd vss tdc_count
+Xlap7 lap_n6 overflow_n overflow fast_clear vdd vss tdc_count
 
 * finished with a stop, no overflow and no far start
 Nmp_fn1 finished_n stop vdd vdd pmos_rvt l=20n nfin=1         ; minimum
@@ -385,8 +404,8 @@ Nmp_rs3 reset_n cal_n reset_pull vdd pmos_rvt l=20n nfin=2    ; 2 fins, as above
 Nmn_rs1 reset_n clr vss vss nmos_rvt l=20n nfin=1             ; minimum
 Nmn_rs2 reset_n rearm stack_rs vss nmos_rvt l=20n nfin=1      ; minimum
 Nmn_rs3 stack_rs cal_n vss vss nmos_rvt l=20n nfin=1          ; minimum
-Nmp_rst reset reset_n vdd vdd pmos_rvt l=20n nfin=4           ; 4 fins, about twenty reset gates
-Nmn_rst reset reset_n vss vss nmos_rvt l=20n nfin=4           ; 4 fins, as above
+Nmp_rst reset reset_n vdd vdd pmos_rvt l=20n nfin=2           ; 2 fins, the two start latches
+Nmn_rst reset reset_n vss vss nmos_rvt l=20n nfin=2           ; 2 fins, as above
 
 * held outputs
 Xhold0 lap0 l0 capture capture_n vdd vss tdc_hold_lap
@@ -524,4 +543,8 @@ Cw_reset_pull reset_pull vss {0.15f*cscale}
 Cw_stack_rs stack_rs vss {0.15f*cscale}
 Cw_reset_n reset_n vss {0.15f*cscale}
 Cw_reset reset vss {0.15f*cscale}
+Cw_slow_clear slow_clear vss {0.15f*cscale}
+Cw_fast_clear fast_clear vss {0.15f*cscale}
+Cw_fast_code0 fast_code0 vss {0.15f*cscale}
+Cw_fast_code1 fast_code1 vss {0.15f*cscale}
 .ends

@@ -255,8 +255,8 @@ The product TDC takes its step from device lengths alone and stops on a lap-code
 slow-edge counter. Each ring keeps a four-state twisted-ring code of its own laps, and the stop is taken at
 the first decision that finds the fast edge ahead of the slow edge while both codes agree, so the count m of
 slow edges passed before the fast release is held as the difference of the two codes and every near-edge
-judgement is made by the arbiter alone. The slow code moves about 0.4 T1 after its edge, so it is steady
-through the decision that catches that edge. The entries below come from short conversion runs around the
+judgement is made by the arbiter alone. Each code moves three stages after its ring's tap node falls, so both
+are steady through every decision. The entries below come from short conversion runs around the
 TDC at a 1 ps step unless they say otherwise. A draft with the first of these fixes is kept on the branch
 ``tdc-third-cut``.
 
@@ -308,17 +308,34 @@ Re-arm pulse at ff_cold
   The re-arm pulse peaked at 0.48 V at ff_cold with its first capacitors. They were raised, and the pulse now
   ends 231, 398 and 129 ps after the capture edge at tt, ss_hot and ff_cold.
 
-Codes near zero at ff_cold (open)
-  At ff_cold the codes within 5 steps of zero fall as the error rises, 7 codes beyond half a step have the
-  wrong sign and a code of 0 occurs, at a 2 ps step and still at 1.05 ps (60 points a fast lap), while the
-  conversions beyond 5 steps fit a 2.61 ps step. The loop's settling run there took 41 cycles. Not traced yet.
+Codes near zero at ff_cold
+  In the sign-off design run the tdc bench at ff_cold found the codes within 5 steps of zero falling as the
+  error rose, 7 codes beyond half a step of the wrong sign and a code of 0, at a 2 ps step and still at
+  1.05 ps. The re-arm pulse cleared the lap counter, both codes, counting and the stop, and ended before the
+  rings parked, because the rings stop only once the cleared start latches release them. The parking fast ring
+  then gave one more count pulse, which set counting and the first lap bit for the next conversion, and in one
+  conversion the stop stayed set through the re-arm and the next conversion read 0 laps (short conversion runs
+  at ff_cold). Each ring's state is now held clear while its own enable is low (slow code, wrap bit and far
+  flag on slow_en, fast code, counter, counting and stop on fast_en), and the re-arm clears only the start
+  latches.
 
-Two slow edges before the fast release at ff_cold (open)
-  At ff_cold a calibration conversion of 166.7 ps (two slow edges before the fast release) stopped at the
-  catch of the second edge and read 42 laps against 63.9, while the start-code period with one slow edge read
-  right. The slow lap code moves about 29 ps after its edge there, close to the 20 ps that a stop takes, and
-  its flops glitch on the bit that stays, which is the likely cause of a match one catch early (not shown).
-  Not mended yet.
+Two slow edges before the fast release at ff_cold
+  A calibration conversion of 166.7 ps at ff_cold, with three slow edges before the first fast edge, stopped at
+  the catch of slow edge j + 1 and read 42 laps against 68.6 at the ring step (tdc bench, sign-off design run). The fast
+  code had jumped by two at the sixth fast edge (calibration run at ff_cold). Its flop outputs float while the
+  flop clock is low, and one of them fed a pass gate of the code comparison, which shared its charge with the
+  floating output when the slow code moved. The comparison now takes that polarity of the fast code from a
+  second inverter. The edge times at tt showed two more races of the same kind. On fast2 the fast code moves
+  within a few ps of the fall of before, which can give a false match on the catch of slow edge j + 1, and on
+  slow5 the slow code moves while slow_tap is high, where the flop's glitch on the bit that stays can give
+  one. Both codes are now clocked three stages after their tap node falls (slow4 and fast4).
+
+Step after moving the code flops
+  With the code flops on slow4 and fast4 the rings' loads moved, and the step at trim 4 fell to 3.37 ps at tt
+  and 2.13 ps at ff_cold, where T1/step came to 30.5 (step runs). The step also shrinks faster than T1 towards
+  ff_cold, so even the first rings gave T1/step = 26.8 there, close to the limit of 27. The fast ring's devices
+  are now 1.65 nm shorter than the slow ring's instead of 1.4 nm, and the step came out at 3.98, 6.15 and
+  2.56 ps at tt, ss_hot and ff_cold, with T1/step 23.3, 22.2 and 25.4 (tdc bench step runs).
 
 Wrap bit clocked on the wrong edge
   The bit that marks four slow edges before the first count pulse was clocked by a code bit that falls after
@@ -326,7 +343,7 @@ Wrap bit clocked on the wrong edge
   now clocked by the code bit that rises after four.
 
 Cost
-  The TDC has 457 devices and simulates at about 13 to 14 CPU s a ns at a 1 ps step, so the tdc bench cannot
+  The TDC has 466 devices and simulates at about 13 to 14 CPU s a ns at a 1 ps step, so the tdc bench cannot
   meet its 5-minute budget (figures under the tdc bench in the README).
 
 Divider, retiming flops and counter
