@@ -36,11 +36,11 @@ DCO       71      three-stage ring of 64 nm devices on its own supply, a 7-bit b
 DIV       134     four TSPC divide-by-2/3 cells, N = 16 + n[3:0], code loaded through transmission gates
                   while state3 is high, once a cycle
 RETIME    24      two TSPC flops on ck giving q1 and q2 one DCO period apart, q2 loaded like q1
-TDC       457     Vernier TDC with static start latches and arbiter, first and second sets through footed
-                  gates, two seven-stage NAND-gated rings of 26 and 24.6 nm devices, a buffered ring arbiter,
-                  four-state lap codes on both rings compared at each decision, static stop latch, 7-bit lap
-                  counter with keepers and a sticky eighth bit, holds that capture on the falling reference edge,
-                  self re-arm, calibration inputs and a 3-bit trim
+TDC       466     Vernier TDC with static start latches and arbiter, first and second sets through footed
+                  gates, two seven-stage NAND-gated rings of 26 and 24.35 nm devices, a buffered ring arbiter,
+                  four-state lap codes on both rings compared at each decision and held clear with their ring's
+                  enable, static stop latch, 7-bit lap counter with keepers and a sticky eighth bit, holds that
+                  capture on the falling reference edge, self re-arm, calibration inputs and a 3-bit trim
 FCNT      125     11-bit ripple counter of DCO cycles with a glitch-free clock gate, counting down from zero
 OUTBUF    8       four-stage buffer driving a 16-fin inverter and 20 fF of wire
 CTRL      logic   registers, sequencer (start, calibration, band search, gain calibration, fine lock, hold,
