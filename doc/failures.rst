@@ -337,6 +337,15 @@ Step after moving the code flops
   are now 1.65 nm shorter than the slow ring's instead of 1.4 nm, and the step came out at 3.98, 6.15 and
   2.56 ps at tt, ss_hot and ff_cold, with T1/step 23.3, 22.2 and 25.4 (tdc bench step runs).
 
+Bins next to zero (open)
+  The -1 and +1 bins are still wider than a step, 1.5 steps at tt and ff_cold and 1.5 and 1.75 steps at
+  ss_hot (tdc bench design runs of 2834a34). Edge times at tt split the cause. The first-set gate switches
+  2.5 ps sooner when both sets arrive together than when they are 10 ps or more apart (22.4 against 24.9 ps
+  from the first set), and the second-set gate is 0.8 ps slower, so the fast release trails by about 3.5 ps
+  more at zero error than at 9 ps. Set inverters of 4 fins, 80 nm pull-ups in both gates, 40 nm feet and a
+  pull-down on the inner nodes of the second gate's stacks each left a change of 2.6 ps or more (design runs
+  at tt and ff_cold).
+
 Wrap bit clocked on the wrong edge
   The bit that marks four slow edges before the first count pulse was clocked by a code bit that falls after
   two edges, so every calibration conversion read done = 0 at tt and ss_hot in the first sign-off run. It is
