@@ -342,9 +342,9 @@ Bins next to zero (open)
   ss_hot (tdc bench design runs of 2834a34). Edge times at tt split the cause. The first-set gate switches
   2.5 ps sooner when both sets arrive together than when they are 10 ps or more apart (22.4 against 24.9 ps
   from the first set), and the second-set gate is 0.8 ps slower, so the fast release trails by about 3.5 ps
-  more at zero error than at 9 ps. Set inverters of 4 fins, 80 nm pull-ups in both gates, 40 nm feet and a
-  pull-down on the inner nodes of the second gate's stacks each left a change of 2.6 ps or more (design runs
-  at tt and ff_cold).
+  more at zero error than at 9 ps. Set inverters of 4 fins, 80 nm pull-ups in both gates, 40 nm feet, a
+  pull-down on the inner nodes of the second gate's stacks and a sign arbiter of 1-fin devices each left a
+  change of 2.6 ps or more (design runs at tt and ff_cold).
 
 Wrap bit clocked on the wrong edge
   The bit that marks four slow edges before the first count pulse was clocked by a code bit that falls after
