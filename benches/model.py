@@ -52,9 +52,10 @@ def measure_blocks(folder):
     tuning = dco.tuning(folder / "dco")
     # the transfer curve is taken in half steps, because a conversion costs about 10 CPU s, while the step, T1
     # and their trim change come from 1 ps runs
-    errors, codes = tdc.transfer(folder / "tdc", parts=2)
-    slow, _, step = tdc.step(folder / "tdc", 1e-12)
-    trimmed = tdc.step(folder / "tdc", 1e-12, trim=5)[2]
+    rings = tdc.step(folder / "tdc", tdc.RING_STEP)
+    errors, codes = tdc.transfer(folder / "tdc", parts=2, rings=rings)
+    slow, _, step = rings
+    trimmed = tdc.step(folder / "tdc", tdc.RING_STEP, trim=5)[2]
     return Blocks(tuning, np.asarray(errors, dtype=float), np.asarray(codes, dtype=int), slow, step, trimmed - step)
 
 

@@ -10,14 +10,26 @@ from measure import tdc as measure
 
 EDGE = 20e-12
 SETTLE = 0.7e-9
+# the start latches arm again about 240 ps after the falling reference edge at tt and 410 ps at ss_hot, so the next
+# start edges, an early b included, come 20 ps after this scaled re-arm time (arm_slack_min_ps is the margin left)
 REARM = 0.25e-9
+REARM_MARGIN = 20e-12
+# a conversion finishes 1.3 to 1.5 fast laps after the reference edge plus a lap a code, and near zero the code runs
+# up to one lap ahead of the error in steps, so the reference stays high 3.5 laps beyond the error
+# (finish_slack_min_laps is what is left)
+RELEASE_LAPS = 1.5
+FINISH_MARGIN_LAPS = 2.0
 RING_STEP = 1e-12
 # conversions take 60 points a fast lap, because at 2 ps the count pulses at ff_cold (63 ps laps) were lost
 POINTS_A_LAP = 60
+# calibration and overflow runs only count laps, which holds at 40 points a lap, but never above 2.1 ps, because
+# decks with transistors wired as capacitors stopped at 2.5 ps
+COUNT_POINTS_A_LAP = 40
+COUNT_STEP_MAX = 2.1e-12
 PINS = ("a", "b", "cal_a", "cal_b", "cal", "clr", "t0", "t1", "t2")
 OUTPUTS = ("l0", "l1", "l2", "l3", "l4", "l5", "l6", "sign", "done")
 PROBES = ("xtdc.slow1", "xtdc.fast1", "xtdc.finished_n", "xtdc.before_n", "xtdc.counting", "xtdc.stop",
-          "xtdc.overflow")
+          "xtdc.overflow", "xtdc.armed_a", "xtdc.armed_b")
 # a capacitor on fast3 that leaves a step near 0.8% of the lap, so 200 ps needs more laps than the counter holds
 COLLAPSE = 0.13e-15
 # DCO period at the start code and fine 128 at each corner, from the dco bench
@@ -136,6 +148,13 @@ def first(table, name, rising, start, end):
     return moments[0]
 
 
+def last(table, name, rising, start, end):
+    moments = crossings(table, name, rising, start, end)
+    if not len(moments):
+        raise ng.SimulationError(f"no {'rising' if rising else 'falling'} edge of {name} in {start:.3e}..{end:.3e}")
+    return moments[-1]
+
+
 def outputs(table, moment):
     """laps, sign, done and the worst distance of any output from its rail, at one moment."""
     index = np.searchsorted(table["time"], moment)
@@ -168,17 +187,24 @@ def step(folder, max_step, trim=4, netlist=None, window=1.6e-9):
     return slow, fast, slow - fast
 
 
+def count_step(fast_s):
+    return max(fast_s / POINTS_A_LAP, min(fast_s / COUNT_POINTS_A_LAP, COUNT_STEP_MAX))
+
+
 def high_time(error, step_s, fast_s):
     """Reference high time that covers a conversion of the error, with its release and capture."""
-    return 0.3e-9 * (fast_s / 90e-12) + (abs(error) / step_s + 3) * fast_s
+    return (RELEASE_LAPS + abs(error) / step_s + FINISH_MARGIN_LAPS) * fast_s
+
+
+def rearm_time(lap):
+    """Time from a falling reference edge to the next start edge, past the re-arm."""
+    return REARM * (lap / 89e-12) ** 1.5 + REARM_MARGIN
 
 
 def normal(folder, errors, highs, max_step, name="normal", lap=90e-12):
     """Normal-mode conversions, one error a reference cycle. The reference is high for the given time, the outputs are
     read after the capture at its falling edge and again just after the next rising edge."""
-    # the re-arm ends about 230 ps after the falling edge at tt, 400 ps at ss_hot and 130 ps at ff_cold, and an
-    # early b must come after it
-    rearm = REARM * (lap / 89e-12) ** 1.5 + 60e-12
+    rearm = rearm_time(lap)
     rise, moment = [], SETTLE
     for index, high in enumerate(highs):
         if index:
@@ -186,7 +212,9 @@ def normal(folder, errors, highs, max_step, name="normal", lap=90e-12):
         rise.append(moment)
         moment += high + rearm
     a = [0.2e-9] + [edge for start, high in zip(rise, highs) for edge in (start, start + high)]
-    b = [edge for start, error in zip(rise, errors) for edge in (start + error, start + error + 0.25e-9)]
+    # b falls before the reference does, as it did with longer high times
+    b = [edge for start, error, high in zip(rise, errors, highs)
+         for edge in (start + error, start + error + min(0.25e-9, high / 2))]
     stop = rise[-1] + highs[-1] + 0.35e-9
     table = simulate(deck(dict(a=wave(a, 1), b=wave(b)), stop, max_step), folder, name)
 
@@ -196,13 +224,20 @@ def normal(folder, errors, highs, max_step, name="normal", lap=90e-12):
         edge_b = first(table, "b", True, start - 0.2e-9, start + 0.2e-9)
         fall = first(table, "a", False, start + high - 0.1e-9, start + high + 0.1e-9)
         finished = crossings(table, "xtdc.finished_n", False, min(edge_a, edge_b), fall)
-        captured = outputs(table, fall + 0.3e-9)
-        held = True
+        result = dict(error=edge_b - edge_a, held=True, finish=finished[0] - edge_a if len(finished) else np.inf,
+                      slack=fall - finished[0] if len(finished) else -np.inf,
+                      conversion=finished[0] - min(edge_a, edge_b) if len(finished) else np.inf)
+        read = fall + 0.3e-9
         if index + 1 < len(rise):
-            later = outputs(table, first(table, "a", True, fall + 0.2e-9, fall + 1e-9) + 50e-12)
-            held = later[:3] == captured[:3]
-        results.append(dict(error=edge_b - edge_a, code=captured[:3], rail=captured[3], held=held,
-                            conversion=finished[0] - min(edge_a, edge_b) if len(finished) else np.inf))
+            next_a = first(table, "a", True, rise[index + 1] - 0.1e-9, rise[index + 1] + 0.1e-9)
+            next_b = first(table, "b", True, rise[index + 1] - 0.2e-9, rise[index + 1] + 0.2e-9)
+            read = min(read, next_a - 20e-12, next_b - 20e-12)
+            result["arm_slack"] = min(next - last(table, f"xtdc.armed_{pin}", True, fall, next)
+                                      for pin, next in (("a", next_a), ("b", next_b)))
+        captured = outputs(table, read)
+        if index + 1 < len(rise):
+            result["held"] = outputs(table, next_a + 50e-12)[:3] == captured[:3]
+        results.append(dict(result, code=captured[:3], rail=captured[3]))
     return results
 
 
@@ -219,7 +254,8 @@ def calibration(folder, intervals, step_s, fast_s, max_step, netlist=None, name=
     moment = SETTLE
     for item in intervals:
         interval, arm = item if isinstance(item, tuple) else (item, None)
-        length = (min(interval / step_s, 130) + 4) * fast_s + 0.3e-9
+        # the counter overflows on its 128th lap, so no read needs to wait for more
+        length = (min(interval / step_s, 128) + 4) * fast_s + 0.3e-9
         if arm is not None:
             clr += [moment - 0.2e-9, moment + arm]
             cal_a += [moment, moment + 0.2e-9]
@@ -234,13 +270,14 @@ def calibration(folder, intervals, step_s, fast_s, max_step, netlist=None, name=
         moment += interval + length + 0.4e-9
     reference = [0.2e-9] + list(np.arange(0.6e-9, moment, 2e-9))
     waves = dict(a=wave(reference, 1), cal_a=wave(cal_a), cal_b=wave(cal_b), clr=wave(clr))
-    table = simulate(deck(waves, moment, max_step, cal=1, netlist=netlist), folder, name)
+    table = simulate(deck(waves, reads[-1] + 50e-12, max_step, cal=1, netlist=netlist), folder, name)
     return table, starts, [outputs(table, read) for read in reads]
 
 
-def transfer(folder, parts=4):
-    """Signed codes from -5 to +5 steps in steps of 1/parts, against the measured time errors."""
-    slow, fast, step_s = step(folder, RING_STEP)
+def transfer(folder, parts=4, rings=None):
+    """Signed codes from -5 to +5 steps in steps of 1/parts, against the measured time errors. The rings are the
+    caller's step() result at RING_STEP, or measured here."""
+    slow, fast, step_s = rings or step(folder, RING_STEP)
     errors = np.arange(-5 * parts, 5 * parts + 1) * step_s / parts
     results = normal(folder, errors, [high_time(error, step_s, fast) for error in errors], fast / POINTS_A_LAP,
                      "transfer", fast)
@@ -312,6 +349,10 @@ def main(plot_path=None):
     except ValueError as error:
         failures.append(f"transfer near zero: {error}")
     figures["conversion_max_ns"] = max(result["conversion"] for result in wide[-2:]) * 1e9
+    figures["finish_over_error_max_laps"] = max(result["finish"] / fast - abs(error) / step_ring
+                                                for error, result in zip(errors, results))
+    figures["finish_slack_min_laps"] = min(result["slack"] for result in results) / fast
+    figures["arm_slack_min_ps"] = min(result["arm_slack"] for result in results[:-1]) * 1e12
     figures["code_p60"] = codes[-2]
     figures["code_m60"] = codes[-1]
     sign_errors = sum(1 for error, code in zip(measured, codes) if abs(error) > 0.5e-12 and np.sign(error) != np.sign(code))
@@ -324,7 +365,7 @@ def main(plot_path=None):
     # calibration: one DCO period at 6 GHz and at the corner's start code, T1 +- step/2, arm between q1 and q2
     step_fit = figures["step_ps"] * 1e-12
     intervals = [1 / 6.0e9, START_PERIODS[ng.corner()], slow - step_fit / 2, slow + step_fit / 2, (1 / 6.0e9, 0.08e-9)]
-    table, starts, reads = calibration(folder, intervals, step_fit, fast, fast / POINTS_A_LAP)
+    table, starts, reads = calibration(folder, intervals, step_fit, fast, count_step(fast))
     names = ["cal_6ghz", "cal_start", "cal_t1_minus", "cal_t1_plus", "cal_armed_between"]
     for name, item, (laps, sign, done, rail) in zip(names, intervals, reads):
         expected = (item[0] if isinstance(item, tuple) else item) / step_fit
@@ -339,7 +380,8 @@ def main(plot_path=None):
 
     # collapsed step: extra load on fast3 brings the step near 1 ps, so 200 ps needs more laps than the counter
     loaded = collapsed(ng.netlist(["tdc"]), COLLAPSE)
-    table, starts, reads = calibration(folder, [200e-12], 1e-12, fast * 1.05, fast / POINTS_A_LAP, loaded, "overflow")
+    table, starts, reads = calibration(folder, [200e-12], 1e-12, fast * 1.05, count_step(fast), loaded,
+                                       "overflow")
     slow_collapsed, fast_collapsed = periods(table, starts[0] + 0.3e-9, table["time"][-1])
     figures["overflow_step_ps"] = (slow_collapsed - fast_collapsed) * 1e12
     figures["overflow_laps_needed"] = 200e-12 / (slow_collapsed - fast_collapsed)

@@ -16,7 +16,7 @@ def test_probes_only_nets_of_the_subcircuit():
 
 
 def test_probes_every_net_present():
-    text = NETLIST.replace("Nfast fast1 fast0", "Nfast fast1 finished_n before_n counting stop overflow fast0")
+    text = NETLIST.replace("Nfast fast1 fast0", "Nfast fast1 finished_n before_n counting stop overflow armed_a armed_b fast0")
     assert tdc.probes(text) == tdc.PROBES
 
 

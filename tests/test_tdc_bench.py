@@ -1,0 +1,24 @@
+import numpy as np
+import pytest
+
+from benches import tdc
+
+
+def test_high_time_covers_the_slowest_measured_conversion():
+    # at tt and ss_hot a conversion finished at most 2.29 fast laps after the reference edge, beyond one lap for
+    # each step of error, and the capture wants a lap more
+    lap, step = 89.4e-12, 3.69e-12
+    for error in np.arange(-20, 21) * step / 4:
+        assert tdc.high_time(error, step, lap) > (2.29 + abs(error) / step + 1) * lap
+
+
+@pytest.mark.parametrize("lap, rearm_end", [(89.4e-12, 231e-12), (131.4e-12, 398e-12), (63.0e-12, 129e-12)])
+def test_rearm_time_ends_after_the_rearm(lap, rearm_end):
+    assert tdc.rearm_time(lap) > rearm_end + 20e-12
+
+
+def test_count_step_is_never_finer_than_the_conversions_nor_above_its_cap():
+    for lap in (63.0e-12, 89.4e-12, 131.4e-12):
+        assert tdc.count_step(lap) >= lap / tdc.POINTS_A_LAP
+        assert tdc.count_step(lap) <= max(tdc.COUNT_STEP_MAX, lap / tdc.POINTS_A_LAP)
+    assert tdc.count_step(131.4e-12) == pytest.approx(131.4e-12 / tdc.POINTS_A_LAP)
