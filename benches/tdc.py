@@ -10,10 +10,11 @@ from measure import tdc as measure
 
 EDGE = 20e-12
 SETTLE = 0.7e-9
-# the start latches arm again about 240 ps after the falling reference edge at tt and 410 ps at ss_hot, so the next
-# start edges, an early b included, come 20 ps after this scaled re-arm time (arm_slack_min_ps is the margin left)
+# the start latches arm again about 240 ps after the falling reference edge at tt and 410 ps at ss_hot, but with
+# start edges only 20 ps after this scaled re-arm time a code on a bin edge at ss_hot still moved, so every start
+# edge, an early b included, comes 60 ps after it (arm_slack_min_ps is the time left after the latches arm)
 REARM = 0.25e-9
-REARM_MARGIN = 20e-12
+REARM_MARGIN = 60e-12
 # a conversion finishes 1.3 to 1.5 fast laps after the reference edge plus a lap a code, and near zero the code runs
 # up to one lap ahead of the error in steps, so the reference stays high 3.5 laps beyond the error
 # (finish_slack_min_laps is what is left)

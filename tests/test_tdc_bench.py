@@ -14,7 +14,7 @@ def test_high_time_covers_the_slowest_measured_conversion():
 
 @pytest.mark.parametrize("lap, rearm_end", [(89.4e-12, 231e-12), (131.4e-12, 398e-12), (63.0e-12, 129e-12)])
 def test_rearm_time_ends_after_the_rearm(lap, rearm_end):
-    assert tdc.rearm_time(lap) > rearm_end + 20e-12
+    assert tdc.rearm_time(lap) > rearm_end + 60e-12
 
 
 def test_count_step_is_never_finer_than_the_conversions_nor_above_its_cap():
