@@ -38,8 +38,6 @@ START_PERIODS = {"ff_cold": 1 / 9.938e9, "tt": 1 / 5.967e9, "ss_hot": 1 / 3.572e
 # checks that this TDC is known to miss, printed and listed on the pending list, never counted as a pass
 LISTED_MISSES = {
     "bins": "case_tdc_bins_near_zero",
-    ("cal_6ghz", "ff_cold"): "case_tdc_two_slow_edges",
-    ("cal_armed_between", "ff_cold"): "case_tdc_two_slow_edges",
     "cpu": "case_tdc_bench_cpu",
 }
 
