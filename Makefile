@@ -40,7 +40,8 @@ reset:
 
 plots:
 	$(PYTHON) -m benches.dco --plot doc/plots/dco_tuning.png
-	SIGNOFF_CORNER=tt $(PYTHON) -m benches.tdc --plot doc/plots/tdc_transfer.png
+	SIGNOFF_CORNER=tt $(PYTHON) -m benches.tdc --plot doc/plots/tdc_transfer.png \
+	  --replot build/signoff/adpll/spec/tdc/tt/tdc/transfer_tt.npz
 	SIGNOFF_CORNER=tt $(PYTHON) -m benches.model --plots doc/plots
 	for corner in tt ss_hot ff_cold; do \
 	  SIGNOFF_CORNER=$$corner $(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png \

@@ -358,6 +358,7 @@ def main(plot_path=None):
     figures["sign_errors"] = sign_errors
     figures["rail_distance_max_mv"] = max(result["rail"] for result in results) * 1e3
     figures["held_across_ref"] = int(all(result["held"] for result in results))
+    np.savez(folder / f"transfer_{ng.corner()}.npz", errors=near_measured, codes=near_codes, step_s=step_ring)
     if plot_path:
         plot(plot_path, near_measured, near_codes, step_ring)
 
@@ -421,8 +422,14 @@ def main(plot_path=None):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", help="write the transfer curve near zero to this PNG")
+    parser.add_argument("--replot", help="only draw --plot again from the transfer a run saved (transfer_<corner>.npz)")
+    args = parser.parse_args()
+    if args.replot:
+        saved = np.load(args.replot)
+        plot(args.plot, saved["errors"], saved["codes"], float(saved["step_s"]))
+        sys.exit(0)
     try:
-        main(parser.parse_args().plot)
+        main(args.plot)
     except (ng.SimulationError, ValueError) as error:
         print(f"tdc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

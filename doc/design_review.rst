@@ -29,9 +29,9 @@ Findings of the first review
        (N - 1) DCO periods are measured, the conversion never ends and calibration fails on about half of cold starts.
      - serious
      - In calibration mode the b start latch is enabled only by the a latch.
-     - tdc bench, a calibration arm between q1 and q2 (``cal_armed_between_laps``): 45 laps against 45.3 at tt and
-       30 against 29.0 at ss_hot, while at ff_cold the 6 GHz period has two slow edges before the fast release and
-       reads 42 laps against 68.3 (listed miss, pending); logic bench ``cal_arm_sweep_n20``, 80 arm phases around
+     - tdc bench, a calibration arm between q1 and q2 (``cal_armed_between_laps``, design runs of the mended third
+       TDC): 43 laps against 42.9 at tt, 27 against 27.8 at ss_hot and 66 against 66.5 at ff_cold, where the 6 GHz
+       period has two slow edges before the fast release; logic bench ``cal_arm_sweep_n20``, 80 arm phases around
        the plant's q1, S right at every phase, and 4 of 4 arms between q1 and q2 wrong without the rule
    * - R2
      - Output latches transparent while the reference is high pass the re-armed outputs to the logic at the edge
@@ -53,7 +53,7 @@ Findings of the first review
      - serious
      - The counter's carry sets a sticky overflow that reads as done = 0.
      - logic unit test ``tb_fail`` and logic bench cases at 1.1 and 0.3 ps (cal_fail, never lock); tdc bench
-       ``overflow_*`` on the second TDC's sticky overflow, not yet run to its end (pending)
+       ``overflow_*`` on the third TDC's sticky overflow, done = 0 and the flag set at every corner (design runs)
    * - R5
      - In hold the phase walks past the loss-of-lock threshold, band search runs on frozen codes and the gain
        scaling overflows on release.
@@ -90,8 +90,8 @@ Findings of the first review
      - At 47% reference duty with T1/delta = 30, errors above 58 ps convert after the capture edge.
      - minor
      - T1/delta is at most 27 at every corner.
-     - tdc bench ``t1_over_step``: 25.3 at tt, 23.9 at ss_hot and 26.8 at ff_cold at trim 4, with the 60 ps
-       conversions done in 1.70 ns at tt and 1.73 ns at ff_cold
+     - tdc bench ``t1_over_step`` (design runs of the mended third TDC): 23.9 at tt, 22.8 at ss_hot and 26.0 at
+       ff_cold at trim 4, with the 60 ps conversions done in 1.60, 1.54 and 1.65 ns
    * - R11
      - The two-run method saves little while the counter stays transistors in its settling run.
      - minor
@@ -102,7 +102,7 @@ Findings of the first review
      - The DCO thermal noise and the TDC quantisation lines of the jitter budget were low.
      - minor
      - The budget was recomputed (1.5 ps at tt, 1.9 ps at ss_hot).
-     - model bench ``jitter_ps`` (tt 0.84 ps, ff_cold 0.75 ps; ss_hot gave no figure, pending)
+     - model bench ``jitter_ps`` (design runs of the mended third TDC: 0.72 ps at tt and 0.50 ps at ff_cold)
 
 Cases of the second reading
 ---------------------------
@@ -124,8 +124,9 @@ Cases of the second reading
      - The lap counter must ignore the slow-ring coincidences that come before the fast ring starts, so that the
        catch is the slow edge that the fast edge started behind. The calibration conversion of 167 ps is not yet
        shown right on transistors.
-     - the second TDC counts the slow edges before the fast release and stops on the catch after them; tdc
-       bench ``cal_6ghz`` and ``cal_start`` at every corner, not yet run to its end (pending)
+     - the third TDC compares the lap codes of both rings and stops on the catch where they agree; tdc bench
+       ``cal_6ghz`` and ``cal_start`` at every corner within a lap of the expected count (design runs of the
+       mended third TDC)
    * - S2
      - A never-zero code sign*laps jumps by two steps at zero error, so with 1.5 ps of jitter and a 4.5 ps step
        the small-signal TDC gain is about 2.4 times the linear 1/delta and the bandwidth passes 8 MHz.
@@ -133,8 +134,8 @@ Cases of the second reading
      - The logic takes e = sign*(laps - 1/2), the centre of the TDC bin, which halves the jump at zero. The
        bandwidth and phase margin rows must use the quantiser's average gain at the simulated jitter.
      - logic unit tests ``tb_loop_ctrl`` and ``tb_filter``; the model's TDC takes the measured curve and its
-       average gain at the spread of the error in the locked cycle-level loop (tests of the model). It shows the
-       bandwidth rows missed, because the second TDC reads no ±1 code near zero (pending)
+       average gain at the spread of the error in the locked cycle-level loop (tests of the model); model bench
+       bandwidth 4.30 to 5.99 MHz at tt and 4.03 to 5.62 MHz at ff_cold (design runs of the mended third TDC)
    * - S3
      - With sigma(delta) = 1.2 ps, about 16% of parts convert 60 ps too slowly and about 4% leave the allowed S
        range and set cal_fail, though trim could restore them.
@@ -191,17 +192,18 @@ Findings on the first transistor cut
      - serious
      - A count of the slow edges that pass before the fast release, a stop on the (m + 1)-th catch, and a
        static, set-dominant stop latch that sets only while the count clock is low.
-     - tdc bench calibration conversions of one DCO period: 45 laps against 45.3 at 6 GHz and 46 against 45.5 at
-       the start code at tt, 29 against 29.0 at 6 GHz at ss_hot, 42 against 41.2 at the start code at ff_cold; the
-       product compares two lap codes in place of the slow-edge counter (failure notes, third TDC)
+     - tdc bench calibration conversions of one DCO period (design runs of the mended third TDC): 43 laps against
+       42.9 at 6 GHz and 43 against 43.2 at the start code at tt, 27 against 27.8 and 46 against 46.7 at ss_hot, 66
+       against 66.5 (two slow edges before the fast release) and 40 against 40.1 at ff_cold; the product compares
+       two lap codes in place of the slow-edge counter (failure notes, third TDC)
    * - R16
      - A 200 ps conversion with a collapsed step ended with done = 1, the parked count walked, and a captured
        bit sat at 0.16 V.
      - serious
      - Static counter bits, static regenerative capture flops, a sticky overflow.
-     - tdc bench: captured outputs within 0.16 mV of a rail at every corner, and the collapsed-step conversion
-       (0.62, 0.24 and 0.79 ps steps, 254 to 843 laps needed) ends with done = 0 and the overflow bit set at every
-       corner
+     - tdc bench (design runs of the mended third TDC): captured outputs within 0.12 mV of a rail at every corner,
+       and the collapsed-step conversion (1.01, 0.89 and 0.99 ps steps, 198 to 224 laps needed) ends with done = 0
+       and the overflow bit set at every corner
    * - R17
      - S, K and the gain scaling were one-cycle chains of 439 gate levels, and the TDC inputs reached the code
        flops through 159 levels in half a period.
@@ -231,7 +233,8 @@ Findings on the first transistor cut
      - The tdc bench took 15 CPU minutes at tt.
      - minor
      - At most 5 CPU minutes a corner.
-     - CPU time printed by the tdc bench at every corner: 24 CPU minutes at tt in the design run, so the 5-minute
+     - CPU time printed by the tdc bench at every corner: 18.3, 19.2 and 19.3 CPU minutes at tt, ss_hot and
+       ff_cold in design runs after the bench's high times were cut to the expected conversion, so the 5-minute
        budget is missed (listed miss, pending)
    * - R22
      - The whole transistor loop at tt took 66 CPU minutes and a 7-minute pre-run.
@@ -271,40 +274,45 @@ Findings on the changed plan
      - serious
      - Each calibration window ends on done, with a limit of 8 reference cycles.
      - logic bench cold starts with the ss_hot plant (start code near 3.5 GHz), locked in 3.8 to 4.2 us; tdc
-       bench calibration conversion at the ss_hot start-code period (not yet run to its end)
+       bench calibration conversion at the ss_hot start-code period, 46 laps against 46.7 (design run of the
+       mended third TDC)
    * - R26
      - A trim chosen for the S nearest nominal raised T1/delta to 39 at ss_hot, so errors above 43 ps read
        done = 0.
      - serious
      - The trim is chosen for T1/delta, designed near 24.
-     - tdc bench ``t1_over_step`` 25.3, 23.9 and 26.8 at tt, ss_hot and ff_cold at trim 4; logic bench and model
-       bench cold starts choose the trim by bisection
+     - tdc bench ``t1_over_step`` 23.9, 22.8 and 26.0 at tt, ss_hot and ff_cold at trim 4 (design runs of the
+       mended third TDC); logic bench and model bench cold starts choose the trim by bisection
    * - R27
      - Eight trim codes of 16 conversions made cold start 5.2 to 7.1 us.
      - serious
      - The trim is bisected over 3 codes with 4 conversions each.
      - logic bench cold starts (3.8 to 4.2 us at every plant corner and N); model bench ``cold_start_us``
-       (4.00 us at tt; at ff_cold no lock at N = 20 with that corner's measured TDC step, pending)
+       (4.28 us at tt and 4.17 us at ff_cold, design runs of the mended third TDC)
    * - R28
      - At ff_cold T1 is inside the 60 ps range, and the edge counter and the SAFF could judge a slow edge at
        the fast release differently.
      - serious
      - The SAFF's decision at the fast release sets the last count of m.
-     - tdc bench conversions at T1 - delta/2 and T1 + delta/2: 25 and 26 laps against 24.8 and 25.8 at tt, 24 and
-       25 against 23.4 and 24.4 at ss_hot, 26 and 27 against 26.3 and 27.3 at ff_cold; the arbiter alone judges a
-       slow edge near a decision (failure notes, third TDC)
+     - tdc bench conversions at T1 - delta/2 and T1 + delta/2 (design runs of the mended third TDC): 23 and 24
+       laps against 23.4 and 24.4 at tt, 22 and 23 against 22.3 and 23.3 at ss_hot, 26 and 26 against 25.5 and 26.5
+       at ff_cold; the arbiter alone judges a slow edge near a decision (failure notes, third TDC)
    * - R29
      - The 190 ns loop deck left no room for pre-runs, and its cost was measured with about 600 devices.
      - minor
      - At most 50 CPU minutes for the loop bench at tt with its block runs and pre-runs, the rate measured again.
      - the loop bench prints its rate (``whole_cpu_s_per_ns``): 17.6 CPU s a simulated ns with the first-cut TDC
-       (616 devices) and 25 to 30 with the second (935), so the 50-minute budget is missed (pending)
+       (616 devices) and 25 to 30 with the second (935); with the mended third TDC (834 devices) 18.4 CPU s a ns
+       and 3,497 CPU s for the bench at tt in a design run on a loaded machine, so the 50-minute budget is missed
+       (pending)
    * - R30
      - The first TDC read one lap from 0 to about +-10 ps, so its +-1 bins were about twice the step and the
        loop parked 10 to 14 ps from zero.
      - serious
      - Release delays of both rings matched for both input orders.
-     - tdc bench transfer curve in quarter steps: the -1 and +1 bins are 1.75 steps wide at tt, so the largest bin
-       error is 0.75 step against 0.5 (listed miss, pending); the release gates were matched in both orders and
-       the rings decoupled from the arbiter (failure notes, third TDC)
+     - tdc bench transfer curve in quarter steps (design runs of the mended third TDC): the -1 and +1 bins are
+       1.5 steps wide at tt, 1.5 and 1.75 at ss_hot and 1.25 and 1.5 at ff_cold, so the largest bin error is 0.5
+       step at tt and ff_cold and 0.75 at ss_hot against 0.5 (listed miss, pending); the release gates were matched
+       in both orders and the rings decoupled from the arbiter, and five sizing attempts on the release gates are
+       in the failure notes (third TDC)
 
