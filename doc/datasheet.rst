@@ -3,8 +3,8 @@ AddVernierSynth datasheet
 
 AddVernierSynth is an integer-N all-digital PLL. A 250 MHz reference is multiplied by N = 20 to 30 to give 5.0
 to 7.5 GHz. The phase detector is a Vernier ring-oscillator TDC. The reference edge releases its slow ring and
-the retimed divider edge releases its fast ring, a sense-amplifier flip-flop flags the lap on which the fast
-edge catches the slow edge, and an arbiter gives the sign. The control logic turns the TDC code into a phase
+the retimed divider edge releases its fast ring, the first of the two edges sets the sign, and an arbiter between
+the rings stops the lap counter on the fast lap where the fast edge passes the slow edge of the same lap count. The control logic turns the TDC code into a phase
 error in units of the DCO period, filters it with a proportional-integral filter, and drives the DCO's fine
 bank through a first-order sigma-delta modulator.
 
@@ -94,7 +94,7 @@ Results
 -------
 
 The results table with every row of the specification at every corner, and the run and kind of each figure, is
-in the README. The model's figures and the loop's figures come from the sign-off run named there.
+in the README, with the run that made each figure.
 
 Plots
 -----

@@ -20,48 +20,48 @@ ASAP7 FinFET models, the control logic is SystemVerilog, and the measurements an
 ## Results
 
 Every figure below is from the schematic (transistors, ideal passives, 0.15 fF on every local net, no layout) or
-from the model, as its row says, and names the run that made it. *Sign-off run* is `.ci/run` on a clean clone of
-commit 445bb75 (`signoff run signoff/adpll.toml`, whole), whose report lies in `build/signoff/adpll/`; the commit
-after it changed only this file and the reasons on the pending list. *Design run* is a bench run alone at one
-corner while designing (`SIGNOFF_CORNER=<corner> python3 -m benches.<bench>`).
+from the model, as its row says, and names the run that made it. *Design run* is a bench run alone at one corner
+while designing (`SIGNOFF_CORNER=<corner> python3 -m benches.<bench>`) on the tree that the sign-off run of the
+section below checked. The DCO, DIV, RETIME and FCNT figures are from the sign-off run of 445bb75, since those
+blocks have not changed.
 
 The product has the third TDC. Its step comes from device lengths alone, it stops where the lap codes of the two
-rings agree at a decision of an arbiter, and its start latches, stop latch and holds are static. The second TDC and
-a draft of the third are kept in the project's history and on the branch `tdc-third-cut`, and the faults met on the
-way are in `doc/failures.rst`.
+rings agree at a decision of an arbiter, each ring's lap state is held clear while that ring is parked, and its
+start latches, stop latch and holds are static. The second TDC and a draft of the third are kept in the project's
+history and on the branch `tdc-third-cut`, and the faults met on the way are in `doc/failures.rst`.
 
 ### Rows of the specification
 
 | row | tt | ss_hot | ff_cold | limit | run, kind |
 |---|---|---|---|---|---|
-| dco_fmin: lowest frequency | 2.471 GHz | 1.360 GHz | 4.656 GHz | at most 5.0 GHz | dco bench, sign-off run, schematic |
-| dco_fmax: highest frequency | 13.29 GHz | 9.650 GHz | 17.90 GHz | at least 7.5 GHz | dco bench, sign-off run, schematic |
-| dco_band_overlap: least overlap of adjacent bands | 20.2 MHz | 6.10 MHz | 71.7 MHz | at least 0 | dco bench, sign-off run, schematic |
-| tdc_step: Vernier step, fit over 15 or more codes a side | 3.67 ps | 5.71 ps | no figure (2.61 ps fit, bench fails near zero) | 2 to 7 ps | tdc bench, sign-off run, schematic (pending) |
-| tdc_conversion: ±60 ps converted | 1.70 ns | 1.68 ns | no figure (1.72 ns) | at most 2 ns | tdc bench, sign-off run, schematic (pending) |
-| tdc_step_mismatch: least step over 20 seeds | 1.86 ps | 2.74 ps | 1.32 ps | above 0 | tdc_seeds bench, sign-off run, schematic |
-| tdc_seed_count | 20 | 20 | 20 | at least 20 | tdc_seeds bench, sign-off run |
-| lock_typical: settling, every block as transistors | 6 cycles | | | at most 40 cycles | loop bench, sign-off run, schematic, whole deck |
-| lock_corners: settling | 6 cycles | 6 cycles | 41 cycles | at most 40 cycles | loop bench, sign-off run: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO, divider and counter) (pending) |
-| lock_count: count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign-off run, schematic: tt whole deck, ss_hot and ff_cold 10 cycles in lock on transistors |
+| dco_fmin: lowest frequency | 2.471 GHz | 1.360 GHz | 4.656 GHz | at most 5.0 GHz | dco bench, sign-off run of 445bb75, schematic |
+| dco_fmax: highest frequency | 13.29 GHz | 9.650 GHz | 17.90 GHz | at least 7.5 GHz | as dco_fmin |
+| dco_band_overlap: least overlap of adjacent bands | 20.2 MHz | 6.10 MHz | 71.7 MHz | at least 0 | as dco_fmin |
+| tdc_step: Vernier step, fit over 15 or more codes a side | 3.88 ps | 5.99 ps | 2.51 ps | 2 to 7 ps | tdc bench, design runs, schematic |
+| tdc_conversion: ±60 ps converted | 1.60 ns | 1.54 ns | 1.65 ns | at most 2 ns | tdc bench, design runs, schematic |
+| tdc_step_mismatch: least step over 20 seeds | not run on the mended TDC | 2.55 ps | 1.15 ps | above 0 | tdc_seeds bench, design runs, schematic |
+| tdc_seed_count | 20 | 20 | 20 | at least 20 | tdc_seeds bench |
+| lock_typical: settling, every block as transistors | 6 cycles | | | at most 40 cycles | loop bench, design run, schematic, whole deck |
+| lock_corners: settling | 6 cycles | 6 cycles | 25 cycles | at most 40 cycles | loop bench, design runs: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO, divider and counter) |
+| lock_count: count errors in lock | 0 | 0 | 0 | 0 | loop bench, design runs, schematic: tt whole deck, ss_hot and ff_cold 10 cycles in lock on transistors |
 | lock_sign: corrections of the wrong sign | 0 | 0 | 0 | 0 | as lock_count |
-| model_agreement: settling, model against run | 20.1% | 3.9% | 24.0% | at most 20% | loop bench, sign-off run, model against schematic (pending) |
-| reference_spur | −61.5 dBc | −62.4 dBc | −70.2 dBc | at most −35 dBc (stretch −40) | loop bench, sign-off run, schematic, noiseless transient |
-| power: supply power in lock at 6.0 GHz | 1.94 mW | | | at most 32 mW | loop bench, sign-off run, schematic, whole deck |
-| bandwidth_low, bandwidth_high | 3.80, 5.28 MHz | 3.66, 5.81 MHz | no figure | 2 to 8 MHz | model bench, sign-off run, model; ff_cold stops in the TDC's transfer run (pending) |
-| phase_margin | 63.0° | 62.7° | no figure | at least 50° | as bandwidth (pending) |
-| jitter, 10 kHz to 100 MHz | 0.75 ps | 1.13 ps | no figure | at most 5.0 ps (stretch 3.5) | as bandwidth, an estimate from simulated sensitivities and device noise (pending) |
-| cold_start, ramp_lock, ramp_phase | 4.32 µs, 0 flags, 17.6 ps | 4.31 µs, 0 flags, 24.6 ps | no figure | 6 µs, 0, 30 ps | model bench, sign-off run, RTL in Verilator around the plant (pending) |
-| logic_bench: failures | 0 | | | 0 | logic bench, sign-off run, Verilator with the model's plant |
-| logic_cases | 40 | | | at least 6 | logic bench, sign-off run |
-| logic_reset: outputs unknown after reset | 0 (17 cases) | | | 0 | reset bench, sign-off run, Icarus |
+| model_agreement: settling, model against run | 14.1% | 7.3% | 26.5% | at most 20% | loop bench, design runs, model against schematic (pending) |
+| reference_spur | −60.2 dBc | −61.8 dBc | −70.6 dBc | at most −35 dBc (stretch −40) | loop bench, design runs, schematic, noiseless transient |
+| power: supply power in lock at 6.0 GHz | 1.95 mW | | | at most 32 mW | loop bench, design run, schematic, whole deck |
+| bandwidth_low, bandwidth_high | 4.30, 5.99 MHz | 4.18, 6.72 MHz | 4.03, 5.62 MHz | 2 to 8 MHz | model bench, design runs, model |
+| phase_margin | 63.7° | 63.6° | 63.4° | at least 50° | as bandwidth |
+| jitter, 10 kHz to 100 MHz | 0.72 ps | 1.08 ps | 0.50 ps | at most 5.0 ps (stretch 3.5) | as bandwidth, an estimate from simulated sensitivities and device noise |
+| cold_start, ramp_lock, ramp_phase | 4.28 µs, 0 flags, 16.5 ps | 4.30 µs, 0 flags, 22.0 ps | 4.17 µs, 0 flags, 20.0 ps | 6 µs, 0, 30 ps | model bench, design runs, RTL in Verilator around the plant |
+| logic_bench: failures | 0 | | | 0 | logic bench, design run, Verilator with the model's plant |
+| logic_cases | 46 | | | at least 6 | logic bench, design run |
+| logic_reset: outputs unknown after reset | 0 (19 cases) | | | 0 | reset bench, design run, Icarus |
 | flow rows | not built | | | | pending |
 
 The tt whole deck started from a 20.9 ps error with the preset codes 90 and 157 (1.8 MHz off 6.0 GHz) and settled
-to a 9.2 ps rms error over the locked cycles (825 transistors, 42 cycles, 182.3 ns at a 2 ps step, noiseless). The
-ss_hot and ff_cold settling runs started from 20.0 ps and settled to 7.5 and 14.9 ps rms. The ±1 bins of the TDC are
-1.75 steps wide, so the loop parks within about a step of zero. At ff_cold the TDC's codes near zero are faulty,
-which the tdc and model benches show and which the 41-cycle settling there follows.
+to a 9.1 ps rms error over the locked cycles (834 transistors, 42 cycles, 182.3 ns at a 2 ps step, noiseless). The
+ss_hot and ff_cold settling runs started from 20.0 ps and settled to 6.9 and 11.2 ps rms. The ±1 bins of the TDC
+are 1.25 to 1.75 steps wide, so the loop parks within about a step of zero. The model's quarter-error time at
+ff_cold (7.48 cycles) is slower than the settling run's (5.91), which leaves model_agreement open there.
 
 ### Blocks
 
@@ -76,11 +76,12 @@ which the tdc and model benches show and which the 41-cycle settling there follo
 | DIV, RETIME, FCNT checked up to | 10 GHz | 9 GHz | 12 GHz | div, retime and fcnt benches, design runs, schematic |
 | divider counts for N = 20 to 30 with changes at spread phases | no error, no runt | no error, no runt | no error, no runt | div bench, design runs, schematic |
 | q2 − q1 less one ck period | 0.11 ps | 0.25 ps | 0.13 ps | retime bench, design runs, schematic |
-| TDC step and slow-ring period at trim 4, 1 ps maximum step | 3.70 ps, 93.1 ps | 5.69 ps, 137.1 ps | 2.44 ps, 65.4 ps | `benches.tdc.step()`, design runs, schematic |
-| TDC step at trim 5 (one trim code) | 4.12 ps | 6.19 ps | 2.82 ps | `benches.tdc.step()`, design runs, schematic |
-| TDC T1 over the step, calibration of one start-code period | 25.3, 46 laps (45.5 expected) | 24.0, 50 laps (49.0) | 25.1, 42 laps (41.2 from the ring step) | tdc bench, design runs, schematic |
-| TDC collapsed step (0.13 fF on fast3), laps needed for 200 ps, result | 0.62 ps, 323, overflow | 0.24 ps, 843, overflow | 0.79 ps, 254, overflow | tdc bench, design runs, schematic |
-| TDC step over 20 mismatch seeds, least | 1.86 ps | 2.74 ps | 1.32 ps | tdc_seeds bench, sign-off run, schematic |
+| TDC ring step and slow-ring period at trim 4, 1 ps maximum step | 3.98 ps, 92.7 ps | 6.15 ps, 136.5 ps | 2.56 ps, 65.0 ps | tdc bench `step()`, design runs, schematic |
+| TDC T1 over the step, calibration of one start-code period | 23.9, 43 laps (43.2 expected) | 22.8, 46 laps (46.7) | 26.0, 40 laps (40.1) | tdc bench, design runs, schematic |
+| TDC calibration of one 6 GHz period | 43 laps (42.9) | 27 laps (27.8) | 66 laps (66.5), two slow edges before the fast release | tdc bench, design runs, schematic |
+| TDC ±1 bins, largest bin error within 5 steps of zero | 1.5 and 1.5 steps, 0.5 | 1.5 and 1.75 steps, 0.75 (listed miss) | 1.25 and 1.5 steps, 0.5 | tdc bench, design runs, schematic |
+| TDC collapsed step (0.13 fF on fast3), laps needed for 200 ps, result | 1.01 ps, 198, overflow | 0.89 ps, 224, overflow | 0.99 ps, 201, overflow | tdc bench, design runs, schematic |
+| TDC step over 20 mismatch seeds, least | not run on the mended TDC | 2.55 ps | 1.15 ps | tdc_seeds bench, design runs, schematic |
 | control logic after Yosys synthesis | 10,395 generic cells, 964 flip-flops | | | `yosys synth -top ctrl`, design run |
 
 The logic bench closes CTRL (Verilator through cocotb) around the model's cycle-level plant, whose figures are
