@@ -42,7 +42,8 @@ plots:
 	$(PYTHON) -m benches.dco --plot doc/plots/dco_tuning.png
 	SIGNOFF_CORNER=tt $(PYTHON) -m benches.tdc --plot doc/plots/tdc_transfer.png \
 	  --replot build/signoff/adpll/spec/tdc/tt/tdc/transfer_tt.npz
-	SIGNOFF_CORNER=tt $(PYTHON) -m benches.model --plots doc/plots
+	SIGNOFF_CORNER=tt $(PYTHON) -m benches.model --plots doc/plots \
+	  --replot build/signoff/adpll/spec/model/tt/model/inputs.pickle
 	for corner in tt ss_hot ff_cold; do \
 	  SIGNOFF_CORNER=$$corner $(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png \
 	    --replot build/signoff/adpll/spec/loop/$$corner/loop/transient_$$corner.npz || exit 1; \

@@ -106,13 +106,14 @@ band nearest 6.0 GHz at each, from the DCO bench's own runs.
 
 ``plots/jitter_by_source.png`` shows the output phase noise by source at tt and 6 GHz, and
 ``plots/jitter_transfer.png`` the jitter transfer, both from the model fed by the model bench's block runs at tt
-with the second TDC's transfer curve (the bench of an earlier tree). They are estimates from simulated
-sensitivities and device noise.
+in the sign-off run of be6e364, drawn by ``python3 -m benches.model --replot`` from the inputs that run saved.
+They are estimates from simulated sensitivities and device noise.
 
-``plots/lock_transient_tt.png`` and ``plots/lock_transient_ss_hot.png`` show the divider edge against the
-reference edge, the TDC code and the fine code cycle by cycle, at tt from the whole transistor deck and at ss_hot
-from the settling run of the two-run method. They were drawn by ``python3 -m benches.loop --replot`` from the
-cycles that the loop bench saved in the previous version's sign-off run, with the first-cut TDC, and have not been
-redrawn for the third TDC. No plot exists at ff_cold.
+``plots/lock_transient_tt.png``, ``plots/lock_transient_ss_hot.png`` and ``plots/lock_transient_ff_cold.png``
+show the divider edge against the reference edge, the TDC code and the fine code cycle by cycle, at tt from the
+whole transistor deck and at ss_hot and ff_cold from the settling run of the two-run method. They are drawn by
+``python3 -m benches.loop --replot`` from the cycles that the loop bench saved in the sign-off run of be6e364.
 
-The TDC transfer curve is not plotted yet. The tdc bench draws it with ``--plot``, and it has not been run so.
+``plots/tdc_transfer.png`` shows the TDC's signed code against the time error in quarter steps from -5 to +5
+steps at tt, drawn by ``python3 -m benches.tdc --replot`` from the transfer that the tdc bench saved in the
+sign-off run of be6e364 (schematic). The +1 and -1 bins are 1.5 steps wide.
