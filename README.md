@@ -20,10 +20,11 @@ ASAP7 FinFET models, the control logic is SystemVerilog, and the measurements an
 ## Results
 
 Every figure below is from the schematic (transistors, ideal passives, 0.15 fF on every local net, no layout) or
-from the model, as its row says, and names the run that made it. *Design run* is a bench run alone at one corner
-while designing (`SIGNOFF_CORNER=<corner> python3 -m benches.<bench>`) on the tree that the sign-off run of the
-section below checked. The DCO, DIV, RETIME and FCNT figures are from the sign-off run of 445bb75, since those
-blocks have not changed.
+from the model, as its row says, and names the run that made it. *Sign-off run* is `.ci/run` on a clean clone of
+commit be6e364 (`signoff run signoff/adpll.toml`, whole), whose report lies in `build/signoff/adpll/`; the commits
+after it changed the docs, the plots and the model bench's plot option only. *Design run* is a bench run alone at
+one corner while designing (`SIGNOFF_CORNER=<corner> python3 -m benches.<bench>`). The DCO figures are from the
+sign-off run of 445bb75 and agree with be6e364's, since the DCO has not changed.
 
 The product has the third TDC. Its step comes from device lengths alone, it stops where the lap codes of the two
 rings agree at a decision of an arbiter, each ring's lap state is held clear while that ring is parked, and its
@@ -37,31 +38,33 @@ history and on the branch `tdc-third-cut`, and the faults met on the way are in 
 | dco_fmin: lowest frequency | 2.471 GHz | 1.360 GHz | 4.656 GHz | at most 5.0 GHz | dco bench, sign-off run of 445bb75, schematic |
 | dco_fmax: highest frequency | 13.29 GHz | 9.650 GHz | 17.90 GHz | at least 7.5 GHz | as dco_fmin |
 | dco_band_overlap: least overlap of adjacent bands | 20.2 MHz | 6.10 MHz | 71.7 MHz | at least 0 | as dco_fmin |
-| tdc_step: Vernier step, fit over 15 or more codes a side | 3.88 ps | 5.99 ps | 2.51 ps | 2 to 7 ps | tdc bench, design runs, schematic |
-| tdc_conversion: ±60 ps converted | 1.60 ns | 1.54 ns | 1.65 ns | at most 2 ns | tdc bench, design runs, schematic |
-| tdc_step_mismatch: least step over 20 seeds | not run on the mended TDC | 2.55 ps | 1.15 ps | above 0 | tdc_seeds bench, design runs, schematic |
+| tdc_step: Vernier step, fit over 15 or more codes a side | 3.88 ps | 5.99 ps | 2.51 ps | 2 to 7 ps | tdc bench, sign-off run, schematic |
+| tdc_conversion: ±60 ps converted | 1.60 ns | 1.54 ns | 1.65 ns | at most 2 ns | tdc bench, sign-off run, schematic |
+| tdc_step_mismatch: least step over 20 seeds | 1.66 ps | 2.55 ps | 1.15 ps | above 0 | tdc_seeds bench, sign-off run, schematic |
 | tdc_seed_count | 20 | 20 | 20 | at least 20 | tdc_seeds bench |
-| lock_typical: settling, every block as transistors | 6 cycles | | | at most 40 cycles | loop bench, design run, schematic, whole deck |
-| lock_corners: settling | 6 cycles | 6 cycles | 25 cycles | at most 40 cycles | loop bench, design runs: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO, divider and counter) |
-| lock_count: count errors in lock | 0 | 0 | 0 | 0 | loop bench, design runs, schematic: tt whole deck, ss_hot and ff_cold 10 cycles in lock on transistors |
+| lock_typical: settling, every block as transistors | 6 cycles | | | at most 40 cycles | loop bench, sign-off run, schematic, whole deck |
+| lock_corners: settling | 6 cycles | 6 cycles | 25 cycles | at most 40 cycles | loop bench, sign-off run: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO, divider and counter) |
+| lock_count: count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign-off run, schematic: tt whole deck, ss_hot and ff_cold 10 cycles in lock on transistors |
 | lock_sign: corrections of the wrong sign | 0 | 0 | 0 | 0 | as lock_count |
-| model_agreement: settling, model against run | 14.1% | 7.3% | 26.5% | at most 20% | loop bench, design runs, model against schematic (pending) |
-| reference_spur | −60.2 dBc | −61.8 dBc | −70.6 dBc | at most −35 dBc (stretch −40) | loop bench, design runs, schematic, noiseless transient |
-| power: supply power in lock at 6.0 GHz | 1.95 mW | | | at most 32 mW | loop bench, design run, schematic, whole deck |
-| bandwidth_low, bandwidth_high | 4.30, 5.99 MHz | 4.18, 6.72 MHz | 4.03, 5.62 MHz | 2 to 8 MHz | model bench, design runs, model |
+| model_agreement: settling, model against run | 14.1% | 7.3% | 26.5% | at most 20% | loop bench, sign-off run, model against schematic (pending) |
+| reference_spur | −60.2 dBc | −61.8 dBc | −70.6 dBc | at most −35 dBc (stretch −40) | loop bench, sign-off run, schematic, noiseless transient |
+| power: supply power in lock at 6.0 GHz | 1.95 mW | | | at most 32 mW | loop bench, sign-off run, schematic, whole deck |
+| bandwidth_low, bandwidth_high | 4.30, 5.99 MHz | 4.18, 6.72 MHz | 4.03, 5.62 MHz | 2 to 8 MHz | model bench, sign-off run, model |
 | phase_margin | 63.7° | 63.6° | 63.4° | at least 50° | as bandwidth |
 | jitter, 10 kHz to 100 MHz | 0.72 ps | 1.08 ps | 0.50 ps | at most 5.0 ps (stretch 3.5) | as bandwidth, an estimate from simulated sensitivities and device noise |
-| cold_start, ramp_lock, ramp_phase | 4.28 µs, 0 flags, 16.5 ps | 4.30 µs, 0 flags, 22.0 ps | 4.17 µs, 0 flags, 20.0 ps | 6 µs, 0, 30 ps | model bench, design runs, RTL in Verilator around the plant |
-| logic_bench: failures | 0 | | | 0 | logic bench, design run, Verilator with the model's plant |
-| logic_cases | 46 | | | at least 6 | logic bench, design run |
-| logic_reset: outputs unknown after reset | 0 (19 cases) | | | 0 | reset bench, design run, Icarus |
+| cold_start, ramp_lock, ramp_phase | 4.28 µs, 0 flags, 16.5 ps | 4.30 µs, 0 flags, 22.0 ps | 4.17 µs, 0 flags, 20.0 ps | 6 µs, 0, 30 ps | model bench, sign-off run, RTL in Verilator around the plant |
+| logic_bench: failures | 0 | | | 0 | logic bench, sign-off run, Verilator with the model's plant |
+| logic_cases | 46 | | | at least 6 | logic bench, sign-off run |
+| logic_reset: outputs unknown after reset | 0 (19 cases) | | | 0 | reset bench, sign-off run, Icarus |
 | flow rows | not built | | | | pending |
 
 The tt whole deck started from a 20.9 ps error with the preset codes 90 and 157 (1.8 MHz off 6.0 GHz) and settled
 to a 9.1 ps rms error over the locked cycles (834 transistors, 42 cycles, 182.3 ns at a 2 ps step, noiseless). The
 ss_hot and ff_cold settling runs started from 20.0 ps and settled to 6.9 and 11.2 ps rms. The ±1 bins of the TDC
 are 1.25 to 1.75 steps wide, so the loop parks within about a step of zero. The model's quarter-error time at
-ff_cold (7.48 cycles) is slower than the settling run's (5.91), which leaves model_agreement open there.
+ff_cold (7.48 cycles) is slower than the settling run's (5.91), which leaves model_agreement open there. At
+ff_cold the settling run parks about 12 ps behind the reference while the TDC reads -2 to -3 laps, so its zero
+sits some 6 ps from the true zero there (lock transient plot, not traced).
 
 ### Blocks
 
@@ -76,12 +79,12 @@ ff_cold (7.48 cycles) is slower than the settling run's (5.91), which leaves mod
 | DIV, RETIME, FCNT checked up to | 10 GHz | 9 GHz | 12 GHz | div, retime and fcnt benches, design runs, schematic |
 | divider counts for N = 20 to 30 with changes at spread phases | no error, no runt | no error, no runt | no error, no runt | div bench, design runs, schematic |
 | q2 − q1 less one ck period | 0.11 ps | 0.25 ps | 0.13 ps | retime bench, design runs, schematic |
-| TDC ring step and slow-ring period at trim 4, 1 ps maximum step | 3.98 ps, 92.7 ps | 6.15 ps, 136.5 ps | 2.56 ps, 65.0 ps | tdc bench `step()`, design runs, schematic |
-| TDC T1 over the step, calibration of one start-code period | 23.9, 43 laps (43.2 expected) | 22.8, 46 laps (46.7) | 26.0, 40 laps (40.1) | tdc bench, design runs, schematic |
-| TDC calibration of one 6 GHz period | 43 laps (42.9) | 27 laps (27.8) | 66 laps (66.5), two slow edges before the fast release | tdc bench, design runs, schematic |
-| TDC ±1 bins, largest bin error within 5 steps of zero | 1.5 and 1.5 steps, 0.5 | 1.5 and 1.75 steps, 0.75 (listed miss) | 1.25 and 1.5 steps, 0.5 | tdc bench, design runs, schematic |
-| TDC collapsed step (0.13 fF on fast3), laps needed for 200 ps, result | 1.01 ps, 198, overflow | 0.89 ps, 224, overflow | 0.99 ps, 201, overflow | tdc bench, design runs, schematic |
-| TDC step over 20 mismatch seeds, least | not run on the mended TDC | 2.55 ps | 1.15 ps | tdc_seeds bench, design runs, schematic |
+| TDC ring step and slow-ring period at trim 4, 1 ps maximum step | 3.98 ps, 92.7 ps | 6.15 ps, 136.5 ps | 2.56 ps, 65.0 ps | tdc bench `step()`, sign-off run, schematic |
+| TDC T1 over the step, calibration of one start-code period | 23.9, 43 laps (43.2 expected) | 22.8, 46 laps (46.7) | 26.0, 40 laps (40.1) | tdc bench, sign-off run, schematic |
+| TDC calibration of one 6 GHz period | 43 laps (42.9) | 27 laps (27.8) | 66 laps (66.5), two slow edges before the fast release | tdc bench, sign-off run, schematic |
+| TDC ±1 bins, largest bin error within 5 steps of zero | 1.5 and 1.5 steps, 0.5 | 1.5 and 1.75 steps, 0.75 (listed miss) | 1.25 and 1.5 steps, 0.5 | tdc bench, sign-off run, schematic |
+| TDC collapsed step (0.13 fF on fast3), laps needed for 200 ps, result | 1.01 ps, 198, overflow | 0.89 ps, 224, overflow | 0.99 ps, 201, overflow | tdc bench, sign-off run, schematic |
+| TDC step over 20 mismatch seeds, least | not run on the mended TDC | 2.55 ps | 1.15 ps | tdc_seeds bench, sign-off run, schematic |
 | control logic after Yosys synthesis | 10,395 generic cells, 964 flip-flops | | | `yosys synth -top ctrl`, design run |
 
 The logic bench closes CTRL (Verilator through cocotb) around the model's cycle-level plant, whose figures are
@@ -94,12 +97,13 @@ target moved past either end at every plant corner, and an N above or below the 
 
 ### Run time
 
-The sign-off run (`.ci/run` on a clean clone of 445bb75, empty HOME, 8 cores) took 67 minutes 14 seconds of wall
-time and 319 CPU minutes (19,073 s user and 95 s system, the unit tests included), against 60 minutes and 240 CPU
-minutes. Both budgets are missed and stand on the pending list. The loop benches took 3,267 CPU s at tt (whole
-deck 182.3 ns with 825 devices at a 2 ps step, about 17 CPU s a simulated ns), 3,128 s at ss_hot and 3,400 s at
-ff_cold, the tdc bench 23.9, 22.1 and 26.0 CPU minutes, the tdc_seeds bench 8.4, 8.2 and 7.9, and the model bench
-929 s at tt and 940 s at ss_hot.
+The sign-off run (`.ci/run` on a clean clone of be6e364, empty HOME, 8 cores) took 67 minutes 3 seconds of wall
+time and 303 CPU minutes (18,089 s user and 93 s system, the unit tests included), against 60 minutes and 240 CPU
+minutes. Both budgets are missed and stand on the pending list. The loop benches took 3,345 CPU s at tt (whole
+deck 3,179 s for 182.3 ns with 834 devices, about 17 CPU s a simulated ns), 2,644 s at ss_hot and 3,318 s at
+ff_cold, the tdc bench 20.5, 21.3 and 21.5 CPU minutes, the tdc_seeds bench 9.0, 9.1 and 9.9, the model bench
+880, 789 and 769 CPU s and the dco bench about 215 s a corner. signoff starts the benches in the order of the
+specification's rows, so the loop benches start 5 to 10 minutes into the run and set its wall time.
 
 ## Set-up and use
 
