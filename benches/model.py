@@ -217,11 +217,10 @@ def corner_temperature(header):
     return float(match.group(1))
 
 
-def draw(blocks, sources, folder):
+def draw(nominal, nominal_point, sources, folder):
     from model import plots
-    nominal = nominal_parameters(blocks, JITTER_DIVIDE)
     plots.jitter_by_source(nominal, sources, folder / "jitter_by_source.png")
-    plots.jitter_transfer(nominal, noise.tdc_operating_point(nominal, sources), folder / "jitter_transfer.png")
+    plots.jitter_transfer(nominal, nominal_point, folder / "jitter_transfer.png")
 
 
 def main(argv=None):
@@ -229,10 +228,13 @@ def main(argv=None):
     parser.add_argument("--plots", help="folder for the jitter-by-source and jitter-transfer plots")
     parser.add_argument("--replot", help="only draw --plots again from the inputs a run saved (inputs.pickle)")
     args = parser.parse_args(argv)
+    if args.replot and not args.plots:
+        parser.error("--replot needs --plots")
     if args.replot:
         with open(args.replot, "rb") as record:
             blocks, sources = pickle.load(record)
-        draw(blocks, sources, Path(args.plots))
+        nominal = nominal_parameters(blocks, JITTER_DIVIDE)
+        draw(nominal, noise.tdc_operating_point(nominal, sources), sources, Path(args.plots))
         return 0
     folder = ng.workdir("model")
 
@@ -274,7 +276,7 @@ def main(argv=None):
     print(f"jitter_ps is an estimate from the DCO's simulated impulse sensitivity and device noise ({sources.origin['dco']}); "
           f"the reference path and the TDC's own noise are bounds of {REFERENCE_PATH_S * 1e12:.1f} ps each", file=sys.stderr)
     if args.plots:
-        draw(blocks, sources, Path(args.plots))
+        draw(nominal, nominal_point, sources, Path(args.plots))
 
     before = cpu_seconds()
     try:

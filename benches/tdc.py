@@ -140,18 +140,20 @@ def crossings(table, name, rising=True, start=0.0, end=np.inf):
     return moments[(moments >= start) & (moments <= end)]
 
 
-def first(table, name, rising, start, end):
+def edges(table, name, rising, start, end):
+    """crossings() that must find at least one edge."""
     moments = crossings(table, name, rising, start, end)
     if not len(moments):
         raise ng.SimulationError(f"no {'rising' if rising else 'falling'} edge of {name} in {start:.3e}..{end:.3e}")
-    return moments[0]
+    return moments
+
+
+def first(table, name, rising, start, end):
+    return edges(table, name, rising, start, end)[0]
 
 
 def last(table, name, rising, start, end):
-    moments = crossings(table, name, rising, start, end)
-    if not len(moments):
-        raise ng.SimulationError(f"no {'rising' if rising else 'falling'} edge of {name} in {start:.3e}..{end:.3e}")
-    return moments[-1]
+    return edges(table, name, rising, start, end)[-1]
 
 
 def outputs(table, moment):
@@ -424,6 +426,8 @@ if __name__ == "__main__":
     parser.add_argument("--plot", help="write the transfer curve near zero to this PNG")
     parser.add_argument("--replot", help="only draw --plot again from the transfer a run saved (transfer_<corner>.npz)")
     args = parser.parse_args()
+    if args.replot and not args.plot:
+        parser.error("--replot needs --plot")
     if args.replot:
         saved = np.load(args.replot)
         plot(args.plot, saved["errors"], saved["codes"], float(saved["step_s"]))
