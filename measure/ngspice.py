@@ -25,8 +25,49 @@ def corner():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
+def header():
+    """The conditions of the run: signoff's header, or one written here from the SIGNOFF_ settings, whose
+    defaults are those of a named corner. Benches read supply, temperature and passives from it, never
+    from the corner's name, so a crossing needs only its settings."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return Path(given).read_text()
+    defaults = CORNERS.get(corner(), {})
+
+    def setting(name, default):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}") or default
+        if value is None:
+            raise SimulationError(f"corner {corner()} is not a named corner and SIGNOFF_{name.upper()} is not set")
+        return value
+
+    process = str(setting("process", defaults.get("process"))).upper()
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return "\n".join([
+        f"* {corner()}",
+        f".include {pdk}/asap7/models/ngspice/7nm_{process}.pm",
+        f".temp {setting('temp', defaults.get('temp'))}",
+        f".param vdd={setting('vdd', defaults.get('vdd'))}",
+        f".param rscale={setting('rscale', defaults.get('scale'))}",
+        f".param cscale={setting('cscale', defaults.get('scale'))}",
+    ]) + "\n"
+
+
+def header_value(name, text=None):
+    """A .param or, for temp, the .temp of the header."""
+    text = header() if text is None else text
+    pattern = r"^\s*\.temp\s+([-+0-9.eE]+)" if name == "temp" else rf"^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)"
+    match = re.search(pattern, text, re.M | re.I)
+    if not match:
+        raise SimulationError(f"the header sets no {name}")
+    return float(match.group(1))
+
+
 def vdd():
-    return float(os.environ.get("SIGNOFF_VDD", CORNERS[corner()]["vdd"]))
+    return header_value("vdd")
+
+
+def temperature():
+    return header_value("temp")
 
 
 def workdir(name):
@@ -34,23 +75,6 @@ def workdir(name):
     folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
     return folder
-
-
-def header():
-    """The corner's models and parameters: signoff's header, or one written here for runs outside it."""
-    given = os.environ.get("SIGNOFF_HEADER")
-    if given:
-        return Path(given).read_text()
-    settings = CORNERS[corner()]
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return "\n".join([
-        f"* {corner()}",
-        f".include {pdk}/asap7/models/ngspice/7nm_{settings['process']}.pm",
-        f".temp {settings['temp']}",
-        f".param vdd={settings['vdd']}",
-        f".param rscale={settings['scale']}",
-        f".param cscale={settings['scale']}",
-    ]) + "\n"
 
 
 def netlist(cells=None):
