@@ -23,6 +23,27 @@ temperature               −40 to 125 °C
 process                   ASAP7 FinFET (predictive models), pre-layout
 ========================= ============================================
 
+Devices
+-------
+
+Every device is one the kit can draw. Its gate is 20 nm, the only length that the kit's design rules allow on the
+54 nm gate pitch, and a longer device is a series stack of 20 nm devices. Each device has a whole number of fins
+per finger (``nfin``) and of fingers (``nf``).
+
+Every device carries its source and drain junction area and perimeter (``asej``, ``adej``, ``psej``, ``pdej``),
+set by one rule from its fins and fingers. A source or drain region runs along each fin for 25 nm at an unshared
+end and for 34 nm (the gate pitch less the gate) between two gates of the same device, where two fingers share it.
+The junction lies at the fin's base, so its area is the fin width (6.5 nm) times the region's length and its
+perimeter is the region's two long sides plus the end wall at an unshared end. The sides that face a gate belong
+to the gate edge. Fins are not merged, and the two devices of a series stack each take their own ends, which errs
+towards more capacitance. With an even finger count the drain lies inside. The rule is ``circuits/junctions.py``,
+which fills the four parameters into the netlists, and a unit test fails on any device whose values differ from
+it, whose gate is not 20 nm or whose fins or fingers are not whole.
+
+The kit's model cards leave the junction section empty, so BSIM-CMG's default junction parameters apply
+(0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias). A single-finger device then carries about 0.03 fF
+a fin on each of its source and drain.
+
 Blocks
 ------
 
