@@ -1,18 +1,24 @@
 import sys
 
+from benches.stimulus import cpu_seconds, inverter
 from measure import ngspice as ng
 from measure.edges import crossings, delays, duty_cycle, transition_times
 from measure.power import supply_power
 
 REFERENCE_PERIOD = 4e-9
-CLOCK_PERIOD = 1 / 6e9
+# 6 GHz carries the budget, 7.5 GHz is the top of the output range
+CLOCK_HZ = [6.0e9, 7.5e9]
 STOP = 13e-9
+REFBUF_DELAY_MAX_PS = 30
+REFBUF_DUTY_TOLERANCE_PCT = 3
+OUTBUF_EDGE_MAX_PS = 20
+OUTBUF_DUTY_TOLERANCE_PCT = 5
 ROWS = ["v(ref_in)", "v(ref)", "v(ck)", "v(out)", "v(ref_supply)", "i(Vref_supply)", "v(out_supply)", "i(Vout_supply)"]
 
 
-def deck(header, netlist):
+def deck(header, netlist, clock_period, name):
     reference_high = REFERENCE_PERIOD / 2 - 50e-12
-    clock_high = CLOCK_PERIOD / 2 - 20e-12
+    clock_high = clock_period / 2 - 20e-12
     return "\n".join(["* reference and output buffers", header, netlist, f"""
 .option method=trap
 
@@ -33,24 +39,21 @@ Rref_source ref_source ref_in {{50*rscale}}
 xrefbuf ref_in ref vdd_ref 0 refbuf
 Cref_load ref 0 {{3f*cscale}}
 
-* 6 GHz tap stand-in, 20 ps edges through an inverter pair
-Vck_source ck_source 0 pulse(0 {{vdd}} 20p 20p 20p {clock_high:.6e} {CLOCK_PERIOD:.6e})
-Nmp_drive1 ck_drive ck_source vdd_bench vdd_bench pmos_rvt l=20n nfin=4
-Nmn_drive1 ck_drive ck_source 0 0 nmos_rvt l=20n nfin=4
-Nmp_drive2 ck ck_drive vdd_bench vdd_bench pmos_rvt l=20n nfin=4
-Nmn_drive2 ck ck_drive 0 0 nmos_rvt l=20n nfin=4
+* tap stand-in, 20 ps edges through an inverter pair
+Vck_source ck_source 0 pulse(0 {{vdd}} 20p 20p 20p {clock_high:.6e} {clock_period:.6e})
+{inverter("drive1", "ck_drive", "ck_source", 4, 4)}
+{inverter("drive2", "ck", "ck_drive", 4, 4)}
 xoutbuf ck out vdd_out 0 outbuf
 
 * next stage, 16 fins on each device and 20 fF of wire
 Cout_wire out 0 {{20f*cscale}}
-Nmp_load next out vdd_bench vdd_bench pmos_rvt l=20n nfin=16
-Nmn_load next out 0 0 nmos_rvt l=20n nfin=16
+{inverter("load", "next", "out", 16, 16)}
 Cnext next 0 {{2f*cscale}}
 
 .tran 0.5p {STOP:.6e}
 .control
 run
-wrdata buffers.txt {" ".join(ROWS)}
+wrdata {name}.txt {" ".join(ROWS)}
 echo deck finished
 .endc
 .end
@@ -84,17 +87,31 @@ def figures(time, source, output, period, supply, current, vdd):
 
 def main():
     folder = ng.workdir("buffers")
-    ng.run(deck(ng.header(), ng.netlist(["refbuf", "outbuf"])), folder, "buffers")
-    table = ng.read_table(folder / "buffers.txt", ROWS)
     vdd = ng.vdd()
-    time = table["time"]
+    results, passed = {}, []
+    for frequency in CLOCK_HZ:
+        name = f"buffers_{frequency / 1e9:g}ghz".replace(".", "p")
+        ng.run(deck(ng.header(), ng.netlist(["refbuf", "outbuf"]), 1 / frequency, name), folder, name)
+        table = ng.read_table(folder / f"{name}.txt", ROWS)
+        time = table["time"]
+        if not results:
+            reference = figures(time, table["v(ref_in)"], table["v(ref)"], REFERENCE_PERIOD,
+                                table["v(ref_supply)"], table["i(Vref_supply)"], vdd)
+            results.update({f"refbuf_{key}": value for key, value in reference.items()})
+        clock = figures(time, table["v(ck)"], table["v(out)"], 1 / frequency,
+                        table["v(out_supply)"], table["i(Vout_supply)"], vdd)
+        label = f"{frequency / 1e9:g}ghz".replace(".", "p")
+        results.update({f"outbuf_{key}_{label}": value for key, value in clock.items()})
+        passed.append(clock["edge_ps"] <= OUTBUF_EDGE_MAX_PS
+                      and abs(clock["duty_pct"] - 50) <= OUTBUF_DUTY_TOLERANCE_PCT)
 
-    reference = figures(time, table["v(ref_in)"], table["v(ref)"], REFERENCE_PERIOD,
-                        table["v(ref_supply)"], table["i(Vref_supply)"], vdd)
-    clock = figures(time, table["v(ck)"], table["v(out)"], CLOCK_PERIOD,
-                    table["v(out_supply)"], table["i(Vout_supply)"], vdd)
-    ng.report(**{f"refbuf_{name}": value for name, value in reference.items()})
-    ng.report(**{f"outbuf_{name}": value for name, value in clock.items()})
+    refbuf_passed = (results["refbuf_delay_ps"] <= REFBUF_DELAY_MAX_PS
+                     and abs(results["refbuf_duty_pct"] - 50) <= REFBUF_DUTY_TOLERANCE_PCT)
+    results.update(refbuf_passed=int(refbuf_passed), outbuf_highest_checked_ghz=max(CLOCK_HZ) / 1e9,
+                   outbuf_passed_at_highest=int(passed[CLOCK_HZ.index(max(CLOCK_HZ))]),
+                   outbuf_passed=int(all(passed)), cpu_s=cpu_seconds())
+    ng.report(**results)
+    return 0 if refbuf_passed and all(passed) else 1
 
 
 if __name__ == "__main__":

@@ -134,8 +134,8 @@ def main():
     figures.update(count_errors_6ghz=slow["errors"], runt_pulses_6ghz=slow["runts"], intervals_6ghz=slow["intervals"],
                    delay_after_fall_ps_6ghz=1e12 * slow["delay"], power_mw=1e3 * power)
 
-    checked = [frequency for frequency, passed in [(required, fast_passed), (POWER_HZ, slow_passed)] if passed]
-    figures["fmax_checked_ghz"] = max(checked) / 1e9 if checked else 0.0
+    figures["highest_checked_ghz"] = max(required, POWER_HZ) / 1e9
+    figures["passed_at_highest"] = int(fast_passed if required >= POWER_HZ else slow_passed)
     figures["count_errors"] = fast["errors"] + slow["errors"]
     figures["runt_pulses"] = fast["runts"] + slow["runts"]
     figures["cpu_s"] = cpu_seconds()

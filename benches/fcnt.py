@@ -148,8 +148,8 @@ def main():
                    power_mw=1e3 * counting,
                    idle_power_uw=1e6 * idle_low, idle_cleared_power_uw=1e6 * idle_high)
 
-    checked = [frequency for frequency, passed in [(required, fast_passed), (POWER_HZ, slow_passed)] if passed]
-    figures["fmax_checked_ghz"] = max(checked) / 1e9 if checked else 0.0
+    figures["highest_checked_ghz"] = max(required, POWER_HZ) / 1e9
+    figures["passed_at_highest"] = int(fast_passed if required >= POWER_HZ else slow_passed)
     figures["count_error_max"] = max(fast["errors"] + slow["errors"], key=abs)
     figures["cpu_s"] = cpu_seconds()
     ng.report(**figures)

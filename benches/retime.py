@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from measure import ngspice as ng
-from benches.stimulus import POWER_HZ, cpu_seconds, required_frequency, supplies, tap_clock
+from benches.stimulus import POWER_HZ, cpu_seconds, inverter, required_frequency, supplies, tap_clock
 from measure.divider import runts
 from measure.edges import crossings, transition_times
 from measure.power import supply_power
@@ -46,10 +46,8 @@ def deck(header, netlist, frequency, name):
 {tap_clock(period)}
 * divider output stand-in, an inverter pair like the divider driver
 Vd_source d_source 0 PWL({source})
-Nmp_data1 d_drive d_source vdd_bench vdd_bench pmos_rvt l=20n nfin=2
-Nmn_data1 d_drive d_source 0 0 nmos_rvt l=20n nfin=2
-Nmp_data2 d d_drive vdd_bench vdd_bench pmos_rvt l=20n nfin=3
-Nmn_data2 d d_drive 0 0 nmos_rvt l=20n nfin=3
+{inverter("data1", "d_drive", "d_source", 2, 2)}
+{inverter("data2", "d", "d_drive", 3, 3)}
 
 xretime ck d q1 q2 vdd_retime 0 retime
 
@@ -110,7 +108,8 @@ def main():
         if result["q2_minus_q1_error_ps"] <= 1e12 * FOLLOW_LIMIT:
             worked.append(frequency)
 
-    figures["fmax_checked_ghz"] = max(worked) / 1e9 if worked else 0.0
+    figures["highest_checked_ghz"] = max(required, POWER_HZ) / 1e9
+    figures["passed_at_highest"] = int(max(required, POWER_HZ) in worked)
     figures["q2_minus_q1_error_ps"] = max(figures["q2_minus_q1_error_ps_6ghz"], figures["q2_minus_q1_error_ps_fast"])
     figures["cpu_s"] = cpu_seconds()
     ng.report(**figures)

@@ -1,20 +1,19 @@
 import resource
 
+from circuits.junctions import line
 from measure import ngspice as ng
 
 # Highest ck frequency that DIV, RETIME and FCNT must run at each corner, about 10% above the fastest band
 # that start-up visits there. At ff_cold that is band 96 of the binary band search (about 11 GHz) or the
 # start code (9.9 GHz), at tt band 112 (about 9 GHz) and at ss_hot band 124 (about 8.2 GHz), where the
-# divider's own figure of 9 GHz is kept.
+# divider's own figure of 9 GHz is kept. The table only sets the frequency a run checks. A corner it does
+# not name (a crossing of supply and temperature) is checked at the highest of them.
 REQUIRED_HZ = {"ff_cold": 12.0e9, "ss_hot": 9.0e9, "tt": 10.0e9}
 POWER_HZ = 6.0e9
 
 
 def required_frequency():
-    corner = ng.corner()
-    if corner not in REQUIRED_HZ:
-        raise ng.SimulationError(f"no required ck frequency for corner {corner}")
-    return REQUIRED_HZ[corner]
+    return REQUIRED_HZ.get(ng.corner(), max(REQUIRED_HZ.values()))
 
 
 def cpu_seconds():
@@ -36,13 +35,17 @@ Cbench_supply vdd_bench 0 {{100p*cscale}}
 """
 
 
+def inverter(name, output, source, pmos_fins, nmos_fins, supply="vdd_bench", flavour="rvt"):
+    """A bench inverter on its own supply, drawn under the junction rule."""
+    return "\n".join([line(f"Nmp_{name}", output, source, supply, supply, f"pmos_{flavour}", pmos_fins),
+                      line(f"Nmn_{name}", output, source, "0", "0", f"nmos_{flavour}", nmos_fins)])
+
+
 def tap_clock(period):
     """ck from a stand-in for the DCO tap: 20 ps edges through an inverter pair sized as the tap buffer."""
     return f"""* dco tap stand-in, 20 ps edges through an inverter pair sized as the tap buffer
 Vck_source ck_source 0 pulse(0 {{vdd}} 100p 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})
-Nmp_drive1 ck_drive ck_source vdd_bench vdd_bench pmos_rvt l=20n nfin=6
-Nmn_drive1 ck_drive ck_source 0 0 nmos_rvt l=20n nfin=6
-Nmp_drive2 ck ck_drive vdd_bench vdd_bench pmos_rvt l=20n nfin=16
-Nmn_drive2 ck ck_drive 0 0 nmos_rvt l=20n nfin=16
+{inverter("drive1", "ck_drive", "ck_source", 6, 6)}
+{inverter("drive2", "ck", "ck_drive", 16, 16)}
 Cck ck 0 {{2f*cscale}}
 """

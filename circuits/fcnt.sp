@@ -1,49 +1,57 @@
 .subckt fcnt_stage clk q clr vdd vss fins=1
 * q toggles on clk rising
-Nmp1 top clk vdd vdd pmos_rvt l=20n nfin={fins} ; fins set per stage
-Nmp2 x q top vdd pmos_rvt l=20n nfin={fins} ; fins set per stage
-Nmn1 x q vss vss nmos_rvt l=20n nfin={fins} ; fins set per stage
+Nmp1 x clk top vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Nmp2 top q vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Nmn1 x q vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Cw_top top vss {0.15f*cscale}
 Cw_x x vss {0.15f*cscale}
 
-Nmp3 y clk vdd vdd pmos_rvt l=20n nfin={fins} ; fins set per stage
-Nmn2 y x low vss nmos_rvt l=20n nfin={fins} ; fins set per stage
-Nmn3 low clk vss vss nmos_rvt l=20n nfin={fins} ; fins set per stage
+Nmp3 y clk vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Nmn2 y x low vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Nmn3 low clk vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Cw_y y vss {0.15f*cscale}
+Cw_low low vss {0.15f*cscale}
 
-Nmp4 q y vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin, so the clear device wins
-Nmn4 q y out vss nmos_rvt l=20n nfin={fins} ; fins set per stage
-Nmn5 out clk vss vss nmos_rvt l=20n nfin={fins} ; fins set per stage
+* one-fin pull-up, so the clear device wins
+Nmp4 q y vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmn4 q y out vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Nmn5 out clk vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Cw_out out vss {0.15f*cscale}
 
 * clear, q pulled low
-Nmn6 q clr vss vss nmos_rvt l=20n nfin=2 ; 2 fins, overrides the 1-fin pull-up
+Nmn6 q clr vss vss nmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
 .ends fcnt_stage
 
 .subckt fcnt ck en clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 vdd vss
 
 * enable taken on ck falling
-Nmp1 ck_b ck vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins, light load on the dco tap
-Nmn1 ck_b ck vss vss nmos_rvt l=20n nfin=2 ; 2 fins, light load on the dco tap
+Nmp1 ck_b ck vdd vdd pmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
+Nmn1 ck_b ck vss vss nmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
 Cw_ck_b ck_b vss {0.15f*cscale}
 
-Nmp2 sync_top ck_b vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin, en settles a period ahead
-Nmp3 sync_x en sync_top vdd pmos_rvt l=20n nfin=1 ; 1 fin, en settles a period ahead
-Nmn2 sync_x en vss vss nmos_rvt l=20n nfin=1 ; 1 fin, en settles a period ahead
+Nmp2 sync_top ck_b vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmp3 sync_x en sync_top vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmn2 sync_x en vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Cw_sync_top sync_top vss {0.15f*cscale}
 Cw_sync_x sync_x vss {0.15f*cscale}
-Nmp4 sync_y ck_b vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin, settles within half a period
-Nmn3 sync_y sync_x sync_low vss nmos_rvt l=20n nfin=1 ; 1 fin, settles within half a period
-Nmn4 sync_low ck_b vss vss nmos_rvt l=20n nfin=1 ; 1 fin, settles within half a period
+Nmp4 sync_y ck_b vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmn3 sync_y sync_x sync_low vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmn4 sync_low ck_b vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
 Cw_sync_y sync_y vss {0.15f*cscale}
-Nmp5 en_b sync_y vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin, settles within half a period
-Nmn5 en_b sync_y sync_out vss nmos_rvt l=20n nfin=1 ; 1 fin, settles within half a period
-Nmn6 sync_out ck_b vss vss nmos_rvt l=20n nfin=1 ; 1 fin, settles within half a period
+Cw_sync_low sync_low vss {0.15f*cscale}
+Nmp5 en_b sync_y vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmn5 en_b sync_y sync_out vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmn6 sync_out ck_b vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Cw_sync_out sync_out vss {0.15f*cscale}
 Cw_en_b en_b vss {0.15f*cscale}
 
 * clock gate
 * en_b moves only while ck is low, so the gated clock carries whole pulses
-Nmp6 gate_mid ck_b vdd vdd pmos_rvt l=20n nfin=4 ; 4 fins, stacked pair drives the first stage
-Nmp7 count_ck en_b gate_mid vdd pmos_rvt l=20n nfin=4 ; 4 fins, stacked pair drives the first stage
-Nmn7 count_ck ck_b vss vss nmos_rvt l=20n nfin=2 ; 2 fins, matches the stacked pull-up
-Nmn8 count_ck en_b vss vss nmos_rvt l=20n nfin=2 ; 2 fins, holds the gated clock low when idle
+Nmp6 gate_mid ck_b vdd vdd pmos_rvt l=20n nfin=4 nf=1 asej=6.5e-16 adej=6.5e-16 psej=2.26e-07 pdej=2.26e-07
+Nmp7 count_ck en_b gate_mid vdd pmos_rvt l=20n nfin=4 nf=1 asej=6.5e-16 adej=6.5e-16 psej=2.26e-07 pdej=2.26e-07
+Nmn7 count_ck ck_b vss vss nmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
+Nmn8 count_ck en_b vss vss nmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
+Cw_gate_mid gate_mid vss {0.15f*cscale}
 Cw_count_ck count_ck vss {0.15f*cscale}
 
 * ripple chain
