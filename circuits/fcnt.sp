@@ -18,6 +18,17 @@ Nmn4 q y out vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(
 Nmn5 out clk vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Cw_out out vss {0.15f*cscale}
 
+* q keeper
+* q floats high while clk is low and lost 0.16 V in 4.5 ns to the off stack and clear devices, so a pmos
+* holds it high then. It is cut off while clk is high, because an unclocked keeper held the falling q of a
+* 1-fin stage near 0.23 V. A low q needs no keeper, as its leakage pulls it further low.
+Nmp5 q_keep q vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmn7 q_keep q vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmp6 q q_keep keep vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmp7 keep clk vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Cw_q_keep q_keep vss {0.15f*cscale}
+Cw_keep keep vss {0.15f*cscale}
+
 * clear, q pulled low
 Nmn6 q clr vss vss nmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
 .ends fcnt_stage
