@@ -88,19 +88,19 @@ def figures(time, source, output, period, supply, current, vdd):
 def main():
     folder = ng.workdir("buffers")
     vdd = ng.vdd()
-    results, passed = {}, []
+    results, passed = dict(vdd_v=vdd, temp_c=ng.temperature()), []
     for frequency in CLOCK_HZ:
-        name = f"buffers_{frequency / 1e9:g}ghz".replace(".", "p")
+        label = f"{frequency / 1e9:g}ghz".replace(".", "p")
+        name = f"buffers_{label}"
         ng.run(deck(ng.header(), ng.netlist(["refbuf", "outbuf"]), 1 / frequency, name), folder, name)
         table = ng.read_table(folder / f"{name}.txt", ROWS)
         time = table["time"]
-        if not results:
+        if "refbuf_delay_ps" not in results:
             reference = figures(time, table["v(ref_in)"], table["v(ref)"], REFERENCE_PERIOD,
                                 table["v(ref_supply)"], table["i(Vref_supply)"], vdd)
             results.update({f"refbuf_{key}": value for key, value in reference.items()})
         clock = figures(time, table["v(ck)"], table["v(out)"], 1 / frequency,
                         table["v(out_supply)"], table["i(Vout_supply)"], vdd)
-        label = f"{frequency / 1e9:g}ghz".replace(".", "p")
         results.update({f"outbuf_{key}_{label}": value for key, value in clock.items()})
         passed.append(clock["edge_ps"] <= OUTBUF_EDGE_MAX_PS
                       and abs(clock["duty_pct"] - 50) <= OUTBUF_DUTY_TOLERANCE_PCT)

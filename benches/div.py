@@ -114,7 +114,7 @@ def simulate(frequency, ratios, label):
 
 def main():
     required = required_frequency()
-    figures = dict(required_ghz=required / 1e9)
+    figures = dict(vdd_v=ng.vdd(), temp_c=ng.temperature(), required_ghz=required / 1e9)
 
     # every ratio at the corner's highest frequency
     table, changes, fast = simulate(required, SWEEP, "fast")

@@ -127,7 +127,7 @@ def simulate(frequency, windows, label):
 
 def main():
     required = required_frequency()
-    figures = dict(required_ghz=required / 1e9)
+    figures = dict(vdd_v=ng.vdd(), temp_c=ng.temperature(), required_ghz=required / 1e9)
 
     table, en, clr, fast = simulate(required, WINDOWS, "fast")
     fast_passed = (max(abs(error) for error in fast["errors"]) <= 1 and fast["hold"] == 0 and fast["cleared"] == 0

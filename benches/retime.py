@@ -95,7 +95,7 @@ def measure(table, period, first):
 def main():
     folder = ng.workdir("retime")
     required = required_frequency()
-    figures, worked = dict(required_ghz=required / 1e9), []
+    figures, worked = dict(vdd_v=ng.vdd(), temp_c=ng.temperature(), required_ghz=required / 1e9), []
     for frequency, label in [(POWER_HZ, "_6ghz"), (required, "_fast")]:
         name = f"retime{label}"
         text, first = deck(ng.header(), ng.netlist(["retime"]), frequency, name)

@@ -12,8 +12,8 @@ Nmn3 low clk vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} ade
 Cw_y y vss {0.15f*cscale}
 Cw_low low vss {0.15f*cscale}
 
-* one-fin pull-up, so the clear device wins
-Nmp4 q y vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+* clear comes only while the gated clock is idle, so y is then high and the pull-up off
+Nmp4 q y vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn4 q y out vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn5 out clk vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Cw_out out vss {0.15f*cscale}
@@ -36,23 +36,25 @@ Nmn6 q clr vss vss nmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1
 .subckt fcnt ck en clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 vdd vss
 
 * enable taken on ck falling
-Nmp1 ck_b ck vdd vdd pmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
-Nmn1 ck_b ck vss vss nmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
+Nmp1 ck_b ck vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
+Nmn1 ck_b ck vss vss nmos_lvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
 Cw_ck_b ck_b vss {0.15f*cscale}
 
-Nmp2 sync_top ck_b vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
-Nmp3 sync_x en sync_top vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
-Nmn2 sync_x en vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+* en_b must settle inside half a ck period, so the flop is lvt and its output stage drives the gate's
+* 6 fins. The clocked nmos sits next to en_b so that en_b does not droop onto sync_out while ck is high.
+Nmp2 sync_x ck_b sync_top vdd pmos_lvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmp3 sync_top en vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmn2 sync_x en vss vss nmos_lvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
 Cw_sync_top sync_top vss {0.15f*cscale}
 Cw_sync_x sync_x vss {0.15f*cscale}
-Nmp4 sync_y ck_b vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
-Nmn3 sync_y sync_x sync_low vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
-Nmn4 sync_low ck_b vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmp4 sync_y ck_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
+Nmn3 sync_y sync_x sync_low vss nmos_lvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
+Nmn4 sync_low ck_b vss vss nmos_lvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
 Cw_sync_y sync_y vss {0.15f*cscale}
 Cw_sync_low sync_low vss {0.15f*cscale}
-Nmp5 en_b sync_y vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
-Nmn5 en_b sync_y sync_out vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
-Nmn6 sync_out ck_b vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmp5 en_b sync_y vdd vdd pmos_lvt l=20n nfin=3 nf=1 asej=4.875e-16 adej=4.875e-16 psej=1.695e-07 pdej=1.695e-07
+Nmn5 en_b ck_b sync_out vss nmos_lvt l=20n nfin=3 nf=1 asej=4.875e-16 adej=4.875e-16 psej=1.695e-07 pdej=1.695e-07
+Nmn6 sync_out sync_y vss vss nmos_lvt l=20n nfin=3 nf=1 asej=4.875e-16 adej=4.875e-16 psej=1.695e-07 pdej=1.695e-07
 Cw_sync_out sync_out vss {0.15f*cscale}
 Cw_en_b en_b vss {0.15f*cscale}
 

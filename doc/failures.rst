@@ -768,3 +768,41 @@ The closed-loop decks run at 1.5 ps at every corner, but the bench's block runs 
 runs (tuning law, DCO points and TDC step) now take the deck's 1.5 ps, while tt and ss_hot keep 2 ps. The ff_cold
 loop bench then ran to its end in 1,968 CPU s (design run, two-run method). The settling run locked in 7 cycles
 and the model agreed with it within 7.7%, and the run in lock gave no count or sign errors and a -66.5 dBc spur.
+
+Divider, retiming flops and counter on 20 nm devices
+----------------------------------------------------
+
+The entries below come from schematic runs with junction areas on every device and 0.15 fF on every inner net,
+at the corner each entry names, with the benches' 20 ps clock edge through an inverter pair.
+
+Flop input stage lifted by its pull-up node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With junctions and the new wire loads the divider bench at ff_cold counted intervals of 2 and 10 ck cycles at
+12 GHz and made a single div edge at 6 GHz. At tt and 6 GHz (N = 24) the state flop of cell 2 toggled on every
+edge of its clock, its first-stage node x never rose above 0.33 V and mod2_b made runts down to 0.35 V. The
+clocked pmos of every TSPC input stage sat at vdd, with the data pmos between it and x. When the fed-back output
+fell while the clock was high, the node between them, now carrying its own wire load and two junctions, shared
+its charge onto x. The 0.33 V on x then discharged y slowly through the long high phase of a slow cell. The
+same netlist with junctions but no inner wire loads divided right. The clocked pmos now connects to x and the
+logic network to vdd, in every flop of the divider, the retiming flops and the counter. With no change of size
+the divider then counted 24, 20, 30, 27 and 21 right at 12 GHz at ff_cold and at 6 GHz at tt.
+
+Bumps on q1 at every ck fall
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider bench at tt and 6 GHz found 276 runts on q1, which rose to 0.16 V (above 20% of vdd) at every ck
+fall. While ck is low, q1_b floats high and the y nmos joins it to the discharged node of the clocked stack,
+whose capacitance the junctions and the wire load had doubled. A 1-fin pmos gated by q1 now holds q1_b high
+while q1 is low, with its copy on q2_b so that q2 - q1 stays one period. The retime bench at tt then passed with
+q2 - q1 within 0.05 ps of one period.
+
+Count bit lost during the hold read
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fcnt bench at tt stopped on its last read, 4.5 ns after the window closed, with q0 at 0.54 V. A high count
+bit floats while its clock is low, and the off clocked stack and clear device leak it down, faster with the
+junctions on the stack node. An unclocked half keeper (an inverter and a two-pmos stack) held the falling q1 of
+a 1-fin stage near 0.23 V, and the next stage then sat between the rails. The keeper pmos stack is now gated by
+the stage clock, so it holds q only while the clock is low and never fights the stack. The fcnt bench at tt then
+counted every window within one cycle and held the count through the read.
