@@ -806,3 +806,35 @@ junctions on the stack node. An unclocked half keeper (an inverter and a two-pmo
 a 1-fin stage near 0.23 V, and the next stage then sat between the rails. The keeper pmos stack is now gated by
 the stage clock, so it holds q only while the clock is low and never fights the stack. The fcnt bench at tt then
 counted every window within one cycle and held the count through the read.
+
+Counter first stage too slow for its next stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 0.665 V and -40 C the fcnt bench read 50 for a window of 128 cycles at 12 GHz and about 0.4 of every
+other window. q0 toggled 64 times but reached only 0.56 V with a 53 ps rising edge, because the first stage
+drove the next stage's clock, its keeper and the bench load through the 1-fin pull-up that was kept small for
+the clear. Stage 1 then toggled 50 times on the slow edges. The clear only comes while the gated clock is idle,
+when every y is high and the pull-up is off, so the pull-up now has as many fins as the stage's stack (2 in
+stage 0). The same run then counted every window within one cycle.
+
+Runt on the gated clock after the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same run then found one runt of 0.14 V on the gated clock, 100 ps after en fell in the 19-cycle window.
+The 1-fin RVT enable flop drove the gate's 6 fins, so en_b settled near the end of the 42 ps half period, and
+its output floated onto the flop's stack node while ck was high. The flop is now LVT with 2 fins in its second
+stage and 3 in its output, the clocked nmos sits next to en_b, and the ck_b inverter is LVT at the same 2 and
+2 fins. The fcnt bench then passed at 12 GHz with no runt and an idle power of 7.1 uW (4.2 before).
+
+Output buffer edges at the slow cold crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 0.665 V and -40 C, with the junctions, the output buffer's edges were 22.5 ps (20 to 80%) at 6 and
+7.5 GHz against the 20 ps limit, although they were 16.0 ps at tt. Its last two stages now have 38 and 32
+fins, and 14 and 12, with 5 and 5 before them, which gives 17.1 ps there with the same 4 fins on ck.
+
+Output buffer edges at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 38 and 32 RVT fins at the end, the buffers bench at ss_hot still gave 21.7 ps edges at 6 and 7.5 GHz. The
+last two stages are now LVT at the same fins, which gives 17.8 ps at ss_hot with no change on ck.
