@@ -768,3 +768,73 @@ The closed-loop decks run at 1.5 ps at every corner, but the bench's block runs 
 runs (tuning law, DCO points and TDC step) now take the deck's 1.5 ps, while tt and ss_hot keep 2 ps. The ff_cold
 loop bench then ran to its end in 1,968 CPU s (design run, two-run method). The settling run locked in 7 cycles
 and the model agreed with it within 7.7%, and the run in lock gave no count or sign errors and a -66.5 dBc spur.
+
+Divider, retiming flops and counter on 20 nm devices
+----------------------------------------------------
+
+The entries below come from schematic runs with junction areas on every device and 0.15 fF on every inner net,
+at the corner each entry names, with the benches' 20 ps clock edge through an inverter pair.
+
+Flop input stage lifted by its pull-up node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With junctions and the new wire loads the divider bench at ff_cold counted intervals of 2 and 10 ck cycles at
+12 GHz and made a single div edge at 6 GHz. At tt and 6 GHz (N = 24) the state flop of cell 2 toggled on every
+edge of its clock, its first-stage node x never rose above 0.33 V and mod2_b made runts down to 0.35 V. The
+clocked pmos of every TSPC input stage sat at vdd, with the data pmos between it and x. When the fed-back output
+fell while the clock was high, the node between them, now carrying its own wire load and two junctions, shared
+its charge onto x. The 0.33 V on x then discharged y slowly through the long high phase of a slow cell. The
+same netlist with junctions but no inner wire loads divided right. The clocked pmos now connects to x and the
+logic network to vdd, in every flop of the divider, the retiming flops and the counter. With no change of size
+the divider then counted 24, 20, 30, 27 and 21 right at 12 GHz at ff_cold and at 6 GHz at tt.
+
+Bumps on q1 at every ck fall
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider bench at tt and 6 GHz found 276 runts on q1, which rose to 0.16 V (above 20% of vdd) at every ck
+fall. While ck is low, q1_b floats high and the y nmos joins it to the discharged node of the clocked stack,
+whose capacitance the junctions and the wire load had doubled. A 1-fin pmos gated by q1 now holds q1_b high
+while q1 is low, with its copy on q2_b so that q2 - q1 stays one period. The retime bench at tt then passed with
+q2 - q1 within 0.05 ps of one period.
+
+Count bit lost during the hold read
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fcnt bench at tt stopped on its last read, 4.5 ns after the window closed, with q0 at 0.54 V. A high count
+bit floats while its clock is low, and the off clocked stack and clear device leak it down, faster with the
+junctions on the stack node. An unclocked half keeper (an inverter and a two-pmos stack) held the falling q1 of
+a 1-fin stage near 0.23 V, and the next stage then sat between the rails. The keeper pmos stack is now gated by
+the stage clock, so it holds q only while the clock is low and never fights the stack. The fcnt bench at tt then
+counted every window within one cycle and held the count through the read.
+
+Counter first stage too slow for its next stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 0.665 V and -40 C the fcnt bench read 50 for a window of 128 cycles at 12 GHz and about 0.4 of every
+other window. q0 toggled 64 times but reached only 0.56 V with a 53 ps rising edge, because the first stage
+drove the next stage's clock, its keeper and the bench load through the 1-fin pull-up that was kept small for
+the clear. Stage 1 then toggled 50 times on the slow edges. The clear only comes while the gated clock is idle,
+when every y is high and the pull-up is off, so the pull-up now has as many fins as the stage's stack (2 in
+stage 0). The same run then counted every window within one cycle.
+
+Runt on the gated clock after the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same run then found one runt of 0.14 V on the gated clock, 100 ps after en fell in the 19-cycle window.
+The 1-fin RVT enable flop drove the gate's 6 fins, so en_b settled near the end of the 42 ps half period, and
+its output floated onto the flop's stack node while ck was high. The flop is now LVT with 2 fins in its second
+stage and 3 in its output, the clocked nmos sits next to en_b, and the ck_b inverter is LVT at the same 2 and
+2 fins. The fcnt bench then passed at 12 GHz with no runt and an idle power of 7.1 uW (4.2 before).
+
+Output buffer edges at the slow cold crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 0.665 V and -40 C, with the junctions, the output buffer's edges were 22.5 ps (20 to 80%) at 6 and
+7.5 GHz against the 20 ps limit, although they were 16.0 ps at tt. Its last two stages now have 38 and 32
+fins, and 14 and 12, with 5 and 5 before them, which gives 17.1 ps there with the same 4 fins on ck.
+
+Output buffer edges at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 38 and 32 RVT fins at the end, the buffers bench at ss_hot still gave 21.7 ps edges at 6 and 7.5 GHz. The
+last two stages are now LVT at the same fins, which gives 17.8 ps at ss_hot with no change on ck.
