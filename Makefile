@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: run test unit signoff rtl dco tdc tdc_seeds model logic reset blocks plots clean
+.PHONY: run test unit signoff rtl dco dco_bands tdc tdc_seeds model logic reset blocks plots clean
 
 run:
 	$(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png
@@ -22,6 +22,13 @@ rtl:
 
 dco:
 	$(PYTHON) -m benches.dco
+
+dco_bands:
+	for corner in tt ss_hot ff_cold; do \
+	  SIGNOFF_CORNER=$$corner $(PYTHON) -m benches.dco --bands --map --temperature || exit 1; \
+	done
+	SIGNOFF_CORNER=ss_cold SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=-40 SIGNOFF_RSCALE=1.2 \
+	  SIGNOFF_CSCALE=1.2 $(PYTHON) -m benches.dco --bands
 
 tdc:
 	$(PYTHON) -m benches.tdc

@@ -306,7 +306,7 @@ def build(folder=None, rtl=None, start_coarse=None):
     runner = get_runner("verilator")
     sources = [*sorted(Path(rtl or ROOT / "rtl").glob("*.sv")), WRAPPER]
     if start_coarse is None:
-        from benches.dco import START_COARSE as start_coarse
+        from measure.dco_cells import START_COARSE as start_coarse
     parameters = {"START_COARSE": f"7'd{int(start_coarse)}"}
     log = folder / "build.log"
     try:

@@ -141,7 +141,7 @@ def kick_deck(coarse, fine, times, stop, max_step, kicked=True):
     copies = ["_quiet", "_kicked"] if kicked else ["_quiet"]
     # the coarse cells' inner nets start where their bias dividers hold them, or the frequency drifts
     # for about 2 ns after the start
-    from benches.dco import cell_nets
+    from measure.dco_cells import cell_nets
     nets = [f"v(xdco{copy}.{net})={vdd / 2:.4f}" for copy in copies for net in cell_nets(netlist)]
     lines += [".ic " + " ".join(nets[start:start + 8]) for start in range(0, len(nets), 8)]
     if kicked:

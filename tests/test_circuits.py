@@ -12,7 +12,6 @@ WIRE = "{0.15f*cscale}"
 
 # blocks not yet redrawn on the kit's devices, listed misses until they are
 LISTED_MISSES = {
-    ("drawable", "dco"): "ring devices at 64 nm and fine varactors at 23 nm, no finger counts",
     ("drawable", "div"): "keepers at 60 nm, no finger counts",
     ("drawable", "fcnt"): "no finger counts",
     ("drawable", "outbuf"): "no finger counts",
@@ -20,7 +19,7 @@ LISTED_MISSES = {
     ("drawable", "retime"): "no finger counts",
     ("drawable", "tdc"): "ring devices at 24.35 to 26 nm and keepers at 80 nm, no finger counts",
     **{("junctions", cell): "no junction areas yet"
-       for cell in ("dco", "div", "fcnt", "outbuf", "refbuf", "retime", "tdc")},
+       for cell in ("div", "fcnt", "outbuf", "refbuf", "retime", "tdc")},
     ("wire load", "div"): "the flops' stack and clock nodes, the code holds and the output latch have no wire load",
     ("wire load", "fcnt"): "the stages' stack and clock nodes and the enable flop's have no wire load",
     ("wire load", "retime"): "the flops' stack and clock nodes have no wire load",
