@@ -5,11 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
+from circuits.junctions import line as device_line
 from measure import ngspice as ng
 from measure import oscillator
 from measure.dco_cells import START_COARSE, cell_nets
 from measure.power import supply_power
-from circuits.junctions import line as device_line
 
 STANDIN_FF = 5.0
 LOAD_CELLS = ("div", "retime", "fcnt", "outbuf")
@@ -132,7 +132,7 @@ class Start:
         return tuple(float(np.interp(hertz, known[:, 0], known[:, column])) for column in (1, 2))
 
     def nodes(self, netlist, supply):
-        """Initial voltages of the cells' inner nets, as fractions of vdd_dco times the supply."""
+        """Initial voltages of the cells' inner nets at this vdd_dco."""
         fractions = self.cells or cell_bias(netlist)
         return {net: supply * fraction for net, fraction in fractions.items()}
 
@@ -182,8 +182,8 @@ def _deck(name, runs, with_loads, start, temperature=None, supply=None, probe=Fa
     lines += _loads(netlist, with_loads)
 
     # Every run starts from uic, because the divider's dynamic nodes leave the operating point
-    # singular. The decoupling nodes start at their loaded voltage, so the DCO counts in the supply
-    # state of the running loop instead of drifting down with the 50 ns supply time constant.
+    # singular. Each run sets its decoupling nodes at their loaded voltage, so the DCO counts in the
+    # supply state of the running loop instead of drifting down with the 50 ns supply time constant.
     rows = ["v(ck)", "v(vdd_dco)", "i(vdco)"] + (["v(vdd)", "i(vvdd)"] if with_loads else [])
     if probe and start.offset_mv is None:
         rings = cell_rings(netlist)
@@ -314,7 +314,7 @@ class Points:
             self.start.currents.setdefault(self.condition(with_loads), []).append((hertz, *currents))
             if self.supply is None and max(abs(gap) for gap in gaps) > SUPPLY_TOLERANCE \
                     and (*code, with_loads) not in self.retried:
-                # started too far from the loaded supply; run again from the current just measured
+                # started too far from the loaded supply, so run again from the current just measured
                 self.retried.add((*code, with_loads))
                 short[code] = hertz
                 continue
@@ -534,7 +534,7 @@ def main():
     # the same code counted after the cells and supply have run for SETTLE_NS
     late = Points(folder / "settle", points.max_step, skip=int(SETTLE_NS * 1e-9 * centre), start=points.start)
     settled, = late([(band, 128)])
-    figures["settle_ppm"] = (centre / settled - 1) * 1e6
+    figures |= dict(settle_ppm=(centre / settled - 1) * 1e6, cell_offset_mv=points.start.offset_mv)
 
     # power with the real loads on ck
     loaded, = points([(band, 128)], with_loads=True)

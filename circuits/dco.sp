@@ -57,9 +57,9 @@ Cw_coarse_in6 coarse_in6 vss {0.15f*cscale}
 
 * coarse bank, one binary set on each ring node
 * the inner net of an open cell follows its ring node at about 0.9 of the swing. its divider holds it at
-* 0.6 of vdd_dco, so the low peak stays about 90 mv above vss and the switch stays off. every coupling
-* capacitor is 0.2 ff above its binary weight, set from the carries measured at ss_hot and at ss, 0.665 v,
-* -40 c, because the wire and junction load of the inner net make a small cell switch less than its share.
+* 0.6 of vdd_dco, so its low peak stays about 90 mv above vss. every coupling capacitor is 0.2 ff above its
+* binary weight, set from the carries measured at ss_hot and at ss, 0.665 v, -40 c, because the wire and
+* junction load of the inner net make a small cell switch less than its share.
 Cc0_1 ring1 cell0_1 {2.2f*cscale}
 Nsw0_1 cell0_1 coarse_in0 vss vss nmos_rvt l=20n nfin=4 nf=1 asej=6.5e-16 adej=6.5e-16 psej=2.26e-07 pdej=2.26e-07
 Rup0_1 cell0_1 vdd_dco {1.067meg*rscale}

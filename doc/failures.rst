@@ -768,3 +768,58 @@ The closed-loop decks run at 1.5 ps at every corner, but the bench's block runs 
 runs (tuning law, DCO points and TDC step) now take the deck's 1.5 ps, while tt and ss_hot keep 2 ps. The ff_cold
 loop bench then ran to its end in 1,968 CPU s (design run, two-run method). The settling run locked in 7 cycles
 and the model agreed with it within 7.7%, and the run in lock gave no count or sign errors and a -66.5 dBc spur.
+
+DCO on drawn devices
+--------------------
+
+The entries below come from dco bench runs of the third DCO, with every device at l = 20 nm, whole fins and
+fingers and junction areas from circuits/junctions.py, ck loaded by the 5 fF stand-in and codes driven through
+1 kohm.
+
+Range too low at the top with the first 20 nm ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A ring of two-high stacks of 96 fins with a 3 fF coarse unit ran from 1.0 to 8.7 GHz at tt, so the bank was far
+too large for the ring and the top missed the 12.6 GHz that ss_hot needs. With 192 fins and a 2 fF unit the range
+was 2.67 to 12.8 GHz at tt, 1.58 to 9.13 GHz at ss_hot and 4.58 to 17.3 GHz at ff_cold, but the band for 6 GHz at
+tt was 87. The ring now has 184 fins, which puts 6 GHz at tt in band 89 and code 90 at 6.11 GHz.
+
+Fine step over 2 MHz with 3-fin varactors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a fine LSB of 3 slvt fins, K_f near 7.5 GHz at ss_hot was 2.51 MHz and R only 83 to 87. The LSB is now 2
+fins, which gives 1.77 MHz and R = 124 there, and R of 141 to 147 at SS, 0.665 V, -40 C.
+
+Drift of the open cells after the start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the inner nets started at vdd_dco/2, the ring nodes rising from 0 V kicked every open net about 0.25 V
+above its bias, and at ss_hot band 112 the frequency fell by 150 ppm over the next 8 ns. Started at the bias less
+the coupling times the ring's mean, the nets came within 12 to 36 mV, with their low peak only about 20 mV above
+vss, and the count at tt still read 74 ppm below a count taken after 8 ns. The dividers now hold the nets at 0.6
+of vdd_dco, which keeps the low peak about 90 mV above vss, and a second probe moves each start by the offset it
+still shows. The count now lies within 18 to 28 ppm (0.2 fine LSB) of one taken after 5 ns at every
+corner.
+
+Supply started from a current measured too soon
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first runs set vdd_dco from a current measured in the first periods after the enable, which was 3% off, so
+they started 0.058 mV from their loaded voltage (0.9 MHz at the measured pushing of 15.7 MHz/mV at tt). The
+probe now counts after two periods, every run records its current for the runs after it, and a run that started
+more than 10 uV from its loaded voltage is run again. The largest start error is now 0.0098 mV.
+
+Carries lighter than the coarse LSB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every coupling capacitor 0.25 fF above its binary weight, the carries at SS, 0.665 V, -40 C stepped 0.90 to
+0.96 of the LSB step (R = 131 at the carry from band 111 to 112 against 146 beside it), and R reached 149. With
+0.2 fF, R lies between 141 and 147 there and between 119 and 128 at ss_hot (``benches.dco --bands``).
+
+DCO bench over its time budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench with supply probes of four periods, a settling check after 8 ns and a second run of every push took
+125 CPU s at tt. The probes now count after two periods, the check counts after 5 ns, and pushing is taken
+against the mean of vdd_dco that each run counted at, so a push needs no second run. The bench takes 78 to 90 CPU
+s a corner.
