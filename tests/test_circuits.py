@@ -12,10 +12,6 @@ WIRE = "{0.15f*cscale}"
 
 # blocks not yet redrawn on the kit's devices, listed misses until they are
 LISTED_MISSES = {
-    ("drawable", "dco"): "ring devices at 64 nm and fine varactors at 23 nm, no finger counts",
-    ("drawable", "tdc"): "ring devices at 24.35 to 26 nm and keepers at 80 nm, no finger counts",
-    **{("junctions", cell): "no junction areas yet"
-       for cell in ("dco", "tdc")},
 }
 
 
