@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: run test unit signoff rtl dco tdc tdc_seeds model logic reset blocks plots clean
+.PHONY: run test unit signoff rtl dco tdc tdc_transfer tdc_seeds model logic reset blocks plots clean
 
 run:
 	$(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png
@@ -26,6 +26,9 @@ dco:
 tdc:
 	$(PYTHON) -m benches.tdc
 
+tdc_transfer:
+	$(PYTHON) -m benches.tdc --transfer --plot doc/plots/tdc_transfer.png
+
 tdc_seeds:
 	$(PYTHON) -m benches.tdc_seeds
 
@@ -41,7 +44,7 @@ reset:
 plots:
 	$(PYTHON) -m benches.dco --plot doc/plots/dco_tuning.png
 	SIGNOFF_CORNER=tt $(PYTHON) -m benches.tdc --plot doc/plots/tdc_transfer.png \
-	  --replot build/signoff/adpll/spec/tdc/tt/tdc/transfer_tt.npz
+	  --replot build/run/tt/tdc_transfer/transfer_tt.npz
 	SIGNOFF_CORNER=tt $(PYTHON) -m benches.model --plots doc/plots \
 	  --replot build/signoff/adpll/spec/model/tt/model/inputs.pickle
 	for corner in tt ss_hot ff_cold; do \

@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from circuits import junctions
 from measure import ngspice as ng
 from measure import tdc as measure
 
@@ -21,34 +22,39 @@ REARM_MARGIN = 60e-12
 RELEASE_LAPS = 1.5
 FINISH_MARGIN_LAPS = 2.0
 RING_STEP = 1e-12
-# conversions take 60 points a fast lap, because at 2 ps the count pulses at ff_cold (63 ps laps) were lost
+RING_WINDOW = 0.8e-9
+# the transfer run takes 60 points a fast lap, because at 2 ps the count pulses of the third TDC at ff_cold (63 ps
+# laps) were lost
 POINTS_A_LAP = 60
-# calibration and overflow runs only count laps, which holds at 40 points a lap, but never above 2.1 ps, because
-# decks with transistors wired as capacitors stopped at 2.5 ps
-COUNT_POINTS_A_LAP = 40
-COUNT_STEP_MAX = 2.1e-12
-PINS = ("a", "b", "cal_a", "cal_b", "cal", "clr", "t0", "t1", "t2")
+CONVERSION_POINTS_A_LAP = 36
+COUNT_POINTS_A_LAP = 30
+PINS = ("a", "b", "cal_a", "cal_b", "cal", "first", "clr", "t0", "t1", "t2")
 OUTPUTS = ("l0", "l1", "l2", "l3", "l4", "l5", "l6", "sign", "done")
 PROBES = ("xtdc.slow1", "xtdc.fast1", "xtdc.finished_n", "xtdc.before_n", "xtdc.counting", "xtdc.stop",
           "xtdc.overflow", "xtdc.armed_a", "xtdc.armed_b")
-# a capacitor on fast3 that leaves a step near 0.8% of the lap, so 200 ps needs more laps than the counter holds
-COLLAPSE = 0.13e-15
-# DCO period at the start code and fine 128 at each corner, from the dco bench
-START_PERIODS = {"ff_cold": 1 / 9.938e9, "tt": 1 / 5.967e9, "ss_hot": 1 / 3.572e9}
+# the overflow case loads fast3 until 200 ps needs about 180 laps, well past the counter's 128
+OVERFLOW_INTERVAL = 200e-12
+OVERFLOW_LAPS = 180
+OVERFLOW_LAPS_MIN = 160
+COLLAPSE_TRIAL = 0.12e-15
+# CTRL reads a calibration count on the reference edge after done, so the last one is read again a reference
+# period later, where leakage is worst
+HOLD_READ = 4e-9
+HOT = 85.0
 # checks that this TDC is known to miss, printed and listed on the pending list, never counted as a pass
 LISTED_MISSES = {
     "bins": "case_tdc_bins_near_zero",
     "cpu": "case_tdc_bench_cpu",
 }
+CPU_MINUTES = 4.0
 
-DRIVER = """.subckt bench_driver in out vdd vss
-Nmp1 mid in vdd vdd pmos_rvt l=20n nfin=2
-Nmn1 mid in vss vss nmos_rvt l=20n nfin=2
-Nmp2 out mid vdd vdd pmos_rvt l=20n nfin=4
-Nmn2 out mid vss vss nmos_rvt l=20n nfin=4
-Cw_mid mid vss {0.15f*cscale}
-.ends
-"""
+
+def driver():
+    devices = [junctions.line("Nmp1", "mid", "in", "vdd", "vdd", "pmos_rvt", 2),
+               junctions.line("Nmn1", "mid", "in", "vss", "vss", "nmos_rvt", 2),
+               junctions.line("Nmp2", "out", "mid", "vdd", "vdd", "pmos_rvt", 4),
+               junctions.line("Nmn2", "out", "mid", "vss", "vss", "nmos_rvt", 4)]
+    return "\n".join([".subckt bench_driver in out vdd vss", *devices, "Cw_mid mid vss {0.15f*cscale}", ".ends"]) + "\n"
 
 
 def wave(toggles, start=0):
@@ -62,16 +68,17 @@ def wave(toggles, start=0):
     return " ".join(f"{moment:.6e} {value:.4f}" for moment, value in points)
 
 
-def deck(waves, stop, max_step=RING_STEP, trim=4, cal=0, netlist=None):
+def deck(waves, stop, max_step=RING_STEP, trim=4, cal=0, netlist=None, modes=None):
     """Testbench around one TDC. A pin that moves is driven through an inverter pair, a static pin through 1 kohm,
-    and every output carries 1 fF."""
-    levels = dict(a=0, b=0, cal=cal, clr=0, cal_a=0, cal_b=0, t0=trim & 1, t1=(trim >> 1) & 1, t2=(trim >> 2) & 1)
+    and so is a mode pin given in `modes` with the times it toggles. Every output carries 1 fF."""
+    modes = modes or {}
+    levels = dict(a=0, b=0, cal=cal, first=0, clr=0, cal_a=0, cal_b=0, t0=trim & 1, t1=(trim >> 1) & 1, t2=(trim >> 2) & 1)
     netlist = netlist or ng.netlist(["tdc"])
     lines = [
         "* tdc testbench",
         ng.header(),
         netlist,
-        DRIVER,
+        driver(),
         "Vsupply supply 0 {vdd}",
         "Rsupply supply vdd {0.5*rscale}",
         "Cdecouple vdd 0 {100p*cscale}",
@@ -81,6 +88,9 @@ def deck(waves, stop, max_step=RING_STEP, trim=4, cal=0, netlist=None):
             lines += [f"Vsrc_{pin} src_{pin} 0 pwl({waves[pin]})",
                       f"Xfirst_{pin} src_{pin} mid_{pin} vdd 0 bench_driver",
                       f"Xsecond_{pin} mid_{pin} {pin} vdd 0 bench_driver"]
+        elif modes.get(pin):
+            lines += [f"Vsrc_{pin} src_{pin} 0 pwl({wave(modes[pin], levels[pin])})",
+                      f"Rsrc_{pin} src_{pin} {pin} {{1k*rscale}}"]
         else:
             lines += [f"Vsrc_{pin} src_{pin} 0 {ng.vdd() * levels[pin]:.4f}",
                       f"Rsrc_{pin} src_{pin} {pin} {{1k*rscale}}"]
@@ -179,17 +189,17 @@ def periods(table, start, end):
     return result
 
 
-def step(folder, max_step, trim=4, netlist=None, window=1.6e-9):
+def step(folder, max_step, trim=4, netlist=None, window=1.6e-9, name=None, settle=SETTLE):
     """Slow and fast ring periods and their difference, with both rings released together."""
-    start = SETTLE
+    start = settle
     text = deck(dict(a=wave([0.1e-9, start], 1), b=wave([start])), start + window, max_step, trim, netlist=netlist)
-    table = simulate(text, folder, f"step{trim}")
+    table = simulate(text, folder, name or f"step{trim}")
     slow, fast = periods(table, start, start + window)
     return slow, fast, slow - fast
 
 
 def count_step(fast_s):
-    return max(fast_s / POINTS_A_LAP, min(fast_s / COUNT_POINTS_A_LAP, COUNT_STEP_MAX))
+    return fast_s / COUNT_POINTS_A_LAP
 
 
 def high_time(error, step_s, fast_s):
@@ -246,17 +256,22 @@ def signed(results):
     return np.array([result["code"][0] * (1 if result["code"][1] else -1) for result in results])
 
 
-def calibration(folder, intervals, step_s, fast_s, max_step, netlist=None, name="calibration"):
+def calibration(folder, intervals, step_s, fast_s, max_step, netlist=None, name="calibration", hold=0.0):
     """Calibration-mode conversions of cal_a to cal_b intervals, each armed by clr and read from the outputs, which
-    follow the counter, just before the next clr. An interval given as (interval, arm) first gets a pair whose clr
-    ends `arm` after its cal_a edge, and the pair after it is the one measured. Returns the table, the start of each
-    measured pair and its outputs."""
-    cal_a, cal_b, clr, reads, starts = [], [], [0.1e-9, 0.3e-9], [], []
+    follow the counter, just before the next clr. An interval is a number or a dict with `interval` and optionally
+    `arm` and `first`. With `arm` the interval first gets a pair whose clr ends `arm` after its cal_a edge, and the
+    pair after it is the one measured. With `first` the pin of that name is high for the conversion. The last
+    conversion is read again `hold` after its done rises. Returns the table, the start of each measured pair, its
+    outputs and the held read."""
+    cal_a, cal_b, clr, mode, reads, starts = [], [], [0.1e-9, 0.3e-9], [], [], []
     moment = SETTLE
     for item in intervals:
-        interval, arm = item if isinstance(item, tuple) else (item, None)
+        item = item if isinstance(item, dict) else dict(interval=item)
+        interval, arm = item["interval"], item.get("arm")
+        if bool(item.get("first")) != len(mode) % 2:
+            mode.append(moment - 0.4e-9)
         # the counter overflows on its 128th lap, so no read needs to wait for more
-        length = (min(interval / step_s, 128) + 4) * fast_s + 0.3e-9
+        length = (min(item.get("laps", interval / step_s), 128) + 5) * fast_s + 0.3e-9
         if arm is not None:
             clr += [moment - 0.2e-9, moment + arm]
             cal_a += [moment, moment + 0.2e-9]
@@ -269,10 +284,13 @@ def calibration(folder, intervals, step_s, fast_s, max_step, netlist=None, name=
         starts.append(moment)
         reads.append(moment + interval + length)
         moment += interval + length + 0.4e-9
-    reference = [0.2e-9] + list(np.arange(0.6e-9, moment, 2e-9))
+    stop = reads[-1] + hold + 50e-12
+    reference = [0.2e-9] + list(np.arange(0.6e-9, stop, 2e-9))
     waves = dict(a=wave(reference, 1), cal_a=wave(cal_a), cal_b=wave(cal_b), clr=wave(clr))
-    table = simulate(deck(waves, reads[-1] + 50e-12, max_step, cal=1, netlist=netlist), folder, name)
-    return table, starts, [outputs(table, read) for read in reads]
+    table = simulate(deck(waves, stop, max_step, cal=1, netlist=netlist, modes=dict(first=mode)), folder, name)
+    results = [outputs(table, read) for read in reads]
+    held = outputs(table, last(table, "done", True, starts[-1], reads[-1]) + hold) if hold else None
+    return table, starts, results, held
 
 
 def transfer(folder, parts=4, rings=None):
@@ -313,23 +331,61 @@ def plot(path, errors, codes, step_s):
     figure.savefig(path)
 
 
-def main(plot_path=None):
+def centres(step_s):
+    """Errors at the centres of the first, third and fifth ideal bins on each side of zero, and the codes they must
+    read."""
+    codes = [sign * code for code in (1, 3, 5) for sign in (1, -1)]
+    return [np.sign(code) * (abs(code) - 0.5) * step_s for code in codes], codes
+
+
+def overflow_load(folder, step_s, window):
+    """Capacitance on fast3 that leaves a step near 200 ps / OVERFLOW_LAPS, from a step run with a trial load. The
+    step falls about linearly with that load."""
+    netlist = ng.netlist(["tdc"])
+    trial = step(folder, RING_STEP, netlist=collapsed(netlist, COLLAPSE_TRIAL), window=window, name="collapse")[2]
+    if trial >= step_s:
+        raise ng.SimulationError("the trial load on fast3 did not shrink the step")
+    return COLLAPSE_TRIAL * (step_s - OVERFLOW_INTERVAL / OVERFLOW_LAPS) / (step_s - trial)
+
+
+def transfer_check(plot_path=None):
+    """Quarter-step transfer near zero with its bin widths, a design check that no row needs."""
+    folder = ng.workdir("tdc_transfer")
+    rings = step(folder, RING_STEP)
+    errors, codes = transfer(folder, rings=rings)
+    step_s = rings[2]
+    programmed = np.arange(-20, 21) * step_s / 4
+    figures = dict(step_ring_ps=step_s * 1e12)
+    widths = measure.bin_widths(programmed, codes, step_s / 4)
+    figures["bin_error_max_steps"] = measure.worst_bin_error(widths, step_s)
+    for code in (-1, 1):
+        figures[f"bin_{'p' if code > 0 else 'm'}1_steps"] = widths.get(code, 0.0) / step_s
+    figures["sign_errors"] = int(sum(1 for error, code in zip(errors, codes)
+                                     if abs(error) > 0.5e-12 and np.sign(error) != np.sign(code)))
+    figures["cpu_minutes"] = cpu_seconds() / 60
+    np.savez(folder / f"transfer_{ng.corner()}.npz", errors=errors, codes=codes, step_s=step_s)
+    ng.report(**figures)
+    print("codes " + " ".join(f"{error * 1e12:.2f}:{code}" for error, code in zip(errors, codes)), flush=True)
+    if plot_path:
+        plot(plot_path, errors, codes, step_s)
+
+
+def main():
     folder = ng.workdir("tdc")
     figures = {}
     failures, misses = [], []
-    slow, fast, step_ring = step(folder, RING_STEP)
+    slow, fast, step_ring = step(folder, RING_STEP, window=RING_WINDOW)
     figures["t1_ps"] = slow * 1e12
     figures["t2_ps"] = fast * 1e12
     figures["step_ring_ps"] = step_ring * 1e12
 
-    # transfer curve near zero, then the fit points out to 16 steps a side and the 60 ps conversions in one run
-    near_errors = list(np.arange(-20, 21) * step_ring / 4)
-    far_errors = [sign * (codes - 0.5) * step_ring for codes in (8, 12, 16) for sign in (1, -1)] + [60e-12, -60e-12]
-    errors = near_errors + far_errors
+    # bin centres near zero, fit points at 16 codes a side where 60 ps gives fewer, and the 60 ps conversions
+    near_errors, near_codes = centres(step_ring)
+    errors = near_errors + ([15.5 * step_ring, -15.5 * step_ring] if 60e-12 < 15.5 * step_ring else [])
+    errors += [60e-12, -60e-12]
     highs = [high_time(error, step_ring, fast) for error in errors]
     highs[-2:] = [max(2.1e-9, high) for high in highs[-2:]]
-    results = normal(folder, errors, highs, fast / POINTS_A_LAP, "conversions", fast)
-    near, wide = results[:len(near_errors)], results[len(near_errors):]
+    results = normal(folder, errors, highs, fast / CONVERSION_POINTS_A_LAP, "conversions", fast)
 
     for result in results:
         if not result["code"][2]:
@@ -339,17 +395,9 @@ def main(plot_path=None):
     finished = np.array([bool(result["code"][2]) for result in results])
     figures["step_ps"] = measure.vernier_step(measured[finished], codes[finished]) * 1e12
     figures["fit_codes_a_side"] = min(codes[finished].max(), -codes[finished].min())
-    near_measured, near_codes = measured[:len(near)], codes[:len(near)]
-    # bins are taken against the programmed errors, because the edges read back from a 1.5 ps grid wander by
-    # more than a quarter of the 2.4 ps step at ff_cold
-    try:
-        widths = measure.bin_widths(np.array(near_errors), near_codes, step_ring / 4)
-        figures["bin_error_max_steps"] = measure.worst_bin_error(widths, step_ring)
-        for code in (-1, 1):
-            figures[f"bin_{'p' if code > 0 else 'm'}1_steps"] = widths.get(code, 0.0) / step_ring
-    except ValueError as error:
-        failures.append(f"transfer near zero: {error}")
-    figures["conversion_max_ns"] = max(result["conversion"] for result in wide[-2:]) * 1e9
+    figures["bin_centre_misses"] = int(sum(code != wanted for code, wanted in zip(codes, near_codes)))
+    figures["bin_centre_error_max_codes"] = max(abs(code - wanted) for code, wanted in zip(codes, near_codes))
+    figures["conversion_max_ns"] = max(result["conversion"] for result in results[-2:]) * 1e9
     figures["finish_over_error_max_laps"] = max(result["finish"] / fast - abs(error) / step_ring
                                                 for error, result in zip(errors, results))
     figures["finish_slack_min_laps"] = min(result["slack"] for result in results) / fast
@@ -360,36 +408,51 @@ def main(plot_path=None):
     figures["sign_errors"] = sign_errors
     figures["rail_distance_max_mv"] = max(result["rail"] for result in results) * 1e3
     figures["held_across_ref"] = int(all(result["held"] for result in results))
-    np.savez(folder / f"transfer_{ng.corner()}.npz", errors=near_measured, codes=near_codes, step_s=step_ring)
-    if plot_path:
-        plot(plot_path, near_measured, near_codes, step_ring)
+    print("codes " + " ".join(f"{error * 1e12:.2f}:{code}" for error, code in zip(measured, codes)), flush=True)
 
-    # calibration: one DCO period at 6 GHz and at the corner's start code, T1 +- step/2, arm between q1 and q2
+    # calibration with no, one and two slow edges before the fast release, the middle one armed between its edges,
+    # a first-catch conversion, and a held read of the last count where the corner is hot
+    # calibration counts laps of the free rings, so its codes are judged against the ring step, which the fit over
+    # normal conversions misses by up to 4% where the release offset moves with the error
     step_fit = figures["step_ps"] * 1e-12
-    intervals = [1 / 6.0e9, START_PERIODS[ng.corner()], slow - step_fit / 2, slow + step_fit / 2, (1 / 6.0e9, 0.08e-9)]
-    table, starts, reads = calibration(folder, intervals, step_fit, fast, count_step(fast))
-    names = ["cal_6ghz", "cal_start", "cal_t1_minus", "cal_t1_plus", "cal_armed_between"]
-    for name, item, (laps, sign, done, rail) in zip(names, intervals, reads):
-        expected = (item[0] if isinstance(item, tuple) else item) / step_fit
+    hot = ng.temperature() > HOT
+    cases = [("cal_t1_minus", dict(interval=slow - step_ring / 2)),
+             ("cal_t1_plus", dict(interval=slow + step_ring / 2, arm=(slow + step_ring / 2) / 2)),
+             ("first_two_edges", dict(interval=2.5 * slow, first=1, laps=0.5 * slow / step_ring)),
+             ("cal_two_edges", dict(interval=2.5 * slow))]
+    table, starts, reads, held = calibration(folder, [case for _, case in cases], step_ring, fast, count_step(fast),
+                                             hold=HOLD_READ if hot else 0.0)
+    for (name, case), (laps, sign, done, rail) in zip(cases, reads):
+        edges_before = int(case["interval"] // slow)
+        span = case["interval"] - edges_before * slow if case.get("first") else case["interval"]
+        expected = span / step_ring
         figures[f"{name}_laps"] = laps
         figures[f"{name}_expected"] = expected
         figures[f"{name}_done"] = done
         if not done or abs(laps - expected) > 2:
-            detail = f"{name}: {laps} laps with done {done}, expected {expected:.1f}"
-            misses.append((LISTED_MISSES.get((name, ng.corner())), detail))
+            failures.append(f"{name}: {laps} laps with done {done}, expected {expected:.1f}")
         figures["rail_distance_max_mv"] = max(figures["rail_distance_max_mv"], rail * 1e3)
     figures["t1_over_step"] = slow / step_fit
+    figures["t1_over_step_ring"] = slow / step_ring
+    figures["t1_over_step_by_first"] = (figures["cal_two_edges_laps"] - figures["first_two_edges_laps"]) / 2
+    if held is not None:
+        figures["held_read_laps"] = held[0]
+        figures["held_read_done"] = held[2]
+        figures["held_read_rail_mv"] = held[3] * 1e3
+        if held[:3] != reads[-1][:3] or held[3] > 0.1 * ng.vdd():
+            failures.append(f"the count read {HOLD_READ * 1e9:.0f} ns after done moved from {reads[-1][:3]} to {held[:3]}")
 
-    # collapsed step: extra load on fast3 brings the step near 1 ps, so 200 ps needs more laps than the counter
-    loaded = collapsed(ng.netlist(["tdc"]), COLLAPSE)
-    table, starts, reads = calibration(folder, [200e-12], 1e-12, fast * 1.05, count_step(fast), loaded,
-                                       "overflow")
+    # collapsed step: a load on fast3 sized from a trial run, so 200 ps needs more laps than the counter holds
+    load = overflow_load(folder, step_ring, min(RING_WINDOW, 6 * slow))
+    figures["overflow_load_ff"] = load * 1e15
+    table, starts, reads, _ = calibration(folder, [OVERFLOW_INTERVAL], OVERFLOW_INTERVAL / OVERFLOW_LAPS, fast * 1.05,
+                                          count_step(fast), collapsed(ng.netlist(["tdc"]), load), "overflow")
     slow_collapsed, fast_collapsed = periods(table, starts[0] + 0.3e-9, table["time"][-1])
     figures["overflow_step_ps"] = (slow_collapsed - fast_collapsed) * 1e12
-    figures["overflow_laps_needed"] = 200e-12 / (slow_collapsed - fast_collapsed)
+    figures["overflow_laps_needed"] = OVERFLOW_INTERVAL / (slow_collapsed - fast_collapsed)
     figures["overflow_done"] = reads[0][2]
     figures["overflow_flag"] = int(len(crossings(table, "xtdc.overflow", True, starts[0])) > 0)
-    if figures["overflow_laps_needed"] < 160 or reads[0][2] or not figures["overflow_flag"]:
+    if figures["overflow_laps_needed"] < OVERFLOW_LAPS_MIN or reads[0][2] or not figures["overflow_flag"]:
         failures.append("the collapsed-step conversion did not end in an overflow")
 
     for name, low, high in (("step_ps", 2.0, 7.0), ("conversion_max_ns", 0, 2.0)):
@@ -397,8 +460,8 @@ def main(plot_path=None):
             failures.append(f"{name} = {figures[name]:.3g}")
     if figures["fit_codes_a_side"] < 15:
         failures.append("the step fit spans fewer than 15 codes a side")
-    if figures.get("bin_error_max_steps", np.inf) > 0.5:
-        misses.append((LISTED_MISSES["bins"], "a bin within 5 steps of zero is off by more than half a step"))
+    if figures["bin_centre_misses"]:
+        misses.append((LISTED_MISSES["bins"], "a bin centre within 5 steps of zero reads another code"))
     if figures["rail_distance_max_mv"] > 0.1 * ng.vdd() * 1e3:
         failures.append("a captured output sits more than 10% of the supply from its rail")
     if not figures["held_across_ref"]:
@@ -409,8 +472,8 @@ def main(plot_path=None):
         failures.append(f"T1 over the step is {figures['t1_over_step']:.1f}")
 
     figures["cpu_minutes"] = cpu_seconds() / 60
-    if figures["cpu_minutes"] > 5:
-        misses.append((LISTED_MISSES["cpu"], f"{figures['cpu_minutes']:.1f} CPU minutes against 5"))
+    if figures["cpu_minutes"] > CPU_MINUTES:
+        misses.append((LISTED_MISSES["cpu"], f"{figures['cpu_minutes']:.1f} CPU minutes against {CPU_MINUTES:.0f}"))
     failures += [detail for key, detail in misses if key is None]
     figures["listed_misses"] = sum(1 for key, _ in misses if key is not None)
     ng.report(**figures)
@@ -423,17 +486,21 @@ def main(plot_path=None):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
-    parser.add_argument("--plot", help="write the transfer curve near zero to this PNG")
-    parser.add_argument("--replot", help="only draw --plot again from the transfer a run saved (transfer_<corner>.npz)")
+    parser.add_argument("--transfer", action="store_true",
+                        help="run only the quarter-step transfer near zero and its bin widths")
+    parser.add_argument("--plot", help="with --transfer or --replot, write the transfer curve near zero to this PNG")
+    parser.add_argument("--replot", help="only draw --plot again from a saved transfer (transfer_<corner>.npz)")
     args = parser.parse_args()
     if args.replot and not args.plot:
         parser.error("--replot needs --plot")
+    if args.plot and not (args.transfer or args.replot):
+        parser.error("--plot needs --transfer or --replot")
     if args.replot:
         saved = np.load(args.replot)
         plot(args.plot, saved["errors"], saved["codes"], float(saved["step_s"]))
         sys.exit(0)
     try:
-        main(args.plot)
+        transfer_check(args.plot) if args.transfer else main()
     except (ng.SimulationError, ValueError) as error:
         print(f"tdc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

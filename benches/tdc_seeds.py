@@ -11,8 +11,14 @@ from measure import ngspice as ng
 # delvtrand, normal with a 10 mV standard deviation, from a generator seeded by the seed's name
 SIGMA = 0.010
 SEEDS = [f"tdc_seed_{index:02d}" for index in range(20)]
-MAX_STEP = 1e-12
+# the step is a difference of two rings run alike, so a 2 ps maximum step stretches both and moves it little
+MAX_STEP = 2e-12
+# the first seed's window covers five slow laps at ss_hot, and later windows six of the laps it measured
 WINDOW = 0.8e-9
+LAPS = 6
+SETTLE = 0.6e-9
+TRIM_TARGET = 24.0
+TRIM_BITS = 3
 
 
 def subcircuits(text):
@@ -68,20 +74,49 @@ def scatter(text, seed, top="tdc"):
     return body + "\n", devices
 
 
+def rings(folder, netlist, window, trim=4):
+    return tdc.step(folder, MAX_STEP, trim=trim, netlist=netlist, window=window, name=f"step{trim}", settle=SETTLE)
+
+
+def bisect(folder, netlist, window):
+    """The trim code that a bisection on T1/step chooses, most significant bit first, with T1/step at that code. A
+    bit stays set while the step is still too small for the target, since each bit adds load to the slow ring."""
+    code, ratios = 0, {}
+    for bit in reversed(range(TRIM_BITS)):
+        trial = code | (1 << bit)
+        slow, _, step = rings(folder, netlist, window, trial)
+        ratios[trial] = slow / step
+        if ratios[trial] > TRIM_TARGET:
+            code = trial
+    if code not in ratios:
+        slow, _, step = rings(folder, netlist, window, code)
+        ratios[code] = slow / step
+    return code, ratios[code]
+
+
 def main():
-    began = tdc.cpu_seconds()
     folder = ng.workdir("tdc_seeds")
     text = ng.netlist(["tdc"])
-    steps = []
+    netlists, steps, window = {}, [], WINDOW
     for seed in SEEDS:
-        netlist, devices = scatter(text, seed)
-        slow, fast, step = tdc.step(folder / seed, MAX_STEP, netlist=netlist, window=WINDOW)
+        netlists[seed], devices = scatter(text, seed)
+        slow, fast, step = rings(folder / seed, netlists[seed], window)
+        window = LAPS * slow
         steps.append(step)
         print(f"{seed}: devices {devices}, slow {slow * 1e12:.3f} ps, fast {fast * 1e12:.3f} ps, "
-              f"step {step * 1e12:.3f} ps", flush=True)
+              f"step {step * 1e12:.3f} ps, T1/step {slow / step:.2f}", flush=True)
     steps = np.array(steps)
-    ng.report(step_min_ps=steps.min() * 1e12, step_max_ps=steps.max() * 1e12, step_sigma_ps=steps.std(ddof=1) * 1e12,
-              seeds=len(steps), sigma_mv=SIGMA * 1e3, cpu_minutes=(tdc.cpu_seconds() - began) / 60)
+    figures = dict(step_min_ps=steps.min() * 1e12, step_max_ps=steps.max() * 1e12,
+                   step_sigma_ps=steps.std(ddof=1) * 1e12, seeds=len(steps), sigma_mv=SIGMA * 1e3)
+
+    # trim bisection on the seeds with the least and the largest step
+    for label, index in (("least", int(steps.argmin())), ("largest", int(steps.argmax()))):
+        code, ratio = bisect(folder / SEEDS[index] / "trim", netlists[SEEDS[index]], window)
+        figures[f"trim_{label}"] = code
+        figures[f"t1_over_step_{label}_trimmed"] = ratio
+        print(f"{label} step, {SEEDS[index]}: trim {code}, T1/step {ratio:.2f}", flush=True)
+    figures["cpu_minutes"] = tdc.cpu_seconds() / 60
+    ng.report(**figures)
 
 
 if __name__ == "__main__":

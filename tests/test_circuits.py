@@ -18,9 +18,8 @@ LISTED_MISSES = {
     ("drawable", "outbuf"): "no finger counts",
     ("drawable", "refbuf"): "no finger counts",
     ("drawable", "retime"): "no finger counts",
-    ("drawable", "tdc"): "ring devices at 24.35 to 26 nm and keepers at 80 nm, no finger counts",
     **{("junctions", cell): "no junction areas yet"
-       for cell in ("dco", "div", "fcnt", "outbuf", "refbuf", "retime", "tdc")},
+       for cell in ("dco", "div", "fcnt", "outbuf", "refbuf", "retime")},
     ("wire load", "div"): "the flops' stack and clock nodes, the code holds and the output latch have no wire load",
     ("wire load", "fcnt"): "the stages' stack and clock nodes and the enable flop's have no wire load",
     ("wire load", "retime"): "the flops' stack and clock nodes have no wire load",

@@ -17,8 +17,14 @@ def test_rearm_time_ends_after_the_rearm(lap, rearm_end):
     assert tdc.rearm_time(lap) > rearm_end + 60e-12
 
 
-def test_count_step_is_never_finer_than_the_conversions_nor_above_its_cap():
+def test_count_step_takes_its_points_a_lap_at_every_corner():
     for lap in (63.0e-12, 89.4e-12, 131.4e-12):
-        assert tdc.count_step(lap) >= lap / tdc.POINTS_A_LAP
-        assert tdc.count_step(lap) <= max(tdc.COUNT_STEP_MAX, lap / tdc.POINTS_A_LAP)
-    assert tdc.count_step(131.4e-12) == pytest.approx(131.4e-12 / tdc.POINTS_A_LAP)
+        assert lap / tdc.count_step(lap) == pytest.approx(tdc.COUNT_POINTS_A_LAP)
+        assert tdc.count_step(lap) > lap / tdc.CONVERSION_POINTS_A_LAP
+
+
+def test_bin_centres_lie_half_a_step_inside_each_code():
+    errors, codes = tdc.centres(4e-12)
+    assert sorted(codes) == [-5, -3, -1, 1, 3, 5]
+    for error, code in zip(errors, codes):
+        assert error / 4e-12 == pytest.approx(code - 0.5 * np.sign(code))
