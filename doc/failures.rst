@@ -768,3 +768,73 @@ The closed-loop decks run at 1.5 ps at every corner, but the bench's block runs 
 runs (tuning law, DCO points and TDC step) now take the deck's 1.5 ps, while tt and ss_hot keep 2 ps. The ff_cold
 loop bench then ran to its end in 1,968 CPU s (design run, two-run method). The settling run locked in 7 cycles
 and the model agreed with it within 7.7%, and the run in lock gave no count or sign errors and a -66.5 dBc spur.
+
+TDC on drawable devices
+-----------------------
+
+The third TDC was redrawn with every gate at 20 nm, whole fins and fingers, and junction areas by the project's
+rule on every device. The 80 nm keepers became stacks of two 20 nm devices, the lap bits and output holds took
+keepers that do not fight their writes, and a calibration mode that stops on the first catch was added. The
+entries below come from tdc bench runs and short conversion and step runs of this netlist unless they say
+otherwise.
+
+Step from two-finger devices
+  With every ring device at 20 nm and two fins, the slow ring ran at 94.8 ps at tt with its junctions. Drawing
+  every fast-ring device as two fingers of one fin, whose shared drain carries less junction, gave a step of
+  6.71 ps. With only the fast pull-ups drawn that way the step was 3.63, 5.47 and 2.33 ps at tt, ss_hot and
+  ff_cold, with T1/step 28.5 at ff_cold, and the pull-down of the middle stage was then drawn the same way,
+  which gave 4.07 ps at tt (step runs, trim 4).
+
+Lap bit held at mid-rail by its new keeper
+  The first keeper on the hold node of the lap flops was a weak inverter from out_n. Its pull-down fought the
+  precharge, hold rose only to 0.49 V, lap 0 never toggled and every code read 0 laps (short conversion run at
+  tt). The keeper's pull-down is now gated by the clock, so it acts only while the clock is high and the node is
+  dynamic.
+
+Capture pulse too short at ff_cold
+  The clocked feedback of the output holds put nine more gates on capture and capture_n, and at ff_cold the
+  capture pulse shrank to 10 ps. A -61 ps error read a sign of 1 and the next conversion kept the previous laps.
+  The capture_n pull-downs now have 2 fins and the capture inverter 4, and the pulse is 38 ps wide at ff_cold
+  and 70 ps at tt.
+
+Release offset at ss_hot (open)
+  At ss_hot an 18 ps error released the fast ring only 10 ps after the slow ring, because the first-set gate took
+  21 ps from set_a while the second-set gate, whose stack was already discharged by set_a, took 13 ps from set_b.
+  Codes within 5 steps of zero read one or two laps low in the a-first order, and the bin centres of the tdc
+  bench read 2 laps for errors up to 2.4 steps at tt and ss_hot.
+
+Calibration read before the conversion ended
+  With the calibration reads 3 laps and 0.2 ns after the expected count, the two-edge calibration at ss_hot was
+  still counting at its read, which found no done edge and then a lap bit 232 mV from its rail. The expected
+  count came from the step fitted over normal conversions, which lies up to 4% above the ring step where the
+  release offset moves with the error. Calibration is now judged against the ring step of the same run and read
+  5 laps and 0.3 ns after the expected count.
+
+Trim too narrow for the mismatch seeds
+  With varactors of 1, 2 and 4 fins the trim moved the step from 2.86 to 5.21 ps at tt, and the tdc_seeds bench
+  at tt gave steps from 1.13 to 6.56 ps over its 20 seeds (1.58 ps rms). The bisection chose code 7 with
+  T1/step 40.8 on the least step and code 0 with 17.6 on the largest. The varactors are now 3, 6 and 14 fins,
+  about 1 ps of step a code at tt. A first try with the larger varactors on the slow ring alone raised the step
+  at code 0 to 5.0 ps from their off-state load, and copies on the fast ring tied to vdd took 4.6 ps too much,
+  because the bare slow ring is about 4 ps faster than the bare fast ring and a varactor on a driven trim node
+  loads less than one on vdd. The copies now hang on nets driven like the trim nodes, and the two-finger devices
+  set the step at code 0.
+
+Sense-amplifier flip-flop for the coincidence (open)
+  A sense-amplifier flip-flop clocked by fast_tap on slow_tap and its complement, with a set-reset latch, read
+  one to two laps more than the NAND arbiter at every error (17 against 15 laps at +-60 ps at tt). Its decision
+  took 14 to 16 ps from the clock with steady inputs and up to 32 ps when the slow edge came within a few ps of
+  the fast edge, and the slow data that moved during that time turned a decision with the fast edge 3 ps ahead
+  into "after". A later decision also crossed the precharge, so the latch fell back and the catch came a lap
+  late. A 6-fin tail, 3-fin cross-coupled pair and 3-fin tap drivers, one or two more inverters of data delay and
+  count taps two inverters later each left the codes at +-60 ps unchanged (short conversion runs at tt and
+  ff_cold, six variants). The product keeps the NAND arbiter until a flip-flop resolves within a step.
+
+Bench cost
+  The tdc bench's run time follows the simulated time over the maximum step almost exactly (about 13 ms a point
+  for 552 devices), and the first bench on this netlist took 6.5 to 7.3 CPU minutes a corner. The conversions
+  now run at 36 points a fast lap and the counting runs at 30 points a lap with no absolute cap (the conversions
+  at ss_hot ran at 2.95 ps with no stop), the bins are checked at the centres of codes 1, 3 and 5 on each side,
+  the 16-code fit points are run only where 60 ps gives fewer codes, and a calibration read waits for its own
+  expected count, so the first-catch conversion no longer waits for a full interval. The quarter-step transfer
+  is the bench's --transfer option (make tdc_transfer).
