@@ -37,8 +37,8 @@ OVERFLOW_INTERVAL = 200e-12
 OVERFLOW_LAPS = 180
 OVERFLOW_LAPS_MIN = 160
 COLLAPSE_TRIAL = 0.12e-15
-# CTRL reads a calibration count on the reference edge after done, so the last one is read again a reference
-# period later, where leakage is worst
+# CTRL reads a calibration count on the reference edge after done, so in a run above 85 C, where leakage is
+# worst, the last count is read again a reference period later
 HOLD_READ = 4e-9
 HOT = 85.0
 # checks that this TDC is known to miss, printed and listed on the pending list, never counted as a pass
@@ -72,7 +72,8 @@ def deck(waves, stop, max_step=RING_STEP, trim=4, cal=0, netlist=None, modes=Non
     """Testbench around one TDC. A pin that moves is driven through an inverter pair, a static pin through 1 kohm,
     and so is a mode pin given in `modes` with the times it toggles. Every output carries 1 fF."""
     modes = modes or {}
-    levels = dict(a=0, b=0, cal=cal, first=0, clr=0, cal_a=0, cal_b=0, t0=trim & 1, t1=(trim >> 1) & 1, t2=(trim >> 2) & 1)
+    levels = dict(a=0, b=0, cal=cal, first=0, clr=0, cal_a=0, cal_b=0,
+                  t0=trim & 1, t1=(trim >> 1) & 1, t2=(trim >> 2) & 1)
     netlist = netlist or ng.netlist(["tdc"])
     lines = [
         "* tdc testbench",
@@ -440,7 +441,8 @@ def main():
         figures["held_read_done"] = held[2]
         figures["held_read_rail_mv"] = held[3] * 1e3
         if held[:3] != reads[-1][:3] or held[3] > 0.1 * ng.vdd():
-            failures.append(f"the count read {HOLD_READ * 1e9:.0f} ns after done moved from {reads[-1][:3]} to {held[:3]}")
+            failures.append(f"the count read {HOLD_READ * 1e9:.0f} ns after done moved from {reads[-1][:3]} "
+                            f"to {held[:3]}")
 
     # collapsed step: a load on fast3 sized from a trial run, so 200 ps needs more laps than the counter holds
     load = overflow_load(folder, step_ring, min(RING_WINDOW, 6 * slow))

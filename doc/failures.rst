@@ -820,6 +820,13 @@ Trim too narrow for the mismatch seeds
   loads less than one on vdd. The copies now hang on nets driven like the trim nodes, and the two-finger devices
   set the step at code 0.
 
+Mismatch spread wider than the trim (open)
+  With the wider trim the tdc_seeds bench gave steps from 1.29 to 7.24 ps at tt (1.72 ps rms) and from 0.81 to
+  10.0 ps at ss_hot (2.63 ps rms). The bisection brought the least step at tt to T1/step 24.8 at code 7, but left
+  the largest at 29.3 (code 1), since one code moves T1/step from 29.3 to about 21 there, and at ss_hot the least
+  step reached only 32.6 at code 7. A 3-bit trim cannot both span these seeds and land within 20 to 27, so the
+  spread must come down towards the planned 0.9 ps, for example with more device instances in each ring stage.
+
 Sense-amplifier flip-flop for the coincidence (open)
   A sense-amplifier flip-flop clocked by fast_tap on slow_tap and its complement, with a set-reset latch, read
   one to two laps more than the NAND arbiter at every error (17 against 15 laps at +-60 ps at tt). Its decision
