@@ -26,17 +26,18 @@ RING_WINDOW = 0.8e-9
 # the transfer run takes 60 points a fast lap, because at 2 ps the count pulses of the third TDC at ff_cold (63 ps
 # laps) were lost
 POINTS_A_LAP = 60
-CONVERSION_POINTS_A_LAP = 36
-COUNT_POINTS_A_LAP = 30
+CONVERSION_POINTS_A_LAP = 32
+COUNT_POINTS_A_LAP = 25
 PINS = ("a", "b", "cal_a", "cal_b", "cal", "first", "clr", "t0", "t1", "t2")
 OUTPUTS = ("l0", "l1", "l2", "l3", "l4", "l5", "l6", "sign", "done")
 PROBES = ("xtdc.slow1", "xtdc.fast1", "xtdc.finished_n", "xtdc.before_n", "xtdc.counting", "xtdc.stop",
           "xtdc.overflow", "xtdc.armed_a", "xtdc.armed_b")
-# the overflow case loads fast3 until 200 ps needs about 180 laps, well past the counter's 128
+# the overflow case loads fast3 until 200 ps needs about 200 laps, well past the counter's 128, and the margin
+# above the 160 laps it must need covers the error of sizing the load from one trial
 OVERFLOW_INTERVAL = 200e-12
-OVERFLOW_LAPS = 180
+OVERFLOW_LAPS = 200
 OVERFLOW_LAPS_MIN = 160
-COLLAPSE_TRIAL = 0.12e-15
+COLLAPSE_TRIAL = 0.16e-15
 # CTRL reads a calibration count on the reference edge after done, so in a run above 85 C, where leakage is
 # worst, the last count is read again a reference period later
 HOLD_READ = 4e-9
@@ -380,9 +381,9 @@ def main():
     figures["t2_ps"] = fast * 1e12
     figures["step_ring_ps"] = step_ring * 1e12
 
-    # bin centres near zero, fit points at 16 codes a side where 60 ps gives fewer, and the 60 ps conversions
+    # bin centres near zero, fit points at 16 codes a side unless 60 ps gives 16, and the 60 ps conversions
     near_errors, near_codes = centres(step_ring)
-    errors = near_errors + ([15.5 * step_ring, -15.5 * step_ring] if 60e-12 < 15.5 * step_ring else [])
+    errors = near_errors + ([15.5 * step_ring, -15.5 * step_ring] if 60e-12 < 16 * step_ring else [])
     errors += [60e-12, -60e-12]
     highs = [high_time(error, step_ring, fast) for error in errors]
     highs[-2:] = [max(2.1e-9, high) for high in highs[-2:]]
@@ -445,7 +446,7 @@ def main():
                             f"to {held[:3]}")
 
     # collapsed step: a load on fast3 sized from a trial run, so 200 ps needs more laps than the counter holds
-    load = overflow_load(folder, step_ring, min(RING_WINDOW, 6 * slow))
+    load = overflow_load(folder, step_ring, min(RING_WINDOW, 5 * slow))
     figures["overflow_load_ff"] = load * 1e15
     table, starts, reads, _ = calibration(folder, [OVERFLOW_INTERVAL], OVERFLOW_INTERVAL / OVERFLOW_LAPS, fast * 1.05,
                                           count_step(fast), collapsed(ng.netlist(["tdc"]), load), "overflow")

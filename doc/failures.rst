@@ -845,3 +845,12 @@ Bench cost
   the 16-code fit points are run only where 60 ps gives fewer codes, and a calibration read waits for its own
   expected count, so the first-catch conversion no longer waits for a full interval. The quarter-step transfer
   is the bench's --transfer option (make tdc_transfer).
+
+Sense-amplifier flip-flop with a delayed slow input
+  The flip-flop now takes the slow edge three and four inverters after slow_tap, so its inputs hold still for
+  about 16 ps after fast_tap rises at tt, and the count pulse comes two inverters after its taps, so the later
+  decision still sets the stop ahead of it. Its codes then matched those of the NAND arbiter at +-60 ps and 16
+  steps (15 laps for 72.4 ps at tt with both), and the tdc bench passed at tt, ss_hot and ff_cold with every
+  calibration within 1.5 laps of its count. It still reads 2 laps for errors up to 2.7 steps of either sign,
+  since no stop can come before the second decision. With it the fitted step rose to 1.06 to 1.08 times the ring
+  step (6.72 ps at ss_hot against the limit of 7), so the largest trim varactor went from 14 to 13 fins.
