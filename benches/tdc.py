@@ -381,9 +381,10 @@ def main():
     figures["t2_ps"] = fast * 1e12
     figures["step_ring_ps"] = step_ring * 1e12
 
-    # bin centres near zero, fit points at 16 codes a side unless 60 ps gives 16, and the 60 ps conversions
+    # bin centres near zero, fit points 17.5 steps a side unless 60 ps is 16.5 steps, and the 60 ps conversions
+    # the fit points lie beyond 16 steps because an a-first error at ss_hot reads up to 1.5 codes low
     near_errors, near_codes = centres(step_ring)
-    errors = near_errors + ([15.5 * step_ring, -15.5 * step_ring] if 60e-12 < 16 * step_ring else [])
+    errors = near_errors + ([17.5 * step_ring, -17.5 * step_ring] if 60e-12 < 16.5 * step_ring else [])
     errors += [60e-12, -60e-12]
     highs = [high_time(error, step_ring, fast) for error in errors]
     highs[-2:] = [max(2.1e-9, high) for high in highs[-2:]]

@@ -854,3 +854,24 @@ Sense-amplifier flip-flop with a delayed slow input
   calibration within 1.5 laps of its count. It still reads 2 laps for errors up to 2.7 steps of either sign,
   since no stop can come before the second decision. With it the fitted step rose to 1.06 to 1.08 times the ring
   step (6.72 ps at ss_hot against the limit of 7), so the largest trim varactor went from 14 to 13 fins.
+
+Overflow load sized short at ff_cold
+  With the flip-flop and the 13-fin varactor the trial load of 0.12 fF left the step at ff_cold far above the
+  target, and the load extrapolated from it gave a collapsed step of 1.29 ps, so 200 ps needed only 155 laps
+  against 160. The trial load is now 0.16 fF and the load is sized for 200 laps, which gave 186 to 197 laps at
+  tt, ss_hot and ff_cold. In the same runs the bench took 4.0 to 4.5 CPU minutes on a loaded machine with the
+  flip-flop's 22 more devices, so the conversions now take 32 points a fast lap and the counting runs 25, which
+  gave 3.5 to 3.7 CPU minutes with the same codes and calibration counts within 1.4 laps.
+
+Fit short of 15 codes at ss_hot
+  With the flip-flop and the 13-fin varactor the fit point at 15.5 steps read 14 laps at ss_hot (88.9 ps, a-first,
+  with the release offset above), so the step fit spanned 14 codes a side against 15 and the bench failed there.
+  The fit points now lie at 17.5 steps and are run unless 60 ps is already 16.5 steps.
+
+Flip-flop that never reads one lap (open)
+  The quarter-step transfer at tt with the flip-flop read 2 laps for every error from -22.9 to +16.8 ps (about
+  -4.8 to +3.8 steps), so no code of +-1 appeared and the largest bin error within 5 steps of zero was 2.75 steps,
+  against +-1 bins of 2.25 steps and 1.25 steps with the NAND arbiter (tdc bench --transfer). An error below one
+  step must read +-1, and a TDC reading 2 laps at zero made the whole loop deck hunt before, so the product keeps
+  the NAND arbiter. Two more inverters of count-pulse delay still left 2 laps at 0.3 steps at ss_hot, so the
+  flip-flop misses the catch at the second decision, where the fast edge leads by less than a step.
