@@ -869,9 +869,10 @@ Fit short of 15 codes at ss_hot
   The fit points now lie at 17.5 steps and are run unless 60 ps is already 16.5 steps.
 
 Flip-flop that never reads one lap (open)
-  The quarter-step transfer at tt with the flip-flop read 2 laps for every error from -22.9 to +16.8 ps (about
-  -4.8 to +3.8 steps), so no code of +-1 appeared and the largest bin error within 5 steps of zero was 2.75 steps,
+  The quarter-step transfer at tt with the flip-flop read 2 laps for every error from -15.2 to +16.8 ps (about
+  -3.5 to +3.8 steps), so no code of +-1 appeared and the largest bin error within 5 steps of zero was 2.75 steps,
   against +-1 bins of 2.25 steps and 1.25 steps with the NAND arbiter (tdc bench --transfer). An error below one
   step must read +-1, and a TDC reading 2 laps at zero made the whole loop deck hunt before, so the product keeps
-  the NAND arbiter. Two more inverters of count-pulse delay still left 2 laps at 0.3 steps at ss_hot, so the
-  flip-flop misses the catch at the second decision, where the fast edge leads by less than a step.
+  the NAND arbiter, with its largest trim varactor back at 14 fins. Two more inverters of count-pulse delay still
+  left 2 laps at 0.3 steps at ss_hot, so the flip-flop misses the catch at the second decision, where the fast
+  edge leads by less than a step.
