@@ -12,34 +12,39 @@ import numpy as np
 from measure import ngspice as ng
 from measure.edges import crossings
 from measure.divider import counts as divider_counts
-from measure.settling import lock_cycle, quarter_time
+from measure.settling import lock_cycle, quarter_time, window_cycles
 from measure.spur import reference_spur_dbc
 from measure.power import supply_power
 from measure.netlist import device_count
-from benches.loopdeck import REFERENCE_PERIOD, Setup, deck, dco_coarse_bits, frequency_expression
+from benches.loopdeck import (DCO_START, REFERENCE_EDGE, REFERENCE_PERIOD, Setup, deck, dco_coarse_bits,
+                              frequency_expression, next_stage, tdc_instance)
 from model import rtl
 
 ROOT = ng.ROOT
 N = 24
 TARGET = 6.0e9
 INITIAL_ERROR = 20e-12
-# 2.5 ps stops with "timestep too small" at the DCO ring at tt, and the whole deck at tt runs a quarter
-# faster at 2 ps than at 1.5 ps
-MAX_STEP = 2.0e-12
-# ff_cold stops with "timestep too small" at 1.75 and 2 ps once ck drives its loads, so the block runs there
-# take the closed-loop deck's own step
-BLOCK_STEPS = {"ff_cold": Setup.max_step}
+# the deck takes the largest of these that gives the tdc's fast ring 40 points a lap and at which the tdc
+# rings and the dco with its loads both run; the stops at larger steps come from nodes without junctions
+# (doc/failures.rst, maximum step bound by nodes without junctions)
+STEPS = (3.3e-12, 2.5e-12, 2.0e-12, 1.5e-12, 1.0e-12)
+POINTS_A_LAP = 40
 GAIN_P, GAIN_I = rtl.gains()[:2]
 ACQUISITION_CYCLES = 64
-SETTLING_CYCLES = 40
-LOCKED_CYCLES = 10
 LATENCY = 2
+HOLD_CYCLES = 16
+SHORTEST_CYCLES = LATENCY + 24
+LATEST_LOCK = 40
+LOCKED_CYCLES = 10
+LAP_LIMIT = 2
 RTL = ROOT / "rtl"
 DCO_SETTLE = 6.0e-9
 DCO_STOP = 8.0e-9
+SUPPLY_STOP = 3.5e-9
+SUPPLY_RESISTANCE = 0.5
 DECK_CELLS = ("refbuf", "dco", "div", "retime", "tdc", "fcnt", "outbuf")
 WHOLE_RUN = "whole transistor deck (schematic, CTRL in d_cosim)"
-SETTLING_RUN = "settling run (behavioural DCO and divider fitted at this corner, TDC and REFBUF schematic)"
+SETTLING_RUN = "settling run (behavioural DCO and divider fitted at this corner, REFBUF, RETIME and TDC schematic)"
 LOCKED_RUN = "run in lock (every block schematic, started from the settling run's codes and phase)"
 PAUSE = re.compile(r"^(doAnalyses: pause requested|tran simulation interrupted|simulation interrupted)\s*$", re.M)
 
@@ -60,10 +65,6 @@ class CpuClock:
         now = self.total()
         spent, self.last = now - self.last, now
         return spent
-
-
-def block_step():
-    return BLOCK_STEPS.get(ng.corner(), MAX_STEP)
 
 
 def compile_logic(folder, top, parameters):
@@ -132,26 +133,46 @@ def logic_parameters(coarse, fine, s_value, kf_hz, acquisition=ACQUISITION_CYCLE
     }
 
 
-def closed_loop(folder, name, setup, parameters, cycles, vdd):
-    """One closed-loop deck from preset codes: `cycles` reference cycles are judged from the first
-    conversion in tracking, and the run stops just after the divider edge that closes the last one."""
+def judged_window(run, hold, shortest, latest, counted):
+    """Cycles the rule judges on this run's own analog edges, and the logic's own count, which must not be
+    fewer."""
+    counts = run.counts() if counted else np.full(len(run.effective), N)
+    good = (counts[:len(run.effective)] == N) & (run.effective <= LAP_LIMIT)
+    return window_cycles(good, hold, shortest, latest)
+
+
+def closed_loop(folder, name, setup, parameters, hold=HOLD_CYCLES, shortest=SHORTEST_CYCLES, latest=LATEST_LOCK):
+    """One closed-loop deck from preset codes. Cycles are counted from the first conversion in tracking.
+    The logic ends the run once the last `hold` cycles were in lock and at least `shortest` were judged,
+    or at the first cycle out of lock from cycle `latest` on; the bench then judges the same rule on the
+    analog edges."""
     folder.mkdir(parents=True, exist_ok=True)
     setup.enable_edge, setup.tracking_edge = tracking_edge(folder, parameters)
-    if setup.tracking_edge - setup.enable_edge < 3:
-        raise ng.SimulationError("tracking starts too soon after the DCO is enabled to place the reference")
-    top = "loop_top" if setup.dco == "transistors" else "loop_settling_top"
-    image = compile_logic(folder, top, parameters)
-    setup.cycles = cycles
-    text = deck(setup, ng.header(), ng.netlist(), vdd, image.name)
+    transistors = setup.dco == "transistors"
+    top = "loop_top" if transistors else "loop_settling_top"
+    window = {"FIRST_EDGE": setup.tracking_edge, "HOLD": hold, "SHORTEST": shortest, "LATEST": latest,
+              "LAP_LIMIT": LAP_LIMIT}
+    image = compile_logic(folder, top, parameters | window)
+    setup.cycles = max(shortest, latest + hold) + 1
+    text = deck(setup, ng.header(), ng.netlist(), ng.vdd(), image.name)
     clock = CpuClock()
     started = time.time()
     placement = run_deck(text, folder, name, pauses=2)
     seconds = clock.lap()
-    rows = ng.read_table(folder / "rows.txt", setup.rows)
-    (folder / "rows.txt").rename(folder / f"{name}.rows.txt")
-    log = np.loadtxt(folder / "ctrl_cycles.txt", ndmin=2)
-    (folder / "ctrl_cycles.txt").rename(folder / f"{name}.cycles.txt")
-    run = Run(name, setup, rows, log, vdd, cycles)
+    verdict = re.search(r"^judged (\d+)", (folder / "window.txt").read_text(), re.M)
+    if not verdict:
+        raise ng.SimulationError(f"{name}: the logic never closed the window within {setup.cycles} cycles")
+    cycles = int(verdict.group(1))
+    for suffix in ("rows", "cycles", "window"):
+        source = folder / {"rows": "rows.txt", "cycles": "ctrl_cycles.txt", "window": "window.txt"}[suffix]
+        source.rename(folder / f"{name}.{suffix}.txt")
+    rows = ng.read_table(folder / f"{name}.rows.txt", setup.rows)
+    log = np.loadtxt(folder / f"{name}.cycles.txt", ndmin=2)
+    run = Run(name, setup, rows, log, ng.vdd(), cycles)
+    judged = judged_window(run, hold, shortest, latest, transistors)
+    if judged is None or judged > cycles:
+        raise ng.SimulationError(f"{name}: the logic closed the window after {cycles} cycles, before the rule did")
+    run.trim(judged)
     run.cpu_s = seconds
     run.wall_s = time.time() - started
     run.simulated_ns = rows["time"][-1] * 1e9
@@ -173,7 +194,7 @@ class Run:
         time_axis = rows["time"]
         self.ref = crossings(time_axis, rows["v(ref)"], vdd / 2)
         self.q1 = crossings(time_axis, rows["v(q1)"], vdd / 2)
-        check = setup.edge(setup.tracking_edge - 2) + REFERENCE_PERIOD / 2
+        check = setup.pause()
         edges = self.ref[self.ref > check][1:cycles + 2]
         if len(edges) < cycles + 1:
             raise ng.SimulationError(f"{name}: {len(edges)} reference edges after tracking began, {cycles + 1} needed")
@@ -204,9 +225,23 @@ class Run:
         if len(self.divider_edges) < cycles + 1:
             raise ng.SimulationError(f"{name}: the run ends before the divider edge that closes the last cycle")
 
+    def trim(self, cycles):
+        """Keep the first `cycles` judged cycles."""
+        self.edges = self.edges[:cycles + 1]
+        for name in ("laps", "signs", "dones", "error_half", "fine", "coarse", "signed", "effective", "true_error"):
+            setattr(self, name, getattr(self, name)[:cycles])
+        self.divider_edges = self.divider_edges[:cycles + 1]
+
     def counts(self):
         ck = crossings(self.rows["time"], self.rows["v(ck)"], self.vdd / 2)
         return divider_counts(ck, self.divider_edges)
+
+    def supply_drift(self, name):
+        """Change of a supply's mean from the first judged cycle to the last."""
+        time_axis = self.rows["time"]
+        first = (time_axis >= self.edges[0]) & (time_axis <= self.edges[1])
+        last = (time_axis >= self.edges[-2]) & (time_axis <= self.edges[-1])
+        return float(np.mean(self.rows[name][last]) - np.mean(self.rows[name][first]))
 
     def sign_errors(self, window, step):
         clear = np.abs(self.true_error[window]) > step / 2
@@ -233,16 +268,36 @@ def block_versions():
 
 def rows_for(dco):
     if dco == "transistors":
-        return ["v(ref)", "v(q1)", "v(ck)", "v(out)", "i(vvdd)", "i(vdco)"]
-    return ["v(ref)", "v(q1)"]
+        return ["v(ref)", "v(q1)", "v(ck)", "v(out)", "i(vvdd)", "i(vdco)", "v(vdd)", "v(vdd_dco)"]
+    return ["v(ref)", "v(q1)", "v(vdd)"]
 
 
-def deck_frequencies(folder, codes, vdd):
-    """DCO frequency at each (coarse, fine) with the deck's loads and step, measured once the coarse cell
-    nets have settled. They start at their bias, but the running ring pumps them, and at tt the period
-    still falls by about 0.06% between 2 and 6 ns after the enable, which is 7 fine LSBs."""
+def supply_current(table, supply, current, start, stop):
+    """Mean current a block draws from a decoupled supply over [start, stop]: the resistor's current less
+    what the capacitor gave up, so a supply that has not yet sagged still gives its load's current."""
+    time = table["time"]
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise ng.SimulationError(f"no points between {start:.3e} and {stop:.3e} s")
+    drawn = -np.trapezoid(table[current][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    voltage = np.interp([start, stop], time, table[supply])
+    capacitance = 100e-12 * ng.header_value("cscale")
+    return drawn - capacitance * (voltage[1] - voltage[0]) / (stop - start)
+
+
+def loaded(currents):
+    """Supply voltages under the given mean currents through the decoupling resistors."""
+    resistance = SUPPLY_RESISTANCE * ng.header_value("rscale")
+    return {name: ng.vdd() - resistance * current for name, current in currents.items()}
+
+
+def dco_deck(folder, codes, step, stop, supply):
+    """DCO, divider, retiming, counter and output buffer with its next stage, as in the loop deck, one run
+    a code. Returns, for each code, ck's edges and the mean currents from vdd_dco and vdd over the
+    whole DCO periods after DCO_SETTLE or, in a short run, after a nanosecond."""
     from benches.dco import cell_nets
     netlist = ng.netlist()
+    vdd = ng.vdd()
     bits = dco_coarse_bits(netlist)
     count = " ".join(f"cnt{bit}" for bit in range(11))
     lines = [ng.header(), netlist, f"""
@@ -254,7 +309,7 @@ Cvdd vdd 0 {{100p*cscale}}
 Vdco vdd_dco_source 0 {{vdd}}
 Rdco vdd_dco_source vdd_dco {{0.5*rscale}}
 Cdco vdd_dco 0 {{100p*cscale}}
-Ven en_source 0 PWL(0 0 0.3n 0 0.32n {{vdd}})
+Ven en_source 0 PWL(0 0 {DCO_START:.4e} 0 {DCO_START + 20e-12:.4e} {{vdd}})
 Ren en_source en {{1k*rscale}}
 Vfcnt_en fcnt_en 0 0
 Vfcnt_clr fcnt_clr 0 {{vdd}}
@@ -263,43 +318,143 @@ xdiv ck n0 n1 n2 n3 n4 div vdd 0 div
 xretime ck div q1 q2 vdd 0 retime
 xfcnt ck fcnt_en fcnt_clr {count} vdd 0 fcnt
 xoutbuf ck out vdd 0 outbuf
-Nload_p load out vdd vdd pmos_rvt l=20n nfin=16
-Nload_n load out 0 0 nmos_rvt l=20n nfin=16
-Cload out 0 {{20f*cscale}}
-"""]
+{next_stage()}"""]
     for bit in range(5):
         lines.append(f"Vn{bit} n{bit}_source 0 {vdd if (N >> bit) & 1 else 0}\nRn{bit} n{bit}_source n{bit} {{1k*rscale}}")
     for bit in range(bits):
         lines.append(f"Vc{bit} c{bit}_source 0 0\nRc{bit} c{bit}_source c{bit} {{1k*rscale}}")
     for bit in range(8):
         lines.append(f"Vf{bit} f{bit}_source 0 0\nRf{bit} f{bit}_source f{bit} {{1k*rscale}}")
-    start = [f"v(vdd)={vdd:g}", f"v(vdd_dco)={vdd:g}"] + [f"v(xdco.{node})={vdd / 2:g}" for node in cell_nets(netlist)]
+    start = [f"v(vdd)={supply['vdd']:.6g}", f"v(vdd_dco)={supply['vdd_dco']:.6g}"]
+    start += [f"v(xdco.{node})={supply['vdd_dco'] / 2:.6g}" for node in cell_nets(netlist)]
     lines += [".ic " + " ".join(start), ".control"]
     for index, (coarse, fine) in enumerate(codes):
         lines += [f"alter vc{bit} dc={vdd if (coarse >> bit) & 1 else 0}" for bit in range(bits)]
         lines += [f"alter vf{bit} dc={vdd if (fine >> bit) & 1 else 0}" for bit in range(8)]
-        lines += [f"tran 0.5p {DCO_STOP:.4g} 0 {block_step():.3e} uic", f"wrdata point{index}.txt v(ck)", "destroy all"]
+        cells = " ".join(f"v(xdco.{node})" for node in cell_nets(netlist))
+        lines += [f"tran 0.5p {stop:.4g} 0 {step:.3e} uic",
+                  f"wrdata point{index}.txt v(ck) v(vdd_dco) i(vdco) v(vdd) i(vvdd) {cells}", "destroy all"]
     lines += ["echo deck finished", ".endc", ".end", ""]
     ng.run("\n".join(lines), folder, "dco_deck")
-    values = []
+    settle = DCO_SETTLE if stop > DCO_SETTLE + 1e-9 else DCO_START + 1e-9
+    results = []
+    nodes = cell_nets(netlist)
     for index in range(len(codes)):
-        table = ng.read_table(folder / f"point{index}.txt", ["v(ck)"])
+        table = ng.read_table(folder / f"point{index}.txt", ["v(ck)", "v(vdd_dco)", "i(vdco)", "v(vdd)", "i(vvdd)"]
+                              + [f"v(xdco.{node})" for node in nodes])
         edges = crossings(table["time"], table["v(ck)"], vdd / 2)
-        edges = edges[edges > DCO_SETTLE]
+        edges = edges[edges > settle]
         if len(edges) < 8:
-            raise ng.SimulationError(f"codes {codes[index]} gave {len(edges)} DCO edges after {DCO_SETTLE * 1e9:g} ns")
-        values.append((len(edges) - 1) / (edges[-1] - edges[0]))
-    return values
+            raise ng.SimulationError(f"codes {codes[index]} gave {len(edges)} DCO edges after {settle * 1e9:g} ns")
+        currents = {"vdd_dco": supply_current(table, "v(vdd_dco)", "i(vdco)", edges[0], edges[-1]),
+                    "vdd": supply_current(table, "v(vdd)", "i(vvdd)", edges[0], edges[-1])}
+        last = (table["time"] >= edges[-9]) & (table["time"] <= edges[-1])
+        bias = {node: float(np.mean(table[f"v(xdco.{node})"][last])) for node in nodes}
+        results.append((edges, currents, bias))
+    return results
 
 
-def transistor_figures(folder, vdd, band=None, guess=128):
-    """Preset codes, S and K_f from the bench's own DCO and TDC runs at the deck's loads and step. The band
-    is the DCO's start code at tt, or the given band, and the fine code is interpolated between two runs
-    64 LSBs apart, with a third run when the target lies well outside them."""
-    from benches import dco, tdc
-    band = dco.START_COARSE if band is None else band
+def front_current(folder, step, supply):
+    """Mean current of REFBUF and the TDC from vdd over one reference period, with the reference driven as
+    in the loop deck and b a few picoseconds late through the tdc bench's driver pair, as in lock."""
+    from benches import tdc
+    vdd = ng.vdd()
+    first = 0.2e-9
+    late = 5e-12
+    reference = [(0.0, 0.0)]
+    b_wave = []
+    for index in range(3):
+        rise = first + index * REFERENCE_PERIOD
+        reference += [(rise - REFERENCE_EDGE / 2, 0.0), (rise + REFERENCE_EDGE / 2, vdd),
+                      (rise + REFERENCE_PERIOD / 2 - REFERENCE_EDGE / 2, vdd),
+                      (rise + REFERENCE_PERIOD / 2 + REFERENCE_EDGE / 2, 0.0)]
+        b_wave += [rise + 25e-12 + late, rise + 25e-12 + late + REFERENCE_PERIOD / 4]
+    stop = first + 2 * REFERENCE_PERIOD + 0.1e-9
+    netlist = ng.netlist(["refbuf", "tdc"])
+    text = "\n".join([
+        "* refbuf and tdc current", ng.header(), netlist, tdc.DRIVER,
+        "Vvdd vdd_source 0 {vdd}", "Rvdd vdd_source vdd {0.5*rscale}", "Cvdd vdd 0 {100p*cscale}",
+        "Vref ref_source 0 PWL(" + " ".join(f"{moment:.6e} {level:.4g}" for moment, level in reference) + ")",
+        "Rref ref_source ref_in {50*rscale}", "xrefbuf ref_in ref vdd 0 refbuf",
+        f"Vb b_source 0 PWL({tdc.wave(b_wave)})",
+        "xfirst b_source b_middle vdd 0 bench_driver", "xsecond b_middle q1 vdd 0 bench_driver",
+        "Rq2 q2 0 {1k*rscale}", "Rcal cal 0 {1k*rscale}", "Rclr clr 0 {1k*rscale}", "Rfirst first 0 {1k*rscale}",
+        "Rt0 t0 0 {1k*rscale}", "Rt1 t1 0 {1k*rscale}", "Vt2 t2_source 0 {vdd}", "Rt2 t2_source t2 {1k*rscale}",
+        tdc_instance(netlist),
+        f".ic v(vdd)={supply['vdd']:.6g}", ".option method=trap", ".options klu",
+        f".tran 0.5p {stop:.4e} 0 {step:.3e} uic", ".control", "run",
+        "wrdata front.txt v(ref) v(vdd) i(vvdd) v(done)", "echo deck finished", ".endc", ".end", ""])
+    ng.run(text, folder, "front")
+    table = ng.read_table(folder / "front.txt", ["v(ref)", "v(vdd)", "i(vvdd)", "v(done)"])
+    edges = crossings(table["time"], table["v(ref)"], vdd / 2)
+    if len(edges) < 3:
+        raise ng.SimulationError(f"the reference gave {len(edges)} edges in the front-end run")
+    # the tdc of the first period starts from zero, so the second period is the one in lock
+    return supply_current(table, "v(vdd)", "i(vvdd)", edges[1], edges[1] + REFERENCE_PERIOD)
+
+
+def choose_step(folder):
+    """The deck's maximum step: the largest of STEPS at which the tdc rings run with POINTS_A_LAP points
+    on a fast lap. Returns the step and the tdc's slow and fast periods and Vernier step at it."""
+    from benches import tdc
+    candidates = list(STEPS)
+    while candidates:
+        step = candidates.pop(0)
+        try:
+            slow, fast, vernier = tdc.step(folder / f"tdc_{step * 1e12:g}ps", step)
+        except ng.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"tdc rings stop at a {step * 1e12:g} ps step", file=sys.stderr)
+            continue
+        if step <= fast / POINTS_A_LAP * 1.001:
+            return step, slow, fast, vernier
+        candidates = [value for value in candidates if value <= fast / POINTS_A_LAP * 1.001]
+    raise ng.SimulationError("no maximum step runs the tdc rings")
+
+
+def deck_frequencies(folder, codes, step, supply):
+    """DCO frequency at each (coarse, fine) with the deck's loads, step and supply state, counted from
+    DCO_SETTLE, and the coarse cell nets' mean voltages over the last periods. They start at their bias,
+    but the running ring pumps them, and at tt the period still falls by about 0.06% between 2 and 6 ns
+    after the enable, which is 7 fine LSBs."""
+    results = dco_deck(folder, codes, step, DCO_STOP, supply)
+    return [((len(edges) - 1) / (edges[-1] - edges[0]), bias) for edges, _, bias in results]
+
+
+def block_figures(folder, band, guess, chosen=None):
+    """Maximum step, supply state, preset codes, S and K_f from the bench's own runs. The step is the
+    largest that the tdc rings take (choose_step) and that the dco with its loads runs at, and each
+    supply starts at the voltage that the currents measured here leave on it."""
+    from benches import tdc
+    step, slow, fast, vernier = chosen or choose_step(folder)
+    while True:
+        try:
+            (_, dco_currents, _), = dco_deck(folder / "supply", [(band, guess)], step, SUPPLY_STOP,
+                                          {"vdd": ng.vdd(), "vdd_dco": ng.vdd()})
+            break
+        except ng.SimulationError as error:
+            smaller = [value for value in STEPS if value < step]
+            if "timestep too small" not in str(error).lower() or not smaller:
+                raise
+            print(f"the dco with its loads stops at a {step * 1e12:g} ps step", file=sys.stderr)
+            step = smaller[0]
+            slow, fast, vernier = tdc.step(folder / f"tdc_{step * 1e12:g}ps", step)
+    front = front_current(folder / "front", step, {"vdd": ng.vdd()})
+    currents = {"vdd_dco": dco_currents["vdd_dco"], "vdd": dco_currents["vdd"] + front}
+    supply = loaded(currents)
+    figures = transistor_figures(folder, step, supply, band, guess)
+    return figures | dict(max_step=step, slow_s=slow, fast_s=fast, step_s=vernier, supply=supply,
+                          currents=currents, front_current=front)
+
+
+def transistor_figures(folder, step, supply, band, guess=128):
+    """Preset codes and K_f from the DCO at the deck's loads, step and supply. The fine code is
+    interpolated between two runs 64 LSBs apart, with a third run when the target lies well outside
+    them."""
     low, high = max(guess - 32, 0), min(guess + 32, 255)
-    points = dict(zip([low, high], deck_frequencies(folder / "dco_deck", [(band, low), (band, high)], vdd)))
+    measured = dict(zip([low, high], deck_frequencies(folder / "dco_deck", [(band, low), (band, high)], step, supply)))
+    points = {code: hertz for code, (hertz, _) in measured.items()}
     for _ in range(2):
         (low, below), (high, above) = sorted(points.items(), key=lambda item: abs(item[1] - TARGET))[:2]
         kf = (above - below) / (high - low)
@@ -308,13 +463,14 @@ def transistor_figures(folder, vdd, band=None, guess=128):
         fine = min(max(round(low + (TARGET - below) / kf), 0), 255)
         if min(abs(fine - code) for code in points) <= 40 or fine in points:
             break
-        points[fine], = deck_frequencies(folder / "dco_deck", [(band, fine)], vdd)
+        measured[fine], = deck_frequencies(folder / "dco_deck", [(band, fine)], step, supply)
+        points[fine] = measured[fine][0]
     reached = below + kf * (fine - low)
+    nearest = min(measured, key=lambda code: abs(code - fine))
     if abs(reached - TARGET) > 8 * kf:
         raise ng.SimulationError(f"the DCO does not reach {TARGET / 1e9:.1f} GHz in band {band}: fine {fine} "
                                  f"gives {reached / 1e9:.4f} GHz")
-    slow, fast, step = tdc.step(folder / "tdc", block_step())
-    return dict(coarse=band, fine=fine, dco_hz=reached, kf_hz=kf, slow_s=slow, step_s=step,
+    return dict(coarse=band, fine=fine, dco_hz=reached, kf_hz=kf, cell_bias=measured[nearest][1],
                 dco_points={str(code): hertz for code, hertz in sorted(points.items())})
 
 
@@ -345,8 +501,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--method", choices=("whole", "two-run"),
                         help="whole transistor deck, or a settling run and a run in lock (default by corner)")
-    parser.add_argument("--cycles", type=int, default=SETTLING_CYCLES,
-                        help="reference cycles judged after the first correction")
     parser.add_argument("--plot", help="lock transient plot; {corner} is replaced by the corner's name")
     parser.add_argument("--replot", help="only draw --plot again from the cycles a run saved (transient_<corner>.npz)")
     args = parser.parse_args(argv)
@@ -357,53 +511,60 @@ def main(argv=None):
     corner = ng.corner()
     method = args.method or ("whole" if corner == "tt" else "two-run")
     folder = ng.workdir("loop")
-    vdd = ng.vdd()
     clock = CpuClock()
     if not os.environ.get("SIGNOFF_NETLIST"):
         print("blocks: " + ", ".join(f"{cell} {digest}" for cell, digest in block_versions().items()), file=sys.stderr)
     figures = {}
 
     if method == "whole":
-        blocks = transistor_figures(folder, vdd)
+        from benches import dco
+        blocks = block_figures(folder, dco.START_COARSE, 128)
+        figures |= supply_figures(blocks)
         figures["block_cpu_s"] = clock.lap()
-        # every deck takes the block runs' own step, so its preset codes and S match it
         setup = Setup(n=N, coarse=blocks["coarse"], fine=blocks["fine"], dco_hz=blocks["dco_hz"],
-                      error=INITIAL_ERROR, rows=rows_for("transistors"), max_step=block_step())
+                      error=INITIAL_ERROR, rows=rows_for("transistors"), max_step=blocks["max_step"],
+                      supply_start=blocks["supply"], cell_bias=blocks["cell_bias"])
         parameters = logic_parameters(blocks["coarse"], blocks["fine"], round(REFERENCE_PERIOD / blocks["step_s"]),
                                       blocks["kf_hz"])
-        settling = closed_loop(folder / "whole", "whole", setup, parameters, args.cycles + LATENCY, vdd)
+        settling = closed_loop(folder / "whole", "whole", setup, parameters)
         locked = settling
         figures |= settling_figures(settling, blocks, "whole")
         figures["lock_cycles_transistors"] = figures["lock_cycles"]
-        first = max(0, min(figures["lock_cycles"], args.cycles + LATENCY - 8))
+        first = min(figures["lock_cycles"], len(settling.true_error) - 8)
     else:
         from benches import dco
-        tuning = dco.tuning(folder / "dco_tuning", max_step=block_step())
+        chosen = choose_step(folder)
+        tuning = dco.tuning(folder / "dco_tuning", max_step=chosen[0])
         band = min(range(128), key=lambda code: abs(tuning.frequency(code, 128) - TARGET))
         guess = min(range(32, 224), key=lambda code: abs(tuning.frequency(band, code) - TARGET))
-        blocks = transistor_figures(folder, vdd, band, guess)
+        blocks = block_figures(folder, band, guess, chosen)
+        figures |= supply_figures(blocks)
         fit = fitted_dco(tuning, blocks)
         figures["block_cpu_s"] = clock.lap()
         figures["behavioural_scale"] = fit["scale"]
+        front_only = loaded({"vdd": blocks["front_current"]}) | {"vdd_dco": ng.vdd()}
         setup = Setup(n=N, coarse=blocks["coarse"], fine=blocks["fine"], dco="behavioural",
                       frequency=frequency_expression(fit["polynomials"], fit["codes"]), dco_hz=blocks["dco_hz"],
-                      error=INITIAL_ERROR, rows=rows_for("behavioural"), max_step=block_step())
+                      error=INITIAL_ERROR, rows=rows_for("behavioural"), max_step=blocks["max_step"],
+                      supply_start=front_only)
         parameters = logic_parameters(blocks["coarse"], blocks["fine"], round(REFERENCE_PERIOD / blocks["step_s"]),
                                       blocks["kf_hz"])
-        settling = closed_loop(folder / "settling", "settling", setup, parameters, args.cycles + LATENCY, vdd)
+        settling = closed_loop(folder / "settling", "settling", setup, parameters)
         figures |= settling_figures(settling, blocks, "settling")
 
         # the run in lock starts from the settled codes and phase, without the acquisition gear
         final_coarse = int(settling.coarse[-1])
-        final_fine = int(round(np.mean(settling.fine[-16:])))
+        final_fine = int(round(np.mean(settling.fine[-HOLD_CYCLES:])))
         phase = float(np.mean(settling.true_error[-8:]))
         polynomial = fit["polynomials"][final_coarse]
         final_hz = float(np.polynomial.polynomial.polyval(final_fine / 256, polynomial))
         setup = Setup(n=N, coarse=final_coarse, fine=final_fine, dco_hz=final_hz, error=phase,
-                      rows=rows_for("transistors"), max_step=block_step())
+                      rows=rows_for("transistors"), max_step=blocks["max_step"], supply_start=blocks["supply"],
+                      cell_bias=blocks["cell_bias"] if final_coarse == blocks["coarse"] else {})
         parameters = logic_parameters(final_coarse, final_fine, round(REFERENCE_PERIOD / blocks["step_s"]),
                                       blocks["kf_hz"], acquisition=0)
-        locked = closed_loop(folder / "locked", "locked", setup, parameters, LOCKED_CYCLES, vdd)
+        locked = closed_loop(folder / "locked", "locked", setup, parameters, hold=0, shortest=LOCKED_CYCLES,
+                             latest=LOCKED_CYCLES)
         figures["locked_coarse"] = final_coarse
         figures["locked_fine"] = final_fine
         figures["locked_initial_error_ps"] = locked.true_error[0] * 1e12
@@ -419,9 +580,10 @@ def main(argv=None):
     spur, power = locked.spur_and_power(first)
     figures["spur_dbc"] = spur
     figures["power_mw"] = power * 1e3
+    figures["dco_supply_drift_mv"] = locked.supply_drift("v(vdd_dco)") * 1e3
+    figures["vdd_supply_drift_mv"] = locked.supply_drift("v(vdd)") * 1e3
     figures["devices"] = sum(device_count(ng.netlist(), cell) for cell in DECK_CELLS) + 2
 
-    figures["total_cpu_s"] = figures["block_cpu_s"] + settling.cpu_s + (locked.cpu_s if locked is not settling else 0)
     failure = None
     try:
         quarter = quarter_time(settling.true_error)
@@ -447,12 +609,24 @@ def main(argv=None):
              step_ps=blocks["step_s"] * 1e12, lock_cycles=figures["lock_cycles"], method=method)
     if args.plot:
         plot(saved, args.plot.replace("{corner}", corner), plot_title(corner, method))
+    figures["cpu_s"] = CpuClock.total()
     ng.report(**figures)
     if failure:
         raise ng.SimulationError(failure)
     print(f"{corner}: {method}, settling run {settling.name} {settling.cpu_s:.0f} s CPU for {settling.simulated_ns:.1f} ns, "
           f"run in lock {locked.name} {locked.cpu_s:.0f} s CPU for {locked.simulated_ns:.1f} ns", file=sys.stderr)
     return 0
+
+
+def supply_figures(blocks):
+    return {
+        "max_step_ps": blocks["max_step"] * 1e12,
+        "dco_current_ma": blocks["currents"]["vdd_dco"] * 1e3,
+        "vdd_current_ma": blocks["currents"]["vdd"] * 1e3,
+        "front_current_ma": blocks["front_current"] * 1e3,
+        "vdd_dco_start_v": blocks["supply"]["vdd_dco"],
+        "vdd_start_v": blocks["supply"]["vdd"],
+    }
 
 
 def plot_title(corner, method):

@@ -1,6 +1,8 @@
 `timescale 1ps/1ps
 
-// loop_ctrl with a log of what the logic sampled at every rising clock edge
+// loop_ctrl with a log of what the logic sampled at every rising clock edge, and the judge that ends the
+// run once the window is complete
+// inputs {q1, ck, fcnt[10:0], done, sign, laps[6:0], rst_n, clk}
 module loop_top #(
     parameter logic        INIT_ENABLE  = 1'b1,
     parameter logic        INIT_PRESET  = 1'b1,
@@ -14,11 +16,18 @@ module loop_top #(
     parameter logic [15:0] INIT_KF      = 16'd1500,
     parameter logic [15:0] INIT_R       = 16'd160,
     parameter logic [15:0] INIT_GAIN_I  = 16'd50,
-    parameter logic [7:0]  INIT_ACQ     = 8'd64
+    parameter logic [7:0]  INIT_ACQ     = 8'd64,
+    parameter integer      FIRST_EDGE   = 5,
+    parameter integer      HOLD         = 16,
+    parameter integer      SHORTEST     = 26,
+    parameter integer      LATEST       = 40,
+    parameter integer      LAP_LIMIT    = 2,
+    parameter logic        CHECK_COUNT  = 1'b1
 ) (
-    input  logic [21:0] inputs,
+    input  logic [23:0] inputs,
     output logic [29:0] controls,
-    output logic [8:0]  error_half
+    output logic [8:0]  error_half,
+    output logic        finished
 );
     logic [38:0] outputs;
 
@@ -30,7 +39,7 @@ module loop_top #(
         .INIT_GAIN_P (INIT_GAIN_P), .INIT_FINE (INIT_FINE), .INIT_COARSE (INIT_COARSE),
         .START_COARSE (START_COARSE), .INIT_TRIM (INIT_TRIM), .INIT_S (INIT_S), .INIT_KF (INIT_KF),
         .INIT_R (INIT_R), .INIT_GAIN_I (INIT_GAIN_I), .INIT_ACQ (INIT_ACQ)
-    ) control (.inputs (inputs), .outputs (outputs));
+    ) control (.inputs (inputs[21:0]), .outputs (outputs));
 
     integer log_file;
     time edge_time;
@@ -48,10 +57,58 @@ module loop_top #(
                   $signed(outputs[38:30]), outputs[15:8], outputs[7:1], outputs[29], outputs[0]);
         $fflush(log_file);
     end
+
+    // dco cycles between divider edges
+    integer ck_count = 0, divider_count = 0;
+
+    always @(posedge inputs[22])
+        ck_count = ck_count + 1;
+
+    always @(posedge inputs[23]) begin
+        divider_count = ck_count;
+        ck_count = 0;
+    end
+
+    // window judge
+    // cycle k is the error at edge FIRST_EDGE + k. Its conversion is sampled on the next rising edge, and
+    // its count closes with the divider edge near that rising edge, so the cycle is judged on the falling
+    // edge after it.
+    integer edge_count = 0, cycle = -1, held = 0, window_file;
+    logic pending = 1'b0, laps_good = 1'b0, good;
+
+    initial begin
+        finished = 1'b0;
+        window_file = $fopen("window.txt", "w");
+    end
+
+    // the reference buffer's output rises once at power-up, during reset, and that edge is not counted
+    always @(posedge inputs[0]) if (inputs[1]) begin
+        if (edge_count > FIRST_EDGE) begin
+            cycle = edge_count - FIRST_EDGE - 1;
+            laps_good = inputs[10] && inputs[8:2] <= LAP_LIMIT;
+            pending = 1'b1;
+        end
+        edge_count = edge_count + 1;
+    end
+
+    always @(negedge inputs[0]) begin
+        if (pending && !finished) begin
+            pending = 1'b0;
+            good = laps_good && (!CHECK_COUNT || divider_count == INIT_N);
+            held = good ? held + 1 : 0;
+            $fdisplay(window_file, "cycle %0d good %0d count %0d held %0d", cycle, good, divider_count, held);
+            if ((held >= HOLD && cycle + 1 >= SHORTEST) || (!good && cycle >= LATEST)) begin
+                finished = 1'b1;
+                $fdisplay(window_file, "judged %0d", cycle + 1);
+            end
+            $fflush(window_file);
+        end
+    end
 endmodule
 
-// the same for the settling run, whose counter is behavioural and counts the behavioural ck
-// inputs {ck, done, sign, laps[6:0], rst_n, clk}
+// the same for the settling run, whose counter is behavioural and counts the behavioural ck, which is
+// gated by the counter's window, so the judge takes the count as right
+// inputs {q1, ck, done, sign, laps[6:0], rst_n, clk}
 module loop_settling_top #(
     parameter logic        INIT_ENABLE  = 1'b1,
     parameter logic        INIT_PRESET  = 1'b1,
@@ -65,11 +122,17 @@ module loop_settling_top #(
     parameter logic [15:0] INIT_KF      = 16'd1500,
     parameter logic [15:0] INIT_R       = 16'd160,
     parameter logic [15:0] INIT_GAIN_I  = 16'd50,
-    parameter logic [7:0]  INIT_ACQ     = 8'd64
+    parameter logic [7:0]  INIT_ACQ     = 8'd64,
+    parameter integer      FIRST_EDGE   = 5,
+    parameter integer      HOLD         = 16,
+    parameter integer      SHORTEST     = 26,
+    parameter integer      LATEST       = 40,
+    parameter integer      LAP_LIMIT    = 2
 ) (
-    input  logic [11:0] inputs,
+    input  logic [12:0] inputs,
     output logic [29:0] controls,
-    output logic [8:0]  error_half
+    output logic [8:0]  error_half,
+    output logic        finished
 );
     logic [10:0] count;
 
@@ -79,8 +142,10 @@ module loop_settling_top #(
         .INIT_ENABLE (INIT_ENABLE), .INIT_PRESET (INIT_PRESET), .INIT_N (INIT_N),
         .INIT_GAIN_P (INIT_GAIN_P), .INIT_FINE (INIT_FINE), .INIT_COARSE (INIT_COARSE),
         .START_COARSE (START_COARSE), .INIT_TRIM (INIT_TRIM), .INIT_S (INIT_S), .INIT_KF (INIT_KF),
-        .INIT_R (INIT_R), .INIT_GAIN_I (INIT_GAIN_I), .INIT_ACQ (INIT_ACQ)
-    ) logged (.inputs ({count, inputs[10:0]}), .controls (controls), .error_half (error_half));
+        .INIT_R (INIT_R), .INIT_GAIN_I (INIT_GAIN_I), .INIT_ACQ (INIT_ACQ), .FIRST_EDGE (FIRST_EDGE),
+        .HOLD (HOLD), .SHORTEST (SHORTEST), .LATEST (LATEST), .LAP_LIMIT (LAP_LIMIT), .CHECK_COUNT (1'b0)
+    ) logged (.inputs ({inputs[12], inputs[11], count, inputs[10:0]}), .controls (controls),
+              .error_half (error_half), .finished (finished));
 endmodule
 
 // logic alone with a constant late divider edge, to find the first reference edge whose conversion

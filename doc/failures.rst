@@ -768,3 +768,50 @@ The closed-loop decks run at 1.5 ps at every corner, but the bench's block runs 
 runs (tuning law, DCO points and TDC step) now take the deck's 1.5 ps, while tt and ss_hot keep 2 ps. The ff_cold
 loop bench then ran to its end in 1,968 CPU s (design run, two-run method). The settling run locked in 7 cycles
 and the model agreed with it within 7.7%, and the run in lock gave no count or sign errors and a -66.5 dBc spur.
+
+Maximum step bound by nodes without junctions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole deck was held at 2 ps because 2.5 and 3.3 ps stopped with "timestep too small". The loop bench's DCO
+run with its loads on ck (tt, fine 157 of band 90, 8 ns) was repeated at several steps on the present blocks and
+on a copy of them with the junction rule applied to every device and a 0.15 fF wire on every inner net, as the
+redrawn blocks will have. On the present blocks it stopped at 3.3 ps 0.45 ns into the run (singular matrix at a
+divider flop device) and at 2.5 ps after 3.3 ns (at a fine varactor input), and ran at 2, 1.5 and 1 ps within
+0.03% of one frequency. The copy with wires alone stopped at 3.3 ps, and the copy with junctions alone stopped at
+6.8 ns. With both it ran at 2, 2.5 and 3.3 ps within 0.07% of its frequency at 1 ps, and stopped at 4 ps. The stop
+therefore comes from stack and drain nodes whose only charge is the devices' own, which the 7 ps ck edge switches
+within one or two steps, and not from a transistor wired as a capacitor. The TDC alone ran at 3.3 ps.
+
+The bench now takes the largest of 3.3, 2.5, 2, 1.5 and 1 ps that gives the TDC's fast ring 40 points a lap (as the
+tdc bench requires for counting) and at which the TDC rings and the DCO with its loads both run, falling back a
+step when a run stops. On the present blocks this is 2 ps at tt (fast lap 89.1 ps) and 1.5 ps at ff_cold, as
+before. The period limit is not reached: at 3.3 ps a 6 GHz period has 50 points and was 0.07% long.
+
+TDC offset in the settling runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_cold the TDC in the settling run read about three steps above the true error, while its own bench read none,
+and the loop parked about 12 ps early. A short deck at ff_cold (1.5 ps) converted errors of -20 to +20 ps with the
+TDC driven three ways. With REFBUF on a and the transistor RETIME on b (cal_a on q1, as in the loop) the codes
+matched the tdc bench's drivers within half a step, with cal_a on q1 or held low and at 1.5 or 1 ps alike. With q1
+and q2 driven as in the settling run, through 1 kohm from a source with a 30 ps edge, 14 ps read 9 laps and 22 ps
+read 12, against 6 and 9 on the transistor edges, although the edges inside the TDC's input select stood within
+0.8 ps of the true error. The start latch is set by a stack whose gate is the input edge, so a slow b edge sets
+its latch late. The cause was the settling run's behavioural divider edge, not the TDC. The settling run now
+drives the transistor RETIME from the behavioural ck and a behavioural divider output, so q1 and q2 reach the TDC
+with the same edges as in the whole deck. The first such deck gave ck a 3 ps edge and stopped at ff_cold (1.5 ps)
+with "timestep too small" 3 ns after the placement pause. With ck taking 7 ps from 20 to 80%, as the DCO's does,
+the same deck ran, and its first conversion in tracking read 9 laps for a 20 ps error (2.54 ps step).
+
+Supplies sagging through the lock window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every deck started both decoupled supplies at the source voltage, so vdd_dco sagged by about 1.3 mV (2.5 mA
+through 0.5 ohm at tt) with a 50 ns time constant through the preset measurement, the settling and the cycles in
+lock, which at the DCO's supply pushing is about 20 MHz. The source currents also read low while the capacitors
+gave up their charge, so the power figure was low. The bench now measures the DCO's current and that of the
+divider, retiming flops, counter and output buffer in a short run of the DCO with its loads, and that of REFBUF
+and the TDC over a reference period with an error of a few picoseconds. Each current is taken as the resistor's
+current less the charge that the capacitor gave up, so a supply that has not yet sagged still gives the load's
+current. Every deck, the DCO runs of the preset included, starts each supply at its loaded voltage, and the DCO
+runs from 0.3 ns whatever the logic's enable.

@@ -49,3 +49,22 @@ def quarter_time(errors):
         if before <= -threshold < after:
             return float(k + (-threshold - before) / (after - before))
     raise ValueError("the error never falls within a quarter of its initial value")
+
+
+def window_cycles(good, hold, shortest, latest):
+    """Reference cycles a run must judge: the fewest, at least `shortest`, whose last `hold` cycles are all
+    good, or up to the first bad cycle at or after `latest`, where the run has failed to lock. None when
+    the cycles given end before either."""
+    good = np.asarray(good, dtype=bool)
+    if good.ndim != 1:
+        raise ValueError("good must be one-dimensional")
+    if hold < 0 or shortest < hold or latest < 0:
+        raise ValueError(f"hold {hold}, shortest {shortest} and latest {latest} do not form a window")
+    held = 0
+    for cycle, value in enumerate(good):
+        held = held + 1 if value else 0
+        if held >= hold and cycle + 1 >= shortest:
+            return cycle + 1
+        if not value and cycle >= latest:
+            return cycle + 1
+    return None

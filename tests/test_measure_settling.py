@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.settling import lock_cycle, quarter_time
+from measure.settling import lock_cycle, quarter_time, window_cycles
 
 
 def test_settles_after_the_last_bad_cycle():
@@ -101,3 +101,34 @@ def test_quarter_time_of_a_slow_and_a_fast_decay_in_both_orders():
 def test_quarter_time_refuses_garbled_or_unsettled_runs(errors):
     with pytest.raises(ValueError):
         quarter_time(errors)
+
+
+def test_window_closes_after_the_hold_and_not_before_the_shortest():
+    good = [False] * 6 + [True] * 30
+    assert window_cycles(good, 16, 26, 40) == 26
+    good = [False] * 15 + [True] * 30
+    assert window_cycles(good, 16, 26, 40) == 31
+
+
+def test_window_of_a_late_lock_shows_the_whole_hold():
+    good = [True] * 20 + [False] + [True] * 20 + [False] * 3 + [True] * 20
+    assert window_cycles(good, 16, 26, 40) == 37
+
+
+def test_window_closes_at_the_first_bad_cycle_from_the_latest_on():
+    good = [True] * 10 + [False] * 50
+    assert window_cycles(good, 16, 26, 40) == 41
+    assert lock_cycle([0 if value else 9 for value in good[:41]], [24] * 41, 24) > 40
+
+
+def test_window_without_a_hold_is_the_shortest():
+    assert window_cycles([False, True] * 8, 0, 10, 10) == 10
+
+
+def test_window_not_yet_closed_is_none():
+    assert window_cycles([True] * 20, 16, 26, 40) is None
+
+
+def test_window_limits_out_of_order_raise():
+    with pytest.raises(ValueError):
+        window_cycles([True] * 30, 16, 10, 40)
