@@ -424,7 +424,7 @@ def deck_frequencies(folder, codes, step, supply):
 
 def block_figures(folder, band, guess, chosen=None):
     """Maximum step, supply state, preset codes, S and K_f from the bench's own runs. The step is the
-    largest that the tdc rings take (choose_step) and that the dco with its loads runs at, and each
+    largest that the tdc rings take (choose_step) and at which every block run here completes, and each
     supply starts at the voltage that the currents measured here leave on it."""
     from benches import tdc
     step, slow, fast, vernier = chosen or choose_step(folder)
@@ -432,18 +432,18 @@ def block_figures(folder, band, guess, chosen=None):
         try:
             (_, dco_currents, _), = dco_deck(folder / "supply", [(band, guess)], step, SUPPLY_STOP,
                                           {"vdd": ng.vdd(), "vdd_dco": ng.vdd()})
+            front = front_current(folder / "front", step, {"vdd": ng.vdd()})
+            currents = {"vdd_dco": dco_currents["vdd_dco"], "vdd": dco_currents["vdd"] + front}
+            supply = loaded(currents)
+            figures = transistor_figures(folder, step, supply, band, guess)
             break
         except ng.SimulationError as error:
             smaller = [value for value in STEPS if value < step]
             if "timestep too small" not in str(error).lower() or not smaller:
                 raise
-            print(f"the dco with its loads stops at a {step * 1e12:g} ps step", file=sys.stderr)
+            print(f"a block run stops at a {step * 1e12:g} ps step", file=sys.stderr)
             step = smaller[0]
             slow, fast, vernier = tdc.step(folder / f"tdc_{step * 1e12:g}ps", step)
-    front = front_current(folder / "front", step, {"vdd": ng.vdd()})
-    currents = {"vdd_dco": dco_currents["vdd_dco"], "vdd": dco_currents["vdd"] + front}
-    supply = loaded(currents)
-    figures = transistor_figures(folder, step, supply, band, guess)
     return figures | dict(max_step=step, slow_s=slow, fast_s=fast, step_s=vernier, supply=supply,
                           currents=currents, front_current=front)
 

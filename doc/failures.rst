@@ -815,3 +815,17 @@ and the TDC over a reference period with an error of a few picoseconds. Each cur
 current less the charge that the capacitor gave up, so a supply that has not yet sagged still gives the load's
 current. Every deck, the DCO runs of the preset included, starts each supply at its loaded voltage, and the DCO
 runs from 0.3 ns whatever the logic's enable.
+
+Loop bench over its time budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench took 3,345 CPU s at tt against 40 CPU minutes, and 2,644 and 3,318 CPU s at ss_hot and ff_cold
+against 20, because every deck ran a fixed 42 cycles after tracking began, where the tt deck locked in 6, and
+spent 14 to 18 ns before its first conversion in tracking. The logic in the deck now judges each cycle on the
+falling reference edge after its conversion is sampled (the TDC within 2 laps, and in the whole deck the DCO cycles
+between divider edges equal to N, counted from ck and q1) and raises a flag that ends the run once 16 cycles in a
+row have held and at least 26 (24 after the first correction) were judged, or at the first cycle out of lock from
+cycle 40 on. The bench judges the same rule again on the analog edges and fails if the logic stopped sooner. Every
+edge up to t-2 comes at 1 ns, and the placement pause comes once the DCO has run 0.5 ns at the preset codes, which
+the logic sets on the edge that enables it. The tt whole deck now runs 26 cycles and 118.7 ns (first correction
+about 11.7 ns in) and the bench took 1,062 CPU s with its block runs (design run, 834 devices, 2 ps).
