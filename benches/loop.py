@@ -534,7 +534,10 @@ def main(argv=None):
     else:
         from benches import dco
         chosen = choose_step(folder)
-        tuning = dco.tuning(folder / "dco_tuning", max_step=chosen[0])
+        # the tuning law alone, without the dco bench's temperature runs, which the loop does not use
+        points = dco.Points(folder / "dco_tuning", chosen[0])
+        points(dco._tuning_codes())
+        tuning = dco.Tuning(points.triples(), dco.START_COARSE, None)
         band = min(range(128), key=lambda code: abs(tuning.frequency(code, 128) - TARGET))
         guess = min(range(32, 224), key=lambda code: abs(tuning.frequency(band, code) - TARGET))
         blocks = block_figures(folder, band, guess, chosen)

@@ -22,7 +22,8 @@ module loop_top #(
     parameter integer      SHORTEST     = 26,
     parameter integer      LATEST       = 40,
     parameter integer      LAP_LIMIT    = 2,
-    parameter logic        CHECK_COUNT  = 1'b1
+    parameter logic        CHECK_COUNT  = 1'b1,
+    parameter integer      HALF_PERIOD  = 2000
 ) (
     input  logic [23:0] inputs,
     output logic [29:0] controls,
@@ -58,22 +59,12 @@ module loop_top #(
         $fflush(log_file);
     end
 
-    // dco cycles between divider edges
-    integer ck_count = 0, divider_count = 0;
-
-    always @(posedge inputs[22])
-        ck_count = ck_count + 1;
-
-    always @(posedge inputs[23]) begin
-        divider_count = ck_count;
-        ck_count = 0;
-    end
-
     // window judge
-    // cycle k is the error at edge FIRST_EDGE + k. Its conversion is sampled on the next rising edge, and
-    // its count closes with the divider edge near that rising edge, so the cycle is judged on the falling
-    // edge after it.
-    integer edge_count = 0, cycle = -1, held = 0, window_file;
+    // cycle k is the error at edge FIRST_EDGE + k. Its conversion is sampled on the next rising edge, and its
+    // count closes with the divider edge within half a period of that edge, so the cycle is judged on
+    // whichever of the two comes later.
+    integer ck_count = 0, divider_count = 0, edge_count = 0, cycle = -1, held = 0, window_file;
+    time reference_time = 0, divider_time = 0;
     logic pending = 1'b0, laps_good = 1'b0, good;
 
     initial begin
@@ -81,28 +72,40 @@ module loop_top #(
         window_file = $fopen("window.txt", "w");
     end
 
-    // the reference buffer's output rises once at power-up, during reset, and that edge is not counted
-    always @(posedge inputs[0]) if (inputs[1]) begin
-        if (edge_count > FIRST_EDGE) begin
-            cycle = edge_count - FIRST_EDGE - 1;
-            laps_good = inputs[10] && inputs[8:2] <= LAP_LIMIT;
-            pending = 1'b1;
+    task automatic judge;
+        pending = 1'b0;
+        good = laps_good && (!CHECK_COUNT || divider_count == INIT_N);
+        held = good ? held + 1 : 0;
+        $fdisplay(window_file, "cycle %0d good %0d count %0d held %0d", cycle, good, divider_count, held);
+        if ((held >= HOLD && cycle + 1 >= SHORTEST) || (!good && cycle >= LATEST)) begin
+            finished = 1'b1;
+            $fdisplay(window_file, "judged %0d", cycle + 1);
         end
-        edge_count = edge_count + 1;
+        $fflush(window_file);
+    endtask
+
+    always @(posedge inputs[22])
+        ck_count = ck_count + 1;
+
+    always @(posedge inputs[23]) begin
+        divider_count = ck_count;
+        ck_count = 0;
+        divider_time = $time;
+        if (pending && !finished)
+            judge();
     end
 
-    always @(negedge inputs[0]) begin
-        if (pending && !finished) begin
-            pending = 1'b0;
-            good = laps_good && (!CHECK_COUNT || divider_count == INIT_N);
-            held = good ? held + 1 : 0;
-            $fdisplay(window_file, "cycle %0d good %0d count %0d held %0d", cycle, good, divider_count, held);
-            if ((held >= HOLD && cycle + 1 >= SHORTEST) || (!good && cycle >= LATEST)) begin
-                finished = 1'b1;
-                $fdisplay(window_file, "judged %0d", cycle + 1);
-            end
-            $fflush(window_file);
+    // the reference buffer's output rises once at power-up, during reset, and that edge is not counted
+    always @(posedge inputs[0]) if (inputs[1]) begin
+        if (edge_count > FIRST_EDGE && !finished) begin
+            cycle = edge_count - FIRST_EDGE - 1;
+            laps_good = inputs[10] && inputs[8:2] <= LAP_LIMIT;
+            reference_time = $time;
+            pending = 1'b1;
+            if (divider_time + HALF_PERIOD > reference_time)
+                judge();
         end
+        edge_count = edge_count + 1;
     end
 endmodule
 

@@ -12,6 +12,7 @@ RESET_PERIOD = 1e-9
 DCO_START = 0.3e-9
 DCO_SETTLE = 0.5e-9
 PERIODS_MEASURED = 16
+LEAD_PERIOD = 1.5e-9
 FINE_BITS = 8
 CTRL_COARSE_BITS = 7
 CTRL_INPUTS = ["ref", "rst_n"] + [f"l{bit}" for bit in range(7)] + ["sign", "done"] + [f"cnt{bit}" for bit in range(11)]
@@ -149,15 +150,16 @@ def frequency_expression(polynomials, coarse_codes):
 
 
 def control(setup, vdd, measured_period):
-    """Control block. The run pauses just after the fall of reference edge t-2, places edges t-1 on as a
-    regular train whose edge t comes `error` before a predicted divider edge, and pauses for good once
-    the logic flags the judged window complete, or at `cycles` cycles if it never does. Edge t-1 is
-    placed too, because the TDC re-arms on the fall before the edge it measures and would otherwise take
-    a divider edge that falls in a long gap. The DCO period is measured from ck over its last periods
-    when the DCO is transistors, and taken from the behavioural model otherwise."""
+    """Control block. The run pauses just after the fall of reference edge t-2, places edge t-1 and the
+    regular train from edge t, which comes `error` before a predicted divider edge, and pauses for good once
+    the logic flags the judged window complete, or at `cycles` cycles if it never does. Edge t-1 comes
+    LEAD_PERIOD before edge t and is high for half a nanosecond, because the TDC re-arms on the fall before
+    the edge it measures and would otherwise take a divider edge that falls in a long gap. The DCO period
+    is measured from ck over its last periods when the DCO is transistors, and taken from the behavioural
+    model otherwise."""
     half = vdd / 2
     check = setup.pause()
-    earliest = check + 0.25e-9 + REFERENCE_PERIOD
+    earliest = check + 0.25e-9 + LEAD_PERIOD
     stop = earliest + 3e-9 + (setup.cycles + 1) * REFERENCE_PERIOD
     nominal = 1 / setup.dco_hz
     before = setup.edge(setup.tracking_edge - 2)
@@ -184,10 +186,13 @@ def control(setup, vdd, measured_period):
         f"let lowest = {earliest:.6e} + buffer_delay + {setup.error:.6e}",
         "let ahead = ceil((lowest - q1_last)/divider_period)",
         "let predicted = q1_last + ahead*divider_period",
-        f"let start = predicted - {setup.error + REFERENCE_PERIOD:.6e} - buffer_delay - {REFERENCE_EDGE / 2:.6e}",
+        f"let train = predicted - {setup.error:.6e} - buffer_delay - {REFERENCE_EDGE / 2:.6e}",
+        f"let start = train - {LEAD_PERIOD:.6e}",
         f"let finish = predicted + {(setup.cycles + 1) * REFERENCE_PERIOD:.6e}",
         "echo placement $&q1_last $&ref_last $&dco_period $&predicted $&start",
-        f"alter @vrefb[pulse] = [ 0 {vdd:.6g} $&start {REFERENCE_EDGE:.6g} {REFERENCE_EDGE:.6g} "
+        f"alter @vrefc[pulse] = [ 0 {vdd:.6g} $&start {REFERENCE_EDGE:.6g} {REFERENCE_EDGE:.6g} "
+        f"{RESET_PERIOD / 2 - REFERENCE_EDGE:.6g} 1 ]",
+        f"alter @vrefb[pulse] = [ 0 {vdd:.6g} $&train {REFERENCE_EDGE:.6g} {REFERENCE_EDGE:.6g} "
         f"{REFERENCE_PERIOD / 2 - REFERENCE_EDGE:.6g} {REFERENCE_PERIOD:.6g} ]",
         "delete all",
         f"stop when v(a_finished) > {half}",
@@ -225,8 +230,9 @@ Rrun run_source dco_run {{1k*rscale}}
 Rfirst first 0 {{1k*rscale}}
 
 * reference through 50 ohm: regular edges, then edges placed by the control block
-Vrefa ref_source ref_late PWL({setup.early_reference(vdd)})
-Vrefb ref_late 0 PULSE({_pulse(setup.edge(regular - 1), 0)})
+Vrefa ref_source ref_lead PWL({setup.early_reference(vdd)})
+Vrefc ref_lead ref_late PULSE({_pulse(setup.edge(regular - 1), 0)})
+Vrefb ref_late 0 PULSE({_pulse(setup.edge(regular), 0)})
 Rref ref_source ref_in {{50*rscale}}
 xrefbuf ref_in ref vdd 0 refbuf
 
