@@ -784,8 +784,9 @@ within one or two steps, and not from a transistor wired as a capacitor. The TDC
 
 The bench now takes the largest of 3.3, 2.5, 2, 1.5 and 1 ps that gives the TDC's fast ring 40 points a lap (as the
 tdc bench requires for counting) and at which the TDC rings and the DCO with its loads both run, falling back a
-step when a run stops. On the present blocks this is 2 ps at tt (fast lap 89.1 ps) and 1.5 ps at ff_cold, as
-before. The period limit is not reached: at 3.3 ps a 6 GHz period has 50 points and was 0.07% long.
+step when a block run stops. On the present blocks this is 2 ps at tt (fast lap 89.1 ps) and 1.5 ps at ff_cold,
+as before, and 2.5 ps at ss_hot, where the DCO with its loads ran and both closed-loop decks ran to their end. The
+period limit is not reached: at 3.3 ps a 6 GHz period has 50 points and was 0.07% long.
 
 TDC offset in the settling runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -801,7 +802,9 @@ its latch late. The cause was the settling run's behavioural divider edge, not t
 drives the transistor RETIME from the behavioural ck and a behavioural divider output, so q1 and q2 reach the TDC
 with the same edges as in the whole deck. The first such deck gave ck a 3 ps edge and stopped at ff_cold (1.5 ps)
 with "timestep too small" 3 ns after the placement pause. With ck taking 7 ps from 20 to 80%, as the DCO's does,
-the same deck ran, and its first conversion in tracking read 9 laps for a 20 ps error (2.54 ps step).
+the same deck ran, and its first conversion in tracking read 9 laps for a 20 ps error (2.54 ps step). The
+ff_cold settling run then locked at cycle 7 instead of 25 and settled to about -6 ps with the TDC at -2 laps, and
+the model's quarter-error time came within 6.7% of it (design run, two-run method).
 
 Supplies sagging through the lock window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -821,11 +824,27 @@ Loop bench over its time budget
 
 The loop bench took 3,345 CPU s at tt against 40 CPU minutes, and 2,644 and 3,318 CPU s at ss_hot and ff_cold
 against 20, because every deck ran a fixed 42 cycles after tracking began, where the tt deck locked in 6, and
-spent 14 to 18 ns before its first conversion in tracking. The logic in the deck now judges each cycle on the
-falling reference edge after its conversion is sampled (the TDC within 2 laps, and in the whole deck the DCO cycles
-between divider edges equal to N, counted from ck and q1) and raises a flag that ends the run once 16 cycles in a
+spent 14 to 18 ns before its first conversion in tracking. The logic in the deck now judges each cycle once both
+its conversion and its closing divider edge are in (the TDC within 2 laps, and in the whole deck the DCO cycles
+between divider edges equal to N, counted from ck and q1). It raises a flag that ends the run once 16 cycles in a
 row have held and at least 26 (24 after the first correction) were judged, or at the first cycle out of lock from
 cycle 40 on. The bench judges the same rule again on the analog edges and fails if the logic stopped sooner. Every
-edge up to t-2 comes at 1 ns, and the placement pause comes once the DCO has run 0.5 ns at the preset codes, which
-the logic sets on the edge that enables it. The tt whole deck now runs 26 cycles and 118.7 ns (first correction
-about 11.7 ns in) and the bench took 1,062 CPU s with its block runs (design run, 834 devices, 2 ps).
+edge up to t-2 comes at 1 ns, the placement pause comes once the DCO has run 0.5 ns at the preset codes (which the
+logic sets on the edge that enables it), and edge t-1 comes 1.5 ns before edge t. The first conversion in tracking
+now comes about 7.7 ns into the deck, and the run in lock needs 10 cycles and about 49 ns.
+
+Design runs of the present blocks (834 devices) gave the figures below. The ss_hot run was made while the logic
+still judged on the falling reference edge and edge t-1 still came a whole period ahead, so its decks ran about
+6 ns longer each.
+
+=================== ======= ======== ================================= ==========
+corner              step    lock     closed-loop decks                 bench CPU
+=================== ======= ======== ================================= ==========
+tt, whole deck      2 ps    cycle 6  26 cycles, 112.7 ns, 992 s        1,106 s
+ss_hot, two runs    2.5 ps  cycle 4  119.6 and 53.0 ns, 431 and 331 s  866 s
+ff_cold, two runs   1.5 ps  cycle 7  113.5 and 48.6 ns, 691 and 550 s  1,370 s
+=================== ======= ======== ================================= ==========
+
+The ff_cold bench is still over its 20 minutes, because the TDC's 62.5 ps fast lap holds it at 1.5 ps and the
+run in lock alone costs about 11 CPU s a simulated ns there. The rate at a given step also moved with the machine's
+load by about 15% between runs.
