@@ -25,8 +25,7 @@ N = 24
 TARGET = 6.0e9
 INITIAL_ERROR = 20e-12
 # the deck takes the largest of these that gives the tdc's fast ring 40 points a lap and at which the tdc
-# rings and the dco with its loads both run; the stops at larger steps come from nodes without junctions
-# (doc/failures.rst, maximum step bound by nodes without junctions)
+# rings and the dco with its loads both run. Larger steps stop at nodes without junctions (doc/failures.rst).
 STEPS = (3.3e-12, 2.5e-12, 2.0e-12, 1.5e-12, 1.0e-12)
 POINTS_A_LAP = 40
 GAIN_P, GAIN_I = rtl.gains()[:2]
