@@ -421,10 +421,28 @@ def deck_frequencies(folder, codes, step, supply):
     return [((len(edges) - 1) / (edges[-1] - edges[0]), bias) for edges, _, bias in results]
 
 
-def block_figures(folder, band, guess, chosen=None):
+def nearest_band(folder, step, supply, band):
+    """The band whose mid-scale frequency lies nearest the target, as band search finds it, stepped from
+    `band` one code at a time towards the target (a higher code runs faster)."""
+    def frequency(code):
+        (hertz, _), = deck_frequencies(folder / "band", [(code, 128)], step, supply)
+        return hertz
+
+    here = frequency(band)
+    direction = -1 if here > TARGET else 1
+    while 0 <= band + direction <= 127:
+        there = frequency(band + direction)
+        if abs(there - TARGET) >= abs(here - TARGET):
+            break
+        band, here = band + direction, there
+    return band
+
+
+def block_figures(folder, band, guess, chosen=None, search=False):
     """Maximum step, supply state, preset codes, S and K_f from the bench's own runs. The step is the
     largest that the tdc rings take (choose_step) and at which every block run here completes, and each
-    supply starts at the voltage that the currents measured here leave on it."""
+    supply starts at the voltage that the currents measured here leave on it. With `search` the band is
+    the one nearest the target from `band`, and the fine code is found about mid-scale."""
     from benches import tdc
     step, slow, fast, vernier = chosen or choose_step(folder)
     while True:
@@ -434,6 +452,8 @@ def block_figures(folder, band, guess, chosen=None):
             front = front_current(folder / "front", step, {"vdd": ng.vdd()})
             currents = {"vdd_dco": dco_currents["vdd_dco"], "vdd": dco_currents["vdd"] + front}
             supply = loaded(currents)
+            if search:
+                band = nearest_band(folder, step, supply, band)
             figures = transistor_figures(folder, step, supply, band, guess)
             break
         except ng.SimulationError as error:
@@ -517,7 +537,7 @@ def main(argv=None):
 
     if method == "whole":
         from benches import dco
-        blocks = block_figures(folder, dco.START_COARSE, 128)
+        blocks = block_figures(folder, dco.START_COARSE, 128, search=True)
         figures |= supply_figures(blocks)
         figures["block_cpu_s"] = clock.lap()
         setup = Setup(n=N, coarse=blocks["coarse"], fine=blocks["fine"], dco_hz=blocks["dco_hz"],
