@@ -999,3 +999,82 @@ Flip-flop that never reads one lap (open)
   the NAND arbiter, with its largest trim varactor back at 14 fins. Two more inverters of count-pulse delay still
   left 2 laps at 0.3 steps at ss_hot, so the flip-flop misses the catch at the second decision, where the fast
   edge leads by less than a step.
+Maximum step bound by nodes without junctions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole deck was held at 2 ps because 2.5 and 3.3 ps stopped with "timestep too small". The loop bench's DCO
+run with its loads on ck (tt, fine 157 of band 90, 8 ns) was repeated at several steps on the present blocks and
+on a copy of them with the junction rule applied to every device and a 0.15 fF wire on every inner net, as the
+redrawn blocks will have. On the present blocks it stopped at 3.3 ps 0.45 ns into the run (singular matrix at a
+divider flop device) and at 2.5 ps after 3.3 ns (at a fine varactor input), and ran at 2, 1.5 and 1 ps within
+0.03% of one frequency. The copy with wires alone stopped at 3.3 ps, and the copy with junctions alone stopped at
+6.8 ns. With both it ran at 2, 2.5 and 3.3 ps within 0.07% of its frequency at 1 ps, and stopped at 4 ps. The stop
+therefore comes from stack and drain nodes whose only charge is the devices' own, which the 7 ps ck edge switches
+within one or two steps, and not from a transistor wired as a capacitor. The TDC alone ran at 3.3 ps.
+
+The bench now takes the largest of 3.3, 2.5, 2, 1.5 and 1 ps that gives the TDC's fast ring 40 points a lap (as the
+tdc bench requires for counting) and at which the TDC rings and the DCO with its loads both run, falling back a
+step when a block run stops. On the present blocks this is 2 ps at tt (fast lap 89.1 ps) and 1.5 ps at ff_cold,
+as before, and 2.5 ps at ss_hot, where the DCO with its loads ran and both closed-loop decks ran to their end. The
+period limit is not reached: at 3.3 ps a 6 GHz period has 50 points and was 0.07% long.
+
+TDC offset in the settling runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_cold the TDC in the settling run read about three steps above the true error, while its own bench read none,
+and the loop parked about 12 ps early. A short deck at ff_cold (1.5 ps) converted errors of -20 to +20 ps with the
+TDC driven three ways. With REFBUF on a and the transistor RETIME on b (cal_a on q1, as in the loop) the codes
+matched the tdc bench's drivers within half a step, with cal_a on q1 or held low and at 1.5 or 1 ps alike. With q1
+and q2 driven as in the settling run, through 1 kohm from a source with a 30 ps edge, 14 ps read 9 laps and 22 ps
+read 12, against 6 and 9 on the transistor edges, although the edges inside the TDC's input select stood within
+0.8 ps of the true error. The start latch is set by a stack whose gate is the input edge, so a slow b edge sets
+its latch late. The cause was the settling run's behavioural divider edge, not the TDC. The settling run now
+drives the transistor RETIME from the behavioural ck and a behavioural divider output, so q1 and q2 reach the TDC
+with the same edges as in the whole deck. The first such deck gave ck a 3 ps edge and stopped at ff_cold (1.5 ps)
+with "timestep too small" 3 ns after the placement pause. With ck taking 7 ps from 20 to 80%, as the DCO's does,
+the same deck ran, and its first conversion in tracking read 9 laps for a 20 ps error (2.54 ps step). The
+ff_cold settling run then locked at cycle 7 instead of 25 and settled to about -6 ps with the TDC at -2 laps, and
+the model's quarter-error time came within 6.7% of it (design run, two-run method).
+
+Supplies sagging through the lock window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every deck started both decoupled supplies at the source voltage, so vdd_dco sagged by about 1.3 mV (2.5 mA
+through 0.5 ohm at tt) with a 50 ns time constant through the preset measurement, the settling and the cycles in
+lock, which at the DCO's supply pushing is about 20 MHz. The source currents also read low while the capacitors
+gave up their charge, so the power figure was low. The bench now measures the DCO's current and that of the
+divider, retiming flops, counter and output buffer in a short run of the DCO with its loads, and that of REFBUF
+and the TDC over a reference period with an error of a few picoseconds. Each current is taken as the resistor's
+current less the charge that the capacitor gave up, so a supply that has not yet sagged still gives the load's
+current. Every deck, the DCO runs of the preset included, starts each supply at its loaded voltage, and the DCO
+runs from 0.3 ns whatever the logic's enable.
+
+Loop bench over its time budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench took 3,345 CPU s at tt against 40 CPU minutes, and 2,644 and 3,318 CPU s at ss_hot and ff_cold
+against 20, because every deck ran a fixed 42 cycles after tracking began, where the tt deck locked in 6, and
+spent 14 to 18 ns before its first conversion in tracking. The logic in the deck now judges each cycle once both
+its conversion and its closing divider edge are in (the TDC within 2 laps, and in the whole deck the DCO cycles
+between divider edges equal to N, counted from ck and q1). It raises a flag that ends the run once 16 cycles in a
+row have held and at least 26 (24 after the first correction) were judged, or at the first cycle out of lock from
+cycle 40 on. The bench judges the same rule again on the analog edges and fails if the logic stopped sooner. Every
+edge up to t-2 comes at 1 ns, the placement pause comes once the DCO has run 0.5 ns at the preset codes (which the
+logic sets on the edge that enables it), and edge t-1 comes 1.5 ns before edge t. The first conversion in tracking
+now comes about 7.7 ns into the deck, and the run in lock needs 10 cycles and about 49 ns.
+
+Design runs of the present blocks (834 devices) gave the figures below. The ss_hot run was made while the logic
+still judged on the falling reference edge and edge t-1 still came a whole period ahead, so its decks ran about
+6 ns longer each.
+
+=================== ======= ======== ================================= ==========
+corner              step    lock     closed-loop decks                 bench CPU
+=================== ======= ======== ================================= ==========
+tt, whole deck      2 ps    cycle 6  26 cycles, 112.7 ns, 992 s        1,106 s
+ss_hot, two runs    2.5 ps  cycle 4  119.6 and 53.0 ns, 431 and 331 s  866 s
+ff_cold, two runs   1.5 ps  cycle 7  113.5 and 48.6 ns, 691 and 550 s  1,370 s
+=================== ======= ======== ================================= ==========
+
+The ff_cold bench is still over its 20 minutes, because the TDC's 62.5 ps fast lap holds it at 1.5 ps and the
+run in lock alone costs about 11 CPU s a simulated ns there. The rate at a given step also moved with the machine's
+load by about 15% between runs.
