@@ -371,7 +371,7 @@ def front_current(folder, step, supply):
     stop = first + 2 * REFERENCE_PERIOD + 0.1e-9
     netlist = ng.netlist(["refbuf", "tdc"])
     text = "\n".join([
-        "* refbuf and tdc current", ng.header(), netlist, tdc.DRIVER,
+        "* refbuf and tdc current", ng.header(), netlist, tdc.driver(),
         "Vvdd vdd_source 0 {vdd}", "Rvdd vdd_source vdd {0.5*rscale}", "Cvdd vdd 0 {100p*cscale}",
         "Vref ref_source 0 PWL(" + " ".join(f"{moment:.6e} {level:.4g}" for moment, level in reference) + ")",
         "Rref ref_source ref_in {50*rscale}", "xrefbuf ref_in ref vdd 0 refbuf",

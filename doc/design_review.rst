@@ -316,3 +316,20 @@ Findings on the changed plan
        in both orders and the rings decoupled from the arbiter, and five sizing attempts on the release gates are
        in the failure notes (third TDC)
 
+
+Findings on the kit's devices and the calibrated loop
+-----------------------------------------------------
+
+A review of the calibrated loop against the specification and the kit found R31 to R50, and a second reading of
+the changed plan added R51 to R55. R56 came from loop runs from other start errors. The blocks were redrawn on
+the kit's devices for R31 to R33, so every figure below is from the redrawn blocks unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by

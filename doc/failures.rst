@@ -1078,3 +1078,14 @@ ff_cold, two runs   1.5 ps  cycle 7  113.5 and 48.6 ns, 691 and 550 s  1,370 s
 The ff_cold bench is still over its 20 minutes, because the TDC's 62.5 ps fast lap holds it at 1.5 ps and the
 run in lock alone costs about 11 CPU s a simulated ns there. The rate at a given step also moved with the machine's
 load by about 15% between runs.
+
+Whole deck started outside the drift window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the redrawn blocks the whole deck at tt ran all 42 cycles without lock, with the true error at 656 ps rms
+(design run of the merged blocks, before the TDC's last changes). The deck took its preset band as the logic's
+start code, 90, where the old DCO reached 6.0 GHz at fine 157. The redrawn DCO runs at 6.11 GHz at band 90 and
+fine 128, so the preset came out at fine 13, below the drift window of 24 to 231, from a fine code extrapolated
+far below the two measured ones, and the deck ran 20 MHz off its preset. The whole deck now takes the band whose
+mid-scale frequency lies nearest 6.0 GHz, stepped from the start code one band at a time as band search would
+find it, and the fine code is found about mid-scale.
