@@ -333,3 +333,167 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - severity
      - fix
      - covered by
+   * - R31
+     - No device carries junction areas, so every drain simulates with no junction capacitance. A rough
+       estimate took the DCO's top at ss_hot from 9.65 to 6.72 GHz and stopped the divider at ff_cold.
+     - serious
+     - Junction area and perimeter on every device from its fins and fingers by one rule (datasheet, Devices),
+       and every block re-centred with them.
+     - ``tests/test_circuits.py`` (every device's four values equal the rule's, every inner net carries its
+       0.15 fF); dco, tdc, tdc_seeds and loop benches at every corner in the sign-off run, and the div,
+       retime, fcnt and buffers benches at every corner and both crossings (design runs)
+   * - R32
+     - 70 devices are drawn at lengths the kit cannot draw, and the Vernier step comes from a 1.65 nm length
+       difference.
+     - serious
+     - Every gate at 20 nm, longer devices as stacks. The DCO ring is a two-high stack, and the Vernier step
+       comes from the fast ring's two-finger devices, whose shared drain carries less junction than the slow
+       ring's single fins.
+     - ``tests/test_circuits.py``; tdc bench step and T1 over the step at every corner (sign-off run)
+   * - R33
+     - The coincidence detector is a NAND arbiter, where the specification names a sense-amplifier flip-flop.
+     - serious
+     - A flip-flop was drawn and tried in seven forms. The one that passed the rows read 2 laps for every
+       error within about 16 ps of zero, because its sense stage decides 16 to 32 ps after its clock and
+       misses the catch at the second decision, so the product keeps the NAND arbiter for now.
+     - not met, pending (``case_tdc_saff``); failure notes, drawable TDC
+   * - R34
+     - The DCO noise estimate is at or past the thermal limit of an inverter ring.
+     - serious
+     - A second estimate from a transient with seeded noise sources, and the figure of merit at every corner.
+     - not built yet, pending (``case_dco_noise_second_estimate``)
+   * - R35
+     - The bang-bang TDC's gain follows the jitter, and with four times the DCO noise the least bandwidth is
+       1.82 MHz.
+     - serious
+     - Gains or a calibration in lock that hold the bandwidth over the noise range (see R51).
+     - not built yet, pending (``case_bandwidth_over_noise``)
+   * - R36
+     - The bandwidth is read from an operating-point approximation about 13% above the jitter transfer's
+       -3 dB point.
+     - minor
+     - The -3 dB point of the jitter transfer.
+     - not built yet, pending (``case_bandwidth_over_noise``)
+   * - R37
+     - At ff_cold the TDC inside the loop read about 7.5 ps above the true error, and the model missed the
+       settling run by 26.5%.
+     - serious
+     - Traced to the bench. The settling run fed q1 and q2 through 1 kOhm from a behavioural source with a slow
+       edge, which set the TDC's start latch late. It now drives the transistor RETIME from a behavioural ck
+       with a 7 ps edge, and the codes match the tdc bench's within half a step (short ff_cold deck, design
+       run). The model still takes the ring step and an ideal quantiser.
+     - loop bench at ff_cold (lock at cycle 7 on the old blocks in a design run against 25 before);
+       model_agreement stays pending
+   * - R38
+     - The agreement is taken about zero, so a loop that parks at an offset crosses late or never.
+     - minor
+     - Settling about the settled value, with the rms difference of the trajectories over 15 cycles.
+     - not built yet; model_agreement pending
+   * - R39
+     - A TDC that reports done = 0 from a preset start cycles fine lock and band search forever.
+     - serious
+     - A fine-lock timeout with no finished conversion goes to failure.
+     - not built yet, pending (``case_logic_repairs``)
+   * - R40
+     - A lock threshold of 4 laps and a start that does not reload the integrator pass every test, and the
+       reset test checks one edge after reset.
+     - serious
+     - Unit checks of both, the logic bench from preset starts, and the reset test at once at every address.
+     - not built yet, pending (``case_logic_repairs``)
+   * - R41
+     - The slow-corner path to ``fine`` has about 90 ps left after a 5% derate and no wires.
+     - serious
+     - Register the gear select and the geared gains a cycle ahead.
+     - not built yet, pending (``case_logic_repairs``, flow rows)
+   * - R42
+     - The overflow case collapses the step with a fixed 0.13 fF, which left 113 laps at one crossing.
+     - serious
+     - The bench sizes the collapse from a trial step run with it, aiming for 200 laps, and needs at least 160.
+     - tdc bench ``overflow_*`` at every corner (sign-off run) and at FF, 0.665 V, 125 C (design run)
+   * - R43
+     - The lap counter's hold nodes float while the clock parks, and ``enable_b`` has pull-ups only.
+     - serious
+     - A clocked keeper on each bit's output and a weak keeper on its hold node, clocked feedback in the
+       output holds, and a static NAND for ``enable_b``.
+     - tdc bench ``held_count_*``, read 4 ns after done whenever the header's temperature is above 85 C
+       (ss_hot in the sign-off run, and FF, 0.665 V, 125 C in a design run)
+   * - R44
+     - The dco bench counted while the open cells' inner nets were still settling, 0.24 to 0.49% fast at
+       ss_hot.
+     - serious
+     - Two short runs find where each cell's inner net must start to run at its bias from the first cycle,
+       and a 5 ns run checks the count.
+     - dco bench ``settle_ppm`` at every corner (sign-off run)
+   * - R45
+     - At SS, 0.665 V, -40 C the fine range was 1.33 coarse steps against 1.45.
+     - serious
+     - The fine bank of slvt varactors of 2 fins a fine LSB, and the coarse bank re-weighted.
+     - ``make dco_bands`` at the crossing (design run): R 140.8 to 147.1 fine LSBs in bands 98 to 116, so the
+       fine range is at least 1.73 coarse steps
+   * - R46
+     - Supply pushing of about 16 GHz/V is never measured.
+     - serious
+     - The dco bench prints pushing at the 6 GHz code.
+     - dco bench ``pushing_mhz_per_mv`` at every corner (sign-off run)
+   * - R47
+     - The mismatch step spreads to 1.17 ps rms, and untrimmed 60 ps would take 3.4 ns at ff_cold.
+     - serious
+     - The tdc_seeds bench runs the trim bisection on the seeds with the least and the largest step.
+     - tdc_seeds bench at every corner (sign-off run); three of the six trimmed values fall outside 20 to 27,
+       so it is not met, pending (``case_tdc_seed_trim``)
+   * - R48
+     - The sign-off took 303 CPU minutes, which replays to 176 minutes on 2 cores.
+     - serious
+     - At most 180 CPU minutes and 100 minutes on 2 cores, design checks moved to make targets.
+     - the tdc bench's transfer near zero moved to ``make tdc_transfer`` and the dco bench's band map and
+       temperature sweep to ``make dco_bands``; the whole run on 2 cores is not made yet, pending
+       (``budget_signoff``)
+   * - R49
+     - The loop's maximum step was said to be bound by a transistor wired as a capacitor.
+     - minor
+     - A small deck of the DCO with its loads found that nodes with no charge of their own, switched within one
+       or two steps by the ck edge, stop it. With junctions and wire loads on every node the same deck runs at
+       3.3 ps. The bench takes the largest step that gives the TDC's fast ring 40 points a lap and at which
+       every block run completes.
+     - loop bench ``max_step_ps`` at every corner (sign-off run); failure notes
+   * - R50
+     - ``vernier_step`` accepts a short span and reads 10.32 ps for a 10 ps step.
+     - minor
+     - Refuse fewer than 15 codes a side in the function.
+     - the tdc bench fails a fit of fewer than 15 codes a side; the function itself is not changed yet,
+       pending (``case_vernier_step_span``)
+   * - R51
+     - No fixed gain holds the bandwidth over the noise.
+     - serious
+     - A subtractive dither of the TDC's input, or a gain calibration in lock from the signs.
+     - not built yet, pending (``case_bandwidth_over_noise``)
+   * - R52
+     - The supplies start unloaded and drift through the lock window, while the dco bench counts a few ns
+       after enable.
+     - serious
+     - Every deck of the dco and loop benches starts its decoupling nodes at the loaded voltage from currents
+       measured in the same bench, and the loop's DCO runs from the start of the deck.
+     - dco bench supply start error; loop bench ``dco_supply_drift_mv`` and ``vdd_supply_drift_mv`` (sign-off
+       run)
+   * - R53
+     - CTRL never sees T1/Δ.
+     - serious
+     - A TDC input ``first`` that, in calibration, stops on the first catch.
+     - tdc bench first-catch codes at every corner (sign-off run); its use in the logic is not built yet,
+       pending (``case_logic_repairs``)
+   * - R54
+     - The failure test on S leaves a working TDC 6 to 8% from failure.
+     - serious
+     - ``cal_fail`` on T1/Δ outside 20 to 27, overflow or no conversion, with S bounded by what that allows.
+     - not built yet, pending (``case_logic_repairs``)
+   * - R55
+     - The budget lines summed to 165 CPU minutes before the faults, and the tt deck alone was 44 to 54.
+     - serious
+     - Loop 40 at tt and 20 at ss_hot and ff_cold, tdc and tdc_seeds 4, dco 2 CPU minutes a corner.
+     - each bench prints its CPU time (sign-off run, README); the loop at ff_cold over its 20 minutes is
+       pending (``case_loop_bench_cpu``)
+   * - R56
+     - From +45.9 ps the tt deck locked only at cycle 31, and at ff_cold a 20 ps start took 25 cycles.
+     - serious
+     - Place the filter's zero or hold the acquisition gear until the error is inside 2 steps.
+     - not built yet, pending (``case_lock_cycles_worst``)
