@@ -46,14 +46,14 @@ INIT_ENABLE   1       CTRL.enable
 INIT_HOLD     0       CTRL.hold
 INIT_PRESET   1       CTRL.preset
 INIT_N        24      DIVN
-INIT_GAIN_P   150     GAIN_P
+INIT_GAIN_P   141     GAIN_P
 INIT_FINE     128     PRESET fine code
 INIT_COARSE   64      PRESET coarse code (7 bits)
 INIT_TRIM     4       TRIM
 INIT_S        890     NORM_S
 INIT_KF       1500    NORM_KF in kHz per fine LSB
 INIT_R        160     NORM_R in fine LSBs
-INIT_GAIN_I   50      GAIN_I
+INIT_GAIN_I   47      GAIN_I
 INIT_ACQ      64      ACQ
 START_COARSE  90      coarse code of the DCO start, the band nearest 6 GHz at tt with fine 128
 TRIM_LAPS     44      first target of the trim bisection, mean laps of one DCO period at the start code
@@ -84,7 +84,7 @@ address name    bits       access meaning
                 [2]        w      relock, cleared one cycle after the write
                 [3]        rw     preset, start in fine lock from the PRESET codes and the stored S and K_f
 0x1     DIVN    [4:0]      rw     N, 20 to 30. Another value is refused, N is kept and ERR set
-0x2     GAIN_P  [15:0]     rw     proportional gain G_P in units of 2^-12 (150 is 0.037)
+0x2     GAIN_P  [15:0]     rw     proportional gain G_P in units of 2^-12 (141 is 0.034)
 0x3     PRESET  [7:0]      rw     fine start code of a preset start
                 [14:8]     rw     coarse start code of a preset start
 0x4     TRIM    [2:0]      rw     TDC trim, written by calibration with the chosen code
@@ -99,7 +99,7 @@ address name    bits       access meaning
 0x7     NORM_S  [15:0]     rw     S, laps in one reference period, written by calibration
 0x8     NORM_KF [15:0]     rw     K_f in kHz per fine LSB, written by the gain counts
 0x9     NORM_R  [15:0]     rw     coarse step R in fine LSBs, written by the gain counts and drift tracking
-0xA     GAIN_I  [15:0]     rw     integral gain G_I in units of 2^-16 (50 is 0.00076)
+0xA     GAIN_I  [15:0]     rw     integral gain G_I in units of 2^-16 (47 is 0.00072)
 0xB     ACQ     [7:0]      rw     acquisition gear length in reference cycles
 ======= ======= ========== ====== ==========================================================================
 

@@ -51,18 +51,20 @@ Blocks
 block     devices function
 ========= ======= ===================================================================================
 REFBUF    4       squares the 250 MHz reference from a 50 ohm source with 50 ps edges
-DCO       71      three-stage ring of 64 nm devices on its own supply, a 7-bit binary switched-capacitor
-                  coarse bank on every ring node and an 8-bit fine bank of binary PMOS gate varactors on one
+DCO       76      three-stage ring of two-high 20 nm stacks on its own supply, a 7-bit binary switched-capacitor
+                  coarse bank on every ring node and an 8-bit fine bank of binary slvt PMOS gate varactors on one
                   node, code inputs buffered; no fixed capacitor
-DIV       134     four TSPC divide-by-2/3 cells, N = 16 + n[3:0], code loaded through transmission gates
-                  while state3 is high, once a cycle
-RETIME    24      two TSPC flops on ck giving q1 and q2 one DCO period apart, q2 loaded like q1
-TDC       466     Vernier TDC with static start latches and arbiter, first and second sets through footed
-                  gates, two seven-stage NAND-gated rings of 26 and 24.35 nm devices, a buffered ring arbiter,
-                  four-state lap codes on both rings compared at each decision and held clear with their ring's
-                  enable, static stop latch, 7-bit lap counter with keepers and a sticky eighth bit, holds that
-                  capture on the falling reference edge, self re-arm, calibration inputs and a 3-bit trim
-FCNT      125     11-bit ripple counter of DCO cycles with a glitch-free clock gate, counting down from zero
+DIV       150     four TSPC divide-by-2/3 cells, N = 16 + n[3:0], code loaded through transmission gates
+                  while state3 is high, once a cycle, and held by stacked keepers
+RETIME    26      two TSPC flops on ck giving q1 and q2 one DCO period apart, q2 loaded like q1
+TDC       563     Vernier TDC with static start latches and arbiter, first and second sets through footed
+                  gates, two seven-stage NAND-gated rings of 20 nm devices whose step comes from the fast ring's
+                  two-finger drains, a buffered ring arbiter, four-state lap codes on both rings compared at
+                  each decision, static stop latch, 7-bit lap counter with clocked keepers and a sticky eighth
+                  bit, holds that capture on the falling reference edge, self re-arm, calibration inputs with a
+                  first-catch mode and a 3-bit trim
+FCNT      169     11-bit ripple counter of DCO cycles with a glitch-free clock gate, counting down from zero,
+                  with clocked keepers on the count bits
 OUTBUF    8       four-stage buffer driving a 16-fin inverter and 20 fF of wire
 CTRL      logic   registers, sequencer (start, calibration, band search, gain calibration, fine lock, hold,
                   failure, out of range), shared sequential multiplier and divider, PI filter, sigma-delta
@@ -77,39 +79,98 @@ band and end fine code that it could not pass until another N is written, relock
 DCO
 ---
 
-The ring's devices are 64 nm long, which sets the top of the range with every capacitor switched out and no fixed
-capacitor. Each coarse cell is a coupling capacitor of 3 fF times its binary weight plus 0.25 fF, switched to
-ground by an NMOS of 2 fins for every fF, with its inner net held at vdd_dco/2 by a resistive divider. The 0.25 fF
-offsets the 0.15 fF wire load and switch capacitance of the inner net, so that a carry steps like one coarse
-LSB. The fine bank is PMOS gate varactors of 3 fins at 23 nm for the LSB, binary up to 384 fins. A higher code
-gives a higher frequency. The start code is coarse 90, fine 128.
+Every ring stage is a two-high stack of 20 nm gates of 184 fins (8 fins a finger, 23 fingers), which gives the
+flicker noise of a 40 nm gate and sets the top of the range with every capacitor switched out. Each coarse cell
+is a coupling capacitor of 2 fF times its binary weight plus 0.2 fF, switched to ground by an NMOS of 2 fins for
+every fF, with its inner net held at 0.6 of vdd_dco by a resistive divider, so that its low peak stays about
+90 mV above vss. The 0.2 fF offsets the wire and junction load of the inner net, so that a carry steps like one
+coarse LSB. The fine bank is slvt PMOS gate varactors of 2 fins for the LSB, binary up to 256 fins, whose low
+threshold keeps the spread of the fine step over the corners small. A higher code gives a higher frequency.
+The start code is coarse 90, fine 128.
 
-The figures below are schematic, from the dco bench (``python3 -m benches.dco``) at each corner with a 5 fF
-stand-in on ck, and from its ``--bands`` option for R in every band used.
+The figures below are schematic, from the dco bench (``python3 -m benches.dco``) in the sign-off run of
+7963a28, with the divider, retiming flops, counter and output buffer and its next stage on ck, and each supply
+started at its loaded voltage. R in every band used and the slow cold crossing are from ``make dco_bands`` in
+design runs.
 
 ================================ ============ ============ ============ ==========================
 figure                           tt           ss_hot       ff_cold      limit
 ================================ ============ ============ ============ ==========================
-lowest frequency                 2.471 GHz    1.360 GHz    4.656 GHz    at most 5.0 GHz
-highest frequency                13.29 GHz    9.650 GHz    17.90 GHz    at least 7.5 GHz
-least overlap of adjacent bands  20.2 MHz     6.10 MHz     71.7 MHz     at least 0
-band for 6.0 GHz, K_f, R         90, 0.835    113, 1.179   37, 0.643    K_f at most 2 MHz,
-                                 MHz, 114     MHz, 145     MHz, 71      R at most 176
-K_f and R near 7.5 GHz           1.281 MHz,   1.844 MHz,   0.985 MHz,
-                                 105          140          60
-R in every band from 5 to 7.5    99 to 114    139 to 150   60 to 74
-GHz
-start code at fine 128           5.967 GHz    3.572 GHz    9.938 GHz
-temperature slope at 6 GHz       -1478 ppm/K  -565 ppm/K   -2274 ppm/K
-power with tap buffer, 6 GHz     1.78 mW      1.02 mW      3.22 mW      5 mW budget
-bench CPU time                   244 s        236 s        241 s        6 minutes
+lowest frequency                 2.611 GHz    1.536 GHz    4.513 GHz    at most 5.0 GHz
+highest frequency                12.90 GHz    9.242 GHz    17.48 GHz    at least 7.5 GHz
+least overlap of adjacent bands  29.5 MHz     10.0 MHz     92.4 MHz     at least 0
+band for 6.0 GHz, K_f, R         89, 0.945    112, 1.163   41, 0.808    K_f at most 2 MHz,
+                                 MHz, 93.2    MHz, 123.3   MHz, 58.8    R at most 176
+K_f and R near 7.5 GHz           1.447 MHz,   1.775 MHz,   1.246 MHz,
+                                 90.2         124.1        57.5
+R in every band from 5 to 7.5    86.3 to     119.0 to     50.9 to      at most 176
+GHz                              93.5         127.9        59.0
+start code at fine 128           6.111 GHz    3.858 GHz    9.603 GHz
+supply pushing at 6 GHz          15.7 MHz/mV  15.6 MHz/mV  14.2 MHz/mV
+count against one after 5 ns     -28 ppm      -20 ppm      -18 ppm
+temperature slope at 6 GHz       -841 ppm/K   -260 ppm/K   -1300 ppm/K
+power with tap buffer, 6 GHz     1.29 mW      0.80 mW      2.12 mW      5 mW budget
+bench CPU time                   119 s        119 s        126 s        2 minutes
 ================================ ============ ============ ============ ==========================
 
-DIV, RETIME and FCNT were run at the highest DCO frequency that calibration and band search can visit: 12 GHz
-at ff_cold, 10 GHz at tt and 9 GHz at ss_hot (``python3 -m benches.div``, ``retime`` and ``fcnt``, schematic). The
-divider counted every N from 20 to 30 with changes at spread phases and no runt pulse, q2 followed q1 by one
-period within 0.25 ps, and the counter read windows of 128, 37 and 23 cycles exactly and windows whose enable
-edge falls within 5 ps of its sampling edge within one count.
+At SS, 0.665 V, -40 C with the passives at 1.2 the DCO covers 1.712 to 10.72 GHz, the bands from 5.0 to 7.5 GHz
+(98 to 116) have R of 140.8 to 147.1 fine LSBs, and the least fine range is 1.73 coarse steps (``make dco_bands``,
+design run). At 6 GHz, 1 mV on vdd_dco moves the output by about 16 fine LSBs. A ripple at the reference rate gives
+sidebands of Δf/(2·250 MHz) for a peak deviation Δf, so the ripple on vdd_dco at 250 MHz must stay below about
+0.55 mV peak for a reference spur under -35 dBc, and below 0.18 mV for the -45 dBc target.
+
+TDC
+---
+
+The slow and fast rings are seven NAND-gated stages of the same 20 nm devices. On the fast ring the pull-ups and
+one pull-down are drawn as two fingers of one fin, whose shared drain carries less junction than the slow ring's
+single fins, and that difference sets the Vernier step. The trim adds slvt varactors of 3, 6 and 14 fins to the
+slow ring, about 1 ps of step a code, with held-off copies on the fast ring so that their off-state load leaves
+the step alone. With ``cal`` and ``first`` high a conversion stops on the first catch, so that it reads
+(d - m·T1)/Δ, and T1/Δ follows from a normal calibration conversion by difference.
+
+The figures below are schematic, from the tdc bench (``python3 -m benches.tdc``) and the tdc_seeds bench in the
+sign-off run of 7963a28, trim code 4. The bins near zero are from ``make tdc_transfer`` at tt in a design run.
+
+================================= ============ ============ ============ =====================
+figure                            tt           ss_hot       ff_cold      limit
+================================= ============ ============ ============ =====================
+Vernier step, fit                 4.54 ps      6.12 ps      3.69 ps      2 to 7 ps
+slow-ring period T1, ring step    105.3, 4.72  152.9, 6.20  74.7, 3.89
+                                  ps           ps           ps
+T1 over the step: fit, first      23.2, 23     25.0, 25.5   20.2, 19.5
+catch
++-60 ps converted within          1.54 ns      1.76 ns      1.32 ns      at most 2 ns
+codes at +60 and -60 ps           13, -13      9, -10       16, -16
+calibration of 2.5 T1             57 laps      63 laps      49 laps
+(expected)                        (55.7)       (61.6)       (48.0)
+first catch of 2.5 T1 (expected)  11 (11.1)    12 (12.3)    10 (9.6)
+overflow: step collapsed to,      1.03 ps,     1.01 ps,     1.09 ps,
+laps needed, done                 193, 0       198, 0       183, 0
+held count read 4 ns after done   not run      63 laps,     not run
+                                               done 1
+least step over 20 seeds          1.29 ps      0.81 ps      1.71 ps      above 0
+trimmed T1/step, least and        24.8, 29.3   32.6, 26.1   29.1, 26.6   20 to 27 (pending)
+largest step seed
+tdc bench CPU time                3.7 min      3.7 min      3.8 min      4 minutes
+tdc_seeds bench CPU time          3.2 min      3.6 min      2.7 min      4 minutes
+================================= ============ ============ ============ =====================
+
+The -1 and +1 bins are 2.25 steps wide at tt, 2.5 and 2.25 at ss_hot and 2.0 at ff_cold, so the largest bin
+error within 5 steps of zero is 1.25, 1.5 and 1.0 steps, against half a step (pending). The coincidence is
+flagged by the NAND arbiter between the rings. A sense-amplifier flip-flop in its place read 2 laps for every
+error within about 16 ps of zero, and is described in the failure notes.
+
+DIV, RETIME and FCNT
+--------------------
+
+DIV, RETIME and FCNT were run at the highest DCO frequency that calibration and band search can visit: 12 GHz at
+ff_cold and at both crossings, 10 GHz at tt and 9 GHz at ss_hot (``python3 -m benches.div``, ``retime`` and
+``fcnt``, design runs, schematic). The divider counted every N from 20 to 30 with changes at spread phases and no
+runt pulse, q2 followed q1 by one period within 0.15 ps, and the counter read windows of 128 and 37 cycles
+exactly and windows whose enable edge falls next to its sampling edge within one count. REFBUF delays the
+reference by 14.3 to 25.9 ps with a duty of 50.0%, and OUTBUF gives 6.1 to 17.8 ps edges into its next stage
+(``python3 -m benches.buffers``, design runs).
 
 Results
 -------

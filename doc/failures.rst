@@ -1089,3 +1089,27 @@ fine 128, so the preset came out at fine 13, below the drift window of 24 to 231
 far below the two measured ones, and the deck ran 20 MHz off its preset. The whole deck now takes the band whose
 mid-scale frequency lies nearest 6.0 GHz, stepped from the start code one band at a time as band search would
 find it, and the fine code is found about mid-scale.
+
+Noise operating point at ff_cold on the redrawn DCO
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench at ff_cold failed in the sign-off run of the merged blocks (7963a28), because the operating
+point of the DCO with its ring nodes held at the cycle's bias points did not converge at some points. ngspice
+reported a singular matrix at the fine varactors' inner nodes and at the tap, and gmin stepping, source stepping
+and the transient operating point all failed, so the noise runs of those points were never made. The noise deck
+now shunts every node with 1 Tohm (``rshunt``). The failing deck then ran with no error, and at tt the total noise
+density moved by under 0.02% at every bias point.
+
+Bandwidth above 8 MHz at ff_cold on the drawable TDC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the noise runs mended, the model bench at ff_cold gave a greatest bandwidth of 8.018 MHz against 8 MHz
+(design run, G_P = 150 and G_I = 50), where the third TDC had given 5.62 MHz. The drawable TDC's step at ff_cold
+is 3.69 ps against the third TDC's 2.51 ps, while the jitter in front of it stays near 0.6 ps, so in lock its
+average gain as a bang-bang detector rose to 2.61 times 1/Δ (2.17 at tt, 1.81 at ss_hot). The model replayed
+from the saved block runs of the three corners gave 3.22 to 7.13 MHz and at least 61.5 degrees with G_P = 141
+and G_I = 47, and 2.99 to 6.61 MHz with 135 and 45, whose slower tracking would bring the ss_hot ramp's peak
+phase nearer its 30 ps. The power-on gains are now G_P = 141 and G_I = 47, with the zero where it was. The model
+bench then gave 3.91 to 5.58, 3.22 to 4.80 and 4.96 to 7.13 MHz at tt, ss_hot and ff_cold, at least 61.5
+degrees, and a ramp peak of 26.3 ps at ss_hot (design runs). A gain that holds over the whole noise range
+needs the subtractive dither or the calibration in lock, which is not built yet.

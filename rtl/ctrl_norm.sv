@@ -2,8 +2,8 @@ module ctrl_norm #(
     parameter logic [4:0]  INIT_N      = 5'd24,
     parameter logic [15:0] INIT_S      = 16'd890,
     parameter logic [15:0] INIT_KF     = 16'd1500,
-    parameter logic [15:0] INIT_GAIN_P = 16'd150,
-    parameter logic [15:0] INIT_GAIN_I = 16'd50
+    parameter logic [15:0] INIT_GAIN_P = 16'd141,
+    parameter logic [15:0] INIT_GAIN_I = 16'd47
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -3,14 +3,14 @@ module ctrl_regs #(
     parameter logic        INIT_HOLD   = 1'b0,
     parameter logic        INIT_PRESET = 1'b1,
     parameter logic [4:0]  INIT_N      = 5'd24,
-    parameter logic [15:0] INIT_GAIN_P = 16'd150,
+    parameter logic [15:0] INIT_GAIN_P = 16'd141,
     parameter logic [7:0]  INIT_FINE   = 8'd128,
     parameter logic [6:0]  INIT_COARSE = 7'd64,
     parameter logic [2:0]  INIT_TRIM   = 3'd4,
     parameter logic [15:0] INIT_S      = 16'd890,
     parameter logic [15:0] INIT_KF     = 16'd1500,
     parameter logic [15:0] INIT_R      = 16'd160,
-    parameter logic [15:0] INIT_GAIN_I = 16'd50,
+    parameter logic [15:0] INIT_GAIN_I = 16'd47,
     parameter logic [7:0]  INIT_ACQ    = 8'd64
 ) (
     input  logic        clk,

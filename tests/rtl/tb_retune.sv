@@ -69,8 +69,8 @@ module tb_retune;
               $sformatf("lock %b after %0d cycles at %f GHz", lock, cycles, dco.frequency * 1.0e-9));
         check("s_kept", dut.norm_s == s_before, $sformatf("S %0d, before %0d", dut.norm_s, s_before));
         scale = (longint'(250000) * 20 * 65536) / (longint'(2) * dut.norm_s * dut.norm_kf);
-        check("gains_for_20", dut.norm.scale == scale && dut.kp == 32'((scale * 150) >> 4),
-              $sformatf("scale %0d kp %0d, expected %0d and %0d", dut.norm.scale, dut.kp, scale, (scale * 150) >> 4));
+        check("gains_for_20", dut.norm.scale == scale && dut.kp == 32'((scale * 141) >> 4),
+              $sformatf("scale %0d kp %0d, expected %0d and %0d", dut.norm.scale, dut.kp, scale, (scale * 141) >> 4));
 
         if (failures == 0)
             $display("PASS tb_retune");
