@@ -89,7 +89,7 @@ threshold keeps the spread of the fine step over the corners small. A higher cod
 The start code is coarse 90, fine 128.
 
 The figures below are schematic, from the dco bench (``python3 -m benches.dco``) in the sign-off run of
-7963a28, with the divider, retiming flops, counter and output buffer and its next stage on ck, and each supply
+8a6ad33, with the divider, retiming flops, counter and output buffer and its next stage on ck, and each supply
 started at its loaded voltage. R in every band used and the slow cold crossing are from ``make dco_bands`` in
 design runs.
 
@@ -110,7 +110,7 @@ supply pushing at 6 GHz          15.7 MHz/mV  15.6 MHz/mV  14.2 MHz/mV
 count against one after 5 ns     -28 ppm      -20 ppm      -18 ppm
 temperature slope at 6 GHz       -841 ppm/K   -260 ppm/K   -1300 ppm/K
 power with tap buffer, 6 GHz     1.29 mW      0.80 mW      2.12 mW      5 mW budget
-bench CPU time                   119 s        119 s        126 s        2 minutes
+bench CPU time                   93 s         89 s         97 s         2 minutes
 ================================ ============ ============ ============ ==========================
 
 At SS, 0.665 V, -40 C with the passives at 1.2 the DCO covers 1.712 to 10.72 GHz, the bands from 5.0 to 7.5 GHz
@@ -130,7 +130,7 @@ the step alone. With ``cal`` and ``first`` high a conversion stops on the first 
 (d - m·T1)/Δ, and T1/Δ follows from a normal calibration conversion by difference.
 
 The figures below are schematic, from the tdc bench (``python3 -m benches.tdc``) and the tdc_seeds bench in the
-sign-off run of 7963a28, trim code 4. The bins near zero are from ``make tdc_transfer`` at tt in a design run.
+sign-off run of 8a6ad33, trim code 4. The bins near zero are from ``make tdc_transfer`` at tt in a design run.
 
 ================================= ============ ============ ============ =====================
 figure                            tt           ss_hot       ff_cold      limit
@@ -152,8 +152,8 @@ held count read 4 ns after done   not run      63 laps,     not run
 least step over 20 seeds          1.29 ps      0.81 ps      1.71 ps      above 0
 trimmed T1/step, least and        24.8, 29.3   32.6, 26.1   29.1, 26.6   20 to 27 (pending)
 largest step seed
-tdc bench CPU time                3.7 min      3.7 min      3.8 min      4 minutes
-tdc_seeds bench CPU time          3.2 min      3.6 min      2.7 min      4 minutes
+tdc bench CPU time                3.5 min      3.6 min      3.7 min      4 minutes
+tdc_seeds bench CPU time          2.9 min      3.4 min      2.9 min      4 minutes
 ================================= ============ ============ ============ =====================
 
 The -1 and +1 bins are 2.25 steps wide at tt, 2.5 and 2.25 at ss_hot and 2.0 at ff_cold, so the largest bin
@@ -184,18 +184,18 @@ Plots
 Every plot is generated, by ``make plots`` unless it says otherwise.
 
 ``plots/dco_tuning.png`` shows the band ends over the coarse code at the three corners and the fine tuning of the
-band nearest 6.0 GHz at each, from the DCO bench's own runs.
+band nearest 6.0 GHz at each, from the dco bench's own runs of the redrawn DCO (``python3 -m benches.dco --plot``,
+design runs, schematic).
 
 ``plots/jitter_by_source.png`` shows the output phase noise by source at tt and 6 GHz, and
 ``plots/jitter_transfer.png`` the jitter transfer, both from the model fed by the model bench's block runs at tt
-in the sign-off run of be6e364, drawn by ``python3 -m benches.model --replot`` from the inputs that run saved.
+in the sign-off run of 8a6ad33, drawn by ``python3 -m benches.model --replot`` from the inputs that run saved.
 They are estimates from simulated sensitivities and device noise.
 
 ``plots/lock_transient_tt.png``, ``plots/lock_transient_ss_hot.png`` and ``plots/lock_transient_ff_cold.png``
 show the divider edge against the reference edge, the TDC code and the fine code cycle by cycle, at tt from the
 whole transistor deck and at ss_hot and ff_cold from the settling run of the two-run method. They are drawn by
-``python3 -m benches.loop --replot`` from the cycles that the loop bench saved in the sign-off run of be6e364.
+``python3 -m benches.loop --replot`` from the cycles that the loop bench saved in the sign-off run of 8a6ad33.
 
 ``plots/tdc_transfer.png`` shows the TDC's signed code against the time error in quarter steps from -5 to +5
-steps at tt, drawn by ``python3 -m benches.tdc --replot`` from the transfer that the tdc bench saved in the
-sign-off run of be6e364 (schematic). The +1 and -1 bins are 1.5 steps wide.
+steps at tt, from ``make tdc_transfer`` (a design run, schematic). The +1 and -1 bins are 2.25 steps wide.

@@ -4,13 +4,14 @@ Design review
 The plan was reviewed before design work from the requirements and the plan alone. Each finding
 below was shown with a failing case, and the plan was changed. A second reading of the plan and the specification
 added the cases S1 to S5, and two later reviews of the first transistor cut and of the changed plan added
-R13 to R30. No limit was eased for any of them.
+R13 to R30. Reviews of the calibrated loop and of the plan changed for it added R31 to R56. No limit was eased
+for any of them.
 
-The product has the third TDC, which takes the fixes of R15, R16, R26 and R28 and is described in the failure
-notes with the faults met on the way. Figures in the last column are from design runs of the tdc bench at each
-corner unless they say otherwise. The last column names
-the run or test that covers the case. A finding whose part is not built yet names that part
-and stays on the pending list of the sign-off configuration.
+The product has the TDC redrawn on the kit's devices, which keeps the third TDC's fixes of R15, R16, R26 and R28.
+Figures in the last column of the first three tables are from design runs of the third TDC and the blocks before
+they were redrawn, unless they say otherwise, and no longer stand for the product. The last table gives the
+redrawn blocks' figures. The last column names the run or test that covers the case. A finding whose part is
+not built yet names that part and stays on the pending list of the sign-off configuration.
 
 Findings of the first review
 ----------------------------
@@ -340,7 +341,7 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - Junction area and perimeter on every device from its fins and fingers by one rule (datasheet, Devices),
        and every block re-centred with them.
      - ``tests/test_circuits.py`` (every device's four values equal the rule's, every inner net carries its
-       0.15 fF); dco, tdc, tdc_seeds and loop benches at every corner in the sign-off run, and the div,
+       0.15 fF); dco, tdc, tdc_seeds and loop benches at every corner in the sign-off run of 8a6ad33, and the div,
        retime, fcnt and buffers benches at every corner and both crossings (design runs)
    * - R32
      - 70 devices are drawn at lengths the kit cannot draw, and the Vernier step comes from a 1.65 nm length
@@ -349,7 +350,7 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - Every gate at 20 nm, longer devices as stacks. The DCO ring is a two-high stack, and the Vernier step
        comes from the fast ring's two-finger devices, whose shared drain carries less junction than the slow
        ring's single fins.
-     - ``tests/test_circuits.py``; tdc bench step and T1 over the step at every corner (sign-off run)
+     - ``tests/test_circuits.py``; tdc bench step and T1 over the step at every corner (sign-off run of 8a6ad33)
    * - R33
      - The coincidence detector is a NAND arbiter, where the specification names a sense-amplifier flip-flop.
      - serious
@@ -382,8 +383,8 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
        edge, which set the TDC's start latch late. It now drives the transistor RETIME from a behavioural ck
        with a 7 ps edge, and the codes match the tdc bench's within half a step (short ff_cold deck, design
        run). The model still takes the ring step and an ideal quantiser.
-     - loop bench at ff_cold (lock at cycle 7 on the old blocks in a design run against 25 before);
-       model_agreement stays pending
+     - loop bench at ff_cold in the sign-off run of 8a6ad33: lock at cycle 6 (25 before the mend) and the model
+       within 7.3%; model_agreement stays pending at tt and ss_hot
    * - R38
      - The agreement is taken about zero, so a loop that parks at an offset crosses late or never.
      - minor
@@ -409,21 +410,21 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - The overflow case collapses the step with a fixed 0.13 fF, which left 113 laps at one crossing.
      - serious
      - The bench sizes the collapse from a trial step run with it, aiming for 200 laps, and needs at least 160.
-     - tdc bench ``overflow_*`` at every corner (sign-off run) and at FF, 0.665 V, 125 C (design run)
+     - tdc bench ``overflow_*`` at every corner (sign-off run of 8a6ad33) and at FF, 0.665 V, 125 C (design run)
    * - R43
      - The lap counter's hold nodes float while the clock parks, and ``enable_b`` has pull-ups only.
      - serious
      - A clocked keeper on each bit's output and a weak keeper on its hold node, clocked feedback in the
        output holds, and a static NAND for ``enable_b``.
-     - tdc bench ``held_count_*``, read 4 ns after done whenever the header's temperature is above 85 C
-       (ss_hot in the sign-off run, and FF, 0.665 V, 125 C in a design run)
+     - tdc bench ``held_read_laps`` and ``held_read_done``, read 4 ns after done whenever the header's temperature is above 85 C
+       (ss_hot in the sign-off run of 8a6ad33, and FF, 0.665 V, 125 C in a design run)
    * - R44
      - The dco bench counted while the open cells' inner nets were still settling, 0.24 to 0.49% fast at
        ss_hot.
      - serious
      - Two short runs find where each cell's inner net must start to run at its bias from the first cycle,
        and a 5 ns run checks the count.
-     - dco bench ``settle_ppm`` at every corner (sign-off run)
+     - dco bench ``settle_ppm`` at every corner (sign-off run of 8a6ad33)
    * - R45
      - At SS, 0.665 V, -40 C the fine range was 1.33 coarse steps against 1.45.
      - serious
@@ -434,12 +435,12 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - Supply pushing of about 16 GHz/V is never measured.
      - serious
      - The dco bench prints pushing at the 6 GHz code.
-     - dco bench ``pushing_mhz_per_mv`` at every corner (sign-off run)
+     - dco bench ``pushing_mhz_per_mv`` at every corner (sign-off run of 8a6ad33)
    * - R47
      - The mismatch step spreads to 1.17 ps rms, and untrimmed 60 ps would take 3.4 ns at ff_cold.
      - serious
      - The tdc_seeds bench runs the trim bisection on the seeds with the least and the largest step.
-     - tdc_seeds bench at every corner (sign-off run); three of the six trimmed values fall outside 20 to 27,
+     - tdc_seeds bench at every corner (sign-off run of 8a6ad33); three of the six trimmed values fall outside 20 to 27,
        so it is not met, pending (``case_tdc_seed_trim``)
    * - R48
      - The sign-off took 303 CPU minutes, which replays to 176 minutes on 2 cores.
@@ -455,7 +456,7 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
        or two steps by the ck edge, stop it. With junctions and wire loads on every node the same deck runs at
        3.3 ps. The bench takes the largest step that gives the TDC's fast ring 40 points a lap and at which
        every block run completes.
-     - loop bench ``max_step_ps`` at every corner (sign-off run); failure notes
+     - loop bench ``max_step_ps`` at every corner (sign-off run of 8a6ad33); failure notes
    * - R50
      - ``vernier_step`` accepts a short span and reads 10.32 ps for a 10 ps step.
      - minor
@@ -473,13 +474,12 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - serious
      - Every deck of the dco and loop benches starts its decoupling nodes at the loaded voltage from currents
        measured in the same bench, and the loop's DCO runs from the start of the deck.
-     - dco bench supply start error; loop bench ``dco_supply_drift_mv`` and ``vdd_supply_drift_mv`` (sign-off
-       run)
+     - dco bench ``supply_start_error_mv``; loop bench ``dco_supply_drift_mv`` and ``vdd_supply_drift_mv`` (sign-off run of 8a6ad33)
    * - R53
      - CTRL never sees T1/Δ.
      - serious
      - A TDC input ``first`` that, in calibration, stops on the first catch.
-     - tdc bench first-catch codes at every corner (sign-off run); its use in the logic is not built yet,
+     - tdc bench ``first_two_edges_laps`` against its expected value at every corner (sign-off run of 8a6ad33); its use in the logic is not built yet,
        pending (``case_logic_repairs``)
    * - R54
      - The failure test on S leaves a working TDC 6 to 8% from failure.
@@ -490,7 +490,8 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - The budget lines summed to 165 CPU minutes before the faults, and the tt deck alone was 44 to 54.
      - serious
      - Loop 40 at tt and 20 at ss_hot and ff_cold, tdc and tdc_seeds 4, dco 2 CPU minutes a corner.
-     - each bench prints its CPU time (sign-off run, README); the loop at ff_cold over its 20 minutes is
+     - each bench prints its CPU time (sign-off run of 8a6ad33, README): loop 1,229, 1,151 and 2,307 s, tdc
+       3.5 to 3.7 and tdc_seeds 2.9 to 3.4 minutes, dco 89 to 97 s; the loop at ff_cold over its 20 minutes is
        pending (``case_loop_bench_cpu``)
    * - R56
      - From +45.9 ps the tt deck locked only at cycle 31, and at ff_cold a 20 ps start took 25 cycles.

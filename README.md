@@ -19,91 +19,131 @@ ASAP7 FinFET models, the control logic is SystemVerilog, and the measurements an
 
 ## Results
 
-Every figure below is from the schematic (transistors, ideal passives, 0.15 fF on every local net, no layout) or
-from the model, as its row says, and names the run that made it. *Sign-off run* is `.ci/run` on a clean clone of
-commit be6e364 (`signoff run signoff/adpll.toml`, whole), whose report lies in `build/signoff/adpll/`; the commits
-after it changed the docs, the plots and the model bench's plot option only. *Design run* is a bench run alone at
-one corner while designing (`SIGNOFF_CORNER=<corner> python3 -m benches.<bench>`). The DCO figures are from the
-sign-off run of 445bb75 and agree with be6e364's, since the DCO has not changed.
+Every figure below is from the schematic (transistors with junction areas, ideal passives, 0.15 fF on every
+inner net, no layout) or from the model, as its row says, and names the run that made it. *Sign-off run* is
+`.ci/run` on a clean clone of commit 8a6ad33 (`signoff run signoff/adpll.toml`, whole, 8 cores), whose report
+lies in `build/signoff/adpll/`. *Design run* is a bench run alone at one corner while designing
+(`SIGNOFF_CORNER=<corner> python3 -m benches.<bench>`), and *crossing* runs set the header's conditions through
+`SIGNOFF_PROCESS`, `SIGNOFF_VDD`, `SIGNOFF_TEMP`, `SIGNOFF_RSCALE` and `SIGNOFF_CSCALE`.
 
-The product has the third TDC. Its step comes from device lengths alone, it stops where the lap codes of the two
-rings agree at a decision of an arbiter, each ring's lap state is held clear while that ring is parked, and its
-start latches, stop latch and holds are static. The second TDC and a draft of the third are kept in the project's
-history and on the branch `tdc-third-cut`, and the faults met on the way are in `doc/failures.rst`.
+Every device is drawn at the kit's 20 nm gate with whole fins and fingers and carries junction areas by one rule
+(datasheet, Devices), and `tests/test_circuits.py` fails on any device that does not. No figure measured before
+the blocks were redrawn stands. The coincidence of the TDC's rings is still flagged by the NAND arbiter, not the
+sense-amplifier flip-flop that the specification names (pending).
 
 ### Rows of the specification
 
 | row | tt | ss_hot | ff_cold | limit | run, kind |
 |---|---|---|---|---|---|
-| dco_fmin: lowest frequency | 2.471 GHz | 1.360 GHz | 4.656 GHz | at most 5.0 GHz | dco bench, sign-off run of 445bb75, schematic |
-| dco_fmax: highest frequency | 13.29 GHz | 9.650 GHz | 17.90 GHz | at least 7.5 GHz | as dco_fmin |
-| dco_band_overlap: least overlap of adjacent bands | 20.2 MHz | 6.10 MHz | 71.7 MHz | at least 0 | as dco_fmin |
-| tdc_step: Vernier step, fit over 15 or more codes a side | 3.88 ps | 5.99 ps | 2.51 ps | 2 to 7 ps | tdc bench, sign-off run, schematic |
-| tdc_conversion: ±60 ps converted | 1.60 ns | 1.54 ns | 1.65 ns | at most 2 ns | tdc bench, sign-off run, schematic |
-| tdc_step_mismatch: least step over 20 seeds | 1.66 ps | 2.55 ps | 1.15 ps | above 0 | tdc_seeds bench, sign-off run, schematic |
+| dco_fmin: lowest frequency | 2.611 GHz | 1.536 GHz | 4.513 GHz | at most 5.0 GHz | dco bench, sign-off run, schematic |
+| dco_fmax: highest frequency | 12.90 GHz | 9.242 GHz | 17.48 GHz | at least 7.5 GHz | as dco_fmin |
+| dco_band_overlap: least overlap of adjacent bands | 29.5 MHz | 10.0 MHz | 92.4 MHz | at least 0 | as dco_fmin |
+| tdc_step: Vernier step, fit over 15 or more codes a side | 4.54 ps | 6.12 ps | 3.69 ps | 2 to 7 ps | tdc bench, sign-off run, schematic |
+| tdc_conversion: ±60 ps converted | 1.54 ns | 1.76 ns | 1.32 ns | at most 2 ns | tdc bench, sign-off run, schematic |
+| tdc_step_mismatch: least step over 20 seeds | 1.29 ps | 0.81 ps | 1.71 ps | above 0 | tdc_seeds bench, sign-off run, schematic |
 | tdc_seed_count | 20 | 20 | 20 | at least 20 | tdc_seeds bench |
 | lock_typical: settling, every block as transistors | 6 cycles | | | at most 40 cycles | loop bench, sign-off run, schematic, whole deck |
-| lock_corners: settling | 6 cycles | 6 cycles | 25 cycles | at most 40 cycles | loop bench, sign-off run: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO, divider and counter) |
+| lock_corners: settling | 6 cycles | 4 cycles | 6 cycles | at most 40 cycles | loop bench, sign-off run: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO and divider, REFBUF, RETIME and TDC as transistors) |
 | lock_count: count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign-off run, schematic: tt whole deck, ss_hot and ff_cold 10 cycles in lock on transistors |
 | lock_sign: corrections of the wrong sign | 0 | 0 | 0 | 0 | as lock_count |
-| model_agreement: settling, model against run | 14.1% | 7.3% | 26.5% | at most 20% | loop bench, sign-off run, model against schematic (pending) |
-| reference_spur | −60.2 dBc | −61.8 dBc | −70.6 dBc | at most −35 dBc (stretch −40) | loop bench, sign-off run, schematic, noiseless transient |
-| power: supply power in lock at 6.0 GHz | 1.95 mW | | | at most 32 mW | loop bench, sign-off run, schematic, whole deck |
-| bandwidth_low, bandwidth_high | 4.30, 5.99 MHz | 4.18, 6.72 MHz | 4.03, 5.62 MHz | 2 to 8 MHz | model bench, sign-off run, model |
-| phase_margin | 63.7° | 63.6° | 63.4° | at least 50° | as bandwidth |
-| jitter, 10 kHz to 100 MHz | 0.72 ps | 1.08 ps | 0.50 ps | at most 5.0 ps (stretch 3.5) | as bandwidth, an estimate from simulated sensitivities and device noise |
-| cold_start, ramp_lock, ramp_phase | 4.28 µs, 0 flags, 16.5 ps | 4.30 µs, 0 flags, 22.0 ps | 4.17 µs, 0 flags, 20.0 ps | 6 µs, 0, 30 ps | model bench, sign-off run, RTL in Verilator around the plant |
+| model_agreement: settling, model against run | 52.0% | 25.1% | 7.3% | at most 20% | loop bench, sign-off run, model against schematic (pending) |
+| reference_spur | −64.7 dBc | −60.3 dBc | −64.8 dBc | at most −35 dBc (stretch −40) | loop bench, sign-off run, schematic, noiseless transient |
+| power: supply power in lock at 6.0 GHz | 1.50 mW | | | at most 32 mW | loop bench, sign-off run, schematic, whole deck |
+| bandwidth_low, bandwidth_high | 3.91, 5.58 MHz | 3.22, 4.80 MHz | 4.96, 7.13 MHz | 2 to 8 MHz | model bench, sign-off run, model |
+| phase_margin | 63.2° | 61.5° | 63.7° | at least 50° | as bandwidth |
+| jitter, 10 kHz to 100 MHz | 0.89 ps | 1.39 ps | 0.60 ps | at most 5.0 ps (stretch 3.5) | as bandwidth, an estimate from simulated sensitivities and device noise |
+| cold_start, ramp_lock, ramp_phase | 4.28 µs, 0 flags, 14.7 ps | 4.12 µs, 0 flags, 26.3 ps | 4.11 µs, 0 flags, 14.4 ps | 6 µs, 0, 30 ps | model bench, sign-off run, RTL in Verilator around the plant |
 | logic_bench: failures | 0 | | | 0 | logic bench, sign-off run, Verilator with the model's plant |
 | logic_cases | 46 | | | at least 6 | logic bench, sign-off run |
 | logic_reset: outputs unknown after reset | 0 (19 cases) | | | 0 | reset bench, sign-off run, Icarus |
 | flow rows | not built | | | | pending |
 
-The tt whole deck started from a 20.9 ps error with the preset codes 90 and 157 (1.8 MHz off 6.0 GHz) and settled
-to a 9.1 ps rms error over the locked cycles (834 transistors, 42 cycles, 182.3 ns at a 2 ps step, noiseless). The
-ss_hot and ff_cold settling runs started from 20.0 ps and settled to 6.9 and 11.2 ps rms. The ±1 bins of the TDC
-are 1.25 to 1.75 steps wide, so the loop parks within about a step of zero. The model's quarter-error time at
-ff_cold (7.48 cycles) is slower than the settling run's (5.91), which leaves model_agreement open there. At
-ff_cold the settling run parks about 12 ps behind the reference while the TDC reads -2 to -3 laps, so its zero
-sits some 6 ps from the true zero there (lock transient plot, not traced).
+The tt whole deck (998 devices, 26 cycles, 113.8 ns at a 2.5 ps step, noiseless) started from a 22.9 ps error
+at the preset codes 89 and 107, which its own DCO runs put 4.0 MHz off 6.0 GHz, and settled to 5.4 ps rms. The
+ss_hot and ff_cold settling runs (3.3 and 1.5 ps steps) started from 20.1 ps and settled to 7.5 and 4.1 ps rms.
+The ±1 bins of the TDC are 2.0 to 2.5 steps wide, so the loop parks within about two steps of zero, and at tt the
+TDC read +1 for eight cycles while the error crossed zero (lock transient plot). The model's quarter-error time
+is 4.06 cycles against the whole deck's 8.47 at tt, 6.54 against 8.74 at ss_hot and 8.07 against 8.70 at
+ff_cold. The model still takes the ring step and an ideal quantiser rather than the TDC's measured transfer,
+which leaves model_agreement open at tt and ss_hot.
+
+The power-on loop gains are G_P = 141 and G_I = 47. The drawable TDC's larger step at ff_cold raised its
+bang-bang gain in lock, and with the former 150 and 50 the greatest bandwidth there was 8.02 MHz (failure
+notes). A gain that holds over the whole DCO noise range is not built yet.
 
 ### Blocks
 
 | figure | tt | ss_hot | ff_cold | run, kind |
 |---|---|---|---|---|
-| DCO band for 6.0 GHz, K_f, R | 90, 0.835 MHz, 114 | 113, 1.179 MHz, 145 | 37, 0.643 MHz, 71 | dco bench, design run, schematic |
-| DCO K_f and R near 7.5 GHz | 1.281 MHz, 105 | 1.844 MHz, 140 | 0.985 MHz, 60 | dco bench, design run, schematic |
-| DCO R in every band from 5.0 to 7.5 GHz (limit 176) | 99 to 114 | 139 to 150 | 60 to 74 | `benches.dco --bands`, design run, schematic |
-| DCO start code 90 at fine 128 | 5.967 GHz | 3.572 GHz | 9.938 GHz | dco bench, design run, schematic |
-| DCO temperature slope at 6 GHz | −1478 ppm/K | −565 ppm/K | −2274 ppm/K | dco bench, design run, schematic |
-| DCO power with tap buffer at 6 GHz (budget 5 mW) | 1.78 mW | 1.02 mW | 3.22 mW | dco bench, design run, schematic |
+| devices: REFBUF, DCO, DIV, RETIME, TDC, FCNT, OUTBUF | 4, 76, 150, 26, 563, 169, 8 | | | netlists |
+| DCO band for 6.0 GHz, K_f, R | 89, 0.945 MHz, 93.2 | 112, 1.163 MHz, 123.3 | 41, 0.808 MHz, 58.8 | dco bench, sign-off run, schematic |
+| DCO K_f and R near 7.5 GHz | 1.447 MHz, 90.2 | 1.775 MHz, 124.1 | 1.246 MHz, 57.5 | dco bench, sign-off run, schematic |
+| DCO R in every band from 5.0 to 7.5 GHz (limit 176), least fine range | 86.3 to 93.5, 2.73 steps | 119.0 to 127.9, 1.99 steps | 50.9 to 59.0, 4.32 steps | `make dco_bands`, design runs, schematic |
+| DCO start code 90 at fine 128 | 6.111 GHz | 3.858 GHz | 9.603 GHz | dco bench, sign-off run, schematic |
+| DCO supply pushing at 6 GHz | 15.7 MHz/mV | 15.6 MHz/mV | 14.2 MHz/mV | dco bench, sign-off run, schematic |
+| DCO count against one taken after 5 ns | −28 ppm | −20 ppm | −18 ppm | dco bench, sign-off run, schematic |
+| DCO temperature slope at 6 GHz | −841 ppm/K | −260 ppm/K | −1300 ppm/K | dco bench, sign-off run, schematic |
+| DCO power with tap buffer at 6 GHz (budget 5 mW) | 1.29 mW | 0.80 mW | 2.12 mW | dco bench, sign-off run, schematic |
 | DIV, RETIME, FCNT checked up to | 10 GHz | 9 GHz | 12 GHz | div, retime and fcnt benches, design runs, schematic |
 | divider counts for N = 20 to 30 with changes at spread phases | no error, no runt | no error, no runt | no error, no runt | div bench, design runs, schematic |
-| q2 − q1 less one ck period | 0.11 ps | 0.25 ps | 0.13 ps | retime bench, design runs, schematic |
-| TDC ring step and slow-ring period at trim 4, 1 ps maximum step | 3.98 ps, 92.7 ps | 6.15 ps, 136.5 ps | 2.56 ps, 65.0 ps | tdc bench `step()`, sign-off run, schematic |
-| TDC T1 over the step, calibration of one start-code period | 23.9, 43 laps (43.2 expected) | 22.8, 46 laps (46.7) | 26.0, 40 laps (40.1) | tdc bench, sign-off run, schematic |
-| TDC calibration of one 6 GHz period | 43 laps (42.9) | 27 laps (27.8) | 66 laps (66.5), two slow edges before the fast release | tdc bench, sign-off run, schematic |
-| TDC ±1 bins, largest bin error within 5 steps of zero | 1.5 and 1.5 steps, 0.5 | 1.5 and 1.75 steps, 0.75 (listed miss) | 1.25 and 1.5 steps, 0.5 | tdc bench, sign-off run, schematic |
-| TDC collapsed step (0.13 fF on fast3), laps needed for 200 ps, result | 1.01 ps, 198, overflow | 0.89 ps, 224, overflow | 0.99 ps, 201, overflow | tdc bench, sign-off run, schematic |
-| TDC step over 20 mismatch seeds, least | not run on the mended TDC | 2.55 ps | 1.15 ps | tdc_seeds bench, sign-off run, schematic |
-| control logic after Yosys synthesis | 10,395 generic cells, 964 flip-flops | | | `yosys synth -top ctrl`, design run |
+| q2 − q1 less one ck period, worst | 0.05 ps | 0.15 ps | 0.03 ps | retime bench, design runs, schematic |
+| REFBUF delay, OUTBUF 20 to 80% edge | 18.8 ps, 10.3 ps | 25.9 ps, 17.8 ps | 14.3 ps, 6.1 ps | buffers bench, design runs, schematic |
+| TDC slow-ring period T1 and ring step at trim 4 | 105.3 ps, 4.72 ps | 152.9 ps, 6.20 ps | 74.7 ps, 3.89 ps | tdc bench, sign-off run, schematic |
+| TDC T1 over the step (fit, from the first catch) | 23.2, 23 | 25.0, 25.5 | 20.2, 19.5 | tdc bench, sign-off run, schematic |
+| TDC calibration of 2.5 T1, and its first catch | 57 laps (55.7 expected), 11 (11.1) | 63 (61.6), 12 (12.3) | 49 (48.0), 10 (9.6) | tdc bench, sign-off run, schematic |
+| TDC collapsed step, laps needed for 200 ps, result | 1.03 ps, 193, overflow | 1.01 ps, 198, overflow | 1.09 ps, 183, overflow | tdc bench, sign-off run, schematic |
+| TDC held count read 4 ns after done | | 63 laps, done 1 | | tdc bench, sign-off run, schematic |
+| TDC ±1 bins, largest bin error within 5 steps of zero | 2.25 and 2.25 steps, 1.25 | 2.5 and 2.25 steps, 1.5 | 2.0 and 2.0 steps, 1.0 | `make tdc_transfer` at tt, `--transfer` at ss_hot and ff_cold, design runs, schematic (listed miss) |
+| TDC step over 20 mismatch seeds: least, largest, spread | 1.29, 7.24, 1.72 ps rms | 0.81, 10.0, 2.63 ps rms | 1.71, 5.33, 1.05 ps rms | tdc_seeds bench, sign-off run, schematic |
+| trim and T1/step on the least and largest step seeds | 7, 24.8 and 1, 29.3 | 7, 32.6 and 1, 26.1 | 5, 29.1 and 2, 26.6 | tdc_seeds bench, sign-off run, schematic (pending) |
+| control logic after Yosys synthesis | 10,395 generic cells, 964 flip-flops | | | `yosys synth -top ctrl`, design run before this cut |
+
+At the crossings the blocks were run once each in design runs. At SS, 0.665 V, −40 °C with passives at 1.2 the
+DCO covers 1.712 to 10.72 GHz with overlapping bands, R is 140.8 to 147.1 fine LSBs in the bands from 5.0 to
+7.5 GHz, and the least fine range is 1.73 coarse steps. DIV, RETIME and FCNT work at 12 GHz at that crossing and
+at FF, 0.665 V, 125 °C with passives at 0.8, where the TDC converts ±60 ps within 1.52 ns (step 4.47 ps, T1 97.6
+ps) and holds its count for 4 ns after done. The crossing report and the loop at the worst crossing are not
+built yet.
 
 The logic bench closes CTRL (Verilator through cocotb) around the model's cycle-level plant, whose figures are
-typed into `tests/cases/` with the run that made each. Its 46 cases cover cold start at N = 20, 24 and 30 at every
-plant corner (3.8 to 4.4 µs to lock in a design run with the present gains), collapsed Vernier steps of 1.1 and
-0.3 ps and done = 0 from reset (cal_fail, never lock), refused writes of N, N from 30 to 20 while locked, 10 µs of
-hold released at phases from −1.95 to +1.95 ns, relock, loss of lock and recovery, the −40 to 125 °C ramp with
-worst-case count errors, a calibration arm swept over 80 phases of q1, lock at both ends of the fine range, a
-target moved past either end at every plant corner, and an N above or below the DCO's range (RANGE, never lock).
+typed into `tests/cases/` with the run that made each. Those figures are still the third TDC's and the former
+DCO's, and the logic bench was run with the power-on gains G_P = 141 and G_I = 47. Its 46 cases cover cold start
+at N = 20, 24 and 30 at every plant corner, collapsed Vernier steps of 1.1 and 0.3 ps and done = 0 from reset
+(cal_fail, never lock), refused writes of N, N from 30 to 20 while locked, 10 µs of hold released at phases from
+−1.95 to +1.95 ns, relock, loss of lock and recovery, the −40 to 125 °C ramp with worst-case count errors, a
+calibration arm swept over 80 phases of q1, lock at both ends of the fine range, a target moved past either end
+at every plant corner, and an N above or below the DCO's range (RANGE, never lock).
+
+### Design checks outside the sign-off
+
+| target | what it runs | result, run |
+|---|---|---|
+| `make dco_bands` | band R and fine range over the bands used at each corner and at SS, 0.665 V, −40 °C, the full band map and the temperature sweep | every row above holds; least overlap at band 0 at every corner; 6 GHz band from −40 to 125 °C spans 6.46 to 5.69 GHz at tt (design runs, about 530 CPU s a corner for the map) |
+| `make tdc_transfer` | the TDC's transfer in quarter steps from −5 to +5 steps at tt, and its plot | ±1 bins 2.25 steps wide, largest bin error 1.25 steps, no sign error (design run, 5.6 CPU minutes) |
+| `make blocks` | div, retime, fcnt and buffers benches | pass at tt, ss_hot, ff_cold and both crossings (design runs, 11 to 271 CPU s a bench) |
 
 ### Run time
 
-The sign-off run (`.ci/run` on a clean clone of be6e364, empty HOME, 8 cores) took 67 minutes 3 seconds of wall
-time and 303 CPU minutes (18,089 s user and 93 s system, the unit tests included), against 60 minutes and 240 CPU
-minutes. Both budgets are missed and stand on the pending list. The loop benches took 3,345 CPU s at tt (whole
-deck 3,179 s for 182.3 ns with 834 devices, about 17 CPU s a simulated ns), 2,644 s at ss_hot and 3,318 s at
-ff_cold, the tdc bench 20.5, 21.3 and 21.5 CPU minutes, the tdc_seeds bench 9.0, 9.1 and 9.9, the model bench
-880, 789 and 769 CPU s and the dco bench about 215 s a corner. signoff starts the benches in the order of the
-specification's rows, so the loop benches start 5 to 10 minutes into the run and set its wall time.
+The sign-off run (`.ci/run` on a clean clone of 8a6ad33, empty HOME, 8 cores) took 41 minutes 60 seconds of
+wall time and 125 CPU minutes (7,481 s user and 31 s system, the unit tests included, from `/usr/bin/time`),
+against 100 minutes on 2 cores and 180 CPU minutes for the whole sign-off with the flow and the faults. The flow
+and the faults are not built, and the run on 2 cores (`taskset -c 0,1 bash .ci/run`) has not been made. An
+earlier run of the merged blocks (7963a28, before the gain and noise-deck changes) took 44 minutes 57 seconds
+and 131 CPU minutes while other runs loaded the machine.
+
+| bench, budget a corner | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop: 40 CPU minutes at tt, 20 at ss_hot and ff_cold | 1,229 s (whole deck 1,015 s for 113.8 ns) | 1,151 s | 2,307 s (settling run 1,395 s, run in lock 705 s), over (pending) |
+| model: 5 CPU minutes | 403 s, over (pending) | 400 s, over | 423 s, over |
+| tdc: 4 CPU minutes | 3.50 min | 3.60 min | 3.69 min |
+| tdc_seeds: 4 CPU minutes | 2.85 min | 3.44 min | 2.87 min |
+| dco: 2 CPU minutes | 93 s | 89 s | 97 s |
+| logic and reset: 5 CPU minutes together | logic 70 s of simulator CPU (its own print), reset 1.8 CPU s in a design run | | |
+
+The dco bench took 119 to 126 s in the earlier, loaded run, so its 2 minutes hold with little margin. The loop
+at ff_cold is held at 1.5 ps because the TDC's fast ring laps in about 71 ps and must get 40 points a lap, and
+its settling run costs 12.3 CPU s a simulated ns. signoff starts the benches in the order of the limits file's
+rows, one core each.
 
 ## Set-up and use
 
@@ -120,7 +160,7 @@ A fresh clone needs the tools below on the PATH, then two commands.
 | the ASAP7 PDK under `$PDK_ROOT` | device models |
 
 ```
-make run     # the typical-corner closed loop (about an hour of CPU): prints its figures and writes doc/plots/lock_transient_tt.png
+make run     # the typical-corner closed loop (about 20 CPU minutes): prints its figures and writes doc/plots/lock_transient_tt.png
 make test    # all that CI runs: the unit tests, then signoff run signoff/adpll.toml
 ```
 
@@ -137,10 +177,10 @@ pending list, `signoff/pending`, which CI prints with the reason for each row.
 
 | folder | contents |
 |---|---|
-| `circuits/` | one block a file, as hand-written subcircuits |
+| `circuits/` | one block a file, as hand-written subcircuits, and `junctions.py`, the rule that fills in every device's junction area and perimeter (`python3 -m circuits.junctions circuits/*.sp`) |
 | `rtl/` | the control logic |
 | `benches/` | benches of the blocks and the closed loop, and the co-simulation wrappers |
-| `measure/` | measurement functions shared by the benches |
+| `measure/` | measurement functions shared by the benches, the netlist's conditions, and the DCO's start code and cell nets |
 | `model/` | the phase-domain model, its noise sources, the cycle-level plant and the co-simulation with the logic |
 | `tests/` | unit tests of the measurements, the model and the logic, and the case files of the logic bench |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
