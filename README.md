@@ -59,7 +59,7 @@ sense-amplifier flip-flop that the specification names (pending).
 | flow rows | not built | | | | pending |
 
 The tt whole deck (998 devices, 26 cycles, 113.8 ns at a 2.5 ps step, noiseless) started from a 22.9 ps error
-at the preset codes 89 and 107, which its own DCO runs put 4.0 MHz off 6.0 GHz, and settled to 5.4 ps rms. The
+at the preset codes 89 and 107, at which the deck's DCO ran 4.0 MHz off 6.0 GHz, and settled to 5.4 ps rms. The
 ss_hot and ff_cold settling runs (3.3 and 1.5 ps steps) started from 20.1 ps and settled to 7.5 and 4.1 ps rms.
 The ±1 bins of the TDC are 2.0 to 2.5 steps wide, so the loop parks within about two steps of zero, and at tt the
 TDC read +1 for eight cycles while the error crossed zero (lock transient plot). The model's quarter-error time
