@@ -209,14 +209,6 @@ def cosim_figures(parameters):
     return cold, flags, peak
 
 
-def corner_temperature(header):
-    import re
-    match = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)", header, re.M | re.I)
-    if not match:
-        raise ng.SimulationError("the corner header sets no temperature")
-    return float(match.group(1))
-
-
 def draw(nominal, nominal_point, sources, folder):
     from model import plots
     plots.jitter_by_source(nominal, sources, folder / "jitter_by_source.png")
@@ -280,7 +272,7 @@ def main(argv=None):
 
     before = cpu_seconds()
     try:
-        cold, flags, peak = cosim_figures(plant_parameters(blocks, sources, ng.corner(), corner_temperature(ng.header())))
+        cold, flags, peak = cosim_figures(plant_parameters(blocks, sources, ng.corner(), ng.temperature()))
     except Exception as error:
         ng.report(model_cpu_s=before, cpu_s=cpu_seconds())
         print(f"model bench: cold start and ramp not run: {type(error).__name__}: {error}", file=sys.stderr)

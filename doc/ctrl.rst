@@ -55,7 +55,7 @@ INIT_KF       1500    NORM_KF in kHz per fine LSB
 INIT_R        160     NORM_R in fine LSBs
 INIT_GAIN_I   47      GAIN_I
 INIT_ACQ      64      ACQ
-START_COARSE  90      coarse code of the DCO start, the band nearest 6 GHz at tt with fine 128
+START_COARSE  90      coarse code of the DCO start, 6.11 GHz at tt with fine 128
 TRIM_LAPS     44      first target of the trim bisection, mean laps of one DCO period at the start code
 TRIM_S        1053    second target of the trim bisection, laps of one reference period (S)
 ============= ======= ==================================================================================

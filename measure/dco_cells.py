@@ -2,7 +2,7 @@ import re
 
 from measure import ngspice as ng
 
-# coarse code of the band nearest 6 GHz at tt, fine at mid-scale; the control logic starts here
+# coarse code the control logic starts at, 6.11 GHz at tt with fine at mid-scale
 START_COARSE = 90
 
 

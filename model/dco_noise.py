@@ -92,13 +92,6 @@ def _codes(pins, coarse, fine, vdd):
     return lines
 
 
-def _supply(header):
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.M | re.I)
-    if not match:
-        raise ng.SimulationError("the corner header sets no vdd")
-    return float(match.group(1))
-
-
 def _copy(pins, suffix, vdd, coarse, fine, enable):
     """One DCO with its own supply, enable and code sources, and ck loaded by a capacitor."""
     lines = [
@@ -132,7 +125,7 @@ def kick_deck(coarse, fine, times, stop, max_step, kicked=True):
     difference of their edges. Without kicks, only the quiet DCO is run."""
     header = ng.header()
     netlist = ng.netlist(["dco"])
-    vdd = _supply(header)
+    vdd = ng.header_value("vdd", header)
     pins = ports(netlist, "dco")
     enable = f"pwl(0 0 300p 0 320p {vdd})"
     lines = ["* dco impulse sensitivity", header, netlist, probe_subcircuit(netlist)]
@@ -230,7 +223,7 @@ def noise_deck(coarse, fine, bias, names):
     KLU breaks .noise."""
     header = ng.header()
     netlist = ng.netlist(["dco"])
-    vdd = _supply(header)
+    vdd = ng.header_value("vdd", header)
     pins = ports(netlist, "dco")
     lines = ["* dco device noise at the bias points of one cycle", header, netlist, probe_subcircuit(netlist)]
     lines += _copy(pins, "", vdd, coarse, fine, f"dc {vdd}")
