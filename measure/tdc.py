@@ -1,5 +1,9 @@
 import numpy as np
 
+# a shorter span reads the step long, because the bins next to zero are a larger share of it (a 10 ps step
+# over +-60 ps read 10.32 ps)
+CODES_A_SIDE = 15
+
 
 def signed_codes(laps, sign):
     """TDC codes sign * laps, with the sign bit 1 (b late, DCO to speed up) read as +1 and 0 as -1."""
@@ -20,7 +24,7 @@ def vernier_step(errors, codes):
     """Vernier step from a least-squares fit of signed codes against known time errors, in the
     units of errors. The slope is 1/step. Each sign of code gets its own intercept when both occur,
     because a code that is never zero jumps from -1 to +1 across zero error and would steepen one
-    common line."""
+    common line. Both signs must reach CODES_A_SIDE codes."""
     errors = np.asarray(errors, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if errors.ndim != 1 or codes.ndim != 1:
@@ -30,12 +34,13 @@ def vernier_step(errors, codes):
     if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
         raise ValueError("errors or codes contain NaN or infinity")
 
+    if errors.size == 0 or codes.max() < CODES_A_SIDE or codes.min() > -CODES_A_SIDE:
+        reached = (codes.max(), codes.min()) if codes.size else (0, 0)
+        raise ValueError(f"the codes reach {reached[0]:+.0f} and {reached[1]:+.0f}, short of "
+                         f"{CODES_A_SIDE} a side")
+
     positive = codes > 0
-    columns = [errors]
-    if positive.all() or (~positive).all():
-        columns.append(np.ones_like(errors))
-    else:
-        columns += [positive.astype(float), (~positive).astype(float)]
+    columns = [errors, positive.astype(float), (~positive).astype(float)]
     design = np.column_stack(columns)
     if errors.size <= design.shape[1] or np.linalg.matrix_rank(design) < design.shape[1]:
         raise ValueError("too few distinct errors for a fit")

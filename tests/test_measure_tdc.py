@@ -13,22 +13,34 @@ def quantise(errors, step):
 def test_step_of_an_ideal_converter_over_both_signs():
     errors = np.linspace(-60e-12, 60e-12, 41)
     errors = errors[errors != 0]
-    assert vernier_step(errors, quantise(errors, 4.5e-12)) == pytest.approx(4.5e-12, rel=0.03)
-    assert vernier_step(errors, quantise(errors, 9e-12)) == pytest.approx(9e-12, rel=0.03)
+    assert vernier_step(errors, quantise(errors, 3.5e-12)) == pytest.approx(3.5e-12, rel=0.03)
+    wide = np.linspace(-160e-12, 160e-12, 81)
+    wide = wide[wide != 0]
+    assert vernier_step(wide, quantise(wide, 10e-12)) == pytest.approx(10e-12, rel=0.03)
 
 
-def test_step_from_one_sign_only():
+@pytest.mark.parametrize("step", [4.5e-12, 10e-12])
+def test_short_span_is_refused(step):
+    errors = np.linspace(-60e-12, 60e-12, 41)
+    errors = errors[errors != 0]
+    with pytest.raises(ValueError, match="15 a side"):
+        vernier_step(errors, quantise(errors, step))
+
+
+def test_one_sign_only_is_refused():
     errors = np.linspace(3e-12, 60e-12, 30)
-    assert vernier_step(errors, quantise(errors, 3e-12)) == pytest.approx(3e-12, rel=0.03)
+    with pytest.raises(ValueError, match="15 a side"):
+        vernier_step(errors, quantise(errors, 3e-12))
 
 
 def test_swapped_sign_gives_a_negative_step():
-    errors = np.linspace(-50e-12, 50e-12, 20)
+    errors = np.linspace(-80e-12, 80e-12, 20)
     assert vernier_step(errors, -quantise(errors, 5e-12)) == pytest.approx(-5e-12, rel=0.03)
 
 
-def test_exact_line():
-    assert vernier_step([1.0, 2.0, 3.0, 5.0], [2.0, 4.0, 6.0, 10.0]) == pytest.approx(0.5)
+def test_exact_lines_a_side():
+    errors = np.array([-20.0, -18.0, 18.0, 20.0])
+    assert vernier_step(errors, np.sign(errors) * (np.abs(errors) - 2)) == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("errors, codes", [
