@@ -461,8 +461,9 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - ``vernier_step`` accepts a short span and reads 10.32 ps for a 10 ps step.
      - minor
      - Refuse fewer than 15 codes a side in the function.
-     - the tdc bench fails a fit of fewer than 15 codes a side; the function itself is not changed yet,
-       pending (``case_vernier_step_span``)
+     - ``tests/test_measure_tdc.py`` (a 4.5 ps and a 10 ps step over +-60 ps and a sweep of one sign are
+       refused, and a 10 ps step over +-160 ps reads within 3%); the tdc bench also fails a fit of fewer than
+       15 codes a side
    * - R51
      - No fixed gain holds the bandwidth over the noise.
      - serious
