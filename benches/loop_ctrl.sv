@@ -5,8 +5,8 @@
 //
 // inputs   [0] clk  [1] rst_n  [8:2] tdc_laps  [9] tdc_sign  [10] tdc_done  [21:11] fcnt
 // outputs  [0] dco_en  [7:1] coarse  [15:8] fine  [20:16] n  [21] tdc_cal  [22] tdc_clr
-//          [25:23] tdc_trim  [26] fcnt_en  [27] fcnt_clr  [28] cal_fail  [29] lock
-//          [38:30] error_half, the signed error in half-laps of the conversion sampled at the last clk rise
+//          [25:23] tdc_trim  [26] fcnt_en  [27] fcnt_clr  [28] cal_fail  [29] lock  [30] tdc_first
+//          [39:31] error_half, the signed error in half-laps of the conversion sampled at the last clk rise
 //
 // The d_cosim node lists run from the most significant bit. The Icarus shim of ngspice 45 reads only
 // the low 32 bits of a port and hangs on a wider one, so the module given to d_cosim as its top must
@@ -28,7 +28,7 @@ module loop_ctrl #(
     parameter logic [7:0]  INIT_ACQ    = 8'd64
 ) (
     input  logic [21:0] inputs,
-    output logic [38:0] outputs
+    output logic [39:0] outputs
 );
 
     logic        clk;
@@ -43,6 +43,7 @@ module loop_ctrl #(
     logic [7:0]  fine;
     logic [4:0]  n;
     logic        tdc_cal;
+    logic        tdc_first;
     logic        tdc_clr;
     logic [2:0]  tdc_trim;
     logic        fcnt_en;
@@ -56,7 +57,7 @@ module loop_ctrl #(
 
     assign {fcnt, tdc_done, tdc_sign, tdc_laps, rst_n, clk} = inputs;
 
-    assign outputs = {error_half, lock, cal_fail, fcnt_clr, fcnt_en, tdc_trim, tdc_clr, tdc_cal,
+    assign outputs = {error_half, tdc_first, lock, cal_fail, fcnt_clr, fcnt_en, tdc_trim, tdc_clr, tdc_cal,
                       n, fine, coarse, dco_en};
 
     ctrl #(
@@ -94,6 +95,7 @@ module loop_ctrl #(
         .fine     (fine),
         .n        (n),
         .tdc_cal  (tdc_cal),
+        .tdc_first (tdc_first),
         .tdc_clr  (tdc_clr),
         .tdc_trim (tdc_trim),
         .fcnt_en  (fcnt_en),

@@ -26,11 +26,11 @@ module loop_top #(
     parameter integer      HALF_PERIOD  = 2000
 ) (
     input  logic [23:0] inputs,
-    output logic [29:0] controls,
+    output logic [30:0] controls,
     output logic [8:0]  error_half,
     output logic        finished
 );
-    logic [38:0] outputs;
+    logic [39:0] outputs;
 
     // ngspice's Icarus link reads at most 32 bits of a port
     assign {error_half, controls} = outputs;
@@ -55,7 +55,7 @@ module loop_top #(
         {done, sign, laps} = inputs[10:2];
         #1;
         $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d", edge_time, laps, sign, done,
-                  $signed(outputs[38:30]), outputs[15:8], outputs[7:1], outputs[29], outputs[0]);
+                  $signed(outputs[39:31]), outputs[15:8], outputs[7:1], outputs[29], outputs[0]);
         $fflush(log_file);
     end
 
@@ -133,7 +133,7 @@ module loop_settling_top #(
     parameter integer      LAP_LIMIT    = 2
 ) (
     input  logic [12:0] inputs,
-    output logic [29:0] controls,
+    output logic [30:0] controls,
     output logic [8:0]  error_half,
     output logic        finished
 );
@@ -163,7 +163,7 @@ module loop_probe;
     parameter logic [7:0]  INIT_ACQ     = 8'd64;
 
     logic clk = 1'b0, rst_n = 1'b1;
-    logic [38:0] outputs;
+    logic [39:0] outputs;
     integer edge_count = 0;
 
     loop_ctrl #(

@@ -17,10 +17,10 @@ FINE_BITS = 8
 CTRL_COARSE_BITS = 7
 CTRL_INPUTS = ["ref", "rst_n"] + [f"l{bit}" for bit in range(7)] + ["sign", "done"] + [f"cnt{bit}" for bit in range(11)]
 CTRL_CONTROLS = (["dco_en"] + [f"c{bit}" for bit in range(CTRL_COARSE_BITS)] + [f"f{bit}" for bit in range(FINE_BITS)]
-                 + [f"n{bit}" for bit in range(5)] + ["cal", "clr", "t0", "t1", "t2", "fcnt_en", "fcnt_clr", "cal_fail", "lock"])
+                 + [f"n{bit}" for bit in range(5)] + ["cal", "clr", "t0", "t1", "t2", "fcnt_en", "fcnt_clr", "cal_fail", "lock",
+                    "first"])
 CTRL_ERROR = [f"e{bit}" for bit in range(9)]
-# every tdc port by name; `first` (first-catch calibration) is held low in the loop, so a tdc with or
-# without it takes the same deck
+# every tdc port by name, `first` (first-catch calibration) driven by the logic's tdc_first
 TDC_CONNECTIONS = dict(a="ref", b="q1", cal_a="q1", cal_b="q2", cal="cal", first="first", clr="clr",
                        t0="t0", t1="t1", t2="t2", sign="sign", done="done", vdd="vdd", vss="0",
                        **{f"l{bit}": f"l{bit}" for bit in range(7)})
@@ -227,7 +227,6 @@ Cdco vdd_dco 0 {{100p*cscale}}
 * the dco runs from the start, whatever the logic's enable
 Vrun run_source 0 PWL(0 0 {DCO_START:.4e} 0 {DCO_START + 20e-12:.4e} {{vdd}})
 Rrun run_source dco_run {{1k*rscale}}
-Rfirst first 0 {{1k*rscale}}
 
 * reference through 50 ohm: regular edges, then edges placed by the control block
 Vrefa ref_source ref_lead PWL({setup.early_reference(vdd)})

@@ -107,6 +107,7 @@ class Loop:
         controls.fcnt_clr = (word >> 27) & 1
         self.lock = (word >> 28) & 1
         self.cal_fail = (word >> 29) & 1
+        controls.first = (word >> 30) & 1
 
         self._bus(dut)
 
@@ -117,7 +118,7 @@ class Loop:
         self.peak_error = max(self.peak_error, self.plant.period / 2 if math.isnan(error) else abs(error))
         if self.tracing:
             self.trace.append((self.plant.cycle, controls.dco_en, controls.coarse, controls.fine, controls.n,
-                               controls.cal, controls.clr, controls.trim, controls.fcnt_en, controls.fcnt_clr,
+                               controls.cal, controls.first, controls.clr, controls.trim, controls.fcnt_en, controls.fcnt_clr,
                                self.lock, self.cal_fail, self.state, laps, sign, done, fcnt,
                                self.plant.error, self.plant.frequency_now))
 

@@ -13,14 +13,14 @@ module cosim_ctrl #(
     input  logic [15:0] pwdata,
     output logic [15:0] prdata,
     input  logic [19:0] plant,
-    output logic [29:0] controls
+    output logic [30:0] controls
 );
 
     logic [6:0] coarse;
     logic [7:0] fine;
     logic [4:0] n;
     logic [2:0] tdc_trim;
-    logic       dco_en, tdc_cal, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
+    logic       dco_en, tdc_cal, tdc_first, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
 
     // held off at reset, so that the bench sets N and the start mode over the bus before the sequencer runs
     ctrl #(
@@ -44,6 +44,7 @@ module cosim_ctrl #(
         .fine     (fine),
         .n        (n),
         .tdc_cal  (tdc_cal),
+        .tdc_first (tdc_first),
         .tdc_clr  (tdc_clr),
         .tdc_trim (tdc_trim),
         .fcnt_en  (fcnt_en),
@@ -52,6 +53,6 @@ module cosim_ctrl #(
         .cal_fail (cal_fail)
     );
 
-    assign controls = {cal_fail, lock, fcnt_clr, fcnt_en, tdc_trim, tdc_clr, tdc_cal, n, fine, coarse, dco_en};
+    assign controls = {tdc_first, cal_fail, lock, fcnt_clr, fcnt_en, tdc_trim, tdc_clr, tdc_cal, n, fine, coarse, dco_en};
 
 endmodule

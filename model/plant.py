@@ -112,6 +112,7 @@ class Controls:
     fine: int = 128
     n: int = 24
     cal: int = 0
+    first: int = 0
     clr: int = 0
     trim: int = 4
     fcnt_en: int = 0
@@ -282,12 +283,12 @@ class Plant:
         first = max(1, math.ceil((interval - passed * slow) / step - 1e-9))
         return first, max(1, math.ceil(interval / step - 1e-9)), passed
 
-    def _convert(self, conversion, trim):
+    def _convert(self, conversion, trim, first=False):
         step = self.parameters.step_at(trim)
         fast = self.parameters.slow_period_at(trim) - step
         later = max(conversion.start_a, conversion.start_b)
         conversion.laps, conversion.sign = self._quantise(conversion.start_b - conversion.start_a, step)
-        if self.parameters.stop_on_first_catch:
+        if first or self.parameters.stop_on_first_catch:
             first, _, passed = self.catches(abs(conversion.start_b - conversion.start_a), trim)
             if passed:
                 conversion.laps = first
@@ -344,7 +345,7 @@ class Plant:
                     conversion.start_b = self._first_edge(first, late=1)
                 else:
                     conversion.start_b = self._first_edge(conversion.armed, late=1)
-                self._convert(conversion, controls.trim)
+                self._convert(conversion, controls.trim, first=controls.first)
         return self._read(conversion, sample)
 
     # fcnt

@@ -13,8 +13,7 @@ module ctrl #(
     parameter logic [15:0] INIT_GAIN_I  = 16'd47,
     parameter logic [7:0]  INIT_ACQ     = 8'd64,
     parameter logic [6:0]  START_COARSE = 7'd90,
-    parameter logic [6:0]  TRIM_LAPS    = 7'd44,
-    parameter logic [15:0] TRIM_S       = 16'd1053
+    parameter logic [4:0]  TRIM_RATIO   = 5'd24
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -36,6 +35,7 @@ module ctrl #(
     output logic [7:0]  fine,
     output logic [4:0]  n,
     output logic        tdc_cal,
+    output logic        tdc_first,
     output logic        tdc_clr,
     output logic [2:0]  tdc_trim,
     output logic        fcnt_en,
@@ -70,7 +70,7 @@ module ctrl #(
     logic        load;
     logic [7:0]  load_code;
     logic signed [9:0] offset;
-    logic        acquire;
+    logic        gear_next;
 
     logic        request_s;
     logic [10:0] laps_sum;
@@ -196,8 +196,7 @@ module ctrl #(
 
     ctrl_seq #(
         .START_COARSE (START_COARSE),
-        .TRIM_LAPS    (TRIM_LAPS),
-        .TRIM_S       (TRIM_S)
+        .TRIM_RATIO   (TRIM_RATIO)
     ) seq (
         .clk           (clk),
         .rst_n         (rst_sync_n),
@@ -230,6 +229,7 @@ module ctrl #(
         .coarse        (coarse),
         .fine          (fine),
         .tdc_cal       (tdc_cal),
+        .tdc_first     (tdc_first),
         .tdc_clr       (tdc_clr),
         .tdc_trim      (tdc_trim),
         .fcnt_en       (fcnt_en),
@@ -242,7 +242,7 @@ module ctrl #(
         .load          (load),
         .load_code     (load_code),
         .offset        (offset),
-        .acquire       (acquire),
+        .gear_next     (gear_next),
         .request_s     (request_s),
         .laps_sum      (laps_sum),
         .cycles_sum    (cycles_sum),
@@ -301,7 +301,7 @@ module ctrl #(
         .rst_n      (rst_sync_n),
         .run        (run),
         .load       (load),
-        .acquire    (acquire),
+        .acquire_next (gear_next && tdc_done),
         .load_code  (load_code),
         .offset     (offset),
         .kp         (kp),

@@ -3,7 +3,7 @@ module ctrl_pi (
     input  logic               rst_n,
     input  logic               run,
     input  logic               load,
-    input  logic               acquire,
+    input  logic               acquire_next,
     input  logic [7:0]         load_code,
     input  logic signed [9:0]  offset,
     input  logic [31:0]        kp,
@@ -36,10 +36,18 @@ module ctrl_pi (
     logic signed [WIDTH-1:0] value_full;
     logic signed [WIDTH-1:0] move;
 
-    // the gear is chosen ahead of the products, and the sign goes into the adders as an inversion and a
-    // carry, to keep the path from the registered error to the code short
-    assign kp_gear    = acquire ? {kp, {ACQ_P_SHIFT{1'b0}}} : {{ACQ_P_SHIFT{1'b0}}, kp};
-    assign ki_gear    = acquire ? {ki, {ACQ_I_SHIFT{1'b0}}} : {{ACQ_I_SHIFT{1'b0}}, ki};
+    // the geared gains are registered with the conversion that they apply to, and the sign goes into the
+    // adders as an inversion and a carry, to keep the path from the registered error to the code short. A new
+    // kp or ki reaches the geared gains one cycle after the job writes it.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            kp_gear <= '0;
+            ki_gear <= '0;
+        end else begin
+            kp_gear <= acquire_next ? {kp, {ACQ_P_SHIFT{1'b0}}} : {{ACQ_P_SHIFT{1'b0}}, kp};
+            ki_gear <= acquire_next ? {ki, {ACQ_I_SHIFT{1'b0}}} : {{ACQ_I_SHIFT{1'b0}}, ki};
+        end
+    end
     assign kp_product = kp_gear * magnitude_kick;
     assign ki_product = ki_gear * magnitude;
     assign flip       = {WIDTH{negative}};

@@ -1,7 +1,6 @@
 module ctrl_seq #(
     parameter logic [6:0] START_COARSE = 7'd90,
-    parameter logic [6:0] TRIM_LAPS    = 7'd44,
-    parameter logic [15:0] TRIM_S      = 16'd1053,
+    parameter logic [4:0] TRIM_RATIO   = 5'd24,
     parameter logic       TRIM_RAISES_STEP = 1'b1
 ) (
     input  logic        clk,
@@ -40,6 +39,7 @@ module ctrl_seq #(
     output logic [6:0]  coarse,
     output logic [7:0]  fine,
     output logic        tdc_cal,
+    output logic        tdc_first,
     output logic        tdc_clr,
     output logic [2:0]  tdc_trim,
     output logic        fcnt_en,
@@ -53,7 +53,7 @@ module ctrl_seq #(
     output logic        load,
     output logic [7:0]  load_code,
     output logic signed [9:0] offset,
-    output logic        acquire,
+    output logic        gear_next,
 
     output logic        request_s,
     output logic [10:0] laps_sum,
@@ -92,8 +92,12 @@ module ctrl_seq #(
     localparam logic [7:0]  CAL_LIMIT     = 8'd8;
     localparam logic [7:0]  BAND_WINDOW   = 8'd16;
     localparam logic [7:0]  GAIN_WINDOW   = 8'd128;
-    localparam logic [15:0] S_MIN         = 16'd571;
-    localparam logic [15:0] S_MAX         = 16'd2000;
+    localparam logic [15:0] S_MIN         = 16'd470;
+    localparam logic [15:0] S_MAX         = 16'd2350;
+    localparam logic [10:0] RATIO_MIN_16  = 11'd320;
+    localparam logic [10:0] RATIO_MAX_16  = 11'd432;
+    localparam logic [4:0]  FIRST_CATCHES = 5'd4;
+    localparam logic [4:0]  S_CONVERSIONS = 5'd20;
     localparam logic [7:0]  FINE_MID      = 8'd128;
     localparam logic [7:0]  FINE_LOW      = 8'd32;
     localparam logic [7:0]  FINE_HIGH     = 8'd224;
@@ -124,9 +128,11 @@ module ctrl_seq #(
 
     // calibration
     logic [1:0]  trial;
-    logic [3:0]  conversions;
+    logic [4:0]  conversions;
     logic [2:0]  trim_trial;
     logic [10:0] count;
+    logic [9:0]  first_sum;
+    logic        ratio_bad;
 
     // band search and gain counts
     logic [2:0]  search_bit;
@@ -147,7 +153,9 @@ module ctrl_seq #(
 
     // fine lock and tracking
     logic [7:0]  acq_count;
+    logic [7:0]  acq_next;
     logic [8:0]  timeout;
+    logic        finished;
     logic [5:0]  lock_count;
     logic [2:0]  loss_count;
     logic        near;
@@ -209,9 +217,24 @@ module ctrl_seq #(
     assign offset    = move_down ? $signed({1'b0, norm_r[8:0]}) :
                        move_up   ? -$signed({1'b0, norm_r[8:0]}) : 10'sd0;
 
-    // an unfinished conversion is taken at the tracking gains, and only finished ones count down the gear,
-    // because a kick of 127 laps in the gear crosses the whole conversion range within the loop's latency
-    assign acquire   = (state == FINE) && (acq_count != 8'd0) && done;
+    // the gear of the next cycle, registered with the conversion it applies to. An unfinished conversion is
+    // taken at the tracking gains, because a kick of 127 laps in the gear crosses the whole conversion range
+    // within the loop's latency.
+    always_comb begin
+        acq_next = acq_count;
+        if (next_state == FINE && begin_state)
+            acq_next = acq_length;
+        else if (state == FINE && next_state == FINE) begin
+            // moves of the pull-in leave the gear for the first move in lock, which carries the error of the
+            // counted R
+            if (moved && !moved_in_lock)
+                acq_next = acq_length;
+            else if (acq_count != 8'd0 && done)
+                acq_next = acq_count - 8'd1;
+        end else
+            acq_next = '0;
+    end
+    assign gear_next = (next_state == FINE) && (acq_next != 8'd0);
     assign load      = (state == IDLE) || (state == START) || (state == GAIN && next_state == FINE);
     assign load_code = (state == GAIN) ? fine_start : preset_fine;
 
@@ -224,13 +247,15 @@ module ctrl_seq #(
             CAL:   if (phase == COUNT && !done && cycles == CAL_LIMIT - 8'd1)
                        next_state = FAIL;
                    else if (phase == WAIT && norm_write_s)
-                       next_state = (norm_result < S_MIN || norm_result > S_MAX) ? FAIL : BAND;
+                       next_state = (ratio_bad || norm_result < S_MIN || norm_result > S_MAX) ? FAIL : BAND;
             BAND:  if (phase == READ && search_bit == 3'd0)
                        next_state = GAIN;
             GAIN:  if (phase == WAIT && norm_ready)
                        next_state = beyond_end ? RANGE : FINE;
             FINE:  if (loss)
                        next_state = BAND;
+                   else if (timed_out && !finished)
+                       next_state = FAIL;
                    else if (timed_out)
                        next_state = (railed && railed_timeouts == 2'(RANGE_TIMEOUTS - 3'd1)) ? RANGE : BAND;
                    else if (hold)
@@ -254,7 +279,7 @@ module ctrl_seq #(
         window_end = (state == CAL && done)
                   || (state == BAND && cycles == BAND_WINDOW - 8'd1)
                   || (state == GAIN && cycles == GAIN_WINDOW - 8'd1);
-        window_last = (state == CAL && trial == 2'd3 && conversions == 4'd15)
+        window_last = (state == CAL && trial == 2'd3 && conversions == S_CONVERSIONS - 5'd1)
                    || (state == GAIN && gain_step == 2'd3);
         next_phase = phase;
         if (begin_state)
@@ -309,19 +334,23 @@ module ctrl_seq #(
         end
     end
 
-    // normalisation: trim bisection over three codes of four conversions, then sixteen at the chosen code
+    // normalisation: trim bisection over three codes of two full and two first-catch conversions, then four
+    // first-catch and sixteen full conversions at the chosen code
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             trial       <= '0;
             conversions <= '0;
             trim_trial  <= 3'd4;
             laps_sum    <= '0;
+            first_sum   <= '0;
             cycles_sum  <= '0;
             windows_sum <= '0;
+            ratio_bad   <= 1'b0;
             request_s   <= 1'b0;
             write_trim  <= 1'b0;
             trim_value  <= '0;
             tdc_trim    <= '0;
+            tdc_first   <= 1'b0;
         end else begin
             request_s  <= 1'b0;
             write_trim <= 1'b0;
@@ -330,56 +359,75 @@ module ctrl_seq #(
                 conversions <= '0;
                 trim_trial  <= 3'd4;
                 laps_sum    <= '0;
+                first_sum   <= '0;
                 cycles_sum  <= '0;
                 windows_sum <= '0;
+                ratio_bad   <= 1'b0;
                 tdc_trim    <= 3'd4;
+                tdc_first   <= 1'b0;
             end else if (state == CAL && phase == READ) begin
+                logic        catch_first;
                 logic [10:0] laps_total;
+                logic [9:0]  first_total;
                 logic [13:0] cycles_total;
                 logic [7:0]  windows_total;
-                logic [8:0]  laps_net;
+                logic [11:0] difference;
                 logic        too_fine;
                 logic        raise;
-                laps_total    = laps_sum + 11'(laps);
-                cycles_total  = cycles_sum + 14'(count);
-                windows_total = windows_sum + cycles;
-                laps_net      = (laps_total > 11'd2) ? 9'(laps_total - 11'd2) : 9'd0;
-                conversions <= conversions + 4'd1;
+                catch_first   = tdc_first;
+                laps_total    = laps_sum + (catch_first ? 11'd0 : 11'(laps));
+                first_total   = first_sum + (catch_first ? 10'(laps) : 10'd0);
+                cycles_total  = cycles_sum + (catch_first ? 14'd0 : 14'(count));
+                windows_total = windows_sum + (catch_first ? 8'd0 : cycles);
+                conversions <= conversions + 5'd1;
                 laps_sum    <= laps_total;
+                first_sum   <= first_total;
                 cycles_sum  <= cycles_total;
                 windows_sum <= windows_total;
-                if (trial != 2'd3 && conversions == 4'd3) begin
-                    // the step is too fine when the laps of a dco period pass TRIM_LAPS or the laps of a
-                    // reference period, (L - 2) C / (4 W), pass TRIM_S. The first follows the dco's capacitor
-                    // spread and the second the rings' device speed, which move them opposite ways over the
-                    // corners. Nine bits of L - 2 hold four conversions.
-                    too_fine = laps_total > {2'd0, TRIM_LAPS, 2'd0}
-                         || 26'(laps_net) * 26'(cycles_total) > 26'(windows_total) * (26'(TRIM_S) << 2);
-                    raise = too_fine == TRIM_RAISES_STEP;
-                    conversions <= '0;
-                    laps_sum    <= '0;
-                    cycles_sum  <= '0;
-                    windows_sum <= '0;
-                    trial       <= trial + 2'd1;
-                    case (trial)
-                        2'd0: trim_trial <= {raise, 2'b10};
-                        2'd1: trim_trial <= {trim_trial[2], raise, 1'b1};
-                        default: begin
-                            trim_trial <= {trim_trial[2:1], raise};
-                            write_trim <= 1'b1;
-                            trim_value <= {trim_trial[2:1], raise};
-                        end
-                    endcase
-                    case (trial)
-                        2'd0: tdc_trim <= {raise, 2'b10};
-                        2'd1: tdc_trim <= {trim_trial[2], raise, 1'b1};
-                        default: tdc_trim <= {trim_trial[2:1], raise};
-                    endcase
-                end else if (trial == 2'd3 && conversions == 4'd15) begin
-                    request_s <= 1'b1;
+                if (trial != 2'd3) begin
+                    // the next conversion alternates full and first-catch, from a full one
+                    tdc_first <= !conversions[0];
+                    if (conversions == 5'd3) begin
+                        // a full conversion of one dco period less a first-catch one is T1/step when one slow
+                        // edge passes before the fast release, so two pairs give twice the ratio
+                        difference = {1'b0, laps_total} - {2'b0, first_total};
+                        too_fine = difference[11] ? 1'b0 : difference > 12'({TRIM_RATIO, 1'b0});
+                        raise = too_fine == TRIM_RAISES_STEP;
+                        conversions <= '0;
+                        laps_sum    <= '0;
+                        first_sum   <= '0;
+                        cycles_sum  <= '0;
+                        windows_sum <= '0;
+                        trial       <= trial + 2'd1;
+                        tdc_first   <= trial == 2'd2;
+                        case (trial)
+                            2'd0: trim_trial <= {raise, 2'b10};
+                            2'd1: trim_trial <= {trim_trial[2], raise, 1'b1};
+                            default: begin
+                                trim_trial <= {trim_trial[2:1], raise};
+                                write_trim <= 1'b1;
+                                trim_value <= {trim_trial[2:1], raise};
+                            end
+                        endcase
+                        case (trial)
+                            2'd0: tdc_trim <= {raise, 2'b10};
+                            2'd1: tdc_trim <= {trim_trial[2], raise, 1'b1};
+                            default: tdc_trim <= {trim_trial[2:1], raise};
+                        endcase
+                    end
+                end else begin
+                    tdc_first <= conversions < FIRST_CATCHES - 5'd1;
+                    if (conversions == S_CONVERSIONS - 5'd1) begin
+                        // sixteen full conversions less four times four first-catch ones are 16 T1/step
+                        difference = {1'b0, laps_total} - {first_total, 2'b00};
+                        ratio_bad  <= difference[11] || difference[10:0] < RATIO_MIN_16
+                                   || difference[10:0] > RATIO_MAX_16;
+                        request_s  <= 1'b1;
+                    end
                 end
             end else if (next_state != CAL) begin
-                tdc_trim <= trim;
+                tdc_trim  <= trim;
+                tdc_first <= 1'b0;
             end
         end
     end
@@ -528,11 +576,12 @@ module ctrl_seq #(
     // acquisition gear, lock, loss of lock and the fine-lock timeout. Four timeouts in a row, each with the
     // integrator in the last code of an end band since the last move, are taken to mean that N times the
     // reference lies beyond the dco. One is not enough, because the rail also slows the pull-in of a target
-    // just inside the end.
+    // just inside the end. A timeout with no finished conversion in its window is a dead tdc and fails.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             acq_count  <= '0;
             timeout    <= '0;
+            finished   <= 1'b0;
             lock_count <= '0;
             loss_count <= '0;
             lock       <= 1'b0;
@@ -544,9 +593,11 @@ module ctrl_seq #(
             else if (timed_out)
                 railed_timeouts <= railed_timeouts + 2'd1;
 
+            acq_count <= acq_next;
+
             if (next_state == FINE && begin_state) begin
-                acq_count  <= acq_length;
                 timeout    <= '0;
+                finished   <= 1'b0;
                 lock_count <= '0;
                 loss_count <= '0;
                 lock       <= 1'b0;
@@ -557,15 +608,10 @@ module ctrl_seq #(
                 else if (end_code)
                     railed <= 1'b1;
 
-                // moves of the pull-in leave the gear for the first move in lock, which carries the error of
-                // the counted R
-                if (moved && !moved_in_lock)
-                    acq_count <= acq_length;
-                else if (acq_count != 8'd0 && done)
-                    acq_count <= acq_count - 8'd1;
-
                 if (!lock)
                     timeout <= timeout + 9'd1;
+                if (done)
+                    finished <= 1'b1;
 
                 if (!near)
                     lock_count <= '0;
@@ -579,7 +625,6 @@ module ctrl_seq #(
                 else if (loss_count != LOSS_CYCLES - 3'd1)
                     loss_count <= loss_count + 3'd1;
             end else begin
-                acq_count  <= '0;
                 lock_count <= '0;
                 loss_count <= '0;
                 lock       <= 1'b0;

@@ -46,3 +46,14 @@ def test_deck_starts_supplies_loaded_and_stops_on_the_logic(dco):
     assert re.search(r"^save .*a_finished", text, re.M)
     assert re.search(r"^xretime ck div q1 q2 vdd 0 retime", text, re.M)
     assert "dco_en" not in re.search(r"^Bphase.*$|^xdco.*$", text, re.M).group(0)
+
+
+@pytest.mark.parametrize("dco", ["transistors", "behavioural"])
+def test_first_catch_pin_follows_the_logic(dco):
+    setup = Setup(n=24, coarse=90, fine=128, dco=dco, frequency="6", tracking_edge=5, rows=["v(ref)"])
+    text = deck(setup, ng.header(), ng.netlist(), 0.7, "logic.vvp")
+    assert re.search(r"^xtdc ref q1 q1 q2 cal first clr ", text, re.M)
+    assert re.findall(r"^R\w+ (\S+) first ", text, re.M) == ["a_first"]
+    outputs = re.search(r"^Actrl_out \[[^\]]*\] \[([^\]]*)\]", text, re.M).group(1).split()
+    # the control port is 31 bits, listed from its top bit, so tdc_first leads it
+    assert outputs[0] == "a_first" and outputs[30] == "a_dco_en" and outputs[31] == "a_e8"

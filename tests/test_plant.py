@@ -151,6 +151,14 @@ def test_stop_on_first_catch_reads_short():
     assert calibrate(flat(stop_on_first_catch=True))[:3] == (20, 1, 1)
 
 
+def test_first_catch_mode_reads_the_part_past_the_passed_edge():
+    # with tdc_first high the same period reads 20 laps, and 42 - 20 is T1/step rounded
+    plant = Plant(flat())
+    for cycle in range(12):
+        outputs = plant.step(running(cal=1, first=1, clr=int(cycle == 1)))
+    assert outputs[:3] == (20, 1, 1)
+
+
 def test_collapsed_step_overflows_in_calibration():
     # 166.7 ps at 1.1 ps a lap needs 152 laps, past the 7-bit counter
     outputs = calibrate(flat(step_s=1.1e-12, trim_step_s=0.1e-12), cycles=40)

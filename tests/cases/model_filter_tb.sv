@@ -16,7 +16,7 @@ module model_filter_tb;
     logic [6:0]  coarse;
     logic [7:0]  fine;
     logic [4:0]  n;
-    logic        tdc_cal, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
+    logic        tdc_cal, tdc_first, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
     logic [2:0]  tdc_trim;
     logic [15:0] random = 16'h1D2B;
 
@@ -24,7 +24,7 @@ module model_filter_tb;
            .INIT_COARSE(7'd64)) dut (
         .clk(clk), .rst_n(rst_n), .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(4'd0), .pwdata(16'd0),
         .prdata(prdata), .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(11'd0),
-        .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n), .tdc_cal(tdc_cal), .tdc_clr(tdc_clr),
+        .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n), .tdc_cal(tdc_cal), .tdc_first(tdc_first), .tdc_clr(tdc_clr),
         .tdc_trim(tdc_trim), .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr), .lock(lock), .cal_fail(cal_fail));
 
     always #2000 clk = ~clk;

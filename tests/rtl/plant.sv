@@ -18,6 +18,7 @@ module plant #(
     input  logic [7:0]  fine,
     input  logic [4:0]  n,
     input  logic        tdc_cal,
+    input  logic        tdc_first,
     input  logic        tdc_clr,
     input  logic [2:0]  tdc_trim,
     input  logic        fcnt_en,
@@ -34,6 +35,8 @@ module plant #(
     real count = 0.0;
     real frequency;
     real step_ps;
+    real slow_ps;
+    real span_ps;
     real error_ps;
     real period_ps;
     real done_ps;
@@ -65,7 +68,9 @@ module plant #(
 
     always @(posedge clk) begin
         frequency = dco_en ? hz(coarse, fine) : 0.0;
+        // a trim code loads the slow ring, so it adds the same time to T1 as to the step
         step_ps   = STEP_PS * (1.0 + TRIM * (tdc_trim - 4.0));
+        slow_ps   = T1_PS + STEP_PS * TRIM * (tdc_trim - 4.0);
         now_ps    = $realtime * 1000.0;
         period_ps = frequency > 0.0 ? 1.0e12 / frequency : 1.0e9;
 
@@ -76,13 +81,15 @@ module plant #(
             count = count + frequency * T_REF_PS * 1.0e-12;
         fcnt <= 11'(2048 - ($rtoi(count) % 2048));
 
-        // calibration: armed as clr falls, waits for the next divider edge, then converts one period
+        // calibration: armed as clr falls, waits for the next divider edge, then converts one period, in
+        // first-catch mode only its part past the slow edges that passed before the fast release
         if (tdc_cal && tdc_clr) begin
             armed    = 1'b1;
-            laps     = $rtoi(period_ps / step_ps) + 1;
+            span_ps  = tdc_first ? period_ps - $floor(period_ps / slow_ps) * slow_ps : period_ps;
+            laps     = $rtoi(span_ps / step_ps) + 1;
             overflow = laps > 127;
             edge_index = $rtoi(theta / n) + 1;
-            done_ps  = now_ps + (edge_index * n - theta) * period_ps + period_ps * T1_PS / step_ps + 200.0;
+            done_ps  = now_ps + (edge_index * n - theta) * period_ps + span_ps * slow_ps / step_ps + 200.0;
         end
 
         // normal mode: the divider edge nearest the reference edge
@@ -108,7 +115,7 @@ module plant #(
             laps = $rtoi((error_ps < 0.0 ? -error_ps : error_ps) / step_ps) + 1;
             tdc_sign <= error_ps > 0.0;
             if (frequency == 0.0 || laps > 127
-             || (error_ps < 0.0 ? -error_ps : error_ps) * T1_PS / step_ps + 200.0 > 1880.0) begin
+             || (error_ps < 0.0 ? -error_ps : error_ps) * slow_ps / step_ps + 200.0 > 1880.0) begin
                 tdc_done <= 1'b0;
                 tdc_laps <= 7'd127;
             end else begin

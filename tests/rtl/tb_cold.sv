@@ -47,7 +47,7 @@ module tb_cold;
         logic [7:0]  fine;
         logic [4:0]  n;
         logic [2:0]  tdc_trim;
-        logic        dco_en, tdc_cal, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
+        logic        dco_en, tdc_cal, tdc_first, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
         int          lock_cycle = -1;
 
         ctrl #(.INIT_PRESET(1'b0), .INIT_N(5'(divide_of(i)))) dut (
@@ -55,14 +55,14 @@ module tb_cold;
             .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(4'h7), .pwdata(16'd0), .prdata(prdata),
             .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(fcnt),
             .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
-            .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
+            .tdc_cal(tdc_cal), .tdc_first(tdc_first), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
             .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr), .lock(lock), .cal_fail(cal_fail)
         );
 
         plant #(.F_LOW_HZ(2.47e9 * SPEED), .STEP_PS(3.8 / RINGS), .T1_PS(90.0 / RINGS), .TRIM(trim_of(i)),
                 .THETA_START(0.37 * i)) dco (
             .clk(clk), .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
-            .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim), .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr),
+            .tdc_cal(tdc_cal), .tdc_first(tdc_first), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim), .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr),
             .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(fcnt)
         );
 

@@ -19,7 +19,7 @@ module tb_filter;
         .clk(clk), .rst_n(rst_n),
         .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(4'h5), .pwdata(16'd0), .prdata(status_up),
         .tdc_laps(7'd3), .tdc_sign(1'b1), .tdc_done(1'b1), .fcnt(11'd0),
-        .dco_en(), .coarse(), .fine(fine_up), .n(), .tdc_cal(), .tdc_clr(), .tdc_trim(),
+        .dco_en(), .coarse(), .fine(fine_up), .n(), .tdc_cal(), .tdc_first(), .tdc_clr(), .tdc_trim(),
         .fcnt_en(), .fcnt_clr(), .lock(), .cal_fail()
     );
 
@@ -27,7 +27,7 @@ module tb_filter;
         .clk(clk), .rst_n(rst_n),
         .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(4'h5), .pwdata(16'd0), .prdata(status_down),
         .tdc_laps(7'd3), .tdc_sign(1'b0), .tdc_done(1'b1), .fcnt(11'd0),
-        .dco_en(), .coarse(), .fine(fine_down), .n(), .tdc_cal(), .tdc_clr(), .tdc_trim(),
+        .dco_en(), .coarse(), .fine(fine_down), .n(), .tdc_cal(), .tdc_first(), .tdc_clr(), .tdc_trim(),
         .fcnt_en(), .fcnt_clr(), .lock(), .cal_fail()
     );
 

@@ -3,7 +3,7 @@
 module tb_loop_ctrl;
 
     logic [21:0] inputs = '0;
-    logic [38:0] outputs;
+    logic [39:0] outputs;
     int          failures = 0;
 
     loop_ctrl #(.INIT_FINE(8'd200), .INIT_COARSE(7'd9), .INIT_N(5'd27), .INIT_TRIM(3'd6)) dut (
@@ -29,11 +29,11 @@ module tb_loop_ctrl;
         check("fine_bits", outputs[15:8] == 8'd200, $sformatf("fine %0d", outputs[15:8]));
         check("n_bits", outputs[20:16] == 5'd27, $sformatf("n %0d", outputs[20:16]));
         check("trim_bits", outputs[25:23] == 3'd6, $sformatf("trim %0d", outputs[25:23]));
-        check("error_half", $signed(outputs[38:30]) == -9, $sformatf("error_half %0d", $signed(outputs[38:30])));
+        check("error_half", $signed(outputs[39:31]) == -9, $sformatf("error_half %0d", $signed(outputs[39:31])));
         inputs[10] = 1'b0;
         inputs[9] = 1'b1;
         clock();
-        check("error_half_saturated", $signed(outputs[38:30]) == 253, $sformatf("error_half %0d", $signed(outputs[38:30])));
+        check("error_half_saturated", $signed(outputs[39:31]) == 253, $sformatf("error_half %0d", $signed(outputs[39:31])));
 
         if (failures == 0)
             $display("PASS tb_loop_ctrl");

@@ -26,7 +26,7 @@ module tb_modes;
     logic [7:0]  fine;
     logic [4:0]  n;
     logic [2:0]  tdc_trim;
-    logic        dco_en, tdc_cal, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
+    logic        dco_en, tdc_cal, tdc_first, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
     logic [31:0] kp_before;
     int          failures = 0;
     int          cycles;
@@ -39,7 +39,7 @@ module tb_modes;
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
         .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(11'd0),
         .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
-        .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
+        .tdc_cal(tdc_cal), .tdc_first(tdc_first), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
         .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr), .lock(lock), .cal_fail(cal_fail)
     );
 
@@ -320,7 +320,7 @@ module tb_modes;
     end
 
     always @(negedge clk)
-        if (rst_n && ^{prdata, coarse, fine, n, tdc_trim, dco_en, tdc_cal, tdc_clr, fcnt_en, fcnt_clr, lock,
+        if (rst_n && ^{prdata, coarse, fine, n, tdc_trim, dco_en, tdc_cal, tdc_first, tdc_clr, fcnt_en, fcnt_clr, lock,
                        cal_fail} === 1'bx)
             unknown++;
 

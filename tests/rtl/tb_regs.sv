@@ -15,7 +15,7 @@ module tb_regs;
     logic [7:0]  fine;
     logic [4:0]  n;
     logic [2:0]  tdc_trim;
-    logic        dco_en, tdc_cal, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
+    logic        dco_en, tdc_cal, tdc_first, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
     int          failures = 0;
 
     ctrl #(.INIT_ENABLE(1'b0)) dut (
@@ -24,7 +24,7 @@ module tb_regs;
         .prdata(prdata),
         .tdc_laps(7'd1), .tdc_sign(1'b1), .tdc_done(1'b1), .fcnt(11'd0),
         .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
-        .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
+        .tdc_cal(tdc_cal), .tdc_first(tdc_first), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
         .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr), .lock(lock), .cal_fail(cal_fail)
     );
 

@@ -34,7 +34,7 @@ module tb_reset;
         logic [7:0]  fine;
         logic [4:0]  n;
         logic [2:0]  tdc_trim;
-        logic        dco_en, tdc_cal, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
+        logic        dco_en, tdc_cal, tdc_first, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
         bit          checking = 1'b0;
         bit          reached = POWER_UP;
         int          unknown = 0;
@@ -45,14 +45,16 @@ module tb_reset;
             .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
             .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(fcnt),
             .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
-            .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
+            .tdc_cal(tdc_cal), .tdc_first(tdc_first), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
             .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr), .lock(lock), .cal_fail(cal_fail)
         );
 
-        // the failed state needs a tdc that never finishes, and the range state a dco that stops short of 6 GHz
-        plant #(.DONE_LOW(TARGET == 7), .RANGE(TARGET == 8 ? 2.3 : 5.38)) dco (
+        // the failed state needs a tdc that never finishes, and the range state a dco that stops short of 6 GHz,
+        // with T1 raised so that one slow edge passes at its start code
+        plant #(.DONE_LOW(TARGET == 7), .RANGE(TARGET == 8 ? 2.3 : 5.38), .T1_PS(TARGET == 8 ? 130.0 : 90.0),
+                .STEP_PS(TARGET == 8 ? 5.4 : 3.8)) dco (
             .clk(clk), .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
-            .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim), .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr),
+            .tdc_cal(tdc_cal), .tdc_first(tdc_first), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim), .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr),
             .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(fcnt)
         );
 
@@ -75,7 +77,7 @@ module tb_reset;
         always @(clk) begin
             if (checking) begin
                 samples++;
-                if (^{prdata, dco_en, coarse, fine, n, tdc_cal, tdc_clr, tdc_trim, fcnt_en, fcnt_clr, lock,
+                if (^{prdata, dco_en, coarse, fine, n, tdc_cal, tdc_first, tdc_clr, tdc_trim, fcnt_en, fcnt_clr, lock,
                       cal_fail} === 1'bx) begin
                     if (unknown < 3)
                         $display("unknown output in case %0d at %0t: prdata %h dco_en %b coarse %b fine %b n %b",

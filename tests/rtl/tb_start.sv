@@ -16,7 +16,7 @@ module tb_start;
     logic [7:0]  fine;
     logic [4:0]  n;
     logic [2:0]  tdc_trim;
-    logic        dco_en, tdc_cal, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
+    logic        dco_en, tdc_cal, tdc_first, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
     int          failures = 0;
     int          cycle;
     int          dco_cycle;
@@ -30,7 +30,7 @@ module tb_start;
         .prdata(prdata),
         .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(11'd0),
         .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
-        .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
+        .tdc_cal(tdc_cal), .tdc_first(tdc_first), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
         .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr), .lock(lock), .cal_fail(cal_fail)
     );
 
@@ -40,7 +40,7 @@ module tb_start;
 
     // every output, every cycle after reset
     always @(negedge clk) begin
-        if (cycle > 0 && ^{prdata, coarse, fine, n, tdc_trim, dco_en, tdc_cal, tdc_clr,
+        if (cycle > 0 && ^{prdata, coarse, fine, n, tdc_trim, dco_en, tdc_cal, tdc_first, tdc_clr,
                            fcnt_en, fcnt_clr, lock, cal_fail} === 1'bx) begin
             if (unknown_cycles < 5)
                 $display("unknown output at cycle %0d: prdata %h coarse %b fine %b n %b trim %b dco_en %b lock %b",
