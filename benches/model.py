@@ -265,6 +265,14 @@ def main(argv=None):
         latency_cycles=nominal.latency_cycles, block_cpu_s=block_cpu, noise_cpu_s=noise_cpu,
     )
     ng.report(**figures)
+
+    # start errors within 60 ps and preset offsets within 2 MHz, at every N from its nominal band
+    sweep_began = cpu_seconds()
+    slowest = max((loop.lock_cycles_worst(nominal_parameters(blocks, n)) + (n,) for n in DIVIDES),
+                  key=lambda case: case[0])
+    ng.report(lock_cycles_worst=slowest[0], lock_cycles_worst_error_ps=slowest[1] * 1e12,
+              lock_cycles_worst_offset_mhz=slowest[2] / 1e6, lock_cycles_worst_n=slowest[3],
+              lock_sweep_cpu_s=cpu_seconds() - sweep_began)
     print(f"jitter_ps is an estimate from the DCO's simulated impulse sensitivity and device noise ({sources.origin['dco']}); "
           f"the reference path and the TDC's own noise are bounds of {REFERENCE_PATH_S * 1e12:.1f} ps each", file=sys.stderr)
     if args.plots:

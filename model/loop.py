@@ -273,3 +273,29 @@ def quarter_time(parameters, initial_error_s, frequency_error_hz=0.0, preset_fin
     conversion the filter uses. The loop bench compares it with its settling run at the same corner."""
     run = simulate(parameters, initial_error_s, cycles, frequency_error_hz, preset_fine, acquire)
     return crossing_time(run.error_s, 0.25)
+
+
+
+def lock_cycles(parameters, initial_error_s, frequency_error_hz=0.0, cycles=80, limit_laps=2, hold=16,
+                shortest=None, latest=40):
+    """Reference cycles to lock as the loop bench counts them, from the first conversion in tracking. The run is
+    judged up to the first `hold` cycles in a row within `limit_laps`, once at least `shortest` cycles (the
+    latency and 24) are in, or up to its first cycle out of lock from `latest` on, and lock is the first cycle
+    from which every judged cycle is within the limit, so a run not locked by `latest` gives more than `latest`.
+    A run too short to end its window gives cycles + 1."""
+    from measure.settling import lock_cycle, window_cycles
+    shortest = parameters.latency_cycles + 24 if shortest is None else shortest
+    run = simulate(parameters, initial_error_s, cycles, frequency_error_hz)
+    laps = (np.abs(run.half_laps) + 1) // 2
+    window = window_cycles(laps <= limit_laps, hold, shortest, latest)
+    if window is None:
+        return cycles + 1
+    return lock_cycle(laps[:window], np.full(window, parameters.n), parameters.n, limit=limit_laps)
+
+
+def lock_cycles_worst(parameters, errors_s=np.linspace(-60e-12, 60e-12, 25),
+                      offsets_hz=np.linspace(-2e6, 2e6, 5), cycles=80):
+    """The slowest lock over start errors and DCO offsets at the preset codes, as (cycles, error_s, offset_hz)."""
+    cases = ((lock_cycles(parameters, error, offset, cycles), error, offset)
+             for error in errors_s for offset in offsets_hz)
+    return max(cases, key=lambda case: case[0])

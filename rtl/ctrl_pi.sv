@@ -19,7 +19,7 @@ module ctrl_pi (
 
     localparam int WIDTH = 46;
     localparam int ACQ_P_SHIFT = 2;
-    localparam int ACQ_I_SHIFT = 3;
+    localparam int ACQ_I_SHIFT = 4;
     localparam logic signed [WIDTH-1:0] INTEGRAL_MAX = WIDTH'(255) <<< 24;
     localparam logic signed [WIDTH-1:0] VALUE_MAX    = (WIDTH'(256) <<< 24) - 1;
 

@@ -121,3 +121,21 @@ def test_parameters_outside_their_range_are_refused():
         parameters(step_s=0.0)
     with pytest.raises(ValueError):
         parameters(latency_cycles=0)
+
+
+def test_lock_cycles_counts_from_the_first_conversion():
+    settings = parameters()
+    assert loop.lock_cycles(settings, 1e-12) == 0
+    assert 0 < loop.lock_cycles(settings, 40e-12) <= 40
+
+
+def test_a_loop_without_gain_fails_at_the_latest_cycle():
+    settings = parameters(gain_p=0, gain_i=0)
+    assert loop.lock_cycles(settings, 0.0, frequency_error_hz=2e6, cycles=60) > 40
+    assert loop.lock_cycles(settings, 0.0, frequency_error_hz=2e6, cycles=30) == 31
+
+
+def test_lock_cycles_worst_names_its_case():
+    cycles, error, offset = loop.lock_cycles_worst(parameters(), errors_s=(-60e-12, 20e-12), offsets_hz=(0.0, 2e6))
+    assert cycles == max(loop.lock_cycles(parameters(), e, f) for e in (-60e-12, 20e-12) for f in (0.0, 2e6))
+    assert cycles == loop.lock_cycles(parameters(), error, offset)

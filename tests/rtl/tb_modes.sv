@@ -30,6 +30,7 @@ module tb_modes;
     logic [31:0] kp_before;
     int          failures = 0;
     int          cycles;
+    logic [6:0]  locked_band;
     int          unknown = 0;
     bit          alternate = 1'b1;
     logic [3:0]  state;
@@ -116,11 +117,11 @@ module tb_modes;
         rst_n = 1'b1;
         while (state != FINE) @(negedge clk);
 
-        // acquisition gear of four times the bandwidth, then the tracking gear
+        // acquisition gear of four times the proportional and sixteen times the integral gain, then the tracking gear
         steady_sign(1'b1);
         tdc_laps = 7'd3;
         repeat (2) @(negedge clk);
-        check_gear("acquisition_gear", 8, 4);
+        check_gear("acquisition_gear", 16, 4);
         repeat (70) @(negedge clk);
         check_gear("tracking_gear", 1, 1);
         tdc_sign = 1'b0;
@@ -136,7 +137,7 @@ module tb_modes;
         check_gear("unfinished_in_acquisition", 1, 1);
         tdc_done = 1'b1;
         repeat (2) @(negedge clk);
-        check_gear("finished_after_unfinished", 8, 4);
+        check_gear("finished_after_unfinished", 16, 4);
         repeat (70) @(negedge clk);
         check_gear("gear_counts_finished", 1, 1);
 
@@ -254,14 +255,17 @@ module tb_modes;
         end
         check("move_before_lock", coarse == 7'd9 && !lock, $sformatf("coarse %0d lock %b", coarse, lock));
         wait_lock("lock_after_pull_in_move");
+        // the gear's integrator can make a second move of the pull-in, so the band is taken at lock
+        locked_band = coarse;
         steady_sign(1'b0);
         cycles = 0;
-        while (coarse == 7'd9 && cycles < 300) begin
+        while (coarse == locked_band && cycles < 300) begin
             @(negedge clk);
             cycles++;
         end
-        check("gear_on_first_move_in_lock", coarse == 7'd8 && lock && dut.seq.acq_count == dut.acq_length,
-              $sformatf("coarse %0d lock %b gear count %0d", coarse, lock, dut.seq.acq_count));
+        check("gear_on_first_move_in_lock", coarse == locked_band - 7'd1 && lock
+              && dut.seq.acq_count == dut.acq_length,
+              $sformatf("coarse %0d from %0d lock %b gear count %0d", coarse, locked_band, lock, dut.seq.acq_count));
 
         // and at the bottom of band 0 it is loss of lock
         restart_preset(7'd0, 8'd30);
@@ -279,6 +283,16 @@ module tb_modes;
         write(ADDR_GAIN_I, 16'd50);
         restart_preset(7'd127, 8'd254);
         wait_lock("lock_dithered_top");
+        // the alternating error leaves the integrator wherever the gear left it, so it is raised into the range
+        // where the dither reaches 255
+        alternate = 1'b0;
+        tdc_sign = 1'b1;
+        cycles = 0;
+        while (dut.pi.integral[31:23] < 9'h1fd && cycles < 200) begin
+            @(negedge clk);
+            cycles++;
+        end
+        alternate = 1'b1;
         cycles = 0;
         repeat (600) begin
             @(negedge clk);
