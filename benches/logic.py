@@ -138,7 +138,7 @@ async def cold_start_case(loop, n):
     return f"lock {microseconds:.2f} us after reset in band {band}, settled error {worst * 1e12:.1f} ps"
 
 
-async def never_lock_case(loop, n, done_low=False):
+async def never_lock_case(loop, n, done_low=False, mode="cold"):
     if done_low:
         step = loop.plant.step
 
@@ -147,7 +147,8 @@ async def never_lock_case(loop, n, done_low=False):
         loop.plant.step = dead
     await loop.start()
     await loop.write(DIVN, n)
-    await loop.write(CTRL, ENABLE)
+    # a preset start runs from the power-on PRESET codes, S and K_f
+    await loop.write(CTRL, ctrl_bits(mode))
     locked = False
     failed_at = None
     for index in range(LOCK_LIMIT):
@@ -162,6 +163,19 @@ async def never_lock_case(loop, n, done_low=False):
     status = await loop.read(STATUS)
     check(status & 4, "STATUS does not show cal_fail")
     return f"cal_fail {failed_at / loop.parameters.reference_hz * 1e6:.2f} us after enable, no lock"
+
+
+async def s_end_case(loop, n, low, high):
+    """A cold start with a working TDC whose S lies near one end of what calibration allows."""
+    parameters = loop.parameters
+    microseconds = await loop.cold_start(n)
+    s_read = await loop.read(NORM_S)
+    trim = loop.controls.trim
+    ratio = parameters.slow_period_at(trim) / parameters.step_at(trim)
+    check(low <= s_read <= high, f"S = {s_read}, outside {low} to {high}")
+    worst = await watch(loop, 100, 50)
+    return (f"S = {s_read} at trim {trim} (T1/step {ratio:.1f}), lock {microseconds:.2f} us after reset, "
+            f"error {worst * 1e12:.1f} ps")
 
 
 async def divn_refused_case(loop, mode):
@@ -447,14 +461,29 @@ class Case:
 
 
 def cases(mode="cold"):
+    """Every case of one start mode. The cases that take no mode are listed with the cold starts only."""
+    if mode == "preset":
+        return [replace(case, name=f"{case.name}_preset", job=f"{case.job}_preset",
+                        arguments={**case.arguments, "mode": "preset"})
+                for case in cases("cold") if "mode" in case.arguments]
     listed = []
     for corner in CORNERS:
         for n in (20, 24, 30):
             listed.append(Case(f"cold_start_n{n}", corner, "cold_start_case", {"n": n}, job=f"start_{corner}"))
     listed += [
+        # T1/step of 30 and 18 at tt with a trim too weak to correct it
+        Case("t1_over_step_30", "tt", "never_lock_case", {"n": 24}, {"step_s": 3.51e-12, "trim_step_s": 0.02e-12}),
+        Case("t1_over_step_18", "tt", "never_lock_case", {"n": 24}, {"step_s": 5.85e-12, "trim_step_s": 0.02e-12}),
+        # working TDCs near either end of S, with T1 kept between a half and one period of the start code
+        Case("s_high_t1_53ps", "ff_cold", "s_end_case", {"n": 24, "low": 1650, "high": 2350},
+             {"step_s": 2.21e-12, "slow_period_s": 53e-12, "trim_step_s": 0.56e-12}, job="start_ff_cold"),
+        Case("s_low_t1_155ps", "ss_hot", "s_end_case", {"n": 24, "low": 470, "high": 700},
+             {"step_s": 6.45e-12, "slow_period_s": 155e-12, "trim_step_s": 1.33e-12}, job="start_ss_hot"),
+    ]
+    listed += [
         Case("collapsed_step_1p1ps", "tt", "never_lock_case", {"n": 24}, {"step_s": 1.1e-12, "trim_step_s": 0.1e-12}),
         Case("collapsed_step_0p3ps", "tt", "never_lock_case", {"n": 24}, {"step_s": 0.3e-12, "trim_step_s": 0.03e-12}),
-        Case("done_low_from_reset", "tt", "never_lock_case", {"n": 24, "done_low": True}),
+        Case("done_low_from_reset", "tt", "never_lock_case", {"n": 24, "done_low": True, "mode": mode}),
         Case("divn_refused", "tt", "divn_refused_case", {"mode": mode}),
         Case("n_30_to_20_locked", "tt", "n_change_case", {"first": 30, "second": 20, "mode": mode}),
         Case("relock", "tt", "relock_case", {"mode": mode}),
@@ -497,12 +526,12 @@ def cases(mode="cold"):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    mode, rtl = "cold", None
-    if argv and argv[0] == "--preset":
-        mode, argv = "preset", argv[1:]
+    modes, rtl = ("cold", "preset"), None
+    if argv and argv[0] in ("--cold", "--preset"):
+        modes, argv = (argv[0][2:],), argv[1:]
     if argv and argv[0] == "--rtl":
         rtl, argv = argv[1], argv[2:]
-    selected = cases(mode)
+    selected = [case for mode in modes for case in cases(mode)]
     if argv:
         selected = [case for case in selected if any(word in f"{case.corner}:{case.name}" for word in argv)]
     corners = {corner: plant_parameters(corner) for corner in CORNERS}

@@ -1,36 +1,36 @@
 # Plant figures for the logic bench at ff_cold. Each value names the run it came from in [source].
-# The DCO law is linear in period over the codes, so fmin, fmax and R fix it. It puts band 90 at
-# fine 128 within 3.5% of the dco bench's band map, and K_f at 6.0 GHz within 4.5% of the bench's.
+# The DCO law is linear in period over the codes, so fmin, fmax and R fix it. fmin and fmax are not
+# measured: they put the 6 GHz band at fine 128 exactly 6 GHz with the measured K_f there.
 
 [plant]
 corner = "ff_cold"
 temperature_c = -40.0
 reference_duty = 0.5
-fmin_hz = 4.656e9
-fmax_hz = 17.90e9
-coarse_step_lsb = 70.8
+fmin_hz = 4.471e9
+fmax_hz = 19.873e9
+coarse_step_lsb = 58.8
 coarse_codes = 128
-slope_per_kelvin = -2274e-6
+slope_per_kelvin = -1300e-6
 start_delay_s = 12e-12
 retime_delay_s = 8.8e-12
-step_s = 2.43e-12
-slow_period_s = 65.40e-12
-trim_step_s = 0.38e-12
+step_s = 3.69e-12
+slow_period_s = 74.7e-12
+trim_step_s = 0.93e-12
 conversion_overhead_s = 70e-12
 rearm_delay_s = 129e-12
 
 [source]
 temperature_c = "corner definition"
 reference_duty = "refbuf block bench at tt, first cut, schematic (50.0%)"
-fmin_hz = "dco bench at ff_cold, 7-bit DCO, schematic, stand-in 5 fF on ck, codes 0"
-fmax_hz = "dco bench at ff_cold, 7-bit DCO, schematic, stand-in 5 fF on ck, full-scale codes"
-coarse_step_lsb = "dco bench at ff_cold, 7-bit DCO, schematic, stand-in 5 fF on ck, R near 6.0 GHz"
+fmin_hz = "codes 0 of the linear period law through the dco bench's 6 GHz band 41 at fine 128, K_f 0.808 MHz and R 58.8 at ff_cold, sign-off run of commit 8a6ad33, schematic"
+fmax_hz = "full-scale codes of the linear period law through the dco bench's 6 GHz band 41 at fine 128, K_f 0.808 MHz and R 58.8 at ff_cold, sign-off run of commit 8a6ad33, schematic"
+coarse_step_lsb = "dco bench at ff_cold, R of the 6 GHz band, sign-off run of commit 8a6ad33, schematic"
 coarse_codes = "dco bench at ff_cold, 7-bit DCO, schematic, stand-in 5 fF on ck, 7-bit coarse bank"
-slope_per_kelvin = "dco bench at ff_cold, 7-bit DCO, schematic, stand-in 5 fF on ck, temperature slope at the code nearest 6 GHz"
+slope_per_kelvin = "model bench dco tuning fit at ff_cold, temperature slope, sign-off run of commit 8a6ad33, schematic"
 start_delay_s = "estimate, no run"
 retime_delay_s = "retime block bench at tt, first cut, scaled by the DCO's ff_cold to tt speed ratio of 1.74"
-step_s = "tdc bench step() at ff_cold, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (2.43 ps, 65.4 ps)"
-slow_period_s = "tdc bench step() at ff_cold, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (2.43 ps, 65.4 ps)"
-trim_step_s = "tdc bench step() at ff_cold at trims 4 and 5, 1 ps maximum step, third TDC, schematic, design runs of 445bb75 (2.44 and 2.82 ps)"
+step_s = "tdc bench at ff_cold, step at trim 4, sign-off run of commit 8a6ad33, schematic (3.69 ps)"
+slow_period_s = "tdc bench at ff_cold, T1 at trim 4, sign-off run of commit 8a6ad33, schematic (74.7 ps)"
+trim_step_s = "model bench at ff_cold, ring step at trims 4 and 5 (0.97 ps on 3.86 ps), scaled to the tdc bench's step, sign-off run of commit 8a6ad33, schematic"
 conversion_overhead_s = "estimate, no run"
 rearm_delay_s = "third-TDC netlist, design run at ff_cold, re-arm ends 129 ps after the capture edge"

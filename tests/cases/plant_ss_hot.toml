@@ -1,36 +1,36 @@
 # Plant figures for the logic bench at ss_hot. Each value names the run it came from in [source].
-# The DCO law is linear in period over the codes, so fmin, fmax and R fix it. It puts band 90 at
-# fine 128 within 3.5% of the dco bench's band map, and K_f at 6.0 GHz within 4.5% of the bench's.
+# The DCO law is linear in period over the codes, so fmin, fmax and R fix it. fmin and fmax are not
+# measured: they put the 6 GHz band at fine 128 exactly 6 GHz with the measured K_f there.
 
 [plant]
 corner = "ss_hot"
 temperature_c = 125.0
 reference_duty = 0.5
-fmin_hz = 1.360e9
-fmax_hz = 9.650e9
-coarse_step_lsb = 145.1
+fmin_hz = 1.621e9
+fmax_hz = 9.726e9
+coarse_step_lsb = 123.3
 coarse_codes = 128
-slope_per_kelvin = -565e-6
+slope_per_kelvin = -260e-6
 start_delay_s = 35e-12
 retime_delay_s = 26e-12
-step_s = 5.69e-12
-slow_period_s = 137.10e-12
-trim_step_s = 0.50e-12
+step_s = 6.12e-12
+slow_period_s = 152.9e-12
+trim_step_s = 1.26e-12
 conversion_overhead_s = 200e-12
 rearm_delay_s = 398e-12
 
 [source]
 temperature_c = "corner definition"
 reference_duty = "refbuf block bench at tt, first cut, schematic (50.0%)"
-fmin_hz = "dco bench at ss_hot, 7-bit DCO, schematic, stand-in 5 fF on ck, codes 0"
-fmax_hz = "dco bench at ss_hot, 7-bit DCO, schematic, stand-in 5 fF on ck, full-scale codes"
-coarse_step_lsb = "dco bench at ss_hot, 7-bit DCO, schematic, stand-in 5 fF on ck, R near 6.0 GHz"
+fmin_hz = "codes 0 of the linear period law through the dco bench's 6 GHz band 112 at fine 128, K_f 1.163 MHz and R 123.3 at ss_hot, sign-off run of commit 8a6ad33, schematic"
+fmax_hz = "full-scale codes of the linear period law through the dco bench's 6 GHz band 112 at fine 128, K_f 1.163 MHz and R 123.3 at ss_hot, sign-off run of commit 8a6ad33, schematic"
+coarse_step_lsb = "dco bench at ss_hot, R of the 6 GHz band, sign-off run of commit 8a6ad33, schematic"
 coarse_codes = "dco bench at ss_hot, 7-bit DCO, schematic, stand-in 5 fF on ck, 7-bit coarse bank"
-slope_per_kelvin = "dco bench at ss_hot, 7-bit DCO, schematic, stand-in 5 fF on ck, temperature slope at the code nearest 6 GHz"
+slope_per_kelvin = "model bench dco tuning fit at ss_hot, temperature slope, sign-off run of commit 8a6ad33, schematic"
 start_delay_s = "estimate, no run"
 retime_delay_s = "retime block bench at tt, first cut, scaled by the DCO's ss_hot to tt speed ratio of 0.59"
-step_s = "tdc bench step() at ss_hot, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (5.69 ps, 137.1 ps)"
-slow_period_s = "tdc bench step() at ss_hot, trim 4, 1 ps maximum step, third TDC, schematic, sign-off design run of 445bb75 (5.69 ps, 137.1 ps)"
-trim_step_s = "tdc bench step() at ss_hot at trims 4 and 5, 1 ps maximum step, third TDC, schematic, design runs of 445bb75 (5.69 and 6.19 ps)"
+step_s = "tdc bench at ss_hot, step at trim 4, sign-off run of commit 8a6ad33, schematic (6.12 ps)"
+slow_period_s = "tdc bench at ss_hot, T1 at trim 4, sign-off run of commit 8a6ad33, schematic (152.9 ps)"
+trim_step_s = "model bench at ss_hot, ring step at trims 4 and 5 (1.28 ps on 6.21 ps), scaled to the tdc bench's step, sign-off run of commit 8a6ad33, schematic"
 conversion_overhead_s = "estimate, no run"
 rearm_delay_s = "third-TDC netlist, design run at ss_hot, re-arm ends 398 ps after the capture edge"

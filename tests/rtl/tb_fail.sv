@@ -73,7 +73,7 @@ module tb_fail;
             slow = 90.0 + step_ps * 0.06 * (code - 4.0);
             full = $rtoi(period / step) + 1;
             first = $rtoi((period - $floor(period / slow) * slow) / step) + 1;
-            if (2 * (full - first) <= 48)
+            if (2 * (full - first) <= 42)
                 code = code & ~(1 << bit_index);
         end
         return code;
