@@ -9,9 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "tests" / "rtl" / "tb_reset.sv"
 PLANT = ROOT / "tests" / "rtl" / "plant.sv"
 
-CASE = re.compile(r"^case (\w+) unknown (\d+) samples (\d+) reached ([01])$")
-SUMMARY = re.compile(r"^cases (\d+) known_after_cycles (\d+)$")
-DETAIL = re.compile(r"^unknown output in case \d+ at ")
+CASE = re.compile(r"^case (\w+) unknown (\d+) wrong (\d+) samples (\d+) reached ([01])$")
+SUMMARY = re.compile(r"^cases (\d+) finished (\d+)$")
+DETAIL = re.compile(r"^(unknown output|reset value wrong) in case \d+ at ")
 FINISH = re.compile(r"^\S+: \$finish called at \d+")
 
 
@@ -37,8 +37,9 @@ def simulate(image, plusargs=()):
 
 
 def parse(text):
-    """Cases and unknown-output samples from the testbench's log. Every line must be one the testbench
-    writes, every case must have reached its state, and the count of cases must match the summary."""
+    """Cases, unknown-output samples and wrong reset values from the testbench's log. Every line must be one
+    the testbench writes, every case must have reached its state and finished, and the count of cases must match
+    the summary."""
     cases = {}
     summary = None
     for line in text.splitlines():
@@ -48,24 +49,25 @@ def parse(text):
         case = CASE.match(line)
         found = SUMMARY.match(line)
         if case:
-            name, unknown, samples, reached = case.groups()
+            name, unknown, wrong, samples, reached = case.groups()
             if name in cases:
                 raise ResetError(f"case {name} reported twice")
             if reached != "1":
                 raise ResetError(f"case {name} never reached its state")
             if int(samples) == 0:
                 raise ResetError(f"case {name} checked no sample")
-            cases[name] = int(unknown)
+            cases[name] = (int(unknown), int(wrong))
         elif found:
             summary = (int(found.group(1)), int(found.group(2)))
         else:
             raise ResetError(f"unexpected line: {line}")
     if summary is None:
         raise ResetError("no summary line, the testbench did not finish")
-    if summary[0] == 0 or summary[0] != len(cases):
-        raise ResetError(f"{len(cases)} cases reported against {summary[0]} in the summary")
-    figures = dict(unknown_outputs=sum(cases.values()), cases=len(cases), known_after_cycles=summary[1])
-    figures.update({f"unknown_{name}": value for name, value in sorted(cases.items())})
+    if summary[0] == 0 or summary[0] != len(cases) or summary[1] != summary[0]:
+        raise ResetError(f"{len(cases)} cases reported and {summary[1]} finished against {summary[0]} in the summary")
+    figures = dict(unknown_outputs=sum(unknown for unknown, _ in cases.values()),
+                   reset_value_errors=sum(wrong for _, wrong in cases.values()), cases=len(cases))
+    figures.update({f"unknown_{name}": value[0] for name, value in sorted(cases.items())})
     return figures
 
 
@@ -77,6 +79,11 @@ def main():
         print(f"reset: {error}", file=sys.stderr)
         return 1
     ng.report(**figures)
+    # no limit reads the reset values, so a wrong one fails the bench
+    if figures["reset_value_errors"]:
+        print(f"reset: {figures['reset_value_errors']} outputs or registers away from their reset values",
+              file=sys.stderr)
+        return 1
     return 0
 
 

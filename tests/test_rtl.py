@@ -71,7 +71,7 @@ def test_reset_bench_every_state(reset_image):
     figures = reset.parse(reset.simulate(reset_image))
     assert figures["cases"] == 19
     assert figures["unknown_outputs"] == 0
-    assert figures["known_after_cycles"] == 1
+    assert figures["reset_value_errors"] == 0
     assert {f"unknown_state{state}_skew{skew}" for state in range(9) for skew in range(2)} < set(figures)
 
 
@@ -81,9 +81,10 @@ def test_reset_bench_sees_an_unknown(reset_image):
     assert figures["unknown_state0_skew0"] == 2
 
 
-LOG = """case power_up unknown 0 samples 606 reached 1
-case state3_skew0 unknown 3 samples 606 reached 1
-cases 2 known_after_cycles 1
+LOG = """case power_up unknown 0 wrong 0 samples 606 reached 1
+reset value wrong in case 6 at 1382000: address 4 reads 0003
+case state3_skew0 unknown 3 wrong 1 samples 606 reached 1
+cases 2 finished 2
 tests/rtl/tb_reset.sv:139: $finish called at 5782000 (1ps)
 """
 
@@ -93,6 +94,7 @@ def test_reset_parse_known_answer():
     for text in (LOG, swapped):
         figures = reset.parse(text)
         assert figures["unknown_outputs"] == 3
+        assert figures["reset_value_errors"] == 1
         assert figures["cases"] == 2
         assert figures["unknown_state3_skew0"] == 3
 
@@ -100,10 +102,11 @@ def test_reset_parse_known_answer():
 @pytest.mark.parametrize("text", [
     "",
     LOG.replace("cases 2", "cases 3"),
-    LOG.replace("cases 2 known_after_cycles 1\n", ""),
+    LOG.replace("cases 2 finished 2\n", ""),
+    LOG.replace("finished 2", "finished 1"),
     LOG.replace("reached 1\ncases", "reached 0\ncases"),
     LOG.replace("samples 606 reached 1\ncases", "samples 0 reached 1\ncases"),
-    LOG + "case power_up unknown 0 samples 606 reached 1\n",
+    LOG + "case power_up unknown 0 wrong 0 samples 606 reached 1\n",
     LOG.replace("unknown 3", "unknown x"),
     LOG + "garbled\n",
 ])
@@ -118,3 +121,12 @@ def test_reset_compile_failure_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(reset, "TESTBENCH", broken)
     with pytest.raises(reset.ResetError):
         reset.compile_bench(tmp_path)
+
+
+def test_reset_main_fails_on_a_wrong_reset_value(monkeypatch, tmp_path):
+    monkeypatch.setattr(reset.ng, "workdir", lambda name: tmp_path)
+    monkeypatch.setattr(reset, "compile_bench", lambda folder: tmp_path / "tb_reset.vvp")
+    monkeypatch.setattr(reset, "simulate", lambda image: LOG)
+    assert reset.main() == 1
+    monkeypatch.setattr(reset, "simulate", lambda image: LOG.replace("wrong 1", "wrong 0"))
+    assert reset.main() == 0

@@ -66,17 +66,29 @@ module tb_cold;
             .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(fcnt)
         );
 
+        bit          entered = 1'b0;
+        bit          reloaded = 1'b0;
+
         always @(posedge clk) if (lock && lock_cycle < 0) lock_cycle = cycle;
+
+        // the integrator must start fine lock from the fine start code of the gain counts
+        always @(posedge clk) begin
+            if (dut.state == 4'd5 && !entered) begin
+                entered = 1'b1;
+                reloaded = dut.pi.integral == {dut.seq.fine_start, 24'd0};
+            end
+        end
 
         // the specification's 6 us is 1500 reference cycles
         task automatic report;
-            real step, s_true, kf_true, f_hz, reach_ps;
+            real step, s_true, kf_true, f_hz, reach_ps, ratio;
             int  divide;
             divide = divide_of(i);
             step = 3.8 / RINGS * (1.0 + trim_of(i) * (dut.trim - 4.0));
             s_true = 4000.0 / step;
             // the trim loads the slow ring, so T1 moves with the step, and 60 ps must convert before the capture
             reach_ps = 60.0 * (90.0 / RINGS + step - 3.8 / RINGS) / step + 200.0;
+            ratio = (90.0 / RINGS + step - 3.8 / RINGS) / step;
             // period-linear plant: df/dfine = f^2 times the period step of one fine LSB
             kf_true = (divide * 250.0e6) ** 2 * (1.0 - 1.0 / 5.38) / (2.47e9 * SPEED) / 127.0 / 160.0 / 1000.0;
             f_hz = dco.frequency;
@@ -84,6 +96,10 @@ module tb_cold;
                   $sformatf("lock at cycle %0d, state %0d, cal_fail %b", lock_cycle, dut.state, cal_fail));
             check($sformatf("cold_s_%0d", i), dut.norm_s > 0.97 * s_true && dut.norm_s < 1.03 * s_true,
                   $sformatf("S %0d, true %f at trim %0d", dut.norm_s, s_true, dut.trim));
+            check($sformatf("cold_ratio_%0d", i), ratio >= 20.0 && ratio <= 27.0,
+                  $sformatf("T1/step %0.1f at trim %0d", ratio, dut.trim));
+            check($sformatf("cold_integrator_loaded_%0d", i), entered && reloaded,
+                  $sformatf("fine lock entered %b with the integrator at the fine start code %b", entered, reloaded));
             check($sformatf("cold_reach_%0d", i), reach_ps <= 1880.0,
                   $sformatf("60 ps converts in %0.0f ps at trim %0d", reach_ps, dut.trim));
             check($sformatf("cold_kf_%0d", i), dut.norm_kf > 0.9 * kf_true && dut.norm_kf < 1.1 * kf_true,

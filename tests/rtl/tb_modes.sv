@@ -31,6 +31,7 @@ module tb_modes;
     int          failures = 0;
     int          cycles;
     logic [6:0]  locked_band;
+    logic [31:0] integral_before;
     int          unknown = 0;
     bit          alternate = 1'b1;
     logic [3:0]  state;
@@ -246,7 +247,10 @@ module tb_modes;
               $sformatf("coarse %0d state %0d STATUS %h", coarse, state, prdata));
 
         // a move during pull-in leaves the acquisition gear for the first move made in lock
+        integral_before = dut.pi.integral;
         restart_preset(7'd10, 8'd30);
+        check("start_reloads_integrator", dut.pi.integral == {8'd30, 24'd0} && integral_before != {8'd30, 24'd0},
+              $sformatf("integrator %h on entering fine lock, %h before the start", dut.pi.integral, integral_before));
         steady_sign(1'b0);
         cycles = 0;
         while (coarse == 7'd10 && cycles < 100) begin

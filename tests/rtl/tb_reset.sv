@@ -5,10 +5,28 @@ module tb_reset;
     // reset is asserted in each sequencer state (0 to 8) at two points of the clock cycle, and once at power-up
     localparam int STATES = 9;
     localparam int CASES = 2 * STATES + 1;
-    localparam int KNOWN_AFTER = 1;
     localparam int RESET_CYCLES = 3;
     localparam int RUN_AFTER = 300;
     localparam int REACH_LIMIT = 3000;
+    localparam realtime SETTLE = 0.05;
+
+    // power-on value of every register address, with INIT_PRESET 0 and the other parameters at their defaults
+    function automatic logic [15:0] register_at(input int address);
+        case (address)
+            0: return 16'h0001;
+            1: return 16'd24;
+            2: return 16'd141;
+            3: return 16'h4080;
+            4: return 16'd4;
+            6: return 16'h5a80;
+            7: return 16'd890;
+            8: return 16'd1500;
+            9: return 16'd160;
+            10: return 16'd47;
+            11: return 16'd64;
+            default: return 16'd0;
+        endcase
+    endfunction
 
     logic clk = 1'b0;
     int   finished = 0;
@@ -38,6 +56,7 @@ module tb_reset;
         bit          checking = 1'b0;
         bit          reached = POWER_UP;
         int          unknown = 0;
+        int          wrong = 0;
         int          samples = 0;
 
         ctrl #(.INIT_PRESET(1'b0)) dut (
@@ -73,6 +92,28 @@ module tb_reset;
             paddr = 4'h5;
         endtask
 
+        // every output at its reset value, and every register address read, while reset is held
+        task automatic reset_values;
+            logic [3:0] address;
+            if ({dco_en, coarse, fine, n, tdc_cal, tdc_first, tdc_clr, tdc_trim, fcnt_en, fcnt_clr, lock, cal_fail}
+                !== {1'b0, 7'd90, 8'd128, 5'd24, 1'b0, 1'b0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0, 1'b0}) begin
+                $display("reset value wrong in case %0d at %0t: dco_en %b coarse %b fine %b n %b cal %b first %b clr %b trim %b fcnt %b%b lock %b cal_fail %b",
+                         i, $time, dco_en, coarse, fine, n, tdc_cal, tdc_first, tdc_clr, tdc_trim, fcnt_en, fcnt_clr,
+                         lock, cal_fail);
+                wrong++;
+            end
+            address = paddr;
+            for (int k = 0; k < 16; k++) begin
+                paddr = 4'(k);
+                #1ps;
+                if (prdata !== register_at(k)) begin
+                    $display("reset value wrong in case %0d at %0t: address %0d reads %h", i, $time, k, prdata);
+                    wrong++;
+                end
+            end
+            paddr = address;
+        endtask
+
         // both clock edges, every output
         always @(clk) begin
             if (checking) begin
@@ -90,20 +131,16 @@ module tb_reset;
         initial begin
             if (POWER_UP) begin
                 #0.5 rst_n = 1'b0;
-                repeat (KNOWN_AFTER) @(posedge clk);
-                checking = 1'b1;
-                repeat (RESET_CYCLES) @(posedge clk);
             end else begin
                 repeat (2) @(negedge clk);
                 rst_n = 1'b1;
 
-                // reach the target state
-                if (TARGET == 6) begin
-                    wait (lock === 1'b1);
-                    write(4'h0, 16'b0011);
-                end else if (TARGET == 0) begin
-                    wait (dut.state === 4'd5);
-                    write(4'h0, 16'b0000);
+                // reach the target state, hold from lock and IDLE from fine lock
+                if (TARGET == 6 || TARGET == 0) begin
+                    for (int k = 0; k < REACH_LIMIT && dut.state !== 4'd5 || TARGET == 6 && k < REACH_LIMIT
+                         && lock !== 1'b1; k++)
+                        @(posedge clk);
+                    write(4'h0, TARGET == 6 ? 16'b0011 : 16'b0000);
                 end
                 for (int k = 0; k < REACH_LIMIT && dut.state !== 4'(TARGET); k++)
                     @(posedge clk);
@@ -112,10 +149,14 @@ module tb_reset;
                 // a few cycles into the state, then reset at the given point of the cycle
                 repeat (3) @(posedge clk);
                 #(SKEW) rst_n = 1'b0;
-                repeat (KNOWN_AFTER) @(posedge clk);
-                checking = 1'b1;
-                repeat (RESET_CYCLES) @(posedge clk);
             end
+
+            // the reset is asynchronous, so the outputs must be at their reset values at once
+            #(SETTLE);
+            checking = 1'b1;
+            reset_values();
+            repeat (RESET_CYCLES) @(posedge clk);
+            reset_values();
 
             #(SKEW) rst_n = 1'b1;
             // +inject forces one unknown code for a cycle, to show that the check sees it
@@ -128,17 +169,19 @@ module tb_reset;
             end
             checking = 1'b0;
             if (POWER_UP)
-                $display("case power_up unknown %0d samples %0d reached 1", unknown, samples);
+                $display("case power_up unknown %0d wrong %0d samples %0d reached 1", unknown, wrong, samples);
             else
-                $display("case state%0d_skew%0d unknown %0d samples %0d reached %0d", TARGET, i % 2, unknown,
-                         samples, reached);
+                $display("case state%0d_skew%0d unknown %0d wrong %0d samples %0d reached %0d", TARGET, i % 2,
+                         unknown, wrong, samples, reached);
             finished++;
         end
     end
 
+    // every case ends within its own bounded waits, so this limit is only a guard against a hang
     initial begin
-        wait (finished == CASES);
-        $display("cases %0d known_after_cycles %0d", CASES, KNOWN_AFTER);
+        for (int k = 0; k < 4 * (REACH_LIMIT + RUN_AFTER + 100) && finished != CASES; k++)
+            @(posedge clk);
+        $display("cases %0d finished %0d", CASES, finished);
         $finish;
     end
 

@@ -92,6 +92,27 @@ module tb_start;
         lock_cycle = cycle;
         check("lock_after_32", lock && lock_cycle - fine_cycle == 32,
               $sformatf("lock %b after %0d cycles of fine lock", lock, lock_cycle - fine_cycle));
+
+        // three laps never declare lock and two do, from a restart of fine lock through a release of hold
+        force dut.hold = 1'b1;
+        repeat (2) @(negedge clk);
+        release dut.hold;
+        tdc_laps = 7'd3;
+        repeat (200) begin
+            tdc_sign = ~tdc_sign;
+            @(negedge clk);
+            cycle++;
+            check("no_lock_at_3_laps", !lock, $sformatf("lock at cycle %0d with errors of 3 laps", cycle));
+        end
+        tdc_laps = 7'd2;
+        lock_cycle = cycle;
+        while (!lock && cycle < lock_cycle + 100) begin
+            tdc_sign = ~tdc_sign;
+            @(negedge clk);
+            cycle++;
+        end
+        check("lock_at_2_laps", lock && cycle - lock_cycle == 33,
+              $sformatf("lock %b after %0d cycles of 2 laps", lock, cycle - lock_cycle));
         check("status_lock", prdata[0] == 1'b1 && prdata[1] == 1'b0, $sformatf("STATUS %h", prdata));
 
         // three errors of 17 laps keep lock, the fourth loses it a cycle later because the inputs are registered
