@@ -22,11 +22,13 @@ clk, rst_n                                in    1        reference clock, asynch
 psel, penable, pwrite, paddr, pwdata      in    1,1,1,   register bus, written when ``psel``, ``penable``
                                                 4,16     and ``pwrite`` are high at a rising edge
 prdata                                    out   16       read data, combinational from ``paddr``
-tdc_laps, tdc_sign, tdc_done              in    7,1,1    TDC result, registered at the rising edge of ``clk``
+tdc_laps, tdc_sign, tdc_done              in    7,1,1    TDC result, launched on the falling edge of ``clk``
+                                                           and registered at the next rising edge
 fcnt                                      in    11       FCNT count, read one cycle after the window closes
 dco_en, coarse, fine                      out   1,7,8    DCO controls
 n                                         out   5        divide ratio, equal to DIVN
-tdc_cal, tdc_clr, tdc_trim                out   1,1,3    TDC calibration mode, re-arm and trim
+tdc_cal, tdc_first, tdc_clr, tdc_trim     out   1,1,1,3  TDC calibration mode, first-catch mode, re-arm and
+                                                           trim
 fcnt_en, fcnt_clr                         out   1,1      counter window and clear
 lock, cal_fail                            out   1,1      status
 ========================================= ===== ======== ====================================================
@@ -56,20 +58,12 @@ INIT_R        160     NORM_R in fine LSBs
 INIT_GAIN_I   47      GAIN_I
 INIT_ACQ      64      ACQ
 START_COARSE  90      coarse code of the DCO start, 6.11 GHz at tt with fine 128
-TRIM_LAPS     44      first target of the trim bisection, mean laps of one DCO period at the start code
-TRIM_S        1053    second target of the trim bisection, laps of one reference period (S)
+TRIM_RATIO    21      T1/Δ above which a trial of the trim bisection keeps its bit (raises the step)
 ============= ======= ==================================================================================
 
-CTRL cannot see T1/Δ, the laps between the two catches of a calibration conversion, so the trim is set from two
-figures that it can count. The laps of one DCO period at the start code are T1/Δ times T_dco/T1, and S is T1/Δ
-times T_ref/T1. Neither factor is constant over the corners. The DCO's switched capacitors carry the ±20%
-capacitor spread and the TDC's rings do not, so at ff_cold the start code runs 1.67 times as fast as at tt
-while the rings run about 1.3 times as fast. The laps of a DCO period therefore read T1/Δ low at fast corners
-and high at slow ones, and S reads it the other way. A trial raises the step when either figure is above its
-target, so the bisection settles on the larger of the steps T_dco/TRIM_LAPS and T_ref/TRIM_S, and T1/Δ stays
-at or below its design value of 24 at every corner. Both targets are the tt figures at that design value (T1 =
-91 ps and Δ = 3.8 ps, with the start code at 5.967 GHz), and must follow the DCO's start code and the TDC's
-measured T1.
+The start code must run the DCO between one and two slow-ring periods T1 at every corner, so that exactly one
+slow edge passes before the fast ring starts in calibration (see normalisation). With the sign-off run of
+8a6ad33 (schematic) T_dco/T1 at code 90 is about 1.6 at tt, 1.7 at ss_hot and 1.4 at ff_cold.
 
 Registers
 ---------
@@ -81,13 +75,13 @@ address name    bits       access meaning
 ======= ======= ========== ====== ==========================================================================
 0x0     CTRL    [0]        rw     enable
                 [1]        rw     hold
-                [2]        w      relock, cleared one cycle after the write
+                [2]        rw     relock, reads 1 for the cycle after the write and is then cleared
                 [3]        rw     preset, start in fine lock from the PRESET codes and the stored S and K_f
 0x1     DIVN    [4:0]      rw     N, 20 to 30. Another value is refused, N is kept and ERR set
 0x2     GAIN_P  [15:0]     rw     proportional gain G_P in units of 2^-12 (141 is 0.034)
 0x3     PRESET  [7:0]      rw     fine start code of a preset start
                 [14:8]     rw     coarse start code of a preset start
-0x4     TRIM    [2:0]      rw     TDC trim, written by calibration with the chosen code
+0x4     TRIM    [2:0]      rw     TDC trim, written by calibration with the chosen code (reset INIT_TRIM)
 0x5     STATUS  [0]        r      lock
                 [1]        r/w1c  loss of lock, sticky
                 [2]        r      cal_fail
@@ -100,11 +94,16 @@ address name    bits       access meaning
 0x8     NORM_KF [15:0]     rw     K_f in kHz per fine LSB, written by the gain counts
 0x9     NORM_R  [15:0]     rw     coarse step R in fine LSBs, written by the gain counts and drift tracking
 0xA     GAIN_I  [15:0]     rw     integral gain G_I in units of 2^-16 (47 is 0.00072)
-0xB     ACQ     [7:0]      rw     acquisition gear length in reference cycles
+0xB     ACQ     [7:0]      rw     acquisition gear length in finished conversions
 ======= ======= ========== ====== ==========================================================================
 
 A sticky flag is cleared by writing 1 to its bit, and a new event in the same cycle wins over the clear. A
 result of calibration wins over a bus write of the same register in the same cycle.
+
+The outputs have reset values of their own. ``coarse`` resets to START_COARSE and ``fine`` to 128, and both
+follow PRESET from the first cycle in IDLE. ``tdc_trim`` resets to 0 and follows TRIM from the cycle after
+reset is released, so it differs from the TRIM register for that cycle. ``fcnt_clr`` resets high and every
+other output low.
 
 Sequencer
 ---------
@@ -120,7 +119,8 @@ code  state   behaviour
 4     GAIN    counts for K_f and R of the chosen band
 5     FINE    PI filter, drift tracking and lock detectors, from fine lock through lock
 6     HOLD    both codes and the integrator frozen, detectors off
-7     FAIL    calibration failed, ``cal_fail`` high, DCO at the start code
+7     FAIL    calibration failed, or fine lock timed out with no finished conversion, ``cal_fail``
+              high, DCO at the start code
 8     RANGE   N times the reference lies beyond the DCO, STATUS range high, ``lock`` low, DCO parked at
               the end band and end fine code that it could not pass
 ===== ======= ==========================================================================================
@@ -140,12 +140,12 @@ phase               cycles                note
 =================== ===================== ===========================================================
 reset release       3                     synchroniser and IDLE
 START               8
-CAL                 172 to 222            28 windows of 3 to 6 cycles and the S job, longer when the
+CAL                 186 to 238            32 windows of 3 to 6 cycles and the S job, longer when the
                                           DCO is slow at the start code
 BAND                126                   7 windows of 18 cycles
 GAIN                550                   4 windows of 130 cycles and the R job
-FINE to lock        36 to 246             over N = 20 to 30, 9 divider phases and three plant speeds
-total               about 910 to 1120
+FINE to lock        about 70 to 210       over N = 20 to 30, 19 divider phases and four plant speeds
+total               947 to 1133
 =================== ===================== ===========================================================
 
 Counting windows
@@ -165,20 +165,29 @@ In CAL ``tdc_cal`` is high. Each window ends at the first cycle that sees ``tdc_
 cycles. A window that reaches 8 cycles without done, which includes an overflowed lap counter and a TDC that
 reports done = 0 from reset, ends calibration in FAIL.
 
-The trim is bisected over three codes with 4 conversions each, starting at code 4. A larger trim gives a larger
-step and fewer laps. Each trial keeps its bit set when the step reads too fine, which is when the laps L of its 4
-conversions sum to more than 4 TRIM_LAPS, or when its own S, (L - 2) C / (4 W) with its DCO cycles C and window
-lengths W, is above TRIM_S. The second test is one 9 by 14 bit product, taken in the read cycle of the fourth
-window. The chosen code is written to TRIM and 16 conversions follow at that code. Over these 16 windows the logic
-sums the laps L, the DCO cycles C counted by FCNT and the window lengths W in reference cycles. The mean of
-laps - 1/2 is T_dco/Δ and C/W is f_dco/f_ref, so
+T1/Δ is read through the TDC's first-catch mode. A conversion of one DCO period with ``tdc_first`` low stops
+on the second catch, after T_dco/Δ laps, and with ``tdc_first`` high it stops on the first catch, after
+(T_dco − T1)/Δ laps, so the difference is T1/Δ when one slow edge passes before the fast release. ``tdc_first``
+is set in the arm cycle with ``tdc_clr`` and held for the window. With two slow edges passed the difference
+is 2 T1/Δ, which fails the bounds below, so the start code must keep T_dco between T1 and 2 T1.
+
+The trim is bisected over three codes, starting at code 4. A larger trim gives a larger step and a smaller
+T1/Δ. Each trial makes two full and two first-catch conversions, in turn, and keeps its bit when the full laps
+less the first-catch laps exceed 2 TRIM_RATIO. The bisection therefore keeps the largest code whose T1/Δ is
+above TRIM_RATIO. A code of the drawn TDC moves T1/Δ by 20 to 30% (1.0 to 1.3 ps of step a code in the model
+bench runs of 8a6ad33), so the chosen T1/Δ lies between about 21 and 27. The chosen code is written to TRIM, and
+4 first-catch and then 16 full conversions follow at that code. Over the 16 full windows the logic sums the laps
+L, the DCO cycles C counted by FCNT and the window lengths W in reference cycles. The mean of laps − 1/2 is
+T_dco/Δ and C/W is f_dco/f_ref, so
 
 .. math::
 
    S = \left\lfloor \frac{(L - 8)\,C}{16\,W} \right\rfloor
 
-which is saturated at 4095. An S outside 571 to 2000 ends calibration in FAIL. Otherwise the sequencer goes to
-BAND.
+which is saturated at 4095. With F the sum of the 4 first-catch laps, L − 4F is 16 T1/Δ. Calibration ends in
+FAIL when L − 4F lies outside 320 to 432 (T1/Δ outside 20 to 27) or S outside 470 to 2350, and otherwise goes to
+BAND. The bounds on S are what T1/Δ of 20 to 27 allows with T1 of 46 to 170 ps, and they are met by every
+working TDC that passes the bound on T1/Δ at the start code.
 
 Band search and gain counts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -211,8 +220,11 @@ FINE starts in the acquisition gear, which lasts for ACQ finished conversions. A
 always filtered at the tracking gains and does not count down the gear, because the kick of a saturated error at
 the gear's gain crosses the whole ±70 ps conversion range within the two cycles of latency (see the loop filter).
 
-Lock is declared after 32 consecutive cycles with a finished conversion of 2 laps or less. Fine lock that has
-not declared lock within 512 cycles goes to BAND, or to RANGE as described below.
+Lock is declared after 32 consecutive cycles with a finished conversion of 2 laps or less, so the 32nd such
+conversion declares it 33 cycles after the TDC first reads it. Fine lock that has not declared lock within 512
+cycles goes to BAND, or to RANGE as described below. A timeout with no finished conversion in its 512 cycles
+goes to FAIL with ``cal_fail`` set, because a TDC that never reports done would otherwise send a preset start
+through band search and gain calibration for ever.
 
 Drift tracking is active from the start of FINE and looks at the integrator, never at the dithered code. When
 the integrator is below 24 and the coarse code above 0, the coarse code steps down and R is added to the
@@ -309,8 +321,13 @@ whole ±70 ps conversion range. In a plant scaled to that corner one cold start 
 Each update adds ki e to the integrator I, which saturates at 0 and 255. The fine value is I plus ki e plus
 kp e (kp e_kick for an unfinished conversion), saturated to 0 to 255 plus 63/64, which is the updated integrator
 plus the proportional term except while the integrator is clipped. In the acquisition gear a finished
-conversion takes 4 kp and 8 ki, which raises the crossover four times and the zero twice. With the default gains
-the gear gives the acquisition gains of G_P = 299 and G_I = 100 in a gear of 2 kp and 4 ki.
+conversion takes 4 kp and 16 ki, which raises the crossover four times and the zero four times. With the zero
+raised only twice (8 ki) the error fell at the integrator's rate once inside a few steps, and a start 60 ps off
+with 2 MHz of preset offset locked at cycle 40 at tt and 42 at ff_cold in the model. With 16 ki every start error
+within ±60 ps and every preset offset within ±2 MHz locks within 32 cycles at tt, ss_hot and ff_cold (model,
+``model.loop.lock_cycles_worst`` on the inputs of the sign-off run of 8a6ad33, schematic). The gear's phase
+margin at the locked TDC gain falls from 31 to 44° to 24 to 35° (model), which the gear's exit after ACQ
+conversions bounds. A gear of 8 kp leaves −20 to 11° there.
 
 The modulator adds the 6 fractional bits of the fine value and one dither bit from a 16-bit LFSR (x^16 + x^14 +
 x^13 + x^11 + 1, seed 0xACE1) one place below them to a 7-bit accumulator. The fine code is the integer part plus
@@ -330,13 +347,16 @@ fine value          14       unsigned, 6 fraction  0 to 255 + 63/64, input to th
 Timing
 ------
 
-The TDC holds its result from the falling edge of ``ref``. CTRL registers ``tdc_laps``, ``tdc_sign`` and
-``tdc_done`` at the next rising edge and computes the error, the filter and the modulator from the registered
-values in the following cycle, so a code update at rising edge k uses the edges measured at rising edge k - 2. The
-error's magnitude and sign are decoded ahead of the input flops. Every path, including the TDC inputs, has one full
-reference period. From the registered error to the code there are two products side by side (8 bits by 34 for kp
-and 8 bits by 35 for ki, both of the selected gear), one sum of four terms with the integrator and the move, the
-limit to 0 to 255 and the modulator. No divider or chained multiplier is in a single cycle.
+The TDC launches its result on the falling edge of ``ref`` and holds it to the next falling edge. CTRL registers
+``tdc_laps``, ``tdc_sign`` and ``tdc_done`` at the next rising edge and computes the error, the filter and the
+modulator from the registered values in the following cycle, so a code update at rising edge k uses the edges
+measured at rising edge k - 2. The paths from the TDC inputs have half a reference period and must be
+constrained as launched on the falling edge. The error's magnitude and sign and the gear select (from the next
+state, the next gear count and ``tdc_done``) are decoded ahead of the input flops, and the geared gains are
+registered with the error, so a new kp or ki reaches them one cycle after the job writes it. Every other path has
+one full reference period. From the registered error to the code there are two products side by side (8 bits by
+34 for kp and 8 bits by 36 for ki), one sum of four terms with the integrator and the move, the limit to 0 to 255
+and the modulator. No divider or chained multiplier is in a single cycle.
 
 Loop bench wrapper
 ------------------
@@ -352,35 +372,40 @@ Verification
 ``tests/test_rtl.py`` runs the Icarus testbenches in ``tests/rtl``, the reset test's own checks and a Yosys
 synthesis that must give no latch. The testbenches marked plant close the loop around ``tests/rtl/plant.sv``, a
 cycle-level DCO (2.47 GHz at code 0, 5.38:1 over 127 bands, R = 160, fine 128 at mid-band), divider, TDC (3.8 ps
-step, 6% of the step a trim code, T1 = 90 ps, capture limit 1.88 ns) and FCNT.
+step, 6% of the step a trim code added to the step and to T1 = 90 ps, first-catch mode, capture limit 1.88 ns)
+and FCNT.
 
 =================== ========================================================================================
 testbench           checks
 =================== ========================================================================================
 tb_regs             N of 31 and 19 refused with ERR set, ERR cleared by a write of 1, relock self-clears
 tb_start            preset codes and ``dco_en`` after reset, FINE 4 cycles after ``dco_en``, lock after
-                    32 cycles, loss of lock on the fourth error of 17 laps, no unknown output after reset
+                    32 cycles, no lock in 200 cycles of 3-lap errors and lock 33 cycles into 2-lap errors,
+                    loss of lock on the fourth error of 17 laps, no unknown output after reset
 tb_filter           a positive error raises the fine value and code, a negative one lowers them
 tb_sdm              mean code over 1024 cycles within 1/64 of the input, no wrap at code 255
 tb_norm             exact scale, kp, ki and e_kick for three sets of N, S and K_f, the job length, S, K_f and R from
                     known counts, saturation when K_f is 0, recomputation after a new N
 tb_hold             codes frozen and no loss of lock in HOLD, release to FINE, lock again
-tb_modes            exact gear values (8 ki and 4 kp, then ki and kp, and ki and kp for an unfinished conversion
+tb_modes            exact gear values (16 ki and 4 kp, then ki and kp, and ki and kp for an unfinished conversion
                     in the gear, which counts finished conversions only), done = 0 as 253 half-laps of either sign,
                     3 and 4 unfinished conversions, 16 laps kept in lock, a new N while locked, a refused N,
                     relock and enable from FINE, the 512-cycle timeout, the rail at both ends with no coarse code
                     left, a move instead of loss of lock with one left, dithered code 255 kept in lock, in the top
                     code an error of 5 laps pushing inwards kept in lock and one pushing outwards lost within 3
-                    cycles, the gear reloaded by the first move in lock after a move of the pull-in
+                    cycles, the gear reloaded by the first move in lock after a move of the pull-in, the
+                    integrator reloaded from PRESET by a preset start
 tb_cold (plant)     cold start to lock within 1500 cycles at N = 20 to 30 on the typical plant and at three N on
                     plants scaled to the slow and fast corners (0.58 and 1.75 of typical speed), with S, K_f, R
                     and the final frequency, and at N = 20 with the DCO 1.665 times as fast as typical over rings
-                    1.31 and 1.08 times as fast (trim step 10.8%), each with 60 ps converted before the capture
-                    edge at the chosen trim
-tb_fail (plant)     ``cal_fail`` for done = 0 from reset (within 30 cycles), steps of 1.1 and 0.3 ps, S above
-                    2000 and below 571, the trim bisection against the plant's own laps, RANGE parked at band
-                    127 and fine 255 for a DCO that stops at 5.7 GHz and at band 0 and fine 0 for one that
-                    starts at 6.3 GHz (N = 24)
+                    1.31 and 1.08 times as fast (trim step 10.8%), each with T1/Δ within 20 to 27 and 60 ps
+                    converted before the capture edge at the chosen trim, and the integrator at the fine start
+                    code on entering FINE
+tb_fail (plant)     ``cal_fail`` for done = 0 from reset (within 30 cycles) and for done = 0 from a preset start
+                    (at the fine-lock timeout), steps of 1.1 and 0.3 ps, S above 2350 and below 470 with T1/Δ
+                    near 24, T1/Δ of 30 and 18 with a trim too weak to correct it, the trim bisection against
+                    the plant's own full and first-catch laps, RANGE parked at band 127 and fine 255 for a DCO
+                    that stops at 5.7 GHz and at band 0 and fine 0 for one that starts at 6.3 GHz (N = 24)
 tb_track (plant)    two coarse moves down through a 144 MHz drift with R started 10 LSBs short, R corrected,
                     lock kept, peak phase error below 30 ps, 10 µs of hold and lock again after release
 tb_retune (plant)   N from 30 to 20 while locked: band search at once, S kept, lock again at 5 GHz, gains for
@@ -393,8 +418,10 @@ Reset test
 
 ``python3 -m benches.reset`` compiles ``tests/rtl/tb_reset.sv`` with the plant and runs it in Icarus. It
 asserts ``rst_n`` at power-up and in each of the 9 sequencer states, each at 0.1 ns and 2.7 ns after a rising
-edge, and checks every output on both clock edges from one rising edge after the assertion until 300 cycles
-after the release. An output is unknown when the reduction XOR of the outputs is x, because ``$isunknown`` on a
-concatenation is wrong in Icarus 13. It prints ``unknown_outputs``, ``cases`` (19), ``known_after_cycles`` (1)
-and the unknown samples of each case, and exits with 1 when it cannot compile, run or reach a state, or when
-its log has a line it does not know.
+edge. 50 ps after the assertion, and again three cycles later, it compares every output with its reset value
+and reads all 16 register addresses against their power-on values. It checks every output for unknown bits on
+both clock edges from the assertion until 300 cycles after the release. An output is unknown when the reduction
+XOR of the outputs is x, because ``$isunknown`` on a concatenation is wrong in Icarus 13. Every wait has a limit
+of 3000 cycles. It prints ``unknown_outputs``, ``reset_value_errors``, ``cases`` (19) and the unknown samples of
+each case, and exits with 1 when it cannot compile, run, reach a state or finish a case, when its log has a
+line it does not know, or when a reset value is wrong.

@@ -1113,3 +1113,37 @@ phase nearer its 30 ps. The power-on gains are now G_P = 141 and G_I = 47, with 
 bench then gave 3.91 to 5.58, 3.22 to 4.80 and 4.96 to 7.13 MHz at tt, ss_hot and ff_cold, at least 61.5
 degrees, and a ramp peak of 26.3 ps at ss_hot (design runs). A gain that holds over the whole noise range
 needs the subtractive dither or the calibration in lock, which is not built yet.
+
+Preset start with a TDC that never finishes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With done = 0 from reset and the power-on preset start, CTRL went from fine lock to band search at every
+512-cycle timeout and never set ``cal_fail``, because only calibration failed on an unfinished conversion and a
+preset start skips it. Fine lock now notes whether any conversion finished in its window, and a timeout with none
+goes to FAIL. The unit test ``tb_fail`` and the logic bench case ``done_low_from_reset_preset`` show it (logic
+bench design run, cal_fail 2.06 µs after enable).
+
+Trim bisection on proxies of an earlier TDC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bisection steered on the laps of a DCO period against 44 and on S against 1053, figures of an earlier TDC
+whose ratios to T1/Δ move over the corners. It now reads T1/Δ as a full conversion of one DCO period less a
+first-catch conversion (``tdc_first``). Aimed at T1/Δ = 24, the bisection keeps the largest code above the aim,
+and the drawn TDC's trim moves T1/Δ by 20 to 30% a code (1.0 to 1.3 ps of step a code, model bench runs of
+8a6ad33), so from the sign-off figures it would have chosen 30.0 at tt, outside the bound of 27. The aim is now
+21, which chooses 23.2 at tt, 25.0 at ss_hot and 26.7 at ff_cold from the tdc bench figures of that run. The
+margin to 27 at ff_cold is small, and a finer trim step is the remedy. The first-catch difference is T1/Δ only
+while one slow edge passes before the fast release, so the start code must run the DCO between T1 and 2 T1. A
+plant DCO that ran 243 ps at the start code against T1 = 90 ps gave twice T1/Δ and failed calibration in the
+unit tests, which now give that plant a T1 of 130 ps.
+
+Slow lock after the acquisition gear's overshoot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 4 kp and 8 ki in the acquisition gear the model locked a start of −60 ps with a −2 MHz preset offset at
+cycle 42 at ff_cold and a start of +60 ps with +2 MHz at cycle 40 at tt (lock as the loop bench counts it, model
+on the inputs of the sign-off run of 8a6ad33, N = 20, 24 and 30), because once the TDC read a few steps the error
+fell at the integrator's rate. Holding the gear until the error is inside ±2 steps changed nothing, because these
+starts lock inside the gear's 64 conversions. A gear of 8 kp locked within 27 cycles but leaves −20 to 11° of
+phase margin at the locked TDC gain. The gear now takes 16 ki, which raises its zero four times, and the worst
+start locks at cycle 32, 31 and 32 at tt, ss_hot and ff_cold over N = 20 to 30.
