@@ -321,13 +321,12 @@ whole ±70 ps conversion range. In a plant scaled to that corner one cold start 
 Each update adds ki e to the integrator I, which saturates at 0 and 255. The fine value is I plus ki e plus
 kp e (kp e_kick for an unfinished conversion), saturated to 0 to 255 plus 63/64, which is the updated integrator
 plus the proportional term except while the integrator is clipped. In the acquisition gear a finished
-conversion takes 4 kp and 16 ki, which raises the crossover four times and the zero four times. With the zero
-raised only twice (8 ki) the error fell at the integrator's rate once inside a few steps, and a start 60 ps off
-with 2 MHz of preset offset locked at cycle 40 at tt and 42 at ff_cold in the model. With 16 ki every start error
-within ±60 ps and every preset offset within ±2 MHz locks within 32 cycles at tt, ss_hot and ff_cold (model,
-``model.loop.lock_cycles_worst`` on the inputs of the sign-off run of 8a6ad33, schematic). The gear's phase
-margin at the locked TDC gain falls from 31 to 44° to 24 to 35° (model), which the gear's exit after ACQ
-conversions bounds. A gear of 8 kp leaves −20 to 11° there.
+conversion takes 5 kp and 12 ki, which raises the crossover five times and the zero 2.4 times. Every start
+error within ±60 ps with every preset offset within ±2 MHz then locks within 31, 29 and 36 cycles at tt,
+ss_hot and ff_cold over N = 20 to 30, and half of them within 7, 5 and 8 (model, ``model.loop.lock_cycles_worst``
+on the inputs of the sign-off run of 8a6ad33, schematic). At the TDC's gain for a few steps of error the gear
+has 50° of phase margin, and at its locked gain 17° at ff_cold to 35° at ss_hot (model, N = 24), which the
+gear's exit after ACQ finished conversions bounds. The failure notes give the gears that were compared.
 
 The modulator adds the 6 fractional bits of the fine value and one dither bit from a 16-bit LFSR (x^16 + x^14 +
 x^13 + x^11 + 1, seed 0xACE1) one place below them to a 7-bit accumulator. The fine code is the integer part plus
@@ -355,7 +354,7 @@ constrained as launched on the falling edge. The error's magnitude and sign and 
 state, the next gear count and ``tdc_done``) are decoded ahead of the input flops, and the geared gains are
 registered with the error, so a new kp or ki reaches them one cycle after the job writes it. Every other path has
 one full reference period. From the registered error to the code there are two products side by side (8 bits by
-34 for kp and 8 bits by 36 for ki), one sum of four terms with the integrator and the move, the limit to 0 to 255
+36 for kp and 8 bits by 36 for ki), one sum of four terms with the integrator and the move, the limit to 0 to 255
 and the modulator. No divider or chained multiplier is in a single cycle.
 
 Loop bench wrapper
@@ -387,7 +386,7 @@ tb_sdm              mean code over 1024 cycles within 1/64 of the input, no wrap
 tb_norm             exact scale, kp, ki and e_kick for three sets of N, S and K_f, the job length, S, K_f and R from
                     known counts, saturation when K_f is 0, recomputation after a new N
 tb_hold             codes frozen and no loss of lock in HOLD, release to FINE, lock again
-tb_modes            exact gear values (16 ki and 4 kp, then ki and kp, and ki and kp for an unfinished conversion
+tb_modes            exact gear values (12 ki and 5 kp, then ki and kp, and ki and kp for an unfinished conversion
                     in the gear, which counts finished conversions only), done = 0 as 253 half-laps of either sign,
                     3 and 4 unfinished conversions, 16 laps kept in lock, a new N while locked, a refused N,
                     relock and enable from FINE, the 512-cycle timeout, the rail at both ends with no coarse code

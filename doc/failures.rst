@@ -1141,9 +1141,24 @@ Slow lock after the acquisition gear's overshoot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With 4 kp and 8 ki in the acquisition gear the model locked a start of −60 ps with a −2 MHz preset offset at
-cycle 42 at ff_cold and a start of +60 ps with +2 MHz at cycle 40 at tt (lock as the loop bench counts it, model
-on the inputs of the sign-off run of 8a6ad33, N = 20, 24 and 30), because once the TDC read a few steps the error
+cycle 42 at ff_cold and one of +60 ps with +2 MHz at cycle 40 at tt (lock as the loop bench counts it, model on
+the inputs of the sign-off run of 8a6ad33, N = 20, 24 and 30), because once the TDC read a few steps the error
 fell at the integrator's rate. Holding the gear until the error is inside ±2 steps changed nothing, because these
-starts lock inside the gear's 64 conversions. A gear of 8 kp locked within 27 cycles but leaves −20 to 11° of
-phase margin at the locked TDC gain. The gear now takes 16 ki, which raises its zero four times, and the worst
-start locks at cycle 32, 31 and 32 at tt, ss_hot and ff_cold over N = 20 to 30.
+starts lock inside the gear's 64 conversions, and applying the gear only to errors beyond 2 laps left the
+integrator too slow near zero, so the worst starts had not locked by cycle 40. Over N = 20 to 30 the gears compared gave these
+worst and median lock cycles at tt, ss_hot and ff_cold, and this phase margin at the locked TDC gain at N = 24.
+
+========== ================ ================ ================
+gear       worst            median           margin
+========== ================ ================ ================
+4 kp 8 ki  40, 36, 42 (*)   9, 6, 10 (*)     39, 44, 31°
+4 kp 16 ki 32, 31, 32       26, 6, 26        31, 35, 24°
+5 kp 10 ki 33, 32, 39       7, 5, 8          30, 36, 19°
+5 kp 12 ki 31, 29, 36       7, 5, 8          28, 35, 17°
+6 kp 14 ki 31, 24, 32       6, 5, 6          19, 27, 5°
+========== ================ ================ ================
+
+(*) N = 20, 24 and 30 only. A zero raised four times (16 ki) met the worst case with the most margin, but took
+a start of 45.9 ps at tt from 7 to 29 cycles and failed the co-simulation unit test of a 20 ps step on the
+default plant (21 cycles against 12). The gear is now 5 kp and 12 ki, which keeps the typical starts fast and
+the worst within 36 cycles, at the cost of the margin at the locked gain at ff_cold.

@@ -43,11 +43,11 @@ def acquisition_gear(path=PI):
     """Factors on kp and ki in the acquisition gear."""
     text = Path(path).read_text()
     factors = []
-    for name in ("ACQ_P_SHIFT", "ACQ_I_SHIFT"):
+    for name in ("ACQ_P_FACTOR", "ACQ_I_FACTOR"):
         match = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
         if not match:
             raise ValueError(f"no {name} in {path}")
-        factors.append(1 << int(match.group(1)))
+        factors.append(int(match.group(1)))
     return tuple(factors)
 
 

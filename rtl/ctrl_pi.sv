@@ -18,15 +18,16 @@ module ctrl_pi (
 );
 
     localparam int WIDTH = 46;
-    localparam int ACQ_P_SHIFT = 2;
-    localparam int ACQ_I_SHIFT = 4;
+    localparam int ACQ_P_FACTOR = 5;
+    localparam int ACQ_I_FACTOR = 12;
+    localparam int GEAR_BITS = 4;
     localparam logic signed [WIDTH-1:0] INTEGRAL_MAX = WIDTH'(255) <<< 24;
     localparam logic signed [WIDTH-1:0] VALUE_MAX    = (WIDTH'(256) <<< 24) - 1;
 
-    logic [31+ACQ_P_SHIFT:0] kp_gear;
-    logic [31+ACQ_I_SHIFT:0] ki_gear;
-    logic [39+ACQ_P_SHIFT:0] kp_product;
-    logic [39+ACQ_I_SHIFT:0] ki_product;
+    logic [31+GEAR_BITS:0]   kp_gear;
+    logic [31+GEAR_BITS:0]   ki_gear;
+    logic [39+GEAR_BITS:0]   kp_product;
+    logic [39+GEAR_BITS:0]   ki_product;
     logic [WIDTH-1:0]        flip;
     logic signed [WIDTH-1:0] proportional;
     logic signed [WIDTH-1:0] increment;
@@ -44,8 +45,8 @@ module ctrl_pi (
             kp_gear <= '0;
             ki_gear <= '0;
         end else begin
-            kp_gear <= acquire_next ? {kp, {ACQ_P_SHIFT{1'b0}}} : {{ACQ_P_SHIFT{1'b0}}, kp};
-            ki_gear <= acquire_next ? {ki, {ACQ_I_SHIFT{1'b0}}} : {{ACQ_I_SHIFT{1'b0}}, ki};
+            kp_gear <= acquire_next ? (32 + GEAR_BITS)'(kp) * ACQ_P_FACTOR : (32 + GEAR_BITS)'(kp);
+            ki_gear <= acquire_next ? (32 + GEAR_BITS)'(ki) * ACQ_I_FACTOR : (32 + GEAR_BITS)'(ki);
         end
     end
     assign kp_product = kp_gear * magnitude_kick;

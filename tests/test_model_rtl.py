@@ -62,7 +62,7 @@ def test_a_wrong_gain_does_not_match(logged, monkeypatch):
 
 def test_reads_ctrl_parameters():
     assert rtl.gains() == (141, 47, 64)
-    assert rtl.acquisition_gear() == (4, 16)
+    assert rtl.acquisition_gear() == (5, 12)
     assert rtl.parameters()["INIT_COARSE"] == 64
 
 

@@ -118,11 +118,11 @@ module tb_modes;
         rst_n = 1'b1;
         while (state != FINE) @(negedge clk);
 
-        // acquisition gear of four times the proportional and sixteen times the integral gain, then the tracking gear
+        // acquisition gear of five times the proportional and twelve times the integral gain, then the tracking gear
         steady_sign(1'b1);
         tdc_laps = 7'd3;
         repeat (2) @(negedge clk);
-        check_gear("acquisition_gear", 16, 4);
+        check_gear("acquisition_gear", 12, 5);
         repeat (70) @(negedge clk);
         check_gear("tracking_gear", 1, 1);
         tdc_sign = 1'b0;
@@ -138,7 +138,7 @@ module tb_modes;
         check_gear("unfinished_in_acquisition", 1, 1);
         tdc_done = 1'b1;
         repeat (2) @(negedge clk);
-        check_gear("finished_after_unfinished", 16, 4);
+        check_gear("finished_after_unfinished", 12, 5);
         repeat (70) @(negedge clk);
         check_gear("gear_counts_finished", 1, 1);
 
