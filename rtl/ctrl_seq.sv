@@ -254,7 +254,7 @@ module ctrl_seq #(
                        next_state = beyond_end ? RANGE : FINE;
             FINE:  if (loss)
                        next_state = BAND;
-                   else if (timed_out && !finished)
+                   else if (timed_out && !finished && !done)
                        next_state = FAIL;
                    else if (timed_out)
                        next_state = (railed && railed_timeouts == 2'(RANGE_TIMEOUTS - 3'd1)) ? RANGE : BAND;
@@ -366,7 +366,6 @@ module ctrl_seq #(
                 tdc_trim    <= 3'd4;
                 tdc_first   <= 1'b0;
             end else if (state == CAL && phase == READ) begin
-                logic        catch_first;
                 logic [10:0] laps_total;
                 logic [9:0]  first_total;
                 logic [13:0] cycles_total;
@@ -374,11 +373,10 @@ module ctrl_seq #(
                 logic [11:0] difference;
                 logic        too_fine;
                 logic        raise;
-                catch_first   = tdc_first;
-                laps_total    = laps_sum + (catch_first ? 11'd0 : 11'(laps));
-                first_total   = first_sum + (catch_first ? 10'(laps) : 10'd0);
-                cycles_total  = cycles_sum + (catch_first ? 14'd0 : 14'(count));
-                windows_total = windows_sum + (catch_first ? 8'd0 : cycles);
+                laps_total    = laps_sum + (tdc_first ? 11'd0 : 11'(laps));
+                first_total   = first_sum + (tdc_first ? 10'(laps) : 10'd0);
+                cycles_total  = cycles_sum + (tdc_first ? 14'd0 : 14'(count));
+                windows_total = windows_sum + (tdc_first ? 8'd0 : cycles);
                 conversions <= conversions + 5'd1;
                 laps_sum    <= laps_total;
                 first_sum   <= first_total;
