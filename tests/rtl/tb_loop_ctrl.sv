@@ -34,6 +34,12 @@ module tb_loop_ctrl;
         inputs[9] = 1'b1;
         clock();
         check("error_half_saturated", $signed(outputs[39:31]) == 253, $sformatf("error_half %0d", $signed(outputs[39:31])));
+        check("first_bit_low", outputs[30] == 1'b0, $sformatf("outputs %b", outputs));
+        force dut.dut.tdc_first = 1'b1;
+        #1;
+        check("first_bit", outputs[30] == 1'b1 && $signed(outputs[39:31]) == 253,
+              $sformatf("outputs %b", outputs));
+        release dut.dut.tdc_first;
 
         if (failures == 0)
             $display("PASS tb_loop_ctrl");
