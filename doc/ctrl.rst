@@ -144,7 +144,7 @@ CAL                 186 to 238            32 windows of 3 to 6 cycles and the S 
                                           DCO is slow at the start code
 BAND                126                   7 windows of 18 cycles
 GAIN                550                   4 windows of 130 cycles and the R job
-FINE to lock        about 70 to 210       over N = 20 to 30, 19 divider phases and four plant speeds
+FINE to lock        52 to 204             over N = 20 to 30, 19 divider phases and four plant speeds
 total               947 to 1133
 =================== ===================== ===========================================================
 
@@ -174,7 +174,7 @@ is 2 T1/Δ, which fails the bounds below, so the start code must keep T_dco betw
 The trim is bisected over three codes, starting at code 4. A larger trim gives a larger step and a smaller
 T1/Δ. Each trial makes two full and two first-catch conversions, in turn, and keeps its bit when the full laps
 less the first-catch laps exceed 2 TRIM_RATIO. The bisection therefore keeps the largest code whose T1/Δ is
-above TRIM_RATIO. A code of the drawn TDC moves T1/Δ by 20 to 30% (1.0 to 1.3 ps of step a code in the model
+above TRIM_RATIO. A code of the drawable TDC moves T1/Δ by 20 to 30% (1.0 to 1.3 ps of step a code in the model
 bench runs of 8a6ad33), so the chosen T1/Δ lies between about 21 and 27. The chosen code is written to TRIM, and
 4 first-catch and then 16 full conversions follow at that code. Over the 16 full windows the logic sums the laps
 L, the DCO cycles C counted by FCNT and the window lengths W in reference cycles. The mean of laps − 1/2 is
@@ -186,8 +186,7 @@ T_dco/Δ and C/W is f_dco/f_ref, so
 
 which is saturated at 4095. With F the sum of the 4 first-catch laps, L − 4F is 16 T1/Δ. Calibration ends in
 FAIL when L − 4F lies outside 320 to 432 (T1/Δ outside 20 to 27) or S outside 470 to 2350, and otherwise goes to
-BAND. The bounds on S are what T1/Δ of 20 to 27 allows with T1 of 46 to 170 ps, and they are met by every
-working TDC that passes the bound on T1/Δ at the start code.
+BAND. The bounds on S are what T1/Δ of 20 to 27 allows with T1 of 46 to 170 ps.
 
 Band search and gain counts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -409,7 +408,7 @@ tb_track (plant)    two coarse moves down through a 144 MHz drift with R started
                     lock kept, peak phase error below 30 ps, 10 µs of hold and lock again after release
 tb_retune (plant)   N from 30 to 20 while locked: band search at once, S kept, lock again at 5 GHz, gains for
                     the new N and K_f
-tb_loop_ctrl        bit positions of the loop bench wrapper, including ``error_half``
+tb_loop_ctrl        bit positions of the loop bench wrapper, including ``tdc_first`` and ``error_half``
 =================== ========================================================================================
 
 Reset test

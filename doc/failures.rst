@@ -1129,7 +1129,7 @@ Trim bisection on proxies of an earlier TDC
 The bisection steered on the laps of a DCO period against 44 and on S against 1053, figures of an earlier TDC
 whose ratios to T1/Δ move over the corners. It now reads T1/Δ as a full conversion of one DCO period less a
 first-catch conversion (``tdc_first``). Aimed at T1/Δ = 24, the bisection keeps the largest code above the aim,
-and the drawn TDC's trim moves T1/Δ by 20 to 30% a code (1.0 to 1.3 ps of step a code, model bench runs of
+and the drawable TDC's trim moves T1/Δ by 20 to 30% a code (1.0 to 1.3 ps of step a code, model bench runs of
 8a6ad33), so from the sign-off figures it would have chosen 30.0 at tt, outside the bound of 27. The aim is now
 21, which chooses 23.2 at tt, 25.0 at ss_hot and 26.7 at ff_cold from the tdc bench figures of that run. The
 margin to 27 at ff_cold is small, and a finer trim step is the remedy. The first-catch difference is T1/Δ only
