@@ -137,8 +137,7 @@ module tb_reset;
 
                 // reach the target state, hold from lock and IDLE from fine lock
                 if (TARGET == 6 || TARGET == 0) begin
-                    for (int k = 0; k < REACH_LIMIT && dut.state !== 4'd5 || TARGET == 6 && k < REACH_LIMIT
-                         && lock !== 1'b1; k++)
+                    for (int k = 0; k < REACH_LIMIT && (TARGET == 6 ? lock !== 1'b1 : dut.state !== 4'd5); k++)
                         @(posedge clk);
                     write(4'h0, TARGET == 6 ? 16'b0011 : 16'b0000);
                 end
