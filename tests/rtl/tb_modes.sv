@@ -26,10 +26,12 @@ module tb_modes;
     logic [7:0]  fine;
     logic [4:0]  n;
     logic [2:0]  tdc_trim;
-    logic        dco_en, tdc_cal, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
+    logic        dco_en, tdc_cal, tdc_first, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
     logic [31:0] kp_before;
     int          failures = 0;
     int          cycles;
+    logic [6:0]  locked_band;
+    logic [31:0] integral_before;
     int          unknown = 0;
     bit          alternate = 1'b1;
     logic [3:0]  state;
@@ -39,7 +41,7 @@ module tb_modes;
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
         .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(11'd0),
         .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
-        .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
+        .tdc_cal(tdc_cal), .tdc_first(tdc_first), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
         .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr), .lock(lock), .cal_fail(cal_fail)
     );
 
@@ -116,11 +118,11 @@ module tb_modes;
         rst_n = 1'b1;
         while (state != FINE) @(negedge clk);
 
-        // acquisition gear of four times the bandwidth, then the tracking gear
+        // acquisition gear of five times the proportional and twelve times the integral gain, then the tracking gear
         steady_sign(1'b1);
         tdc_laps = 7'd3;
         repeat (2) @(negedge clk);
-        check_gear("acquisition_gear", 8, 4);
+        check_gear("acquisition_gear", 12, 5);
         repeat (70) @(negedge clk);
         check_gear("tracking_gear", 1, 1);
         tdc_sign = 1'b0;
@@ -136,7 +138,7 @@ module tb_modes;
         check_gear("unfinished_in_acquisition", 1, 1);
         tdc_done = 1'b1;
         repeat (2) @(negedge clk);
-        check_gear("finished_after_unfinished", 8, 4);
+        check_gear("finished_after_unfinished", 12, 5);
         repeat (70) @(negedge clk);
         check_gear("gear_counts_finished", 1, 1);
 
@@ -245,7 +247,10 @@ module tb_modes;
               $sformatf("coarse %0d state %0d STATUS %h", coarse, state, prdata));
 
         // a move during pull-in leaves the acquisition gear for the first move made in lock
+        integral_before = dut.pi.integral;
         restart_preset(7'd10, 8'd30);
+        check("start_reloads_integrator", dut.pi.integral == {8'd30, 24'd0} && integral_before != {8'd30, 24'd0},
+              $sformatf("integrator %h on entering fine lock, %h before the start", dut.pi.integral, integral_before));
         steady_sign(1'b0);
         cycles = 0;
         while (coarse == 7'd10 && cycles < 100) begin
@@ -254,14 +259,17 @@ module tb_modes;
         end
         check("move_before_lock", coarse == 7'd9 && !lock, $sformatf("coarse %0d lock %b", coarse, lock));
         wait_lock("lock_after_pull_in_move");
+        // the gear's integrator can make a second move of the pull-in, so the band is taken at lock
+        locked_band = coarse;
         steady_sign(1'b0);
         cycles = 0;
-        while (coarse == 7'd9 && cycles < 300) begin
+        while (coarse == locked_band && cycles < 300) begin
             @(negedge clk);
             cycles++;
         end
-        check("gear_on_first_move_in_lock", coarse == 7'd8 && lock && dut.seq.acq_count == dut.acq_length,
-              $sformatf("coarse %0d lock %b gear count %0d", coarse, lock, dut.seq.acq_count));
+        check("gear_on_first_move_in_lock", coarse == locked_band - 7'd1 && lock
+              && dut.seq.acq_count == dut.acq_length,
+              $sformatf("coarse %0d from %0d lock %b gear count %0d", coarse, locked_band, lock, dut.seq.acq_count));
 
         // and at the bottom of band 0 it is loss of lock
         restart_preset(7'd0, 8'd30);
@@ -279,6 +287,16 @@ module tb_modes;
         write(ADDR_GAIN_I, 16'd50);
         restart_preset(7'd127, 8'd254);
         wait_lock("lock_dithered_top");
+        // the alternating error leaves the integrator wherever the gear left it, so it is raised into the range
+        // where the dither reaches 255
+        alternate = 1'b0;
+        tdc_sign = 1'b1;
+        cycles = 0;
+        while (dut.pi.integral[31:23] < 9'h1fd && cycles < 200) begin
+            @(negedge clk);
+            cycles++;
+        end
+        alternate = 1'b1;
         cycles = 0;
         repeat (600) begin
             @(negedge clk);
@@ -320,7 +338,7 @@ module tb_modes;
     end
 
     always @(negedge clk)
-        if (rst_n && ^{prdata, coarse, fine, n, tdc_trim, dco_en, tdc_cal, tdc_clr, fcnt_en, fcnt_clr, lock,
+        if (rst_n && ^{prdata, coarse, fine, n, tdc_trim, dco_en, tdc_cal, tdc_first, tdc_clr, fcnt_en, fcnt_clr, lock,
                        cal_fail} === 1'bx)
             unknown++;
 

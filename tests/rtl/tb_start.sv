@@ -16,7 +16,7 @@ module tb_start;
     logic [7:0]  fine;
     logic [4:0]  n;
     logic [2:0]  tdc_trim;
-    logic        dco_en, tdc_cal, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
+    logic        dco_en, tdc_cal, tdc_first, tdc_clr, fcnt_en, fcnt_clr, lock, cal_fail;
     int          failures = 0;
     int          cycle;
     int          dco_cycle;
@@ -30,7 +30,7 @@ module tb_start;
         .prdata(prdata),
         .tdc_laps(tdc_laps), .tdc_sign(tdc_sign), .tdc_done(tdc_done), .fcnt(11'd0),
         .dco_en(dco_en), .coarse(coarse), .fine(fine), .n(n),
-        .tdc_cal(tdc_cal), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
+        .tdc_cal(tdc_cal), .tdc_first(tdc_first), .tdc_clr(tdc_clr), .tdc_trim(tdc_trim),
         .fcnt_en(fcnt_en), .fcnt_clr(fcnt_clr), .lock(lock), .cal_fail(cal_fail)
     );
 
@@ -40,7 +40,7 @@ module tb_start;
 
     // every output, every cycle after reset
     always @(negedge clk) begin
-        if (cycle > 0 && ^{prdata, coarse, fine, n, tdc_trim, dco_en, tdc_cal, tdc_clr,
+        if (cycle > 0 && ^{prdata, coarse, fine, n, tdc_trim, dco_en, tdc_cal, tdc_first, tdc_clr,
                            fcnt_en, fcnt_clr, lock, cal_fail} === 1'bx) begin
             if (unknown_cycles < 5)
                 $display("unknown output at cycle %0d: prdata %h coarse %b fine %b n %b trim %b dco_en %b lock %b",
@@ -92,6 +92,27 @@ module tb_start;
         lock_cycle = cycle;
         check("lock_after_32", lock && lock_cycle - fine_cycle == 32,
               $sformatf("lock %b after %0d cycles of fine lock", lock, lock_cycle - fine_cycle));
+
+        // three laps never declare lock and two do, from a restart of fine lock through a release of hold
+        force dut.hold = 1'b1;
+        repeat (2) @(negedge clk);
+        release dut.hold;
+        tdc_laps = 7'd3;
+        repeat (200) begin
+            tdc_sign = ~tdc_sign;
+            @(negedge clk);
+            cycle++;
+            check("no_lock_at_3_laps", !lock, $sformatf("lock at cycle %0d with errors of 3 laps", cycle));
+        end
+        tdc_laps = 7'd2;
+        lock_cycle = cycle;
+        while (!lock && cycle < lock_cycle + 100) begin
+            tdc_sign = ~tdc_sign;
+            @(negedge clk);
+            cycle++;
+        end
+        check("lock_at_2_laps", lock && cycle - lock_cycle == 33,
+              $sformatf("lock %b after %0d cycles of 2 laps", lock, cycle - lock_cycle));
         check("status_lock", prdata[0] == 1'b1 && prdata[1] == 1'b0, $sformatf("STATUS %h", prdata));
 
         // three errors of 17 laps keep lock, the fourth loses it a cycle later because the inputs are registered
