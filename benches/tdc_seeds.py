@@ -17,7 +17,8 @@ MAX_STEP = 2e-12
 WINDOW = 0.8e-9
 LAPS = 6
 SETTLE = 0.6e-9
-TRIM_TARGET = 24.0
+# the aim of CTRL's bisection (TRIM_RATIO)
+TRIM_TARGET = 21.0
 TRIM_BITS = 3
 
 
