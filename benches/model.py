@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import ngspice as ng
-from model import dco_noise, loop, noise
+from model import dco_noise, loop, noise, transfer
 
 DIVIDES = range(20, 31)
 JITTER_DIVIDE = 24
@@ -140,15 +140,56 @@ def loop_cases(blocks, reference_hz=loop.REFERENCE_HZ):
                         s_stored=s_value, transfer=(blocks.errors_s, blocks.codes))
 
 
-def loop_figures(blocks, sources, cycles=noise.LOCKED_CYCLES):
-    """Least and greatest bandwidth and least phase margin over every case, each with the TDC's average gain
-    at the spread of the error in front of it in that case's locked loop."""
-    bandwidths, margins = [], []
-    for label, parameters in loop_cases(blocks):
-        point = noise.tdc_operating_point(parameters, sources, cycles)
-        bandwidths.append((loop.bandwidth(parameters, point), label))
-        margins.append((loop.phase_margin(parameters, point), label))
-    return min(bandwidths), max(bandwidths), min(margins)
+@dataclass(frozen=True)
+class LoopRow:
+    value: float
+    case: tuple
+    noise_factor: float
+
+
+def loop_figures(blocks, sources, calibration=None, seed=1, cycles=None):
+    """Least and greatest bandwidth and least phase margin over every case, from each case's jitter transfer
+    measured on the cycle-level locked loop, at the DCO noise estimate and over the noise range (whose ends
+    suffice, because the bandwidth falls as the noise rises). Returns the rows by name, with the nominal loop
+    at 6 GHz at the estimate last."""
+    labelled = list(loop_cases(blocks))
+    factors = sorted({1.0, *noise.noise_range()})
+    nominal = nominal_parameters(blocks, JITTER_DIVIDE)
+    lanes = [(label, case, factor) for factor in factors for label, case in labelled] + [("6ghz", nominal, 1.0)]
+    walks = np.array([transfer.walk_rms(case, noise.scaled(sources, factor)) for _, case, factor in lanes])
+    bandwidths, margins, _, multipliers = transfer.loop_transfer_figures(
+        [case for _, case, _ in lanes], sources, walks, calibration, seed, cycles)
+
+    rows = lambda values, chosen: [LoopRow(float(values[index]), lanes[index][0], lanes[index][2]) for index in chosen]
+    estimate = [index for index, lane in enumerate(lanes[:-1]) if lane[2] == 1.0]
+    every = range(len(lanes) - 1)
+    figures = dict(
+        bw_min=min(rows(bandwidths, estimate), key=lambda row: row.value),
+        bw_max=max(rows(bandwidths, estimate), key=lambda row: row.value),
+        pm_min=min(rows(margins, estimate), key=lambda row: row.value),
+        bw_min_noise=min(rows(bandwidths, every), key=lambda row: row.value),
+        bw_max_noise=max(rows(bandwidths, every), key=lambda row: row.value),
+        pm_min_noise=min(rows(margins, every), key=lambda row: row.value),
+        bw_6ghz=rows(bandwidths, [len(lanes) - 1])[0],
+        pm_6ghz=rows(margins, [len(lanes) - 1])[0],
+    )
+    if multipliers is not None:
+        figures["multiplier_min"] = min(rows(multipliers, every), key=lambda row: row.value)
+        figures["multiplier_max"] = max(rows(multipliers, every), key=lambda row: row.value)
+    return figures
+
+
+def loop_report(figures):
+    """The figures as the bench prints them, with the N, band and noise factor of each extreme."""
+    report = {}
+    for name, row in figures.items():
+        scale, unit = (1e-6, "_mhz") if name.startswith("bw") else (1.0, "_deg" if name.startswith("pm") else "")
+        report[name + unit] = row.value * scale
+        if row.case != "6ghz":
+            report[name + "_n"], report[name + "_band"] = row.case
+        if "noise" in name or name.startswith("multiplier"):
+            report[name + "_factor"] = row.noise_factor
+    return report
 
 
 def nominal_parameters(blocks, n, reference_hz=loop.REFERENCE_HZ):
@@ -215,16 +256,34 @@ def draw(nominal, nominal_point, sources, folder):
     plots.jitter_transfer(nominal, nominal_point, folder / "jitter_transfer.png")
 
 
+def load_inputs(path):
+    """Blocks and sources as a run saved them. The bench runs as __main__, so its classes are looked up here."""
+    class Reader(pickle.Unpickler):
+        def find_class(self, module, name):
+            if module == "__main__" and name in globals():
+                return globals()[name]
+            return super().find_class(module, name)
+
+    with open(path, "rb") as record:
+        return Reader(record).load()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--plots", help="folder for the jitter-by-source and jitter-transfer plots")
     parser.add_argument("--replot", help="only draw --plots again from the inputs a run saved (inputs.pickle)")
+    parser.add_argument("--replay", help="only compute the bandwidth and phase margin rows again from the inputs "
+                                         "a run saved (inputs.pickle)")
     args = parser.parse_args(argv)
     if args.replot and not args.plots:
         parser.error("--replot needs --plots")
+    if args.replay:
+        blocks, sources = load_inputs(args.replay)
+        before = cpu_seconds()
+        ng.report(**loop_report(loop_figures(blocks, sources)), loop_cpu_s=cpu_seconds() - before)
+        return 0
     if args.replot:
-        with open(args.replot, "rb") as record:
-            blocks, sources = pickle.load(record)
+        blocks, sources = load_inputs(args.replot)
         nominal = nominal_parameters(blocks, JITTER_DIVIDE)
         draw(nominal, noise.tdc_operating_point(nominal, sources), sources, Path(args.plots))
         return 0
@@ -238,7 +297,9 @@ def main(argv=None):
     with open(folder / "inputs.pickle", "wb") as record:
         pickle.dump((blocks, sources), record)
 
-    (bw_min, low_case), (bw_max, high_case), (pm_min, margin_case) = loop_figures(blocks, sources)
+    before = cpu_seconds()
+    loop_rows = loop_report(loop_figures(blocks, sources))
+    loop_cpu = cpu_seconds() - before
     worst, jitters = jitter_figures(blocks, sources)
     nominal = nominal_parameters(blocks, JITTER_DIVIDE)
     deterministic_rms, tone_dbc, tone_hz = noise.deterministic(nominal)
@@ -247,11 +308,7 @@ def main(argv=None):
     pn = noise.phase_noise_dbc(sum(noise.dco_free(sources, np.array([1e6]))), nominal.frequency)[0]
 
     figures = dict(
-        bw_min_mhz=bw_min / 1e6, bw_min_n=low_case[0], bw_min_band=low_case[1],
-        bw_max_mhz=bw_max / 1e6, bw_max_n=high_case[0], bw_max_band=high_case[1],
-        pm_min_deg=pm_min, pm_min_n=margin_case[0], pm_min_band=margin_case[1],
-        bw_6ghz_mhz=loop.bandwidth(nominal, nominal_point) / 1e6,
-        pm_6ghz_deg=loop.phase_margin(nominal, nominal_point),
+        **loop_rows,
         jitter_ps=worst_parts["total"] * 1e12, jitter_worst_n=worst,
         jitter_6ghz_ps=jitters[JITTER_DIVIDE]["total"] * 1e12,
         jitter_tdc_ps=worst_parts["tdc_quantisation"] * 1e12,
@@ -262,9 +319,13 @@ def main(argv=None):
         tdc_input_jitter_ps=worst_parts["tdc_input"] * 1e12, tdc_average_gain=worst_parts["tdc_gain"],
         dco_pn_1mhz_dbc=pn, deterministic_jitter_ps=deterministic_rms * 1e12, tone_dbc=tone_dbc,
         tone_mhz=tone_hz / 1e6, step_ps=blocks.step_s * 1e12, t1_ps=blocks.slow_s * 1e12,
-        latency_cycles=nominal.latency_cycles, block_cpu_s=block_cpu, noise_cpu_s=noise_cpu,
+        latency_cycles=nominal.latency_cycles, block_cpu_s=block_cpu, noise_cpu_s=noise_cpu, loop_cpu_s=loop_cpu,
     )
     ng.report(**figures)
+    low, high = noise.noise_range()
+    print(f"bandwidth and phase margin rows are model figures from the -3 dB point of each case's jitter transfer "
+          f"on the cycle-level loop; the _noise rows cover DCO noise of {low:g} to {high:g} times the estimate",
+          file=sys.stderr)
     print(f"jitter_ps is an estimate from the DCO's simulated impulse sensitivity and device noise ({sources.origin['dco']}); "
           f"the reference path and the TDC's own noise are bounds of {REFERENCE_PATH_S * 1e12:.1f} ps each", file=sys.stderr)
     if args.plots:

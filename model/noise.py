@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.integrate import trapezoid
@@ -10,6 +10,9 @@ BAND = (10e3, 100e6)
 LOCKED_CYCLES = 65536
 SETTLE_CYCLES = 1024
 SOURCES = ("tdc_quantisation", "dco_thermal", "dco_flicker", "fine_quantisation", "reference_path")
+# the second DCO noise estimate (a transient with seeded sources) against A_th from the impulse sensitivity.
+# It stays 1.0 until that estimate is built, and is then replaced by its measured ratio.
+SECOND_ESTIMATE_RATIO = 1.0
 
 
 @dataclass
@@ -29,6 +32,20 @@ class Sources:
     reference_s: float
     tdc_s: float
     origin: dict = field(default_factory=dict)
+
+
+def noise_range(ratio=SECOND_ESTIMATE_RATIO):
+    """Factors on the DCO's noise from the lower of the two estimates to 10 dB above the higher."""
+    if not ratio > 0:
+        raise ValueError("the ratio of the two noise estimates must be positive")
+    return min(1.0, ratio), 10.0 * max(1.0, ratio)
+
+
+def scaled(sources, factor):
+    """The corner's sources with the DCO's thermal and flicker noise both multiplied by factor."""
+    origin = dict(sources.origin, dco_scale=f"{factor:g} times the estimate")
+    return replace(sources, dco_thermal_s=factor * sources.dco_thermal_s,
+                   dco_flicker_hz_s=factor * sources.dco_flicker_hz_s, origin=origin)
 
 
 def _sinc(frequencies, period):

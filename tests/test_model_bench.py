@@ -82,16 +82,20 @@ def test_stored_s_brackets_the_exact_value():
 def test_loop_figures_pick_the_worst_case_in_either_order(monkeypatch):
     cases = list(bench.loop_cases(blocks()))
     assert {label[0] for label, _ in cases} == set(range(20, 31))
-    forward = bench.loop_figures(blocks(), sources(), cycles=2048)
+    forward = bench.loop_figures(blocks(), sources(), cycles=4096)
     monkeypatch.setattr(bench, "loop_cases", lambda chosen: iter(cases[::-1]))
-    backward = bench.loop_figures(blocks(), sources(), cycles=2048)
+    backward = bench.loop_figures(blocks(), sources(), cycles=4096)
     assert forward == backward
-    (low, _), (high, _), (margin, _) = forward
-    assert low < high
-    widest = max(cases, key=lambda case: case[1].kf_hz / case[1].stored_kf / case[1].stored_s)
-    point = noise.tdc_operating_point(widest[1], sources(), cycles=2048)
-    assert high == pytest.approx(loop.bandwidth(widest[1], point), rel=0.05)
-    assert 20 < margin < 90
+    assert forward["bw_min"].value < forward["bw_max"].value
+    assert forward["bw_min_noise"].value < forward["bw_min"].value
+    assert forward["bw_min_noise"].noise_factor == noise.noise_range()[1]
+    assert forward["bw_max_noise"].value >= forward["bw_max"].value
+    assert forward["bw_min"].noise_factor == 1.0
+    assert 20 < forward["pm_min"].value < 90
+    report = bench.loop_report(forward)
+    assert report["bw_min_mhz"] == pytest.approx(forward["bw_min"].value / 1e6)
+    assert (report["bw_min_noise_n"], report["bw_min_noise_band"]) == forward["bw_min_noise"].case
+    assert "bw_6ghz_n" not in report and "pm_6ghz_deg" in report
 
 
 def test_a_target_no_band_reaches_is_refused():
