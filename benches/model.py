@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import ngspice as ng
-from model import dco_noise, loop, noise, transfer
+from model import dco_noise, gaincal, loop, noise, transfer
 
 DIVIDES = range(20, 31)
 JITTER_DIVIDE = 24
@@ -23,6 +23,9 @@ CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 CASE_FIGURES = ("reference_duty", "start_delay_s", "retime_delay_s", "conversion_overhead_s", "rearm_delay_s")
 CAL_CONVERSIONS = 16
 FINE_CODES = 256
+# tracking cycles before the loop's jitter transfer is measured with the gain calibration running: its fast
+# gear ends after 4096 and the slow one has settled within 5% by about 4000 in design runs
+CALIBRATION_SETTLE = 16384
 
 # Bounds, not simulated: the reference buffer, divider and retiming edges (about 15 ps into about 1 fF,
 # kT/C over the slew, four stages) and the TDC's own rings over the one or two laps of a conversion near
@@ -147,35 +150,37 @@ class LoopRow:
     noise_factor: float
 
 
-def loop_figures(blocks, sources, calibration=None, seed=1, cycles=None):
+def loop_figures(blocks, sources, calibration=gaincal.GainCalibration(), seed=1, cycles=None):
     """Least and greatest bandwidth and least phase margin over every case, from each case's jitter transfer
     measured on the cycle-level locked loop, at the DCO noise estimate and over the noise range (whose ends
-    suffice, because the bandwidth falls as the noise rises). Returns the rows by name, with the nominal loop
-    at 6 GHz at the estimate last."""
+    suffice, because the bandwidth falls as the noise rises), with the gain calibration running from its reset
+    value unless calibration is None. Returns the rows by name, among them the nominal loop at 6 GHz at the
+    estimate and the range of the calibration's multiplier."""
     labelled = list(loop_cases(blocks))
     factors = sorted({1.0, *noise.noise_range()})
     nominal = nominal_parameters(blocks, JITTER_DIVIDE)
     lanes = [(label, case, factor) for factor in factors for label, case in labelled] + [("6ghz", nominal, 1.0)]
     walks = np.array([transfer.walk_rms(case, noise.scaled(sources, factor)) for _, case, factor in lanes])
     bandwidths, margins, _, multipliers = transfer.loop_transfer_figures(
-        [case for _, case, _ in lanes], sources, walks, calibration, seed, cycles)
+        [case for _, case, _ in lanes], sources, walks, calibration, seed, cycles,
+        None if calibration is None else CALIBRATION_SETTLE)
 
     rows = lambda values, chosen: [LoopRow(float(values[index]), lanes[index][0], lanes[index][2]) for index in chosen]
     estimate = [index for index, lane in enumerate(lanes[:-1]) if lane[2] == 1.0]
     every = range(len(lanes) - 1)
     figures = dict(
-        bw_min=min(rows(bandwidths, estimate), key=lambda row: row.value),
-        bw_max=max(rows(bandwidths, estimate), key=lambda row: row.value),
-        pm_min=min(rows(margins, estimate), key=lambda row: row.value),
-        bw_min_noise=min(rows(bandwidths, every), key=lambda row: row.value),
-        bw_max_noise=max(rows(bandwidths, every), key=lambda row: row.value),
-        pm_min_noise=min(rows(margins, every), key=lambda row: row.value),
+        bw_min=min(rows(bandwidths, estimate), key=lambda row: (row.value, str(row.case))),
+        bw_max=max(rows(bandwidths, estimate), key=lambda row: (row.value, str(row.case))),
+        pm_min=min(rows(margins, estimate), key=lambda row: (row.value, str(row.case))),
+        bw_min_noise=min(rows(bandwidths, every), key=lambda row: (row.value, str(row.case))),
+        bw_max_noise=max(rows(bandwidths, every), key=lambda row: (row.value, str(row.case))),
+        pm_min_noise=min(rows(margins, every), key=lambda row: (row.value, str(row.case))),
         bw_6ghz=rows(bandwidths, [len(lanes) - 1])[0],
         pm_6ghz=rows(margins, [len(lanes) - 1])[0],
     )
     if multipliers is not None:
-        figures["multiplier_min"] = min(rows(multipliers, every), key=lambda row: row.value)
-        figures["multiplier_max"] = max(rows(multipliers, every), key=lambda row: row.value)
+        figures["multiplier_min"] = min(rows(multipliers, every), key=lambda row: (row.value, str(row.case)))
+        figures["multiplier_max"] = max(rows(multipliers, every), key=lambda row: (row.value, str(row.case)))
     return figures
 
 
@@ -274,13 +279,15 @@ def main(argv=None):
     parser.add_argument("--replot", help="only draw --plots again from the inputs a run saved (inputs.pickle)")
     parser.add_argument("--replay", help="only compute the bandwidth and phase margin rows again from the inputs "
                                          "a run saved (inputs.pickle)")
+    parser.add_argument("--fixed-gains", action="store_true", help="with --replay, leave the gain calibration off")
     args = parser.parse_args(argv)
     if args.replot and not args.plots:
         parser.error("--replot needs --plots")
     if args.replay:
         blocks, sources = load_inputs(args.replay)
         before = cpu_seconds()
-        ng.report(**loop_report(loop_figures(blocks, sources)), loop_cpu_s=cpu_seconds() - before)
+        calibration = None if args.fixed_gains else gaincal.GainCalibration()
+        ng.report(**loop_report(loop_figures(blocks, sources, calibration)), loop_cpu_s=cpu_seconds() - before)
         return 0
     if args.replot:
         blocks, sources = load_inputs(args.replot)

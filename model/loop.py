@@ -39,6 +39,7 @@ class LoopParameters:
     acquisition_cycles   length of the acquisition gear, whose factors on kp and ki are CTRL's
     latency_cycles reference cycles from the edges measured to the fine code acting on them
     transfer       measured TDC transfer curve (errors_s, signed_codes), or None for an ideal Vernier
+    calibration    gain calibration in lock (model.gaincal.GainCalibration) that scales kp and ki, or None
     """
     n: int
     kf_hz: float
@@ -52,6 +53,7 @@ class LoopParameters:
     latency_cycles: int = field(default_factory=rtl.latency)
     transfer: tuple | None = None
     reference_hz: float = REFERENCE_HZ
+    calibration: object | None = None
 
     def __post_init__(self):
         if not 20 <= self.n <= 30:
@@ -192,12 +194,16 @@ class Filter:
         self.lfsr = 0xACE1
         self.acquisition = parameters.acquisition_cycles if acquire else 0
         self.gear = rtl.acquisition_gear()
+        self.calibration = None if parameters.calibration is None else parameters.calibration.start()
 
     def update(self, half_laps):
         """The fine code that the code register takes for one e_half."""
         magnitude = abs(int(half_laps))
-        proportional = self.kp * magnitude
-        increment = self.ki * magnitude
+        kp, ki = self.kp, self.ki
+        if self.calibration is not None and self.acquisition == 0:
+            kp, ki = self.calibration.gains(kp, ki, half_laps)
+        proportional = kp * magnitude
+        increment = ki * magnitude
         if self.acquisition > 0:
             proportional, increment = self.gear[0] * proportional, self.gear[1] * increment
             self.acquisition -= 1

@@ -82,9 +82,9 @@ def test_stored_s_brackets_the_exact_value():
 def test_loop_figures_pick_the_worst_case_in_either_order(monkeypatch):
     cases = list(bench.loop_cases(blocks()))
     assert {label[0] for label, _ in cases} == set(range(20, 31))
-    forward = bench.loop_figures(blocks(), sources(), cycles=4096)
+    forward = bench.loop_figures(blocks(), sources(), None, cycles=4096)
     monkeypatch.setattr(bench, "loop_cases", lambda chosen: iter(cases[::-1]))
-    backward = bench.loop_figures(blocks(), sources(), cycles=4096)
+    backward = bench.loop_figures(blocks(), sources(), None, cycles=4096)
     assert forward == backward
     assert forward["bw_min"].value < forward["bw_max"].value
     assert forward["bw_min_noise"].value < forward["bw_min"].value
@@ -96,6 +96,14 @@ def test_loop_figures_pick_the_worst_case_in_either_order(monkeypatch):
     assert report["bw_min_mhz"] == pytest.approx(forward["bw_min"].value / 1e6)
     assert (report["bw_min_noise_n"], report["bw_min_noise_band"]) == forward["bw_min_noise"].case
     assert "bw_6ghz_n" not in report and "pm_6ghz_deg" in report
+    assert "multiplier_max" not in forward
+
+
+def test_loop_figures_with_the_calibration_report_its_multiplier():
+    figures = bench.loop_figures(blocks(), sources(), cycles=4096)
+    assert figures["multiplier_max"].noise_factor == noise.noise_range()[1]
+    assert figures["multiplier_min"].value < figures["multiplier_max"].value
+    assert 2e6 < figures["bw_min_noise"].value < figures["bw_max_noise"].value < 8e6
 
 
 def test_a_target_no_band_reaches_is_refused():
