@@ -17,7 +17,7 @@ class GainCalibration:
     disagreement takes away disagree * m, both shifted down by the gear's shift, so m settles where the signs'
     correlation at that lag is (disagree - agree) / (disagree + agree). That correlation follows the error's
     own correlation time, which the loop's bandwidth sets whatever the noise and the gain errors of
-    calibration. The fast gear runs for fast_cycles after reset, then the slow one."""
+    calibration. The fast gear takes the first fast_cycles updates after reset, the slow one those after."""
     lag: int = 8
     agree: int = 2
     disagree: int = 3
@@ -41,7 +41,8 @@ class CalibrationState:
         self.settings = settings
         shape = () if lanes is None else (lanes,)
         self.accumulator = np.full(shape, settings.start_multiplier << settings.slow_shift, dtype=np.int64)
-        self.registered = np.full(shape, settings.start_multiplier, dtype=np.int64)
+        # the scaled gains are registered, and reset to zero
+        self.scaled = (np.zeros(shape, dtype=np.int64), np.zeros(shape, dtype=np.int64))
         self.history = np.zeros(shape, dtype=np.int64)
         self.cycles = 0
         self.scalar = lanes is None
@@ -49,26 +50,32 @@ class CalibrationState:
     def value(self):
         return self.accumulator >> self.settings.slow_shift
 
-    def gains(self, kp, ki, half_laps):
-        """kp and ki scaled by the multiplier as it was registered a cycle ago, then one update from the code
-        the filter takes in this cycle."""
+    def gains(self, kp, ki, half_laps, update=True):
+        """The scaled kp and ki registered at the last cycle, then the products of this cycle's kp, ki and
+        multiplier registered, then, if update, one update from the code that the filter takes in this cycle.
+        Call it every cycle, because the products are registered whether the multiplier moves or not."""
         settings = self.settings
-        scaled_p = np.minimum((np.asarray(kp, dtype=np.int64) * self.registered) >> FRACTION_BITS, GAIN_MAX)
-        scaled_i = np.minimum((np.asarray(ki, dtype=np.int64) * self.registered) >> FRACTION_BITS, GAIN_MAX)
-        self.registered = self.value()
+        scaled_p, scaled_i = self.scaled
+        multiplier = self.value()
+        self.scaled = (np.minimum((np.asarray(kp, dtype=np.int64) * multiplier) >> FRACTION_BITS, GAIN_MAX),
+                       np.minimum((np.asarray(ki, dtype=np.int64) * multiplier) >> FRACTION_BITS, GAIN_MAX))
+        if not update:
+            return self._out(scaled_p, scaled_i)
 
         # the history holds one sign a bit, newest in bit 0
         negative = (np.asarray(half_laps) < 0).astype(np.int64)
         earlier = (self.history >> (settings.lag - 1)) & 1
         if self.cycles >= settings.lag:
-            multiplier = self.value()
             step = np.where(negative == earlier, settings.agree * multiplier, -settings.disagree * multiplier)
             if self.cycles < settings.fast_cycles:
                 step = step << (settings.slow_shift - settings.fast_shift)
             self.accumulator = np.clip(self.accumulator + step, MULTIPLIER_MIN << settings.slow_shift,
                                        (MULTIPLIER_MAX << settings.slow_shift) - 1)
         self.history = ((self.history << 1) | negative) & ((1 << settings.lag) - 1)
-        self.cycles += 1
+        self.cycles = min(self.cycles + 1, settings.fast_cycles)
+        return self._out(scaled_p, scaled_i)
+
+    def _out(self, scaled_p, scaled_i):
         if self.scalar:
             return int(scaled_p), int(scaled_i)
         return scaled_p, scaled_i

@@ -200,8 +200,9 @@ class Filter:
         """The fine code that the code register takes for one e_half."""
         magnitude = abs(int(half_laps))
         kp, ki = self.kp, self.ki
-        if self.calibration is not None and self.acquisition == 0:
-            kp, ki = self.calibration.gains(kp, ki, half_laps)
+        if self.calibration is not None:
+            scaled = self.calibration.gains(kp, ki, half_laps, update=self.acquisition == 0)
+            kp, ki = scaled if self.acquisition == 0 else (kp, ki)
         proportional = kp * magnitude
         increment = ki * magnitude
         if self.acquisition > 0:

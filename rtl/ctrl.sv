@@ -97,6 +97,8 @@ module ctrl #(
     logic [20:0] scale;
     logic [31:0] kp;
     logic [31:0] ki;
+    logic [31:0] kp_loop;
+    logic [31:0] ki_loop;
 
     logic signed [8:0] error_now;
     logic signed [8:0] error_half;
@@ -296,6 +298,20 @@ module ctrl #(
         .kick        (kick)
     );
 
+    // gain calibration in lock from the tdc signs
+    ctrl_gaincal gaincal (
+        .clk        (clk),
+        .rst_n      (rst_sync_n),
+        .update     (run && lock && !acquire),
+        .acquire    (acquire),
+        .negative   (negative),
+        .kp         (kp),
+        .ki         (ki),
+        .kp_loop    (kp_loop),
+        .ki_loop    (ki_loop),
+        .multiplier ()
+    );
+
     ctrl_pi pi (
         .clk        (clk),
         .rst_n      (rst_sync_n),
@@ -304,8 +320,8 @@ module ctrl #(
         .acquire    (acquire),
         .load_code  (load_code),
         .offset     (offset),
-        .kp         (kp),
-        .ki         (ki),
+        .kp         (kp_loop),
+        .ki         (ki_loop),
         .negative   (negative),
         .magnitude  (magnitude),
         .magnitude_kick (magnitude_kick),

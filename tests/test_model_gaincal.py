@@ -33,9 +33,10 @@ def test_gains_start_unscaled_and_follow_the_multiplier_a_cycle_late():
         gains.append(state.gains(1000, 100, 1))
         values.append(int(state.value()))
     changed = values.index(values[0] + 1)
-    # no update until lag signs are held, then half an LSB a cycle in the fast gear
+    # the scaled gains reset to zero, and no update comes until lag signs are held, then half an LSB a cycle
     assert changed == settings.lag + 1
-    assert gains[:changed + 2] == [(1000, 100)] * (changed + 2)
+    assert gains[0] == (0, 0)
+    assert gains[1:changed + 2] == [(1000, 100)] * (changed + 1)
     assert gains[changed + 2] == ((1000 * 257) >> 8, (100 * 257) >> 8)
 
 

@@ -23,6 +23,7 @@ BENCHES = {
     "tb_cold": [PLANT],
     "tb_fail": [PLANT],
     "tb_track": [PLANT],
+    "tb_gaincal": [],
     "tb_retune": [PLANT],
 }
 
