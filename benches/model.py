@@ -255,10 +255,11 @@ def cosim_figures(parameters):
     return cold, flags, peak
 
 
-def draw(nominal, nominal_point, sources, folder):
+def draw(nominal, sources, folder):
     from model import plots
     plots.jitter_by_source(nominal, sources, folder / "jitter_by_source.png")
-    plots.jitter_transfer(nominal, nominal_point, folder / "jitter_transfer.png")
+    plots.jitter_transfer(nominal, sources, folder / "jitter_transfer.png", gaincal.GainCalibration(),
+                          settle=CALIBRATION_SETTLE)
 
 
 def load_inputs(path):
@@ -292,7 +293,7 @@ def main(argv=None):
     if args.replot:
         blocks, sources = load_inputs(args.replot)
         nominal = nominal_parameters(blocks, JITTER_DIVIDE)
-        draw(nominal, noise.tdc_operating_point(nominal, sources), sources, Path(args.plots))
+        draw(nominal, sources, Path(args.plots))
         return 0
     folder = ng.workdir("model")
 
@@ -311,7 +312,6 @@ def main(argv=None):
     nominal = nominal_parameters(blocks, JITTER_DIVIDE)
     deterministic_rms, tone_dbc, tone_hz = noise.deterministic(nominal)
     worst_parts = jitters[worst]
-    nominal_point = noise.tdc_operating_point(nominal, sources)
     pn = noise.phase_noise_dbc(sum(noise.dco_free(sources, np.array([1e6]))), nominal.frequency)[0]
 
     figures = dict(
@@ -336,7 +336,7 @@ def main(argv=None):
     print(f"jitter_ps is an estimate from the DCO's simulated impulse sensitivity and device noise ({sources.origin['dco']}); "
           f"the reference path and the TDC's own noise are bounds of {REFERENCE_PATH_S * 1e12:.1f} ps each", file=sys.stderr)
     if args.plots:
-        draw(nominal, nominal_point, sources, Path(args.plots))
+        draw(nominal, sources, Path(args.plots))
 
     before = cpu_seconds()
     try:
