@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: run test unit signoff rtl dco dco_bands tdc tdc_transfer tdc_seeds model logic reset blocks plots clean
+.PHONY: run test unit signoff rtl dco dco_bands tdc tdc_transfer tdc_seeds model bandwidth_noise logic reset blocks plots clean
 
 run:
 	$(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png
@@ -41,6 +41,14 @@ tdc_seeds:
 
 model:
 	$(PYTHON) -m benches.model
+
+bandwidth_noise:
+	for corner in tt ss_hot ff_cold; do \
+	  SIGNOFF_CORNER=$$corner $(PYTHON) -m benches.model --noise-factors 1.78,3.16,5.62 \
+	    --replay build/signoff/adpll/spec/model/$$corner/model/inputs.pickle || exit 1; \
+	  SIGNOFF_CORNER=$$corner $(PYTHON) -m benches.model --noise-factors 1.78,3.16,5.62 --fixed-gains \
+	    --replay build/signoff/adpll/spec/model/$$corner/model/inputs.pickle || exit 1; \
+	done
 
 logic:
 	$(PYTHON) -m benches.logic

@@ -150,37 +150,44 @@ class LoopRow:
     noise_factor: float
 
 
-def loop_figures(blocks, sources, calibration=gaincal.GainCalibration(), seed=1, cycles=None):
+def loop_figures(blocks, sources, calibration=gaincal.GainCalibration(), seed=1, cycles=None, factors=None):
     """Least and greatest bandwidth and least phase margin over every case, from each case's jitter transfer
-    measured on the cycle-level locked loop, at the DCO noise estimate and over the noise range (whose ends
-    suffice, because the bandwidth falls as the noise rises), with the gain calibration running from its reset
-    value unless calibration is None. Returns the rows by name, among them the nominal loop at 6 GHz at the
-    estimate and the range of the calibration's multiplier."""
+    measured on the cycle-level locked loop, at the DCO noise estimate and over the noise range, with the gain
+    calibration running from its reset value unless calibration is None. The ends of the range suffice,
+    because the bandwidth moves monotonically with the noise (design runs with factors between them). Returns
+    the rows by name, among them the nominal loop at 6 GHz at the estimate and the range of the calibration's
+    multiplier, and with factors given, the extremes at each of them."""
     labelled = list(loop_cases(blocks))
-    factors = sorted({1.0, *noise.noise_range()})
+    swept = sorted({1.0, *noise.noise_range(), *(factors or ())})
     nominal = nominal_parameters(blocks, JITTER_DIVIDE)
-    lanes = [(label, case, factor) for factor in factors for label, case in labelled] + [("6ghz", nominal, 1.0)]
+    lanes = [(label, case, factor) for factor in swept for label, case in labelled] + [("6ghz", nominal, 1.0)]
     walks = np.array([transfer.walk_rms(case, noise.scaled(sources, factor)) for _, case, factor in lanes])
     bandwidths, margins, _, multipliers = transfer.loop_transfer_figures(
         [case for _, case, _ in lanes], sources, walks, calibration, seed, cycles,
         None if calibration is None else CALIBRATION_SETTLE)
 
-    rows = lambda values, chosen: [LoopRow(float(values[index]), lanes[index][0], lanes[index][2]) for index in chosen]
+    def extremes(values, chosen):
+        rows = [LoopRow(float(values[index]), lanes[index][0], lanes[index][2]) for index in chosen]
+        key = lambda row: (row.value, str(row.case))
+        return min(rows, key=key), max(rows, key=key)
+
+    low, high = noise.noise_range()
     estimate = [index for index, lane in enumerate(lanes[:-1]) if lane[2] == 1.0]
-    every = range(len(lanes) - 1)
+    every = [index for index, lane in enumerate(lanes[:-1]) if low <= lane[2] <= high]
+    nominal_index = [len(lanes) - 1]
     figures = dict(
-        bw_min=min(rows(bandwidths, estimate), key=lambda row: (row.value, str(row.case))),
-        bw_max=max(rows(bandwidths, estimate), key=lambda row: (row.value, str(row.case))),
-        pm_min=min(rows(margins, estimate), key=lambda row: (row.value, str(row.case))),
-        bw_min_noise=min(rows(bandwidths, every), key=lambda row: (row.value, str(row.case))),
-        bw_max_noise=max(rows(bandwidths, every), key=lambda row: (row.value, str(row.case))),
-        pm_min_noise=min(rows(margins, every), key=lambda row: (row.value, str(row.case))),
-        bw_6ghz=rows(bandwidths, [len(lanes) - 1])[0],
-        pm_6ghz=rows(margins, [len(lanes) - 1])[0],
+        bw_min=extremes(bandwidths, estimate)[0], bw_max=extremes(bandwidths, estimate)[1],
+        pm_min=extremes(margins, estimate)[0],
+        bw_min_noise=extremes(bandwidths, every)[0], bw_max_noise=extremes(bandwidths, every)[1],
+        pm_min_noise=extremes(margins, every)[0],
+        bw_6ghz=extremes(bandwidths, nominal_index)[0], pm_6ghz=extremes(margins, nominal_index)[0],
     )
     if multipliers is not None:
-        figures["multiplier_min"] = min(rows(multipliers, every), key=lambda row: (row.value, str(row.case)))
-        figures["multiplier_max"] = max(rows(multipliers, every), key=lambda row: (row.value, str(row.case)))
+        figures["multiplier_min"], figures["multiplier_max"] = extremes(multipliers, every)
+    for step, factor in enumerate(sorted(factors or ())):
+        chosen = [index for index, lane in enumerate(lanes[:-1]) if lane[2] == factor]
+        figures[f"bw_min_sweep{step}"], figures[f"bw_max_sweep{step}"] = extremes(bandwidths, chosen)
+        figures[f"pm_min_sweep{step}"] = extremes(margins, chosen)[0]
     return figures
 
 
@@ -192,7 +199,7 @@ def loop_report(figures):
         report[name + unit] = row.value * scale
         if row.case != "6ghz":
             report[name + "_n"], report[name + "_band"] = row.case
-        if "noise" in name or name.startswith("multiplier"):
+        if "noise" in name or "sweep" in name or name.startswith("multiplier"):
             report[name + "_factor"] = row.noise_factor
     return report
 
@@ -281,6 +288,8 @@ def main(argv=None):
     parser.add_argument("--replay", help="only compute the bandwidth and phase margin rows again from the inputs "
                                          "a run saved (inputs.pickle)")
     parser.add_argument("--fixed-gains", action="store_true", help="with --replay, leave the gain calibration off")
+    parser.add_argument("--noise-factors", help="with --replay, also the extremes at these factors on the DCO noise "
+                                                "(comma-separated)")
     args = parser.parse_args(argv)
     if args.replot and not args.plots:
         parser.error("--replot needs --plots")
@@ -288,7 +297,9 @@ def main(argv=None):
         blocks, sources = load_inputs(args.replay)
         before = cpu_seconds()
         calibration = None if args.fixed_gains else gaincal.GainCalibration()
-        ng.report(**loop_report(loop_figures(blocks, sources, calibration)), loop_cpu_s=cpu_seconds() - before)
+        factors = [float(value) for value in args.noise_factors.split(",")] if args.noise_factors else None
+        ng.report(**loop_report(loop_figures(blocks, sources, calibration, factors=factors)),
+                  loop_cpu_s=cpu_seconds() - before)
         return 0
     if args.replot:
         blocks, sources = load_inputs(args.replot)

@@ -283,6 +283,39 @@ b + 3 cycles and a quotient of q bits about q + 4. The gains are recomputed when
 differ from the values they were made from, and kp, ki and e_kick change together at the end of the job, about
 120 cycles after the change. Calibration jobs (S, K_f with the fine start code, R) go first.
 
+Gain calibration in lock
+------------------------
+
+In lock the TDC reads nearly every error as one lap of either sign, so it acts as a sign detector whose gain falls
+as the jitter in front of it grows, and with fixed gains the loop's bandwidth follows the DCO noise.
+``ctrl_gaincal`` holds the bandwidth by scaling kp and ki by a multiplier m. Every update compares the sign of the
+error with the sign 8 updates earlier. An agreement adds 2m to an accumulator and a disagreement takes 3m from it,
+shifted down by 2^10 for the first 4096 updates after reset and by 2^14 after them, and m is the accumulator's top
+12 bits. m therefore settles where the signs' correlation at a lag of 8 cycles is (3 - 2)/(3 + 2) = 0.2. That
+correlation follows the error's own correlation time, which the loop's bandwidth sets, so holding it holds the
+bandwidth whatever the noise and the errors of S and K_f. Because kp and ki are scaled alike, the zero stays where
+it is against the crossover.
+
+m is updated only while lock is declared, the filter runs and the tracking gear is selected. The acquisition
+gear takes kp and ki unscaled, because the TDC is linear there. The products are registered every cycle, so the
+filter takes a new m or a new kp one cycle later, and the scaled gains are zero in the first cycle after reset. m
+is kept through loss of lock, hold and a new N, and it is not in the register map.
+
+=================== ======== ===================== ==========================================================
+quantity            width    format                range
+=================== ======== ===================== ==========================================================
+m                   12       unsigned, 8 fraction  0.125 to 7.996, 1.0 after reset
+accumulator         26       unsigned, 22 fraction m with 14 more fraction bits
+sign history        8        one sign a bit        the signs of the last 8 updates
+update count        13       unsigned integer      0 to 4096, saturating, selects the gear
+kp m, ki m          32       unsigned, 24 fraction saturate at 2^32 - 1
+=================== ======== ===================== ==========================================================
+
+In the model (``model/gaincal.py``, the same arithmetic) the nominal loop at tt and N = 24, with DCO noise of 1 to
+10 times the estimate and K_f stored 0.75 to 1.25 times its value, brought m within 5% of its final value in
+65 to 3935 updates (16 µs at most), and m then wandered by 1.3 to 2.3% rms (design runs). A sign sequence held at
+one sign drives m to its ceiling and one that disagrees at the lag on every update drives it to its floor.
+
 Loop filter
 -----------
 
@@ -336,7 +369,10 @@ values in the following cycle, so a code update at rising edge k uses the edges 
 error's magnitude and sign are decoded ahead of the input flops. Every path, including the TDC inputs, has one full
 reference period. From the registered error to the code there are two products side by side (8 bits by 34 for kp
 and 8 bits by 35 for ki, both of the selected gear), one sum of four terms with the integrator and the move, the
-limit to 0 to 255 and the modulator. No divider or chained multiplier is in a single cycle.
+limit to 0 to 255 and the modulator. No divider or chained multiplier is in a single cycle. The gain
+calibration's products (32 by 12 bits) end in registers, and the path from the registered error to the code gains
+only the choice between scaled and unscaled gains, which is made on the same ``acquire`` as the gear. This has not
+been through the flow, which is not built.
 
 Loop bench wrapper
 ------------------
@@ -386,7 +422,15 @@ tb_track (plant)    two coarse moves down through a 144 MHz drift with R started
 tb_retune (plant)   N from 30 to 20 while locked: band search at once, S kept, lock again at 5 GHz, gains for
                     the new N and K_f
 tb_loop_ctrl        bit positions of the loop bench wrapper, including ``error_half``
+tb_gaincal          m of 1.0 after reset with unscaled gains, its ceiling for one sign held and its floor for
+                    signs that disagree at the lag on every update, m held while the update is low, the
+                    acquisition gear's unscaled gains, a product past 32 bits saturated
 =================== ========================================================================================
+
+``tests/test_model_gaincal_rtl.py`` runs ``tests/cases/model_gaincal_tb.sv``, which feeds ``ctrl_gaincal`` 9000
+pseudo-random signs with gaps in the updates, acquisition pulses and a change of kp, and requires the model's
+multiplier and gains to equal the logic's on every edge. It also requires a lag, step, shift or gear length
+changed by one step in the model to miss.
 
 Reset test
 ----------

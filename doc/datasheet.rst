@@ -172,6 +172,50 @@ exactly and windows whose enable edge falls next to its sampling edge within one
 reference by 14.3 to 25.9 ps with a duty of 50.0%, and OUTBUF gives 6.1 to 17.8 ps edges into its next stage
 (``python3 -m benches.buffers``, design runs).
 
+Loop bandwidth and gain calibration
+-----------------------------------
+
+The bandwidth is the -3 dB point of the jitter transfer of the model's cycle-level loop in lock, which runs
+CTRL's fixed-point filter and modulator, the TDC's measured transfer and the corner's DCO noise. The reference is
+phase-modulated by tones and read at the divider edge, in pairs of runs modulated with opposite signs. A first
+pass with tones at 1.5, 3, 6 and 12 MHz gives a rough TDC gain, and a second pass puts three tones at 0.85, 1 and
+1.18 times the rough -3 dB point, each at 0.12 of the spread in front of the TDC, over 131072 cycles. The TDC gain
+is fitted to the measured magnitudes there and raised by the ratio of the spread with the tones to the spread
+without them. The bandwidth is the -3 dB point of the linear loop (filter, two cycles of latency and DCO) with
+that gain, and the phase margin is that linear loop's margin at its unity-gain crossing. On the nominal loop at
+tt this read 4.08 to 4.35 MHz over six seeds against 4.17 MHz from single tones swept through the crossing, and a
+unit test holds it to a direct sweep within 8%.
+
+The DCO noise range runs from the lower of the two noise estimates to 10 dB above the higher, and the flicker
+noise is scaled with the thermal noise. The second estimate is not built yet, so its ratio to the first is taken
+as 1 (``SECOND_ESTIMATE_RATIO`` in ``model/noise.py``) and the range is 1 to 10 times the estimate. The bench
+measures every N, every band that holds the target in its drift window, and the stored K_f and S at both ends of
+their count errors, at the estimate and at both ends of the range.
+
+In lock the TDC acts as a sign detector, so with fixed gains the bandwidth falls as the noise grows. CTRL
+therefore scales kp and ki in lock by a multiplier that holds the correlation of the TDC's signs at a lag of 8
+cycles at 0.2 (CTRL document, gain calibration in lock). The bench's rows come from the loop with that
+calibration running from its reset value for 16384 cycles before the measurement.
+
+=========================== ============= ============= ============= ==========
+figure                      tt            ss_hot        ff_cold       limit
+=========================== ============= ============= ============= ==========
+bandwidth at the estimate   3.92-4.37 MHz 4.01-4.32 MHz 3.58-4.24 MHz 2 to 8 MHz
+bandwidth over the range    3.92-4.57 MHz 4.01-4.51 MHz 3.58-4.47 MHz 2 to 8 MHz
+least phase margin, range   63.2°         63.4°         62.6°         at least 50°
+multiplier over the range   0.87-3.45     0.97-3.97     0.73-2.92
+same with fixed gains       1.24-5.29 MHz 1.17-4.49 MHz 1.32-6.94 MHz 2 to 8 MHz
+least margin, fixed gains   41.9°         40.5°         43.6°         at least 50°
+CPU time of these rows      29.8 s        21.6 s        27.7 s
+=========================== ============= ============= ============= ==========
+
+These are model figures, replayed with ``python3 -m benches.model --replay`` (and ``--fixed-gains``) from the
+block runs and noise sources that the model bench saved in the sign-off run of 8a6ad33. The least bandwidth is at
+the estimate and the greatest at ten times it at every corner. With fixed gains the least bandwidth and margin
+are at ten times the noise. With one-step TDC bins in place of the measured ones (an ideal Vernier of the tt
+step) the calibrated bandwidth at tt spans 3.93 to 6.23 MHz over the range, because codes beyond ±1 come in at
+ten times the noise and the signs then undercount the spread (design run).
+
 Results
 -------
 
@@ -188,9 +232,11 @@ band nearest 6.0 GHz at each, from the dco bench's own runs of the redrawn DCO (
 design runs, schematic).
 
 ``plots/jitter_by_source.png`` shows the output phase noise by source at tt and 6 GHz, and
-``plots/jitter_transfer.png`` the jitter transfer, both from the model fed by the model bench's block runs at tt
-in the sign-off run of 8a6ad33, drawn by ``python3 -m benches.model --replot`` from the inputs that run saved.
-They are estimates from simulated sensitivities and device noise.
+``plots/jitter_transfer.png`` the jitter transfer at N = 24 with the gain calibration running, at the noise
+estimate and at ten times it, as tones measured on the cycle-level loop (points) and the linear loop with the
+fitted TDC gain (lines). Both come from the model fed by the model bench's block runs at tt in the sign-off run of
+8a6ad33, drawn by ``python3 -m benches.model --replot`` from the inputs that run saved. They are estimates from
+simulated sensitivities and device noise.
 
 ``plots/lock_transient_tt.png``, ``plots/lock_transient_ss_hot.png`` and ``plots/lock_transient_ff_cold.png``
 show the divider edge against the reference edge, the TDC code and the fine code cycle by cycle, at tt from the

@@ -368,13 +368,16 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
        1.82 MHz.
      - serious
      - Gains or a calibration in lock that hold the bandwidth over the noise range (see R51).
-     - not built yet, pending (``case_bandwidth_over_noise``)
+     - model bench ``bw_min_noise_mhz``, ``bw_max_noise_mhz`` and ``pm_min_noise_deg`` over 1 to 10 times the
+       estimate (replayed from the sign-off inputs, not yet in a sign-off run), pending
+       (``case_bandwidth_over_noise``)
    * - R36
      - The bandwidth is read from an operating-point approximation about 13% above the jitter transfer's
        -3 dB point.
      - minor
      - The -3 dB point of the jitter transfer.
-     - not built yet, pending (``case_bandwidth_over_noise``)
+     - model bench, TDC gain fitted to tones on the cycle-level loop about its -3 dB point;
+       ``tests/test_model_transfer.py`` against a direct sweep
    * - R37
      - At ff_cold the TDC inside the loop read about 7.5 ps above the true error, and the model missed the
        settling run by 26.5%.
@@ -467,7 +470,9 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - No fixed gain holds the bandwidth over the noise.
      - serious
      - A subtractive dither of the TDC's input, or a gain calibration in lock from the signs.
-     - not built yet, pending (``case_bandwidth_over_noise``)
+     - gain calibration in lock (``ctrl_gaincal``), ``tb_gaincal``, ``tests/test_model_gaincal_rtl.py`` and the
+       model bench rows as for R35; the second noise estimate is not built, so the range is 1 to 10 times the
+       estimate, pending (``case_bandwidth_over_noise``)
    * - R52
      - The supplies start unloaded and drift through the lock window, while the dco bench counts a few ns
        after enable.

@@ -1113,3 +1113,54 @@ phase nearer its 30 ps. The power-on gains are now G_P = 141 and G_I = 47, with 
 bench then gave 3.91 to 5.58, 3.22 to 4.80 and 4.96 to 7.13 MHz at tt, ss_hot and ff_cold, at least 61.5
 degrees, and a ramp peak of 26.3 ps at ss_hot (design runs). A gain that holds over the whole noise range
 needs the subtractive dither or the calibration in lock, which is not built yet.
+
+Bandwidth read from the regression operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench took the TDC's gain in lock as the regression of its code on the error in front of it in the
+locked cycle-level loop, and the bandwidth as the -3 dB point of the linear loop with that gain. In lock that error
+is correlated with the codes that came before it, so the regression is not the gain that a small reference
+modulation sees. At tt and N = 24 it gave 4.61 MHz where single tones on the cycle-level loop crossed -3 dB at
+4.0 to 4.2 MHz (design runs on the inputs of the sign-off run of
+8a6ad33). The gain is now fitted to the jitter transfer measured on the cycle-level loop, many cases at once
+(``model/transfer.py``), and with it the least bandwidth at tt fell from 3.91 to 3.59 MHz with fixed gains.
+
+Two cheaper estimates were tried first and dropped. The density of the error at the TDC's threshold (the gain that
+an independent small perturbation sees) read 6% above the regression, and the linear loop with it crossed -3 dB at
+4.9 MHz where the cycle-level loop's transfer was 0.63. The cross-spectrum of the reference path's own white noise
+against the divider edge gave gains from 0.1 to 1.4 times the regression over three seeds, because that noise is
+0.14 ps beside a 0.9 ps spread.
+
+Tones that widen the spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first fit put five tones of 0.12 of the spread each about the expected -3 dB point in one run. It read the
+nominal loop at tt at 3.97 MHz against 4.17 MHz from single tones (mean of six seeds each), because the tones
+together widened the spread in front of the TDC by an estimated 3.5%, and a sign detector's gain falls as the spread
+grows. Three tones of 0.07 of the spread read 4.17 MHz but scattered by 6% over the seeds. The fit now uses three
+tones of 0.12 of the spread, raises the fitted gain by the ratio of the spread with the tones to the spread
+without them, and runs 131072 cycles, which read 4.08 to 4.35 MHz over six seeds (design runs).
+
+Bandwidth below 2 MHz at ten times the DCO noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the power-on gains G_P = 141 and G_I = 47 the least bandwidth over DCO noise from the estimate to 10 dB
+above it was 1.24, 1.17 and 1.32 MHz at tt, ss_hot and ff_cold, with 41.9, 40.5 and 43.6 degrees of phase margin,
+all at ten times the noise, while the greatest was 5.29, 4.49 and 6.94 MHz at the estimate (model bench replayed
+from the inputs of the sign-off run of 8a6ad33). The TDC reads nearly every error in lock as one lap of either
+sign, so its gain falls as the jitter in front of it grows, from 2.1 times the linear gain at the estimate to
+0.4 to 0.6 at ten times the noise (fitted gains). A fixed gain cannot hold a 4:1 window across that and the ±25% of
+calibration. The cure is the gain calibration in lock (``ctrl_gaincal``), which gave 3.92 to 4.57, 4.01 to 4.51 and
+3.58 to 4.47 MHz with at least 62.6 degrees over the same range and cases.
+
+Sign correlation at a short lag
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain calibration was first sized on the lag-1 correlation of the TDC's signs. Held at one value it left the
+bandwidth of the nominal loop at tt at about 4.4 MHz at the estimate and about 7.5 MHz at 3.2 times the noise,
+because with two cycles of latency the signs' correlation at short lags is set by the loop's own dither as much
+as by the noise. At lags of 4 and 8 the bandwidth at a fixed correlation moved by 3.40 to 4.34 MHz and 3.94 to 4.39
+MHz over 1 to 10 times the noise (design runs with fixed multipliers, tt). The calibration uses a lag of 8 with a
+correlation of 0.2. Above a multiplier of about 1.6 at the estimate the lag-8 correlation turns back up, but up to
+a multiplier of 5 (the largest tried) it stays below 0.03, far under the target, so the servo has no second
+resting point there.

@@ -69,7 +69,10 @@ which leaves model_agreement open at tt and ss_hot.
 
 The power-on loop gains are G_P = 141 and G_I = 47. The drawable TDC's larger step at ff_cold raised its
 bang-bang gain in lock, and with the former 150 and 50 the greatest bandwidth there was 8.02 MHz (failure
-notes). A gain that holds over the whole DCO noise range is not built yet.
+notes). In lock CTRL scales both gains by a multiplier that holds the correlation of the TDC's signs at a lag of 8
+cycles, which keeps the bandwidth within 3.58 to 4.57 MHz and the margin at 62.6° or more over DCO noise of 1 to
+10 times the estimate at the three corners, where fixed gains gave 1.17 to 6.94 MHz and 40.5° (model bench
+replayed from the inputs of the sign-off run of 8a6ad33, not yet a sign-off run; datasheet, loop bandwidth).
 
 ### Blocks
 
@@ -120,6 +123,7 @@ at every plant corner, and an N above or below the DCO's range (RANGE, never loc
 |---|---|---|
 | `make dco_bands` | band R and fine range over the bands used at each corner and at SS, 0.665 V, −40 °C, the full band map and the temperature sweep | every row above holds; least overlap at band 0 at every corner; 6 GHz band from −40 to 125 °C spans 6.46 to 5.69 GHz at tt (design runs, about 530 CPU s a corner for the map) |
 | `make tdc_transfer` | the TDC's transfer in quarter steps from −5 to +5 steps at tt, and its plot | ±1 bins 2.25 steps wide, largest bin error 1.25 steps, no sign error (design run, 5.6 CPU minutes) |
+| `make bandwidth_noise` | the model bench's bandwidth and margin rows at 1.78, 3.16 and 5.62 times the DCO noise as well as at the ends, with the gain calibration and with fixed gains, replayed from a sign-off run's saved inputs | with the calibration every intermediate extreme lies inside those at 1 and 10 times (3.91 to 4.47 MHz, 63.2° or more); with fixed gains the bandwidth and margin fall steadily with the noise (design runs on the inputs of 8a6ad33, 42 to 94 CPU s a corner with the calibration) |
 | `make blocks` | div, retime, fcnt and buffers benches | pass at tt, ss_hot, ff_cold and both crossings (design runs, 11 to 271 CPU s a bench) |
 
 ### Run time
