@@ -342,8 +342,8 @@ def main(argv=None):
     ng.report(**figures)
     low, high = noise.noise_range()
     print(f"bandwidth and phase margin rows are model figures from the -3 dB point of each case's jitter transfer "
-          f"on the cycle-level loop; the _noise rows cover DCO noise of {low:g} to {high:g} times the estimate",
-          file=sys.stderr)
+          f"on the cycle-level loop with the gain calibration running; the _noise rows cover DCO noise of {low:g} "
+          f"to {high:g} times the estimate", file=sys.stderr)
     print(f"jitter_ps is an estimate from the DCO's simulated impulse sensitivity and device noise ({sources.origin['dco']}); "
           f"the reference path and the TDC's own noise are bounds of {REFERENCE_PATH_S * 1e12:.1f} ps each", file=sys.stderr)
     if args.plots:

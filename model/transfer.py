@@ -2,7 +2,7 @@ from collections import deque
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import brentq, minimize_scalar
+from scipy.optimize import minimize_scalar
 
 from model import loop, noise
 from model.tdc import OperatingPoint
@@ -38,13 +38,15 @@ def locked_lanes(cases, quantiser, standard_walk, standard_white, walk_scale, wh
     cases is a list of LoopParameters that share the quantiser and the latency. standard_walk and standard_white
     are unit normal draws (cycles long), scaled for each lane by walk_scale and white_scale, so lanes with the
     same seed see the same noise. tones_hz (lanes by tones) phase-modulates the reference edges of the lanes
-    marked in driven, each tone at its lane's tone_rms_s, and the error and the modulation are summed against every
-    lane's tones on the fly over the kept cycles. The filter is loop.Filter's tracking path done on arrays,
-    with the gain calibration when given, and a test holds it to loop.simulate bit for bit."""
+    with the sign in driven, each tone at its lane's tone_rms_s, and the error and the modulation are summed
+    against every lane's tones on the fly over the kept cycles. The filter is loop.Filter's tracking path done on
+    arrays, with the gain calibration when given, and a test holds it to loop.simulate bit for bit."""
     lanes = len(cases)
     latency = cases[0].latency_cycles
     if any(case.latency_cycles != latency for case in cases):
         raise ValueError("every lane must have the same latency")
+    if any(case.calibration not in (None, calibration) for case in cases):
+        raise ValueError("a lane's own gain calibration differs from the one the lanes run")
     cycles = standard_walk.size
     kept = cycles if cycles_kept is None else cycles_kept
     first = cycles - kept
@@ -141,18 +143,18 @@ def on_bins(frequencies_hz, period, cycles):
 
 def measured_transfers(cases, sources, walk_scales, tones_hz, tone_rms_s, calibration=None, cycles=NEAR_CYCLES,
                        settle=noise.SETTLE_CYCLES, seed=1):
-    """Jitter transfer of every lane at its tones, measured as noise.jitter_transfer_run does it: the reference
-    is phase-modulated and read at the divider edge, less the same run unmodulated, so the random noise
-    cancels. Returns the tones on their bins, the transfers (lanes by tones), the spread in front of the TDC
-    of the modulated lanes and their calibration multipliers. The lanes are modulated in pairs of opposite
-    sign, which halves the variance of the estimate where the two runs' decisions part."""
+    """Jitter transfer of every lane at its tones, measured much as noise.jitter_transfer_run does it: the
+    reference is phase-modulated and read at the divider edge. Each lane runs twice on the same noise, modulated
+    with opposite signs, and half the difference is taken, so the noise cancels while the two runs' decisions
+    agree and adds only half its variance once they part. Returns the tones on their bins, the transfers (lanes
+    by tones), the spread in front of the TDC with the tones and the calibration multipliers."""
     lanes = len(cases)
     walk, white = standard_draws(cycles + settle, seed)
     tones = on_bins(tones_hz, cases[0].period, cycles)
     run = locked_lanes(cases + cases, cases[0].quantiser(), walk, white, np.tile(walk_scales, 2),
                        np.hypot(sources.reference_s, sources.tdc_s), np.vstack((tones, tones)),
-                       np.tile(tone_rms_s, 2), driven=np.repeat([-1.0, 1.0], lanes), calibration=calibration, cycles_kept=cycles,
-                       keep=False)
+                       np.tile(tone_rms_s, 2), driven=np.repeat([-1.0, 1.0], lanes), calibration=calibration,
+                       cycles_kept=cycles, keep=False)
     response = (run.error_tones[lanes:] - run.error_tones[:lanes]) / 2
     transfers = response / run.modulation_tones[lanes:]
     multipliers = None if run.multiplier is None else run.multiplier[lanes:]

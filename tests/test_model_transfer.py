@@ -29,11 +29,16 @@ def test_lanes_follow_the_scalar_loop_bit_for_bit():
         assert np.array_equal(lanes.half_laps[:, index], run.half_laps)
 
 
-def test_lanes_refuse_mixed_latencies():
-    cases = [parameters(), parameters(latency_cycles=1)]
+def test_lanes_refuse_mixed_latencies_and_calibrations():
+    from model import gaincal
     walk, white = transfer.standard_draws(100, 1)
+    cases = [parameters(), parameters(latency_cycles=1)]
     with pytest.raises(ValueError):
         transfer.locked_lanes(cases, cases[0].quantiser(), walk, white, 1e-13, 1e-13)
+    cases = [parameters(calibration=gaincal.GainCalibration(lag=4))]
+    with pytest.raises(ValueError):
+        transfer.locked_lanes(cases, cases[0].quantiser(), walk, white, 1e-13, 1e-13,
+                              calibration=gaincal.GainCalibration())
 
 
 @pytest.mark.parametrize("relative", [0.7, 2.3])
