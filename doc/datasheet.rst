@@ -214,7 +214,9 @@ block runs and noise sources that the model bench saved in the sign-off run of 8
 the estimate and the greatest at ten times it at every corner. With fixed gains the least bandwidth and margin
 are at ten times the noise. With one-step TDC bins in place of the measured ones (an ideal Vernier of the tt
 step) the calibrated bandwidth at tt spans 3.93 to 6.23 MHz over the range, because codes beyond ±1 come in at
-ten times the noise and the signs then undercount the spread (design run).
+ten times the noise and the signs then undercount the spread (design run). Were the second estimate to come out
+6 dB below the first, the range would start at a quarter of the estimate, where the calibrated bandwidth falls to
+2.93 MHz at tt and 2.59 MHz at ff_cold with at least 58.7° (design runs with the ratio set to 0.25).
 
 Results
 -------

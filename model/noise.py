@@ -34,8 +34,9 @@ class Sources:
     origin: dict = field(default_factory=dict)
 
 
-def noise_range(ratio=SECOND_ESTIMATE_RATIO):
+def noise_range(ratio=None):
     """Factors on the DCO's noise from the lower of the two estimates to 10 dB above the higher."""
+    ratio = SECOND_ESTIMATE_RATIO if ratio is None else ratio
     if not ratio > 0:
         raise ValueError("the ratio of the two noise estimates must be positive")
     return min(1.0, ratio), 10.0 * max(1.0, ratio)

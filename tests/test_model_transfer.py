@@ -95,6 +95,11 @@ def test_noise_range_spans_both_estimates(ratio, expected):
         noise.noise_range(0.0)
 
 
+def test_noise_range_reads_the_ratio_when_called(monkeypatch):
+    monkeypatch.setattr(noise, "SECOND_ESTIMATE_RATIO", 3.0)
+    assert noise.noise_range() == (1.0, 30.0)
+
+
 def test_scaled_sources_scale_thermal_and_flicker_alone():
     base = sources(dco_flicker_hz_s=1e-12)
     louder = noise.scaled(base, 10.0)
