@@ -312,8 +312,8 @@ kp m, ki m          32       unsigned, 24 fraction saturate at 2^32 - 1
 =================== ======== ===================== ==========================================================
 
 In the model (``model/gaincal.py``, the same arithmetic) the nominal loop at tt and N = 24, with DCO noise of 1 to
-10 times the estimate and K_f stored 0.75 to 1.25 times its value, brought m within 5% of its final value in
-65 to 3935 updates (16 µs at most), and m then wandered by 1.3 to 2.3% rms (design runs). A sign sequence held at
+10 times the estimate and K_f stored 0.75 to 1.25 times its value, brought its 256-update mean within 5% of
+its final value in 65 to 3999 updates (16 µs at most), and m then wandered by 1.5 to 2.4% rms (design runs). A sign sequence held at
 one sign drives m to its ceiling and one that disagrees at the lag on every update drives it to its floor.
 
 Loop filter
