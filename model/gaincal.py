@@ -17,7 +17,9 @@ class GainCalibration:
     disagreement takes away disagree * m, both shifted down by the gear's shift, so m settles where the signs'
     correlation at that lag is (disagree - agree) / (disagree + agree). That correlation follows the error's
     own correlation time, which the loop's bandwidth sets whatever the noise and the gain errors of
-    calibration. The fast gear takes the first fast_cycles updates after reset, the slow one those after."""
+    calibration. The fast gear takes the first fast_cycles updates after reset, the slow one those after. The
+    filter updates it in the tracking gear, and the logic waits for lock as well, which the model's runs in lock
+    take as given."""
     lag: int = 8
     agree: int = 2
     disagree: int = 3
