@@ -71,6 +71,8 @@ module ctrl #(
     logic [7:0]  load_code;
     logic signed [9:0] offset;
     logic        gear_next;
+    logic        acquire_next;
+    logic        acquire;
 
     logic        request_s;
     logic [10:0] laps_sum;
@@ -97,6 +99,8 @@ module ctrl #(
     logic [20:0] scale;
     logic [31:0] kp;
     logic [31:0] ki;
+    logic [31:0] kp_loop;
+    logic [31:0] ki_loop;
 
     logic signed [8:0] error_now;
     logic signed [8:0] error_half;
@@ -296,16 +300,40 @@ module ctrl #(
         .kick        (kick)
     );
 
+    // gear of the conversion registered next, and of the one registered now
+    assign acquire_next = gear_next && tdc_done;
+
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            acquire <= 1'b0;
+        else
+            acquire <= acquire_next;
+    end
+
+    // gain calibration in lock from the tdc signs
+    ctrl_gaincal gaincal (
+        .clk        (clk),
+        .rst_n      (rst_sync_n),
+        .update     (run && lock && !acquire),
+        .acquire    (acquire_next),
+        .negative   (negative),
+        .kp         (kp),
+        .ki         (ki),
+        .kp_loop    (kp_loop),
+        .ki_loop    (ki_loop),
+        .multiplier ()
+    );
+
     ctrl_pi pi (
         .clk        (clk),
         .rst_n      (rst_sync_n),
         .run        (run),
         .load       (load),
-        .acquire_next (gear_next && tdc_done),
+        .acquire_next (acquire_next),
         .load_code  (load_code),
         .offset     (offset),
-        .kp         (kp),
-        .ki         (ki),
+        .kp         (kp_loop),
+        .ki         (ki_loop),
         .negative   (negative),
         .magnitude  (magnitude),
         .magnitude_kick (magnitude_kick),
