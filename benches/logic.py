@@ -26,6 +26,8 @@ RAMP_PEAK_PS = 30.0
 COLD_START_US = 6.0
 STEP_PS = 40.0
 STEP_CYCLES = 40
+# lock takes 32 cycles in fine lock at least and the gear 64 conversions
+GEAR_CLEAR = 40
 GAIN_TOLERANCE = 0.2
 LOSS_LAPS = 16
 RANGE_STATE = 8
@@ -202,16 +204,20 @@ async def n_change_case(loop, first, second, mode):
     check(dropped, "lock stayed asserted after N changed")
     start = loop.plant.time
     await wait_lock(loop)
-    check(loop.controls.n == second, f"n output reads {loop.controls.n}")
-    worst = await watch(loop)
     relocked = (loop.plant.time - start) * 1e6
-    changed = await step_response(loop)
+    check(loop.controls.n == second, f"n output reads {loop.controls.n}")
 
-    # the same step after a fresh start at the new N gives the gain that K = S/N must restore
+    # the same step after a fresh start at the new N gives the gain that K = S/N must restore. Both are taken
+    # GEAR_CLEAR cycles after lock is declared, when the acquisition gear is over but the gain calibration, which
+    # restarts at one with the integrator and then follows the noise, has barely moved
+    await watch(loop, GEAR_CLEAR, GEAR_CLEAR)
+    changed = await step_response(loop)
+    worst = await watch(loop)
     loop.plant = Plant(loop.parameters)
     await lock_up(loop, second, mode)
-    await watch(loop, 200)
+    await watch(loop, GEAR_CLEAR, GEAR_CLEAR)
     fresh = await step_response(loop)
+    await watch(loop, 200)
     check(abs(changed / fresh - 1) <= GAIN_TOLERANCE,
           f"response to a {STEP_PS:g} ps step after the change is {changed / fresh:.2f} of a fresh start's")
     return (f"relocked at N = {second} {relocked:.2f} us after the write, error {worst * 1e12:.1f} ps, "

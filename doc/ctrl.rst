@@ -301,7 +301,7 @@ In lock the TDC reads nearly every error as one lap of either sign, so it acts a
 as the jitter in front of it grows, and with fixed gains the loop's bandwidth follows the DCO noise.
 ``ctrl_gaincal`` holds the bandwidth by scaling kp and ki by a multiplier m. Every update compares the sign of the
 error with the sign 8 updates earlier. An agreement adds 2m to an accumulator and a disagreement takes 3m from it,
-shifted down by 2^10 for the first 4096 updates after reset and by 2^14 after them, and m is the accumulator's top
+shifted down by 2^10 for the first 4096 updates after a restart and by 2^14 after them, and m is the accumulator's top
 12 bits. m therefore settles where the signs' correlation at a lag of 8 cycles is (3 - 2)/(3 + 2) = 0.2. That
 correlation follows the error's own correlation time, which the loop's bandwidth sets, so holding it holds the
 bandwidth whatever the noise and the errors of S and K_f. Because kp and ki are scaled alike, the zero stays where
@@ -309,8 +309,11 @@ it is against the crossover.
 
 m is updated only while lock is declared, the filter runs and the tracking gear is selected. The acquisition
 gear takes kp and ki unscaled, because the TDC is linear there. The products are registered every cycle, so the
-filter takes a new m or a new kp one cycle later, and the scaled gains are zero in the first cycle after reset. m
-is kept through loss of lock, hold and a new N, and it is not in the register map.
+filter takes a new m or a new kp one cycle later, and the scaled gains are zero in the first cycle after reset.
+m restarts at 1.0, with its history and update count cleared, whenever the integrator is loaded for a start of
+fine lock (after reset, at a preset start and at the end of gain calibration, so after every band search and new
+N), because an m learnt at one N, band or S does not suit the gains computed for the next. It is kept through
+loss of lock that returns to fine lock, hold and coarse moves, and it is not in the register map.
 
 =================== ======== ===================== ==========================================================
 quantity            width    format                range

@@ -1212,3 +1212,15 @@ MHz over 1 to 10 times the noise (design runs with fixed multipliers, tt). The c
 correlation of 0.2. Above a multiplier of about 1.6 at the estimate the lag-8 correlation turns back up, but up to
 a multiplier of 5 (the largest tried) it stays below 0.03, far under the target, so the servo has no second
 resting point there.
+
+Gain calibration carried over a new N
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the gain calibration merged with the registered gear, the logic bench's change of N from 30 to 20 gave a step
+response 0.74 of a fresh start's (tolerance 20%). The multiplier learnt at N = 30 was kept through the band search
+and scaled the gains recomputed for N = 20. Fix: the multiplier restarts at one whenever the integrator is loaded
+for a start of fine lock. The case still compared a step taken 300 cycles after lock with one taken 200 cycles
+after a fresh lock, with the multiplier moving in between (1.24 and, taken at lock, 0.50 from a preset start, where
+lock came inside the acquisition gear). Both steps are now taken 40 cycles after lock is declared, past the gear
+and before the multiplier has moved much: 1.00 from a cold start and 1.12 from a preset start (logic bench, design
+run).

@@ -310,10 +310,12 @@ module ctrl #(
             acquire <= acquire_next;
     end
 
-    // gain calibration in lock from the tdc signs
+    // gain calibration in lock from the tdc signs, restarted with every new start of the integrator, because the
+    // multiplier learnt at one N, band or S does not hold for the gains computed for the next
     ctrl_gaincal gaincal (
         .clk        (clk),
         .rst_n      (rst_sync_n),
+        .restart    (load),
         .update     (run && lock && !acquire),
         .acquire    (acquire_next),
         .negative   (negative),

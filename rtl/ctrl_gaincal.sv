@@ -8,6 +8,7 @@ module ctrl_gaincal #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        restart,
     input  logic        update,
     input  logic        acquire,
     input  logic        negative,
@@ -66,7 +67,11 @@ module ctrl_gaincal #(
         end else begin
             kp_scaled <= (|kp_product[43:40]) ? 32'hFFFF_FFFF : kp_product[39:8];
             ki_scaled <= (|ki_product[43:40]) ? 32'hFFFF_FFFF : ki_product[39:8];
-            if (update) begin
+            if (restart) begin
+                accumulator <= WIDTH'(1 << FRACTION) << SLOW_SHIFT;
+                history     <= '0;
+                count       <= '0;
+            end else if (update) begin
                 history <= {history[LAG-2:0], negative};
                 if (count != 13'(FAST_CYCLES))
                     count <= count + 13'd1;

@@ -20,7 +20,7 @@ module model_gaincal_tb;
     logic [15:0] random = 16'hACE1;
     int          cycle = 0;
 
-    ctrl_gaincal dut (.clk(clk), .rst_n(rst_n), .update(update), .acquire(acquire), .negative(negative),
+    ctrl_gaincal dut (.clk(clk), .rst_n(rst_n), .restart(1'b0), .update(update), .acquire(acquire), .negative(negative),
                       .kp(kp), .ki(ki), .kp_loop(kp_loop), .ki_loop(ki_loop), .multiplier(multiplier));
 
     always #2000 clk = ~clk;

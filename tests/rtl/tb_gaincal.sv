@@ -4,6 +4,7 @@ module tb_gaincal;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
+    logic        restart = 1'b0;
     logic        update = 1'b0;
     logic        acquire = 1'b0;
     logic        negative = 1'b0;
@@ -17,7 +18,7 @@ module tb_gaincal;
 
     `include "check.svh"
 
-    ctrl_gaincal dut (.clk(clk), .rst_n(rst_n), .update(update), .acquire(acquire), .negative(negative),
+    ctrl_gaincal dut (.clk(clk), .rst_n(rst_n), .restart(restart), .update(update), .acquire(acquire), .negative(negative),
                       .kp(kp), .ki(ki), .kp_loop(kp_loop), .ki_loop(ki_loop), .multiplier(multiplier));
 
     always #2 clk = ~clk;
@@ -61,6 +62,15 @@ module tb_gaincal;
             negative = ~negative;
         end
         check("gaincal_floor", multiplier == 12'd32, $sformatf("multiplier %0d", multiplier));
+
+        // a restart returns the multiplier to one and leaves it there while update is low
+        update = 1'b0;
+        @(negedge clk);
+        restart = 1'b1;
+        @(negedge clk);
+        restart = 1'b0;
+        check("gaincal_restart", multiplier == 12'd256, $sformatf("multiplier %0d", multiplier));
+        update = 1'b1;
 
         // a product past 32 bits saturates
         kp = 32'hFFFF_FFFF;
