@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: run test unit signoff rtl dco dco_bands tdc tdc_transfer tdc_seeds model logic reset blocks plots clean
+.PHONY: run test unit signoff rtl dco dco_bands tdc tdc_transfer tdc_seeds model dco_noise_check logic reset blocks plots clean
 
 run:
 	$(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png
@@ -41,6 +41,9 @@ tdc_seeds:
 
 model:
 	$(PYTHON) -m benches.model
+
+dco_noise_check:
+	SIGNOFF_CORNER=tt $(PYTHON) -m benches.dco_noise_check
 
 logic:
 	$(PYTHON) -m benches.logic

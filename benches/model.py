@@ -118,7 +118,8 @@ def dco_sources(folder, tuning, target):
     return noise.Sources(
         dco_thermal_s=thermal, dco_flicker_hz_s=flicker, reference_s=REFERENCE_PATH_S, tdc_s=TDC_DEVICE_S,
         origin=dict(dco=f"impulse sensitivity and .noise at coarse {coarse}, fine {fine}, "
-                        f"{1 / isf.period / 1e9:.3f} GHz", reference="bound", tdc="bound"))
+                        f"{1 / isf.period / 1e9:.3f} GHz", reference="bound", tdc="bound"),
+        dco_power_w=isf.power)
 
 
 def loop_cases(blocks, reference_hz=loop.REFERENCE_HZ):
@@ -260,7 +261,8 @@ def main(argv=None):
         jitter_fine_ps=worst_parts["fine_quantisation"] * 1e12,
         jitter_reference_ps=worst_parts["reference_path"] * 1e12,
         tdc_input_jitter_ps=worst_parts["tdc_input"] * 1e12, tdc_average_gain=worst_parts["tdc_gain"],
-        dco_pn_1mhz_dbc=pn, deterministic_jitter_ps=deterministic_rms * 1e12, tone_dbc=tone_dbc,
+        dco_pn_1mhz_dbc=pn, dco_fom_db=noise.figure_of_merit(pn, nominal.frequency, sources.dco_power_w),
+        dco_power_mw=sources.dco_power_w * 1e3, deterministic_jitter_ps=deterministic_rms * 1e12, tone_dbc=tone_dbc,
         tone_mhz=tone_hz / 1e6, step_ps=blocks.step_s * 1e12, t1_ps=blocks.slow_s * 1e12,
         latency_cycles=nominal.latency_cycles, block_cpu_s=block_cpu, noise_cpu_s=noise_cpu,
     )

@@ -5,6 +5,7 @@ import numpy as np
 
 from measure import ngspice as ng
 from measure.edges import crossings
+from measure.power import supply_power
 
 RING = ("ring1", "ring2", "ring3")
 KICKS = 48
@@ -26,6 +27,7 @@ class Sensitivity:
     shift_per_charge: np.ndarray
     bias_phase: np.ndarray
     bias: np.ndarray
+    power: float = float("nan")
 
 
 @dataclass
@@ -149,6 +151,8 @@ def kick_deck(coarse, fine, times, stop, max_step, kicked=True):
                            f"{moment + KICK_WIDTH / 2:.6e} 0"]
             lines.append(f"Ikick_{node} 0 {node}_kicked pwl({' '.join(points)})")
         vectors = "v(ck_kicked) " + vectors
+    else:
+        vectors += " i(vdco_quiet)"
     lines += [
         ".option method=trap",
         ".control",
@@ -166,18 +170,22 @@ def sensitivity(folder, coarse, fine, max_step=0.5e-12):
     """A short run of one DCO gives the period and an edge, then the kicked pair is run."""
     deck, vdd = kick_deck(coarse, fine, [], FIRST_KICK - 0.1e-9, max_step, kicked=False)
     ng.run(deck, folder, "period", minutes=10)
-    table = ng.read_table(folder / "kicks.txt", ["ck_quiet", *RING])
+    table = ng.read_table(folder / "kicks.txt", ["ck_quiet", *RING, "supply"])
     edges = crossings(table["time"], table["ck_quiet"], vdd / 2)
     edges = edges[edges > 0.8e-9]
     if edges.size < 3:
         raise ng.SimulationError("the DCO made fewer than three edges before the kicks")
     period = float(np.mean(np.diff(edges[-3:])))
+    # the DCO's own supply power over its last whole periods, tap buffer and ck load included
+    power = supply_power(table["time"], np.full(table["time"].size, vdd), table["supply"], edges[0], edges[-1])
     times = kick_times(edges[-1], period)
 
     deck, vdd = kick_deck(coarse, fine, times, times[-1] + 4 * period, max_step)
     ng.run(deck, folder, "kicks", minutes=30)
     table = ng.read_table(folder / "kicks.txt", ["ck_kicked", "ck_quiet", *RING])
-    return read_kicks(table, times, vdd)
+    isf = read_kicks(table, times, vdd)
+    isf.power = power
+    return isf
 
 
 def read_kicks(table, times, vdd):

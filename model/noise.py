@@ -23,12 +23,14 @@ class Sources:
                      divider and retiming, seconds
     tdc_s            rms jitter of the TDC's own conversion near zero error, seconds
     origin           what each figure comes from, for the report
+    dco_power_w      the DCO's supply power in the run that gave A_th, for the figure of merit
     """
     dco_thermal_s: float
     dco_flicker_hz_s: float
     reference_s: float
     tdc_s: float
     origin: dict = field(default_factory=dict)
+    dco_power_w: float = float("nan")
 
 
 def _sinc(frequencies, period):
@@ -130,6 +132,11 @@ def jitter(parameters, sources, band=BAND, points=2000):
 def phase_noise_dbc(spectrum, carrier_hz):
     """L(f) in dBc/Hz from a one-sided time-deviation PSD."""
     return 10 * np.log10((2 * np.pi * carrier_hz) ** 2 * spectrum / 2)
+
+
+def figure_of_merit(level_dbc, carrier_hz, power_w, offset_hz=1e6):
+    """L(offset) - 20 log(f0 / offset) + 10 log(P / 1 mW), in dB."""
+    return level_dbc - 20 * np.log10(carrier_hz / offset_hz) + 10 * np.log10(power_w / 1e-3)
 
 
 def deterministic(parameters, cycles=4096, settle=512, frequency_error_hz=0.0):
