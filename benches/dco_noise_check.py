@@ -14,6 +14,7 @@ from model import dco_noise, noise, transient_noise
 
 SETTLE_S = 3e-9
 LAGS = np.arange(1, 17)
+WIDE_LAGS = np.arange(4, 33)
 BLOCK_CYCLES = 240
 OFFSET_HZ = 1e6
 
@@ -48,7 +49,10 @@ def noisy_run(folder, coarse, fine, tables, cycles, seed, reuse=False):
     transient_noise.write_samples(str(folder / "samples"), len(columns), stop, seed)
     deck, vdd = transient_noise.transient_deck(coarse, fine, stop, transient_noise.SAMPLE_S, subcircuit)
     try:
-        ng.run(deck, folder, "noisy", minutes=600)
+        log = ng.run(deck, folder, "noisy", minutes=600)
+        # filesource only warns on a line it cannot read and the run then goes on without noise
+        if "error occured during reading" in log:
+            raise ng.SimulationError(f"{folder / 'noisy.log'}: the noise samples were not read")
     finally:
         for path in folder.glob("samples_*.txt"):
             path.unlink()
@@ -60,14 +64,19 @@ def noisy_run(folder, coarse, fine, tables, cycles, seed, reuse=False):
     return edges[edges > SETTLE_S], power
 
 
-def block_estimates(edges, period):
+def block_estimates(edges, period, lags=LAGS):
     """A_th and white edge jitter from each block of BLOCK_CYCLES cycles, about the period of every run."""
     estimates = []
     for start in range(0, edges.size - BLOCK_CYCLES, BLOCK_CYCLES):
-        _, variance = transient_noise.accumulated_variance(edges[start:start + BLOCK_CYCLES + 1], LAGS, period)
-        rate, intercept = transient_noise.slope(LAGS, variance)
-        estimates.append((transient_noise.thermal_coefficient(rate, period), intercept, period))
+        _, variance = transient_noise.accumulated_variance(edges[start:start + BLOCK_CYCLES + 1], lags, period)
+        rate, intercept = transient_noise.slope(lags, variance)
+        estimates.append((transient_noise.thermal_coefficient(rate, period), intercept))
     return estimates
+
+
+def mean_and_error(values):
+    values = np.asarray(values, dtype=float)
+    return float(values.mean()), float(values.std(ddof=1) / math.sqrt(values.size))
 
 
 def main(argv=None):
@@ -109,10 +118,10 @@ def main(argv=None):
     blocks = [estimate for edges, _ in runs for estimate in block_estimates(edges, period)]
     if len(blocks) < 4:
         raise ValueError(f"{len(blocks)} blocks of {BLOCK_CYCLES} cycles are too few for an error")
-    values = np.array([value for value, _, _ in blocks])
-    thermal = float(values.mean())
-    error = float(values.std(ddof=1) / math.sqrt(values.size))
-    white = float(np.sqrt(max(np.mean([value for _, value, _ in blocks]), 0.0) / 2))
+    thermal, error = mean_and_error([value for value, _ in blocks])
+    wide, wide_error = mean_and_error([value for edges, _ in runs
+                                       for value, _ in block_estimates(edges, period, WIDE_LAGS)])
+    white = float(np.sqrt(max(np.mean([value for _, value in blocks]), 0.0) / 2))
     power = float(np.mean([value for _, value in runs]))
 
     def pn(coefficient, carrier):
@@ -124,12 +133,13 @@ def main(argv=None):
         isf_thermal_s=isf_thermal, isf_thermal_pn_1mhz_dbc=pn(isf_thermal, 1 / isf.period),
         transient_thermal_s=thermal, transient_thermal_error_s=error,
         transient_thermal_pn_1mhz_dbc=pn(thermal, carrier),
+        transient_thermal_lags_4_32_s=wide, transient_thermal_lags_4_32_error_s=wide_error,
         ratio=thermal / isf_thermal, ratio_error=error / isf_thermal,
         ratio_db=10 * math.log10(thermal / isf_thermal),
         white_edge_jitter_fs=white * 1e15, isf_power_mw=isf.power * 1e3, transient_power_mw=power * 1e3,
         isf_thermal_fom_db=noise.figure_of_merit(pn(isf_thermal, 1 / isf.period), 1 / isf.period, isf.power),
         transient_thermal_fom_db=noise.figure_of_merit(pn(thermal, carrier), carrier, power),
-        seeds=args.seeds, cycles=cycles, blocks=len(blocks),
+        seeds=args.seeds, cycles=cycles, blocks=len(blocks), sample_ps=transient_noise.SAMPLE_S * 1e12,
         isf_cpu_s=isf_cpu, transient_cpu_s=transient_cpu,
     )
     ng.report(**figures)

@@ -1113,3 +1113,13 @@ phase nearer its 30 ps. The power-on gains are now G_P = 141 and G_I = 47, with 
 bench then gave 3.91 to 5.58, 3.22 to 4.80 and 4.96 to 7.13 MHz at tt, ss_hot and ff_cold, at least 61.5
 degrees, and a ramp peak of 26.3 ps at ss_hot (design runs). A gain that holds over the whole noise range
 needs the subtractive dither or the calibration in lock, which is not built yet.
+
+Noise samples not read by the transient noise check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first short run of the DCO with seeded device noise (3 ns at tt, design run) gave periods that moved by 1 to
+3 fs from one cycle to the next, far below the device noise. The XSPICE ``filesource`` that plays the noise
+samples did not read its file. In a small deck it read lines of 60 columns (about 490 characters) and failed on
+100 (about 810), and the DCO deck had 110 in one file. It printed "some error occured during reading the data
+values" and the transient went on with no noise, while ngspice exited 0 and the deck reached its end. The samples
+are now written 48 columns to a file, and the check fails when that message is in the log.

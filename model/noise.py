@@ -10,6 +10,9 @@ BAND = (10e3, 100e6)
 LOCKED_CYCLES = 65536
 SETTLE_CYCLES = 1024
 SOURCES = ("tdc_quantisation", "dco_thermal", "dco_flicker", "fine_quantisation", "reference_path")
+# A_th of the seeded transient over that of the impulse-sensitivity method at tt, band 89, fine 103, from
+# make dco_noise_check (design run, schematic, 2 seeds of 1400 cycles, standard error 0.10)
+TRANSIENT_THERMAL_RATIO = 0.94
 
 
 @dataclass
@@ -35,6 +38,12 @@ class Sources:
 
 def _sinc(frequencies, period):
     return np.sinc(frequencies * period)
+
+
+def thermal_range(thermal_s, ratio=TRANSIENT_THERMAL_RATIO):
+    """A_th at both ends of the DCO noise range that the loop must hold: the lower of the two estimates and
+    10 dB above the higher."""
+    return thermal_s * min(1.0, ratio), thermal_s * max(1.0, ratio) * 10
 
 
 def dco_free(sources, frequencies):

@@ -91,3 +91,27 @@ def test_resistors_and_transistors_are_read():
                                                   ("Rdn0_1", "cell0_1", "vss", pytest.approx(800e3))]
     with pytest.raises(Exception):
         transient_noise.resistors(netlist.replace("{800k*rscale}", "800k"))
+
+
+def test_block_estimates_of_the_check_are_unbiased_and_state_their_error():
+    from benches import dco_noise_check
+    white = 80e-15
+    runs = [walk(1400, white=white, seed=seed) for seed in range(4)]
+    cycles = sum(edges.size - 1 for edges in runs)
+    period = sum(edges[-1] - edges[0] for edges in runs) / cycles
+    blocks = [value for edges in runs for value, _ in dco_noise_check.block_estimates(edges, period)]
+    thermal, error = dco_noise_check.mean_and_error(blocks)
+    assert len(blocks) == 20
+    assert 0.04 * THERMAL < error < 0.12 * THERMAL
+    assert abs(thermal - THERMAL) < 3 * error
+
+
+def test_noise_range_runs_from_the_lower_estimate_to_10_db_above_the_higher():
+    assert noise.thermal_range(2e-17, ratio=0.8) == pytest.approx((1.6e-17, 2e-16))
+    assert noise.thermal_range(2e-17, ratio=1.5) == pytest.approx((2e-17, 3e-16))
+
+
+def test_figure_of_merit():
+    # -92 dBc/Hz at 1 MHz from 6 GHz and 1.78 mW
+    assert noise.figure_of_merit(-92.0, 6e9, 1.78e-3) == pytest.approx(-92 - 75.563 + 2.504, abs=0.01)
+    assert noise.figure_of_merit(-92.0, 6e9, 1.78e-3, offset_hz=10e6) == pytest.approx(-92 - 55.563 + 2.504, abs=0.01)
