@@ -119,6 +119,80 @@ design run). At 6 GHz, 1 mV on vdd_dco moves the output by about 16 fine LSBs. A
 sidebands of Δf/(2·250 MHz) for a peak deviation Δf, so the ripple on vdd_dco at 250 MHz must stay below about
 0.55 mV peak for a reference spur under -35 dBc, and below 0.18 mV for the -45 dBc target.
 
+DCO noise
+~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the DCO's noise is an estimate
+from simulated sensitivities and device noise. It is made in two ways that share only the device noise of
+``.noise``. Both give A_th, the thermal coefficient of the free-running DCO's one-sided time-deviation density
+S_x(f) = A_th/(2πf)², from which L(f) = (2πf0)²·S_x(f)/2.
+
+The model uses the impulse-sensitivity estimate. Charge kicks of 2 fC at 16 phases on each ring node give the
+edge shift per unit charge h(t) over the cycle, and ``.noise`` with the three ring nodes held at 24 points of
+the cycle gives the white current noise S_i(t) into each node at 1 GHz. A_th is the sum over the nodes of the
+cycle average of h²·S_i. The flicker coefficient comes from the same runs.
+
+The second estimate is a transient of the DCO at the same band and fine code, in which every transistor carries
+a white noise current between drain and source and every resistor one of 4kT/R. A transistor's density is read
+at every time step from its own terminal voltages, in a table of its drain-terminal noise made by ``.noise`` at
+1 GHz on a grid of |V_gs| and |V_ds| from 0 to 0.75 V in 50 mV steps, flicker removed. The fine varactors carry
+none, because their source and drain are tied, so their channel noise circulates and their terminal noise is
+about seven orders below that of a ring device. The samples are seeded unit normals every 0.5 ps, interpolated
+linearly by an XSPICE ``filesource``, with a maximum step of 0.5 ps. The interpolation keeps the density within
+1.6% of white up to 100 GHz. Flicker noise is left out of this run. Over k cycles the variance of the period
+sum grows as 2σ_w² + k·A_th·T0/2, where σ_w is white jitter on each edge (mostly the tap buffer's), so A_th is
+twice the fitted slope over the period T0. The slope is fitted over k = 1 to 16 in blocks of 240 cycles, about
+the mean period of all seeds, and its error is the standard error over the blocks. On synthetic walks with the
+same cycle count and white jitter this estimator is unbiased within 1% and its stated error matches its spread
+(unit tests).
+
+The table gives both at tt from ``make dco_noise_check`` (design run, schematic, band 89, fine 103, four seeds
+of 1400 cycles after 3 ns of settling). L(1 MHz) and the figure of merit there are from A_th alone, and the
+figure of merit is L(1 MHz) − 20·log(f0/1 MHz) + 10·log(P/1 mW) with P the supply power of the DCO in its own
+run, tap buffer and its 5 fF load included.
+
+=================================== ===================== =====================
+figure at tt                        impulse sensitivity   seeded transient
+=================================== ===================== =====================
+A_th                                3.78e-17 s            4.05e-17 s ± 0.32e-17
+L(1 MHz) at 6.0 GHz, thermal        −91.7 dBc/Hz          −91.4 dBc/Hz
+DCO power                           1.30 mW               1.30 mW
+figure of merit, thermal            −166.1 dB             −165.8 dB
+CPU time                            73 s                  7,780 s
+=================================== ===================== =====================
+
+The transient's A_th is 1.07 ± 0.08 times the impulse-sensitivity figure (0.3 dB), so the two agree within the
+statistical error. A fit over k = 4 to 32 gives 4.07e-17 s ± 0.48e-17, and the white edge jitter is 75 fs rms.
+The transient took 7,780 CPU s for its four seeds on two cores (about 8.3 CPU s a simulated ns), and the whole
+check 1 hour 9 minutes of wall time. The model keeps the impulse-sensitivity figure, and the loop must hold its
+bandwidth over the noise range from the lower of the two estimates to 10 dB above the higher
+(``TRANSIENT_THERMAL_RATIO`` and ``thermal_range`` in ``model/noise.py``).
+
+The model bench prints the figure of merit at every corner from L(1 MHz) with flicker, at 6.0 GHz
+(``dco_fom_db``), with the power of the kick deck's DCO (``dco_power_mw``). The figures below come from the
+model bench's noise runs alone, at each corner with the DCO tuning of the sign-off run of 8a6ad33 (design runs,
+schematic, 69 to 94 CPU s a corner). The thermal limit of an inverter ring is 10·log(7.33kT/1 mW).
+
+=================================== ============== ============== ==============
+figure                              tt             ss_hot         ff_cold
+=================================== ============== ============== ==============
+band, fine code                     89, 103        112, 172       41, 102
+A_th                                3.78e-17 s     8.41e-17 s     1.82e-17 s
+L(1 MHz) at 6.0 GHz                 −90.4 dBc/Hz   −87.5 dBc/Hz   −92.9 dBc/Hz
+L(1 MHz) from A_th alone            −91.7 dBc/Hz   −88.2 dBc/Hz   −94.8 dBc/Hz
+DCO power                           1.30 mW        0.81 mW        2.13 mW
+figure of merit                     −164.8 dB      −164.0 dB      −165.2 dB
+figure of merit from A_th alone     −166.1 dB      −164.7 dB      −167.1 dB
+thermal limit at the temperature    −165.2 dB      −163.9 dB      −166.3 dB
+=================================== ============== ============== ==============
+
+From A_th alone the impulse-sensitivity estimate sits 0.75 to 0.9 dB past that limit at every corner, and the
+transient puts tt 0.6 dB past it. Both estimates take their device noise from the kit's model cards, whose noise
+section is empty, so BSIM-CMG's default thermal noise applies. In a design run of one ring NMOS and PMOS at tt (a
+dc sweep and ``.noise``, not kept as a target) it came within 8% of 4kT·g_ds0 at zero V_ds, and in saturation it
+was 0.45 to 1.5 times 4kT·g_m for the NMOS and 0.5 to 1.0 for the PMOS over V_gs from 0.3 to 0.7 V. Neither
+estimate checks those defaults, and noise parameters measured for the process could move both.
+
 TDC
 ---
 

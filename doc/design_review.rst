@@ -361,8 +361,10 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
    * - R34
      - The DCO noise estimate is at or past the thermal limit of an inverter ring.
      - serious
-     - A second estimate from a transient with seeded noise sources, and the figure of merit at every corner.
-     - not built yet, pending (``case_dco_noise_second_estimate``)
+     - A second estimate from a transient with seeded noise sources sized from ``.noise`` on every device,
+       and the figure of merit at every corner. The two agree at tt (A_th 4.05e-17 s ± 0.32e-17 against
+       3.78e-17 s), so the impulse-sensitivity figure is kept. Both rest on the kit's default device noise.
+     - ``make dco_noise_check`` (design run); model bench ``dco_fom_db``; datasheet, DCO noise
    * - R35
      - The bang-bang TDC's gain follows the jitter, and with four times the DCO noise the least bandwidth is
        1.82 MHz.

@@ -11,8 +11,8 @@ LOCKED_CYCLES = 65536
 SETTLE_CYCLES = 1024
 SOURCES = ("tdc_quantisation", "dco_thermal", "dco_flicker", "fine_quantisation", "reference_path")
 # A_th of the seeded transient over that of the impulse-sensitivity method at tt, band 89, fine 103, from
-# make dco_noise_check (design run, schematic, 2 seeds of 1400 cycles, standard error 0.10)
-TRANSIENT_THERMAL_RATIO = 0.94
+# make dco_noise_check (design run, schematic, 4 seeds of 1400 cycles, standard error 0.08)
+TRANSIENT_THERMAL_RATIO = 1.07
 
 
 @dataclass

@@ -120,6 +120,7 @@ at every plant corner, and an N above or below the DCO's range (RANGE, never loc
 |---|---|---|
 | `make dco_bands` | band R and fine range over the bands used at each corner and at SS, 0.665 V, −40 °C, the full band map and the temperature sweep | every row above holds; least overlap at band 0 at every corner; 6 GHz band from −40 to 125 °C spans 6.46 to 5.69 GHz at tt (design runs, about 530 CPU s a corner for the map) |
 | `make tdc_transfer` | the TDC's transfer in quarter steps from −5 to +5 steps at tt, and its plot | ±1 bins 2.25 steps wide, largest bin error 1.25 steps, no sign error (design run, 5.6 CPU minutes) |
+| `make dco_noise_check` | the DCO at tt, band 89, fine 103, as a transient with every device's white noise sized from `.noise` (4 seeds of 1400 cycles), against the impulse-sensitivity estimate | A_th 4.05e-17 s ± 0.32e-17 against 3.78e-17 s, ratio 1.07 ± 0.08, L(1 MHz) from A_th −91.4 against −91.7 dBc/Hz, both at 1.30 mW (design run, schematic, 7,850 CPU s, 1 hour 9 minutes on 2 cores) |
 | `make blocks` | div, retime, fcnt and buffers benches | pass at tt, ss_hot, ff_cold and both crossings (design runs, 11 to 271 CPU s a bench) |
 
 ### Run time
