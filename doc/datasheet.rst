@@ -132,19 +132,21 @@ edge shift per unit charge h(t) over the cycle, and ``.noise`` with the three ri
 the cycle gives the white current noise S_i(t) into each node at 1 GHz. A_th is the sum over the nodes of the
 cycle average of h²·S_i. The flicker coefficient comes from the same runs.
 
-The second estimate is a transient of the DCO at the same band and fine code, in which every transistor carries
-a white noise current between drain and source and every resistor one of 4kT/R. A transistor's density is read
-at every time step from its own terminal voltages, in a table of its drain-terminal noise made by ``.noise`` at
-1 GHz on a grid of |V_gs| and |V_ds| from 0 to 0.75 V in 50 mV steps, flicker removed. The fine varactors carry
-none, because their source and drain are tied, so their channel noise circulates and their terminal noise is
-about seven orders below that of a ring device. The samples are seeded unit normals every 0.5 ps, interpolated
-linearly by an XSPICE ``filesource``, with a maximum step of 0.5 ps. The interpolation keeps the density within
-1.6% of white up to 100 GHz. Flicker noise is left out of this run. Over k cycles the variance of the period
-sum grows as 2σ_w² + k·A_th·T0/2, where σ_w is white jitter on each edge (mostly the tap buffer's), so A_th is
-twice the fitted slope over the period T0. The slope is fitted over k = 1 to 16 in blocks of 240 cycles, about
-the mean period of all seeds, and its error is the standard error over the blocks. On synthetic walks with the
-same cycle count and white jitter this estimator is unbiased within 1% and its stated error matches its spread
-(unit tests).
+The second estimate is a transient of the DCO at the same band and fine code, in which every transistor carries a
+white noise current between drain and source and every resistor one of 4kT/R. A transistor's density is read at
+every time step from its own terminal voltages, in a table of its drain-terminal noise made by ``.noise`` at 1 GHz
+on a grid of |V_gs| and |V_ds| from 0 to 0.75 V in 50 mV steps at zero body bias, flicker removed. The fine
+varactors carry none, because their source and drain are tied, so their channel noise circulates and their terminal
+noise is about seven orders below that of a ring device. The samples are seeded unit normals every 0.5 ps,
+interpolated linearly by an XSPICE ``filesource``, and the maximum step is 0.5 ps. The interpolation keeps the
+density within 1.6% of white up to 100 GHz. The steps are not aligned to the samples, and in a small deck the
+charge that one column put into an ideal integrator over 1 to 10 ns came within 5% of its white value (a design
+run, not kept as a target), as did the current noise of one ring NMOS and PMOS held at a fixed bias against its
+table value, within 3%. Flicker noise is left out of this run. Over k cycles the variance of the period sum grows
+as 2σ_w² + k·A_th·T0/2, where σ_w is the white jitter on each edge that does not accumulate, so A_th is twice the
+fitted slope over the period T0. The slope is fitted over k = 1 to 16 in blocks of 240 cycles, about the mean
+period of all seeds, and its error is the standard error over the blocks. On synthetic walks with the same cycle
+count and white jitter this estimator is unbiased within 1% and its stated error matches its spread (unit tests).
 
 The table gives both at tt from ``make dco_noise_check`` (design run, schematic, band 89, fine 103, four seeds
 of 1400 cycles after 3 ns of settling). L(1 MHz) and the figure of merit there are from A_th alone, and the

@@ -144,6 +144,7 @@ def noisy_subcircuit(netlist, tables, temperature_c, samples, scale):
     end = lines.pop()
     added, columns = [], []
     for device in transistors(netlist):
+        # a varactor's source and drain are tied, so its channel noise circulates inside it
         if device.varactor:
             continue
         column = f"nz_{device.name.lower()}"
