@@ -1224,3 +1224,12 @@ after a fresh lock, with the multiplier moving in between (1.24 and, taken at lo
 lock came inside the acquisition gear). Both steps are now taken 40 cycles after lock is declared, past the gear
 and before the multiplier has moved much: 1.00 from a cold start and 1.12 from a preset start (logic bench, design
 run).
+Noise samples not read by the transient noise check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first short run of the DCO with seeded device noise (3 ns at tt, design run) gave periods that moved by 1 to
+3 fs from one cycle to the next, far below the device noise. The XSPICE ``filesource`` that plays the noise
+samples did not read its file. In a small deck it read lines of 60 columns (about 490 characters) and failed on
+100 (about 810), and the DCO deck had 110 in one file. It printed "some error occured during reading the data
+values" and the transient went on with no noise, while ngspice exited 0 and the deck reached its end. The samples
+are now written 48 columns to a file, and the check fails when that message is in the log.

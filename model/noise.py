@@ -10,9 +10,9 @@ BAND = (10e3, 100e6)
 LOCKED_CYCLES = 65536
 SETTLE_CYCLES = 1024
 SOURCES = ("tdc_quantisation", "dco_thermal", "dco_flicker", "fine_quantisation", "reference_path")
-# the second DCO noise estimate (a transient with seeded sources) against A_th from the impulse sensitivity.
-# It stays 1.0 until that estimate is built, and is then replaced by its measured ratio.
-SECOND_ESTIMATE_RATIO = 1.0
+# A_th of the seeded transient over that of the impulse-sensitivity method at tt, band 89, fine 103, from
+# make dco_noise_check (design run, schematic, 4 seeds of 1400 cycles, standard error 0.08)
+TRANSIENT_THERMAL_RATIO = 1.07
 
 
 @dataclass
@@ -26,17 +26,19 @@ class Sources:
                      divider and retiming, seconds
     tdc_s            rms jitter of the TDC's own conversion near zero error, seconds
     origin           what each figure comes from, for the report
+    dco_power_w      the DCO's supply power in the run that gave A_th, for the figure of merit
     """
     dco_thermal_s: float
     dco_flicker_hz_s: float
     reference_s: float
     tdc_s: float
     origin: dict = field(default_factory=dict)
+    dco_power_w: float = float("nan")
 
 
 def noise_range(ratio=None):
     """Factors on the DCO's noise from the lower of the two estimates to 10 dB above the higher."""
-    ratio = SECOND_ESTIMATE_RATIO if ratio is None else ratio
+    ratio = TRANSIENT_THERMAL_RATIO if ratio is None else ratio
     if not ratio > 0:
         raise ValueError("the ratio of the two noise estimates must be positive")
     return min(1.0, ratio), 10.0 * max(1.0, ratio)
@@ -51,6 +53,13 @@ def scaled(sources, factor):
 
 def _sinc(frequencies, period):
     return np.sinc(frequencies * period)
+
+
+def thermal_range(thermal_s, ratio=TRANSIENT_THERMAL_RATIO):
+    """A_th at both ends of the DCO noise range that the loop must hold: the lower of the two estimates and
+    10 dB above the higher."""
+    low, high = noise_range(ratio)
+    return thermal_s * low, thermal_s * high
 
 
 def dco_free(sources, frequencies):
@@ -148,6 +157,11 @@ def jitter(parameters, sources, band=BAND, points=2000):
 def phase_noise_dbc(spectrum, carrier_hz):
     """L(f) in dBc/Hz from a one-sided time-deviation PSD."""
     return 10 * np.log10((2 * np.pi * carrier_hz) ** 2 * spectrum / 2)
+
+
+def figure_of_merit(level_dbc, carrier_hz, power_w, offset_hz=1e6):
+    """L(offset) - 20 log(f0 / offset) + 10 log(P / 1 mW), in dB."""
+    return level_dbc - 20 * np.log10(carrier_hz / offset_hz) + 10 * np.log10(power_w / 1e-3)
 
 
 def deterministic(parameters, cycles=4096, settle=512, frequency_error_hz=0.0):

@@ -96,7 +96,7 @@ def test_noise_range_spans_both_estimates(ratio, expected):
 
 
 def test_noise_range_reads_the_ratio_when_called(monkeypatch):
-    monkeypatch.setattr(noise, "SECOND_ESTIMATE_RATIO", 3.0)
+    monkeypatch.setattr(noise, "TRANSIENT_THERMAL_RATIO", 3.0)
     assert noise.noise_range() == (1.0, 30.0)
 
 
