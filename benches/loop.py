@@ -12,7 +12,7 @@ import numpy as np
 from measure import ngspice as ng
 from measure.edges import crossings
 from measure.divider import counts as divider_counts
-from measure.settling import lock_cycle, quarter_time, window_cycles
+from measure.settling import lock_cycle, settled_quarter_time, trajectory_rms, window_cycles
 from measure.spur import reference_spur_dbc
 from measure.power import supply_power
 from measure.netlist import device_count
@@ -24,10 +24,11 @@ ROOT = ng.ROOT
 N = 24
 TARGET = 6.0e9
 INITIAL_ERROR = 20e-12
-# the deck takes the largest of these that gives the tdc's fast ring 40 points a lap and at which the tdc
-# rings and the dco with its loads both run. Larger steps stop at nodes without junctions (doc/failures.rst).
+# the deck takes the largest of these that gives the tdc's fast ring 20 points a lap and at which the tdc
+# rings and the dco with its loads both run. At ff_cold the loop's transfer read the same codes from -6 to +6
+# steps at 22 and at 47 points a lap, with a step 5% smaller at 22, which the bench measures at its own step.
 STEPS = (3.3e-12, 2.5e-12, 2.0e-12, 1.5e-12, 1.0e-12)
-POINTS_A_LAP = 40
+POINTS_A_LAP = 20
 GAIN_P, GAIN_I = rtl.gains()[:2]
 ACQUISITION_CYCLES = 64
 LATENCY = 2
@@ -36,6 +37,8 @@ SHORTEST_CYCLES = LATENCY + 24
 LATEST_LOCK = 40
 LOCKED_CYCLES = 10
 LAP_LIMIT = 2
+SETTLED_CYCLES = 8
+TRAJECTORY_CYCLES = 15
 RTL = ROOT / "rtl"
 DCO_SETTLE = 6.0e-9
 DCO_STOP = 8.0e-9
@@ -540,6 +543,8 @@ def main(argv=None):
         blocks = block_figures(folder, dco.START_COARSE, 128, search=True)
         figures |= supply_figures(blocks)
         figures["block_cpu_s"] = clock.lap()
+        figures |= transfer_figures(folder, blocks, blocks["supply"]["vdd"])
+        figures["transfer_cpu_s"] = clock.lap()
         setup = Setup(n=N, coarse=blocks["coarse"], fine=blocks["fine"], dco_hz=blocks["dco_hz"],
                       error=INITIAL_ERROR, rows=rows_for("transistors"), max_step=blocks["max_step"],
                       supply_start=blocks["supply"], cell_bias=blocks["cell_bias"])
@@ -565,6 +570,8 @@ def main(argv=None):
         figures["block_cpu_s"] = clock.lap()
         figures["behavioural_scale"] = fit["scale"]
         front_only = loaded({"vdd": blocks["front_current"]}) | {"vdd_dco": ng.vdd()}
+        figures |= transfer_figures(folder, blocks, front_only["vdd"])
+        figures["transfer_cpu_s"] = clock.lap()
         setup = Setup(n=N, coarse=blocks["coarse"], fine=blocks["fine"], dco="behavioural",
                       frequency=frequency_expression(fit["polynomials"], fit["codes"]), dco_hz=blocks["dco_hz"],
                       error=INITIAL_ERROR, rows=rows_for("behavioural"), max_step=blocks["max_step"],
@@ -608,11 +615,15 @@ def main(argv=None):
 
     failure = None
     try:
-        quarter = quarter_time(settling.true_error)
-        model = model_quarter_time(settling, blocks, settling.parameters)
+        model = model_trajectory(settling, blocks, settling.parameters)
+        quarter = settled_quarter_time(settling.true_error, SETTLED_CYCLES)
+        model_quarter = settled_quarter_time(model, SETTLED_CYCLES)
         figures["quarter_cycles"] = quarter
-        figures["model_quarter_cycles"] = model
-        figures["agreement_pct"] = abs(model - quarter) / quarter * 100
+        figures["model_quarter_cycles"] = model_quarter
+        figures["agreement_pct"] = abs(model_quarter - quarter) / quarter * 100
+        figures["trajectory_rms_ps"] = trajectory_rms(model, settling.true_error, TRAJECTORY_CYCLES) * 1e12
+        figures["settled_error_ps"] = float(np.mean(settling.true_error[-SETTLED_CYCLES:])) * 1e12
+        figures["model_settled_error_ps"] = float(np.mean(model[-SETTLED_CYCLES:])) * 1e12
     except (ValueError, ImportError, ng.SimulationError) as error:
         failure = f"model agreement not measured: {error}"
 
@@ -638,6 +649,18 @@ def main(argv=None):
     print(f"{corner}: {method}, settling run {settling.name} {settling.cpu_s:.0f} s CPU for {settling.simulated_ns:.1f} ns, "
           f"run in lock {locked.name} {locked.cpu_s:.0f} s CPU for {locked.simulated_ns:.1f} ns", file=sys.stderr)
     return 0
+
+
+def transfer_figures(folder, blocks, supply_v):
+    """The TDC's transfer near zero and its offset, with the loop's REFBUF and RETIME edges at the deck's
+    step and supply, for the model. It is kept in blocks["transfer"]."""
+    from benches import loop_transfer
+    result = loop_transfer.measure(folder / "transfer", blocks["step_s"], blocks["fast_s"], blocks["dco_hz"],
+                                   supply_v, blocks["max_step"])
+    blocks["transfer"] = result
+    print("transfer codes " + " ".join(f"{error * 1e12:.2f}:{code}" for error, code in
+                                       zip(result["errors"], result["codes"])), file=sys.stderr)
+    return {"tdc_offset_ps": result["offset"] * 1e12, "transfer_skew_ps": result["skew"] * 1e12}
 
 
 def supply_figures(blocks):
@@ -677,17 +700,19 @@ def settling_figures(run, blocks, label):
     }
 
 
-def model_quarter_time(run, blocks, parameters):
-    """The model's quarter time for the same step, from this corner's measured step, T1 and K_f, the
-    values the logic stored, and the frequency the DCO really ran at before the first correction."""
-    from model.loop import LoopParameters, quarter_time as model_quarter
+def model_trajectory(run, blocks, parameters):
+    """The model's true error at each cycle of the run, for the same step, from this corner's measured step,
+    T1 and K_f, the TDC's transfer and offset from the bench's own transfer run, the values the logic
+    stored, and the frequency the DCO really ran at before the first correction."""
+    from model.loop import LoopParameters, simulate
     loop = LoopParameters(n=N, kf_hz=blocks["kf_hz"], step_s=blocks["step_s"], t1_s=blocks["slow_s"],
                           kf_stored_hz=parameters["INIT_KF"] * 1e3, s_stored=parameters["INIT_S"],
                           gain_p=GAIN_P, gain_i=GAIN_I, acquisition_cycles=parameters["INIT_ACQ"],
-                          transfer=blocks.get("transfer"))
+                          transfer=(blocks["transfer"]["errors"], blocks["transfer"]["codes"]),
+                          transfer_offset_s=blocks["transfer"]["offset"])
     offset = 1 / run.dco_period - N / REFERENCE_PERIOD
-    return float(model_quarter(loop, run.true_error[0], frequency_error_hz=offset,
-                               preset_fine=parameters["INIT_FINE"]))
+    return simulate(loop, run.true_error[0], len(run.true_error), frequency_error_hz=offset,
+                    preset_fine=parameters["INIT_FINE"]).error_s
 
 
 def plot(saved, path, title):

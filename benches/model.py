@@ -22,6 +22,10 @@ CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 # plant figures that no block run of this bench measures, taken from the corner's case file
 CASE_FIGURES = ("reference_duty", "start_delay_s", "retime_delay_s", "conversion_overhead_s", "rearm_delay_s")
 CAL_CONVERSIONS = 16
+# the transfer near zero in steps, in half steps where the locked loop works and whole steps out to five, at
+# the loop deck's 40 points a fast lap, because a conversion costs about 7 CPU s at 60
+TRANSFER_STEPS = (-5, -4, -3, -2.5, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 2.5, 3, 4, 5)
+TRANSFER_POINTS_A_LAP = 40
 FINE_CODES = 256
 
 # Bounds, not simulated: the reference buffer, divider and retiming edges (about 15 ps into about 1 fF,
@@ -47,15 +51,26 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def transfer(folder, rings):
+    """Signed codes against measured errors near zero, from one normal-mode run."""
+    from benches import tdc
+    slow, fast, step = rings
+    errors = np.array(TRANSFER_STEPS) * step
+    results = tdc.normal(folder, errors, [tdc.high_time(error, step, fast) for error in errors],
+                         fast / TRANSFER_POINTS_A_LAP, "transfer", fast)
+    for result in results:
+        if not result["code"][2]:
+            raise ng.SimulationError(f"conversion of {result['error'] * 1e12:.2f} ps did not finish")
+    return np.array([result["error"] for result in results]), tdc.signed(results)
+
+
 def measure_blocks(folder):
     from benches import dco, tdc
     tuning = dco.tuning(folder / "dco")
-    # the transfer curve is taken in half steps, because a conversion costs about 10 CPU s, while the step, T1
-    # and their trim change come from 1 ps runs
-    rings = tdc.step(folder / "tdc", tdc.RING_STEP)
-    errors, codes = tdc.transfer(folder / "tdc", parts=2, rings=rings)
+    rings = tdc.step(folder / "tdc", tdc.RING_STEP, window=tdc.RING_WINDOW)
+    errors, codes = transfer(folder / "tdc", rings)
     slow, _, step = rings
-    trimmed = tdc.step(folder / "tdc", tdc.RING_STEP, trim=5)[2]
+    trimmed = tdc.step(folder / "tdc", tdc.RING_STEP, trim=5, window=tdc.RING_WINDOW)[2]
     return Blocks(tuning, np.asarray(errors, dtype=float), np.asarray(codes, dtype=int), slow, step, trimmed - step)
 
 
@@ -199,11 +214,24 @@ def plant_parameters(blocks, sources, corner, temperature):
 
 
 def cosim_figures(parameters):
+    """Cold starts and ramps in one simulator process, each scenario with a plant of its own, because signoff
+    gives the bench one core."""
+    from dataclasses import replace
     from model import cosim
-    cold = max(cosim.cold_start(parameters, n) for n in COLD_START_DIVIDES)
+    modes = ("alternate", "alternate_low")
+    scenarios = [("model.cosim:cold_start_scenario", parameters, {"n": n}) for n in COLD_START_DIVIDES]
+    scenarios += [("model.cosim:ramp_scenario", replace(parameters, count_error=mode), {"n": n})
+                  for n in RAMP_DIVIDES for mode in modes]
+    values = []
+    for status, value in cosim.run(scenarios, name="cold_start_and_ramps"):
+        if status != "ok":
+            raise cosim.CosimError(value)
+        values.append(value)
+    cold = max(values[:len(COLD_START_DIVIDES)])
     flags, peak = 0, 0.0
-    for n in RAMP_DIVIDES:
-        lol, phase = cosim.ramp(parameters, n)
+    for index in range(len(RAMP_DIVIDES)):
+        first = len(COLD_START_DIVIDES) + index * len(modes)
+        lol, phase = cosim.worst_ramp(values[first:first + len(modes)])
         flags += int(lol)
         peak = max(peak, float(phase))
     return cold, flags, peak

@@ -51,6 +51,25 @@ def quarter_time(errors):
     raise ValueError("the error never falls within a quarter of its initial value")
 
 
+def settled_quarter_time(errors, last=8):
+    """Reference cycles, not a whole number, until the true phase error first comes within a quarter of the
+    initial step of its settled value, the mean of its last `last` cycles. A loop that parks at an offset is
+    judged about that offset, and the crossing is interpolated as in quarter_time."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < last + 2:
+        raise ValueError(f"errors must be one-dimensional with more than {last + 1} cycles")
+    return quarter_time(errors - np.mean(errors[-last:]))
+
+
+def trajectory_rms(first, second, cycles=15):
+    """Rms difference of two error trajectories over their first `cycles` cycles."""
+    first = np.asarray(first, dtype=float)[:cycles]
+    second = np.asarray(second, dtype=float)[:cycles]
+    if first.size < cycles or second.size < cycles:
+        raise ValueError(f"both trajectories need {cycles} cycles")
+    return float(np.sqrt(np.mean((first - second) ** 2)))
+
+
 def window_cycles(good, hold, shortest, latest):
     """Reference cycles a run must judge: the fewest, at least `shortest`, whose last `hold` cycles are all
     good, or up to the first bad cycle at or after `latest`, where the run has failed to lock. None when

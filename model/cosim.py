@@ -368,8 +368,9 @@ def run(scenarios, folder=None, name="job"):
     return results
 
 
-def run_parallel(jobs, folder=None, workers=2, name_prefix=""):
-    """Run several jobs, {name: scenarios}, at most `workers` simulator processes at a time."""
+def run_parallel(jobs, folder=None, workers=1, name_prefix=""):
+    """Run several jobs, {name: scenarios}, at most `workers` simulator processes at a time. A bench under
+    signoff has one core, so one process is the default."""
     folder = Path(folder or _folder()).resolve()
     build(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:

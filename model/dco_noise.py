@@ -10,7 +10,8 @@ RING = ("ring1", "ring2", "ring3")
 KICKS = 48
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 2e-12
-KICK_SPACING = 3
+# the kicked ring's edges settle within one period of a kick, so the kicks come two periods apart
+KICK_SPACING = 2
 FIRST_KICK = 1.5e-9
 BIAS_POINTS = 24
 LOAD_FF = 5.0
@@ -114,7 +115,7 @@ def _copy(pins, suffix, vdd, coarse, fine, enable):
 
 
 def kick_times(edge, period):
-    """Kick times, about three periods apart, placing node j's m-th kick at (m + j/3)/16 of the cycle
+    """Kick times, about KICK_SPACING periods apart, placing node j's m-th kick at (m + j/3)/16 of the cycle
     after a rising edge of ck, so that each node is kicked at 16 evenly spread phases."""
     first = edge + np.ceil((FIRST_KICK - edge) / period) * period
     return [first + index * (KICK_SPACING + 1 / KICKS) * period for index in range(KICKS)]

@@ -39,6 +39,8 @@ class LoopParameters:
     acquisition_cycles   length of the acquisition gear, whose factors on kp and ki are CTRL's
     latency_cycles reference cycles from the edges measured to the fine code acting on them
     transfer       measured TDC transfer curve (errors_s, signed_codes), or None for an ideal Vernier
+    transfer_offset_s    error at which the measured TDC changes sign, which shifts the ideal Vernier
+                   used outside the measured curve
     """
     n: int
     kf_hz: float
@@ -51,6 +53,7 @@ class LoopParameters:
     acquisition_cycles: int = field(default_factory=_acquisition)
     latency_cycles: int = field(default_factory=rtl.latency)
     transfer: tuple | None = None
+    transfer_offset_s: float = 0.0
     reference_hz: float = REFERENCE_HZ
 
     def __post_init__(self):
@@ -82,9 +85,9 @@ class LoopParameters:
         if self.t1_s is not None:
             limit = (CAPTURE_S - CONVERSION_OVERHEAD_S) * self.step_s / self.t1_s
         if self.transfer is None:
-            return Quantiser(self.step_s, limit_s=limit)
+            return Quantiser(self.step_s, limit_s=limit, offset_s=self.transfer_offset_s)
         errors, codes = self.transfer
-        return Quantiser(self.step_s, errors, codes, limit_s=limit)
+        return Quantiser(self.step_s, errors, codes, limit_s=limit, offset_s=self.transfer_offset_s)
 
     def coefficients(self):
         """kp and ki as CTRL computes them from the stored S and K_f."""

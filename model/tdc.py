@@ -45,18 +45,21 @@ class Quantiser:
     """The TDC as the loop sees it: error in seconds to the half-lap code e_half = sign * (2 * laps - 1)
     that CTRL feeds to its filter. Inside the measured range the code is the measured one, with each
     change placed midway between the two errors that show it. Outside it the code is that of an ideal
-    Vernier of the measured step, and beyond the conversion limit it is the saturated code."""
+    Vernier of the measured step, shifted by the measured offset, and beyond the conversion limit it is
+    the saturated code."""
 
-    def __init__(self, step_s, errors_s=None, signed_codes=None, limit_s=None):
+    def __init__(self, step_s, errors_s=None, signed_codes=None, limit_s=None, offset_s=0.0):
         if not step_s > 0:
             raise ValueError("the Vernier step must be positive")
         self.step = float(step_s)
+        self.offset = float(offset_s)
         self.limit = float(limit_s) if limit_s is not None else LAPS_MAX * self.step
 
         if errors_s is None:
             # samples half a sample off the bin edges put the edges exactly at whole steps
             errors_s = (np.arange(-20, 20) + 0.5) * self.step / 4
             signed_codes = _ideal_codes(errors_s, self.step)
+            errors_s = errors_s + self.offset
         errors_s = np.asarray(errors_s, dtype=float)
         signed_codes = np.asarray(signed_codes, dtype=float)
         if errors_s.ndim != 1 or errors_s.shape != signed_codes.shape or errors_s.size < 4:
@@ -80,7 +83,7 @@ class Quantiser:
         margin = (self.errors[1] - self.errors[0]) / 2
         low, high = self.errors[0] - margin, self.errors[-1] + margin
         ideal = self.step * np.arange(1, LAPS_MAX)
-        ideal = np.concatenate((-ideal, ideal))
+        ideal = np.concatenate((-ideal, ideal)) + self.offset
         ideal = ideal[((ideal < low) | (ideal > high)) & (np.abs(ideal) < self.limit)]
         changes = (self.errors[:-1] + self.errors[1:]) / 2
         candidates = np.unique(np.concatenate(([-self.limit, self.limit, low, high], ideal, changes)))
@@ -98,8 +101,9 @@ class Quantiser:
         margin = (self.errors[1] - self.errors[0]) / 2
         nearest = np.clip(np.searchsorted((self.errors[:-1] + self.errors[1:]) / 2, errors), 0, self.errors.size - 1)
         measured = self.codes[nearest]
-        laps = np.clip(np.ceil(np.abs(errors) / self.step - 1e-9), 1, LAPS_MAX)
-        ideal = np.where(errors >= 0, laps, -laps)
+        shifted = errors - self.offset
+        laps = np.clip(np.ceil(np.abs(shifted) / self.step - 1e-9), 1, LAPS_MAX)
+        ideal = np.where(shifted >= 0, laps, -laps)
         inside = (errors >= self.errors[0] - margin) & (errors <= self.errors[-1] + margin)
         code = np.where(inside, measured, ideal)
         half = 2 * code - np.sign(code)
