@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.settling import lock_cycle, quarter_time, window_cycles
+from measure.settling import lock_cycle, quarter_time, settled_quarter_time, trajectory_rms, window_cycles
 
 
 def test_settles_after_the_last_bad_cycle():
@@ -132,3 +132,23 @@ def test_window_not_yet_closed_is_none():
 def test_window_limits_out_of_order_raise():
     with pytest.raises(ValueError):
         window_cycles([True] * 30, 16, 10, 40)
+
+
+def test_settled_quarter_time_is_taken_about_the_settled_value():
+    # 20 ps settling to -6 ps: the step is 26 ps, so the error must come within 6.5 ps of -6 ps
+    errors = -6e-12 + 26e-12 * 0.5 ** np.arange(20)
+    assert settled_quarter_time(errors) == pytest.approx(2.0, abs=1e-3)
+    assert quarter_time(errors) < settled_quarter_time(errors)
+
+
+def test_settled_quarter_time_needs_cycles_beyond_the_settled_window():
+    with pytest.raises(ValueError):
+        settled_quarter_time(np.ones(9), last=8)
+
+
+def test_trajectory_rms_over_the_first_cycles():
+    first = np.zeros(20)
+    second = np.r_[np.full(15, 2e-12), np.full(5, 100e-12)]
+    assert trajectory_rms(first, second) == pytest.approx(2e-12)
+    with pytest.raises(ValueError):
+        trajectory_rms(first[:10], second)

@@ -109,3 +109,15 @@ def test_regression_point_of_a_relay_matches_the_gaussian_slope():
 def test_garbled_runs_are_refused(errors, codes):
     with pytest.raises(ValueError):
         regression_point(errors, codes)
+
+
+def test_offset_shifts_the_ideal_vernier_outside_the_measured_curve():
+    step = 4e-12
+    errors = np.array([-1.5, -0.5, 0.5, 1.5]) * step - 1e-12
+    quantiser = Quantiser(step, errors, [-2, -1, 1, 2], offset_s=-1e-12)
+    # 3.9 steps above the offset reads 4 laps, 7 half laps, though 3.9 steps less 1 ps above zero would not
+    assert quantiser.half_laps(3.9 * step - 1e-12) == 7
+    assert quantiser.half_laps(-3.9 * step - 1e-12) == -7
+    ideal = Quantiser(step, offset_s=-1e-12)
+    assert ideal.half_laps(-0.9e-12) == 1
+    assert ideal.half_laps(-1.1e-12) == -1
