@@ -23,9 +23,8 @@ CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 CASE_FIGURES = ("reference_duty", "start_delay_s", "retime_delay_s", "conversion_overhead_s", "rearm_delay_s")
 CAL_CONVERSIONS = 16
 # the transfer near zero in steps, in half steps where the locked loop works and whole steps out to five, at
-# the loop deck's 40 points a fast lap, because a conversion costs about 7 CPU s at 60
+# the points a fast lap of the tdc bench's conversions, because a conversion costs about 7 CPU s at 60
 TRANSFER_STEPS = (-5, -4, -3, -2.5, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 2.5, 3, 4, 5)
-TRANSFER_POINTS_A_LAP = 40
 FINE_CODES = 256
 
 # Bounds, not simulated: the reference buffer, divider and retiming edges (about 15 ps into about 1 fF,
@@ -57,7 +56,7 @@ def transfer(folder, rings):
     slow, fast, step = rings
     errors = np.array(TRANSFER_STEPS) * step
     results = tdc.normal(folder, errors, [tdc.high_time(error, step, fast) for error in errors],
-                         fast / TRANSFER_POINTS_A_LAP, "transfer", fast)
+                         fast / tdc.CONVERSION_POINTS_A_LAP, "transfer", fast)
     for result in results:
         if not result["code"][2]:
             raise ng.SimulationError(f"conversion of {result['error'] * 1e12:.2f} ps did not finish")
