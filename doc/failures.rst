@@ -1113,3 +1113,65 @@ phase nearer its 30 ps. The power-on gains are now G_P = 141 and G_I = 47, with 
 bench then gave 3.91 to 5.58, 3.22 to 4.80 and 4.96 to 7.13 MHz at tt, ss_hot and ff_cold, at least 61.5
 degrees, and a ramp peak of 26.3 ps at ss_hot (design runs). A gain that holds over the whole noise range
 needs the subtractive dither or the calibration in lock, which is not built yet.
+
+Model bench over its time budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench took 403, 400 and 423 CPU s against 5 CPU minutes in the sign-off run of 8a6ad33. At ff_cold its
+transfer near zero took 21 conversions in half steps at 60 points a fast lap (about 143 s), each ring run 1.6 ns
+at 1 ps, the DCO kicks came three periods apart, and the two ramps of each divide ratio ran as two simulator
+processes at once, one more than the core that signoff gives a bench. In the kick run the kicked ring's edge
+difference moved by under 2% of a kick's shift at the second and third edges after it, so the kicks now come two
+periods apart. The transfer takes 17 conversions (half steps within 2.5 steps of zero, whole steps out to five) at
+the 32 points a fast lap of the tdc bench's own conversions, the ring runs take the tdc bench's 0.8 ns window, and
+the cold starts and ramps run one after another in one simulator process.
+
+A design run at ff_cold then took 353 CPU s on a machine on which the same settling deck ran 1.27 times slower
+than in the sign-off run, so about 280 s at the sign-off run's speed. It is still over 4 minutes. The step is now
+3.888 ps (the tdc bench's figure) against 3.858 ps over the longer window, the least and greatest bandwidth 5.05
+and 7.24 MHz against 4.96 and 7.13, the least phase margin 63.6 against 63.7 degrees, the jitter 0.596 against
+0.599 ps, the cold start 3.83 against 4.11 µs and the ramp's peak phase 14.9 against 14.4 ps. The DCO tuning at
+0.5 ps (about 65 s), the model's own cycle-level runs of 65,536 locked cycles for each loop case (about 59 s
+with the start-up) and the Verilator build and ramps (55 s) are the largest parts left.
+
+Loop decks held at 1.5 ps at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench took 2,307 CPU s at ff_cold against 20 CPU minutes in the sign-off run of 8a6ad33, because it
+wanted 40 points on the TDC's 71 ps fast lap and so ran its decks at 1.5 ps. A short deck of REFBUF, RETIME and
+the TDC at ff_cold, with ck from an ideal source and the divider edge placed at 19 offsets from -6 to +6 steps in
+one transient, ran at 1.5, 2.5 and 3.3 ps (design runs). The codes were the same at 1.5 and 3.3 ps at every
+offset, and at 2.5 ps the +6 step read one lap more. The ring step was 3.854, 3.809 and 3.667 ps and the skew of
+the two paths 4.1, 4.0 and 3.9 ps. The DCO with its loads ran 3.5 ns at 3.3 and 2.5 ps with periods within
+0.06%. Nothing in the loop needs 40 points a lap, which came from the tdc bench's counting in calibration, and the
+loop does not calibrate. The bench now takes the largest step that gives the fast ring 20 points a lap, which is
+3.3 ps at every corner, and its step, S and the model's step all come from the ring run at that step.
+
+The ff_cold bench then took 2,054 CPU s (design run of 0b96284): 131 s of block runs, 86 s for the transfer deck
+below, 1,368 s for the settling run (113.5 ns) and 467 s for the run in lock (49.8 ns). The run in lock fell from
+14.2 to 9.4 CPU s a simulated ns, but the settling run still cost 12.1 CPU s a ns. It took 35,410 points against
+76,143 at 1.5 ps, so each point cost about twice as much. Letting the local truncation error rule with
+``xtrtol=7`` saved 5% (272 and 259 CPU s for the first 21 ns). The machine ran the same ss_hot settling deck 1.27
+times slower than the sign-off run, so the bench would take about 1,620 s at that speed, still over 20 minutes.
+The lock came at cycle 7 with no count or sign error in lock and a -68.5 dBc spur.
+
+Model against an ideal quantiser
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench handed the model ``blocks.get("transfer")``, which no block run set, so in every sign-off run the
+model took an ideal Vernier of the ring step, and the agreement was taken about zero, so a loop that parked at an
+offset crossed late or never. The bench now runs a transfer deck at its own step and supply: REFBUF and RETIME as
+the loop connects them, ck as the settling run's behavioural edge from an ideal source, and the divider edge placed
+so that the measured error covers -3 to +5 steps (half steps within 2), one offset a reference cycle in one
+transient. A run of REFBUF and RETIME alone first finds the skew of the two paths, so that the offsets land about
+zero. The model takes the codes against the measured errors, and beyond them an ideal Vernier shifted by the
+measured offset (the error midway between the largest that reads negative and the smallest that reads positive).
+The agreement is the time for the true error to come within a quarter of the initial step of its settled value
+(the mean of the last 8 cycles), and the bench prints the rms difference of the two trajectories over the first
+15 cycles beside it.
+
+In design runs of 0b96284 the offset was -0.68 ps at ff_cold and -1.30 ps at ss_hot, so the three-step offset that
+the settling runs once showed is gone. The model then came within 0.2% of the settling run at ff_cold (12.51
+against 12.49 cycles, trajectories 0.79 ps rms apart) and 10.3% at ss_hot (12.34 against 13.76 cycles, 0.81 ps
+rms). The transfer deck of 15 offsets took 86 and 144 CPU s. It now has 13 (the -4 and -5 steps left out, which no
+run reached), and at ss_hot took 77 s with the same codes.
