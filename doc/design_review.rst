@@ -382,14 +382,16 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - Traced to the bench. The settling run fed q1 and q2 through 1 kOhm from a behavioural source with a slow
        edge, which set the TDC's start latch late. It now drives the transistor RETIME from a behavioural ck
        with a 7 ps edge, and the codes match the tdc bench's within half a step (short ff_cold deck, design
-       run). The model still takes the ring step and an ideal quantiser.
-     - loop bench at ff_cold in the sign-off run of 8a6ad33: lock at cycle 6 (25 before the mend) and the model
-       within 7.3%; model_agreement stays pending at tt and ss_hot
+       run). The loop bench now measures the TDC's transfer and offset with the loop's REFBUF and RETIME edges
+       at its own step and supply, and the model takes them.
+     - loop bench ``tdc_offset_ps`` and ``agreement_pct``: -0.68 ps and 0.2% at ff_cold, -1.30 ps and 10.3% at
+       ss_hot (design runs of 0b96284); tt not yet run with the change, model_agreement pending
    * - R38
      - The agreement is taken about zero, so a loop that parks at an offset crosses late or never.
      - minor
      - Settling about the settled value, with the rms difference of the trajectories over 15 cycles.
-     - not built yet; model_agreement pending
+     - loop bench ``quarter_cycles`` about the mean of the last 8 cycles and ``trajectory_rms_ps``: 0.79 ps at
+       ff_cold and 0.81 ps at ss_hot (design runs of 0b96284)
    * - R39
      - A TDC that reports done = 0 from a preset start cycles fine lock and band search forever.
      - serious
@@ -454,9 +456,10 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - minor
      - A small deck of the DCO with its loads found that nodes with no charge of their own, switched within one
        or two steps by the ck edge, stop it. With junctions and wire loads on every node the same deck runs at
-       3.3 ps. The bench takes the largest step that gives the TDC's fast ring 40 points a lap and at which
-       every block run completes.
-     - loop bench ``max_step_ps`` at every corner (sign-off run of 8a6ad33); failure notes
+       3.3 ps. A short deck of REFBUF, RETIME and the TDC at ff_cold read the same codes from -6 to +6 steps
+       at 3.3 and 1.5 ps, so the bench takes the largest step that gives the fast ring 20 points a lap and at
+       which every block run completes.
+     - loop bench ``max_step_ps``, 3.3 ps at ss_hot and ff_cold (design runs of 0b96284); failure notes
    * - R50
      - ``vernier_step`` accepts a short span and reads 10.32 ps for a 10 ps step.
      - minor
@@ -491,8 +494,10 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - serious
      - Loop 40 at tt and 20 at ss_hot and ff_cold, tdc and tdc_seeds 4, dco 2 CPU minutes a corner.
      - each bench prints its CPU time (sign-off run of 8a6ad33, README): loop 1,229, 1,151 and 2,307 s, tdc
-       3.5 to 3.7 and tdc_seeds 2.9 to 3.4 minutes, dco 89 to 97 s; the loop at ff_cold over its 20 minutes is
-       pending (``case_loop_bench_cpu``)
+       3.5 to 3.7 and tdc_seeds 2.9 to 3.4 minutes, dco 89 to 97 s; since then, on a machine 1.27 times
+       slower, the model bench 353 s at ff_cold and the loop 1,548 s at ss_hot and 2,054 s at ff_cold (design
+       runs, README); the loop at ff_cold and the model bench over 4 minutes are pending
+       (``case_loop_bench_cpu``, ``case_model_bench_cpu``)
    * - R56
      - From +45.9 ps the tt deck locked only at cycle 31, and at ff_cold a 20 ps start took 25 cycles.
      - serious

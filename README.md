@@ -64,8 +64,10 @@ ss_hot and ff_cold settling runs (3.3 and 1.5 ps steps) started from 20.1 ps and
 The ±1 bins of the TDC are 2.0 to 2.5 steps wide, so the loop parks within about two steps of zero, and at tt the
 TDC read +1 for eight cycles while the error crossed zero (lock transient plot). The model's quarter-error time
 is 4.06 cycles against the whole deck's 8.47 at tt, 6.54 against 8.74 at ss_hot and 8.07 against 8.70 at
-ff_cold. The model still takes the ring step and an ideal quantiser rather than the TDC's measured transfer,
-which leaves model_agreement open at tt and ss_hot.
+ff_cold. In that run the model took an ideal quantiser, which left model_agreement open at tt and ss_hot. The
+loop bench now gives the model the TDC's transfer and offset measured with the loop's own REFBUF and RETIME edges
+and takes the agreement about the settled value, with the trajectories' rms difference over 15 cycles beside it.
+Design runs then gave 0.2% (0.79 ps rms) at ff_cold and 10.3% (0.81 ps rms) at ss_hot.
 
 The power-on loop gains are G_P = 141 and G_I = 47. The drawable TDC's larger step at ff_cold raised its
 bang-bang gain in lock, and with the former 150 and 50 the greatest bandwidth there was 8.02 MHz (failure
@@ -140,10 +142,23 @@ and 131 CPU minutes while other runs loaded the machine.
 | dco: 2 CPU minutes | 93 s | 89 s | 97 s |
 | logic and reset: 5 CPU minutes together | logic 70 s of simulator CPU (its own print), reset 1.8 CPU s in a design run | | |
 
-The dco bench took 119 to 126 s in the earlier, loaded run, so its 2 minutes hold with little margin. The loop
-at ff_cold is held at 1.5 ps because the TDC's fast ring laps in about 71 ps and must get 40 points a lap, and
-its settling run costs 12.3 CPU s a simulated ns. signoff starts the benches in the order of the limits file's
-rows, one core each.
+The dco bench took 119 to 126 s in the earlier, loaded run, so its 2 minutes hold with little margin. signoff
+starts the benches in the order of the limits file's rows, one core each.
+
+Since that run the loop decks take the largest step that gives the TDC's fast ring 20 points a lap (3.3 ps at
+every corner), the loop bench measures the TDC's transfer for the model in a deck of its own, and the model bench
+runs a shorter transfer and fewer kicks and starts one simulator process (failure notes). The design runs below
+were each a bench alone at one corner, on a machine that ran the same ss_hot settling deck 1.27 times slower than
+the sign-off run (887 against 703 CPU s), so they read high against the budgets.
+
+| bench, run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop, design run of 0b96284 (transfer deck of 15 offsets) | TT_LOOP | 1,548 s: blocks 120, transfer 144, settling 887 (113.6 ns), in lock 394 (50.1 ns) | 2,054 s: blocks 131, transfer 86, settling 1,368 (113.5 ns), in lock 467 (49.8 ns) |
+| loop transfer deck alone, design run of the present 13 offsets | | 77 s | |
+| model, design run of e9011ef | | | 353 s: blocks 178, noise 61, model 59, co-simulation 55 |
+
+The loop at ff_cold stays over its 20 minutes. Its settling run costs 12.1 CPU s a simulated ns at 3.3 ps against
+12.3 at 1.5 ps, because each point costs about twice as much, so the step no longer sets its cost there.
 
 ## Set-up and use
 
