@@ -24,11 +24,11 @@ ROOT = ng.ROOT
 N = 24
 TARGET = 6.0e9
 INITIAL_ERROR = 20e-12
-# the deck takes the largest of these that gives the tdc's fast ring 20 points a lap and at which the tdc
+# the deck takes the largest of these that gives the tdc's fast ring 28 points a lap and at which the tdc
 # rings and the dco with its loads both run. At ff_cold the loop's transfer read the same codes from -6 to +6
-# steps at 22 and at 47 points a lap, with a step 5% smaller at 22, which the bench measures at its own step.
+# steps at 22 and at 47 points a lap, but at 22 (3.3 ps) the settling deck cost 42% more CPU than at 28 (2.5 ps).
 STEPS = (3.3e-12, 2.5e-12, 2.0e-12, 1.5e-12, 1.0e-12)
-POINTS_A_LAP = 20
+POINTS_A_LAP = 28
 GAIN_P, GAIN_I = rtl.gains()[:2]
 ACQUISITION_CYCLES = 64
 LATENCY = 2

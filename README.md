@@ -147,7 +147,7 @@ starts the benches in the order of the limits file's rows, one core each.
 
 Since that run the loop decks take the largest step that gives the TDC's fast ring 20 points a lap (3.3 ps at
 every corner), the loop bench measures the TDC's transfer for the model in a deck of its own, and the model bench
-runs a shorter transfer and fewer kicks and starts one simulator process (failure notes). The design runs below
+runs a shorter transfer, spaces its DCO kicks closer and starts one simulator process (failure notes). The design runs below
 were each a bench alone at one corner, on a machine that ran the same ss_hot settling deck 1.27 times slower than
 the sign-off run (887 against 703 CPU s), so they read high against the budgets.
 
@@ -158,7 +158,8 @@ the sign-off run (887 against 703 CPU s), so they read high against the budgets.
 | model, design run of e9011ef | | | 353 s: blocks 178, noise 61, model 59, co-simulation 55 |
 
 The loop at ff_cold stays over its 20 minutes. Its settling run costs 12.1 CPU s a simulated ns at 3.3 ps against
-12.3 at 1.5 ps, because each point costs about twice as much, so the step no longer sets its cost there.
+12.3 at 1.5 ps, because each point costs about twice as much, so the step no longer sets its cost there. The model
+bench, about 280 s at the sign-off run's speed, stays over the 4 minutes that leave room for rows still to come.
 
 ## Set-up and use
 
