@@ -457,9 +457,9 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - A small deck of the DCO with its loads found that nodes with no charge of their own, switched within one
        or two steps by the ck edge, stop it. With junctions and wire loads on every node the same deck runs at
        3.3 ps. A short deck of REFBUF, RETIME and the TDC at ff_cold read the same codes from -6 to +6 steps
-       at 3.3 and 1.5 ps, so the bench takes the largest step that gives the fast ring 20 points a lap and at
-       which every block run completes.
-     - loop bench ``max_step_ps``, 3.3 ps at ss_hot and ff_cold (design runs of 0b96284); failure notes
+       at 3.3 and 1.5 ps, and the ff_cold settling deck cost least at 2.5 ps, so the bench takes the largest
+       step that gives the fast ring 28 points a lap and at which every block run completes.
+     - loop bench ``max_step_ps``: 3.3 ps at ss_hot and 2.5 ps at ff_cold (design runs); failure notes
    * - R50
      - ``vernier_step`` accepts a short span and reads 10.32 ps for a 10 ps step.
      - minor

@@ -1126,13 +1126,15 @@ periods apart. The transfer takes 17 conversions (half steps within 2.5 steps of
 the 32 points a fast lap of the tdc bench's own conversions, the ring runs take the tdc bench's 0.8 ns window, and
 the cold starts and ramps run one after another in one simulator process.
 
-A design run at ff_cold then took 353 CPU s on a machine on which the same settling deck ran 1.27 times slower
-than in the sign-off run, so about 280 s at the sign-off run's speed. It is still over 4 minutes. The step is now
-3.888 ps (the tdc bench's figure) against 3.858 ps over the longer window, the least and greatest bandwidth 5.05
-and 7.24 MHz against 4.96 and 7.13, the least phase margin 63.6 against 63.7 degrees, the jitter 0.596 against
-0.599 ps, the cold start 3.83 against 4.11 µs and the ramp's peak phase 14.9 against 14.4 ps. The DCO tuning at
-0.5 ps (about 65 s), the model's own cycle-level runs of 65,536 locked cycles for each loop case (about 59 s
-with the start-up) and the Verilator build and ramps (55 s) are the largest parts left.
+Design runs of e9011ef then took 353 CPU s at ff_cold and 306 s at ss_hot, on a machine on which the same
+settling deck ran 1.27 times slower than in the sign-off run, so about 280 and 240 s at the sign-off run's speed.
+The bench is still over 4 minutes at ff_cold. There the step is now 3.888 ps (the tdc bench's figure) against
+3.858 ps over the longer window, the least and greatest bandwidth 5.05 and 7.24 MHz against 4.96 and 7.13, the
+least phase margin 63.6 against 63.7 degrees, the jitter 0.596 against 0.599 ps, the cold start 3.83 against
+4.11 µs and the ramp's peak phase 14.9 against 14.4 ps. At ss_hot they are 3.19 and 4.79 MHz against 3.22 and
+4.80, 61.4 against 61.5 degrees, 1.390 against 1.395 ps, 4.30 against 4.12 µs and 25.8 against 26.3 ps. The DCO
+tuning at 0.5 ps (about 65 s), the model's own cycle-level runs of 65,536 locked cycles for each loop case (22 to
+59 s with the start-up) and the Verilator build and ramps (54 to 55 s) are the largest parts left.
 
 Loop decks held at 1.5 ps at ff_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1144,17 +1146,16 @@ one transient, ran at 1.5, 2.5 and 3.3 ps (design runs). The codes were the same
 offset, and at 2.5 ps the +6 step read one lap more. The ring step was 3.854, 3.809 and 3.667 ps and the skew of
 the two paths 4.1, 4.0 and 3.9 ps. The DCO with its loads ran 3.5 ns at 3.3 and 2.5 ps with periods within
 0.06%. Nothing in the loop needs 40 points a lap, which came from the tdc bench's counting in calibration, and the
-loop does not calibrate. The bench now takes the largest step that gives the fast ring 20 points a lap, which is
-3.3 ps at every corner, and its step, S and the model's step all come from the ring run at that step.
+loop does not calibrate.
 
-The ff_cold bench then took 2,054 CPU s (design run of 0b96284): 131 s of block runs, 86 s for the transfer deck
-below, 1,368 s for the settling run (113.5 ns) and 467 s for the run in lock (49.8 ns). The run in lock fell from
-14.2 to 9.4 CPU s a simulated ns, but the settling run still cost 12.1 CPU s a ns. It took 35,410 points against
-76,143 at 1.5 ps, so each point cost about twice as much. Letting the local truncation error rule with
-``xtrtol=7`` saved 5% (272 and 259 CPU s for the first 21 ns). The machine ran the same ss_hot settling deck 1.27
-times slower than the sign-off run, so the bench would take about 1,620 s at that speed, still over 20 minutes.
-The lock came at cycle 7 with no count or sign error in lock and a -68.5 dBc spur.
-
+At 20 points a lap (3.3 ps at every corner) the ff_cold bench took 2,054 CPU s (design run of 0b96284): 131 s of
+block runs, 86 s for the transfer deck below, 1,368 s for the settling run (113.5 ns) and 467 s for the run in
+lock (49.8 ns). The settling run took 35,410 points against 76,143 at 1.5 ps, yet cost 12.1 CPU s a simulated ns
+against 12.3, so each point cost about twice as much. The first 21 ns of that settling deck took 263, 192 and 272
+CPU s at 2.0, 2.5 and 3.3 ps, and 259 s at 3.3 ps with ``xtrtol=7``, which lets the truncation error rule as
+without XSPICE devices. The bench now takes the largest step that gives the fast ring 28 points a lap, which is
+2.5 ps at ff_cold and 3.3 ps at tt and ss_hot, and its step, S and the model's step all come from the ring run at
+that step. FF_COLD_B
 Model against an ideal quantiser
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

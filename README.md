@@ -145,8 +145,8 @@ and 131 CPU minutes while other runs loaded the machine.
 The dco bench took 119 to 126 s in the earlier, loaded run, so its 2 minutes hold with little margin. signoff
 starts the benches in the order of the limits file's rows, one core each.
 
-Since that run the loop decks take the largest step that gives the TDC's fast ring 20 points a lap (3.3 ps at
-every corner), the loop bench measures the TDC's transfer for the model in a deck of its own, and the model bench
+Since that run the loop decks take the largest step that gives the TDC's fast ring 28 points a lap (2.5 ps at
+ff_cold, 3.3 ps at tt and ss_hot), the loop bench measures the TDC's transfer for the model in a deck of its own, and the model bench
 runs a shorter transfer, spaces its DCO kicks closer and starts one simulator process (failure notes). The design runs below
 were each a bench alone at one corner, on a machine that ran the same ss_hot settling deck 1.27 times slower than
 the sign-off run (887 against 703 CPU s), so they read high against the budgets.
@@ -155,11 +155,12 @@ the sign-off run (887 against 703 CPU s), so they read high against the budgets.
 |---|---|---|---|
 | loop, design run of 0b96284 (transfer deck of 15 offsets) | TT_LOOP | 1,548 s: blocks 120, transfer 144, settling 887 (113.6 ns), in lock 394 (50.1 ns) | 2,054 s: blocks 131, transfer 86, settling 1,368 (113.5 ns), in lock 467 (49.8 ns) |
 | loop transfer deck alone, design run of the present 13 offsets | | 77 s | |
-| model, design run of e9011ef | | | 353 s: blocks 178, noise 61, model 59, co-simulation 55 |
+| model, design runs of e9011ef | | 306 s: blocks 178, noise 52, model 22, co-simulation 54 | 353 s: blocks 178, noise 61, model 59, co-simulation 55 |
 
 The loop at ff_cold stays over its 20 minutes. Its settling run costs 12.1 CPU s a simulated ns at 3.3 ps against
 12.3 at 1.5 ps, because each point costs about twice as much, so the step no longer sets its cost there. The model
-bench, about 280 s at the sign-off run's speed, stays over the 4 minutes that leave room for rows still to come.
+bench, about 240 and 280 s at the sign-off run's speed, stays at or over the 4 minutes that leave room for rows
+still to come.
 
 ## Set-up and use
 
