@@ -624,6 +624,7 @@ def main(argv=None):
         figures["trajectory_rms_ps"] = trajectory_rms(model, settling.true_error, TRAJECTORY_CYCLES) * 1e12
         figures["settled_error_ps"] = float(np.mean(settling.true_error[-SETTLED_CYCLES:])) * 1e12
         figures["model_settled_error_ps"] = float(np.mean(model[-SETTLED_CYCLES:])) * 1e12
+        figures["start_offset_mhz"] = start_offset(settling.true_error) / 1e6
     except (ValueError, ImportError, ng.SimulationError) as error:
         failure = f"model agreement not measured: {error}"
 
@@ -700,6 +701,14 @@ def settling_figures(run, blocks, label):
     }
 
 
+def start_offset(true_error):
+    """The DCO's frequency less N times the reference's over the cycles before the first correction reaches
+    it. The DCO period measured at the placement pause is not used, because the transistor DCO still drifts
+    by a few MHz between the pause and the first edge in tracking."""
+    slope = (true_error[LATENCY] - true_error[0]) / LATENCY
+    return N / (REFERENCE_PERIOD + slope) - N / REFERENCE_PERIOD
+
+
 def model_trajectory(run, blocks, parameters):
     """The model's true error at each cycle of the run, for the same step, from this corner's measured step,
     T1 and K_f, the TDC's transfer and offset from the bench's own transfer run, the values the logic
@@ -710,7 +719,7 @@ def model_trajectory(run, blocks, parameters):
                           gain_p=GAIN_P, gain_i=GAIN_I, acquisition_cycles=parameters["INIT_ACQ"],
                           transfer=(blocks["transfer"]["errors"], blocks["transfer"]["codes"]),
                           transfer_offset_s=blocks["transfer"]["offset"])
-    offset = 1 / run.dco_period - N / REFERENCE_PERIOD
+    offset = start_offset(run.true_error)
     return simulate(loop, run.true_error[0], len(run.true_error), frequency_error_hz=offset,
                     preset_fine=parameters["INIT_FINE"]).error_s
 
