@@ -384,8 +384,9 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
        with a 7 ps edge, and the codes match the tdc bench's within half a step (short ff_cold deck, design
        run). The loop bench now measures the TDC's transfer and offset with the loop's REFBUF and RETIME edges
        at its own step and supply, and the model takes them.
-     - loop bench ``tdc_offset_ps`` and ``agreement_pct``: -0.68 ps and 0.2% at ff_cold, -1.30 ps and 10.3% at
-       ss_hot (design runs of 0b96284); tt not yet run with the change, model_agreement pending
+     - loop bench ``tdc_offset_ps`` and ``agreement_pct``: -2.03, -1.30 and -0.68 ps, and 27.5%, 10.3% and
+       0.2% at tt, ss_hot and ff_cold (design runs); with the DCO's start frequency taken from the first
+       cycles, 1.4%, 11.6% and 2.9% replayed from those runs; model_agreement pending until a bench run
    * - R38
      - The agreement is taken about zero, so a loop that parks at an offset crosses late or never.
      - minor

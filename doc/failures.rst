@@ -1171,8 +1171,15 @@ The agreement is the time for the true error to come within a quarter of the ini
 (the mean of the last 8 cycles), and the bench prints the rms difference of the two trajectories over the first
 15 cycles beside it.
 
-In design runs of 0b96284 the offset was -0.68 ps at ff_cold and -1.30 ps at ss_hot, so the three-step offset that
-the settling runs once showed is gone. The model then came within 0.2% of the settling run at ff_cold (12.51
-against 12.49 cycles, trajectories 0.79 ps rms apart) and 10.3% at ss_hot (12.34 against 13.76 cycles, 0.81 ps
-rms). The transfer deck of 15 offsets took 86 and 144 CPU s. It now has 13 (the -4 and -5 steps left out, which no
-run reached), and at ss_hot took 77 s with the same codes.
+In design runs of 0b96284 (ss_hot, ff_cold) and e9011ef (tt, the same loop code) the TDC's offset was -2.03,
+-1.30 and -0.68 ps at tt, ss_hot and ff_cold, so the three-step offset that the settling runs once showed is gone.
+The model came within 10.3% of the settling run at ss_hot (0.81 ps rms) and 0.2% at ff_cold (0.79 ps rms), but
+missed the tt whole deck by 27.5% (15.4 ps rms), settling at -21.3 ps where the deck settled at -3.0 ps. The model
+had started the DCO 3.48 MHz fast, from the period measured at the placement pause, while the deck's error rose by
+0.25 ps a cycle before the first correction, so its DCO ran 0.37 MHz slow by then. The transistor DCO still drifts
+between the pause and the first edge in tracking. The model now starts from the frequency given by the error's
+slope over the cycles before the first correction reaches the DCO. Replayed from the saved cycles and block figures
+of the same three runs with the bench's own model_trajectory, which gives the printed figures back with the old
+start, the agreement is 1.4% at tt (1.63 ps rms), 11.6% at ss_hot (0.47 ps rms) and 2.9% at ff_cold (1.26 ps
+rms). No bench run has yet printed these. The transfer deck of 15 offsets took 64, 144 and 86 CPU s. It now has
+13 (the -4 and -5 steps left out, which no run reached), and at ss_hot took 77 s alone with the same codes.

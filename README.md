@@ -67,7 +67,10 @@ is 4.06 cycles against the whole deck's 8.47 at tt, 6.54 against 8.74 at ss_hot 
 ff_cold. In that run the model took an ideal quantiser, which left model_agreement open at tt and ss_hot. The
 loop bench now gives the model the TDC's transfer and offset measured with the loop's own REFBUF and RETIME edges
 and takes the agreement about the settled value, with the trajectories' rms difference over 15 cycles beside it.
-Design runs then gave 0.2% (0.79 ps rms) at ff_cold and 10.3% (0.81 ps rms) at ss_hot.
+The model now also starts from the DCO frequency of the cycles before the first correction, because at tt the
+period measured at the placement pause was 3.5 MHz off by then. Replayed from the saved cycles of design runs,
+the agreement is 1.4%, 11.6% and 2.9% at tt, ss_hot and ff_cold (failure notes), and no bench run has printed it
+with that start yet.
 
 The power-on loop gains are G_P = 141 and G_I = 47. The drawable TDC's larger step at ff_cold raised its
 bang-bang gain in lock, and with the former 150 and 50 the greatest bandwidth there was 8.02 MHz (failure
