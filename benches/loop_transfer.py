@@ -7,8 +7,8 @@ from measure.edges import crossings
 from benches.loopdeck import REFERENCE_EDGE, tdc_instance
 
 # offsets in steps: half steps near zero, where the bins are widest, and whole steps out to five above and
-# three below, as far as a 20 ps step and its undershoot reach, with signs interleaved so that no run of one
-# sign precedes a reading
+# three below, about as far as a 20 ps step and its undershoot reach, with signs interleaved so that no run
+# of one sign precedes a reading
 OFFSETS = (0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 0.0, 3.0, -3.0, 4.0, 5.0)
 DIVIDER_EDGE = 20e-12
 CK_EDGE = 7e-12

@@ -156,7 +156,7 @@ the sign-off run (887 against 703 CPU s), so they read high against the budgets.
 
 | bench, run | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, design run of 0b96284 (transfer deck of 15 offsets) | TT_LOOP | 1,548 s: blocks 120, transfer 144, settling 887 (113.6 ns), in lock 394 (50.1 ns) | 2,054 s: blocks 131, transfer 86, settling 1,368 (113.5 ns), in lock 467 (49.8 ns) |
+| loop, design runs of 0b96284 (ss_hot, ff_cold) and e9011ef (tt), 3.3 ps, transfer deck of 15 offsets | 1,104 s: blocks 139, transfer 64, whole deck 900 (113.8 ns) | 1,548 s: blocks 120, transfer 144, settling 887 (113.6 ns), in lock 394 (50.1 ns) | 2,054 s: blocks 131, transfer 86, settling 1,368 (113.5 ns), in lock 467 (49.8 ns) |
 | loop transfer deck alone, design run of the present 13 offsets | | 77 s | |
 | model, design runs of e9011ef | | 306 s: blocks 178, noise 52, model 22, co-simulation 54 | 353 s: blocks 178, noise 61, model 59, co-simulation 55 |
 
