@@ -496,8 +496,8 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - Loop 40 at tt and 20 at ss_hot and ff_cold, tdc and tdc_seeds 4, dco 2 CPU minutes a corner.
      - each bench prints its CPU time (sign-off run of 8a6ad33, README): loop 1,229, 1,151 and 2,307 s, tdc
        3.5 to 3.7 and tdc_seeds 2.9 to 3.4 minutes, dco 89 to 97 s; since then, on a machine 1.27 times
-       slower, the model bench 353 s at ff_cold and the loop 1,548 s at ss_hot and 2,054 s at ff_cold (design
-       runs, README); the loop at ff_cold and the model bench over 4 minutes are pending
+       slower, the model bench 306 and 353 s at ss_hot and ff_cold and the loop 1,104, 1,548 and 1,752 s at
+       tt, ss_hot and ff_cold (design runs, README); the loop at ff_cold and the model bench over 4 minutes are pending
        (``case_loop_bench_cpu``, ``case_model_bench_cpu``)
    * - R56
      - From +45.9 ps the tt deck locked only at cycle 31, and at ff_cold a 20 ps start took 25 cycles.

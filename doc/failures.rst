@@ -1155,7 +1155,11 @@ against 12.3, so each point cost about twice as much. The first 21 ns of that se
 CPU s at 2.0, 2.5 and 3.3 ps, and 259 s at 3.3 ps with ``xtrtol=7``, which lets the truncation error rule as
 without XSPICE devices. The bench now takes the largest step that gives the fast ring 28 points a lap, which is
 2.5 ps at ff_cold and 3.3 ps at tt and ss_hot, and its step, S and the model's step all come from the ring run at
-that step. FF_COLD_B
+that step. The ff_cold bench at 2.5 ps then took 1,752 CPU s (design run of 4dce9ce): 141 s of block runs, 62 s
+for the transfer deck, 1,037 s for the settling run (9.1 CPU s a simulated ns) and 510 s for the run in lock. It
+locked at cycle 6 with no count or sign error in lock and a -65.1 dBc spur. At the sign-off run's speed that is
+about 1,380 s, still over 20 minutes, and the settling run alone is about 820 s of it.
+
 Model against an ideal quantiser
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1183,3 +1187,5 @@ of the same three runs with the bench's own model_trajectory, which gives the pr
 start, the agreement is 1.4% at tt (1.63 ps rms), 11.6% at ss_hot (0.47 ps rms) and 2.9% at ff_cold (1.26 ps
 rms). No bench run has yet printed these. The transfer deck of 15 offsets took 64, 144 and 86 CPU s. It now has
 13 (the -4 and -5 steps left out, which no run reached), and at ss_hot took 77 s alone with the same codes.
+The ff_cold run at 2.5 ps (4dce9ce, 13 offsets, the old start) read an offset of -0.62 ps and printed 1.3% (0.52
+ps rms), and replayed with the new start it gives 4.2% (0.71 ps rms).
