@@ -149,10 +149,11 @@ The dco bench took 119 to 126 s in the earlier, loaded run, so its 2 minutes hol
 starts the benches in the order of the limits file's rows, one core each.
 
 Since that run the loop decks take the largest step that gives the TDC's fast ring 28 points a lap (2.5 ps at
-ff_cold, 3.3 ps at tt and ss_hot), the loop bench measures the TDC's transfer for the model in a deck of its own, and the model bench
-runs a shorter transfer, spaces its DCO kicks closer and starts one simulator process (failure notes). The design runs below
-were each a bench alone at one corner, on a machine that ran the same ss_hot settling deck 1.27 times slower than
-the sign-off run (887 against 703 CPU s), so they read high against the budgets.
+ff_cold, 3.3 ps at tt and ss_hot), the loop bench measures the TDC's transfer for the model in a deck of its own,
+and the model bench runs a shorter transfer, spaces its DCO kicks closer and starts one simulator process (failure
+notes). The design runs below were each a bench alone at one corner, on a machine that ran the same ss_hot
+settling deck 1.27 times slower than the sign-off run (887 against 703 CPU s), so they read high against the
+budgets.
 
 | bench, run | tt | ss_hot | ff_cold |
 |---|---|---|---|
