@@ -386,7 +386,8 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
        at its own step and supply, and the model takes them.
      - loop bench ``tdc_offset_ps`` and ``agreement_pct``: -2.03, -1.30 and -0.68 ps, and 27.5%, 10.3% and
        0.2% at tt, ss_hot and ff_cold (design runs); with the DCO's start frequency taken from the first
-       cycles, 1.4%, 11.6% and 2.9% replayed from those runs; model_agreement pending until a bench run
+       cycles, 1.4%, 11.6% and 2.9% replayed from those runs and 1.42% printed by the tt run of 4de6d0b;
+       model_agreement pending until the sign-off run
    * - R38
      - The agreement is taken about zero, so a loop that parks at an offset crosses late or never.
      - minor
