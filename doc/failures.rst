@@ -1189,4 +1189,5 @@ rms). No bench run has yet printed these. The transfer deck of 15 offsets took 6
 13 (the -4 and -5 steps left out, which no run reached), and at ss_hot took 77 s alone with the same codes.
 The ff_cold run at 2.5 ps (4dce9ce, 13 offsets, the old start) read an offset of -0.62 ps and printed 1.3% (0.52
 ps rms), and replayed with the new start it gives 4.2% (0.71 ps rms). The tt bench run of 4de6d0b
-printed 1.42% (1.63 ps rms) and took 1,157 CPU s.
+printed 1.42% (1.63 ps rms) and took 1,157 CPU s. The ss_hot run of 4de6d0b printed 11.6% (0.47 ps rms)
+and took 1,298 CPU s.

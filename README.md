@@ -70,7 +70,8 @@ and takes the agreement about the settled value, with the trajectories' rms diff
 The model now also starts from the DCO frequency of the cycles before the first correction, because at tt the
 period measured at the placement pause was 3.5 MHz off by then. Replayed from the saved cycles of design runs,
 the agreement is 1.4%, 11.6% and 2.9% at tt, ss_hot and ff_cold (3.3 ps) and 4.2% at ff_cold (2.5 ps) (failure
-notes). The tt bench run of 4de6d0b printed 1.42% (1.63 ps rms) with that start.
+notes). The bench runs of 4de6d0b printed 1.42% (1.63 ps rms) at tt and 11.6% (0.47 ps rms) at ss_hot with
+that start.
 
 The power-on loop gains are G_P = 141 and G_I = 47. The drawable TDC's larger step at ff_cold raised its
 bang-bang gain in lock, and with the former 150 and 50 the greatest bandwidth there was 8.02 MHz (failure
@@ -158,7 +159,7 @@ budgets.
 | bench, run | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | loop, design runs of 0b96284 (ss_hot, ff_cold) and e9011ef (tt), 3.3 ps, transfer deck of 15 offsets | 1,104 s: blocks 139, transfer 64, whole deck 900 (113.8 ns) | 1,548 s: blocks 120, transfer 144, settling 887 (113.6 ns), in lock 394 (50.1 ns) | 2,054 s: blocks 131, transfer 86, settling 1,368 (113.5 ns), in lock 467 (49.8 ns) |
-| loop, design runs of 4de6d0b (tt) and 4dce9ce (ff_cold), 13 offsets | 1,157 s: transfer 51 | | 1,752 s: blocks 141, transfer 62, settling 1,037 (113.5 ns), in lock 510 (49.8 ns) |
+| loop, design runs of 4de6d0b (tt, ss_hot) and 4dce9ce (ff_cold), 13 offsets | 1,157 s: transfer 51 | 1,298 s: blocks 109, transfer 69, settling 751, in lock 366 | 1,752 s: blocks 141, transfer 62, settling 1,037 (113.5 ns), in lock 510 (49.8 ns) |
 | loop transfer deck alone, design run of the present 13 offsets | | 77 s | |
 | model, design runs of e9011ef | | 306 s: blocks 178, noise 52, model 22, co-simulation 54 | 353 s: blocks 178, noise 61, model 59, co-simulation 55 |
 
