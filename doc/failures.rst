@@ -1233,3 +1233,80 @@ samples did not read its file. In a small deck it read lines of 60 columns (abou
 100 (about 810), and the DCO deck had 110 in one file. It printed "some error occured during reading the data
 values" and the transient went on with no noise, while ngspice exited 0 and the deck reached its end. The samples
 are now written 48 columns to a file, and the check fails when that message is in the log.
+Model bench over its time budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench took 403, 400 and 423 CPU s against 5 CPU minutes in the sign-off run of 8a6ad33. At ff_cold its
+transfer near zero took 21 conversions in half steps at 60 points a fast lap (about 143 s), each ring run 1.6 ns
+at 1 ps, the DCO kicks came three periods apart, and the two ramps of each divide ratio ran as two simulator
+processes at once, one more than the core that signoff gives a bench. In the kick run the kicked ring's edge
+difference moved by under 2% of a kick's shift at the second and third edges after it, so the kicks now come two
+periods apart. The transfer takes 17 conversions (half steps within 2.5 steps of zero, whole steps out to five) at
+the 32 points a fast lap of the tdc bench's own conversions, the ring runs take the tdc bench's 0.8 ns window, and
+the cold starts and ramps run one after another in one simulator process.
+
+Design runs of e9011ef then took 353 CPU s at ff_cold and 306 s at ss_hot, on a machine on which the same
+settling deck ran 1.27 times slower than in the sign-off run, so about 280 and 240 s at the sign-off run's speed.
+The bench is still over 4 minutes at ff_cold. There the step is now 3.888 ps (the tdc bench's figure) against
+3.858 ps over the longer window, the least and greatest bandwidth 5.05 and 7.24 MHz against 4.96 and 7.13, the
+least phase margin 63.6 against 63.7 degrees, the jitter 0.596 against 0.599 ps, the cold start 3.83 against
+4.11 µs and the ramp's peak phase 14.9 against 14.4 ps. At ss_hot they are 3.19 and 4.79 MHz against 3.22 and
+4.80, 61.4 against 61.5 degrees, 1.390 against 1.395 ps, 4.30 against 4.12 µs and 25.8 against 26.3 ps. The DCO
+tuning at 0.5 ps (about 65 s), the model's own cycle-level runs of 65,536 locked cycles for each loop case (22 to
+59 s with the start-up) and the Verilator build and ramps (54 to 55 s) are the largest parts left.
+
+Loop decks held at 1.5 ps at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench took 2,307 CPU s at ff_cold against 20 CPU minutes in the sign-off run of 8a6ad33, because it
+wanted 40 points on the TDC's 71 ps fast lap and so ran its decks at 1.5 ps. A short deck of REFBUF, RETIME and
+the TDC at ff_cold, with ck from an ideal source and the divider edge placed at 19 offsets from -6 to +6 steps in
+one transient, ran at 1.5, 2.5 and 3.3 ps (design runs). The codes were the same at 1.5 and 3.3 ps at every
+offset, and at 2.5 ps the +6 step read one lap more. The ring step was 3.854, 3.809 and 3.667 ps and the skew of
+the two paths 4.1, 4.0 and 3.9 ps. The DCO with its loads ran 3.5 ns at 3.3 and 2.5 ps with periods within
+0.06%. Nothing in the loop needs 40 points a lap, which came from the tdc bench's counting in calibration, and the
+loop does not calibrate.
+
+At 20 points a lap (3.3 ps at every corner) the ff_cold bench took 2,054 CPU s (design run of 0b96284): 131 s of
+block runs, 86 s for the transfer deck below, 1,368 s for the settling run (113.5 ns) and 467 s for the run in
+lock (49.8 ns). The settling run took 35,410 points against 76,143 at 1.5 ps, yet cost 12.1 CPU s a simulated ns
+against 12.3, so each point cost about twice as much. The first 21 ns of that settling deck took 263, 192 and 272
+CPU s at 2.0, 2.5 and 3.3 ps, and 259 s at 3.3 ps with ``xtrtol=7``, which lets the truncation error rule as
+without XSPICE devices. The bench now takes the largest step that gives the fast ring 28 points a lap, which is
+2.5 ps at ff_cold and 3.3 ps at tt and ss_hot, and its step, S and the model's step all come from the ring run at
+that step. The ff_cold bench at 2.5 ps then took 1,752 CPU s (design run of 4dce9ce): 141 s of block runs, 62 s
+for the transfer deck, 1,037 s for the settling run (9.1 CPU s a simulated ns) and 510 s for the run in lock. It
+locked at cycle 6 with no count or sign error in lock and a -65.1 dBc spur. At the sign-off run's speed that is
+about 1,380 s, still over 20 minutes, and the settling run alone is about 820 s of it.
+
+Model against an ideal quantiser
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench handed the model ``blocks.get("transfer")``, which no block run set, so in every sign-off run the
+model took an ideal Vernier of the ring step, and the agreement was taken about zero, so a loop that parked at an
+offset crossed late or never. The bench now runs a transfer deck at its own step and supply: REFBUF and RETIME as
+the loop connects them, ck as the settling run's behavioural edge from an ideal source, and the divider edge placed
+so that the measured error covers -3 to +5 steps (half steps within 2), one offset a reference cycle in one
+transient. A run of REFBUF and RETIME alone first finds the skew of the two paths, so that the offsets land about
+zero. The model takes the codes against the measured errors, and beyond them an ideal Vernier shifted by the
+measured offset (the error midway between the largest that reads negative and the smallest that reads positive).
+The agreement is the time for the true error to come within a quarter of the initial step of its settled value
+(the mean of the last 8 cycles), and the bench prints the rms difference of the two trajectories over the first
+15 cycles beside it.
+
+In design runs of 0b96284 (ss_hot, ff_cold) and e9011ef (tt, the same loop code) the TDC's offset was -2.03,
+-1.30 and -0.68 ps at tt, ss_hot and ff_cold, so the three-step offset that the settling runs once showed is gone.
+The model came within 10.3% of the settling run at ss_hot (0.81 ps rms) and 0.2% at ff_cold (0.79 ps rms), but
+missed the tt whole deck by 27.5% (15.4 ps rms), settling at -21.3 ps where the deck settled at -3.0 ps. The model
+had started the DCO 3.48 MHz fast, from the period measured at the placement pause, while the deck's error rose by
+0.25 ps a cycle before the first correction, so its DCO ran 0.37 MHz slow by then. The transistor DCO still drifts
+between the pause and the first edge in tracking. The model now starts from the frequency given by the error's
+slope over the cycles before the first correction reaches the DCO. Replayed from the saved cycles and block figures
+of the same three runs with the bench's own model_trajectory, which gives the printed figures back with the old
+start, the agreement is 1.4% at tt (1.63 ps rms), 11.6% at ss_hot (0.47 ps rms) and 2.9% at ff_cold (1.26 ps
+rms). No bench run has yet printed these. The transfer deck of 15 offsets took 64, 144 and 86 CPU s. It now has
+13 (the -4 and -5 steps left out, which no run reached), and at ss_hot took 77 s alone with the same codes.
+The ff_cold run at 2.5 ps (4dce9ce, 13 offsets, the old start) read an offset of -0.62 ps and printed 1.3% (0.52
+ps rms), and replayed with the new start it gives 4.2% (0.71 ps rms). The tt bench run of 4de6d0b
+printed 1.42% (1.63 ps rms) and took 1,157 CPU s. The ss_hot run of 4de6d0b printed 11.6% (0.47 ps rms)
+and took 1,298 CPU s.

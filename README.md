@@ -64,8 +64,14 @@ ss_hot and ff_cold settling runs (3.3 and 1.5 ps steps) started from 20.1 ps and
 The ±1 bins of the TDC are 2.0 to 2.5 steps wide, so the loop parks within about two steps of zero, and at tt the
 TDC read +1 for eight cycles while the error crossed zero (lock transient plot). The model's quarter-error time
 is 4.06 cycles against the whole deck's 8.47 at tt, 6.54 against 8.74 at ss_hot and 8.07 against 8.70 at
-ff_cold. The model still takes the ring step and an ideal quantiser rather than the TDC's measured transfer,
-which leaves model_agreement open at tt and ss_hot.
+ff_cold. In that run the model took an ideal quantiser, which left model_agreement open at tt and ss_hot. The
+loop bench now gives the model the TDC's transfer and offset measured with the loop's own REFBUF and RETIME edges
+and takes the agreement about the settled value, with the trajectories' rms difference over 15 cycles beside it.
+The model now also starts from the DCO frequency of the cycles before the first correction, because at tt the
+period measured at the placement pause was 3.5 MHz off by then. Replayed from the saved cycles of design runs,
+the agreement is 1.4%, 11.6% and 2.9% at tt, ss_hot and ff_cold (3.3 ps) and 4.2% at ff_cold (2.5 ps) (failure
+notes). The bench runs of 4de6d0b printed 1.42% (1.63 ps rms) at tt and 11.6% (0.47 ps rms) at ss_hot with
+that start.
 
 The power-on loop gains are G_P = 141 and G_I = 47. The drawable TDC's larger step at ff_cold raised its
 bang-bang gain in lock, and with the former 150 and 50 the greatest bandwidth there was 8.02 MHz (failure
@@ -145,10 +151,27 @@ and 131 CPU minutes while other runs loaded the machine.
 | dco: 2 CPU minutes | 93 s | 89 s | 97 s |
 | logic and reset: 5 CPU minutes together | logic 70 s of simulator CPU (its own print), reset 1.8 CPU s in a design run | | |
 
-The dco bench took 119 to 126 s in the earlier, loaded run, so its 2 minutes hold with little margin. The loop
-at ff_cold is held at 1.5 ps because the TDC's fast ring laps in about 71 ps and must get 40 points a lap, and
-its settling run costs 12.3 CPU s a simulated ns. signoff starts the benches in the order of the limits file's
-rows, one core each.
+The dco bench took 119 to 126 s in the earlier, loaded run, so its 2 minutes hold with little margin. signoff
+starts the benches in the order of the limits file's rows, one core each.
+
+Since that run the loop decks take the largest step that gives the TDC's fast ring 28 points a lap (2.5 ps at
+ff_cold, 3.3 ps at tt and ss_hot), the loop bench measures the TDC's transfer for the model in a deck of its own,
+and the model bench runs a shorter transfer, spaces its DCO kicks closer and starts one simulator process (failure
+notes). The design runs below were each a bench alone at one corner, on a machine that ran the same ss_hot
+settling deck 1.27 times slower than the sign-off run (887 against 703 CPU s), so they read high against the
+budgets.
+
+| bench, run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop, design runs of 0b96284 (ss_hot, ff_cold) and e9011ef (tt), 3.3 ps, transfer deck of 15 offsets | 1,104 s: blocks 139, transfer 64, whole deck 900 (113.8 ns) | 1,548 s: blocks 120, transfer 144, settling 887 (113.6 ns), in lock 394 (50.1 ns) | 2,054 s: blocks 131, transfer 86, settling 1,368 (113.5 ns), in lock 467 (49.8 ns) |
+| loop, design runs of 4de6d0b (tt, ss_hot) and 4dce9ce (ff_cold), 13 offsets | 1,157 s: transfer 51 | 1,298 s: blocks 109, transfer 69, settling 751, in lock 366 | 1,752 s: blocks 141, transfer 62, settling 1,037 (113.5 ns), in lock 510 (49.8 ns) |
+| loop transfer deck alone, design run of the present 13 offsets | | 77 s | |
+| model, design runs of e9011ef | | 306 s: blocks 178, noise 52, model 22, co-simulation 54 | 353 s: blocks 178, noise 61, model 59, co-simulation 55 |
+
+The loop at ff_cold stays over its 20 minutes, about 1,380 s at the sign-off run's speed. Its settling run cost
+12.1 CPU s a simulated ns at 3.3 ps, where each point costs about twice as much, and 9.1 at 2.5 ps. The model
+bench, about 240 and 280 s at the sign-off run's speed, stays at or over the 4 minutes that leave room for rows
+still to come.
 
 ## Set-up and use
 
