@@ -53,7 +53,7 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def transfer(folder, rings):
+def tdc_transfer(folder, rings):
     """Signed codes against measured errors near zero, from one normal-mode run."""
     from benches import tdc
     slow, fast, step = rings
@@ -70,7 +70,7 @@ def measure_blocks(folder):
     from benches import dco, tdc
     tuning = dco.tuning(folder / "dco")
     rings = tdc.step(folder / "tdc", tdc.RING_STEP, window=tdc.RING_WINDOW)
-    errors, codes = transfer(folder / "tdc", rings)
+    errors, codes = tdc_transfer(folder / "tdc", rings)
     slow, _, step = rings
     trimmed = tdc.step(folder / "tdc", tdc.RING_STEP, trim=5, window=tdc.RING_WINDOW)[2]
     return Blocks(tuning, np.asarray(errors, dtype=float), np.asarray(codes, dtype=int), slow, step, trimmed - step)
