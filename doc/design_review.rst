@@ -402,19 +402,25 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
    * - R39
      - A TDC that reports done = 0 from a preset start cycles fine lock and band search forever.
      - serious
-     - A fine-lock timeout with no finished conversion goes to failure.
-     - not built yet, pending (``case_logic_repairs``)
+     - A fine-lock timeout with no finished conversion in its window ends in failure with ``cal_fail`` set.
+     - ``tb_fail`` (``done_low_cal_fail``, ``done_low_preset_cal_fail``); logic bench ``done_low_from_reset`` and
+       ``done_low_from_reset_preset`` (cal_fail 2.06 µs after enable from a preset start, design run)
    * - R40
      - A lock threshold of 4 laps and a start that does not reload the integrator pass every test, and the
        reset test checks one edge after reset.
      - serious
      - Unit checks of both, the logic bench from preset starts, and the reset test at once at every address.
-     - not built yet, pending (``case_logic_repairs``)
+     - ``tb_start`` (``no_lock_at_3_laps``, ``lock_at_2_laps``), ``tb_modes`` (``start_reloads_integrator``);
+       the logic bench runs its start-dependent cases from cold and from preset starts (66 cases); the reset
+       test checks every output and reads all 16 addresses 50 ps after reset is asserted, with every wait
+       bounded. A lock threshold of 3 laps, a start without reload and ``fcnt_clr`` without reset were each
+       planted in a copy and caught (design runs)
    * - R41
      - The slow-corner path to ``fine`` has about 90 ps left after a 5% derate and no wires.
      - serious
      - Register the gear select and the geared gains a cycle ahead.
-     - not built yet, pending (``case_logic_repairs``, flow rows)
+     - gear select and geared gains registered from the next state (``ctrl_pi``), with the loop's latency held
+       by ``tb_modes`` and ``tests/test_model_rtl.py``; the slack waits for the flow rows, which are pending
    * - R42
      - The overflow case collapses the step with a fixed 0.13 fF, which left 113 laps at one crossing.
      - serious
@@ -492,13 +498,16 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - CTRL never sees T1/Δ.
      - serious
      - A TDC input ``first`` that, in calibration, stops on the first catch.
-     - tdc bench ``first_two_edges_laps`` against its expected value at every corner (sign-off run of 8a6ad33); its use in the logic is not built yet,
-       pending (``case_logic_repairs``)
+     - tdc bench ``first_two_edges_laps`` against its expected value at every corner (sign-off run of 8a6ad33);
+       CTRL's ``tdc_first`` output drives it, and the trim bisection steers on full less first-catch laps
+       (``tb_cold``: T1/Δ within 20 to 27 at the chosen trim; logic bench ``t1_over_step_18`` and
+       ``t1_over_step_30``)
    * - R54
      - The failure test on S leaves a working TDC 6 to 8% from failure.
      - serious
      - ``cal_fail`` on T1/Δ outside 20 to 27, overflow or no conversion, with S bounded by what that allows.
-     - not built yet, pending (``case_logic_repairs``)
+     - ``tb_fail`` (``ratio_30_cal_fail``, ``ratio_18_cal_fail``); logic bench ``ss_hot:s_low_t1_155ps`` (S 622)
+       and ``ff_cold:s_high_t1_53ps`` (S 1816), both locking within the bounds of 470 to 2350
    * - R55
      - The budget lines summed to 165 CPU minutes before the faults, and the tt deck alone was 44 to 54.
      - serious
