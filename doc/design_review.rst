@@ -364,15 +364,16 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - A second estimate from a transient with seeded noise sources sized from ``.noise`` on every device,
        and the figure of merit at every corner. The two agree at tt (A_th 4.05e-17 s ± 0.32e-17 against
        3.78e-17 s), so the impulse-sensitivity figure is kept. Both rest on the kit's default device noise.
-     - ``make dco_noise_check`` (design run); model bench ``dco_fom_db``; datasheet, DCO noise
+     - ``make dco_noise_check`` (design run); model bench ``dco_fom_db``: -164.8, -164.0 and -165.2 dB at tt,
+       ss_hot and ff_cold (sign-off run of 018bb7b on 2 cores); datasheet, DCO noise
    * - R35
      - The bang-bang TDC's gain follows the jitter, and with four times the DCO noise the least bandwidth is
        1.82 MHz.
      - serious
      - Gains or a calibration in lock that hold the bandwidth over the noise range (see R51).
-     - model bench ``bw_min_noise_mhz``, ``bw_max_noise_mhz`` and ``pm_min_noise_deg`` over 1 to 10 times the
-       estimate (replayed from the sign-off inputs, not yet in a sign-off run), pending
-       (``case_bandwidth_over_noise``)
+     - project rows ``bandwidth_low_noise``, ``bandwidth_high_noise`` and ``phase_margin_noise`` over 1 to
+       10.7 times the estimate: 3.85 to 4.47, 4.04 to 4.46 and 3.61 to 4.47 MHz, at least 63.1, 63.4 and 62.6
+       degrees at tt, ss_hot and ff_cold with the gain calibration running (model bench, sign-off run of 018bb7b on 2 cores)
    * - R36
      - The bandwidth is read from an operating-point approximation about 13% above the jitter transfer's
        -3 dB point.
@@ -391,14 +392,14 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
        at its own step and supply, and the model takes them.
      - loop bench ``tdc_offset_ps`` and ``agreement_pct``: -2.03, -1.30 and -0.68 ps, and 27.5%, 10.3% and
        0.2% at tt, ss_hot and ff_cold (design runs); with the DCO's start frequency taken from the first
-       cycles, 1.4%, 11.6% and 2.9% replayed from those runs and 1.42% printed by the tt run of 4de6d0b;
-       model_agreement pending until the sign-off run
+       cycles, model_agreement is met: 9.1%, 12.6% and 4.9% with offsets of -2.03, -1.30 and -0.62 ps (loop
+       bench, sign-off run of 018bb7b on 2 cores)
    * - R38
      - The agreement is taken about zero, so a loop that parks at an offset crosses late or never.
      - minor
      - Settling about the settled value, with the rms difference of the trajectories over 15 cycles.
-     - loop bench ``quarter_cycles`` about the mean of the last 8 cycles and ``trajectory_rms_ps``: 0.79 ps at
-       ff_cold and 0.81 ps at ss_hot (design runs of 0b96284)
+     - loop bench ``quarter_cycles`` about the mean of the last 8 cycles and ``trajectory_rms_ps``: 2.23, 1.69
+       and 0.47 ps at tt, ss_hot and ff_cold (sign-off run of 018bb7b on 2 cores)
    * - R39
      - A TDC that reports done = 0 from a preset start cycles fine lock and band search forever.
      - serious
@@ -462,8 +463,9 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - serious
      - At most 180 CPU minutes and 100 minutes on 2 cores, design checks moved to make targets.
      - the tdc bench's transfer near zero moved to ``make tdc_transfer`` and the dco bench's band map and
-       temperature sweep to ``make dco_bands``; the whole run on 2 cores is not made yet, pending
-       (``budget_signoff``)
+       temperature sweep to ``make dco_bands``; the sign-off run of 018bb7b on 2 cores (``taskset -c 0,1 bash .ci/run``) took 57 minutes
+       48 seconds and 104 CPU minutes before the flow and the faults, which are not built, so ``budget_signoff``
+       stays pending
    * - R49
      - The loop's maximum step was said to be bound by a transistor wired as a capacitor.
      - minor
@@ -485,8 +487,8 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - serious
      - A subtractive dither of the TDC's input, or a gain calibration in lock from the signs.
      - gain calibration in lock (``ctrl_gaincal``), ``tb_gaincal``, ``tests/test_model_gaincal_rtl.py`` and the
-       model bench rows as for R35; the second noise estimate is not built, so the range is 1 to 10 times the
-       estimate, pending (``case_bandwidth_over_noise``)
+       model bench rows as for R35 over 1 to 10.7 times the estimate, the range that the second noise estimate
+       sets; with fixed gains the least bandwidth there was 1.17 to 1.32 MHz (replayed, failure notes)
    * - R52
      - The supplies start unloaded and drift through the lock window, while the dco bench counts a few ns
        after enable.
@@ -512,13 +514,16 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - The budget lines summed to 165 CPU minutes before the faults, and the tt deck alone was 44 to 54.
      - serious
      - Loop 40 at tt and 20 at ss_hot and ff_cold, tdc and tdc_seeds 4, dco 2 CPU minutes a corner.
-     - each bench prints its CPU time (sign-off run of 8a6ad33, README): loop 1,229, 1,151 and 2,307 s, tdc
-       3.5 to 3.7 and tdc_seeds 2.9 to 3.4 minutes, dco 89 to 97 s; since then, on a machine 1.27 times
-       slower, the model bench 306 and 353 s at ss_hot and ff_cold and the loop 1,104, 1,548 and 1,752 s at
-       tt, ss_hot and ff_cold (design runs, README); the loop at ff_cold and the model bench over 4 minutes are pending
-       (``case_loop_bench_cpu``, ``case_model_bench_cpu``)
+     - each bench prints its CPU time (README, run time): in the sign-off run of 018bb7b on 2 cores the loop took 934, 1,091 and 1,735 s,
+       the model 294, 316 and 312 s, tdc 3.4 to 3.5 and tdc_seeds 2.2 to 3.0 minutes and dco 97 to 102 s; the
+       loop at ff_cold and the model at ss_hot and ff_cold are over and pending (``case_loop_bench_cpu``,
+       ``case_model_bench_cpu``)
    * - R56
      - From +45.9 ps the tt deck locked only at cycle 31, and at ff_cold a 20 ps start took 25 cycles.
      - serious
-     - Place the filter's zero or hold the acquisition gear until the error is inside 2 steps.
-     - not built yet, pending (``case_lock_cycles_worst``)
+     - Place the filter's zero or hold the acquisition gear until the error is inside 2 steps. Holding the gear
+       changed nothing, because these starts lock inside it; the gear's integral factor was raised from 8 to 12
+       and its proportional factor from 4 to 5, which moves the zero up (failure notes).
+     - project row ``lock_cycles_worst``: 33, 29 and 34 cycles at tt, ss_hot and ff_cold over starts within
+       60 ps and 2 MHz at every N (model bench, sign-off run of 018bb7b on 2 cores); ``tests/test_model_rtl.py`` holds the model's gear to
+       CTRL's
