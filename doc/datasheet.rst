@@ -277,23 +277,23 @@ calibration running from its reset value for 16384 cycles before the measurement
 =========================== ============= ============= ============= ==========
 figure                      tt            ss_hot        ff_cold       limit
 =========================== ============= ============= ============= ==========
-bandwidth at the estimate   3.92-4.37 MHz 4.01-4.32 MHz 3.58-4.24 MHz 2 to 8 MHz
-bandwidth over the range    3.92-4.57 MHz 4.01-4.51 MHz 3.58-4.47 MHz 2 to 8 MHz
-least phase margin, range   63.2°         63.4°         62.6°         at least 50°
-multiplier over the range   0.87-3.45     0.97-3.97     0.73-2.92
-same with fixed gains       1.24-5.29 MHz 1.17-4.49 MHz 1.32-6.94 MHz 2 to 8 MHz
-least margin, fixed gains   41.9°         40.5°         43.6°         at least 50°
-CPU time of these rows      29.8 s        21.6 s        27.7 s
+bandwidth at the estimate   3.85-4.31 MHz 4.04-4.39 MHz 3.61-4.25 MHz 2 to 8 MHz
+bandwidth over the range    3.85-4.47 MHz 4.04-4.46 MHz 3.61-4.47 MHz 2 to 8 MHz
+least phase margin, range   63.1°         63.4°         62.6°         at least 50°
+multiplier over the range   0.84-3.61     0.97-4.11     0.74-3.02
+CPU time of these rows      30.2 s        29.8 s        31.5 s
 =========================== ============= ============= ============= ==========
 
-These are model figures, replayed with ``python3 -m benches.model --replay`` (and ``--fixed-gains``) from the
-block runs and noise sources that the model bench saved in the sign-off run of 8a6ad33. The least bandwidth is at
-the estimate and the greatest at ten times it at every corner. With fixed gains the least bandwidth and margin
-are at ten times the noise. With one-step TDC bins in place of the measured ones (an ideal Vernier of the tt
-step) the calibrated bandwidth at tt spans 3.93 to 6.23 MHz over the range, because codes beyond ±1 come in at
-ten times the noise and the signs then undercount the spread (design run). Were the second estimate to come out
-6 dB below the first, the range would start at a quarter of the estimate, where the calibrated bandwidth falls to
-2.93 MHz at tt and 2.59 MHz at ff_cold with at least 58.7° (design runs with the ratio set to 0.25).
+These are model figures from the model bench in the sign-off run of 018bb7b on 2 cores, over 1 to 10.7 times the
+estimate. The least bandwidth is at the estimate and the greatest at 10.7 times it at every corner. With fixed
+gains, replayed with ``python3 -m benches.model --replay --fixed-gains`` from the block runs and noise sources
+that the model bench saved in the sign-off run of 8a6ad33 over 1 to 10 times the estimate, the bandwidth spanned
+1.24 to 5.29, 1.17 to 4.49 and 1.32 to 6.94 MHz with a least margin of 41.9°, 40.5° and 43.6°, at ten times the
+noise. With one-step TDC bins in place of the measured ones (an ideal Vernier of the tt step) the calibrated
+bandwidth at tt spans 3.93 to 6.23 MHz over the range, because codes beyond ±1 come in at ten times the noise and
+the signs then undercount the spread (design run). Had the second estimate come out 6 dB below the first, the
+range would start at a quarter of the estimate, where the calibrated bandwidth falls to 2.93 MHz at tt and 2.59
+MHz at ff_cold with at least 58.7° (design runs with the ratio set to 0.25).
 
 Results
 -------
@@ -312,15 +312,15 @@ design runs, schematic).
 
 ``plots/jitter_by_source.png`` shows the output phase noise by source at tt and 6 GHz, and
 ``plots/jitter_transfer.png`` the jitter transfer at N = 24 with the gain calibration running, at the noise
-estimate and at ten times it, as tones measured on the cycle-level loop (points) and the linear loop with the
+estimate and at 10.7 times it, as tones measured on the cycle-level loop (points) and the linear loop with the
 fitted TDC gain (lines). Both come from the model fed by the model bench's block runs at tt in the sign-off run of
-8a6ad33, drawn by ``python3 -m benches.model --replot`` from the inputs that run saved. They are estimates from
+018bb7b, drawn by ``python3 -m benches.model --replot`` from the inputs that run saved. They are estimates from
 simulated sensitivities and device noise.
 
 ``plots/lock_transient_tt.png``, ``plots/lock_transient_ss_hot.png`` and ``plots/lock_transient_ff_cold.png``
 show the divider edge against the reference edge, the TDC code and the fine code cycle by cycle, at tt from the
 whole transistor deck and at ss_hot and ff_cold from the settling run of the two-run method. They are drawn by
-``python3 -m benches.loop --replot`` from the cycles that the loop bench saved in the sign-off run of 8a6ad33.
+``python3 -m benches.loop --replot`` from the cycles that the loop bench saved in the sign-off run of 018bb7b.
 
 ``plots/tdc_transfer.png`` shows the TDC's signed code against the time error in quarter steps from -5 to +5
 steps at tt, from ``make tdc_transfer`` (a design run, schematic). The +1 and -1 bins are 2.25 steps wide.

@@ -456,8 +456,9 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - The mismatch step spreads to 1.17 ps rms, and untrimmed 60 ps would take 3.4 ns at ff_cold.
      - serious
      - The tdc_seeds bench runs the trim bisection on the seeds with the least and the largest step.
-     - tdc_seeds bench at every corner (sign-off run of 8a6ad33); three of the six trimmed values fall outside 20 to 27,
-       so it is not met, pending (``case_tdc_seed_trim``)
+     - tdc_seeds bench at every corner; bisected to CTRL's aim of 21, one of the six trimmed values (32.6 at
+       ss_hot) falls outside 20 to 27 (sign-off run of 018bb7b on 2 cores), so it is not met, pending
+       (``case_tdc_seed_trim``)
    * - R48
      - The sign-off took 303 CPU minutes, which replays to 176 minutes on 2 cores.
      - serious

@@ -21,10 +21,11 @@ ASAP7 FinFET models, the control logic is SystemVerilog, and the measurements an
 
 Every figure below is from the schematic (transistors with junction areas, ideal passives, 0.15 fF on every
 inner net, no layout) or from the model, as its row says, and names the run that made it. *Sign-off run* is
-`.ci/run` on a clean clone of commit 8a6ad33 (`signoff run signoff/adpll.toml`, whole, 8 cores), whose report
-lies in `build/signoff/adpll/`. *Design run* is a bench run alone at one corner while designing
-(`SIGNOFF_CORNER=<corner> python3 -m benches.<bench>`), and *crossing* runs set the header's conditions through
-`SIGNOFF_PROCESS`, `SIGNOFF_VDD`, `SIGNOFF_TEMP`, `SIGNOFF_RSCALE` and `SIGNOFF_CSCALE`.
+`.ci/run` on a clean clone of commit 018bb7b on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME, which runs
+`signoff run signoff/adpll.toml` whole), whose report lies in `build/signoff/adpll/`. *Design run* is a bench
+run alone at one corner while designing (`SIGNOFF_CORNER=<corner> python3 -m benches.<bench>`), and *crossing*
+runs set the header's conditions through `SIGNOFF_PROCESS`, `SIGNOFF_VDD`, `SIGNOFF_TEMP`, `SIGNOFF_RSCALE` and
+`SIGNOFF_CSCALE`.
 
 Every device is drawn at the kit's 20 nm gate with whole fins and fingers and carries junction areas by one rule
 (datasheet, Devices), and `tests/test_circuits.py` fails on any device that does not. No figure measured before
@@ -43,42 +44,40 @@ sense-amplifier flip-flop that the specification names (pending).
 | tdc_step_mismatch: least step over 20 seeds | 1.29 ps | 0.81 ps | 1.71 ps | above 0 | tdc_seeds bench, sign-off run, schematic |
 | tdc_seed_count | 20 | 20 | 20 | at least 20 | tdc_seeds bench |
 | lock_typical: settling, every block as transistors | 6 cycles | | | at most 40 cycles | loop bench, sign-off run, schematic, whole deck |
-| lock_corners: settling | 6 cycles | 4 cycles | 6 cycles | at most 40 cycles | loop bench, sign-off run: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO and divider, REFBUF, RETIME and TDC as transistors) |
+| lock_corners: settling | 6 cycles | 3 cycles | 5 cycles | at most 40 cycles | loop bench, sign-off run: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO and divider, REFBUF, RETIME and TDC as transistors) |
 | lock_count: count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign-off run, schematic: tt whole deck, ss_hot and ff_cold 10 cycles in lock on transistors |
 | lock_sign: corrections of the wrong sign | 0 | 0 | 0 | 0 | as lock_count |
-| model_agreement: settling, model against run | 52.0% | 25.1% | 7.3% | at most 20% | loop bench, sign-off run, model against schematic (pending) |
-| reference_spur | −64.7 dBc | −60.3 dBc | −64.8 dBc | at most −35 dBc (stretch −40) | loop bench, sign-off run, schematic, noiseless transient |
+| model_agreement: settling about the settled value, model against run | 9.1% (2.23 ps rms) | 12.6% (1.69 ps rms) | 4.9% (0.47 ps rms) | at most 20% | loop bench, sign-off run, model against schematic; the rms difference of the trajectories over 15 cycles in brackets |
+| reference_spur | −64.4 dBc | −60.9 dBc | −62.6 dBc | at most −35 dBc (stretch −40) | loop bench, sign-off run, schematic, noiseless transient |
 | power: supply power in lock at 6.0 GHz | 1.50 mW | | | at most 32 mW | loop bench, sign-off run, schematic, whole deck |
-| bandwidth_low, bandwidth_high | 3.91, 5.58 MHz | 3.22, 4.80 MHz | 4.96, 7.13 MHz | 2 to 8 MHz | model bench, sign-off run, model |
-| phase_margin | 63.2° | 61.5° | 63.7° | at least 50° | as bandwidth |
+| bandwidth_low, bandwidth_high | 3.85, 4.31 MHz | 4.04, 4.39 MHz | 3.61, 4.25 MHz | 2 to 8 MHz | model bench, sign-off run, model, −3 dB point of each case's jitter transfer with the gain calibration running |
+| phase_margin | 63.1° | 63.4° | 62.6° | at least 50° | as bandwidth |
+| bandwidth_low_noise, bandwidth_high_noise, phase_margin_noise: over 1 to 10.7 times the DCO noise | 3.85, 4.47 MHz, 63.1° | 4.04, 4.46 MHz, 63.4° | 3.61, 4.47 MHz, 62.6° | 2 to 8 MHz, 50° | as bandwidth (project rows) |
 | jitter, 10 kHz to 100 MHz | 0.89 ps | 1.39 ps | 0.60 ps | at most 5.0 ps (stretch 3.5) | as bandwidth, an estimate from simulated sensitivities and device noise |
-| cold_start, ramp_lock, ramp_phase | 4.28 µs, 0 flags, 14.7 ps | 4.12 µs, 0 flags, 26.3 ps | 4.11 µs, 0 flags, 14.4 ps | 6 µs, 0, 30 ps | model bench, sign-off run, RTL in Verilator around the plant |
+| DCO figure of merit at 1 MHz, thermal and flicker | −164.8 dB | −164.0 dB | −165.2 dB | no row; a ring's thermal limit 10·log(7.33 kT/1 mW) is −165.2, −163.9 and −166.3 dB | model bench, sign-off run, impulse sensitivity and `.noise` with the kit's default noise parameters |
+| lock_cycles_worst: starts within ±60 ps and ±2 MHz, N = 20 to 30 | 33 cycles | 29 cycles | 34 cycles | at most 40 cycles | model bench, sign-off run, model (project row) |
+| cold_start, ramp_lock, ramp_phase | 4.09 µs, 0 flags, 13.3 ps | 4.07 µs, 0 flags, 29.0 ps | 4.12 µs, 0 flags, 10.1 ps | 6 µs, 0, 30 ps | model bench, sign-off run, RTL in Verilator around the plant |
 | logic_bench: failures | 0 | | | 0 | logic bench, sign-off run, Verilator with the model's plant |
-| logic_cases | 46 | | | at least 6 | logic bench, sign-off run |
+| logic_cases | 66 | | | at least 6 | logic bench, sign-off run |
 | logic_reset: outputs unknown after reset | 0 (19 cases) | | | 0 | reset bench, sign-off run, Icarus |
 | flow rows | not built | | | | pending |
 
-The tt whole deck (998 devices, 26 cycles, 113.8 ns at a 2.5 ps step, noiseless) started from a 22.9 ps error
-at the preset codes 89 and 107, at which the deck's DCO ran 4.0 MHz off 6.0 GHz, and settled to 5.4 ps rms. The
-ss_hot and ff_cold settling runs (3.3 and 1.5 ps steps) started from 20.1 ps and settled to 7.5 and 4.1 ps rms.
-The ±1 bins of the TDC are 2.0 to 2.5 steps wide, so the loop parks within about two steps of zero, and at tt the
-TDC read +1 for eight cycles while the error crossed zero (lock transient plot). The model's quarter-error time
-is 4.06 cycles against the whole deck's 8.47 at tt, 6.54 against 8.74 at ss_hot and 8.07 against 8.70 at
-ff_cold. In that run the model took an ideal quantiser, which left model_agreement open at tt and ss_hot. The
-loop bench now gives the model the TDC's transfer and offset measured with the loop's own REFBUF and RETIME edges
-and takes the agreement about the settled value, with the trajectories' rms difference over 15 cycles beside it.
-The model now also starts from the DCO frequency of the cycles before the first correction, because at tt the
-period measured at the placement pause was 3.5 MHz off by then. Replayed from the saved cycles of design runs,
-the agreement is 1.4%, 11.6% and 2.9% at tt, ss_hot and ff_cold (3.3 ps) and 4.2% at ff_cold (2.5 ps) (failure
-notes). The bench runs of 4de6d0b printed 1.42% (1.63 ps rms) at tt and 11.6% (0.47 ps rms) at ss_hot with
-that start.
+The tt whole deck (998 devices, 26 cycles, 113.8 ns at a 3.3 ps step, noiseless) started from a 22.7 ps error
+at the preset codes 89 and 110, at which the deck's DCO ran 3.5 MHz off 6.0 GHz, and settled to 5.4 ps rms about
+−6.2 ps. The ss_hot and ff_cold settling runs (3.3 and 2.5 ps steps) started from 20.1 ps and settled to −8.5 and
+−8.4 ps. The ±1 bins of the TDC are 2.0 to 2.5 steps wide, so the loop parks within about two steps of zero (lock
+transient plots). The model takes the TDC's transfer and offset measured by the loop bench with the loop's own
+REFBUF and RETIME edges (offsets −2.03, −1.30 and −0.62 ps), starts from the DCO frequency of the cycles before the
+first correction, and is compared on the time to come within a quarter of the initial step of the settled value:
+9.77 against 10.74 cycles at tt, 10.49 against 11.99 at ss_hot and 8.78 against 9.23 at ff_cold.
 
-The power-on loop gains are G_P = 141 and G_I = 47. The drawable TDC's larger step at ff_cold raised its
-bang-bang gain in lock, and with the former 150 and 50 the greatest bandwidth there was 8.02 MHz (failure
-notes). In lock CTRL scales both gains by a multiplier that holds the correlation of the TDC's signs at a lag of 8
-cycles, which keeps the bandwidth within 3.58 to 4.57 MHz and the margin at 62.6° or more over DCO noise of 1 to
-10 times the estimate at the three corners, where fixed gains gave 1.17 to 6.94 MHz and 40.5° (model bench
-replayed from the inputs of the sign-off run of 8a6ad33, not yet a sign-off run; datasheet, loop bandwidth).
+The power-on loop gains are G_P = 141 and G_I = 47, and the acquisition gear multiplies them by 5 and 12 for 64
+conversions. In lock the TDC acts as a sign detector whose gain falls as the jitter grows, so CTRL scales both
+gains by a multiplier that holds the correlation of the TDC's signs at a lag of 8 cycles at 0.2. It ranged from
+0.74 to 4.11 over the corners, every N and band and DCO noise from 1 to 10.7 times the estimate, where fixed gains
+gave a least bandwidth of 1.17 to 1.32 MHz (model bench replayed from the inputs of the sign-off run of 8a6ad33,
+failure notes). The noise range runs from the impulse-sensitivity estimate to 10 dB above a seeded transient's,
+which reads 1.07 times it at tt (design checks below).
 
 ### Blocks
 
@@ -104,7 +103,7 @@ replayed from the inputs of the sign-off run of 8a6ad33, not yet a sign-off run;
 | TDC held count read 4 ns after done | | 63 laps, done 1 | | tdc bench, sign-off run, schematic |
 | TDC ±1 bins, largest bin error within 5 steps of zero | 2.25 and 2.25 steps, 1.25 | 2.5 and 2.25 steps, 1.5 | 2.0 and 2.0 steps, 1.0 | `make tdc_transfer` at tt, `--transfer` at ss_hot and ff_cold, design runs, schematic (listed miss) |
 | TDC step over 20 mismatch seeds: least, largest, spread | 1.29, 7.24, 1.72 ps rms | 0.81, 10.0, 2.63 ps rms | 1.71, 5.33, 1.05 ps rms | tdc_seeds bench, sign-off run, schematic |
-| trim and T1/step on the least and largest step seeds | 7, 24.8 and 1, 29.3 | 7, 32.6 and 1, 26.1 | 5, 29.1 and 2, 26.6 | tdc_seeds bench, sign-off run, schematic (pending) |
+| trim and T1/step on the least and largest step seeds, bisected to CTRL's aim of 21 | 7, 24.8 and 2, 23.3 | 7, 32.6 and 2, 21.9 | 6, 22.3 and 2, 26.6 | tdc_seeds bench, sign-off run, schematic (32.6 outside 20 to 27, pending) |
 | control logic after Yosys synthesis | 10,395 generic cells, 964 flip-flops | | | `yosys synth -top ctrl`, design run before this cut |
 
 At the crossings the blocks were run once each in design runs. At SS, 0.665 V, −40 °C with passives at 1.2 the
@@ -115,13 +114,14 @@ ps) and holds its count for 4 ns after done. The crossing report and the loop at
 built yet.
 
 The logic bench closes CTRL (Verilator through cocotb) around the model's cycle-level plant, whose figures are
-typed into `tests/cases/` with the run that made each. Those figures are still the third TDC's and the former
-DCO's, and the logic bench was run with the power-on gains G_P = 141 and G_I = 47. Its 46 cases cover cold start
-at N = 20, 24 and 30 at every plant corner, collapsed Vernier steps of 1.1 and 0.3 ps and done = 0 from reset
-(cal_fail, never lock), refused writes of N, N from 30 to 20 while locked, 10 µs of hold released at phases from
-−1.95 to +1.95 ns, relock, loss of lock and recovery, the −40 to 125 °C ramp with worst-case count errors, a
-calibration arm swept over 80 phases of q1, lock at both ends of the fine range, a target moved past either end
-at every plant corner, and an N above or below the DCO's range (RANGE, never lock).
+typed into `tests/cases/` from the sign-off run of 8a6ad33 with the run named. Its 66 cases cover cold start at
+N = 20, 24 and 30 at every plant corner, collapsed Vernier steps of 1.1 and 0.3 ps, done = 0 from reset and from a
+preset start (cal_fail, never lock), T1/step of 18 and 30 that the trim cannot correct (cal_fail), S near both
+ends of its bounds (622 at ss_hot and 1816 at ff_cold, lock), refused writes of N, N from 30 to 20 while locked,
+10 µs of hold released at phases from −1.95 to +1.95 ns, relock, loss of lock and recovery, the −40 to 125 °C ramp
+with worst-case count errors, a calibration arm swept over 80 phases of q1, lock at both ends of the fine range, a
+target moved past either end at every plant corner, and an N above or below the DCO's range (RANGE, never lock).
+The cases that depend on the start run from cold and from preset starts.
 
 ### Design checks outside the sign-off
 
@@ -129,49 +129,33 @@ at every plant corner, and an N above or below the DCO's range (RANGE, never loc
 |---|---|---|
 | `make dco_bands` | band R and fine range over the bands used at each corner and at SS, 0.665 V, −40 °C, the full band map and the temperature sweep | every row above holds; least overlap at band 0 at every corner; 6 GHz band from −40 to 125 °C spans 6.46 to 5.69 GHz at tt (design runs, about 530 CPU s a corner for the map) |
 | `make tdc_transfer` | the TDC's transfer in quarter steps from −5 to +5 steps at tt, and its plot | ±1 bins 2.25 steps wide, largest bin error 1.25 steps, no sign error (design run, 5.6 CPU minutes) |
-| `make bandwidth_noise` | the model bench's bandwidth and margin rows at 1.78, 3.16 and 5.62 times the DCO noise as well as at the ends, with the gain calibration and with fixed gains, replayed from a sign-off run's saved inputs | with the calibration every intermediate extreme lies inside those at 1 and 10 times (3.91 to 4.47 MHz, 63.2° or more); with fixed gains the bandwidth and margin fall steadily with the noise (design runs on the inputs of 8a6ad33, 42 to 94 CPU s a corner with the calibration) |
+| `make bandwidth_noise` | the model bench's bandwidth and margin rows at 1.78, 3.16 and 5.62 times the DCO noise as well as at the ends, with the gain calibration and with fixed gains, replayed from a sign-off run's saved inputs | with the calibration every intermediate extreme lies inside those at 1 and 10 times (3.91 to 4.47 MHz at tt, 63.2° or more); with fixed gains the bandwidth and margin fall steadily with the noise (design runs on the inputs of 8a6ad33 with the range then set to 1 to 10 times, 42 to 94 CPU s a corner with the calibration) |
 | `make dco_noise_check` | the DCO at tt, band 89, fine 103, as a transient with every device's white noise sized from `.noise` (4 seeds of 1400 cycles), against the impulse-sensitivity estimate | A_th 4.05e-17 s ± 0.32e-17 against 3.78e-17 s, ratio 1.07 ± 0.08, L(1 MHz) from A_th −91.4 against −91.7 dBc/Hz, both at 1.30 mW (design run, schematic, 7,850 CPU s, 1 hour 9 minutes on 2 cores) |
 | `make blocks` | div, retime, fcnt and buffers benches | pass at tt, ss_hot, ff_cold and both crossings (design runs, 11 to 271 CPU s a bench) |
 
 ### Run time
 
-The sign-off run (`.ci/run` on a clean clone of 8a6ad33, empty HOME, 8 cores) took 41 minutes 60 seconds of
-wall time and 125 CPU minutes (7,481 s user and 31 s system, the unit tests included, from `/usr/bin/time`),
-against 100 minutes on 2 cores and 180 CPU minutes for the whole sign-off with the flow and the faults. The flow
-and the faults are not built, and the run on 2 cores (`taskset -c 0,1 bash .ci/run`) has not been made. An
-earlier run of the merged blocks (7963a28, before the gain and noise-deck changes) took 44 minutes 57 seconds
-and 131 CPU minutes while other runs loaded the machine.
+The sign-off run (`taskset -c 0,1 bash .ci/run` on a clean clone of 018bb7b, empty HOME) took 57 minutes 48
+seconds of wall time and 104 CPU minutes (6,227 s user and 26 s system, the package installs and 417 unit tests
+in 81 s included, from `/usr/bin/time`), against 100 minutes on 2 cores and 180 CPU minutes for the whole
+sign-off with the flow and the faults, which are not built yet. signoff starts the benches in the order of the
+limits file's rows, one core each, so the loop at ff_cold, started about 27 minutes in, ended the run. An earlier
+run on 8 cores (8a6ad33) took 41 minutes 60 seconds and 125 CPU minutes.
 
 | bench, budget a corner | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop: 40 CPU minutes at tt, 20 at ss_hot and ff_cold | 1,229 s (whole deck 1,015 s for 113.8 ns) | 1,151 s | 2,307 s (settling run 1,395 s, run in lock 705 s), over (pending) |
-| model: 5 CPU minutes | 403 s, over (pending) | 400 s, over | 423 s, over |
-| tdc: 4 CPU minutes | 3.50 min | 3.60 min | 3.69 min |
-| tdc_seeds: 4 CPU minutes | 2.85 min | 3.44 min | 2.87 min |
-| dco: 2 CPU minutes | 93 s | 89 s | 97 s |
-| logic and reset: 5 CPU minutes together | logic 70 s of simulator CPU (its own print), reset 1.8 CPU s in a design run | | |
+| loop: 40 CPU minutes at tt, 20 at ss_hot and ff_cold | 934 s: blocks 132, transfer deck 49, whole deck 753 (113.8 ns at 3.3 ps) | 1,091 s: blocks 101, transfer 70, settling 593 (113.6 ns at 3.3 ps), in lock 325 | 1,735 s: blocks 128, transfer 61, settling 1,092 (113.5 ns at 2.5 ps), in lock 453, over (pending) |
+| model: 5 CPU minutes | 294 s: blocks 150, noise 57, loop rows 30, co-simulation 52 | 316 s: 145, 73, 30, 63, over (pending) | 312 s: 141, 61, 32, 74, over (pending) |
+| tdc: 4 CPU minutes | 3.38 min | 3.52 min | 3.44 min |
+| tdc_seeds: 4 CPU minutes | 2.94 min | 2.99 min | 2.19 min |
+| dco: 2 CPU minutes | 102 s | 99 s | 97 s |
+| logic and reset: 5 CPU minutes together | logic 64 s of simulator CPU (its own print), reset well under a second of Icarus | | |
 
-The dco bench took 119 to 126 s in the earlier, loaded run, so its 2 minutes hold with little margin. signoff
-starts the benches in the order of the limits file's rows, one core each.
-
-Since that run the loop decks take the largest step that gives the TDC's fast ring 28 points a lap (2.5 ps at
-ff_cold, 3.3 ps at tt and ss_hot), the loop bench measures the TDC's transfer for the model in a deck of its own,
-and the model bench runs a shorter transfer, spaces its DCO kicks closer and starts one simulator process (failure
-notes). The design runs below were each a bench alone at one corner, on a machine that ran the same ss_hot
-settling deck 1.27 times slower than the sign-off run (887 against 703 CPU s), so they read high against the
-budgets.
-
-| bench, run | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| loop, design runs of 0b96284 (ss_hot, ff_cold) and e9011ef (tt), 3.3 ps, transfer deck of 15 offsets | 1,104 s: blocks 139, transfer 64, whole deck 900 (113.8 ns) | 1,548 s: blocks 120, transfer 144, settling 887 (113.6 ns), in lock 394 (50.1 ns) | 2,054 s: blocks 131, transfer 86, settling 1,368 (113.5 ns), in lock 467 (49.8 ns) |
-| loop, design runs of 4de6d0b (tt, ss_hot) and 4dce9ce (ff_cold), 13 offsets | 1,157 s: transfer 51 | 1,298 s: blocks 109, transfer 69, settling 751, in lock 366 | 1,752 s: blocks 141, transfer 62, settling 1,037 (113.5 ns), in lock 510 (49.8 ns) |
-| loop transfer deck alone, design run of the present 13 offsets | | 77 s | |
-| model, design runs of e9011ef | | 306 s: blocks 178, noise 52, model 22, co-simulation 54 | 353 s: blocks 178, noise 61, model 59, co-simulation 55 |
-
-The loop at ff_cold stays over its 20 minutes, about 1,380 s at the sign-off run's speed. Its settling run cost
-12.1 CPU s a simulated ns at 3.3 ps, where each point costs about twice as much, and 9.1 at 2.5 ps. The model
-bench, about 240 and 280 s at the sign-off run's speed, stays at or over the 4 minutes that leave room for rows
-still to come.
+The dco bench took 119 to 126 s in an earlier run on a heavily loaded machine, so its 2 minutes hold with little
+margin. The loop decks take the largest step that gives the TDC's fast ring 28 points a lap (2.5 ps at ff_cold,
+3.3 ps at tt and ss_hot), the loop bench measures the TDC's transfer for the model in a deck of its own, and the
+model bench runs a short transfer, spaces its DCO kicks two periods apart and runs its co-simulation in one
+Verilator process (failure notes).
 
 ## Set-up and use
 
