@@ -206,7 +206,8 @@ the step alone. With ``cal`` and ``first`` high a conversion stops on the first 
 (d - m·T1)/Δ, and T1/Δ follows from a normal calibration conversion by difference.
 
 The figures below are schematic, from the tdc bench (``python3 -m benches.tdc``) and the tdc_seeds bench in the
-sign-off run of 8a6ad33, trim code 4. The bins near zero are from ``make tdc_transfer`` at tt in a design run.
+sign-off runs of 8a6ad33 and 018bb7b, which read the same except the trimmed seeds and the CPU times, taken from
+the second, trim code 4. The bins near zero are from ``make tdc_transfer`` at tt in a design run.
 
 ================================= ============ ============ ============ =====================
 figure                            tt           ss_hot       ff_cold      limit
@@ -226,10 +227,10 @@ laps needed, done                 193, 0       198, 0       183, 0
 held count read 4 ns after done   not run      63 laps,     not run
                                                done 1
 least step over 20 seeds          1.29 ps      0.81 ps      1.71 ps      above 0
-trimmed T1/step, least and        24.8, 29.3   32.6, 26.1   29.1, 26.6   20 to 27 (pending)
-largest step seed
-tdc bench CPU time                3.5 min      3.6 min      3.7 min      4 minutes
-tdc_seeds bench CPU time          2.9 min      3.4 min      2.9 min      4 minutes
+trimmed T1/step, least and        24.8, 23.3   32.6, 21.9   22.3, 26.6   20 to 27 (pending)
+largest step seed, aim of 21
+tdc bench CPU time                3.4 min      3.5 min      3.4 min      4 minutes
+tdc_seeds bench CPU time          2.9 min      3.0 min      2.2 min      4 minutes
 ================================= ============ ============ ============ =====================
 
 The -1 and +1 bins are 2.25 steps wide at tt, 2.5 and 2.25 at ss_hot and 2.0 at ff_cold, so the largest bin
