@@ -79,8 +79,8 @@ gave a least bandwidth of 1.17 to 1.32 MHz (model bench replayed from the inputs
 failure notes). The noise range runs from the impulse-sensitivity estimate to 10 dB above a seeded transient's,
 which reads 1.07 times it at tt (design checks below).
 
-The ramp's peak phase error at ss_hot, 29.0 ps against 30, has the least margin of any row. It comes from the
-first coarse move in lock, which carries the error of the counted R. With the former acquisition gear of 4 and 8
+The ramp's peak phase error at ss_hot, 29.0 ps against 30, has the least margin of any row. Where in the ramp the peak
+falls was not examined. With the former acquisition gear of 4 and 8
 the same co-simulation gave 31.5 ps (replayed from the inputs that the model bench saved in the sign-off run, a
 design run), so the present gear is kept.
 
