@@ -53,24 +53,12 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def tdc_transfer(folder, rings):
-    """Signed codes against measured errors near zero, from one normal-mode run."""
-    from benches import tdc
-    slow, fast, step = rings
-    errors = np.array(TRANSFER_STEPS) * step
-    results = tdc.normal(folder, errors, [tdc.high_time(error, step, fast) for error in errors],
-                         fast / tdc.CONVERSION_POINTS_A_LAP, "transfer", fast)
-    for result in results:
-        if not result["code"][2]:
-            raise ng.SimulationError(f"conversion of {result['error'] * 1e12:.2f} ps did not finish")
-    return np.array([result["error"] for result in results]), tdc.signed(results)
-
-
 def measure_blocks(folder):
     from benches import dco, tdc
     tuning = dco.tuning(folder / "dco")
     rings = tdc.step(folder / "tdc", tdc.RING_STEP, window=tdc.RING_WINDOW)
-    errors, codes = tdc_transfer(folder / "tdc", rings)
+    errors, codes = tdc.transfer(folder / "tdc", rings=rings, steps=TRANSFER_STEPS,
+                                 points_a_lap=tdc.CONVERSION_POINTS_A_LAP)
     slow, _, step = rings
     trimmed = tdc.step(folder / "tdc", tdc.RING_STEP, trim=5, window=tdc.RING_WINDOW)[2]
     return Blocks(tuning, np.asarray(errors, dtype=float), np.asarray(codes, dtype=int), slow, step, trimmed - step)
@@ -190,11 +178,11 @@ def loop_figures(blocks, sources, calibration=gaincal.GainCalibration(), seed=1,
     estimate = [index for index, lane in enumerate(lanes[:-1]) if lane[2] == 1.0]
     every = [index for index, lane in enumerate(lanes[:-1]) if low <= lane[2] <= high]
     nominal_index = [len(lanes) - 1]
+    bw_min, bw_max = extremes(bandwidths, estimate)
+    bw_min_noise, bw_max_noise = extremes(bandwidths, every)
     figures = dict(
-        bw_min=extremes(bandwidths, estimate)[0], bw_max=extremes(bandwidths, estimate)[1],
-        pm_min=extremes(margins, estimate)[0],
-        bw_min_noise=extremes(bandwidths, every)[0], bw_max_noise=extremes(bandwidths, every)[1],
-        pm_min_noise=extremes(margins, every)[0],
+        bw_min=bw_min, bw_max=bw_max, pm_min=extremes(margins, estimate)[0],
+        bw_min_noise=bw_min_noise, bw_max_noise=bw_max_noise, pm_min_noise=extremes(margins, every)[0],
         bw_6ghz=extremes(bandwidths, nominal_index)[0], pm_6ghz=extremes(margins, nominal_index)[0],
     )
     if multipliers is not None:

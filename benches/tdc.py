@@ -295,12 +295,15 @@ def calibration(folder, intervals, step_s, fast_s, max_step, netlist=None, name=
     return table, starts, results, held
 
 
-def transfer(folder, parts=4, rings=None):
-    """Signed codes from -5 to +5 steps in steps of 1/parts, against the measured time errors. The rings are the
-    caller's step() result at RING_STEP, or measured here."""
+def transfer(folder, parts=4, rings=None, steps=None, points_a_lap=POINTS_A_LAP):
+    """Signed codes from -5 to +5 steps in steps of 1/parts, or at the given errors in steps, against the
+    measured time errors. The rings are the caller's step() result at RING_STEP, or measured here."""
     slow, fast, step_s = rings or step(folder, RING_STEP)
-    errors = np.arange(-5 * parts, 5 * parts + 1) * step_s / parts
-    results = normal(folder, errors, [high_time(error, step_s, fast) for error in errors], fast / POINTS_A_LAP,
+    if steps is None:
+        errors = np.arange(-5 * parts, 5 * parts + 1) * step_s / parts
+    else:
+        errors = np.asarray(steps, dtype=float) * step_s
+    results = normal(folder, errors, [high_time(error, step_s, fast) for error in errors], fast / points_a_lap,
                      "transfer", fast)
     for result in results:
         if not result["code"][2]:

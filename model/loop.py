@@ -285,7 +285,6 @@ def quarter_time(parameters, initial_error_s, frequency_error_hz=0.0, preset_fin
     return crossing_time(run.error_s, 0.25)
 
 
-
 def lock_cycles(parameters, initial_error_s, frequency_error_hz=0.0, cycles=80, limit_laps=2, hold=16,
                 shortest=None, latest=40):
     """Reference cycles to lock as the loop bench counts them, from the first conversion in tracking. The run is
