@@ -55,7 +55,7 @@ def driver():
                junctions.line("Nmn1", "mid", "in", "vss", "vss", "nmos_rvt", 2),
                junctions.line("Nmp2", "out", "mid", "vdd", "vdd", "pmos_rvt", 4),
                junctions.line("Nmn2", "out", "mid", "vss", "vss", "nmos_rvt", 4)]
-    return "\n".join([".subckt bench_driver in out vdd vss", *devices, "Cw_mid mid vss {0.15f*cscale}", ".ends"]) + "\n"
+    return "\n".join([".subckt bench_driver in out vdd vss", *devices, "Cw_mid mid vss {cwire*cscale}", ".ends"]) + "\n"
 
 
 def wave(toggles, start=0):

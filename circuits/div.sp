@@ -7,21 +7,21 @@ Nmp4 branch c vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} ad
 Nmn1 x a stack vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn2 stack b vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn3 stack c vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Cw_top top vss {0.15f*cscale}
-Cw_branch branch vss {0.15f*cscale}
-Cw_stack stack vss {0.15f*cscale}
-Cw_x x vss {0.15f*cscale}
+Cw_top top vss {cwire*cscale}
+Cw_branch branch vss {cwire*cscale}
+Cw_stack stack vss {cwire*cscale}
+Cw_x x vss {cwire*cscale}
 
 Nmp5 y clk vdd vdd pmos_rvt l=20n nfin={fins_clk} nf=1 asej={(fins_clk)*1.625e-16} adej={(fins_clk)*1.625e-16} psej={(fins_clk)*5.65e-08} pdej={(fins_clk)*5.65e-08}
 Nmn4 y x low vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn5 low clk vss vss nmos_rvt l=20n nfin={fins_clk} nf=1 asej={(fins_clk)*1.625e-16} adej={(fins_clk)*1.625e-16} psej={(fins_clk)*5.65e-08} pdej={(fins_clk)*5.65e-08}
-Cw_y y vss {0.15f*cscale}
-Cw_low low vss {0.15f*cscale}
+Cw_y y vss {cwire*cscale}
+Cw_low low vss {cwire*cscale}
 
 Nmp6 q y vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn6 q y out vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn7 out clk vss vss nmos_rvt l=20n nfin={fins_clk} nf=1 asej={(fins_clk)*1.625e-16} adej={(fins_clk)*1.625e-16} psej={(fins_clk)*5.65e-08} pdej={(fins_clk)*5.65e-08}
-Cw_out out vss {0.15f*cscale}
+Cw_out out vss {cwire*cscale}
 .ends div_flop_oai
 
 .subckt div_flop_aoi clk a b c q vdd vss fins=1
@@ -33,21 +33,21 @@ Nmp4 top c stack vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} ade
 Nmn1 x a vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn2 x b branch vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn3 branch c vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Cw_top top vss {0.15f*cscale}
-Cw_stack stack vss {0.15f*cscale}
-Cw_branch branch vss {0.15f*cscale}
-Cw_x x vss {0.15f*cscale}
+Cw_top top vss {cwire*cscale}
+Cw_stack stack vss {cwire*cscale}
+Cw_branch branch vss {cwire*cscale}
+Cw_x x vss {cwire*cscale}
 
 Nmp5 y clk vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn4 y x low vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn5 low clk vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Cw_y y vss {0.15f*cscale}
-Cw_low low vss {0.15f*cscale}
+Cw_y y vss {cwire*cscale}
+Cw_low low vss {cwire*cscale}
 
 Nmp6 q y vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn6 q y out vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn7 out clk vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Cw_out out vss {0.15f*cscale}
+Cw_out out vss {cwire*cscale}
 .ends div_flop_aoi
 
 .subckt div_flop_nand clk a b q vdd vss fins=1 fins_clk=1
@@ -57,20 +57,20 @@ Nmp2 top a vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej=
 Nmp3 top b vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn1 x a stack vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn2 stack b vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Cw_top top vss {0.15f*cscale}
-Cw_stack stack vss {0.15f*cscale}
-Cw_x x vss {0.15f*cscale}
+Cw_top top vss {cwire*cscale}
+Cw_stack stack vss {cwire*cscale}
+Cw_x x vss {cwire*cscale}
 
 Nmp5 y clk vdd vdd pmos_rvt l=20n nfin={fins_clk} nf=1 asej={(fins_clk)*1.625e-16} adej={(fins_clk)*1.625e-16} psej={(fins_clk)*5.65e-08} pdej={(fins_clk)*5.65e-08}
 Nmn4 y x low vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn5 low clk vss vss nmos_rvt l=20n nfin={fins_clk} nf=1 asej={(fins_clk)*1.625e-16} adej={(fins_clk)*1.625e-16} psej={(fins_clk)*5.65e-08} pdej={(fins_clk)*5.65e-08}
-Cw_y y vss {0.15f*cscale}
-Cw_low low vss {0.15f*cscale}
+Cw_y y vss {cwire*cscale}
+Cw_low low vss {cwire*cscale}
 
 Nmp6 q y vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn6 q y out vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn7 out clk vss vss nmos_rvt l=20n nfin={fins_clk} nf=1 asej={(fins_clk)*1.625e-16} adej={(fins_clk)*1.625e-16} psej={(fins_clk)*5.65e-08} pdej={(fins_clk)*5.65e-08}
-Cw_out out vss {0.15f*cscale}
+Cw_out out vss {cwire*cscale}
 .ends div_flop_nand
 
 .subckt div_flop_nor clk a b q vdd vss fins=1
@@ -80,20 +80,20 @@ Nmp2 stack a vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} ade
 Nmp3 top b stack vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn1 x a vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn2 x b vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Cw_top top vss {0.15f*cscale}
-Cw_stack stack vss {0.15f*cscale}
-Cw_x x vss {0.15f*cscale}
+Cw_top top vss {cwire*cscale}
+Cw_stack stack vss {cwire*cscale}
+Cw_x x vss {cwire*cscale}
 
 Nmp5 y clk vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn4 y x low vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn5 low clk vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Cw_y y vss {0.15f*cscale}
-Cw_low low vss {0.15f*cscale}
+Cw_y y vss {cwire*cscale}
+Cw_low low vss {cwire*cscale}
 
 Nmp6 q y vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn6 q y out vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn7 out clk vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Cw_out out vss {0.15f*cscale}
+Cw_out out vss {cwire*cscale}
 .ends div_flop_nor
 
 .subckt div_flop clk a q vdd vss
@@ -101,19 +101,19 @@ Cw_out out vss {0.15f*cscale}
 Nmp1 x clk top vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
 Nmp2 top a vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
 Nmn1 x a vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
-Cw_top top vss {0.15f*cscale}
-Cw_x x vss {0.15f*cscale}
+Cw_top top vss {cwire*cscale}
+Cw_x x vss {cwire*cscale}
 
 Nmp5 y clk vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
 Nmn4 y x low vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
 Nmn5 low clk vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
-Cw_y y vss {0.15f*cscale}
-Cw_low low vss {0.15f*cscale}
+Cw_y y vss {cwire*cscale}
+Cw_low low vss {cwire*cscale}
 
 Nmp6 q y vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
 Nmn6 q y out vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
 Nmn7 out clk vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
-Cw_out out vss {0.15f*cscale}
+Cw_out out vss {cwire*cscale}
 .ends div_flop
 
 .subckt div_code load load_b code hold hold_b vdd vss
@@ -132,10 +132,10 @@ Nmp4 keep_p2 hold_b vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625
 Nmn3 hold hold_b keep_n1 vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
 Nmn4 keep_n1 hold_b keep_n2 vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
 Nmn5 keep_n2 hold_b vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
-Cw_keep_p1 keep_p1 vss {0.15f*cscale}
-Cw_keep_p2 keep_p2 vss {0.15f*cscale}
-Cw_keep_n1 keep_n1 vss {0.15f*cscale}
-Cw_keep_n2 keep_n2 vss {0.15f*cscale}
+Cw_keep_p1 keep_p1 vss {cwire*cscale}
+Cw_keep_p2 keep_p2 vss {cwire*cscale}
+Cw_keep_n1 keep_n1 vss {cwire*cscale}
+Cw_keep_n2 keep_n2 vss {cwire*cscale}
 .ends div_code
 
 .subckt div ck n0 n1 n2 n3 n4 div vdd vss
@@ -150,63 +150,63 @@ xcode0 state3 state3_b n0 p0 p0_b vdd vss div_code
 xcode1 state3 state3_b n1 p1 p1_b vdd vss div_code
 xcode2 state3 state3_b n2 p2 p2_b vdd vss div_code
 xcode3 state3 state3_b n3 p3 p3_b vdd vss div_code
-Cw_p0 p0 vss {0.15f*cscale}
-Cw_p1 p1 vss {0.15f*cscale}
-Cw_p2 p2 vss {0.15f*cscale}
-Cw_p3 p3 vss {0.15f*cscale}
-Cw_p0_b p0_b vss {0.15f*cscale}
-Cw_p1_b p1_b vss {0.15f*cscale}
-Cw_p2_b p2_b vss {0.15f*cscale}
-Cw_p3_b p3_b vss {0.15f*cscale}
+Cw_p0 p0 vss {cwire*cscale}
+Cw_p1 p1 vss {cwire*cscale}
+Cw_p2 p2 vss {cwire*cscale}
+Cw_p3 p3 vss {cwire*cscale}
+Cw_p0_b p0_b vss {cwire*cscale}
+Cw_p1_b p1_b vss {cwire*cscale}
+Cw_p2_b p2_b vss {cwire*cscale}
+Cw_p3_b p3_b vss {cwire*cscale}
 
 * cell 0 on ck
 xstate0 ck state0_b mod0_b p0_b state0_b vdd vss div_flop_oai fins=2 fins_clk=2
 Nmp1 state0 state0_b vdd vdd pmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
 Nmn1 state0 state0_b vss vss nmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
-Cw_state0 state0 vss {0.15f*cscale}
-Cw_state0_b state0_b vss {0.15f*cscale}
+Cw_state0 state0 vss {cwire*cscale}
+Cw_state0_b state0_b vss {cwire*cscale}
 xmod0 ck mod1 state0 mod0_b vdd vss div_flop_nand fins=2 fins_clk=2
-Cw_mod0_b mod0_b vss {0.15f*cscale}
+Cw_mod0_b mod0_b vss {cwire*cscale}
 
 * cell 1
 xstate1 state0 state1 mod1 p1 state1 vdd vss div_flop_aoi fins=1
 Nmp2 state1_b state1 vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
 Nmn2 state1_b state1 vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
-Cw_state1 state1 vss {0.15f*cscale}
-Cw_state1_b state1_b vss {0.15f*cscale}
+Cw_state1 state1 vss {cwire*cscale}
+Cw_state1_b state1_b vss {cwire*cscale}
 xmod1 state0 mod2_b state1_b mod1 vdd vss div_flop_nor fins=1
-Cw_mod1 mod1 vss {0.15f*cscale}
+Cw_mod1 mod1 vss {cwire*cscale}
 
 * cell 2
 xstate2 state1_b state2_b mod2_b p2_b state2_b vdd vss div_flop_oai fins=1
 Nmp3 state2 state2_b vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
 Nmn3 state2 state2_b vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
-Cw_state2 state2 vss {0.15f*cscale}
-Cw_state2_b state2_b vss {0.15f*cscale}
+Cw_state2 state2 vss {cwire*cscale}
+Cw_state2_b state2_b vss {cwire*cscale}
 xmod2 state1_b mod3 state2 mod2_b vdd vss div_flop_nand fins=1
-Cw_mod2_b mod2_b vss {0.15f*cscale}
+Cw_mod2_b mod2_b vss {cwire*cscale}
 
 * cell 3, last in the chain, so its modulus input is always high
 xstate3 state2 state3 mod3 p3 state3 vdd vss div_flop_aoi fins=1
 Nmp4 state3_b state3 vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
 Nmn4 state3_b state3 vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
-Cw_state3 state3 vss {0.15f*cscale}
-Cw_state3_b state3_b vss {0.15f*cscale}
+Cw_state3 state3 vss {cwire*cscale}
+Cw_state3_b state3_b vss {cwire*cscale}
 xmod3 state2 state3_b mod3 vdd vss div_flop
-Cw_mod3 mod3 vss {0.15f*cscale}
+Cw_mod3 mod3 vss {cwire*cscale}
 
 * output latch, open while ck is low
 * div then moves just after ck falls and is steady across the rising edge that retime samples on
 Nmp5 latch_top ck vdd vdd pmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
 Nmp6 latch_x mod0_b latch_top vdd pmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
 Nmn5 latch_x mod0_b vss vss nmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
-Cw_latch_top latch_top vss {0.15f*cscale}
-Cw_latch_x latch_x vss {0.15f*cscale}
+Cw_latch_top latch_top vss {cwire*cscale}
+Cw_latch_x latch_x vss {cwire*cscale}
 Nmp7 latch_mid latch_x vdd vdd pmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
 Nmp8 latch_q ck latch_mid vdd pmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
 Nmn6 latch_q latch_x vss vss nmos_rvt l=20n nfin=2 nf=1 asej=3.25e-16 adej=3.25e-16 psej=1.13e-07 pdej=1.13e-07
-Cw_latch_mid latch_mid vss {0.15f*cscale}
-Cw_latch_q latch_q vss {0.15f*cscale}
+Cw_latch_mid latch_mid vss {cwire*cscale}
+Cw_latch_q latch_q vss {cwire*cscale}
 
 * output driver
 Nmp9 div latch_q vdd vdd pmos_rvt l=20n nfin=3 nf=1 asej=4.875e-16 adej=4.875e-16 psej=1.695e-07 pdej=1.695e-07

@@ -7,6 +7,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
+# the one wire-load setting of the circuits; signoff includes it through its wire_load variable, and a run
+# outside signoff takes the file that WIRE_LOAD names, or this one
+WIRE_LOAD = CIRCUITS / "wire_load.spice"
 DONE = "deck finished"
 FAILURES = re.compile(r"(?i)(^error|\berror:|timestep too small|aborted|simulation interrupted|no such file|unknown (device|model|subckt))", re.M)
 
@@ -42,6 +45,9 @@ def header():
 
     process = str(setting("process", defaults.get("process"))).upper()
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    wire_load = Path(os.environ.get("WIRE_LOAD") or WIRE_LOAD).resolve()
+    if not wire_load.is_file():
+        raise SimulationError(f"the wire-load file {wire_load} does not exist")
     return "\n".join([
         f"* {corner()}",
         f".include {pdk}/asap7/models/ngspice/7nm_{process}.pm",
@@ -49,6 +55,7 @@ def header():
         f".param vdd={setting('vdd', defaults.get('vdd'))}",
         f".param rscale={setting('rscale', defaults.get('scale'))}",
         f".param cscale={setting('cscale', defaults.get('scale'))}",
+        f'.include "{wire_load}"',
     ]) + "\n"
 
 

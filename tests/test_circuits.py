@@ -8,7 +8,7 @@ from circuits.junctions import DEVICE, PARAM, junctions, rewrite_line
 CIRCUITS = sorted((Path(__file__).resolve().parent.parent / "circuits").glob("*.sp"))
 MODELS = {f"{kind}mos_{flavour}" for kind in "np" for flavour in ("rvt", "lvt", "slvt")}
 SUPPLIES = {"0", "vss", "vdd", "vdd_dco", "gnd"}
-WIRE = "{0.15f*cscale}"
+WIRE = "{cwire*cscale}"
 
 # blocks not yet redrawn on the kit's devices, listed misses until they are
 LISTED_MISSES = {
@@ -145,6 +145,6 @@ def test_rewrite_sets_and_keeps():
     assert rewrite_line(written) == written
     assert rewrite_line(written.replace("asej=3.25e-16", "asej=1e-16")) == written
     assert "asej={(fins)*1.625e-16}" in rewrite_line("Nm1 d g s b nmos_rvt l=20n nfin={fins}")
-    assert rewrite_line("Cw x vss {0.15f*cscale}") == "Cw x vss {0.15f*cscale}"
+    assert rewrite_line("Cw x vss {cwire*cscale}") == "Cw x vss {cwire*cscale}"
     with pytest.raises(ValueError):
         rewrite_line("Nm1 d g s b nmos_rvt l=20n")

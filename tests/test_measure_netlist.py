@@ -11,7 +11,7 @@ Nmn y a vss vss nmos_rvt l=20n nfin=2
 x1 a m vdd vss inv
 x2 m y vdd vss inv
 Nkeep m y vss vss nmos_rvt l=20n nfin=1 ; keeper
-Cw_m m vss {0.15f*cscale}
+Cw_m m vss {cwire*cscale}
 .ends buffer
 """
 
