@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: run test unit signoff rtl dco dco_bands tdc tdc_transfer tdc_seeds model bandwidth_noise dco_noise_check logic reset blocks plots clean
+.PHONY: run test unit signoff margins crossings rtl dco dco_bands tdc tdc_transfer tdc_seeds model bandwidth_noise dco_noise_check logic reset blocks plots clean
 
 run:
 	$(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png
@@ -15,6 +15,25 @@ signoff:
 	mkdir -p build
 	signoff run signoff/adpll.toml | tee build/signoff.log
 	tail -n 1 build/signoff.log | grep -E '^SIGNOFF (PASS|OPEN)'
+
+# the whole sign-off with the wire load on every local net doubled, against the last sign-off run
+margins:
+	mkdir -p build/margins
+	test -f build/signoff/adpll/spec/values.csv || { echo "run make signoff first"; exit 1; }
+	git describe --always --dirty > build/margins/commit
+	$(PYTHON) -m benches.margins --wire-file build/margins/wire_load.spice
+	signoff run signoff/adpll.toml -D run=adpll-wire2 -D wire_load=build/margins/wire_load.spice \
+	  | tee build/margins/signoff.log; true
+	$(PYTHON) -m benches.margins --base build/signoff/adpll --doubled build/signoff/adpll-wire2 \
+	  --doubled-name "make margins on commit $$(cat build/margins/commit)" --report doc/margins.rst
+
+# each block's shortest bench at the crossings of the specification's ranges, then the loop at the worst
+crossings:
+	mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
+	$(PYTHON) -m benches.crossings --blocks
+	$(PYTHON) -m benches.crossings --loop
+	$(PYTHON) -m benches.crossings --report doc/crossings.rst
 
 rtl:
 	mkdir -p build/rtl
