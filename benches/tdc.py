@@ -33,11 +33,12 @@ OUTPUTS = ("l0", "l1", "l2", "l3", "l4", "l5", "l6", "sign", "done")
 PROBES = ("xtdc.slow1", "xtdc.fast1", "xtdc.finished_n", "xtdc.before_n", "xtdc.counting", "xtdc.stop",
           "xtdc.overflow", "xtdc.armed_a", "xtdc.armed_b")
 # the overflow case loads fast3 until 200 ps needs about 200 laps, well past the counter's 128, and the margin
-# above the 160 laps it must need covers the error of sizing the load from one trial
+# above the 160 laps it must need covers the error of sizing the load from two runs
 OVERFLOW_INTERVAL = 200e-12
 OVERFLOW_LAPS = 200
 OVERFLOW_LAPS_MIN = 160
 COLLAPSE_TRIAL = 0.16e-15
+OVERFLOW_SIZING_RUNS = 2
 # CTRL reads a calibration count on the reference edge after done, so in a run above 85 C, where leakage is
 # worst, the last count is read again a reference period later
 HOLD_READ = 4e-9
@@ -228,7 +229,8 @@ def normal(folder, errors, highs, max_step, name="normal", lap=90e-12):
     # b falls before the reference does, as it did with longer high times
     b = [edge for start, error, high in zip(rise, errors, highs)
          for edge in (start + error, start + error + min(0.25e-9, high / 2))]
-    stop = rise[-1] + highs[-1] + 0.35e-9
+    # the last read comes 0.3 ns after the driven fall, which trails the source's by more than 50 ps at SS with doubled wire
+    stop = rise[-1] + highs[-1] + 0.45e-9
     table = simulate(deck(dict(a=wave(a, 1), b=wave(b)), stop, max_step), folder, name)
 
     results = []
@@ -344,13 +346,21 @@ def centres(step_s):
 
 
 def overflow_load(folder, step_s, window):
-    """Capacitance on fast3 that leaves a step near 200 ps / OVERFLOW_LAPS, from a step run with a trial load. The
-    step falls about linearly with that load."""
+    """Capacitance on fast3 that leaves a step near 200 ps / OVERFLOW_LAPS. A trial load gives a line through the
+    unloaded step, and a run at the load it gives corrects it along the line through the two loaded runs, because
+    the step bends away from the line at some crossings (1.36 ps against 1.0 at SS, 125 C, passives 0.8)."""
     netlist = ng.netlist(["tdc"])
-    trial = step(folder, RING_STEP, netlist=collapsed(netlist, COLLAPSE_TRIAL), window=window, name="collapse")[2]
-    if trial >= step_s:
-        raise ng.SimulationError("the trial load on fast3 did not shrink the step")
-    return COLLAPSE_TRIAL * (step_s - OVERFLOW_INTERVAL / OVERFLOW_LAPS) / (step_s - trial)
+    target = OVERFLOW_INTERVAL / OVERFLOW_LAPS
+    loads, steps = [0.0], [step_s]
+    load = COLLAPSE_TRIAL
+    for run in range(OVERFLOW_SIZING_RUNS):
+        reached = step(folder, RING_STEP, netlist=collapsed(netlist, load), window=window, name=f"collapse{run}")[2]
+        if reached >= steps[-1]:
+            raise ng.SimulationError("a larger load on fast3 did not shrink the step")
+        loads.append(load)
+        steps.append(reached)
+        load = loads[-1] + (steps[-1] - target) * (loads[-1] - loads[-2]) / (steps[-2] - steps[-1])
+    return load
 
 
 def transfer_check(plot_path=None):
