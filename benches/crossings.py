@@ -244,6 +244,9 @@ def write_report(path, loop_crossing):
         lines += [f"- {key}: {value[0]:+.3f} ({value[1]})" for key, value in least.items()] + [""]
         lines += [f"The model bench and the loop bench (two-run method) ran at {crossing.name}.", ""]
         lines += crossing_section(crossing, LOOP_BENCHES)[5:]
+    else:
+        lines += ["Loop at the worst crossing", "--------------------------", "",
+                  "The model and loop benches have not been run at the worst crossing.", ""]
     Path(path).write_text("\n".join(lines).rstrip() + "\n")
 
 
