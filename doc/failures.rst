@@ -1310,3 +1310,21 @@ The ff_cold run at 2.5 ps (4dce9ce, 13 offsets, the old start) read an offset of
 ps rms), and replayed with the new start it gives 4.2% (0.71 ps rms). The tt bench run of 4de6d0b
 printed 1.42% (1.63 ps rms) and took 1,157 CPU s. The ss_hot run of 4de6d0b printed 11.6% (0.47 ps rms)
 and took 1,298 CPU s.
+
+Overflow case sized from one trial load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tdc bench sized the load on fast3 for its collapsed-step case from one trial run, on a line through the
+unloaded step. At SS, 0.665 V, 125 °C with passives at 0.8 (a crossing run of 320f5b9) the load it gave left a
+step of 1.36 ps against the 1.0 ps aimed at, so 200 ps needed 146.8 laps against the 160 that the case requires,
+and the bench failed although the TDC overflowed with done low as it should. The step bends away from the line
+between the trial load and the sized one. The bench now runs the step once more at the sized load and corrects
+the load along the line through the two loaded runs.
+
+Conversion deck ended before its last read
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the wire load doubled to 0.30 fF, the tdc bench at ss_hot and the model bench's transfer at ss_hot stopped
+with "no output sample" (margin run of 8ce5a22). The conversion deck stopped 0.35 ns after the last source fall
+and read the outputs 0.3 ns after the driven fall, and the bench driver's slower inner net moved that fall more
+than 50 ps later. The deck now runs 0.45 ns past the last source fall.
