@@ -84,6 +84,19 @@ def bench_figures(folder, bench, corner):
     return {name: float(value) for name, value in FIGURE.findall(path.read_text())}
 
 
+def row_value(table, folder, row, corner):
+    """A row's value at a corner from signoff's table, or else from its bench's log, because signoff keeps no
+    value for a row whose bench failed at any corner. The note marks a value read from the log."""
+    if (row["name"], corner) in table:
+        return table[row["name"], corner], ""
+    bench, name = row["figure"].split(".", 1)
+    path = Path(folder) / "spec" / bench / corner / "command.log"
+    value = bench_figures(folder, bench, corner).get(name)
+    if value is not None:
+        return value, " *"
+    return None, " (bench failed)" if path.exists() else ""
+
+
 def margin(row, value):
     sides = []
     if "min" in row:
@@ -115,11 +128,13 @@ def table(lines, header):
 
 def report(base, doubled, base_name, doubled_name, path):
     single, double = values(base), values(doubled)
-    lines, moved, failures = [], [], []
+    lines, moved, failures, notes = [], [], [], set()
     for row in rows():
         corners = row.get("corners", CORNERS)
         for corner in corners:
-            first, second = single.get((row["name"], corner)), double.get((row["name"], corner))
+            first, first_note = row_value(single, base, row, corner)
+            second, second_note = row_value(double, doubled, row, corner)
+            notes.update(note for note in (first_note, second_note) if note)
             low, high = row.get("min"), row.get("max")
             first_margin = None if first is None else margin(row, first)
             second_margin = None if second is None else margin(row, second)
@@ -129,8 +144,8 @@ def report(base, doubled, base_name, doubled_name, path):
                 moved.append((second_margin - first_margin, abs(second_margin - first_margin)
                               / max(abs(first_margin), 1e-9), row["name"], corner, row.get("unit", "")))
             name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-            lines.append((name, corner, limit_text(low, high), number(first), number(first_margin, 3),
-                          number(second), number(second_margin, 3), row.get("unit", "")))
+            lines.append((name, corner, limit_text(low, high), number(first) + first_note, number(first_margin, 3),
+                          number(second) + second_note, number(second_margin, 3), row.get("unit", "")))
 
     design = []
     for bench, figure, about, low, high in DESIGN_FIGURES:
@@ -152,6 +167,9 @@ def report(base, doubled, base_name, doubled_name, path):
     text += ["Rows", "----", "",
              "The margin is the distance to the limit in the row's unit, negative where the limit is missed.", ""]
     text += table(lines, ("row", "corner", "limit", "0.15 fF", "margin", "0.30 fF", "margin", "unit"))
+    if " *" in notes:
+        text += ["A value marked * is read from its bench's log, because the bench failed at another corner and "
+                 "signoff kept no value for the row.", ""]
     relative = sorted((item for item in moved if item[0] < 0), key=lambda item: -item[1])[:8]
     text += ["Rows whose margin shrank most, as a share of their margin at 0.15 fF:", ""]
     text += [f"- {name} at {corner}: {change:+.3g} {unit} ({-share:.0%})"
