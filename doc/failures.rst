@@ -1328,3 +1328,13 @@ With the wire load doubled to 0.30 fF, the tdc bench at ss_hot and the model ben
 with "no output sample" (margin run of 8ce5a22). The conversion deck stopped 0.35 ns after the last source fall
 and read the outputs 0.3 ns after the driven fall, and the bench driver's slower inner net moved that fall more
 than 50 ps later. The deck now runs 0.45 ns past the last source fall.
+
+Noise deck's operating point at SS and −40 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench at the slow and cold crossing (SS, 0.665 V, −40 °C, passives 1.2) stopped in the DCO's noise
+deck, because the operating point with the ring held at its first bias point did not converge (singular matrix at
+the varactors' inner nodes, with gmin and source stepping failing too), although the 1 TΩ shunt on every node had
+served at ff_cold. A 1 GΩ shunt converges there, and on the first noise point of the sign-off run's tt deck of
+018bb7b it moved the output noise by 3.5 parts in 10⁷ (design runs of the one point). The noise deck now takes
+1 GΩ.
