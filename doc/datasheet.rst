@@ -198,10 +198,14 @@ estimate checks those defaults, and noise parameters measured for the process co
 TDC
 ---
 
-The slow and fast rings are seven NAND-gated stages of the same 20 nm devices. On the fast ring the pull-ups and
-one pull-down are drawn as two fingers of one fin, whose shared drain carries less junction than the slow ring's
-single fins, and that difference sets the Vernier step. The trim adds slvt varactors of 3, 6 and 14 fins to the
-slow ring, about 1 ps of step a code, with held-off copies on the fast ring so that their off-state load leaves
+The slow and fast rings are seven NAND-gated stages of the same 20 nm devices, each device repeated as a second
+instance on the same nets, so that the devices outweigh the wire on each node and the threshold offsets of the two
+instances average. On the fast ring the pull-ups and one pull-down are drawn as two fingers of one fin, whose
+shared drain carries less junction than the slow ring's single fins. That saving offsets the count clock's buffers
+on fast0 and fast5 and a copy of them on fast2 and fast6, so the step at trim code 0 is near zero. The buffers'
+load falls against the ring's own from ff_cold to ss_hot and with more wire, as the trim varactors' load does, so
+T1/Δ moves less over the corners and the wire. The trim adds NMOS varactors of 6, 12 and 24 fins to the slow
+ring, about 1 ps of step a code at tt, with held-off copies on the fast ring so that their off-state load leaves
 the step alone. With ``cal`` and ``first`` high a conversion stops on the first catch, so that it reads
 (d - m·T1)/Δ, and T1/Δ follows from a normal calibration conversion by difference.
 

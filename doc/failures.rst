@@ -1310,3 +1310,57 @@ The ff_cold run at 2.5 ps (4dce9ce, 13 offsets, the old start) read an offset of
 ps rms), and replayed with the new start it gives 4.2% (0.71 ps rms). The tt bench run of 4de6d0b
 printed 1.42% (1.63 ps rms) and took 1,157 CPU s. The ss_hot run of 4de6d0b printed 11.6% (0.47 ps rms)
 and took 1,298 CPU s.
+
+TDC with the wire load doubled
+------------------------------
+
+The margin run with 0.30 fF on every local net left the least step over the mismatch seeds at -0.70 ps at
+ss_hot (sign-off run of 8ce5a22), because the wire was about a fifth of each ring node, so T1 grew by about 21%
+while the step grew by 7%, and the spread of the step grew with T1. The entries below come from design runs of
+the tdc and tdc_seeds benches and from ring runs (the benches' own step measurement, trim 4, 1 ps maximum step),
+all on the schematic. A load of 0.30 fF is written as "with doubled wire".
+
+Step too large with every ring device repeated
+  Every ring device was repeated as a second instance on the same nets and every trim varactor drawn as two
+  fingers. The tdc_seeds bench at ss_hot with doubled wire then gave a least step of 5.66 ps (1.71 ps rms), but
+  the step at tt was 6.63 ps with T1 at 89.8 ps, so T1/step fell to 13.3 and the tdc bench failed. At trim code 0
+  the step rose from -0.05 to 2.06 ps, because the junction saving of the fast ring's two-finger devices doubled
+  while the count clock's buffers, which it had offset, became half as heavy against each node. At ss_hot with
+  doubled wire the ring step was about 9 ps, and the bench's fit point at 17.5 steps put the driven b edge
+  outside its 0.2 ns search window, so that run stopped. The step was then set back near zero at code 0 (next
+  entries).
+
+T1/step spread over corners and wire from the trim alone
+  With half of the fast ring's two-finger instances drawn as one finger of two fins, and the largest trim
+  varactors at 12 fins a finger pair, so that the trim is binary at 6, 12 and 24 fins, the step at code 0 was
+  near zero and T1/step at trim 4 was 22.2 at tt, 18.8 at ff_cold and 24.8 at ss_hot, and 24.5, 20.2 and 28.2
+  with doubled wire (ring runs). The varactors' share of the node falls from ff_cold to ss_hot and with more wire
+  (24 fins gave 5.8% of T1 at ff_cold, 4.6% at tt and 3.8% at ss_hot, and 3.3% at ss_hot with doubled wire),
+  so a step from the trim alone spreads T1/step by 1.5 times, as wide as the bench's 18 to 27. Two rings drawn
+  alike with dummy buffers on the slow ring spread it further (18.2 at ff_cold to 31.4 at ss_hot with doubled
+  wire), and LVT varactors only moved it (15.3 to 23.3). All the fast ring's two-finger instances are now kept,
+  and two more copies of the count clock's buffers hang on fast2 and fast6 as a balancing load. That load
+  falls against the ring's own as the varactors' does, and since it slows the fast ring it offsets their drift
+  in the step. T1/step at trim 4 is then 21.4 at tt, 19.4 at ff_cold and 22.4 at ss_hot, and 23.3, 20.7 and
+  25.3 with doubled wire (ring runs).
+
+No error read one lap with the faster rings
+  With the rings at two instances a device and the balancing taps, every row of the tdc and tdc_seeds benches
+  passed at tt, ss_hot and ff_cold with both wire loads, but the quarter-step transfer (tdc bench --transfer) read
+  2 laps for every error from 0 to about 3.5 steps of either sign at all three corners, so no code of +-1
+  appeared. At the second decision the match, which waits for counting, came 54 ps after counting rose through a
+  stack of three 1-fin devices, 1 ps before slow_tap fell (tt, an error of half a step), so the stop waited for
+  the third decision. The netlist before this change took 57 ps there, but its slower rings left 19 ps between the
+  match and the fall of slow_tap. With doubled wire at ss_hot that netlist also read 2 laps at half a step (short
+  conversion runs). Counting now drives the top of the match stack with 2 fins, where the nodes below it are
+  already discharged, and the inverter that gives counting has 2 fins. Errors of 0.5, 1.5 and 2.5 steps then read
+  one lap at ss_hot with both wire loads and at tt with doubled wire (short conversion runs).
+
+Early stops from a faster match stack
+  A first fix drew every device of the match stack and the counting inverter with 2 fins. It read one lap near
+  zero at tt, ff_cold and ss_hot with doubled wire, but the tdc bench then stopped early in calibration (6 laps
+  for 20 at ff_cold with doubled wire, 42 for 56 at ss_hot), ended the collapsed-step conversion without an
+  overflow at ss_hot with both wire loads, and read 14 laps at the fit point of 17.5 steps at tt with doubled
+  wire. With the equal inputs back at 1 fin the tdc bench passed at ss_hot and at tt and ff_cold with doubled
+  wire, but the counting device at 2 fins at the bottom of the stack still read 2 laps near zero at ss_hot and
+  with doubled wire at tt, which the reordered stack of the entry above mends.
