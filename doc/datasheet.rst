@@ -237,8 +237,9 @@ tdc bench CPU time                3.4 min      3.5 min      3.4 min      4 minut
 tdc_seeds bench CPU time          2.9 min      3.0 min      2.2 min      4 minutes
 ================================= ============ ============ ============ =====================
 
-The -1 and +1 bins are 2.25 steps wide at tt, 2.5 and 2.25 at ss_hot and 2.0 at ff_cold, so the largest bin
-error within 5 steps of zero is 1.25, 1.5 and 1.0 steps, against half a step (pending). The coincidence is
+The -1 and +1 bins are 2.5 steps wide at tt, 2.75 at ss_hot and 2.25 at ff_cold, so the largest bin error
+within 5 steps of zero is 1.5, 1.75 and 1.25 steps, against half a step (pending). These come from design runs
+of the netlist with repeated ring devices, whose other figures the table above does not yet show. The coincidence is
 flagged by the NAND arbiter between the rings. A sense-amplifier flip-flop in its place read 2 laps for every
 error within about 16 ps of zero, and is described in the failure notes.
 
@@ -328,4 +329,5 @@ whole transistor deck and at ss_hot and ff_cold from the settling run of the two
 ``python3 -m benches.loop --replot`` from the cycles that the loop bench saved in the sign-off run of 018bb7b.
 
 ``plots/tdc_transfer.png`` shows the TDC's signed code against the time error in quarter steps from -5 to +5
-steps at tt, from ``make tdc_transfer`` (a design run, schematic). The +1 and -1 bins are 2.25 steps wide.
+steps at tt, from ``python3 -m benches.tdc --transfer`` and ``--replot`` (a design run, schematic). The +1 and
+-1 bins are 2.5 steps wide.

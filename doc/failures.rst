@@ -1364,3 +1364,10 @@ Early stops from a faster match stack
   wire. With the equal inputs back at 1 fin the tdc bench passed at ss_hot and at tt and ff_cold with doubled
   wire, but the counting device at 2 fins at the bottom of the stack still read 2 laps near zero at ss_hot and
   with doubled wire at tt, which the reordered stack of the entry above mends.
+
+Wider +-1 bins with the repeated ring devices (open)
+  With the reordered match stack the quarter-step transfer (tdc bench --transfer, 0.15 fF) gave -1 and +1 bins of
+  2.5 steps at tt, 2.75 at ss_hot and 2.25 at ff_cold, a quarter to half a step wider than before this change, so
+  the largest bin error within 5 steps of zero is 1.5, 1.75 and 1.25 steps against half a step. The release gates
+  were not sized again, and the rings' enable nets now carry twice the gate load, which was not examined as a
+  cause. The transfer with doubled wire was not run.

@@ -106,7 +106,7 @@ design run), so the present gear is kept.
 | TDC calibration of 2.5 T1, and its first catch | 57 laps (55.7 expected), 11 (11.1) | 63 (61.6), 12 (12.3) | 49 (48.0), 10 (9.6) | tdc bench, sign-off run, schematic |
 | TDC collapsed step, laps needed for 200 ps, result | 1.03 ps, 193, overflow | 1.01 ps, 198, overflow | 1.09 ps, 183, overflow | tdc bench, sign-off run, schematic |
 | TDC held count read 4 ns after done | | 63 laps, done 1 | | tdc bench, sign-off run, schematic |
-| TDC ±1 bins, largest bin error within 5 steps of zero | 2.25 and 2.25 steps, 1.25 | 2.5 and 2.25 steps, 1.5 | 2.0 and 2.0 steps, 1.0 | `make tdc_transfer` at tt, `--transfer` at ss_hot and ff_cold, design runs, schematic (listed miss) |
+| TDC ±1 bins, largest bin error within 5 steps of zero | 2.5 and 2.5 steps, 1.5 | 2.75 and 2.75 steps, 1.75 | 2.25 and 2.25 steps, 1.25 | `--transfer` at each corner, design runs of the repeated ring devices, schematic (listed miss) |
 | TDC step over 20 mismatch seeds: least, largest, spread | 1.29, 7.24, 1.72 ps rms | 0.81, 10.0, 2.63 ps rms | 1.71, 5.33, 1.05 ps rms | tdc_seeds bench, sign-off run, schematic |
 | trim and T1/step on the least and largest step seeds, bisected to CTRL's aim of 21 | 7, 24.8 and 2, 23.3 | 7, 32.6 and 2, 21.9 | 6, 22.3 and 2, 26.6 | tdc_seeds bench, sign-off run, schematic (32.6 outside 20 to 27, pending) |
 | control logic after Yosys synthesis | 10,395 generic cells, 964 flip-flops | | | `yosys synth -top ctrl`, design run before this cut |
@@ -133,7 +133,7 @@ The cases that depend on the start run from cold and from preset starts.
 | target | what it runs | result, run |
 |---|---|---|
 | `make dco_bands` | band R and fine range over the bands used at each corner and at SS, 0.665 V, −40 °C, the full band map and the temperature sweep | every row above holds; least overlap at band 0 at every corner; 6 GHz band from −40 to 125 °C spans 6.46 to 5.69 GHz at tt (design runs, about 530 CPU s a corner for the map) |
-| `make tdc_transfer` | the TDC's transfer in quarter steps from −5 to +5 steps at tt, and its plot | ±1 bins 2.25 steps wide, largest bin error 1.25 steps, no sign error (design run, 5.6 CPU minutes) |
+| `make tdc_transfer` | the TDC's transfer in quarter steps from −5 to +5 steps at tt, and its plot | ±1 bins 2.5 steps wide, largest bin error 1.5 steps, no sign error (design run of the repeated ring devices, 5.9 CPU minutes with five other runs on the machine) |
 | `make bandwidth_noise` | the model bench's bandwidth and margin rows at 1.78, 3.16 and 5.62 times the DCO noise as well as at the ends, with the gain calibration and with fixed gains, replayed from a sign-off run's saved inputs | with the calibration every intermediate extreme lies inside those at 1 and 10 times (3.91 to 4.47 MHz at tt, 63.2° or more); with fixed gains the bandwidth and margin fall steadily with the noise (design runs on the inputs of 8a6ad33 with the range then set to 1 to 10 times, 42 to 94 CPU s a corner with the calibration) |
 | `make dco_noise_check` | the DCO at tt, band 89, fine 103, as a transient with every device's white noise sized from `.noise` (4 seeds of 1400 cycles), against the impulse-sensitivity estimate | A_th 4.05e-17 s ± 0.32e-17 against 3.78e-17 s, ratio 1.07 ± 0.08, L(1 MHz) from A_th −91.4 against −91.7 dBc/Hz, both at 1.30 mW (design run, schematic, 7,850 CPU s, 1 hour 9 minutes on 2 cores) |
 | `make blocks` | div, retime, fcnt and buffers benches | pass at tt, ss_hot, ff_cold and both crossings (design runs, 11 to 271 CPU s a bench) |
