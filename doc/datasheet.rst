@@ -198,10 +198,14 @@ estimate checks those defaults, and noise parameters measured for the process co
 TDC
 ---
 
-The slow and fast rings are seven NAND-gated stages of the same 20 nm devices. On the fast ring the pull-ups and
-one pull-down are drawn as two fingers of one fin, whose shared drain carries less junction than the slow ring's
-single fins, and that difference sets the Vernier step. The trim adds slvt varactors of 3, 6 and 14 fins to the
-slow ring, about 1 ps of step a code, with held-off copies on the fast ring so that their off-state load leaves
+The slow and fast rings are seven NAND-gated stages of the same 20 nm devices, each device repeated as a second
+instance on the same nets, so that the devices outweigh the wire on each node and the threshold offsets of the two
+instances average. On the fast ring the pull-ups and one pull-down are drawn as two fingers of one fin, whose
+shared drain carries less junction than the slow ring's single fins. That saving offsets the count clock's buffers
+on fast0 and fast5 and a copy of them on fast2 and fast6, so the step at trim code 0 is near zero. The buffers'
+load falls against the ring's own from ff_cold to ss_hot and with more wire, as the trim varactors' load does, so
+T1/Δ moves less over the corners and the wire. The trim adds NMOS varactors of 6, 12 and 24 fins to the slow
+ring, about 1 ps of step a code at tt, with held-off copies on the fast ring so that their off-state load leaves
 the step alone. With ``cal`` and ``first`` high a conversion stops on the first catch, so that it reads
 (d - m·T1)/Δ, and T1/Δ follows from a normal calibration conversion by difference.
 
@@ -233,8 +237,9 @@ tdc bench CPU time                3.4 min      3.5 min      3.4 min      4 minut
 tdc_seeds bench CPU time          2.9 min      3.0 min      2.2 min      4 minutes
 ================================= ============ ============ ============ =====================
 
-The -1 and +1 bins are 2.25 steps wide at tt, 2.5 and 2.25 at ss_hot and 2.0 at ff_cold, so the largest bin
-error within 5 steps of zero is 1.25, 1.5 and 1.0 steps, against half a step (pending). The coincidence is
+The -1 and +1 bins are 2.5 steps wide at tt, 2.75 at ss_hot and 2.25 at ff_cold, so the largest bin error
+within 5 steps of zero is 1.5, 1.75 and 1.25 steps, against half a step (pending). These come from design runs
+of the netlist with repeated ring devices, whose other figures the table above does not yet show. The coincidence is
 flagged by the NAND arbiter between the rings. A sense-amplifier flip-flop in its place read 2 laps for every
 error within about 16 ps of zero, and is described in the failure notes.
 
@@ -324,4 +329,5 @@ whole transistor deck and at ss_hot and ff_cold from the settling run of the two
 ``python3 -m benches.loop --replot`` from the cycles that the loop bench saved in the sign-off run of 018bb7b.
 
 ``plots/tdc_transfer.png`` shows the TDC's signed code against the time error in quarter steps from -5 to +5
-steps at tt, from ``make tdc_transfer`` (a design run, schematic). The +1 and -1 bins are 2.25 steps wide.
+steps at tt, from ``python3 -m benches.tdc --transfer`` and ``--replot`` (a design run, schematic). The +1 and
+-1 bins are 2.5 steps wide.
