@@ -355,11 +355,13 @@ def overflow_load(folder, step_s, window):
     load = COLLAPSE_TRIAL
     for run in range(OVERFLOW_SIZING_RUNS):
         reached = step(folder, RING_STEP, netlist=collapsed(netlist, load), window=window, name=f"collapse{run}")[2]
-        if reached >= steps[-1]:
-            raise ng.SimulationError("a larger load on fast3 did not shrink the step")
+        if reached >= step_s or reached == steps[-1]:
+            raise ng.SimulationError(f"a load of {load * 1e15:.3f} fF on fast3 left the step at {reached * 1e12:.2f} ps")
         loads.append(load)
         steps.append(reached)
         load = loads[-1] + (steps[-1] - target) * (loads[-1] - loads[-2]) / (steps[-2] - steps[-1])
+    if load <= 0:
+        raise ng.SimulationError("the sizing runs gave no positive load on fast3")
     return load
 
 
