@@ -4,6 +4,7 @@ import numpy as np
 
 from measure import ngspice as ng
 from measure.edges import crossings
+from benches.tdc import REARM_LAP
 from benches.loopdeck import REFERENCE_EDGE, tdc_instance
 
 # offsets in steps: half steps near zero, where the bins are widest, and whole steps out to five above and
@@ -28,7 +29,7 @@ def schedule(offsets, step_s, lap, dco_hz):
     """Nominal q1 edges on the ck grid and the reference high time of each cycle. A cycle lasts a whole
     number of DCO periods and leaves room for its own late reference edge and the next one's early edge."""
     period = 1 / dco_hz
-    low = REARM * (lap / 89e-12) ** 1.5 + REARM_MARGIN
+    low = REARM * (lap / REARM_LAP) ** 1.5 + REARM_MARGIN
     widest = max(abs(offset) for offset in offsets)
     edges, highs, moment = [], [], FIRST_EDGE
     for offset in offsets:

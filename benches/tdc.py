@@ -14,7 +14,10 @@ SETTLE = 0.7e-9
 # the start latches arm again about 240 ps after the falling reference edge at tt and 410 ps at ss_hot, but with
 # start edges only 20 ps after this scaled re-arm time a code on a bin edge at ss_hot still moved, so every start
 # edge, an early b included, comes 60 ps after it (arm_slack_min_ps is the time left after the latches arm)
+# the re-arm time follows the fast lap as a measure of speed, scaled from REARM at REARM_LAP; the rings got faster
+# when their devices were repeated and the re-arm path did not, so REARM_LAP is 75 ps against the former 89 ps
 REARM = 0.25e-9
+REARM_LAP = 75e-12
 REARM_MARGIN = 60e-12
 # a conversion finishes 1.3 to 1.5 fast laps after the reference edge plus a lap a code, and near zero the code runs
 # up to one lap ahead of the error in steps, so the reference stays high 3.5 laps beyond the error
@@ -212,7 +215,7 @@ def high_time(error, step_s, fast_s):
 
 def rearm_time(lap):
     """Time from a falling reference edge to the next start edge, past the re-arm."""
-    return REARM * (lap / 89e-12) ** 1.5 + REARM_MARGIN
+    return REARM * (lap / REARM_LAP) ** 1.5 + REARM_MARGIN
 
 
 def normal(folder, errors, highs, max_step, name="normal", lap=90e-12):
