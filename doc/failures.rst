@@ -1398,3 +1398,16 @@ Wider +-1 bins with the repeated ring devices (open)
   the largest bin error within 5 steps of zero is 1.5, 1.75 and 1.25 steps against half a step. The release gates
   were not sized again, and the rings' enable nets now carry twice the gate load, which was not examined as a
   cause. The transfer with doubled wire was not run.
+
+Re-arm allowance tied to the ring lap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tdc bench spaces its conversions by a re-arm time scaled from the fast lap, 0.25 ns at 89 ps to the power
+1.5, plus 60 ps. Once every ring device was repeated, the rings ran 14 to 17% faster while the start latches'
+re-arm path stayed as it was, so the bench's allowance shrank and the time left after the latches armed fell from
+116, 166 and 99 ps to 46, 27 and 63 ps at tt, ss_hot and ff_cold (sign-off runs of 018bb7b and 67a1ba0). At SS,
+0.665 V, −40 °C with passives at 1.2 the next start edge came before latch a had armed, so only the b latch set, the
+fast ring never started, and every conversion after the first ended with done low (crossing run of 67a1ba0). In
+the product the next reference edge comes about 2 ns after the re-arm starts, so the TDC itself was not at fault.
+The allowance is now scaled from a 75 ps lap, which gives back about the former spacing, in the tdc bench and in
+the loop bench's transfer deck.
