@@ -23,6 +23,8 @@ from model import rtl
 ROOT = ng.ROOT
 N = 24
 TARGET = 6.0e9
+# the whole deck's band search starts at the band nearest 6 GHz at tt
+SEARCH_FROM = 90
 INITIAL_ERROR = 20e-12
 # the deck takes the largest of these that gives the tdc's fast ring 28 points a lap and at which the tdc
 # rings and the dco with its loads both run. At ff_cold the loop's transfer read the same codes from -6 to +6
@@ -540,7 +542,7 @@ def main(argv=None):
 
     if method == "whole":
         from benches import dco
-        blocks = block_figures(folder, dco.START_COARSE, 128, search=True)
+        blocks = block_figures(folder, SEARCH_FROM, 128, search=True)
         figures |= supply_figures(blocks)
         figures["block_cpu_s"] = clock.lap()
         figures |= transfer_figures(folder, blocks, blocks["supply"]["vdd"])

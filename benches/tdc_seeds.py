@@ -18,7 +18,7 @@ WINDOW = 0.8e-9
 LAPS = 6
 SETTLE = 0.6e-9
 # the aim of CTRL's bisection (TRIM_RATIO)
-TRIM_TARGET = 21.0
+TRIM_TARGET = 20.0
 TRIM_BITS = 3
 
 

@@ -57,13 +57,16 @@ INIT_KF       1500    NORM_KF in kHz per fine LSB
 INIT_R        160     NORM_R in fine LSBs
 INIT_GAIN_I   47      GAIN_I
 INIT_ACQ      64      ACQ
-START_COARSE  90      coarse code of the DCO start, 6.11 GHz at tt with fine 128
-TRIM_RATIO    21      T1/Δ above which a trial of the trim bisection keeps its bit (raises the step)
+START_COARSE  98      coarse code of the DCO start, about 6.9 GHz at tt with fine 128
+TRIM_RATIO    20      T1/Δ above which a trial of the trim bisection keeps its bit (raises the step)
 ============= ======= ==================================================================================
 
 The start code must run the DCO between one and two slow-ring periods T1 at every corner, so that exactly one
-slow edge passes before the fast ring starts in calibration (see normalisation). With the sign-off run of
-8a6ad33 (schematic) T_dco/T1 at code 90 is about 1.6 at tt, 1.7 at ss_hot and 1.4 at ff_cold.
+slow edge passes before the fast ring starts in calibration (see normalisation). The TDC's rings with repeated
+devices run faster than the DCO at ss_hot, so the band nearest 6 GHz at tt (90) gave 2.07 T1 there and
+calibration ended in cal_fail. At code 98 T_dco/T1 is 1.63 at tt, 1.80 at ss_hot, 1.47 at ff_cold and 1.83 at
+SS, 0.665 V, −40 °C (model bench inputs of the sign-off run of 1eaed39 and of its crossing run, replayed), and the
+start runs at 10.6 GHz at ff_cold, inside the 12 GHz to which DIV, RETIME and FCNT are checked there.
 
 Registers
 ---------
@@ -174,8 +177,10 @@ is 2 T1/Δ, which fails the bounds below, so the start code must keep T_dco betw
 The trim is bisected over three codes, starting at code 4. A larger trim gives a larger step and a smaller
 T1/Δ. Each trial makes two full and two first-catch conversions, in turn, and keeps its bit when the full laps
 less the first-catch laps exceed 2 TRIM_RATIO. The bisection therefore keeps the largest code whose T1/Δ is
-above TRIM_RATIO. A code of the drawable TDC moves T1/Δ by 20 to 30% (1.0 to 1.3 ps of step a code in the model
-bench runs of 8a6ad33), so the chosen T1/Δ lies between about 21 and 27. The chosen code is written to TRIM, and
+above TRIM_RATIO. A code of the drawable TDC moves T1/Δ by about a quarter (0.95 ps of step a code at tt on a
+4.1 ps step, model bench of the sign-off run of 1eaed39), about 6 near T1/Δ = 21, so the chosen T1/Δ lies
+between 20 and about 26. With an aim of 21 the nominal TDC at tt read exactly 21 at code 4 (40 less 19 laps),
+kept code 3 and ended at 27.4, outside the bounds, so the aim sits at the lower bound. The chosen code is written to TRIM, and
 4 first-catch and then 16 full conversions follow at that code. Over the 16 full windows the logic sums the laps
 L, the DCO cycles C counted by FCNT and the window lengths W in reference cycles. The mean of laps − 1/2 is
 T_dco/Δ and C/W is f_dco/f_ref, so

@@ -2,8 +2,10 @@ import re
 
 from measure import ngspice as ng
 
-# coarse code the control logic starts at, 6.11 GHz at tt with fine at mid-scale
-START_COARSE = 90
+# coarse code the control logic starts at, about 6.9 GHz at tt with fine at mid-scale; normalisation needs the
+# DCO period there between T1 and 2 T1 at every corner, and with the TDC's repeated ring devices the band
+# nearest 6 GHz (90) gave 2.07 T1 at ss_hot
+START_COARSE = 98
 
 
 def cell_nets(netlist):

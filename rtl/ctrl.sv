@@ -12,8 +12,8 @@ module ctrl #(
     parameter logic [15:0] INIT_R       = 16'd160,
     parameter logic [15:0] INIT_GAIN_I  = 16'd47,
     parameter logic [7:0]  INIT_ACQ     = 8'd64,
-    parameter logic [6:0]  START_COARSE = 7'd90,
-    parameter logic [4:0]  TRIM_RATIO   = 5'd21
+    parameter logic [6:0]  START_COARSE = 7'd98,
+    parameter logic [4:0]  TRIM_RATIO   = 5'd20
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -1,6 +1,6 @@
 module ctrl_seq #(
-    parameter logic [6:0] START_COARSE = 7'd90,
-    parameter logic [4:0] TRIM_RATIO   = 5'd21,
+    parameter logic [6:0] START_COARSE = 7'd98,
+    parameter logic [4:0] TRIM_RATIO   = 5'd20,
     parameter logic       TRIM_RAISES_STEP = 1'b1
 ) (
     input  logic        clk,

@@ -61,11 +61,11 @@ module tb_fail;
         end
     end
 
-    // the bisection the logic must make, from the plant's full and first-catch laps at the start code 90
+    // the bisection the logic must make, from the plant's full and first-catch laps at the start code 98
     function automatic int trim_for(input real step_ps);
         real period, step, slow;
         int  code, full, first;
-        period = 1.0e12 / (2.47e9 * 5.38) + (1.0e12 / 2.47e9 - 1.0e12 / (2.47e9 * 5.38)) * 37.0 / 127.0;
+        period = 1.0e12 / (2.47e9 * 5.38) + (1.0e12 / 2.47e9 - 1.0e12 / (2.47e9 * 5.38)) * 29.0 / 127.0;
         code = 0;
         for (int bit_index = 2; bit_index >= 0; bit_index--) begin
             code = code | (1 << bit_index);
@@ -73,7 +73,7 @@ module tb_fail;
             slow = 90.0 + step_ps * 0.06 * (code - 4.0);
             full = $rtoi(period / step) + 1;
             first = $rtoi((period - $floor(period / slow) * slow) / step) + 1;
-            if (2 * (full - first) <= 42)
+            if (2 * (full - first) <= 40)
                 code = code & ~(1 << bit_index);
         end
         return code;

@@ -18,7 +18,7 @@ module tb_reset;
             2: return 16'd141;
             3: return 16'h4080;
             4: return 16'd4;
-            6: return 16'h5a80;
+            6: return 16'h6280;
             7: return 16'd890;
             8: return 16'd1500;
             9: return 16'd160;
@@ -96,7 +96,7 @@ module tb_reset;
         task automatic reset_values;
             logic [3:0] address;
             if ({dco_en, coarse, fine, n, tdc_cal, tdc_first, tdc_clr, tdc_trim, fcnt_en, fcnt_clr, lock, cal_fail}
-                !== {1'b0, 7'd90, 8'd128, 5'd24, 1'b0, 1'b0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0, 1'b0}) begin
+                !== {1'b0, 7'd98, 8'd128, 5'd24, 1'b0, 1'b0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0, 1'b0}) begin
                 $display("reset value wrong in case %0d at %0t: dco_en %b coarse %b fine %b n %b cal %b first %b clr %b trim %b fcnt %b%b lock %b cal_fail %b",
                          i, $time, dco_en, coarse, fine, n, tdc_cal, tdc_first, tdc_clr, tdc_trim, fcnt_en, fcnt_clr,
                          lock, cal_fail);
