@@ -11,6 +11,7 @@ from measure import tdc as measure
 
 EDGE = 20e-12
 SETTLE = 0.7e-9
+FIRST_FALL = 0.2e-9
 # the start latches arm again about 240 ps after the falling reference edge at tt and 410 ps at ss_hot, but with
 # start edges only 20 ps after this scaled re-arm time a code on a bin edge at ss_hot still moved, so every start
 # edge, an early b included, comes 60 ps after it (arm_slack_min_ps is the time left after the latches arm)
@@ -222,13 +223,13 @@ def normal(folder, errors, highs, max_step, name="normal", lap=90e-12):
     """Normal-mode conversions, one error a reference cycle. The reference is high for the given time, the outputs are
     read after the capture at its falling edge and again just after the next rising edge."""
     rearm = rearm_time(lap)
-    rise, moment = [], SETTLE
-    for index, high in enumerate(highs):
-        if index:
-            moment += max(0.0, -errors[index])
+    # the first start edge, an early b included, also waits out the re-arm after the reference's first fall
+    rise, moment = [], max(SETTLE, FIRST_FALL + rearm)
+    for error, high in zip(errors, highs):
+        moment += max(0.0, -error)
         rise.append(moment)
         moment += high + rearm
-    a = [0.2e-9] + [edge for start, high in zip(rise, highs) for edge in (start, start + high)]
+    a = [FIRST_FALL] + [edge for start, high in zip(rise, highs) for edge in (start, start + high)]
     # b falls before the reference does, as it did with longer high times
     b = [edge for start, error, high in zip(rise, errors, highs)
          for edge in (start + error, start + error + min(0.25e-9, high / 2))]

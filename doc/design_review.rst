@@ -425,8 +425,11 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
    * - R42
      - The overflow case collapses the step with a fixed 0.13 fF, which left 113 laps at one crossing.
      - serious
-     - The bench sizes the collapse from a trial step run with it, aiming for 200 laps, and needs at least 160.
-     - tdc bench ``overflow_*`` at every corner (sign-off run of 8a6ad33) and at FF, 0.665 V, 125 C (design run)
+     - The bench sizes the collapse from a trial step run with it, aiming for 200 laps, and corrects the load
+       from a second run at the sized load, because one trial left 146.8 laps at SS, 125 C with passives at 0.8.
+       It needs at least 160.
+     - tdc bench ``overflow_*`` at every corner (sign-off run of 9285dba) and at the four crossings of
+       ``make crossings`` (crossing run of 9285dba)
    * - R43
      - The lap counter's hold nodes float while the clock parks, and ``enable_b`` has pull-ups only.
      - serious
@@ -445,8 +448,8 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - At SS, 0.665 V, -40 C the fine range was 1.33 coarse steps against 1.45.
      - serious
      - The fine bank of slvt varactors of 2 fins a fine LSB, and the coarse bank re-weighted.
-     - ``make dco_bands`` at the crossing (design run): R 140.8 to 147.1 fine LSBs in bands 98 to 116, so the
-       fine range is at least 1.73 coarse steps
+     - ``make dco_bands`` and ``make crossings`` (dco bench ``--bands`` at SS, 0.665 V, -40 C and the three
+       other crossings, crossing run of 9285dba); the figures are in the crossing report
    * - R46
      - Supply pushing of about 16 GHz/V is never measured.
      - serious
@@ -456,9 +459,9 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - The mismatch step spreads to 1.17 ps rms, and untrimmed 60 ps would take 3.4 ns at ff_cold.
      - serious
      - The tdc_seeds bench runs the trim bisection on the seeds with the least and the largest step.
-     - tdc_seeds bench at every corner; bisected to CTRL's aim of 21, one of the six trimmed values (32.6 at
-       ss_hot) falls outside 20 to 27 (sign-off run of 018bb7b on 2 cores), so it is not met, pending
-       (``case_tdc_seed_trim``)
+     - tdc_seeds bench at every corner. With every ring device repeated as a second instance the step spreads
+       by 0.97 ps rms at tt, and bisected to CTRL's aim of 20 the six trimmed values lie within 20.4 to 23.9
+       (sign-off run of 9285dba) and 20.3 to 24.5 with the wire load doubled (margin run of 9285dba)
    * - R48
      - The sign-off took 303 CPU minutes, which replays to 176 minutes on 2 cores.
      - serious

@@ -1431,3 +1431,13 @@ highest unchanged, so that N = 20 lies below the DCO's range. With the start cod
 10.0 GHz there, a period of 0.95 T1, so no slow edge passes before the fast release and normalisation ends in
 cal_fail before band search can flag RANGE. At the former start code the period was 1.02 T1. The case stays in the
 bench as a listed miss (pending list). A DCO that fast still never reports lock.
+
+First conversion of a deck before the latches armed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the wire load doubled, the model bench at ss_hot stopped on "conversion of -29.99 ps did not finish" in its
+TDC transfer (margin run of 9285dba). The deck's reference falls at 0.2 ns and its first conversion started at
+0.7 ns whatever the re-arm time, and an early b came before that. At ss_hot with doubled wire the re-arm allowance
+is about 0.7 ns, and the b latch armed 9 ps before its edge, so the fast ring never started. Every later
+conversion of the same deck had 230 ps or more. The first start edge, an early b included, now waits out the
+re-arm after the first fall too.
