@@ -13,6 +13,7 @@ unit:
 
 signoff:
 	mkdir -p build
+	@echo "pending (signoff/pending):"; cat signoff/pending
 	signoff run signoff/adpll.toml | tee build/signoff.log
 	tail -n 1 build/signoff.log | grep -E '^SIGNOFF (PASS|OPEN)'
 

@@ -212,7 +212,7 @@ def crossing_section(crossing, benches):
     return lines
 
 
-def write_report(path, loop_crossing):
+def write_report(path, loop_crossing, note=None):
     lines = ["Crossings", "=========", "",
              "The block benches run once at the crossings that the specification's ranges allow, outside CI, "
              "through ``make crossings`` (benches/crossings.py). Every figure is from the schematic with the "
@@ -221,7 +221,7 @@ def write_report(path, loop_crossing):
              "or a budget of the architecture's block table, as named below. The logs are in build/crossings.", ""]
     commit = RUNS / "commit"
     if commit.exists():
-        lines += [f"Run: ``make crossings`` on commit {commit.read_text().strip()}.", ""]
+        lines += [f"Run: ``make crossings`` on commit {commit.read_text().strip()}." + (f" {note}" if note else ""), ""]
     summary = []
     for crossing in CROSSINGS:
         for bench in BENCHES:
@@ -257,6 +257,7 @@ def main():
     parser.add_argument("--blocks", action="store_true", help="run the block benches at every crossing")
     parser.add_argument("--loop", action="store_true", help="run the model and loop benches at the worst crossing")
     parser.add_argument("--report", help="write the crossing report here")
+    parser.add_argument("--note", help="a sentence on the run, added to the report's run line")
     parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args()
 
@@ -276,7 +277,7 @@ def main():
             list(pool.map(lambda item: run(crossing, *item), LOOP_BENCHES.items()))
     if arguments.report:
         ran_loop = all(figures(loop_crossing, bench) is not None for bench in LOOP_BENCHES)
-        write_report(arguments.report, loop_crossing if ran_loop else None)
+        write_report(arguments.report, loop_crossing if ran_loop else None, arguments.note)
     return 0
 
 

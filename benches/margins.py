@@ -68,17 +68,32 @@ def rows():
     return found
 
 
-def values(folder):
-    """Row values by (row, corner) from a sign-off run's spec/values.csv."""
-    path = Path(folder) / "spec" / "values.csv"
-    if not path.exists():
-        raise SystemExit(f"{path} is missing: that sign-off run did not finish")
-    with open(path) as file:
-        return {(line["row"], line["where"]): float(line["value"]) for line in csv.DictReader(file)}
+def folders(given):
+    """A run's folder, or several with commas between them, the later ones holding benches run again."""
+    return [Path(folder) for folder in str(given).split(",")]
 
 
-def bench_figures(folder, bench, corner):
-    path = Path(folder) / "spec" / bench / corner / "command.log"
+def values(given):
+    """Row values by (row, corner) from the runs' spec/values.csv, a later run's value replacing an earlier's."""
+    found = {}
+    for folder in folders(given):
+        path = folder / "spec" / "values.csv"
+        if not path.exists():
+            raise SystemExit(f"{path} is missing: that sign-off run did not finish")
+        with open(path) as file:
+            found |= {(line["row"], line["where"]): float(line["value"]) for line in csv.DictReader(file)}
+    return found
+
+
+def log_path(given, bench, corner):
+    """The bench's log at the corner, from the last of the runs that ran it there."""
+    paths = [folder / "spec" / bench / corner / "command.log" for folder in folders(given)]
+    present = [path for path in paths if path.exists()]
+    return present[-1] if present else paths[-1]
+
+
+def bench_figures(given, bench, corner):
+    path = log_path(given, bench, corner)
     if not path.exists():
         return {}
     return {name: float(value) for name, value in FIGURE.findall(path.read_text())}
@@ -90,7 +105,7 @@ def row_value(table, folder, row, corner):
     if (row["name"], corner) in table:
         return table[row["name"], corner], ""
     bench, name = row["figure"].split(".", 1)
-    path = Path(folder) / "spec" / bench / corner / "command.log"
+    path = log_path(folder, bench, corner)
     value = bench_figures(folder, bench, corner).get(name)
     if value is not None:
         return value, " *"
@@ -190,7 +205,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--wire-file", help="write the doubled wire-load file here")
     parser.add_argument("--base", help="sign-off folder of the run at 0.15 fF")
-    parser.add_argument("--doubled", help="sign-off folder of the run at 0.30 fF")
+    parser.add_argument("--doubled", help="sign-off folder of the run at 0.30 fF, or several with commas")
     parser.add_argument("--base-name", default="the last sign-off run in build/signoff/adpll")
     parser.add_argument("--doubled-name", default="the margin run in build/signoff/adpll-wire2")
     parser.add_argument("--report", help="write the margin report here")

@@ -86,11 +86,12 @@ every fF, with its inner net held at 0.6 of vdd_dco by a resistive divider, so t
 90 mV above vss. The 0.2 fF offsets the wire and junction load of the inner net, so that a carry steps like one
 coarse LSB. The fine bank is slvt PMOS gate varactors of 2 fins for the LSB, binary up to 256 fins, whose low
 threshold keeps the spread of the fine step over the corners small. A higher code gives a higher frequency.
-The start code is coarse 90, fine 128.
+The start code is coarse 98, fine 128, where the DCO period lies between T1 and 2 T1 of the TDC at every corner
+and crossing, as normalisation needs (CTRL document, parameters).
 
 The figures below are schematic, from the dco bench (``python3 -m benches.dco``) in the sign-off run of
-8a6ad33, with the divider, retiming flops, counter and output buffer and its next stage on ck, and each supply
-started at its loaded voltage. R in every band used and the slow cold crossing are from ``make dco_bands`` in
+8a6ad33 and, for the start code, 5983fba, with the divider, retiming flops, counter and output buffer and its next
+stage on ck, and each supply started at its loaded voltage. R in every band used and the slow cold crossing are from ``make dco_bands`` in
 design runs.
 
 ================================ ============ ============ ============ ==========================
@@ -103,9 +104,9 @@ band for 6.0 GHz, K_f, R         89, 0.945    112, 1.163   41, 0.808    K_f at m
                                  MHz, 93.2    MHz, 123.3   MHz, 58.8    R at most 176
 K_f and R near 7.5 GHz           1.447 MHz,   1.775 MHz,   1.246 MHz,
                                  90.2         124.1        57.5
-R in every band from 5 to 7.5    86.3 to     119.0 to     50.9 to      at most 176
+R in every band from 5 to 7.5    86.3 to      119.0 to     50.9 to      at most 176
 GHz                              93.5         127.9        59.0
-start code at fine 128           6.111 GHz    3.858 GHz    9.603 GHz
+start code at fine 128           6.899 GHz    4.430 GHz    10.61 GHz
 supply pushing at 6 GHz          15.7 MHz/mV  15.6 MHz/mV  14.2 MHz/mV
 count against one after 5 ns     -28 ppm      -20 ppm      -18 ppm
 temperature slope at 6 GHz       -841 ppm/K   -260 ppm/K   -1300 ppm/K
@@ -135,7 +136,7 @@ cycle average of h²·S_i. The flicker coefficient comes from the same runs.
 The second estimate is a transient of the DCO at the same band and fine code, in which every transistor carries a
 white noise current between drain and source and every resistor one of 4kT/R. A transistor's density is read at
 every time step from its own terminal voltages, in a table of its drain-terminal noise made by ``.noise`` at 1 GHz
-on a grid of |V_gs| and |V_ds| from 0 to 0.75 V in 50 mV steps at zero body bias, flicker removed. The fine
+on a grid of the magnitudes of V_gs and V_ds from 0 to 0.75 V in 50 mV steps at zero body bias, flicker removed. The fine
 varactors carry none, because their source and drain are tied, so their channel noise circulates and their terminal
 noise is about seven orders below that of a ring device. The samples are seeded unit normals every 0.5 ps,
 interpolated linearly by an XSPICE ``filesource``, and the maximum step is 0.5 ps. The interpolation keeps the
@@ -210,36 +211,37 @@ the step alone. With ``cal`` and ``first`` high a conversion stops on the first 
 (d - m·T1)/Δ, and T1/Δ follows from a normal calibration conversion by difference.
 
 The figures below are schematic, from the tdc bench (``python3 -m benches.tdc``) and the tdc_seeds bench in the
-sign-off runs of 8a6ad33 and 018bb7b, which read the same except the trimmed seeds and the CPU times, taken from
-the second, trim code 4. The bins near zero are from ``make tdc_transfer`` at tt in a design run.
+sign-off run of 9285dba, trim code 4. The bins near zero are from ``python3 -m benches.tdc --transfer`` in design
+runs.
 
 ================================= ============ ============ ============ =====================
 figure                            tt           ss_hot       ff_cold      limit
 ================================= ============ ============ ============ =====================
-Vernier step, fit                 4.54 ps      6.12 ps      3.69 ps      2 to 7 ps
-slow-ring period T1, ring step    105.3, 4.72  152.9, 6.20  74.7, 3.89
+Vernier step, fit                 4.04 ps      5.50 ps      3.22 ps      2 to 7 ps
+slow-ring period T1, ring step    88.4, 4.14   125.3, 5.60  64.1, 3.30
                                   ps           ps           ps
-T1 over the step: fit, first      23.2, 23     25.0, 25.5   20.2, 19.5
+T1 over the step: fit, first      21.8, 22     22.8, 23     19.9, 19.5
 catch
-+-60 ps converted within          1.54 ns      1.76 ns      1.32 ns      at most 2 ns
-codes at +60 and -60 ps           13, -13      9, -10       16, -16
-calibration of 2.5 T1             57 laps      63 laps      49 laps
-(expected)                        (55.7)       (61.6)       (48.0)
-first catch of 2.5 T1 (expected)  11 (11.1)    12 (12.3)    10 (9.6)
-overflow: step collapsed to,      1.03 ps,     1.01 ps,     1.09 ps,
-laps needed, done                 193, 0       198, 0       183, 0
-held count read 4 ns after done   not run      63 laps,     not run
++-60 ps converted within          1.49 ns      1.61 ns      1.33 ns      at most 2 ns
+codes at +60 and -60 ps           14, -15      10, -11      18, -19
+calibration of 2.5 T1             54 laps      57 laps      49 laps
+(expected)                        (53.4)       (55.9)       (48.6)
+first catch of 2.5 T1 (expected)  10 (10.7)    11 (11.2)    10 (9.7)
+overflow: step collapsed to,      1.00 ps,     1.01 ps,     1.00 ps,
+laps needed, done                 200, 0       197, 0       200, 0
+held count read 4 ns after done   not run      57 laps,     not run
                                                done 1
-least step over 20 seeds          1.29 ps      0.81 ps      1.71 ps      above 0
-trimmed T1/step, least and        24.8, 23.3   32.6, 21.9   22.3, 26.6   20 to 27 (pending)
-largest step seed, aim of 21
-tdc bench CPU time                3.4 min      3.5 min      3.4 min      4 minutes
-tdc_seeds bench CPU time          2.9 min      3.0 min      2.2 min      4 minutes
+least step over 20 seeds          2.33 ps      2.93 ps      1.89 ps      above 0
+step spread over 20 seeds         0.97 ps rms  1.46 ps rms  0.65 ps rms
+trimmed T1/step, least and        22.3, 20.4   20.6, 23.9   23.9, 22.7   20 to 27
+largest step seed, aim of 20
+tdc bench CPU time                3.0 min      3.1 min      2.9 min      4 minutes
+tdc_seeds bench CPU time          2.1 min      2.4 min      1.8 min      4 minutes
 ================================= ============ ============ ============ =====================
 
 The -1 and +1 bins are 2.5 steps wide at tt, 2.75 at ss_hot and 2.25 at ff_cold, so the largest bin error
 within 5 steps of zero is 1.5, 1.75 and 1.25 steps, against half a step (pending). These come from design runs
-of the netlist with repeated ring devices, whose other figures the table above does not yet show. The coincidence is
+of the same netlist (f87aea6). The coincidence is
 flagged by the NAND arbiter between the rings. A sense-amplifier flip-flop in its place read 2 laps for every
 error within about 16 ps of zero, and is described in the failure notes.
 
@@ -283,14 +285,14 @@ calibration running from its reset value for 16384 cycles before the measurement
 =========================== ============= ============= ============= ==========
 figure                      tt            ss_hot        ff_cold       limit
 =========================== ============= ============= ============= ==========
-bandwidth at the estimate   3.85-4.31 MHz 4.04-4.39 MHz 3.61-4.25 MHz 2 to 8 MHz
-bandwidth over the range    3.85-4.47 MHz 4.04-4.46 MHz 3.61-4.47 MHz 2 to 8 MHz
-least phase margin, range   63.1°         63.4°         62.6°         at least 50°
-multiplier over the range   0.84-3.61     0.97-4.11     0.74-3.02
-CPU time of these rows      30.2 s        29.8 s        31.5 s
+bandwidth at the estimate   3.88-4.35 MHz 3.96-4.35 MHz 3.60-4.26 MHz 2 to 8 MHz
+bandwidth over the range    3.88-4.48 MHz 3.96-4.53 MHz 3.60-4.49 MHz 2 to 8 MHz
+least phase margin, range   63.1°         63.3°         62.6°         at least 50°
+multiplier over the range   1.00-4.09     1.09-4.56     0.87-3.52
+CPU time of these rows      19.9 s        17.8 s        25.2 s
 =========================== ============= ============= ============= ==========
 
-These are model figures from the model bench in the sign-off run of 018bb7b on 2 cores, over 1 to 10.7 times the
+These are model figures from the model bench in the sign-off run of 5983fba, over 1 to 10.7 times the
 estimate. The least bandwidth is at the estimate and the greatest at 10.7 times it at every corner. With fixed
 gains, replayed with ``python3 -m benches.model --replay --fixed-gains`` from the block runs and noise sources
 that the model bench saved in the sign-off run of 8a6ad33 over 1 to 10 times the estimate, the bandwidth spanned
@@ -300,6 +302,27 @@ bandwidth at tt spans 3.93 to 6.23 MHz over the range, because codes beyond ±1 
 the signs then undercount the spread (design run). Had the second estimate come out 6 dB below the first, the
 range would start at a quarter of the estimate, where the calibrated bandwidth falls to 2.93 MHz at tt and 2.59
 MHz at ff_cold with at least 58.7° (design runs with the ratio set to 0.25).
+
+Wire load and crossings
+-----------------------
+
+No analog block is drawn, so every local net carries an estimated wire load, 0.15 fF times the passive spread,
+from one setting that every circuit, bench and behavioural fit takes. The layout step doubles it to 0.30 fF
+and runs the whole sign-off again (``make margins``). Every row held its limit at 0.30 fF at every corner. The
+margins that moved most were the model's agreement at tt (1.6% to 15.9% against 20%), the TDC's conversion time
+at ss_hot (1.61 to 1.76 ns against 2 ns) and at tt (1.49 to 1.60 ns), and the slowest lock over the start errors
+(35 to 36 cycles at tt and 30 to 32 at ss_hot, against 40). The TDC's rings carry each device as two instances,
+so that the devices outweigh the wire on every ring node. With single instances the doubled wire lengthened T1
+by 21% against 7% for the step and left the least mismatch step at −0.70 ps at ss_hot (margin run of 8ce5a22). The margin report
+(Margins with doubled wire loads) gives every row and the main design figures at both loads.
+
+The blocks' benches were also run at the crossings that the operating conditions allow (``make crossings``):
+SS at 0.665 V and −40 °C, FF at 0.665 V and 125 °C, SS with passives 20% small and FF with passives 20% large.
+Every block met its limits and its own checks at every crossing. The least margin against its limit was the
+DCO's coarse step in fine LSBs at the slow and cold crossing (147 against 176), where the model bench and the
+loop bench were run too. There the loop locked in 4 cycles with no count or sign error, a spur of −63.2 dBc and an
+agreement of 8.5%, and the model gave 3.85 to 4.39 MHz with at least 63.1° over the noise range and a cold
+start in 4.54 µs. The crossing report (Crossings) gives every figure.
 
 Results
 -------
@@ -320,13 +343,13 @@ design runs, schematic).
 ``plots/jitter_transfer.png`` the jitter transfer at N = 24 with the gain calibration running, at the noise
 estimate and at 10.7 times it, as tones measured on the cycle-level loop (points) and the linear loop with the
 fitted TDC gain (lines). Both come from the model fed by the model bench's block runs at tt in the sign-off run of
-018bb7b, drawn by ``python3 -m benches.model --replot`` from the inputs that run saved. They are estimates from
+5983fba, drawn by ``python3 -m benches.model --replot`` from the inputs that run saved. They are estimates from
 simulated sensitivities and device noise.
 
 ``plots/lock_transient_tt.png``, ``plots/lock_transient_ss_hot.png`` and ``plots/lock_transient_ff_cold.png``
 show the divider edge against the reference edge, the TDC code and the fine code cycle by cycle, at tt from the
 whole transistor deck and at ss_hot and ff_cold from the settling run of the two-run method. They are drawn by
-``python3 -m benches.loop --replot`` from the cycles that the loop bench saved in the sign-off run of 018bb7b.
+``python3 -m benches.loop --replot`` from the cycles that the loop bench saved in the sign-off run of 5983fba.
 
 ``plots/tdc_transfer.png`` shows the TDC's signed code against the time error in quarter steps from -5 to +5
 steps at tt, from ``python3 -m benches.tdc --transfer`` and ``--replot`` (a design run, schematic). The +1 and

@@ -468,8 +468,8 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - At most 180 CPU minutes and 100 minutes on 2 cores, design checks moved to make targets.
      - the tdc bench's transfer near zero moved to ``make tdc_transfer`` and the dco bench's band map and
        temperature sweep to ``make dco_bands``; the sign-off run of 018bb7b on 2 cores (``taskset -c 0,1 bash .ci/run``) took 57 minutes
-       48 seconds and 104 CPU minutes before the flow and the faults, which are not built, so ``budget_signoff``
-       stays pending
+       48 seconds and 104 CPU minutes, and the sign-off run of 5983fba on 5 cores took 32 minutes 39 seconds and
+       98 CPU minutes, before the flow and the faults, which are not built, so ``budget_signoff`` stays pending
    * - R49
      - The loop's maximum step was said to be bound by a transistor wired as a capacitor.
      - minor
@@ -478,7 +478,8 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
        3.3 ps. A short deck of REFBUF, RETIME and the TDC at ff_cold read the same codes from -6 to +6 steps
        at 3.3 and 1.5 ps, and the ff_cold settling deck cost least at 2.5 ps, so the bench takes the largest
        step that gives the fast ring 28 points a lap and at which every block run completes.
-     - loop bench ``max_step_ps``: 3.3 ps at ss_hot and 2.5 ps at ff_cold (design runs); failure notes
+     - loop bench ``max_step_ps``: 2.5 ps at tt, 3.3 ps at ss_hot and 2.0 ps at ff_cold with the TDC's repeated
+       ring devices (sign-off run of 5983fba); failure notes
    * - R50
      - ``vernier_step`` accepts a short span and reads 10.32 ps for a 10 ps step.
      - minor
@@ -518,10 +519,10 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - The budget lines summed to 165 CPU minutes before the faults, and the tt deck alone was 44 to 54.
      - serious
      - Loop 40 at tt and 20 at ss_hot and ff_cold, tdc and tdc_seeds 4, dco 2 CPU minutes a corner.
-     - each bench prints its CPU time (README, run time): in the sign-off run of 018bb7b on 2 cores the loop took 934, 1,091 and 1,735 s,
-       the model 294, 316 and 312 s, tdc 3.4 to 3.5 and tdc_seeds 2.2 to 3.0 minutes and dco 97 to 102 s; the
-       loop at ff_cold and the model at ss_hot and ff_cold are over and pending (``case_loop_bench_cpu``,
-       ``case_model_bench_cpu``)
+     - each bench prints its CPU time (README, run time): in the sign-off run of 5983fba on 5 cores of a fully
+       loaded machine the loop took 972, 953 and 1,595 s, the model 258, 254 and 255 s, tdc 3.2 to 3.8 and
+       tdc_seeds 2.0 to 2.9 minutes and dco 110 to 116 s; the loop at ff_cold is over and pending
+       (``case_loop_bench_cpu``)
    * - R56
      - From +45.9 ps the tt deck locked only at cycle 31, and at ff_cold a 20 ps start took 25 cycles.
      - serious

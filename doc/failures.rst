@@ -999,6 +999,7 @@ Flip-flop that never reads one lap (open)
   the NAND arbiter, with its largest trim varactor back at 14 fins. Two more inverters of count-pulse delay still
   left 2 laps at 0.3 steps at ss_hot, so the flip-flop misses the catch at the second decision, where the fast
   edge leads by less than a step.
+
 Maximum step bound by nodes without junctions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

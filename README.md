@@ -19,13 +19,14 @@ ASAP7 FinFET models, the control logic is SystemVerilog, and the measurements an
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas, ideal passives, 0.15 fF on every
-inner net, no layout) or from the model, as its row says, and names the run that made it. *Sign-off run* is
-`.ci/run` on a clean clone of commit 018bb7b on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME, which runs
-`signoff run signoff/adpll.toml` whole), whose report lies in `build/signoff/adpll/`. *Design run* is a bench
-run alone at one corner while designing (`SIGNOFF_CORNER=<corner> python3 -m benches.<bench>`), and *crossing*
-runs set the header's conditions through `SIGNOFF_PROCESS`, `SIGNOFF_VDD`, `SIGNOFF_TEMP`, `SIGNOFF_RSCALE` and
-`SIGNOFF_CSCALE`.
+Every figure below is from the schematic (transistors with junction areas, ideal passives, an estimated wire
+load of 0.15 fF on every inner net from the one setting in `circuits/wire_load.spice`, no layout) or from the
+model, as its row says, and names the run that made it. *Sign-off run* is `.ci/run` on a clean clone of commit
+5983fba on 5 cores (`taskset -c 0-4 bash .ci/run`, empty HOME, which runs `signoff run signoff/adpll.toml`
+whole), whose report lies in `build/signoff/adpll/`; the margin and crossing runs shared the machine's other
+cores. *Design run* is a bench run alone at one corner while designing (`SIGNOFF_CORNER=<corner> python3 -m
+benches.<bench>`), and *crossing* runs set the header's conditions through `SIGNOFF_PROCESS`, `SIGNOFF_VDD`,
+`SIGNOFF_TEMP`, `SIGNOFF_RSCALE` and `SIGNOFF_CSCALE`. The margin run doubles the wire load (design checks below).
 
 Every device is drawn at the kit's 20 nm gate with whole fins and fingers and carries junction areas by one rule
 (datasheet, Devices), and `tests/test_circuits.py` fails on any device that does not. No figure measured before
@@ -39,60 +40,60 @@ sense-amplifier flip-flop that the specification names (pending).
 | dco_fmin: lowest frequency | 2.611 GHz | 1.536 GHz | 4.513 GHz | at most 5.0 GHz | dco bench, sign-off run, schematic |
 | dco_fmax: highest frequency | 12.90 GHz | 9.242 GHz | 17.48 GHz | at least 7.5 GHz | as dco_fmin |
 | dco_band_overlap: least overlap of adjacent bands | 29.5 MHz | 10.0 MHz | 92.4 MHz | at least 0 | as dco_fmin |
-| tdc_step: Vernier step, fit over 15 or more codes a side | 4.54 ps | 6.12 ps | 3.69 ps | 2 to 7 ps | tdc bench, sign-off run, schematic |
-| tdc_conversion: ±60 ps converted | 1.54 ns | 1.76 ns | 1.32 ns | at most 2 ns | tdc bench, sign-off run, schematic |
-| tdc_step_mismatch: least step over 20 seeds | 1.29 ps | 0.81 ps | 1.71 ps | above 0 | tdc_seeds bench, sign-off run, schematic |
+| tdc_step: Vernier step, fit over 15 or more codes a side | 4.04 ps | 5.50 ps | 3.22 ps | 2 to 7 ps | tdc bench, sign-off run, schematic |
+| tdc_conversion: ±60 ps converted | 1.49 ns | 1.61 ns | 1.33 ns | at most 2 ns | tdc bench, sign-off run, schematic |
+| tdc_step_mismatch: least step over 20 seeds | 2.33 ps | 2.93 ps | 1.89 ps | above 0 | tdc_seeds bench, sign-off run, schematic |
 | tdc_seed_count | 20 | 20 | 20 | at least 20 | tdc_seeds bench |
-| lock_typical: settling, every block as transistors | 6 cycles | | | at most 40 cycles | loop bench, sign-off run, schematic, whole deck |
-| lock_corners: settling | 6 cycles | 3 cycles | 5 cycles | at most 40 cycles | loop bench, sign-off run: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO and divider, REFBUF, RETIME and TDC as transistors) |
+| lock_typical: settling, every block as transistors | 5 cycles | | | at most 40 cycles | loop bench, sign-off run, schematic, whole deck |
+| lock_corners: settling | 5 cycles | 4 cycles | 5 cycles | at most 40 cycles | loop bench, sign-off run: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO and divider, REFBUF, RETIME and TDC as transistors) |
 | lock_count: count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign-off run, schematic: tt whole deck, ss_hot and ff_cold 10 cycles in lock on transistors |
 | lock_sign: corrections of the wrong sign | 0 | 0 | 0 | 0 | as lock_count |
-| model_agreement: settling about the settled value, model against run | 9.1% (2.23 ps rms) | 12.6% (1.69 ps rms) | 4.9% (0.47 ps rms) | at most 20% | loop bench, sign-off run, model against schematic; the rms difference of the trajectories over 15 cycles in brackets |
-| reference_spur | −64.4 dBc | −60.9 dBc | −62.6 dBc | at most −35 dBc (stretch −40) | loop bench, sign-off run, schematic, noiseless transient |
-| power: supply power in lock at 6.0 GHz | 1.50 mW | | | at most 32 mW | loop bench, sign-off run, schematic, whole deck |
-| bandwidth_low, bandwidth_high | 3.85, 4.31 MHz | 4.04, 4.39 MHz | 3.61, 4.25 MHz | 2 to 8 MHz | model bench, sign-off run, model, −3 dB point of each case's jitter transfer with the gain calibration running |
-| phase_margin | 63.1° | 63.4° | 62.6° | at least 50° | as bandwidth |
-| bandwidth_low_noise, bandwidth_high_noise, phase_margin_noise: over 1 to 10.7 times the DCO noise | 3.85, 4.47 MHz, 63.1° | 4.04, 4.46 MHz, 63.4° | 3.61, 4.47 MHz, 62.6° | 2 to 8 MHz, 50° | as bandwidth (project rows) |
-| jitter, 10 kHz to 100 MHz | 0.89 ps | 1.39 ps | 0.60 ps | at most 5.0 ps (stretch 3.5) | as bandwidth, an estimate from simulated sensitivities and device noise |
+| model_agreement: settling about the settled value, model against run | 1.6% (1.09 ps rms) | 6.3% (1.85 ps rms) | 2.8% (0.61 ps rms) | at most 20% | loop bench, sign-off run, model against schematic; the rms difference of the trajectories over 15 cycles in brackets |
+| reference_spur | −59.5 dBc | −60.0 dBc | −65.8 dBc | at most −35 dBc (stretch −40) | loop bench, sign-off run, schematic, noiseless transient |
+| power: supply power in lock at 6.0 GHz | 1.53 mW | | | at most 32 mW | loop bench, sign-off run, schematic, whole deck |
+| bandwidth_low, bandwidth_high | 3.88, 4.35 MHz | 3.96, 4.35 MHz | 3.60, 4.26 MHz | 2 to 8 MHz | model bench, sign-off run, model, −3 dB point of each case's jitter transfer with the gain calibration running |
+| phase_margin | 63.1° | 63.3° | 62.6° | at least 50° | as bandwidth |
+| bandwidth_low_noise, bandwidth_high_noise, phase_margin_noise: over 1 to 10.7 times the DCO noise | 3.88, 4.48 MHz, 63.1° | 3.96, 4.53 MHz, 63.3° | 3.60, 4.49 MHz, 62.6° | 2 to 8 MHz, 50° | as bandwidth (project rows) |
+| jitter, 10 kHz to 100 MHz | 0.97 ps | 1.50 ps | 0.65 ps | at most 5.0 ps (stretch 3.5) | as bandwidth, an estimate from simulated sensitivities and device noise |
 | DCO figure of merit at 1 MHz, thermal and flicker | −164.8 dB | −164.0 dB | −165.2 dB | no row; a ring's thermal limit 10·log(7.33 kT/1 mW) is −165.2, −163.9 and −166.3 dB | model bench, sign-off run, impulse sensitivity and `.noise` with the kit's default noise parameters |
-| lock_cycles_worst: starts within ±60 ps and ±2 MHz, N = 20 to 30 | 33 cycles | 29 cycles | 34 cycles | at most 40 cycles | model bench, sign-off run, model (project row) |
-| cold_start, ramp_lock, ramp_phase | 4.09 µs, 0 flags, 13.3 ps | 4.07 µs, 0 flags, 29.0 ps | 4.12 µs, 0 flags, 10.1 ps | 6 µs, 0, 30 ps | model bench, sign-off run, RTL in Verilator around the plant |
-| logic_bench: failures | 0 | | | 0 | logic bench, sign-off run, Verilator with the model's plant |
+| lock_cycles_worst: starts within ±60 ps and ±2 MHz, N = 20 to 30 | 35 cycles | 30 cycles | 37 cycles | at most 40 cycles | model bench, sign-off run, model (project row) |
+| cold_start, ramp_lock, ramp_phase | 4.27 µs, 0 flags, 11.9 ps | 3.99 µs, 0 flags, 26.4 ps | 4.15 µs, 0 flags, 9.8 ps | 6 µs, 0, 30 ps | model bench, sign-off run, RTL in Verilator around the plant |
+| logic_bench: failures | 0, and 1 listed miss | | | 0 | logic bench, sign-off run, Verilator with the model's plant |
 | logic_cases | 66 | | | at least 6 | logic bench, sign-off run |
 | logic_reset: outputs unknown after reset | 0 (19 cases) | | | 0 | reset bench, sign-off run, Icarus |
 | flow rows | not built | | | | pending |
 
-The tt whole deck (998 devices, 26 cycles, 113.8 ns at a 3.3 ps step, noiseless) started from a 22.7 ps error
-at the preset codes 89 and 110, at which the deck's DCO ran 3.5 MHz off 6.0 GHz, and settled to 5.4 ps rms about
-−6.2 ps. The ss_hot and ff_cold settling runs (3.3 and 2.5 ps steps) started from 20.1 ps and settled to −8.5 and
-−8.4 ps. The ±1 bins of the TDC are 2.0 to 2.5 steps wide, so the loop parks within about two steps of zero (lock
-transient plots). The model takes the TDC's transfer and offset measured by the loop bench with the loop's own
-REFBUF and RETIME edges (offsets −2.03, −1.30 and −0.62 ps), starts from the DCO frequency of the cycles before the
-first correction, and is compared on the time to come within a quarter of the initial step of the settled value:
-9.77 against 10.74 cycles at tt, 10.49 against 11.99 at ss_hot and 8.78 against 9.23 at ff_cold.
+The tt whole deck (1,038 devices, 26 cycles, 113.8 ns at a 2.5 ps step, noiseless) started from a 22.9 ps
+error at the preset codes 89 and 107, at which the deck's DCO ran 4.0 MHz off 6.0 GHz, and settled to 6.8 ps rms
+about −8.5 ps. The ss_hot and ff_cold settling runs (3.3 and 2.0 ps steps) started from 20.1 ps and settled to −8.9
+and −8.5 ps. The ±1 bins of the TDC are 2.25 to 2.75 steps wide, so the loop parks within about two steps of zero
+(lock transient plots). The model takes the TDC's transfer and offset measured by the loop bench with the loop's
+own REFBUF and RETIME edges (offsets −2.09, −1.77 and −0.78 ps), starts from the DCO frequency of the cycles before
+the first correction, and is compared on the time to come within a quarter of the initial step of the settled
+value: 10.00 against 10.16 cycles at tt, 13.05 against 12.28 at ss_hot and 9.72 against 10.00 at ff_cold.
 
 The power-on loop gains are G_P = 141 and G_I = 47, and the acquisition gear multiplies them by 5 and 12 for 64
 conversions. In lock the TDC acts as a sign detector whose gain falls as the jitter grows, so CTRL scales both
 gains by a multiplier that holds the correlation of the TDC's signs at a lag of 8 cycles at 0.2. It ranged from
-0.74 to 4.11 over the corners, every N and band and DCO noise from 1 to 10.7 times the estimate, where fixed gains
+0.87 to 4.56 over the corners, every N and band and DCO noise from 1 to 10.7 times the estimate, where fixed gains
 gave a least bandwidth of 1.17 to 1.32 MHz (model bench replayed from the inputs of the sign-off run of 8a6ad33,
 failure notes). The noise range runs from the impulse-sensitivity estimate to 10 dB above a seeded transient's,
 which reads 1.07 times it at tt (design checks below).
 
-The ramp's peak phase error at ss_hot, 29.0 ps against 30, has the least margin of any row. Where in the ramp the peak
-falls was not examined. With the former acquisition gear of 4 and 8
-the same co-simulation gave 31.5 ps (replayed from the inputs that the model bench saved in the sign-off run, a
-design run), so the present gear is kept.
+The ramp's peak phase error at ss_hot, 26.4 ps against 30, has the least margin of any row. Where in the ramp the
+peak falls was not examined. With the former acquisition gear of 4 and 8 the same co-simulation gave 31.5 ps on the
+blocks of 018bb7b (replayed from the inputs that the model bench saved in that sign-off run, a design run), so the
+present gear is kept.
 
 ### Blocks
 
 | figure | tt | ss_hot | ff_cold | run, kind |
 |---|---|---|---|---|
-| devices: REFBUF, DCO, DIV, RETIME, TDC, FCNT, OUTBUF | 4, 76, 150, 26, 563, 169, 8 | | | netlists |
+| devices: REFBUF, DCO, DIV, RETIME, TDC, FCNT, OUTBUF | 4, 76, 150, 26, 603, 169, 8 | | | netlists |
 | DCO band for 6.0 GHz, K_f, R | 89, 0.945 MHz, 93.2 | 112, 1.163 MHz, 123.3 | 41, 0.808 MHz, 58.8 | dco bench, sign-off run, schematic |
 | DCO K_f and R near 7.5 GHz | 1.447 MHz, 90.2 | 1.775 MHz, 124.1 | 1.246 MHz, 57.5 | dco bench, sign-off run, schematic |
 | DCO R in every band from 5.0 to 7.5 GHz (limit 176), least fine range | 86.3 to 93.5, 2.73 steps | 119.0 to 127.9, 1.99 steps | 50.9 to 59.0, 4.32 steps | `make dco_bands`, design runs, schematic |
-| DCO start code 90 at fine 128 | 6.111 GHz | 3.858 GHz | 9.603 GHz | dco bench, sign-off run, schematic |
+| DCO start code 98 at fine 128 | 6.899 GHz | 4.430 GHz | 10.61 GHz | dco bench, sign-off run, schematic |
 | DCO supply pushing at 6 GHz | 15.7 MHz/mV | 15.6 MHz/mV | 14.2 MHz/mV | dco bench, sign-off run, schematic |
 | DCO count against one taken after 5 ns | −28 ppm | −20 ppm | −18 ppm | dco bench, sign-off run, schematic |
 | DCO temperature slope at 6 GHz | −841 ppm/K | −260 ppm/K | −1300 ppm/K | dco bench, sign-off run, schematic |
@@ -101,22 +102,22 @@ design run), so the present gear is kept.
 | divider counts for N = 20 to 30 with changes at spread phases | no error, no runt | no error, no runt | no error, no runt | div bench, design runs, schematic |
 | q2 − q1 less one ck period, worst | 0.05 ps | 0.15 ps | 0.03 ps | retime bench, design runs, schematic |
 | REFBUF delay, OUTBUF 20 to 80% edge | 18.8 ps, 10.3 ps | 25.9 ps, 17.8 ps | 14.3 ps, 6.1 ps | buffers bench, design runs, schematic |
-| TDC slow-ring period T1 and ring step at trim 4 | 105.3 ps, 4.72 ps | 152.9 ps, 6.20 ps | 74.7 ps, 3.89 ps | tdc bench, sign-off run, schematic |
-| TDC T1 over the step (fit, from the first catch) | 23.2, 23 | 25.0, 25.5 | 20.2, 19.5 | tdc bench, sign-off run, schematic |
-| TDC calibration of 2.5 T1, and its first catch | 57 laps (55.7 expected), 11 (11.1) | 63 (61.6), 12 (12.3) | 49 (48.0), 10 (9.6) | tdc bench, sign-off run, schematic |
-| TDC collapsed step, laps needed for 200 ps, result | 1.03 ps, 193, overflow | 1.01 ps, 198, overflow | 1.09 ps, 183, overflow | tdc bench, sign-off run, schematic |
-| TDC held count read 4 ns after done | | 63 laps, done 1 | | tdc bench, sign-off run, schematic |
-| TDC ±1 bins, largest bin error within 5 steps of zero | 2.5 and 2.5 steps, 1.5 | 2.75 and 2.75 steps, 1.75 | 2.25 and 2.25 steps, 1.25 | `--transfer` at each corner, design runs of the repeated ring devices, schematic (listed miss) |
-| TDC step over 20 mismatch seeds: least, largest, spread | 1.29, 7.24, 1.72 ps rms | 0.81, 10.0, 2.63 ps rms | 1.71, 5.33, 1.05 ps rms | tdc_seeds bench, sign-off run, schematic |
-| trim and T1/step on the least and largest step seeds, bisected to CTRL's aim of 21 | 7, 24.8 and 2, 23.3 | 7, 32.6 and 2, 21.9 | 6, 22.3 and 2, 26.6 | tdc_seeds bench, sign-off run, schematic (32.6 outside 20 to 27, pending) |
+| TDC slow-ring period T1 and ring step at trim 4 | 88.4 ps, 4.14 ps | 125.3 ps, 5.60 ps | 64.1 ps, 3.30 ps | tdc bench, sign-off run, schematic |
+| TDC T1 over the step (fit, from the first catch) | 21.8, 22 | 22.8, 23 | 19.9, 19.5 | tdc bench, sign-off run, schematic |
+| TDC calibration of 2.5 T1, and its first catch | 54 laps (53.4 expected), 10 (10.7) | 57 (55.9), 11 (11.2) | 49 (48.6), 10 (9.7) | tdc bench, sign-off run, schematic |
+| TDC collapsed step, laps needed for 200 ps, result | 1.00 ps, 200, overflow | 1.01 ps, 197, overflow | 1.00 ps, 200, overflow | tdc bench, sign-off run, schematic |
+| TDC held count read 4 ns after done | | 57 laps, done 1 | | tdc bench, sign-off run, schematic |
+| TDC ±1 bins, largest bin error within 5 steps of zero | 2.5 and 2.5 steps, 1.5 | 2.75 and 2.75 steps, 1.75 | 2.25 and 2.25 steps, 1.25 | `--transfer` at each corner, design runs of f87aea6 (the same TDC), schematic (listed miss) |
+| TDC step over 20 mismatch seeds: least, largest, spread | 2.33, 5.64, 0.97 ps rms | 2.93, 7.84, 1.46 ps rms | 1.89, 4.21, 0.65 ps rms | tdc_seeds bench, sign-off run, schematic |
+| trim and T1/step on the least and largest step seeds, bisected to CTRL's aim of 20 | 6, 22.3 and 3, 20.4 | 7, 20.6 and 2, 23.9 | 5, 23.9 and 3, 22.7 | tdc_seeds bench, sign-off run, schematic |
 | control logic after Yosys synthesis | 10,395 generic cells, 964 flip-flops | | | `yosys synth -top ctrl`, design run before this cut |
 
-At the crossings the blocks were run once each in design runs. At SS, 0.665 V, −40 °C with passives at 1.2 the
-DCO covers 1.712 to 10.72 GHz with overlapping bands, R is 140.8 to 147.1 fine LSBs in the bands from 5.0 to
-7.5 GHz, and the least fine range is 1.73 coarse steps. DIV, RETIME and FCNT work at 12 GHz at that crossing and
-at FF, 0.665 V, 125 °C with passives at 0.8, where the TDC converts ±60 ps within 1.52 ns (step 4.47 ps, T1 97.6
-ps) and holds its count for 4 ns after done. The crossing report and the loop at the worst crossing are not
-built yet.
+The blocks were run once at each of four crossings of the operating conditions (`make crossings`, crossing
+run of 9285dba, schematic): SS at 0.665 V and −40 °C with passives at 1.2, FF at 0.665 V and 125 °C with passives
+at 0.8, and SS and FF with their passives the other way. Every block met its limits and its own checks at every
+crossing. The least margin was the DCO's coarse step at SS, 0.665 V, −40 °C (R up to 147.1 fine LSBs against
+176), where the loop locked in 4 cycles (agreement 8.5%, spur −63.2 dBc) and the model held 3.85 to 4.39 MHz and
+63.1° over the noise range. The crossing report is `doc/crossings.rst`.
 
 The logic bench closes CTRL (Verilator through cocotb) around the model's cycle-level plant, whose figures are
 typed into `tests/cases/` from the sign-off run of 8a6ad33 with the run named. Its 66 cases cover cold start at
@@ -137,30 +138,35 @@ The cases that depend on the start run from cold and from preset starts.
 | `make bandwidth_noise` | the model bench's bandwidth and margin rows at 1.78, 3.16 and 5.62 times the DCO noise as well as at the ends, with the gain calibration and with fixed gains, replayed from a sign-off run's saved inputs | with the calibration every intermediate extreme lies inside those at 1 and 10 times (3.91 to 4.47 MHz at tt, 63.2° or more); with fixed gains the bandwidth and margin fall steadily with the noise (design runs on the inputs of 8a6ad33 with the range then set to 1 to 10 times, 42 to 94 CPU s a corner with the calibration) |
 | `make dco_noise_check` | the DCO at tt, band 89, fine 103, as a transient with every device's white noise sized from `.noise` (4 seeds of 1400 cycles), against the impulse-sensitivity estimate | A_th 4.05e-17 s ± 0.32e-17 against 3.78e-17 s, ratio 1.07 ± 0.08, L(1 MHz) from A_th −91.4 against −91.7 dBc/Hz, both at 1.30 mW (design run, schematic, 7,850 CPU s, 1 hour 9 minutes on 2 cores) |
 | `make blocks` | div, retime, fcnt and buffers benches | pass at tt, ss_hot, ff_cold and both crossings (design runs, 11 to 271 CPU s a bench) |
+| `make margins` | the whole sign-off again with the wire load on every local net doubled to 0.30 fF (`signoff run signoff/adpll.toml -D run=adpll-wire2 -D wire_load=build/margins/wire_load.spice`), and `doc/margins.rst` with every row and the main design figures at both loads | every row holds at 0.30 fF at every corner; the margins that moved most are the model's agreement at tt (1.6% to 15.9%) and the TDC's conversion at ss_hot (1.61 to 1.76 ns) (margin run of 9285dba, 89 CPU minutes in 35 minutes on 3 cores, and the model bench at ss_hot again on 5983fba after the tdc bench's first-conversion mend, 5 minutes) |
+| `make crossings` | each block's shortest bench (dco, dco `--bands`, tdc, div, retime, fcnt, buffers) at the four crossings, then the model and loop benches at the crossing with the least DCO or TDC margin, and `doc/crossings.rst` | every block meets its limits and own checks; the worst crossing is SS, 0.665 V, −40 °C, where the loop and model rows hold (crossing run of 9285dba, 2,800 CPU s in 23.5 minutes on 2 cores for the blocks and 1,544 CPU s in 21.4 minutes for the model and loop) |
 
 ### Run time
 
-The sign-off run (`taskset -c 0,1 bash .ci/run` on a clean clone of 018bb7b, empty HOME) took 57 minutes 48
-seconds of wall time and 104 CPU minutes (6,227 s user and 26 s system, the package installs and 417 unit tests
-in 81 s included, from `/usr/bin/time`), against 100 minutes on 2 cores and 180 CPU minutes for the whole
-sign-off with the flow and the faults, which are not built yet. signoff starts the benches in the order of the
-limits file's rows, one core each, so the loop at ff_cold, started about 27 minutes in, ended the run. An earlier
-run on 8 cores (8a6ad33) took 41 minutes 60 seconds and 125 CPU minutes.
+The sign-off run (`taskset -c 0-4 bash .ci/run` on a clean clone of 5983fba, empty HOME) took 32 minutes 39
+seconds of wall time and 98 CPU minutes (5,842 s user and 19 s system, the package installs and 421 unit tests in
+67 s included, from `/usr/bin/time`), while the margin and crossing runs kept the other three cores busy, so the
+CPU times below are those of a fully loaded machine. The budget is 100 minutes on 2 cores and 180 CPU minutes for
+the whole sign-off with the flow and the faults, which are not built yet. The last run on 2 cores was of 018bb7b
+(57 minutes 48 seconds, 104 CPU minutes); this cut has not been run on 2 cores. signoff starts the benches in the
+order of the limits file's rows, one core each, so the loop at ff_cold ends the run.
 
 | bench, budget a corner | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop: 40 CPU minutes at tt, 20 at ss_hot and ff_cold | 934 s: blocks 132, transfer deck 49, whole deck 753 (113.8 ns at 3.3 ps) | 1,091 s: blocks 101, transfer 70, settling 593 (113.6 ns at 3.3 ps), in lock 325 | 1,735 s: blocks 128, transfer 61, settling 1,092 (113.5 ns at 2.5 ps), in lock 453, over (pending) |
-| model: 5 CPU minutes | 294 s: blocks 150, noise 57, loop rows 30, co-simulation 52 | 316 s: 145, 73, 30, 63, over (pending) | 312 s: 141, 61, 32, 74, over (pending) |
-| tdc: 4 CPU minutes | 3.38 min | 3.52 min | 3.44 min |
-| tdc_seeds: 4 CPU minutes | 2.94 min | 2.99 min | 2.19 min |
-| dco: 2 CPU minutes | 102 s | 99 s | 97 s |
-| logic and reset: 5 CPU minutes together | logic 64 s of simulator CPU (its own print), reset well under a second of Icarus | | |
+| loop: 40 CPU minutes at tt, 20 at ss_hot and ff_cold | 972 s: blocks 163, transfer deck 59, whole deck 748 (113.8 ns at 2.5 ps) | 953 s: blocks 94, transfer 68, settling 548 (113.6 ns at 3.3 ps), in lock 243 | 1,595 s: blocks 140, transfer 54, settling 995 (113.5 ns at 2.0 ps), in lock 405, over (pending) |
+| model: 5 CPU minutes | 258 s: blocks 144, noise 44, loop rows 20, co-simulation 47 | 254 s: 143, 42, 18, 47 | 255 s: 132, 48, 25, 46 |
+| tdc: 4 CPU minutes | 3.80 min | 3.77 min | 3.20 min |
+| tdc_seeds: 4 CPU minutes | 2.49 min | 2.90 min | 2.03 min |
+| dco: 2 CPU minutes | 116 s | 110 s | 115 s |
+| logic and reset: 5 CPU minutes together | logic 53 s of simulator CPU (its own print), reset well under a second of Icarus | | |
 
-The dco bench took 119 to 126 s in an earlier run on a heavily loaded machine, so its 2 minutes hold with little
-margin. The loop decks take the largest step that gives the TDC's fast ring 28 points a lap (2.5 ps at ff_cold,
-3.3 ps at tt and ss_hot), the loop bench measures the TDC's transfer for the model in a deck of its own, and the
-model bench runs a short transfer, spaces its DCO kicks two periods apart and runs its co-simulation in one
-Verilator process (failure notes).
+The same benches took 2.9 to 3.1 minutes (tdc) and 82 to 87 s (dco) in the sign-off run of 9285dba with the
+same netlists, so their CPU time moves by about a quarter with the machine's load, and the tdc and dco budgets
+hold with little margin.
+The loop decks take the largest step that gives the TDC's fast ring 28 points a lap. The rings with repeated
+devices run faster, so that is 2.0 ps at ff_cold and 2.5 ps at tt (3.3 ps at ss_hot). The loop bench measures
+the TDC's transfer for the model in a deck of its own, and the model bench runs a short transfer, spaces its DCO
+kicks two periods apart and runs its co-simulation in one Verilator process (failure notes).
 
 ## Set-up and use
 
@@ -194,11 +200,11 @@ pending list, `signoff/pending`, which CI prints with the reason for each row.
 
 | folder | contents |
 |---|---|
-| `circuits/` | one block a file, as hand-written subcircuits, and `junctions.py`, the rule that fills in every device's junction area and perimeter (`python3 -m circuits.junctions circuits/*.sp`) |
+| `circuits/` | one block a file, as hand-written subcircuits, `wire_load.spice`, the estimated wire load of every local net, and `junctions.py`, the rule that fills in every device's junction area and perimeter (`python3 -m circuits.junctions circuits/*.sp`) |
 | `rtl/` | the control logic |
 | `benches/` | benches of the blocks and the closed loop, and the co-simulation wrappers |
 | `measure/` | measurement functions shared by the benches, the netlist's conditions, and the DCO's start code and cell nets |
 | `model/` | the phase-domain model, its noise sources, the cycle-level plant and the co-simulation with the logic |
 | `tests/` | unit tests of the measurements, the model and the logic, and the case files of the logic bench |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | datasheet, control logic, design review, failure notes and plots |
+| `doc/` | datasheet, control logic, design review, failure notes, the margin and crossing reports (generated by `benches/margins.py` and `benches/crossings.py`) and plots |
