@@ -8,6 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches.margins import table
+
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "crossings"
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+|nan|inf)\s*$", re.M)
@@ -172,14 +174,6 @@ def cpu(values):
 
 def verdict(limit, value):
     return "met" if limit.margin(value) >= 0 else "missed"
-
-
-def table(rows, header):
-    widths = [max(len(str(row[column])) for row in [header, *rows]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule, ""]
 
 
 def crossing_section(crossing, benches):
