@@ -178,7 +178,8 @@ def verdict(limit, value):
 
 def crossing_section(crossing, benches):
     lines = [crossing.name, "-" * len(crossing.name), "",
-             f"{crossing.about[0].upper()}{crossing.about[1:]}: {crossing.process.upper()} devices, {crossing.vdd:g} V, "
+             f"{crossing.about[0].upper()}{crossing.about[1:]}: {crossing.process.upper()} devices, "
+             f"{crossing.vdd:g} V, "
              f"{crossing.temp:g} C, resistors and capacitors times {crossing.scale:g}.", ""]
     rows, others = [], []
     for bench in benches:
@@ -196,7 +197,8 @@ def crossing_section(crossing, benches):
                 rows.append((bench, name, "not printed", limit.text(), "", "missed"))
                 continue
             value = values[name]
-            rows.append((bench, name, f"{value:.4g}", limit.text(), f"{limit.margin(value):+.3g}", verdict(limit, value)))
+            rows.append((bench, name, f"{value:.4g}", limit.text(), f"{limit.margin(value):+.3g}",
+                         verdict(limit, value)))
         judged = {name for (name_bench, name) in LIMITS if name_bench == bench}
         others += [f"{bench}.{name} = {value:.4g}" for name, value in values.items()
                    if name not in judged and name not in ("exit", "wall_s") and not name.startswith("band_")]

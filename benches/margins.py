@@ -173,7 +173,8 @@ def report(base, doubled, base_name, doubled_name, path):
 
     text = ["Margins with doubled wire loads", "===============================", "",
             "No analog block is drawn on ASAP7, so the layout step is a sign-off run with the estimated wire load on "
-            "every local net doubled, from 0.15 fF to 0.30 fF. The load is the one setting of circuits/wire_load.spice, "
+            "every local net doubled, from 0.15 fF to 0.30 fF. The load is the one setting of "
+            "circuits/wire_load.spice, "
             "and ``make margins`` gives signoff a doubled copy of it through its wire_load variable "
             "(benches/margins.py, which also writes this file). Every figure is from the schematic unless its row "
             "says model.", "",

@@ -233,7 +233,8 @@ def normal(folder, errors, highs, max_step, name="normal", lap=90e-12):
     # b falls before the reference does, as it did with longer high times
     b = [edge for start, error, high in zip(rise, errors, highs)
          for edge in (start + error, start + error + min(0.25e-9, high / 2))]
-    # the last read comes 0.3 ns after the driven fall, which trails the source's by more than 50 ps at SS with doubled wire
+    # the last read comes 0.3 ns after the driven fall, which trails the source's by more than 50 ps at SS with
+    # doubled wire
     stop = rise[-1] + highs[-1] + 0.45e-9
     table = simulate(deck(dict(a=wave(a, 1), b=wave(b)), stop, max_step), folder, name)
 
@@ -360,7 +361,8 @@ def overflow_load(folder, step_s, window):
     for run in range(OVERFLOW_SIZING_RUNS):
         reached = step(folder, RING_STEP, netlist=collapsed(netlist, load), window=window, name=f"collapse{run}")[2]
         if reached >= step_s or reached == steps[-1]:
-            raise ng.SimulationError(f"a load of {load * 1e15:.3f} fF on fast3 left the step at {reached * 1e12:.2f} ps")
+            raise ng.SimulationError(f"a load of {load * 1e15:.3f} fF on fast3 left the step at "
+                                     f"{reached * 1e12:.2f} ps")
         loads.append(load)
         steps.append(reached)
         load = loads[-1] + (steps[-1] - target) * (loads[-1] - loads[-2]) / (steps[-2] - steps[-1])
