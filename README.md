@@ -162,7 +162,9 @@ order of the limits file's rows, one core each, so the loop at ff_cold ends the 
 
 The same benches took 2.9 to 3.1 minutes (tdc) and 82 to 87 s (dco) in the sign-off run of 9285dba with the
 same netlists, so their CPU time moves by about a quarter with the machine's load, and the tdc and dco budgets
-hold with little margin.
+hold with little margin. A later run of a1146e0 (`.ci/run` on a clean clone, 8 cores, nothing else running)
+printed the same figures in 29 minutes 10 seconds and 90 CPU minutes, with the loop at 924, 914 and 1,557 s, the
+model at 238 to 248 s, tdc at 2.7 to 2.9 minutes, tdc_seeds at 1.8 to 2.5 minutes and dco at 81 to 88 s.
 The loop decks take the largest step that gives the TDC's fast ring 28 points a lap. The rings with repeated
 devices run faster, so that is 2.0 ps at ff_cold and 2.5 ps at tt (3.3 ps at ss_hot). The loop bench measures
 the TDC's transfer for the model in a deck of its own, and the model bench runs a short transfer, spaces its DCO
