@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import subprocess
 import sys
 import time
@@ -8,11 +7,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches.margins import table
+from benches.margins import FIGURE, table
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "crossings"
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+|nan|inf)\s*$", re.M)
 
 
 @dataclass(frozen=True)
