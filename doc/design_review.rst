@@ -532,3 +532,175 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - project row ``lock_cycles_worst``: 33, 29 and 34 cycles at tt, ss_hot and ff_cold over starts within
        60 ps and 2 MHz at every N (model bench, sign-off run of 018bb7b on 2 cores); ``tests/test_model_rtl.py`` holds the model's gear to
        CTRL's
+
+Findings on the drawable blocks
+-------------------------------
+
+A review of the blocks on drawable devices read and ran the TDC, the DCO and the plain blocks, the logic and the
+model on 4ceb04b, and found R57 to R70. A fresh reading of the changed plan against the specification added R71 to
+R75, a run of CTRL through the stock flow gave R76, a crossing run of the TDC and FCNT with the wire load doubled
+gave R77 to R79, and loop runs from small start errors gave R80. Most fixes belong to the TDC with the SAFF, the
+flicker estimate and the DCO's supply, which are not built yet. Each such row names the part that will cover it,
+and the parts that are rows or cells of the specification stand on the pending list of the sign-off
+configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R57
+     - The slow ring is released 2.4 to 4.5 ps after the fast ring at tt through unlike gates, and the sign is
+       applied after the count, so every error below about 8 ps reads ±1 and the ±1 bins are 2.25 to 2.75 steps
+       wide.
+     - serious
+     - Both rings released through identical gates that the arbiter steers, with equal delays from each start
+       latch.
+     - not built yet; the tdc bench's release offset and bin widths at every corner will cover it, and
+       ``case_tdc_bins_near_zero`` stands pending
+   * - R58
+     - The flip-flop that was tried for the coincidence held its first decision, and its stop missed that
+       decision, so every error within ±16 ps read 2 laps.
+     - serious
+     - A SAFF clocked by the fast tap samples the slow ring, its decision registered on the next fast tap with
+       the lap counter preset for the lap of latency, sized for an offset of at most 1 ps.
+     - not built yet; tdc and tdc_seeds benches with the SAFF, and ``case_tdc_saff`` stands pending
+   * - R59
+     - The flicker noise comes from BSIM-CMG's default noise parameters, one to three orders below published
+       FinFET figures. With a 10 MHz 1/f³ corner the jitter row's method with fixed gains gives 8.71 ps at
+       ss_hot.
+     - serious
+     - A cited project estimate of FinFET flicker noise in a noise include of the project's own, the 1/f³
+       corner printed and the jitter row computed on the calibrated loop.
+     - not built yet; the model bench's jitter row with the project's flicker estimate
+   * - R60
+     - The DCO pushes 15.7 MHz/mV on a bare ``vdd_dco`` pin, so 1 mV of ripple at 250 MHz gives a −30.1 dBc
+       spur and a 0.5 mV step trips loss of lock.
+     - serious
+     - The datasheet gives the ripple, step and noise allowed on ``vdd_dco``, and the loop bench runs a small
+       supply step in lock.
+     - not built yet; the datasheet's supply table and a supply-step case of the loop bench
+   * - R61
+     - The T1/Δ failure test lets 27.75 and 27.87 through, because the reading is the floor or the ceiling of the
+       ratio.
+     - serious
+     - Readings accepted only within a narrower window, or the bound shown by conversions at every corner.
+     - not built yet; logic cases at T1/Δ of 27.9 and 19.4
+   * - R62
+     - The agreement takes its settled value from a run that has not settled, and neither the model's latency
+       nor its integral gain moves it enough to fail.
+     - serious
+     - A settled value only from a run shown to have settled, and the larger of the settling-time and the
+       trajectory differences.
+     - not built yet; loop bench ``agreement_pct`` and unit tests of the settling measure
+   * - R63
+     - The lock sweep covers ±2 MHz of preset error where the tt deck's presets ran 4.0 MHz off, and ten starts
+       within ±65 ps and ±4 MHz exceed 40 cycles at ff_cold.
+     - serious
+     - A gear held until the error is within ±2 steps, and a sweep over at least ±4 MHz and the count-error ends.
+     - not built yet; model bench ``lock_cycles_worst`` over the wider set
+   * - R64
+     - The jitter row uses fixed gains and a TDC transfer with no offset.
+     - minor
+     - Jitter, bandwidth and lock rows on the calibrated loop with the measured offset.
+     - not built yet; model bench
+   * - R65
+     - ``d_cosim`` in the loop deck has no ``delay``, so CTRL's outputs arrive 1.01 ns after ref↑.
+     - minor
+     - The delay set to the logic's clock-to-output from the flow, and the agreement run again.
+     - not built yet; loop bench
+   * - R66
+     - The gear select is decoded in the half cycle, the registered sign drives 75 loads and the reset
+       synchroniser drives 1158 pins through one inverter.
+     - minor
+     - Geared gains held in registers, and the flow buffers the reset tree and times recovery.
+     - the flow's slack rows (``make flow``, the flow bench in the sign-off); the registered gains are not built yet
+   * - R67
+     - The junction rule takes 25 nm of unshared end diffusion where the kit draws 34 nm.
+     - minor
+     - 34 nm, and the datasheet says the junction capacitances are the model's defaults.
+     - not built yet; ``tests/test_circuits.py``
+   * - R68
+     - The plan gave the supply filter a 50 ns time constant where 0.5 Ω with 100 pF is 50 ps.
+     - minor
+     - The documents give the right figure.
+     - not built yet; dco and loop benches
+   * - R69
+     - Nets between blocks carry no wire load, the logic bench's plant figures are typed from an old run, and the
+       power excludes CTRL.
+     - minor
+     - Wire load on every net between blocks, plant files from a committed generator, and CTRL's power from the
+       flow.
+     - not built yet; ``tests/test_circuits.py``, logic bench and flow
+   * - R70
+     - The gain calibration cannot see white noise in front of the TDC, so 1 ps of white reference jitter lowers
+       the bandwidth to 2.60 MHz with the multiplier at 1.05.
+     - minor
+     - The bandwidth reported at 1 and 2 ps of white noise in front of the TDC.
+     - not built yet; model bench
+   * - R71
+     - A gear that ends after a few cycles inside ±2 steps ends during a fast zero crossing, and 444 of 675
+       starts then take more than 40 cycles.
+     - serious
+     - The gear ends after 16 cycles inside ±2 steps with the integrator nearly still, or at 64 cycles, and the
+       model's sweep uses the logic's own rule.
+     - not built yet; model bench ``lock_cycles_worst`` and a logic unit test of the exit rule
+   * - R72
+     - A registered SAFF adds a fast lap to every conversion, so at ss_hot a T1/Δ of 26 converts 60 ps after the
+       capture edge.
+     - serious
+     - The accepted T1/Δ window and the trim aim follow from that conversion time, and the release and SAFF
+       offsets are budgeted together within half a step.
+     - not built yet; tdc bench conversion and offsets, tdc_seeds bin widths
+   * - R73
+     - Nothing shows that exactly one slow edge passes before the fast release at the start code at the
+       crossings or on the seeds.
+     - minor
+     - The tdc bench prints m at the start code, and a logic case with m = 2 measures right or fails cleanly.
+     - not built yet; tdc bench and logic bench
+   * - R74
+     - The ff_cold settling run needs 23.5 CPU minutes for 40 cycles against its 20.
+     - serious
+     - Find what sets the step while the rings idle, and budget each corner from its measured rate.
+     - README run-time table; ``case_loop_bench_cpu`` stands pending
+   * - R75
+     - The ripple, step and noise that ``vdd_dco`` may carry are far below what an unregulated rail gives.
+     - serious
+     - The datasheet states the limits, and a regulated DCO supply is the first work after the specification.
+     - not built yet; the datasheet's supply table
+   * - R76
+     - After global route the stock flow showed −34.4 ps of setup slack at the slow corner, but the finished
+       run closed with positive slack and no violation.
+     - withdrawn
+     - None. The flow rows judge the finished run only.
+     - flow bench rows ``flow_routing``, ``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast`` and
+       ``flow_hold_fast``, read from the reports of the routed design
+   * - R77
+     - At SS, 0.665 V, −40 °C with the wire load doubled, bit 0 of the TDC's lap counter sets once and never
+       toggles back, so every conversion reads a magnitude of 1. At FF, 0.735 V, −40 °C it drops counts.
+     - serious
+     - The counter's toggle and keepers sized with margin there, and the cold crossings with doubled wire join
+       the crossing run.
+     - not built yet; tdc bench at both cold crossings with 0.30 fF
+   * - R78
+     - At SS, 0.665 V with the wire load doubled, FCNT's bits q0 and q1 hold their low at 15 and 24% of the
+       supply after the window closes.
+     - serious
+     - The ripple stage sized so that a held low stays below a tenth of the supply.
+     - not built yet; fcnt bench at SS, 0.665 V, −40 and 125 °C with 0.30 fF
+   * - R79
+     - At FF, 0.665 V, 125 °C with the wire load doubled, FCNT's gated clock peaks at 0.58 V at 12 GHz and q0's
+       high sags.
+     - serious
+     - The first ripple stage and the clock gate sized for full swing there.
+     - not built yet; fcnt bench at FF, 0.665 V, 125 °C with 0.30 fF
+   * - R80
+     - At ff_cold from −10 ps the agreement is 20.4%, because the quarter-step band lies inside one TDC step.
+     - minor
+     - The agreement computed from a start near 3 steps as a make target, with a band never narrower than a
+       step.
+     - not built yet; a make target of the loop bench at a small start error
