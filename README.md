@@ -129,6 +129,26 @@ with worst-case count errors, a calibration arm swept over 80 phases of q1, lock
 target moved past either end at every plant corner, and an N above or below the DCO's range (RANGE, never lock).
 The cases that depend on the start run from cold and from preset starts.
 
+### Planted faults
+
+The sign-off plants three faults, each a patch in `tests/faults/` that signoff applies to a copy of the project
+before it reruns the named row's bench at every corner. Each is a slip that a designer could make, and each must
+make a row that passes on the clean design fail while its bench runs to the end. The figures with the fault are
+from design runs of a patched copy of 4ceb04b (`signoff sim`, one bench at one corner), whose circuits, logic and
+benches are those of 5983fba, against the sign-off run of 5983fba.
+
+| patch | slip | row | clean: tt, ss_hot, ff_cold | with the fault | run, kind |
+|---|---|---|---|---|---|
+| `tdc_slow_release_weak` | the slow ring's enable inverter drawn with 1 fin where the fast ring's has 2 | lock_cycles_worst | 35, 30, 37 cycles | 53, 32, 55 cycles, and ramp_phase 31.0 ps at ss_hot | model bench, model on schematic blocks |
+| `dco_top_bit_typo` | the top coarse bit's capacitor on ring2 typed as 182.2 fF for 128.2 fF | dco_band_overlap | 29.5, 10.0, 92.4 MHz | −277.1, −200.5, −306.8 MHz at band 63 | dco bench, schematic |
+| `ctrl_loss_count` | the loss-of-lock count compared with LOSS_CYCLES instead of LOSS_CYCLES − 1 | logic_bench | 0 failures | 4 failures: loss of lock and done falling in lock, from cold and preset starts | logic bench, Verilator |
+
+The TDC fault widens the ±1 bins from −9.2 to +9.6 ps to −13.5 to +15.6 ps at tt. Its catch rests on the outer
+points of the model bench's 17-point transfer reading low: in a replay at tt, moving the +19.8 ps point alone
+from code 3 to 2 took the slowest lock from 53 to about 36 cycles. The tdc bench was not run with this fault.
+The three design runs took 315 to 330 CPU s a corner for the model bench, 114 to 158 s for the dco bench and
+about 70 s for the logic bench, on a machine with a load average of 5 to 6.
+
 ### Design checks outside the sign-off
 
 | target | what it runs | result, run |
