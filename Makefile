@@ -84,7 +84,10 @@ plots:
 	SIGNOFF_CORNER=tt $(PYTHON) -m benches.tdc --plot doc/plots/tdc_transfer.png \
 	  --replot build/run/tt/tdc_transfer/transfer_tt.npz
 	SIGNOFF_CORNER=tt $(PYTHON) -m benches.model --plots doc/plots \
+	  --figures jitter_by_source,jitter_transfer,cold_start \
 	  --replot build/signoff/adpll/spec/model/tt/model/inputs.pickle
+	SIGNOFF_CORNER=ss_hot $(PYTHON) -m benches.model --plots doc/plots --figures temperature_ramp \
+	  --replot build/signoff/adpll/spec/model/ss_hot/model/inputs.pickle
 	for corner in tt ss_hot ff_cold; do \
 	  SIGNOFF_CORNER=$$corner $(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png \
 	    --replot build/signoff/adpll/spec/loop/$$corner/loop/transient_$$corner.npz || exit 1; \

@@ -22,6 +22,8 @@ CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 # plant figures that no block run of this bench measures, taken from the corner's case file
 CASE_FIGURES = ("reference_duty", "start_delay_s", "retime_delay_s", "conversion_overhead_s", "rearm_delay_s")
 CAL_CONVERSIONS = 16
+FIGURES = ("jitter_by_source", "jitter_transfer", "cold_start", "temperature_ramp")
+DEFAULT_FIGURES = FIGURES[:2]
 # the transfer near zero in steps, in half steps where the locked loop works and whole steps out to five, at
 # the points a fast lap of the tdc bench's conversions, because a conversion costs about 7 CPU s at 60
 TRANSFER_STEPS = (-5, -4, -3, -2.5, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 2.5, 3, 4, 5)
@@ -259,7 +261,7 @@ def cosim_figures(parameters):
     gives the bench one core."""
     from dataclasses import replace
     from model import cosim
-    modes = ("alternate", "alternate_low")
+    modes = cosim.RAMP_COUNT_ERRORS
     scenarios = [("model.cosim:cold_start_scenario", parameters, {"n": n}) for n in COLD_START_DIVIDES]
     scenarios += [("model.cosim:ramp_scenario", replace(parameters, count_error=mode), {"n": n})
                   for n in RAMP_DIVIDES for mode in modes]
@@ -278,11 +280,43 @@ def cosim_figures(parameters):
     return cold, flags, peak
 
 
-def draw(nominal, sources, folder):
-    from model import plots
-    plots.jitter_by_source(nominal, sources, folder / "jitter_by_source.png")
-    plots.jitter_transfer(nominal, sources, folder / "jitter_transfer.png", gaincal.GainCalibration(),
-                          settle=CALIBRATION_SETTLE)
+def draw(blocks, sources, folder, figures=DEFAULT_FIGURES):
+    from model import cosim, plots
+    nominal = nominal_parameters(blocks, JITTER_DIVIDE)
+    if "jitter_by_source" in figures:
+        plots.jitter_by_source(nominal, sources, folder / "jitter_by_source.png")
+    if "jitter_transfer" in figures:
+        plots.jitter_transfer(nominal, sources, folder / "jitter_transfer.png", gaincal.GainCalibration(),
+                              settle=CALIBRATION_SETTLE)
+    if "cold_start" not in figures and "temperature_ramp" not in figures:
+        return
+    corner = ng.corner()
+    parameters = plant_parameters(blocks, sources, corner, ng.temperature())
+
+    if "cold_start" in figures:
+        start = cosim.cold_start_trace(parameters, JITTER_DIVIDE)
+        step = parameters.step_at(start["registers"]["trim"])
+        plots.cold_start(start, folder / "cold_start.png", corner, step)
+        ng.report(cold_start_plot_n=start["n"], cold_start_plot_us=start["lock_us"])
+
+    if "temperature_ramp" in figures:
+        ramps = cosim.ramp_traces(parameters, RAMP_DIVIDES)
+        for ramp in ramps:
+            # the traced ramp must be the one the bench judges, cycle for cycle
+            peak, _ = cosim.ramp_peak(ramp)
+            if not math.isclose(peak * 1e12, ramp["peak_ps"], rel_tol=1e-9):
+                raise ValueError(f"the traced ramp at N = {ramp['n']} peaks at {peak * 1e12:.3f} ps, "
+                                 f"its run at {ramp['peak_ps']:.3f} ps")
+            print(f"ramp at N = {ramp['n']}, counts {ramp['count_error']}: {ramp['peak_ps']:.2f} ps, "
+                  f"{ramp['flags']} loss-of-lock flags")
+        worst = max(ramps, key=lambda ramp: ramp["peak_ps"])
+        plots.temperature_ramp(worst, folder / "temperature_ramp.png", corner)
+        peak, row = cosim.ramp_peak(worst)
+        table = worst["trace"]
+        ng.report(ramp_plot_n=worst["n"], ramp_plot_peak_ps=peak * 1e12,
+                  ramp_plot_peak_us=(cosim.column(table, "time_s")[row] - worst["ramp_start_s"]) * 1e6,
+                  ramp_plot_peak_c=cosim.column(table, "temperature_c")[row],
+                  ramp_plot_flags=max(ramp["flags"] for ramp in ramps))
 
 
 def load_inputs(path):
@@ -299,7 +333,10 @@ def load_inputs(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--plots", help="folder for the jitter-by-source and jitter-transfer plots")
+    parser.add_argument("--plots", help="folder for the plots")
+    parser.add_argument("--figures", default=",".join(DEFAULT_FIGURES),
+                        help=f"with --plots, the plots to draw, comma-separated, of {', '.join(FIGURES)}; the last two "
+                             f"run the co-simulation again with its trace (default %(default)s)")
     parser.add_argument("--replot", help="only draw --plots again from the inputs a run saved (inputs.pickle)")
     parser.add_argument("--replay", help="only compute the bandwidth and phase margin rows again from the inputs "
                                          "a run saved (inputs.pickle)")
@@ -309,6 +346,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.replot and not args.plots:
         parser.error("--replot needs --plots")
+    figures = [name.strip() for name in args.figures.split(",") if name.strip()]
+    unknown = sorted(set(figures) - set(FIGURES))
+    if unknown or not figures:
+        parser.error(f"--figures takes {', '.join(FIGURES)}, not {', '.join(unknown) or 'nothing'}")
     if args.replay:
         blocks, sources = load_inputs(args.replay)
         before = cpu_seconds()
@@ -319,8 +360,7 @@ def main(argv=None):
         return 0
     if args.replot:
         blocks, sources = load_inputs(args.replot)
-        nominal = nominal_parameters(blocks, JITTER_DIVIDE)
-        draw(nominal, sources, Path(args.plots))
+        draw(blocks, sources, Path(args.plots), figures)
         return 0
     folder = ng.workdir("model")
 
@@ -372,7 +412,7 @@ def main(argv=None):
     print(f"jitter_ps is an estimate from the DCO's simulated impulse sensitivity and device noise ({sources.origin['dco']}); "
           f"the reference path and the TDC's own noise are bounds of {REFERENCE_PATH_S * 1e12:.1f} ps each", file=sys.stderr)
     if args.plots:
-        draw(nominal, sources, Path(args.plots))
+        draw(blocks, sources, Path(args.plots), figures)
 
     before = cpu_seconds()
     try:

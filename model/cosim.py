@@ -27,7 +27,17 @@ PHASE_STEP_CYCLES = 42
 RAMP_FROM_C = -40.0
 RAMP_TO_C = 125.0
 RAMP_SECONDS = 1e-3
+# counter windows one count high and one low in turn, starting either way
+RAMP_COUNT_ERRORS = ("alternate", "alternate_low")
 SETTLE_CYCLES = 200
+LOCKED_TAIL_CYCLES = 100
+
+
+# one row a reference cycle while Loop.tracing is set: the cycle and time of the rising edge that set the
+# controls, the state and status as CTRL showed them then, and what the plant did over the cycle
+TRACE_FIELDS = ("cycle", "time_s", "state", "dco_en", "coarse", "fine", "trim", "cal", "first", "fcnt_en",
+                "fcnt_clr", "lock", "cal_fail", "status", "laps", "sign", "done", "fcnt", "error_s", "frequency_hz",
+                "temperature_c")
 
 
 class CosimError(RuntimeError):
@@ -117,10 +127,12 @@ class Loop:
         # a cycle whose divider edge the TDC cannot see counts as half a reference period
         self.peak_error = max(self.peak_error, self.plant.period / 2 if math.isnan(error) else abs(error))
         if self.tracing:
-            self.trace.append((self.plant.cycle, controls.dco_en, controls.coarse, controls.fine, controls.n,
-                               controls.cal, controls.first, controls.clr, controls.trim, controls.fcnt_en, controls.fcnt_clr,
-                               self.lock, self.cal_fail, self.state, laps, sign, done, fcnt,
-                               self.plant.error, self.plant.frequency_now))
+            plant = self.plant
+            began = plant.time - plant.period
+            self.trace.append((plant.cycle - 1, began, self.state, controls.dco_en, controls.coarse, controls.fine,
+                               controls.trim, controls.cal, controls.first, controls.fcnt_en, controls.fcnt_clr,
+                               self.lock, self.cal_fail, self.status, laps, sign, done, fcnt, error,
+                               plant.frequency_now, plant.temperature(began)))
 
         await self.falling
 
@@ -225,6 +237,32 @@ async def ramp_scenario(loop, n, start_c=RAMP_FROM_C, stop_c=RAMP_TO_C, seconds=
         if loop.status & 2:
             await loop.clear_lock_lost()
     return loop.lock_lost_events, loop.peak_error * 1e12
+
+
+def trace_table(trace):
+    """The rows of a trace as an array of floats with one column a field of TRACE_FIELDS."""
+    return np.array(trace, dtype=float).reshape(-1, len(TRACE_FIELDS))
+
+
+async def cold_start_traced_scenario(loop, n, tail=LOCKED_TAIL_CYCLES):
+    """A cold start as cold_start_scenario runs it, traced from reset to `tail` cycles after lock, with the
+    registers that normalisation and the gain counts wrote."""
+    loop.tracing = True
+    microseconds = await loop.cold_start(n)
+    await loop.run(tail)
+    loop.tracing = False
+    registers = {name: await loop.read(address)
+                 for name, address in (("trim", TRIM), ("s", NORM_S), ("kf_khz", NORM_KF), ("r", NORM_R))}
+    return dict(n=n, lock_us=microseconds, released_s=loop.released, period_s=loop.plant.period,
+                registers=registers, trace=trace_table(loop.trace))
+
+
+async def ramp_traced_scenario(loop, n):
+    """The ramp of ramp_scenario, traced from reset to its end."""
+    loop.tracing = True
+    flags, peak = await ramp_scenario(loop, n)
+    return dict(n=n, count_error=loop.parameters.count_error, flags=flags, peak_ps=peak, period_s=loop.plant.period,
+                released_s=loop.released, ramp_start_s=loop.plant.ramp_start, trace=trace_table(loop.trace))
 
 
 async def phase_step_scenario(loop, n, gains, step_s=20e-12, offset_hz=0.0, cycles=PHASE_STEP_CYCLES):
@@ -396,9 +434,22 @@ def ramp(parameters, n):
     """Loss-of-lock flags and peak phase error in ps through a -40 to 125 °C ramp in 1 ms, the worse of two
     runs whose counter windows alternate between one count high and one low, in both orders."""
     jobs = {f"ramp_{n}_{mode}": [("model.cosim:ramp_scenario", replace(parameters, count_error=mode), {"n": n})]
-            for mode in ("alternate", "alternate_low")}
+            for mode in RAMP_COUNT_ERRORS}
     results = run_parallel(jobs)
     return worst_ramp([_value(results[name][0]) for name in jobs])
+
+
+def cold_start_trace(parameters, n):
+    """The traced cold start at N: the lock time in µs, the registers and the trace."""
+    return _value(run([("model.cosim:cold_start_traced_scenario", parameters, {"n": n})],
+                      name=f"cold_start_trace_{n}")[0])
+
+
+def ramp_traces(parameters, divides):
+    """The traced ramps at each N in both orders of the counter's errors, as the model bench runs them."""
+    scenarios = [("model.cosim:ramp_traced_scenario", replace(parameters, count_error=mode), {"n": n})
+                 for n in divides for mode in RAMP_COUNT_ERRORS]
+    return [_value(result) for result in run(scenarios, name="ramp_traces")]
 
 
 def phase_step(parameters, n, gains, steps=(20e-12, -20e-12), offsets=(0.0,), cycles=PHASE_STEP_CYCLES):
@@ -428,6 +479,46 @@ def worst_ramp(values):
     if not values:
         raise CosimError("no ramp result")
     return max(int(value[0]) for value in values), max(float(value[1]) for value in values)
+
+
+def column(table, name):
+    return table[:, TRACE_FIELDS.index(name)]
+
+
+def windows(table):
+    """Every counter window of a trace, as a dict a window: the rows it spans (the read row last), the state,
+    codes, trim and first-catch mode it ran with, its length in cycles, the count that CTRL reads after it, and
+    the laps of the first finished conversion in it (0 for none)."""
+    enabled = column(table, "fcnt_en") > 0.5
+    found = []
+    start = None
+    for row, on in enumerate(enabled):
+        if on and start is None:
+            start = row
+        elif not on and start is not None:
+            read = row
+            done = np.flatnonzero(column(table, "done")[start:read + 1] > 0.5)
+            found.append(dict(
+                first_row=start, read_row=read, state=int(column(table, "state")[start]),
+                coarse=int(column(table, "coarse")[start]), fine=int(column(table, "fine")[start]),
+                trim=int(column(table, "trim")[start]), first=int(column(table, "first")[start]),
+                cycles=read - start, count=int(-column(table, "fcnt")[read]) % 2048,
+                laps=int(column(table, "laps")[start + done[0]]) if done.size else 0))
+            start = None
+    return found
+
+
+def ramp_peak(result):
+    """The largest phase error of a traced ramp in seconds, with the row where it falls, counted as the bench
+    counts it: a cycle whose divider edge the TDC cannot see is half a reference period."""
+    table = result["trace"]
+    rows = np.flatnonzero(column(table, "time_s") >= result["ramp_start_s"] - result["period_s"] / 2)
+    if rows.size == 0:
+        raise CosimError("the trace holds no cycle of the ramp")
+    errors = np.abs(column(table, "error_s")[rows])
+    errors[np.isnan(errors)] = result["period_s"] / 2
+    worst = int(np.argmax(errors))
+    return float(errors[worst]), int(rows[worst])
 
 
 def child_cpu_seconds():

@@ -123,3 +123,32 @@ def test_plant_takes_what_no_block_run_measures_from_the_corner_case():
     assert fast.rearm_delay_s < typical.rearm_delay_s
     assert fast.step_s == typical.step_s == 4e-12
     assert fast.trim_step_s == 0.4e-12
+
+
+@pytest.mark.parametrize("figures", ["cold_start,colds_tart", ""])
+def test_an_unknown_or_empty_figure_list_is_refused(figures):
+    with pytest.raises(SystemExit):
+        bench.main(["--plots", "unused", "--replot", "unused.pickle", "--figures", figures])
+
+
+def _traced_ramp(peak_ps, judged_ps, n=30):
+    from model import cosim
+    table = np.zeros((3, len(cosim.TRACE_FIELDS)))
+    table[:, cosim.TRACE_FIELDS.index("time_s")] = np.arange(3) * 4e-9
+    table[:, cosim.TRACE_FIELDS.index("error_s")] = [1e-12, peak_ps * 1e-12, 2e-12]
+    return dict(n=n, count_error="alternate", flags=0, peak_ps=judged_ps, period_s=4e-9, released_s=0.0,
+                ramp_start_s=0.0, trace=table)
+
+
+def test_the_ramp_plot_refuses_a_trace_that_is_not_the_judged_ramp(tmp_path, monkeypatch):
+    from model import cosim, plots
+    drawn = []
+    monkeypatch.setattr(plots, "temperature_ramp", lambda result, *args, **kwargs: drawn.append(result))
+    monkeypatch.setattr(cosim, "ramp_traces", lambda parameters, divides: [_traced_ramp(9.0, 9.0, 20),
+                                                                           _traced_ramp(12.0, 12.0)])
+    bench.draw(blocks(), sources(), tmp_path, ["temperature_ramp"])
+    assert [result["n"] for result in drawn] == [30]
+
+    monkeypatch.setattr(cosim, "ramp_traces", lambda parameters, divides: [_traced_ramp(12.0, 11.0)])
+    with pytest.raises(ValueError, match="peaks at"):
+        bench.draw(blocks(), sources(), tmp_path, ["temperature_ramp"])
