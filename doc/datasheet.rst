@@ -2,11 +2,12 @@ AddVernierSynth datasheet
 =========================
 
 AddVernierSynth is an integer-N all-digital PLL. A 250 MHz reference is multiplied by N = 20 to 30 to give 5.0
-to 7.5 GHz. The phase detector is a Vernier ring-oscillator TDC. The reference edge releases its slow ring and
-the retimed divider edge releases its fast ring, the first of the two edges sets the sign, and an arbiter between
-the rings stops the lap counter on the fast lap where the fast edge passes the slow edge of the same lap count. The control logic turns the TDC code into a phase
-error in units of the DCO period, filters it with a proportional-integral filter, and drives the DCO's fine
-bank through a first-order sigma-delta modulator.
+to 7.5 GHz. The phase detector is a Vernier ring-oscillator TDC. The earlier of the reference edge and the
+retimed divider edge releases its slow ring and the later one its fast ring, their order sets the sign, and an
+arbiter between the rings stops the lap counter on the fast lap where the fast edge passes the slow edge of the
+same lap count. The control logic turns the TDC code into a phase error in units of the DCO period, filters it
+with a proportional-integral filter, and drives the DCO's fine bank through a first-order sigma-delta
+modulator.
 
 Every figure below names the run that made it and whether it comes from the schematic (transistors, no
 layout) or the model. No layout exists, so no figure is extracted.
@@ -22,6 +23,351 @@ supply                    0.70 V ±5%, with the DCO on its own supply
 temperature               −40 to 125 °C
 process                   ASAP7 FinFET (predictive models), pre-layout
 ========================= ============================================
+
+Blocks and ports
+----------------
+
+The IP is seven analog blocks, each a hand-written SPICE subcircuit on the kit's devices, and the control
+logic CTRL. The device counts are those of the netlists.
+
+========= ======= ===================================================================================
+block     devices function
+========= ======= ===================================================================================
+REFBUF    4       squares the 250 MHz reference from a 50 ohm source with 50 ps edges
+DCO       76      three-stage ring of two-high 20 nm stacks on its own supply, a 7-bit binary switched-capacitor
+                  coarse bank on every ring node and an 8-bit fine bank of binary slvt PMOS gate varactors on one
+                  node, code inputs buffered; no fixed capacitor
+DIV       150     four TSPC divide-by-2/3 cells, N = 16 + n[3:0], code loaded through transmission gates
+                  while state3 is high, once a cycle, and held by stacked keepers
+RETIME    26      two TSPC flops on ck giving q1 and q2 one DCO period apart, q2 loaded like q1
+TDC       603     Vernier TDC with static start latches and arbiter, first and second sets through footed
+                  gates, two seven-stage NAND-gated rings of 20 nm devices, each device repeated, whose step
+                  comes from the fast ring's two-finger drains, a buffered ring arbiter, four-state lap codes on
+                  both rings compared at each decision, static stop latch, 7-bit lap counter with clocked keepers
+                  and a sticky eighth bit, holds that capture on the falling reference edge, self re-arm,
+                  calibration inputs with a first-catch mode and a 3-bit trim
+FCNT      169     11-bit ripple counter of DCO cycles with a glitch-free clock gate, counting down from zero,
+                  with clocked keepers on the count bits
+OUTBUF    8       four-stage buffer driving a 16-fin inverter and 20 fF of wire
+CTRL      logic   registers, sequencer (start, calibration, band search, gain calibration, fine lock, hold,
+                  failure, out of range), shared sequential multiplier and divider, PI filter, sigma-delta
+                  modulator, lock and loss-of-lock detectors; 10,395 generic cells and 964 flip-flops after
+                  Yosys synthesis
+========= ======= ===================================================================================
+
+The ports below are those of each block's SPICE subcircuit and of the top module ``ctrl``. Every analog block
+runs on vdd and vss except the DCO, whose ring, code buffers and tap buffer run on vdd_dco. Every code bus is
+binary with its least significant bit at index 0. A port that connects to CTRL names the CTRL port in its
+meaning, and the connections are those of the loop bench's whole deck.
+
+REFBUF ports
+~~~~~~~~~~~~
+
+======= ====== ===== ==================================================================================
+port    dir    width meaning
+======= ====== ===== ==================================================================================
+ref_in  in     1     reference, 250 MHz from a 50 ohm source with 50 ps edges
+ref     out    1     buffered reference, not inverted, to TDC ``a`` and CTRL ``clk``
+vdd     supply       0.70 V
+vss     ground
+======= ====== ===== ==================================================================================
+
+DCO ports
+~~~~~~~~~
+
+======== ====== ===== ==================================================================================
+port     dir    width meaning
+======== ====== ===== ==================================================================================
+en       in     1     enable from CTRL ``dco_en``. While it is low, ring1 is held high and the ring stops
+c0 to c6 in     7     coarse code from CTRL ``coarse``. A set bit switches its capacitors out, so a higher
+                      code gives a higher frequency
+f0 to f7 in     8     fine code from CTRL ``fine``. A set bit takes its varactor's channel out, so a higher
+                      code gives a higher frequency
+ck       out    1     DCO clock from the tap buffer, to DIV, RETIME, FCNT and OUTBUF
+vdd_dco  supply       the DCO's own supply, 0.70 V
+vss      ground
+======== ====== ===== ==================================================================================
+
+DIV ports
+~~~~~~~~~
+
+======== ====== ===== ==================================================================================
+port     dir    width meaning
+======== ====== ===== ==================================================================================
+ck       in     1     DCO clock
+n0 to n4 in     5     divide ratio from CTRL ``n``, N = 16 + n[3:0]. n4 is not connected, because every N
+                      from 20 to 30 has it set. The bits are loaded once a cycle while state3 is high
+div      out    1     one pulse every N cycles of ck, moving just after ck falls, to RETIME ``d``
+vdd      supply       0.70 V
+vss      ground
+======== ====== ===== ==================================================================================
+
+RETIME ports
+~~~~~~~~~~~~
+
+======== ====== ===== ==================================================================================
+port     dir    width meaning
+======== ====== ===== ==================================================================================
+ck       in     1     DCO clock
+d        in     1     DIV ``div``
+q1       out    1     the divider edge taken on the rising edge of ck, to TDC ``b`` and ``cal_a``
+q2       out    1     q1 one ck period later, to TDC ``cal_b``
+vdd      supply       0.70 V
+vss      ground
+======== ====== ===== ==================================================================================
+
+TDC ports
+~~~~~~~~~
+
+============ ====== ===== ==============================================================================
+port         dir    width meaning
+============ ====== ===== ==============================================================================
+a            in     1     reference ``ref``, one start of a normal conversion. Its falling edge opens the
+                          capture window of the held outputs and re-arms the TDC
+b            in     1     RETIME ``q1``, the other start of a normal conversion. The earlier of a and b
+                          releases the slow ring and the later the fast ring
+cal_a        in     1     RETIME ``q1``, the first start in calibration
+cal_b        in     1     RETIME ``q2``, the second start in calibration, armed only once cal_a has set
+cal          in     1     calibration mode from CTRL ``tdc_cal``. It selects cal_a and cal_b, keeps the
+                          capture window open and leaves the re-arm to clr
+first        in     1     first-catch mode from CTRL ``tdc_first``. With cal high the conversion stops on
+                          the first catch of the slow edge
+clr          in     1     re-arm in calibration from CTRL ``tdc_clr``
+t0 to t2     in     3     trim from CTRL ``tdc_trim``, varactors of 6, 12 and 24 fins on the slow ring. A
+                          higher code gives a larger step and a smaller T1/Δ
+l0 to l6     out    7     laps to the stop, held from the falling edge of ``a``, to CTRL ``tdc_laps``
+sign         out    1     1 when ``a`` started first (the divider edge is late and the DCO must speed up),
+                          to CTRL ``tdc_sign``
+done         out    1     1 when the conversion ended on a stop, with no overflow of the lap counter and
+                          fewer than four slow edges before its first count, to CTRL ``tdc_done``
+vdd          supply       0.70 V
+vss          ground
+============ ====== ===== ==============================================================================
+
+FCNT ports
+~~~~~~~~~~
+
+========= ====== ===== =================================================================================
+port      dir    width meaning
+========= ====== ===== =================================================================================
+ck        in     1     DCO clock
+en        in     1     count window from CTRL ``fcnt_en``, taken on the falling edge of ck, so the gated
+                       clock carries whole pulses
+clr       in     1     clear to zero from CTRL ``fcnt_clr``, held high while no window runs
+q0 to q10 out    11    count to CTRL ``fcnt``. It counts down from zero, so a window of k cycles reads
+                       (2048 − k) mod 2048
+vdd       supply       0.70 V
+vss       ground
+========= ====== ===== =================================================================================
+
+OUTBUF ports
+~~~~~~~~~~~~
+
+======== ====== ===== ==================================================================================
+port     dir    width meaning
+======== ====== ===== ==================================================================================
+ck       in     1     DCO clock
+out      out    1     output clock ``clk_out`` to the next stage (a 16-fin inverter and 20 fF of wire in
+                      the benches)
+vdd      supply       0.70 V
+vss      ground
+======== ====== ===== ==================================================================================
+
+CTRL ports
+~~~~~~~~~~
+
+CTRL is synthesisable SystemVerilog on one clock. Every output is a flop output except ``prdata``.
+
+==================== ===== ===== ===================================================================
+port                 dir   width meaning
+==================== ===== ===== ===================================================================
+clk                  in    1     REFBUF ``ref``
+rst_n                in    1     asynchronous reset, active low, released through a two-flop
+                                 synchroniser
+psel, penable,       in    1     register bus, a write at a rising edge of clk where all three are
+pwrite                           high
+paddr                in    4     register address
+pwdata               in    16    write data
+prdata               out   16    read data, combinational from paddr
+tdc_laps             in    7     TDC ``l0`` to ``l6``, registered at the rising edge after the TDC
+                                 launches them
+tdc_sign             in    1     TDC ``sign``
+tdc_done             in    1     TDC ``done``
+fcnt                 in    11    FCNT ``q0`` to ``q10``, read one cycle after the window closes
+dco_en               out   1     DCO ``en``
+coarse               out   7     DCO ``c0`` to ``c6``
+fine                 out   8     DCO ``f0`` to ``f7``, from the sigma-delta modulator in fine lock
+n                    out   5     DIV ``n0`` to ``n4``, equal to DIVN
+tdc_cal              out   1     TDC ``cal``
+tdc_first            out   1     TDC ``first``
+tdc_clr              out   1     TDC ``clr``
+tdc_trim             out   3     TDC ``t0`` to ``t2``
+fcnt_en              out   1     FCNT ``en``
+fcnt_clr             out   1     FCNT ``clr``
+lock                 out   1     lock, as STATUS[0]
+cal_fail             out   1     calibration failed (state FAIL), as STATUS[2]
+==================== ===== ===== ===================================================================
+
+The power-on value of every writable register is a parameter of ``ctrl``, as are the DCO start code
+(START_COARSE, 98) and the trim aim (TRIM_RATIO, 20). The CTRL document (parameters) lists them, and the
+register map below gives their defaults.
+
+Register map
+------------
+
+CTRL's registers are 16 bits wide at a 4-bit address. A write takes effect at the rising edge of ``clk`` where
+``psel``, ``penable`` and ``pwrite`` are high, and ``prdata`` returns the addressed register without a wait
+state. Unused bits and the addresses 0xC to 0xF read as 0. The reset values are the defaults of CTRL's
+parameters.
+
+======= ======= ====== ====== ===== =====================================================================
+address name    bits   access reset meaning
+======= ======= ====== ====== ===== =====================================================================
+0x0     CTRL    [0]    rw     1     enable. Clearing it sends the sequencer to IDLE and lowers ``dco_en``
+                [1]    rw     0     hold
+                [2]    rw     0     relock, reads 1 for the cycle after the write and then clears
+                [3]    rw     1     preset, start in fine lock from PRESET and the stored S, K_f and R
+0x1     DIVN    [4:0]  rw     24    N, 20 to 30. Another value is refused, N is kept and ERR is set
+0x2     GAIN_P  [15:0] rw     141   proportional gain G_P in units of 2^-12
+0x3     PRESET  [7:0]  rw     128   fine code of a preset start
+                [14:8] rw     64    coarse code of a preset start
+0x4     TRIM    [2:0]  rw     4     TDC trim, written by calibration with the code it chose
+0x5     STATUS  [0]    r      0     lock
+                [1]    r/w1c  0     loss of lock, sticky
+                [2]    r      0     cal_fail
+                [3]    r/w1c  0     ERR, sticky, set by a refused N
+                [7:4]  r      0     sequencer state (operating sequence)
+                [8]    r      0     range, N times the reference lies beyond the DCO (state RANGE)
+0x6     CODE    [7:0]  r      128   present fine code
+                [14:8] r      98    present coarse code
+0x7     NORM_S  [15:0] rw     890   S, TDC laps in one reference period, written by calibration
+0x8     NORM_KF [15:0] rw     1500  K_f in kHz per fine LSB, written by the gain counts
+0x9     NORM_R  [15:0] rw     160   coarse step R in fine LSBs, written by the gain counts and drift
+                                    tracking
+0xA     GAIN_I  [15:0] rw     47    integral gain G_I in units of 2^-16
+0xB     ACQ     [7:0]  rw     64    length of the acquisition gear in finished conversions
+======= ======= ====== ====== ===== =====================================================================
+
+A sticky flag is cleared by writing 1 to its bit, and an event in the same cycle wins over the clear. A result
+of calibration wins over a bus write of the same register in the same cycle. CODE shows the codes that CTRL
+drives, so it reads the start code (coarse 98, fine 128) during reset and follows PRESET from the first cycle
+in IDLE.
+
+Operating sequence
+------------------
+
+CTRL runs on the reference clock, so its timing is counted in reference cycles of 4 ns. The sequencer's state
+reads in STATUS[7:4] with the codes below. A cold start (CTRL.preset 0) runs START, CAL, BAND, GAIN and FINE,
+and a preset start (CTRL.preset 1) goes from START to FINE at the PRESET codes with the stored S, K_f and R.
+
+==== ======= ======================================================================================
+code state   behaviour
+==== ======= ======================================================================================
+0    IDLE    ``dco_en`` low, codes follow PRESET
+1    START   ``dco_en`` high, the DCO at its start code, or for a preset start at the PRESET codes
+2    CAL     TDC normalisation in calibration mode: trim bisection, then S
+3    BAND    binary search of the coarse code at fine 128
+4    GAIN    counts for K_f and R of the chosen band
+5    FINE    PI filter, drift tracking and the lock detectors, from fine lock through lock
+6    HOLD    both codes and the integrator frozen, detectors off
+7    FAIL    calibration failed, or fine lock timed out with no finished conversion. ``cal_fail`` is
+             high and the DCO runs at its start code
+8    RANGE   N times the reference lies beyond the DCO. STATUS[8] is high, ``lock`` low and the DCO
+             parked at the end band and end fine code that it could not pass
+==== ======= ======================================================================================
+
+Cold start
+~~~~~~~~~~
+
+``rst_n`` must be held low over at least two rising edges of ``clk``. Its release passes a two-flop
+synchroniser, and with CTRL.enable set (its reset value) the sequencer leaves IDLE on the first cycle, so
+``dco_en`` rises at the third rising edge after the release. Written later, enable starts the DCO one cycle
+after the write. START then holds the DCO at coarse 98 and fine 128 for 8 cycles. That code runs the DCO at
+6.90, 4.43 and 10.61 GHz at tt, ss_hot and ff_cold (dco bench, sign-off run of 5983fba, schematic), between one
+and two slow-ring periods of the TDC, as normalisation needs.
+
+CAL normalises the TDC in 32 counter windows, each an arm cycle that re-arms the TDC with ``tdc_clr``, a count
+that ends at the first cycle that sees ``tdc_done`` (at most 8 cycles) and a read cycle. The trim is bisected
+over three codes from code 4, each trial with two full and two first-catch conversions of one DCO period, and
+keeps the largest code whose T1/Δ lies above 20. Four first-catch and sixteen full conversions at the chosen
+code then give T1/Δ and S. BAND searches the coarse code in 7 windows of 16 counted cycles with fine at 128 and
+keeps the band whose count lay nearest 16 N. GAIN counts 128 cycles at fine 32 and 224 of that band and at
+fine 128 of its neighbours, and works out K_f, R and the fine code at which fine lock starts.
+
+FINE starts in the acquisition gear, 5 kp and 12 ki for 64 finished conversions, and lock is declared after 32
+consecutive cycles whose conversion finished within 2 laps, so it is asserted 33 cycles after the TDC first
+reads such an error. Drift tracking runs from the start of FINE. When the integrator falls below 24 with the
+coarse code above 0, the coarse code steps down and R is added to the integrator in the same cycle, and above
+231 with the coarse code below 127 the code steps up and R is subtracted. The first move made in lock reloads
+the acquisition gear, and 256 cycles after a move made in lock R is replaced by the integrator's settled jump,
+unless another move came first. The CTRL document (normalisation, band search and gain counts, fine lock,
+tracking and lock) gives the arithmetic.
+
+=================== ============================================ ============ ==========================
+step                reference cycles                             time         set by
+=================== ============================================ ============ ==========================
+reset release       2 through the synchroniser, IDLE for 1       12 ns        synchroniser, INIT_ENABLE
+DCO start           8                                            32 ns        START_CYCLES, START_COARSE
+normalisation       32 windows of 4 to 6 cycles and the S job,   0.71 to      CAL_LIMIT (8),
+                    177 to 202                                   0.81 µs      FIRST_CATCHES (4),
+                                                                              S_CONVERSIONS (20)
+band search         7 windows of 18, 126                         0.50 µs      BAND_WINDOW (16)
+gain counts         4 windows of 130 and the jobs, 550           2.20 µs      GAIN_WINDOW (128)
+fine lock           acquisition gear of 64 conversions, lock     0.27 to      ACQ (64), LOCK_CYCLES
+                    after 32 within 2 laps, 68 to 195            0.78 µs      (32), LOCK_LAPS (2)
+fine-lock timeout   512 without lock                             2.05 µs      FINE_TIMEOUT (511)
+R correction        256 after a coarse move in lock              1.02 µs      SETTLE_CYCLES (255)
+new gains           about 120 after N, S, K_f, G_P or G_I change 0.48 µs      shared multiplier and
+                                                                              divider
+=================== ============================================ ============ ==========================
+
+The cycle counts of normalisation and fine lock are those of the traced co-simulation at tt and ss_hot for
+N = 20, 24 and 30, replayed from the inputs of model bench design runs of 4ceb04b (the blocks, model and logic
+of 5983fba, whose figures they reproduced). The other counts follow from the constants in the logic.
+
+A cold start in the model bench's co-simulation, CTRL in Verilator around the cycle-level plant fed by the
+block benches at the same corner, locks in 4.27, 3.99 and 4.15 µs at tt, ss_hot and ff_cold, the slowest of
+N = 20, 24 and 30 (model bench, sign-off run of 5983fba, model with the RTL in Verilator), against 6 µs. The
+plot ``plots/cold_start.png`` traces the start at tt and N = 24, which takes 4.27 µs. From the release of
+``rst_n`` the testbench spends 9 cycles on its register writes and the reset, START 8, CAL 179, BAND 126, GAIN
+550 and FINE 195 until lock, 1,067 cycles in all. The trim bisection tried codes 4, 6 and 5, kept 4 with
+T1/Δ = 22, and S came out at 982.
+
+Hold, relock and a new N
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Hold set in FINE freezes both codes and the integrator in HOLD and clears lock, and hold set earlier takes
+effect when FINE is reached. Clearing hold returns to FINE from the held codes in the acquisition gear with a
+new 512-cycle timeout, so lock returns no sooner than 33 cycles later. Relock restarts at START with a whole
+cold start, or a preset start when CTRL.preset is set. A new N written in BAND, GAIN, FINE, HOLD or RANGE
+starts a band search with that N on the next cycle and keeps S, so lock returns after 126 cycles of band
+search, about 550 of gain counts (2.7 µs together) and fine lock. The gains for the new N are ready about 120
+cycles after the write. An N outside 20 to 30 is refused, sets ERR and changes nothing else.
+Clearing enable goes to IDLE at once and lowers ``dco_en``.
+
+Loss of lock, cal_fail and RANGE
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Loss of lock is armed only while ``lock`` is high. It is taken on four consecutive cycles of an unfinished
+conversion or of more than 16 laps, or on the rail, where the integrator sits in the last code of an end band
+while an error outside the lock window pushes outwards. It sets the sticky STATUS[1] and starts a band search
+with S kept on the next cycle, and lock then returns as after a new N.
+
+FAIL is entered, with ``cal_fail`` high and the DCO at its start code, in three ways. A CAL window that reaches
+8 cycles without ``tdc_done`` (an overflowed lap counter, or a TDC that never finishes) fails in the first
+window, 17 cycles after ``dco_en`` rises in the co-simulation. T1/Δ outside 20 to 27 or S outside 470 to 2350
+fails at the end of CAL, about 0.7 to 0.8 µs after the start. A fine-lock timeout with no finished conversion in
+its 512 cycles fails 2.05 µs into FINE, which catches a dead TDC after a preset start. FAIL is left only by
+relock or by clearing enable.
+
+RANGE is entered at the end of GAIN when the line through the two fine counts of the chosen band crosses
+128 N more than 16 fine LSBs past fine 255 of band 127 or past fine 0 of band 0, about 2.7 µs after the band
+search began. The search never measures band 0, so below it the crossing must lie R + 16 LSBs below fine 0 of
+band 1. RANGE is also entered on the fourth fine-lock timeout in a row in which the integrator reached the
+last code of an end band with no coarse move after it. Each round is a band search, the gain counts and 512
+cycles of FINE, about 1,190 cycles, so this takes about 19 µs from the first band search. RANGE raises
+STATUS[8], keeps ``lock`` low and parks the DCO at the end band and end fine code that it could not pass. It is
+left for BAND on a new N, for START on relock and for IDLE when enable is cleared.
 
 Devices
 -------
@@ -40,41 +386,13 @@ towards more capacitance. With an even finger count the drain lies inside. The r
 which fills the four parameters into the netlists, and a unit test fails on any device whose values differ from
 it, whose gate is not 20 nm or whose fins or fingers are not whole.
 
-The kit's model cards leave the junction section empty, so BSIM-CMG's default junction parameters apply
-(0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias). A single-finger device then carries about 0.03 fF
-a fin on each of its source and drain.
-
-Blocks
-------
-
-========= ======= ===================================================================================
-block     devices function
-========= ======= ===================================================================================
-REFBUF    4       squares the 250 MHz reference from a 50 ohm source with 50 ps edges
-DCO       76      three-stage ring of two-high 20 nm stacks on its own supply, a 7-bit binary switched-capacitor
-                  coarse bank on every ring node and an 8-bit fine bank of binary slvt PMOS gate varactors on one
-                  node, code inputs buffered; no fixed capacitor
-DIV       150     four TSPC divide-by-2/3 cells, N = 16 + n[3:0], code loaded through transmission gates
-                  while state3 is high, once a cycle, and held by stacked keepers
-RETIME    26      two TSPC flops on ck giving q1 and q2 one DCO period apart, q2 loaded like q1
-TDC       563     Vernier TDC with static start latches and arbiter, first and second sets through footed
-                  gates, two seven-stage NAND-gated rings of 20 nm devices whose step comes from the fast ring's
-                  two-finger drains, a buffered ring arbiter, four-state lap codes on both rings compared at
-                  each decision, static stop latch, 7-bit lap counter with clocked keepers and a sticky eighth
-                  bit, holds that capture on the falling reference edge, self re-arm, calibration inputs with a
-                  first-catch mode and a 3-bit trim
-FCNT      169     11-bit ripple counter of DCO cycles with a glitch-free clock gate, counting down from zero,
-                  with clocked keepers on the count bits
-OUTBUF    8       four-stage buffer driving a 16-fin inverter and 20 fF of wire
-CTRL      logic   registers, sequencer (start, calibration, band search, gain calibration, fine lock, hold,
-                  failure, out of range), shared sequential multiplier and divider, PI filter, sigma-delta
-                  modulator, lock and loss-of-lock detectors; 10,395 generic cells and 964 flip-flops after
-                  Yosys synthesis
-========= ======= ===================================================================================
-
-The sequencer, its registers and its timing are described in ``ctrl.rst``. STATUS (0x5) bit 8, range, is high
-when N times the reference lies beyond the DCO's range. Lock is then never asserted, and the DCO stays at the end
-band and end fine code that it could not pass until another N is written, relock is set or enable is cleared.
+The kit's model cards leave their junction and noise sections empty, so the junction capacitances and the
+noise parameters are BSIM-CMG's defaults, those of the BSIM-CMG 111.0.0 device that ngspice loads through OSDI
+(the cards name version 107). The junctions carry 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias
+(CJS and CJSWS), so a single-finger device carries about 0.03 fF a fin on each of its source and drain. Flicker
+noise takes NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7, EF = 1 and EM = 4.1e7, and thermal noise comes from
+BSIM-CMG's own channel noise model. Every noise figure in this datasheet rests on these defaults, and none of
+them has been checked against the process.
 
 DCO
 ---
@@ -190,9 +508,10 @@ thermal limit at the temperature    −165.2 dB      −163.9 dB      −166.3 d
 =================================== ============== ============== ==============
 
 From A_th alone the impulse-sensitivity estimate sits 0.75 to 0.9 dB past that limit at every corner, and the
-transient puts tt 0.6 dB past it. Both estimates take their device noise from the kit's model cards, whose noise
-section is empty, so BSIM-CMG's default thermal noise applies. In a design run of one ring NMOS and PMOS at tt (a
-dc sweep and ``.noise``, not kept as a target) it came within 8% of 4kT·g_ds0 at zero V_ds, and in saturation it
+transient puts tt 0.6 dB past it. Both estimates take their device noise from BSIM-CMG's default noise
+parameters, because the kit's model cards leave the noise section empty (Devices). In a design run of one ring
+NMOS and PMOS at tt (a dc sweep and ``.noise``, not kept as a target) the thermal noise came within 8% of
+4kT·g_ds0 at zero V_ds, and in saturation it
 was 0.45 to 1.5 times 4kT·g_m for the NMOS and 0.5 to 1.0 for the PMOS over V_gs from 0.3 to 0.7 V. Neither
 estimate checks those defaults, and noise parameters measured for the process could move both.
 
@@ -327,8 +646,108 @@ start in 4.54 µs. The crossing report (Crossings) gives every figure.
 Results
 -------
 
-The results table with every row of the specification at every corner, and the run and kind of each figure, is
-in the README, with the run that made each figure.
+Every row of the specification and every project row is below at each corner where it is judged, with its
+limit. *Sign-off run* is ``.ci/run`` on a clean clone of 5983fba on 5 cores, which runs ``signoff run
+signoff/adpll.toml`` whole. Schematic figures come from transistors with junction areas and the estimated wire
+load, and model figures from the phase-domain or cycle-level model fed by the block benches at the same corner.
+A stretch row gates nothing and is printed as met or not met.
+
+=========================== ============ ============ ============ ============= ================================
+row                         tt           ss_hot       ff_cold      limit         run, kind
+=========================== ============ ============ ============ ============= ================================
+dco_fmin                    2.611 GHz    1.536 GHz    4.513 GHz    at most       dco bench, sign-off run,
+                                                                   5.0 GHz       schematic
+dco_fmax                    12.90 GHz    9.242 GHz    17.48 GHz    at least      as dco_fmin
+                                                                   7.5 GHz
+dco_band_overlap            29.5 MHz     10.0 MHz     92.4 MHz     at least 0    as dco_fmin
+tdc_step                    4.04 ps      5.50 ps      3.22 ps      2 to 7 ps     tdc bench, sign-off run,
+                                                                                 schematic
+tdc_conversion              1.49 ns      1.61 ns      1.33 ns      at most 2 ns  as tdc_step
+tdc_step_mismatch           2.33 ps      2.93 ps      1.89 ps      above 0       tdc_seeds bench, sign-off run,
+                                                                                 schematic, least of 20 seeds
+tdc_seed_count              20           20           20           at least 20   tdc_seeds bench, sign-off run
+lock_typical                5 cycles                               at most 40    loop bench, sign-off run,
+                                                                   cycles        schematic, whole deck
+lock_corners                5 cycles     4 cycles     5 cycles     at most 40    loop bench, sign-off run,
+                                                                   cycles        schematic, tt whole deck,
+                                                                                 ss_hot and ff_cold settling
+                                                                                 runs
+lock_count                  0            0            0            0             loop bench, sign-off run,
+                                                                                 schematic, tt whole deck,
+                                                                                 ss_hot and ff_cold 10 cycles
+                                                                                 in lock
+lock_sign                   0            0            0            0             as lock_count
+model_agreement             1.6%         6.3%         2.8%         at most 20%   loop bench, sign-off run,
+                                                                                 model against schematic
+reference_spur              −59.5 dBc    −60.0 dBc    −65.8 dBc    at most       loop bench, sign-off run,
+                                                                   −35 dBc       schematic, noiseless
+                                                                                 transient
+reference_spur_stretch      met          met          met          at most       as reference_spur
+                                                                   −40 dBc
+power                       1.53 mW                                at most       loop bench, sign-off run,
+                                                                   32 mW         schematic, whole deck
+bandwidth_low               3.88 MHz     3.96 MHz     3.60 MHz     at least      model bench, sign-off run,
+                                                                   2 MHz         model
+bandwidth_high              4.35 MHz     4.35 MHz     4.26 MHz     at most       as bandwidth_low
+                                                                   8 MHz
+phase_margin                63.1°        63.3°        62.6°        at least 50°  as bandwidth_low
+jitter                      0.97 ps      1.50 ps      0.65 ps      at most       model bench, sign-off run,
+                                                                   5.0 ps        model, estimated from
+                                                                                 simulated sensitivities and
+                                                                                 device noise
+jitter_stretch              met          met          met          at most       as jitter
+                                                                   3.5 ps
+ramp_lock                   0            0            0            0             model bench, sign-off run,
+                                                                                 model with the RTL in
+                                                                                 Verilator
+ramp_phase                  11.9 ps      26.4 ps      9.8 ps       at most 30 ps as ramp_lock
+cold_start                  4.27 µs      3.99 µs      4.15 µs      at most 6 µs  as ramp_lock
+logic_bench                 0, and 1                               0             logic bench, sign-off run,
+                            listed miss                                          Verilator with the model's
+                                                                                 plant
+logic_cases                 66                                     at least 6    as logic_bench
+logic_reset                 0 in 19                                0             reset bench, sign-off run,
+                            cases                                                Icarus
+flow_routing                see Control                            0             flow
+                            logic layout
+flow_setup_slow             see Control                            at least 0    flow
+                            logic layout
+flow_hold_slow              see Control                            at least 0    flow
+                            logic layout
+flow_setup_fast             see Control                            at least 0    flow
+                            logic layout
+flow_hold_fast              see Control                            at least 0    flow
+                            logic layout
+bandwidth_low_noise         3.88 MHz     3.96 MHz     3.60 MHz     at least      as bandwidth_low, over 1 to
+                                                                   2 MHz         10.7 times the DCO noise
+bandwidth_high_noise        4.48 MHz     4.53 MHz     4.49 MHz     at most       as bandwidth_low_noise
+                                                                   8 MHz
+phase_margin_noise          63.1°        63.3°        62.6°        at least 50°  as bandwidth_low_noise
+lock_cycles_worst           35 cycles    30 cycles    37 cycles    at most 40    model bench, sign-off run,
+                                                                   cycles        model, starts within ±60 ps
+                                                                                 and ±2 MHz, N = 20 to 30
+=========================== ============ ============ ============ ============= ================================
+
+The last four rows are the project's own. The stretch rows stand at −59.5, −60.0 and −65.8 dBc against
+−40 dBc and at 0.97, 1.50 and 0.65 ps against 3.5 ps. The logic bench's listed miss is a plant at tt whose
+lowest frequency is raised to 5.1 GHz. It ends in cal_fail rather than RANGE, because that DCO's period at the
+start code is 0.95 T1 and no slow edge passes before the fast release in normalisation. The ss_hot and ff_cold
+settling runs of the loop bench take a behavioural DCO and divider with REFBUF, RETIME and the TDC as
+transistors.
+
+The ramp's peak of 26.4 ps at ss_hot has the least margin of any row. It falls 933.8 µs into the ramp, at
+114 °C, 45 cycles after the second coarse move of drift tracking (band 120 to 121 at N = 30). The first move,
+at 298 µs and 9 °C, raised no error above 4.1 ps in the 400 cycles after it, and away from the moves the error
+stays within 12.1 ps. Only the
+first move in lock reloads the acquisition gear, so the second is taken at the tracking gains, and the error of
+the stored R at that move is pulled out more slowly. These positions come from the traced ramps that draw
+``plots/temperature_ramp.png`` (design run of 4ceb04b at ss_hot, which printed the sign-off run's figures, model
+with the RTL in Verilator).
+
+Control logic layout
+--------------------
+
+The flow figures are added with the flow's run.
 
 Plots
 -----
@@ -354,3 +773,22 @@ whole transistor deck and at ss_hot and ff_cold from the settling run of the two
 ``plots/tdc_transfer.png`` shows the TDC's signed code against the time error in quarter steps from -5 to +5
 steps at tt, from ``python3 -m benches.tdc --transfer`` and ``--replot`` (a design run, schematic). The +1 and
 -1 bins are 2.5 steps wide.
+
+``plots/cold_start.png`` shows a cold start at tt and N = 24 from the release of ``rst_n`` to 100 cycles after
+lock. The sequencer state and the coarse and fine codes span the whole start, and three panels below show the
+conversions and trim codes of normalisation, the FCNT count of each band-search window against 16 N with the
+band it tried, and the phase error in fine lock. Lock is marked at 4.27 µs. It is drawn by ``python3 -m
+benches.model --replot --figures cold_start`` (commit 06da9b2), which runs the co-simulation again with its
+trace from the inputs that the model bench saved, here in a design run of 4ceb04b at tt (model with the RTL in
+Verilator).
+
+``plots/temperature_ramp.png`` shows the −40 to 125 °C ramp in 1 ms at ss_hot whose peak phase error is the
+largest of the model bench's four (N = 30, counter windows one count low first). It gives the phase error as
+its spread in 2 µs bins with the peak marked, the fine and coarse codes, lock and the loss-of-lock flag, which
+is never set, and every cycle within 2 µs of the peak. It is drawn by ``python3 -m benches.model --replot
+--figures temperature_ramp`` (commit 06da9b2) from the inputs that the model bench saved in a design run of
+4ceb04b at ss_hot (model with the RTL in Verilator). The generator stops unless every traced ramp peaks exactly
+as the same ramp untraced does, which the model bench judges.
+
+``plots/flow_layout.png`` shows the routed control logic. It is drawn by the flow script in the flow's run
+(Control logic layout), not by ``make plots``.
