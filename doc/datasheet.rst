@@ -738,11 +738,10 @@ transistors.
 The ramp's peak of 26.4 ps at ss_hot has the least margin of any row. It falls 933.8 µs into the ramp, at
 114 °C, 45 cycles after the second coarse move of drift tracking (band 120 to 121 at N = 30). The first move,
 at 298 µs and 9 °C, raised no error above 4.1 ps in the 400 cycles after it, and away from the moves the error
-stays within 12.1 ps. Only the
-first move in lock reloads the acquisition gear, so the second is taken at the tracking gains, and the error of
-the stored R at that move is pulled out more slowly. These positions come from the traced ramps that draw
-``plots/temperature_ramp.png`` (design run of 4ceb04b at ss_hot, which printed the sign-off run's figures, model
-with the RTL in Verilator).
+stays within 12.1 ps. Only the first move in lock reloads the acquisition gear, so the second is taken at the
+tracking gains, which is the likely reason for its larger error. That was not examined further. These positions
+come from the traced ramps that draw ``plots/temperature_ramp.png`` (design run of 4ceb04b at ss_hot, which
+printed the sign-off run's figures, model with the RTL in Verilator).
 
 Control logic layout
 --------------------
