@@ -80,8 +80,11 @@ gave a least bandwidth of 1.17 to 1.32 MHz (model bench replayed from the inputs
 failure notes). The noise range runs from the impulse-sensitivity estimate to 10 dB above a seeded transient's,
 which reads 1.07 times it at tt (design checks below).
 
-The ramp's peak phase error at ss_hot, 26.4 ps against 30, has the least margin of any row. Where in the ramp the
-peak falls was not examined. With the former acquisition gear of 4 and 8 the same co-simulation gave 31.5 ps on the
+The ramp's peak phase error at ss_hot, 26.4 ps against 30, has the least margin of any row. It falls 933.8 µs into
+the ramp at 114 °C at N = 30, 45 cycles after drift tracking's second coarse move (band 120 to 121), which runs at
+the tracking gains because only the first move in lock reloads the acquisition gear; away from the moves the error
+stays within 12.1 ps (`doc/plots/temperature_ramp.png`, the co-simulation traced on the inputs of a model bench
+design run of 4ceb04b at ss_hot, model). Whether a geared second move would lower the peak was not examined. With the former acquisition gear of 4 and 8 the same co-simulation gave 31.5 ps on the
 blocks of 018bb7b (replayed from the inputs that the model bench saved in that sign-off run, a design run), so the
 present gear is kept.
 
@@ -209,7 +212,14 @@ make run     # the typical-corner closed loop (about 20 CPU minutes): prints its
 make test    # all that CI runs: the unit tests, then signoff run signoff/adpll.toml
 ```
 
-`.ci/run` installs what CI uses and calls `make test`.
+`.ci/run` installs what CI uses and calls `make test`. On a clean clone of 4ceb04b with an empty HOME, `make run`
+printed the figures of the sign-off run of 5983fba (lock in 5 cycles, agreement 1.58%, spur −59.5 dBc, 1.53 mW) and
+rewrote the tt lock transient plot byte for byte, in 22 minutes 45 seconds and 1,362 CPU s on a machine running
+other benches beside it.
+
+`make plots` redraws every plot from the data that a sign-off run saved in `build/signoff/adpll/`, the cold start
+at tt and N = 24 and the temperature ramp at ss_hot among them, by running the traced co-simulation again from the
+model bench's saved inputs.
 
 ## Sign-off
 
