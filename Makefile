@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: run test unit signoff margins crossings rtl dco dco_bands tdc tdc_transfer tdc_seeds model bandwidth_noise dco_noise_check logic reset blocks plots clean
+.PHONY: run test unit signoff margins crossings rtl dco dco_bands tdc tdc_transfer tdc_seeds model bandwidth_noise dco_noise_check logic reset flow flow_plot blocks plots clean
 
 run:
 	$(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png
@@ -78,6 +78,14 @@ logic:
 
 reset:
 	$(PYTHON) -m benches.reset
+
+# the logic through the stock OpenROAD flow on ASAP7, in build/flow
+flow:
+	$(PYTHON) -m benches.flow
+
+flow_plot:
+	test -f build/flow/results/asap7/ctrl/base/6_final.gds || $(PYTHON) flow/run.py
+	$${PYTHON_EXE:-python3} flow/layout_plot.py --output doc/plots/flow_layout.png
 
 plots:
 	$(PYTHON) -m benches.dco --plot doc/plots/dco_tuning.png
