@@ -6,7 +6,7 @@ foreach corner $::env(CORNERS) {
     if { [llength $paths] == 0 } {
       error "no $check path at the $corner corner"
     }
-    set slack [sta::format_time [[[lindex $paths 0] path] slack] 4]
+    set slack [sta::format_time [[lindex $paths 0] slack] 4]
     puts $report "corner $corner $check slack $slack"
   }
 }

@@ -37,7 +37,11 @@ def main():
     parser.add_argument("--cores", type=int)
     parser.add_argument("--keep", action="store_true", help="continue in the existing work folder")
     args = parser.parse_args()
-    code = run(args.target, cores=args.cores, fresh=not args.keep)
+    try:
+        code = run(args.target, cores=args.cores, fresh=not args.keep)
+    except (RuntimeError, OSError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
     if code:
         print(f"flow: make {args.target} exited with {code}, log in {WORK / 'flow.log'}", file=sys.stderr)
     return code
