@@ -1442,3 +1442,20 @@ TDC transfer (margin run of 9285dba). The deck's reference falls at 0.2 ns and i
 is about 0.7 ns, and the b latch armed 9 ps before its edge, so the fast ring never started. Every later
 conversion of the same deck had 230 ps or more. The first start edge, an early b included, now waits out the
 re-arm after the first fall too.
+
+Control logic in the stock flow
+-------------------------------
+
+The entries below come from the stock OpenROAD flow on the ASAP7 cells (``make flow``), slow corner WC and
+fast corner BC, 4 ns, 5% derate.
+
+Hold repair stopped on input paths
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first constraints gave every input a minimum delay of 0 from the ideal edge of ``ref``, while the registers
+sit 90 to 190 ps down the built clock tree. After clock tree synthesis 198 endpoints missed hold, the worst by
+142 ps at the fast corner (``fcnt`` into ``start_counts`` and ``pwdata`` into the gain registers), and the
+resizer's hold repair stopped the flow with ODB-1200 (InsertBufferBeforeLoads: a half adder's SN pin not
+connected to its net) after 130 iterations. The port delays now count from the clock at the reset synchroniser's
+last flop, which stands for the arrival at every register, because the bus master, the TDC and FCNT are clocked
+from ``ref`` too. The worst input hold before repair was then +2.4 ps, and the flow ran to the end.
