@@ -1463,12 +1463,11 @@ from ``ref`` too. The worst input hold before repair was then +2.4 ps, and the f
 Flow over its CPU budget
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The flow was planned at 15 CPU minutes and takes 42 to 45 with the settings of c4d8a69 (2,527 CPU s on 1 core,
-2,670 CPU s in 18.2 minutes on 3 cores). Detailed routing takes three quarters of it. On 1 core its pin access took
-about 3.3 minutes and its iterations 0 to 3 took 9.7, 10.0, 6.1 and 2.3 minutes, with 3,029, 340, 243 and 3
-violations and none after iteration 4, and global routing took another 5 minutes, most of it in its own pin
-access. The first two iterations
-each route every net again, and neither the utilisation nor the placement density changed their cost: at 50%
-and 0.55, 40% and 0.50, and 35% and 0.45 the first iteration took 12.5 CPU minutes with 2,900 to 3,100
+The flow was planned at 15 CPU minutes and takes 42 to 45 with the settings of c4d8a69 (2,527 CPU s on 1 core, 2,670
+CPU s in 18.2 minutes on 3 cores). Detailed routing takes three quarters of it. On 1 core its pin access took about
+3.3 minutes and its iterations 0 to 3 took 9.7, 10.0, 6.1 and 2.3 minutes, with 3,029, 340, 243 and 3 violations and
+none after iteration 4, and global routing took another 5 minutes, most of it in its own pin access. The first two
+iterations each route every net again, and neither the utilisation nor the placement density changed their cost: at
+50% and 0.55, 40% and 0.50, and 35% and 0.45 the first iteration took 12.5 CPU minutes with 2,900 to 3,100
 violations, and the run at 40% and 0.50 took 2,759 CPU s in all. Synthesis for area gave 14,844 cells against
 14,462. The settings stay at 50% and 0.65, and the budget is open.
