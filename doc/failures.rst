@@ -1442,3 +1442,32 @@ TDC transfer (margin run of 9285dba). The deck's reference falls at 0.2 ns and i
 is about 0.7 ns, and the b latch armed 9 ps before its edge, so the fast ring never started. Every later
 conversion of the same deck had 230 ps or more. The first start edge, an early b included, now waits out the
 re-arm after the first fall too.
+
+Control logic in the stock flow
+-------------------------------
+
+The entries below come from the stock OpenROAD flow on the ASAP7 cells (``make flow``), slow corner WC and
+fast corner BC, 4 ns, 5% derate.
+
+Hold repair stopped on input paths
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first constraints gave every input a minimum delay of 0 from the ideal edge of ``ref``, while the registers
+sit 90 to 190 ps down the built clock tree. After clock tree synthesis 198 endpoints missed hold, the worst by
+142 ps at the fast corner (``fcnt`` into ``start_counts`` and ``pwdata`` into the gain registers), and the
+resizer's hold repair stopped the flow with ODB-1200 (InsertBufferBeforeLoads: a half adder's SN pin not
+connected to its net) after 130 iterations. The port delays now count from the clock at the reset synchroniser's
+last flop, which stands for the arrival at every register, because the bus master, the TDC and FCNT are clocked
+from ``ref`` too. The worst input hold before repair was then +2.4 ps, and the flow ran to the end.
+
+Flow over its CPU budget
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flow was planned at 15 CPU minutes and takes 42 to 45 with the settings of c4d8a69 (2,527 CPU s on 1 core, 2,670
+CPU s in 18.2 minutes on 3 cores). Detailed routing takes three quarters of it. On 1 core its pin access took about
+3.3 minutes and its iterations 0 to 3 took 9.7, 10.0, 6.1 and 2.3 minutes, with 3,029, 340, 243 and 3 violations and
+none after iteration 4, and global routing took another 5 minutes, most of it in its own pin access. The first two
+iterations each route every net again, and neither the utilisation nor the placement density changed their cost: at
+50% and 0.55, 40% and 0.50, and 35% and 0.45 the first iteration took 12.5 CPU minutes with 2,900 to 3,100
+violations, and the run at 40% and 0.50 took 2,759 CPU s in all. Synthesis for area gave 14,844 cells against
+14,462. The settings stay at 50% and 0.65, and the budget is open.
