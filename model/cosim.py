@@ -40,6 +40,15 @@ TRACE_FIELDS = ("cycle", "time_s", "state", "dco_en", "coarse", "fine", "trim", 
                 "temperature_c")
 
 
+def trace_from_fields(rows):
+    """A trace table whose rows are dicts of the fields they set, every other field zero."""
+    table = np.zeros((len(rows), len(TRACE_FIELDS)))
+    for index, row in enumerate(rows):
+        for name, value in row.items():
+            table[index, TRACE_FIELDS.index(name)] = value
+    return table
+
+
 class CosimError(RuntimeError):
     pass
 

@@ -55,22 +55,13 @@ def test_phase_step_starts_from_the_step_and_settles(folder, monkeypatch):
         assert 2 <= cycles <= 12
 
 
-def _table(rows):
-    """A trace of the given rows, each a dict of the fields it sets, every other field zero."""
-    table = np.zeros((len(rows), len(cosim.TRACE_FIELDS)))
-    for index, row in enumerate(rows):
-        for name, value in row.items():
-            table[index, cosim.TRACE_FIELDS.index(name)] = value
-    return table
-
-
 def test_windows_take_the_count_read_after_each_window():
     rows = [dict(state=3, fcnt_clr=1)]
     rows += [dict(state=3, coarse=64, fcnt_en=1, fcnt=(-(16 * k)) % 2048) for k in range(1, 17)]
     rows += [dict(state=3, coarse=64, fcnt=(-380) % 2048), dict(state=3, fcnt_clr=1)]
     rows += [dict(state=2, trim=5, first=1, fcnt_en=1, laps=7 * k, done=int(k == 2), fcnt=2000) for k in range(4)]
     rows += [dict(state=2, trim=5, first=1, laps=99, done=1, fcnt=(-20) % 2048)]
-    found = cosim.windows(_table(rows))
+    found = cosim.windows(cosim.trace_from_fields(rows))
     assert [window["count"] for window in found] == [380, 20]
     assert [window["cycles"] for window in found] == [16, 4]
     assert [window["state"] for window in found] == [3, 2]
@@ -80,7 +71,7 @@ def test_windows_take_the_count_read_after_each_window():
 
 def _ramp(errors, before=(), period=4e-9):
     rows = [dict(time_s=index * period, error_s=error) for index, error in enumerate([*before, *errors])]
-    return dict(trace=_table(rows), ramp_start_s=len(before) * period, period_s=period)
+    return dict(trace=cosim.trace_from_fields(rows), ramp_start_s=len(before) * period, period_s=period)
 
 
 @pytest.mark.parametrize("errors", [[1e-12, -7e-12, 3e-12], [3e-12, -7e-12, 1e-12]])

@@ -1,4 +1,4 @@
-from model import loop, noise, plots
+from model import cosim, loop, noise, plots
 
 
 def test_plots_are_small_pngs(tmp_path):
@@ -11,17 +11,6 @@ def test_plots_are_small_pngs(tmp_path):
         data = (tmp_path / name).read_bytes()
         assert data[:8] == b"\x89PNG\r\n\x1a\n"
         assert len(data) < 200_000
-
-
-def _trace(rows):
-    import numpy as np
-
-    from model import cosim
-    table = np.zeros((len(rows), len(cosim.TRACE_FIELDS)))
-    for index, row in enumerate(rows):
-        for name, value in row.items():
-            table[index, cosim.TRACE_FIELDS.index(name)] = value
-    return table
 
 
 def _small_png(path):
@@ -44,7 +33,7 @@ def test_cold_start_plot_is_a_small_png(tmp_path):
     for index, row in enumerate(rows):
         row["time_s"] = index * period
     result = dict(n=24, lock_us=42 * period * 1e6, released_s=0.0, period_s=period,
-                  registers=dict(trim=4, s=980, kf_khz=935, r=91), trace=_trace(rows))
+                  registers=dict(trim=4, s=980, kf_khz=935, r=91), trace=cosim.trace_from_fields(rows))
     plots.cold_start(result, tmp_path / "cold_start.png", "tt", 4.1e-12)
     _small_png(tmp_path / "cold_start.png")
 
@@ -58,6 +47,6 @@ def test_temperature_ramp_plot_is_a_small_png(tmp_path):
             for index in range(4000)]
     rows[2500]["error_s"] = -20e-12
     result = dict(n=30, count_error="alternate_low", flags=0, peak_ps=20.0, period_s=period, released_s=0.0,
-                  ramp_start_s=0.0, trace=_trace(rows))
+                  ramp_start_s=0.0, trace=cosim.trace_from_fields(rows))
     plots.temperature_ramp(result, tmp_path / "ramp.png", "ss_hot")
     _small_png(tmp_path / "ramp.png")
