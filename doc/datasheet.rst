@@ -10,7 +10,8 @@ with a proportional-integral filter, and drives the DCO's fine bank through a fi
 modulator.
 
 Every figure below names the run that made it and whether it comes from the schematic (transistors, no
-layout) or the model. No layout exists, so no figure is extracted.
+layout) or the model. No analog block is drawn. The control logic's slacks come from its routed and extracted
+layout in the stock flow.
 
 Operating conditions
 --------------------
@@ -708,16 +709,16 @@ logic_bench                 0, and 1                               0            
 logic_cases                 66                                     at least 6    as logic_bench
 logic_reset                 0 in 19                                0             reset bench, sign-off run,
                             cases                                                Icarus
-flow_routing                see Control                            0             flow
-                            logic layout
-flow_setup_slow             see Control                            at least 0    flow
-                            logic layout
-flow_hold_slow              see Control                            at least 0    flow
-                            logic layout
-flow_setup_fast             see Control                            at least 0    flow
-                            logic layout
-flow_hold_fast              see Control                            at least 0    flow
-                            logic layout
+flow_routing                0                                      0             flow bench, sign-off run of
+                                                                                 a1486ea, extracted layout
+flow_setup_slow             +121.9 ps                              at least 0    flow bench, sign-off run of
+                                                                                 a1486ea, extracted layout
+flow_hold_slow              +39.1 ps                               at least 0    flow bench, sign-off run of
+                                                                                 a1486ea, extracted layout
+flow_setup_fast             +1058.2 ps                             at least 0    flow bench, sign-off run of
+                                                                                 a1486ea, extracted layout
+flow_hold_fast              +14.4 ps                               at least 0    flow bench, sign-off run of
+                                                                                 a1486ea, extracted layout
 bandwidth_low_noise         3.88 MHz     3.96 MHz     3.60 MHz     at least      as bandwidth_low, over 1 to
                                                                    2 MHz         10.7 times the DCO noise
 bandwidth_high_noise        4.48 MHz     4.53 MHz     4.49 MHz     at most       as bandwidth_low_noise
@@ -728,7 +729,8 @@ lock_cycles_worst           35 cycles    30 cycles    37 cycles    at most 40   
                                                                                  and ±2 MHz, N = 20 to 30
 =========================== ============ ============ ============ ============= ================================
 
-The last four rows are the project's own. The stretch rows stand at −59.5, −60.0 and −65.8 dBc against
+The sign-off run of a1486ea, the first with the flow and the planted faults, printed every figure above but the
+loop's at ff_cold, where the agreement was 3.9% and the spur −65.9 dBc. The last four rows are the project's own. The stretch rows stand at −59.5, −60.0 and −65.8 dBc against
 −40 dBc and at 0.97, 1.50 and 0.65 ps against 3.5 ps. The logic bench's listed miss is a plant at tt whose
 lowest frequency is raised to 5.1 GHz. It ends in cal_fail rather than RANGE, because that DCO's period at the
 start code is 0.95 T1 and no slow edge passes before the fast release in normalisation. The ss_hot and ff_cold
@@ -746,7 +748,32 @@ printed the sign-off run's figures, model with the RTL in Verilator).
 Control logic layout
 --------------------
 
-The flow figures are added with the flow's run.
+CTRL is taken through the stock OpenROAD flow on the ASAP7 cells by ``make flow``, which is also the sign-off's
+flow bench. Synthesis maps to the slow library, and placement, the clock tree, routing and the final report repair
+and time a slow corner (WC Liberty) and a fast corner (BC Liberty) together. ``ref`` has a period of 4 ns, every
+delay carries a 5% derate (0.95 early, 1.05 late), and the TDC inputs are launched on the falling edge of ``ref``.
+The constraints and their reasons are in the CTRL document (Layout). The figures below are from the flow bench in
+the sign-off run of a1486ea (8 cores), after extraction of the final layout. Two design runs of the same flow on
+1 and 3 cores gave the same layout figures.
+
+=============================== ============================= ==============
+figure                          value                         limit
+=============================== ============================= ==============
+cells after synthesis           14,462 (1,747 µm²)
+cells after layout, no fill     16,041
+cell area, utilisation          1,834 µm², 52.8%
+routing DRC and antenna         0                             0
+setup slack, slow corner        +121.9 ps                     at least 0
+hold slack, slow corner         +39.1 ps                      at least 0
+setup slack, fast corner        +1,058.2 ps                   at least 0
+hold slack, fast corner         +14.4 ps                      at least 0
+run time                        925 s, 3,382 CPU s on 8 cores
+=============================== ============================= ==============
+
+The flow takes 2,527 CPU s on one core (design run of c4d8a69), against the 15 CPU minutes planned for it, and
+three quarters of that is detailed routing. Every asynchronously reset flop maps to the kit's flop with
+asynchronous set and reset, whose set pin is tied, which adds 1,164 tie cells. The flow's ``make lvs`` fails as
+installed and is not run, so the routed netlist has no LVS. CTRL's power was not reported.
 
 Plots
 -----

@@ -212,7 +212,8 @@ Findings on the first transistor cut
      - One sequential arithmetic unit over several cycles, and the TDC inputs registered on the rising
        reference edge, with two cycles of loop latency in the model.
      - logic unit test ``tb_norm`` (exact results, at most 130 cycles a job); the model's filter matches CTRL's
-       fine codes only with two cycles of latency; the flow's slack rows (flow not built yet, pending)
+       fine codes only with two cycles of latency; the flow's slack rows, +121.9 ps of setup at the slow corner
+       (sign-off run of a1486ea)
    * - R18
      - The rail detector looked at the dithered fine code and flagged loss of lock 14 times in 600 cycles.
      - serious
@@ -421,7 +422,8 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - serious
      - Register the gear select and the geared gains a cycle ahead.
      - gear select and geared gains registered from the next state (``ctrl_pi``), with the loop's latency held
-       by ``tb_modes`` and ``tests/test_model_rtl.py``; the slack waits for the flow rows, which are pending
+       by ``tb_modes`` and ``tests/test_model_rtl.py``; the flow's setup slack rows, +121.9 ps at the slow corner and
+       +1,058.2 ps at the fast (sign-off run of a1486ea, routed and extracted)
    * - R42
      - The overflow case collapses the step with a fixed 0.13 fF, which left 113 laps at one crossing.
      - serious
@@ -469,7 +471,9 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - the tdc bench's transfer near zero moved to ``make tdc_transfer`` and the dco bench's band map and
        temperature sweep to ``make dco_bands``; the sign-off run of 018bb7b on 2 cores (``taskset -c 0,1 bash .ci/run``) took 57 minutes
        48 seconds and 104 CPU minutes, and the sign-off run of 5983fba on 5 cores took 32 minutes 39 seconds and
-       98 CPU minutes, before the flow and the faults, which are not built, so ``budget_signoff`` stays pending
+       98 CPU minutes, before the flow and the faults. With them the sign-off run of a1486ea on 8 cores took 50
+       minutes 34 seconds and 239 CPU minutes, 102 of them the flow and its fault, so ``budget_signoff`` and
+       ``budget_flow`` stay pending
    * - R49
      - The loop's maximum step was said to be bound by a transistor wired as a capacitor.
      - minor

@@ -24,7 +24,9 @@ load of 0.15 fF on every inner net from the one setting in `circuits/wire_load.s
 model, as its row says, and names the run that made it. *Sign-off run* is `.ci/run` on a clean clone of commit
 5983fba on 5 cores (`taskset -c 0-4 bash .ci/run`, empty HOME, which runs `signoff run signoff/adpll.toml`
 whole), whose report lies in `build/signoff/adpll/`; the margin and crossing runs shared the machine's other
-cores. *Design run* is a bench run alone at one corner while designing (`SIGNOFF_CORNER=<corner> python3 -m
+cores. The *sign-off run of a1486ea* is `.ci/run` on a clean clone of a1486ea on 8 cores (empty HOME), the
+first with the flow and the planted faults. It ended in SIGNOFF PASS and printed the figures of 5983fba for every
+row except the loop at ff_cold (below), and its report lies in `build/signoff/adpll/` of that clone. *Design run* is a bench run alone at one corner while designing (`SIGNOFF_CORNER=<corner> python3 -m
 benches.<bench>`), and *crossing* runs set the header's conditions through `SIGNOFF_PROCESS`, `SIGNOFF_VDD`,
 `SIGNOFF_TEMP`, `SIGNOFF_RSCALE` and `SIGNOFF_CSCALE`. The margin run doubles the wire load (design checks below).
 
@@ -61,7 +63,14 @@ sense-amplifier flip-flop that the specification names (pending).
 | logic_bench: failures | 0, and 1 listed miss | | | 0 | logic bench, sign-off run, Verilator with the model's plant |
 | logic_cases | 66 | | | at least 6 | logic bench, sign-off run |
 | logic_reset: outputs unknown after reset | 0 (19 cases) | | | 0 | reset bench, sign-off run, Icarus |
-| flow rows | not built | | | | pending |
+| flow_routing: violations after detailed routing | 0 | | | 0 | flow bench, sign-off run of a1486ea, routed layout of the logic |
+| flow_setup_slow, flow_hold_slow | +121.9 ps, +39.1 ps | | | at least 0 | as flow_routing, WC Liberty, 5% derate, extracted |
+| flow_setup_fast, flow_hold_fast | +1,058.2 ps, +14.4 ps | | | at least 0 | as flow_routing, BC Liberty, 5% derate, extracted |
+
+The sign-off run of a1486ea gave the loop at ff_cold an agreement of 3.9% (10.11 against 9.72 cycles, 0.61 ps
+rms), a spur of −65.9 dBc and a settled error of −8.7 ps, against 2.8%, −65.8 dBc and −8.5 ps in the run of
+5983fba with the same netlists, decks and model. Its tt and ss_hot figures, and every other row, were the same.
+Why the ff_cold settling run moved was not examined.
 
 The tt whole deck (1,038 devices, 26 cycles, 113.8 ns at a 2.5 ps step, noiseless) started from a 22.9 ps
 error at the preset codes 89 and 107, at which the deck's DCO ran 4.0 MHz off 6.0 GHz, and settled to 6.8 ps rms
@@ -134,23 +143,23 @@ The cases that depend on the start run from cold and from preset starts.
 
 ### Planted faults
 
-The sign-off plants three faults, each a patch in `tests/faults/` that signoff applies to a copy of the project
+The sign-off plants four faults, each a patch in `tests/faults/` that signoff applies to a copy of the project
 before it reruns the named row's bench at every corner. Each is a slip that a designer could make, and each must
-make a row that passes on the clean design fail while its bench runs to the end. The figures with the fault are
-from design runs of a patched copy of 4ceb04b (`signoff sim`, one bench at one corner), whose circuits, logic and
-benches are those of 5983fba, against the sign-off run of 5983fba.
+make a row that passes on the clean design fail while its bench runs to the end. In the sign-off run of a1486ea
+every fault was caught (faults check, 4 of 4, 670 s of wall time).
 
-| patch | slip | row | clean: tt, ss_hot, ff_cold | with the fault | run, kind |
+| patch | slip | row | clean | with the fault | kind |
 |---|---|---|---|---|---|
-| `tdc_slow_release_weak` | the slow ring's enable inverter drawn with 1 fin where the fast ring's has 2 | lock_cycles_worst | 35, 30, 37 cycles | 53, 32, 55 cycles, and ramp_phase 31.0 ps at ss_hot | model bench, model on schematic blocks |
-| `dco_top_bit_typo` | the top coarse bit's capacitor on ring2 typed as 182.2 fF for 128.2 fF | dco_band_overlap | 29.5, 10.0, 92.4 MHz | −277.1, −200.5, −306.8 MHz at band 63 | dco bench, schematic |
-| `ctrl_loss_count` | the loss-of-lock count compared with LOSS_CYCLES instead of LOSS_CYCLES − 1 | logic_bench | 0 failures | 4 failures: loss of lock and done falling in lock, from cold and preset starts | logic bench, Verilator |
+| `router_two_iterations` | the detailed router stopped after its iterations 0 and 1 (`DETAILED_ROUTE_END_ITERATION = 1`), as a cut in run time might do | flow_routing | 0 violations | 340 violations, slacks still positive | routed layout of the logic |
+| `tdc_slow_release_weak` | the slow ring's enable inverter drawn with 1 fin where the fast ring's has 2 | lock_cycles_worst | 35, 30, 37 cycles | 53, 32, 55 cycles at tt, ss_hot, ff_cold | model on schematic blocks |
+| `dco_top_bit_typo` | the top coarse bit's capacitor on ring2 typed as 182.2 fF for 128.2 fF | dco_band_overlap | 29.5, 10.0, 92.4 MHz | −277.1, −200.5, −306.8 MHz at band 63 | schematic |
+| `ctrl_loss_count` | the loss-of-lock count compared with LOSS_CYCLES instead of LOSS_CYCLES − 1 | logic_bench | 0 failures | 4 failures: loss of lock and done falling in lock, from cold and preset starts | Verilator with the model's plant |
 
-The TDC fault widens the ±1 bins from −9.2 to +9.6 ps to −13.5 to +15.6 ps at tt. Its catch rests on the outer
-points of the model bench's 17-point transfer reading low: in a replay at tt, moving the +19.8 ps point alone
-from code 3 to 2 took the slowest lock from 53 to about 36 cycles. The tdc bench was not run with this fault.
-The three design runs took 315 to 330 CPU s a corner for the model bench, 114 to 158 s for the dco bench and
-about 70 s for the logic bench, on a machine with a load average of 5 to 6.
+The TDC fault widens the ±1 bins from −9.2 to +9.6 ps to −13.5 to +15.6 ps at tt (design run of a patched copy
+of 4ceb04b). Its catch rests on the outer points of the model bench's 17-point transfer reading low: in a replay
+at tt, moving the +19.8 ps point alone from code 3 to 2 took the slowest lock from 53 to about 36 cycles. At
+ss_hot it fails ramp_phase instead (31.0 ps), which the fault does not name. The tdc bench was not run with this
+fault.
 
 ### Design checks outside the sign-off
 
@@ -160,28 +169,39 @@ about 70 s for the logic bench, on a machine with a load average of 5 to 6.
 | `make tdc_transfer` | the TDC's transfer in quarter steps from −5 to +5 steps at tt, and its plot | ±1 bins 2.5 steps wide, largest bin error 1.5 steps, no sign error (design run of the repeated ring devices, 5.9 CPU minutes with five other runs on the machine) |
 | `make bandwidth_noise` | the model bench's bandwidth and margin rows at 1.78, 3.16 and 5.62 times the DCO noise as well as at the ends, with the gain calibration and with fixed gains, replayed from a sign-off run's saved inputs | with the calibration every intermediate extreme lies inside those at 1 and 10 times (3.91 to 4.47 MHz at tt, 63.2° or more); with fixed gains the bandwidth and margin fall steadily with the noise (design runs on the inputs of 8a6ad33 with the range then set to 1 to 10 times, 42 to 94 CPU s a corner with the calibration) |
 | `make dco_noise_check` | the DCO at tt, band 89, fine 103, as a transient with every device's white noise sized from `.noise` (4 seeds of 1400 cycles), against the impulse-sensitivity estimate | A_th 4.05e-17 s ± 0.32e-17 against 3.78e-17 s, ratio 1.07 ± 0.08, L(1 MHz) from A_th −91.4 against −91.7 dBc/Hz, both at 1.30 mW (design run, schematic, 7,850 CPU s, 1 hour 9 minutes on 2 cores) |
+| `make flow` | the flow bench alone: the control logic through the stock OpenROAD flow in `build/flow`, with its figures | the sign-off's figures (design runs of c4d8a69: 2,527 CPU s on 1 core, 2,670 CPU s in 18.2 minutes on 3 cores) |
+| `make flow_plot` | `doc/plots/flow_layout.png` from the final GDS of `build/flow`, M2 to M7, running the flow first if it has not run | the committed plot (a design run with the flow settings of c4d8a69) |
 | `make blocks` | div, retime, fcnt and buffers benches | pass at tt, ss_hot, ff_cold and both crossings (design runs, 11 to 271 CPU s a bench) |
 | `make margins` | the whole sign-off again with the wire load on every local net doubled to 0.30 fF (`signoff run signoff/adpll.toml -D run=adpll-wire2 -D wire_load=build/margins/wire_load.spice`), and `doc/margins.rst` with every row and the main design figures at both loads | every row holds at 0.30 fF at every corner; the margins that moved most are the model's agreement at tt (1.6% to 15.9%) and the TDC's conversion at ss_hot (1.61 to 1.76 ns) (margin run of 9285dba, 89 CPU minutes in 35 minutes on 3 cores, and the model bench at ss_hot again on 5983fba after the tdc bench's first-conversion mend, 5 minutes) |
 | `make crossings` | each block's shortest bench (dco, dco `--bands`, tdc, div, retime, fcnt, buffers) at the four crossings, then the model and loop benches at the crossing with the least DCO or TDC margin, and `doc/crossings.rst` | every block meets its limits and own checks; the worst crossing is SS, 0.665 V, −40 °C, where the loop and model rows hold (crossing run of 9285dba, 2,800 CPU s in 23.5 minutes on 2 cores for the blocks and 1,544 CPU s in 21.4 minutes for the model and loop) |
 
 ### Run time
 
-The sign-off run (`taskset -c 0-4 bash .ci/run` on a clean clone of 5983fba, empty HOME) took 32 minutes 39
-seconds of wall time and 98 CPU minutes (5,842 s user and 19 s system, the package installs and 421 unit tests in
-67 s included, from `/usr/bin/time`), while the margin and crossing runs kept the other three cores busy, so the
-CPU times below are those of a fully loaded machine. The budget is 100 minutes on 2 cores and 180 CPU minutes for
-the whole sign-off with the flow and the faults, which are not built yet. The last run on 2 cores was of 018bb7b
-(57 minutes 48 seconds, 104 CPU minutes); this cut has not been run on 2 cores. signoff starts the benches in the
-order of the limits file's rows, one core each, so the loop at ff_cold ends the run.
+The sign-off run of a1486ea (`.ci/run` on a clean clone, 8 cores, empty HOME, nothing else running) took 50
+minutes 34 seconds of wall time and 239 CPU minutes (13,981 s user and 337 s system, the package installs and 448
+unit tests in 75 s included, from `/usr/bin/time`). The spec check took 38 minutes and the faults 11. The budget is
+180 CPU minutes for the whole sign-off with the flow and the faults, and 100 minutes on 2 cores, so the CPU budget
+is missed (pending). The flow takes its threads from the affinity mask, so it ran on 8 threads beside the benches,
+and the load of up to 10 on 8 cores raised every bench's CPU time above that of the run of 5983fba. This cut has
+not been run on 2 cores. The last run on 2 cores was of 018bb7b (57 minutes 48 seconds, 104 CPU minutes), before
+the flow and the faults. signoff starts the benches in the order of the limits file's rows, one core each, and
+the faults after them, the longest first.
 
 | bench, budget a corner | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop: 40 CPU minutes at tt, 20 at ss_hot and ff_cold | 972 s: blocks 163, transfer deck 59, whole deck 748 (113.8 ns at 2.5 ps) | 953 s: blocks 94, transfer 68, settling 548 (113.6 ns at 3.3 ps), in lock 243 | 1,595 s: blocks 140, transfer 54, settling 995 (113.5 ns at 2.0 ps), in lock 405, over (pending) |
-| model: 5 CPU minutes | 258 s: blocks 144, noise 44, loop rows 20, co-simulation 47 | 254 s: 143, 42, 18, 47 | 255 s: 132, 48, 25, 46 |
-| tdc: 4 CPU minutes | 3.80 min | 3.77 min | 3.20 min |
-| tdc_seeds: 4 CPU minutes | 2.49 min | 2.90 min | 2.03 min |
-| dco: 2 CPU minutes | 116 s | 110 s | 115 s |
-| logic and reset: 5 CPU minutes together | logic 53 s of simulator CPU (its own print), reset well under a second of Icarus | | |
+| loop: 40 CPU minutes at tt, 20 at ss_hot and ff_cold | 1,199 s: blocks 175, transfer deck 72, whole deck 950 (8.3 CPU s a simulated ns) | 1,149 s: blocks 100, transfer 73, settling 682, in lock 293 | 1,972 s: blocks 163, transfer 73, settling 1,217 (10.7 CPU s a ns), in lock 518, over (pending) |
+| model: 5 CPU minutes | 334 s: blocks 180, noise 63, loop rows 28, co-simulation 59, over | 332 s: 190, 59, 22, 58, over | 336 s: 174, 68, 31, 57, over |
+| tdc: 4 CPU minutes | 3.52 min | 3.73 min | 3.50 min |
+| tdc_seeds: 4 CPU minutes | 2.70 min | 3.03 min | 2.14 min |
+| dco: 2 CPU minutes | 113 s | 107 s | 114 s |
+| logic and reset: 5 CPU minutes together | logic 70 s of simulator CPU (its own print), reset under a second of Icarus | | |
+| flow: 15 CPU minutes, once | 3,382 CPU s in 925 s on 8 threads, over (pending) | | |
+| faults: 25 CPU minutes together | routing fault 2,756 CPU s in 668 s on 8 threads; TDC fault (model bench) 277, 277 and 283 s; DCO fault (dco bench) 104, 95 and 123 s; logic fault 60 s of simulator CPU | | |
+
+The flow and its planted fault take 102 of the 239 CPU minutes. On one core the flow took 2,527 CPU s and on
+three 2,670 CPU s (design runs of c4d8a69), three quarters of it in detailed routing (failure notes). The model
+bench's 332 to 336 s are over its 300 s only in this loaded run; it took 238 to 258 s in the runs of 5983fba and
+a1146e0.
 
 The same benches took 2.9 to 3.1 minutes (tdc) and 82 to 87 s (dco) in the sign-off run of 9285dba with the
 same netlists, so their CPU time moves by about a quarter with the machine's load, and the tdc and dco budgets
@@ -228,7 +248,11 @@ model bench's saved inputs.
 `signoff` is a tool that the project needs and does not contain. `signoff run signoff/adpll.toml` runs every
 bench of the configuration at the typical, slow and fast corners and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list, `signoff/pending`, which CI prints with the reason for each row.
+pending list, `signoff/pending`, which CI prints with the reason for each row. The sign-off run of a1486ea ended in
+`SIGNOFF PASS`, with every row of the specification met and every planted fault caught. The pending list still
+holds rows of the project's own, which signoff does not judge: the SAFF that the specification names for the
+TDC's coincidence, the TDC's bins near zero, a listed miss of the logic bench, and the CPU budgets of the loop,
+the model bench, the flow and the whole sign-off.
 
 ## Layout of the repository
 
