@@ -345,7 +345,9 @@ The TDC error in half-laps is the centre of the TDC bin.
    e = \pm(2\,\mathrm{laps} - 1)
 
 The sign is positive when ``tdc_sign`` is 1 (the divider edge is late and the DCO must speed up). A conversion
-with ``tdc_done`` low reads as 127 laps (253 half-laps) with the arbiter's sign. The integrator takes it at
+with ``tdc_done`` low reads as 127 laps (253 half-laps) with the arbiter's sign. An error just under four
+slow-ring periods can still finish with ``tdc_done`` high on a one-lap code (seen failing at tt), so done does
+not flag every error beyond the range. The integrator takes it at
 that value, so a frequency residual of 50 MHz or more is pulled in. Its proportional kick is limited to 2.9 DCO
 periods, which is 127 laps at the typical K of 44.
 

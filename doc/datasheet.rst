@@ -140,7 +140,10 @@ l0 to l6     out    7     laps to the stop, held from the falling edge of ``a``,
 sign         out    1     1 when ``a`` started first (the divider edge is late and the DCO must speed up),
                           to CTRL ``tdc_sign``
 done         out    1     1 when the conversion ended on a stop, with no overflow of the lap counter and
-                          fewer than four slow edges before its first count, to CTRL ``tdc_done``
+                          fewer than four slow edges before its first count, to CTRL ``tdc_done``. An
+                          error just under four slow-ring periods can still finish with done 1 on a
+                          one-lap code (seen failing at tt), so done does not flag every error beyond
+                          the range
 vdd          supply       0.70 V
 vss          ground
 ============ ====== ===== ==============================================================================
