@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: run test unit signoff margins crossings rtl dco dco_bands tdc tdc_transfer tdc_seeds model bandwidth_noise dco_noise_check logic reset flow flow_plot blocks plots clean
+.PHONY: run test unit signoff margins crossings rtl dco dco_bands tdc tdc_transfer tdc_window tdc_seeds model bandwidth_noise dco_noise_check logic reset flow flow_plot blocks plots clean
 
 run:
 	$(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png
@@ -55,6 +55,9 @@ tdc:
 
 tdc_transfer:
 	$(PYTHON) -m benches.tdc --transfer --plot doc/plots/tdc_transfer.png
+
+tdc_window:
+	$(PYTHON) -m benches.tdc --window
 
 tdc_seeds:
 	$(PYTHON) -m benches.tdc_seeds

@@ -155,11 +155,9 @@ class Start:
 
 
 def _deck(name, runs, with_loads, start, temperature=None, supply=None, probe=False):
-    header = ng.header()
+    header = ng.header(temperature)
     vdd = ng.header_value("vdd", header)
     rscale = ng.header_value("rscale", header)
-    if temperature is not None:
-        header = re.sub(r"^\s*\.temp\s+\S+", f".temp {temperature:g}", header, flags=re.M | re.I)
     supply_given = supply
     supply = vdd if supply is None else supply
     netlist = _netlist(with_loads)

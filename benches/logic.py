@@ -24,6 +24,8 @@ SWEEP_POINTS = 80
 S_TOLERANCE = 0.03
 RAMP_PEAK_PS = 30.0
 COLD_START_US = 6.0
+# T1/step that calibration accepts (CTRL document, normalisation)
+RATIO_BOUNDS = (20, 27)
 STEP_PS = 40.0
 STEP_CYCLES = 40
 # lock takes 32 cycles in fine lock at least and the gear 64 conversions
@@ -165,6 +167,16 @@ async def never_lock_case(loop, n, done_low=False, mode="cold"):
     status = await loop.read(STATUS)
     check(status & 4, "STATUS does not show cal_fail")
     return f"cal_fail {failed_at / loop.parameters.reference_hz * 1e6:.2f} us after enable, no lock"
+
+
+async def normalisation_case(loop, n):
+    """A cold start whose trim leaves the plant's own T1/step within the bounds that calibration accepts."""
+    detail = await cold_start_case(loop, n)
+    trim = loop.controls.trim
+    ratio = loop.parameters.slow_period_at(trim) / loop.parameters.step_at(trim)
+    check(RATIO_BOUNDS[0] <= ratio <= RATIO_BOUNDS[1],
+          f"trim {trim} leaves T1/step at {ratio:.1f}, outside {RATIO_BOUNDS[0]} to {RATIO_BOUNDS[1]}")
+    return f"{detail}, trim {trim} (T1/step {ratio:.1f})"
 
 
 async def s_end_case(loop, n, low, high):
@@ -457,9 +469,7 @@ async def run_case(loop, name, function, arguments):
 
 # cases that this design is known to miss, printed and listed on the pending list, never counted as a pass; a
 # listed case that passes counts as a failure until it is taken off the list
-LISTED_MISSES = {
-    "tt:n20_below_dco_range_flagged": "case_logic_range_fast_dco",
-}
+LISTED_MISSES = {}
 
 
 # bench side
@@ -492,6 +502,15 @@ def cases(mode="cold"):
              {"step_s": 2.21e-12, "slow_period_s": 53e-12, "trim_step_s": 0.56e-12}, job="start_ff_cold"),
         Case("s_low_t1_155ps", "ss_hot", "s_end_case", {"n": 24, "low": 470, "high": 700},
              {"step_s": 6.45e-12, "slow_period_s": 155e-12, "trim_step_s": 1.33e-12}, job="start_ss_hot"),
+    ]
+    # the rings of the sign-off run of a1486ea, whose start code runs at 1.64 T1 at tt and 1.78 T1 at ss_hot, past
+    # the slow ring's high time after the passed edge, and a ring of 62 ps at tt, past which two slow edges pass
+    listed += [
+        Case("start_1p64_t1", "tt", "normalisation_case", {"n": 24}, {"step_s": 4.14e-12, "slow_period_s": 88.4e-12}),
+        Case("start_1p78_t1", "ss_hot", "normalisation_case", {"n": 24}, {"step_s": 5.60e-12, "slow_period_s": 125.3e-12},
+             job="start_ss_hot"),
+        Case("start_two_edges_passed", "tt", "normalisation_case", {"n": 24},
+             {"step_s": 2.90e-12, "slow_period_s": 62e-12}),
     ]
     listed += [
         Case("collapsed_step_1p1ps", "tt", "never_lock_case", {"n": 24}, {"step_s": 1.1e-12, "trim_step_s": 0.1e-12}),

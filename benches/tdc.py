@@ -5,9 +5,11 @@ import sys
 
 import numpy as np
 
+from benches import dco
 from circuits import junctions
 from measure import ngspice as ng
 from measure import tdc as measure
+from measure.dco_cells import START_COARSE
 
 EDGE = 20e-12
 SETTLE = 0.7e-9
@@ -20,11 +22,11 @@ FIRST_FALL = 0.2e-9
 REARM = 0.25e-9
 REARM_LAP = 75e-12
 REARM_MARGIN = 60e-12
-# a conversion finishes 1.3 to 1.5 fast laps after the reference edge plus a lap a code, and near zero the code runs
-# up to one lap ahead of the error in steps, so the reference stays high 3.5 laps beyond the error
-# (finish_slack_min_laps is what is left)
+# a conversion finishes 1.3 to 1.5 fast laps after the reference edge plus a lap a code, near zero the code runs
+# up to one lap ahead of the error in steps, and a decision that resolves after fast_tap falls stops a lap later,
+# so the reference stays high 4.5 laps beyond the error (finish_slack_min_laps is what is left)
 RELEASE_LAPS = 1.5
-FINISH_MARGIN_LAPS = 2.0
+FINISH_MARGIN_LAPS = 3.0
 RING_STEP = 1e-12
 RING_WINDOW = 0.8e-9
 # the transfer run takes 60 points a fast lap, because at 2 ps the count pulses of the third TDC at ff_cold (63 ps
@@ -47,6 +49,14 @@ OVERFLOW_SIZING_RUNS = 2
 # worst, the last count is read again a reference period later
 HOLD_READ = 4e-9
 HOT = 85.0
+# the window check's intervals in slow-ring periods: below T1, and past one and two slow edges
+WINDOW_RATIOS = (0.95, 1.95, 2.9)
+# a run at either end of the temperature range also normalises at the other end, with the same devices, supply
+# and passives
+COLD_END = -40.0
+HOT_END = 125.0
+# the DCO's start period is taken at 1.5 ps, which moved it by 0.03% from the dco bench's 0.5 ps at tt
+START_STEP = 1.5e-12
 # checks that this TDC is known to miss, printed and listed on the pending list, never counted as a pass
 LISTED_MISSES = {
     "bins": "case_tdc_bins_near_zero",
@@ -74,7 +84,7 @@ def wave(toggles, start=0):
     return " ".join(f"{moment:.6e} {value:.4f}" for moment, value in points)
 
 
-def deck(waves, stop, max_step=RING_STEP, trim=4, cal=0, netlist=None, modes=None):
+def deck(waves, stop, max_step=RING_STEP, trim=4, cal=0, netlist=None, modes=None, header=None):
     """Testbench around one TDC. A pin that moves is driven through an inverter pair, a static pin through 1 kohm,
     and so is a mode pin given in `modes` with the times it toggles. Every output carries 1 fF."""
     modes = modes or {}
@@ -83,7 +93,7 @@ def deck(waves, stop, max_step=RING_STEP, trim=4, cal=0, netlist=None, modes=Non
     netlist = netlist or ng.netlist(["tdc"])
     lines = [
         "* tdc testbench",
-        ng.header(),
+        header or ng.header(),
         netlist,
         driver(),
         "Vsupply supply 0 {vdd}",
@@ -196,10 +206,11 @@ def periods(table, start, end):
     return result
 
 
-def step(folder, max_step, trim=4, netlist=None, window=1.6e-9, name=None, settle=SETTLE):
+def step(folder, max_step, trim=4, netlist=None, window=1.6e-9, name=None, settle=SETTLE, header=None):
     """Slow and fast ring periods and their difference, with both rings released together."""
     start = settle
-    text = deck(dict(a=wave([0.1e-9, start], 1), b=wave([start])), start + window, max_step, trim, netlist=netlist)
+    text = deck(dict(a=wave([0.1e-9, start], 1), b=wave([start])), start + window, max_step, trim, netlist=netlist,
+                header=header)
     table = simulate(text, folder, name or f"step{trim}")
     slow, fast = periods(table, start, start + window)
     return slow, fast, slow - fast
@@ -265,7 +276,8 @@ def signed(results):
     return np.array([result["code"][0] * (1 if result["code"][1] else -1) for result in results])
 
 
-def calibration(folder, intervals, step_s, fast_s, max_step, netlist=None, name="calibration", hold=0.0):
+def calibration(folder, intervals, step_s, fast_s, max_step, netlist=None, name="calibration", hold=0.0,
+                header=None):
     """Calibration-mode conversions of cal_a to cal_b intervals, each armed by clr and read from the outputs, which
     follow the counter, just before the next clr. An interval is a number or a dict with `interval` and optionally
     `arm` and `first`. With `arm` the interval first gets a pair whose clr ends `arm` after its cal_a edge, and the
@@ -296,10 +308,55 @@ def calibration(folder, intervals, step_s, fast_s, max_step, netlist=None, name=
     stop = reads[-1] + hold + 50e-12
     reference = [0.2e-9] + list(np.arange(0.6e-9, stop, 2e-9))
     waves = dict(a=wave(reference, 1), cal_a=wave(cal_a), cal_b=wave(cal_b), clr=wave(clr))
-    table = simulate(deck(waves, stop, max_step, cal=1, netlist=netlist, modes=dict(first=mode)), folder, name)
+    table = simulate(deck(waves, stop, max_step, cal=1, netlist=netlist, modes=dict(first=mode), header=header),
+                     folder, name)
     results = [outputs(table, read) for read in reads]
     held = outputs(table, last(table, "done", True, starts[-1], reads[-1]) + hold) if hold else None
     return table, starts, results, held
+
+
+def start_period(folder, temperature=None):
+    """Period of the DCO at the start code, fine 128, with every load that ck carries in the top level."""
+    place = folder / ("dco_start" if temperature is None else f"dco_start_{temperature:g}c")
+    return 1 / dco.Points(place, START_STEP, temperature)([(START_COARSE, 128)], with_loads=True)[0]
+
+
+def other_end(temperature):
+    """The other end of the temperature range for a run at one end, or None."""
+    if temperature > HOT:
+        return COLD_END
+    if temperature < 0:
+        return HOT_END
+    return None
+
+
+def start_cases(period, slow, step_s):
+    """A first-catch and a full conversion of one DCO period at the start code."""
+    return [("start_first", dict(interval=period, first=1, laps=max(period - slow, step_s) / step_s)),
+            ("start_full", dict(interval=period))]
+
+
+def converting_ratio(table, release):
+    """T1/step of the rings while a calibration conversion counts, from the fast release to the stop."""
+    stops = crossings(table, "xtdc.stop", True, release)
+    if not len(stops):
+        raise ng.SimulationError(f"the conversion released at {release:.4e} s has no stop")
+    slow, fast = periods(table, release, stops[0])
+    return slow / (slow - fast)
+
+
+def normalisation(prefix, period, slow, step_s, reads, ratio):
+    """Figures of the start-code pair: full less first-catch laps against T1/step of the rings as they ran in the
+    full conversion, at its own time step, where both rings ran 1.4% long at SS, -40 C against the 1 ps run."""
+    (first, _, first_done, _), (full, _, full_done, _) = reads
+    figures = {f"{prefix}period_ps": period * 1e12, f"{prefix}over_t1": period / slow,
+               f"{prefix}edges_passed": int(period // slow), f"{prefix}first_laps": first,
+               f"{prefix}full_laps": full, f"{prefix}t1_over_step_by_first": full - first,
+               f"{prefix}t1_over_step_ring": slow / step_s, f"{prefix}t1_over_step_converting": ratio,
+               f"{prefix}normalisation_error_laps": abs(full - first - ratio)}
+    failures = [f"{prefix}{name} did not finish" for name, done in (("first", first_done), ("full", full_done))
+                if not done]
+    return figures, failures
 
 
 def transfer(folder, parts=4, rings=None, steps=None, points_a_lap=POINTS_A_LAP):
@@ -393,6 +450,34 @@ def transfer_check(plot_path=None):
         plot(plot_path, errors, codes, step_s)
 
 
+def window_check():
+    """First-catch and full conversions below T1 and past one and two slow edges, a design check that no row
+    needs: the first catch reads (d - T1)/step wherever one to three slow edges pass, and one lap below T1."""
+    folder = ng.workdir("tdc_window")
+    slow, fast, step_ring = step(folder, RING_STEP, window=RING_WINDOW)
+    cases = []
+    for ratio in WINDOW_RATIOS:
+        interval = ratio * slow
+        cases += [(f"first_{ratio:g}_t1".replace(".", "p"), dict(interval=interval, first=1,
+                                                                  laps=max(interval - slow, step_ring) / step_ring)),
+                  (f"full_{ratio:g}_t1".replace(".", "p"), dict(interval=interval))]
+    _, _, reads, _ = calibration(folder, [case for _, case in cases], step_ring, fast, count_step(fast), name="window")
+    figures, misses = dict(t1_ps=slow * 1e12, step_ring_ps=step_ring * 1e12), 0
+    for (name, case), (laps, _, done, _) in zip(cases, reads):
+        interval = case["interval"]
+        if not case.get("first"):
+            expected = interval / step_ring
+        else:
+            expected = (interval - slow) / step_ring if interval > slow else 1
+        figures[f"{name}_laps"] = laps
+        figures[f"{name}_expected"] = expected
+        figures[f"{name}_done"] = done
+        misses += int(not done or abs(laps - expected) > 2)
+    figures["window_misses"] = misses
+    figures["cpu_minutes"] = cpu_seconds() / 60
+    ng.report(**figures)
+
+
 def main():
     folder = ng.workdir("tdc")
     figures = {}
@@ -434,31 +519,56 @@ def main():
     figures["held_across_ref"] = int(all(result["held"] for result in results))
     print("codes " + " ".join(f"{error * 1e12:.2f}:{code}" for error, code in zip(measured, codes)), flush=True)
 
-    # calibration with no, one and two slow edges before the fast release, the middle one armed between its edges,
-    # a first-catch conversion, and a held read of the last count where the corner is hot
+    # calibration with no and one slow edge before the fast release, the second armed between its edges, the
+    # start-code pair, and a held read of the last count where the corner is hot
     # calibration counts laps of the free rings, so its codes are judged against the ring step, which the fit over
     # normal conversions misses by up to 4% where the release offset moves with the error
     step_fit = figures["step_ps"] * 1e-12
     hot = ng.temperature() > HOT
+    period = start_period(folder)
     cases = [("cal_t1_minus", dict(interval=slow - step_ring / 2)),
-             ("cal_t1_plus", dict(interval=slow + step_ring / 2, arm=(slow + step_ring / 2) / 2)),
-             ("first_two_edges", dict(interval=2.5 * slow, first=1, laps=0.5 * slow / step_ring)),
-             ("cal_two_edges", dict(interval=2.5 * slow))]
+             ("cal_t1_plus", dict(interval=slow + step_ring / 2, arm=(slow + step_ring / 2) / 2))]
+    cases += start_cases(period, slow, step_ring)
     table, starts, reads, held = calibration(folder, [case for _, case in cases], step_ring, fast, count_step(fast),
                                              hold=HOLD_READ if hot else 0.0)
-    for (name, case), (laps, sign, done, rail) in zip(cases, reads):
-        edges_before = int(case["interval"] // slow)
-        span = case["interval"] - edges_before * slow if case.get("first") else case["interval"]
+    for (name, case), (laps, sign, done, rail) in zip(cases[:-2], reads[:-2]):
+        span = case["interval"] - slow if case.get("first") else case["interval"]
         expected = span / step_ring
         figures[f"{name}_laps"] = laps
         figures[f"{name}_expected"] = expected
         figures[f"{name}_done"] = done
         if not done or abs(laps - expected) > 2:
             failures.append(f"{name}: {laps} laps with done {done}, expected {expected:.1f}")
-        figures["rail_distance_max_mv"] = max(figures["rail_distance_max_mv"], rail * 1e3)
+    figures["rail_distance_max_mv"] = max(figures["rail_distance_max_mv"], *(read[3] * 1e3 for read in reads))
     figures["t1_over_step"] = slow / step_fit
     figures["t1_over_step_ring"] = slow / step_ring
-    figures["t1_over_step_by_first"] = (figures["cal_two_edges_laps"] - figures["first_two_edges_laps"]) / 2
+    ratio = converting_ratio(table, starts[-1] + period)
+    start, broken = normalisation("start_", period, slow, step_ring, reads[-2:], ratio)
+    figures.update(start)
+    failures += broken
+    worst = start["start_normalisation_error_laps"]
+
+    # the same pair at the other end of the temperature range, with its own rings and DCO
+    other = other_end(ng.temperature())
+    if other is not None:
+        header = ng.header(other)
+        slow_other, _, step_other = step(folder, RING_STEP, window=RING_WINDOW, name="step4_other", header=header)
+        fast_other = slow_other - step_other
+        period_other = start_period(folder, other)
+        table, starts, reads_other, _ = calibration(folder, [case for _, case in start_cases(period_other,
+                                                                                               slow_other,
+                                                                                               step_other)],
+                                                    step_other, fast_other, count_step(fast_other),
+                                                    name="calibration_other", header=header)
+        figures["other_temp_c"] = other
+        figures["other_t1_ps"] = slow_other * 1e12
+        figures["other_step_ring_ps"] = step_other * 1e12
+        ratio = converting_ratio(table, starts[-1] + period_other)
+        found, broken = normalisation("other_", period_other, slow_other, step_other, reads_other, ratio)
+        figures.update(found)
+        failures += broken
+        worst = max(worst, found["other_normalisation_error_laps"])
+    figures["normalisation_error_laps"] = worst
     if held is not None:
         figures["held_read_laps"] = held[0]
         figures["held_read_done"] = held[2]
@@ -513,6 +623,8 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--transfer", action="store_true",
                         help="run only the quarter-step transfer near zero and its bin widths")
+    parser.add_argument("--window", action="store_true",
+                        help="run only the first-catch and full conversions of the normalisation window")
     parser.add_argument("--plot", help="with --transfer or --replot, write the transfer curve near zero to this PNG")
     parser.add_argument("--replot", help="only draw --plot again from a saved transfer (transfer_<corner>.npz)")
     args = parser.parse_args()
@@ -525,7 +637,10 @@ if __name__ == "__main__":
         plot(args.plot, saved["errors"], saved["codes"], float(saved["step_s"]))
         sys.exit(0)
     try:
-        transfer_check(args.plot) if args.transfer else main()
+        if args.window:
+            window_check()
+        else:
+            transfer_check(args.plot) if args.transfer else main()
     except (ng.SimulationError, ValueError) as error:
         print(f"tdc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -61,12 +61,12 @@ START_COARSE  98      coarse code of the DCO start, about 6.9 GHz at tt with fin
 TRIM_RATIO    20      T1/Δ above which a trial of the trim bisection keeps its bit (raises the step)
 ============= ======= ==================================================================================
 
-The start code must run the DCO between one and two slow-ring periods T1 at every corner, so that exactly one
-slow edge passes before the fast ring starts in calibration (see normalisation). The TDC's rings with repeated
-devices run faster than the DCO at ss_hot, so the band nearest 6 GHz at tt (90) gave 2.07 T1 there and
-calibration ended in cal_fail. At code 98 T_dco/T1 is 1.63 at tt, 1.80 at ss_hot, 1.47 at ff_cold and 1.83 at
-SS, 0.665 V, −40 °C (model bench inputs of the sign-off run of 1eaed39 and of its crossing run, replayed), and the
-start runs at 10.6 GHz at ff_cold, inside the 12 GHz to which DIV, RETIME and FCNT are checked there.
+The start code must run the DCO between 1 and 2.9 slow-ring periods T1 at every corner, so that at least one
+slow edge passes before the fast ring starts in calibration and the full conversion stays inside the TDC's range
+(see normalisation). At code 98 T_dco/T1 is 1.64 at tt, 1.80 at ss_hot, 1.47 at ff_cold, 1.83 at SS,
+0.665 V, −40 °C and 1.48 at FF, 0.735 V, 125 °C (tdc bench, which measures the DCO at the start code with its
+loads), and the start runs at 10.6 GHz at ff_cold, inside the 12 GHz to which DIV, RETIME and FCNT are checked
+there.
 
 Registers
 ---------
@@ -169,10 +169,12 @@ cycles. A window that reaches 8 cycles without done, which includes an overflowe
 reports done = 0 from reset, ends calibration in FAIL.
 
 T1/Δ is read through the TDC's first-catch mode. A conversion of one DCO period with ``tdc_first`` low stops
-on the second catch, after T_dco/Δ laps, and with ``tdc_first`` high it stops on the first catch, after
-(T_dco − T1)/Δ laps, so the difference is T1/Δ when one slow edge passes before the fast release. ``tdc_first``
-is set in the arm cycle with ``tdc_clr`` and held for the window. With two slow edges passed the difference
-is 2 T1/Δ, which fails the bounds below, so the start code must keep T_dco between T1 and 2 T1.
+on the catch of the slow edge that started with it, after T_dco/Δ laps, and with ``tdc_first`` high it stops on
+the catch of the next slow edge, after (T_dco − T1)/Δ laps, so the difference is T1/Δ whenever one to three slow
+edges pass before the fast release. ``tdc_first`` is set in the arm cycle with ``tdc_clr`` and held for the
+window. Below T1 the first catch reads one lap, and an interval that lets four slow edges pass before the first
+count reads done low, so the start code must keep T_dco between T1 and 2.9 T1, the longest interval that the
+TDC's window check converts (datasheet, TDC).
 
 The trim is bisected over three codes, starting at code 4. A larger trim gives a larger step and a smaller
 T1/Δ. Each trial makes two full and two first-catch conversions, in turn, and keeps its bit when the full laps

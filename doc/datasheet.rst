@@ -41,12 +41,13 @@ DCO       76      three-stage ring of two-high 20 nm stacks on its own supply, a
 DIV       150     four TSPC divide-by-2/3 cells, N = 16 + n[3:0], code loaded through transmission gates
                   while state3 is high, once a cycle, and held by stacked keepers
 RETIME    26      two TSPC flops on ck giving q1 and q2 one DCO period apart, q2 loaded like q1
-TDC       603     Vernier TDC with static start latches and arbiter, first and second sets through footed
+TDC       612     Vernier TDC with static start latches and arbiter, first and second sets through footed
                   gates, two seven-stage NAND-gated rings of 20 nm devices, each device repeated, whose step
                   comes from the fast ring's two-finger drains, a buffered ring arbiter, four-state lap codes on
                   both rings compared at each decision, static stop latch, 7-bit lap counter with clocked keepers
                   and a sticky eighth bit, holds that capture on the falling reference edge, self re-arm,
-                  calibration inputs with a first-catch mode and a 3-bit trim
+                  calibration inputs with a first-catch mode that clears the fast code one state ahead, and a
+                  3-bit trim
 FCNT      169     11-bit ripple counter of DCO cycles with a glitch-free clock gate, counting down from zero,
                   with clocked keepers on the count bits
 OUTBUF    8       four-stage buffer driving a 16-fin inverter and 20 fF of wire
@@ -132,7 +133,8 @@ cal_b        in     1     RETIME ``q2``, the second start in calibration, armed 
 cal          in     1     calibration mode from CTRL ``tdc_cal``. It selects cal_a and cal_b, keeps the
                           capture window open and leaves the re-arm to clr
 first        in     1     first-catch mode from CTRL ``tdc_first``. With cal high the conversion stops on
-                          the first catch of the slow edge
+                          the catch of the slow edge after the first one that passed, after (d - T1)/Δ
+                          laps
 clr          in     1     re-arm in calibration from CTRL ``tdc_clr``
 t0 to t2     in     3     trim from CTRL ``tdc_trim``, varactors of 6, 12 and 24 fins on the slow ring. A
                           higher code gives a larger step and a smaller T1/Δ
@@ -408,8 +410,8 @@ every fF, with its inner net held at 0.6 of vdd_dco by a resistive divider, so t
 90 mV above vss. The 0.2 fF offsets the wire and junction load of the inner net, so that a carry steps like one
 coarse LSB. The fine bank is slvt PMOS gate varactors of 2 fins for the LSB, binary up to 256 fins, whose low
 threshold keeps the spread of the fine step over the corners small. A higher code gives a higher frequency.
-The start code is coarse 98, fine 128, where the DCO period lies between T1 and 2 T1 of the TDC at every corner
-and crossing, as normalisation needs (CTRL document, parameters).
+The start code is coarse 98, fine 128, where the DCO period lies between T1 and 2.9 T1 of the TDC at every corner
+and at the other end of each corner's temperature range, as normalisation needs (CTRL document, parameters).
 
 The figures below are schematic, from the dco bench (``python3 -m benches.dco``) in the sign-off run of
 8a6ad33 and, for the start code, 5983fba, with the divider, retiming flops, counter and output buffer and its next
@@ -530,8 +532,11 @@ on fast0 and fast5 and a copy of them on fast2 and fast6, so the step at trim co
 load falls against the ring's own from ff_cold to ss_hot and with more wire, as the trim varactors' load does, so
 T1/Δ moves less over the corners and the wire. The trim adds NMOS varactors of 6, 12 and 24 fins to the slow
 ring, about 1 ps of step a code at tt, with held-off copies on the fast ring so that their off-state load leaves
-the step alone. With ``cal`` and ``first`` high a conversion stops on the first catch, so that it reads
-(d - m·T1)/Δ, and T1/Δ follows from a normal calibration conversion by difference.
+the step alone. A conversion stops when the arbiter finds fast lap j ahead of slow edge j, each counted modulo 4
+by a two-bit twisted-ring code. With ``cal`` and ``first`` high the fast code is cleared one state ahead, so that
+lap j is matched with slow edge j + 1 and the conversion reads (d - T1)/Δ whether one, two or three slow edges
+passed before the fast release. T1/Δ then follows from a full calibration conversion by difference. Below T1 the first catch
+reads one lap.
 
 The figures below are schematic, from the tdc bench (``python3 -m benches.tdc``) and the tdc_seeds bench in the
 sign-off run of 9285dba, trim code 4. The bins near zero are from ``python3 -m benches.tdc --transfer`` in design

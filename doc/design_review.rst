@@ -543,7 +543,7 @@ Findings on the drawable blocks
 A review of the blocks on drawable devices read and ran the TDC, the DCO and the plain blocks, the logic and the
 model on 4ceb04b, and found R57 to R70. A fresh reading of the changed plan against the specification added R71 to
 R75, a run of CTRL through the stock flow gave R76, a crossing run of the TDC and FCNT with the wire load doubled
-gave R77 to R79, and loop runs from small start errors gave R80. Most fixes belong to the TDC with the SAFF, the
+gave R77 to R79, loop runs from small start errors gave R80, and a normalisation run at the start code gave N1. Most fixes belong to the TDC with the SAFF, the
 flicker estimate and the DCO's supply, which are not built yet. Each such row names the part that will cover it,
 and the parts that are rows or cells of the specification stand on the pending list of the sign-off
 configuration.
@@ -665,7 +665,9 @@ configuration.
        crossings or on the seeds.
      - minor
      - The tdc bench prints m at the start code, and a logic case with m = 2 measures right or fails cleanly.
-     - not built yet; tdc bench and logic bench
+     - tdc bench figures ``start_edges_passed`` and ``other_edges_passed`` (1 at each corner and at the other
+       end of its temperature range) and row ``tdc_normalisation``; logic bench case ``start_two_edges_passed``;
+       ``make tdc_window`` at 1.95 and 2.9 T1. The seeds are not converted at the start code.
    * - R74
      - The ff_cold settling run needs 23.5 CPU minutes for 40 cycles against its 20.
      - serious
@@ -708,3 +710,8 @@ configuration.
      - The agreement computed from a start near 3 steps as a make target, with a band never narrower than a
        step.
      - not built yet; a make target of the loop bench at a small start error
+   * - N1
+     - A first catch at the start code stopped after one lap at ss_hot, so T1/Δ read 40 against 22.4.
+     - serious
+     - First-catch code cleared one state ahead, stop window closed by fast_tap (failure notes).
+     - tdc bench row ``tdc_normalisation``; logic bench cases ``start_1p64_t1``, ``start_1p78_t1``

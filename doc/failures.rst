@@ -1339,6 +1339,34 @@ the varactors' inner nodes, with gmin and source stepping failing too), although
 served at ff_cold. A 1 GΩ shunt converges there, and on the first noise point of the sign-off run's tt deck of
 018bb7b it moved the output noise by 3.5 parts in 10⁷ (design runs of the one point). The noise deck now takes
 1 GΩ.
+First catch at the start code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In first-catch mode the code match was bypassed, so the stop came on the first decision from lap 1 that found
+the fast edge ahead of a slow edge. A fast release that came later than slow1's high time after the slow edge
+that passed was judged ahead of the next slow edge, and the conversion stopped after one lap. The DCO at the
+start code runs at 1.80 T1 at ss_hot and 1.83 T1 at SS, 0.665 V, -40 C, and there the tdc bench read one
+first-catch lap against 41 and 39 full laps, so T1/Δ read 40 and 38 against 22.4 and 21.5 from the rings. At tt
+(1.64 T1) the bench's drivers gave 13 laps, right, while a deck driven by RETIME had read one lap at 1.63 T1, so
+the margin there was a few ps. The plant had read (d - m·T1)/Δ at any phase. Given this TDC's rule, the logic
+bench's cold starts with the rings of the sign-off run of a1486ea took the trim to code 7 and cal_fail at
+ss_hot (S of 423) and to code 6 with T1/Δ of 14.5 at tt, and a 62 ps ring at tt went to code 7 with 10.7.
+
+The fast lap code is now cleared one state ahead in first-catch mode, so that fast lap j is matched with slow
+edge j + 1, and the bypass is gone. The first run of that change read 23 against 21.5 at SS, -40 C: the code,
+moved as the fast ring fell, matched the next slow edge while the decision ahead of it was still held, pulled
+stop_n to 0.35 V and cut one count pulse. fast_tap now closes the stop stack, so the window ends before the
+fast code moves, and stop_n then sagged to 0.54 V at most. A normal conversion whose decision resolves after
+fast_tap falls now stops a lap later, so the slowest one at tt finished 3.35 laps past its error against 2.44, and
+the tdc bench holds its reference high a lap longer. The first catch reads (d - T1)/Δ within 1.5 laps
+at 1.95 and 2.9 T1 and one lap at 0.95 T1 at every corner (``make tdc_window``), and the plants of the model
+and logic benches and the RTL testbenches read it so.
+
+The row compares full less first-catch laps with T1/Δ of the rings as they ran in the full conversion, at its
+own step of a 25th of a lap, which at SS, -40 C is 21.7 against 21.5 from the 1 ps ring run. Four start
+intervals a quarter step apart there read 0.1 to 0.7 laps off at 25 and at 50 points a lap (design runs of the
+mended TDC).
+
 TDC with the wire load doubled
 ------------------------------
 

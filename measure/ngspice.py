@@ -28,10 +28,19 @@ def corner():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
-def header():
+def header(temperature=None):
     """The conditions of the run: signoff's header, or one written here from the SIGNOFF_ settings, whose
-    defaults are those of a named corner. Benches read supply, temperature and passives from it, never
-    from the corner's name, so a crossing needs only its settings."""
+    defaults are those of a named corner, at another temperature where one is given. Benches read supply,
+    temperature and passives from it, never from the corner's name, so a crossing needs only its settings."""
+    text = _header()
+    if temperature is None:
+        return text
+    if not re.search(r"^\s*\.temp\s", text, re.M | re.I):
+        raise SimulationError("the header sets no temperature to change")
+    return re.sub(r"^\s*\.temp\s+\S+", f".temp {temperature:g}", text, flags=re.M | re.I)
+
+
+def _header():
     given = os.environ.get("SIGNOFF_HEADER")
     if given:
         return Path(given).read_text()

@@ -46,6 +46,9 @@ class PlantParameters:
     rearm_delay_s: float = 240e-12
     transfer_errors_s: tuple = ()
     transfer_codes: tuple = ()
+    # slow ring's high time over its period: a fast edge that rises while the slow ring is high is judged behind
+    # the slow edge before it, and otherwise ahead of the next one
+    slow_high_fraction: float = 0.48
     # the R1 rule, and the stop on the first catch that the (m + 1)-th catch rule replaced
     b_after_a: bool = True
     stop_on_first_catch: bool = False
@@ -271,27 +274,42 @@ class Plant:
             return abs(code), int(code > 0)
         return max(1, math.ceil(abs(error) / step - 1e-9)), int(error >= 0)
 
-    def catches(self, interval, trim=4):
-        """Laps to the first catch and to the stop of a start interval longer than the step.
+    def judged(self, interval, trim, ahead):
+        """Laps to the stop of a start interval d, where the stop needs fast lap j judged ahead of slow edge
+        j + ahead, modulo the 4 states of the lap codes, from lap 1 on; None when no lap up to the overflow stops.
 
-        m = floor(d/T1) slow edges pass before the fast ring starts, so the fast edge first catches the slow
-        edge it started behind, after (d - m T1)/step laps, and the stop is the (m + 1)-th catch after d/step.
-        With m = 1 the laps between the two are T1/step."""
+        Fast lap j rises d + j T2 after the slow release, and slow edge k at k T1."""
         step = self.parameters.step_at(trim)
         slow = self.parameters.slow_period_at(trim)
-        passed = math.floor(interval / slow)
-        first = max(1, math.ceil((interval - passed * slow) / step - 1e-9))
-        return first, max(1, math.ceil(interval / step - 1e-9)), passed
+        high = self.parameters.slow_high_fraction * slow
+        for lap in range(1, LAPS_FULL + 2):
+            moment = interval + lap * (slow - step)
+            behind = math.floor(moment / slow)
+            if moment - behind * slow >= high and (behind + 1 - lap - ahead) % 4 == 0:
+                return lap
+        return None
+
+    def catches(self, interval, trim=4):
+        """Laps to the first catch and to the stop of a start interval, and the slow edges m = floor(d/T1) that
+        pass before the fast ring starts.
+
+        The stop is the catch of slow edge j on fast lap j, after d/step laps. The first catch is that of slow
+        edge j + 1, the edge after the first one that passed, after (d - T1)/step laps whatever m is, so with m of
+        1 or more the laps between the two are T1/step."""
+        return self.judged(interval, trim, 1), self.judged(interval, trim, 0), math.floor(
+            interval / self.parameters.slow_period_at(trim))
 
     def _convert(self, conversion, trim, first=False):
         step = self.parameters.step_at(trim)
         fast = self.parameters.slow_period_at(trim) - step
         later = max(conversion.start_a, conversion.start_b)
+        interval = abs(conversion.start_b - conversion.start_a)
         conversion.laps, conversion.sign = self._quantise(conversion.start_b - conversion.start_a, step)
-        if first or self.parameters.stop_on_first_catch:
-            first, _, passed = self.catches(abs(conversion.start_b - conversion.start_a), trim)
-            if passed:
-                conversion.laps = first
+        if first:
+            conversion.laps = self.judged(interval, trim, 1) or LAPS_FULL + 1
+        elif self.parameters.stop_on_first_catch and interval >= self.parameters.slow_period_at(trim):
+            slow = self.parameters.slow_period_at(trim)
+            conversion.laps = max(1, math.ceil((interval - math.floor(interval / slow) * slow) / step - 1e-9))
         conversion.overflow = conversion.laps > LAPS_FULL
         conversion.catch = later + conversion.laps * fast + self.parameters.conversion_overhead_s
         conversion.fast = fast

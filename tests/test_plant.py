@@ -146,6 +146,23 @@ def test_one_period_catches_twice():
     assert stop - first == pytest.approx(90.8 / 4.8, abs=1)
 
 
+@pytest.mark.parametrize("interval, first, stop", [
+    # 1.63 T1: the fast release comes 56.7 ps after slow edge 1, past the slow ring's 43.2 ps high time, and the
+    # first catch of edge 1 comes after (146.7 - 90) / 4 = 14.2 laps
+    (146.7e-12, 15, 37),
+    # 2.5 T1: two slow edges pass, and the first catch is still that of edge 1, after 33.75 laps
+    (225e-12, 34, 57),
+])
+def test_first_catch_is_of_the_edge_after_the_first_passed(interval, first, stop):
+    assert Plant(flat()).catches(interval)[:2] == (first, stop)
+
+
+def test_first_catch_of_less_than_one_slow_period_stops_on_the_first_lap():
+    # 0.95 T1: no slow edge passes, and lap 1 rises 81.5 ps after the slow release, with the slow ring low, so it is
+    # judged ahead of slow edge 1
+    assert Plant(flat()).catches(85.5e-12) == (1, 22, 0)
+
+
 def test_stop_on_first_catch_reads_short():
     # a stop on the first catch reads 20 laps for one DCO period rather than 42
     assert calibrate(flat(stop_on_first_catch=True))[:3] == (20, 1, 1)

@@ -5,11 +5,11 @@ from benches import tdc
 
 
 def test_high_time_covers_the_slowest_measured_conversion():
-    # at tt and ss_hot a conversion finished at most 2.29 fast laps after the reference edge, beyond one lap for
+    # at tt and ss_hot a conversion finished at most 3.35 fast laps after the reference edge, beyond one lap for
     # each step of error, and the capture wants a lap more
-    lap, step = 89.4e-12, 3.69e-12
+    lap, step = 84.2e-12, 4.14e-12
     for error in np.arange(-20, 21) * step / 4:
-        assert tdc.high_time(error, step, lap) > (2.29 + abs(error) / step + 1) * lap
+        assert tdc.high_time(error, step, lap) > (3.35 + abs(error) / step + 1) * lap
 
 
 @pytest.mark.parametrize("lap, rearm_end", [(89.4e-12, 231e-12), (131.4e-12, 398e-12), (63.0e-12, 129e-12)])
@@ -28,3 +28,64 @@ def test_bin_centres_lie_half_a_step_inside_each_code():
     assert sorted(codes) == [-5, -3, -1, 1, 3, 5]
     for error, code in zip(errors, codes):
         assert error / 4e-12 == pytest.approx(code - 0.5 * np.sign(code))
+
+
+def test_the_other_end_of_the_temperature_range():
+    assert tdc.other_end(125) == -40
+    assert tdc.other_end(-40) == 125
+    assert tdc.other_end(25) is None
+
+
+def test_start_cases_wait_for_the_first_catch_past_one_slow_period():
+    (_, first), (_, full) = tdc.start_cases(144e-12, 88.4e-12, 4.14e-12)
+    assert first["first"] and not full.get("first")
+    assert first["interval"] == full["interval"] == 144e-12
+    assert first["laps"] == pytest.approx(55.6 / 4.14)
+
+
+@pytest.mark.parametrize("reads, difference, error", [
+    (((15, 1, 1, 0.0), (36, 1, 1, 0.0)), 21, 0.353),
+    # a first catch that stopped on its first lap
+    (((1, 1, 1, 0.0), (36, 1, 1, 0.0)), 35, 13.647),
+    # the two swapped
+    (((36, 1, 1, 0.0), (15, 1, 1, 0.0)), -21, 42.353),
+])
+def test_normalisation_takes_full_less_first_against_the_ring_ratio(reads, difference, error):
+    figures, failures = tdc.normalisation("start_", 144e-12, 88.4e-12, 4.14e-12, reads, 88.4 / 4.14)
+    assert figures["start_t1_over_step_by_first"] == difference
+    assert figures["start_normalisation_error_laps"] == pytest.approx(error, abs=1e-3)
+    assert figures["start_edges_passed"] == 1
+    assert not failures
+
+
+def test_an_unfinished_normalisation_conversion_fails():
+    _, failures = tdc.normalisation("other_", 144e-12, 88.4e-12, 4.14e-12, ((15, 1, 0, 0.0), (36, 1, 1, 0.0)), 21.4)
+    assert failures == ["other_first did not finish"]
+
+
+def ring(time, period, start):
+    phase = np.clip(time - start, 0, None) / period
+    return np.where((time >= start) & (phase % 1 < 0.5), 0.7, 0.0)
+
+
+def test_converting_ratio_reads_the_rings_up_to_the_stop(monkeypatch):
+    # slow edges every 90 ps and fast ones every 86 ps from 1 ns, and the stop at 3 ns: T1/step is 22.5
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    time = np.arange(0, 4e-9, 0.5e-12)
+    table = {"time": time, "xtdc.slow1": ring(time, 90e-12, 0.9e-9), "xtdc.fast1": ring(time, 86e-12, 1.0e-9),
+             "xtdc.stop": np.where(time >= 3e-9, 0.7, 0.0)}
+    assert tdc.converting_ratio(table, 1.0e-9) == pytest.approx(22.5, rel=0.01)
+    # the rings swapped give a negative step
+    table["xtdc.slow1"], table["xtdc.fast1"] = table["xtdc.fast1"], table["xtdc.slow1"]
+    assert tdc.converting_ratio(table, 1.0e-9) < 0
+
+
+def test_a_conversion_with_no_stop_has_no_converting_ratio(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    time = np.arange(0, 4e-9, 0.5e-12)
+    table = {"time": time, "xtdc.slow1": ring(time, 90e-12, 0.9e-9), "xtdc.fast1": ring(time, 86e-12, 1.0e-9),
+             "xtdc.stop": np.zeros_like(time)}
+    with pytest.raises(tdc.ng.SimulationError):
+        tdc.converting_ratio(table, 1.0e-9)

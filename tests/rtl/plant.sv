@@ -82,10 +82,10 @@ module plant #(
         fcnt <= 11'(2048 - ($rtoi(count) % 2048));
 
         // calibration: armed as clr falls, waits for the next divider edge, then converts one period, in
-        // first-catch mode only its part past the slow edges that passed before the fast release
+        // first-catch mode only its part past the first slow edge, and one lap where no slow edge passed
         if (tdc_cal && tdc_clr) begin
             armed    = 1'b1;
-            span_ps  = tdc_first ? period_ps - $floor(period_ps / slow_ps) * slow_ps : period_ps;
+            span_ps  = !tdc_first ? period_ps : period_ps > slow_ps ? period_ps - slow_ps : 0.0;
             laps     = $rtoi(span_ps / step_ps) + 1;
             overflow = laps > 127;
             edge_index = $rtoi(theta / n) + 1;

@@ -20,8 +20,7 @@ module tb_fail;
     for (genvar i = 0; i < CASES; i++) begin : loop
         localparam real STEP = i == 1 ? 1.1 : i == 2 ? 0.3 : i == 3 ? 1.45 : i == 4 ? 10.0 : i == 5 ? 3.0
                              : i == 6 ? 5.4 : i == 8 ? 3.0 : i == 9 ? 5.0 : 3.8;
-        // the dco that stops short of 6 GHz runs at 243 ps at the start code, so T1 is raised to let one slow
-        // edge pass in calibration
+        // the dco that stops short of 6 GHz runs at 243 ps at the start code, 1.9 times its T1 of 130 ps
         localparam real T1 = i == 3 ? 35.0 : i == 4 ? 240.0 : i == 6 ? 130.0 : 90.0;
         localparam real F_LOW = i == 3 ? 7.04e9 : i == 4 ? 1.235e9 : i == 7 ? 6.3e9 : 2.47e9;
         localparam real SPAN = i == 6 ? 2.3 : i == 7 ? 2.0 : 5.38;
@@ -72,7 +71,7 @@ module tb_fail;
             step = step_ps * (1.0 + 0.06 * (code - 4.0));
             slow = 90.0 + step_ps * 0.06 * (code - 4.0);
             full = $rtoi(period / step) + 1;
-            first = $rtoi((period - $floor(period / slow) * slow) / step) + 1;
+            first = $rtoi((period - slow) / step) + 1;
             if (2 * (full - first) <= 40)
                 code = code & ~(1 << bit_index);
         end

@@ -101,7 +101,7 @@ present gear is kept.
 
 | figure | tt | ss_hot | ff_cold | run, kind |
 |---|---|---|---|---|
-| devices: REFBUF, DCO, DIV, RETIME, TDC, FCNT, OUTBUF | 4, 76, 150, 26, 603, 169, 8 | | | netlists |
+| devices: REFBUF, DCO, DIV, RETIME, TDC, FCNT, OUTBUF | 4, 76, 150, 26, 612, 169, 8 | | | netlists |
 | DCO band for 6.0 GHz, K_f, R | 89, 0.945 MHz, 93.2 | 112, 1.163 MHz, 123.3 | 41, 0.808 MHz, 58.8 | dco bench, sign-off run, schematic |
 | DCO K_f and R near 7.5 GHz | 1.447 MHz, 90.2 | 1.775 MHz, 124.1 | 1.246 MHz, 57.5 | dco bench, sign-off run, schematic |
 | DCO R in every band from 5.0 to 7.5 GHz (limit 176), least fine range | 86.3 to 93.5, 2.73 steps | 119.0 to 127.9, 1.99 steps | 50.9 to 59.0, 4.32 steps | `make dco_bands`, design runs, schematic |
