@@ -713,5 +713,5 @@ configuration.
    * - N1
      - A first catch at the start code stopped after one lap at ss_hot, so T1/Δ read 40 against 22.4.
      - serious
-     - First-catch code cleared one state ahead, stop window closed by fast_tap (failure notes).
+     - First-catch code cleared one state ahead, its stop window closed from the fast5 tap (failure notes).
      - tdc bench row ``tdc_normalisation``; logic bench cases ``start_1p64_t1``, ``start_1p78_t1``

@@ -1355,12 +1355,17 @@ ss_hot (S of 423) and to code 6 with T1/Δ of 14.5 at tt, and a 62 ps ring at tt
 The fast lap code is now cleared one state ahead in first-catch mode, so that fast lap j is matched with slow
 edge j + 1, and the bypass is gone. The first run of that change read 23 against 21.5 at SS, -40 C: the code,
 moved as the fast ring fell, matched the next slow edge while the decision ahead of it was still held, pulled
-stop_n to 0.35 V and cut one count pulse. fast_tap now closes the stop stack, so the window ends before the
-fast code moves, and stop_n then sagged to 0.54 V at most. A normal conversion whose decision resolves after
-fast_tap falls now stops a lap later, so the slowest one at tt finished 3.35 laps past its error against 2.44, and
-the tdc bench holds its reference high a lap longer. The first catch reads (d - T1)/Δ within 1.5 laps
-at 1.95 and 2.9 T1 and one lap at 0.95 T1 at every corner (``make tdc_window``), and the plants of the model
-and logic benches and the RTL testbenches read it so.
+stop_n to 0.35 V and cut one count pulse. fast_tap then closed the stop stack in every mode. The sign-off run of
+f3ef092 met every row with it, but its load on fast_tap moved the arbiter's codes near zero (-12.4 ps read -2
+against -1 at ss_hot), the loop's agreement at ss_hot rose from 6.3% to 18.4%, the ff_cold settling run cost
+19.1 CPU s a simulated ns against 10.7, and the planted release fault no longer took lock_cycles_worst past 40
+(37, 34 and 39 cycles). A window taken from fast0_n lost count pulses (a full conversion of 1.83 T1 read 10 to
+16 laps). The window is now an inverter on the count clock's fast5 tap, which falls about three stages after
+fast1 rises, and it gates the stop in first-catch mode only, with a 6-fin bypass in every other conversion. The
+normal conversions at ss_hot then read the codes of the TDC before the change on a half-step grid from -18 to
++16 ps, and stop_n sagged to 0.55 V at most in a first catch at SS, -40 C. The first catch reads (d - T1)/Δ
+within 1.5 laps at 1.95 and 2.9 T1 and one lap at 0.95 T1 at every corner (``make tdc_window``), and the plants
+of the model and logic benches and the RTL testbenches read it so.
 
 The row compares full less first-catch laps with T1/Δ of the rings as they ran in the full conversion, at its
 own step of a 25th of a lap, which at SS, -40 C is 21.7 against 21.5 from the 1 ps ring run. Four start

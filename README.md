@@ -132,8 +132,10 @@ crossing. The least margin was the DCO's coarse step at SS, 0.665 V, −40 °C (
 63.1° over the noise range. The crossing report is `doc/crossings.rst`.
 
 The logic bench closes CTRL (Verilator through cocotb) around the model's cycle-level plant, whose figures are
-typed into `tests/cases/` from the sign-off run of 8a6ad33 with the run named. Its 66 cases cover cold start at
-N = 20, 24 and 30 at every plant corner, collapsed Vernier steps of 1.1 and 0.3 ps, done = 0 from reset and from a
+typed into `tests/cases/` from the sign-off run of 8a6ad33 with the run named. Its 69 cases cover cold start at
+N = 20, 24 and 30 at every plant corner, cold starts with the rings of the sign-off run of a1486ea at tt and ss_hot
+(the start code at 1.64 and 1.78 T1) and with a 62 ps ring at tt that lets two slow edges pass, each with its
+trimmed T1/step required within 20 to 27, collapsed Vernier steps of 1.1 and 0.3 ps, done = 0 from reset and from a
 preset start (cal_fail, never lock), T1/step of 18 and 30 that the trim cannot correct (cal_fail), S near both
 ends of its bounds (622 at ss_hot and 1816 at ff_cold, lock), refused writes of N, N from 30 to 20 while locked,
 10 µs of hold released at phases from −1.95 to +1.95 ns, relock, loss of lock and recovery, the −40 to 125 °C ramp
