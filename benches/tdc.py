@@ -22,11 +22,11 @@ FIRST_FALL = 0.2e-9
 REARM = 0.25e-9
 REARM_LAP = 75e-12
 REARM_MARGIN = 60e-12
-# a conversion finishes 1.3 to 1.5 fast laps after the reference edge plus a lap a code, near zero the code runs
-# up to one lap ahead of the error in steps, and a decision that resolves after fast_tap falls stops a lap later,
-# so the reference stays high 4.5 laps beyond the error (finish_slack_min_laps is what is left)
+# a conversion finishes 1.3 to 1.5 fast laps after the reference edge plus a lap a code, and near zero the code runs
+# up to one lap ahead of the error in steps, so the reference stays high 3.5 laps beyond the error
+# (finish_slack_min_laps is what is left)
 RELEASE_LAPS = 1.5
-FINISH_MARGIN_LAPS = 3.0
+FINISH_MARGIN_LAPS = 2.0
 RING_STEP = 1e-12
 RING_WINDOW = 0.8e-9
 # the transfer run takes 60 points a fast lap, because at 2 ps the count pulses of the third TDC at ff_cold (63 ps

@@ -41,7 +41,7 @@ DCO       76      three-stage ring of two-high 20 nm stacks on its own supply, a
 DIV       150     four TSPC divide-by-2/3 cells, N = 16 + n[3:0], code loaded through transmission gates
                   while state3 is high, once a cycle, and held by stacked keepers
 RETIME    26      two TSPC flops on ck giving q1 and q2 one DCO period apart, q2 loaded like q1
-TDC       612     Vernier TDC with static start latches and arbiter, first and second sets through footed
+TDC       615     Vernier TDC with static start latches and arbiter, first and second sets through footed
                   gates, two seven-stage NAND-gated rings of 20 nm devices, each device repeated, whose step
                   comes from the fast ring's two-finger drains, a buffered ring arbiter, four-state lap codes on
                   both rings compared at each decision, static stop latch, 7-bit lap counter with clocked keepers

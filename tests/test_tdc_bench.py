@@ -5,11 +5,11 @@ from benches import tdc
 
 
 def test_high_time_covers_the_slowest_measured_conversion():
-    # at tt and ss_hot a conversion finished at most 3.35 fast laps after the reference edge, beyond one lap for
+    # at tt and ss_hot a conversion finished at most 2.29 fast laps after the reference edge, beyond one lap for
     # each step of error, and the capture wants a lap more
-    lap, step = 84.2e-12, 4.14e-12
+    lap, step = 89.4e-12, 3.69e-12
     for error in np.arange(-20, 21) * step / 4:
-        assert tdc.high_time(error, step, lap) > (3.35 + abs(error) / step + 1) * lap
+        assert tdc.high_time(error, step, lap) > (2.29 + abs(error) / step + 1) * lap
 
 
 @pytest.mark.parametrize("lap, rearm_end", [(89.4e-12, 231e-12), (131.4e-12, 398e-12), (63.0e-12, 129e-12)])

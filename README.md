@@ -101,7 +101,7 @@ present gear is kept.
 
 | figure | tt | ss_hot | ff_cold | run, kind |
 |---|---|---|---|---|
-| devices: REFBUF, DCO, DIV, RETIME, TDC, FCNT, OUTBUF | 4, 76, 150, 26, 612, 169, 8 | | | netlists |
+| devices: REFBUF, DCO, DIV, RETIME, TDC, FCNT, OUTBUF | 4, 76, 150, 26, 615, 169, 8 | | | netlists |
 | DCO band for 6.0 GHz, K_f, R | 89, 0.945 MHz, 93.2 | 112, 1.163 MHz, 123.3 | 41, 0.808 MHz, 58.8 | dco bench, sign-off run, schematic |
 | DCO K_f and R near 7.5 GHz | 1.447 MHz, 90.2 | 1.775 MHz, 124.1 | 1.246 MHz, 57.5 | dco bench, sign-off run, schematic |
 | DCO R in every band from 5.0 to 7.5 GHz (limit 176), least fine range | 86.3 to 93.5, 2.73 steps | 119.0 to 127.9, 1.99 steps | 50.9 to 59.0, 4.32 steps | `make dco_bands`, design runs, schematic |
@@ -169,7 +169,7 @@ fault.
 |---|---|---|
 | `make dco_bands` | band R and fine range over the bands used at each corner and at SS, 0.665 V, −40 °C, the full band map and the temperature sweep | every row above holds; least overlap at band 0 at every corner; 6 GHz band from −40 to 125 °C spans 6.46 to 5.69 GHz at tt (design runs, about 530 CPU s a corner for the map) |
 | `make tdc_transfer` | the TDC's transfer in quarter steps from −5 to +5 steps at tt, and its plot | ±1 bins 2.5 steps wide, largest bin error 1.5 steps, no sign error (design run of the repeated ring devices, 5.9 CPU minutes with five other runs on the machine) |
-| `make tdc_window` | first-catch and full calibration conversions of 0.95, 1.95 and 2.9 T1 at one corner, the normalisation window | at every corner the first catch reads (d − T1)/Δ within 1.5 laps at 1.95 and 2.9 T1 and one lap at 0.95 T1, and every full conversion finishes (design runs of ab72e85 with the stop window closed by fast_tap, about 2 CPU minutes a corner) |
+| `make tdc_window` | first-catch and full calibration conversions of 0.95, 1.95 and 2.9 T1 at one corner, the normalisation window | at every corner the first catch reads (d − T1)/Δ within 1.5 laps at 1.95 and 2.9 T1 and one lap at 0.95 T1, and every full conversion finishes (design runs of 1bcd3ec, about 2 CPU minutes a corner) |
 | `make bandwidth_noise` | the model bench's bandwidth and margin rows at 1.78, 3.16 and 5.62 times the DCO noise as well as at the ends, with the gain calibration and with fixed gains, replayed from a sign-off run's saved inputs | with the calibration every intermediate extreme lies inside those at 1 and 10 times (3.91 to 4.47 MHz at tt, 63.2° or more); with fixed gains the bandwidth and margin fall steadily with the noise (design runs on the inputs of 8a6ad33 with the range then set to 1 to 10 times, 42 to 94 CPU s a corner with the calibration) |
 | `make dco_noise_check` | the DCO at tt, band 89, fine 103, as a transient with every device's white noise sized from `.noise` (4 seeds of 1400 cycles), against the impulse-sensitivity estimate | A_th 4.05e-17 s ± 0.32e-17 against 3.78e-17 s, ratio 1.07 ± 0.08, L(1 MHz) from A_th −91.4 against −91.7 dBc/Hz, both at 1.30 mW (design run, schematic, 7,850 CPU s, 1 hour 9 minutes on 2 cores) |
 | `make flow` | the flow bench alone: the control logic through the stock OpenROAD flow in `build/flow`, with its figures | the sign-off's figures (design runs of c4d8a69: 2,527 CPU s on 1 core, 2,670 CPU s in 18.2 minutes on 3 cores) |
