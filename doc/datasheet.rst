@@ -714,7 +714,7 @@ cold_start                  4.27 µs      3.99 µs      4.15 µs      at most 6 
 logic_bench                 0, and 1                               0             logic bench, sign-off run,
                             listed miss                                          Verilator with the model's
                                                                                  plant
-logic_cases                 66                                     at least 6    as logic_bench
+logic_cases                 69                                     at least 6    as logic_bench
 logic_reset                 0 in 19                                0             reset bench, sign-off run,
                             cases                                                Icarus
 flow_routing                0                                      0             flow bench, sign-off run of

@@ -46,6 +46,7 @@ sense-amplifier flip-flop that the specification names (pending).
 | tdc_conversion: ±60 ps converted | 1.49 ns | 1.61 ns | 1.33 ns | at most 2 ns | tdc bench, sign-off run, schematic |
 | tdc_step_mismatch: least step over 20 seeds | 2.33 ps | 2.93 ps | 1.89 ps | above 0 | tdc_seeds bench, sign-off run, schematic |
 | tdc_seed_count | 20 | 20 | 20 | at least 20 | tdc_seeds bench |
+| tdc_normalisation: full less first-catch laps of one DCO period at the start code against T1/step of the converting rings, at the corner and at the other end of its temperature range | 0.33 laps | 0.26 laps (0.04 at 125 °C, 0.26 at −40 °C) | 0.27 laps (0.05 at −40 °C, 0.27 at 125 °C) | at most 1 lap | tdc bench, sign-off run of c39a1e6, schematic (project row) |
 | lock_typical: settling, every block as transistors | 5 cycles | | | at most 40 cycles | loop bench, sign-off run, schematic, whole deck |
 | lock_corners: settling | 5 cycles | 4 cycles | 5 cycles | at most 40 cycles | loop bench, sign-off run: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO and divider, REFBUF, RETIME and TDC as transistors) |
 | lock_count: count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign-off run, schematic: tt whole deck, ss_hot and ff_cold 10 cycles in lock on transistors |
@@ -60,8 +61,8 @@ sense-amplifier flip-flop that the specification names (pending).
 | DCO figure of merit at 1 MHz, thermal and flicker | −164.8 dB | −164.0 dB | −165.2 dB | no row; a ring's thermal limit 10·log(7.33 kT/1 mW) is −165.2, −163.9 and −166.3 dB | model bench, sign-off run, impulse sensitivity and `.noise` with the kit's default noise parameters |
 | lock_cycles_worst: starts within ±60 ps and ±2 MHz, N = 20 to 30 | 35 cycles | 30 cycles | 37 cycles | at most 40 cycles | model bench, sign-off run, model (project row) |
 | cold_start, ramp_lock, ramp_phase | 4.27 µs, 0 flags, 11.9 ps | 3.99 µs, 0 flags, 26.4 ps | 4.15 µs, 0 flags, 9.8 ps | 6 µs, 0, 30 ps | model bench, sign-off run, RTL in Verilator around the plant |
-| logic_bench: failures | 0, and 1 listed miss | | | 0 | logic bench, sign-off run, Verilator with the model's plant |
-| logic_cases | 66 | | | at least 6 | logic bench, sign-off run |
+| logic_bench: failures | 0 | | | 0 | logic bench, sign-off run, Verilator with the model's plant |
+| logic_cases | 69 | | | at least 6 | logic bench, sign-off run |
 | logic_reset: outputs unknown after reset | 0 (19 cases) | | | 0 | reset bench, sign-off run, Icarus |
 | flow_routing: violations after detailed routing | 0 | | | 0 | flow bench, sign-off run of a1486ea, routed layout of the logic |
 | flow_setup_slow, flow_hold_slow | +121.9 ps, +39.1 ps | | | at least 0 | as flow_routing, WC Liberty, 5% derate, extracted |
@@ -254,8 +255,9 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 pending list, `signoff/pending`, which CI prints with the reason for each row. The sign-off run of a1486ea ended in
 `SIGNOFF PASS`, with every row of the specification met and every planted fault caught. The pending list still
 holds rows of the project's own, which signoff does not judge: the SAFF that the specification names for the
-TDC's coincidence, the TDC's bins near zero, a listed miss of the logic bench, and the CPU budgets of the loop,
-the model bench, the flow and the whole sign-off.
+TDC's coincidence, the TDC's bins near zero, and the CPU budgets of the tdc bench, the loop, the model bench,
+the flow and the whole sign-off. The sign-off run of c39a1e6 (8 cores, empty HOME) ended in SIGNOFF PASS, 34 of
+34 spec items and 4 of 4 faults, in 54 minutes 30 seconds and 239 CPU minutes.
 
 ## Layout of the repository
 
