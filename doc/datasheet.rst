@@ -711,9 +711,9 @@ ramp_lock                   0            0            0            0            
                                                                                  Verilator
 ramp_phase                  11.9 ps      26.4 ps      9.8 ps       at most 30 ps as ramp_lock
 cold_start                  4.27 µs      3.99 µs      4.15 µs      at most 6 µs  as ramp_lock
-logic_bench                 0, and 1                               0             logic bench, sign-off run,
-                            listed miss                                          Verilator with the model's
-                                                                                 plant
+logic_bench                 0                                      0             logic bench, sign-off run
+                                                                                 of c39a1e6, Verilator with
+                                                                                 the model's plant
 logic_cases                 69                                     at least 6    as logic_bench
 logic_reset                 0 in 19                                0             reset bench, sign-off run,
                             cases                                                Icarus

@@ -61,8 +61,8 @@ sense-amplifier flip-flop that the specification names (pending).
 | DCO figure of merit at 1 MHz, thermal and flicker | −164.8 dB | −164.0 dB | −165.2 dB | no row; a ring's thermal limit 10·log(7.33 kT/1 mW) is −165.2, −163.9 and −166.3 dB | model bench, sign-off run, impulse sensitivity and `.noise` with the kit's default noise parameters |
 | lock_cycles_worst: starts within ±60 ps and ±2 MHz, N = 20 to 30 | 35 cycles | 30 cycles | 37 cycles | at most 40 cycles | model bench, sign-off run, model (project row) |
 | cold_start, ramp_lock, ramp_phase | 4.27 µs, 0 flags, 11.9 ps | 3.99 µs, 0 flags, 26.4 ps | 4.15 µs, 0 flags, 9.8 ps | 6 µs, 0, 30 ps | model bench, sign-off run, RTL in Verilator around the plant |
-| logic_bench: failures | 0 | | | 0 | logic bench, sign-off run, Verilator with the model's plant |
-| logic_cases | 69 | | | at least 6 | logic bench, sign-off run |
+| logic_bench: failures | 0 | | | 0 | logic bench, sign-off run of c39a1e6, Verilator with the model's plant |
+| logic_cases | 69 | | | at least 6 | logic bench, sign-off run of c39a1e6 |
 | logic_reset: outputs unknown after reset | 0 (19 cases) | | | 0 | reset bench, sign-off run, Icarus |
 | flow_routing: violations after detailed routing | 0 | | | 0 | flow bench, sign-off run of a1486ea, routed layout of the logic |
 | flow_setup_slow, flow_hold_slow | +121.9 ps, +39.1 ps | | | at least 0 | as flow_routing, WC Liberty, 5% derate, extracted |
