@@ -46,7 +46,7 @@ class Blocks:
     codes: np.ndarray
     slow_s: float
     step_s: float
-    trim_step_s: float
+    trim_table: tuple
 
 
 def cpu_seconds():
@@ -58,12 +58,13 @@ def cpu_seconds():
 def measure_blocks(folder):
     from benches import dco, tdc
     tuning = dco.tuning(folder / "dco")
-    rings = tdc.step(folder / "tdc", tdc.RING_STEP, window=tdc.RING_WINDOW)
+    found = tdc.trim_table(folder / "tdc", tdc.RING_STEP)
+    rings = found[4]
     errors, codes = tdc.transfer(folder / "tdc", rings=rings, steps=TRANSFER_STEPS,
                                  points_a_lap=tdc.CONVERSION_POINTS_A_LAP)
     slow, _, step = rings
-    trimmed = tdc.step(folder / "tdc", tdc.RING_STEP, trim=5, window=tdc.RING_WINDOW)[2]
-    return Blocks(tuning, np.asarray(errors, dtype=float), np.asarray(codes, dtype=int), slow, step, trimmed - step)
+    table = tuple((entry[0], entry[2]) for _, entry in sorted(found.items()))
+    return Blocks(tuning, np.asarray(errors, dtype=float), np.asarray(codes, dtype=int), slow, step, table)
 
 
 def coarse_codes(tuning):
@@ -242,14 +243,14 @@ def plant_parameters(blocks, sources, corner, temperature):
         coarse_step_lsb=tuning.r(tuning.start_coarse),
         step_s=blocks.step_s,
         slow_period_s=blocks.slow_s,
-        trim_step_s=blocks.trim_step_s,
+        trim_table=blocks.trim_table,
         jitter_s=math.sqrt(sources.dco_thermal_s * period / 2),
         transfer_errors_s=tuple(blocks.errors_s),
         transfer_codes=tuple(int(code) for code in blocks.codes),
         **{name: getattr(case, name) for name in CASE_FIGURES},
         source=dict(frequency_table="dco bench tuning fit", slope_per_kelvin="dco bench tuning fit",
                     coarse_step_lsb="dco bench tuning fit at the start code", step_s="tdc bench step",
-                    slow_period_s="tdc bench step", trim_step_s="tdc bench step at trims 4 and 5",
+                    slow_period_s="tdc bench step", trim_table="tdc bench trim table",
                     jitter_s="dco impulse sensitivity and device noise",
                     transfer_errors_s="tdc bench transfer", transfer_codes="tdc bench transfer",
                     **{name: f"plant_{corner}.toml: {case.source[name]}" for name in CASE_FIGURES}),

@@ -57,6 +57,16 @@ COLD_END = -40.0
 HOT_END = 125.0
 # the DCO's start period is taken at 1.5 ps, which moved it by 0.03% from the dco bench's 0.5 ps at tt
 START_STEP = 1.5e-12
+# the lap codes load the rings in a pattern that repeats every four laps (119.4 to 119.9 ps a lap of the fast ring
+# at ss_hot), so ring periods are taken over a multiple of four laps; over three the step read 0.2 ps off there
+PATTERN_LAPS = 4
+# the trim table holds each code after the first for TRIM_SEGMENT and takes its periods over four whole laps after
+# TRIM_SETTLE, in which the trim's drivers switch, so the segment holds five laps of a slow ring up to 130 ps
+TRIM_BITS = 3
+TRIM_SEGMENT = 0.7e-9
+TRIM_SETTLE = 0.05e-9
+# CTRL's bisection keeps a bit while its reading of T1/step is above TRIM_RATIO (CTRL document, normalisation)
+TRIM_RATIO = 20
 # checks that this TDC is known to miss, printed and listed on the pending list, never counted as a pass
 LISTED_MISSES = {
     "bins": "case_tdc_bins_near_zero",
@@ -196,13 +206,15 @@ def outputs(table, moment):
 
 
 def periods(table, start, end):
-    """Mean periods of the slow and the fast ring over their laps between start and end."""
+    """Mean periods of the slow and the fast ring over the most whole laps between start and end that are a multiple
+    of PATTERN_LAPS, from the second edge, because the first lap after a release runs long."""
     result = []
     for name in ("xtdc.slow1", "xtdc.fast1"):
         edges = crossings(table, name, True, start, end)
-        if len(edges) < 4:
+        laps = (len(edges) - 2) // PATTERN_LAPS * PATTERN_LAPS
+        if laps < PATTERN_LAPS:
             raise ng.SimulationError(f"{name} made too few laps")
-        result.append((edges[-1] - edges[1]) / (len(edges) - 2))
+        result.append((edges[1 + laps] - edges[1]) / laps)
     return result
 
 
@@ -214,6 +226,73 @@ def step(folder, max_step, trim=4, netlist=None, window=1.6e-9, name=None, settl
     table = simulate(text, folder, name or f"step{trim}")
     slow, fast = periods(table, start, start + window)
     return slow, fast, slow - fast
+
+
+def segment_periods(table, start, end):
+    """Mean periods of the slow and the fast ring over their first PATTERN_LAPS whole laps between start and end."""
+    result = []
+    for name in ("xtdc.slow1", "xtdc.fast1"):
+        edges = crossings(table, name, True, start, end)
+        if len(edges) < PATTERN_LAPS + 1:
+            raise ng.SimulationError(f"{name} made fewer than {PATTERN_LAPS} laps in {start:.3e}..{end:.3e}")
+        result.append((edges[PATTERN_LAPS] - edges[0]) / PATTERN_LAPS)
+    return result
+
+
+def trim_table(folder, max_step, netlist=None, header=None, window=RING_WINDOW, name="trim_table"):
+    """Slow and fast ring periods and the step at every trim code, from one run: the rings are released together at
+    code 4 and held for `window`, as step() does, then the trim moves through the other codes, TRIM_SEGMENT each,
+    and each code's periods are taken over its laps after TRIM_SETTLE. Returns {code: (slow, fast, step)}."""
+    start = SETTLE
+    order = [4] + [code for code in range(2 ** TRIM_BITS) if code != 4]
+    begins = [start] + [start + window + index * TRIM_SEGMENT for index in range(len(order) - 1)]
+    stop = begins[-1] + TRIM_SEGMENT
+    modes = {f"t{bit}": [moment for previous, code, moment in zip(order, order[1:], begins[1:])
+                         if (previous ^ code) >> bit & 1] for bit in range(TRIM_BITS)}
+    text = deck(dict(a=wave([0.1e-9, start], 1), b=wave([start])), stop, max_step, 4, netlist=netlist, modes=modes,
+                header=header)
+    table = simulate(text, folder, name)
+    found = {}
+    for index, (code, begin) in enumerate(zip(order, begins)):
+        if index == 0:
+            slow, fast = periods(table, begin, begin + window)
+        else:
+            slow, fast = segment_periods(table, begin + TRIM_SETTLE, begin + TRIM_SEGMENT)
+        found[code] = (slow, fast, slow - fast)
+    return dict(sorted(found.items()))
+
+
+def bisection(found, aim):
+    """The trim code that CTRL's bisection chooses from the rings' T1/step at each code, with that T1/step: from
+    code 4, most significant bit first, a trial keeps its bit while T1/step is above the aim, and the last bit is
+    decided by the trial that sets it."""
+    ratio = {code: slow / step_s for code, (slow, _, step_s) in found.items()}
+    code = 0
+    for bit in reversed(range(TRIM_BITS)):
+        if ratio[code | 1 << bit] > aim:
+            code |= 1 << bit
+    return code, ratio[code]
+
+
+def trim_figures(prefix, found):
+    """The table's figures and a line a code, and the codes that the bisection chooses with their T1/step. CTRL
+    reads T1/step as whole laps, the full less the first-catch laps, rounded up or down by the fractional parts of
+    the two conversions, so a trial keeps its bit above TRIM_RATIO or only above TRIM_RATIO + 1; both are given."""
+    figures = {}
+    for code, (slow, _, step_s) in found.items():
+        print(f"{prefix or 'corner '}trim {code}: T1 {slow * 1e12:.2f} ps, step {step_s * 1e12:.3f} ps, "
+              f"T1/step {slow / step_s:.2f}", flush=True)
+        figures[f"{prefix}trim{code}_t1_ps"] = slow * 1e12
+        figures[f"{prefix}trim{code}_step_ps"] = step_s * 1e12
+    for suffix, aim in (("", TRIM_RATIO), ("_rounded_down", TRIM_RATIO + 1)):
+        code, ratio = bisection(found, aim)
+        figures[f"{prefix}trim_chosen{suffix}"] = code
+        figures[f"{prefix}t1_over_step_trimmed{suffix}"] = ratio
+    return figures
+
+
+def trimmed_ratios(figures, prefix=""):
+    return [figures[f"{prefix}t1_over_step_trimmed{suffix}"] for suffix in ("", "_rounded_down")]
 
 
 def count_step(fast_s):
@@ -230,7 +309,7 @@ def rearm_time(lap):
     return REARM * (lap / REARM_LAP) ** 1.5 + REARM_MARGIN
 
 
-def normal(folder, errors, highs, max_step, name="normal", lap=90e-12):
+def normal(folder, errors, highs, max_step, name="normal", lap=90e-12, trim=4):
     """Normal-mode conversions, one error a reference cycle. The reference is high for the given time, the outputs are
     read after the capture at its falling edge and again just after the next rising edge."""
     rearm = rearm_time(lap)
@@ -247,7 +326,7 @@ def normal(folder, errors, highs, max_step, name="normal", lap=90e-12):
     # the last read comes 0.3 ns after the driven fall, which trails the source's by more than 50 ps at SS with
     # doubled wire
     stop = rise[-1] + highs[-1] + 0.45e-9
-    table = simulate(deck(dict(a=wave(a, 1), b=wave(b)), stop, max_step), folder, name)
+    table = simulate(deck(dict(a=wave(a, 1), b=wave(b)), stop, max_step, trim), folder, name)
 
     results = []
     for index, (start, high) in enumerate(zip(rise, highs)):
@@ -482,7 +561,11 @@ def main():
     folder = ng.workdir("tdc")
     figures = {}
     failures, misses = [], []
-    slow, fast, step_ring = step(folder, RING_STEP, window=RING_WINDOW)
+    # the rings at every trim code, with the code that CTRL's bisection chooses; code 4 is the bench's own
+    found = trim_table(folder, RING_STEP)
+    figures.update(trim_figures("", found))
+    trimmed = trimmed_ratios(figures)
+    slow, fast, step_ring = found[4]
     figures["t1_ps"] = slow * 1e12
     figures["t2_ps"] = fast * 1e12
     figures["step_ring_ps"] = step_ring * 1e12
@@ -507,6 +590,20 @@ def main():
     figures["bin_centre_misses"] = int(sum(code != wanted for code, wanted in zip(codes, near_codes)))
     figures["bin_centre_error_max_codes"] = max(abs(code - wanted) for code, wanted in zip(codes, near_codes))
     figures["conversion_max_ns"] = max(result["conversion"] for result in results[-2:]) * 1e9
+    # +-60 ps again at the chosen trim code with the largest T1/step, where that is not code 4
+    chosen = max((figures[f"trim_chosen{suffix}"] for suffix in ("", "_rounded_down")),
+                 key=lambda code: found[code][0] / found[code][2])
+    figures["trimmed_conversion_code"] = chosen
+    if chosen != 4:
+        slow_c, fast_c, step_c = found[chosen]
+        trimmed_results = normal(folder, [60e-12, -60e-12], [max(2.1e-9, high_time(60e-12, step_c, fast_c))] * 2,
+                                 fast_c / CONVERSION_POINTS_A_LAP, "conversions_trimmed", fast_c, trim=chosen)
+        for result in trimmed_results:
+            if not result["code"][2]:
+                failures.append(f"conversion of {result['error'] * 1e12:.2f} ps at trim {chosen} did not finish")
+        figures["trimmed_conversion_ns"] = max(result["conversion"] for result in trimmed_results) * 1e9
+        figures["trimmed_code_p60"], figures["trimmed_code_m60"] = signed(trimmed_results)
+        figures["conversion_max_ns"] = max(figures["conversion_max_ns"], figures["trimmed_conversion_ns"])
     figures["finish_over_error_max_laps"] = max(result["finish"] / fast - abs(error) / step_ring
                                                 for error, result in zip(errors, results))
     figures["finish_slack_min_laps"] = min(result["slack"] for result in results) / fast
@@ -552,8 +649,10 @@ def main():
     other = other_end(ng.temperature())
     if other is not None:
         header = ng.header(other)
-        slow_other, _, step_other = step(folder, RING_STEP, window=RING_WINDOW, name="step4_other", header=header)
-        fast_other = slow_other - step_other
+        found_other = trim_table(folder, RING_STEP, header=header, name="trim_table_other")
+        figures.update(trim_figures("other_", found_other))
+        trimmed += trimmed_ratios(figures, "other_")
+        slow_other, fast_other, step_other = found_other[4]
         period_other = start_period(folder, other)
         table, starts, reads_other, _ = calibration(folder, [case for _, case in start_cases(period_other,
                                                                                                slow_other,
@@ -569,6 +668,8 @@ def main():
         failures += broken
         worst = max(worst, found["other_normalisation_error_laps"])
     figures["normalisation_error_laps"] = worst
+    figures["trimmed_t1_over_step_min"] = min(trimmed)
+    figures["trimmed_t1_over_step_max"] = max(trimmed)
     if held is not None:
         figures["held_read_laps"] = held[0]
         figures["held_read_done"] = held[2]
@@ -578,7 +679,8 @@ def main():
                             f"to {held[:3]}")
 
     # collapsed step: a load on fast3 sized from a trial run, so 200 ps needs more laps than the counter holds
-    load = overflow_load(folder, step_ring, min(RING_WINDOW, 5 * slow))
+    # seven slow laps leave four whole laps after the first for the ring periods
+    load = overflow_load(folder, step_ring, min(RING_WINDOW, 7 * slow))
     figures["overflow_load_ff"] = load * 1e15
     table, starts, reads, _ = calibration(folder, [OVERFLOW_INTERVAL], OVERFLOW_INTERVAL / OVERFLOW_LAPS, fast * 1.05,
                                           count_step(fast), collapsed(ng.netlist(["tdc"]), load), "overflow")

@@ -13,13 +13,12 @@ SIGMA = 0.010
 SEEDS = [f"tdc_seed_{index:02d}" for index in range(20)]
 # the step is a difference of two rings run alike, so a 2 ps maximum step stretches both and moves it little
 MAX_STEP = 2e-12
-# the first seed's window covers five slow laps at ss_hot, and later windows six of the laps it measured
+# the first seed's window covers six slow laps at ss_hot, and later windows seven of the laps it measured, which
+# leave four whole laps after the first for the ring periods
 WINDOW = 0.8e-9
-LAPS = 6
+LAPS = 7
 SETTLE = 0.6e-9
-# the aim of CTRL's bisection (TRIM_RATIO)
-TRIM_TARGET = 20.0
-TRIM_BITS = 3
+TRIM_BITS = tdc.TRIM_BITS
 
 
 def subcircuits(text):
@@ -79,31 +78,38 @@ def rings(folder, netlist, window, trim=4):
     return tdc.step(folder, MAX_STEP, trim=trim, netlist=netlist, window=window, name=f"step{trim}", settle=SETTLE)
 
 
-def bisect(folder, netlist, window):
-    """The trim code that a bisection on T1/step chooses, most significant bit first, with T1/step at that code. A
-    bit stays set while the step is still too small for the target, since each bit adds load to the slow ring."""
-    code, ratios = 0, {}
-    for bit in reversed(range(TRIM_BITS)):
-        trial = code | (1 << bit)
-        slow, _, step = rings(folder, netlist, window, trial)
-        ratios[trial] = slow / step
-        if ratios[trial] > TRIM_TARGET:
-            code = trial
-    if code not in ratios:
-        slow, _, step = rings(folder, netlist, window, code)
-        ratios[code] = slow / step
-    return code, ratios[code]
+def bisect(folder, netlist, window, known):
+    """The trim codes that CTRL's bisection chooses, with T1/step at each, for readings of T1/step rounded up and
+    rounded down (aims of TRIM_RATIO and TRIM_RATIO + 1, as the tdc bench gives them). `known` holds T1/step at
+    codes already simulated, and each other code is simulated once, when a bisection first needs it."""
+    found = dict(known)
+
+    def ratio(code):
+        if code not in found:
+            slow, _, step = rings(folder, netlist, window, code)
+            found[code] = slow / step
+        return found[code]
+
+    chosen = []
+    for aim in (tdc.TRIM_RATIO, tdc.TRIM_RATIO + 1):
+        code = 0
+        for bit in reversed(range(TRIM_BITS)):
+            if ratio(code | 1 << bit) > aim:
+                code |= 1 << bit
+        chosen.append((code, ratio(code)))
+    return chosen
 
 
 def main():
     folder = ng.workdir("tdc_seeds")
     text = ng.netlist(["tdc"])
-    netlists, steps, window = {}, [], WINDOW
+    netlists, steps, ratios, window = {}, [], [], WINDOW
     for seed in SEEDS:
         netlists[seed], devices = scatter(text, seed)
         slow, fast, step = rings(folder / seed, netlists[seed], window)
         window = LAPS * slow
         steps.append(step)
+        ratios.append(slow / step)
         print(f"{seed}: devices {devices}, slow {slow * 1e12:.3f} ps, fast {fast * 1e12:.3f} ps, "
               f"step {step * 1e12:.3f} ps, T1/step {slow / step:.2f}", flush=True)
     steps = np.array(steps)
@@ -112,11 +118,18 @@ def main():
 
     # trim bisection on the seeds with the least and the largest step
     for label, index in (("least", int(steps.argmin())), ("largest", int(steps.argmax()))):
-        code, ratio = bisect(folder / SEEDS[index] / "trim", netlists[SEEDS[index]], window)
-        figures[f"trim_{label}"] = code
-        figures[f"t1_over_step_{label}_trimmed"] = ratio
-        print(f"{label} step, {SEEDS[index]}: trim {code}, T1/step {ratio:.2f}", flush=True)
+        for (code, ratio), suffix in zip(bisect(folder / SEEDS[index] / "trim", netlists[SEEDS[index]], window,
+                                                {4: ratios[index]}),
+                                         ("", "_rounded_down")):
+            figures[f"trim_{label}{suffix}"] = code
+            figures[f"t1_over_step_{label}_trimmed{suffix}"] = ratio
+            print(f"{label} step, {SEEDS[index]}, readings rounded {'down' if suffix else 'up'}: trim {code}, "
+                  f"T1/step {ratio:.2f}", flush=True)
     figures["cpu_minutes"] = tdc.cpu_seconds() / 60
+    trimmed = [figures[f"t1_over_step_{label}_trimmed{suffix}"] for label in ("least", "largest")
+               for suffix in ("", "_rounded_down")]
+    figures["trimmed_t1_over_step_min"] = min(trimmed)
+    figures["trimmed_t1_over_step_max"] = max(trimmed)
     ng.report(**figures)
 
 

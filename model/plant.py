@@ -9,6 +9,7 @@ import numpy as np
 
 LAPS_FULL = 127
 COUNT_MODULUS = 2048
+TRIM_CODES = 8
 
 
 @dataclass
@@ -38,10 +39,13 @@ class PlantParameters:
     seed: int = 1
     retime_delay_s: float = 15e-12
 
-    # tdc, step and slow period at the centre trim code; each trim code adds trim_step_s to both
+    # tdc, step and slow period at the centre trim code 4. trim_table holds the slow period and the step at each
+    # trim code as the tdc bench measured them, code 0 first, scaled to step_s and slow_period_s at code 4; without
+    # it each trim code adds trim_step_s to both
     step_s: float = 3.8e-12
     slow_period_s: float = 90e-12
     trim_step_s: float = 0.4e-12
+    trim_table: tuple = ()
     conversion_overhead_s: float = 150e-12
     rearm_delay_s: float = 240e-12
     transfer_errors_s: tuple = ()
@@ -73,10 +77,21 @@ class PlantParameters:
         fine = np.arange(256)[None, :]
         return np.vectorize(self.frequency)(coarse, fine).astype(float)
 
+    def __post_init__(self):
+        if self.trim_table:
+            if len(self.trim_table) != TRIM_CODES or any(len(entry) != 2 for entry in self.trim_table):
+                raise ValueError(f"trim_table needs a slow period and a step for each of {TRIM_CODES} codes")
+            if self.trim_table[4][1] <= 0 or min(entry[0] for entry in self.trim_table) <= 0:
+                raise ValueError("trim_table needs positive slow periods and a positive step at code 4")
+
     def step_at(self, trim):
+        if self.trim_table:
+            return self.step_s * self.trim_table[trim][1] / self.trim_table[4][1]
         return self.step_s + (trim - 4) * self.trim_step_s
 
     def slow_period_at(self, trim):
+        if self.trim_table:
+            return self.slow_period_s * self.trim_table[trim][0] / self.trim_table[4][0]
         return self.slow_period_s + (trim - 4) * self.trim_step_s
 
     def start_code(self, target_hz=6.0e9):
@@ -102,6 +117,8 @@ def load(path):
     for name in ("transfer_errors_s", "transfer_codes"):
         if name in values:
             values[name] = tuple(values[name])
+    if "trim_table" in values:
+        values["trim_table"] = tuple(tuple(float(value) for value in entry) for entry in values["trim_table"])
     missing = set(values) - set(data.get("source", {})) - {"corner"}
     if missing:
         raise ValueError(f"{path}: no source given for {sorted(missing)}")
@@ -304,12 +321,16 @@ class Plant:
         fast = self.parameters.slow_period_at(trim) - step
         later = max(conversion.start_a, conversion.start_b)
         interval = abs(conversion.start_b - conversion.start_a)
-        conversion.laps, conversion.sign = self._quantise(conversion.start_b - conversion.start_a, step)
-        if first:
-            conversion.laps = self.judged(interval, trim, 1) or LAPS_FULL + 1
-        elif self.parameters.stop_on_first_catch and interval >= self.parameters.slow_period_at(trim):
-            slow = self.parameters.slow_period_at(trim)
-            conversion.laps = max(1, math.ceil((interval - math.floor(interval / slow) * slow) / step - 1e-9))
+        if step <= 0:
+            # a fast ring no faster than the slow one never catches it, so the counter overflows
+            conversion.laps, conversion.sign = LAPS_FULL + 1, int(conversion.start_b >= conversion.start_a)
+        else:
+            conversion.laps, conversion.sign = self._quantise(conversion.start_b - conversion.start_a, step)
+            if first:
+                conversion.laps = self.judged(interval, trim, 1) or LAPS_FULL + 1
+            elif self.parameters.stop_on_first_catch and interval >= self.parameters.slow_period_at(trim):
+                slow = self.parameters.slow_period_at(trim)
+                conversion.laps = max(1, math.ceil((interval - math.floor(interval / slow) * slow) / step - 1e-9))
         conversion.overflow = conversion.laps > LAPS_FULL
         conversion.catch = later + conversion.laps * fast + self.parameters.conversion_overhead_s
         conversion.fast = fast

@@ -28,8 +28,9 @@ class Tuning:
 
 
 def blocks(**changes):
+    table = tuple((96e-12 + (code - 4) * 0.4e-12, 4e-12 + (code - 4) * 0.4e-12) for code in range(8))
     values = dict(tuning=Tuning(), errors_s=(np.arange(-20, 20) + 0.5) * 1e-12, slow_s=96e-12, step_s=4e-12,
-                  trim_step_s=0.4e-12)
+                  trim_table=table)
     values["codes"] = np.where(values["errors_s"] >= 0, 1, -1) * np.maximum(np.ceil(np.abs(values["errors_s"]) / 4e-12), 1)
     values.update(changes)
     return bench.Blocks(**values)
@@ -122,7 +123,8 @@ def test_plant_takes_what_no_block_run_measures_from_the_corner_case():
         assert "plant_ff_cold.toml" in fast.source[name]
     assert fast.rearm_delay_s < typical.rearm_delay_s
     assert fast.step_s == typical.step_s == 4e-12
-    assert fast.trim_step_s == 0.4e-12
+    assert fast.trim_table == blocks().trim_table
+    assert fast.step_at(5) == pytest.approx(4.4e-12)
 
 
 @pytest.mark.parametrize("figures", ["cold_start,colds_tart", ""])

@@ -182,6 +182,32 @@ def test_collapsed_step_overflows_in_calibration():
     assert outputs[2] == 0
 
 
+TABLE = tuple((90e-12 + code * 0.5e-12, (code - 1) * 1e-12) for code in range(8))
+
+
+def test_a_trim_table_is_scaled_to_the_step_and_period_at_code_4():
+    parameters = flat(trim_table=TABLE, step_s=6e-12, slow_period_s=184e-12)
+    assert parameters.step_at(4) == pytest.approx(6e-12)
+    assert parameters.step_at(7) == pytest.approx(12e-12)
+    assert parameters.slow_period_at(4) == pytest.approx(184e-12)
+    assert parameters.slow_period_at(0) == pytest.approx(180e-12)
+
+
+def test_a_trim_code_without_a_positive_step_overflows():
+    # code 1 of the table has no step and code 0 a negative one, so the fast ring never catches the slow one
+    for trim in (0, 1):
+        plant = Plant(flat(trim_table=TABLE, step_s=3e-12))
+        for cycle in range(40):
+            outputs = plant.step(running(cal=1, clr=int(cycle == 1), trim=trim))
+        assert outputs[2] == 0
+
+
+@pytest.mark.parametrize("table", [TABLE[:7], ((90e-12, 1e-12),) * 4 + ((90e-12, 0.0),) + ((90e-12, 1e-12),) * 3])
+def test_a_trim_table_needs_eight_codes_and_a_step_at_code_4(table):
+    with pytest.raises(ValueError):
+        flat(trim_table=table)
+
+
 def test_arm_between_q1_and_q2_waits_for_the_next_pair():
     # divider edges 10 ps before every reference edge, so the arm at the reference edge falls between q1 and q2
     parameters = flat(retime_delay_s=1 / REFERENCE - 10e-12)

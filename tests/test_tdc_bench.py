@@ -89,3 +89,57 @@ def test_a_conversion_with_no_stop_has_no_converting_ratio(monkeypatch):
              "xtdc.stop": np.zeros_like(time)}
     with pytest.raises(tdc.ng.SimulationError):
         tdc.converting_ratio(table, 1.0e-9)
+
+
+def patterned(time, periods, start):
+    """A ring whose laps take the given periods in turn from start."""
+    edges = [start]
+    while edges[-1] < time[-1]:
+        edges.append(edges[-1] + periods[(len(edges) - 1) % len(periods)])
+    high = np.zeros_like(time)
+    for rise, fall in zip(edges, np.array(edges[1:]) - 10e-12):
+        high[(time >= rise) & (time < rise + (fall - rise) / 2)] = 0.7
+    return high
+
+
+def test_ring_periods_are_taken_over_whole_patterns_of_four_laps(monkeypatch):
+    # laps of 119.4, 119.5, 119.8 and 119.9 ps in turn: a multiple of four laps gives their mean exactly
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    time = np.arange(0, 2e-9, 0.25e-12)
+    laps = (119.4e-12, 119.5e-12, 119.8e-12, 119.9e-12)
+    table = {"time": time, "xtdc.slow1": patterned(time, laps, 0.1e-9), "xtdc.fast1": patterned(time, laps, 0.1e-9)}
+    slow, fast = tdc.periods(table, 0.05e-9, 0.05e-9 + 6.9 * 119.65e-12)
+    assert slow == pytest.approx(np.mean(laps), rel=1e-4)
+    slow, _ = tdc.segment_periods(table, 0.3e-9, 0.3e-9 + 5.5 * 119.65e-12)
+    assert slow == pytest.approx(np.mean(laps), rel=1e-4)
+    with pytest.raises(tdc.ng.SimulationError):
+        tdc.periods(table, 0.05e-9, 0.05e-9 + 4.5 * 119.65e-12)
+    with pytest.raises(tdc.ng.SimulationError):
+        tdc.segment_periods(table, 0.3e-9, 0.3e-9 + 3.5 * 119.65e-12)
+
+
+def table_of(ratios, slow=100e-12):
+    return {code: (slow, slow - slow / ratio, slow / ratio) for code, ratio in enumerate(ratios)}
+
+
+@pytest.mark.parametrize("ratios, aim, code", [
+    # evenly spaced codes: the largest code whose T1/step is above the aim
+    ((40, 32, 27, 23, 20.03, 17.8, 16, 14.7), 20, 4),
+    ((40, 32, 27, 23, 20.03, 17.8, 16, 14.7), 21, 3),
+    # a step too large at every code ends on code 0, and one too small on code 7
+    ((19, 17, 15, 13, 12, 11, 10, 9), 20, 0),
+    ((60, 55, 50, 45, 40, 35, 32, 30), 20, 7),
+])
+def test_the_bisection_follows_ctrl(ratios, aim, code):
+    chosen, ratio = tdc.bisection(table_of(ratios), aim)
+    assert chosen == code
+    assert ratio == pytest.approx(ratios[code])
+
+
+def test_trim_figures_give_both_roundings_of_the_reading():
+    figures = tdc.trim_figures("other_", table_of((40, 32, 27, 23, 20.03, 17.8, 16, 14.7)))
+    assert figures["other_trim_chosen"] == 4
+    assert figures["other_trim_chosen_rounded_down"] == 3
+    assert sorted(tdc.trimmed_ratios(figures, "other_")) == pytest.approx([20.03, 23])
+    assert figures["other_trim7_step_ps"] == pytest.approx(100 / 14.7)
