@@ -494,17 +494,23 @@ def cases(mode="cold"):
         for n in (20, 24, 30):
             listed.append(Case(f"cold_start_n{n}", corner, "cold_start_case", {"n": n}, job=f"start_{corner}"))
     listed += [
-        # T1/step of 30 and 18 at tt with a trim too weak to correct it
-        Case("t1_over_step_30", "tt", "never_lock_case", {"n": 24}, {"step_s": 3.51e-12, "trim_step_s": 0.02e-12}),
-        Case("t1_over_step_18", "tt", "never_lock_case", {"n": 24}, {"step_s": 5.85e-12, "trim_step_s": 0.02e-12}),
+        # T1/step of 30 and 18 at tt with a trim too weak to correct it; these and the synthetic TDCs below take
+        # the linear trim law of trim_step_s in place of the corner's measured table
+        Case("t1_over_step_30", "tt", "never_lock_case", {"n": 24},
+             {"step_s": 3.51e-12, "trim_step_s": 0.02e-12, "trim_table": ()}),
+        Case("t1_over_step_18", "tt", "never_lock_case", {"n": 24},
+             {"step_s": 5.85e-12, "trim_step_s": 0.02e-12, "trim_table": ()}),
         # working TDCs near either end of S, with T1 kept between a half and one period of the start code
         Case("s_high_t1_53ps", "ff_cold", "s_end_case", {"n": 24, "low": 1650, "high": 2350},
-             {"step_s": 2.21e-12, "slow_period_s": 53e-12, "trim_step_s": 0.56e-12}, job="start_ff_cold"),
+             {"step_s": 2.21e-12, "slow_period_s": 53e-12, "trim_step_s": 0.56e-12, "trim_table": ()},
+             job="start_ff_cold"),
         Case("s_low_t1_155ps", "ss_hot", "s_end_case", {"n": 24, "low": 470, "high": 700},
-             {"step_s": 6.45e-12, "slow_period_s": 155e-12, "trim_step_s": 1.33e-12}, job="start_ss_hot"),
+             {"step_s": 6.45e-12, "slow_period_s": 155e-12, "trim_step_s": 1.33e-12, "trim_table": ()},
+             job="start_ss_hot"),
     ]
     # the rings of the sign-off run of a1486ea, whose start code runs at 1.64 T1 at tt and 1.78 T1 at ss_hot, past
-    # the slow ring's high time after the passed edge, and a ring of 62 ps at tt, past which two slow edges pass
+    # the slow ring's high time after the passed edge, and a ring of 62 ps at tt, past which two slow edges pass;
+    # the corner's measured trim table is scaled to these at code 4
     listed += [
         Case("start_1p64_t1", "tt", "normalisation_case", {"n": 24}, {"step_s": 4.14e-12, "slow_period_s": 88.4e-12}),
         Case("start_1p78_t1", "ss_hot", "normalisation_case", {"n": 24}, {"step_s": 5.60e-12, "slow_period_s": 125.3e-12},
@@ -513,8 +519,10 @@ def cases(mode="cold"):
              {"step_s": 2.90e-12, "slow_period_s": 62e-12}),
     ]
     listed += [
-        Case("collapsed_step_1p1ps", "tt", "never_lock_case", {"n": 24}, {"step_s": 1.1e-12, "trim_step_s": 0.1e-12}),
-        Case("collapsed_step_0p3ps", "tt", "never_lock_case", {"n": 24}, {"step_s": 0.3e-12, "trim_step_s": 0.03e-12}),
+        Case("collapsed_step_1p1ps", "tt", "never_lock_case", {"n": 24},
+             {"step_s": 1.1e-12, "trim_step_s": 0.1e-12, "trim_table": ()}),
+        Case("collapsed_step_0p3ps", "tt", "never_lock_case", {"n": 24},
+             {"step_s": 0.3e-12, "trim_step_s": 0.03e-12, "trim_table": ()}),
         Case("done_low_from_reset", "tt", "never_lock_case", {"n": 24, "done_low": True, "mode": mode}),
         Case("divn_refused", "tt", "divn_refused_case", {"mode": mode}),
         Case("n_30_to_20_locked", "tt", "n_change_case", {"first": 30, "second": 20, "mode": mode}),
