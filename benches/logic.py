@@ -469,7 +469,7 @@ async def run_case(loop, name, function, arguments):
 
 # cases that this design is known to miss, printed and listed on the pending list, never counted as a pass; a
 # listed case that passes counts as a failure until it is taken off the list
-LISTED_MISSES = {}
+LISTED_MISSES = {"tt:fine_top_end": "case_logic_fine_top_end_tt"}
 
 
 # bench side
@@ -494,12 +494,12 @@ def cases(mode="cold"):
         for n in (20, 24, 30):
             listed.append(Case(f"cold_start_n{n}", corner, "cold_start_case", {"n": n}, job=f"start_{corner}"))
     listed += [
-        # T1/step of 30 and 18 at tt with a trim too weak to correct it; these and the synthetic TDCs below take
-        # the linear trim law of trim_step_s in place of the corner's measured table
+        # T1/step of 30 and 18 at tt (T1 of 105.3 ps) with a trim too weak to correct it; these and the synthetic
+        # TDCs below take the linear trim law of trim_step_s in place of the corner's measured table
         Case("t1_over_step_30", "tt", "never_lock_case", {"n": 24},
-             {"step_s": 3.51e-12, "trim_step_s": 0.02e-12, "trim_table": ()}),
+             {"step_s": 3.51e-12, "slow_period_s": 105.3e-12, "trim_step_s": 0.02e-12, "trim_table": ()}),
         Case("t1_over_step_18", "tt", "never_lock_case", {"n": 24},
-             {"step_s": 5.85e-12, "trim_step_s": 0.02e-12, "trim_table": ()}),
+             {"step_s": 5.85e-12, "slow_period_s": 105.3e-12, "trim_step_s": 0.02e-12, "trim_table": ()}),
         # working TDCs near either end of S, with T1 kept between a half and one period of the start code
         Case("s_high_t1_53ps", "ff_cold", "s_end_case", {"n": 24, "low": 1650, "high": 2350},
              {"step_s": 2.21e-12, "slow_period_s": 53e-12, "trim_step_s": 0.56e-12, "trim_table": ()},

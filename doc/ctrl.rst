@@ -178,11 +178,16 @@ TDC's window check converts (datasheet, TDC).
 
 The trim is bisected over three codes, starting at code 4. A larger trim gives a larger step and a smaller
 T1/Δ. Each trial makes two full and two first-catch conversions, in turn, and keeps its bit when the full laps
-less the first-catch laps exceed 2 TRIM_RATIO. The bisection therefore keeps the largest code whose T1/Δ is
-above TRIM_RATIO. A code of the drawable TDC moves T1/Δ by about a quarter (0.95 ps of step a code at tt on a
-4.1 ps step, model bench of the sign-off run of 1eaed39), about 6 near T1/Δ = 21, so the chosen T1/Δ lies
-between 20 and about 26. With an aim of 21 the nominal TDC at tt read exactly 21 at code 4 (40 less 19 laps),
-kept code 3 and ended at 27.4, outside the bounds, so the aim sits at the lower bound. The chosen code is written to TRIM, and
+less the first-catch laps exceed 2 TRIM_RATIO. The bisection therefore keeps the largest code whose reading of
+T1/Δ is above TRIM_RATIO. The reading is whole laps, T1/Δ rounded up or down by the fractional parts of the two
+conversions, so a code whose T1/Δ lies between 20 and 21 may be kept or not. The TDC's trim codes are evenly
+spaced, each adding 0.8% of T1 to the step at ff_cold, 0.7% at tt and 0.5% at ss_hot, so the code below one that
+reads 21 or less has T1/Δ of at most about 25. The tdc bench prints T1 and the step at every code and the codes
+that the bisection chooses for readings rounded either way, at each corner and at the other end of its
+temperature range, and the tdc_seeds bench bisects the mismatch seeds with the least and the largest step the
+same way; the rows tdc_trim_ratio_low and tdc_trim_ratio_high and their tdc_seeds counterparts hold the chosen T1/Δ
+within 20 to 27. The design runs of commit 25c80e9 chose T1/Δ of 20.7 or 24.6 at ff_cold, 22.5 at tt and 21.1 at
+ss_hot, and 20.5 to 24.5 on those seeds. The chosen code is written to TRIM, and
 4 first-catch and then 16 full conversions follow at that code. Over the 16 full windows the logic sums the laps
 L, the DCO cycles C counted by FCNT and the window lengths W in reference cycles. The mean of laps − 1/2 is
 T_dco/Δ and C/W is f_dco/f_ref, so
@@ -469,7 +474,7 @@ tb_modes            exact gear values (12 ki and 5 kp, then ki and kp, and ki an
 tb_cold (plant)     cold start to lock within 1500 cycles at N = 20 to 30 on the typical plant and at three N on
                     plants scaled to the slow and fast corners (0.58 and 1.75 of typical speed), with S, K_f, R
                     and the final frequency, and at N = 20 with the DCO 1.665 times as fast as typical over rings
-                    1.31 and 1.08 times as fast (trim step 10.8%), each with T1/Δ within 20 to 27 and 60 ps
+                    1.31 and 1.08 times as fast (trim step 17%), each with T1/Δ within 20 to 27 and 60 ps
                     converted before the capture edge at the chosen trim, and the integrator at the fine start
                     code on entering FINE
 tb_fail (plant)     ``cal_fail`` for done = 0 from reset (within 30 cycles) and for done = 0 from a preset start

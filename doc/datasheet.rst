@@ -41,7 +41,7 @@ DCO       76      three-stage ring of two-high 20 nm stacks on its own supply, a
 DIV       150     four TSPC divide-by-2/3 cells, N = 16 + n[3:0], code loaded through transmission gates
                   while state3 is high, once a cycle, and held by stacked keepers
 RETIME    26      two TSPC flops on ck giving q1 and q2 one DCO period apart, q2 loaded like q1
-TDC       615     Vernier TDC with static start latches and arbiter, first and second sets through footed
+TDC       627     Vernier TDC with static start latches and arbiter, first and second sets through footed
                   gates, two seven-stage NAND-gated rings of 20 nm devices, each device repeated, whose step
                   comes from the fast ring's two-finger drains, a buffered ring arbiter, four-state lap codes on
                   both rings compared at each decision, static stop latch, 7-bit lap counter with clocked keepers
@@ -136,8 +136,8 @@ first        in     1     first-catch mode from CTRL ``tdc_first``. With cal hig
                           the catch of the slow edge after the first one that passed, after (d - T1)/Δ
                           laps
 clr          in     1     re-arm in calibration from CTRL ``tdc_clr``
-t0 to t2     in     3     trim from CTRL ``tdc_trim``, varactors of 6, 12 and 24 fins on the slow ring. A
-                          higher code gives a larger step and a smaller T1/Δ
+t0 to t2     in     3     trim from CTRL ``tdc_trim``, varactors of 1, 2 and 4 fins on each of slow2 to
+                          slow4. A higher code gives a larger step and a smaller T1/Δ, in even steps
 l0 to l6     out    7     laps to the stop, held from the falling edge of ``a``, to CTRL ``tdc_laps``
 sign         out    1     1 when ``a`` started first (the divider edge is late and the DCO must speed up),
                           to CTRL ``tdc_sign``
@@ -528,11 +528,14 @@ The slow and fast rings are seven NAND-gated stages of the same 20 nm devices, e
 instance on the same nets, so that the devices outweigh the wire on each node and the threshold offsets of the two
 instances average. On the fast ring the pull-ups and one pull-down are drawn as two fingers of one fin, whose
 shared drain carries less junction than the slow ring's single fins. That saving offsets the count clock's buffers
-on fast0 and fast5 and a copy of them on fast2 and fast6, so the step at trim code 0 is near zero. The buffers'
-load falls against the ring's own from ff_cold to ss_hot and with more wire, as the trim varactors' load does, so
-T1/Δ moves less over the corners and the wire. The trim adds NMOS varactors of 6, 12 and 24 fins to the slow
-ring, about 1 ps of step a code at tt, with held-off copies on the fast ring so that their off-state load leaves
-the step alone. A conversion stops when the arbiter finds fast lap j ahead of slow edge j, each counted modulo 4
+on fast0 and fast5 and a copy of them on fast2 and fast6, so the step without the trim is near zero. The
+buffers' load falls against the ring's own from ff_cold to ss_hot and with more wire, as the trim varactors' load
+does, so T1/Δ moves less over the corners and the wire. The trim adds NMOS varactors of 1, 2 and 4 fins to each of
+slow2, slow3 and slow4 for its three bits, so that every bit loads the same nodes in the same proportion and the
+codes are evenly spaced, 0.52 ps of step a code at ff_cold, 0.57 ps at tt and 0.66 ps at ss_hot (0.8% to 0.5% of
+T1). A 7-fin varactor always on slow5 sets the step at code 0, so that the eight codes bring T1/Δ within 20 to 27
+on mismatch seeds either side of nominal. Every varactor has a held-off copy on the fast ring, so that its
+off-state load leaves the step alone. A conversion stops when the arbiter finds fast lap j ahead of slow edge j, each counted modulo 4
 by a two-bit twisted-ring code. With ``cal`` and ``first`` high the fast code is cleared one state ahead, so that
 lap j is matched with slow edge j + 1 and the conversion reads (d - T1)/Δ whether one, two or three slow edges
 passed before the fast release. T1/Δ then follows from a full calibration conversion by difference. Below T1 the first catch

@@ -543,7 +543,7 @@ Findings on the drawable blocks
 A review of the blocks on drawable devices read and ran the TDC, the DCO and the plain blocks, the logic and the
 model on 4ceb04b, and found R57 to R70. A fresh reading of the changed plan against the specification added R71 to
 R75, a run of CTRL through the stock flow gave R76, a crossing run of the TDC and FCNT with the wire load doubled
-gave R77 to R79, loop runs from small start errors gave R80, and a normalisation run at the start code gave N1. Most fixes belong to the TDC with the SAFF, the
+gave R77 to R79, loop runs from small start errors gave R80, a normalisation run at the start code gave N1 and a trim table at ff_cold gave N2. Most fixes belong to the TDC with the SAFF, the
 flicker estimate and the DCO's supply, which are not built yet. Each such row names the part that will cover it,
 and the parts that are rows or cells of the specification stand on the pending list of the sign-off
 configuration.
@@ -715,3 +715,8 @@ configuration.
      - serious
      - First-catch code cleared one state ahead, its stop window closed from the fast5 tap (failure notes).
      - tdc bench row ``tdc_normalisation``; logic bench cases ``start_1p64_t1``, ``start_1p78_t1``
+   * - N2
+     - At ff_cold trim codes 3 and 4 gave T1/Δ of 33.5 and 19.4: cal_fail.
+     - serious
+     - Each trim bit spread evenly over three nodes, 0.8% of T1 a code.
+     - rows ``tdc_trim_ratio_low``, ``tdc_trim_ratio_high`` and their tdc_seeds pair; logic bench cold starts

@@ -1433,6 +1433,39 @@ Wider +-1 bins with the repeated ring devices (open)
   were not sized again, and the rings' enable nets now carry twice the gate load, which was not examined as a
   cause. The transfer with doubled wire was not run.
 
+Trim codes unevenly spaced
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_cold the trim's bits, varactors of 6, 12 and 24 fins on slow2, slow3 and slow4 with slow5, added 0.83,
+1.35 and 3.64 ps of step, because a fin loads each node differently (0.14, 0.11 and 0.15 ps a fin). The step
+rose 1.43 ps from code 3 to 4 and 0.52 ps from 1 to 2, so T1/Δ fell from 33.5 at code 3 to 19.4 at code 4 and no
+code lay within 20 to 27 (tdc bench trim table, design run of 1f30128). CTRL's bisection kept code 3 and
+calibration ended in cal_fail at N = 20, 24 and 30. The plants of the model and logic benches had added the step
+of codes 4 to 5 for every code, which put code 3 near 26, and no bench measured code 3. The tdc bench now measures
+T1 and the step at every code at the corner and at the other end of its temperature range, and bisects them for
+readings of T1/Δ rounded up and down; the plants take that table.
+
+Each bit now loads slow2, slow3 and slow4 with 1, 2 and 4 fins a node, so every bit loads the same nodes in the
+same proportion and the codes are evenly spaced, 0.52 ps at ff_cold and 0.66 ps at ss_hot. The bits spread over
+slow2 to slow5 were even too, but at 0.69 ps a code at ff_cold (1.1% of T1) a code read at 21 could leave the
+code below it at 27.4. A varactor always on slow5 sets the step at code 0. With 10 fins the mismatch seed with
+the largest step at ss_hot needed code 0 and read 20.2, and with 7 fins the seeds with the least and the largest
+step read 20.5 to 24.5 at tt, ss_hot and ff_cold (tdc_seeds design runs of 25c80e9).
+
+The ring periods of the trim table are taken over four whole laps, because the lap codes load the rings in a
+pattern that repeats every four laps (119.4 to 119.9 ps a fast lap at ss_hot), and over three laps the step read
+0.2 ps off there. Every ring period of the tdc benches is now taken over a multiple of four laps.
+
+Lock at the top fine code with the measured step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the logic bench's tt plant took the TDC's measured table (3.80 ps at trim 4, design run of 25c80e9) in
+place of the first cut's 4.54 ps, its case fine_top_end, a preset start at N = 30 in band 127 with the target at
+fine 254.6, went to band search and then to RANGE. On that plant it holds lock with steps from 4.0 ps and fails
+with 3.9 ps and less (design runs of the case): the error at the dithered top code leaves CTRL's lock window of
+2 laps pushing outwards, which CTRL takes as the rail. The case stays in the bench as a listed miss (pending
+list). The repair belongs to CTRL's rail test and has not been made.
+
 Re-arm allowance tied to the ring lap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -13,9 +13,18 @@ coarse_codes = 128
 slope_per_kelvin = -260e-6
 start_delay_s = 35e-12
 retime_delay_s = 26e-12
-step_s = 6.12e-12
-slow_period_s = 152.9e-12
-trim_step_s = 1.26e-12
+step_s = 5.121e-12
+slow_period_s = 121.46e-12
+trim_table = [
+    [118.85e-12, 2.518e-12],
+    [119.52e-12, 3.186e-12],
+    [120.17e-12, 3.843e-12],
+    [120.83e-12, 4.502e-12],
+    [121.46e-12, 5.121e-12],
+    [122.12e-12, 5.790e-12],
+    [122.77e-12, 6.446e-12],
+    [123.43e-12, 7.105e-12],
+]
 conversion_overhead_s = 200e-12
 rearm_delay_s = 398e-12
 
@@ -29,8 +38,8 @@ coarse_codes = "dco bench at ss_hot, 7-bit DCO, schematic, stand-in 5 fF on ck, 
 slope_per_kelvin = "model bench dco tuning fit at ss_hot, temperature slope, sign-off run of commit 8a6ad33, schematic"
 start_delay_s = "estimate, no run"
 retime_delay_s = "retime block bench at tt, first cut, scaled by the DCO's ss_hot to tt speed ratio of 0.59"
-step_s = "tdc bench at ss_hot, step at trim 4, sign-off run of commit 8a6ad33, schematic (6.12 ps)"
-slow_period_s = "tdc bench at ss_hot, T1 at trim 4, sign-off run of commit 8a6ad33, schematic (152.9 ps)"
-trim_step_s = "model bench at ss_hot, ring step at trims 4 and 5 (1.28 ps on 6.21 ps), scaled to the tdc bench's step, sign-off run of commit 8a6ad33, schematic"
+step_s = "tdc bench at ss_hot, ring step at trim 4, design run of commit 25c80e9 (signoff sim), schematic (5.12 ps)"
+slow_period_s = "tdc bench at ss_hot, T1 at trim 4, design run of commit 25c80e9 (signoff sim), schematic (121.5 ps)"
+trim_table = "tdc bench at ss_hot, T1 and ring step at trim codes 0 to 7, design run of commit 25c80e9 (signoff sim), schematic"
 conversion_overhead_s = "estimate, no run"
 rearm_delay_s = "third-TDC netlist, design run at ss_hot, re-arm ends 398 ps after the capture edge"

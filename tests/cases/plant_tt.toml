@@ -13,9 +13,18 @@ coarse_codes = 128
 slope_per_kelvin = -841e-6
 start_delay_s = 20e-12
 retime_delay_s = 15.3e-12
-step_s = 4.54e-12
-slow_period_s = 105.3e-12
-trim_step_s = 1.06e-12
+step_s = 3.799e-12
+slow_period_s = 85.64e-12
+trim_table = [
+    [83.39e-12, 1.560e-12],
+    [83.96e-12, 2.133e-12],
+    [84.52e-12, 2.691e-12],
+    [85.10e-12, 3.267e-12],
+    [85.64e-12, 3.799e-12],
+    [86.21e-12, 4.374e-12],
+    [86.76e-12, 4.924e-12],
+    [87.33e-12, 5.492e-12],
+]
 conversion_overhead_s = 120e-12
 rearm_delay_s = 231e-12
 
@@ -29,8 +38,8 @@ coarse_codes = "dco bench at tt, 7-bit DCO, schematic, stand-in 5 fF on ck, 7-bi
 slope_per_kelvin = "model bench dco tuning fit at tt, temperature slope, sign-off run of commit 8a6ad33, schematic"
 start_delay_s = "estimate, no run"
 retime_delay_s = "retime block bench at tt, first cut, schematic (q1 after ck)"
-step_s = "tdc bench at tt, step at trim 4, sign-off run of commit 8a6ad33, schematic (4.54 ps)"
-slow_period_s = "tdc bench at tt, T1 at trim 4, sign-off run of commit 8a6ad33, schematic (105.3 ps)"
-trim_step_s = "model bench at tt, ring step at trims 4 and 5 (1.11 ps on 4.73 ps), scaled to the tdc bench's step, sign-off run of commit 8a6ad33, schematic"
+step_s = "tdc bench at tt, ring step at trim 4, design run of commit 25c80e9 (signoff sim), schematic (3.80 ps)"
+slow_period_s = "tdc bench at tt, T1 at trim 4, design run of commit 25c80e9 (signoff sim), schematic (85.6 ps)"
+trim_table = "tdc bench at tt, T1 and ring step at trim codes 0 to 7, design run of commit 25c80e9 (signoff sim), schematic"
 conversion_overhead_s = "estimate, no run"
 rearm_delay_s = "third-TDC netlist, design run at tt, re-arm ends 231 ps after the capture edge"

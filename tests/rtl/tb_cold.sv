@@ -31,9 +31,10 @@ module tb_cold;
         return i < 17 ? speed_of(i) : i == 17 ? 1.31 : 1.08;
     endfunction
 
-    // relative step change a trim code, 0.108 as the tdc bench measured at ff_cold (0.379 ps on 3.52 ps)
+    // relative step change a trim code, 0.17 as the tdc bench's trim table at ff_cold gives (0.52 ps a code on
+    // 3.00 ps at code 4, design run of commit 25c80e9)
     function automatic real trim_of(input int i);
-        return i < 17 ? 0.06 : 0.108;
+        return i < 17 ? 0.06 : 0.17;
     endfunction
 
     for (genvar i = 0; i < CASES; i++) begin : loop

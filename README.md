@@ -102,7 +102,7 @@ present gear is kept.
 
 | figure | tt | ss_hot | ff_cold | run, kind |
 |---|---|---|---|---|
-| devices: REFBUF, DCO, DIV, RETIME, TDC, FCNT, OUTBUF | 4, 76, 150, 26, 615, 169, 8 | | | netlists |
+| devices: REFBUF, DCO, DIV, RETIME, TDC, FCNT, OUTBUF | 4, 76, 150, 26, 627, 169, 8 | | | netlists |
 | DCO band for 6.0 GHz, K_f, R | 89, 0.945 MHz, 93.2 | 112, 1.163 MHz, 123.3 | 41, 0.808 MHz, 58.8 | dco bench, sign-off run, schematic |
 | DCO K_f and R near 7.5 GHz | 1.447 MHz, 90.2 | 1.775 MHz, 124.1 | 1.246 MHz, 57.5 | dco bench, sign-off run, schematic |
 | DCO R in every band from 5.0 to 7.5 GHz (limit 176), least fine range | 86.3 to 93.5, 2.73 steps | 119.0 to 127.9, 1.99 steps | 50.9 to 59.0, 4.32 steps | `make dco_bands`, design runs, schematic |
@@ -133,7 +133,8 @@ crossing. The least margin was the DCO's coarse step at SS, 0.665 V, −40 °C (
 63.1° over the noise range. The crossing report is `doc/crossings.rst`.
 
 The logic bench closes CTRL (Verilator through cocotb) around the model's cycle-level plant, whose figures are
-typed into `tests/cases/` from the sign-off run of 8a6ad33 with the run named. Its 69 cases cover cold start at
+typed into `tests/cases/` with the run of each named: the DCO's from the sign-off run of 8a6ad33, and the TDC's T1
+and step at every trim code from the tdc bench's design runs of 25c80e9. Its 69 cases cover cold start at
 N = 20, 24 and 30 at every plant corner, cold starts with the rings of the sign-off run of a1486ea at tt and ss_hot
 (the start code at 1.64 and 1.78 T1) and with a 62 ps ring at tt that lets two slow edges pass, each with its
 trimmed T1/step required within 20 to 27, collapsed Vernier steps of 1.1 and 0.3 ps, done = 0 from reset and from a
@@ -142,7 +143,9 @@ ends of its bounds (622 at ss_hot and 1816 at ff_cold, lock), refused writes of 
 10 µs of hold released at phases from −1.95 to +1.95 ns, relock, loss of lock and recovery, the −40 to 125 °C ramp
 with worst-case count errors, a calibration arm swept over 80 phases of q1, lock at both ends of the fine range, a
 target moved past either end at every plant corner, and an N above or below the DCO's range (RANGE, never lock).
-The cases that depend on the start run from cold and from preset starts.
+The cases that depend on the start run from cold and from preset starts. One case is a listed miss: at tt the
+preset start at N = 30 in the top band with the target at fine 254.6 goes to RANGE with the TDC's measured step
+of 3.80 ps, and holds lock from 4.0 ps (pending, failure notes).
 
 ### Planted faults
 
