@@ -295,7 +295,7 @@ and two slow-ring periods of the TDC, as normalisation needs.
 CAL normalises the TDC in 32 counter windows, each an arm cycle that re-arms the TDC with ``tdc_clr``, a count
 that ends at the first cycle that sees ``tdc_done`` (at most 8 cycles) and a read cycle. The trim is bisected
 over three codes from code 4, each trial with two full and two first-catch conversions of one DCO period, and
-keeps the largest code whose T1/Δ lies above 20. Four first-catch and sixteen full conversions at the chosen
+keeps the largest code whose reading of T1/Δ, in whole laps, lies above 20. Four first-catch and sixteen full conversions at the chosen
 code then give T1/Δ and S. BAND searches the coarse code in 7 windows of 16 counted cycles with fine at 128 and
 keeps the band whose count lay nearest 16 N. GAIN counts 128 cycles at fine 32 and 224 of that band and at
 fine 128 of its neighbours, and works out K_f, R and the fine code at which fine lock starts.
@@ -332,9 +332,10 @@ N = 20, 24 and 30, replayed from the inputs of model bench design runs of 4ceb04
 of 5983fba, whose figures they reproduced). The other counts follow from the constants in the logic.
 
 A cold start in the model bench's co-simulation, CTRL in Verilator around the cycle-level plant fed by the
-block benches at the same corner, locks in 4.27, 3.99 and 4.15 µs at tt, ss_hot and ff_cold, the slowest of
-N = 20, 24 and 30 (model bench, sign-off run of 5983fba, model with the RTL in Verilator), against 6 µs. The
-plot ``plots/cold_start.png`` traces the start at tt and N = 24, which takes 4.27 µs. From the release of
+block benches at the same corner, locks in 4.14, 4.20 and 4.09 µs at tt, ss_hot and ff_cold, the slowest of
+N = 20, 24 and 30 (model bench, sign-off run of d54b4ab, model with the RTL in Verilator), against 6 µs. The
+plot ``plots/cold_start.png`` traces the start at tt and N = 24 on the blocks of 5983fba, before the trim was
+respaced, which took 4.27 µs. From the release of
 ``rst_n`` the testbench spends 9 cycles on its register writes and the reset, START 8, CAL 179, BAND 126, GAIN
 550 and FINE 195 until lock, 1,067 cycles in all. The trim bisection tried codes 4, 6 and 5, kept 4 with
 T1/Δ = 22, and S came out at 982.
@@ -542,35 +543,42 @@ passed before the fast release. T1/Δ then follows from a full calibration conve
 reads one lap.
 
 The figures below are schematic, from the tdc bench (``python3 -m benches.tdc``) and the tdc_seeds bench in the
-sign-off run of 9285dba, trim code 4. The bins near zero are from ``python3 -m benches.tdc --transfer`` in design
-runs.
+sign-off run of d54b4ab, at trim code 4 unless they say otherwise. The bins near zero are from
+``python3 -m benches.tdc --transfer`` in design runs.
 
 ================================= ============ ============ ============ =====================
 figure                            tt           ss_hot       ff_cold      limit
 ================================= ============ ============ ============ =====================
-Vernier step, fit                 4.04 ps      5.50 ps      3.22 ps      2 to 7 ps
-slow-ring period T1, ring step    88.4, 4.14   125.3, 5.60  64.1, 3.30
+Vernier step, fit                 3.75 ps      5.03 ps      2.97 ps      2 to 7 ps
+slow-ring period T1, ring step    85.6, 3.80   121.5, 5.12  62.1, 3.00
                                   ps           ps           ps
-T1 over the step: fit, first      21.8, 22     22.8, 23     19.9, 19.5
-catch
-+-60 ps converted within          1.49 ns      1.61 ns      1.33 ns      at most 2 ns
-codes at +60 and -60 ps           14, -15      10, -11      18, -19
-calibration of 2.5 T1             54 laps      57 laps      49 laps
-(expected)                        (53.4)       (55.9)       (48.6)
-first catch of 2.5 T1 (expected)  10 (10.7)    11 (11.2)    10 (9.7)
-overflow: step collapsed to,      1.00 ps,     1.01 ps,     1.00 ps,
-laps needed, done                 200, 0       197, 0       200, 0
-held count read 4 ns after done   not run      57 laps,     not run
+ring step at trim codes 0 and 7,  1.56, 5.49,  2.52, 7.11,  0.91, 4.56,
+a code                            0.56 ps      0.66 ps      0.52 ps
+T1 over the step: fit, rings      22.8, 22.5   24.2, 23.7   20.9, 20.7
+codes the bisection chooses,      4, 22.5      5, 21.1      4 or 3,      20 to 27
+T1/step                                                     20.7 or 24.6
+the same at the other end of                   5 or 4,      4, 22.0      20 to 27
+the temperature range                          20.5 or 22.9
++-60 ps converted within          1.55 ns      1.69 ns      1.66 ns      at most 2 ns
+                                               (1.57 at     (code 3)
+                                               code 5)
+codes at +60 and -60 ps           15, -16      11, -12      20, -20
+start code: T_dco/T1, full and    1.69, 38,    1.86, 45,    1.52, 32,
+first-catch laps                  15           20           11
+overflow: step collapsed to,      1.00 ps,     1.00 ps,     1.01 ps,
+laps needed, done                 200, 0       200, 0       199, 0
+held count read 4 ns after done   not run      45 laps,     not run
                                                done 1
-least step over 20 seeds          2.33 ps      2.93 ps      1.89 ps      above 0
-step spread over 20 seeds         0.97 ps rms  1.46 ps rms  0.65 ps rms
-trimmed T1/step, least and        22.3, 20.4   20.6, 23.9   23.9, 22.7   20 to 27
-largest step seed, aim of 20
-tdc bench CPU time                3.0 min      3.1 min      2.9 min      4 minutes
-tdc_seeds bench CPU time          2.1 min      2.4 min      1.8 min      4 minutes
+least step over 20 seeds          2.50 ps      3.16 ps      2.13 ps      above 0
+step spread over 20 seeds         0.78 ps rms  1.19 ps rms  0.49 ps rms
+trimmed T1/step, least and        21.1; 20.9   24.3; 22.5   20.5 or      20 to 27
+largest step seed, both           or 24.5                   24.4; 21.4
+roundings
+tdc bench CPU time                4.5 min      7.3 min      7.2 min      4 minutes
+tdc_seeds bench CPU time          2.6 min      3.2 min      2.3 min      4 minutes
 ================================= ============ ============ ============ =====================
 
-The -1 and +1 bins are 2.5 steps wide at tt, 2.75 at ss_hot and 2.25 at ff_cold, so the largest bin error
+The tdc bench's CPU time is over its budget at every corner (pending). The -1 and +1 bins are 2.5 steps wide at tt, 2.75 at ss_hot and 2.25 at ff_cold, so the largest bin error
 within 5 steps of zero is 1.5, 1.75 and 1.25 steps, against half a step (pending). These come from design runs
 of the same netlist (f87aea6). The coincidence is
 flagged by the NAND arbiter between the rings. A sense-amplifier flip-flop in its place read 2 laps for every
@@ -659,10 +667,10 @@ Results
 -------
 
 Every row of the specification and every project row is below at each corner where it is judged, with its
-limit. *Sign-off run* is ``.ci/run`` on a clean clone of 5983fba on 5 cores, which runs ``signoff run
-signoff/adpll.toml`` whole. Schematic figures come from transistors with junction areas and the estimated wire
-load, and model figures from the phase-domain or cycle-level model fed by the block benches at the same corner.
-A stretch row gates nothing and is printed as met or not met.
+limit. *Sign-off run* here is ``.ci/run`` on a clean clone of d54b4ab on 8 cores, which runs ``signoff run
+signoff/adpll.toml`` whole and ended in SIGNOFF PASS. Schematic figures come from transistors with junction areas
+and the estimated wire load, and model figures from the phase-domain or cycle-level model fed by the block
+benches at the same corner. A stretch row gates nothing and is printed as met or not met.
 
 =========================== ============ ============ ============ ============= ================================
 row                         tt           ss_hot       ff_cold      limit         run, kind
@@ -672,15 +680,16 @@ dco_fmin                    2.611 GHz    1.536 GHz    4.513 GHz    at most      
 dco_fmax                    12.90 GHz    9.242 GHz    17.48 GHz    at least      as dco_fmin
                                                                    7.5 GHz
 dco_band_overlap            29.5 MHz     10.0 MHz     92.4 MHz     at least 0    as dco_fmin
-tdc_step                    4.04 ps      5.50 ps      3.22 ps      2 to 7 ps     tdc bench, sign-off run,
-                                                                                 schematic
-tdc_conversion              1.49 ns      1.61 ns      1.33 ns      at most 2 ns  as tdc_step
-tdc_step_mismatch           2.33 ps      2.93 ps      1.89 ps      above 0       tdc_seeds bench, sign-off run,
+tdc_step                    3.75 ps      5.03 ps      2.97 ps      2 to 7 ps     tdc bench, sign-off run,
+                                                                                 schematic, trim 4
+tdc_conversion              1.55 ns      1.69 ns      1.66 ns      at most 2 ns  as tdc_step, at trim 4 and
+                                                                                 at the chosen code
+tdc_step_mismatch           2.50 ps      3.16 ps      2.13 ps      above 0       tdc_seeds bench, sign-off run,
                                                                                  schematic, least of 20 seeds
 tdc_seed_count              20           20           20           at least 20   tdc_seeds bench, sign-off run
-lock_typical                5 cycles                               at most 40    loop bench, sign-off run,
+lock_typical                6 cycles                               at most 40    loop bench, sign-off run,
                                                                    cycles        schematic, whole deck
-lock_corners                5 cycles     4 cycles     5 cycles     at most 40    loop bench, sign-off run,
+lock_corners                6 cycles     4 cycles     6 cycles     at most 40    loop bench, sign-off run,
                                                                    cycles        schematic, tt whole deck,
                                                                                  ss_hot and ff_cold settling
                                                                                  runs
@@ -689,21 +698,21 @@ lock_count                  0            0            0            0            
                                                                                  ss_hot and ff_cold 10 cycles
                                                                                  in lock
 lock_sign                   0            0            0            0             as lock_count
-model_agreement             1.6%         6.3%         2.8%         at most 20%   loop bench, sign-off run,
+model_agreement             2.0%         2.1%         4.2%         at most 20%   loop bench, sign-off run,
                                                                                  model against schematic
-reference_spur              −59.5 dBc    −60.0 dBc    −65.8 dBc    at most       loop bench, sign-off run,
+reference_spur              −60.4 dBc    −60.1 dBc    −61.9 dBc    at most       loop bench, sign-off run,
                                                                    −35 dBc       schematic, noiseless
                                                                                  transient
 reference_spur_stretch      met          met          met          at most       as reference_spur
                                                                    −40 dBc
 power                       1.53 mW                                at most       loop bench, sign-off run,
                                                                    32 mW         schematic, whole deck
-bandwidth_low               3.88 MHz     3.96 MHz     3.60 MHz     at least      model bench, sign-off run,
+bandwidth_low               3.87 MHz     4.01 MHz     3.59 MHz     at least      model bench, sign-off run,
                                                                    2 MHz         model
-bandwidth_high              4.35 MHz     4.35 MHz     4.26 MHz     at most       as bandwidth_low
+bandwidth_high              4.31 MHz     4.35 MHz     4.24 MHz     at most       as bandwidth_low
                                                                    8 MHz
 phase_margin                63.1°        63.3°        62.6°        at least 50°  as bandwidth_low
-jitter                      0.97 ps      1.50 ps      0.65 ps      at most       model bench, sign-off run,
+jitter                      1.04 ps      1.60 ps      0.69 ps      at most       model bench, sign-off run,
                                                                    5.0 ps        model, estimated from
                                                                                  simulated sensitivities and
                                                                                  device noise
@@ -712,49 +721,60 @@ jitter_stretch              met          met          met          at most      
 ramp_lock                   0            0            0            0             model bench, sign-off run,
                                                                                  model with the RTL in
                                                                                  Verilator
-ramp_phase                  11.9 ps      26.4 ps      9.8 ps       at most 30 ps as ramp_lock
-cold_start                  4.27 µs      3.99 µs      4.15 µs      at most 6 µs  as ramp_lock
-logic_bench                 0                                      0             logic bench, sign-off run
-                                                                                 of c39a1e6, Verilator with
-                                                                                 the model's plant
+ramp_phase                  10.8 ps      27.7 ps      10.7 ps      at most 30 ps as ramp_lock
+cold_start                  4.14 µs      4.20 µs      4.09 µs      at most 6 µs  as ramp_lock
+logic_bench                 0                                      0             logic bench, sign-off run,
+                                                                                 Verilator with the model's
+                                                                                 plant
 logic_cases                 69                                     at least 6    as logic_bench
 logic_reset                 0 in 19                                0             reset bench, sign-off run,
                             cases                                                Icarus
-flow_routing                0                                      0             flow bench, sign-off run of
-                                                                                 a1486ea, extracted layout
-flow_setup_slow             +121.9 ps                              at least 0    flow bench, sign-off run of
-                                                                                 a1486ea, extracted layout
-flow_hold_slow              +39.1 ps                               at least 0    flow bench, sign-off run of
-                                                                                 a1486ea, extracted layout
-flow_setup_fast             +1058.2 ps                             at least 0    flow bench, sign-off run of
-                                                                                 a1486ea, extracted layout
-flow_hold_fast              +14.4 ps                               at least 0    flow bench, sign-off run of
-                                                                                 a1486ea, extracted layout
-bandwidth_low_noise         3.88 MHz     3.96 MHz     3.60 MHz     at least      as bandwidth_low, over 1 to
+flow_routing                0                                      0             flow bench, sign-off run,
+                                                                                 extracted layout
+flow_setup_slow             +121.9 ps                              at least 0    as flow_routing
+flow_hold_slow              +39.1 ps                               at least 0    as flow_routing
+flow_setup_fast             +1058.2 ps                             at least 0    as flow_routing
+flow_hold_fast              +14.4 ps                               at least 0    as flow_routing
+bandwidth_low_noise         3.87 MHz     4.01 MHz     3.59 MHz     at least      as bandwidth_low, over 1 to
                                                                    2 MHz         10.7 times the DCO noise
-bandwidth_high_noise        4.48 MHz     4.53 MHz     4.49 MHz     at most       as bandwidth_low_noise
+bandwidth_high_noise        4.53 MHz     4.55 MHz     4.61 MHz     at most       as bandwidth_low_noise
                                                                    8 MHz
 phase_margin_noise          63.1°        63.3°        62.6°        at least 50°  as bandwidth_low_noise
-lock_cycles_worst           35 cycles    30 cycles    37 cycles    at most 40    model bench, sign-off run,
+lock_cycles_worst           37 cycles    33 cycles    38 cycles    at most 40    model bench, sign-off run,
                                                                    cycles        model, starts within ±60 ps
                                                                                  and ±2 MHz, N = 20 to 30
+tdc_normalisation           0.04 laps    0.55 laps    0.36 laps    at most 1 lap tdc bench, sign-off run,
+                                                                                 schematic, at the corner and
+                                                                                 the other end of its
+                                                                                 temperature range
+tdc_trim_ratio_low          22.5         20.5         20.7         at least 20   tdc bench, sign-off run,
+                                                                                 schematic, rings' T1/step at
+                                                                                 the codes the bisection
+                                                                                 chooses, both roundings
+tdc_trim_ratio_high         22.5         22.9         24.6         at most 27    as tdc_trim_ratio_low
+tdc_seeds_trim_ratio_low    20.9         22.5         20.5         at least 20   tdc_seeds bench, sign-off run,
+                                                                                 schematic, least and largest
+                                                                                 step seeds
+tdc_seeds_trim_ratio_high   24.5         24.3         24.4         at most 27    as tdc_seeds_trim_ratio_low
 =========================== ============ ============ ============ ============= ================================
 
-The sign-off run of a1486ea, the first with the flow and the planted faults, printed every figure above but the
-loop's at ff_cold, where the agreement was 3.9% and the spur −65.9 dBc. The last four rows are the project's own. The stretch rows stand at −59.5, −60.0 and −65.8 dBc against
-−40 dBc and at 0.97, 1.50 and 0.65 ps against 3.5 ps. The logic bench's listed miss is a plant at tt whose
-lowest frequency is raised to 5.1 GHz. It ends in cal_fail rather than RANGE, because that DCO's period at the
-start code is 0.95 T1 and no slow edge passes before the fast release in normalisation. The ss_hot and ff_cold
-settling runs of the loop bench take a behavioural DCO and divider with REFBUF, RETIME and the TDC as
-transistors.
+The last nine rows are the project's own. The stretch rows stand at −60.4, −60.1 and −61.9 dBc against −40 dBc
+and at 1.04, 1.60 and 0.69 ps against 3.5 ps. The TDC rows are at trim 4, CTRL's INIT_TRIM, except the
+conversion, which is also taken at the chosen code with the largest T1/step (code 3 at ff_cold, 1.66 ns; code 5
+at ss_hot, 1.57 ns), and the trim rows; at the other end of the temperature range the bisection chose 20.5 or
+22.9 at SS, −40 °C and 22.0 at FF, 125 °C. The logic bench's listed miss is the preset start at N = 30 in the
+top band at tt, which goes to RANGE with the TDC's measured step of 3.80 ps (failure notes). The ss_hot and
+ff_cold settling runs of the loop bench take a behavioural DCO and divider with REFBUF, RETIME and the TDC as
+transistors, and the loop runs at trim 4.
 
-The ramp's peak of 26.4 ps at ss_hot has the least margin of any row. It falls 933.8 µs into the ramp, at
-114 °C, 45 cycles after the second coarse move of drift tracking (band 120 to 121 at N = 30). The first move,
-at 298 µs and 9 °C, raised no error above 4.1 ps in the 400 cycles after it, and away from the moves the error
-stays within 12.1 ps. Only the first move in lock reloads the acquisition gear, so the second is taken at the
-tracking gains, which is the likely reason for its larger error. That was not examined further. These positions
-come from the traced ramps that draw ``plots/temperature_ramp.png`` (design run of 4ceb04b at ss_hot, which
-printed the sign-off run's figures, model with the RTL in Verilator).
+The ramp's peak of 27.7 ps at ss_hot has the least margin of any row (26.4 ps before the trim was respaced, in
+the sign-off run of c39a1e6). In the traced ramps of the design run of 4ceb04b at ss_hot it fell 933.8 µs into
+the ramp, at 114 °C, 45 cycles after the second coarse move of drift tracking (band 120 to 121 at N = 30). The
+first move, at 298 µs and 9 °C, raised no error above 4.1 ps in the 400 cycles after it, and away from the moves
+the error stayed within 12.1 ps. Only the first move in lock reloads the acquisition gear, so the second is taken
+at the tracking gains, which is the likely reason for its larger error. That was not examined further, and the
+ramp was not traced again on the respaced trim (``plots/temperature_ramp.png`` is from the run of 4ceb04b, model
+with the RTL in Verilator).
 
 Control logic layout
 --------------------

@@ -461,9 +461,9 @@ the kit's devices for R31 to R33, so every figure below is from the redrawn bloc
      - The mismatch step spreads to 1.17 ps rms, and untrimmed 60 ps would take 3.4 ns at ff_cold.
      - serious
      - The tdc_seeds bench runs the trim bisection on the seeds with the least and the largest step.
-     - tdc_seeds bench at every corner. With every ring device repeated as a second instance the step spreads
-       by 0.97 ps rms at tt, and bisected to CTRL's aim of 20 the six trimmed values lie within 20.4 to 23.9
-       (sign-off run of 9285dba) and 20.3 to 24.5 with the wire load doubled (margin run of 9285dba)
+     - tdc_seeds rows ``tdc_seeds_trim_ratio_low`` and ``tdc_seeds_trim_ratio_high`` at every corner. The step
+       spreads by 0.78 ps rms at tt, and bisected as CTRL reads, rounded either way, the trimmed values lie
+       within 20.5 to 24.5 (sign-off run of d54b4ab); the wire load doubled was last run on the former trim
    * - R48
      - The sign-off took 303 CPU minutes, which replays to 176 minutes on 2 cores.
      - serious

@@ -42,45 +42,44 @@ sense-amplifier flip-flop that the specification names (pending).
 | dco_fmin: lowest frequency | 2.611 GHz | 1.536 GHz | 4.513 GHz | at most 5.0 GHz | dco bench, sign-off run, schematic |
 | dco_fmax: highest frequency | 12.90 GHz | 9.242 GHz | 17.48 GHz | at least 7.5 GHz | as dco_fmin |
 | dco_band_overlap: least overlap of adjacent bands | 29.5 MHz | 10.0 MHz | 92.4 MHz | at least 0 | as dco_fmin |
-| tdc_step: Vernier step, fit over 15 or more codes a side | 4.04 ps | 5.50 ps | 3.22 ps | 2 to 7 ps | tdc bench, sign-off run, schematic |
-| tdc_conversion: ±60 ps converted | 1.49 ns | 1.61 ns | 1.33 ns | at most 2 ns | tdc bench, sign-off run, schematic |
-| tdc_step_mismatch: least step over 20 seeds | 2.33 ps | 2.93 ps | 1.89 ps | above 0 | tdc_seeds bench, sign-off run, schematic |
+| tdc_step: Vernier step at trim 4, fit over 15 or more codes a side | 3.75 ps | 5.03 ps | 2.97 ps | 2 to 7 ps | tdc bench, sign-off run of d54b4ab, schematic |
+| tdc_conversion: ±60 ps converted, at trim 4 and at the chosen code with the largest T1/step | 1.55 ns (code 4) | 1.69 ns (code 4; 1.57 at code 5) | 1.66 ns (code 3; trim 4 faster) | at most 2 ns | tdc bench, sign-off run of d54b4ab, schematic |
+| tdc_step_mismatch: least step over 20 seeds at trim 4 | 2.50 ps | 3.16 ps | 2.13 ps | above 0 | tdc_seeds bench, sign-off run of d54b4ab, schematic |
 | tdc_seed_count | 20 | 20 | 20 | at least 20 | tdc_seeds bench |
-| tdc_normalisation: full less first-catch laps of one DCO period at the start code against T1/step of the converting rings, at the corner and at the other end of its temperature range | 0.33 laps | 0.26 laps (0.04 at 125 °C, 0.26 at −40 °C) | 0.27 laps (0.05 at −40 °C, 0.27 at 125 °C) | at most 1 lap | tdc bench, sign-off run of c39a1e6, schematic (project row) |
-| lock_typical: settling, every block as transistors | 5 cycles | | | at most 40 cycles | loop bench, sign-off run, schematic, whole deck |
-| lock_corners: settling | 5 cycles | 4 cycles | 5 cycles | at most 40 cycles | loop bench, sign-off run: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO and divider, REFBUF, RETIME and TDC as transistors) |
-| lock_count: count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign-off run, schematic: tt whole deck, ss_hot and ff_cold 10 cycles in lock on transistors |
+| tdc_normalisation: full less first-catch laps of one DCO period at the start code against T1/step of the converting rings, at the corner and at the other end of its temperature range | 0.04 laps | 0.55 laps (0.22 at −40 °C) | 0.31 laps (0.36 at 125 °C) | at most 1 lap | tdc bench, sign-off run of d54b4ab, schematic (project row) |
+| tdc_trim_ratio_low, tdc_trim_ratio_high: T1/step of the rings at the trim codes that CTRL's bisection chooses for readings rounded up and down, at the corner and at the other end of its temperature range | 22.5 (code 4) | 21.1 (code 5); −40 °C: 20.5 or 22.9 (code 5 or 4) | 20.7 or 24.6 (code 4 or 3); 125 °C: 22.0 (code 4) | 20 to 27 | tdc bench, sign-off run of d54b4ab, schematic (project rows) |
+| tdc_seeds_trim_ratio_low, tdc_seeds_trim_ratio_high: the same on the seeds with the least and the largest step | 20.9 to 24.5 | 22.5 to 24.3 | 20.5 to 24.4 | 20 to 27 | tdc_seeds bench, sign-off run of d54b4ab, schematic (project rows) |
+| lock_typical: settling, every block as transistors | 6 cycles | | | at most 40 cycles | loop bench, sign-off run of d54b4ab, schematic, whole deck |
+| lock_corners: settling | 6 cycles | 4 cycles | 6 cycles | at most 40 cycles | loop bench, sign-off run of d54b4ab: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO and divider, REFBUF, RETIME and TDC as transistors) |
+| lock_count: count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign-off run of d54b4ab, schematic: tt whole deck, ss_hot and ff_cold 10 cycles in lock on transistors |
 | lock_sign: corrections of the wrong sign | 0 | 0 | 0 | 0 | as lock_count |
-| model_agreement: settling about the settled value, model against run | 1.6% (1.09 ps rms) | 6.3% (1.85 ps rms) | 2.8% (0.61 ps rms) | at most 20% | loop bench, sign-off run, model against schematic; the rms difference of the trajectories over 15 cycles in brackets |
-| reference_spur | −59.5 dBc | −60.0 dBc | −65.8 dBc | at most −35 dBc (stretch −40) | loop bench, sign-off run, schematic, noiseless transient |
-| power: supply power in lock at 6.0 GHz | 1.53 mW | | | at most 32 mW | loop bench, sign-off run, schematic, whole deck |
-| bandwidth_low, bandwidth_high | 3.88, 4.35 MHz | 3.96, 4.35 MHz | 3.60, 4.26 MHz | 2 to 8 MHz | model bench, sign-off run, model, −3 dB point of each case's jitter transfer with the gain calibration running |
+| model_agreement: settling about the settled value, model against run | 2.0% (1.91 ps rms) | 2.1% (0.29 ps rms) | 4.2% (1.29 ps rms) | at most 20% | loop bench, sign-off run of d54b4ab, model against schematic; the rms difference of the trajectories over 15 cycles in brackets |
+| reference_spur | −60.4 dBc | −60.1 dBc | −61.9 dBc | at most −35 dBc (stretch −40) | loop bench, sign-off run of d54b4ab, schematic, noiseless transient |
+| power: supply power in lock at 6.0 GHz | 1.53 mW | | | at most 32 mW | loop bench, sign-off run of d54b4ab, schematic, whole deck |
+| bandwidth_low, bandwidth_high | 3.87, 4.31 MHz | 4.01, 4.35 MHz | 3.59, 4.24 MHz | 2 to 8 MHz | model bench, sign-off run of d54b4ab, model, −3 dB point of each case's jitter transfer with the gain calibration running |
 | phase_margin | 63.1° | 63.3° | 62.6° | at least 50° | as bandwidth |
-| bandwidth_low_noise, bandwidth_high_noise, phase_margin_noise: over 1 to 10.7 times the DCO noise | 3.88, 4.48 MHz, 63.1° | 3.96, 4.53 MHz, 63.3° | 3.60, 4.49 MHz, 62.6° | 2 to 8 MHz, 50° | as bandwidth (project rows) |
-| jitter, 10 kHz to 100 MHz | 0.97 ps | 1.50 ps | 0.65 ps | at most 5.0 ps (stretch 3.5) | as bandwidth, an estimate from simulated sensitivities and device noise |
+| bandwidth_low_noise, bandwidth_high_noise, phase_margin_noise: over 1 to 10.7 times the DCO noise | 3.87, 4.53 MHz, 63.1° | 4.01, 4.55 MHz, 63.3° | 3.59, 4.61 MHz, 62.6° | 2 to 8 MHz, 50° | as bandwidth (project rows) |
+| jitter, 10 kHz to 100 MHz | 1.04 ps | 1.60 ps | 0.69 ps | at most 5.0 ps (stretch 3.5) | as bandwidth, an estimate from simulated sensitivities and device noise |
 | DCO figure of merit at 1 MHz, thermal and flicker | −164.8 dB | −164.0 dB | −165.2 dB | no row; a ring's thermal limit 10·log(7.33 kT/1 mW) is −165.2, −163.9 and −166.3 dB | model bench, sign-off run, impulse sensitivity and `.noise` with the kit's default noise parameters |
-| lock_cycles_worst: starts within ±60 ps and ±2 MHz, N = 20 to 30 | 35 cycles | 30 cycles | 37 cycles | at most 40 cycles | model bench, sign-off run, model (project row) |
-| cold_start, ramp_lock, ramp_phase | 4.27 µs, 0 flags, 11.9 ps | 3.99 µs, 0 flags, 26.4 ps | 4.15 µs, 0 flags, 9.8 ps | 6 µs, 0, 30 ps | model bench, sign-off run, RTL in Verilator around the plant |
-| logic_bench: failures | 0 | | | 0 | logic bench, sign-off run of c39a1e6, Verilator with the model's plant |
-| logic_cases | 69 | | | at least 6 | logic bench, sign-off run of c39a1e6 |
-| logic_reset: outputs unknown after reset | 0 (19 cases) | | | 0 | reset bench, sign-off run, Icarus |
-| flow_routing: violations after detailed routing | 0 | | | 0 | flow bench, sign-off run of a1486ea, routed layout of the logic |
+| lock_cycles_worst: starts within ±60 ps and ±2 MHz, N = 20 to 30 | 37 cycles | 33 cycles | 38 cycles | at most 40 cycles | model bench, sign-off run of d54b4ab, model (project row) |
+| cold_start, ramp_lock, ramp_phase | 4.14 µs, 0 flags, 10.8 ps | 4.20 µs, 0 flags, 27.7 ps | 4.09 µs, 0 flags, 10.7 ps | 6 µs, 0, 30 ps | model bench, sign-off run of d54b4ab, RTL in Verilator around the plant |
+| logic_bench: failures | 0 (one listed miss) | | | 0 | logic bench, sign-off run of d54b4ab, Verilator with the model's plant |
+| logic_cases | 69 | | | at least 6 | logic bench, sign-off run of d54b4ab |
+| logic_reset: outputs unknown after reset | 0 (19 cases) | | | 0 | reset bench, sign-off run of d54b4ab, Icarus |
+| flow_routing: violations after detailed routing | 0 | | | 0 | flow bench, sign-off run of d54b4ab, routed layout of the logic |
 | flow_setup_slow, flow_hold_slow | +121.9 ps, +39.1 ps | | | at least 0 | as flow_routing, WC Liberty, 5% derate, extracted |
 | flow_setup_fast, flow_hold_fast | +1,058.2 ps, +14.4 ps | | | at least 0 | as flow_routing, BC Liberty, 5% derate, extracted |
 
-The sign-off run of a1486ea gave the loop at ff_cold an agreement of 3.9% (10.11 against 9.72 cycles, 0.61 ps
-rms), a spur of −65.9 dBc and a settled error of −8.7 ps, against 2.8%, −65.8 dBc and −8.5 ps in the run of
-5983fba with the same netlists, decks and model. Its tt and ss_hot figures, and every other row, were the same.
-Why the ff_cold settling run moved was not examined.
-
-The tt whole deck (1,038 devices, 26 cycles, 113.8 ns at a 2.5 ps step, noiseless) started from a 22.9 ps
-error at the preset codes 89 and 107, at which the deck's DCO ran 4.0 MHz off 6.0 GHz, and settled to 6.8 ps rms
-about −8.5 ps. The ss_hot and ff_cold settling runs (3.3 and 2.0 ps steps) started from 20.1 ps and settled to −8.9
-and −8.5 ps. The ±1 bins of the TDC are 2.25 to 2.75 steps wide, so the loop parks within about two steps of zero
-(lock transient plots). The model takes the TDC's transfer and offset measured by the loop bench with the loop's
-own REFBUF and RETIME edges (offsets −2.09, −1.77 and −0.78 ps), starts from the DCO frequency of the cycles before
-the first correction, and is compared on the time to come within a quarter of the initial step of the settled
-value: 10.00 against 10.16 cycles at tt, 13.05 against 12.28 at ss_hot and 9.72 against 10.00 at ff_cold.
+In the sign-off run of d54b4ab the loop ran with the TDC at trim 4 (CTRL's INIT_TRIM of the preset start), where
+T1/step is 22.5, 23.7 and 20.7 at tt, ss_hot and ff_cold. The tt whole deck (1,062 devices, 26 cycles at a 2.5 ps
+step, noiseless) started from a 22.9 ps error at the preset codes 89 and 107, at which the deck's DCO ran 4.0 MHz
+off 6.0 GHz, and settled to 6.5 ps rms about −8.3 ps. The ss_hot and ff_cold settling runs (3.3 and 2.0 ps steps)
+started from 20.1 ps and settled to −8.1 and −8.8 ps. The ±1 bins of the TDC are 2.25 to 2.75 steps wide, so the
+loop parks within about two steps of zero (lock transient plots). The model takes the TDC's transfer and offset
+measured by the loop bench with the loop's own REFBUF and RETIME edges (offsets −2.20, −2.14 and −0.84 ps), starts
+from the DCO frequency of the cycles before the first correction, and is compared on the time to come within a
+quarter of the initial step of the settled value: 10.38 against 10.59 cycles at tt, 13.15 against 12.88 at ss_hot
+and 9.75 against 10.17 at ff_cold.
 
 The power-on loop gains are G_P = 141 and G_I = 47, and the acquisition gear multiplies them by 5 and 12 for 64
 conversions. In lock the TDC acts as a sign detector whose gain falls as the jitter grows, so CTRL scales both
@@ -90,7 +89,8 @@ gave a least bandwidth of 1.17 to 1.32 MHz (model bench replayed from the inputs
 failure notes). The noise range runs from the impulse-sensitivity estimate to 10 dB above a seeded transient's,
 which reads 1.07 times it at tt (design checks below).
 
-The ramp's peak phase error at ss_hot, 26.4 ps against 30, has the least margin of any row. It falls 933.8 µs into
+The ramp's peak phase error at ss_hot, 27.7 ps against 30 in the sign-off run of d54b4ab (26.4 ps in that of
+c39a1e6, before the trim was respaced), has the least margin of any row. In the run of 4ceb04b it fell 933.8 µs into
 the ramp at 114 °C at N = 30, 45 cycles after drift tracking's second coarse move (band 120 to 121), which runs at
 the tracking gains because only the first move in lock reloads the acquisition gear; away from the moves the error
 stays within 12.1 ps (`doc/plots/temperature_ramp.png`, the co-simulation traced on the inputs of a model bench
@@ -115,14 +115,15 @@ present gear is kept.
 | divider counts for N = 20 to 30 with changes at spread phases | no error, no runt | no error, no runt | no error, no runt | div bench, design runs, schematic |
 | q2 − q1 less one ck period, worst | 0.05 ps | 0.15 ps | 0.03 ps | retime bench, design runs, schematic |
 | REFBUF delay, OUTBUF 20 to 80% edge | 18.8 ps, 10.3 ps | 25.9 ps, 17.8 ps | 14.3 ps, 6.1 ps | buffers bench, design runs, schematic |
-| TDC slow-ring period T1 and ring step at trim 4 | 88.4 ps, 4.14 ps | 125.3 ps, 5.60 ps | 64.1 ps, 3.30 ps | tdc bench, sign-off run, schematic |
-| TDC T1 over the step (fit, from the first catch) | 21.8, 22 | 22.8, 23 | 19.9, 19.5 | tdc bench, sign-off run, schematic |
-| TDC calibration of 2.5 T1, and its first catch | 54 laps (53.4 expected), 10 (10.7) | 57 (55.9), 11 (11.2) | 49 (48.6), 10 (9.7) | tdc bench, sign-off run, schematic |
-| TDC collapsed step, laps needed for 200 ps, result | 1.00 ps, 200, overflow | 1.01 ps, 197, overflow | 1.00 ps, 200, overflow | tdc bench, sign-off run, schematic |
-| TDC held count read 4 ns after done | | 57 laps, done 1 | | tdc bench, sign-off run, schematic |
-| TDC ±1 bins, largest bin error within 5 steps of zero | 2.5 and 2.5 steps, 1.5 | 2.75 and 2.75 steps, 1.75 | 2.25 and 2.25 steps, 1.25 | `--transfer` at each corner, design runs of f87aea6 (the same TDC), schematic (listed miss) |
-| TDC step over 20 mismatch seeds: least, largest, spread | 2.33, 5.64, 0.97 ps rms | 2.93, 7.84, 1.46 ps rms | 1.89, 4.21, 0.65 ps rms | tdc_seeds bench, sign-off run, schematic |
-| trim and T1/step on the least and largest step seeds, bisected to CTRL's aim of 20 | 6, 22.3 and 3, 20.4 | 7, 20.6 and 2, 23.9 | 5, 23.9 and 3, 22.7 | tdc_seeds bench, sign-off run, schematic |
+| TDC slow-ring period T1 and ring step at trim 4 | 85.6 ps, 3.80 ps | 121.5 ps, 5.12 ps | 62.1 ps, 3.00 ps | tdc bench, sign-off run of d54b4ab, schematic |
+| TDC trim table: ring step at codes 0 and 7, a code | 1.56 and 5.49 ps, 0.56 ps | 2.52 and 7.11 ps, 0.66 ps | 0.91 and 4.56 ps, 0.52 ps | tdc bench, sign-off run of d54b4ab, schematic (every code printed) |
+| TDC T1 over the step at trim 4 (fit, rings) | 22.8, 22.5 | 24.2, 23.7 | 20.9, 20.7 | tdc bench, sign-off run of d54b4ab, schematic |
+| TDC at the start code: T_dco/T1, full and first-catch laps, converting rings' T1/step | 1.69, 38 and 15, 22.96 | 1.86, 45 and 20, 24.45 | 1.52, 32 and 11, 21.31 | tdc bench, sign-off run of d54b4ab, schematic |
+| TDC collapsed step, laps needed for 200 ps, result | 1.00 ps, 200, overflow | 1.00 ps, 200, overflow | 1.01 ps, 199, overflow | tdc bench, sign-off run of d54b4ab, schematic |
+| TDC held count read 4 ns after done | | 45 laps, done 1 | | tdc bench, sign-off run of d54b4ab, schematic |
+| TDC ±1 bins, largest bin error within 5 steps of zero | 2.5 and 2.5 steps, 1.5 | 2.75 and 2.75 steps, 1.75 | 2.25 and 2.25 steps, 1.25 | `--transfer` at each corner, design runs of f87aea6 (the TDC before its trim was respaced; not rerun since), schematic (listed miss; the tdc bench's bin centres missed 4, 4 and 3 of 6 in the sign-off run of d54b4ab) |
+| TDC step over 20 mismatch seeds at trim 4: least, largest, spread | 2.50, 5.70, 0.78 ps rms | 3.16, 7.94, 1.19 ps rms | 2.13, 4.19, 0.49 ps rms | tdc_seeds bench, sign-off run of d54b4ab, schematic |
+| trim and T1/step on the least and largest step seeds, readings rounded up and down | least 7, 21.1; largest 1 or 0, 20.9 or 24.5 | least 7, 24.3; largest 0, 22.5 | least 6 or 5, 20.5 or 24.4; largest 1, 21.4 | tdc_seeds bench, sign-off run of d54b4ab, schematic |
 | control logic after Yosys synthesis | 10,395 generic cells, 964 flip-flops | | | `yosys synth -top ctrl`, design run before this cut |
 
 The blocks were run once at each of four crossings of the operating conditions (`make crossings`, crossing
@@ -151,21 +152,22 @@ of 3.80 ps, and holds lock from 4.0 ps (pending, failure notes).
 
 The sign-off plants four faults, each a patch in `tests/faults/` that signoff applies to a copy of the project
 before it reruns the named row's bench at every corner. Each is a slip that a designer could make, and each must
-make a row that passes on the clean design fail while its bench runs to the end. In the sign-off run of a1486ea
-every fault was caught (faults check, 4 of 4, 670 s of wall time).
+make a row that passes on the clean design fail while its bench runs to the end. In the sign-off run of d54b4ab
+every fault was caught (faults check, 4 of 4, 834 s of wall time).
 
 | patch | slip | row | clean | with the fault | kind |
 |---|---|---|---|---|---|
 | `router_two_iterations` | the detailed router stopped after its iterations 0 and 1 (`DETAILED_ROUTE_END_ITERATION = 1`), as a cut in run time might do | flow_routing | 0 violations | 340 violations, slacks still positive | routed layout of the logic |
-| `tdc_slow_release_weak` | the slow ring's enable inverter drawn with 1 fin where the fast ring's has 2 | lock_cycles_worst | 35, 30, 37 cycles | 53, 32, 55 cycles at tt, ss_hot, ff_cold | model on schematic blocks |
+| `tdc_slow_release_weak` | the slow ring's enable inverter drawn with 1 fin where the fast ring's has 2 | lock_cycles_worst | 37, 33, 38 cycles | 38, 53, 56 cycles at tt, ss_hot, ff_cold | model on schematic blocks |
 | `dco_top_bit_typo` | the top coarse bit's capacitor on ring2 typed as 182.2 fF for 128.2 fF | dco_band_overlap | 29.5, 10.0, 92.4 MHz | −277.1, −200.5, −306.8 MHz at band 63 | schematic |
 | `ctrl_loss_count` | the loss-of-lock count compared with LOSS_CYCLES instead of LOSS_CYCLES − 1 | logic_bench | 0 failures | 4 failures: loss of lock and done falling in lock, from cold and preset starts | Verilator with the model's plant |
 
 The TDC fault widens the ±1 bins from −9.2 to +9.6 ps to −13.5 to +15.6 ps at tt (design run of a patched copy
 of 4ceb04b). Its catch rests on the outer points of the model bench's 17-point transfer reading low: in a replay
-at tt, moving the +19.8 ps point alone from code 3 to 2 took the slowest lock from 53 to about 36 cycles. At
-ss_hot it fails ramp_phase instead (31.0 ps), which the fault does not name. The tdc bench was not run with this
-fault.
+at tt, moving the +19.8 ps point alone from code 3 to 2 took the slowest lock from 53 to about 36 cycles. Since
+the trim was respaced the fault is caught at ss_hot and ff_cold but no longer at tt (38 cycles against 37 clean,
+sign-off run of d54b4ab); why tt moved was not examined. At ss_hot it also fails ramp_phase (30.6 ps), which the
+fault does not name. The tdc bench was not run with this fault.
 
 ### Design checks outside the sign-off
 
@@ -184,31 +186,32 @@ fault.
 
 ### Run time
 
-The sign-off run of a1486ea (`.ci/run` on a clean clone, 8 cores, empty HOME, nothing else running) took 50
-minutes 34 seconds of wall time and 239 CPU minutes (13,981 s user and 337 s system, the package installs and 448
-unit tests in 75 s included, from `/usr/bin/time`). The spec check took 38 minutes and the faults 11. The budget is
+The sign-off run of d54b4ab (`.ci/run` on a clean clone, 8 cores, empty HOME, nothing else running) took 66
+minutes 47 seconds of wall time and 300 CPU minutes (17,571 s user and 400 s system, the package installs and 470
+unit tests in 72 s included, from `/usr/bin/time`). The spec check took 52 minutes and the faults 14. The budget is
 180 CPU minutes for the whole sign-off with the flow and the faults, and 100 minutes on 2 cores, so the CPU budget
 is missed (pending). The flow takes its threads from the affinity mask, so it ran on 8 threads beside the benches,
-and the load of up to 10 on 8 cores raised every bench's CPU time above that of the run of 5983fba. This cut has
-not been run on 2 cores. The last run on 2 cores was of 018bb7b (57 minutes 48 seconds, 104 CPU minutes), before
-the flow and the faults. signoff starts the benches in the order of the limits file's rows, one core each, and
-the faults after them, the longest first.
+and the load on 8 cores raised every bench's CPU time: the flow itself, unchanged, took 3,956 CPU s against 3,246
+in the sign-off run of c39a1e6. This cut has not been run on 2 cores. The last run on 2 cores was of 018bb7b (57
+minutes 48 seconds, 104 CPU minutes), before the flow and the faults. signoff starts the benches in the order of
+the limits file's rows, one core each, and the faults after them, the longest first.
 
 | bench, budget a corner | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop: 40 CPU minutes at tt, 20 at ss_hot and ff_cold | 1,199 s: blocks 175, transfer deck 72, whole deck 950 (8.3 CPU s a simulated ns) | 1,149 s: blocks 100, transfer 73, settling 682, in lock 293 | 1,972 s: blocks 163, transfer 73, settling 1,217 (10.7 CPU s a ns), in lock 518, over (pending) |
-| model: 5 CPU minutes | 334 s: blocks 180, noise 63, loop rows 28, co-simulation 59, over | 332 s: 190, 59, 22, 58, over | 336 s: 174, 68, 31, 57, over |
-| tdc: 4 CPU minutes | 3.52 min | 3.73 min | 3.50 min |
-| tdc_seeds: 4 CPU minutes | 2.70 min | 3.03 min | 2.14 min |
-| dco: 2 CPU minutes | 113 s | 107 s | 114 s |
-| logic and reset: 5 CPU minutes together | logic 70 s of simulator CPU (its own print), reset under a second of Icarus | | |
-| flow: 15 CPU minutes, once | 3,382 CPU s in 925 s on 8 threads, over (pending) | | |
-| faults: 25 CPU minutes together | routing fault 2,756 CPU s in 668 s on 8 threads; TDC fault (model bench) 277, 277 and 283 s; DCO fault (dco bench) 104, 95 and 123 s; logic fault 60 s of simulator CPU | | |
+| loop: 40 CPU minutes at tt, 20 at ss_hot and ff_cold | 1,438 s: blocks 190, transfer deck 76, whole deck 1,171 (10.3 CPU s a simulated ns) | 1,736 s: blocks 100, transfer 77, settling 1,219 (10.7 CPU s a ns), in lock 337, over (pending) | 2,783 s: blocks 171, transfer 69, settling 1,824 (16.1 CPU s a ns), in lock 717, over (pending) |
+| model: 5 CPU minutes | 364 s: blocks 229, noise 50, loop rows 24, co-simulation 57, over (pending) | 355 s: 217, 48, 24, 61, over | 386 s: 220, 61, 36, 66, over |
+| tdc: 4 CPU minutes | 4.50 min, over (pending) | 7.27 min, over | 7.21 min, over |
+| tdc_seeds: 4 CPU minutes | 2.62 min | 3.15 min | 2.34 min |
+| dco: 2 CPU minutes | 98 s | 92 s | 98 s |
+| logic and reset: 5 CPU minutes together | logic 60 s of simulator CPU (its own print), reset under a second of Icarus | | |
+| flow: 15 CPU minutes, once | 3,956 CPU s in 1,033 s on 8 threads, over (pending) | | |
+| faults: 25 CPU minutes together | routing fault 3,185 CPU s in 811 s on 8 threads; TDC fault (model bench) 413, 407 and 399 s; DCO fault (dco bench) 115, 112 and 152 s; logic fault 72 s of simulator CPU | | |
 
-The flow and its planted fault take 102 of the 239 CPU minutes. On one core the flow took 2,527 CPU s and on
-three 2,670 CPU s (design runs of c4d8a69), three quarters of it in detailed routing (failure notes). The model
-bench's 332 to 336 s are over its 300 s only in this loaded run; it took 238 to 258 s in the runs of 5983fba and
-a1146e0.
+The tdc bench now measures T1 and the step at every trim code at the corner and, at either end of the
+temperature range, at the other end too (about 75 CPU s a table), and converts ±60 ps again at the chosen code
+where that is not code 4 (about 40 s at ff_cold); the model bench measures the table in place of two ring runs.
+The flow and its planted fault take 119 of the 300 CPU minutes. On one core the flow took 2,527 CPU s and on
+three 2,670 CPU s (design runs of c4d8a69), three quarters of it in detailed routing (failure notes).
 
 The same benches took 2.9 to 3.1 minutes (tdc) and 82 to 87 s (dco) in the sign-off run of 9285dba with the
 same netlists, so their CPU time moves by about a quarter with the machine's load, and the tdc and dco budgets
@@ -255,12 +258,12 @@ model bench's saved inputs.
 `signoff` is a tool that the project needs and does not contain. `signoff run signoff/adpll.toml` runs every
 bench of the configuration at the typical, slow and fast corners and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list, `signoff/pending`, which CI prints with the reason for each row. The sign-off run of a1486ea ended in
-`SIGNOFF PASS`, with every row of the specification met and every planted fault caught. The pending list still
-holds rows of the project's own, which signoff does not judge: the SAFF that the specification names for the
-TDC's coincidence, the TDC's bins near zero, and the CPU budgets of the tdc bench, the loop, the model bench,
-the flow and the whole sign-off. The sign-off run of c39a1e6 (8 cores, empty HOME) ended in SIGNOFF PASS, 34 of
-34 spec items and 4 of 4 faults, in 54 minutes 30 seconds and 239 CPU minutes.
+pending list, `signoff/pending`, which CI prints with the reason for each row. The sign-off run of d54b4ab
+(8 cores, empty HOME) ended in `SIGNOFF PASS`, 38 of 38 spec items and 4 of 4 planted faults caught, in 66
+minutes 47 seconds and 300 CPU minutes. The pending list still holds items of the project's own, which signoff
+does not judge: the SAFF that the specification names for the TDC's coincidence, the TDC's bins near zero, the
+logic bench's listed miss at the top fine code at tt, and the CPU budgets of the tdc bench, the loop, the model
+bench, the flow and the whole sign-off.
 
 ## Layout of the repository
 
