@@ -65,6 +65,8 @@ PATTERN_LAPS = 4
 TRIM_BITS = 3
 TRIM_SEGMENT = 0.7e-9
 TRIM_SETTLE = 0.05e-9
+# with the wire load doubled at SS, 0.665 V, 125 C, passives 0.8, the slow ring left too few laps for that
+TRIM_STRETCH = 1.5
 # CTRL's bisection keeps a bit while its reading of T1/step is above TRIM_RATIO (CTRL document, normalisation)
 TRIM_RATIO = 20
 # checks that this TDC is known to miss, printed and listed on the pending list, never counted as a pass
@@ -205,6 +207,10 @@ def outputs(table, moment):
     return laps, int(bits[7]), int(bits[8]), rail
 
 
+class TooFewLaps(ng.SimulationError):
+    pass
+
+
 def periods(table, start, end):
     """Mean periods of the slow and the fast ring over the most whole laps between start and end that are a multiple
     of PATTERN_LAPS, from the second edge, because the first lap after a release runs long."""
@@ -213,7 +219,7 @@ def periods(table, start, end):
         edges = crossings(table, name, True, start, end)
         laps = (len(edges) - 2) // PATTERN_LAPS * PATTERN_LAPS
         if laps < PATTERN_LAPS:
-            raise ng.SimulationError(f"{name} made too few laps")
+            raise TooFewLaps(f"{name} made too few laps")
         result.append((edges[1 + laps] - edges[1]) / laps)
     return result
 
@@ -234,7 +240,7 @@ def segment_periods(table, start, end):
     for name in ("xtdc.slow1", "xtdc.fast1"):
         edges = crossings(table, name, True, start, end)
         if len(edges) < PATTERN_LAPS + 1:
-            raise ng.SimulationError(f"{name} made fewer than {PATTERN_LAPS} laps in {start:.3e}..{end:.3e}")
+            raise TooFewLaps(f"{name} made fewer than {PATTERN_LAPS} laps in {start:.3e}..{end:.3e}")
         result.append((edges[PATTERN_LAPS] - edges[0]) / PATTERN_LAPS)
     return result
 
@@ -242,11 +248,21 @@ def segment_periods(table, start, end):
 def trim_table(folder, max_step, netlist=None, header=None, window=RING_WINDOW, name="trim_table"):
     """Slow and fast ring periods and the step at every trim code, from one run: the rings are released together at
     code 4 and held for `window`, as step() does, then the trim moves through the other codes, TRIM_SEGMENT each,
-    and each code's periods are taken over its laps after TRIM_SETTLE. Returns {code: (slow, fast, step)}."""
+    and each code's periods are taken over its laps after TRIM_SETTLE. Where a ring is too slow for that, the run
+    is made again with the window and the segments TRIM_STRETCH times as long. Returns {code: (slow, fast, step)}."""
+    try:
+        return _trim_table(folder, max_step, netlist, header, window, TRIM_SEGMENT, name)
+    except TooFewLaps as error:
+        print(f"trim table again with {TRIM_STRETCH:g} times the time a code: {error}", flush=True)
+        return _trim_table(folder, max_step, netlist, header, window * TRIM_STRETCH, TRIM_SEGMENT * TRIM_STRETCH,
+                           f"{name}_long")
+
+
+def _trim_table(folder, max_step, netlist, header, window, segment, name):
     start = SETTLE
     order = [4] + [code for code in range(2 ** TRIM_BITS) if code != 4]
-    begins = [start] + [start + window + index * TRIM_SEGMENT for index in range(len(order) - 1)]
-    stop = begins[-1] + TRIM_SEGMENT
+    begins = [start] + [start + window + index * segment for index in range(len(order) - 1)]
+    stop = begins[-1] + segment
     modes = {f"t{bit}": [moment for previous, code, moment in zip(order, order[1:], begins[1:])
                          if (previous ^ code) >> bit & 1] for bit in range(TRIM_BITS)}
     text = deck(dict(a=wave([0.1e-9, start], 1), b=wave([start])), stop, max_step, 4, netlist=netlist, modes=modes,
@@ -257,7 +273,7 @@ def trim_table(folder, max_step, netlist=None, header=None, window=RING_WINDOW, 
         if index == 0:
             slow, fast = periods(table, begin, begin + window)
         else:
-            slow, fast = segment_periods(table, begin + TRIM_SETTLE, begin + TRIM_SEGMENT)
+            slow, fast = segment_periods(table, begin + TRIM_SETTLE, begin + segment)
         found[code] = (slow, fast, slow - fast)
     return dict(sorted(found.items()))
 

@@ -1456,6 +1456,15 @@ The ring periods of the trim table are taken over four whole laps, because the l
 pattern that repeats every four laps (119.4 to 119.9 ps a fast lap at ss_hot), and over three laps the step read
 0.2 ps off there. Every ring period of the tdc benches is now taken over a multiple of four laps.
 
+Trim table too short for a slow ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the wire load doubled at SS, 0.665 V, 125 °C and passives at 0.8, the tdc bench stopped in its trim table
+(design run of 2d8d275): ring periods are now taken over four whole laps after the first, and the 0.8 ns window
+of code 4 and the 0.7 ns segments left too few laps of the slow ring. Before the four-lap rule two laps had
+served. The table is now run again with the window and the segments 1.5 times as long wherever a ring makes too
+few laps, which leaves the corners' runs as they were.
+
 Lock at the top fine code with the measured step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -143,3 +143,28 @@ def test_trim_figures_give_both_roundings_of_the_reading():
     assert figures["other_trim_chosen_rounded_down"] == 3
     assert sorted(tdc.trimmed_ratios(figures, "other_")) == pytest.approx([20.03, 23])
     assert figures["other_trim7_step_ps"] == pytest.approx(100 / 14.7)
+
+
+def test_a_trim_table_too_short_for_the_rings_is_run_again_longer(monkeypatch):
+    calls = []
+
+    def table(folder, max_step, netlist, header, window, segment, name):
+        calls.append((window, segment, name))
+        if len(calls) == 1:
+            raise tdc.TooFewLaps("xtdc.slow1 made too few laps")
+        return {4: (1.0, 0.9, 0.1)}
+
+    monkeypatch.setattr(tdc, "_trim_table", table)
+    assert tdc.trim_table(None, 1e-12) == {4: (1.0, 0.9, 0.1)}
+    assert calls[1][0] == pytest.approx(calls[0][0] * tdc.TRIM_STRETCH)
+    assert calls[1][1] == pytest.approx(tdc.TRIM_SEGMENT * tdc.TRIM_STRETCH)
+    assert calls[1][2] == "trim_table_long"
+
+
+def test_a_failed_simulation_is_not_run_again(monkeypatch):
+    def table(*arguments):
+        raise tdc.ng.SimulationError("ngspice stopped")
+
+    monkeypatch.setattr(tdc, "_trim_table", table)
+    with pytest.raises(tdc.ng.SimulationError):
+        tdc.trim_table(None, 1e-12)

@@ -133,6 +133,14 @@ crossing. The least margin was the DCO's coarse step at SS, 0.665 V, −40 °C (
 176), where the loop locked in 4 cycles (agreement 8.5%, spur −63.2 dBc) and the model held 3.85 to 4.39 MHz and
 63.1° over the noise range. The crossing report is `doc/crossings.rst`.
 
+The tdc bench alone, on the respaced trim (design runs of 2d8d275, each crossing also at the other end of its
+temperature range), met its rows at the four crossings: the trimmed T1/step lay within 20.3 to 23.1, ±60 ps
+converted within 1.43 to 1.61 ns and the normalisation within 0.88 laps. With the wire load doubled (0.30 fF) it
+failed at both cold crossings, where its conversions read +1 to +3 codes at most (the lap counter's lost counts of
+R77, still open), and at FF, 0.665 V, 125 °C its other end at −40 °C read 4 laps for both conversions of the start
+code (normalisation error 23.8 laps); at SS, 0.665 V, 125 °C with passives at 0.8 the trim table needed the
+longer run (failure notes). These runs are not part of the sign-off.
+
 The logic bench closes CTRL (Verilator through cocotb) around the model's cycle-level plant, whose figures are
 typed into `tests/cases/` with the run of each named: the DCO's from the sign-off run of 8a6ad33, and the TDC's T1
 and step at every trim code from the tdc bench's design runs of 25c80e9. Its 69 cases cover cold start at
