@@ -1,7 +1,12 @@
+import argparse
+import random
+import re
 import sys
 
 import numpy as np
 
+from benches import dco
+from benches.loopdeck import next_stage
 from measure import ngspice as ng
 from benches.stimulus import POWER_HZ, cpu_seconds, required_frequency, supplies, tap_clock
 from measure.divider import counts, high_widths, runts, schedule_errors
@@ -14,6 +19,59 @@ POWER_RATIO = 24
 STEPS_PER_CYCLE = 80
 MAX_STEP = 1.25e-12
 FLOPS = ["state0_b", "mod0_b", "state1", "mod1", "state2_b", "mod2_b", "state3", "mod3"]
+
+# Power-up runs: the DCO itself drives DIV and every other load that ck carries in the top level, from
+# supplies ramped up from 0 V, at each ratio's own output frequency (N times 250 MHz). The first divider
+# edge ends a cycle started from the power-up state and the code is loaded in the cycle after it, so
+# every interval from the second edge on is judged; two show a count that alternates.
+POWER_UP_RATIOS = (20, 24, 30)
+RAMPS = (0.05e-9, 0.2e-9, 1e-9)
+REFERENCE_HZ = 250e6
+JUDGED = 2
+POWER_UP_STEP = 2e-12
+# the DCO starts within about 0.3 ns of the supply, and the first divider edge comes within a cycle
+POWER_UP_START = 0.5e-9
+POWER_UP_ROWS = ["v(ck)", "v(div)", "v(vdd)"]
+TDC_INPUT_FF = 1.5
+
+
+# Power-up states: every net inside DIV starts at 0 V or at vdd, drawn from fixed seeds, with the code
+# steady. Each ratio is started from STATE_SEEDS states at the highest frequency the condition must reach,
+# which is where a cold start powers up (the start code), and the ratios of STATE_LOCK_RATIOS also at their
+# own output frequency. Three intervals from the second divider edge are judged.
+STATE_SEEDS = 2
+STATE_JUDGED = 3
+STATE_LOCK_RATIOS = (20, 24, 30)
+
+
+def inner_nets(netlist, cell="div", path="xdiv"):
+    """Hierarchical names of every net inside a subcircuit and the subcircuits it holds, ports and the
+    ground excluded."""
+    cells = {}
+    for name, ports, body in re.findall(r"^\s*\.subckt\s+(\S+)([^\n]*)\n(.*?)^\s*\.ends", netlist, re.M | re.I | re.S):
+        cells[name.lower()] = ([port.lower() for port in ports.split() if "=" not in port], body)
+    ports, body = cells[cell]
+    nets = []
+    for line in body.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] in "*.+":
+            continue
+        kind = fields[0][0].lower()
+        if kind == "x":
+            names = [field.lower() for field in fields[1:] if "=" not in field]
+            child = names[-1]
+            nets += names[:-1]
+            nets += inner_nets(netlist, child, f"{path}.{fields[0].lower()}")
+            continue
+        nets += [field.lower() for field in fields[1:5 if kind == "n" else 3]]
+    local = [net for net in dict.fromkeys(nets) if net not in ports and net != "0" and "." not in net]
+    return [f"{path}.{net}" for net in local] + [net for net in dict.fromkeys(nets) if "." in net]
+
+
+def random_state(nets, seed):
+    """Each net at 0 V or vdd, drawn from the seed."""
+    draw = random.Random(seed)
+    return {net: ng.vdd() * draw.randint(0, 1) for net in nets}
 
 
 def code_sources(changes, stop):
@@ -31,11 +89,13 @@ def code_sources(changes, stop):
     return "\n".join(lines)
 
 
-def deck(header, netlist, frequency, changes, stop, name):
+def deck(header, netlist, frequency, changes, stop, name, state=None):
+    """The divider from the tap stand-in; it starts powered with every flop output high, or from the
+    state given, never from every node at 0 V."""
     period = 1 / frequency
-    # start powered with every flop output high, not from every node at 0 V
-    nodes = ["vdd_div", "vdd_bench"] + [f"xdiv.{flop}" for flop in FLOPS]
-    start = " ".join(f"v({node})={ng.vdd():.4g}" for node in nodes)
+    state = state or {f"xdiv.{flop}": ng.vdd() for flop in FLOPS}
+    state = {"vdd_div": ng.vdd(), "vdd_bench": ng.vdd(), **state}
+    start = " ".join(f"v({node})={value:.4g}" for node, value in state.items())
     return "\n".join([f"* divider at {frequency / 1e9:g} GHz", header, netlist, f"""
 .option method=trap
 
@@ -112,6 +172,148 @@ def simulate(frequency, ratios, label):
     return table, changes, check(table["time"], table, frequency, changes)
 
 
+def from_state(frequency, n, seed, netlist):
+    """One ratio from a random power-up state: the counts of the judged intervals."""
+    stop = 0.1e-9 + (STATE_JUDGED + 2.2) * n / frequency
+    folder = ng.workdir("div_states")
+    name = f"div_n{n}_{frequency / 1e6:.0f}mhz_seed{seed}"
+    state = random_state(inner_nets(netlist), seed)
+    ng.run(deck(ng.header(), netlist, frequency, [(0.0, n)], stop, name, state), folder, name)
+    table = ng.read_table(folder / f"{name}.txt", ROWS)
+    level = ng.vdd() / 2
+    ck = crossings(table["time"], table["v(ck)"], level)
+    edges = crossings(table["time"], table["v(div)"], level)
+    edges = edges[(edges > ck[0]) & (edges < ck[-1])]
+    if edges.size < STATE_JUDGED + 2:
+        raise ng.SimulationError(f"{name}: the divider made {edges.size} edges, {STATE_JUDGED + 2} are needed")
+    return counts(ck, edges[1:STATE_JUDGED + 2])
+
+
+def states():
+    """Every ratio from random power-up states at the highest frequency, and some at their own."""
+    netlist = ng.netlist(["div", "retime"])
+    required = required_frequency()
+    runs = [(required, n, 1000 * n + seed) for n in SWEEP[:-1] for seed in range(STATE_SEEDS)]
+    runs += [(n * REFERENCE_HZ, n, 2000 * n + seed) for n in STATE_LOCK_RATIOS for seed in range(STATE_SEEDS)]
+    errors = {}
+    for frequency, n, seed in runs:
+        cycles = from_state(frequency, n, seed, netlist)
+        wrong = int(np.count_nonzero(cycles != n))
+        errors[frequency] = errors.get(frequency, 0) + wrong
+        print(f"N = {n} at {frequency / 1e9:g} GHz from state {seed}: counts "
+              f"{' '.join(str(int(count)) for count in cycles)}", flush=True)
+    return dict(state_runs=len(runs), state_count_errors_fast=errors[required],
+                state_count_errors_lock=sum(value for key, value in errors.items() if key != required))
+
+
+def dco_codes(targets, folder):
+    """Coarse and fine codes of the DCO, with all its loads, nearest each target frequency, and the
+    frequency each gives, from the DCO bench's own short runs at this bench's time step."""
+    points = dco.Points(folder, POWER_UP_STEP)
+    codes = {}
+    for target in targets:
+        band = dco.nearest_band(points, target, with_loads=True)
+        low, high = points([(band, fine) for fine in dco.KF_CODES], with_loads=True)
+        kf = (high - low) / (dco.KF_CODES[1] - dco.KF_CODES[0])
+        middle = (low + high) / 2
+        fine = min(max(round(np.mean(dco.KF_CODES) + (target - middle) / kf), 0), dco.TOP_FINE)
+        codes[target] = (band, fine)
+    return codes
+
+
+def power_up_deck(header, netlist, coarse, fine, n, ramp, stop, name):
+    """Every source that the top level takes from the supply, codes and enables too, ramps from 0 V with
+    it, so the blocks start from whatever state the ramp leaves them in."""
+    def ramped(node, level):
+        return f"V{node} {node}_source 0 PWL(0 0 {ramp:.4e} {{{level}*vdd}})\nR{node} {node}_source {node} {{1k*rscale}}"
+
+    count = " ".join(f"cnt{bit}" for bit in range(11))
+    codes = [ramped(f"c{bit}", (coarse >> bit) & 1) for bit in range(dco.COARSE_BITS)]
+    codes += [ramped(f"f{bit}", (fine >> bit) & 1) for bit in range(8)]
+    codes += [ramped(f"n{bit}", (n >> bit) & 1) for bit in range(5)]
+    coarse_ports = " ".join(f"c{bit}" for bit in range(dco.COARSE_BITS))
+    fine_ports = " ".join(f"f{bit}" for bit in range(8))
+    return "\n".join([f"* divider driven by the dco from power-up, N = {n}, supplies ramped in {ramp * 1e9:g} ns",
+                      header, netlist, f"""
+.option method=trap
+
+* supplies of the top level, ramped from 0 V
+Vvdd vdd_source 0 PWL(0 0 {ramp:.4e} {{vdd}})
+Rvdd vdd_source vdd {{0.5*rscale}}
+Cvdd vdd 0 {{100p*cscale}}
+Vdco vdd_dco_source 0 PWL(0 0 {ramp:.4e} {{vdd}})
+Rdco vdd_dco_source vdd_dco {{0.5*rscale}}
+Cdco vdd_dco 0 {{100p*cscale}}
+{ramped("en", 1)}
+{ramped("fcnt_en", 1)}
+Vfcnt_clr fcnt_clr 0 0
+{chr(10).join(codes)}
+
+* oscillator and every load on ck: divider, retiming (q1 and q2 on the tdc's inputs), counter, output buffer
+xdco en {coarse_ports} {fine_ports} ck vdd_dco 0 dco
+xdiv ck n0 n1 n2 n3 n4 div vdd 0 div
+xretime ck div q1 q2 vdd 0 retime
+Cq1 q1 0 {{{TDC_INPUT_FF}f*cscale}}
+Cq2 q2 0 {{{TDC_INPUT_FF}f*cscale}}
+xfcnt ck fcnt_en fcnt_clr {count} vdd 0 fcnt
+xoutbuf ck out vdd 0 outbuf
+{next_stage()}
+.control
+tran 0.5p {stop:.6e} 0 {POWER_UP_STEP:.3e} uic
+wrdata {name}.txt {" ".join(POWER_UP_ROWS)}
+echo deck finished
+.endc
+.end
+"""])
+
+
+def power_up_counts(time, table, ramp):
+    """ck cycles in each judged divider interval, and the ck frequency over them. Edges are taken once
+    the supply has ramped, at half its final value."""
+    level = ng.vdd() / 2
+    ck = crossings(time, table["v(ck)"], level)
+    div = crossings(time, table["v(div)"], level)
+    ck = ck[ck > ramp]
+    div = div[(div > ck[0]) & (div < ck[-1])] if ck.size else div[:0]
+    if div.size < JUDGED + 2:
+        raise ng.SimulationError(f"the divider made {div.size} edges after power-up, "
+                                 f"{JUDGED + 2} are needed to judge {JUDGED} intervals")
+    judged = div[1:JUDGED + 2]
+    inside = ck[(ck >= judged[0]) & (ck <= judged[-1])]
+    hertz = (inside.size - 1) / (inside[-1] - inside[0])
+    return counts(ck, judged), hertz
+
+
+def power_up():
+    """The signoff div bench: count errors after power-up with the DCO driving ck."""
+    folder = ng.workdir("div_power_up")
+    targets = {n: n * REFERENCE_HZ for n in POWER_UP_RATIOS}
+    codes = dco_codes(sorted(set(targets.values())), folder / "codes")
+    header, netlist = ng.header(), ng.netlist(["dco", "div", "retime", "fcnt", "outbuf"])
+    figures = dict(vdd_v=ng.vdd(), temp_c=ng.temperature())
+    errors = intervals = 0
+    for n in POWER_UP_RATIOS:
+        coarse, fine = codes[targets[n]]
+        worst = 0
+        for ramp in RAMPS:
+            stop = ramp + POWER_UP_START + (JUDGED + 2.1) * n / targets[n]
+            name = f"n{n}_ramp{ramp * 1e12:g}ps"
+            ng.run(power_up_deck(header, netlist, coarse, fine, n, ramp, stop, name), folder, name)
+            table = ng.read_table(folder / f"{name}.txt", POWER_UP_ROWS)
+            cycles, hertz = power_up_counts(table["time"], table, ramp)
+            wrong = int(np.count_nonzero(cycles != n))
+            print(f"N = {n}, ramp {ramp * 1e9:g} ns, codes {coarse}/{fine}, {hertz / 1e9:.4f} GHz: counts "
+                  f"{' '.join(str(int(count)) for count in cycles)}", flush=True)
+            errors += wrong
+            intervals += cycles.size
+            worst = max(worst, wrong)
+        figures[f"power_up_ghz_n{n}"] = hertz / 1e9
+        figures[f"power_up_count_errors_n{n}"] = worst
+    figures.update(power_up_count_errors=errors, power_up_intervals=intervals, cpu_s=cpu_seconds())
+    ng.report(**figures)
+    return 0
+
+
 def main():
     required = required_frequency()
     figures = dict(vdd_v=ng.vdd(), temp_c=ng.temperature(), required_ghz=required / 1e9)
@@ -134,14 +336,21 @@ def main():
     figures.update(count_errors_6ghz=slow["errors"], runt_pulses_6ghz=slow["runts"], intervals_6ghz=slow["intervals"],
                    delay_after_fall_ps_6ghz=1e12 * slow["delay"], power_mw=1e3 * power)
 
+    # every ratio from random power-up states
+    figures.update(states())
+    states_passed = figures["state_count_errors_fast"] == 0 and figures["state_count_errors_lock"] == 0
+
     figures["highest_checked_ghz"] = max(required, POWER_HZ) / 1e9
     figures["passed_at_highest"] = int(fast_passed if required >= POWER_HZ else slow_passed)
     figures["count_errors"] = fast["errors"] + slow["errors"]
     figures["runt_pulses"] = fast["runts"] + slow["runts"]
     figures["cpu_s"] = cpu_seconds()
     ng.report(**figures)
-    return 0 if fast_passed and slow_passed else 1
+    return 0 if fast_passed and slow_passed and states_passed else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    parser = argparse.ArgumentParser(description="DIV bench: a design run from the tap stand-in, or with "
+                                                 "--power-up the sign-off run driven by the DCO from power-up")
+    parser.add_argument("--power-up", action="store_true")
+    sys.exit(power_up() if parser.parse_args().power_up else main())
