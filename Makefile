@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: run test unit signoff margins crossings rtl dco dco_bands tdc tdc_transfer tdc_window tdc_seeds model bandwidth_noise dco_noise_check logic reset flow flow_plot blocks plots clean
+.PHONY: run test unit signoff margins crossings rtl dco dco_bands tdc tdc_transfer tdc_window tdc_seeds model bandwidth_noise dco_noise_check logic reset flow flow_plot blocks div_conditions plots clean
 
 run:
 	$(PYTHON) -m benches.loop --plot doc/plots/lock_transient_{corner}.png
@@ -109,6 +109,10 @@ blocks:
 	$(PYTHON) -m benches.retime
 	$(PYTHON) -m benches.fcnt
 	$(PYTHON) -m benches.buffers
+
+# the div bench's design run at every crossing of supply and temperature with ss and ff devices, and tt
+div_conditions:
+	$(PYTHON) -m benches.div --conditions --jobs $${JOBS:-2}
 
 clean:
 	rm -rf build

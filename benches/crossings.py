@@ -89,6 +89,8 @@ LIMITS = {
     ("div", "count_errors"): Limit(None, 0, f"{BLOCKS}, DIV"),
     ("div", "runt_pulses"): Limit(None, 0, f"{BLOCKS}, DIV"),
     ("div", "passed_at_highest"): Limit(1, None, f"{BLOCKS}, DIV at the fastest code visited"),
+    ("div", "state_count_errors_fast"): Limit(None, 0, f"{BLOCKS}, DIV from random power-up states"),
+    ("div", "state_count_errors_lock"): Limit(None, 0, f"{BLOCKS}, DIV from random power-up states"),
     ("retime", "passed_at_highest"): Limit(1, None, f"{BLOCKS}, RETIME at the fastest code visited"),
     ("fcnt", "count_error_max"): Limit(-1, 1, f"{BLOCKS}, FCNT count error"),
     ("fcnt", "passed_at_highest"): Limit(1, None, f"{BLOCKS}, FCNT at the fastest code visited"),

@@ -1,7 +1,11 @@
 import argparse
+import os
 import random
 import re
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -20,10 +24,14 @@ STEPS_PER_CYCLE = 80
 MAX_STEP = 1.25e-12
 FLOPS = ["state0_b", "mod0_b", "state1", "mod1", "state2_b", "mod2_b", "state3", "mod3"]
 
+# The code latches are open while this net is high. A run judges the intervals that start at or after the
+# first divider edge that follows the first close of the code window once ck runs, so every judged interval
+# counts with the code loaded.
+CODE_WINDOW = "v(xdiv.state3)"
+
 # Power-up runs: the DCO itself drives DIV and every other load that ck carries in the top level, from
-# supplies ramped up from 0 V, at each ratio's own output frequency (N times 250 MHz). The first divider
-# edge ends a cycle started from the power-up state and the code is loaded in the cycle after it, so
-# every interval from the second edge on is judged; two show a count that alternates.
+# supplies ramped up from 0 V, at each ratio's own output frequency (N times 250 MHz). Two judged intervals
+# show a count that alternates.
 POWER_UP_RATIOS = (20, 24, 30)
 RAMPS = (0.05e-9, 0.2e-9, 1e-9)
 REFERENCE_HZ = 250e6
@@ -31,14 +39,20 @@ JUDGED = 2
 POWER_UP_STEP = 2e-12
 # the DCO starts within about 0.3 ns of the supply, and the first divider edge comes within a cycle
 POWER_UP_START = 0.5e-9
-POWER_UP_ROWS = ["v(ck)", "v(div)", "v(vdd)"]
+POWER_UP_ROWS = ["v(ck)", "v(div)", "v(vdd)", CODE_WINDOW]
+STATE_ROWS = ROWS + [CODE_WINDOW]
+# stop times: the first divider edge within about a cycle, the code window closing before the next edge or
+# the one after it
+LEAD_CYCLES = 2.6
 TDC_INPUT_FF = 1.5
 
 
 # Power-up states: every net inside DIV starts at 0 V or at vdd, drawn from fixed seeds, with the code
 # steady. Each ratio is started from STATE_SEEDS states at the highest frequency the condition must reach,
 # which is where a cold start powers up (the start code), and the ratios of STATE_LOCK_RATIOS also at their
-# own output frequency. Three intervals from the second divider edge are judged.
+# own output frequency. From a random state the chain's cells may stand anywhere in their count when the code
+# window first closes, so the interval from the next divider edge can be a part of a cycle (10 of 26 from one
+# state); it is printed, and the three intervals after it are judged.
 STATE_SEEDS = 2
 STATE_JUDGED = 3
 STATE_LOCK_RATIOS = (20, 24, 30)
@@ -89,7 +103,7 @@ def code_sources(changes, stop):
     return "\n".join(lines)
 
 
-def deck(header, netlist, frequency, changes, stop, name, state=None):
+def deck(header, netlist, frequency, changes, stop, name, state=None, rows=ROWS):
     """The divider from the tap stand-in; it starts powered with every flop output high, or from the
     state given, never from every node at 0 V."""
     period = 1 / frequency
@@ -111,7 +125,7 @@ Cq2 q2 0 {{1f*cscale}}
 .ic {start}
 .control
 tran 0.5p {stop:.6e} 0 {min(period / STEPS_PER_CYCLE, MAX_STEP):.3e} uic
-wrdata {name}.txt {" ".join(ROWS)}
+wrdata {name}.txt {" ".join(rows)}
 echo deck finished
 .endc
 .end
@@ -174,19 +188,14 @@ def simulate(frequency, ratios, label):
 
 def from_state(frequency, n, seed, netlist):
     """One ratio from a random power-up state: the counts of the judged intervals."""
-    stop = 0.1e-9 + (STATE_JUDGED + 2.2) * n / frequency
+    stop = 0.1e-9 + (STATE_JUDGED + 1 + LEAD_CYCLES) * n / frequency
     folder = ng.workdir("div_states")
     name = f"div_n{n}_{frequency / 1e6:.0f}mhz_seed{seed}"
     state = random_state(inner_nets(netlist), seed)
-    ng.run(deck(ng.header(), netlist, frequency, [(0.0, n)], stop, name, state), folder, name)
-    table = ng.read_table(folder / f"{name}.txt", ROWS)
-    level = ng.vdd() / 2
-    ck = crossings(table["time"], table["v(ck)"], level)
-    edges = crossings(table["time"], table["v(div)"], level)
-    edges = edges[(edges > ck[0]) & (edges < ck[-1])]
-    if edges.size < STATE_JUDGED + 2:
-        raise ng.SimulationError(f"{name}: the divider made {edges.size} edges, {STATE_JUDGED + 2} are needed")
-    return counts(ck, edges[1:STATE_JUDGED + 2])
+    ng.run(deck(ng.header(), netlist, frequency, [(0.0, n)], stop, name, state, STATE_ROWS), folder, name)
+    table = ng.read_table(folder / f"{name}.txt", STATE_ROWS)
+    first = loaded_counts(table["time"], table, 0.0, 1)[0]
+    return first, loaded_counts(table["time"], table, 0.0, STATE_JUDGED, skipped=1)[0]
 
 
 def states():
@@ -196,13 +205,15 @@ def states():
     runs = [(required, n, 1000 * n + seed) for n in SWEEP[:-1] for seed in range(STATE_SEEDS)]
     runs += [(n * REFERENCE_HZ, n, 2000 * n + seed) for n in STATE_LOCK_RATIOS for seed in range(STATE_SEEDS)]
     errors = {}
+    partial = 0
     for frequency, n, seed in runs:
-        cycles = from_state(frequency, n, seed, netlist)
+        first, cycles = from_state(frequency, n, seed, netlist)
         wrong = int(np.count_nonzero(cycles != n))
         errors[frequency] = errors.get(frequency, 0) + wrong
-        print(f"N = {n} at {frequency / 1e9:g} GHz from state {seed}: counts "
+        partial += int(first[0] != n)
+        print(f"N = {n} at {frequency / 1e9:g} GHz from state {seed}: counts ({int(first[0])}) "
               f"{' '.join(str(int(count)) for count in cycles)}", flush=True)
-    return dict(state_runs=len(runs), state_count_errors_fast=errors[required],
+    return dict(state_runs=len(runs), state_partial_first=partial, state_count_errors_fast=errors[required],
                 state_count_errors_lock=sum(value for key, value in errors.items() if key != required))
 
 
@@ -267,21 +278,29 @@ echo deck finished
 """])
 
 
-def power_up_counts(time, table, ramp):
-    """ck cycles in each judged divider interval, and the ck frequency over them. Edges are taken once
-    the supply has ramped, at half its final value."""
+def loaded_counts(time, table, after, judged, skipped=0):
+    """ck cycles in each of the first `judged` divider intervals that start once the code has loaded, after
+    `skipped` intervals, and the ck frequency over them. Edges are taken at half the supply after the time
+    `after` (the end of a supply ramp), and the code has loaded at the first close of the code window once
+    ck runs."""
     level = ng.vdd() / 2
     ck = crossings(time, table["v(ck)"], level)
-    div = crossings(time, table["v(div)"], level)
-    ck = ck[ck > ramp]
-    div = div[(div > ck[0]) & (div < ck[-1])] if ck.size else div[:0]
-    if div.size < JUDGED + 2:
-        raise ng.SimulationError(f"the divider made {div.size} edges after power-up, "
-                                 f"{JUDGED + 2} are needed to judge {JUDGED} intervals")
-    judged = div[1:JUDGED + 2]
-    inside = ck[(ck >= judged[0]) & (ck <= judged[-1])]
+    ck = ck[ck > after]
+    if ck.size < 2:
+        raise ng.SimulationError("ck does not run")
+    closes = crossings(time, table[CODE_WINDOW], level, rising=False)
+    closes = closes[closes > ck[0]]
+    if closes.size == 0:
+        raise ng.SimulationError("the code window never closed while ck ran")
+    edges = crossings(time, table["v(div)"], level)
+    edges = edges[(edges > closes[0]) & (edges < ck[-1])]
+    if edges.size < skipped + judged + 1:
+        raise ng.SimulationError(f"the divider made {edges.size} edges after the code loaded, "
+                                 f"{skipped + judged + 1} are needed to judge {judged} intervals")
+    edges = edges[skipped:skipped + judged + 1]
+    inside = ck[(ck >= edges[0]) & (ck <= edges[-1])]
     hertz = (inside.size - 1) / (inside[-1] - inside[0])
-    return counts(ck, judged), hertz
+    return counts(ck, edges), hertz
 
 
 def power_up():
@@ -296,11 +315,11 @@ def power_up():
         coarse, fine = codes[targets[n]]
         worst = 0
         for ramp in RAMPS:
-            stop = ramp + POWER_UP_START + (JUDGED + 2.1) * n / targets[n]
+            stop = ramp + POWER_UP_START + (JUDGED + LEAD_CYCLES) * n / targets[n]
             name = f"n{n}_ramp{ramp * 1e12:g}ps"
             ng.run(power_up_deck(header, netlist, coarse, fine, n, ramp, stop, name), folder, name)
             table = ng.read_table(folder / f"{name}.txt", POWER_UP_ROWS)
-            cycles, hertz = power_up_counts(table["time"], table, ramp)
+            cycles, hertz = loaded_counts(table["time"], table, ramp, JUDGED)
             wrong = int(np.count_nonzero(cycles != n))
             print(f"N = {n}, ramp {ramp * 1e9:g} ns, codes {coarse}/{fine}, {hertz / 1e9:.4f} GHz: counts "
                   f"{' '.join(str(int(count)) for count in cycles)}", flush=True)
@@ -312,6 +331,62 @@ def power_up():
     figures.update(power_up_count_errors=errors, power_up_intervals=intervals, cpu_s=cpu_seconds())
     ng.report(**figures)
     return 0
+
+
+# Conditions of the design run (make div_conditions): every crossing of the supply and temperature ends with
+# slow and fast devices, each with its corner's passives, the two crossings run with the passives the other
+# way, and tt. (name, process, vdd, temperature, passives)
+CONDITIONS = (
+    ("tt", "tt", 0.70, 25, 1.0),
+    ("ss_hot", "ss", 0.665, 125, 1.2),
+    ("ss_hot_high", "ss", 0.735, 125, 1.2),
+    ("ss_cold", "ss", 0.665, -40, 1.2),
+    ("ss_cold_high", "ss", 0.735, -40, 1.2),
+    ("ss_hot_small_passives", "ss", 0.665, 125, 0.8),
+    ("ff_cold", "ff", 0.735, -40, 0.8),
+    ("ff_cold_low", "ff", 0.665, -40, 0.8),
+    ("ff_hot_high", "ff", 0.735, 125, 0.8),
+    ("ff_hot_low", "ff", 0.665, 125, 0.8),
+    ("ff_cold_large_passives", "ff", 0.735, -40, 1.2),
+)
+CONDITION_RUNS = Path(__file__).resolve().parent.parent / "build" / "div_conditions"
+
+
+def states_only():
+    """The power-up states alone, at the header's condition."""
+    figures = dict(vdd_v=ng.vdd(), temp_c=ng.temperature(), required_ghz=required_frequency() / 1e9)
+    figures.update(states())
+    figures["cpu_s"] = cpu_seconds()
+    ng.report(**figures)
+    return 0 if figures["state_count_errors_fast"] == 0 and figures["state_count_errors_lock"] == 0 else 1
+
+
+def at_conditions(jobs, options=(), only=None):
+    """The design run at every condition, one worker and one run folder each; a summary line a condition."""
+    def one(condition):
+        name, process, vdd, temp, scale = condition
+        folder = CONDITION_RUNS / "_".join([name, *(option.strip("-") for option in options)])
+        folder.mkdir(parents=True, exist_ok=True)
+        environment = dict(os.environ, SIGNOFF_CORNER=name, SIGNOFF_PROCESS=process, SIGNOFF_VDD=f"{vdd:g}",
+                           SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_RSCALE=f"{scale:g}", SIGNOFF_CSCALE=f"{scale:g}",
+                           SIGNOFF_DIR=str(folder))
+        result = subprocess.run([sys.executable, "-m", "benches.div", *options], env=environment,
+                                capture_output=True, text=True)
+        (folder / "run.log").write_text(result.stdout + result.stderr)
+        figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+        return name, result.returncode, figures
+
+    keys = ["required_ghz", "count_errors_fast", "runt_pulses_fast", "ratios_missing", "count_errors_6ghz",
+            "state_runs", "state_partial_first", "state_count_errors_fast", "state_count_errors_lock", "power_mw",
+            "cpu_s"]
+    failed = 0
+    with ThreadPoolExecutor(jobs) as pool:
+        chosen = [condition for condition in CONDITIONS if only is None or condition[0] in only]
+        for name, code, figures in pool.map(one, chosen):
+            failed += code != 0
+            print(f"{name}: exit {code}, " + ", ".join(f"{key} {figures[key]}" for key in keys if key in figures),
+                  flush=True)
+    return 1 if failed else 0
 
 
 def main():
@@ -353,4 +428,14 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="DIV bench: a design run from the tap stand-in, or with "
                                                  "--power-up the sign-off run driven by the DCO from power-up")
     parser.add_argument("--power-up", action="store_true")
-    sys.exit(power_up() if parser.parse_args().power_up else main())
+    parser.add_argument("--states", action="store_true", help="the power-up states of the design run alone")
+    parser.add_argument("--conditions", action="store_true", help="the design run at every condition of CONDITIONS")
+    parser.add_argument("--jobs", type=int, default=2, help="conditions run at once, one core each")
+    parser.add_argument("--only", help="with --conditions, the names of the conditions to run, comma-separated")
+    arguments = parser.parse_args()
+    if arguments.conditions:
+        only = set(arguments.only.split(",")) if arguments.only else None
+        sys.exit(at_conditions(arguments.jobs, ["--states"] if arguments.states else [], only))
+    if arguments.states:
+        sys.exit(states_only())
+    sys.exit(power_up() if arguments.power_up else main())

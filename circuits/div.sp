@@ -1,9 +1,15 @@
+* TSPC flops with their input logic merged into the first stage. In every flop the clocked pmos of the first
+* stage sits next to x and the clocked nmos of the output stage next to q, so neither node is joined to an
+* inner stack node while it holds its charge. In a series pair the code input (c, steady between code
+* loads) is on the output side: while it is off, the node between it and the modulus device never meets x
+* or top, which float while the clock is high.
+
 .subckt div_flop_oai clk a b c q vdd vss fins=1 fins_clk=1
 * q = not(a and (b or c)) taken on clk rising
 Nmp1 x clk top vdd pmos_rvt l=20n nfin={fins_clk} nf=1 asej={(fins_clk)*1.625e-16} adej={(fins_clk)*1.625e-16} psej={(fins_clk)*5.65e-08} pdej={(fins_clk)*5.65e-08}
 Nmp2 top a vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Nmp3 top b branch vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Nmp4 branch c vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Nmp3 top c branch vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Nmp4 branch b vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08} ; code pmos above it, next to top
 Nmn1 x a stack vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn2 stack b vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn3 stack c vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
@@ -19,8 +25,8 @@ Cw_y y vss {cwire*cscale}
 Cw_low low vss {cwire*cscale}
 
 Nmp6 q y vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Nmn6 q y out vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Nmn7 out clk vss vss nmos_rvt l=20n nfin={fins_clk} nf=1 asej={(fins_clk)*1.625e-16} adej={(fins_clk)*1.625e-16} psej={(fins_clk)*5.65e-08} pdej={(fins_clk)*5.65e-08}
+Nmn6 out y vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Nmn7 q clk out vss nmos_rvt l=20n nfin={fins_clk} nf=1 asej={(fins_clk)*1.625e-16} adej={(fins_clk)*1.625e-16} psej={(fins_clk)*5.65e-08} pdej={(fins_clk)*5.65e-08}
 Cw_out out vss {cwire*cscale}
 .ends div_flop_oai
 
@@ -31,8 +37,8 @@ Nmp2 stack a vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} ade
 Nmp3 top b stack vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmp4 top c stack vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Nmn1 x a vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Nmn2 x b branch vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Nmn3 branch c vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Nmn2 x c branch vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Nmn3 branch b vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08} ; code nmos above it, next to x
 Cw_top top vss {cwire*cscale}
 Cw_stack stack vss {cwire*cscale}
 Cw_branch branch vss {cwire*cscale}
@@ -45,8 +51,8 @@ Cw_y y vss {cwire*cscale}
 Cw_low low vss {cwire*cscale}
 
 Nmp6 q y vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Nmn6 q y out vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Nmn7 out clk vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Nmn6 out y vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Nmn7 q clk out vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Cw_out out vss {cwire*cscale}
 .ends div_flop_aoi
 
@@ -68,8 +74,8 @@ Cw_y y vss {cwire*cscale}
 Cw_low low vss {cwire*cscale}
 
 Nmp6 q y vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Nmn6 q y out vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Nmn7 out clk vss vss nmos_rvt l=20n nfin={fins_clk} nf=1 asej={(fins_clk)*1.625e-16} adej={(fins_clk)*1.625e-16} psej={(fins_clk)*5.65e-08} pdej={(fins_clk)*5.65e-08}
+Nmn6 out y vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Nmn7 q clk out vss nmos_rvt l=20n nfin={fins_clk} nf=1 asej={(fins_clk)*1.625e-16} adej={(fins_clk)*1.625e-16} psej={(fins_clk)*5.65e-08} pdej={(fins_clk)*5.65e-08}
 Cw_out out vss {cwire*cscale}
 .ends div_flop_nand
 
@@ -91,8 +97,8 @@ Cw_y y vss {cwire*cscale}
 Cw_low low vss {cwire*cscale}
 
 Nmp6 q y vdd vdd pmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Nmn6 q y out vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
-Nmn7 out clk vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Nmn6 out y vss vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
+Nmn7 q clk out vss nmos_rvt l=20n nfin={fins} nf=1 asej={(fins)*1.625e-16} adej={(fins)*1.625e-16} psej={(fins)*5.65e-08} pdej={(fins)*5.65e-08}
 Cw_out out vss {cwire*cscale}
 .ends div_flop_nor
 
@@ -111,8 +117,8 @@ Cw_y y vss {cwire*cscale}
 Cw_low low vss {cwire*cscale}
 
 Nmp6 q y vdd vdd pmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
-Nmn6 q y out vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
-Nmn7 out clk vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmn6 out y vss vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
+Nmn7 q clk out vss nmos_rvt l=20n nfin=1 nf=1 asej=1.625e-16 adej=1.625e-16 psej=5.65e-08 pdej=5.65e-08
 Cw_out out vss {cwire*cscale}
 .ends div_flop
 

@@ -543,7 +543,7 @@ Findings on the drawable blocks
 A review of the blocks on drawable devices read and ran the TDC, the DCO and the plain blocks, the logic and the
 model on 4ceb04b, and found R57 to R70. A fresh reading of the changed plan against the specification added R71 to
 R75, a run of CTRL through the stock flow gave R76, a crossing run of the TDC and FCNT with the wire load doubled
-gave R77 to R79, loop runs from small start errors gave R80, a normalisation run at the start code gave N1 and a trim table at ff_cold gave N2. Most fixes belong to the TDC with the SAFF, the
+gave R77 to R79, loop runs from small start errors gave R80, a normalisation run at the start code gave N1, a trim table at ff_cold gave N2 and a power-up run of DIV at FF, 0.735 V, 125 °C gave N3. Most fixes belong to the TDC with the SAFF, the
 flicker estimate and the DCO's supply, which are not built yet. Each such row names the part that will cover it,
 and the parts that are rows or cells of the specification stand on the pending list of the sign-off
 configuration.
@@ -720,3 +720,8 @@ configuration.
      - serious
      - Each trim bit spread evenly over three nodes, 0.8% of T1 a code.
      - rows ``tdc_trim_ratio_low``, ``tdc_trim_ratio_high`` and their tdc_seeds pair; logic bench cold starts
+   * - N3
+     - At FF, 0.735 V, 125 °C after power-up DIV counted 22, 24, 22 for N = 24: TSPC nodes shared charge.
+     - serious
+     - Clocked nmos next to q; code device next to x in each series pair.
+     - row ``div_power_up_fast_hot``; ``make div_conditions``

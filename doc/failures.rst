@@ -826,6 +826,30 @@ its output floated onto the flop's stack node while ck was high. The flop is now
 stage and 3 in its output, the clocked nmos sits next to en_b, and the ck_b inverter is LVT at the same 2 and
 2 fins. The fcnt bench then passed at 12 GHz with no runt and an idle power of 7.1 uW (4.2 before).
 
+Divider miscounts after power-up at the fast, hot, high-supply crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At FF, 0.735 V, 125 C with passives at 0.8, the DCO itself on ck and every load that ck carries in the top
+level, the divider counted 10, 20, 10 for N = 20 and 22, 24, 22 for N = 24 after supplies ramped from 0 V in
+0.05, 0.2 and 1 ns; N = 30 counted right (div bench ``--power-up``, design run on the netlist of ac88401, three
+intervals judged). From the tap stand-in at 6 GHz, six of seven random power-up states of the flop nodes counted
+20, 22 or 24 for N = 24. The benches had run FF only at 0.735 V with -40 C and at 0.665 V with 125 C.
+
+Two charge-sharing paths in the TSPC flops caused it. The output stage had its y nmos next to q and the
+clocked nmos at vss, so at every clock fall a high q was joined to the discharged node between them and sank to
+0.52 to 0.59 V for the whole low phase. In the AOI and OAI first stages the modulus device sat next to x with the
+code device below it, so the node between them, charged while the modulus input was high, was joined to x when
+the modulus input rose again while x floated low with the clock high. In cell 1 x then rose to 0.27 V, y
+discharged through the long high phase of state0 at 125 C, state1 took the wrong value at the reload and two ck
+cycles were skipped. At 0.70 V the same deck counted right.
+
+The clocked nmos of every output stage now sits next to q and the y nmos at vss, and in each series pair the
+code device (steady between code loads) sits next to x or top, with no change of size. The same power-up runs
+then counted every interval right (0 of 18 wrong, design run, two intervals judged), and all seven random
+states at 6 GHz and 60 runs from random states at 5 to 12 GHz for N = 20, 24 and 30 counted right there. A high
+q that floats now sits above vdd after the clock falls instead of below it (mod1 reached 0.93 V at 0.735 V),
+because y's rise couples into it through the pmos.
+
 Output buffer edges at the slow cold crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
