@@ -218,8 +218,8 @@ def states():
 
 
 def dco_codes(targets, folder):
-    """Coarse and fine codes of the DCO, with all its loads, nearest each target frequency, and the
-    frequency each gives, from the DCO bench's own short runs at this bench's time step."""
+    """Coarse and fine codes of the DCO, with the dco bench's loads, nearest each target frequency, from that
+    bench's own short runs at this bench's time step."""
     points = dco.Points(folder, POWER_UP_STEP)
     codes = {}
     for target in targets:

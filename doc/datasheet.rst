@@ -39,7 +39,8 @@ DCO       76      three-stage ring of two-high 20 nm stacks on its own supply, a
                   coarse bank on every ring node and an 8-bit fine bank of binary slvt PMOS gate varactors on one
                   node, code inputs buffered; no fixed capacitor
 DIV       150     four TSPC divide-by-2/3 cells, N = 16 + n[3:0], code loaded through transmission gates
-                  while state3 is high, once a cycle, and held by stacked keepers
+                  while state3 is high, once a cycle, and held by stacked keepers; in every flop the clocked
+                  devices sit next to x and q, and the code device next to x in each series pair
 RETIME    26      two TSPC flops on ck giving q1 and q2 one DCO period apart, q2 loaded like q1
 TDC       627     Vernier TDC with static start latches and arbiter, first and second sets through footed
                   gates, two seven-stage NAND-gated rings of 20 nm devices, each device repeated, whose step
@@ -333,7 +334,7 @@ of 5983fba, whose figures they reproduced). The other counts follow from the con
 
 A cold start in the model bench's co-simulation, CTRL in Verilator around the cycle-level plant fed by the
 block benches at the same corner, locks in 4.14, 4.20 and 4.09 µs at tt, ss_hot and ff_cold, the slowest of
-N = 20, 24 and 30 (model bench, sign-off run of d54b4ab, model with the RTL in Verilator), against 6 µs. The
+N = 20, 24 and 30 (model bench, sign-off run of 5a94c6c, model with the RTL in Verilator), against 6 µs. The
 plot ``plots/cold_start.png`` traces the start at tt and N = 24 on the blocks of 5983fba, before the trim was
 respaced, which took 4.27 µs. From the release of
 ``rst_n`` the testbench spends 9 cycles on its register writes and the reset, START 8, CAL 179, BAND 126, GAIN
@@ -543,7 +544,7 @@ passed before the fast release. T1/Δ then follows from a full calibration conve
 reads one lap.
 
 The figures below are schematic, from the tdc bench (``python3 -m benches.tdc``) and the tdc_seeds bench in the
-sign-off run of d54b4ab, at trim code 4 unless they say otherwise. The bins near zero are from
+sign-off run of 5a94c6c, at trim code 4 unless they say otherwise. The bins near zero are from
 ``python3 -m benches.tdc --transfer`` in design runs.
 
 ================================= ============ ============ ============ =====================
@@ -563,7 +564,7 @@ the temperature range                          20.5 or 22.9
                                                (1.57 at     (code 3)
                                                code 5)
 codes at +60 and -60 ps           15, -16      11, -12      20, -20
-start code: T_dco/T1, full and    1.69, 38,    1.86, 45,    1.52, 32,
+start code: T_dco/T1, full and    1.69, 39,    1.86, 45,    1.52, 32,
 first-catch laps                  15           20           11
 overflow: step collapsed to,      1.00 ps,     1.00 ps,     1.01 ps,
 laps needed, done                 200, 0       200, 0       199, 0
@@ -574,8 +575,8 @@ step spread over 20 seeds         0.78 ps rms  1.19 ps rms  0.49 ps rms
 trimmed T1/step, least and        21.1; 20.9   24.3; 22.5   20.5 or      20 to 27
 largest step seed, both           or 24.5                   24.4; 21.4
 roundings
-tdc bench CPU time                4.5 min      7.3 min      7.2 min      4 minutes
-tdc_seeds bench CPU time          2.6 min      3.2 min      2.3 min      4 minutes
+tdc bench CPU time                5.5 min      8.0 min      7.8 min      4 minutes
+tdc_seeds bench CPU time          3.4 min      4.0 min      2.7 min      4 minutes
 ================================= ============ ============ ============ =====================
 
 The tdc bench's CPU time is over its budget at every corner (pending). The -1 and +1 bins are 2.5 steps wide at tt, 2.75 at ss_hot and 2.25 at ff_cold, so the largest bin error
@@ -587,10 +588,23 @@ error within about 16 ps of zero, and is described in the failure notes.
 DIV, RETIME and FCNT
 --------------------
 
-DIV, RETIME and FCNT were run at the highest DCO frequency that calibration and band search can visit: 12 GHz at
-ff_cold and at both crossings, 10 GHz at tt and 9 GHz at ss_hot (``python3 -m benches.div``, ``retime`` and
-``fcnt``, design runs, schematic). The divider counted every N from 20 to 30 with changes at spread phases and no
-runt pulse, q2 followed q1 by one period within 0.15 ps, and the counter read windows of 128 and 37 cycles
+DIV was checked at eleven conditions (``make div_conditions``, design runs of 5a94c6c, schematic): tt;
+SS at 0.665 and 0.735 V, each at −40 and 125 °C, with passives 1.2, and at 0.665 V, 125 °C with passives 0.8; FF
+at 0.665 and 0.735 V, each at −40 and 125 °C, with passives 0.8, and at 0.735 V, −40 °C with passives 1.2. At each
+it counted every N from 20 to 30 with changes at spread phases and no runt pulse at the highest DCO frequency
+that calibration and band search can visit (12 GHz; 10 GHz at tt and 9 GHz at SS, 0.665 V, 125 °C with passives
+1.2), counted N = 24 at 6 GHz, and started from 28 random power-up states, every net inside DIV at 0 V or vdd
+from fixed seeds: each N twice at the highest frequency, and N = 20, 24 and 30 twice at N times 250 MHz. From
+these it counted N in the three intervals judged, those after the first interval that starts once the code
+window has first closed; that first interval can be part of a cycle (10 of 26, 11 of 27 and 8 of 24 from three of the
+states at every condition), because the cells stand anywhere in their count when the code first loads. With the
+DCO itself on ck and every load that ck carries in the top level, from supplies, codes and enables ramped from
+0 V in 0.05, 0.2 and 1 ns, DIV counted N = 20, 24 and 30 at N times 250 MHz right from the first interval after
+the code loaded at FF, 0.735 V, 125 °C (row ``div_power_up_fast_hot``, 0 of 18 intervals wrong in the sign-off
+run of 5a94c6c, 1,041 CPU s). RETIME and FCNT were run at the highest
+DCO frequency that calibration and band search can visit: 12 GHz at ff_cold and at both crossings, 10 GHz at tt
+and 9 GHz at ss_hot (``python3 -m benches.retime`` and ``fcnt``, design runs, schematic): q2 followed q1 by one
+period within 0.15 ps, and the counter read windows of 128 and 37 cycles
 exactly and windows whose enable edge falls next to its sampling edge within one count. REFBUF delays the
 reference by 14.3 to 25.9 ps with a duty of 50.0%, and OUTBUF gives 6.1 to 17.8 ps edges into its next stage
 (``python3 -m benches.buffers``, design runs).
@@ -667,7 +681,7 @@ Results
 -------
 
 Every row of the specification and every project row is below at each corner where it is judged, with its
-limit. *Sign-off run* here is ``.ci/run`` on a clean clone of d54b4ab on 8 cores, which runs ``signoff run
+limit. *Sign-off run* here is ``.ci/run`` on a clean clone of 5a94c6c on 8 cores, which runs ``signoff run
 signoff/adpll.toml`` whole and ended in SIGNOFF PASS. Schematic figures come from transistors with junction areas
 and the estimated wire load, and model figures from the phase-domain or cycle-level model fed by the block
 benches at the same corner. A stretch row gates nothing and is printed as met or not met.
@@ -689,7 +703,7 @@ tdc_step_mismatch           2.50 ps      3.16 ps      2.13 ps      above 0      
 tdc_seed_count              20           20           20           at least 20   tdc_seeds bench, sign-off run
 lock_typical                6 cycles                               at most 40    loop bench, sign-off run,
                                                                    cycles        schematic, whole deck
-lock_corners                6 cycles     4 cycles     6 cycles     at most 40    loop bench, sign-off run,
+lock_corners                6 cycles     5 cycles     5 cycles     at most 40    loop bench, sign-off run,
                                                                    cycles        schematic, tt whole deck,
                                                                                  ss_hot and ff_cold settling
                                                                                  runs
@@ -698,9 +712,9 @@ lock_count                  0            0            0            0            
                                                                                  ss_hot and ff_cold 10 cycles
                                                                                  in lock
 lock_sign                   0            0            0            0             as lock_count
-model_agreement             2.0%         2.1%         4.2%         at most 20%   loop bench, sign-off run,
+model_agreement             8.5%         11.2%        2.1%         at most 20%   loop bench, sign-off run,
                                                                                  model against schematic
-reference_spur              −60.4 dBc    −60.1 dBc    −61.9 dBc    at most       loop bench, sign-off run,
+reference_spur              −64.4 dBc    −60.8 dBc    −59.6 dBc    at most       loop bench, sign-off run,
                                                                    −35 dBc       schematic, noiseless
                                                                                  transient
 reference_spur_stretch      met          met          met          at most       as reference_spur
@@ -743,7 +757,7 @@ phase_margin_noise          63.1°        63.3°        62.6°        at least 5
 lock_cycles_worst           37 cycles    33 cycles    38 cycles    at most 40    model bench, sign-off run,
                                                                    cycles        model, starts within ±60 ps
                                                                                  and ±2 MHz, N = 20 to 30
-tdc_normalisation           0.04 laps    0.55 laps    0.36 laps    at most 1 lap tdc bench, sign-off run,
+tdc_normalisation           0.89 laps    0.77 laps    0.32 laps    at most 1 lap tdc bench, sign-off run,
                                                                                  schematic, at the corner and
                                                                                  the other end of its
                                                                                  temperature range
@@ -756,9 +770,13 @@ tdc_seeds_trim_ratio_low    20.9         22.5         20.5         at least 20  
                                                                                  schematic, least and largest
                                                                                  step seeds
 tdc_seeds_trim_ratio_high   24.5         24.3         24.4         at most 27    as tdc_seeds_trim_ratio_low
+div_power_up_fast_hot                                 0 of 18      0             div bench, sign-off run,
+                                                                                 schematic, at FF, 0.735 V,
+                                                                                 125 °C: intervals miscounted
+                                                                                 after power-up, DCO on ck
 =========================== ============ ============ ============ ============= ================================
 
-The last nine rows are the project's own. The stretch rows stand at −60.4, −60.1 and −61.9 dBc against −40 dBc
+The last ten rows are the project's own. The stretch rows stand at −64.4, −60.8 and −59.6 dBc against −40 dBc
 and at 1.04, 1.60 and 0.69 ps against 3.5 ps. The TDC rows are at trim 4, CTRL's INIT_TRIM, except the
 conversion, which is also taken at the chosen code with the largest T1/step (code 3 at ff_cold, 1.66 ns; code 5
 at ss_hot, 1.57 ns), and the trim rows; at the other end of the temperature range the bisection chose 20.5 or

@@ -42,44 +42,48 @@ sense-amplifier flip-flop that the specification names (pending).
 | dco_fmin: lowest frequency | 2.611 GHz | 1.536 GHz | 4.513 GHz | at most 5.0 GHz | dco bench, sign-off run, schematic |
 | dco_fmax: highest frequency | 12.90 GHz | 9.242 GHz | 17.48 GHz | at least 7.5 GHz | as dco_fmin |
 | dco_band_overlap: least overlap of adjacent bands | 29.5 MHz | 10.0 MHz | 92.4 MHz | at least 0 | as dco_fmin |
-| tdc_step: Vernier step at trim 4, fit over 15 or more codes a side | 3.75 ps | 5.03 ps | 2.97 ps | 2 to 7 ps | tdc bench, sign-off run of d54b4ab, schematic |
-| tdc_conversion: ±60 ps converted, at trim 4 and at the chosen code with the largest T1/step | 1.55 ns (code 4) | 1.69 ns (code 4; 1.57 at code 5) | 1.66 ns (code 3; trim 4 faster) | at most 2 ns | tdc bench, sign-off run of d54b4ab, schematic |
-| tdc_step_mismatch: least step over 20 seeds at trim 4 | 2.50 ps | 3.16 ps | 2.13 ps | above 0 | tdc_seeds bench, sign-off run of d54b4ab, schematic |
+| tdc_step: Vernier step at trim 4, fit over 15 or more codes a side | 3.75 ps | 5.03 ps | 2.97 ps | 2 to 7 ps | tdc bench, sign-off run of 5a94c6c, schematic |
+| tdc_conversion: ±60 ps converted, at trim 4 and at the chosen code with the largest T1/step | 1.55 ns (code 4) | 1.69 ns (code 4; 1.57 at code 5) | 1.66 ns (code 3; trim 4 faster) | at most 2 ns | tdc bench, sign-off run of 5a94c6c, schematic |
+| tdc_step_mismatch: least step over 20 seeds at trim 4 | 2.50 ps | 3.16 ps | 2.13 ps | above 0 | tdc_seeds bench, sign-off run of 5a94c6c, schematic |
 | tdc_seed_count | 20 | 20 | 20 | at least 20 | tdc_seeds bench |
-| tdc_normalisation: full less first-catch laps of one DCO period at the start code against T1/step of the converting rings, at the corner and at the other end of its temperature range | 0.04 laps | 0.55 laps (0.22 at −40 °C) | 0.31 laps (0.36 at 125 °C) | at most 1 lap | tdc bench, sign-off run of d54b4ab, schematic (project row) |
-| tdc_trim_ratio_low, tdc_trim_ratio_high: T1/step of the rings at the trim codes that CTRL's bisection chooses for readings rounded up and down, at the corner and at the other end of its temperature range | 22.5 (code 4) | 21.1 (code 5); −40 °C: 20.5 or 22.9 (code 5 or 4) | 20.7 or 24.6 (code 4 or 3); 125 °C: 22.0 (code 4) | 20 to 27 | tdc bench, sign-off run of d54b4ab, schematic (project rows) |
-| tdc_seeds_trim_ratio_low, tdc_seeds_trim_ratio_high: the same on the seeds with the least and the largest step | 20.9 to 24.5 | 22.5 to 24.3 | 20.5 to 24.4 | 20 to 27 | tdc_seeds bench, sign-off run of d54b4ab, schematic (project rows) |
-| lock_typical: settling, every block as transistors | 6 cycles | | | at most 40 cycles | loop bench, sign-off run of d54b4ab, schematic, whole deck |
-| lock_corners: settling | 6 cycles | 4 cycles | 6 cycles | at most 40 cycles | loop bench, sign-off run of d54b4ab: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO and divider, REFBUF, RETIME and TDC as transistors) |
-| lock_count: count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign-off run of d54b4ab, schematic: tt whole deck, ss_hot and ff_cold 10 cycles in lock on transistors |
+| tdc_normalisation: full less first-catch laps of one DCO period at the start code against T1/step of the converting rings, at the corner and at the other end of its temperature range | 0.89 laps | 0.55 laps (0.77 at −40 °C) | 0.18 laps (0.32 at 125 °C) | at most 1 lap | tdc bench, sign-off run of 5a94c6c, schematic (project row) |
+| tdc_trim_ratio_low, tdc_trim_ratio_high: T1/step of the rings at the trim codes that CTRL's bisection chooses for readings rounded up and down, at the corner and at the other end of its temperature range | 22.5 (code 4) | 21.1 (code 5); −40 °C: 20.5 or 22.9 (code 5 or 4) | 20.7 or 24.6 (code 4 or 3); 125 °C: 22.0 (code 4) | 20 to 27 | tdc bench, sign-off run of 5a94c6c, schematic (project rows) |
+| tdc_seeds_trim_ratio_low, tdc_seeds_trim_ratio_high: the same on the seeds with the least and the largest step | 20.9 to 24.5 | 22.5 to 24.3 | 20.5 to 24.4 | 20 to 27 | tdc_seeds bench, sign-off run of 5a94c6c, schematic (project rows) |
+| div_power_up_fast_hot: divider intervals miscounted after power-up, the DCO on ck with every top-level load, N = 20, 24 and 30 at N × 250 MHz, supplies ramped in 0.05, 0.2 and 1 ns | | | 0 of 18 at FF, 0.735 V, 125 °C | 0 | div bench, sign-off run of 5a94c6c, schematic (project row, run at ff_cold's devices, supply and passives at 125 °C) |
+| lock_typical: settling, every block as transistors | 6 cycles | | | at most 40 cycles | loop bench, sign-off run of 5a94c6c, schematic, whole deck |
+| lock_corners: settling | 6 cycles | 5 cycles | 5 cycles | at most 40 cycles | loop bench, sign-off run of 5a94c6c: tt whole deck; ss_hot and ff_cold settling runs (behavioural DCO and divider, REFBUF, RETIME and TDC as transistors) |
+| lock_count: count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign-off run of 5a94c6c, schematic: tt whole deck, ss_hot and ff_cold 10 cycles in lock on transistors |
 | lock_sign: corrections of the wrong sign | 0 | 0 | 0 | 0 | as lock_count |
-| model_agreement: settling about the settled value, model against run | 2.0% (1.91 ps rms) | 2.1% (0.29 ps rms) | 4.2% (1.29 ps rms) | at most 20% | loop bench, sign-off run of d54b4ab, model against schematic; the rms difference of the trajectories over 15 cycles in brackets |
-| reference_spur | −60.4 dBc | −60.1 dBc | −61.9 dBc | at most −35 dBc (stretch −40) | loop bench, sign-off run of d54b4ab, schematic, noiseless transient |
-| power: supply power in lock at 6.0 GHz | 1.53 mW | | | at most 32 mW | loop bench, sign-off run of d54b4ab, schematic, whole deck |
-| bandwidth_low, bandwidth_high | 3.87, 4.31 MHz | 4.01, 4.35 MHz | 3.59, 4.24 MHz | 2 to 8 MHz | model bench, sign-off run of d54b4ab, model, −3 dB point of each case's jitter transfer with the gain calibration running |
+| model_agreement: settling about the settled value, model against run | 8.5% (2.06 ps rms) | 11.2% (1.63 ps rms) | 2.1% (1.02 ps rms) | at most 20% | loop bench, sign-off run of 5a94c6c, model against schematic; the rms difference of the trajectories over 15 cycles in brackets |
+| reference_spur | −64.4 dBc | −60.8 dBc | −59.6 dBc | at most −35 dBc (stretch −40) | loop bench, sign-off run of 5a94c6c, schematic, noiseless transient |
+| power: supply power in lock at 6.0 GHz | 1.53 mW | | | at most 32 mW | loop bench, sign-off run of 5a94c6c, schematic, whole deck |
+| bandwidth_low, bandwidth_high | 3.87, 4.31 MHz | 4.01, 4.35 MHz | 3.59, 4.24 MHz | 2 to 8 MHz | model bench, sign-off run of 5a94c6c, model, −3 dB point of each case's jitter transfer with the gain calibration running |
 | phase_margin | 63.1° | 63.3° | 62.6° | at least 50° | as bandwidth |
 | bandwidth_low_noise, bandwidth_high_noise, phase_margin_noise: over 1 to 10.7 times the DCO noise | 3.87, 4.53 MHz, 63.1° | 4.01, 4.55 MHz, 63.3° | 3.59, 4.61 MHz, 62.6° | 2 to 8 MHz, 50° | as bandwidth (project rows) |
 | jitter, 10 kHz to 100 MHz | 1.04 ps | 1.60 ps | 0.69 ps | at most 5.0 ps (stretch 3.5) | as bandwidth, an estimate from simulated sensitivities and device noise |
 | DCO figure of merit at 1 MHz, thermal and flicker | −164.8 dB | −164.0 dB | −165.2 dB | no row; a ring's thermal limit 10·log(7.33 kT/1 mW) is −165.2, −163.9 and −166.3 dB | model bench, sign-off run, impulse sensitivity and `.noise` with the kit's default noise parameters |
-| lock_cycles_worst: starts within ±60 ps and ±2 MHz, N = 20 to 30 | 37 cycles | 33 cycles | 38 cycles | at most 40 cycles | model bench, sign-off run of d54b4ab, model (project row) |
-| cold_start, ramp_lock, ramp_phase | 4.14 µs, 0 flags, 10.8 ps | 4.20 µs, 0 flags, 27.7 ps | 4.09 µs, 0 flags, 10.7 ps | 6 µs, 0, 30 ps | model bench, sign-off run of d54b4ab, RTL in Verilator around the plant |
-| logic_bench: failures | 0 (one listed miss) | | | 0 | logic bench, sign-off run of d54b4ab, Verilator with the model's plant |
-| logic_cases | 69 | | | at least 6 | logic bench, sign-off run of d54b4ab |
-| logic_reset: outputs unknown after reset | 0 (19 cases) | | | 0 | reset bench, sign-off run of d54b4ab, Icarus |
-| flow_routing: violations after detailed routing | 0 | | | 0 | flow bench, sign-off run of d54b4ab, routed layout of the logic |
+| lock_cycles_worst: starts within ±60 ps and ±2 MHz, N = 20 to 30 | 37 cycles | 33 cycles | 38 cycles | at most 40 cycles | model bench, sign-off run of 5a94c6c, model (project row) |
+| cold_start, ramp_lock, ramp_phase | 4.14 µs, 0 flags, 10.8 ps | 4.20 µs, 0 flags, 27.7 ps | 4.09 µs, 0 flags, 10.7 ps | 6 µs, 0, 30 ps | model bench, sign-off run of 5a94c6c, RTL in Verilator around the plant |
+| logic_bench: failures | 0 (one listed miss) | | | 0 | logic bench, sign-off run of 5a94c6c, Verilator with the model's plant |
+| logic_cases | 69 | | | at least 6 | logic bench, sign-off run of 5a94c6c |
+| logic_reset: outputs unknown after reset | 0 (19 cases) | | | 0 | reset bench, sign-off run of 5a94c6c, Icarus |
+| flow_routing: violations after detailed routing | 0 | | | 0 | flow bench, sign-off run of 5a94c6c, routed layout of the logic |
 | flow_setup_slow, flow_hold_slow | +121.9 ps, +39.1 ps | | | at least 0 | as flow_routing, WC Liberty, 5% derate, extracted |
 | flow_setup_fast, flow_hold_fast | +1,058.2 ps, +14.4 ps | | | at least 0 | as flow_routing, BC Liberty, 5% derate, extracted |
 
-In the sign-off run of d54b4ab the loop ran with the TDC at trim 4 (CTRL's INIT_TRIM of the preset start), where
+In the sign-off run of 5a94c6c the loop ran with the TDC at trim 4 (CTRL's INIT_TRIM of the preset start), where
 T1/step is 22.5, 23.7 and 20.7 at tt, ss_hot and ff_cold. The tt whole deck (1,062 devices, 26 cycles at a 2.5 ps
 step, noiseless) started from a 22.9 ps error at the preset codes 89 and 107, at which the deck's DCO ran 4.0 MHz
-off 6.0 GHz, and settled to 6.5 ps rms about −8.3 ps. The ss_hot and ff_cold settling runs (3.3 and 2.0 ps steps)
-started from 20.1 ps and settled to −8.1 and −8.8 ps. The ±1 bins of the TDC are 2.25 to 2.75 steps wide, so the
+off 6.0 GHz, and settled to 6.4 ps rms about −8.2 ps. The ss_hot and ff_cold settling runs (3.3 and 2.0 ps steps)
+started from 20.1 ps and settled to −5.6 and −9.8 ps. The ±1 bins of the TDC are 2.25 to 2.75 steps wide, so the
 loop parks within about two steps of zero (lock transient plots). The model takes the TDC's transfer and offset
-measured by the loop bench with the loop's own REFBUF and RETIME edges (offsets −2.20, −2.14 and −0.84 ps), starts
+measured by the loop bench with the loop's own REFBUF and RETIME edges (offsets −2.17, −2.14 and −0.84 ps), starts
 from the DCO frequency of the cycles before the first correction, and is compared on the time to come within a
-quarter of the initial step of the settled value: 10.38 against 10.59 cycles at tt, 13.15 against 12.88 at ss_hot
-and 9.75 against 10.17 at ff_cold.
+quarter of the initial step of the settled value: 10.07 against 11.01 cycles at tt, 14.70 against 13.22 at ss_hot
+and 10.19 against 9.98 at ff_cold. In the sign-off run of d54b4ab, before DIV's flops were reordered, these were
+10.38 against 10.59, 13.15 against 12.88 and 9.75 against 10.17 (agreement 2.0, 2.1 and 4.2%); the reordered
+flops move the divider's edges by a few ps, the loop parks at another point within the TDC's wide ±1 bins, and
+the agreement at tt and ss_hot rose to 8.5 and 11.2% against 20.
 
 The power-on loop gains are G_P = 141 and G_I = 47, and the acquisition gear multiplies them by 5 and 12 for 64
 conversions. In lock the TDC acts as a sign detector whose gain falls as the jitter grows, so CTRL scales both
@@ -89,7 +93,7 @@ gave a least bandwidth of 1.17 to 1.32 MHz (model bench replayed from the inputs
 failure notes). The noise range runs from the impulse-sensitivity estimate to 10 dB above a seeded transient's,
 which reads 1.07 times it at tt (design checks below).
 
-The ramp's peak phase error at ss_hot, 27.7 ps against 30 in the sign-off run of d54b4ab (26.4 ps in that of
+The ramp's peak phase error at ss_hot, 27.7 ps against 30 in the sign-off run of 5a94c6c (26.4 ps in that of
 c39a1e6, before the trim was respaced), has the least margin of any row. In the run of 4ceb04b it fell 933.8 µs into
 the ramp at 114 °C at N = 30, 45 cycles after drift tracking's second coarse move (band 120 to 121), which runs at
 the tracking gains because only the first move in lock reloads the acquisition gear; away from the moves the error
@@ -112,18 +116,18 @@ present gear is kept.
 | DCO temperature slope at 6 GHz | −841 ppm/K | −260 ppm/K | −1300 ppm/K | dco bench, sign-off run, schematic |
 | DCO power with tap buffer at 6 GHz (budget 5 mW) | 1.29 mW | 0.80 mW | 2.12 mW | dco bench, sign-off run, schematic |
 | DIV, RETIME, FCNT checked up to | 10 GHz | 9 GHz | 12 GHz | div, retime and fcnt benches, design runs, schematic |
-| divider counts for N = 20 to 30 with changes at spread phases | no error, no runt | no error, no runt | no error, no runt | div bench, design runs, schematic |
+| divider counts for N = 20 to 30 with changes at spread phases, and from 28 random power-up states | no error, no runt | no error, no runt | no error, no runt | div bench, design runs of 5a94c6c at eleven conditions (`make div_conditions`, datasheet), schematic |
 | q2 − q1 less one ck period, worst | 0.05 ps | 0.15 ps | 0.03 ps | retime bench, design runs, schematic |
 | REFBUF delay, OUTBUF 20 to 80% edge | 18.8 ps, 10.3 ps | 25.9 ps, 17.8 ps | 14.3 ps, 6.1 ps | buffers bench, design runs, schematic |
-| TDC slow-ring period T1 and ring step at trim 4 | 85.6 ps, 3.80 ps | 121.5 ps, 5.12 ps | 62.1 ps, 3.00 ps | tdc bench, sign-off run of d54b4ab, schematic |
-| TDC trim table: ring step at codes 0 and 7, a code | 1.56 and 5.49 ps, 0.56 ps | 2.52 and 7.11 ps, 0.66 ps | 0.91 and 4.56 ps, 0.52 ps | tdc bench, sign-off run of d54b4ab, schematic (every code printed) |
-| TDC T1 over the step at trim 4 (fit, rings) | 22.8, 22.5 | 24.2, 23.7 | 20.9, 20.7 | tdc bench, sign-off run of d54b4ab, schematic |
-| TDC at the start code: T_dco/T1, full and first-catch laps, converting rings' T1/step | 1.69, 38 and 15, 22.96 | 1.86, 45 and 20, 24.45 | 1.52, 32 and 11, 21.31 | tdc bench, sign-off run of d54b4ab, schematic |
-| TDC collapsed step, laps needed for 200 ps, result | 1.00 ps, 200, overflow | 1.00 ps, 200, overflow | 1.01 ps, 199, overflow | tdc bench, sign-off run of d54b4ab, schematic |
-| TDC held count read 4 ns after done | | 45 laps, done 1 | | tdc bench, sign-off run of d54b4ab, schematic |
-| TDC ±1 bins, largest bin error within 5 steps of zero | 2.5 and 2.5 steps, 1.5 | 2.75 and 2.75 steps, 1.75 | 2.25 and 2.25 steps, 1.25 | `--transfer` at each corner, design runs of f87aea6 (the TDC before its trim was respaced; not rerun since), schematic (listed miss; the tdc bench's bin centres missed 4, 4 and 3 of 6 in the sign-off run of d54b4ab) |
-| TDC step over 20 mismatch seeds at trim 4: least, largest, spread | 2.50, 5.70, 0.78 ps rms | 3.16, 7.94, 1.19 ps rms | 2.13, 4.19, 0.49 ps rms | tdc_seeds bench, sign-off run of d54b4ab, schematic |
-| trim and T1/step on the least and largest step seeds, readings rounded up and down | least 7, 21.1; largest 1 or 0, 20.9 or 24.5 | least 7, 24.3; largest 0, 22.5 | least 6 or 5, 20.5 or 24.4; largest 1, 21.4 | tdc_seeds bench, sign-off run of d54b4ab, schematic |
+| TDC slow-ring period T1 and ring step at trim 4 | 85.6 ps, 3.80 ps | 121.5 ps, 5.12 ps | 62.1 ps, 3.00 ps | tdc bench, sign-off run of 5a94c6c, schematic |
+| TDC trim table: ring step at codes 0 and 7, a code | 1.56 and 5.49 ps, 0.56 ps | 2.52 and 7.11 ps, 0.66 ps | 0.91 and 4.56 ps, 0.52 ps | tdc bench, sign-off run of 5a94c6c, schematic (every code printed) |
+| TDC T1 over the step at trim 4 (fit, rings) | 22.8, 22.5 | 24.2, 23.7 | 20.9, 20.7 | tdc bench, sign-off run of 5a94c6c, schematic |
+| TDC at the start code: T_dco/T1, full and first-catch laps, converting rings' T1/step | 1.69, 39 and 15, 23.11 | 1.86, 45 and 20, 24.45 | 1.52, 32 and 11, 21.18 | tdc bench, sign-off run of 5a94c6c, schematic |
+| TDC collapsed step, laps needed for 200 ps, result | 1.00 ps, 200, overflow | 1.00 ps, 200, overflow | 1.01 ps, 199, overflow | tdc bench, sign-off run of 5a94c6c, schematic |
+| TDC held count read 4 ns after done | | 45 laps, done 1 | | tdc bench, sign-off run of 5a94c6c, schematic |
+| TDC ±1 bins, largest bin error within 5 steps of zero | 2.5 and 2.5 steps, 1.5 | 2.75 and 2.75 steps, 1.75 | 2.25 and 2.25 steps, 1.25 | `--transfer` at each corner, design runs of f87aea6 (the TDC before its trim was respaced; not rerun since), schematic (listed miss; the tdc bench's bin centres missed 4, 4 and 3 of 6 in the sign-off run of 5a94c6c) |
+| TDC step over 20 mismatch seeds at trim 4: least, largest, spread | 2.50, 5.70, 0.78 ps rms | 3.16, 7.94, 1.19 ps rms | 2.13, 4.19, 0.49 ps rms | tdc_seeds bench, sign-off run of 5a94c6c, schematic |
+| trim and T1/step on the least and largest step seeds, readings rounded up and down | least 7, 21.1; largest 1 or 0, 20.9 or 24.5 | least 7, 24.3; largest 0, 22.5 | least 6 or 5, 20.5 or 24.4; largest 1, 21.4 | tdc_seeds bench, sign-off run of 5a94c6c, schematic |
 | control logic after Yosys synthesis | 10,395 generic cells, 964 flip-flops | | | `yosys synth -top ctrl`, design run before this cut |
 
 The blocks were run once at each of four crossings of the operating conditions (`make crossings`, crossing
@@ -160,8 +164,8 @@ of 3.80 ps, and holds lock from 4.0 ps (pending, failure notes).
 
 The sign-off plants four faults, each a patch in `tests/faults/` that signoff applies to a copy of the project
 before it reruns the named row's bench at every corner. Each is a slip that a designer could make, and each must
-make a row that passes on the clean design fail while its bench runs to the end. In the sign-off run of d54b4ab
-every fault was caught (faults check, 4 of 4, 834 s of wall time).
+make a row that passes on the clean design fail while its bench runs to the end. In the sign-off run of 5a94c6c
+every fault was caught (faults check, 4 of 4, 921 s of wall time).
 
 | patch | slip | row | clean | with the fault | kind |
 |---|---|---|---|---|---|
@@ -174,7 +178,7 @@ The TDC fault widens the ±1 bins from −9.2 to +9.6 ps to −13.5 to +15.6 ps 
 of 4ceb04b). Its catch rests on the outer points of the model bench's 17-point transfer reading low: in a replay
 at tt, moving the +19.8 ps point alone from code 3 to 2 took the slowest lock from 53 to about 36 cycles. Since
 the trim was respaced the fault is caught at ss_hot and ff_cold but no longer at tt (38 cycles against 37 clean,
-sign-off run of d54b4ab); why tt moved was not examined. At ss_hot it also fails ramp_phase (30.6 ps), which the
+sign-off run of 5a94c6c); why tt moved was not examined. At ss_hot it also fails ramp_phase (30.6 ps), which the
 fault does not name. The tdc bench was not run with this fault.
 
 ### Design checks outside the sign-off
@@ -188,37 +192,41 @@ fault does not name. The tdc bench was not run with this fault.
 | `make dco_noise_check` | the DCO at tt, band 89, fine 103, as a transient with every device's white noise sized from `.noise` (4 seeds of 1400 cycles), against the impulse-sensitivity estimate | A_th 4.05e-17 s ± 0.32e-17 against 3.78e-17 s, ratio 1.07 ± 0.08, L(1 MHz) from A_th −91.4 against −91.7 dBc/Hz, both at 1.30 mW (design run, schematic, 7,850 CPU s, 1 hour 9 minutes on 2 cores) |
 | `make flow` | the flow bench alone: the control logic through the stock OpenROAD flow in `build/flow`, with its figures | the sign-off's figures (design runs of c4d8a69: 2,527 CPU s on 1 core, 2,670 CPU s in 18.2 minutes on 3 cores) |
 | `make flow_plot` | `doc/plots/flow_layout.png` from the final GDS of `build/flow`, M2 to M7, running the flow first if it has not run | the committed plot (a design run with the flow settings of c4d8a69) |
-| `make blocks` | div, retime, fcnt and buffers benches | pass at tt, ss_hot, ff_cold and both crossings (design runs, 11 to 271 CPU s a bench) |
+| `make blocks` | div, retime, fcnt and buffers benches | pass at tt, ss_hot, ff_cold and both crossings (design runs, 11 to 271 CPU s a bench before the div bench took its power-up states) |
+| `make div_conditions` | the div bench's design run (every N at the highest frequency with changes at spread phases, N = 24 at 6 GHz, 28 random power-up states) at tt and at every crossing of 0.665 and 0.735 V with −40 and 125 °C with ss and ff devices, and at the two crossings with the passives the other way (`JOBS` at once) | at every condition no count error or runt at the highest frequency or at 6 GHz, and all three judged intervals right from each of the 28 states; the interval after the first code load is part of a cycle from the same three states everywhere (datasheet) (design runs of 5a94c6c, 1,460 to 1,650 CPU s a condition with seven conditions running at once) |
 | `make margins` | the whole sign-off again with the wire load on every local net doubled to 0.30 fF (`signoff run signoff/adpll.toml -D run=adpll-wire2 -D wire_load=build/margins/wire_load.spice`), and `doc/margins.rst` with every row and the main design figures at both loads | every row holds at 0.30 fF at every corner; the margins that moved most are the model's agreement at tt (1.6% to 15.9%) and the TDC's conversion at ss_hot (1.61 to 1.76 ns) (margin run of 9285dba, 89 CPU minutes in 35 minutes on 3 cores, and the model bench at ss_hot again on 5983fba after the tdc bench's first-conversion mend, 5 minutes) |
 | `make crossings` | each block's shortest bench (dco, dco `--bands`, tdc, div, retime, fcnt, buffers) at the four crossings, then the model and loop benches at the crossing with the least DCO or TDC margin, and `doc/crossings.rst` | every block meets its limits and own checks; the worst crossing is SS, 0.665 V, −40 °C, where the loop and model rows hold (crossing run of 9285dba, 2,800 CPU s in 23.5 minutes on 2 cores for the blocks and 1,544 CPU s in 21.4 minutes for the model and loop) |
 
 ### Run time
 
-The sign-off run of d54b4ab (`.ci/run` on a clean clone, 8 cores, empty HOME, nothing else running) took 66
-minutes 47 seconds of wall time and 300 CPU minutes (17,571 s user and 400 s system, the package installs and 470
-unit tests in 72 s included, from `/usr/bin/time`). The spec check took 52 minutes and the faults 14. The budget is
-180 CPU minutes for the whole sign-off with the flow and the faults, and 100 minutes on 2 cores, so the CPU budget
-is missed (pending). The flow takes its threads from the affinity mask, so it ran on 8 threads beside the benches,
-and the load on 8 cores raised every bench's CPU time: the flow itself, unchanged, took 3,956 CPU s against 3,246
-in the sign-off run of c39a1e6. This cut has not been run on 2 cores. The last run on 2 cores was of 018bb7b (57
-minutes 48 seconds, 104 CPU minutes), before the flow and the faults. signoff starts the benches in the order of
-the limits file's rows, one core each, and the faults after them, the longest first.
+The sign-off run of 5a94c6c (`.ci/run` on a clean clone, 8 cores, empty HOME; three design runs of the divider
+shared the machine for its first 20 minutes) took 80 minutes 8 seconds of wall time and 342 CPU minutes (20,091 s
+user and 420 s system, the package installs and 480 unit tests in 89 s included, from `/usr/bin/time`). The spec
+check took 63 minutes and the faults 15. The budget is 180 CPU minutes for the whole sign-off with the flow and
+the faults, and 100 minutes on 2 cores, so the CPU budget is missed (pending). The sign-off run of d54b4ab, before
+the div bench joined the sign-off, took 66 minutes 47 seconds and 300 CPU minutes with nothing else running. The
+flow takes its threads from the affinity mask, so it ran on 8 threads beside the benches, and the load on 8 cores
+raised every bench's CPU time: the flow itself, unchanged, took 4,171 CPU s against 3,246 in the sign-off run of
+c39a1e6. This cut has not been run on 2 cores. The last run on 2 cores was of 018bb7b (57 minutes 48 seconds, 104
+CPU minutes), before the flow and the faults. signoff starts the benches in the order of the limits file's rows,
+one core each, and the faults after them, the longest first.
 
 | bench, budget a corner | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop: 40 CPU minutes at tt, 20 at ss_hot and ff_cold | 1,438 s: blocks 190, transfer deck 76, whole deck 1,171 (10.3 CPU s a simulated ns) | 1,736 s: blocks 100, transfer 77, settling 1,219 (10.7 CPU s a ns), in lock 337, over (pending) | 2,783 s: blocks 171, transfer 69, settling 1,824 (16.1 CPU s a ns), in lock 717, over (pending) |
-| model: 5 CPU minutes | 364 s: blocks 229, noise 50, loop rows 24, co-simulation 57, over (pending) | 355 s: 217, 48, 24, 61, over | 386 s: 220, 61, 36, 66, over |
-| tdc: 4 CPU minutes | 4.50 min, over (pending) | 7.27 min, over | 7.21 min, over |
-| tdc_seeds: 4 CPU minutes | 2.62 min | 3.15 min | 2.34 min |
-| dco: 2 CPU minutes | 98 s | 92 s | 98 s |
-| logic and reset: 5 CPU minutes together | logic 60 s of simulator CPU (its own print), reset under a second of Icarus | | |
-| flow: 15 CPU minutes, once | 3,956 CPU s in 1,033 s on 8 threads, over (pending) | | |
-| faults: 25 CPU minutes together | routing fault 3,185 CPU s in 811 s on 8 threads; TDC fault (model bench) 413, 407 and 399 s; DCO fault (dco bench) 115, 112 and 152 s; logic fault 72 s of simulator CPU | | |
+| loop: 40 CPU minutes at tt, 20 at ss_hot and ff_cold | 1,547 s: blocks 208, transfer deck 74, whole deck 1,263 (11.1 CPU s a simulated ns) | 1,881 s: blocks 113, transfer 79, settling 1,293 (11.4 CPU s a ns), in lock 394, over (pending) | 3,067 s: blocks 171, transfer 61, settling 2,073 (18.3 CPU s a ns), in lock 759, over (pending) |
+| model: 5 CPU minutes | 352 s: blocks 216, noise 49, loop rows 23, co-simulation 60, over (pending) | 350 s: 212, 48, 22, 63, over | 387 s: 206, 64, 38, 73, over |
+| tdc: 4 CPU minutes | 5.50 min, over (pending) | 7.95 min, over | 7.77 min, over |
+| tdc_seeds: 4 CPU minutes | 3.37 min | 4.01 min, over (pending) | 2.72 min |
+| dco: 2 CPU minutes | 119 s | 111 s | 120 s |
+| div: no budget of its own; the row runs at ff_cold at 125 °C only | | | 1,041 s (DCO codes and nine power-up decks of about 20 ns at a 2 ps step) |
+| logic and reset: 5 CPU minutes together | logic 56 s of simulator CPU (its own print), reset under a second of Icarus | | |
+| flow: 15 CPU minutes, once | 4,171 CPU s in 1,266 s on 8 threads, over (pending) | | |
+| faults: 25 CPU minutes together | 921 s of wall time for the four: routing fault 860 s, TDC fault (model bench at three corners) 919 s, DCO fault (dco bench) 318 s, logic fault 71 s, each the wall time of its rerun | | |
 
 The tdc bench now measures T1 and the step at every trim code at the corner and, at either end of the
 temperature range, at the other end too (about 75 CPU s a table), and converts ±60 ps again at the chosen code
 where that is not code 4 (about 40 s at ff_cold); the model bench measures the table in place of two ring runs.
-The flow and its planted fault take 119 of the 300 CPU minutes. On one core the flow took 2,527 CPU s and on
+In the sign-off run of d54b4ab the flow and its planted fault took 119 of the 300 CPU minutes. On one core the flow took 2,527 CPU s and on
 three 2,670 CPU s (design runs of c4d8a69), three quarters of it in detailed routing (failure notes).
 
 The same benches took 2.9 to 3.1 minutes (tdc) and 82 to 87 s (dco) in the sign-off run of 9285dba with the
@@ -264,13 +272,14 @@ model bench's saved inputs.
 ## Sign-off
 
 `signoff` is a tool that the project needs and does not contain. `signoff run signoff/adpll.toml` runs every
-bench of the configuration at the typical, slow and fast corners and holds each figure to the specification.
+bench of the configuration at the typical, slow and fast corners (the div bench at FF, 0.735 V, 125 °C alone)
+and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list, `signoff/pending`, which CI prints with the reason for each row. The sign-off run of d54b4ab
-(8 cores, empty HOME) ended in `SIGNOFF PASS`, 38 of 38 spec items and 4 of 4 planted faults caught, in 66
-minutes 47 seconds and 300 CPU minutes. The pending list still holds items of the project's own, which signoff
+pending list, `signoff/pending`, which CI prints with the reason for each row. The sign-off run of 5a94c6c
+(8 cores, empty HOME) ended in `SIGNOFF PASS`, 39 of 39 spec items and 4 of 4 planted faults caught, in 80
+minutes 8 seconds and 342 CPU minutes. The pending list still holds items of the project's own, which signoff
 does not judge: the SAFF that the specification names for the TDC's coincidence, the TDC's bins near zero, the
-logic bench's listed miss at the top fine code at tt, and the CPU budgets of the tdc bench, the loop, the model
+logic bench's listed miss at the top fine code at tt, and the CPU budgets of the tdc and tdc_seeds benches, the loop, the model
 bench, the flow and the whole sign-off.
 
 ## Layout of the repository
