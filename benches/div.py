@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import dco
+from benches.crossings import Crossing
 from benches.loopdeck import next_stage
 from measure import ngspice as ng
 from benches.stimulus import POWER_HZ, cpu_seconds, required_frequency, supplies, tap_clock
@@ -194,8 +195,8 @@ def from_state(frequency, n, seed, netlist):
     state = random_state(inner_nets(netlist), seed)
     ng.run(deck(ng.header(), netlist, frequency, [(0.0, n)], stop, name, state, STATE_ROWS), folder, name)
     table = ng.read_table(folder / f"{name}.txt", STATE_ROWS)
-    first = loaded_counts(table["time"], table, 0.0, 1)[0]
-    return first, loaded_counts(table["time"], table, 0.0, STATE_JUDGED, skipped=1)[0]
+    cycles = loaded_counts(table["time"], table, 0.0, STATE_JUDGED + 1)[0]
+    return cycles[0], cycles[1:]
 
 
 def states():
@@ -210,8 +211,8 @@ def states():
         first, cycles = from_state(frequency, n, seed, netlist)
         wrong = int(np.count_nonzero(cycles != n))
         errors[frequency] = errors.get(frequency, 0) + wrong
-        partial += int(first[0] != n)
-        print(f"N = {n} at {frequency / 1e9:g} GHz from state {seed}: counts ({int(first[0])}) "
+        partial += int(first != n)
+        print(f"N = {n} at {frequency / 1e9:g} GHz from state {seed}: counts ({int(first)}) "
               f"{' '.join(str(int(count)) for count in cycles)}", flush=True)
     return dict(state_runs=len(runs), state_partial_first=partial, state_count_errors_fast=errors[required],
                 state_count_errors_lock=sum(value for key, value in errors.items() if key != required))
@@ -278,11 +279,10 @@ echo deck finished
 """])
 
 
-def loaded_counts(time, table, after, judged, skipped=0):
-    """ck cycles in each of the first `judged` divider intervals that start once the code has loaded, after
-    `skipped` intervals, and the ck frequency over them. Edges are taken at half the supply after the time
-    `after` (the end of a supply ramp), and the code has loaded at the first close of the code window once
-    ck runs."""
+def loaded_counts(time, table, after, judged):
+    """ck cycles in each of the first `judged` divider intervals that start once the code has loaded, and the
+    ck frequency over them. Edges are taken at half the supply after the time `after` (the end of a supply
+    ramp), and the code has loaded at the first close of the code window once ck runs."""
     level = ng.vdd() / 2
     ck = crossings(time, table["v(ck)"], level)
     ck = ck[ck > after]
@@ -294,10 +294,10 @@ def loaded_counts(time, table, after, judged, skipped=0):
         raise ng.SimulationError("the code window never closed while ck ran")
     edges = crossings(time, table["v(div)"], level)
     edges = edges[(edges > closes[0]) & (edges < ck[-1])]
-    if edges.size < skipped + judged + 1:
+    if edges.size < judged + 1:
         raise ng.SimulationError(f"the divider made {edges.size} edges after the code loaded, "
-                                 f"{skipped + judged + 1} are needed to judge {judged} intervals")
-    edges = edges[skipped:skipped + judged + 1]
+                                 f"{judged + 1} are needed to judge {judged} intervals")
+    edges = edges[:judged + 1]
     inside = ck[(ck >= edges[0]) & (ck <= edges[-1])]
     hertz = (inside.size - 1) / (inside[-1] - inside[0])
     return counts(ck, edges), hertz
@@ -335,8 +335,8 @@ def power_up():
 
 # Conditions of the design run (make div_conditions): every crossing of the supply and temperature ends with
 # slow and fast devices, each with its corner's passives, the two crossings run with the passives the other
-# way, and tt. (name, process, vdd, temperature, passives)
-CONDITIONS = (
+# way, and tt: name, process, vdd, temperature and passives.
+CONDITIONS = tuple(Crossing(*condition, about="") for condition in (
     ("tt", "tt", 0.70, 25, 1.0),
     ("ss_hot", "ss", 0.665, 125, 1.2),
     ("ss_hot_high", "ss", 0.735, 125, 1.2),
@@ -348,7 +348,7 @@ CONDITIONS = (
     ("ff_hot_high", "ff", 0.735, 125, 0.8),
     ("ff_hot_low", "ff", 0.665, 125, 0.8),
     ("ff_cold_large_passives", "ff", 0.735, -40, 1.2),
-)
+))
 CONDITION_RUNS = Path(__file__).resolve().parent.parent / "build" / "div_conditions"
 
 
@@ -364,12 +364,10 @@ def states_only():
 def at_conditions(jobs, options=(), only=None):
     """The design run at every condition, one worker and one run folder each; a summary line a condition."""
     def one(condition):
-        name, process, vdd, temp, scale = condition
+        name = condition.name
         folder = CONDITION_RUNS / "_".join([name, *(option.strip("-") for option in options)])
         folder.mkdir(parents=True, exist_ok=True)
-        environment = dict(os.environ, SIGNOFF_CORNER=name, SIGNOFF_PROCESS=process, SIGNOFF_VDD=f"{vdd:g}",
-                           SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_RSCALE=f"{scale:g}", SIGNOFF_CSCALE=f"{scale:g}",
-                           SIGNOFF_DIR=str(folder))
+        environment = dict(os.environ, **condition.environment(), SIGNOFF_DIR=str(folder))
         result = subprocess.run([sys.executable, "-m", "benches.div", *options], env=environment,
                                 capture_output=True, text=True)
         (folder / "run.log").write_text(result.stdout + result.stderr)
@@ -381,7 +379,7 @@ def at_conditions(jobs, options=(), only=None):
             "cpu_s"]
     failed = 0
     with ThreadPoolExecutor(jobs) as pool:
-        chosen = [condition for condition in CONDITIONS if only is None or condition[0] in only]
+        chosen = [condition for condition in CONDITIONS if only is None or condition.name in only]
         for name, code, figures in pool.map(one, chosen):
             failed += code != 0
             print(f"{name}: exit {code}, " + ", ".join(f"{key} {figures[key]}" for key in keys if key in figures),
