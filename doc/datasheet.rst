@@ -601,7 +601,9 @@ states at every condition), because the cells stand anywhere in their count when
 DCO itself on ck and every load that ck carries in the top level, from supplies, codes and enables ramped from
 0 V in 0.05, 0.2 and 1 ns, DIV counted N = 20, 24 and 30 at N times 250 MHz right from the first interval after
 the code loaded at FF, 0.735 V, 125 °C (row ``div_power_up_fast_hot``, 0 of 18 intervals wrong in the sign-off
-run of 5a94c6c, 1,041 CPU s). RETIME and FCNT were run at the highest
+run of 5a94c6c, 1,041 CPU s). With the wire load doubled to 0.30 fF the same power-up runs counted 8 and then 24 for N = 24
+from the 1 ns ramp, because the code window first opened during the ramp, and the sweep at SS, 0.665 V, 125 °C
+flagged 11 runt pulses on q1 at 9 GHz, 0.17 V bumps on its slow falling edge (design runs, README). RETIME and FCNT were run at the highest
 DCO frequency that calibration and band search can visit: 12 GHz at ff_cold and at both crossings, 10 GHz at tt
 and 9 GHz at ss_hot (``python3 -m benches.retime`` and ``fcnt``, design runs, schematic): q2 followed q1 by one
 period within 0.15 ps, and the counter read windows of 128 and 37 cycles

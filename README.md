@@ -145,6 +145,18 @@ R77, still open), and at FF, 0.665 V, 125 °C its other end at −40 °C read 4 
 code (normalisation error 23.8 laps); at SS, 0.665 V, 125 °C with passives at 0.8 the trim table needed the
 longer run (failure notes). These runs are not part of the sign-off.
 
+The div bench's design run with the wire load doubled (0.30 fF; design runs of 5a94c6c at FF 0.665 and 0.735 V
+at −40 and 125 °C, SS 0.665 V at −40 and 125 °C and SS 0.735 V, −40 °C, each with its corner's passives) counted
+every N right at every one of them, from the 28 random states too, but at SS, 0.665 V, 125 °C it flagged 11 runt
+pulses in the sweep at 9 GHz. They are on q1, RETIME's output: its slow falling edge carries a 0.17 V bump at the
+next ck rise, above the bench's 20% mark (0.13 V). The divider as it was before its flops were reordered gave no
+runt in the same sweep with 0.30 fF, with div's delay after the ck fall at 37.1 against 37.3 ps; why q1 differs was
+not examined (design runs). The power-up runs of the sign-off row at FF, 0.735 V,
+125 °C with 0.30 fF counted 8 and then 24 for N = 24 from the 1 ns ramp, because the code window first opened
+during the ramp (1.04 ns, before ck ran) and the chain's cells were not in step when it closed; every other ramp
+and ratio counted right. So the row fails with the wire load doubled. The other four conditions were not run
+with 0.30 fF.
+
 The logic bench closes CTRL (Verilator through cocotb) around the model's cycle-level plant, whose figures are
 typed into `tests/cases/` with the run of each named: the DCO's from the sign-off run of 8a6ad33, and the TDC's T1
 and step at every trim code from the tdc bench's design runs of 25c80e9. Its 69 cases cover cold start at
