@@ -1,16 +1,13 @@
 import argparse
-import os
 import random
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
+from benches import crossings as crossing_run
 from benches import dco
-from benches.crossings import Crossing
 from benches.loopdeck import next_stage
 from measure import ngspice as ng
 from benches.stimulus import POWER_HZ, cpu_seconds, required_frequency, supplies, tap_clock
@@ -336,7 +333,7 @@ def power_up():
 # Conditions of the design run (make div_conditions): every crossing of the supply and temperature ends with
 # slow and fast devices, each with its corner's passives, the two crossings run with the passives the other
 # way, and tt: name, process, vdd, temperature and passives.
-CONDITIONS = tuple(Crossing(*condition, about="") for condition in (
+CONDITIONS = tuple(crossing_run.Crossing(*condition, about="") for condition in (
     ("tt", "tt", 0.70, 25, 1.0),
     ("ss_hot", "ss", 0.665, 125, 1.2),
     ("ss_hot_high", "ss", 0.735, 125, 1.2),
@@ -349,7 +346,6 @@ CONDITIONS = tuple(Crossing(*condition, about="") for condition in (
     ("ff_hot_low", "ff", 0.665, 125, 0.8),
     ("ff_cold_large_passives", "ff", 0.735, -40, 1.2),
 ))
-CONDITION_RUNS = Path(__file__).resolve().parent.parent / "build" / "div_conditions"
 
 
 def states_only():
@@ -362,17 +358,13 @@ def states_only():
 
 
 def at_conditions(jobs, options=(), only=None):
-    """The design run at every condition, one worker and one run folder each; a summary line a condition."""
+    """The design run at every condition, one worker each, through the crossing run's runner (its log in build/crossings and
+    its run folder named by the condition); a summary line a condition."""
+    bench = "_".join(["div", *(option.strip("-") for option in options)])
+
     def one(condition):
-        name = condition.name
-        folder = CONDITION_RUNS / "_".join([name, *(option.strip("-") for option in options)])
-        folder.mkdir(parents=True, exist_ok=True)
-        environment = dict(os.environ, **condition.environment(), SIGNOFF_DIR=str(folder))
-        result = subprocess.run([sys.executable, "-m", "benches.div", *options], env=environment,
-                                capture_output=True, text=True)
-        (folder / "run.log").write_text(result.stdout + result.stderr)
-        figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-        return name, result.returncode, figures
+        crossing_run.run(condition, bench, ["benches.div", *options])
+        return condition.name, crossing_run.figures(condition.name, bench) or {}
 
     keys = ["required_ghz", "count_errors_fast", "runt_pulses_fast", "ratios_missing", "count_errors_6ghz",
             "state_runs", "state_partial_first", "state_count_errors_fast", "state_count_errors_lock", "power_mw",
@@ -380,9 +372,10 @@ def at_conditions(jobs, options=(), only=None):
     failed = 0
     with ThreadPoolExecutor(jobs) as pool:
         chosen = [condition for condition in CONDITIONS if only is None or condition.name in only]
-        for name, code, figures in pool.map(one, chosen):
+        for name, figures in pool.map(one, chosen):
+            code = int(figures.get("exit", 1))
             failed += code != 0
-            print(f"{name}: exit {code}, " + ", ".join(f"{key} {figures[key]}" for key in keys if key in figures),
+            print(f"{name}: exit {code}, " + ", ".join(f"{key} {figures[key]:g}" for key in keys if key in figures),
                   flush=True)
     return 1 if failed else 0
 
